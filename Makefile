@@ -1,0 +1,40 @@
+# Rhizo-Quad
+
+PYTHON ?= python3
+CONFIG := signoff/rhizo_quad.toml
+LOOP_RUN := build/signoff/rhizo_quad.sim.loop/spec/loop/tt
+STAND_INS := rq_bias,rq_coil,rq_qvco,rq_buf,rq_div2,rq_divdummy,rq_div16,rq_pfd,rq_cp,rq_lpf,rq_vmon
+
+.PHONY: check deps test signoff pending lock behavioural bench
+
+check: deps test signoff
+
+deps:
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# every check at every corner; only SIGNOFF PASS is signed off
+signoff:
+	@mkdir -p build
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+pending:
+	@cat signoff/pending
+
+# closed loop on transistors at typical, and its plot
+lock:
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/loop.dat doc/plots/lock_tt.png
+
+# the same loop with every cell as behaviour, outside sign-off
+behavioural:
+	$(PYTHON) benches/loop.py --stand-in $(STAND_INS) --folder build/behavioural
+
+# one bench at one corner: make bench BENCH=qvco_tune CORNER=tt
+BENCH ?= qvco_tune
+CORNER ?= tt
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -1,0 +1,300 @@
+# Closed-loop lock bench
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import lock, waveform  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+KIT_CELLS = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+KIT_MODELS = KIT / "libs.tech" / "combined" / "sky130.lib.spice"
+CELLS = ["rq_bias", "rq_coil", "rq_qvco", "rq_buf", "rq_div2", "rq_divdummy", "rq_div16",
+         "rq_pfd", "rq_cp", "rq_lpf", "rq_vmon"]
+RATIO = 32
+STEPS_PER_CYCLE = 50
+SETTLE = 0.5e-6
+STEP = 0.5e-9
+AFTER = 1.5e-6
+PRE_RUN = 40e-9
+PRE_SKIP = 15e-9
+TANK_AMPLITUDE = 0.5
+COIL_HENRY = 2e-9
+WINDOW_LOW = 0.5
+WINDOW_HEADROOM = 0.45
+LAST_CYCLES = 20
+
+
+class Corner:
+    def __init__(self):
+        self.name = os.environ.get("SIGNOFF_CORNER", "tt")
+        self.process = os.environ.get("SIGNOFF_PROCESS", "tt")
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+        self.fref = float(os.environ.get("SIGNOFF_FREF_MHZ", "100")) * 1e6
+        self.target = RATIO * self.fref
+        self.tvco = 1.0 / self.target
+        self.tref = 1.0 / self.fref
+
+
+def subcircuits(text):
+    """Map each subcircuit name in a netlist text to its lines."""
+    found, current, lines = {}, None, []
+    for line in text.splitlines():
+        head = line.split()
+        if head and head[0].lower() == ".subckt":
+            current, lines = head[1], [line]
+        elif current is not None:
+            lines.append(line)
+            if head and head[0].lower() == ".ends":
+                found[current] = "\n".join(lines)
+                current = None
+    return found
+
+
+def kit_cells_for(text):
+    """Kit standard cells that the text instantiates but does not define."""
+    used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", text))
+    defined = set(subcircuits(text))
+    missing = sorted(used - defined)
+    if not missing:
+        return ""
+    library = subcircuits(KIT_CELLS.read_text())
+    absent = [name for name in missing if name not in library]
+    if absent:
+        raise SystemExit(f"loop: kit cells not found in {KIT_CELLS}: {absent}")
+    return "\n".join(library[name] for name in missing)
+
+
+def netlist(corner, stand_ins):
+    """Models, cells and the top netlist, from signoff or for a hand run."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    cells_file = os.environ.get("SIGNOFF_NETLIST")
+    top = (ROOT / "spice" / "rq_pll.spice").read_text()
+    if header and cells_file and not stand_ins:
+        cells = Path(cells_file).read_text()
+        lines = [f".include {header}", f".include {cells_file}"]
+        return "\n".join(lines + [kit_cells_for(cells + "\n" + top), top])
+    lines = [f".lib {KIT_MODELS} {corner.process}", f".temp {corner.temp:g}",
+             f".param vdd={corner.vdd:g}", f".param fref_mhz={corner.fref / 1e6:g}"]
+    behaviour = subcircuits((ROOT / "benches" / "behavioural" / "stand_ins.spice").read_text())
+    texts = []
+    for cell in CELLS:
+        if cell in stand_ins:
+            texts.append(behaviour[cell])
+        else:
+            texts.append((ROOT / "spice" / f"{cell}.spice").read_text())
+    cells = "\n".join(texts)
+    return "\n".join(lines + [cells, kit_cells_for(cells + "\n" + top), top])
+
+
+def reference_source(corner, first_edge, end, shift_at=None, shift=0.0, edge=50e-12):
+    """Piecewise-linear reference: rising edges at first_edge + n Tref, 50 % duty."""
+    points = [(0.0, 0.0)]
+    start = first_edge % corner.tref
+    if start < 2 * edge:
+        start += corner.tref
+    n = 0
+    while True:
+        rise = start + n * corner.tref
+        if shift_at is not None and rise >= shift_at:
+            rise += shift
+        if rise > end:
+            break
+        fall = rise + corner.tref / 2
+        for t, v in ((rise, 0.0), (rise + edge, corner.vdd), (fall, corner.vdd), (fall + edge, 0.0)):
+            if t > points[-1][0]:
+                points.append((t, v))
+        n += 1
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def deck(corner, body, band, cpen, reference, analysis, ic_lines=(), coil_current=0.0):
+    bits = [(band >> k) & 1 for k in range(3)]
+    level = lambda on: f"{corner.vdd if on else 0.0:g}"
+    lines = [
+        "* rhizo-quad closed loop",
+        body,
+        "* supply and the sampler loads",
+        f"VDD VDD 0 {corner.vdd:g}",
+        f"XPLL VDD 0 REF CK0 CK90 CK180 CK270 DIVCK VLO VHI B0 B1 B2 EN BIASEN CPEN HOLD TRIM0 TRIM1"
+        f" rq_pll iq={coil_current:.6e}",
+    ]
+    for phase in ("CK0", "CK90", "CK180", "CK270"):
+        lines.append(f"XS{phase} {phase} 0 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05")
+    lines.append("* controls through 1 kOhm")
+    controls = {"B0": bits[0], "B1": bits[1], "B2": bits[2], "EN": 1, "BIASEN": 1, "CPEN": cpen,
+                "HOLD": 0, "TRIM0": 1, "TRIM1": 0}
+    for name, on in controls.items():
+        lines.append(f"V{name} S{name} 0 {level(on)}")
+        lines.append(f"R{name} S{name} {name} 1k")
+    lines.append("* reference through 50 Ohm, 50 ps edges")
+    lines.append(f"VREF SREF 0 PWL({reference})")
+    lines.append("RREF SREF REF 50")
+    lines.extend(ic_lines)
+    lines.extend([".control", "set wr_vecnames", "set wr_singlescale", analysis, ".endc", ".end"])
+    return "\n".join(lines) + "\n"
+
+
+def run(deck_text, name, folder):
+    path = folder / f"{name}.sp"
+    path.write_text(deck_text)
+    before = os.times()
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    after = os.times()
+    if done.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|timestep too small",
+                                         done.stdout + done.stderr, re.M | re.I):
+        raise SystemExit(f"loop: ngspice failed in {name}; see {folder / (name + '.log')}")
+    return (after.children_user + after.children_system
+            - before.children_user - before.children_system)
+
+
+def operating_point(corner, body, band, folder):
+    analysis = "op\nwrdata op.dat all"
+    text = deck(corner, body, band, 1, "0 0 1 0", analysis)
+    run(text, "op", folder)
+    rows = (folder / "op.dat").read_text().split("\n")
+    names, values = rows[0].split(), [float(v) for v in rows[1].split()]
+    if len(names) != len(values):
+        raise SystemExit("loop: operating point file garbled")
+    return {n: v for n, v in zip(names, values) if "#" not in n and n != "0"}
+
+
+def initial_conditions(op, corner, vctrl, amplitude):
+    """The op with the tanks preset (I at its peak, Q at its zero crossing) and VCTRL preset."""
+    values = dict(op)
+    values["xpll.ip"] = op["xpll.ip"] + amplitude
+    values["xpll.in"] = op["xpll.in"] - amplitude
+    for node in [n for n in values if n == "xpll.vctrl" or n.startswith("xpll.xlpf.")]:
+        values[node] = vctrl
+    lines = [f".ic v({n})={v:.9g}" for n, v in sorted(values.items())]
+    # Q lags I by 90 deg: its coil carries -2a/(w L) from QP to QN at t = 0
+    coil_current = -2 * amplitude / (2 * math.pi * corner.target * COIL_HENRY)
+    return lines, coil_current
+
+
+def pre_run(corner, body, band, op, vctrl, folder, tag):
+    """Pump off, tanks and VCTRL preset: frequency, amplitude and divider phase."""
+    ic_lines, coil_current = initial_conditions(op, corner, vctrl, TANK_AMPLITUDE)
+    step = corner.tvco / STEPS_PER_CYCLE
+    reference = reference_source(corner, corner.tref / 4, PRE_RUN)
+    analysis = (f"save v(xpll.ip) v(xpll.in) v(divck) v(ref) v(xpll.refi)\n"
+                f"tran {step:.4e} {PRE_RUN:.4e} 0 {step:.4e} uic\n"
+                f"wrdata pre_{tag}.dat v(xpll.ip) v(xpll.in) v(divck) v(ref) v(xpll.refi)")
+    seconds = run(deck(corner, body, band, 0, reference, analysis, ic_lines, coil_current),
+                  f"pre_{tag}", folder)
+    data = waveform.read_wrdata(folder / f"pre_{tag}.dat", ["ip", "in", "divck", "ref", "refi"])
+    t = data["ip"][0]
+    tank = data["ip"][1] - data["in"][1]
+    keep = t >= PRE_SKIP
+    frequency = waveform.frequency(t[keep], tank[keep], 0.0)
+    amplitude = 0.25 * (tank[keep].max() - tank[keep].min())
+    div_edges = waveform.crossings(t, data["divck"][1], corner.vdd / 2, "rise")
+    ref_edges = waveform.crossings(t, data["ref"][1], corner.vdd / 2, "rise")
+    refi_edges = waveform.crossings(t, data["refi"][1], corner.vdd / 2, "rise")
+    buffer_delay = float(np.median(waveform.edge_offsets(ref_edges, refi_edges)))
+    print(f"loop: pre-run {tag}: band {band}, VCTRL {vctrl:.4f} V, f {frequency / 1e9:.5f} GHz,"
+          f" tank {amplitude:.3f} V a side, {seconds:.0f} s", flush=True)
+    return frequency, amplitude, div_edges[div_edges >= PRE_SKIP], buffer_delay, seconds
+
+
+def tune(corner, body, op, folder):
+    """Pick the band and VCTRL that put the oscillator on 32 fref."""
+    vmid = op["xpll.vmid"]
+    low, high = WINDOW_LOW, corner.vdd - WINDOW_HEADROOM
+    band, cpu, tried = 3, 0.0, {}
+    for attempt in range(3):
+        if band not in tried:
+            tried[band] = pre_run(corner, body, band, op, vmid, folder, f"band{band}")
+            cpu += tried[band][4]
+        frequency = tried[band][0]
+        move = int(round((frequency - corner.target) / (0.03 * corner.target)))
+        if move == 0 or not 0 <= band + move <= 7:
+            break
+        band += move
+    upper = pre_run(corner, body, band, op, vmid + 0.1, folder, f"band{band}_up")
+    cpu += upper[4]
+    kvco = (upper[0] - tried[band][0]) / 0.1
+    if kvco <= 0:
+        raise SystemExit(f"loop: oscillator gain {kvco / 1e6:.1f} MHz/V is not positive")
+    vctrl = min(max(vmid + (corner.target - tried[band][0]) / kvco, low), high)
+    final = pre_run(corner, body, band, op, vctrl, folder, f"band{band}_set")
+    cpu += final[4]
+    print(f"loop: band {band}, Kvco {kvco / 1e6:.1f} MHz/V, VCTRL preset {vctrl:.4f} V", flush=True)
+    return band, vctrl, kvco, final, cpu
+
+
+def main_run(corner, body, band, op, vctrl, final, folder):
+    _, amplitude, div_edges, buffer_delay, _ = final
+    if len(div_edges) < 2:
+        raise SystemExit("loop: the divider gave fewer than two edges in the pre-run")
+    ic_lines, coil_current = initial_conditions(op, corner, vctrl, amplitude)
+    end = SETTLE + AFTER
+    first = div_edges[0] - buffer_delay
+    reference = reference_source(corner, first, end, SETTLE, STEP)
+    step = corner.tvco / STEPS_PER_CYCLE
+    vectors = "v(ref) v(xpll.refi) v(divck) v(xpll.vctrl) i(vdd)"
+    analysis = (f"save {vectors}\n"
+                f"tran {step:.4e} {end:.4e} 0 {step:.4e} uic\n"
+                f"wrdata loop.dat {vectors}")
+    seconds = run(deck(corner, body, band, 1, reference, analysis, ic_lines, coil_current),
+                  "loop", folder)
+    return seconds
+
+
+def figures(corner, folder):
+    data = waveform.read_wrdata(folder / "loop.dat", ["ref", "refi", "divck", "vctrl", "supply"])
+    t = data["refi"][0]
+    ref_edges = waveform.crossings(t, data["refi"][1], corner.vdd / 2, "rise")
+    div_edges = waveform.crossings(t, data["divck"][1], corner.vdd / 2, "rise")
+    result = lock.lock_figures(ref_edges, div_edges, last=LAST_CYCLES)
+    window = t >= ref_edges[-LAST_CYCLES - 1]
+    supply = -data["supply"][1][window]
+    power = corner.vdd * float(np.trapezoid(supply, t[window]) / (t[window][-1] - t[window][0]))
+    times, error = lock.phase_error_track(ref_edges, div_edges)
+    before = error[(times > SETTLE - 0.2e-6) & (times < SETTLE)]
+    return result, power, before, data["vctrl"][1][-1]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="closed loop on transistors at one corner")
+    parser.add_argument("--stand-in", default="", help="comma-separated cells run as behaviour")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/loop"))
+    arguments = parser.parse_args()
+    stand_ins = {c for c in arguments.stand_in.split(",") if c}
+    unknown = stand_ins - set(CELLS)
+    if unknown:
+        raise SystemExit(f"loop: no such cell {sorted(unknown)}")
+    folder = Path(arguments.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = Corner()
+    print(f"loop: corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, fref"
+          f" {corner.fref / 1e6:g} MHz, behaviour for {sorted(stand_ins) or 'no cell'}", flush=True)
+    body = netlist(corner, stand_ins)
+    op = operating_point(corner, body, 3, folder)
+    band, vctrl, kvco, final, cpu = tune(corner, body, op, folder)
+    cpu += main_run(corner, body, band, op, vctrl, final, folder)
+    result, power, before, vctrl_end = figures(corner, folder)
+    print(f"band = {band}")
+    print(f"vctrl_preset_v = {vctrl:.4f}")
+    print(f"vctrl_end_v = {vctrl_end:.4f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"pre_step_error_ps = {np.mean(before) * 1e12:.2f}")
+    print(f"offset_ps = {result['offset_ps']:.2f}")
+    print(f"wander_ps = {result['wander_ps']:.3f}")
+    print(f"freq_err_ppm = {result['freq_err_ppm']:.3f}")
+    print(f"power_mw = {power * 1e3:.2f}")
+    print(f"loop: ngspice CPU {cpu:.0f} s", flush=True)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,156 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed. The reviewers got only the
+specification, its limits and the plan, and reported faults that they could show with a case.
+The table keeps each finding, the fix that the plan now carries, and the test or run that covers
+it. "Built" says whether that test or run exists in this repository and runs in CI today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 26 26 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Built
+   * - R1
+     - Tank DC is VDD. DC-coupled into the buffers' and the divider's NMOS pairs, the pair's
+       output cannot fall low enough and the inverters never switch.
+     - high
+     - Every tank-side input (four buffers, divider, dummy) is MIM-coupled with its gate bias
+       from rq_bias (VB_BUF, VB_DIV).
+     - div rows, driven at VDD DC with the tank's swing; qvco_quad out_err_deg; lock_typical
+     - yes
+   * - R2
+     - Varactor gate on the tank and S/D on VCTRL put the C-V centre 0.2 V above VMID, so the
+       loop rails or locks where Kvco is 250 to 360 MHz/V.
+     - high
+     - Varactors MIM-coupled, gate bias from an nfet_01v8 replica (VB_VAR), two or three slices
+       about 0.3 V apart.
+     - qvco_tune prints f(VMID) in each band and Kvco along the window; model bandwidth
+     - tune: yes; model: no
+   * - R3
+     - Recomputed as a third-order loop with the PFD's half-period delay, the planned values
+       peak 2.1 to 2.2 dB at ff.
+     - high
+     - Icp 70 uA, R 20 kOhm, C1 50 pF, C2 1 pF plus the measured VCTRL capacitance.
+     - model bw_mhz and peaking_db at ss and ff; a model test at both Kvco ends
+     - no (model not built)
+   * - R4
+     - The loop deck's start differs from the model's: the oscillator grows from rest, the
+       dividers start anywhere and the pump runs before the first divided edge.
+     - high
+     - The loop bench presets band, VCTRL, tanks (I leading Q, coil current) and every node from
+       the operating point, aligns the reference to the divider's edges from a pre-run, settles
+       0.5 us and then delays the reference by 0.5 ns.
+     - loop wander_ps; the phase-error extraction test with a known offset and frequency error;
+       agree_pct once the model exists
+     - loop and test: yes; agree_pct: no
+   * - R5
+     - Lock judged on per-window counts reads a loop railed 0.2 to 0.5 % off as locked.
+     - high
+     - Lock from D, the divided count minus the reference count since TRACK, never cleared.
+     - logic bench cases beyond reach and a 1 ms locked case
+     - no (logic not built)
+   * - R6
+     - With CS across the sources, tank loss and the MIM corner set phi; a fixed CS gives two
+       modes cold or too little start-up gain hot.
+     - high
+     - Part of CS is an nfet_01v8 MOS capacitor biased from VPTAT; phi, m and start-up time are
+       printed at every corner.
+     - qvco_quad coupling_margin at ss and ff; qvco_modes
+     - yes (tracking tuned with the corners later)
+   * - R7
+     - Eight starts set only by tank voltages never start at +-90 degrees, so a core where the
+       wrong mode is stable still scores 8 of 8.
+     - high
+     - Starts by the phase of Q against I, 0 to 315 degrees, set by tank voltages and coil
+       currents at 0.3 V with the tails on.
+     - qvco_modes i_leads_q; the known-answer test with the quadrature coupling reversed
+     - yes
+   * - R8
+     - 2 mA a device at 125 C needs about 7.6 pF a tank node, far above the 2.18 pF that still
+       reaches 3.62 GHz.
+     - high
+     - 2.5 mA a device, bank and varactor Q of 50 or more, a capacitance list a tank node.
+     - qvco_tune f_high_ghz; qvco_modes start-up at ss; loop power_mw
+     - yes
+   * - R9
+     - VMID at VDD/2 leaves too little reach below it at 1.71 V; a part locked cold drifts out of
+       reach by 125 C; a count threshold cannot tell a reachable target from an unreachable one.
+     - medium
+     - VMID at the window's centre; rq_vmon flags VCTRL outside 0.5 V to VDD - 0.45 V; one band hop
+       in TRACK, then cal_fail.
+     - model lock_us at ss and ff; logic bench cases between bands and beyond reach
+     - vmon: yes; model and logic: no
+   * - R10
+     - The overlap moves with the corner, 33 % planned becomes 22 to 24 % at ss.
+     - medium
+     - Bank step against varactor span 0.5 at tt (step 3 %, span 6 %).
+     - qvco_tune overlap_pct at ss
+     - yes
+   * - R11
+     - Model and loop both characterise the blocks; the loop run passes the default 30 minutes.
+     - medium
+     - Each characterises only what it needs; loop bench limit 60 minutes; the two-run form where
+       a corner passes 30 minutes of simulation.
+     - CI run time and the per-run logs
+     - yes
+   * - R12
+     - Out-of-range cases at 95 or 105 MHz are within reach at tt, so calibration succeeds.
+     - medium
+     - cal_fail means the target is out of the oscillator's reach; cases at 80 and 125 MHz.
+     - logic failed_cases and cases
+     - no (logic not built)
+   * - R13
+     - A ripple budget of 10 mV gives -39.8 dBc at 200 MHz/V and 98 MHz.
+     - low
+     - Ripple at fref of 5 mV peak or less.
+     - pump spur_dbc at ff
+     - yes
+
+Second review
+-------------
+
+A second reading of the plan and the specification gave three more cases. None was simulated
+when it was raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 26 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Built
+   * - S1
+     - At tt and 100 MHz the PFD, free during the search, can start TRACK with the divided clock
+       0.7 cycle early. The pump pulls VCTRL below 0.5 V for about 100 ns, VLO hops the band and
+       the loop ends in a false cal_fail.
+     - high
+     - rq_ctrl acts on VLO or VHI in TRACK only after 64 consecutive reference cycles. The
+       cold-start co-simulation runs from starting phases of both signs with the filter's fast
+       VCTRL transient modelled.
+     - logic bench; model lock_us from several starting phases
+     - no (logic and model not built)
+   * - S2
+     - At ss and 1.71 V, calibrated at 125 C with the target 1.9 % above f(VMID), the loop has
+       0.2 to 0.5 % of reach left and VHI trips after 14 to 32 C of cooling.
+     - high
+     - VB_VAR gets a temperature slope that cancels the drift, and reach is budgeted to the
+       monitor's thresholds at 1.71 V.
+     - a model case calibrating at each temperature extreme and holding lock to the other
+     - no (model not built)
+   * - S3
+     - The lock-time budget leaves out the lock detector. Four 256-cycle windows add 10.4 us, so
+       locked rises near 19.2 us, or 21.9 us after one band correction.
+     - medium
+     - lock_us ends when locked rises with the phase error settled; the detector uses four
+       128-cycle windows; the budget includes it and one band correction.
+     - model lock_us, co-simulated with rq_ctrl
+     - no (logic and model not built)
