@@ -21,9 +21,9 @@ CELLS = ["rq_bias", "rq_coil", "rq_qvco", "rq_buf", "rq_div2", "rq_divdummy", "r
          "rq_pfd", "rq_cp", "rq_lpf", "rq_vmon"]
 RATIO = 32
 STEPS_PER_CYCLE = 50
-SETTLE = 0.5e-6
+SETTLE = 0.3e-6
 STEP = 0.5e-9
-AFTER = 1.5e-6
+AFTER = 1.0e-6
 PRE_RUN = 40e-9
 PRE_SKIP = 15e-9
 TANK_AMPLITUDE = 0.5
@@ -31,6 +31,7 @@ COIL_HENRY = 2e-9
 WINDOW_LOW = 0.5
 WINDOW_HEADROOM = 0.45
 LAST_CYCLES = 20
+SET_TOLERANCE = 300e-6
 
 
 class Corner:
@@ -144,7 +145,18 @@ def deck(corner, body, band, cpen, reference, analysis, ic_lines=(), coil_curren
     return "\n".join(lines) + "\n"
 
 
+def spice_init(folder):
+    """One thread a run, and the kit's models read as signoff reads them."""
+    init = folder / ".spiceinit"
+    text = init.read_text() if init.exists() else ""
+    wanted = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
+    missing = [line for line in wanted if line.split("=")[0] not in text]
+    if missing:
+        init.write_text(text + "".join(line + "\n" for line in missing))
+
+
 def run(deck_text, name, folder):
+    spice_init(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck_text)
     before = os.times()
@@ -158,11 +170,12 @@ def run(deck_text, name, folder):
             - before.children_user - before.children_system)
 
 
-def operating_point(corner, body, band, folder):
-    analysis = "op\nwrdata op.dat all"
-    text = deck(corner, body, band, 1, "0 0 1 0", analysis)
-    run(text, "op", folder)
-    rows = (folder / "op.dat").read_text().split("\n")
+def operating_point(corner, body, band, cpen, folder):
+    """Every node's voltage at the operating point, for presets under uic."""
+    name = f"op_band{band}_pump{cpen}"
+    analysis = f"op\nwrdata {name}.dat all"
+    run(deck(corner, body, band, cpen, "0 0 1 0", analysis), name, folder)
+    rows = (folder / f"{name}.dat").read_text().split("\n")
     names, values = rows[0].split(), [float(v) for v in rows[1].split()]
     if len(names) != len(values):
         raise SystemExit("loop: operating point file garbled")
@@ -182,8 +195,9 @@ def initial_conditions(op, corner, vctrl, amplitude):
     return lines, coil_current
 
 
-def pre_run(corner, body, band, op, vctrl, folder, tag):
+def pre_run(corner, body, band, vctrl, folder, tag):
     """Pump off, tanks and VCTRL preset: frequency, amplitude and divider phase."""
+    op = operating_point(corner, body, band, 0, folder)
     ic_lines, coil_current = initial_conditions(op, corner, vctrl, TANK_AMPLITUDE)
     step = corner.tvco / STEPS_PER_CYCLE
     reference = reference_source(corner, corner.tref / 4, PRE_RUN)
@@ -207,33 +221,45 @@ def pre_run(corner, body, band, op, vctrl, folder, tag):
     return frequency, amplitude, div_edges[div_edges >= PRE_SKIP], buffer_delay, seconds
 
 
-def tune(corner, body, op, folder):
+def tune(corner, body, folder):
     """Pick the band and VCTRL that put the oscillator on 32 fref."""
-    vmid = op["xpll.vmid"]
+    vmid = operating_point(corner, body, 3, 0, folder)["xpll.vmid"]
     low, high = WINDOW_LOW, corner.vdd - WINDOW_HEADROOM
     band, cpu, tried = 3, 0.0, {}
     for attempt in range(3):
         if band not in tried:
-            tried[band] = pre_run(corner, body, band, op, vmid, folder, f"band{band}")
+            tried[band] = pre_run(corner, body, band, vmid, folder, f"band{band}")
             cpu += tried[band][4]
         frequency = tried[band][0]
         move = int(round((frequency - corner.target) / (0.03 * corner.target)))
         if move == 0 or not 0 <= band + move <= 7:
             break
         band += move
-    upper = pre_run(corner, body, band, op, vmid + 0.1, folder, f"band{band}_up")
+    upper = pre_run(corner, body, band, vmid + 0.1, folder, f"band{band}_up")
     cpu += upper[4]
     kvco = (upper[0] - tried[band][0]) / 0.1
     if kvco <= 0:
         raise SystemExit(f"loop: oscillator gain {kvco / 1e6:.1f} MHz/V is not positive")
+    points = [(vmid, tried[band][0]), (vmid + 0.1, upper[0])]
     vctrl = min(max(vmid + (corner.target - tried[band][0]) / kvco, low), high)
-    final = pre_run(corner, body, band, op, vctrl, folder, f"band{band}_set")
+    final = pre_run(corner, body, band, vctrl, folder, f"band{band}_set")
     cpu += final[4]
+
+    # refine once by the secant through the two nearest points
+    if abs(final[0] / corner.target - 1) > SET_TOLERANCE:
+        (v0, f0), = sorted(points, key=lambda p: abs(p[1] - corner.target))[:1]
+        if final[0] != f0:
+            slope = (final[0] - f0) / (vctrl - v0)
+            if slope > 0:
+                vctrl = min(max(vctrl + (corner.target - final[0]) / slope, low), high)
+                final = pre_run(corner, body, band, vctrl, folder, f"band{band}_refine")
+                cpu += final[4]
     print(f"loop: band {band}, Kvco {kvco / 1e6:.1f} MHz/V, VCTRL preset {vctrl:.4f} V", flush=True)
     return band, vctrl, kvco, final, cpu
 
 
-def main_run(corner, body, band, op, vctrl, final, folder):
+def main_run(corner, body, band, vctrl, final, folder):
+    op = operating_point(corner, body, band, 1, folder)
     _, amplitude, div_edges, buffer_delay, _ = final
     if len(div_edges) < 2:
         raise SystemExit("loop: the divider gave fewer than two edges in the pre-run")
@@ -251,15 +277,23 @@ def main_run(corner, body, band, op, vctrl, final, folder):
     return seconds
 
 
+def mean_power(t, supply_current, vdd, start):
+    """Mean power drawn from the supply after start; ngspice's source current is negative."""
+    t = np.asarray(t, dtype=float)
+    window = t >= start
+    if np.count_nonzero(window) < 2 or t[window][-1] <= t[window][0]:
+        raise ValueError("no samples to average power over")
+    drawn = -np.asarray(supply_current, dtype=float)[window]
+    return vdd * float(np.trapezoid(drawn, t[window]) / (t[window][-1] - t[window][0]))
+
+
 def figures(corner, folder):
     data = waveform.read_wrdata(folder / "loop.dat", ["ref", "refi", "divck", "vctrl", "supply"])
     t = data["refi"][0]
     ref_edges = waveform.crossings(t, data["refi"][1], corner.vdd / 2, "rise")
     div_edges = waveform.crossings(t, data["divck"][1], corner.vdd / 2, "rise")
     result = lock.lock_figures(ref_edges, div_edges, last=LAST_CYCLES)
-    window = t >= ref_edges[-LAST_CYCLES - 1]
-    supply = -data["supply"][1][window]
-    power = corner.vdd * float(np.trapezoid(supply, t[window]) / (t[window][-1] - t[window][0]))
+    power = mean_power(t, data["supply"][1], corner.vdd, ref_edges[-LAST_CYCLES - 1])
     times, error = lock.phase_error_track(ref_edges, div_edges)
     before = error[(times > SETTLE - 0.2e-6) & (times < SETTLE)]
     return result, power, before, data["vctrl"][1][-1]
@@ -280,9 +314,8 @@ def main():
     print(f"loop: corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, fref"
           f" {corner.fref / 1e6:g} MHz, behaviour for {sorted(stand_ins) or 'no cell'}", flush=True)
     body = netlist(corner, stand_ins)
-    op = operating_point(corner, body, 3, folder)
-    band, vctrl, kvco, final, cpu = tune(corner, body, op, folder)
-    cpu += main_run(corner, body, band, op, vctrl, final, folder)
+    band, vctrl, kvco, final, cpu = tune(corner, body, folder)
+    cpu += main_run(corner, body, band, vctrl, final, folder)
     result, power, before, vctrl_end = figures(corner, folder)
     print(f"band = {band}")
     print(f"vctrl_preset_v = {vctrl:.4f}")

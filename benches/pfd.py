@@ -1,0 +1,175 @@
+"""PFD and pump: dead zone, reset pulse, pump currents"""
+
+import os
+import sys
+
+import numpy as np
+
+import measure
+
+NAMES = ["iprobe", "ref_source", "div_source", "reset_b", "vctrl"]
+WARMUP_CYCLES = 3
+ZERO_PS = 0.5
+SMALL_PS = 200.0
+LARGE_PS = 500.0
+
+
+def nearest_offsets(ref_edges, sig_edges):
+    """Per reference edge, the nearest signal edge on either side minus the reference edge."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    sig_edges = np.asarray(sig_edges, dtype=float)
+    if len(ref_edges) == 0 or len(sig_edges) == 0:
+        raise ValueError("no edges to pair")
+    index = np.clip(np.searchsorted(sig_edges, ref_edges), 1, len(sig_edges) - 1)
+    before = sig_edges[index - 1]
+    after = sig_edges[index]
+    if len(sig_edges) == 1:
+        before = after = np.full_like(ref_edges, sig_edges[0])
+    return np.where(np.abs(after - ref_edges) < np.abs(before - ref_edges), after, before) - ref_edges
+
+
+def integrate(t, y, start, stop):
+    """Integral of y over [start, stop], trapezoidal on the simulator's own time points."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise ValueError(f"window {start:g} to {stop:g} s lies outside the record")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2))
+
+
+def cycle_charges(t, current, ref_edges):
+    """Charge of each reference cycle, taken from half a period before its edge to half after."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if len(ref_edges) < 3:
+        raise ValueError(f"{len(ref_edges)} reference edges, need 3")
+    half = np.median(np.diff(ref_edges)) / 2
+    return np.array([integrate(t, current, edge - half, edge + half) for edge in ref_edges])
+
+
+def pump_response(offsets, charges, warmup=WARMUP_CYCLES):
+    """Offset charge, up and down currents, and each small offset's share of its ideal charge.
+
+    offsets are DIV after REF in seconds per cycle (positive: REF leads, the pump sources).
+    Returns (q0, i_up, i_down, small) with small a list of (offset, gain).
+    """
+    offsets = np.asarray(offsets, dtype=float)[warmup:]
+    charges = np.asarray(charges, dtype=float)[warmup:]
+    if len(offsets) != len(charges):
+        raise ValueError("one charge per offset is needed")
+
+    # charge at zero offset, away from the large offsets' after-effects
+    zero = np.abs(offsets) < ZERO_PS * 1e-12
+    zero[1:] &= np.abs(offsets[:-1]) <= SMALL_PS * 1e-12
+    if np.count_nonzero(zero) < 2:
+        raise ValueError("fewer than two cycles at zero offset")
+    q0 = float(np.mean(charges[zero]))
+
+    # currents from the large offsets
+    up = offsets > LARGE_PS * 1e-12
+    down = offsets < -LARGE_PS * 1e-12
+    if not np.any(up) or not np.any(down):
+        raise ValueError("no large offset of each sign")
+    i_up = float(np.mean((charges[up] - q0) / offsets[up]))
+    i_down = float(np.mean((charges[down] - q0) / offsets[down]))
+    if not (i_up > 0 and i_down > 0):
+        raise ValueError(f"pump currents of the wrong sign: up {i_up:g} A, down {i_down:g} A")
+
+    # share of the ideal charge at small offsets
+    small = []
+    for offset, charge in zip(offsets, charges):
+        if ZERO_PS * 1e-12 <= abs(offset) <= SMALL_PS * 1e-12:
+            current = i_up if offset > 0 else i_down
+            small.append((float(offset), float((charge - q0) / (current * offset))))
+    if not small:
+        raise ValueError("no small offsets")
+    return q0, i_up, i_down, small
+
+
+def small_signal_currents(small, i_up, i_down):
+    """Least-squares slopes of charge against offset over the small offsets of each sign, in A.
+
+    Returns (up, down), both positive for a pump that sources on REF leading.
+    """
+    slopes = []
+    for sign, current in ((1, i_up), (-1, i_down)):
+        offsets = np.array([offset for offset, _ in small if sign * offset > 0])
+        if len(offsets) < 2:
+            raise ValueError("two small offsets of each sign are needed for a slope")
+        charges = np.array([gain * offset * current for offset, gain in small if sign * offset > 0])
+        slopes.append(float(np.sum(offsets * charges) / np.sum(offsets * offsets)))
+    return slopes[0], slopes[1]
+
+
+def dead_zone(small):
+    """Largest |offset| whose charge is below half the ideal charge; 0 when none is."""
+    short = [abs(offset) for offset, gain in small if gain < 0.5]
+    return max(short) if short else 0.0
+
+
+def low_widths(t, v, level):
+    """Widths of the low pulses of v (falling to the next rising crossing)."""
+    falls = measure.waveform.crossings(t, v, level, "fall")
+    rises = measure.waveform.crossings(t, v, level, "rise")
+    widths = []
+    for fall in falls:
+        later = rises[rises > fall]
+        if len(later):
+            widths.append(later[0] - fall)
+    if not widths:
+        raise ValueError("no low pulse")
+    return np.array(widths)
+
+
+def operating_point_failed(log_text):
+    """True when ngspice gave up on the operating point and ran on from a guess."""
+    return "source stepping failed" in log_text.lower()
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    log = os.path.join(folder, "run.log")
+    if os.path.isfile(log):
+        with open(log) as handle:
+            if operating_point_failed(handle.read()):
+                print(f"pfd: the operating point failed; see {log}", file=sys.stderr)
+                return 1
+    path = os.path.join(folder, "pfd_wave.txt")
+    print(f"pfd: reading {path}", flush=True)
+    waves = measure.waveform.read_wrdata(path, NAMES)
+
+    # offsets at the sources, whose falling ramps make the detector's rising edges
+    t, ref = waves["ref_source"]
+    level = (np.max(ref) + np.min(ref)) / 2
+    ref_edges = measure.waveform.crossings(t, ref, level, "fall")
+    div_edges = measure.waveform.crossings(*waves["div_source"], level, "fall")
+    offsets = nearest_offsets(ref_edges, div_edges)
+    print(f"pfd: {len(ref_edges)} comparisons", flush=True)
+
+    # charge per comparison
+    t_probe, current = waves["iprobe"]
+    charges = cycle_charges(t_probe, current, ref_edges)
+    q0, i_up, i_down, small = pump_response(offsets, charges)
+    for offset, gain in small:
+        print(f"pfd: offset {offset * 1e12:+7.2f} ps, {100 * gain:6.1f} % of the ideal charge", flush=True)
+
+    # reset pulse
+    widths = low_widths(*waves["reset_b"], level)
+
+    up, down = small_signal_currents(small, i_up, i_down)
+    print(f"dead_zone_ps = {dead_zone(small) * 1e12:.2f}")
+    print(f"least_gain_pct = {100 * min(gain for _, gain in small):.1f}")
+    print(f"reset_pulse_ps = {np.median(widths) * 1e12:.1f}")
+    print(f"icp_up_ua = {up * 1e6:.2f}")
+    print(f"icp_down_ua = {down * 1e6:.2f}")
+    print(f"mismatch_pct = {200 * (up - down) / (up + down):.2f}")
+    print(f"long_up_ua = {i_up * 1e6:.2f}")
+    print(f"long_down_ua = {i_down * 1e6:.2f}")
+    print(f"offset_charge_fc = {q0 * 1e15:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,101 @@
+pfd dead zone, reset pulse and pump currents
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../spice/rq_bias.spice
+.include ../spice/rq_pfd.spice
+.include ../spice/rq_cp.spice
+.include ../spice/rq_lpf.spice
+
+* timing: reference period, first edge, source edge
+.param tp = {1u/fref_mhz}
+.param t0 = 6n
+.param te = 80p
+
+* supply and bias
+VDD VDD 0 {vdd}
+XBIAS VDD 0 VDD NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT rq_bias
+
+* reference and divided clock, each through a kit inverter
+* After three settling cycles DIV follows REF by 0, +-1, +-2, +-3, 0, +-4, +-5, +-7, 0, +-10,
+* +-20, +-50, 0 and +-1000 ps. The script reads each offset at the sources, whose ramps are
+* exact, because the two inverters are alike and alike loaded.
+VREFS REFS 0 pwl(
++ 0 {vdd} {t0+0*tp-te/2} {vdd} {t0+0*tp+te/2} 0 {t0+0*tp+tp/2-te/2} 0
++ {t0+0*tp+tp/2+te/2} {vdd} {t0+1*tp-te/2} {vdd} {t0+1*tp+te/2} 0 {t0+1*tp+tp/2-te/2} 0
++ {t0+1*tp+tp/2+te/2} {vdd} {t0+2*tp-te/2} {vdd} {t0+2*tp+te/2} 0 {t0+2*tp+tp/2-te/2} 0
++ {t0+2*tp+tp/2+te/2} {vdd} {t0+3*tp-te/2} {vdd} {t0+3*tp+te/2} 0 {t0+3*tp+tp/2-te/2} 0
++ {t0+3*tp+tp/2+te/2} {vdd} {t0+4*tp-te/2} {vdd} {t0+4*tp+te/2} 0 {t0+4*tp+tp/2-te/2} 0
++ {t0+4*tp+tp/2+te/2} {vdd} {t0+5*tp-te/2} {vdd} {t0+5*tp+te/2} 0 {t0+5*tp+tp/2-te/2} 0
++ {t0+5*tp+tp/2+te/2} {vdd} {t0+6*tp-te/2} {vdd} {t0+6*tp+te/2} 0 {t0+6*tp+tp/2-te/2} 0
++ {t0+6*tp+tp/2+te/2} {vdd} {t0+7*tp-te/2} {vdd} {t0+7*tp+te/2} 0 {t0+7*tp+tp/2-te/2} 0
++ {t0+7*tp+tp/2+te/2} {vdd} {t0+8*tp-te/2} {vdd} {t0+8*tp+te/2} 0 {t0+8*tp+tp/2-te/2} 0
++ {t0+8*tp+tp/2+te/2} {vdd} {t0+9*tp-te/2} {vdd} {t0+9*tp+te/2} 0 {t0+9*tp+tp/2-te/2} 0
++ {t0+9*tp+tp/2+te/2} {vdd} {t0+10*tp-te/2} {vdd} {t0+10*tp+te/2} 0 {t0+10*tp+tp/2-te/2} 0
++ {t0+10*tp+tp/2+te/2} {vdd} {t0+11*tp-te/2} {vdd} {t0+11*tp+te/2} 0 {t0+11*tp+tp/2-te/2} 0
++ {t0+11*tp+tp/2+te/2} {vdd} {t0+12*tp-te/2} {vdd} {t0+12*tp+te/2} 0 {t0+12*tp+tp/2-te/2} 0
++ {t0+12*tp+tp/2+te/2} {vdd} {t0+13*tp-te/2} {vdd} {t0+13*tp+te/2} 0 {t0+13*tp+tp/2-te/2} 0
++ {t0+13*tp+tp/2+te/2} {vdd} {t0+14*tp-te/2} {vdd} {t0+14*tp+te/2} 0 {t0+14*tp+tp/2-te/2} 0
++ {t0+14*tp+tp/2+te/2} {vdd} {t0+15*tp-te/2} {vdd} {t0+15*tp+te/2} 0 {t0+15*tp+tp/2-te/2} 0
++ {t0+15*tp+tp/2+te/2} {vdd} {t0+16*tp-te/2} {vdd} {t0+16*tp+te/2} 0 {t0+16*tp+tp/2-te/2} 0
++ {t0+16*tp+tp/2+te/2} {vdd} {t0+17*tp-te/2} {vdd} {t0+17*tp+te/2} 0 {t0+17*tp+tp/2-te/2} 0
++ {t0+17*tp+tp/2+te/2} {vdd} {t0+18*tp-te/2} {vdd} {t0+18*tp+te/2} 0 {t0+18*tp+tp/2-te/2} 0
++ {t0+18*tp+tp/2+te/2} {vdd} {t0+19*tp-te/2} {vdd} {t0+19*tp+te/2} 0 {t0+19*tp+tp/2-te/2} 0
++ {t0+19*tp+tp/2+te/2} {vdd} {t0+20*tp-te/2} {vdd} {t0+20*tp+te/2} 0 {t0+20*tp+tp/2-te/2} 0
++ {t0+20*tp+tp/2+te/2} {vdd} {t0+21*tp-te/2} {vdd} {t0+21*tp+te/2} 0 {t0+21*tp+tp/2-te/2} 0
++ {t0+21*tp+tp/2+te/2} {vdd} {t0+22*tp-te/2} {vdd} {t0+22*tp+te/2} 0 {t0+22*tp+tp/2-te/2} 0
++ {t0+22*tp+tp/2+te/2} {vdd} {t0+23*tp-te/2} {vdd} {t0+23*tp+te/2} 0 {t0+23*tp+tp/2-te/2} 0
++ {t0+23*tp+tp/2+te/2} {vdd} {t0+24*tp-te/2} {vdd} {t0+24*tp+te/2} 0 {t0+24*tp+tp/2-te/2} 0
++ {t0+24*tp+tp/2+te/2} {vdd} {t0+25*tp-te/2} {vdd} {t0+25*tp+te/2} 0 {t0+25*tp+tp/2-te/2} 0
++ {t0+25*tp+tp/2+te/2} {vdd} {t0+26*tp-te/2} {vdd} {t0+26*tp+te/2} 0 {t0+26*tp+tp/2-te/2} 0
++ {t0+26*tp+tp/2+te/2} {vdd})
+VDIVS DIVS 0 pwl(
++ 0 {vdd} {t0+0*tp-te/2} {vdd} {t0+0*tp+te/2} 0 {t0+0*tp+tp/2-te/2} 0
++ {t0+0*tp+tp/2+te/2} {vdd} {t0+1*tp-te/2} {vdd} {t0+1*tp+te/2} 0 {t0+1*tp+tp/2-te/2} 0
++ {t0+1*tp+tp/2+te/2} {vdd} {t0+2*tp-te/2} {vdd} {t0+2*tp+te/2} 0 {t0+2*tp+tp/2-te/2} 0
++ {t0+2*tp+tp/2+te/2} {vdd} {t0+3*tp-te/2} {vdd} {t0+3*tp+te/2} 0 {t0+3*tp+tp/2-te/2} 0
++ {t0+3*tp+tp/2+te/2} {vdd} {t0+4*tp+1p-te/2} {vdd} {t0+4*tp+1p+te/2} 0 {t0+4*tp+tp/2+1p-te/2} 0
++ {t0+4*tp+tp/2+1p+te/2} {vdd} {t0+5*tp-1p-te/2} {vdd} {t0+5*tp-1p+te/2} 0 {t0+5*tp+tp/2-1p-te/2} 0
++ {t0+5*tp+tp/2-1p+te/2} {vdd} {t0+6*tp+2p-te/2} {vdd} {t0+6*tp+2p+te/2} 0 {t0+6*tp+tp/2+2p-te/2} 0
++ {t0+6*tp+tp/2+2p+te/2} {vdd} {t0+7*tp-2p-te/2} {vdd} {t0+7*tp-2p+te/2} 0 {t0+7*tp+tp/2-2p-te/2} 0
++ {t0+7*tp+tp/2-2p+te/2} {vdd} {t0+8*tp+3p-te/2} {vdd} {t0+8*tp+3p+te/2} 0 {t0+8*tp+tp/2+3p-te/2} 0
++ {t0+8*tp+tp/2+3p+te/2} {vdd} {t0+9*tp-3p-te/2} {vdd} {t0+9*tp-3p+te/2} 0 {t0+9*tp+tp/2-3p-te/2} 0
++ {t0+9*tp+tp/2-3p+te/2} {vdd} {t0+10*tp-te/2} {vdd} {t0+10*tp+te/2} 0 {t0+10*tp+tp/2-te/2} 0
++ {t0+10*tp+tp/2+te/2} {vdd} {t0+11*tp+4p-te/2} {vdd} {t0+11*tp+4p+te/2} 0 {t0+11*tp+tp/2+4p-te/2} 0
++ {t0+11*tp+tp/2+4p+te/2} {vdd} {t0+12*tp-4p-te/2} {vdd} {t0+12*tp-4p+te/2} 0 {t0+12*tp+tp/2-4p-te/2} 0
++ {t0+12*tp+tp/2-4p+te/2} {vdd} {t0+13*tp+5p-te/2} {vdd} {t0+13*tp+5p+te/2} 0 {t0+13*tp+tp/2+5p-te/2} 0
++ {t0+13*tp+tp/2+5p+te/2} {vdd} {t0+14*tp-5p-te/2} {vdd} {t0+14*tp-5p+te/2} 0 {t0+14*tp+tp/2-5p-te/2} 0
++ {t0+14*tp+tp/2-5p+te/2} {vdd} {t0+15*tp+7p-te/2} {vdd} {t0+15*tp+7p+te/2} 0 {t0+15*tp+tp/2+7p-te/2} 0
++ {t0+15*tp+tp/2+7p+te/2} {vdd} {t0+16*tp-7p-te/2} {vdd} {t0+16*tp-7p+te/2} 0 {t0+16*tp+tp/2-7p-te/2} 0
++ {t0+16*tp+tp/2-7p+te/2} {vdd} {t0+17*tp-te/2} {vdd} {t0+17*tp+te/2} 0 {t0+17*tp+tp/2-te/2} 0
++ {t0+17*tp+tp/2+te/2} {vdd} {t0+18*tp+10p-te/2} {vdd} {t0+18*tp+10p+te/2} 0 {t0+18*tp+tp/2+10p-te/2} 0
++ {t0+18*tp+tp/2+10p+te/2} {vdd} {t0+19*tp-10p-te/2} {vdd} {t0+19*tp-10p+te/2} 0 {t0+19*tp+tp/2-10p-te/2} 0
++ {t0+19*tp+tp/2-10p+te/2} {vdd} {t0+20*tp+20p-te/2} {vdd} {t0+20*tp+20p+te/2} 0 {t0+20*tp+tp/2+20p-te/2} 0
++ {t0+20*tp+tp/2+20p+te/2} {vdd} {t0+21*tp-20p-te/2} {vdd} {t0+21*tp-20p+te/2} 0 {t0+21*tp+tp/2-20p-te/2} 0
++ {t0+21*tp+tp/2-20p+te/2} {vdd} {t0+22*tp+50p-te/2} {vdd} {t0+22*tp+50p+te/2} 0 {t0+22*tp+tp/2+50p-te/2} 0
++ {t0+22*tp+tp/2+50p+te/2} {vdd} {t0+23*tp-50p-te/2} {vdd} {t0+23*tp-50p+te/2} 0 {t0+23*tp+tp/2-50p-te/2} 0
++ {t0+23*tp+tp/2-50p+te/2} {vdd} {t0+24*tp-te/2} {vdd} {t0+24*tp+te/2} 0 {t0+24*tp+tp/2-te/2} 0
++ {t0+24*tp+tp/2+te/2} {vdd} {t0+25*tp+1000p-te/2} {vdd} {t0+25*tp+1000p+te/2} 0 {t0+25*tp+tp/2+1000p-te/2} 0
++ {t0+25*tp+tp/2+1000p+te/2} {vdd} {t0+26*tp-1000p-te/2} {vdd} {t0+26*tp-1000p+te/2} 0 {t0+26*tp+tp/2-1000p-te/2} 0
++ {t0+26*tp+tp/2-1000p+te/2} {vdd})
+XINR REFS 0 0 VDD VDD REF sky130_fd_sc_hd__inv_1
+XIND DIVS 0 0 VDD VDD DIV sky130_fd_sc_hd__inv_1
+
+* detector, pump at 70 uA, filter
+XPFD VDD 0 REF DIV UP UPB DN DNB rq_pfd
+XCP VDD 0 UP UPB DN DNB OUT NB_CP VMID 0 VDD VDD 0 rq_cp
+* current probe of 0 V, a measurement only
+VPROBE OUT VCTRL 0
+XLPF VCTRL 0 rq_lpf
+
+* start the filter at the window centre
+.ic v(VCTRL)=0.95 v(XLPF.NZ)=0.95
+
+* A charge of 0.07 fC per 1 ps step must stand out of the integration error, hence the tight
+* relative tolerance.
+.options reltol=1e-5
+
+.control
+tran 1p 300n 0 50p
+wrdata pfd_wave.txt i(vprobe) v(REFS) v(DIVS) v(XPFD.RB) v(VCTRL)
+.endc
+.end

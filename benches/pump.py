@@ -1,0 +1,351 @@
+"""Reference spur of the locked PFD, pump and filter"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+import pfd
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+KIT_CELLS = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+KIT_MODELS = KIT / "libs.tech" / "combined" / "sky130.lib.spice"
+CELLS = ["rq_bias", "rq_coil", "rq_qvco", "rq_buf", "rq_div2", "rq_divdummy", "rq_pfd", "rq_cp",
+         "rq_lpf"]
+RATIO = 32
+PROBE_BAND = 3
+BAND_STEP = 0.03
+STEP_V = 0.05
+STEPS_PER_CYCLE = 50
+RIPPLE_STEPS_PER_CYCLE = 20
+QVCO_RUN_S = 10e-9
+QVCO_SETTLE_S = 6e-9
+SETTLE_CYCLES = 4
+MEASURE_CYCLES = 3
+OFFSET_S = 300e-12
+EDGE_S = 80e-12
+
+
+class Corner:
+    def __init__(self):
+        try:
+            self.name = os.environ.get("SIGNOFF_CORNER", "tt")
+            self.process = os.environ.get("SIGNOFF_PROCESS", "tt")
+            self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+            self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+            self.fref = float(os.environ.get("SIGNOFF_FREF_MHZ", "100")) * 1e6
+        except ValueError as error:
+            raise SystemExit(f"pump: a corner setting is not a number: {error}")
+        self.target = RATIO * self.fref
+        self.tref = 1.0 / self.fref
+
+
+def subcircuits(text):
+    """Map each subcircuit name in a netlist text to its lines."""
+    found, current, lines = {}, None, []
+    for line in text.splitlines():
+        head = line.split()
+        if head and head[0].lower() == ".subckt":
+            current, lines = head[1], [line]
+        elif current is not None:
+            lines.append(line)
+            if head and head[0].lower() == ".ends":
+                found[current] = "\n".join(lines)
+                current = None
+    return found
+
+
+def netlist(corner):
+    """Models and cells from signoff, or from the kit and spice/ for a hand run."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    cells_file = os.environ.get("SIGNOFF_NETLIST")
+    if header and cells_file:
+        lines = [f".include {header}"]
+        cells = Path(cells_file).read_text()
+        lines.append(f".include {cells_file}")
+    else:
+        lines = [f".lib {KIT_MODELS} {corner.process}", f".temp {corner.temp:g}"]
+        cells = "\n".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in CELLS)
+        lines.append(cells)
+    lines.append(f".param vdd={corner.vdd:g}")
+
+    # kit cells that the cells use and do not bring
+    used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", cells)) | {"sky130_fd_sc_hd__inv_1"}
+    library = subcircuits(KIT_CELLS.read_text())
+    missing = sorted(used - set(subcircuits(cells)))
+    absent = [name for name in missing if name not in library]
+    if absent:
+        raise SystemExit(f"pump: kit cells not found in {KIT_CELLS}: {absent}")
+    lines.extend(library[name] for name in missing)
+    return "\n".join(lines)
+
+
+def oscillator(corner, band):
+    """Bias, the QVCO with its coils and every next stage, and its band at CMOS levels."""
+    bits = ["VDD" if (band >> k) & 1 else "0" for k in range(3)]
+    return "\n".join([
+        "* supply and bias",
+        f"VDD VDD 0 {corner.vdd:g}",
+        "XBIAS VDD 0 VDD NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT rq_bias",
+        "* oscillator, band tied at CMOS levels",
+        f"XVCO VDD 0 IP IN QP QN VCTRL {bits[0]} {bits[1]} {bits[2]} VDD NB_TAIL VB_VAR VPTAT rq_qvco",
+        "XLI IP IN VDD rq_coil",
+        "XLQ QP QN VDD rq_coil",
+        "* next stages: four buffers into 20 fF, the divider and its dummy",
+        "XB0 VDD 0 IP IN CK0 VB_BUF NB_CML rq_buf",
+        "XB180 VDD 0 IN IP CK180 VB_BUF NB_CML rq_buf",
+        "XB90 VDD 0 QP QN CK90 VB_BUF NB_CML rq_buf",
+        "XB270 VDD 0 QN QP CK270 VB_BUF NB_CML rq_buf",
+        "XC0 CK0 0 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15",
+        "XC90 CK90 0 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15",
+        "XC180 CK180 0 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15",
+        "XC270 CK270 0 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15",
+        "XD2 VDD 0 IP IN DIV2 VB_DIV NB_CML rq_div2",
+        "XDD VDD 0 QP QN VB_DIV NB_CML rq_divdummy",
+        "XL16 DIV2 0 0 VDD VDD DIVL sky130_fd_sc_hd__inv_1",
+        "* top-level wire loads",
+        "CW1 DIV2 0 10f",
+        "CW2 VCTRL 0 40f",
+        "* start both tanks with a coil current, so a run skips the growth from rest",
+        f".ic v(IP)={corner.vdd + 0.05:g} v(IN)={corner.vdd - 0.05:g}"
+        f" v(QP)={corner.vdd + 0.05:g} v(QN)={corner.vdd - 0.05:g}",
+    ])
+
+
+def tuning_deck(corner, band):
+    """Two short runs with VCTRL held at VMID - STEP_V and VMID + STEP_V through 0.4 kOhm."""
+    step = 1.0 / (STEPS_PER_CYCLE * corner.target)
+    body = [
+        f"pump tuning runs, band {band:03b}",
+        netlist(corner),
+        oscillator(corner, band),
+        "* control voltage through 0.4 kOhm of kit resistor",
+        "VCTL CTLS 0 0.95",
+        "XRC CTLS VCTRL 0 sky130_fd_pr__res_high_po w=2 l=1.5",
+        ".control",
+        "op",
+        "let centre = v(vmid)",
+        "set centre = $&centre",
+        "echo \"vmid = $centre\"",
+    ]
+    for index, sign in enumerate((-1, 1)):
+        body += [
+            f"let level = $centre + ({sign * STEP_V:g})",
+            "alter vctl dc = $&level",
+            f"tran {step:.4e} {QVCO_RUN_S:.4e} 0 {step:.4e}",
+            f"wrdata tune_{index} v(ip) v(in) v(vctrl)",
+        ]
+    body += [".endc", ".end"]
+    return "\n".join(body) + "\n"
+
+
+def clock_source(corner, name, node, offsets):
+    """Piecewise-linear clock: a rising edge at (k + 1) Tref + offsets[k], 50 % duty, real edges."""
+    points = [(0.0, 0.0)]
+    for k, offset in enumerate(offsets):
+        rise = (k + 1) * corner.tref + offset
+        fall = rise + corner.tref / 2
+        points += [(rise - EDGE_S / 2, 0.0), (rise + EDGE_S / 2, corner.vdd),
+                   (fall - EDGE_S / 2, corner.vdd), (fall + EDGE_S / 2, 0.0)]
+    text = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+    return f"{name} {node} 0 pwl({text})"
+
+
+def ripple_deck(corner, band, vmid):
+    """Locked PFD, pump and filter into the running QVCO, then two long UPs and two long DNs.
+
+    The oscillator is only the load here, so it runs at 20 steps a cycle against the tuning
+    runs' 50.
+    """
+    step = 1.0 / (RIPPLE_STEPS_PER_CYCLE * corner.target)
+    aligned = [0.0] * (SETTLE_CYCLES + MEASURE_CYCLES)
+    ref = clock_source(corner, "VREFS", "REFS", aligned + [0.0] * 5)
+    div = clock_source(corner, "VDIVS", "DIVS", aligned + [OFFSET_S, -OFFSET_S] * 2 + [0.0])
+    stop = (len(aligned) + 6) * corner.tref
+    return "\n".join([
+        f"pump ripple run, band {band:03b}",
+        netlist(corner),
+        oscillator(corner, band),
+        "* reference and divided clock, aligned, each through a kit inverter",
+        ref,
+        div,
+        "XINR REFS 0 0 VDD VDD REFIN sky130_fd_sc_hd__inv_1",
+        "XIND DIVS 0 0 VDD VDD DIVIN sky130_fd_sc_hd__inv_1",
+        "XINR2 REFIN 0 0 VDD VDD REF sky130_fd_sc_hd__inv_1",
+        "XIND2 DIVIN 0 0 VDD VDD DIV sky130_fd_sc_hd__inv_1",
+        "* detector, pump at 70 uA, filter; the probe is 0 V, a measurement only",
+        "XPFD VDD 0 REF DIV UP UPB DN DNB rq_pfd",
+        "XCP VDD 0 UP UPB DN DNB OUT NB_CP VMID 0 VDD VDD 0 rq_cp",
+        "VPROBE OUT VCTRL 0",
+        "XLPF VCTRL 0 rq_lpf",
+        f".ic v(VCTRL)={vmid:.4f} v(XLPF.NZ)={vmid:.4f}",
+        ".control",
+        f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+        "wrdata ripple i(vprobe) v(vctrl) v(refs)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def run(folder, name, text):
+    """One ngspice run on one thread; its CPU seconds."""
+    init = folder / ".spiceinit"
+    present = init.read_text() if init.exists() else ""
+    if "num_threads" not in present:
+        init.write_text(present + "set num_threads=1\n")
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    print(f"pump: running {name}", flush=True)
+    before = os.times()
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    after = os.times()
+    if done.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|timestep too small"
+                                         r"|source stepping failed",
+                                         done.stdout + done.stderr, re.M | re.I):
+        raise SystemExit(f"pump: ngspice failed in {name}; see {folder / (name + '.log')}")
+    return done.stdout, (after.children_user + after.children_system
+                         - before.children_user - before.children_system)
+
+
+def printed_value(text, name):
+    """The number that a run echoed as 'name = number'."""
+    match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+    if not match:
+        raise SystemExit(f"pump: the run printed no {name}")
+    return float(match.group(1))
+
+
+def tank_frequency(path):
+    """Frequency of the I tank's differential voltage after it settled."""
+    waves = measure.waveform.read_wrdata(path, ["ip", "in", "vctrl"])
+    t, ip = waves["ip"]
+    return measure.waveform.frequency(t, ip - waves["in"][1], 0.0, QVCO_SETTLE_S)
+
+
+def nearest_band(band, frequency, target, step=BAND_STEP):
+    """The band code whose f(VMID) lies nearest target, from one band's f(VMID) and the step.
+
+    A higher code is a lower band, each about `step` below the one before.
+    """
+    if not (frequency > 0 and target > 0 and 0 < step < 1):
+        raise ValueError("frequencies must be positive and the step a fraction")
+    shift = round(math.log(frequency / target) / -math.log(1 - step))
+    return min(7, max(0, band + shift))
+
+
+def gain(frequencies, levels):
+    """Kvco in Hz/V from two (frequency, control voltage) runs."""
+    (f0, f1), (v0, v1) = frequencies, levels
+    if not abs(v1 - v0) > 1e-3:
+        raise ValueError("the two control voltages are not apart")
+    return (f1 - f0) / (v1 - v0)
+
+
+def window(t, v, start, stop):
+    """The samples from the last one at or before start to the first at or after stop."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise ValueError(f"window {start:g} to {stop:g} s lies outside the record")
+    first = np.searchsorted(t, start, side="right") - 1
+    last = np.searchsorted(t, stop, side="left")
+    if last - first < 10:
+        raise ValueError(f"fewer than 10 samples between {start:g} s and {stop:g} s")
+    return t[first:last + 1], v[first:last + 1]
+
+
+def ripple_amplitude(t, v, fref, start, stop):
+    """Peak amplitude in V of the tone at fref in v between start and stop.
+
+    A quadratic fit is taken out first: VCTRL still relaxes from the oscillator's start, slowly
+    beside a reference period.
+    """
+    ts, vs = window(t, v, start, stop)
+    trend = np.polyval(np.polyfit(ts - start, vs, 2), ts - start)
+    return measure.spur.tone_amplitude(ts, vs - trend, fref, start)
+
+
+def offset_currents(locked, offset_charges, offset):
+    """Locked charge per cycle, and the up and down currents from cycles offset by +-offset.
+
+    offset_charges holds the cycles +offset, -offset, +offset, -offset in that order.
+    """
+    locked = np.asarray(locked, dtype=float)
+    offset_charges = np.asarray(offset_charges, dtype=float)
+    if len(locked) < 1 or len(offset_charges) != 4 or not offset > 0:
+        raise ValueError("need locked cycles, four offset cycles and a positive offset")
+    q0 = float(np.mean(locked))
+    up = float((np.mean(offset_charges[0::2]) - q0) / offset)
+    down = float((q0 - np.mean(offset_charges[1::2])) / offset)
+    if not (up > 0 and down > 0):
+        raise ValueError(f"pump currents of the wrong sign: up {up:g} A, down {down:g} A")
+    return q0, up, down
+
+
+def main():
+    corner = Corner()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/pump")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"pump: corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, "
+          f"fref {corner.fref / 1e6:g} MHz", flush=True)
+    cpu = 0.0
+
+    # tuning around VMID in the probe band, then in the band nearest the target
+    band = PROBE_BAND
+    tried = {}
+    while band not in tried:
+        text, seconds = run(folder, f"tune_band{band}", tuning_deck(corner, band))
+        cpu += seconds
+        vmid = printed_value(text, "vmid")
+        frequencies = [tank_frequency(folder / f"tune_{k}") for k in (0, 1)]
+        tried[band] = (vmid, frequencies)
+        centre = math.sqrt(frequencies[0] * frequencies[1])
+        print(f"pump: band {band:03b} runs at {centre / 1e9:.4f} GHz at VMID {vmid:.3f} V", flush=True)
+        band = nearest_band(band, centre, corner.target)
+    band = min(tried, key=lambda code: abs(math.log(math.sqrt(tried[code][1][0] * tried[code][1][1])
+                                                    / corner.target)))
+    vmid, frequencies = tried[band]
+    kvco = gain(frequencies, (vmid - STEP_V, vmid + STEP_V))
+    if not kvco > 0:
+        raise SystemExit(f"pump: Kvco of {kvco:g} Hz/V; the oscillator does not tune up")
+
+    # locked ripple and the pump currents
+    text, seconds = run(folder, "ripple", ripple_deck(corner, band, vmid))
+    cpu += seconds
+    waves = measure.waveform.read_wrdata(folder / "ripple", ["iprobe", "vctrl", "refs"])
+    t, refs = waves["refs"]
+    edges = measure.waveform.crossings(t, refs, corner.vdd / 2, "rise")
+    expected = SETTLE_CYCLES + MEASURE_CYCLES + 5
+    if len(edges) != expected:
+        raise SystemExit(f"pump: {len(edges)} reference edges, expected {expected}")
+    start = edges[SETTLE_CYCLES] - corner.tref / 2
+    stop = start + MEASURE_CYCLES * corner.tref
+    ripple = ripple_amplitude(*waves["vctrl"], corner.fref, start, stop)
+
+    # currents from the offset cycles against the locked ones
+    charges = pfd.cycle_charges(*waves["iprobe"], edges)
+    q0, up, down = offset_currents(charges[SETTLE_CYCLES:SETTLE_CYCLES + MEASURE_CYCLES],
+                                   charges[-5:-1], OFFSET_S)
+
+    spur = measure.spur.fm_spur_dbc(ripple, kvco, corner.fref)
+    print(f"pump: locked at band {band:03b}, ngspice CPU {cpu:.0f} s", flush=True)
+    print(f"band_code = {band}")
+    print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
+    print(f"ripple_mv = {ripple * 1e3:.4f}")
+    print(f"icp_up_ua = {up * 1e6:.2f}")
+    print(f"icp_down_ua = {down * 1e6:.2f}")
+    print(f"mismatch_pct = {200 * (up - down) / (up + down):.2f}")
+    print(f"locked_charge_fc = {q0 * 1e15:.3f}")
+    print(f"spur_dbc = {spur:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,103 @@
+"""Loop bench helpers"""
+
+import math
+
+import numpy as np
+import pytest
+
+import loop
+
+
+def rising_mid_points(pwl):
+    values = [float(x) for x in pwl.split()]
+    points = list(zip(values[0::2], values[1::2]))
+    edges = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v0 == 0.0 and v1 > 0.0:
+            edges.append(0.5 * (t0 + t1))
+    return np.array(edges)
+
+
+@pytest.fixture
+def corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_FREF_MHZ", "100")
+    return loop.Corner()
+
+
+def test_reference_edges_follow_the_first_edge(corner):
+    print("checking reference edge times")
+    edges = rising_mid_points(loop.reference_source(corner, 33.3e-9, 200e-9))
+    expected = 3.3e-9 + 10e-9 * np.arange(len(edges)) + 25e-12
+    assert len(edges) == 20
+    assert np.allclose(edges, expected, atol=1e-15)
+
+
+def test_reference_step_is_a_delay(corner):
+    print("checking the reference step's sign")
+    plain = rising_mid_points(loop.reference_source(corner, 3.3e-9, 200e-9))
+    stepped = rising_mid_points(loop.reference_source(corner, 3.3e-9, 200e-9, 100e-9, 0.5e-9))
+    late = plain >= 100e-9
+    assert np.allclose(stepped[~late], plain[~late], atol=1e-15)
+    assert np.allclose(stepped[late] - plain[late], 0.5e-9, atol=1e-15)
+
+
+def test_reference_never_starts_high(corner):
+    print("checking the reference's first level")
+    values = [float(x) for x in loop.reference_source(corner, 0.01e-9, 50e-9).split()]
+    assert values[:2] == [0.0, 0.0]
+    assert rising_mid_points(loop.reference_source(corner, 0.01e-9, 50e-9))[0] > 10e-9
+
+
+def test_q_coil_current_lags_i(corner):
+    print("checking the preset coil current")
+    op = {"xpll.ip": 1.8, "xpll.in": 1.8, "xpll.qp": 1.8, "xpll.qn": 1.8, "xpll.vctrl": 0.9,
+          "xpll.xlpf.nz": 0.9, "xpll.vmid": 0.95}
+    lines, current = loop.initial_conditions(op, corner, 0.7, 0.5)
+    expected = -2 * 0.5 / (2 * math.pi * 3.2e9 * 2e-9)
+    assert current == pytest.approx(expected, rel=1e-9)
+    assert ".ic v(xpll.ip)=2.3" in lines
+    assert ".ic v(xpll.in)=1.3" in lines
+    assert ".ic v(xpll.xlpf.nz)=0.7" in lines
+    assert ".ic v(xpll.qp)=1.8" in lines
+
+
+def test_mean_power_known_answer():
+    print("checking the power average")
+    t = np.linspace(0, 100e-9, 1001)
+    current = np.where(t < 50e-9, -1e-3, -10e-3)
+    assert loop.mean_power(t, current, 1.8, 50e-9) == pytest.approx(18e-3, rel=1e-3)
+    assert loop.mean_power(t, current, 1.8, 0.0) == pytest.approx(9.9e-3, rel=2e-2)
+
+
+def test_mean_power_needs_samples():
+    print("checking an empty power window")
+    with pytest.raises(ValueError):
+        loop.mean_power(np.array([0.0, 1e-9]), np.array([-1e-3, -1e-3]), 1.8, 2e-9)
+
+
+def test_subcircuits_and_missing_kit_cell():
+    print("checking the netlist helpers")
+    text = ".subckt a x y\nR1 x y 1k\n.ends a\n.subckt b x\nX1 x a\n.ends b\n"
+    found = loop.subcircuits(text)
+    assert sorted(found) == ["a", "b"]
+    assert found["a"].splitlines()[1] == "R1 x y 1k"
+    assert loop.kit_cells_for(text) == ""
+    assert ".subckt sky130_fd_sc_hd__inv_2" in loop.kit_cells_for("X1 a 0 0 v v y sky130_fd_sc_hd__inv_2")
+    with pytest.raises(SystemExit):
+        loop.kit_cells_for("X1 a b sky130_fd_sc_hd__nokit_9")
+
+
+def test_longest_high_run_counts_consecutive_samples():
+    import acquire
+
+    print("checking the synchroniser's view of the monitor")
+    t = np.linspace(0, 100e-9, 10001)
+    level = np.where((t > 20e-9) & (t < 45e-9), 1.8, 0.0)
+    edges = np.arange(2e-9, 100e-9, 10e-9)
+    assert acquire.longest_high_run(t, level, edges, 0.9) == 3
+    assert acquire.longest_high_run(t, 1.8 - level, edges, 0.9) == 5
+    with pytest.raises(ValueError):
+        acquire.longest_high_run(t, level, np.array([]), 0.9)
+    with pytest.raises(ValueError):
+        acquire.longest_high_run(t, level, np.array([150e-9]), 0.9)

@@ -1,0 +1,259 @@
+"""Tests of the pfd and pump bench measurements"""
+
+import math
+
+import numpy as np
+import pytest
+
+import pfd
+import pump
+
+PS = 1e-12
+UA = 1e-6
+TREF = 10e-9
+
+
+# pairing and integration
+
+def test_nearest_offsets_takes_either_side():
+    ref = np.array([10e-9, 20e-9, 30e-9])
+    div = np.array([10e-9 + 3 * PS, 20e-9 - 5 * PS, 30e-9])
+    assert np.allclose(pfd.nearest_offsets(ref, div), [3 * PS, -5 * PS, 0.0])
+
+
+def test_nearest_offsets_needs_edges():
+    with pytest.raises(ValueError):
+        pfd.nearest_offsets([1e-9], [])
+
+
+def test_integrate_counts_a_rectangle():
+    t = np.linspace(0, 10e-9, 1001)
+    i = np.where((t > 2e-9) & (t < 4e-9), 70 * UA, 0.0)
+    assert pfd.integrate(t, i, 0.0, 10e-9) == pytest.approx(140e-15, rel=0.01)
+    assert pfd.integrate(t, i, 3e-9, 10e-9) == pytest.approx(70e-15, rel=0.02)
+
+
+def test_integrate_refuses_a_window_outside_the_record():
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(ValueError):
+        pfd.integrate(t, np.zeros_like(t), -1e-9, 5e-9)
+
+
+def pulse_train(charges, width=200 * PS):
+    """A current record with one rectangular pulse of the given charge after each edge."""
+    edges = TREF * (1 + np.arange(len(charges)))
+    t = np.linspace(0, TREF * (len(charges) + 1), 40001 * (len(charges) + 1) // 4)
+    i = np.zeros_like(t)
+    for edge, charge in zip(edges, charges):
+        inside = (t >= edge + 1e-9) & (t < edge + 1e-9 + width)
+        i[inside] = charge / width
+    return t, i, edges
+
+
+def test_cycle_charges_finds_each_pulse():
+    t, i, edges = pulse_train([5e-15, -3e-15, 20e-15])
+    charges = pfd.cycle_charges(t, i, edges)
+    assert np.allclose(charges, [5e-15, -3e-15, 20e-15], rtol=0.02)
+
+
+def test_cycle_charges_needs_three_edges():
+    with pytest.raises(ValueError):
+        pfd.cycle_charges([0, 1e-9, 2e-9], [0, 0, 0], [1e-9])
+
+
+# pump response and dead zone
+
+def response(offsets, i_up=70 * UA, i_down=60 * UA, q0=-2e-15, dead=0.0):
+    """Charges of an ideal pump that answers nothing below `dead` seconds."""
+    charges = []
+    for offset in offsets:
+        effective = 0.0 if abs(offset) < dead else offset
+        charges.append(q0 + effective * (i_up if offset > 0 else i_down))
+    return np.array(charges)
+
+
+SCHEDULE = np.array([0, 0, 0, 0, 1, -1, 2, -2, 3, -3, 0, 5, -5, 10, -10, 0, 1000, -1000]) * PS
+
+
+def test_pump_response_reads_both_currents_and_the_offset_charge():
+    q0, i_up, i_down, small = pfd.pump_response(SCHEDULE, response(SCHEDULE))
+    assert q0 == pytest.approx(-2e-15)
+    assert i_up == pytest.approx(70 * UA)
+    assert i_down == pytest.approx(60 * UA)
+    assert all(gain == pytest.approx(1.0) for _, gain in small)
+
+
+def test_pump_response_keeps_up_and_down_apart_in_either_order():
+    _, i_up, i_down, _ = pfd.pump_response(SCHEDULE, response(SCHEDULE, 55 * UA, 90 * UA))
+    assert (i_up, i_down) == (pytest.approx(55 * UA), pytest.approx(90 * UA))
+
+
+def test_pump_response_refuses_a_reversed_pump():
+    charges = response(SCHEDULE, i_up=-70 * UA, i_down=-70 * UA)
+    with pytest.raises(ValueError):
+        pfd.pump_response(SCHEDULE, charges)
+
+
+def test_pump_response_needs_zero_offsets():
+    offsets = SCHEDULE.copy()
+    offsets[np.abs(offsets) < 0.5 * PS] = 7 * PS
+    with pytest.raises(ValueError):
+        pfd.pump_response(offsets, response(offsets))
+
+
+def test_dead_zone_of_an_ideal_pump_is_zero():
+    *_, small = pfd.pump_response(SCHEDULE, response(SCHEDULE))
+    assert pfd.dead_zone(small) == 0.0
+
+
+def test_dead_zone_finds_the_largest_short_answer():
+    *_, small = pfd.pump_response(SCHEDULE, response(SCHEDULE, dead=4 * PS))
+    assert pfd.dead_zone(small) == pytest.approx(3 * PS)
+
+
+def test_dead_zone_does_not_depend_on_the_order():
+    small = [(5 * PS, 1.0), (-3 * PS, 0.2), (2 * PS, 0.1), (-1 * PS, 0.45)]
+    assert pfd.dead_zone(small) == pytest.approx(3 * PS)
+    assert pfd.dead_zone(small[::-1]) == pytest.approx(3 * PS)
+
+
+def test_dead_zone_takes_half_as_the_bar():
+    assert pfd.dead_zone([(2 * PS, 0.49)]) == pytest.approx(2 * PS)
+    assert pfd.dead_zone([(2 * PS, 0.51)]) == 0.0
+
+
+def test_small_signal_currents_are_the_slopes_of_each_side():
+    *_, small = pfd.pump_response(SCHEDULE, response(SCHEDULE, 70 * UA, 35 * UA))
+    up, down = pfd.small_signal_currents(small, 70 * UA, 35 * UA)
+    assert up == pytest.approx(70 * UA)
+    assert down == pytest.approx(35 * UA)
+
+
+def test_low_widths_of_a_reset_pulse():
+    t = np.linspace(0, 10e-9, 100001)
+    v = np.where((t > 2e-9) & (t < 2e-9 + 220 * PS), 0.0, 1.8)
+    v = np.where((t > 6e-9) & (t < 6e-9 + 110 * PS), 0.0, v)
+    assert np.allclose(pfd.low_widths(t, v, 0.9), [220 * PS, 110 * PS], atol=0.5 * PS)
+
+
+def test_low_widths_needs_a_pulse():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        pfd.low_widths(t, np.full_like(t, 1.8), 0.9)
+
+
+# pump bench: band, gain, ripple
+
+def test_nearest_band_moves_one_code_per_step():
+    target = 3.2e9
+    assert pump.nearest_band(3, target, target) == 3
+    assert pump.nearest_band(3, target * 1.03, target) == 4
+    assert pump.nearest_band(3, target / 1.03 / 1.03, target) == 1
+
+
+def test_nearest_band_stays_in_the_bank():
+    assert pump.nearest_band(3, 5e9, 3.2e9) == 7
+    assert pump.nearest_band(3, 2e9, 3.2e9) == 0
+
+
+def test_gain_is_the_slope_in_either_order():
+    assert pump.gain((3.17e9, 3.19e9), (0.9, 1.0)) == pytest.approx(200e6)
+    assert pump.gain((3.19e9, 3.17e9), (1.0, 0.9)) == pytest.approx(200e6)
+    assert pump.gain((3.19e9, 3.17e9), (0.9, 1.0)) == pytest.approx(-200e6)
+
+
+def test_gain_needs_two_control_voltages():
+    with pytest.raises(ValueError):
+        pump.gain((3.17e9, 3.19e9), (0.95, 0.95))
+
+
+def ripple_record(amplitude, fref=100e6):
+    """VCTRL with a tone at fref, a relaxing drift and the carrier's feedthrough."""
+    t = np.linspace(0, 120e-9, 240001)
+    v = (0.95 + 0.02 * np.exp(-t / 50e-9) + amplitude * np.sin(2 * math.pi * fref * t + 0.3)
+         + 2e-3 * np.sin(2 * math.pi * 3.2e9 * t) + 2e-3 * np.sin(2 * math.pi * 12.8e9 * t))
+    return t, v
+
+
+def test_ripple_amplitude_reads_the_tone_through_drift_and_carrier():
+    t, v = ripple_record(0.4e-3)
+    assert pump.ripple_amplitude(t, v, 100e6, 40e-9, 80e-9) == pytest.approx(0.4e-3, rel=0.05)
+    t, v = ripple_record(0.8e-3)
+    assert pump.ripple_amplitude(t, v, 100e6, 40e-9, 80e-9) == pytest.approx(0.8e-3, rel=0.05)
+
+
+def test_ripple_amplitude_refuses_a_window_outside_the_record():
+    t, v = ripple_record(0.4e-3)
+    with pytest.raises(ValueError):
+        pump.ripple_amplitude(t, v, 100e6, 100e-9, 140e-9)
+
+
+def test_printed_value_reads_an_echo():
+    assert pump.printed_value("x\nvmid = 9.504e-01\n", "vmid") == pytest.approx(0.9504)
+    with pytest.raises(SystemExit):
+        pump.printed_value("vmid is 0.95\n", "vmid")
+
+
+def test_clock_source_puts_each_edge_at_its_offset():
+    class Corner:
+        tref = TREF
+        vdd = 1.8
+    line = pump.clock_source(Corner(), "VREFS", "REFS", [0.0, 30 * PS, -30 * PS])
+    values = [float(x) for x in line[line.index("(") + 1:line.rindex(")")].split()]
+    t, v = np.array(values[0::2]), np.array(values[1::2])
+    rises = t[1:][(v[:-1] < 0.9) & (v[1:] >= 0.9)]
+    falls = t[1:][(v[:-1] >= 0.9) & (v[1:] < 0.9)]
+    edges = (rises + t[:-1][(v[:-1] < 0.9) & (v[1:] >= 0.9)]) / 2
+    assert np.allclose(edges, [TREF, 2 * TREF + 30 * PS, 3 * TREF - 30 * PS], atol=0.01 * PS)
+    assert len(falls) == 3
+
+
+def test_tank_frequency_of_a_known_sine(tmp_path):
+    t = np.linspace(0, 10e-9, 20001)
+    ip = 1.8 + 0.3 * np.sin(2 * math.pi * 3.2e9 * t)
+    vn = 1.8 - 0.3 * np.sin(2 * math.pi * 3.2e9 * t)
+    path = tmp_path / "tune_0"
+    np.savetxt(path, np.column_stack([t, ip, t, vn, t, np.full_like(t, 0.95)]))
+    assert pump.tank_frequency(path) == pytest.approx(3.2e9, rel=1e-3)
+
+
+def test_tank_frequency_refuses_a_garbled_file(tmp_path):
+    path = tmp_path / "tune_0"
+    path.write_text("0 1.8 0 1.8\nnot numbers\n")
+    with pytest.raises(ValueError):
+        pump.tank_frequency(path)
+    with pytest.raises(ValueError):
+        pump.tank_frequency(tmp_path / "absent")
+
+
+def test_pfd_script_fails_on_a_missing_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        pfd.main()
+
+
+def test_offset_currents_keeps_up_and_down_apart():
+    locked = [-1.5e-15, -1.5e-15]
+    offsets = [-1.5e-15 + 70 * UA * 300 * PS, -1.5e-15 - 50 * UA * 300 * PS] * 2
+    q0, up, down = pump.offset_currents(locked, offsets, 300 * PS)
+    assert q0 == pytest.approx(-1.5e-15)
+    assert (up, down) == (pytest.approx(70 * UA), pytest.approx(50 * UA))
+
+
+def test_offset_currents_refuses_a_reversed_pump_and_short_input():
+    offsets = [-21e-15, 21e-15] * 2
+    with pytest.raises(ValueError):
+        pump.offset_currents([0.0], offsets, 300 * PS)
+    with pytest.raises(ValueError):
+        pump.offset_currents([0.0], offsets[:3], 300 * PS)
+
+
+def test_a_failed_operating_point_is_caught():
+    assert pfd.operating_point_failed("Note: Starting source stepping\nWarning: source stepping failed\n")
+    assert not pfd.operating_point_failed("Note: Starting dynamic gmin stepping\nNo. of Data Rows : 10\n")
+
+
+def test_pfd_script_fails_after_a_failed_operating_point(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pfd.main() == 1
