@@ -31,6 +31,7 @@ def main():
     parser = argparse.ArgumentParser(description="start TRACK with the divided clock early")
     parser.add_argument("--early-ns", type=float, default=7.0, help="divided clock ahead of REF")
     parser.add_argument("--stop-us", type=float, default=0.4)
+    parser.add_argument("--band", type=int, help="band code held from the search (default: tuned)")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/acquire"))
     arguments = parser.parse_args()
     folder = Path(arguments.folder).resolve()
@@ -38,9 +39,17 @@ def main():
     corner = loop.Corner()
     print(f"acquire: corner {corner.name}, divided clock {arguments.early_ns:g} ns early", flush=True)
 
-    # tune, then start with the reference late
+    # tune, or take the search's band with VCTRL left at VMID by HOLD
     body = loop.netlist(corner, set())
-    band, vctrl, kvco, final, _ = loop.tune(corner, body, folder)
+    if arguments.band is None:
+        band, vctrl, kvco, final, _ = loop.tune(corner, body, folder)
+    else:
+        band = arguments.band
+        vctrl = loop.operating_point(corner, body, band, 0, folder)["xpll.vmid"]
+        final = loop.pre_run(corner, body, band, vctrl, folder, f"band{band}_vmid")
+        print(f"acquire: band {band} at VMID runs {final[0] / corner.target - 1:+.2%} from 32 fref")
+
+    # start with the reference late
     op = loop.operating_point(corner, body, band, 1, folder)
     _, amplitude, div_edges, buffer_delay, _ = final
     ic_lines, coil_current = loop.initial_conditions(op, corner, vctrl, amplitude)

@@ -14,7 +14,7 @@ XRBN CKN VB_DIV VSS sky130_fd_pr__res_high_po w=1 l=30
 * master latch, tracks while CKP high
 * The hold pairs are wider than the track pairs. With the kit's low resistors at slow and hot,
 * equal pairs left too little regeneration and the latches only followed the clock.
-XMT1 S1 NB_CML VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT1 S1 NB_CML VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=9 mult=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMK1 T1 CKP S1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMK2 H1 CKN S1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMD1 MN QN T1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -26,7 +26,7 @@ XRL1 VDD MP VSS sky130_fd_pr__res_high_po w=1 l=6
 XRL2 VDD MN VSS sky130_fd_pr__res_high_po w=1 l=6
 
 * slave latch, tracks while CKN high
-XMT2 S2 NB_CML VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT2 S2 NB_CML VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=9 mult=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMK3 T2 CKN S2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMK4 H2 CKP S2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMD3 QN MP T2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -47,7 +47,7 @@ XRAN AN VB_DIV VSS sky130_fd_pr__res_high_po w=0.35 l=40
 * steer 300 uA into a mirror load
 * A fully switched pair swings its output over most of the supply at every corner, which a
 * self-biased inverter cannot do at slow and cold.
-XMCT SC NB_CML VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCT SC NB_CML VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCP BP AP SC VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMCN BN AN SC VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMLN BN BN VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -1,0 +1,68 @@
+"""Tuning curves plot"""
+
+import argparse
+import glob
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+import qvco_tune
+from measure import waveform
+
+RUNS = "build/signoff/rhizo_quad.sim.qvco_tune/spec/qvco_tune/tt"
+
+
+def read_bands(folder):
+    """{code: [(vctrl, frequency), ...]} from the tuning runs in folder."""
+    bands = {}
+    for path in sorted(glob.glob(os.path.join(folder, "tune_*"))):
+        code, _ = qvco_tune.parse_name(path)
+        data = waveform.read_wrdata(path, ["ip", "in", "vctrl"])
+        t, ip = data["ip"]
+        frequency = qvco_tune.run_frequency(t, ip - data["in"][1])
+        vctrl = float(np.mean(data["vctrl"][1][t >= qvco_tune.SETTLE_S]))
+        bands.setdefault(code, []).append((vctrl, frequency))
+    if sorted(bands) != list(range(8)):
+        raise ValueError(f"{folder}: bands {sorted(bands)} found, need 0 to 7")
+    return bands
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("runs", nargs="?", default=RUNS, help="folder of the qvco_tune runs at tt")
+    parser.add_argument("--out", default="doc/plots/tuning_tt.png")
+    arguments = parser.parse_args()
+
+    # read the runs
+    print(f"plot_tuning: reading {arguments.runs}")
+    bands = read_bands(arguments.runs)
+
+    # draw each band
+    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    for code, points in sorted(bands.items()):
+        vctrl, frequency = zip(*sorted(points))
+        axes.plot(vctrl, np.array(frequency) / 1e9, marker="o", markersize=3, label=f"B = {code:03b}")
+    axes.axhspan(3.136, 3.264, color="0.85", zorder=0, label="lock range")
+    axes.set_xlabel("VCTRL (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title("QVCO tuning, tt, 1.8 V, 27 C (schematic)", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=6, ncol=3, loc="upper left")
+    figure.tight_layout()
+    os.makedirs(os.path.dirname(arguments.out) or ".", exist_ok=True)
+    figure.savefig(arguments.out)
+    print(f"plot_tuning: wrote {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except ValueError as error:
+        print(f"plot_tuning: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,141 @@
+"""QVCO quadrature and coupling figures"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from measure import waveform
+
+START_S = 16e-9
+NAMES = [
+    "ip", "in", "qp", "qn", "ck0", "ck90", "ck180", "ck270",
+    "gip", "gin", "gqp", "gqn", "sip", "sin", "sqp", "sqn",
+]
+
+
+def spacings(first, second, third, fourth, t, level, start):
+    """Delays, in degrees, from each signal's rising edge to the next's, the fourth to the first."""
+    ring = [first, second, third, fourth, first]
+    return [waveform.lag_deg(t, a, b, level, start) for a, b in zip(ring[:-1], ring[1:])]
+
+
+def quadrature_error(values):
+    """Largest |spacing - 90| of four phase spacings in degrees."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != (4,) or not np.all(np.isfinite(values)):
+        raise ValueError(f"need four finite spacings, not {values}")
+    return float(np.max(np.abs(values - 90.0)))
+
+
+def phasor(t, v, frequency, start):
+    """Complex amplitude of the tone at frequency over the whole periods after start."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    periods = math.floor((t[-1] - start) * frequency * (1 + 1e-12))
+    if start < t[0] or periods < 1:
+        raise ValueError(f"no whole period of {frequency:g} Hz after {start:g} s")
+    count = 64 * periods
+    grid = start + np.arange(count) / (64 * frequency)
+    return 2.0 / count * np.sum(np.interp(grid, t, v) * np.exp(-2j * math.pi * frequency * grid))
+
+
+def coupling(gate, cross, quad, source):
+    """Embedded phase shift phi in degrees and coupling ratio m of one core, from phasors.
+
+    gate, cross, quad and source are the fundamental phasors of the core's differential gate
+    voltage, the two tank voltages coupled to its gates (its own tank, inverted, through CCC and
+    the other core's through CQC) and its differential source voltage. The gate voltage is split
+    into real shares of the cross and the quadrature input; m is the quadrature share over the
+    cross share, each weighted by its input's amplitude. The source node is capacitive only (CS,
+    the MOS part and the tails' junctions), so the drain current leads the source voltage by
+    90 deg; phi is then how far the drain current leads the gate voltage: 90 deg plus the phase
+    of the source voltage against the gate voltage.
+    """
+    matrix = np.array([[cross.real, quad.real], [cross.imag, quad.imag]])
+    if abs(np.linalg.det(matrix)) < 1e-6 * abs(cross) * abs(quad):
+        raise ValueError("the cross and quadrature inputs are in phase, so the gate drive cannot be split")
+    share_cross, share_quad = np.linalg.solve(matrix, [gate.real, gate.imag])
+    if not share_cross > 0:
+        raise ValueError(f"the cross share of the gate drive is {share_cross:.3f}, not positive")
+    m = share_quad * abs(quad) / (share_cross * abs(cross))
+    phi = 90.0 + math.degrees(np.angle(source / gate))
+    return phi, m
+
+
+def margin(phi, m):
+    """sin(2 phi) - m: positive where I leading Q is the only stable mode."""
+    return math.sin(math.radians(2 * phi)) - m
+
+
+def peak_stress(data, start):
+    """Largest |Vds| and |Vgd| of the four core devices after start."""
+    t = data["ip"][0]
+    keep = t >= start
+    vds = vgd = 0.0
+    for drain, gate, source in (("ip", "gip", "sip"), ("in", "gin", "sin"), ("qp", "gqp", "sqp"), ("qn", "gqn", "sqn")):
+        vd = data[drain][1][keep]
+        vds = max(vds, float(np.max(np.abs(vd - data[source][1][keep]))))
+        vgd = max(vgd, float(np.max(np.abs(data[gate][1][keep] - vd))))
+    return vds, vgd
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        print("qvco_quad: SIGNOFF_VDD is not set to a number", file=sys.stderr)
+        return 1
+    data = waveform.read_wrdata(os.path.join(folder, "quad"), NAMES)
+    t = data["ip"][0]
+    if t[-1] < START_S + 3e-9:
+        raise ValueError(f"the run ends at {t[-1]:g} s, before the reading window")
+
+    # tank phases from the differential voltages
+    i = data["ip"][1] - data["in"][1]
+    q = data["qp"][1] - data["qn"][1]
+    frequency = waveform.frequency(t, i, 0.0, START_S)
+    tank = spacings(i, q, -i, -q, t, 0.0, START_S)
+    print(f"qvco_quad: {frequency / 1e9:.4f} GHz, tank spacings " + " ".join(f"{s:.2f}" for s in tank))
+    print(f"quad_err_deg = {quadrature_error(tank):.3f}")
+
+    # buffer outputs
+    outputs = [data[name][1] for name in ("ck0", "ck90", "ck180", "ck270")]
+    out = spacings(*outputs, t, vdd / 2, START_S)
+    print("qvco_quad: output spacings " + " ".join(f"{s:.2f}" for s in out))
+    print(f"out_err_deg = {quadrature_error(out):.3f}")
+
+    # coupling in each core
+    def tone(v):
+        return phasor(t, v, frequency, START_S)
+
+    vi, vq = tone(i), tone(q)
+    results = []
+    for core, gate, source, cross, quad in (
+        ("I", data["gip"][1] - data["gin"][1], data["sip"][1] - data["sin"][1], -vi, -vq),
+        ("Q", data["gqp"][1] - data["gqn"][1], data["sqp"][1] - data["sqn"][1], -vq, vi),
+    ):
+        phi, m = coupling(tone(gate), cross, quad, tone(source))
+        results.append((phi, m))
+        print(f"qvco_quad: core {core} phi {phi:.2f} deg, m {m:.3f}, margin {margin(phi, m):.3f}")
+    print(f"phi_deg = {np.mean([phi for phi, _ in results]):.2f}")
+    print(f"m = {np.mean([m for _, m in results]):.3f}")
+    print(f"coupling_margin = {min(margin(phi, m) for phi, m in results):.3f}")
+
+    # amplitude and device stress
+    print(f"f_ghz = {frequency / 1e9:.4f}")
+    print(f"amplitude_v = {abs(vi) / 2:.3f}")
+    vds, vgd = peak_stress(data, START_S)
+    print(f"vds_peak_v = {vds:.3f}")
+    print(f"vgd_peak_v = {vgd:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except ValueError as error:
+        print(f"qvco_quad: {error}", file=sys.stderr)
+        sys.exit(1)

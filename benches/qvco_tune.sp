@@ -1,0 +1,116 @@
+Rhizo-Quad QVCO tuning bench
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/rq_bias.spice
+.include ../spice/rq_coil.spice
+.include ../spice/rq_qvco.spice
+.include ../spice/rq_buf.spice
+.include ../spice/rq_div2.spice
+.include ../spice/rq_divdummy.spice
+
+.csparam vdd = {vdd}
+.option method=trap
+
+* supply
+VDD VDD 0 {vdd}
+
+* enable and band code through 1.3 kOhm of kit resistor
+VEN ENS 0 {vdd}
+XREN ENS EN 0 sky130_fd_pr__res_high_po w=1 l=3
+VB0 B0S 0 0
+VB1 B1S 0 0
+VB2 B2S 0 0
+XRB0 B0S B0 0 sky130_fd_pr__res_high_po w=1 l=3
+XRB1 B1S B1 0 sky130_fd_pr__res_high_po w=1 l=3
+XRB2 B2S B2 0 sky130_fd_pr__res_high_po w=1 l=3
+
+* control voltage through 0.4 kOhm of kit resistor, with an ammeter for the step
+VCTL CTLS 0 pulse(0.95 0.95 8n 100p 100p 1 2)
+VMC CTLS CTLM 0
+XRC CTLM VCTRL 0 sky130_fd_pr__res_high_po w=2 l=1.5
+
+* bias
+XBIAS VDD 0 EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT rq_bias
+
+* oscillator and its coils
+XVCO VDD 0 IP IN QP QN VCTRL B0 B1 B2 EN NB_TAIL VB_VAR VPTAT rq_qvco
+XLI IP IN VDD rq_coil
+XLQ QP QN VDD rq_coil
+
+* next stages: four buffers into 20 fF, the divider on I and its dummy on Q
+XB0 VDD 0 IP IN CK0 VB_BUF NB_CML rq_buf
+XB180 VDD 0 IN IP CK180 VB_BUF NB_CML rq_buf
+XB90 VDD 0 QP QN CK90 VB_BUF NB_CML rq_buf
+XB270 VDD 0 QN QP CK270 VB_BUF NB_CML rq_buf
+XC0 CK0 0 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+XC90 CK90 0 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+XC180 CK180 0 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+XC270 CK270 0 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+XD2 VDD 0 IP IN DIV2 VB_DIV NB_CML rq_div2
+XDD VDD 0 QP QN VB_DIV NB_CML rq_divdummy
+* the TSPC chain's first clock input
+XL16 DIV2 0 0 VDD VDD DIVL sky130_fd_sc_hd__inv_1
+
+* top-level wire loads
+CW1 DIV2 0 10f
+CW2 VCTRL 0 40f
+
+* start both tanks with a coil current, so the run skips the growth from rest
+.ic v(IP)={vdd+0.05} v(IN)={vdd-0.05} v(QP)={vdd+0.05} v(QN)={vdd-0.05}
+.save v(ip) v(in) v(vctrl) v(vmid) i(vmc)
+
+.control
+* control window and its centre from the bias
+op
+let vcentre = v(vmid)
+let vlow = 0.5
+let vhigh = vdd - 0.45
+let quarter = (vlow + vcentre) / 2
+let threequarter = (vcentre + vhigh) / 2
+set points = ( $&vlow $&quarter $&vcentre $&threequarter $&vhigh )
+set centre = $&vcentre
+echo "qvco_tune: window $&vlow to $&vhigh V, centre $&vcentre V"
+
+* each band at the window's ends and centre, the middle bands at five points
+* A list variable's index counts from 1.
+* A run is 10 ns at 50 steps a cycle; the frequency is read over its last 4 ns.
+foreach b2 0 1
+  foreach b1 0 1
+    foreach b0 0 1
+      let level0 = $b0 * vdd
+      let level1 = $b1 * vdd
+      let level2 = $b2 * vdd
+      alter vb0 dc = $&level0
+      alter vb1 dc = $&level1
+      alter vb2 dc = $&level2
+      let code = 4 * $b2 + 2 * $b1 + $b0
+      let step = 1 / (50 * (3.9e9 - 0.12e9 * code))
+      set tstep = $&step
+      set indices = ( 1 3 5 )
+      if code = 3 | code = 4
+        set indices = ( 1 2 3 4 5 )
+      end
+      foreach k $indices
+        set vc = $points[$k]
+        alter @vctl[pulse] = [ $vc $vc 8n 100p 100p 1 2 ]
+        echo "qvco_tune: band $b2$b1$b0 at $vc V"
+        tran $tstep 10n 0 $tstep
+        wrdata tune_{$b2}{$b1}{$b0}_{$k} v(ip) v(in) v(vctrl)
+      end
+    end
+  end
+end
+
+* VCTRL capacitance: a 50 mV step at 8 ns in band 011 at the centre
+alter vb0 dc = $&vdd
+alter vb1 dc = $&vdd
+alter vb2 dc = 0
+let vstep = $centre + 0.05
+alter @vctl[pulse] = [ $centre $&vstep 8n 100p 100p 1 2 ]
+let step = 1 / (50 * 3.5e9)
+set tstep = $&step
+echo "qvco_tune: 50 mV step on VCTRL"
+tran $tstep 18n 0 $tstep
+wrdata step_011 v(ip) v(in) v(vctrl) i(vmc)
+rusage time
+.endc
+.end

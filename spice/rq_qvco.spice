@@ -1,0 +1,297 @@
+* rq_qvco capacitive-coupled quadrature VCO
+
+* Capacitance per tank node, highest band (B = 000), VCTRL = VDD - 0.45 V, tt:
+*   core devices and coupling capacitors   0.50 pF
+*   coupled loads (two buffers, divider)   0.10 pF
+*   varactor minimum                       0.19 pF
+*   bank off-state                         0.25 pF
+*   coil                                   0.05 pF
+*   wiring                                 0.05 pF
+*   fixed tank capacitor                   0.72 pF
+*   total                                  1.86 pF  (limit 2.18 pF)
+* The coils are outside: X IP IN VDD rq_coil and X QP QN VDD rq_coil.
+* A kit device repeated with m= also carries mult=, which its mismatch is scaled by.
+
+.subckt rq_qvco VDD VSS IP IN QP QN VCTRL B0 B1 B2 EN NB_TAIL VB_VAR VPTAT
+
+* enable inverter
+XENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* tail gate switch, pulled to VSS when EN is low
+XTGN NB_TAIL EN NTG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTGP NB_TAIL ENB NTG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTGD NTG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* band-switched tail segments
+XGP0 NTG BD0 NTG0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGD0 NTG0 BN0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGP1 NTG BD1 NTG1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGD1 NTG1 BN1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGP2 NTG BD2 NTG2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGD2 NTG2 BN2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* core gate bias: 0.78 VDD keeps 0.5 V on the tails at the bottom of the swing
+XRGT VDD VGB VSS sky130_fd_pr__res_high_po w=1 l=60
+XRGB VGB VSS VSS sky130_fd_pr__res_high_po w=1 l=210
+XCGB VGB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* bank drivers
+XBP0 BN0 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBN0 BN0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDP0 BD0 BN0 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDN0 BD0 BN0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBP1 BN1 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBN1 BN1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDP1 BD1 BN1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDN1 BD1 BN1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBP2 BN2 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBN2 BN2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDP2 BD2 BN2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDN2 BD2 BN2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* MOS capacitor bias, 0.77 VPTAT: the steep part of its C-V curve
+XRPT VPTAT VPT2 VSS sky130_fd_pr__res_high_po w=1 l=92
+XRPB VPT2 VSS VSS sky130_fd_pr__res_high_po w=1 l=310
+XCPT VPT2 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* lower varactor slice bias, 0.83 VB_VAR (0.3 V below it)
+XRVT VB_VAR VBV2 VSS sky130_fd_pr__res_high_po w=1 l=92
+XRVB VBV2 VSS VSS sky130_fd_pr__res_high_po w=1 l=440
+XCVB VBV2 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* core I: 120 um, so gm stays above 2 w CS when hot in the lowest band
+XMIP IP GIP SIP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=24 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMIN IN GIN SIN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=24 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* tails: 50 x 25 uA fixed, 10, 20 and 40 x 25 uA with B0..B2 (1.25 mA at B = 000, 3.0 mA at 111)
+XTIP SIP NTG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=50 m=50 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTIP0 SIP NTG0 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTIP1 SIP NTG1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=20 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTIP2 SIP NTG2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=40 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTIN SIN NTG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=50 m=50 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTIN0 SIN NTG0 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTIN1 SIN NTG1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=20 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTIN2 SIN NTG2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=40 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* cross coupling 0.52 pF and quadrature coupling 0.31 pF: m = 0.6
+XCCIP IN GIP sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCCIN IP GIN sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCQIP QN GIP sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+XCQIN QP GIN sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+XRGIP GIP VGB VSS sky130_fd_pr__res_high_po w=1 l=60
+XRGIN GIN VGB VSS sky130_fd_pr__res_high_po w=1 l=60
+
+* source capacitor, MOS part: grows with VPTAT as the coil's Q falls with temperature
+XCMIP SIP MIP sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XMCIP VSS MIP VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 mult=10 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRMIP MIP VPT2 VSS sky130_fd_pr__res_high_po w=1 l=120
+XCMIN SIN MIN sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XMCIN VSS MIN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 mult=10 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRMIN MIN VPT2 VSS sky130_fd_pr__res_high_po w=1 l=120
+
+* source capacitor, MIM part: 0.15 pF steps with B, so 2 w CS Rp holds across the bands
+XKIP0 SIP KAI0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XKIN0 SIN KBI0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XKSI0 KAI0 BD0 KBI0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKAI0 KAI0 BN0 VSS sky130_fd_pr__res_high_po w=1 l=150
+XKBI0 KBI0 BN0 VSS sky130_fd_pr__res_high_po w=1 l=150
+XKIP1 SIP KAI1 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mult=2 m=2
+XKIN1 SIN KBI1 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mult=2 m=2
+XKSI1 KAI1 BD1 KBI1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKAI1 KAI1 BN1 VSS sky130_fd_pr__res_high_po w=1 l=150
+XKBI1 KBI1 BN1 VSS sky130_fd_pr__res_high_po w=1 l=150
+XKIP2 SIP KAI2 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mult=4 m=4
+XKIN2 SIN KBI2 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mult=4 m=4
+XKSI2 KAI2 BD2 KBI2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKAI2 KAI2 BN2 VSS sky130_fd_pr__res_high_po w=1 l=150
+XKBI2 KBI2 BN2 VSS sky130_fd_pr__res_high_po w=1 l=150
+
+* fixed tank capacitor
+XFIP IP VSS sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
+XFIN IN VSS sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
+
+* coarse bank: 0.18 pF steps, switch 73 um per step for Q 60
+XBIP0 IP BAI0 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XBIN0 IN BBI0 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XSI0 BAI0 BD0 BBI0 VSS sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 mult=17 m=17 ad=1.247 as=1.247 pd=9.18 ps=9.18
+XRAI0 BAI0 BN0 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRBI0 BBI0 BN0 VSS sky130_fd_pr__res_high_po w=1 l=150
+XBIP1 IP BAI1 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4 mult=2 m=2
+XBIN1 IN BBI1 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4 mult=2 m=2
+XSI1 BAI1 BD1 BBI1 VSS sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 mult=34 m=34 ad=1.247 as=1.247 pd=9.18 ps=9.18
+XRAI1 BAI1 BN1 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRBI1 BBI1 BN1 VSS sky130_fd_pr__res_high_po w=1 l=150
+XBIP2 IP BAI2 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4 mult=4 m=4
+XBIN2 IN BBI2 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4 mult=4 m=4
+XSI2 BAI2 BD2 BBI2 VSS sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 mult=68 m=68 ad=1.247 as=1.247 pd=9.18 ps=9.18
+XRAI2 BAI2 BN2 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRBI2 BBI2 BN2 VSS sky130_fd_pr__res_high_po w=1 l=150
+
+* varactors: two slices 0.3 V apart, AC-coupled, channel on VCTRL
+XCVIP1 IP VIP1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XVIP1 VCTRL VIP1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=19 m=19 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVIP1 VIP1 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=120
+XCVIP2 IP VIP2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XVIP2 VCTRL VIP2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=19 m=19 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVIP2 VIP2 VBV2 VSS sky130_fd_pr__res_high_po w=1 l=120
+XCVIN1 IN VIN1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XVIN1 VCTRL VIN1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=19 m=19 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVIN1 VIN1 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=120
+XCVIN2 IN VIN2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XVIN2 VCTRL VIN2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=19 m=19 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVIN2 VIN2 VBV2 VSS sky130_fd_pr__res_high_po w=1 l=120
+
+* core Q: 120 um, so gm stays above 2 w CS when hot in the lowest band
+XMQP QP GQP SQP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=24 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMQN QN GQN SQN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=24 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* tails: 50 x 25 uA fixed, 10, 20 and 40 x 25 uA with B0..B2 (1.25 mA at B = 000, 3.0 mA at 111)
+XTQP SQP NTG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=50 m=50 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTQP0 SQP NTG0 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTQP1 SQP NTG1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=20 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTQP2 SQP NTG2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=40 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTQN SQN NTG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=50 m=50 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTQN0 SQN NTG0 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTQN1 SQN NTG1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=20 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTQN2 SQN NTG2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=40 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* cross coupling 0.52 pF and quadrature coupling 0.31 pF: m = 0.6
+XCCQP QN GQP sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCCQN QP GQN sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCQQP IP GQP sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+XCQQN IN GQN sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+XRGQP GQP VGB VSS sky130_fd_pr__res_high_po w=1 l=60
+XRGQN GQN VGB VSS sky130_fd_pr__res_high_po w=1 l=60
+
+* source capacitor, MOS part: grows with VPTAT as the coil's Q falls with temperature
+XCMQP SQP MQP sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XMCQP VSS MQP VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 mult=10 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRMQP MQP VPT2 VSS sky130_fd_pr__res_high_po w=1 l=120
+XCMQN SQN MQN sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XMCQN VSS MQN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 mult=10 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRMQN MQN VPT2 VSS sky130_fd_pr__res_high_po w=1 l=120
+
+* source capacitor, MIM part: 0.15 pF steps with B, so 2 w CS Rp holds across the bands
+XKQP0 SQP KAQ0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XKQN0 SQN KBQ0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XKSQ0 KAQ0 BD0 KBQ0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKAQ0 KAQ0 BN0 VSS sky130_fd_pr__res_high_po w=1 l=150
+XKBQ0 KBQ0 BN0 VSS sky130_fd_pr__res_high_po w=1 l=150
+XKQP1 SQP KAQ1 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mult=2 m=2
+XKQN1 SQN KBQ1 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mult=2 m=2
+XKSQ1 KAQ1 BD1 KBQ1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKAQ1 KAQ1 BN1 VSS sky130_fd_pr__res_high_po w=1 l=150
+XKBQ1 KBQ1 BN1 VSS sky130_fd_pr__res_high_po w=1 l=150
+XKQP2 SQP KAQ2 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mult=4 m=4
+XKQN2 SQN KBQ2 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mult=4 m=4
+XKSQ2 KAQ2 BD2 KBQ2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKAQ2 KAQ2 BN2 VSS sky130_fd_pr__res_high_po w=1 l=150
+XKBQ2 KBQ2 BN2 VSS sky130_fd_pr__res_high_po w=1 l=150
+
+* fixed tank capacitor
+XFQP QP VSS sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
+XFQN QN VSS sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
+
+* coarse bank: 0.18 pF steps, switch 73 um per step for Q 60
+XBQP0 QP BAQ0 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XBQN0 QN BBQ0 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XSQ0 BAQ0 BD0 BBQ0 VSS sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 mult=17 m=17 ad=1.247 as=1.247 pd=9.18 ps=9.18
+XRAQ0 BAQ0 BN0 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRBQ0 BBQ0 BN0 VSS sky130_fd_pr__res_high_po w=1 l=150
+XBQP1 QP BAQ1 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4 mult=2 m=2
+XBQN1 QN BBQ1 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4 mult=2 m=2
+XSQ1 BAQ1 BD1 BBQ1 VSS sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 mult=34 m=34 ad=1.247 as=1.247 pd=9.18 ps=9.18
+XRAQ1 BAQ1 BN1 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRBQ1 BBQ1 BN1 VSS sky130_fd_pr__res_high_po w=1 l=150
+XBQP2 QP BAQ2 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4 mult=4 m=4
+XBQN2 QN BBQ2 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4 mult=4 m=4
+XSQ2 BAQ2 BD2 BBQ2 VSS sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 mult=68 m=68 ad=1.247 as=1.247 pd=9.18 ps=9.18
+XRAQ2 BAQ2 BN2 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRBQ2 BBQ2 BN2 VSS sky130_fd_pr__res_high_po w=1 l=150
+
+* varactors: two slices 0.3 V apart, AC-coupled, channel on VCTRL
+XCVQP1 QP VQP1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XVQP1 VCTRL VQP1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=19 m=19 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVQP1 VQP1 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=120
+XCVQP2 QP VQP2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XVQP2 VCTRL VQP2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=19 m=19 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVQP2 VQP2 VBV2 VSS sky130_fd_pr__res_high_po w=1 l=120
+XCVQN1 QN VQN1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XVQN1 VCTRL VQN1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=19 m=19 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVQN1 VQN1 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=120
+XCVQN2 QN VQN2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XVQN2 VCTRL VQN2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=19 m=19 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVQN2 VQN2 VBV2 VSS sky130_fd_pr__res_high_po w=1 l=120
+
+* wire load estimates
+CW1 IP VSS 50f
+CW2 IN VSS 50f
+CW3 QP VSS 50f
+CW4 QN VSS 50f
+CW5 GIP VSS 8f
+CW6 SIP VSS 10f
+CW7 MIP VSS 4f
+CW8 BAI0 VSS 3f
+CW9 KAI0 VSS 2f
+CW10 BAI1 VSS 3f
+CW11 KAI1 VSS 2f
+CW12 BAI2 VSS 3f
+CW13 KAI2 VSS 2f
+CW14 VIP1 VSS 3f
+CW15 VIP2 VSS 3f
+CW16 GIN VSS 8f
+CW17 SIN VSS 10f
+CW18 MIN VSS 4f
+CW19 BBI0 VSS 3f
+CW20 KBI0 VSS 2f
+CW21 BBI1 VSS 3f
+CW22 KBI1 VSS 2f
+CW23 BBI2 VSS 3f
+CW24 KBI2 VSS 2f
+CW25 VIN1 VSS 3f
+CW26 VIN2 VSS 3f
+CW27 GQP VSS 8f
+CW28 SQP VSS 10f
+CW29 MQP VSS 4f
+CW30 BAQ0 VSS 3f
+CW31 KAQ0 VSS 2f
+CW32 BAQ1 VSS 3f
+CW33 KAQ1 VSS 2f
+CW34 BAQ2 VSS 3f
+CW35 KAQ2 VSS 2f
+CW36 VQP1 VSS 3f
+CW37 VQP2 VSS 3f
+CW38 GQN VSS 8f
+CW39 SQN VSS 10f
+CW40 MQN VSS 4f
+CW41 BBQ0 VSS 3f
+CW42 KBQ0 VSS 2f
+CW43 BBQ1 VSS 3f
+CW44 KBQ1 VSS 2f
+CW45 BBQ2 VSS 3f
+CW46 KBQ2 VSS 2f
+CW47 VQN1 VSS 3f
+CW48 VQN2 VSS 3f
+CW49 ENB VSS 2f
+CW50 NTG VSS 20f
+CW51 VGB VSS 10f
+CW52 VBV2 VSS 10f
+CW53 VCTRL VSS 20f
+CW54 VPTAT VSS 10f
+CW55 VPT2 VSS 10f
+CW56 NB_TAIL VSS 5f
+CW57 VB_VAR VSS 10f
+CW58 EN VSS 2f
+CW59 NTG0 VSS 8f
+CW60 BN0 VSS 10f
+CW61 BD0 VSS 15f
+CW62 B0 VSS 3f
+CW63 NTG1 VSS 8f
+CW64 BN1 VSS 10f
+CW65 BD1 VSS 15f
+CW66 B1 VSS 3f
+CW67 NTG2 VSS 8f
+CW68 BN2 VSS 10f
+CW69 BD2 VSS 15f
+CW70 B2 VSS 3f
+.ends rq_qvco

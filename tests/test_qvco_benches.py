@@ -1,0 +1,226 @@
+"""Tests of the QVCO tuning and quadrature measurements"""
+
+import math
+
+import numpy as np
+import pytest
+
+import qvco_quad
+import qvco_tune
+
+F0 = 3.2e9
+
+
+def tone(t, frequency=F0, degrees=0.0, amplitude=1.0, offset=0.0):
+    return offset + amplitude * np.cos(2 * math.pi * frequency * t - math.radians(degrees))
+
+
+def grid(stop=12e-9, steps_per_cycle=200, frequency=F0):
+    return np.arange(0.0, stop, 1.0 / (steps_per_cycle * frequency))
+
+
+# tuning runs
+
+
+def test_run_names_give_band_and_point():
+    print("checking tuning run names")
+    assert qvco_tune.parse_name("/x/tune_011_3") == (3, 3)
+    assert qvco_tune.parse_name("tune_110_5") == (6, 5)
+    for name in ("tune_011_6", "tune_11_3", "tune_011_0", "step_011", "tune_012_1"):
+        with pytest.raises(ValueError):
+            qvco_tune.parse_name(name)
+
+
+def test_run_frequency_reads_the_tone():
+    print("checking the frequency of a run")
+    t = grid(10e-9, 50)
+    assert qvco_tune.run_frequency(t, tone(t)) == pytest.approx(F0, rel=1e-4)
+    assert qvco_tune.run_frequency(t, tone(t, F0 / 2)) == pytest.approx(F0 / 2, rel=1e-4)
+
+
+def test_run_frequency_refuses_a_short_run():
+    print("checking that a run stopped early fails")
+    t = grid(7e-9, 50)
+    with pytest.raises(ValueError):
+        qvco_tune.run_frequency(t, tone(t))
+
+
+def test_overlap_is_a_share_of_the_narrower_band():
+    print("checking band overlap")
+    # band 0 spans 3.50 to 3.70, band 1 spans 3.40 to 3.60 (narrower 0.2): overlap 0.1 / 0.2
+    limits = {0: (3.50e9, 3.70e9), 1: (3.40e9, 3.60e9)}
+    assert qvco_tune.overlaps_pct(limits)[(0, 1)] == pytest.approx(50.0)
+
+    # a narrower upper band sets the share
+    limits = {0: (3.50e9, 3.60e9), 1: (3.30e9, 3.55e9)}
+    assert qvco_tune.overlaps_pct(limits)[(0, 1)] == pytest.approx(50.0)
+
+    # a gap is negative
+    limits = {0: (3.50e9, 3.70e9), 1: (3.30e9, 3.45e9)}
+    assert qvco_tune.overlaps_pct(limits)[(0, 1)] == pytest.approx(-100 * 0.05 / 0.15)
+
+
+def test_least_overlap_is_found_in_either_order():
+    print("checking the least overlap over three bands")
+    low_first = {0: (3.50e9, 3.70e9), 1: (3.40e9, 3.60e9), 2: (3.30e9, 3.45e9)}
+    low_last = {0: (3.50e9, 3.70e9), 1: (3.45e9, 3.60e9), 2: (3.30e9, 3.50e9)}
+    assert min(qvco_tune.overlaps_pct(low_first).values()) == pytest.approx(100 * 0.05 / 0.15)
+    assert min(qvco_tune.overlaps_pct(low_last).values()) == pytest.approx(100 * 0.05 / 0.15)
+    assert qvco_tune.overlaps_pct(low_last)[(0, 1)] == pytest.approx(100 * 0.10 / 0.15)
+
+
+def test_overlap_refuses_missing_or_flat_bands():
+    print("checking that a missing or flat band fails")
+    with pytest.raises(ValueError):
+        qvco_tune.overlaps_pct({0: (3.5e9, 3.7e9), 2: (3.3e9, 3.5e9)})
+    with pytest.raises(ValueError):
+        qvco_tune.overlaps_pct({0: (3.5e9, 3.7e9)})
+    with pytest.raises(ValueError):
+        qvco_tune.overlaps_pct({0: (3.5e9, 3.7e9), 1: (3.4e9, 3.4e9)})
+
+
+def test_slopes_follow_the_control_voltage():
+    print("checking Kvco between points")
+    points = [(0.95, 3.20e9), (0.5, 3.10e9), (1.35, 3.26e9)]
+    gains = qvco_tune.slopes(points)
+    assert gains[0] == pytest.approx(0.10e9 / 0.45)
+    assert gains[1] == pytest.approx(0.06e9 / 0.40)
+
+    # a falling curve gives a negative gain
+    assert qvco_tune.slopes([(0.5, 3.2e9), (1.0, 3.1e9)])[0] == pytest.approx(-0.2e9)
+    with pytest.raises(ValueError):
+        qvco_tune.slopes([(0.95, 3.2e9), (0.95, 3.3e9)])
+
+
+def test_step_capacitance_of_a_known_rc():
+    print("checking the VCTRL capacitance from a step")
+    capacitance, resistance, step = 3e-12, 400.0, 0.02
+    t = np.arange(0.0, 18e-9, 2e-12)
+    after = np.clip(t - qvco_tune.STEP_AT_S, 0.0, None)
+    voltage = 0.95 + np.where(t >= qvco_tune.STEP_AT_S, step * (1 - np.exp(-after / (resistance * capacitance))), 0.0)
+    current = np.where(t >= qvco_tune.STEP_AT_S, step / resistance * np.exp(-after / (resistance * capacitance)), 0.0)
+
+    # a standing current and ripple at twice the tank frequency must not count
+    current = current + 2e-6 + 1e-5 * np.sin(2 * math.pi * 2 * F0 * t)
+    assert qvco_tune.step_capacitance(t, current, voltage) == pytest.approx(capacitance, rel=0.02)
+
+    # the current's sign is the charge's sign
+    assert qvco_tune.step_capacitance(t, -current, voltage) < 0
+
+
+def test_step_capacitance_refuses_a_record_without_the_step():
+    print("checking that a record without a step fails")
+    t = np.arange(0.0, 18e-9, 2e-12)
+    with pytest.raises(ValueError):
+        qvco_tune.step_capacitance(t, np.zeros_like(t), np.full_like(t, 0.95))
+    short = t[t < 9e-9]
+    with pytest.raises(ValueError):
+        qvco_tune.step_capacitance(short, np.zeros_like(short), short)
+
+
+def test_tune_main_fails_on_a_missing_run(tmp_path, monkeypatch):
+    print("checking that the tuning script fails without its runs")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FREF_MHZ", "100")
+    assert qvco_tune.main() == 1
+
+
+def test_tune_main_fails_on_a_garbled_run(tmp_path, monkeypatch):
+    print("checking that the tuning script fails on a garbled run")
+    (tmp_path / "tune_000_1").write_text("0 1.8 0 1.8\nnot numbers\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FREF_MHZ", "100")
+    with pytest.raises(ValueError):
+        qvco_tune.main()
+
+
+# quadrature and coupling
+
+
+def test_quadrature_error_picks_the_worst_in_either_order():
+    print("checking the worst spacing")
+    assert qvco_quad.quadrature_error([90.5, 88.0, 91.0, 90.5]) == pytest.approx(2.0)
+    assert qvco_quad.quadrature_error([90.5, 91.0, 88.0, 90.5]) == pytest.approx(2.0)
+    assert qvco_quad.quadrature_error([92.5, 89.0, 89.0, 89.5]) == pytest.approx(2.5)
+    with pytest.raises(ValueError):
+        qvco_quad.quadrature_error([90.0, 90.0, 90.0])
+    with pytest.raises(ValueError):
+        qvco_quad.quadrature_error([90.0, float("nan"), 90.0, 90.0])
+
+
+def test_spacings_of_a_known_quadrature():
+    print("checking tank spacings with I leading Q by 87 deg")
+    t = grid()
+    i, q = tone(t), tone(t, degrees=87.0)
+    values = qvco_quad.spacings(i, q, -i, -q, t, 0.0, 4e-9)
+    assert values == pytest.approx([87.0, 93.0, 87.0, 93.0], abs=0.05)
+    assert qvco_quad.quadrature_error(values) == pytest.approx(3.0, abs=0.05)
+
+
+def test_spacings_show_the_wrong_mode():
+    print("checking that Q leading I reads as a 180 deg error")
+    t = grid()
+    i, q = tone(t), tone(t, degrees=-90.0)
+    values = qvco_quad.spacings(i, q, -i, -q, t, 0.0, 4e-9)
+    assert qvco_quad.quadrature_error(values) == pytest.approx(180.0, abs=0.05)
+
+
+def test_coupling_of_known_phasors():
+    print("checking phi and m from phasors")
+    vi = 0.6
+    vq = 0.6 * np.exp(-1j * math.pi / 2)
+    cross, quad = -vi, -vq
+    gate = 0.55 * cross + 0.33 * quad
+    source = 0.4 * gate * np.exp(-1j * math.radians(60.0))
+    phi, m = qvco_quad.coupling(gate, cross, quad, source)
+    assert phi == pytest.approx(30.0, abs=1e-6)
+    assert m == pytest.approx(0.6, abs=1e-6)
+    assert qvco_quad.margin(phi, m) == pytest.approx(math.sin(math.radians(60.0)) - 0.6)
+
+    # amplitudes weight the shares
+    phi, m = qvco_quad.coupling(0.55 * cross + 0.33 * 2 * quad, cross, 2 * quad, source)
+    assert m == pytest.approx(1.2, abs=1e-6)
+
+
+def test_coupling_from_waveforms():
+    print("checking phi and m through the phasor of sampled waveforms")
+    t = grid()
+    i, q = tone(t, amplitude=0.6), tone(t, degrees=90.0, amplitude=0.6)
+    gate = -0.55 * i - 0.33 * q
+    gate_phase = math.degrees(np.angle(-0.55 - 0.33 * np.exp(-1j * math.pi / 2)))
+    source = 0.3 * np.cos(2 * math.pi * F0 * t + math.radians(gate_phase - 60.0))
+
+    def fundamental(v):
+        return qvco_quad.phasor(t, v, F0, 4e-9)
+
+    phi, m = qvco_quad.coupling(fundamental(gate), -fundamental(i), -fundamental(q), fundamental(source))
+    assert phi == pytest.approx(30.0, abs=0.05)
+    assert m == pytest.approx(0.6, abs=0.002)
+
+
+def test_coupling_refuses_inputs_in_phase():
+    print("checking that inputs in phase fail")
+    with pytest.raises(ValueError):
+        qvco_quad.coupling(1.0 + 0j, -1.0 + 0j, -0.5 + 0j, 0.5 + 0j)
+
+
+def test_peak_stress_is_the_worst_device():
+    print("checking peak Vds and Vgd over the four devices")
+    t = grid(6e-9)
+    names = ("ip", "in", "qp", "qn", "gip", "gin", "gqp", "gqn", "sip", "sin", "sqp", "sqn")
+    levels = {"i": 1.8, "q": 1.8, "g": 1.4, "s": 0.5}
+    data = {name: (t, np.full_like(t, levels[name[0]])) for name in names}
+    data["ip"] = (t, tone(t, amplitude=0.5, offset=1.8))
+    data["qn"] = (t, tone(t, amplitude=0.7, offset=1.8))
+    data["gqn"] = (t, tone(t, degrees=180.0, amplitude=0.3, offset=1.4))
+    vds, vgd = qvco_quad.peak_stress(data, 0.0)
+    assert vds == pytest.approx(2.0, abs=0.01)
+    assert vgd == pytest.approx(1.4, abs=0.01)
+
+
+def test_quad_main_fails_on_a_missing_run(tmp_path, monkeypatch):
+    print("checking that the quadrature script fails without its run")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(ValueError):
+        qvco_quad.main()

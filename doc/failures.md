@@ -61,3 +61,59 @@ Each entry is a failure met while designing, with its symptom, cause and fix.
 - **Aliased ripple tone.** Symptom: a 2 mV tone at fref. Cause: resampling at 64 points a period
   aliased the 12.8 GHz varactor feedthrough on VCTRL. Fix: the tone is taken at the simulator's
   own sample density after a quadratic detrend (0.14 to 0.22 mV).
+
+## Oscillator and buffers
+
+- **First cut ran at 5.5 GHz with 1.45 V a side.** Cause: only 0.75 pF a tank node. Fix: a fixed
+  MIM tank capacitor, larger core and coupling capacitors, and the capacitance list kept in
+  rq_qvco.spice.
+- **phi ran from 27 to 36 deg across the bands at tt with a fixed source capacitor.** At ff the
+  top band had phi of 3 to 12 deg (so m > sin 2phi), 55 deg I-Q spacing and unequal amplitudes; at
+  ss the lowest band did not start. Cause: A = 2 w CS Rp scales with w squared times Q, about 2.3
+  times across the bands before temperature. Fix: band-switched source-capacitor segments, the
+  PTAT-biased MOS part and a 120 um core.
+- **Lowest band at ss did not start** (5 mV after 20 ns). Cause: a 2/3 VDD gate bias left 0.21 V
+  on the tails, which sat in triode. Fix: gate bias 0.78 VDD.
+- **Top band at ff: 1.4 V a side, drains down to 0.75 V, 40 to 85 deg spacing.** Cause: the core
+  devices went deep into triode. Fix: the tail current is switched with the band (50 fixed units
+  plus 10, 20 and 40 with B0 to B2).
+- **3.8 deg quadrature error in one of eight tt samples.** Cause: the kit scales mismatch by
+  `mult`, not `m`, so a device repeated with `m=` alone got one finger's mismatch. Fix: `mult=`
+  beside `m=` on every kit device in every cell.
+- **Quadrature settled with a ~30 ns time constant when only core I was kicked.** Fix: the benches
+  start both tanks with equal coil currents; it settles within 15 ns.
+- **Buffers at ss, 125 C: outputs stuck mid-rail, 12 to 50 deg error.** Fix: 1.6 kOhm loads and a
+  tapered inverter chain. A first inverter with L = 0.3 um left the chain stuck, because its
+  threshold no longer matched the second inverter's.
+- **Bank switch Q was 35 at 3.2 GHz.** Fix: 73 um of switch a step (Q 62), with a slightly larger
+  MIM so the step stays 3 %.
+- **A 20 mV step read 5.05 pF on VCTRL.** Cause: about +-15 mV of ripple at twice the oscillator
+  frequency on VCTRL. Fix: a 50 mV step.
+
+## Mode and noise benches
+
+- **A uic start starved the bias.** Symptom: VPTAT fell from 0.53 to 0.17 V and the bias mirror
+  gate went to 2.06 V for about 15 ns; at ss the oscillator died in two samples and one sample hit
+  "timestep too small". Cause: `.ic` cannot set the kit devices' internal body nodes, so uic
+  starts them at 0 V. Fix: qvco_modes starts from the operating point and sets each tank's 0.3 V
+  by a charge pulse, with Q pulsed theta later.
+- **Kick phases bunched up** (a 95 to 139 deg gap). Cause: kick times were projected from one
+  period while the frequency drifted 0.2 to 0.5 %. Fix: each kick is placed from an unkicked
+  run's own edges.
+- **Kicked run against an unkicked one was biased.** Symptom: the time-step pattern at the pulse
+  corners added 0.016 ps a kick, 4 % of the signal. Fix: two copies in one transient, kicked with
+  opposite charge.
+- **Single-node kicks started a slow I-Q relaxation** (about 3.5 ns). Fix: each kick is a pulse
+  on IP and one on QP a quarter period later.
+- **Kicks on the core gate node never settled.** Cause: the AC-coupled gate keeps its charge
+  through its bias resistor and shifts the frequency. Fix: that kick was dropped; the gate takes
+  the coupled tanks' impulse sensitivity.
+- **Bank switches read -114 dBc/Hz.** Cause: an on switch's short-circuit noise was counted as
+  all reaching the tank, but its MIM capacitors pass only 1/|1 + gZ|^2 of it (-28 dB). Fix: each
+  device's gds or cgg from the noise run.
+- **Varactor bias noise was missing at first.** Cause: slow noise on the AC-coupled varactor
+  gates tunes like VCTRL, which charge kicks do not show. Fix: it is added through a measured
+  Kvco; it turned out to dominate the estimate.
+- **Start-up time read 20.9 ns.** Cause: a 90 %-of-amplitude test caught the bias dip, not the
+  mode. Fix: start-up is when every following cycle stays in the mode with both tanks above half
+  their final amplitude.
