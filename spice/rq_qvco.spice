@@ -51,12 +51,14 @@ XDP2 BD2 BN2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 XDN2 BD2 BN2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * MOS capacitor bias, 0.77 VPTAT: the steep part of its C-V curve
-XRPT VPTAT VPT2 VSS sky130_fd_pr__res_high_po w=1 l=92
-XRPB VPT2 VSS VSS sky130_fd_pr__res_high_po w=1 l=310
+* VPTAT comes from 24 kOhm and VB_VAR from a weak replica, so both ladders take 1.5 MOhm of
+* xhigh_po; at 130 to 170 kOhm they pulled VPTAT 90 mV and VB_VAR 30 mV low.
+XRPT VPTAT VPT2 VSS sky130_fd_pr__res_xhigh_po w=1 l=160
+XRPB VPT2 VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=540
 XCPT VPT2 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * lower varactor slice bias, 0.83 VB_VAR (0.3 V below it)
-XRVT VB_VAR VBV2 VSS sky130_fd_pr__res_high_po w=1 l=92
-XRVB VBV2 VSS VSS sky130_fd_pr__res_high_po w=1 l=440
+XRVT VB_VAR VBV2 VSS sky130_fd_pr__res_xhigh_po w=1 l=120
+XRVB VBV2 VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=576
 XCVB VBV2 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * core I: 120 um, so gm stays above 2 w CS when hot in the lowest band

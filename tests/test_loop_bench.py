@@ -1,7 +1,5 @@
 """Loop bench helpers"""
 
-import math
-
 import numpy as np
 import pytest
 
@@ -49,17 +47,16 @@ def test_reference_never_starts_high(corner):
     assert rising_mid_points(loop.reference_source(corner, 0.01e-9, 50e-9))[0] > 10e-9
 
 
-def test_q_coil_current_lags_i(corner):
-    print("checking the preset coil current")
-    op = {"xpll.ip": 1.8, "xpll.in": 1.8, "xpll.qp": 1.8, "xpll.qn": 1.8, "xpll.vctrl": 0.9,
-          "xpll.xlpf.nz": 0.9, "xpll.vmid": 0.95}
-    lines, current = loop.initial_conditions(op, corner, 0.7, 0.5)
-    expected = -2 * 0.5 / (2 * math.pi * 3.2e9 * 2e-9)
-    assert current == pytest.approx(expected, rel=1e-9)
-    assert ".ic v(xpll.ip)=2.3" in lines
-    assert ".ic v(xpll.in)=1.3" in lines
+def test_presets_hold_vctrl_and_unbalance_core_i():
+    print("checking the presets held during the operating point")
+    op = {"xpll.ip": 1.795, "xpll.in": 1.795, "xpll.qp": 1.795, "xpll.qn": 1.795,
+          "xpll.vctrl": 0.9, "xpll.xlpf.nz": 0.9, "xpll.vmid": 0.95}
+    lines = loop.initial_conditions(op, 0.7, 0.005)
+    assert ".ic v(xpll.vctrl)=0.7" in lines
     assert ".ic v(xpll.xlpf.nz)=0.7" in lines
-    assert ".ic v(xpll.qp)=1.8" in lines
+    assert ".ic v(xpll.ip)=1.8" in lines
+    assert ".ic v(xpll.in)=1.79" in lines
+    assert not any("xpll.qp" in line or "xpll.vmid" in line for line in lines)
 
 
 def test_mean_power_known_answer():
@@ -101,3 +98,52 @@ def test_longest_high_run_counts_consecutive_samples():
         acquire.longest_high_run(t, level, np.array([]), 0.9)
     with pytest.raises(ValueError):
         acquire.longest_high_run(t, level, np.array([150e-9]), 0.9)
+
+
+def fake_oscillator(monkeypatch, centre, step, gain, bend=0.0):
+    """Stand-in pre-runs: f = centre (1 - step (band - 3)) + gain (v - vmid) + bend (v - vmid)^2."""
+    calls = []
+
+    def pre_run(corner, body, band, vctrl, folder, tag):
+        offset = vctrl - 0.95
+        calls.append((band, vctrl))
+        frequency = centre * (1 - step * (band - 3)) + gain * offset + bend * offset**2
+        return frequency, 0.5, np.array([1e-8, 2e-8]), 50e-12, 1.0
+
+    monkeypatch.setattr(loop, "pre_run", pre_run)
+    monkeypatch.setattr(loop, "operating_point", lambda *args: {"xpll.vmid": 0.95})
+    return calls
+
+
+def test_tune_moves_band_toward_the_target(corner, monkeypatch):
+    print("checking the band choice for a high oscillator")
+    calls = fake_oscillator(monkeypatch, 3.2e9 * 1.061, 0.03, 250e6)
+    band, vctrl, kvco, final, _ = loop.tune(corner, "", None)
+    assert band == 5
+    assert kvco == pytest.approx(250e6, rel=1e-6)
+    assert final[0] == pytest.approx(3.2e9, rel=1e-6)
+    assert calls[0][0] == 3
+
+
+def test_tune_moves_band_up_for_a_low_oscillator(corner, monkeypatch):
+    print("checking the band choice for a low oscillator")
+    fake_oscillator(monkeypatch, 3.2e9 * 0.94, 0.03, 250e6)
+    band, vctrl, _, final, _ = loop.tune(corner, "", None)
+    assert band == 1
+    assert 0.5 <= vctrl <= 1.35
+
+
+def test_tune_refines_a_bent_curve(corner, monkeypatch):
+    print("checking the secant refinement")
+    calls = fake_oscillator(monkeypatch, 3.2e9 * 0.985, 0.03, 250e6, bend=-150e6)
+    band, vctrl, _, final, _ = loop.tune(corner, "", None)
+    assert band == 3
+    assert len(calls) == 4
+    assert abs(final[0] / 3.2e9 - 1) < 300e-6
+
+
+def test_tune_rejects_a_falling_gain(corner, monkeypatch):
+    print("checking a falling tuning curve")
+    fake_oscillator(monkeypatch, 3.2e9, 0.03, -250e6)
+    with pytest.raises(SystemExit):
+        loop.tune(corner, "", None)

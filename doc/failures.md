@@ -117,3 +117,27 @@ Each entry is a failure met while designing, with its symptom, cause and fix.
 - **Start-up time read 20.9 ns.** Cause: a 90 %-of-amplitude test caught the bias dip, not the
   mode. Fix: start-up is when every following cycle stays in the mode with both tanks above half
   their final amplitude.
+- **Bias ladders loaded their sources.** Symptom: VPTAT read 0.52 V instead of 0.61 V and VB_VAR
+  was 30 mV low. Cause: 131 and 173 kOhm res_high_po ladders in rq_qvco hung on a 24 kOhm source
+  and on a weak replica output. Fix: 1.5 MOhm res_xhigh_po ladders with the same ratios.
+- **Buffers did not toggle at slow and cold** (ss, -40 C, 1.71 V). Cause: the AC-coupled
+  self-biased inverter kept only about 0.3 V of swing at 3 GHz. Fix: the divider's converter, a
+  fully switched NMOS pair with a PMOS mirror load, then inverters.
+- **The mirror converter gives a large output quadrature error** (not fixed). Symptom: 8 to 23 deg
+  at slow and cold with 300 uA, a w = 3 um pair and a w = 6 um mirror. Cause: mismatch in the
+  PMOS mirror moves the slow rising edge, 0.63 deg a mV. Partial fix: 350 uA, a w = 4 um pair, a
+  w = 7 um mirror and a 6/3 first inverter give 0.45 deg a mV (7.4 to 14.7 deg at slow and cold,
+  up to 11.3 deg at ss). Source resistors on the mirror and an l = 0.3 um mirror were tried and
+  dropped, because the output then stopped toggling at slow and cold.
+
+## Loop start
+
+- **Loop presets under uic disturbed the bias.** Symptom: at ss and ff the VCTRL found by the
+  pre-runs missed the locked value by 60 to 90 mV, so the 0.3 us settle ended 200 to 1100 ps off
+  and the frequency error over the last 20 cycles read 136 and 150 ppm. Cause: every node was
+  preset from the operating point under uic, but the kit devices' internal body nodes start at
+  0 V, and VB_VAR needs up to 230 ns to recover at ss, so the pre-run measured a shifted tuning
+  curve. Fix: the transient starts from the operating point with only VCTRL, the filter and a
+  5 mV imbalance of core I held; the held imbalance leaves a coil current that starts the tanks
+  within 5 ns. The tuning also takes one secant step when the set point misses by more than
+  300 ppm.
