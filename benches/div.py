@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from measure import waveform
+from measure.waveform import phasor
 
 RATIO = 32
 CENTRE_HZ = 3.2e9
@@ -81,21 +82,6 @@ def chain_delay(output_edges, chain):
     if not delays:
         raise ValueError("no output edge could be traced back to an input edge")
     return np.array(delays)
-
-
-def phasor(t, v, frequency, start):
-    """Complex amplitude of the tone at frequency over the whole periods after start."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    periods = math.floor((t[-1] - start) * frequency * (1 + 1e-12))
-    if start < t[0] or periods < 1:
-        raise ValueError(f"no whole period of {frequency:g} Hz after {start:g} s")
-
-    # resample and take one bin
-    count = 64 * periods
-    grid = start + np.arange(count) / (64 * frequency)
-    samples = np.interp(grid, t, v)
-    return 2.0 / count * np.sum(samples * np.exp(-2j * math.pi * frequency * grid))
 
 
 def load_ff(t, v, i, frequency, start):

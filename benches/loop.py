@@ -10,11 +10,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cells import KIT, kit_cells_for, subcircuits  # noqa: E402
 from measure import lock, waveform  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-KIT_CELLS = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 KIT_MODELS = KIT / "libs.tech" / "combined" / "sky130.lib.spice"
 CELLS = ["rq_bias", "rq_coil", "rq_qvco", "rq_buf", "rq_div2", "rq_divdummy", "rq_div16",
          "rq_pfd", "rq_cp", "rq_lpf", "rq_vmon"]
@@ -42,35 +41,6 @@ class Corner:
         self.target = RATIO * self.fref
         self.tvco = 1.0 / self.target
         self.tref = 1.0 / self.fref
-
-
-def subcircuits(text):
-    """Map each subcircuit name in a netlist text to its lines."""
-    found, current, lines = {}, None, []
-    for line in text.splitlines():
-        head = line.split()
-        if head and head[0].lower() == ".subckt":
-            current, lines = head[1], [line]
-        elif current is not None:
-            lines.append(line)
-            if head and head[0].lower() == ".ends":
-                found[current] = "\n".join(lines)
-                current = None
-    return found
-
-
-def kit_cells_for(text):
-    """Kit standard cells that the text instantiates but does not define."""
-    used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", text))
-    defined = set(subcircuits(text))
-    missing = sorted(used - defined)
-    if not missing:
-        return ""
-    library = subcircuits(KIT_CELLS.read_text())
-    absent = [name for name in missing if name not in library]
-    if absent:
-        raise SystemExit(f"loop: kit cells not found in {KIT_CELLS}: {absent}")
-    return "\n".join(library[name] for name in missing)
 
 
 def netlist(corner, stand_ins):
@@ -238,19 +208,15 @@ def tune(corner, body, folder):
     kvco = (upper[0] - tried[band][0]) / 0.1
     if kvco <= 0:
         raise SystemExit(f"loop: oscillator gain {kvco / 1e6:.1f} MHz/V is not positive")
-    points = [(vmid, tried[band][0]), (vmid + 0.1, upper[0])]
     vctrl = min(max(vmid + (corner.target - tried[band][0]) / kvco, low), high)
     final = pre_run(corner, body, band, vctrl, folder, f"band{band}_set")
     cpu += final[4]
 
-    # refine once by the secant through the nearest earlier point
+    # refine once with the 100 mV gain, since a secant over a few mV follows the frequency's noise
     if abs(final[0] / corner.target - 1) > SET_TOLERANCE:
-        v0, f0 = min(points, key=lambda point: abs(point[1] - corner.target))
-        if abs(vctrl - v0) > 1e-6 and (final[0] - f0) / (vctrl - v0) > 0:
-            slope = (final[0] - f0) / (vctrl - v0)
-            vctrl = min(max(vctrl + (corner.target - final[0]) / slope, low), high)
-            final = pre_run(corner, body, band, vctrl, folder, f"band{band}_refine")
-            cpu += final[4]
+        vctrl = min(max(vctrl + (corner.target - final[0]) / kvco, low), high)
+        final = pre_run(corner, body, band, vctrl, folder, f"band{band}_refine")
+        cpu += final[4]
     print(f"loop: band {band}, Kvco {kvco / 1e6:.1f} MHz/V, VCTRL preset {vctrl:.4f} V", flush=True)
     return band, vctrl, kvco, final, cpu
 

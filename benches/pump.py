@@ -11,10 +11,9 @@ import numpy as np
 
 import measure
 import pfd
+from cells import KIT, kit_cells_for
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-KIT_CELLS = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 KIT_MODELS = KIT / "libs.tech" / "combined" / "sky130.lib.spice"
 CELLS = ["rq_bias", "rq_coil", "rq_qvco", "rq_buf", "rq_div2", "rq_divdummy", "rq_pfd", "rq_cp",
          "rq_lpf"]
@@ -46,21 +45,6 @@ class Corner:
         self.tref = 1.0 / self.fref
 
 
-def subcircuits(text):
-    """Map each subcircuit name in a netlist text to its lines."""
-    found, current, lines = {}, None, []
-    for line in text.splitlines():
-        head = line.split()
-        if head and head[0].lower() == ".subckt":
-            current, lines = head[1], [line]
-        elif current is not None:
-            lines.append(line)
-            if head and head[0].lower() == ".ends":
-                found[current] = "\n".join(lines)
-                current = None
-    return found
-
-
 def netlist(corner):
     """Models and cells from signoff, or from the kit and spice/ for a hand run."""
     header = os.environ.get("SIGNOFF_HEADER")
@@ -76,13 +60,7 @@ def netlist(corner):
     lines.append(f".param vdd={corner.vdd:g}")
 
     # kit cells that the cells use and do not bring
-    used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", cells)) | {"sky130_fd_sc_hd__inv_1"}
-    library = subcircuits(KIT_CELLS.read_text())
-    missing = sorted(used - set(subcircuits(cells)))
-    absent = [name for name in missing if name not in library]
-    if absent:
-        raise SystemExit(f"pump: kit cells not found in {KIT_CELLS}: {absent}")
-    lines.extend(library[name] for name in missing)
+    lines.append(kit_cells_for(cells, ["sky130_fd_sc_hd__inv_1"]))
     return "\n".join(lines)
 
 

@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from measure import waveform
+from measure.waveform import phasor
 
 START_S = 16e-9
 NAMES = [
@@ -27,18 +28,6 @@ def quadrature_error(values):
     if values.shape != (4,) or not np.all(np.isfinite(values)):
         raise ValueError(f"need four finite spacings, not {values}")
     return float(np.max(np.abs(values - 90.0)))
-
-
-def phasor(t, v, frequency, start):
-    """Complex amplitude of the tone at frequency over the whole periods after start."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    periods = math.floor((t[-1] - start) * frequency * (1 + 1e-12))
-    if start < t[0] or periods < 1:
-        raise ValueError(f"no whole period of {frequency:g} Hz after {start:g} s")
-    count = 64 * periods
-    grid = start + np.arange(count) / (64 * frequency)
-    return 2.0 / count * np.sum(np.interp(grid, t, v) * np.exp(-2j * math.pi * frequency * grid))
 
 
 def coupling(gate, cross, quad, source):

@@ -43,9 +43,9 @@ it. "Built" says whether that test or run exists in this repository and runs in 
      - The loop deck's start differs from the model's: the oscillator grows from rest, the
        dividers start anywhere and the pump runs before the first divided edge.
      - high
-     - The loop bench presets band, VCTRL, tanks (I leading Q, coil current) and every node from
-       the operating point, aligns the reference to the divider's edges from a pre-run, settles
-       0.5 us and then delays the reference by 0.5 ns.
+     - The loop bench presets band and VCTRL, starts the tanks from an imbalance held at the
+       operating point (every bias settled), aligns the reference to the divider's edges from a
+       pre-run, settles 0.3 us, then delays the reference by 0.5 ns and runs 1.0 us more.
      - loop wander_ps; the phase-error extraction test with a known offset and frequency error;
        agree_pct once the model exists
      - loop and test: yes; agree_pct: no
@@ -95,8 +95,10 @@ it. "Built" says whether that test or run exists in this repository and runs in 
    * - R11
      - Model and loop both characterise the blocks; the loop run passes the default 30 minutes.
      - medium
-     - Each characterises only what it needs; loop bench limit 60 minutes; the two-run form where
-       a corner passes 30 minutes of simulation.
+     - Each characterises only what it needs; the loop deck is cut to 1.3 us and its bench limit
+       is 90 minutes. The loop still takes about 45 CPU minutes a corner, over the 30 minutes
+       past which the specification asks for its two-run form; that form needs the model and is
+       not built yet.
      - CI run time and the per-run logs
      - yes
    * - R12
@@ -116,7 +118,7 @@ Second review
 -------------
 
 A second reading of the plan and the specification gave three more cases. None was simulated
-when it was raised.
+when it was raised. The shortest run that could show each was then made, as the table says.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +133,10 @@ when it was raised.
    * - S1
      - At tt and 100 MHz the PFD, free during the search, can start TRACK with the divided clock
        0.7 cycle early. The pump pulls VCTRL below 0.5 V for about 100 ns, VLO hops the band and
-       the loop ends in a false cal_fail.
+       the loop ends in a false cal_fail. Held in part: benches/acquire.py on transistors at tt
+       (band 2 held at VMID, fref 101.68 MHz so that f(VMID) is 0.19 % high, the divided clock
+       7 ns early) gave VCTRL down to 0.459 V and VLO high for 43 ns in all, and high at four
+       consecutive reference edges, enough to pass a two-flop synchroniser.
      - high
      - rq_ctrl acts on VLO or VHI in TRACK only after 64 consecutive reference cycles. The
        cold-start co-simulation runs from starting phases of both signs with the filter's fast
@@ -140,7 +145,11 @@ when it was raised.
      - no (logic and model not built)
    * - S2
      - At ss and 1.71 V, calibrated at 125 C with the target 1.9 % above f(VMID), the loop has
-       0.2 to 0.5 % of reach left and VHI trips after 14 to 32 C of cooling.
+       0.2 to 0.5 % of reach left and VHI trips after 14 to 32 C of cooling. Held in mirror
+       image: qvco_tune at ss and 1.71 V with the temperature at 27 and 125 C gave f(VMID) of
+       band 1 as 3.2266 and 3.1985 GHz, so the oscillator falls 0.88 % when heated, not when
+       cooled. A part calibrated cold with the target 1.9 % above f(VMID) has about 1 % of reach
+       left toward VHI, which about 110 C of heating uses up.
      - high
      - VB_VAR gets a temperature slope that cancels the drift, and reach is budgeted to the
        monitor's thresholds at 1.71 V.
@@ -148,7 +157,8 @@ when it was raised.
      - no (model not built)
    * - S3
      - The lock-time budget leaves out the lock detector. Four 256-cycle windows add 10.4 us, so
-       locked rises near 19.2 us, or 21.9 us after one band correction.
+       locked rises near 19.2 us, or 21.9 us after one band correction. Held by arithmetic
+       (1024 cycles at 98 MHz are 10.45 us); nothing to simulate until the logic exists.
      - medium
      - lock_us ends when locked rises with the phase error settled; the detector uses four
        128-cycle windows; the budget includes it and one band correction.

@@ -74,15 +74,18 @@ def test_mean_power_needs_samples():
 
 
 def test_subcircuits_and_missing_kit_cell():
+    import cells
+
     print("checking the netlist helpers")
     text = ".subckt a x y\nR1 x y 1k\n.ends a\n.subckt b x\nX1 x a\n.ends b\n"
-    found = loop.subcircuits(text)
+    found = cells.subcircuits(text)
     assert sorted(found) == ["a", "b"]
     assert found["a"].splitlines()[1] == "R1 x y 1k"
-    assert loop.kit_cells_for(text) == ""
-    assert ".subckt sky130_fd_sc_hd__inv_2" in loop.kit_cells_for("X1 a 0 0 v v y sky130_fd_sc_hd__inv_2")
+    assert cells.kit_cells_for(text) == ""
+    assert ".subckt sky130_fd_sc_hd__inv_2" in cells.kit_cells_for("X1 a 0 0 v v y sky130_fd_sc_hd__inv_2")
+    assert ".subckt sky130_fd_sc_hd__inv_1" in cells.kit_cells_for(text, ["sky130_fd_sc_hd__inv_1"])
     with pytest.raises(SystemExit):
-        loop.kit_cells_for("X1 a b sky130_fd_sc_hd__nokit_9")
+        cells.kit_cells_for("X1 a b sky130_fd_sc_hd__nokit_9")
 
 
 def test_longest_high_run_counts_consecutive_samples():
@@ -134,7 +137,7 @@ def test_tune_moves_band_up_for_a_low_oscillator(corner, monkeypatch):
 
 
 def test_tune_refines_a_bent_curve(corner, monkeypatch):
-    print("checking the secant refinement")
+    print("checking the refinement of a bent curve")
     calls = fake_oscillator(monkeypatch, 3.2e9 * 0.985, 0.03, 250e6, bend=-150e6)
     band, vctrl, _, final, _ = loop.tune(corner, "", None)
     assert band == 3

@@ -152,3 +152,14 @@ def test_lag_no_edges():
     t, i = sine()
     with pytest.raises(ValueError):
         waveform.lag_deg(t, i, i, 5.0)
+
+
+def test_phasor_known_tone():
+    print("checking the phasor of a known tone")
+    t = np.linspace(0.0, 10e-9, 20001)
+    v = 0.3 * np.cos(2 * np.pi * 1e9 * t - np.pi / 3) + 0.1 * np.cos(2 * np.pi * 2e9 * t)
+    value = waveform.phasor(t, v, 1e9, 1e-9)
+    assert abs(value) == pytest.approx(0.3, rel=1e-3)
+    assert np.angle(value) == pytest.approx(-np.pi / 3, abs=1e-3)
+    with pytest.raises(ValueError):
+        waveform.phasor(t, v, 1e9, 9.5e-9)

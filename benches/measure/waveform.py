@@ -122,3 +122,18 @@ def lag_deg(t, ref, sig, level, start=0.0):
     mean = math.atan2(np.mean(np.sin(angles)), np.mean(np.cos(angles)))
     degrees = math.degrees(mean) % 360.0
     return 0.0 if degrees >= 360.0 else degrees
+
+
+def phasor(t, v, frequency, start):
+    """Complex amplitude of the tone at frequency over the whole periods after start."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    periods = math.floor((t[-1] - start) * frequency * (1 + 1e-12))
+    if start < t[0] or periods < 1:
+        raise ValueError(f"no whole period of {frequency:g} Hz after {start:g} s")
+
+    # resample and take one bin
+    count = 64 * periods
+    grid = start + np.arange(count) / (64 * frequency)
+    samples = np.interp(grid, t, v)
+    return 2.0 / count * np.sum(samples * np.exp(-2j * math.pi * frequency * grid))

@@ -23,6 +23,23 @@ at VDD.
 
 RESULTS_TABLE
 
+## Status
+
+The whole loop runs on transistors. Every analog block is a first cut, simulated as a schematic
+with junction areas and estimated wire loads; nothing is drawn yet. The logic (rq_ctrl), the loop
+model, the layout of the QVCO core, the logic's flow and three of the four planted faults are not
+built, so their rows stand in `signoff/pending` with their reasons, together with every other
+figure that is not met yet. `doc/design_review.rst` keeps the review's findings and what covers
+each, and `doc/failures.md` the design failures met so far.
+
+The transistor loop takes about 45 CPU minutes a corner (preset runs included), more than the
+30 minutes past which the specification asks for its two-run form. That form needs the
+behavioural oscillator and dividers fitted to their benches, which come with the model.
+
+## CPU time
+
+CPU_TABLE
+
 ## Using it
 
 | Command | What it does |

@@ -139,5 +139,9 @@ Each entry is a failure met while designing, with its symptom, cause and fix.
   0 V, and VB_VAR needs up to 230 ns to recover at ss, so the pre-run measured a shifted tuning
   curve. Fix: the transient starts from the operating point with only VCTRL, the filter and a
   5 mV imbalance of core I held; the held imbalance leaves a coil current that starts the tanks
-  within 5 ns. The tuning also takes one secant step when the set point misses by more than
+  within 5 ns. The tuning also takes one more step when the set point misses by more than
   300 ppm.
+- **The preset's refinement moved away from the target at ff.** Symptom: the set point read
+  +0.10 % and the refined one -0.24 %. Cause: a secant through the set point and an earlier point
+  27 mV away took a slope of 57 MHz/V from frequencies that differ by little more than their own
+  measurement noise. Fix: the refinement uses the gain measured over 100 mV.
