@@ -51,16 +51,16 @@ def main():
 
     # start with the reference late
     op = loop.operating_point(corner, body, band, 1, folder)
-    _, _, div_edges, buffer_delay, _ = final
-    ic_lines = loop.initial_conditions(op, vctrl)
+    _, amplitude, div_edges, buffer_delay, _ = final
+    ic_lines, coil_current = loop.initial_conditions(op, corner, vctrl, amplitude)
     end = arguments.stop_us * 1e-6
     first = div_edges[0] - buffer_delay + arguments.early_ns * 1e-9
     reference = loop.reference_source(corner, first, end)
     step = corner.tvco / loop.STEPS_PER_CYCLE
     vectors = "v(xpll.refi) v(divck) v(xpll.vctrl) v(vlo) v(vhi)"
-    analysis = (f"save {vectors}\ntran {step:.4e} {end:.4e} 0 {step:.4e}\n"
+    analysis = (f"save {vectors}\ntran {step:.4e} {end:.4e} 0 {step:.4e} uic\n"
                 f"wrdata acquire.dat {vectors}")
-    loop.run(loop.deck(corner, body, band, 1, reference, analysis, ic_lines),
+    loop.run(loop.deck(corner, body, band, 1, reference, analysis, ic_lines, coil_current),
              "acquire", folder)
 
     # read the monitor as the reference domain samples it

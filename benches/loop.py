@@ -1,6 +1,7 @@
 # Closed-loop lock bench
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -22,9 +23,10 @@ STEPS_PER_CYCLE = 50
 SETTLE = 0.3e-6
 STEP = 0.5e-9
 AFTER = 1.0e-6
-PRE_RUN = 60e-9
-PRE_SKIP = 30e-9
-KICK = 5e-3
+PRE_RUN = 40e-9
+PRE_SKIP = 15e-9
+TANK_AMPLITUDE = 0.5
+COIL_HENRY = 2e-9
 WINDOW_LOW = 0.5
 WINDOW_HEADROOM = 0.45
 LAST_CYCLES = 20
@@ -86,7 +88,7 @@ def reference_source(corner, first_edge, end, shift_at=None, shift=0.0, edge=50e
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def deck(corner, body, band, cpen, reference, analysis, ic_lines=()):
+def deck(corner, body, band, cpen, reference, analysis, ic_lines=(), coil_current=0.0):
     bits = [(band >> k) & 1 for k in range(3)]
     level = lambda on: f"{corner.vdd if on else 0.0:g}"
     lines = [
@@ -94,8 +96,8 @@ def deck(corner, body, band, cpen, reference, analysis, ic_lines=()):
         body,
         "* supply and the sampler loads",
         f"VDD VDD 0 {corner.vdd:g}",
-        "XPLL VDD 0 REF CK0 CK90 CK180 CK270 DIVCK VLO VHI B0 B1 B2 EN BIASEN CPEN HOLD TRIM0 TRIM1"
-        " rq_pll",
+        f"XPLL VDD 0 REF CK0 CK90 CK180 CK270 DIVCK VLO VHI B0 B1 B2 EN BIASEN CPEN HOLD TRIM0 TRIM1"
+        f" rq_pll iq={coil_current:.6e}",
     ]
     for phase in ("CK0", "CK90", "CK180", "CK270"):
         lines.append(f"XS{phase} {phase} 0 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05")
@@ -139,7 +141,7 @@ def run(deck_text, name, folder):
 
 
 def operating_point(corner, body, band, cpen, folder):
-    """Every node's voltage at the operating point."""
+    """Every node's voltage at the operating point, for presets under uic."""
     name = f"op_band{band}_pump{cpen}"
     analysis = f"op\nwrdata {name}.dat all"
     run(deck(corner, body, band, cpen, "0 0 1 0", analysis), name, folder)
@@ -150,29 +152,29 @@ def operating_point(corner, body, band, cpen, folder):
     return {n: v for n, v in zip(names, values) if "#" not in n and n != "0"}
 
 
-def initial_conditions(op, vctrl, kick=KICK):
-    """Held during the operating point: VCTRL preset, and core I unbalanced to start the tanks.
-
-    The kit's devices have internal body nodes that .ic cannot reach, so a start under uic
-    starves the bias for tens of ns; the operating point with these nodes held keeps every
-    bias settled, and the tanks start from the coil current that the held imbalance leaves.
-    """
-    lines = [f".ic v(xpll.vctrl)={vctrl:.9g}"]
-    lines += [f".ic v({n})={vctrl:.9g}" for n in sorted(op) if n.startswith("xpll.xlpf.")]
-    lines += [f".ic v(xpll.ip)={op['xpll.ip'] + kick:.9g}", f".ic v(xpll.in)={op['xpll.in'] - kick:.9g}"]
-    return lines
+def initial_conditions(op, corner, vctrl, amplitude):
+    """The op with the tanks preset (I at its peak, Q at its zero crossing) and VCTRL preset."""
+    values = dict(op)
+    values["xpll.ip"] = op["xpll.ip"] + amplitude
+    values["xpll.in"] = op["xpll.in"] - amplitude
+    for node in [n for n in values if n == "xpll.vctrl" or n.startswith("xpll.xlpf.")]:
+        values[node] = vctrl
+    lines = [f".ic v({n})={v:.9g}" for n, v in sorted(values.items())]
+    # Q lags I by 90 deg: its coil carries -2a/(w L) from QP to QN at t = 0
+    coil_current = -2 * amplitude / (2 * math.pi * corner.target * COIL_HENRY)
+    return lines, coil_current
 
 
 def pre_run(corner, body, band, vctrl, folder, tag):
     """Pump off, tanks and VCTRL preset: frequency, amplitude and divider phase."""
     op = operating_point(corner, body, band, 0, folder)
-    ic_lines = initial_conditions(op, vctrl)
+    ic_lines, coil_current = initial_conditions(op, corner, vctrl, TANK_AMPLITUDE)
     step = corner.tvco / STEPS_PER_CYCLE
     reference = reference_source(corner, corner.tref / 4, PRE_RUN)
     analysis = (f"save v(xpll.ip) v(xpll.in) v(divck) v(ref) v(xpll.refi)\n"
-                f"tran {step:.4e} {PRE_RUN:.4e} 0 {step:.4e}\n"
+                f"tran {step:.4e} {PRE_RUN:.4e} 0 {step:.4e} uic\n"
                 f"wrdata pre_{tag}.dat v(xpll.ip) v(xpll.in) v(divck) v(ref) v(xpll.refi)")
-    seconds = run(deck(corner, body, band, 0, reference, analysis, ic_lines),
+    seconds = run(deck(corner, body, band, 0, reference, analysis, ic_lines, coil_current),
                   f"pre_{tag}", folder)
     data = waveform.read_wrdata(folder / f"pre_{tag}.dat", ["ip", "in", "divck", "ref", "refi"])
     t = data["ip"][0]
@@ -208,15 +210,20 @@ def tune(corner, body, folder):
     kvco = (upper[0] - tried[band][0]) / 0.1
     if kvco <= 0:
         raise SystemExit(f"loop: oscillator gain {kvco / 1e6:.1f} MHz/V is not positive")
+    points = [(vmid, tried[band][0]), (vmid + 0.1, upper[0])]
     vctrl = min(max(vmid + (corner.target - tried[band][0]) / kvco, low), high)
     final = pre_run(corner, body, band, vctrl, folder, f"band{band}_set")
     cpu += final[4]
 
-    # refine once with the 100 mV gain, since a secant over a few mV follows the frequency's noise
+    # refine once by the secant through the nearest earlier point
     if abs(final[0] / corner.target - 1) > SET_TOLERANCE:
-        vctrl = min(max(vctrl + (corner.target - final[0]) / kvco, low), high)
-        final = pre_run(corner, body, band, vctrl, folder, f"band{band}_refine")
-        cpu += final[4]
+        (v0, f0), = sorted(points, key=lambda p: abs(p[1] - corner.target))[:1]
+        if final[0] != f0:
+            slope = (final[0] - f0) / (vctrl - v0)
+            if slope > 0:
+                vctrl = min(max(vctrl + (corner.target - final[0]) / slope, low), high)
+                final = pre_run(corner, body, band, vctrl, folder, f"band{band}_refine")
+                cpu += final[4]
     print(f"loop: band {band}, Kvco {kvco / 1e6:.1f} MHz/V, VCTRL preset {vctrl:.4f} V", flush=True)
     return band, vctrl, kvco, final, cpu
 
@@ -226,16 +233,16 @@ def main_run(corner, body, band, vctrl, final, folder):
     _, amplitude, div_edges, buffer_delay, _ = final
     if len(div_edges) < 2:
         raise SystemExit("loop: the divider gave fewer than two edges in the pre-run")
-    ic_lines = initial_conditions(op, vctrl)
+    ic_lines, coil_current = initial_conditions(op, corner, vctrl, amplitude)
     end = SETTLE + AFTER
     first = div_edges[0] - buffer_delay
     reference = reference_source(corner, first, end, SETTLE, STEP)
     step = corner.tvco / STEPS_PER_CYCLE
     vectors = "v(ref) v(xpll.refi) v(divck) v(xpll.vctrl) i(vdd)"
     analysis = (f"save {vectors}\n"
-                f"tran {step:.4e} {end:.4e} 0 {step:.4e}\n"
+                f"tran {step:.4e} {end:.4e} 0 {step:.4e} uic\n"
                 f"wrdata loop.dat {vectors}")
-    seconds = run(deck(corner, body, band, 1, reference, analysis, ic_lines),
+    seconds = run(deck(corner, body, band, 1, reference, analysis, ic_lines, coil_current),
                   "loop", folder)
     return seconds
 

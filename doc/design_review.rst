@@ -43,8 +43,8 @@ it. "Built" says whether that test or run exists in this repository and runs in 
      - The loop deck's start differs from the model's: the oscillator grows from rest, the
        dividers start anywhere and the pump runs before the first divided edge.
      - high
-     - The loop bench presets band and VCTRL, starts the tanks from an imbalance held at the
-       operating point (every bias settled), aligns the reference to the divider's edges from a
+     - The loop bench presets band, VCTRL, the tanks (I at its peak, Q's coil current) and every
+       node from the operating point, aligns the reference to the divider's edges from a
        pre-run, settles 0.3 us, then delays the reference by 0.5 ns and runs 1.0 us more.
      - loop wander_ps; the phase-error extraction test with a known offset and frequency error;
        agree_pct once the model exists

@@ -1,7 +1,7 @@
 * rq_pll top netlist
 
 .subckt rq_pll VDD VSS REF CK0 CK90 CK180 CK270 DIVCK VLO VHI B0 B1 B2 EN BIASEN CPEN HOLD
-+ TRIM0 TRIM1
++ TRIM0 TRIM1 iq=0
 
 * reference buffer
 XREF1 REF VSS VSS VDD VDD REFB sky130_fd_sc_hd__inv_2
@@ -13,7 +13,8 @@ XBIAS VDD VSS BIASEN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT rq_bia
 * oscillator and its coils
 XVCO VDD VSS IP IN QP QN VCTRL B0 B1 B2 EN NB_TAIL VB_VAR VPTAT rq_qvco
 XLI IP IN VDD rq_coil
-XLQ QP QN VDD rq_coil
+* iq presets the Q coil's current for a bench's start in quadrature
+XLQ QP QN VDD rq_coil i0={iq}
 
 * output buffers
 XB0 VDD VSS IP IN CK0 VB_BUF NB_CML rq_buf

@@ -1,5 +1,7 @@
 """Loop bench helpers"""
 
+import math
+
 import numpy as np
 import pytest
 
@@ -47,16 +49,17 @@ def test_reference_never_starts_high(corner):
     assert rising_mid_points(loop.reference_source(corner, 0.01e-9, 50e-9))[0] > 10e-9
 
 
-def test_presets_hold_vctrl_and_unbalance_core_i():
-    print("checking the presets held during the operating point")
-    op = {"xpll.ip": 1.795, "xpll.in": 1.795, "xpll.qp": 1.795, "xpll.qn": 1.795,
-          "xpll.vctrl": 0.9, "xpll.xlpf.nz": 0.9, "xpll.vmid": 0.95}
-    lines = loop.initial_conditions(op, 0.7, 0.005)
-    assert ".ic v(xpll.vctrl)=0.7" in lines
+def test_q_coil_current_lags_i(corner):
+    print("checking the preset coil current")
+    op = {"xpll.ip": 1.8, "xpll.in": 1.8, "xpll.qp": 1.8, "xpll.qn": 1.8, "xpll.vctrl": 0.9,
+          "xpll.xlpf.nz": 0.9, "xpll.vmid": 0.95}
+    lines, current = loop.initial_conditions(op, corner, 0.7, 0.5)
+    expected = -2 * 0.5 / (2 * math.pi * 3.2e9 * 2e-9)
+    assert current == pytest.approx(expected, rel=1e-9)
+    assert ".ic v(xpll.ip)=2.3" in lines
+    assert ".ic v(xpll.in)=1.3" in lines
     assert ".ic v(xpll.xlpf.nz)=0.7" in lines
-    assert ".ic v(xpll.ip)=1.8" in lines
-    assert ".ic v(xpll.in)=1.79" in lines
-    assert not any("xpll.qp" in line or "xpll.vmid" in line for line in lines)
+    assert ".ic v(xpll.qp)=1.8" in lines
 
 
 def test_mean_power_known_answer():

@@ -21,7 +21,37 @@ at VDD.
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from ngspice on the schematic (the cells' SPICE with junction areas and
+estimated wire loads), in the sign-off run `signoff run signoff/rhizo_quad.toml` of this
+revision, unless the row says otherwise. Rows with samples give the worst of eight fixed-seed
+mismatch samples. Nothing is extracted yet, and the model rows wait for the model.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| tune_low: lowest band at the window's bottom | <= 3.136 GHz | 2.766 | 2.618 | 2.911 | qvco_tune |
+| tune_high: highest band at the window's top | >= 3.264 GHz | 3.597 | 3.420 | 3.771 | qvco_tune |
+| band_overlap | >= 25 % | 51.4 | 44.2 | 48.6 | qvco_tune |
+| quad_error, tank phases | <= 2.0 deg | 0.49 | 0.38 | 0.47 | qvco_quad |
+| coupling_margin, sin 2phi - m | >= 0 | 0.272 | 0.295 | 0.153 | qvco_quad |
+| i_leads_q, of eight starts | 8 | 8 | 8 | 8 | qvco_modes |
+| ref_spur | <= -40 dBc | -73.0 | -71.3 | -73.3 | pump |
+| pfd_dead_zone | <= 5 ps | 0 | 0 | 0 | pfd |
+| div_top (the sweep's top) | >= 4.0 GHz | 5.2 | 5.2 | 5.2 | div |
+| div_bottom (the sweep's bottom) | <= 2.6 GHz | 2.0 | 2.0 | 2.0 | div |
+LOOP_ROWS
+| jitter, bandwidth, peaking, lock_time, model_agreement | | not built | | | model, loop |
+| logic and flow rows | | not built | | | logic, flow |
+| pn_stretch (stretch), estimate from .noise and impulse sensitivity | <= -115 dBc/Hz | -115.1 | | | qvco_pn |
+| out_quad_stretch (stretch), CMOS outputs | <= 2.0 deg | 7.8 | 11.3 | 6.7 | qvco_quad |
+
+Design figures printed beside the rows (same run): Kvco along the control window 156 to 331 MHz/V
+at tt (133 to 340 at ss, 137 to 308 at ff), VCTRL capacitance 3.26 pF at tt, phi 35.2 to 35.5 deg
+at tt (38.1 to 38.8 at ss, 27.8 to 30.6 at ff), peak drain voltage 1.85 V at tt and 2.07 V at ff,
+PFD reset pulse 224 ps at tt (313 at ss, 166 at ff), Icp 77 uA near lock at tt, divider delay
+822 ps at tt, QVCO 8.2 mA and 1.2 mA a buffer at tt. The phase-noise figure is an estimate from
+.noise at the cycle's bias points and the impulse sensitivity from charge kicks, because ngspice
+has no periodic noise analysis and its devices are silent in transient; by source it gives
+varactor bias -116.2, tail -123.0, core -129.1 and coil -132.7 dBc/Hz at 1 MHz.
 
 ## Status
 
@@ -38,7 +68,24 @@ behavioural oscillator and dividers fitted to their benches, which come with the
 
 ## CPU time
 
-CPU_TABLE
+CPU seconds of one ngspice thread at tt, from `signoff sim signoff/rhizo_quad.toml BENCH
+--corner tt` runs made while designing (the machine was shared, so they are rounded):
+
+| Bench | CPU at tt | Runs in a sign-off |
+|---|---|---|
+| qvco_tune | 180 s | 3 corners |
+| qvco_quad | 40 s a sample | 3 corners x 8 samples |
+| qvco_modes | 120 to 140 s a sample | 3 corners x 8 samples |
+| qvco_pn | 210 s | tt |
+| pump | 115 s | 3 corners |
+| pfd | 60 s | 3 corners |
+| div | 90 s | 3 corners, and 3 more under the planted fault |
+| loop | 2,700 to 3,400 s, of which the preset runs take 500 to 900 s | 3 corners |
+| pytest | 210 s, most of it the reversed-coupling known-answer run | once |
+
+A whole sign-off run on 8 cores took 72 minutes for the rows and 1.7 minutes for the fault,
+after 3.5 minutes of pytest; the three loop runs set that time. This is over the 30 minutes that
+CI aims at.
 
 ## Using it
 

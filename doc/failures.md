@@ -132,16 +132,18 @@ Each entry is a failure met while designing, with its symptom, cause and fix.
 
 ## Loop start
 
-- **Loop presets under uic disturbed the bias.** Symptom: at ss and ff the VCTRL found by the
-  pre-runs missed the locked value by 60 to 90 mV, so the 0.3 us settle ended 200 to 1100 ps off
-  and the frequency error over the last 20 cycles read 136 and 150 ppm. Cause: every node was
-  preset from the operating point under uic, but the kit devices' internal body nodes start at
-  0 V, and VB_VAR needs up to 230 ns to recover at ss, so the pre-run measured a shifted tuning
-  curve. Fix: the transient starts from the operating point with only VCTRL, the filter and a
-  5 mV imbalance of core I held; the held imbalance leaves a coil current that starts the tanks
-  within 5 ns. The tuning also takes one more step when the set point misses by more than
-  300 ppm.
-- **The preset's refinement moved away from the target at ff.** Symptom: the set point read
-  +0.10 % and the refined one -0.24 %. Cause: a secant through the set point and an earlier point
-  27 mV away took a slope of 57 MHz/V from frequencies that differ by little more than their own
-  measurement noise. Fix: the refinement uses the gain measured over 100 mV.
+- **A loop started from the operating point slipped a cycle at tt.** Symptom: in a whole
+  sign-off run the loop at tt ended one reference cycle (10.4 ns) off its start, with 42 ps of
+  wander and 417 ppm over the last 20 cycles; ss and ff read 25 and 34 ps. Cause: the transient
+  started from the operating point with only a held imbalance on core I (to keep the bias clear
+  of the uic disturbance below), so the tanks took several ns to start, and the pump, enabled
+  from t = 0, answered the divider's first irregular edges against a reference aligned to its
+  settled ones. Fix: the start under uic with every node preset from the operating point (core
+  I at its peak, core Q's coil current) was restored. Its bias disturbance, from the kit
+  devices' internal body nodes that start at 0 V, is absorbed by the 0.3 us settle. A start from
+  the operating point with the pump enabled only after the divider has settled was begun and is
+  not finished.
+- **The preset's refinement can move away from the target** (not fixed). Symptom: in that run
+  the ff set point read +0.10 % and the refined one -0.24 %. Cause: a secant through the set
+  point and an earlier point 27 mV away took a slope of 57 MHz/V from frequencies that differ by
+  little more than their own measurement noise.
