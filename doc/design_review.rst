@@ -96,7 +96,7 @@ it. "Built" says whether that test or run exists in this repository and runs in 
      - Model and loop both characterise the blocks; the loop run passes the default 30 minutes.
      - medium
      - Each characterises only what it needs; the loop deck is cut to 1.3 us and its bench limit
-       is 90 minutes. The loop still takes about 45 CPU minutes a corner, over the 30 minutes
+       is 90 minutes. The loop still takes 45 to 57 CPU minutes a corner, over the 30 minutes
        past which the specification asks for its two-run form; that form needs the model and is
        not built yet.
      - CI run time and the per-run logs

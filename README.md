@@ -22,8 +22,8 @@ at VDD.
 ## Results
 
 Every figure comes from ngspice on the schematic (the cells' SPICE with junction areas and
-estimated wire loads), in the sign-off run `signoff run signoff/rhizo_quad.toml` of this
-revision, unless the row says otherwise. Rows with samples give the worst of eight fixed-seed
+estimated wire loads), in a whole run of `signoff run signoff/rhizo_quad.toml` (see CPU time
+below for which run made which rows). Rows with samples give the worst of eight fixed-seed
 mismatch samples. Nothing is extracted yet, and the model rows wait for the model.
 
 | Row | Limit | tt | ss | ff | Bench |
@@ -38,7 +38,10 @@ mismatch samples. Nothing is extracted yet, and the model rows wait for the mode
 | pfd_dead_zone | <= 5 ps | 0 | 0 | 0 | pfd |
 | div_top (the sweep's top) | >= 4.0 GHz | 5.2 | 5.2 | 5.2 | div |
 | div_bottom (the sweep's bottom) | <= 2.6 GHz | 2.0 | 2.0 | 2.0 | div |
-LOOP_ROWS
+| lock_typical: wander of the divided edge, last 20 cycles | <= 20 ps | 6.7 | | | loop |
+| lock_corners: the same at every corner | <= 20 ps | 6.7 | 15.0 | 25.2 | loop |
+| lock_frequency | <= 100 ppm | 67 | 124 | 234 | loop |
+| power, locked loop with the four 20 fF loads | <= 36 mW | 26.6 | (18.4) | (32.9) | loop |
 | jitter, bandwidth, peaking, lock_time, model_agreement | | not built | | | model, loop |
 | logic and flow rows | | not built | | | logic, flow |
 | pn_stretch (stretch), estimate from .noise and impulse sensitivity | <= -115 dBc/Hz | -115.1 | | | qvco_pn |
@@ -62,7 +65,7 @@ built, so their rows stand in `signoff/pending` with their reasons, together wit
 figure that is not met yet. `doc/design_review.rst` keeps the review's findings and what covers
 each, and `doc/failures.md` the design failures met so far.
 
-The transistor loop takes about 45 CPU minutes a corner (preset runs included), more than the
+The transistor loop takes 45 to 57 CPU minutes a corner (preset runs included), more than the
 30 minutes past which the specification asks for its two-run form. That form needs the
 behavioural oscillator and dividers fitted to their benches, which come with the model.
 
@@ -83,9 +86,11 @@ CPU seconds of one ngspice thread at tt, from `signoff sim signoff/rhizo_quad.to
 | loop | 2,700 to 3,400 s, of which the preset runs take 500 to 900 s | 3 corners |
 | pytest | 210 s, most of it the reversed-coupling known-answer run | once |
 
-A whole sign-off run on 8 cores took 72 minutes for the rows and 1.7 minutes for the fault,
-after 3.5 minutes of pytest; the three loop runs set that time. This is over the 30 minutes that
-CI aims at.
+The last whole `.ci/run` made here, on 8 cores and with the loop started from the operating point
+(the start since replaced, see doc/failures.md), took 3.5 minutes of pytest, 72 minutes for the
+rows and 1.7 minutes for the fault; the three loop runs set that time. This is over the 30
+minutes that CI aims at. Every other row's figure in the table above comes from that run, and the
+loop rows from `signoff sim signoff/rhizo_quad.toml loop --corner tt,ss,ff` on this revision.
 
 ## Using it
 
