@@ -65,7 +65,7 @@ built, so their rows stand in `signoff/pending` with their reasons, together wit
 figure that is not met yet. `doc/design_review.rst` keeps the review's findings and what covers
 each, and `doc/failures.md` the design failures met so far.
 
-The transistor loop takes 45 to 57 CPU minutes a corner (preset runs included), more than the
+The transistor loop takes 45 to 64 CPU minutes a corner (preset runs included), more than the
 30 minutes past which the specification asks for its two-run form. That form needs the
 behavioural oscillator and dividers fitted to their benches, which come with the model.
 
@@ -83,7 +83,7 @@ CPU seconds of one ngspice thread at tt, from `signoff sim signoff/rhizo_quad.to
 | pump | 115 s | 3 corners |
 | pfd | 60 s | 3 corners |
 | div | 90 s | 3 corners, and 3 more under the planted fault |
-| loop | 2,700 to 3,400 s, of which the preset runs take 500 to 900 s | 3 corners |
+| loop | 3,500 to 3,800 s, of which the preset runs take 500 to 900 s | 3 corners |
 | pytest | 210 s, most of it the reversed-coupling known-answer run | once |
 
 The last whole `.ci/run` made here, on 8 cores and with the loop started from the operating point
