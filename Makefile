@@ -5,7 +5,7 @@ CONFIG := signoff/rhizo_quad.toml
 LOOP_RUN := build/signoff/rhizo_quad.sim.loop/spec/loop/tt
 STAND_INS := rq_bias,rq_coil,rq_qvco,rq_buf,rq_div2,rq_divdummy,rq_div16,rq_pfd,rq_cp,rq_lpf,rq_vmon
 
-.PHONY: check deps test signoff pending lock behavioural bench
+.PHONY: check deps test signoff pending lock behavioural bench logic
 
 check: deps test signoff
 
@@ -38,3 +38,7 @@ BENCH ?= qvco_tune
 CORNER ?= tt
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the logic's cases against the model, and its reset test
+logic:
+	$(PYTHON) benches/logic.py --folder build/logic/bench

@@ -1,0 +1,5 @@
+"""Rhizo-Quad loop model"""
+
+from model.params import Params
+
+__all__ = ["Params"]

@@ -1,0 +1,464 @@
+// Rhizo-Quad loop controller
+
+`timescale 1ns / 1ps
+
+module rq_ctrl #(
+    // 0 for varactors whose frequency falls as VCTRL rises: the band step on VLO or VHI reverses
+    parameter bit KVCO_POSITIVE = 1'b1
+) (
+    input  logic       clk_ref,
+    input  logic       rst_n,
+    input  logic       div_clk,
+    input  logic       vlo,
+    input  logic       vhi,
+    input  logic [3:0] addr,
+    input  logic [7:0] wdata,
+    input  logic       wr,
+    output logic [7:0] rdata,
+    output logic       bias_en,
+    output logic       vco_en,
+    output logic [2:0] band,
+    output logic       hold,
+    output logic       cp_en,
+    output logic [1:0] cp_trim,
+    output logic       locked,
+    output logic       cal_fail,
+    output logic       lol
+);
+
+    // sequence lengths in reference cycles
+    // 104 cycles give the bias its 1 us up to 104 MHz.
+    localparam int BIAS_CYCLES = 104;
+    // HOLD's precharge has 0.3 us in the lock-time budget (Rhizo-Quad architecture, Loop);
+    // 64 cycles give it twice that at 102 MHz.
+    localparam int PRECHARGE_CYCLES = 64;
+    localparam int SETTLE_CYCLES = 8;
+    localparam int COARSE_CYCLES = 64;
+    localparam int FINE_CYCLES = 256;
+    localparam int LOCK_WINDOW_CYCLES = 128;
+    localparam int LOCK_WINDOWS = 4;
+    localparam int MONITOR_CYCLES = 64;
+
+    // watchdog lengths in divided cycles
+    // The watchdog sees the reference's toggle change about once a divided cycle, so six quiet
+    // cycles mean that the reference has stopped, even with the divided clock 40 % fast.
+    localparam int WATCHDOG_CYCLES = 6;
+    localparam int RETURN_EDGES = 8;
+
+    // more divided edges than this in one reference cycle means reference edges went missing
+    localparam int GAP_EDGES = 4;
+
+    // first trial band and the pump's default code
+    localparam logic [2:0] START_BAND = 3'd4;
+    localparam logic [1:0] DEFAULT_TRIM = 2'b01;
+
+    // register addresses
+    localparam logic [3:0] ADDRESS_CTRL = 4'h0;
+    localparam logic [3:0] ADDRESS_STATUS = 4'h1;
+    localparam logic [3:0] ADDRESS_LAST_D = 4'h2;
+
+    typedef enum logic [2:0] {
+        IDLE,
+        BIAS,
+        VCO,
+        SEARCH,
+        TRACK,
+        LOCKED,
+        FAIL
+    } state_t;
+
+    // reset synchronisers, asserted at once and released on the clock
+    logic [1:0] ref_reset_pipe;
+    logic [1:0] div_reset_pipe;
+    wire ref_rst_n = ref_reset_pipe[1];
+    wire div_rst_n = div_reset_pipe[1];
+
+    always_ff @(posedge clk_ref or negedge rst_n)
+        if (!rst_n) ref_reset_pipe <= 2'b00;
+        else ref_reset_pipe <= {ref_reset_pipe[0], 1'b1};
+
+    always_ff @(posedge div_clk or negedge rst_n)
+        if (!rst_n) div_reset_pipe <= 2'b00;
+        else div_reset_pipe <= {div_reset_pipe[0], 1'b1};
+
+    // ---------------- divided-clock domain ----------------
+
+    // divided count, in Gray code for the crossing
+    // Four bits suffice: the reference domain takes the count's change every cycle, and a
+    // longer gap than the watchdog allows is flagged by the watchdog.
+    logic [3:0] div_count;
+    logic [3:0] div_gray;
+    wire  [3:0] div_count_next = div_count + 4'd1;
+
+    always_ff @(posedge div_clk or negedge div_rst_n)
+        if (!div_rst_n) begin
+            div_count <= '0;
+            div_gray <= '0;
+        end else begin
+            div_count <= div_count_next;
+            div_gray <= div_count_next ^ (div_count_next >> 1);
+        end
+
+    // reference watchdog
+    // The reference domain toggles ref_toggle on every edge. Its loss is flagged here, because
+    // the reference domain stops with its clock. The flag falls only after RETURN_EDGES
+    // reference edges, so the reference domain sees it after the reference comes back.
+    logic       ref_toggle;
+    logic [2:0] toggle_pipe;
+    logic [2:0] quiet_cycles;
+    logic [3:0] return_edges;
+    logic       ref_lost;
+    wire        toggle_change = toggle_pipe[2] ^ toggle_pipe[1];
+
+    always_ff @(posedge div_clk or negedge div_rst_n)
+        if (!div_rst_n) begin
+            toggle_pipe <= '0;
+            quiet_cycles <= '0;
+            return_edges <= '0;
+            ref_lost <= 1'b0;
+        end else begin
+            toggle_pipe <= {toggle_pipe[1:0], ref_toggle};
+
+            if (toggle_change) quiet_cycles <= '0;
+            else if (quiet_cycles != 3'(WATCHDOG_CYCLES)) quiet_cycles <= quiet_cycles + 3'd1;
+
+            if (!ref_lost) begin
+                return_edges <= '0;
+                if (!toggle_change && quiet_cycles == 3'(WATCHDOG_CYCLES)) ref_lost <= 1'b1;
+            end else if (toggle_change) begin
+                return_edges <= return_edges + 4'd1;
+                if (return_edges == 4'(RETURN_EDGES - 1)) ref_lost <= 1'b0;
+            end
+        end
+
+    // ---------------- reference domain ----------------
+
+    // registers
+    logic       enable;
+    logic       auto_relock;
+    logic       band_override;
+    logic [2:0] band_value;
+
+    always_ff @(posedge clk_ref or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            enable <= 1'b1;
+            auto_relock <= 1'b1;
+            band_override <= 1'b0;
+            band_value <= START_BAND;
+            cp_trim <= DEFAULT_TRIM;
+        end else if (wr && addr == ADDRESS_CTRL) begin
+            enable <= wdata[0];
+            auto_relock <= wdata[1];
+            band_override <= wdata[2];
+            band_value <= wdata[5:3];
+            cp_trim <= wdata[7:6];
+        end
+
+    always_ff @(posedge clk_ref or negedge ref_rst_n)
+        if (!ref_rst_n) ref_toggle <= 1'b0;
+        else ref_toggle <= ~ref_toggle;
+
+    // synchronisers
+    logic [3:0] gray_first, gray_sync;
+    logic [1:0] vlo_pipe, vhi_pipe, lost_pipe;
+
+    always_ff @(posedge clk_ref or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            gray_first <= '0;
+            gray_sync <= '0;
+            vlo_pipe <= '0;
+            vhi_pipe <= '0;
+            lost_pipe <= '0;
+        end else begin
+            gray_first <= div_gray;
+            gray_sync <= gray_first;
+            vlo_pipe <= {vlo_pipe[0], vlo};
+            vhi_pipe <= {vhi_pipe[0], vhi};
+            lost_pipe <= {lost_pipe[0], ref_lost};
+        end
+
+    // divided edges in each reference cycle
+    function automatic [3:0] gray_to_binary(input [3:0] gray);
+        gray_to_binary = {gray[3], gray[3] ^ gray[2], gray[3] ^ gray[2] ^ gray[1], ^gray};
+    endfunction
+
+    logic [3:0] div_seen, div_last;
+    logic [2:0] div_step;
+    logic       gap;
+    wire  [3:0] div_change = div_seen - div_last;
+
+    always_ff @(posedge clk_ref or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            div_seen <= '0;
+            div_last <= '0;
+            div_step <= '0;
+            gap <= 1'b0;
+        end else begin
+            div_seen <= gray_to_binary(gray_sync);
+            div_last <= div_seen;
+            div_step <= div_change > 4'(GAP_EDGES) ? 3'd0 : div_change[2:0];
+            gap <= lost_pipe[1] || div_change > 4'(GAP_EDGES);
+        end
+
+    // qualify the monitor over a run of cycles
+    logic [6:0] vlo_run, vhi_run;
+    wire vlo_qualified = vlo_run == 7'(MONITOR_CYCLES);
+    wire vhi_qualified = vhi_run == 7'(MONITOR_CYCLES);
+
+    always_ff @(posedge clk_ref or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            vlo_run <= '0;
+            vhi_run <= '0;
+        end else begin
+            if (!vlo_pipe[1]) vlo_run <= '0;
+            else if (!vlo_qualified) vlo_run <= vlo_run + 7'd1;
+            if (!vhi_pipe[1]) vhi_run <= '0;
+            else if (!vhi_qualified) vhi_run <= vhi_run + 7'd1;
+        end
+
+    // sequencer, band search and lock detector
+    state_t     state;
+    logic [8:0] timer;
+    logic       settling;
+    logic       fine;
+    logic       fine_upper;
+    logic       deciding;
+    logic [1:0] bit_index;
+    logic [2:0] search_band;
+    logic [9:0] window_error;
+    logic [8:0] lower_error, upper_error;
+    logic       search_after_precharge;
+    logic       band_step_used;
+    logic [7:0] phase_count;
+    logic [3:0] drift;
+    logic [1:0] clean_windows;
+    logic [6:0] window_timer;
+    logic [7:0] last_d;
+    logic       locked_flag, cal_fail_flag, lol_flag;
+
+    wire [8:0] window_length = fine ? 9'(FINE_CYCLES) : 9'(COARSE_CYCLES);
+    wire       window_done = !settling && timer == window_length;
+    // window_error is the divided count minus the window's length
+    wire       fast = !window_error[9] && window_error != '0;
+    wire [2:0] trial_bit = 3'b001 << bit_index;
+    wire [2:0] next_trial_bit = trial_bit >> 1;
+    // keep the trial bit when the oscillator runs fast
+    wire [2:0] coarse_kept = fast ? search_band : search_band & ~trial_bit;
+    wire [8:0] error_size = window_error[9] ? 9'(-window_error) : window_error[8:0];
+    wire [4:0] drift_sum = {drift[3], drift} + {2'b00, div_step} - 5'd1;
+    wire [3:0] drift_next = drift_sum[4] == drift_sum[3] ? drift_sum[3:0] : {drift_sum[4], {3{~drift_sum[4]}}};
+    wire       drift_small = drift == 4'd0 || drift == 4'd1 || drift == 4'hf;
+    wire       monitor_quiet = !vlo_pipe[1] && !vhi_pipe[1];
+    wire       monitor_qualified = vlo_qualified || vhi_qualified;
+    // the step toward the window's centre goes to a band of lower frequency
+    wire       lower_band = vlo_qualified == KVCO_POSITIVE;
+    wire       window_end = window_timer == 7'(LOCK_WINDOW_CYCLES - 1);
+    wire [2:0] band_now = band_override ? band_value : search_band;
+
+    always_ff @(posedge clk_ref or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            state <= IDLE;
+            timer <= '0;
+            settling <= 1'b1;
+            fine <= 1'b0;
+            fine_upper <= 1'b0;
+            deciding <= 1'b0;
+            bit_index <= 2'd2;
+            search_band <= START_BAND;
+            window_error <= '0;
+            lower_error <= '0;
+            upper_error <= '0;
+            search_after_precharge <= 1'b1;
+            band_step_used <= 1'b0;
+            phase_count <= '0;
+            drift <= '0;
+            clean_windows <= '0;
+            window_timer <= '0;
+            last_d <= '0;
+            locked_flag <= 1'b0;
+            cal_fail_flag <= 1'b0;
+            lol_flag <= 1'b0;
+        end else if (!enable) begin
+            state <= IDLE;
+            locked_flag <= 1'b0;
+            cal_fail_flag <= 1'b0;
+            lol_flag <= 1'b0;
+        end else begin
+            timer <= timer + 9'd1;
+            window_error <= window_error + {7'd0, div_step} - 10'd1;
+            phase_count <= phase_count + {5'd0, div_step} - 8'd1;
+            drift <= drift_next;
+            window_timer <= window_timer + 7'd1;
+
+            case (state)
+                IDLE: begin
+                    timer <= '0;
+                    band_step_used <= 1'b0;
+                    search_after_precharge <= 1'b1;
+                    search_band <= START_BAND;
+                    state <= BIAS;
+                end
+
+                BIAS:
+                    if (timer == 9'(BIAS_CYCLES - 1)) begin
+                        timer <= '0;
+                        state <= VCO;
+                    end
+
+                // oscillator on, HOLD precharging both filter nodes
+                VCO:
+                    if (timer == 9'(PRECHARGE_CYCLES - 1)) begin
+                        timer <= '0;
+                        settling <= 1'b1;
+                        if (search_after_precharge && !band_override) begin
+                            fine <= 1'b0;
+                            fine_upper <= 1'b0;
+                            deciding <= 1'b0;
+                            bit_index <= 2'd2;
+                            search_band <= START_BAND;
+                            band_step_used <= 1'b0;
+                            state <= SEARCH;
+                        end else begin
+                            phase_count <= '0;
+                            drift <= '0;
+                            clean_windows <= '0;
+                            window_timer <= '0;
+                            state <= TRACK;
+                        end
+                    end
+
+                // binary search, then the two boundary bands
+                SEARCH:
+                    if (gap) begin
+                        timer <= '0;
+                        search_after_precharge <= 1'b1;
+                        state <= VCO;
+                    end else if (deciding) begin
+                        // pick the boundary band nearer the target
+                        if (lower_error <= upper_error) search_band <= search_band - 3'd1;
+                        phase_count <= '0;
+                        drift <= '0;
+                        clean_windows <= '0;
+                        window_timer <= '0;
+                        state <= TRACK;
+                    end else if (settling) begin
+                        window_error <= '0;
+                        if (timer == 9'(SETTLE_CYCLES - 1)) begin
+                            timer <= '0;
+                            settling <= 1'b0;
+                        end
+                    end else if (window_done) begin
+                        timer <= '0;
+                        settling <= 1'b1;
+                        if (!fine) begin
+                            if (bit_index != 2'd0) begin
+                                bit_index <= bit_index - 2'd1;
+                                search_band <= coarse_kept | next_trial_bit;
+                            end else begin
+                                fine <= 1'b1;
+                                search_band <= coarse_kept == 3'd7 ? 3'd6 : coarse_kept;
+                            end
+                        end else if (!fine_upper) begin
+                            lower_error <= error_size;
+                            fine_upper <= 1'b1;
+                            search_band <= search_band + 3'd1;
+                        end else begin
+                            upper_error <= error_size;
+                            deciding <= 1'b1;
+                        end
+                    end
+
+                TRACK:
+                    if (gap) begin
+                        timer <= '0;
+                        search_after_precharge <= 1'b0;
+                        state <= VCO;
+                    end else if (monitor_qualified) begin
+                        // one band step toward the window's centre, then give up
+                        timer <= '0;
+                        search_after_precharge <= 1'b0;
+                        if (band_step_used || band_override
+                            || (lower_band && search_band == 3'd7)
+                            || (!lower_band && search_band == 3'd0)) begin
+                            cal_fail_flag <= 1'b1;
+                            state <= FAIL;
+                        end else begin
+                            band_step_used <= 1'b1;
+                            search_band <= lower_band ? search_band + 3'd1 : search_band - 3'd1;
+                            state <= VCO;
+                        end
+                    end else if (!drift_small || !monitor_quiet) begin
+                        // start the windows again from here
+                        drift <= '0;
+                        clean_windows <= '0;
+                        window_timer <= '0;
+                    end else if (window_end) begin
+                        last_d <= phase_count;
+                        clean_windows <= clean_windows + 2'd1;
+                        if (clean_windows == 2'(LOCK_WINDOWS - 1)) begin
+                            locked_flag <= 1'b1;
+                            state <= LOCKED;
+                        end
+                    end
+
+                LOCKED: begin
+                    if (window_end) last_d <= phase_count;
+                    if (gap || !drift_small || monitor_qualified) begin
+                        timer <= '0;
+                        locked_flag <= 1'b0;
+                        lol_flag <= 1'b1;
+                        drift <= '0;
+                        clean_windows <= '0;
+                        window_timer <= '0;
+                        search_after_precharge <= auto_relock;
+                        if (auto_relock || gap) state <= VCO;
+                        else state <= TRACK;
+                    end
+                end
+
+                FAIL: ;
+
+                default: state <= IDLE;
+            endcase
+        end
+
+    // outputs
+    // Registered, so that no state decoding glitches reach the pump or the bank.
+    logic       bias_on, vco_on, hold_on, pump_on;
+    logic [2:0] band_out;
+
+    always_ff @(posedge clk_ref or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            bias_on <= 1'b0;
+            vco_on <= 1'b0;
+            hold_on <= 1'b0;
+            pump_on <= 1'b0;
+            band_out <= START_BAND;
+        end else begin
+            bias_on <= state != IDLE;
+            vco_on <= state != IDLE && state != BIAS;
+            hold_on <= state == BIAS || state == VCO || state == SEARCH || state == FAIL;
+            pump_on <= state == TRACK || state == LOCKED;
+            band_out <= band_now;
+        end
+
+    // A lost reference stops the reference domain, so the watchdog gates the outputs it owns.
+    assign bias_en = bias_on;
+    assign vco_en = vco_on;
+    assign band = band_out;
+    assign hold = hold_on || ref_lost;
+    assign cp_en = pump_on && !ref_lost;
+    assign locked = locked_flag && !ref_lost;
+    assign lol = lol_flag || (locked_flag && ref_lost);
+    assign cal_fail = cal_fail_flag;
+
+    // register read
+    always_comb
+        case (addr)
+            ADDRESS_CTRL: rdata = {cp_trim, band_value, band_override, auto_relock, enable};
+            ADDRESS_STATUS: rdata = {2'b00, band_out, lol, cal_fail, locked};
+            ADDRESS_LAST_D: rdata = last_d;
+            default: rdata = 8'h00;
+        endcase
+
+endmodule

@@ -1,0 +1,225 @@
+"""rq_ctrl against the loop model"""
+
+import dataclasses
+import os
+import pathlib
+
+import numpy as np
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import Timer
+
+from model.cosim import settled_time
+from model.edges import pair_edges
+from model.params import Params
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
+
+@dataclasses.dataclass(frozen=True)
+class Controls:
+    bias_en: bool
+    vco_en: bool
+    band: int
+    hold: bool
+    cp_en: bool
+    cp_trim: int
+    locked: bool
+    cal_fail: bool
+    lol: bool
+
+    @classmethod
+    def unpack(cls, word):
+        return cls(
+            bias_en=bool(word >> 11 & 1),
+            vco_en=bool(word >> 10 & 1),
+            band=word >> 7 & 7,
+            hold=bool(word >> 6 & 1),
+            cp_en=bool(word >> 5 & 1),
+            cp_trim=word >> 3 & 3,
+            locked=bool(word >> 2 & 1),
+            cal_fail=bool(word >> 1 & 1),
+            lol=bool(word & 1),
+        )
+
+
+def load_params():
+    """Parameters named by RQ_PARAMS, or the typical set."""
+    return Params.from_json(os.environ.get("RQ_PARAMS", str(DEFAULT_PARAMS)))
+
+
+def band_frequency(params, band, vctrl):
+    """Oscillator frequency of a band at a control voltage, from its measured curve."""
+    volts, hertz = params.bands[band]
+    return float(np.interp(vctrl, volts, hertz))
+
+
+class Cosim:
+    """Plays the model's edges into the harness and feeds rq_ctrl's outputs back."""
+
+    def __init__(self, dut, params, loop):
+        self.dut = dut
+        self.params = params
+        self.loop = loop
+        self.period = 1.0 / params.fref
+        self.origin_ps = int(get_sim_time("ps"))
+        self.ref_edges = []
+        self.div_edges = []
+        self.changes = []
+        self.samples_t = []
+        self.samples_vctrl = []
+        self.samples_vlo = []
+        self.samples_vhi = []
+        self.hooks = []
+        self.ref_level = 0
+        self.div_level = 0
+        self.inputs = (None, None)
+        self.controls = None
+
+    async def start(self):
+        """Asserts reset with every input low; model time 0 is the end of this."""
+        self.dut.rst_n.value = 0
+        self.dut.vlo.value = 0
+        self.dut.vhi.value = 0
+        self.dut.wr.value = 0
+        self.dut.addr.value = 0
+        self.dut.wdata.value = 0
+        await Timer(1, unit="ns")
+        self.origin_ps = int(get_sim_time("ps"))
+        self.read_controls()
+
+    # time in model seconds
+    def now(self):
+        return (int(get_sim_time("ps")) - self.origin_ps) * 1e-12
+
+    def to_ps(self, seconds):
+        return self.origin_ps + int(round(seconds * 1e12))
+
+    def cycles(self, count):
+        return count * self.period
+
+    def release(self):
+        self.dut.rst_n.value = 1
+
+    def assert_reset(self):
+        self.dut.rst_n.value = 0
+
+    async def write(self, address, data):
+        """A register write, with the model running.
+
+        wr is held for two chunks: an edge played at a chunk's end can be taken before or
+        after inputs written at the same instant, and a write is harmless twice."""
+        self.dut.addr.value = address
+        self.dut.wdata.value = data
+        self.dut.wr.value = 1
+        await self.run(2)
+        self.dut.wr.value = 0
+        await self.run(2)
+
+    def read_controls(self):
+        word = int(self.dut.controls.value)
+        controls = Controls.unpack(word)
+        if controls != self.controls:
+            self.changes.append((self.loop.t, controls))
+            self.controls = controls
+        return controls
+
+    async def register(self, address):
+        """Value of a register, read between two model chunks."""
+        self.dut.addr.value = address
+        await Timer(1, unit="ps")
+        return int(self.dut.rdata.value)
+
+    def _apply(self, controls):
+        self.loop.set_controls(
+            band=controls.band,
+            hold=controls.hold,
+            cp_on=controls.cp_en,
+            vco_on=controls.vco_en,
+            bias_on=controls.bias_en,
+            trim=controls.cp_trim,
+        )
+        # The monitor's outputs pass once a chunk: the synchroniser samples them once a cycle too.
+        inputs = (bool(self.loop.vlo), bool(self.loop.vhi))
+        if inputs != self.inputs:
+            self.dut.vlo.value = int(inputs[0])
+            self.dut.vhi.value = int(inputs[1])
+            self.inputs = inputs
+
+    async def _play(self, ref, div):
+        edges = sorted([(t, 0) for t in ref] + [(t, 1) for t in div])
+        for t, kind in edges:
+            step = self.to_ps(t) - int(get_sim_time("ps"))
+            if step > 0:
+                await Timer(step, unit="ps")
+            if kind == 0:
+                self.ref_level ^= 1
+                self.dut.ref_tick.value = self.ref_level
+            else:
+                self.div_level ^= 1
+                self.dut.div_tick.value = self.div_level
+        self.ref_edges.extend(ref)
+        self.div_edges.extend(div)
+
+    async def run(self, cycles, until=None):
+        """Run for a number of nominal reference cycles, or until until(self) is true."""
+        t_end = self.loop.t + self.cycles(cycles)
+        while self.loop.t < t_end - 1e-15:
+            controls = self.read_controls()
+            for hook in self.hooks:
+                hook(self, controls)
+            self._apply(controls)
+            t_next = min(self.loop.t + self.period, t_end)
+            ref, div = self.loop.advance(t_next)
+            self.samples_t.append(self.loop.t)
+            self.samples_vctrl.append(self.loop.vctrl)
+            self.samples_vlo.append(bool(self.loop.vlo))
+            self.samples_vhi.append(bool(self.loop.vhi))
+            await self._play(ref, div)
+            if until is not None and until(self):
+                return True
+        self.read_controls()
+        return False
+
+    # views of the record
+    def first_time(self, predicate, after=0.0):
+        """Model time of the first recorded output change after which predicate holds."""
+        for t, controls in self.changes:
+            if t >= after and predicate(controls):
+                return t
+        return None
+
+    def ever(self, predicate, after=0.0):
+        return self.first_time(predicate, after) is not None
+
+    def vctrl_between(self, start, stop):
+        t = np.asarray(self.samples_t)
+        v = np.asarray(self.samples_vctrl)
+        return v[(t >= start) & (t <= stop)]
+
+    async def cold_start(self, limit_cycles, settle_cycles=256):
+        """Reset released at once; runs until locked, then on until the phase error has settled.
+
+        Returns (locked time, settled time) from the release, in seconds; raises when the
+        loop does not lock within limit_cycles."""
+        await self.start()
+        await self.run(4)
+        self.release()
+        start = self.loop.t
+        done = await self.run(limit_cycles, until=lambda cosim: cosim.controls.locked)
+        if not done:
+            raise AssertionError(f"not locked within {limit_cycles} reference cycles: {self.describe()}")
+        locked_at = self.first_time(lambda c: c.locked, after=start)
+        await self.run(settle_cycles)
+        track_at = self.first_time(lambda c: c.cp_en, after=start)
+        ref = np.asarray(self.ref_edges)
+        times, errors = pair_edges(ref[ref > track_at], self.div_edges, self.period)
+        settled = settled_time(times, errors)
+        return locked_at - start, settled - start
+
+    def describe(self):
+        c = self.controls
+        return (
+            f"t {self.loop.t * 1e6:.2f} us, band {c.band}, hold {int(c.hold)}, pump {int(c.cp_en)}, "
+            f"locked {int(c.locked)}, lol {int(c.lol)}, cal_fail {int(c.cal_fail)}, "
+            f"vctrl {self.loop.vctrl:.3f} V"
+        )
