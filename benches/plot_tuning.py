@@ -12,7 +12,6 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 import qvco_tune
-from measure import waveform
 
 RUNS = "build/signoff/rhizo_quad.sim.qvco_tune/spec/qvco_tune/tt"
 
@@ -22,10 +21,10 @@ def read_bands(folder):
     bands = {}
     for path in sorted(glob.glob(os.path.join(folder, "tune_*"))):
         code, _ = qvco_tune.parse_name(path)
-        data = waveform.read_wrdata(path, ["ip", "in", "vctrl"])
-        t, ip = data["ip"]
-        frequency = qvco_tune.run_frequency(t, ip - data["in"][1])
-        vctrl = float(np.mean(data["vctrl"][1][t >= qvco_tune.SETTLE_S]))
+        data = qvco_tune.read_named(path)
+        t = data["time"]
+        frequency = qvco_tune.run_frequency(t, data["ip"] - data["in"])
+        vctrl = float(np.mean(data["vctrl"][t >= qvco_tune.SETTLE_S]))
         bands.setdefault(code, []).append((vctrl, frequency))
     if sorted(bands) != list(range(8)):
         raise ValueError(f"{folder}: bands {sorted(bands)} found, need 0 to 7")
@@ -42,17 +41,24 @@ def main():
     print(f"plot_tuning: reading {arguments.runs}")
     bands = read_bands(arguments.runs)
 
-    # draw each band
-    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    # draw each band, and its gain between neighbouring points
+    figure, (axes, gains) = plt.subplots(1, 2, figsize=(7.5, 3.4), dpi=100)
     for code, points in sorted(bands.items()):
         vctrl, frequency = zip(*sorted(points))
-        axes.plot(vctrl, np.array(frequency) / 1e9, marker="o", markersize=3, label=f"B = {code:03b}")
+        line, = axes.plot(vctrl, np.array(frequency) / 1e9, marker="o", markersize=3, label=f"B = {code:03b}")
+        middles = [(a + b) / 2 for a, b in zip(vctrl[:-1], vctrl[1:])]
+        gains.plot(middles, np.array(qvco_tune.slopes(points)) / 1e6, marker="o", markersize=3, color=line.get_color())
     axes.axhspan(3.136, 3.264, color="0.85", zorder=0, label="lock range")
     axes.set_xlabel("VCTRL (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("QVCO tuning, tt, 1.8 V, 27 C (schematic)", fontsize=9)
+    axes.set_title("QVCO tuning, tt, 1.8 V, 27 C (schematic, qvco_tune)", fontsize=8)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=6, ncol=3, loc="upper left")
+    gains.axhspan(167, 295, color="0.85", zorder=0)
+    gains.set_xlabel("VCTRL (V)")
+    gains.set_ylabel("Kvco (MHz/V)")
+    gains.set_title("gain between points; band of 167 to 295 MHz/V", fontsize=8)
+    gains.grid(True, linewidth=0.3)
     figure.tight_layout()
     os.makedirs(os.path.dirname(arguments.out) or ".", exist_ok=True)
     figure.savefig(arguments.out)

@@ -11,10 +11,11 @@ import sys
 import numpy as np
 
 import measure
+from cells import KIT, KIT_CELLS
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-KIT_LIBRARY = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
-CELL_LIBRARY = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_LIBRARY = KIT / "libs.tech" / "combined" / "sky130.lib.spice"
+CELL_LIBRARY = KIT_CELLS
 CELLS = ["rq_bias", "rq_coil", "rq_qvco", "rq_buf", "rq_div2", "rq_divdummy", "rq_lpf"]
 
 # starts: Q delayed behind I by theta (90 is the wanted mode, 270 the other one)
@@ -53,7 +54,7 @@ XBIAS VDD VSS EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT rq_bias
 
 * control voltage held at the window centre as the pump's HOLD does, 10 kOhm, with the filter
 XRHOLD VMID VCTRL VSS sky130_fd_pr__res_high_po w=1 l=30
-XLPF VCTRL VSS rq_lpf
+XLPF VCTRL VC1 VSS rq_lpf
 
 * oscillator and coils
 XVCO VDD VSS IP IN QP QN VCTRL B0 B1 B2 EN NB_TAIL VB_VAR VPTAT rq_qvco

@@ -6,6 +6,7 @@ Rhizo-Quad QVCO quadrature bench
 .include ../spice/rq_buf.spice
 .include ../spice/rq_div2.spice
 .include ../spice/rq_divdummy.spice
+.include ../spice/rq_lpf.spice
 
 .csparam vdd = {vdd}
 .option method=trap
@@ -25,8 +26,9 @@ XRB0 B0S B0 0 sky130_fd_pr__res_high_po w=1 l=3
 XRB1 B1S B1 0 sky130_fd_pr__res_high_po w=1 l=3
 XRB2 B2S B2 0 sky130_fd_pr__res_high_po w=1 l=3
 
-* control voltage held at the window centre, as the pump holds it during band search
+* control voltage held at the window centre, as the pump holds it during band search, with the filter
 XRC VMID VCTRL 0 sky130_fd_pr__res_high_po w=1 l=3
+XLPF VCTRL VC1 0 rq_lpf
 
 * bias
 XBIAS VDD 0 EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT rq_bias

@@ -3,18 +3,32 @@
 import glob
 import math
 import os
+import pathlib
 import re
 import sys
 
 import numpy as np
 
+import cells
 from measure import waveform
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+QVCO_NETLIST = ROOT / "spice" / "rq_qvco.spice"
 RATIO = 32
 SETTLE_S = 6e-9
-STEP_AT_S = 8e-9
+STEP_AT_S = 16e-9
 AVERAGE_S = 2e-9
 NAME = re.compile(r"^tune_([01]{3})_([1-5])$")
+
+# the deck's instance of the oscillator: its ports and the nets they meet
+INSTANCE = "xvco"
+DECK_NETS = {
+    "VDD": "vsup", "VSS": "0", "IP": "ip", "IN": "in", "QP": "qp", "QN": "qn", "VCTRL": "vctrlv",
+    "B0": "b0", "B1": "b1", "B2": "b2", "EN": "en", "NB_TAIL": "nb_tail", "VB_VAR": "vb_var",
+    "VPTAT": "vptat",
+}
+LOW_VOLTAGE = re.compile(r"^sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$")
+PASSIVE = re.compile(r"^sky130_fd_pr__(cap_mim|res_)")
 
 
 def parse_name(path):
@@ -38,6 +52,22 @@ def band_limits(points):
         raise ValueError(f"{len(points)} points in a band, need 2")
     frequencies = [frequency for _, frequency in points]
     return min(frequencies), max(frequencies)
+
+
+def range_limits(limits):
+    """Lowest and highest frequency over every band, after checking the bands' order.
+
+    limits maps the band code to (lowest, highest); a higher code must be a lower band, so each
+    band's centre of span falls as the code rises.
+    """
+    if len(limits) < 2:
+        raise ValueError(f"{len(limits)} bands, need 2")
+    codes = sorted(limits)
+    middles = [sum(limits[code]) / 2 for code in codes]
+    for code, upper, lower in zip(codes[1:], middles[:-1], middles[1:]):
+        if not lower < upper:
+            raise ValueError(f"band {code:03b} is not below band {code - 1:03b}: the bands are out of order")
+    return min(low for low, _ in limits.values()), max(high for _, high in limits.values())
 
 
 def overlaps_pct(limits):
@@ -94,6 +124,179 @@ def step_capacitance(t, current, voltage, at=STEP_AT_S, average=AVERAGE_S):
     return charge / change
 
 
+def cycles(t, difference, voltage):
+    """Each whole cycle's middle time, frequency in Hz and mean control voltage, from the rising
+    zero crossings of the tank's differential voltage."""
+    t = np.asarray(t, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    edges = waveform.crossings(t, difference, 0.0, "rise")
+    if len(edges) < 3:
+        raise ValueError(f"{len(edges)} rising edges, need 3")
+
+    # cycle means of the control voltage, from its running integral
+    integral = np.concatenate([[0.0], np.cumsum(0.5 * (voltage[1:] + voltage[:-1]) * np.diff(t))])
+    at_edges = np.interp(edges, t, integral)
+    periods = np.diff(edges)
+    return 0.5 * (edges[1:] + edges[:-1]), 1.0 / periods, np.diff(at_edges) / periods
+
+
+def step_response(t, difference, voltage, at=STEP_AT_S, average=AVERAGE_S):
+    """Immediate and settled gain of a control step, and the time constant between them.
+
+    The varactor gates are AC-coupled: a control step moves a gate by a share of the step at once,
+    and the gate then returns to its bias with the bias network's time constant tau. With dv the
+    control's change cycle by cycle and s its low-pass with tau, the frequency change is
+    df = k_immediate dv + (k_settled - k_immediate) s, which is fitted for each trial tau.
+    Returns (f_before, k_immediate, k_settled, tau, change); tau is None when the slow part is
+    under 2 % of the settled gain, since the fit then cannot place it.
+    """
+    middles, frequencies, voltages = cycles(t, difference, voltage)
+    before = (middles >= at - average) & (middles < at)
+    after = middles >= at
+    if middles[0] > at - average or before.sum() < 3 or after.sum() < 20:
+        raise ValueError("the record does not hold the step with time to settle on both sides")
+    f_before = float(np.mean(frequencies[before]))
+    v_before = float(np.mean(voltages[before]))
+    change = float(np.mean(voltages[after][-10:]) - v_before)
+    if abs(change) < 1e-3:
+        raise ValueError(f"the step moved the control voltage by {change * 1e3:.2f} mV only")
+
+    # fit each trial tau
+    x = middles[after]
+    df = frequencies[after] - f_before
+    dv = voltages[after] - v_before
+    steps = np.diff(np.concatenate([[at], x]))
+    best = None
+    for tau in np.geomspace(0.1e-9, 100e-9, 300):
+        slow = np.empty_like(dv)
+        state = 0.0
+        for index, (interval, value) in enumerate(zip(steps, dv)):
+            state += (1.0 - math.exp(-interval / tau)) * (value - state)
+            slow[index] = state
+        basis = np.column_stack([dv, slow])
+        solution, *_ = np.linalg.lstsq(basis, df, rcond=None)
+        residual = float(np.sum((basis @ solution - df) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, tau, solution)
+    _, tau, (immediate, slow_gain) = best
+    settled = immediate + slow_gain
+    if abs(slow_gain) < 0.02 * abs(settled):
+        tau = None
+    return f_before, float(immediate), float(settled), tau, change
+
+
+def logical_lines(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise ValueError("a continuation line opens the netlist")
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def mos_devices(text, cell="rq_qvco"):
+    """The 1.8 V MOS devices of a cell: [(name, drain, gate, source, bulk)] in its own nets.
+
+    Every instance must be a kit MOS, MIM or resistor, so that no device hides below it.
+    """
+    found = cells.subcircuits(text)
+    if cell not in found:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    devices = []
+    for line in logical_lines(found[cell])[1:-1]:
+        fields = line.split()
+        if fields[0][0] not in "Xx":
+            continue
+        models = [field for field in fields[1:] if "=" not in field]
+        model = models[-1]
+        if LOW_VOLTAGE.match(model):
+            if len(models) != 5:
+                raise ValueError(f"{fields[0]}: a MOS device needs four nets, not {models[:-1]}")
+            devices.append((fields[0].lower(), *[net.lower() for net in models[:4]]))
+        elif not PASSIVE.match(model):
+            raise ValueError(f"{fields[0]}: {model} is neither a 1.8 V MOS nor a kit passive")
+    if not devices:
+        raise ValueError(f"{cell} has no 1.8 V MOS device")
+    return devices
+
+
+def vector_name(net, ports=DECK_NETS, instance=INSTANCE):
+    """The saved vector of one of the cell's nets in the deck: a port's outer net or instance.net."""
+    outer = {port.lower(): deck for port, deck in ports.items()}
+    return outer.get(net, f"{instance}.{net}")
+
+
+def vector_key(name):
+    """One spelling of a vector's name: v(x) and x alike, i(v1) and v1#branch alike."""
+    name = name.lower()
+    match = re.match(r"^v\((.+)\)$", name)
+    if match:
+        return match.group(1)
+    match = re.match(r"^(.+)#branch$", name)
+    if match:
+        return f"i({match.group(1)})"
+    return name
+
+
+def read_named(path):
+    """Read a wrdata file written with wr_vecnames into {name: values}, with 'time' as a name.
+
+    Both layouts are read: one shared time column, or a time column before each vector.
+    """
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise ValueError(f"{path}: not rows of numbers ({error})") from None
+    if not header or header[0] != "time":
+        raise ValueError(f"{path}: no header of vector names")
+    if data.shape[0] < 3 or data.shape[1] != len(header):
+        raise ValueError(f"{path}: {data.shape[1]} columns under {len(header)} names, or too few rows")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: non-finite values")
+    result = {"time": data[:, 0]}
+    for index, name in enumerate(header[1:], start=1):
+        name = vector_key(name)
+        if name == "time":
+            if not np.allclose(data[:, index], data[:, 0], rtol=0, atol=1e-18):
+                raise ValueError(f"{path}: the time columns differ")
+            continue
+        result[name] = data[:, index]
+    return result
+
+
+def device_stress(devices, vectors, keep):
+    """Largest |Vgs|, |Vgd| and |Vds| of each device over the samples in keep.
+
+    vectors maps a vector name to its values; the net "0" is ground. Returns
+    [(volts, device, pair)] for every device and pair, largest first.
+    """
+    def voltage(net):
+        name = vector_name(net)
+        if name == "0":
+            return np.zeros(int(np.count_nonzero(keep)))
+        if name not in vectors:
+            raise ValueError(f"the run did not save {name}, a terminal of a 1.8 V device")
+        return vectors[name][keep]
+
+    result = []
+    for name, drain, gate, source, _ in devices:
+        vd, vg, vs = voltage(drain), voltage(gate), voltage(source)
+        for pair, difference in (("vgs", vg - vs), ("vgd", vg - vd), ("vds", vd - vs)):
+            result.append((float(np.max(np.abs(difference))), name, pair))
+    return sorted(result, reverse=True)
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -101,18 +304,33 @@ def main():
     except (KeyError, ValueError):
         print("qvco_tune: SIGNOFF_FREF_MHZ is not set to a number", file=sys.stderr)
         return 1
+    # the cells as simulated, where signoff left them, else the schematic
+    simulated = pathlib.Path(folder) / "cells.spice"
+    devices = mos_devices((simulated if simulated.is_file() else QVCO_NETLIST).read_text())
 
     # read every run
     bands = {}
+    stress = {}
     paths = sorted(glob.glob(os.path.join(folder, "tune_*")))
     for path in paths:
         code, point = parse_name(path)
-        data = waveform.read_wrdata(path, ["ip", "in", "vctrl"])
-        t, ip = data["ip"]
-        frequency = run_frequency(t, ip - data["in"][1])
-        vctrl = float(np.mean(data["vctrl"][1][t >= SETTLE_S]))
+        vectors = read_named(path)
+        t = vectors["time"]
+        for name in ("ip", "in", "vctrl"):
+            if name not in vectors:
+                raise ValueError(f"{path}: no vector {name}")
+        frequency = run_frequency(t, vectors["ip"] - vectors["in"])
+        keep = t >= SETTLE_S
+        vctrl = float(np.mean(vectors["vctrl"][keep]))
         bands.setdefault(code, {})[point] = (vctrl, frequency)
-        print(f"qvco_tune: band {code:03b} at {vctrl:.3f} V runs at {frequency / 1e9:.4f} GHz")
+        worst = device_stress(devices, vectors, keep)
+        for volts, device, pair in worst:
+            if volts > stress.get((device, pair), (0.0,))[0]:
+                stress[(device, pair)] = (volts, code, vctrl)
+        volts, device, pair = worst[0]
+        swing = 0.5 * float(np.ptp((vectors["ip"] - vectors["in"])[keep]))
+        print(f"qvco_tune: band {code:03b} at {vctrl:.3f} V runs at {frequency / 1e9:.4f} GHz, "
+              f"{swing:.3f} V differential peak, largest {pair} {volts:.3f} V on {device}")
     if sorted(bands) != list(range(8)):
         print(f"qvco_tune: bands {sorted(bands)} were run, need 0 to 7", file=sys.stderr)
         return 1
@@ -123,12 +341,24 @@ def main():
 
     # range and overlap
     limits = {code: band_limits(list(points.values())) for code, points in bands.items()}
+    low, high = range_limits(limits)
     overlaps = overlaps_pct(limits)
-    print(f"f_low_ghz = {limits[7][0] / 1e9:.4f}")
-    print(f"f_high_ghz = {limits[0][1] / 1e9:.4f}")
+    print(f"f_low_ghz = {low / 1e9:.4f}")
+    print(f"f_high_ghz = {high / 1e9:.4f}")
     print(f"overlap_pct = {min(overlaps.values()):.1f}")
     for (upper, lower), overlap in overlaps.items():
         print(f"qvco_tune: bands {upper:03b} and {lower:03b} overlap by {overlap:.1f} %")
+
+    # device stress: the worst device of each kind (the name less its side and bit)
+    ranked = sorted(((volts, device, pair, code, vctrl) for (device, pair), (volts, code, vctrl) in stress.items()),
+                    reverse=True)
+    kinds = set()
+    for volts, device, pair, code, vctrl in ranked:
+        kind = re.sub(r"[iq]?[pn]?\d*$", "", device)
+        if kind not in kinds:
+            kinds.add(kind)
+            print(f"qvco_tune: stress {volts:.3f} V {pair} on {device} (band {code:03b}, VCTRL {vctrl:.3f} V)")
+    print(f"stress_v = {ranked[0][0]:.3f}")
 
     # centre of each band, step and span at the target
     centres = {code: points[3][1] for code, points in bands.items()}
@@ -153,11 +383,30 @@ def main():
     print(f"kvco_min_mhz_v = {min(gains) / 1e6:.1f}")
     print(f"kvco_max_mhz_v = {max(gains) / 1e6:.1f}")
 
-    # control input capacitance
-    step_path = os.path.join(folder, "step_011")
-    data = waveform.read_wrdata(step_path, ["ip", "in", "vctrl", "i_vctrl"])
-    capacitance = step_capacitance(data["vctrl"][0], data["i_vctrl"][1], data["vctrl"][1])
+    # control input: capacitance and the step's immediate and settled gain
+    vectors = read_named(os.path.join(folder, "step_011"))
+    for name in ("ip", "in", "vctrl", "i(vprobe)"):
+        if name not in vectors:
+            raise ValueError(f"step_011: no vector {name}")
+    t = vectors["time"]
+    capacitance = step_capacitance(t, vectors["i(vprobe)"], vectors["vctrl"])
     print(f"cvctrl_pf = {capacitance * 1e12:.3f}")
+    f_before, immediate, settled, tau, change = step_response(t, vectors["ip"] - vectors["in"], vectors["vctrl"])
+    print(f"qvco_tune: step of {change * 1e3:.1f} mV at {f_before / 1e9:.4f} GHz")
+    print(f"kvco_step_immediate_mhz_v = {immediate / 1e6:.1f}")
+    print(f"kvco_step_settled_mhz_v = {settled / 1e6:.1f}")
+    print(f"step_gain_ratio = {immediate / settled:.3f}")
+    # the slices' bias nodes take the gates' charge and return over microseconds
+    early = (t >= STEP_AT_S - AVERAGE_S) & (t < STEP_AT_S)
+    late = t >= t[-1] - AVERAGE_S
+    for name in ("vb_var", "xvco.vbv2"):
+        if name in vectors:
+            moved = np.mean(vectors[name][late]) - np.mean(vectors[name][early])
+            print(f"qvco_tune: {name} moved {moved * 1e3:.2f} mV with the step")
+    if tau is None:
+        print("qvco_tune: the step has no slow part, so its pole is above the control node's own settling")
+    else:
+        print(f"step_pole_mhz = {1 / (2 * math.pi * tau) / 1e6:.1f}")
     return 0
 
 

@@ -6,12 +6,13 @@ Rhizo-Quad QVCO tuning bench
 .include ../spice/rq_buf.spice
 .include ../spice/rq_div2.spice
 .include ../spice/rq_divdummy.spice
+.include ../spice/rq_lpf.spice
 
 .csparam vdd = {vdd}
 .option method=trap
 
 * supply
-VDD VDD 0 {vdd}
+VSUP VSUP 0 {vdd}
 
 * enable and band code through 1.3 kOhm of kit resistor
 VEN ENS 0 {vdd}
@@ -23,32 +24,34 @@ XRB0 B0S B0 0 sky130_fd_pr__res_high_po w=1 l=3
 XRB1 B1S B1 0 sky130_fd_pr__res_high_po w=1 l=3
 XRB2 B2S B2 0 sky130_fd_pr__res_high_po w=1 l=3
 
-* control voltage through 0.4 kOhm of kit resistor, with an ammeter for the step
+* control voltage through 0.1 kOhm of kit resistor into the loop filter
 VCTL CTLS 0 pulse(0.95 0.95 8n 100p 100p 1 2)
-VMC CTLS CTLM 0
-XRC CTLM VCTRL 0 sky130_fd_pr__res_high_po w=2 l=1.5
+XRC CTLS VCTRL 0 sky130_fd_pr__res_high_po w=5 l=1.5
+XLPF VCTRL VC1 0 rq_lpf
+* current probe: the oscillator's share of the step's charge
+VPROBE VCTRL VCTRLV 0
 
 * bias
-XBIAS VDD 0 EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT rq_bias
+XBIAS VSUP 0 EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT rq_bias
 
 * oscillator and its coils
-XVCO VDD 0 IP IN QP QN VCTRL B0 B1 B2 EN NB_TAIL VB_VAR VPTAT rq_qvco
-XLI IP IN VDD rq_coil
-XLQ QP QN VDD rq_coil
+XVCO VSUP 0 IP IN QP QN VCTRLV B0 B1 B2 EN NB_TAIL VB_VAR VPTAT rq_qvco
+XLI IP IN VSUP rq_coil
+XLQ QP QN VSUP rq_coil
 
 * next stages: four buffers into 20 fF, the divider on I and its dummy on Q
-XB0 VDD 0 IP IN CK0 VB_BUF NB_CML rq_buf
-XB180 VDD 0 IN IP CK180 VB_BUF NB_CML rq_buf
-XB90 VDD 0 QP QN CK90 VB_BUF NB_CML rq_buf
-XB270 VDD 0 QN QP CK270 VB_BUF NB_CML rq_buf
+XB0 VSUP 0 IP IN CK0 VB_BUF NB_CML rq_buf
+XB180 VSUP 0 IN IP CK180 VB_BUF NB_CML rq_buf
+XB90 VSUP 0 QP QN CK90 VB_BUF NB_CML rq_buf
+XB270 VSUP 0 QN QP CK270 VB_BUF NB_CML rq_buf
 XC0 CK0 0 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
 XC90 CK90 0 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
 XC180 CK180 0 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
 XC270 CK270 0 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
-XD2 VDD 0 IP IN DIV2 VB_DIV NB_CML rq_div2
-XDD VDD 0 QP QN VB_DIV NB_CML rq_divdummy
+XD2 VSUP 0 IP IN DIV2 VB_DIV NB_CML rq_div2
+XDD VSUP 0 QP QN VB_DIV NB_CML rq_divdummy
 * the TSPC chain's first clock input
-XL16 DIV2 0 0 VDD VDD DIVL sky130_fd_sc_hd__inv_1
+XL16 DIV2 0 0 VSUP VSUP DIVL sky130_fd_sc_hd__inv_1
 
 * top-level wire loads
 CW1 DIV2 0 10f
@@ -56,9 +59,35 @@ CW2 VCTRL 0 40f
 
 * start both tanks with a coil current, so the run skips the growth from rest
 .ic v(IP)={vdd+0.05} v(IN)={vdd-0.05} v(QP)={vdd+0.05} v(QN)={vdd-0.05}
-.save v(ip) v(in) v(vctrl) v(vmid) i(vmc)
+
+* every terminal of the oscillator's 1.8 V devices, for their stress
+.save v(vmid) v(vctrl) i(vprobe) v(vb_var) v(xvco.vbv2) v(b0) v(b1) v(b2) v(en) v(in) v(ip) v(nb_tail)
++ v(qn) v(qp) v(vctrlv) v(vsup) v(xvco.bai0) v(xvco.bai1) v(xvco.bai2)
++ v(xvco.baq0) v(xvco.baq1) v(xvco.baq2) v(xvco.bbi0) v(xvco.bbi1) v(xvco.bbi2) v(xvco.bbq0)
++ v(xvco.bbq1) v(xvco.bbq2) v(xvco.bd0) v(xvco.bd1) v(xvco.bd2) v(xvco.bm0) v(xvco.bm1)
++ v(xvco.bm2) v(xvco.bn0) v(xvco.bn1) v(xvco.bn2) v(xvco.enb) v(xvco.gin) v(xvco.gip)
++ v(xvco.gqn) v(xvco.gqp) v(xvco.kai0) v(xvco.kai1) v(xvco.kai2) v(xvco.kaq0) v(xvco.kaq1)
++ v(xvco.kaq2) v(xvco.kbi0) v(xvco.kbi1) v(xvco.kbi2) v(xvco.kbq0) v(xvco.kbq1) v(xvco.kbq2)
++ v(xvco.min) v(xvco.mip) v(xvco.mqn) v(xvco.mqp) v(xvco.ntg) v(xvco.ntg0) v(xvco.ntg1)
++ v(xvco.ntg2) v(xvco.sin) v(xvco.sip) v(xvco.sqn) v(xvco.sqp) v(xvco.vhalf) v(xvco.vin1)
++ v(xvco.vin2) v(xvco.vin3) v(xvco.vip1) v(xvco.vip2) v(xvco.vip3) v(xvco.vqn1) v(xvco.vqn2)
++ v(xvco.vqn3) v(xvco.vqp1) v(xvco.vqp2) v(xvco.vqp3)
 
 .control
+set wr_singlescale
+set wr_vecnames
+set stress = ( v(vctrl) v(b0) v(b1) v(b2) v(en) v(in) v(ip) v(nb_tail)
++ v(qn) v(qp) v(vctrlv) v(vsup) v(xvco.bai0) v(xvco.bai1) v(xvco.bai2)
++ v(xvco.baq0) v(xvco.baq1) v(xvco.baq2) v(xvco.bbi0) v(xvco.bbi1) v(xvco.bbi2) v(xvco.bbq0)
++ v(xvco.bbq1) v(xvco.bbq2) v(xvco.bd0) v(xvco.bd1) v(xvco.bd2) v(xvco.bm0) v(xvco.bm1)
++ v(xvco.bm2) v(xvco.bn0) v(xvco.bn1) v(xvco.bn2) v(xvco.enb) v(xvco.gin) v(xvco.gip)
++ v(xvco.gqn) v(xvco.gqp) v(xvco.kai0) v(xvco.kai1) v(xvco.kai2) v(xvco.kaq0) v(xvco.kaq1)
++ v(xvco.kaq2) v(xvco.kbi0) v(xvco.kbi1) v(xvco.kbi2) v(xvco.kbq0) v(xvco.kbq1) v(xvco.kbq2)
++ v(xvco.min) v(xvco.mip) v(xvco.mqn) v(xvco.mqp) v(xvco.ntg) v(xvco.ntg0) v(xvco.ntg1)
++ v(xvco.ntg2) v(xvco.sin) v(xvco.sip) v(xvco.sqn) v(xvco.sqp) v(xvco.vhalf) v(xvco.vin1)
++ v(xvco.vin2) v(xvco.vin3) v(xvco.vip1) v(xvco.vip2) v(xvco.vip3) v(xvco.vqn1) v(xvco.vqn2)
++ v(xvco.vqn3) v(xvco.vqp1) v(xvco.vqp2) v(xvco.vqp3) )
+
 * control window and its centre from the bias
 op
 let vcentre = v(vmid)
@@ -72,7 +101,7 @@ echo "qvco_tune: window $&vlow to $&vhigh V, centre $&vcentre V"
 
 * each band at the window's ends and centre, the middle bands at five points
 * A list variable's index counts from 1.
-* A run is 10 ns at 50 steps a cycle; the frequency is read over its last 4 ns.
+* A run is 10 ns at 50 steps a cycle; the frequency and stress are read over its last 4 ns.
 foreach b2 0 1
   foreach b1 0 1
     foreach b0 0 1
@@ -94,23 +123,24 @@ foreach b2 0 1
         alter @vctl[pulse] = [ $vc $vc 8n 100p 100p 1 2 ]
         echo "qvco_tune: band $b2$b1$b0 at $vc V"
         tran $tstep 10n 0 $tstep
-        wrdata tune_{$b2}{$b1}{$b0}_{$k} v(ip) v(in) v(vctrl)
+        wrdata tune_{$b2}{$b1}{$b0}_{$k} $stress
       end
     end
   end
 end
 
-* VCTRL capacitance: a 50 mV step at 8 ns in band 011 at the centre
+* VCTRL capacitance and gain: a 50 mV step at 16 ns in band 011 at the centre, once the start
+* has settled, then 24 ns at 100 steps a cycle, so that each cycle's period reads the gain
 alter vb0 dc = $&vdd
 alter vb1 dc = $&vdd
 alter vb2 dc = 0
 let vstep = $centre + 0.05
-alter @vctl[pulse] = [ $centre $&vstep 8n 100p 100p 1 2 ]
-let step = 1 / (50 * 3.5e9)
+alter @vctl[pulse] = [ $centre $&vstep 16n 100p 100p 1 2 ]
+let step = 1 / (100 * 3.5e9)
 set tstep = $&step
 echo "qvco_tune: 50 mV step on VCTRL"
-tran $tstep 18n 0 $tstep
-wrdata step_011 v(ip) v(in) v(vctrl) i(vmc)
+tran $tstep 40n 0 $tstep
+wrdata step_011 v(ip) v(in) v(vctrl) i(vprobe) v(vb_var) v(xvco.vbv2)
 rusage time
 .endc
 .end

@@ -1,14 +1,17 @@
 * rq_qvco capacitive-coupled quadrature VCO
 
-* Capacitance per tank node, highest band (B = 000), VCTRL = VDD - 0.45 V, tt:
+* Capacitance per tank node, highest band (B = 000), VCTRL = VDD - 0.45 V, tt, hand estimates
+* (qvco_tune's f_high_ghz is the measure of their sum):
 *   core devices and coupling capacitors   0.50 pF
 *   coupled loads (two buffers, divider)   0.10 pF
-*   varactor minimum                       0.19 pF
+*   varactor minimum, three slices         0.22 pF
 *   bank off-state                         0.25 pF
 *   coil                                   0.05 pF
 *   wiring                                 0.05 pF
 *   fixed tank capacitor                   0.72 pF
-*   total                                  1.86 pF  (limit 2.18 pF)
+*   total                                  1.89 pF  (limit 2.18 pF)
+* Device voltages: every 1.8 V device stays within 1.95 V (row device_stress): off switches'
+* terminals sit at VHALF, the core gates at 0.9 VDD, the lowest band's tail at 110 units.
 * The coils are outside: X IP IN VDD rq_coil and X QP QN VDD rq_coil.
 * A kit device repeated with m= also carries mult=, which its mismatch is scaled by.
 
@@ -31,8 +34,11 @@ XGD1 NTG1 BN1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XGP2 NTG BD2 NTG2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGD2 NTG2 BN2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* core gate bias: 0.78 VDD keeps 0.5 V on the tails at the bottom of the swing
-XRGT VDD VGB VSS sky130_fd_pr__res_high_po w=1 l=60
+* core gate bias: 0.90 VDD lifts the sources so that a core device's drain-source voltage at
+* the top of the swing stays inside 1.95 V (0.78 VDD gave 2.18 V in band 111, qvco_tune at ff,
+* schematic); the gate
+* then pulls the device into triode at the bottom of the swing, which limits the amplitude
+XRGT VDD VGB VSS sky130_fd_pr__res_high_po w=1 l=23
 XRGB VGB VSS VSS sky130_fd_pr__res_high_po w=1 l=210
 XCGB VGB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
@@ -50,30 +56,53 @@ XBN2 BN2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 XDP2 BD2 BN2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDN2 BD2 BN2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* off-switch bias: mid-rail, so an off switch's terminals ride 0.5 VDD plus the coupled swing
+* (at VDD they reached 2.16 V gate to source, qvco_tune at tt, schematic); 0.64 MOhm, only
+* junction leakage to feed
+XRHT VDD VHALF VSS sky130_fd_pr__res_xhigh_po w=1 l=150
+XRHB VHALF VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=150
+XCHB VHALF VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* switch terminal bias: VHALF when off, VSS when on
+XHM0 VHALF BN0 BM0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLM0 BM0 BD0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHM1 VHALF BN1 BM1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLM1 BM1 BD1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHM2 VHALF BN2 BM2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLM2 BM2 BD2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * MOS capacitor bias, 0.77 VPTAT: the steep part of its C-V curve
 * VPTAT comes from 24 kOhm and VB_VAR from a weak replica, so both ladders take 1.5 MOhm of
 * xhigh_po; at 130 to 170 kOhm they pulled VPTAT 90 mV and VB_VAR 30 mV low.
 XRPT VPTAT VPT2 VSS sky130_fd_pr__res_xhigh_po w=1 l=160
 XRPB VPT2 VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=540
 XCPT VPT2 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* lower varactor slice bias, 0.83 VB_VAR (0.3 V below it)
-XRVT VB_VAR VBV2 VSS sky130_fd_pr__res_xhigh_po w=1 l=120
-XRVB VBV2 VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=576
-XCVB VBV2 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* lower varactor slice bias, 0.87 VB_VAR (0.23 V below it)
+* A control step pushes the slices' gates, whose charge lands on VB_VAR and VBV2 and leaves
+* over the bias's own time constant: the loop then sees Kvco cut by the bias node's share,
+* N Cv / (Cbias + N (Cc + Cv)) for N gates on it. 20 pF on each holds that share to about 8 %
+* on VB_VAR (qvco_tune's 49 mV step, schematic: 2.7 mV at tt, 2.2 at ss, 3.7 at ff); the
+* 0.35 MOhm ladder settles VBV2 with 0.8 us (40 kOhm Thevenin into 20 pF) and loads VB_VAR by
+* 5 uA.
+XRVT VB_VAR VBV2 VSS sky130_fd_pr__res_xhigh_po w=1 l=21.5
+XRVB VBV2 VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=144
+XCVB VBV2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=4 m=4
+XCVA VB_VAR VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=4 m=4
 
 * core I: 120 um, so gm stays above 2 w CS when hot in the lowest band
 XMIP IP GIP SIP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=24 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMIN IN GIN SIN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=24 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* tails: 50 x 25 uA fixed, 10, 20 and 40 x 25 uA with B0..B2 (1.25 mA at B = 000, 3.0 mA at 111)
+* tails: 50 x 25 uA fixed, 10, 20 and 30 x 25 uA with B0..B2 (1.25 mA at B = 000, 2.75 mA at 111);
+* 40 units on B2 swung the lowest band 1.06 V a side and its drains 2.18 V above the sources
+* (qvco_tune at ff, schematic)
 XTIP SIP NTG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=50 m=50 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTIP0 SIP NTG0 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTIP1 SIP NTG1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=20 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTIP2 SIP NTG2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=40 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTIP2 SIP NTG2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=30 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTIN SIN NTG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=50 m=50 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTIN0 SIN NTG0 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTIN1 SIN NTG1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=20 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTIN2 SIN NTG2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=40 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTIN2 SIN NTG2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=30 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cross coupling 0.52 pF and quadrature coupling 0.31 pF: m = 0.6
 XCCIP IN GIP sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
@@ -95,18 +124,18 @@ XRMIN MIN VPT2 VSS sky130_fd_pr__res_high_po w=1 l=120
 XKIP0 SIP KAI0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XKIN0 SIN KBI0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XKSI0 KAI0 BD0 KBI0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XKAI0 KAI0 BN0 VSS sky130_fd_pr__res_high_po w=1 l=150
-XKBI0 KBI0 BN0 VSS sky130_fd_pr__res_high_po w=1 l=150
+XKAI0 KAI0 BM0 VSS sky130_fd_pr__res_high_po w=1 l=150
+XKBI0 KBI0 BM0 VSS sky130_fd_pr__res_high_po w=1 l=150
 XKIP1 SIP KAI1 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mult=2 m=2
 XKIN1 SIN KBI1 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mult=2 m=2
 XKSI1 KAI1 BD1 KBI1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XKAI1 KAI1 BN1 VSS sky130_fd_pr__res_high_po w=1 l=150
-XKBI1 KBI1 BN1 VSS sky130_fd_pr__res_high_po w=1 l=150
+XKAI1 KAI1 BM1 VSS sky130_fd_pr__res_high_po w=1 l=150
+XKBI1 KBI1 BM1 VSS sky130_fd_pr__res_high_po w=1 l=150
 XKIP2 SIP KAI2 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mult=4 m=4
 XKIN2 SIN KBI2 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mult=4 m=4
 XKSI2 KAI2 BD2 KBI2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XKAI2 KAI2 BN2 VSS sky130_fd_pr__res_high_po w=1 l=150
-XKBI2 KBI2 BN2 VSS sky130_fd_pr__res_high_po w=1 l=150
+XKAI2 KAI2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
+XKBI2 KBI2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 
 * fixed tank capacitor
 XFIP IP VSS sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
@@ -116,46 +145,62 @@ XFIN IN VSS sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
 XBIP0 IP BAI0 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
 XBIN0 IN BBI0 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
 XSI0 BAI0 BD0 BBI0 VSS sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 mult=17 m=17 ad=1.247 as=1.247 pd=9.18 ps=9.18
-XRAI0 BAI0 BN0 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRBI0 BBI0 BN0 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRAI0 BAI0 BM0 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRBI0 BBI0 BM0 VSS sky130_fd_pr__res_high_po w=1 l=150
 XBIP1 IP BAI1 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4 mult=2 m=2
 XBIN1 IN BBI1 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4 mult=2 m=2
 XSI1 BAI1 BD1 BBI1 VSS sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 mult=34 m=34 ad=1.247 as=1.247 pd=9.18 ps=9.18
-XRAI1 BAI1 BN1 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRBI1 BBI1 BN1 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRAI1 BAI1 BM1 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRBI1 BBI1 BM1 VSS sky130_fd_pr__res_high_po w=1 l=150
 XBIP2 IP BAI2 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4 mult=4 m=4
 XBIN2 IN BBI2 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4 mult=4 m=4
 XSI2 BAI2 BD2 BBI2 VSS sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 mult=68 m=68 ad=1.247 as=1.247 pd=9.18 ps=9.18
-XRAI2 BAI2 BN2 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRBI2 BBI2 BN2 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRAI2 BAI2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRBI2 BBI2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 
-* varactors: two slices 0.3 V apart, AC-coupled, channel on VCTRL
-XCVIP1 IP VIP1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XVIP1 VCTRL VIP1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=19 m=19 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRVIP1 VIP1 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=120
-XCVIP2 IP VIP2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XVIP2 VCTRL VIP2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=19 m=19 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRVIP2 VIP2 VBV2 VSS sky130_fd_pr__res_high_po w=1 l=120
-XCVIN1 IN VIN1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XVIN1 VCTRL VIN1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=19 m=19 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRVIN1 VIN1 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=120
-XCVIN2 IN VIN2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XVIN2 VCTRL VIN2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=19 m=19 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRVIN2 VIN2 VBV2 VSS sky130_fd_pr__res_high_po w=1 l=120
+* varactors: three slices, AC-coupled, channel on VCTRL; C-V centres near VMID - 0.23 V (VBV2),
+* VMID (VB_VAR) and above VMID (the low-threshold device on VB_VAR), since a gate bias above
+* VB_VAR would pass VDD
+* Cc 0.42 pF against Cv about 0.19 pF at the C-V centre (14 x 5/0.5 um); Rb 9.6 kOhm puts the
+* bias pole 1/(2 pi Rb (Cc + Cv)) above 20 MHz, ten times the loop's crossover (qvco_tune's
+* step, schematic: 34 MHz at tt, 24 at ss, 21 at ff). The slice Q = w Rb Cv (1 + Cv / Cc) is
+* 53 with that Cv, but the running slice's cycle-average Cv, from the step's immediate share
+* Cc / (Cc + Cv) (0.83 at tt, 0.67 at ff), is 0.09 pF at tt and 0.21 pF at ff: Q about 20 at tt
+* and 50 to 60 at ff.
+XCVIP1 IP VIP1 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+XVIP1 VCTRL VIP1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=14 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVIP1 VIP1 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=29.5
+XCVIP2 IP VIP2 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+XVIP2 VCTRL VIP2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=14 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVIP2 VIP2 VBV2 VSS sky130_fd_pr__res_high_po w=1 l=29.5
+XCVIP3 IP VIP3 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+XVIP3 VCTRL VIP3 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 mult=14 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVIP3 VIP3 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=29.5
+XCVIN1 IN VIN1 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+XVIN1 VCTRL VIN1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=14 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVIN1 VIN1 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=29.5
+XCVIN2 IN VIN2 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+XVIN2 VCTRL VIN2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=14 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVIN2 VIN2 VBV2 VSS sky130_fd_pr__res_high_po w=1 l=29.5
+XCVIN3 IN VIN3 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+XVIN3 VCTRL VIN3 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 mult=14 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVIN3 VIN3 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=29.5
 
 * core Q: 120 um, so gm stays above 2 w CS when hot in the lowest band
 XMQP QP GQP SQP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=24 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMQN QN GQN SQN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=24 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* tails: 50 x 25 uA fixed, 10, 20 and 40 x 25 uA with B0..B2 (1.25 mA at B = 000, 3.0 mA at 111)
+* tails: 50 x 25 uA fixed, 10, 20 and 30 x 25 uA with B0..B2 (1.25 mA at B = 000, 2.75 mA at 111);
+* 40 units on B2 swung the lowest band 1.06 V a side and its drains 2.18 V above the sources
+* (qvco_tune at ff, schematic)
 XTQP SQP NTG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=50 m=50 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTQP0 SQP NTG0 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTQP1 SQP NTG1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=20 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTQP2 SQP NTG2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=40 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTQP2 SQP NTG2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=30 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTQN SQN NTG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=50 m=50 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTQN0 SQN NTG0 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTQN1 SQN NTG1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=20 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTQN2 SQN NTG2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=40 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTQN2 SQN NTG2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=30 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cross coupling 0.52 pF and quadrature coupling 0.31 pF: m = 0.6
 XCCQP QN GQP sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
@@ -177,18 +222,18 @@ XRMQN MQN VPT2 VSS sky130_fd_pr__res_high_po w=1 l=120
 XKQP0 SQP KAQ0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XKQN0 SQN KBQ0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XKSQ0 KAQ0 BD0 KBQ0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XKAQ0 KAQ0 BN0 VSS sky130_fd_pr__res_high_po w=1 l=150
-XKBQ0 KBQ0 BN0 VSS sky130_fd_pr__res_high_po w=1 l=150
+XKAQ0 KAQ0 BM0 VSS sky130_fd_pr__res_high_po w=1 l=150
+XKBQ0 KBQ0 BM0 VSS sky130_fd_pr__res_high_po w=1 l=150
 XKQP1 SQP KAQ1 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mult=2 m=2
 XKQN1 SQN KBQ1 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mult=2 m=2
 XKSQ1 KAQ1 BD1 KBQ1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XKAQ1 KAQ1 BN1 VSS sky130_fd_pr__res_high_po w=1 l=150
-XKBQ1 KBQ1 BN1 VSS sky130_fd_pr__res_high_po w=1 l=150
+XKAQ1 KAQ1 BM1 VSS sky130_fd_pr__res_high_po w=1 l=150
+XKBQ1 KBQ1 BM1 VSS sky130_fd_pr__res_high_po w=1 l=150
 XKQP2 SQP KAQ2 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mult=4 m=4
 XKQN2 SQN KBQ2 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mult=4 m=4
 XKSQ2 KAQ2 BD2 KBQ2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XKAQ2 KAQ2 BN2 VSS sky130_fd_pr__res_high_po w=1 l=150
-XKBQ2 KBQ2 BN2 VSS sky130_fd_pr__res_high_po w=1 l=150
+XKAQ2 KAQ2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
+XKBQ2 KBQ2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 
 * fixed tank capacitor
 XFQP QP VSS sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
@@ -198,32 +243,46 @@ XFQN QN VSS sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
 XBQP0 QP BAQ0 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
 XBQN0 QN BBQ0 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
 XSQ0 BAQ0 BD0 BBQ0 VSS sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 mult=17 m=17 ad=1.247 as=1.247 pd=9.18 ps=9.18
-XRAQ0 BAQ0 BN0 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRBQ0 BBQ0 BN0 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRAQ0 BAQ0 BM0 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRBQ0 BBQ0 BM0 VSS sky130_fd_pr__res_high_po w=1 l=150
 XBQP1 QP BAQ1 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4 mult=2 m=2
 XBQN1 QN BBQ1 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4 mult=2 m=2
 XSQ1 BAQ1 BD1 BBQ1 VSS sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 mult=34 m=34 ad=1.247 as=1.247 pd=9.18 ps=9.18
-XRAQ1 BAQ1 BN1 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRBQ1 BBQ1 BN1 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRAQ1 BAQ1 BM1 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRBQ1 BBQ1 BM1 VSS sky130_fd_pr__res_high_po w=1 l=150
 XBQP2 QP BAQ2 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4 mult=4 m=4
 XBQN2 QN BBQ2 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4 mult=4 m=4
 XSQ2 BAQ2 BD2 BBQ2 VSS sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 mult=68 m=68 ad=1.247 as=1.247 pd=9.18 ps=9.18
-XRAQ2 BAQ2 BN2 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRBQ2 BBQ2 BN2 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRAQ2 BAQ2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRBQ2 BBQ2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 
-* varactors: two slices 0.3 V apart, AC-coupled, channel on VCTRL
-XCVQP1 QP VQP1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XVQP1 VCTRL VQP1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=19 m=19 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRVQP1 VQP1 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=120
-XCVQP2 QP VQP2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XVQP2 VCTRL VQP2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=19 m=19 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRVQP2 VQP2 VBV2 VSS sky130_fd_pr__res_high_po w=1 l=120
-XCVQN1 QN VQN1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XVQN1 VCTRL VQN1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=19 m=19 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRVQN1 VQN1 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=120
-XCVQN2 QN VQN2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XVQN2 VCTRL VQN2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=19 m=19 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRVQN2 VQN2 VBV2 VSS sky130_fd_pr__res_high_po w=1 l=120
+* varactors: three slices, AC-coupled, channel on VCTRL; C-V centres near VMID - 0.23 V (VBV2),
+* VMID (VB_VAR) and above VMID (the low-threshold device on VB_VAR), since a gate bias above
+* VB_VAR would pass VDD
+* Cc 0.42 pF against Cv about 0.19 pF at the C-V centre (14 x 5/0.5 um); Rb 9.6 kOhm puts the
+* bias pole 1/(2 pi Rb (Cc + Cv)) above 20 MHz, ten times the loop's crossover (qvco_tune's
+* step, schematic: 34 MHz at tt, 24 at ss, 21 at ff). The slice Q = w Rb Cv (1 + Cv / Cc) is
+* 53 with that Cv, but the running slice's cycle-average Cv, from the step's immediate share
+* Cc / (Cc + Cv) (0.83 at tt, 0.67 at ff), is 0.09 pF at tt and 0.21 pF at ff: Q about 20 at tt
+* and 50 to 60 at ff.
+XCVQP1 QP VQP1 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+XVQP1 VCTRL VQP1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=14 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVQP1 VQP1 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=29.5
+XCVQP2 QP VQP2 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+XVQP2 VCTRL VQP2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=14 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVQP2 VQP2 VBV2 VSS sky130_fd_pr__res_high_po w=1 l=29.5
+XCVQP3 QP VQP3 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+XVQP3 VCTRL VQP3 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 mult=14 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVQP3 VQP3 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=29.5
+XCVQN1 QN VQN1 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+XVQN1 VCTRL VQN1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=14 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVQN1 VQN1 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=29.5
+XCVQN2 QN VQN2 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+XVQN2 VCTRL VQN2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=14 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVQN2 VQN2 VBV2 VSS sky130_fd_pr__res_high_po w=1 l=29.5
+XCVQN3 QN VQN3 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+XVQN3 VCTRL VQN3 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 mult=14 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVQN3 VQN3 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=29.5
 
 * wire load estimates
 CW1 IP VSS 50f
@@ -296,4 +355,12 @@ CW67 NTG2 VSS 8f
 CW68 BN2 VSS 10f
 CW69 BD2 VSS 15f
 CW70 B2 VSS 3f
+CW71 VHALF VSS 10f
+CW75 VIP3 VSS 3f
+CW76 VIN3 VSS 3f
+CW77 VQP3 VSS 3f
+CW78 VQN3 VSS 3f
+CW72 BM0 VSS 10f
+CW73 BM1 VSS 10f
+CW74 BM2 VSS 10f
 .ends rq_qvco

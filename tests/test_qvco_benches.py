@@ -79,6 +79,26 @@ def test_overlap_refuses_missing_or_flat_bands():
         qvco_tune.overlaps_pct({0: (3.5e9, 3.7e9), 1: (3.4e9, 3.4e9)})
 
 
+def test_range_is_the_least_and_largest_of_every_band():
+    print("checking f_low and f_high over every band")
+    # the lowest band's bottom is not the least: band 1 reaches lower
+    limits = {0: (3.50e9, 3.70e9), 1: (3.30e9, 3.60e9), 2: (3.32e9, 3.45e9)}
+    assert qvco_tune.range_limits(limits) == (3.30e9, 3.70e9)
+    # the top band's top is not the largest: band 1 reaches higher
+    limits = {0: (3.50e9, 3.65e9), 1: (3.45e9, 3.68e9), 2: (3.30e9, 3.45e9)}
+    assert qvco_tune.range_limits(limits) == (3.30e9, 3.68e9)
+
+
+def test_range_refuses_bands_out_of_order():
+    print("checking that bands out of order fail")
+    with pytest.raises(ValueError):
+        qvco_tune.range_limits({0: (3.30e9, 3.45e9), 1: (3.50e9, 3.70e9)})
+    with pytest.raises(ValueError):
+        qvco_tune.range_limits({0: (3.50e9, 3.70e9), 1: (3.30e9, 3.45e9), 2: (3.40e9, 3.60e9)})
+    with pytest.raises(ValueError):
+        qvco_tune.range_limits({0: (3.50e9, 3.70e9)})
+
+
 def test_slopes_follow_the_control_voltage():
     print("checking Kvco between points")
     points = [(0.95, 3.20e9), (0.5, 3.10e9), (1.35, 3.26e9)]
@@ -95,7 +115,7 @@ def test_slopes_follow_the_control_voltage():
 def test_step_capacitance_of_a_known_rc():
     print("checking the VCTRL capacitance from a step")
     capacitance, resistance, step = 3e-12, 400.0, 0.02
-    t = np.arange(0.0, 18e-9, 2e-12)
+    t = np.arange(0.0, 30e-9, 2e-12)
     after = np.clip(t - qvco_tune.STEP_AT_S, 0.0, None)
     voltage = 0.95 + np.where(t >= qvco_tune.STEP_AT_S, step * (1 - np.exp(-after / (resistance * capacitance))), 0.0)
     current = np.where(t >= qvco_tune.STEP_AT_S, step / resistance * np.exp(-after / (resistance * capacitance)), 0.0)
@@ -110,10 +130,10 @@ def test_step_capacitance_of_a_known_rc():
 
 def test_step_capacitance_refuses_a_record_without_the_step():
     print("checking that a record without a step fails")
-    t = np.arange(0.0, 18e-9, 2e-12)
+    t = np.arange(0.0, 30e-9, 2e-12)
     with pytest.raises(ValueError):
         qvco_tune.step_capacitance(t, np.zeros_like(t), np.full_like(t, 0.95))
-    short = t[t < 9e-9]
+    short = t[t < qvco_tune.STEP_AT_S + 1e-9]
     with pytest.raises(ValueError):
         qvco_tune.step_capacitance(short, np.zeros_like(short), short)
 
@@ -224,3 +244,177 @@ def test_quad_main_fails_on_a_missing_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(ValueError):
         qvco_quad.main()
+
+
+# device stress
+
+CELL = """
+.subckt rq_qvco VDD VSS IP IN QP QN VCTRL B0 B1 B2 EN NB_TAIL VB_VAR VPTAT
+* core and its gate bias
+XMIP IP GIP SIP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
++ mult=2 m=2
+XENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XCC IN GIP sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XRG GIP VGB VSS sky130_fd_pr__res_high_po w=1 l=60
+XRX VGB VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=60
+CW1 IP VSS 50f
+.ends rq_qvco
+"""
+
+
+def test_mos_devices_lists_each_terminal():
+    print("checking the 1.8 V device list")
+    devices = qvco_tune.mos_devices(CELL)
+    assert devices == [("xmip", "ip", "gip", "sip", "vss"), ("xenp", "enb", "en", "vdd", "vdd")]
+    assert qvco_tune.vector_name("gip") == "xvco.gip"
+    assert qvco_tune.vector_name("ip") == "ip"
+    assert qvco_tune.vector_name("vdd") == "vsup"
+    assert qvco_tune.vector_name("vss") == "0"
+    assert qvco_tune.vector_name("vctrl") == "vctrlv"
+
+
+def test_mos_devices_refuses_a_hidden_device():
+    print("checking that an unknown instance fails")
+    with pytest.raises(ValueError):
+        qvco_tune.mos_devices(CELL.replace("XCC IN GIP sky130_fd_pr__cap_mim_m3_1", "XCC IN GIP my_cap"))
+    with pytest.raises(ValueError):
+        qvco_tune.mos_devices(CELL, cell="rq_other")
+    with pytest.raises(ValueError):
+        qvco_tune.mos_devices(CELL.replace("XMIP IP GIP SIP VSS", "XMIP IP GIP SIP"))
+
+
+def stress_vectors(t, drain_peak=0.5, gate_peak=0.3):
+    """A core device with drain 1.8 V + drain_peak sin, gate 1.4 V - gate_peak sin, source 0.5 V."""
+    wave = np.sin(2 * math.pi * F0 * t)
+    return {
+        "ip": 1.8 + drain_peak * wave, "xvco.gip": 1.4 - gate_peak * wave, "xvco.sip": np.full_like(t, 0.5),
+        "xvco.enb": np.full_like(t, 0.0), "en": np.full_like(t, 1.8), "vsup": np.full_like(t, 1.8),
+    }
+
+
+def test_device_stress_of_known_terminals():
+    print("checking device stress against known terminal voltages")
+    t = grid(4e-9)
+    devices = qvco_tune.mos_devices(CELL)
+    result = qvco_tune.device_stress(devices, stress_vectors(t), np.ones_like(t, dtype=bool))
+    found = {(device, pair): volts for volts, device, pair in result}
+    # drain top 2.3 V against the gate's bottom 1.1 V: 1.2 V; drain to source 1.8; gate to source 1.2
+    assert found[("xmip", "vgd")] == pytest.approx(1.2, abs=1e-3)
+    assert found[("xmip", "vds")] == pytest.approx(1.8, abs=1e-3)
+    assert found[("xmip", "vgs")] == pytest.approx(1.2, abs=1e-3)
+    assert found[("xenp", "vds")] == pytest.approx(1.8, abs=1e-6)
+    assert result[0][0] == pytest.approx(1.8, abs=1e-3)
+
+
+def test_device_stress_takes_the_worst_in_either_order():
+    print("checking that the worst device wins whichever comes first")
+    t = grid(4e-9)
+    devices = qvco_tune.mos_devices(CELL)
+    keep = np.ones_like(t, dtype=bool)
+    # a larger drain swing puts the core device first, whichever device is listed first
+    for order in (devices, devices[::-1]):
+        result = qvco_tune.device_stress(order, stress_vectors(t, drain_peak=0.7), keep)
+        assert result[0][1:] == ("xmip", "vds")
+        assert result[0][0] == pytest.approx(2.0, abs=1e-3)
+    # only the kept samples count
+    vectors = stress_vectors(t, drain_peak=0.7)
+    vectors["ip"] = np.where(t < 2e-9, 1.8 + 1.5, vectors["ip"])
+    result = qvco_tune.device_stress(devices, vectors, t >= 2e-9)
+    assert result[0][0] == pytest.approx(2.0, abs=1e-3)
+
+
+def test_device_stress_refuses_a_missing_terminal():
+    print("checking that an unsaved terminal fails")
+    t = grid(4e-9)
+    vectors = stress_vectors(t)
+    del vectors["xvco.sip"]
+    with pytest.raises(ValueError):
+        qvco_tune.device_stress(qvco_tune.mos_devices(CELL), vectors, np.ones_like(t, dtype=bool))
+
+
+def test_deck_saves_every_terminal_of_the_cell():
+    print("checking that the tuning deck saves every 1.8 V device's terminals")
+    deck = (qvco_tune.ROOT / "benches" / "qvco_tune.sp").read_text()
+    saved = set()
+    for line in qvco_tune.logical_lines(deck):
+        if line.lower().startswith(".save"):
+            saved |= {qvco_tune.vector_key(name) for name in line.split()[1:]}
+    needed = set()
+    for _, drain, gate, source, _ in qvco_tune.mos_devices(qvco_tune.QVCO_NETLIST.read_text()):
+        needed |= {qvco_tune.vector_name(net) for net in (drain, gate, source)}
+    assert needed - {"0"} <= saved, sorted(needed - {"0"} - saved)
+
+
+def test_read_named_both_layouts(tmp_path):
+    print("checking the named wrdata reader")
+    single = tmp_path / "single"
+    single.write_text(" time v(ip) v(xvco.gip) i(vprobe)\n0 1 2 3\n1 4 5 6\n2 7 8 9\n")
+    data = qvco_tune.read_named(single)
+    assert list(data["xvco.gip"]) == [2, 5, 8] and list(data["i(vprobe)"]) == [3, 6, 9]
+    paired = tmp_path / "paired"
+    paired.write_text("time ip time vprobe#branch\n0 1 0 3\n1 4 1 6\n2 7 2 9\n")
+    data = qvco_tune.read_named(paired)
+    assert list(data["ip"]) == [1, 4, 7] and list(data["i(vprobe)"]) == [3, 6, 9]
+
+
+def test_read_named_refuses_garbled_files(tmp_path):
+    print("checking that a garbled or headless file fails")
+    path = tmp_path / "run"
+    for text in ("0 1 2\n1 2 3\n2 3 4\n", "time ip\n0 1\n1 x\n2 3\n", "time ip in\n0 1\n1 2\n2 3\n",
+                 "time ip\n0 1\n"):
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            qvco_tune.read_named(path)
+    with pytest.raises(ValueError):
+        qvco_tune.read_named(tmp_path / "absent")
+
+
+# control step
+
+
+def stepped_tone(immediate, settled, tau, step=0.05, f0=F0, stop=40e-9, control_tau=0.8e-9):
+    """A tank tone after a control step that settles with control_tau: the frequency follows
+    immediate x the control's change at once and moves to settled x the change with tau."""
+    t = np.arange(0.0, stop, 1.0 / (100 * f0))
+    after = np.clip(t - qvco_tune.STEP_AT_S, 0.0, None)
+    on = t >= qvco_tune.STEP_AT_S
+    change = np.where(on, step * (1 - np.exp(-after / control_tau)), 0.0)
+    # the control's change low-passed by tau, stepped exactly
+    slow = np.zeros_like(t)
+    for index in range(1, len(t)):
+        slow[index] = slow[index - 1] + (1 - math.exp(-(t[index] - t[index - 1]) / tau)) * (change[index] - slow[index - 1])
+    frequency = f0 + immediate * change + (settled - immediate) * slow
+    phase = 2 * math.pi * np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(t))])
+    ripple = 0.015 * np.sin(2 * math.pi * 2 * f0 * t)
+    return t, np.sin(phase), 0.95 + change + ripple
+
+
+@pytest.mark.parametrize("immediate, settled, tau", [(160e6, 220e6, 6e-9), (220e6, 160e6, 3e-9), (-150e6, -220e6, 6e-9)])
+def test_step_response_of_a_known_gain(immediate, settled, tau):
+    print(f"checking the step's gain, immediate {immediate / 1e6:.0f} and settled {settled / 1e6:.0f} MHz/V")
+    t, wave, voltage = stepped_tone(immediate, settled, tau)
+    f_before, found_immediate, found_settled, found_tau, change = qvco_tune.step_response(t, wave, voltage)
+    assert change == pytest.approx(0.05, rel=0.01)
+    assert f_before == pytest.approx(F0, rel=1e-6)
+    assert found_immediate == pytest.approx(immediate, rel=0.03)
+    assert found_settled == pytest.approx(settled, rel=0.02)
+    assert found_tau == pytest.approx(tau, rel=0.15)
+
+
+def test_step_response_without_a_slow_part():
+    print("checking a step that the gates follow at once")
+    t, wave, voltage = stepped_tone(220e6, 220e6, 6e-9)
+    _, immediate, settled, tau, _ = qvco_tune.step_response(t, wave, voltage)
+    assert immediate == pytest.approx(220e6, rel=0.02)
+    assert settled == pytest.approx(220e6, rel=0.02)
+    assert tau is None
+
+
+def test_step_response_refuses_a_record_without_a_step():
+    print("checking that a record without a control step fails")
+    t, wave, voltage = stepped_tone(160e6, 220e6, 6e-9)
+    with pytest.raises(ValueError):
+        qvco_tune.step_response(t, wave, np.full_like(t, 0.95))
+    short = t < qvco_tune.STEP_AT_S + 2e-9
+    with pytest.raises(ValueError):
+        qvco_tune.step_response(t[short], wave[short], voltage[short])
