@@ -1,10 +1,5 @@
 pfd dead zone, reset pulse and pump currents
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../spice/rq_bias.spice
-.include ../spice/rq_pfd.spice
-.include ../spice/rq_cp.spice
-.include ../spice/rq_lpf.spice
+* signoff supplies the kit's models and standard cells and the project's cells
 
 * timing: reference period, first edge, source edge
 .param tp = {1u/fref_mhz}
@@ -80,17 +75,19 @@ VDIVS DIVS 0 pwl(
 XINR REFS 0 0 VDD VDD REF sky130_fd_sc_hd__inv_1
 XIND DIVS 0 0 VDD VDD DIV sky130_fd_sc_hd__inv_1
 
-* detector, pump at 70 uA, filter
+* detector, pump at its default code (130 uA), filter
 XPFD VDD 0 REF DIV UP UPB DN DNB rq_pfd
-XCP VDD 0 UP UPB DN DNB OUT NB_CP VMID 0 VDD VDD 0 rq_cp
+XCP VDD 0 UP UPB DN DNB OUT VC1 NB_CP VMID 0 VDD VDD 0 rq_cp
 * current probe of 0 V, a measurement only
 VPROBE OUT VCTRL 0
-XLPF VCTRL 0 rq_lpf
+XLPF VCTRL VC1 0 rq_lpf
+* the oscillator's measured 3.26 pF on VCTRL, as kit MIM
+XCV VCTRL 0 sky130_fd_pr__cap_mim_m3_1 w=40.3 l=40.3
 
 * start the filter at the window centre
-.ic v(VCTRL)=0.95 v(XLPF.NZ)=0.95
+.ic v(VCTRL)=0.95 v(VC1)=0.95
 
-* A charge of 0.07 fC per 1 ps step must stand out of the integration error, hence the tight
+* A charge of 0.13 fC per 1 ps step must stand out of the integration error, hence the tight
 * relative tolerance.
 .options reltol=1e-5
 

@@ -29,6 +29,12 @@ SETTLE_CYCLES = 4
 MEASURE_CYCLES = 3
 OFFSET_S = 300e-12
 EDGE_S = 80e-12
+WINDOW_LOW = 0.5
+WINDOW_HEADROOM = 0.45
+HOLD_DELAY_S = 50e-9
+HOLD_RUN_S = 500e-9
+HOLD_BAND_V = 10e-3
+PROBES = ["iprobe", "iprobe1", "vctrl", "refs"]
 
 
 class Corner:
@@ -96,8 +102,8 @@ def oscillator(corner, band):
     ])
 
 
-def tuning_deck(corner, band):
-    """Two short runs with VCTRL held at VMID - STEP_V and VMID + STEP_V through 0.4 kOhm."""
+def tuning_deck(corner, band, centre=None):
+    """Two short runs with VCTRL held STEP_V either side of centre (VMID when None) through 0.4 kOhm."""
     step = 1.0 / (STEPS_PER_CYCLE * corner.target)
     body = [
         f"pump tuning runs, band {band:03b}",
@@ -107,10 +113,13 @@ def tuning_deck(corner, band):
         "VCTL CTLS 0 0.95",
         "XRC CTLS VCTRL 0 sky130_fd_pr__res_high_po w=2 l=1.5",
         ".control",
+        "set num_threads=1",
         "op",
-        "let centre = v(vmid)",
+        "let vmid = v(vmid)",
+        "set vmid = $&vmid",
+        "echo \"vmid = $vmid\"",
+        "let centre = v(vmid)" if centre is None else f"let centre = {centre:.4f}",
         "set centre = $&centre",
-        "echo \"vmid = $centre\"",
     ]
     for index, sign in enumerate((-1, 1)):
         body += [
@@ -135,48 +144,90 @@ def clock_source(corner, name, node, offsets):
     return f"{name} {node} 0 pwl({text})"
 
 
-def ripple_deck(corner, band, vmid):
-    """Locked PFD, pump and filter into the running QVCO, then two long UPs and two long DNs.
+def ripple_deck(corner, band, vctrl, offsets, name):
+    """PFD, pump and filter into the running QVCO, DIV after REF by offsets[k] at cycle k.
 
     The oscillator is only the load here, so it runs at 20 steps a cycle against the tuning
     runs' 50.
     """
     step = 1.0 / (RIPPLE_STEPS_PER_CYCLE * corner.target)
-    aligned = [0.0] * (SETTLE_CYCLES + MEASURE_CYCLES)
-    ref = clock_source(corner, "VREFS", "REFS", aligned + [0.0] * 5)
-    div = clock_source(corner, "VDIVS", "DIVS", aligned + [OFFSET_S, -OFFSET_S] * 2 + [0.0])
-    stop = (len(aligned) + 6) * corner.tref
+    ref = clock_source(corner, "VREFS", "REFS", [0.0] * len(offsets))
+    div = clock_source(corner, "VDIVS", "DIVS", offsets)
+    stop = (len(offsets) + 1) * corner.tref
     return "\n".join([
-        f"pump ripple run, band {band:03b}",
+        f"pump {name} run, band {band:03b}",
         netlist(corner),
         oscillator(corner, band),
-        "* reference and divided clock, aligned, each through a kit inverter",
+        "* reference and divided clock, each through two kit inverters",
         ref,
         div,
         "XINR REFS 0 0 VDD VDD REFIN sky130_fd_sc_hd__inv_1",
         "XIND DIVS 0 0 VDD VDD DIVIN sky130_fd_sc_hd__inv_1",
         "XINR2 REFIN 0 0 VDD VDD REF sky130_fd_sc_hd__inv_1",
         "XIND2 DIVIN 0 0 VDD VDD DIV sky130_fd_sc_hd__inv_1",
-        "* detector, pump at 70 uA, filter; the probe is 0 V, a measurement only",
+        "* detector, pump at its default code (130 uA), filter; the probe is 0 V, a measurement only",
         "XPFD VDD 0 REF DIV UP UPB DN DNB rq_pfd",
-        "XCP VDD 0 UP UPB DN DNB OUT NB_CP VMID 0 VDD VDD 0 rq_cp",
+        "XCP VDD 0 UP UPB DN DNB OUT CP1 NB_CP VMID 0 VDD VDD 0 rq_cp",
         "VPROBE OUT VCTRL 0",
-        "XLPF VCTRL 0 rq_lpf",
-        f".ic v(VCTRL)={vmid:.4f} v(XLPF.NZ)={vmid:.4f}",
+        "VPROBE1 CP1 VC1 0",
+        "XLPF VCTRL VC1 0 rq_lpf",
+        f".ic v(VCTRL)={vctrl:.4f} v(VC1)={vctrl:.4f}",
         ".control",
+        "set num_threads=1",
         f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-        "wrdata ripple i(vprobe) v(vctrl) v(refs)",
+        f"wrdata {name} i(vprobe) i(vprobe1) v(vctrl) v(refs)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def hold_deck(corner, start):
+    """Pump off, HOLD rising through two kit inverters, both filter nodes starting at start."""
+    step = 0.5e-9
+    return "\n".join([
+        f"pump hold run from {start:g} V",
+        netlist(corner),
+        f"VDD VDD 0 {corner.vdd:g}",
+        "XBIAS VDD 0 VDD NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT rq_bias",
+        f"VHS HS 0 pwl(0 0 {HOLD_DELAY_S:.4e} 0 {HOLD_DELAY_S + EDGE_S:.4e} {corner.vdd:g})",
+        "XIH1 HS 0 0 VDD VDD HOLDB sky130_fd_sc_hd__inv_1",
+        "XIH2 HOLDB 0 0 VDD VDD HOLD sky130_fd_sc_hd__inv_1",
+        "XCP VDD 0 0 VDD 0 VDD VCTRL VC1 NB_CP VMID HOLD 0 VDD 0 rq_cp",
+        "XLPF VCTRL VC1 0 rq_lpf",
+        "* the oscillator's measured 3.26 pF on VCTRL, as kit MIM",
+        "XCV VCTRL 0 sky130_fd_pr__cap_mim_m3_1 w=40.3 l=40.3",
+        f".ic v(VCTRL)={start:g} v(VC1)={start:g}",
+        ".control",
+        "set num_threads=1",
+        f"tran {step:.4e} {HOLD_DELAY_S + HOLD_RUN_S:.4e}",
+        "wrdata hold v(hs) v(vctrl) v(vc1) v(vmid)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def leak_deck(corner, vctrl):
+    """Pump on with UP and DN low, both filter pins held at vctrl: the currents that leak into them."""
+    return "\n".join([
+        "pump leakage at the lock point",
+        netlist(corner),
+        f"VDD VDD 0 {corner.vdd:g}",
+        "XBIAS VDD 0 VDD NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT rq_bias",
+        "XCP VDD 0 0 VDD 0 VDD OUT CP1 NB_CP VMID 0 VDD VDD 0 rq_cp",
+        f"VOUT OUT 0 {vctrl:.4f}",
+        f"VPIN CP1 0 {vctrl:.4f}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let leak = i(vout) + i(vpin)",
+        "echo \"leak = $&leak\"",
         ".endc",
         ".end",
     ]) + "\n"
 
 
 def run(folder, name, text):
-    """One ngspice run on one thread; its CPU seconds."""
-    init = folder / ".spiceinit"
-    present = init.read_text() if init.exists() else ""
-    if "num_threads" not in present:
-        init.write_text(present + "set num_threads=1\n")
+    """One ngspice run (each deck sets one thread itself); its CPU seconds."""
     path = folder / f"{name}.sp"
     path.write_text(text)
     print(f"pump: running {name}", flush=True)
@@ -267,6 +318,36 @@ def offset_currents(locked, offset_charges, offset):
     return q0, up, down
 
 
+def lock_point(centre, frequency, kvco, target, low, high):
+    """Control voltage at which a band running frequency at centre reaches target, inside low..high."""
+    if not (kvco > 0 and frequency > 0 and low < high):
+        raise ValueError("need a positive gain and frequency and an ordered window")
+    return min(high, max(low, centre + (target - frequency) / kvco))
+
+
+def locked_offset(charge, up, down):
+    """DIV's delay after REF, in s, that cancels a net charge a cycle taken at zero offset.
+
+    A later DIV lengthens the up pulse, so a negative charge asks for a positive offset.
+    """
+    if not (up > 0 and down > 0):
+        raise ValueError("pump currents must be positive")
+    return -charge / up if charge < 0 else -charge / down
+
+
+def settling_time(t, v, reference, start, band=HOLD_BAND_V):
+    """Time after start at which |v - reference| last leaves band; refuses a record that ends outside."""
+    t = np.asarray(t, dtype=float)
+    error = np.abs(np.asarray(v, dtype=float) - np.asarray(reference, dtype=float))
+    if len(t) < 2 or not (t[0] <= start < t[-1]):
+        raise ValueError("start lies outside the record")
+    after = t >= start
+    if error[-1] > band:
+        raise ValueError(f"still {error[-1] * 1e3:.1f} mV away at the end of the record")
+    outside = np.nonzero(after & (error > band))[0]
+    return 0.0 if len(outside) == 0 else float(t[outside[-1] + 1] - start)
+
+
 def main():
     corner = Corner()
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/pump")).resolve()
@@ -290,39 +371,105 @@ def main():
     band = min(tried, key=lambda code: abs(math.log(math.sqrt(tried[code][1][0] * tried[code][1][1])
                                                     / corner.target)))
     vmid, frequencies = tried[band]
+
+    # gain at the lock point: VMID's pair, or a pair about the lock point when it lies further
+    low, high = WINDOW_LOW, corner.vdd - WINDOW_HEADROOM
+    centre_v = vmid
     kvco = gain(frequencies, (vmid - STEP_V, vmid + STEP_V))
     if not kvco > 0:
         raise SystemExit(f"pump: Kvco of {kvco:g} Hz/V; the oscillator does not tune up")
+    vlock = lock_point(vmid, math.sqrt(frequencies[0] * frequencies[1]), kvco, corner.target, low, high)
+    if abs(vlock - vmid) > STEP_V:
+        centre_v = vlock
+        text, seconds = run(folder, "tune_lock", tuning_deck(corner, band, centre_v))
+        cpu += seconds
+        frequencies = [tank_frequency(folder / f"tune_{k}") for k in (0, 1)]
+        kvco = gain(frequencies, (centre_v - STEP_V, centre_v + STEP_V))
+        if not kvco > 0:
+            raise SystemExit(f"pump: Kvco of {kvco:g} Hz/V at {centre_v:.3f} V")
+        vlock = lock_point(centre_v, math.sqrt(frequencies[0] * frequencies[1]), kvco,
+                           corner.target, low, high)
+    print(f"pump: band {band:03b} locks at VCTRL {vlock:.3f} V, Kvco {kvco / 1e6:.1f} MHz/V "
+          f"from the pair about {centre_v:.3f} V", flush=True)
 
-    # locked ripple and the pump currents
-    text, seconds = run(folder, "ripple", ripple_deck(corner, band, vmid))
+    # net charge at zero offset, and the currents from offset cycles
+    aligned = SETTLE_CYCLES + MEASURE_CYCLES
+    offsets = [0.0] * aligned + [OFFSET_S, -OFFSET_S] * 2 + [0.0]
+    text, seconds = run(folder, "charge", ripple_deck(corner, band, vlock, offsets, "charge"))
     cpu += seconds
-    waves = measure.waveform.read_wrdata(folder / "ripple", ["iprobe", "vctrl", "refs"])
-    t, refs = waves["refs"]
-    edges = measure.waveform.crossings(t, refs, corner.vdd / 2, "rise")
-    expected = SETTLE_CYCLES + MEASURE_CYCLES + 5
-    if len(edges) != expected:
-        raise SystemExit(f"pump: {len(edges)} reference edges, expected {expected}")
+    waves = measure.waveform.read_wrdata(folder / "charge", PROBES)
+    edges = reference_edges(waves, corner, len(offsets))
+    charges = pfd.cycle_charges(*pump_current(waves), edges)
+    q0, up, down = offset_currents(charges[SETTLE_CYCLES:aligned], charges[-5:-1], OFFSET_S)
+    delay = locked_offset(q0, up, down)
+    print(f"pump: {q0 * 1e15:.3f} fC a cycle at zero offset; DIV {delay * 1e12:+.2f} ps cancels it",
+          flush=True)
+
+    # locked state: DIV offset by the net charge's phase, the ripple read there
+    offsets = [delay] * (aligned + 1)
+    text, seconds = run(folder, "ripple", ripple_deck(corner, band, vlock, offsets, "ripple"))
+    cpu += seconds
+    waves = measure.waveform.read_wrdata(folder / "ripple", PROBES)
+    edges = reference_edges(waves, corner, len(offsets))
     start = edges[SETTLE_CYCLES] - corner.tref / 2
     stop = start + MEASURE_CYCLES * corner.tref
     ripple = ripple_amplitude(*waves["vctrl"], corner.fref, start, stop)
+    residual = pfd.cycle_charges(*pump_current(waves), edges)[SETTLE_CYCLES:aligned]
 
-    # currents from the offset cycles against the locked ones
-    charges = pfd.cycle_charges(*waves["iprobe"], edges)
-    q0, up, down = offset_currents(charges[SETTLE_CYCLES:SETTLE_CYCLES + MEASURE_CYCLES],
-                                   charges[-5:-1], OFFSET_S)
+    # leakage with both switches off, from the operating point
+    text, seconds = run(folder, "leak", leak_deck(corner, vlock))
+    cpu += seconds
+    leak = printed_value(text, "leak")
+
+    # HOLD precharge of both filter nodes from either rail
+    settle, error = 0.0, 0.0
+    for start_v in (0.0, corner.vdd):
+        text, seconds = run(folder, f"hold_{start_v:g}", hold_deck(corner, start_v))
+        cpu += seconds
+        record = measure.waveform.read_wrdata(folder / "hold", ["hs", "vctrl", "vc1", "vmid"])
+        t_hold, hs = record["hs"]
+        edge = measure.waveform.crossings(t_hold, hs, corner.vdd / 2, "rise")
+        if len(edge) != 1:
+            raise SystemExit(f"pump: {len(edge)} HOLD edges in the hold run")
+        for node in ("vctrl", "vc1"):
+            settle = max(settle, settling_time(t_hold, record[node][1], record["vmid"][1], edge[0]))
+            error = max(error, abs(record[node][1][-1] - record["vmid"][1][-1]))
 
     spur = measure.spur.fm_spur_dbc(ripple, kvco, corner.fref)
     print(f"pump: locked at band {band:03b}, ngspice CPU {cpu:.0f} s", flush=True)
     print(f"band_code = {band}")
+    print(f"vctrl_lock_v = {vlock:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
     print(f"ripple_mv = {ripple * 1e3:.4f}")
     print(f"icp_up_ua = {up * 1e6:.2f}")
     print(f"icp_down_ua = {down * 1e6:.2f}")
     print(f"mismatch_pct = {200 * (up - down) / (up + down):.2f}")
-    print(f"locked_charge_fc = {q0 * 1e15:.3f}")
+    print(f"zero_offset_charge_fc = {q0 * 1e15:.3f}")
+    print(f"locked_offset_ps = {delay * 1e12:.2f}")
+    print(f"locked_charge_fc = {float(np.mean(residual)) * 1e15:.3f}")
+    print(f"leak_pa = {leak * 1e12:.2f}")
+    print(f"hold_settle_us = {settle * 1e6:.4f}")
+    print(f"hold_error_mv = {error * 1e3:.2f}")
     print(f"spur_dbc = {spur:.1f}")
     return 0
+
+
+def pump_current(waves):
+    """Time and the pump's whole current into the filter: OUT into VCTRL plus VC1's pin."""
+    t, out = waves["iprobe"]
+    t1, pin = waves["iprobe1"]
+    if len(t) != len(t1) or not np.array_equal(t, t1):
+        raise ValueError("the two probes were not written on one time scale")
+    return t, out + pin
+
+
+def reference_edges(waves, corner, count):
+    """Rising REF source edges of a run, exactly count of them."""
+    t, refs = waves["refs"]
+    edges = measure.waveform.crossings(t, refs, corner.vdd / 2, "rise")
+    if len(edges) != count:
+        raise SystemExit(f"pump: {len(edges)} reference edges, expected {count}")
+    return edges
 
 
 if __name__ == "__main__":

@@ -1,13 +1,16 @@
 * rq_lpf loop filter
 
-.subckt rq_lpf VCTRL VSS
-* zero resistor: 20 kOhm, 61 squares of res_high_po, matched to the pump's Rref
-XR1 VCTRL NZ VSS sky130_fd_pr__res_high_po w=1 l=61
-* integrating capacitor: 50 pF as 40 MIM units of 25 um x 25 um
-XC1 NZ VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult=40 m=40
-* ripple capacitor: 1 pF, pole at 8 MHz before the VCTRL load
+.subckt rq_lpf VCTRL VC1 VSS
+* zero resistor: one unit of w=1 l=29.6 res_high_po, 10.0 kOhm with its head in an
+* operating-point run of the schematic at tt. rq_cp's Rref and reference ladder are made of
+* the same unit, so Icp R follows VDD alone.
+XR1 VCTRL VC1 VSS sky130_fd_pr__res_high_po w=1 l=29.6
+* integrating capacitor: 100 pF as 79 MIM units of 25 um x 25 um, 1.265 pF each in an
+* AC run of the schematic at tt
+XC1 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult=79 m=79
+* ripple capacitor: 1 pF, beside the oscillator's 3.26 pF on VCTRL
 XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * wire load estimates
 CW1 VCTRL VSS 20f
-CW2 NZ VSS 15f
+CW2 VC1 VSS 30f
 .ends rq_lpf

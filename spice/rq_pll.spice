@@ -29,8 +29,8 @@ XD16 VDD VSS DIV2 DIVCK rq_div16
 
 * phase detector, pump, filter, monitor
 XPFD VDD VSS REFI DIVCK UP UPB DN DNB rq_pfd
-XCP VDD VSS UP UPB DN DNB VCTRL NB_CP VMID HOLD CPEN TRIM0 TRIM1 rq_cp
-XLPF VCTRL VSS rq_lpf
+XCP VDD VSS UP UPB DN DNB VCTRL VC1 NB_CP VMID HOLD CPEN TRIM0 TRIM1 rq_cp
+XLPF VCTRL VC1 VSS rq_lpf
 XMON VDD VSS VCTRL EN VLO VHI rq_vmon
 
 * top-level wire loads, estimated from the floorplan
@@ -48,4 +48,5 @@ CW11 NB_CML VSS 40f
 CW12 VB_BUF VSS 30f
 CW13 VB_DIV VSS 20f
 CW14 VB_VAR VSS 20f
+CW15 VC1 VSS 20f
 .ends rq_pll

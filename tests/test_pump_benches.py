@@ -1,12 +1,14 @@
 """Tests of the pfd and pump bench measurements"""
 
 import math
+import pathlib
 
 import numpy as np
 import pytest
 
 import pfd
 import pump
+import vmon
 
 PS = 1e-12
 UA = 1e-6
@@ -257,3 +259,207 @@ def test_pfd_script_fails_after_a_failed_operating_point(tmp_path, monkeypatch):
     (tmp_path / "run.log").write_text("Warning: source stepping failed\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert pfd.main() == 1
+
+
+# pump bench: lock point, locked offset, leakage, HOLD
+
+def test_lock_point_moves_along_the_gain():
+    assert pump.lock_point(0.95, 3.21e9, 200e6, 3.2e9, 0.5, 1.35) == pytest.approx(0.90)
+    assert pump.lock_point(0.95, 3.19e9, 200e6, 3.2e9, 0.5, 1.35) == pytest.approx(1.00)
+
+
+def test_lock_point_stays_in_the_window():
+    assert pump.lock_point(0.95, 3.0e9, 200e6, 3.2e9, 0.5, 1.35) == pytest.approx(1.35)
+    assert pump.lock_point(0.95, 3.4e9, 200e6, 3.2e9, 0.5, 1.35) == pytest.approx(0.5)
+
+
+def test_lock_point_refuses_a_falling_gain():
+    with pytest.raises(ValueError):
+        pump.lock_point(0.95, 3.21e9, -200e6, 3.2e9, 0.5, 1.35)
+
+
+def test_locked_offset_cancels_the_charge_with_the_current_that_answers():
+    # net down charge: DIV later, the longer up pulse answers
+    assert pump.locked_offset(-2.6e-15, 130 * UA, 65 * UA) == pytest.approx(20 * PS)
+    # net up charge: DIV earlier, the down pulse answers
+    assert pump.locked_offset(2.6e-15, 130 * UA, 65 * UA) == pytest.approx(-40 * PS)
+    assert pump.locked_offset(2.6e-15, 65 * UA, 130 * UA) == pytest.approx(-20 * PS)
+
+
+def test_locked_offset_refuses_a_dead_pump():
+    with pytest.raises(ValueError):
+        pump.locked_offset(-1e-15, 0.0, 130 * UA)
+
+
+def test_leak_deck_holds_both_pins_at_the_lock_point():
+    text = pump.leak_deck(Corner(), 0.99)
+    assert "XCP VDD 0 0 VDD 0 VDD OUT CP1 NB_CP VMID 0 VDD VDD 0 rq_cp" in text
+    assert "VOUT OUT 0 0.9900" in text and "VPIN CP1 0 0.9900" in text
+    assert "let leak = i(vout) + i(vpin)" in text
+
+
+def test_settling_time_of_a_known_exponential():
+    t = np.linspace(0, 1e-6, 100001)
+    start, tau = 100e-9, 30e-9
+    v = np.where(t < start, 0.0, 0.95 - 0.95 * np.exp(-(t - start) / tau))
+    reference = np.full_like(t, 0.95)
+    expected = tau * math.log(0.95 / 10e-3)
+    assert pump.settling_time(t, v, reference, start) == pytest.approx(expected, rel=0.01)
+    # from above, with the same error
+    assert pump.settling_time(t, 1.9 - v, reference, start) == pytest.approx(expected, rel=0.01)
+
+
+def test_settling_time_refuses_a_record_that_never_settles():
+    t = np.linspace(0, 1e-6, 1001)
+    v = np.full_like(t, 0.9)
+    with pytest.raises(ValueError):
+        pump.settling_time(t, v, np.full_like(t, 0.95), 100e-9)
+    with pytest.raises(ValueError):
+        pump.settling_time(t, np.full_like(t, 0.95), np.full_like(t, 0.95), 2e-6)
+
+
+def test_pump_current_adds_both_pins_on_one_scale():
+    t = np.linspace(0, 1e-9, 11)
+    waves = {"iprobe": (t, np.full_like(t, 2e-6)), "iprobe1": (t, np.full_like(t, -0.5e-6))}
+    assert np.allclose(pump.pump_current(waves)[1], 1.5e-6)
+    waves["iprobe1"] = (t * 2, waves["iprobe1"][1])
+    with pytest.raises(ValueError):
+        pump.pump_current(waves)
+
+
+class Corner:
+    name, process, vdd, temp, fref = "tt", "tt", 1.8, 27.0, 100e6
+    tref, target = 10e-9, 3.2e9
+
+
+def test_ripple_deck_wires_both_filter_nodes_and_their_probes():
+    text = pump.ripple_deck(Corner(), 2, 0.907, [21 * PS] * 8, "ripple")
+    assert "XCP VDD 0 UP UPB DN DNB OUT CP1 NB_CP VMID 0 VDD VDD 0 rq_cp" in text
+    assert "XLPF VCTRL VC1 0 rq_lpf" in text
+    assert "VPROBE1 CP1 VC1 0" in text
+    assert ".ic v(VCTRL)=0.9070 v(VC1)=0.9070" in text
+    assert "wrdata ripple i(vprobe) i(vprobe1) v(vctrl) v(refs)" in text
+
+
+def test_hold_deck_starts_both_filter_nodes_away_from_vmid():
+    text = pump.hold_deck(Corner(), 0.0)
+    assert "XCP VDD 0 0 VDD 0 VDD VCTRL VC1 NB_CP VMID HOLD 0 VDD 0 rq_cp" in text
+    assert ".ic v(VCTRL)=0 v(VC1)=0" in text
+    assert [line for line in text.splitlines() if line.startswith("tran ")] == ["tran 5.0000e-10 5.5000e-07"]
+
+
+def test_tuning_deck_centres_on_the_lock_point_when_given():
+    assert "let centre = 0.9070" in pump.tuning_deck(Corner(), 2, 0.907)
+    assert "let centre = v(vmid)" in pump.tuning_deck(Corner(), 2)
+
+
+def test_run_keeps_the_simulator_setup_of_signoff(tmp_path, monkeypatch):
+    class Done:
+        returncode, stdout, stderr = 0, "ok\n", ""
+    monkeypatch.setattr(pump.subprocess, "run", lambda *args, **kwargs: Done())
+    pump.run(tmp_path, "deck", "title\n.end\n")
+    assert not (tmp_path / ".spiceinit").exists()
+
+
+def test_run_fails_on_a_simulator_error(tmp_path, monkeypatch):
+    class Done:
+        returncode, stdout, stderr = 0, "Error: unknown subckt rq_cp\n", ""
+    monkeypatch.setattr(pump.subprocess, "run", lambda *args, **kwargs: Done())
+    with pytest.raises(SystemExit):
+        pump.run(tmp_path, "deck", "title\n.end\n")
+
+
+# decks and ports
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def ports(cell):
+    """Port count of a cell's subcircuit in spice/."""
+    for line in (ROOT / "spice" / f"{cell}.spice").read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            return len(line.split()) - 2
+    raise AssertionError(f"no .subckt in {cell}")
+
+
+def instances(text, cell):
+    """Node counts of every instance of cell in a netlist text (continuations joined)."""
+    joined = text.replace("\n+", " ")
+    found = []
+    for line in joined.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "Xx" and cell in fields:
+            found.append(fields.index(cell) - 1)
+    return found
+
+
+@pytest.mark.parametrize("cell", ["rq_cp", "rq_lpf", "rq_vmon"])
+def test_every_instance_has_the_cells_ports(cell):
+    texts = [(ROOT / "benches" / name).read_text() for name in ("pfd.sp", "vmon.sp")]
+    texts.append((ROOT / "spice" / "rq_pll.spice").read_text())
+    texts.append(pump.ripple_deck(Corner(), 2, 0.9, [0.0] * 8, "ripple"))
+    texts.append(pump.hold_deck(Corner(), 0.0))
+    counts = [count for text in texts for count in instances(text, cell)]
+    assert counts and all(count == ports(cell) for count in counts)
+
+
+def test_stand_ins_keep_the_cells_ports():
+    text = (ROOT / "benches" / "behavioural" / "stand_ins.spice").read_text()
+    for cell in ("rq_cp", "rq_lpf", "rq_vmon"):
+        heads = [line for line in text.splitlines() if line.startswith(f".subckt {cell} ")]
+        assert len(heads) == 1 and len(heads[0].split()) - 2 == ports(cell)
+
+
+@pytest.mark.parametrize("deck", ["pfd.sp", "vmon.sp"])
+def test_decks_name_no_kit_path(deck):
+    for line in (ROOT / "benches" / deck).read_text().splitlines():
+        assert not line.lower().startswith((".lib", ".include /")), line
+        assert "/opt/" not in line
+
+
+# window monitor
+
+def triangle(low, high, flag_at, rising_asserts):
+    """A ramp low -> high -> low and a flag with known assert and release levels."""
+    t = np.linspace(0, 22e-6, 22001)
+    ramp = np.where(t < 11e-6, low + (high - low) * t / 11e-6, high - (high - low) * (t - 11e-6) / 11e-6)
+    asserted, released = flag_at
+    flag = np.zeros_like(t)
+    state = False
+    for k, v in enumerate(ramp):
+        if rising_asserts:
+            state = v >= asserted if not state else v > released
+        else:
+            state = v <= asserted if not state else v < released
+        flag[k] = 1.8 if state else 0.0
+    return t, ramp, flag
+
+
+def test_monitor_trips_of_vlo_and_vhi():
+    t, ramp, flag = triangle(0.45, 0.56, (0.500, 0.515), rising_asserts=False)
+    events = vmon.trips(t, ramp, flag, 0.9)
+    assert vmon.assert_release(events, rising_asserts=False) == (
+        pytest.approx(0.500, abs=2e-4), pytest.approx(0.515, abs=2e-4))
+    t, ramp, flag = triangle(1.30, 1.41, (1.350, 1.332), rising_asserts=True)
+    events = vmon.trips(t, ramp, flag, 0.9)
+    assert vmon.assert_release(events, rising_asserts=True) == (
+        pytest.approx(1.350, abs=2e-4), pytest.approx(1.332, abs=2e-4))
+
+
+def test_monitor_refuses_hysteresis_the_wrong_way():
+    t, ramp, flag = triangle(0.45, 0.56, (0.500, 0.515), rising_asserts=False)
+    with pytest.raises(ValueError):
+        vmon.assert_release(vmon.trips(t, ramp, flag, 0.9), rising_asserts=True)
+
+
+def test_monitor_refuses_a_chattering_flag():
+    t, ramp, flag = triangle(0.45, 0.56, (0.500, 0.515), rising_asserts=False)
+    flag[(t > 3e-6) & (t < 3.01e-6)] = 0.0
+    with pytest.raises(ValueError):
+        vmon.assert_release(vmon.trips(t, ramp, flag, 0.9), rising_asserts=False)
+
+
+def test_monitor_script_fails_on_a_missing_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        vmon.main()

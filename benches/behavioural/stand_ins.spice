@@ -1,6 +1,6 @@
 * behavioural stand-ins for the loop's cells
 
-* These replace a cell of the same name and ports in benches/loop.py's hand runs (--stand-in), so
+* These replace a cell of the same name and ports in benches/lock.py's hand runs (--stand-in), so
 * that the loop closes on behaviour first and one cell at a time is swapped for its transistors.
 * They are never part of the product or of a sign-off run.
 
@@ -87,18 +87,28 @@ AOUT [QU QUB QD QDB] [UP UPB DN DNB] rail_out
 .model rail_out dac_bridge(out_low=0 out_high={vdd} t_rise=30e-12 t_fall=30e-12)
 .ends rq_pfd
 
-.subckt rq_cp VDD VSS UP UPB DN DNB OUT NB_CP VMID HOLD EN TRIM0 TRIM1
-BPUMP VSS OUT I = (V(EN)/{vdd})*(1 - V(HOLD)/{vdd})*70e-6*(V(UP) - V(DN))/{vdd}
-BHOLD VSS OUT I = (V(HOLD)/{vdd})*(V(VMID) - V(OUT))/1e3
+.subckt rq_cp VDD VSS UP UPB DN DNB OUT VC1 NB_CP VMID HOLD EN TRIM0 TRIM1
+* 130 uA at TRIM 01; the other codes -20, +20 and +40 %
+BPUMP VSS OUT I = (V(EN)/{vdd})*(1 - V(HOLD)/{vdd})*130e-6*(0.8 + 0.2*V(TRIM0)/{vdd}
++ + 0.4*V(TRIM1)/{vdd})*(V(UP) - V(DN))/{vdd}
+* HOLD: a VMID follower slewing at 0.8 mA, 5 mS, into both filter nodes
+BHOLD VSS OUT I = (V(HOLD)/{vdd})*max(-0.8e-3, min(0.8e-3, 5e-3*(V(VMID) - V(OUT))))
+BHOLD1 VSS VC1 I = (V(HOLD)/{vdd})*max(-0.8e-3, min(0.8e-3, 5e-3*(V(VMID) - V(VC1))))
 .ends rq_cp
 
 .subckt rq_vmon VDD VSS VCTRL EN VLO VHI
-BLO VLO VSS V = (V(EN)/{vdd})*V(VDD)*0.5*(1 + tanh(50*(0.5 - V(VCTRL))))
-BHI VHI VSS V = (V(EN)/{vdd})*V(VDD)*0.5*(1 + tanh(50*(V(VCTRL) - V(VDD) + 0.45)))
+* flags assert at 0.5 V and VDD - 0.45 V and release 15 mV inside the window; each threshold
+* follows its flag through a 1 ps lag
+BLO VLO VSS V = (V(EN)/{vdd})*V(VDD)*0.5*(1 + tanh(500*(0.5 + 0.015*V(LOLAG)/V(VDD) - V(VCTRL))))
+BHI VHI VSS V = (V(EN)/{vdd})*V(VDD)*0.5*(1 + tanh(500*(V(VCTRL) - V(VDD) + 0.45 + 0.015*V(HILAG)/V(VDD))))
+RLO VLO LOLAG 1k
+CLO LOLAG VSS 1f
+RHI VHI HILAG 1k
+CHI HILAG VSS 1f
 .ends rq_vmon
 
-.subckt rq_lpf VCTRL VSS
-R1 VCTRL NZ 20k
-C1 NZ VSS 50p
+.subckt rq_lpf VCTRL VC1 VSS
+R1 VCTRL VC1 10k
+C1 VC1 VSS 100p
 C2 VCTRL VSS 1p
 .ends rq_lpf
