@@ -2,7 +2,6 @@
 
 PYTHON ?= python3
 CONFIG := signoff/rhizo_quad.toml
-LOOP_RUN := build/signoff/rhizo_quad.sim.loop/spec/loop/tt
 STAND_INS := rq_bias,rq_coil,rq_qvco,rq_buf,rq_div2,rq_divdummy,rq_div16,rq_pfd,rq_cp,rq_lpf,rq_vmon
 
 .PHONY: check deps test signoff pending lock behavioural bench logic
@@ -24,14 +23,14 @@ signoff:
 pending:
 	@cat signoff/pending
 
-# closed loop on transistors at typical, and its plot
+# the whole closed loop on transistors at typical, and its plot
 lock:
-	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/loop.dat doc/plots/lock_tt.png
+	$(PYTHON) benches/lock.py --folder build/lock
+	$(PYTHON) benches/plot_lock.py build/lock/lock.dat doc/plots/lock_tt.png
 
 # the same loop with every cell as behaviour, outside sign-off
 behavioural:
-	$(PYTHON) benches/loop.py --stand-in $(STAND_INS) --folder build/behavioural
+	$(PYTHON) benches/lock.py --stand-in $(STAND_INS) --folder build/behavioural
 
 # one bench at one corner: make bench BENCH=qvco_tune CORNER=tt
 BENCH ?= qvco_tune

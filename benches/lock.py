@@ -1,4 +1,4 @@
-# Closed-loop lock bench
+# Whole loop on transistors
 
 import argparse
 import math
@@ -12,7 +12,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from cells import KIT, kit_cells_for, subcircuits  # noqa: E402
-from measure import lock, waveform  # noqa: E402
+from measure import waveform  # noqa: E402
+from measure.lock import lock_figures, phase_error_track  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_MODELS = KIT / "libs.tech" / "combined" / "sky130.lib.spice"
@@ -135,7 +136,7 @@ def run(deck_text, name, folder):
     after = os.times()
     if done.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|timestep too small",
                                          done.stdout + done.stderr, re.M | re.I):
-        raise SystemExit(f"loop: ngspice failed in {name}; see {folder / (name + '.log')}")
+        raise SystemExit(f"lock: ngspice failed in {name}; see {folder / (name + '.log')}")
     return (after.children_user + after.children_system
             - before.children_user - before.children_system)
 
@@ -148,8 +149,34 @@ def operating_point(corner, body, band, cpen, folder):
     rows = (folder / f"{name}.dat").read_text().split("\n")
     names, values = rows[0].split(), [float(v) for v in rows[1].split()]
     if len(names) != len(values):
-        raise SystemExit("loop: operating point file garbled")
+        raise SystemExit("lock: operating point file garbled")
     return {n: v for n, v in zip(names, values) if "#" not in n and n != "0"}
+
+
+def logical_lines(text):
+    """Netlist lines with their + continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def filter_nodes(top):
+    """The nets on rq_lpf's ports in rq_pll, as xpll.NET, VSS left out."""
+    pll = subcircuits(top).get("rq_pll")
+    if pll is None:
+        raise SystemExit("lock: no rq_pll in the top netlist")
+    nodes = set()
+    for line in logical_lines(pll):
+        fields = line.split()
+        if fields and fields[0][0] in "xX" and fields[-1].lower() == "rq_lpf":
+            nodes |= {f"xpll.{net.lower()}" for net in fields[1:-1] if net.upper() != "VSS"}
+    if not nodes:
+        raise SystemExit("lock: rq_pll has no rq_lpf")
+    return nodes
 
 
 def initial_conditions(op, corner, vctrl, amplitude):
@@ -157,7 +184,8 @@ def initial_conditions(op, corner, vctrl, amplitude):
     values = dict(op)
     values["xpll.ip"] = op["xpll.ip"] + amplitude
     values["xpll.in"] = op["xpll.in"] - amplitude
-    for node in [n for n in values if n == "xpll.vctrl" or n.startswith("xpll.xlpf.")]:
+    held = filter_nodes((ROOT / "spice" / "rq_pll.spice").read_text())
+    for node in [n for n in values if n in held or n.startswith("xpll.xlpf.")]:
         values[node] = vctrl
     lines = [f".ic v({n})={v:.9g}" for n, v in sorted(values.items())]
     # Q lags I by 90 deg: its coil carries -2a/(w L) from QP to QN at t = 0
@@ -186,7 +214,7 @@ def pre_run(corner, body, band, vctrl, folder, tag):
     ref_edges = waveform.crossings(t, data["ref"][1], corner.vdd / 2, "rise")
     refi_edges = waveform.crossings(t, data["refi"][1], corner.vdd / 2, "rise")
     buffer_delay = float(np.median(waveform.edge_offsets(ref_edges, refi_edges)))
-    print(f"loop: pre-run {tag}: band {band}, VCTRL {vctrl:.4f} V, f {frequency / 1e9:.5f} GHz,"
+    print(f"lock: pre-run {tag}: band {band}, VCTRL {vctrl:.4f} V, f {frequency / 1e9:.5f} GHz,"
           f" tank {amplitude:.3f} V a side, {seconds:.0f} s", flush=True)
     return frequency, amplitude, div_edges[div_edges >= PRE_SKIP], buffer_delay, seconds
 
@@ -209,7 +237,7 @@ def tune(corner, body, folder):
     cpu += upper[4]
     kvco = (upper[0] - tried[band][0]) / 0.1
     if kvco <= 0:
-        raise SystemExit(f"loop: oscillator gain {kvco / 1e6:.1f} MHz/V is not positive")
+        raise SystemExit(f"lock: oscillator gain {kvco / 1e6:.1f} MHz/V is not positive")
     points = [(vmid, tried[band][0]), (vmid + 0.1, upper[0])]
     vctrl = min(max(vmid + (corner.target - tried[band][0]) / kvco, low), high)
     final = pre_run(corner, body, band, vctrl, folder, f"band{band}_set")
@@ -224,7 +252,7 @@ def tune(corner, body, folder):
                 vctrl = min(max(vctrl + (corner.target - final[0]) / slope, low), high)
                 final = pre_run(corner, body, band, vctrl, folder, f"band{band}_refine")
                 cpu += final[4]
-    print(f"loop: band {band}, Kvco {kvco / 1e6:.1f} MHz/V, VCTRL preset {vctrl:.4f} V", flush=True)
+    print(f"lock: band {band}, Kvco {kvco / 1e6:.1f} MHz/V, VCTRL preset {vctrl:.4f} V", flush=True)
     return band, vctrl, kvco, final, cpu
 
 
@@ -232,7 +260,7 @@ def main_run(corner, body, band, vctrl, final, folder):
     op = operating_point(corner, body, band, 1, folder)
     _, amplitude, div_edges, buffer_delay, _ = final
     if len(div_edges) < 2:
-        raise SystemExit("loop: the divider gave fewer than two edges in the pre-run")
+        raise SystemExit("lock: the divider gave fewer than two edges in the pre-run")
     ic_lines, coil_current = initial_conditions(op, corner, vctrl, amplitude)
     end = SETTLE + AFTER
     first = div_edges[0] - buffer_delay
@@ -241,9 +269,9 @@ def main_run(corner, body, band, vctrl, final, folder):
     vectors = "v(ref) v(xpll.refi) v(divck) v(xpll.vctrl) i(vdd)"
     analysis = (f"save {vectors}\n"
                 f"tran {step:.4e} {end:.4e} 0 {step:.4e} uic\n"
-                f"wrdata loop.dat {vectors}")
+                f"wrdata lock.dat {vectors}")
     seconds = run(deck(corner, body, band, 1, reference, analysis, ic_lines, coil_current),
-                  "loop", folder)
+                  "lock", folder)
     return seconds
 
 
@@ -258,13 +286,13 @@ def mean_power(t, supply_current, vdd, start):
 
 
 def figures(corner, folder):
-    data = waveform.read_wrdata(folder / "loop.dat", ["ref", "refi", "divck", "vctrl", "supply"])
+    data = waveform.read_wrdata(folder / "lock.dat", ["ref", "refi", "divck", "vctrl", "supply"])
     t = data["refi"][0]
     ref_edges = waveform.crossings(t, data["refi"][1], corner.vdd / 2, "rise")
     div_edges = waveform.crossings(t, data["divck"][1], corner.vdd / 2, "rise")
-    result = lock.lock_figures(ref_edges, div_edges, last=LAST_CYCLES)
+    result = lock_figures(ref_edges, div_edges, last=LAST_CYCLES)
     power = mean_power(t, data["supply"][1], corner.vdd, ref_edges[-LAST_CYCLES - 1])
-    times, error = lock.phase_error_track(ref_edges, div_edges)
+    times, error = phase_error_track(ref_edges, div_edges)
     before = error[(times > SETTLE - 0.2e-6) & (times < SETTLE)]
     return result, power, before, data["vctrl"][1][-1]
 
@@ -272,16 +300,16 @@ def figures(corner, folder):
 def main():
     parser = argparse.ArgumentParser(description="closed loop on transistors at one corner")
     parser.add_argument("--stand-in", default="", help="comma-separated cells run as behaviour")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/loop"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/lock"))
     arguments = parser.parse_args()
     stand_ins = {c for c in arguments.stand_in.split(",") if c}
     unknown = stand_ins - set(CELLS)
     if unknown:
-        raise SystemExit(f"loop: no such cell {sorted(unknown)}")
+        raise SystemExit(f"lock: no such cell {sorted(unknown)}")
     folder = Path(arguments.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     corner = Corner()
-    print(f"loop: corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, fref"
+    print(f"lock: corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, fref"
           f" {corner.fref / 1e6:g} MHz, behaviour for {sorted(stand_ins) or 'no cell'}", flush=True)
     body = netlist(corner, stand_ins)
     band, vctrl, kvco, final, cpu = tune(corner, body, folder)
@@ -296,7 +324,7 @@ def main():
     print(f"wander_ps = {result['wander_ps']:.3f}")
     print(f"freq_err_ppm = {result['freq_err_ppm']:.3f}")
     print(f"power_mw = {power * 1e3:.2f}")
-    print(f"loop: ngspice CPU {cpu:.0f} s", flush=True)
+    print(f"lock: ngspice CPU {cpu:.0f} s", flush=True)
 
 
 if __name__ == "__main__":
