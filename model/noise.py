@@ -97,6 +97,8 @@ def rms_jitter(offsets, ssb, f_out):
 
 def jitter_budget(params, kvco, band=JITTER_BAND, points=4000):
     """Source -> rms jitter (s) over the band, with "total" (root sum of squares) and "linear_sum"."""
+    if not params.noise:
+        raise ValueError("noise: this parameter set was measured without its noise sources")
     offsets = np.logspace(math.log10(band[0]), math.log10(band[1]), points)
     f_out = params.ratio * params.fref
     budget = {name: rms_jitter(offsets, ssb, f_out)

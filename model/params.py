@@ -156,9 +156,12 @@ class Params:
             raise ValueError("bands: some curves rise and some fall with vctrl")
         put("bands", dict(sorted(bands.items())))
 
-        # noise sources
+        # noise sources; an empty dict marks a set measured without them (the loop bench's)
         if not isinstance(self.noise, dict):
             raise ValueError("noise: needs a dict of source -> figure")
+        if not self.noise:
+            put("noise", {})
+            return
         missing = [key for key in LOOP_NOISE_KEYS if key not in self.noise]
         if missing:
             raise ValueError(f"noise: {', '.join(missing)} missing")
@@ -231,9 +234,10 @@ class Params:
         """A plain dict that from_dict reads back."""
         data = dataclasses.asdict(self)
         data["bands"] = {str(code): [list(v), list(f)] for code, (v, f) in self.bands.items()}
-        reference = self.noise["reference"]
-        data["noise"]["reference"] = {"crystal": [list(p) for p in reference["crystal"]],
-                                      "buffer_dbc": reference["buffer_dbc"]}
+        if self.noise:
+            reference = self.noise["reference"]
+            data["noise"]["reference"] = {"crystal": [list(p) for p in reference["crystal"]],
+                                          "buffer_dbc": reference["buffer_dbc"]}
         if math.isinf(self.varactor_pole):
             data["varactor_pole"] = "inf"
         return data

@@ -375,13 +375,13 @@ def static_offset(errors, charges):
     return float(gain), float(-intercept / gain)
 
 
-def transistor_run(corner, band, vctrl, locked_offset, folder, fit=None):
-    """Ten reference cycles of the whole loop on transistors, started 100 ps late from lock."""
+def transistor_preset(corner, band, vctrl, folder, fit=None):
+    """The transistor run's presets: frequency, amplitude and divider phase with the pump off, and
+    the operating point with it on. They need no settling figure, so they can run beside it."""
     corner = corner_of(corner)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    progress(f"transistor run at {corner.name}: band {band}, VCTRL {vctrl:.4f} V,"
-             f" divided clock {(locked_offset + LATE) * 1e12:.1f} ps after the reference")
+    progress(f"transistor presets at {corner.name}: band {band}, VCTRL {vctrl:.4f} V")
     body = whole_loop.netlist(corner, set())
     top = TOP.read_text()
     vctrl_node, c1_node = filter_nodes(top, cells_text())
@@ -409,9 +409,26 @@ def transistor_run(corner, band, vctrl, locked_offset, folder, fit=None):
     if len(div_edges) < 2:
         raise RuntimeError("the divider gave fewer than two edges in the pre-run")
     preset_ppm = (frequency / corner.target - 1) * 1e6
+    op = whole_loop.operating_point(corner, body, band, 1, folder)
+    return {"corner": corner, "folder": folder, "body": body, "top": top, "nodes": (vctrl_node, c1_node),
+            "values": values, "cnode": cnode, "frequency": frequency, "amplitude": amplitude,
+            "div_edges": div_edges, "buffer_delay": buffer_delay, "kvco": kvco, "vctrl": vctrl,
+            "band": band, "preset_ppm": preset_ppm, "op": op, "cpu": cpu}
+
+
+def transistor_run(corner, band, vctrl, locked_offset, folder, fit=None, preset=None):
+    """Ten reference cycles of the whole loop on transistors, started 100 ps late from lock."""
+    if preset is None:
+        preset = transistor_preset(corner, band, vctrl, folder, fit)
+    corner, folder, body = preset["corner"], preset["folder"], preset["body"]
+    vctrl_node, c1_node = preset["nodes"]
+    values, cnode, kvco, op = preset["values"], preset["cnode"], preset["kvco"], preset["op"]
+    amplitude, div_edges, buffer_delay = preset["amplitude"], preset["div_edges"], preset["buffer_delay"]
+    band, vctrl, preset_ppm, cpu = preset["band"], preset["vctrl"], preset["preset_ppm"], preset["cpu"]
+    progress(f"transistor run at {corner.name}: band {band}, VCTRL {vctrl:.4f} V,"
+             f" divided clock {(locked_offset + LATE) * 1e12:.1f} ps after the reference")
 
     # ten cycles from lock
-    op = whole_loop.operating_point(corner, body, band, 1, folder)
     ic_lines, coil_current = whole_loop.initial_conditions(op, corner, vctrl, amplitude)
     first = div_edges[0] - buffer_delay - (locked_offset + LATE)
     start = first % corner.tref

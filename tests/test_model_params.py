@@ -12,6 +12,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import noise
 from model.params import Params  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "model_params_tt.json"
@@ -143,6 +144,16 @@ def test_noise_keys_checked(data):
     broken["noise"]["reference"]["crystal"] = [[1e4, -150.0], [1e3, -130.0]]
     with pytest.raises(ValueError, match="reference"):
         Params.from_dict(broken)
+
+
+def test_set_without_noise_reads_but_gives_no_jitter(data, tmp_path):
+    print("checking a set measured without its noise sources")
+    data["noise"] = {}
+    params = Params.from_dict(data)
+    params.to_json(tmp_path / "quiet.json")
+    assert Params.from_json(tmp_path / "quiet.json").noise == {}
+    with pytest.raises(ValueError, match="without its noise"):
+        noise.jitter_budget(params, 200e6)
 
 
 def test_direct_construction_is_checked():

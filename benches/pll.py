@@ -1,0 +1,228 @@
+"""Loop model and loop benches"""
+
+# One script for two command benches. `model` measures the blocks at the corner
+# (model/characterise.py), writes the loop's parameters, runs the model and prints its
+# figures; `loop` measures what the settling run's fit needs, runs the two-run form
+# (model/settling.py) and compares the model with the settling run.
+
+import argparse
+import shutil
+from concurrent import futures
+import math
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from model import characterise, loop, noise  # noqa: E402
+from model.params import Params  # noqa: E402
+
+GENERATOR = "benches/pll.py {mode} (model/characterise.py), schematic at corner {corner}"
+SWING_V = 0.3
+AGREE_STEP_S = 0.5e-9
+BEFORE_CYCLES = 20
+MODEL_BEFORE_CYCLES = 50
+
+
+def say(text):
+    print(f"pll: {text}", flush=True)
+
+
+def parameters(fields, mode, folder):
+    """Params from the measured fields, written as JSON with the generator named."""
+    fields = dict(fields, source=GENERATOR.format(mode=mode, corner=fields["corner"]))
+    params = Params.from_dict(fields)
+    path = Path(folder) / f"params_{params.corner}.json"
+    params.to_json(path)
+    say(f"parameters in {path}")
+    return params
+
+
+def loop_figures(params):
+    """Lock point, and bandwidth, peaking and phase margin there and at VMID -+ 0.3 V."""
+    band, vctrl = loop.lock_point(params)
+    kvco = loop.kvco_at(params, band, vctrl)
+    figures = {"lock_band": band, "lock_vctrl_v": vctrl, "kvco_lock_mhz_v": kvco / 1e6,
+               "bw_mhz": loop.bandwidth_hz(params, kvco) / 1e6, "peaking_db": loop.peaking_db(params, kvco),
+               "phase_margin_deg": loop.phase_margin_deg(params, kvco)}
+    for name, level in (("low", params.vmid - SWING_V), ("high", params.vmid + SWING_V)):
+        gain = loop.kvco_at(params, band, level)
+        figures[f"kvco_{name}_mhz_v"] = gain / 1e6
+        figures[f"bw_{name}_mhz"] = loop.bandwidth_hz(params, gain) / 1e6
+        figures[f"peaking_{name}_db"] = loop.peaking_db(params, gain)
+    return figures, kvco
+
+
+def print_measured(params, figures):
+    """The measured parameters themselves."""
+    print(f"icp_up_ua = {params.icp_up * 1e6:.3f}")
+    print(f"icp_down_ua = {params.icp_down * 1e6:.3f}")
+    print(f"leak_na = {params.leak * 1e9:.3f}")
+    print(f"reset_pulse_ps = {params.reset_pulse * 1e12:.1f}")
+    print(f"div_delay_ps = {params.div_delay * 1e12:.1f}")
+    print(f"cvctrl_pf = {params.cvctrl * 1e12:.3f}")
+    print(f"r_kohm = {params.r / 1e3:.3f}")
+    print(f"c1_pf = {params.c1 * 1e12:.2f}")
+    print(f"c2_pf = {params.c2 * 1e12:.3f}")
+    print(f"vmid_v = {params.vmid:.4f}")
+    print(f"hold_tau_ns = {params.hold_tau * 1e9:.1f}")
+    print(f"hysteresis_mv = {params.hysteresis * 1e3:.2f}")
+    print(f"kvco_step_ratio = {params.kvco_dynamic_ratio:.4f}")
+    if math.isinf(params.varactor_pole):
+        say("no slow part in the VCTRL step: varactor pole at infinity")
+    else:
+        print(f"varactor_pole_mhz = {params.varactor_pole / 1e6:.3f}")
+    print(f"freq_tc_ppm_k = {params.freq_tc * 1e6:.2f}")
+    for code, (volts, frequencies) in params.bands.items():
+        print(f"f_vmid_b{code}_ghz = {np.interp(params.vmid, volts, frequencies) / 1e9:.5f}")
+    print(f"tune_drift_ppm = {figures['tune_drift_ppm']:.1f}")
+    print(f"halved_step_ppm = {figures['halved_step_ppm']:.1f}")
+
+
+def lock_time(params, folder):
+    """lock_us from the logic's co-simulation, or None while it is not built."""
+    try:
+        from model import cosim
+    except ModuleNotFoundError as error:
+        if error.name != "model.cosim":
+            raise
+        say("lock_us is not printed: model/cosim.py (the logic's co-simulation) is not built yet")
+        return None
+    return cosim.cold_start_lock_us(params, str(folder))
+
+
+def model_mode(folder):
+    fields, figures = characterise.measure("model")
+    params = parameters(fields, "model", folder)
+    results, kvco = loop_figures(params)
+    if results["lock_band"] != figures["lock_band_search"]:
+        say(f"the model's lock point is band {results['lock_band']}, the characterisation's search gave band "
+            f"{figures['lock_band_search']}")
+
+    # jitter by source
+    budget = noise.jitter_budget(params, kvco)
+    for name, value in budget.items():
+        if name not in ("total", "linear_sum"):
+            print(f"jitter_{name}_ps = {value * 1e12:.4f}")
+    print(f"jitter_ps = {budget['total'] * 1e12:.4f}")
+    print(f"jitter_linear_ps = {budget['linear_sum'] * 1e12:.4f}")
+    say("jitter is an estimate from .noise and impulse sensitivity, 10 kHz to 50 MHz")
+
+    # loop at the lock point and at VMID -+ 0.3 V
+    print(f"lock_band = {results['lock_band']}")
+    print(f"lock_vctrl_v = {results['lock_vctrl_v']:.4f}")
+    print(f"kvco_lock_mhz_v = {results['kvco_lock_mhz_v']:.2f}")
+    print(f"bw_mhz = {results['bw_mhz']:.4f}")
+    print(f"peaking_db = {results['peaking_db']:.4f}")
+    print(f"phase_margin_deg = {results['phase_margin_deg']:.2f}")
+    for name in ("low", "high"):
+        print(f"kvco_{name}_mhz_v = {results[f'kvco_{name}_mhz_v']:.2f}")
+        print(f"bw_{name}_mhz = {results[f'bw_{name}_mhz']:.4f}")
+        print(f"peaking_{name}_db = {results[f'peaking_{name}_db']:.4f}")
+    # the step's static gain against the curve's slope at the lock point
+    curve_slope = kvco / params.kvco_dynamic_ratio
+    print(f"kvco_curve_lock_mhz_v = {curve_slope / 1e6:.2f}")
+    print(f"kvco_step_static_mhz_v = {figures['kvco_static'] / 1e6:.2f}")
+    scaled = kvco * figures["kvco_static"] / curve_slope
+    print(f"bw_step_static_mhz = {loop.bandwidth_hz(params, scaled) / 1e6:.4f}")
+    print(f"peaking_step_static_db = {loop.peaking_db(params, scaled):.4f}")
+    say("bw_step_static_mhz and peaking_step_static_db: the lock point's Kvco scaled to the step's static gain, "
+        "a cross-check of the tuning curve's slope")
+    print_measured(params, figures)
+    for name, value in params.oscillator_sources.items():
+        print(f"pn_{name}_dbc = {value:.2f}")
+
+    # cold start with the logic
+    lock_us = lock_time(params, folder)
+    if lock_us is not None:
+        print(f"lock_us = {lock_us:.3f}")
+    return 0
+
+
+def relative_to_mean(times, errors, count=BEFORE_CYCLES):
+    """Phase error (s) relative to its mean over the last `count` cycles before the step at
+    time 0."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    before = np.nonzero(times < 0)[0]
+    if len(before) < count:
+        raise ValueError(f"{len(before)} cycles before the step, need {count}")
+    return errors - np.mean(errors[before[-count:]])
+
+
+def agreement_pct(model_times, model_errors, run_times, run_errors, step=AGREE_STEP_S):
+    """Largest difference of two phase-error responses to a reference step at time 0, each
+    relative to its pre-step mean, as a share of the step (%), over the run's cycles after it."""
+    model = relative_to_mean(model_times, model_errors)
+    run = relative_to_mean(run_times, run_errors)
+    run_times = np.asarray(run_times, dtype=float)
+    model_times = np.asarray(model_times, dtype=float)
+    after = run_times >= 0
+    if np.count_nonzero(after) < 3:
+        raise ValueError("fewer than three cycles after the step")
+    if run_times[after][-1] > model_times[-1] + 1e-9 or run_times[after][0] < model_times[0] - 1e-9:
+        raise ValueError("the model's response does not cover the run's cycles")
+    difference = np.interp(run_times[after], model_times, model) - run[after]
+    return 100 * float(np.max(np.abs(difference))) / abs(step)
+
+
+def loop_mode(folder):
+    from model import edges, settling
+    fields, figures = characterise.measure("loop")
+    params = parameters(fields, "loop", folder)
+    corner = characterise.Corner()
+
+    # settling run, and beside it the transistor run's presets, which need no settling figure
+    band, vctrl = loop.lock_point(params)
+    presets = Path(folder) / "transistor"
+    presets.mkdir(exist_ok=True)
+    shutil.copy(Path(folder) / ".spiceinit", presets / ".spiceinit")
+    with futures.ThreadPoolExecutor(max_workers=2) as pool:
+        preset_job = pool.submit(settling.transistor_preset, corner.name, band, vctrl, str(presets), params)
+        settled = settling.settling_run(corner.name, params, str(folder))
+        preset = preset_job.result()
+    run_times = np.asarray(settled["times"]) - settled["step_at"]
+    period = 1 / params.fref
+    cycles = int(math.ceil(run_times[-1] / period)) + 2
+    start = dict(settled["start"])
+    model_times, model_errors = edges.phase_step_response(params, step=AGREE_STEP_S, cycles=cycles, start=start,
+                                                          before=MODEL_BEFORE_CYCLES)
+    agree = agreement_pct(model_times, model_errors, run_times, settled["errors"])
+    print(f"wander_ps = {settled['wander_ps']:.4f}")
+    print(f"freq_err_ppm = {settled['freq_err_ppm']:.4f}")
+    print(f"agree_pct = {agree:.3f}")
+    say(f"wander_ps and freq_err_ppm: {settling.SETTLING}")
+    say("agree_pct: the model from the settling run's start against the settling run")
+
+    # ten cycles on transistors from lock
+    result = settling.transistor_run(corner.name, settled["band"], settled["vctrl"], settled["locked_offset"],
+                                     str(presets), params, preset)
+    print(f"count_err = {result['count_err']:d}")
+    print(f"correction_sign = {result['correction_sign']:d}")
+    print(f"power_mw = {result['power_mw']:.3f}")
+    say(f"count_err, correction_sign and power_mw: {settling.TRANSISTOR}")
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description="the loop model's and the loop's benches")
+    parser.add_argument("mode", choices=("model", "loop"))
+    arguments = parser.parse_args()
+    corner = characterise.Corner()
+    say(f"{arguments.mode} at corner {corner.name}, run folder {corner.folder}")
+    status = model_mode(corner.folder) if arguments.mode == "model" else loop_mode(corner.folder)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    say(f"CPU of child processes {usage.ru_utime + usage.ru_stime:.0f} s")
+    return status
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError, OSError) as error:
+        say(f"failed: {error}")
+        sys.exit(1)

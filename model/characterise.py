@@ -1,0 +1,1120 @@
+"""Loop parameters measured at one corner"""
+
+# Each block is measured through signoff's header and netlist with its next stage as load:
+# the oscillator with its buffers, divider, dummy and rq_lpf on VCTRL; the PFD driving the pump
+# through rq_pll's reference buffer; rq_div2 and rq_div16 from the running tank. The VCTRL step
+# is fitted with the start-up's own decay, since both relax through the varactor bias. Noise
+# figures are estimates from .noise and impulse sensitivity, since ngspice has no periodic
+# noise analysis.
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from measure import qvco_noise, waveform  # noqa: E402
+
+RATIO = 32
+BANDS = range(8)
+WINDOW_LOW_V = 0.5
+WINDOW_HEADROOM_V = 0.45
+
+# oscillator runs
+STEPS_PER_CYCLE = 50
+TOP_SHARE = 1.15
+TUNE_STOP_S = 10e-9
+TUNE_SETTLE_S = 6e-9
+CHECK_STOP_S = 6e-9
+CHECK_READ_S = 3e-9
+START_CAPACITANCE_F = 2.5e-12
+STEP_V = 0.05
+STEP_AT_S = 10e-9
+STEP_AFTER_S = 50e-9
+STEP_LONGEST_S = 600e-9
+POLE_RUN_SHARE = 4
+FIT_SKIP_S = 0.3e-9
+STATIC_SHARE = 0.02
+TEMPERATURE_STEP_K = 10.0
+DIVIDER_SETTLE_S = 4e-9
+
+# pump runs
+EDGE_S = 50e-12
+WARMUP_CYCLES = 3
+PUMP_OFFSET_S = 1e-9
+PUMP_PATTERN = (0, 0, 1, 0, -1, 0, 1, 0, -1, 0, 0)
+HOLD_START_V = 0.3
+HOLD_STOP_S = 3e-6
+HOLD_LEVELS = (0.5, 0.05)
+NOISE_OFFSET_HZ = 1e6
+
+# monitor ramp and filter
+RAMP_S = 10e-6
+FILTER_FREQUENCIES_HZ = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8)
+
+# reference, as the architecture states it (Loop section, jitter budget)
+REFERENCE_DBC = {"1e3": -130.0, "1e4": -150.0, "1e8": -155.0}
+
+# gmin stepping may fail on the way to an operating point that source stepping then finds
+FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|singular matrix"
+                     r"|source stepping failed", re.IGNORECASE | re.MULTILINE)
+KIT_CELL_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / \
+    "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+MIM_F_PER_UM2 = 2e-15
+SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
+
+
+def say(text):
+    print(f"characterise: {text}", flush=True)
+
+
+# ---- corner and netlist
+
+class Corner:
+    """The corner that signoff sets in the environment."""
+
+    def __init__(self, environment=None):
+        environment = os.environ if environment is None else environment
+        try:
+            self.name = environment["SIGNOFF_CORNER"]
+            self.vdd = float(environment["SIGNOFF_VDD"])
+            self.temp = float(environment["SIGNOFF_TEMP"])
+            self.fref = float(environment["SIGNOFF_FREF_MHZ"]) * 1e6
+            self.header = Path(environment["SIGNOFF_HEADER"])
+            self.netlist = Path(environment["SIGNOFF_NETLIST"])
+            self.folder = Path(environment["SIGNOFF_DIR"])
+        except KeyError as error:
+            raise RuntimeError(f"{error.args[0]} is not set; run through signoff") from None
+        except ValueError as error:
+            raise RuntimeError(f"a corner setting is not a number: {error}") from None
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise RuntimeError(f"{path} is missing")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.ratio = RATIO
+        self.target = RATIO * self.fref
+        self.tref = 1 / self.fref
+        self.window = (WINDOW_LOW_V, self.vdd - WINDOW_HEADROOM_V)
+
+
+def subcircuit_ports(text):
+    """{name in lower case: [ports in upper case]} of every .subckt in a netlist text."""
+    ports = {}
+    for line in qvco_noise.logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            ports[words[1].lower()] = [word.upper() for word in words[2:] if "=" not in word]
+    return ports
+
+
+class Netlist:
+    """The cells that signoff gives, instantiated by port name."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.text = corner.netlist.read_text()
+        self.ports = subcircuit_ports(self.text)
+
+    def instance(self, name, cell, nets, parameters=""):
+        """An X line for a cell, each port on the net that nets names for it (default: the port's
+        own name for supplies and biases listed in nets' keys only)."""
+        if cell not in self.ports:
+            raise RuntimeError(f"{cell} is not in {self.corner.netlist}")
+        missing = [port for port in self.ports[cell] if port not in nets]
+        if missing:
+            raise RuntimeError(f"no net given for {cell}'s ports {missing}")
+        return f"{name} {' '.join(nets[port] for port in self.ports[cell])} {cell} {parameters}".rstrip()
+
+    def preamble(self, used=()):
+        """Header, cells and the kit's standard cells that the deck uses and the cells lack."""
+        lines = [f".include {self.corner.header}", f".include {self.corner.netlist}"]
+        missing = sorted(set(used) - set(self.ports))
+        if missing:
+            library = qvco_noise.subcircuits(KIT_CELL_LIBRARY.read_text())
+            texts = []
+            for cell in missing:
+                if cell not in library:
+                    raise RuntimeError(f"kit cell {cell} not found in {KIT_CELL_LIBRARY}")
+                texts.append(kit_cell_text(KIT_CELL_LIBRARY.read_text(), cell))
+            lines += texts
+        return "\n".join(lines) + "\n"
+
+
+def kit_cell_text(library, cell):
+    """The lines of one standard cell's .subckt in the kit's library."""
+    match = re.search(rf"^\.subckt {cell}\b.*?^\.ends", library, re.M | re.S | re.I)
+    if not match:
+        raise RuntimeError(f"kit cell {cell} not found")
+    return match.group(0)
+
+
+class Runner:
+    """ngspice in batch mode, one thread, in the run folder; counts its CPU seconds."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.cpu = 0.0
+        init = self.folder / ".spiceinit"
+        present = init.read_text() if init.is_file() else ""
+        missing = [line for line in SPICE_INIT if line.split("=")[0] not in present]
+        if missing:
+            init.write_text(present + "".join(line + "\n" for line in missing))
+
+    def __call__(self, folder, name, deck):
+        return self.run(name, deck)
+
+    def run(self, name, deck):
+        path = self.folder / f"{name}.sp"
+        log_path = self.folder / f"{name}.log"
+        path.write_text(deck)
+        before = os.times()
+        done = subprocess.run(["ngspice", "-b", "-o", log_path.name, path.name], cwd=self.folder,
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        after = os.times()
+        seconds = after.children_user + after.children_system - before.children_user - before.children_system
+        self.cpu += seconds
+        log = log_path.read_text() if log_path.is_file() else ""
+        if done.returncode != 0 or FAILURE.search(log + done.stdout + done.stderr):
+            tail = "\n".join((log + done.stderr).splitlines()[-12:])
+            raise RuntimeError(f"ngspice failed on {name} (exit {done.returncode}); see {log_path}\n{tail}")
+        say(f"{name}: {seconds:.0f} s of ngspice CPU")
+        return log
+
+
+def printed(log, name):
+    """The number a run echoed or printed as 'name = number'."""
+    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M | re.I)
+    if not match:
+        raise RuntimeError(f"the run printed no {name}")
+    return float(match.group(1))
+
+
+# ---- measurement functions
+
+def settled_frequency(t, difference, settle, stop):
+    """Mean frequency over the whole cycles between settle and stop, and the relative change
+    between the window's halves (how far from settled the run still was)."""
+    t = np.asarray(t, dtype=float)
+    if t[-1] < stop * (1 - 1e-6):
+        raise ValueError(f"the run stops at {t[-1]:.3e} s, before {stop:.3e} s")
+    edges = waveform.crossings(t, np.asarray(difference, dtype=float), 0.0, "rise")
+    edges = edges[(edges >= settle) & (edges <= stop)]
+    if len(edges) < 8:
+        raise ValueError(f"{len(edges)} rising edges between {settle:g} and {stop:g} s: the oscillator is not running")
+    middle = len(edges) // 2
+    first = middle / (edges[middle] - edges[0])
+    second = (len(edges) - 1 - middle) / (edges[-1] - edges[middle])
+    frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+    return frequency, (second - first) / frequency
+
+
+def check_curve(volts, frequencies):
+    """Points of one band in rising vctrl; the frequency must rise with vctrl."""
+    volts = np.asarray(volts, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if volts.shape != frequencies.shape or len(volts) < 2:
+        raise ValueError("a band needs two or more (vctrl, frequency) points")
+    if np.any(np.diff(volts) <= 0):
+        raise ValueError("a band's control voltages do not rise")
+    if np.any(np.diff(frequencies) <= 0):
+        raise ValueError("a band's frequency does not rise with vctrl")
+    return volts, frequencies
+
+
+def band_at(curve, vctrl):
+    """Frequency of a band at vctrl, linear between its points."""
+    volts, frequencies = check_curve(*curve)
+    if not volts[0] - 1e-9 <= vctrl <= volts[-1] + 1e-9:
+        raise ValueError(f"{vctrl:.3f} V lies outside the band's points")
+    return float(np.interp(vctrl, volts, frequencies))
+
+
+def search_band(centres, target):
+    """The band the logic's search picks: binary search over the codes on f(VMID) (a count
+    above target raises the code; code 0 is the highest band), then the nearer of the two
+    boundary bands."""
+    if sorted(centres) != list(BANDS):
+        raise ValueError(f"bands {sorted(centres)} given, need 0 to 7")
+    code = 0
+    for bit in (4, 2, 1):
+        if centres[code | bit] > target:
+            code |= bit
+    if centres[code] <= target or code == 7:
+        return code
+    below = code + 1
+    return code if abs(centres[code] - target) <= abs(centres[below] - target) else below
+
+
+def lock_vctrl(curve, target):
+    """The control voltage at which a band runs at target, or None outside its points."""
+    volts, frequencies = check_curve(*curve)
+    if not frequencies[0] <= target <= frequencies[-1]:
+        return None
+    return float(np.interp(target, frequencies, volts))
+
+
+def find_lock(bands, vmid, target):
+    """Band and VCTRL of lock: the searched band, or one band toward the target once when it
+    lies outside that band's reach (as the logic steps on VLO or VHI)."""
+    centres = {code: band_at(curve, vmid) for code, curve in bands.items()}
+    code = search_band(centres, target)
+    vctrl = lock_vctrl(bands[code], target)
+    if vctrl is None:
+        step = -1 if target > bands[code][1][-1] else 1
+        if 0 <= code + step <= 7:
+            code += step
+            vctrl = lock_vctrl(bands[code], target)
+    if vctrl is None:
+        raise ValueError(f"{target / 1e9:.4f} GHz lies outside the oscillator's reach")
+    return code, vctrl
+
+
+def cycle_frequencies(t, difference):
+    """Frequency of each whole cycle of a differential wave, at the cycle's middle."""
+    edges = waveform.crossings(np.asarray(t, dtype=float), np.asarray(difference, dtype=float), 0.0, "rise")
+    if len(edges) < 3:
+        raise ValueError(f"{len(edges)} rising edges, the oscillator is not running")
+    return 0.5 * (edges[1:] + edges[:-1]), 1 / np.diff(edges)
+
+
+def lowpass(times, values, tau):
+    """values through a first-order lowpass of time constant tau, exact for values linear
+    between the samples, starting settled at the first value."""
+    out = np.empty(len(values))
+    out[0] = values[0]
+    for k in range(1, len(values)):
+        h = times[k] - times[k - 1]
+        decay = math.exp(-h / tau)
+        slope = (values[k] - values[k - 1]) / h
+        out[k] = (values[k - 1] + (out[k - 1] - values[k - 1]) * decay
+                  + slope * (h - tau * (1 - decay)))
+    return out
+
+
+def step_fit(times, frequencies, change, tau):
+    """Least-squares f = f0 + d exp(-t / tau) + g_fast dV + g_slow lowpass(dV) for one tau:
+    the coefficients and the residual's sum of squares (Hz^2)."""
+    drift = np.exp(-(times - times[0]) / tau)
+    columns = np.column_stack([np.ones(len(times)), drift, change, lowpass(times, change, tau)])
+    scale = np.max(np.abs(columns), axis=0)
+    scale[scale == 0] = 1.0
+    solution, *_ = np.linalg.lstsq(columns / scale, frequencies - np.mean(frequencies), rcond=None)
+    solution = solution / scale
+    solution[0] += np.mean(frequencies)
+    residual = frequencies - columns @ solution
+    return solution, float(np.sum(residual**2))
+
+
+def step_gain(times, frequencies, vctrl_times, vctrl, at):
+    """Static gain (Hz/V), immediate share of it, and the varactor bias pole (Hz) from a VCTRL
+    step at `at`: the frequency follows Ks (a dV + (1 - a) lowpass(dV)) with dV the control
+    voltage's change, on top of the start-up's own decay through the same time constant. The
+    pole is inf and the share 1 when the slow part is under STATIC_SHARE of the gain."""
+    times = np.asarray(times, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    before = times < at
+    if np.count_nonzero(before) < 5 or np.count_nonzero(times > at) < 20:
+        raise ValueError("the record does not hold the step with cycles on both sides")
+    v0 = float(np.interp(at, vctrl_times, vctrl))
+    change = np.interp(times, vctrl_times, vctrl) - v0
+    change[before] = 0.0
+    if not abs(change[-1]) > 1e-3:
+        raise ValueError(f"the step moved VCTRL by {change[-1] * 1e3:.2f} mV only")
+    keep = (times < at) | (times > at + FIT_SKIP_S)
+    times, frequencies, change = times[keep], frequencies[keep], change[keep]
+
+    # time constant by a scan and a bounded refinement, the rest linear
+    span = times[-1] - times[0]
+    grid = np.geomspace(0.2e-9, 3 * span, 60)
+    costs = [step_fit(times, frequencies, change, tau)[1] for tau in grid]
+    best = int(np.argmin(costs))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+    found = optimize.minimize_scalar(lambda x: step_fit(times, frequencies, change, math.exp(x))[1],
+                                     bounds=(math.log(low), math.log(high)), method="bounded")
+    tau = math.exp(found.x)
+    (_, _, fast, slow), _ = step_fit(times, frequencies, change, tau)
+    gain = fast + slow
+    if not gain > 0:
+        raise ValueError(f"the oscillator's gain {gain / 1e6:.1f} MHz/V is not positive")
+    if abs(slow) < STATIC_SHARE * gain:
+        return float(gain), 1.0, math.inf, tau
+    return float(gain), float(fast / gain), 1 / (2 * math.pi * tau), tau
+
+
+def step_capacitance(t, current, voltage, at, settled, end=None):
+    """Capacitance (F) that takes a voltage step's charge: the current's integral from `at` to
+    `end` (the record's end by default), less the standing current of the settled tail (from
+    `settled` to the record's end), over the voltage's change from before `at` to that tail.
+    The tail sets the standing current because the record's start still carries the
+    oscillator's start-up."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    before = (t >= at - 2e-9) & (t < at)
+    tail = t >= settled
+    if np.count_nonzero(before) < 3 or np.count_nonzero(tail) < 3 or not at < settled < t[-1]:
+        raise ValueError("the record does not hold the step with time to settle on both sides")
+    baseline = np.trapezoid(current[tail], t[tail]) / (t[tail][-1] - t[tail][0])
+    end = t[-1] if end is None else end
+    after = (t >= at) & (t <= end)
+    charge = np.trapezoid(current[after] - baseline, t[after])
+    change = np.mean(voltage[tail]) - np.mean(voltage[before])
+    if abs(change) < 1e-3:
+        raise ValueError(f"the step moved the voltage by {change * 1e3:.2f} mV only")
+    return float(charge / change)
+
+
+def chain_delay(output_edges, chain):
+    """Delay of each output edge from the input edge that caused it: chain lists the edge
+    times of each stage from the output's driver back to the input, each edge caused by the
+    latest edge of the next list at or before it."""
+    delays = []
+    for edge in np.asarray(output_edges, dtype=float):
+        time = edge
+        for parent in chain:
+            parent = np.asarray(parent, dtype=float)
+            index = np.searchsorted(parent, time, side="right") - 1
+            if index < 0:
+                time = None
+                break
+            time = parent[index]
+        if time is not None:
+            delays.append(edge - time)
+    if not delays:
+        raise ValueError("no output edge could be traced back to the tank")
+    return np.array(delays)
+
+
+def integrate(t, y, start, stop):
+    """Integral of y over [start, stop], trapezoidal on the simulator's own points."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s lies outside the record")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2))
+
+
+def pump_currents(t, current, ref_edges, offsets, period):
+    """Up and down currents (magnitudes, A), charge per aligned cycle (C) and the leakage (A,
+    + charges VCTRL up) from a pump run whose cycles had DIV after REF by `offsets` (s).
+
+    A cycle's charge runs from half a period before its reference edge to half after; the
+    leakage is the mean current in the middle half between the edges of aligned cycles.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if len(ref_edges) != len(offsets):
+        raise ValueError(f"{len(ref_edges)} reference edges against {len(offsets)} offsets")
+    charges = np.array([integrate(t, current, edge - period / 2, edge + period / 2) for edge in ref_edges])
+    zero = np.abs(offsets) < 1e-12
+    up = offsets > 0
+    down = offsets < 0
+    if np.count_nonzero(zero) < 2 or not np.any(up) or not np.any(down):
+        raise ValueError("the run needs two aligned cycles and an offset of each sign")
+    q0 = float(np.mean(charges[zero]))
+    icp_up = float(np.mean((charges[up] - q0) / offsets[up]))
+    icp_down = float(np.mean((charges[down] - q0) / offsets[down]))
+    if not (icp_up > 0 and icp_down > 0):
+        raise ValueError(f"pump currents of the wrong sign: up {icp_up:g} A, down {icp_down:g} A")
+    quiet = [integrate(t, current, edge + period / 4, edge + 3 * period / 4) / (period / 2)
+             for edge in ref_edges[zero]]
+    return icp_up, icp_down, q0, float(np.mean(quiet))
+
+
+def overlaps(t, up, down, level, ref_edges, period):
+    """Time that UP and DN are both high in each reference cycle."""
+    t = np.asarray(t, dtype=float)
+    both = ((np.asarray(up) > level) & (np.asarray(down) > level)).astype(float)
+    return np.array([integrate(t, both, edge - period / 2, edge + period / 2) for edge in ref_edges])
+
+
+def filter_values(frequencies, admittances):
+    """R (Ohm), C1 and C2 (F) of a series R-C1 in parallel with C2, fitted to its admittance."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    admittances = np.asarray(admittances, dtype=complex)
+    if len(frequencies) < 3 or len(frequencies) != len(admittances):
+        raise ValueError("three or more admittance points are needed")
+    omega = 2 * math.pi * frequencies
+    total = admittances[0].imag / omega[0]
+    conductance = np.max(admittances.real)
+    if not (total > 0 and conductance > 0):
+        raise ValueError("the filter's admittance is not that of R, C1 and C2")
+
+    def admittance(parameters):
+        r, c1, c2 = np.exp(parameters)
+        return 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1)
+
+    def residual(parameters):
+        error = (admittance(parameters) - admittances) / np.abs(admittances)
+        return np.concatenate([error.real, error.imag])
+
+    found = optimize.least_squares(residual, np.log([1 / conductance, 0.97 * total, 0.03 * total]))
+    r, c1, c2 = np.exp(found.x)
+    if np.max(np.abs(residual(found.x))) > 0.02:
+        raise ValueError("the filter's admittance does not fit R, C1 and C2 within 2 %")
+    return float(r), float(c1), float(c2)
+
+
+def trip_points(t, vin, vout, level):
+    """Input voltages at which vout crosses level rising and falling."""
+    rises = waveform.crossings(t, vout, level, "rise")
+    falls = waveform.crossings(t, vout, level, "fall")
+    if len(rises) != 1 or len(falls) != 1:
+        raise ValueError(f"{len(rises)} rising and {len(falls)} falling trips, expected one of each")
+    return float(np.interp(rises[0], t, vin)), float(np.interp(falls[0], t, vin))
+
+
+def monitor_window(t, vin, vlo, vhi, level):
+    """Window edges (centre of each comparator's trips) and the mean hysteresis from a ramp
+    of VCTRL up and back down: VLO falls as VCTRL rises past the low edge, VHI rises past the
+    high edge."""
+    vlo_rise, vlo_fall = trip_points(t, vin, vlo, level)
+    vhi_rise, vhi_fall = trip_points(t, vin, vhi, level)
+    low_width = vlo_fall - vlo_rise
+    high_width = vhi_rise - vhi_fall
+    if not (low_width > 0 and high_width > 0):
+        raise ValueError(f"the monitor shows no hysteresis ({low_width * 1e3:.1f} and {high_width * 1e3:.1f} mV)")
+    return (0.5 * (vlo_rise + vlo_fall), 0.5 * (vhi_rise + vhi_fall), 0.5 * (low_width + high_width))
+
+
+def settling_time_constant(t, v, final, levels=HOLD_LEVELS):
+    """Time constant of v's approach to final, from a log-linear fit between the two shares of
+    its first distance."""
+    t = np.asarray(t, dtype=float)
+    distance = np.abs(np.asarray(v, dtype=float) - final)
+    first = distance[0]
+    if not first > 0:
+        raise ValueError("the record starts at its final value")
+    inside = (distance <= levels[0] * first) & (distance >= levels[1] * first)
+    start = np.argmax(distance <= levels[0] * first)
+    inside[:start] = False
+    if np.count_nonzero(inside) < 5:
+        raise ValueError(f"v does not come within {100 * levels[1]:.0f} % of {final:.3f} V in the record")
+    slope = np.polyfit(t[inside], np.log(distance[inside]), 1)[0]
+    if not slope < 0:
+        raise ValueError("v does not approach its final value")
+    return float(-1 / slope)
+
+
+def parse_noise_density(log, name="onoise_spectrum"):
+    """The output noise density (V^2/Hz) that a one-point .noise printed."""
+    values = re.findall(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+    if len(values) != 1:
+        raise ValueError(f"{len(values)} values of {name} in the noise log, expected 1")
+    value = float(values[0])
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"noise density {value} is not positive")
+    return value
+
+
+def edge_jitter(input_density, slew, rise_time):
+    """rms timing jitter (s) that a stage adds to an edge: its input-referred white noise
+    (V^2/Hz) over its own noise bandwidth (a single pole of the stage's 10-90 % rise time),
+    divided by the slope of the edge at its input (V/s)."""
+    if not (input_density > 0 and slew > 0 and rise_time > 0):
+        raise ValueError("noise density, slew and rise time must be positive")
+    bandwidth = math.pi / 2 * 0.35 / rise_time
+    return math.sqrt(input_density * bandwidth) / slew
+
+
+def floor_dbc(jitter, fref):
+    """Single-sideband phase noise floor (dBc/Hz), referred to the reference, of white timing
+    jitter sampled once a reference period: L = (2 pi fref)^2 jitter^2 / fref."""
+    if not (jitter > 0 and fref > 0):
+        raise ValueError("jitter and reference frequency must be positive")
+    return 10 * math.log10((2 * math.pi * fref) ** 2 * jitter ** 2 / fref)
+
+
+def edge_slope(t, v, level, edge="rise"):
+    """Median slope (V/s) of v at its crossings of level."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    times = waveform.crossings(t, v, level, edge)
+    if len(times) < 1:
+        raise ValueError("no edge to take a slope from")
+    slopes = np.abs(np.interp(times, t, np.gradient(v, t)))
+    return float(np.median(slopes))
+
+
+def transition_time(t, v, low, high, edge="rise"):
+    """Median 10-90 % transition time (s) of v's rising or falling edges between low and high."""
+    span = high - low
+    first, last = (0.1, 0.9) if edge == "rise" else (0.9, 0.1)
+    starts = waveform.crossings(t, v, low + first * span, edge)
+    ends = waveform.crossings(t, v, low + last * span, edge)
+    times = []
+    for start in starts:
+        later = ends[ends > start]
+        if len(later):
+            times.append(later[0] - start)
+    if not times:
+        raise ValueError(f"no whole {edge} edge")
+    return float(np.median(times))
+
+
+# ---- decks
+
+CONTROL_RESISTOR = "sky130_fd_pr__res_high_po w=1 l=4"
+WIRES = {"DIV2": "10f", "DIVCK": "15f", "VCTRL": "40f", "VMID": "30f", "NB_TAIL": "30f", "NB_CML": "40f",
+         "VB_BUF": "30f", "VB_DIV": "20f", "VB_VAR": "20f", "REFI": "10f", "UP": "5f", "DN": "5f",
+         "UPB": "5f", "DNB": "5f"}
+SAMPLER = "sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16"
+
+
+def wires(nets):
+    """rq_pll's wire load estimates on the nets a deck has."""
+    return "\n".join(f"CW{net} {net} VSS {WIRES[net]}" for net in nets if net in WIRES)
+
+
+def bias_lines(netlist):
+    names = ["VDD", "VSS", "EN", "NB_TAIL", "NB_CML", "NB_CP", "VMID", "VB_VAR", "VB_BUF", "VB_DIV", "VPTAT"]
+    nets = {name: name for name in names}
+    return netlist.instance("XBIAS", "rq_bias", nets)
+
+
+def oscillator_text(netlist, corner, band=None, ammeter=False, chain=False):
+    """Bias, QVCO, coils and every next stage: four buffers into 20 fF, rq_div2 and its load, the
+    dummy on Q, and rq_lpf on VCTRL, driven from CTL through 0.24 kOhm of kit resistor. rq_div2's
+    load is rq_div16 into a PFD flip-flop's clock with chain, else the TSPC chain's first clock
+    input as a kit inverter's input (rq_div16 costs CPU that only the divider's delay needs). band
+    None leaves the code on sources VB0..VB2 for alter. With the ammeter, VMC carries the current
+    of VCTRL's load alone (the QVCO, the wire and the monitor, which is there only then)."""
+    lines = ["* supply", f"VDD VDD 0 {corner.vdd:g}", "VSS VSS 0 0", "VHIGH HIGH 0 {:g}".format(corner.vdd),
+             "* enable and band code through 1.3 kOhm of kit resistor", f"XREN HIGH EN VSS {CONTROL_RESISTOR}"]
+    for bit in range(3):
+        if band is None:
+            lines.append(f"VB{bit} B{bit}S 0 0")
+            lines.append(f"XRB{bit} B{bit}S B{bit} VSS {CONTROL_RESISTOR}")
+        else:
+            level = "HIGH" if (band >> bit) & 1 else "VSS"
+            lines.append(f"XRB{bit} {level} B{bit} VSS {CONTROL_RESISTOR}")
+    drive = "VDRV" if ammeter else "VCTRL"
+    lines += ["* bias", bias_lines(netlist),
+              "* control voltage through 0.24 kOhm, the loop filter on it",
+              f"XRC CTL {drive} VSS sky130_fd_pr__res_high_po w=2 l=1.5",
+              netlist.instance("XLPF", "rq_lpf", {"VCTRL": drive, "VC1": "VC1", "VSS": "VSS"})]
+    if ammeter:
+        lines.append("VMC VDRV VCTRL 0")
+    ports = {name: name for name in ["VDD", "VSS", "IP", "IN", "QP", "QN", "VCTRL", "B0", "B1", "B2", "EN",
+                                     "NB_TAIL", "VB_VAR", "VPTAT"]}
+    lines += ["* oscillator and its coils", netlist.instance("XVCO", "rq_qvco", ports),
+              "XLI IP IN VDD rq_coil", "XLQ QP QN VDD rq_coil",
+              "* four buffers into 20 fF sampler inputs"]
+    for name, plus, minus, out in (("XB0", "IP", "IN", "CK0"), ("XB180", "IN", "IP", "CK180"),
+                                   ("XB90", "QP", "QN", "CK90"), ("XB270", "QN", "QP", "CK270")):
+        nets = {"VDD": "VDD", "VSS": "VSS", "INP": plus, "INN": minus, "OUT": out, "VB_BUF": "VB_BUF",
+                "NB_CML": "NB_CML"}
+        lines.append(netlist.instance(name, "rq_buf", nets))
+        lines.append(f"XS{out} {out} VSS {SAMPLER}")
+    cml = {"VDD": "VDD", "VSS": "VSS", "VB_DIV": "VB_DIV", "NB_CML": "NB_CML"}
+    lines += ["* divider on I into the PFD's flip-flop, dummy on Q",
+              netlist.instance("XD2", "rq_div2", dict(cml, INP="IP", INN="IN", OUT="DIV2")),
+              netlist.instance("XDD", "rq_divdummy", dict(cml, INP="QP", INN="QN"))]
+    if chain:
+        lines += [netlist.instance("XD16", "rq_div16", {"VDD": "VDD", "VSS": "VSS", "CK": "DIV2", "OUT": "DIVCK"}),
+                  "XLOAD DIVCK HIGH HIGH VSS VSS VDD VDD LOADQ sky130_fd_sc_hd__dfrtp_1"]
+    else:
+        lines.append("XL16 DIV2 VSS VSS VDD VDD DIVL sky130_fd_sc_hd__inv_1")
+    if ammeter:
+        lines += ["* monitor on VCTRL, for the VCTRL load",
+                  netlist.instance("XMON", "rq_vmon", {"VDD": "VDD", "VSS": "VSS", "VCTRL": "VCTRL", "EN": "EN",
+                                                       "VLO": "VLO", "VHI": "VHI"})]
+    lines += ["* top-level wire loads",
+              wires(["DIV2", "DIVCK" if chain else "", "VCTRL", "VMID", "NB_TAIL", "NB_CML", "VB_BUF", "VB_DIV",
+                     "VB_VAR"])]
+    return "\n".join(lines) + "\n"
+
+
+def start_text(corner, suffix=""):
+    return qvco_noise.start_kicks(corner.target, START_CAPACITANCE_F, suffix)
+
+
+def time_step(corner):
+    """50 steps a cycle of the fastest band that the corner can reach."""
+    return 1 / (STEPS_PER_CYCLE * TOP_SHARE * corner.target)
+
+
+OSCILLATOR_CELLS = ("sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__inv_1")
+
+
+def quiet_deck(netlist, corner):
+    """Operating point (VMID), rq_lpf's admittance, and the monitor on a slow ramp up and down."""
+    low, high = 0.3, corner.vdd - 0.2
+    lines = [f"model bench: operating point, filter and monitor", netlist.preamble(["sky130_fd_sc_hd__inv_1"]),
+             "* supply and bias", f"VDD VDD 0 {corner.vdd:g}", "VSS VSS 0 0", "VHIGH HIGH 0 {:g}".format(corner.vdd),
+             f"XREN HIGH EN VSS {CONTROL_RESISTOR}", bias_lines(netlist), wires(["VMID"]),
+             "* filter alone, its admittance from the source's current",
+             "VAC NF 0 dc 0.9 ac 1",
+             netlist.instance("XLPF", "rq_lpf", {"VCTRL": "NF", "VC1": "NF1", "VSS": "VSS"}),
+             "* monitor on a ramp through 1.3 kOhm, its outputs into kit inverters as rq_ctrl's inputs",
+             f"VRAMP RAMP 0 pwl(0 {low:g} {RAMP_S:.6e} {high:g} {2 * RAMP_S:.6e} {low:g})",
+             f"XRR RAMP VM VSS {CONTROL_RESISTOR}",
+             netlist.instance("XMON", "rq_vmon", {"VDD": "VDD", "VSS": "VSS", "VCTRL": "VM", "EN": "EN",
+                                                  "VLO": "VLO", "VHI": "VHI"}),
+             "XILO VLO VSS VSS VDD VDD VLOB sky130_fd_sc_hd__inv_1",
+             "XIHI VHI VSS VSS VDD VDD VHIB sky130_fd_sc_hd__inv_1",
+             ".control", "set wr_singlescale",
+             "op", "let vm = v(vmid)", "echo \"vmid = $&vm\"",
+             "ac dec 1 1e3 1e8", "let yr = real(-i(vac))", "let yi = imag(-i(vac))",
+             "wrdata filter_ac.txt yr yi",
+             f"tran 2n {2 * RAMP_S:.6e} 0 2n", "wrdata monitor.txt v(vm) v(vlo) v(vhi)",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def window_points(corner, vmid, count):
+    """Three points over the control window (its ends and VMID), or five (and half-way)."""
+    low, high = corner.window
+    if count == 3:
+        return [low, vmid, high]
+    return [low, 0.5 * (low + vmid), vmid, 0.5 * (vmid + high), high]
+
+
+def tune_deck(netlist, corner, vmid, indices=(0, 2, 4)):
+    """Every band at the given points of the five over the control window (by default its ends
+    and VMID), runs tune_CODE_INDEX; the lock band gets the others in the check deck."""
+    points = [window_points(corner, vmid, 5)[index] for index in indices]
+    step = time_step(corner)
+    lines = ["model bench: tuning curves", netlist.preamble(OSCILLATOR_CELLS), oscillator_text(netlist, corner),
+             f"VCTL CTL 0 {vmid:.4f}", start_text(corner), ".control", "set wr_singlescale", "option klu"]
+    for code in BANDS:
+        for bit in range(3):
+            lines.append(f"alter vb{bit} dc = {corner.vdd if (code >> bit) & 1 else 0:g}")
+        for index, point in zip(indices, points):
+            lines += [f"alter vctl dc = {point:.5f}", f"echo \"characterise: band {code} at {point:.3f} V\"",
+                      f"tran {step:.4e} {TUNE_STOP_S:.4e} 0 {step:.4e}",
+                      f"wrdata tune_{code}_{index} v(ip) v(in) v(vctrl)", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", points
+
+
+STEP_PROBES = ["ip", "in", "vctrl", "imc", "div2", "divck", "xd2.qp", "xd2.qn", "xd16.c2", "xd16.c3", "xd16.c4"]
+
+
+def check_deck(netlist, corner, band, vctrl, extra, halving=True):
+    """The lock band at the extra (index, vctrl) window points; at the lock point a run at 50
+    steps a cycle, one at 100 (convergence) and one 10 K hotter (freq_tc), each CHECK_STOP_S long
+    and read over its last CHECK_READ_S."""
+    step = time_step(corner)
+    lines = [f"model bench: lock band {band} and lock point checks", netlist.preamble(OSCILLATOR_CELLS),
+             oscillator_text(netlist, corner, band), f"VCTL CTL 0 {vctrl:.5f}", start_text(corner),
+             ".control", "set wr_singlescale", "option klu"]
+    for index, point in extra:
+        lines += [f"alter vctl dc = {point:.5f}", f"tran {step:.4e} {TUNE_STOP_S:.4e} 0 {step:.4e}",
+                  f"wrdata tune_{band}_{index} v(ip) v(in) v(vctrl)", "destroy all"]
+    lines += [f"alter vctl dc = {vctrl:.5f}",
+              f"tran {step:.4e} {CHECK_STOP_S:.4e} 0 {step:.4e}", "wrdata point_full v(ip) v(in) v(vctrl)",
+              "destroy all"]
+    if halving:
+        lines += [f"tran {step / 2:.4e} {CHECK_STOP_S:.4e} 0 {step / 2:.4e}",
+                  "wrdata point_half v(ip) v(in) v(vctrl)", "destroy all"]
+    lines += [f"option temp = {corner.temp + TEMPERATURE_STEP_K:g}",
+              f"tran {step:.4e} {CHECK_STOP_S:.4e} 0 {step:.4e}", "wrdata point_hot v(ip) v(in) v(vctrl)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def step_deck(netlist, corner, band, vctrl, after, chain=True):
+    """A 50 mV step on VCTRL at STEP_AT_S with `after` seconds after it: the gain's immediate and
+    slow parts, the VCTRL capacitance, and with chain the divider's delay."""
+    step = time_step(corner)
+    names = STEP_PROBES if chain else STEP_PROBES[:4]
+    probes = " ".join("i(vmc)" if name == "imc" else f"v({name})" for name in names)
+    lines = [f"model bench: VCTRL step in band {band}", netlist.preamble(OSCILLATOR_CELLS),
+             oscillator_text(netlist, corner, band, ammeter=True, chain=chain),
+             f"VCTL CTL 0 pulse({vctrl:.5f} {vctrl + STEP_V:.5f} {STEP_AT_S:.4e} 100p 100p 1 2)",
+             start_text(corner), ".control", "set wr_singlescale", "option klu",
+             f"tran {step:.4e} {STEP_AT_S + after:.4e} 0 {step:.4e}", f"wrdata step {probes}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def clock_points(corner, edges):
+    """Piecewise-linear clock with rising edges at the given times, 50 % duty, EDGE_S edges."""
+    points = [(0.0, 0.0)]
+    for rise in edges:
+        fall = rise + corner.tref / 2
+        for time, value in ((rise, 0.0), (rise + EDGE_S, corner.vdd), (fall, corner.vdd), (fall + EDGE_S, 0.0)):
+            if time > points[-1][0]:
+                points.append((time, value))
+    return " ".join(f"{time:.6e} {value:g}" for time, value in points)
+
+
+def pump_text(netlist, corner, controls):
+    """Bias, PFD, pump, filter and monitor as rq_pll wires them, the reference through rq_pll's
+    buffer (inv_2, inv_4), the divided clock through a kit inverter pair, VCTRL's pump current
+    through the ammeter VPROBE."""
+    lines = ["* supply and bias", f"VDD VDD 0 {corner.vdd:g}", "VSS VSS 0 0", "VHIGH HIGH 0 {:g}".format(corner.vdd),
+             f"XREN HIGH EN VSS {CONTROL_RESISTOR}", bias_lines(netlist), "* pump controls through 1.3 kOhm"]
+    for name, on in controls.items():
+        lines.append(f"XR{name} {'HIGH' if on else 'VSS'} {name} VSS {CONTROL_RESISTOR}")
+    pump = {"VDD": "VDD", "VSS": "VSS", "UP": "UP", "UPB": "UPB", "DN": "DN", "DNB": "DNB", "OUT": "OUT",
+            "VC1": "VC1", "NB_CP": "NB_CP", "VMID": "VMID", "HOLD": "HOLD", "EN": "CPEN", "TRIM0": "TRIM0",
+            "TRIM1": "TRIM1"}
+    lines += ["* reference buffer of rq_pll",
+              "XREF1 REF VSS VSS VDD VDD REFB sky130_fd_sc_hd__inv_2",
+              "XREF2 REFB VSS VSS VDD VDD REFI sky130_fd_sc_hd__inv_4",
+              "* divided clock through a kit inverter pair, as from rq_div16's output stage",
+              "XDIV1 DIVS VSS VSS VDD VDD DIVB sky130_fd_sc_hd__inv_1",
+              "XDIV2 DIVB VSS VSS VDD VDD DIVCK sky130_fd_sc_hd__inv_1",
+              netlist.instance("XPFD", "rq_pfd", {"VDD": "VDD", "VSS": "VSS", "REF": "REFI", "DIV": "DIVCK",
+                                                  "UP": "UP", "UPB": "UPB", "DN": "DN", "DNB": "DNB"}),
+              netlist.instance("XCP", "rq_cp", pump),
+              "VPROBE OUT VCTRL 0",
+              netlist.instance("XLPF", "rq_lpf", {"VCTRL": "VCTRL", "VC1": "VC1", "VSS": "VSS"}),
+              netlist.instance("XMON", "rq_vmon", {"VDD": "VDD", "VSS": "VSS", "VCTRL": "VCTRL", "EN": "EN",
+                                                   "VLO": "VLO", "VHI": "VHI"}),
+              wires(["VCTRL", "VMID", "REFI", "DIVCK", "UP", "DN", "UPB", "DNB"])]
+    return "\n".join(lines) + "\n"
+
+
+PUMP_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4")
+DEFAULT_CONTROLS = {"CPEN": 1, "HOLD": 0, "TRIM0": 1, "TRIM1": 0}
+
+
+def oscillator_load(cvctrl):
+    """The oscillator's measured VCTRL load as kit MIM."""
+    side = math.sqrt(cvctrl / MIM_F_PER_UM2)
+    return f"* the oscillator's VCTRL load, {cvctrl * 1e12:.3f} pF as measured\nXCV VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}\n"
+
+
+def pump_deck(netlist, corner, vctrl, cvctrl):
+    """REF and DIV aligned for WARMUP_CYCLES, then the cycles of PUMP_PATTERN: DIV after REF by
+    PUMP_OFFSET_S times the entry. VCTRL and the C1 node start at the lock point's VCTRL."""
+    first = 6e-9
+    refs = [first + k * corner.tref for k in range(WARMUP_CYCLES + len(PUMP_PATTERN) + 1)]
+    pattern = [0] * WARMUP_CYCLES + list(PUMP_PATTERN) + [0]
+    divs = [edge + entry * PUMP_OFFSET_S for edge, entry in zip(refs, pattern)]
+    stop = refs[-1] + corner.tref
+    lines = ["model bench: PFD and pump", netlist.preamble(PUMP_CELLS), pump_text(netlist, corner, DEFAULT_CONTROLS),
+             oscillator_load(cvctrl),
+             "* reference and divided clock through 50 Ohm, 50 ps edges",
+             f"VREFS REFS 0 pwl({clock_points(corner, refs)})", "RREFS REFS REF 50",
+             f"VDIVS DIVSS 0 pwl({clock_points(corner, divs)})", "RDIVS DIVSS DIVS 50",
+             f".ic v(VCTRL)={vctrl:.5f} v(VC1)={vctrl:.5f}",
+             "* a 1 ns offset's 130 fC against the integration error",
+             ".options reltol=1e-4",
+             ".control", "set wr_singlescale",
+             f"tran 1p {stop:.6e} 0 50p",
+             "wrdata pump i(vprobe) v(refi) v(divck) v(up) v(dn) v(ref) v(refb) v(vctrl)",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n", refs, [p * PUMP_OFFSET_S for p in pattern]
+
+
+def hold_deck(netlist, corner, vmid, cvctrl):
+    """HOLD on with both filter nodes started HOLD_START_V below VMID, pump off, clocks still."""
+    controls = dict(DEFAULT_CONTROLS, HOLD=1, CPEN=0)
+    start = vmid - HOLD_START_V
+    lines = ["model bench: HOLD precharge", netlist.preamble(PUMP_CELLS), pump_text(netlist, corner, controls),
+             oscillator_load(cvctrl), "VREFS REF 0 0", "VDIVS DIVS 0 0",
+             f".ic v(VCTRL)={start:.5f} v(VC1)={start:.5f}",
+             ".control", "set wr_singlescale",
+             f"tran 2n {HOLD_STOP_S:.6e} 0 2n", "wrdata hold v(vctrl) v(vc1) v(vmid)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_deck(netlist, corner, vctrl):
+    """Pump current noise with UP and DN both on (as in the reset pulse), OUT held at the lock
+    point's VCTRL; and the input-referred noise of each gate that shapes the reference's and the
+    PFD's edges, each held at its switching point by 1 GOhm from output to input."""
+    controls = DEFAULT_CONTROLS
+    lines = ["model bench: pump and edge noise", netlist.preamble(PUMP_CELLS),
+             "* supply and bias", f"VDD VDD 0 {corner.vdd:g}", "VSS VSS 0 0", "VHIGH HIGH 0 {:g}".format(corner.vdd),
+             f"XREN HIGH EN VSS {CONTROL_RESISTOR}", bias_lines(netlist)]
+    for name, on in controls.items():
+        lines.append(f"XR{name} {'HIGH' if on else 'VSS'} {name} VSS {CONTROL_RESISTOR}")
+    pump = {"VDD": "VDD", "VSS": "VSS", "UP": "UP", "UPB": "UPB", "DN": "DN", "DNB": "DNB", "OUT": "OUT",
+            "VC1": "VC1", "NB_CP": "NB_CP", "VMID": "VMID", "HOLD": "HOLD", "EN": "CPEN", "TRIM0": "TRIM0",
+            "TRIM1": "TRIM1"}
+    lines += ["* switches driven on by kit inverters",
+              "XDU VSS VSS VSS VDD VDD UP sky130_fd_sc_hd__inv_2", "XDUB HIGH VSS VSS VDD VDD UPB sky130_fd_sc_hd__inv_4",
+              "XDD VSS VSS VSS VDD VDD DN sky130_fd_sc_hd__inv_4", "XDDB HIGH VSS VSS VDD VDD DNB sky130_fd_sc_hd__inv_2",
+              netlist.instance("XCP", "rq_cp", pump),
+              "* OUT held at the lock point's VCTRL; the held current sensed into 1 Ohm",
+              "VSENSE OUT HELD 0", f"VHELD HELD 0 {vctrl:.5f}",
+              netlist.instance("XLPF", "rq_lpf", {"VCTRL": "HELD", "VC1": "VC1", "VSS": "VSS"}),
+              "* the sense resistor and the input's are noiseless: 1 Ohm's own 4kT/R would read as the pump's",
+              "FSENSE 0 NPUMP VSENSE 1", "RSENSE NPUMP 0 1 noisy=0",
+              "* edge gates from sources at their switching points, each loaded by the gate after it;",
+              "* a self-biased copy of each (1 GOhm from output to input) gives the switching point",
+              f"VG1 G1 0 dc {corner.vdd / 2:g} ac 1",
+              "XG1 G1 VSS VSS VDD VDD G1O sky130_fd_sc_hd__inv_2",
+              "XG1L G1O VSS VSS VDD VDD G1L sky130_fd_sc_hd__inv_4",
+              "XT1 T1 VSS VSS VDD VDD T1O sky130_fd_sc_hd__inv_2", "RT1 T1O T1 1G",
+              "XT1L T1O VSS VSS VDD VDD T1L sky130_fd_sc_hd__inv_4",
+              f"VG2 G2 0 dc {corner.vdd / 2:g} ac 1",
+              "XG2 G2 VSS VSS VDD VDD G2O sky130_fd_sc_hd__inv_4",
+              "XG2L G2O HIGH HIGH VSS VSS VDD VDD G2L sky130_fd_sc_hd__dfrtp_1",
+              "XT2 T2 VSS VSS VDD VDD T2O sky130_fd_sc_hd__inv_4", "RT2 T2O T2 1G",
+              "XT2L T2O HIGH HIGH VSS VSS VDD VDD T2L sky130_fd_sc_hd__dfrtp_1",
+              "VIN NIN 0 0 ac 1", "RIN NIN 0 1 noisy=0",
+              ".control", "set sqrnoise", "option klu=0",
+              f"noise v(NPUMP) VIN lin 1 {NOISE_OFFSET_HZ:g} {NOISE_OFFSET_HZ:g} 1",
+              "print onoise_spectrum", "destroy all", "op"]
+    for gate, copy in (("g1", "t1"), ("g2", "t2")):
+        lines += [f"let trip_{gate} = v({copy})", f"set trip_{gate} = $&trip_{gate}",
+                  f"echo \"trip_{gate} = $trip_{gate}\""]
+    lines.append("destroy all")
+    for gate in ("g1", "g2"):
+        lines += [f"alter v{gate} dc = $trip_{gate}",
+                  f"echo \"@gate {gate}\"", f"noise v({gate}o) v{gate} lin 1 1e8 1e8 1", "print inoise_spectrum",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---- runs and their figures
+
+def read_quiet(folder, log, corner):
+    vmid = printed(log, "vmid")
+    rows = np.loadtxt(folder / "filter_ac.txt", ndmin=2)
+    if rows.shape[1] != 3 or len(rows) != len(FILTER_FREQUENCIES_HZ):
+        raise RuntimeError("filter_ac.txt is garbled")
+    r, c1, c2 = filter_values(rows[:, 0], rows[:, 1] + 1j * rows[:, 2])
+    waves = waveform.read_wrdata(str(folder / "monitor.txt"), ["vm", "vlo", "vhi"])
+    t, vin = waves["vm"]
+    low, high, hysteresis = monitor_window(t, vin, waves["vlo"][1], waves["vhi"][1], corner.vdd / 2)
+    return vmid, (r, c1, c2), (low, high, hysteresis)
+
+
+def read_bands(folder, points):
+    """{code: (vctrl points, frequencies)} from the runs tune_CODE_INDEX, and the largest
+    unsettled share over every run. points maps each band to its window point indices."""
+    bands, drift = {}, 0.0
+    for code, indices in points.items():
+        volts, frequencies = [], []
+        for index in indices:
+            waves = waveform.read_wrdata(str(folder / f"tune_{code}_{index}"), ["ip", "in", "vctrl"])
+            t = waves["ip"][0]
+            frequency, change = settled_frequency(t, waves["ip"][1] - waves["in"][1], TUNE_SETTLE_S, TUNE_STOP_S)
+            volts.append(float(np.mean(waves["vctrl"][1][t >= TUNE_SETTLE_S])))
+            frequencies.append(frequency)
+            drift = max(drift, abs(change))
+        order = np.argsort(volts)
+        bands[code] = check_curve(np.array(volts)[order], np.array(frequencies)[order])
+        say(f"band {code}: " + ", ".join(f"{v:.3f} V {f / 1e9:.4f} GHz" for v, f in zip(*bands[code])))
+    return {code: (tuple(map(float, v)), tuple(map(float, f))) for code, (v, f) in bands.items()}, drift
+
+
+def point_frequency(folder, name, start=CHECK_STOP_S - CHECK_READ_S, stop=CHECK_STOP_S):
+    waves = waveform.read_wrdata(str(folder / name), ["ip", "in", "vctrl"])
+    return settled_frequency(waves["ip"][0], waves["ip"][1] - waves["in"][1], start, stop)[0]
+
+
+def read_step(folder, corner, chain=True):
+    """Gain, share, pole, VCTRL capacitance and (with chain) divider delay from the step run."""
+    waves = waveform.read_wrdata(str(folder / "step"), STEP_PROBES if chain else STEP_PROBES[:4])
+    t = waves["ip"][0]
+    times, frequencies = cycle_frequencies(t, waves["ip"][1] - waves["in"][1])
+    keep = times >= TUNE_SETTLE_S
+    gain, share, pole, tau = step_gain(times[keep], frequencies[keep], t, waves["vctrl"][1], STEP_AT_S)
+    settled = t[-1] - 0.2 * (t[-1] - STEP_AT_S)
+    capacitance = step_capacitance(t, waves["imc"][1], waves["vctrl"][1], STEP_AT_S, settled)
+    immediate = step_capacitance(t, waves["imc"][1], waves["vctrl"][1], STEP_AT_S, settled, STEP_AT_S + 3e-9)
+    result = {"gain": gain, "share": share, "pole": pole, "tau": tau, "cvctrl": capacitance,
+              "cvctrl_immediate": immediate}
+    if not chain:
+        return result
+
+    # divider: each divided edge traced back through the chain to the tank
+    level = corner.vdd / 2
+    chain = [waveform.crossings(*waves["xd16.c4"], level, "rise"),
+             waveform.crossings(*waves["xd16.c3"], level, "rise"),
+             waveform.crossings(*waves["xd16.c2"], level, "rise"),
+             waveform.crossings(*waves["div2"], level, "rise"),
+             waveform.crossings(t, waves["xd2.qp"][1] - waves["xd2.qn"][1], 0.0, "fall"),
+             waveform.crossings(t, waves["ip"][1] - waves["in"][1], 0.0, "fall")]
+    output = waveform.crossings(*waves["divck"], level, "rise")
+    delays = chain_delay(output[output >= DIVIDER_SETTLE_S], chain)
+    return dict(result, div_delay=float(np.mean(delays)), div_edges=len(delays))
+
+
+def read_pump(folder, corner, refs, offsets):
+    waves = waveform.read_wrdata(str(folder / "pump"), ["iprobe", "refi", "divck", "up", "dn", "ref", "refb", "vctrl"])
+    t = waves["iprobe"][0]
+    level = corner.vdd / 2
+    ref_edges = waveform.crossings(*waves["refi"], level, "rise")
+    div_edges = waveform.crossings(*waves["divck"], level, "rise")
+    if len(ref_edges) != len(refs) or len(div_edges) != len(refs):
+        raise RuntimeError(f"{len(ref_edges)} reference and {len(div_edges)} divided edges at the PFD, "
+                           f"{len(refs)} expected")
+    measured = div_edges - ref_edges
+    keep = np.arange(len(refs)) >= WARMUP_CYCLES
+    nominal = np.array(offsets)
+    if np.max(np.abs(measured[keep] - np.median(measured[keep][nominal[keep] == 0]) - nominal[keep])) > 20e-12:
+        raise RuntimeError("the offsets at the PFD's inputs differ from the sources' by more than 20 ps")
+    icp_up, icp_down, q0, leak = pump_currents(t, waves["iprobe"][1], ref_edges[keep], nominal[keep], corner.tref)
+    aligned = ref_edges[keep][nominal[keep] == 0]
+    pulse = float(np.median(overlaps(t, waves["up"][1], waves["dn"][1], level, aligned, corner.tref)))
+
+    # the reference buffer's edges for its noise
+    # (REFI rises on REFB's fall, which follows REF's rise)
+    slopes = {"g1": edge_slope(*waves["ref"], level, "rise"), "g2": edge_slope(*waves["refb"], level, "fall")}
+    rises = {"g1": transition_time(*waves["refb"], 0.0, corner.vdd, "fall"),
+             "g2": transition_time(*waves["refi"], 0.0, corner.vdd, "rise")}
+    return {"icp_up": icp_up, "icp_down": icp_down, "q0": q0, "leak": leak, "reset_pulse": pulse,
+            "slopes": slopes, "rises": rises}
+
+
+def read_hold(folder, vmid):
+    waves = waveform.read_wrdata(str(folder / "hold"), ["vctrl", "vc1", "vmid"])
+    t, vc1 = waves["vc1"]
+    final = float(np.mean(waves["vmid"][1][t >= t[-1] - 0.2e-6]))
+    taus = [settling_time_constant(t, waves[node][1], final) for node in ("vctrl", "vc1")]
+    return max(taus)
+
+
+def read_noise(log):
+    pump = parse_noise_density(log.split("@gate")[0])
+    gates = {}
+    for block in log.split("@gate ")[1:]:
+        name = block.split()[0]
+        gates[name] = parse_noise_density(block, "inoise_spectrum")
+    if sorted(gates) != ["g1", "g2"]:
+        raise RuntimeError(f"noise of gates {sorted(gates)} read, g1 and g2 expected")
+    return pump, gates
+
+
+def oscillator_noise(netlist, corner, runner, band, vctrl, gain):
+    """The QVCO's phase noise by source at 1 MHz, from the impulse sensitivity and .noise."""
+    text = oscillator_text(netlist, corner, band) + f"VCTL CTL 0 {vctrl:.5f}\n"
+    oscillator = qvco_noise.Oscillator(corner.folder, netlist.preamble(OSCILLATOR_CELLS) + ".options klu\n", text,
+                                       lambda suffix: start_text(corner, suffix), runner, time_step(corner) / 1000,
+                                       say, qvco_noise.SHARED | {"CTL"})
+    phase_noise, isf, offsets, frequency = qvco_noise.estimate(oscillator, corner.netlist.read_text(), gain)
+    at = list(offsets).index(NOISE_OFFSET_HZ)
+    sources = {}
+    for group, values in phase_noise.items():
+        if values[at] > 0:
+            sources[group] = 10 * math.log10(values[at])
+    return sources, frequency
+
+
+def measure(mode, corner=None):
+    """The loop's figures at the corner, as Params' fields and the runs' own figures. The model
+    takes every band at three points and the lock band at five; the loop takes the band the
+    search picks at five, and no halved-step check."""
+    corner = corner or Corner()
+    netlist = Netlist(corner)
+    runner = Runner(corner.folder)
+    folder = corner.folder
+    say(f"corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, fref {corner.fref / 1e6:g} MHz, "
+        f"target {corner.target / 1e9:.4f} GHz, {mode}")
+    figures = {}
+
+    # operating point, filter, monitor
+    log = runner.run("quiet", quiet_deck(netlist, corner))
+    vmid, (r, c1, c2), (window_low, window_high, hysteresis) = read_quiet(folder, log, corner)
+    say(f"VMID {vmid:.4f} V; filter R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF; "
+        f"monitor window {window_low:.4f} to {window_high:.4f} V, hysteresis {hysteresis * 1e3:.1f} mV")
+
+    # tuning curves: three points a band and the lock band two more, or (for the loop) VMID alone
+    # and the lock band's five
+    every = mode == "model"
+    tried = (0, 2, 4) if every else (2,)
+    deck, _ = tune_deck(netlist, corner, vmid, tried)
+    runner.run("tune", deck)
+    indices = {code: list(tried) for code in BANDS}
+    if every:
+        bands, drift = read_bands(folder, indices)
+        band, vctrl = find_lock(bands, vmid, corner.target)
+    else:
+        centres = {code: point_frequency(folder, f"tune_{code}_2", TUNE_SETTLE_S, TUNE_STOP_S) for code in BANDS}
+        band = search_band(centres, corner.target)
+        vctrl = vmid
+    say(f"lock point from {len(tried)} point(s) a band: band {band} at {vctrl:.4f} V")
+    five = window_points(corner, vmid, 5)
+    extra = [(index, five[index]) for index in range(5) if index not in tried]
+    runner.run("checks", check_deck(netlist, corner, band, vctrl, extra, halving=every))
+    indices[band] = [0, 1, 2, 3, 4]
+    if not every:
+        indices = {band: indices[band]}
+    bands, drift = read_bands(folder, indices)
+    figures["tune_drift_ppm"] = drift * 1e6
+    band, vctrl = find_lock(bands, vmid, corner.target) if every else (band, lock_vctrl(bands[band], corner.target))
+    if vctrl is None:
+        raise RuntimeError(f"band {band}, which the search picks, does not reach {corner.target / 1e9:.4f} GHz")
+    say(f"lock point: band {band} at {vctrl:.4f} V; the tuning runs settled to {drift * 1e6:.0f} ppm "
+        f"between the halves of their reading windows")
+
+    # VCTRL step at the lock point, with the divider chain
+    after = STEP_AFTER_S
+    runner.run("step", step_deck(netlist, corner, band, vctrl, after))
+    step = read_step(folder, corner)
+
+    # a longer step run without the chain until the pole's tail lies inside it
+    while math.isfinite(step["pole"]) and step["tau"] > after / POLE_RUN_SHARE:
+        if after >= STEP_LONGEST_S:
+            raise RuntimeError(f"the varactor pole's time constant {step['tau'] * 1e9:.0f} ns needs a step run "
+                               f"longer than {STEP_LONGEST_S * 1e9:.0f} ns")
+        after = min(STEP_LONGEST_S, 2 * POLE_RUN_SHARE * step["tau"])
+        say(f"time constant {step['tau'] * 1e9:.1f} ns: the step run again with {after * 1e9:.0f} ns after the step")
+        runner.run("step", step_deck(netlist, corner, band, vctrl, after, chain=False))
+        step = dict(read_step(folder, corner, chain=False), div_delay=step["div_delay"], div_edges=step["div_edges"])
+    full, hot = (point_frequency(folder, name) for name in ("point_full", "point_hot"))
+    freq_tc = (hot / full - 1) / TEMPERATURE_STEP_K
+    say(f"at the lock point {full / 1e9:.5f} GHz, 10 K hotter {hot / 1e9:.5f} GHz")
+    if every:
+        figures["halved_step_ppm"] = (point_frequency(folder, "point_half") / full - 1) * 1e6
+        say(f"halving the time step moves the lock point's frequency by {figures['halved_step_ppm']:+.0f} ppm")
+    say(f"step: static {step['gain'] / 1e6:.1f} MHz/V, immediate share {step['share']:.3f}, "
+        f"pole {step['pole'] / 1e6:.2f} MHz; VCTRL load {step['cvctrl'] * 1e12:.3f} pF "
+        f"({step['cvctrl_immediate'] * 1e12:.3f} pF 3 ns after the step); divider delay "
+        f"{step['div_delay'] * 1e12:.0f} ps over {step['div_edges']} edges")
+
+    # pump, PFD and HOLD
+    deck, refs, offsets = pump_deck(netlist, corner, vctrl, step["cvctrl"])
+    runner.run("pump", deck)
+    pump = read_pump(folder, corner, refs, offsets)
+    runner.run("hold", hold_deck(netlist, corner, vmid, step["cvctrl"]))
+    hold_tau = read_hold(folder, vmid)
+    say(f"pump up {pump['icp_up'] * 1e6:.2f} uA, down {pump['icp_down'] * 1e6:.2f} uA, leakage "
+        f"{pump['leak'] * 1e9:+.2f} nA, reset pulse {pump['reset_pulse'] * 1e12:.0f} ps, HOLD time constant "
+        f"{hold_tau * 1e9:.0f} ns")
+
+    # noise, for the model only: the loop's agreement run needs none
+    sources = {}
+    if every:
+        log = runner.run("edge_noise", noise_deck(netlist, corner, vctrl))
+        pump_density, gates = read_noise(log)
+        jitters = {gate: edge_jitter(gates[gate], pump["slopes"][gate], pump["rises"][gate]) for gate in gates}
+        buffer_jitter = math.sqrt(sum(value ** 2 for value in jitters.values()))
+        buffer_dbc = floor_dbc(buffer_jitter, corner.fref)
+        # the PFD's output chains: four gates to UP, three to DN, each taken as the reference buffer's gate
+        # of its size; the flip-flops and rq_div16's dynamic stages hold no switching point to bias
+        # them at, so they are left out and this floor reads low
+        chain_jitter = math.sqrt(2 * jitters["g1"] ** 2 + jitters["g2"] ** 2 + jitters["g1"] ** 2
+                                 + 2 * jitters["g1"] ** 2 + jitters["g2"] ** 2)
+        divider_pfd_dbc = floor_dbc(chain_jitter, corner.fref)
+        say(f"pump noise {pump_density:.3e} A^2/Hz with both currents on; edge jitter {jitters['g1'] * 1e15:.1f} fs "
+            f"(inv_2) and {jitters['g2'] * 1e15:.1f} fs (inv_4): buffer floor {buffer_dbc:.1f} dBc/Hz, PFD "
+            f"floor {divider_pfd_dbc:.1f} dBc/Hz")
+        qvco, frequency = oscillator_noise(netlist, corner, runner, band, vctrl, step["gain"])
+        sources.update(qvco)
+        sources.update({"pump_a2_hz": pump_density, "divider_pfd_dbc": divider_pfd_dbc,
+                        "reference": {"crystal": [[float(k), v] for k, v in REFERENCE_DBC.items()],
+                                      "buffer_dbc": buffer_dbc}})
+    figures["cpu_s"] = runner.cpu
+    say(f"ngspice CPU {runner.cpu:.0f} s")
+    fields = {
+        "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "fref": corner.fref, "ratio": corner.ratio,
+        "icp_up": pump["icp_up"], "icp_down": pump["icp_down"], "leak": pump["leak"],
+        "reset_pulse": pump["reset_pulse"], "div_delay": step["div_delay"],
+        "r": r, "c1": c1, "c2": c2, "cvctrl": step["cvctrl"],
+        "vmid": vmid, "window_low": window_low, "window_high": window_high, "hysteresis": hysteresis,
+        "hold_tau": hold_tau, "bands": {str(code): [list(v), list(f)] for code, (v, f) in bands.items()},
+        "kvco_dynamic_ratio": step["share"], "varactor_pole": "inf" if math.isinf(step["pole"]) else step["pole"],
+        "freq_tc": freq_tc, "noise": sources,
+    }
+    figures.update({"lock_band_search": band, "lock_vctrl_search": vctrl, "kvco_static": step["gain"],
+                    "cvctrl_immediate": step["cvctrl_immediate"], "leak": pump["leak"], "q0": pump["q0"],
+                    "step_after_s": after})
+    return fields, figures

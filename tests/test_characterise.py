@@ -1,0 +1,401 @@
+"""Characterisation measurement tests"""
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import characterise as c  # noqa: E402
+
+F = 3.2e9
+
+
+def sine(frequency, stop, step=2e-12, phase=0.0):
+    t = np.arange(0, stop, step)
+    return t, np.sin(2 * math.pi * frequency * t + phase)
+
+
+# oscillator frequency
+
+@pytest.mark.parametrize("frequency", [F, 2 * F])
+def test_settled_frequency_known(frequency):
+    t, v = sine(frequency, 10e-9, 1e-12)
+    found, drift = c.settled_frequency(t, v, 6e-9, 10e-9 - 1e-12)
+    assert found == pytest.approx(frequency, rel=1e-5)
+    assert abs(drift) < 1e-5
+
+
+def test_settled_frequency_drift_sign():
+    t = np.arange(0, 10e-9, 1e-12)
+    phase = 2 * math.pi * (F * t + 0.5 * 1e16 * t**2)
+    _, drift = c.settled_frequency(t, np.sin(phase), 6e-9, 10e-9 - 1e-12)
+    assert drift > 0
+
+
+def test_settled_frequency_short_or_dead_fails():
+    t, v = sine(F, 5e-9)
+    with pytest.raises(ValueError):
+        c.settled_frequency(t, v, 6e-9, 10e-9)
+    t = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(ValueError):
+        c.settled_frequency(t, np.full_like(t, 0.1), 6e-9, 10e-9 - 1e-12)
+
+
+# band search and lock point
+
+def bands_from(centres, slope=250e6, span=0.85, vmid=0.95):
+    volts = (vmid - span / 2, vmid, vmid + span / 2)
+    return {code: (volts, tuple(f + slope * (v - vmid) for v in volts)) for code, f in centres.items()}
+
+
+UNEQUAL = {0: 3.60e9, 1: 3.47e9, 2: 3.33e9, 3: 3.25e9, 4: 3.10e9, 5: 3.02e9, 6: 2.90e9, 7: 2.80e9}
+
+
+@pytest.mark.parametrize("target, expected", [
+    (3.26e9, 3), (3.24e9, 3), (3.32e9, 2), (3.285e9, 3), (3.295e9, 2),
+    (3.70e9, 0), (2.70e9, 7), (3.06e9, 4), (3.05e9, 5),
+])
+def test_search_band_unequal(target, expected):
+    assert c.search_band(UNEQUAL, target) == expected
+
+
+def test_search_band_order_of_keys():
+    reversed_order = dict(sorted(UNEQUAL.items(), reverse=True))
+    for target in (3.26e9, 3.32e9, 2.95e9):
+        assert c.search_band(reversed_order, target) == c.search_band(UNEQUAL, target)
+
+
+def test_search_band_missing_band_fails():
+    with pytest.raises(ValueError):
+        c.search_band({code: UNEQUAL[code] for code in range(7)}, 3.2e9)
+
+
+def test_find_lock_known():
+    bands = bands_from(UNEQUAL)
+    band, vctrl = c.find_lock(bands, 0.95, 3.26e9)
+    assert band == 3
+    assert vctrl == pytest.approx(0.95 + 0.01e9 / 250e6, abs=1e-9)
+
+
+def test_find_lock_steps_toward_the_target_once():
+    # the search picks band 3, whose reach ends below the target; band 2 holds it
+    bands = bands_from(UNEQUAL)
+    bands[3] = bands_from({3: UNEQUAL[3]}, slope=20e6)[3]
+    bands[2] = bands_from({2: UNEQUAL[2]}, slope=200e6)[2]
+    band, vctrl = c.find_lock(bands, 0.95, 3.28e9)
+    assert band == 2
+    assert vctrl == pytest.approx(0.95 - 0.05e9 / 200e6, abs=1e-9)
+    # the other way: band 2 picked, the target below its reach, band 3 holds it
+    bands[2] = bands_from({2: UNEQUAL[2]}, slope=20e6)[2]
+    bands[3] = bands_from({3: UNEQUAL[3]}, slope=200e6)[3]
+    band, vctrl = c.find_lock(bands, 0.95, 3.30e9)
+    assert band == 3
+    with pytest.raises(ValueError):
+        c.find_lock(bands_from(UNEQUAL, slope=20e6), 0.95, 3.8e9)
+
+
+def test_lock_vctrl_outside_is_none():
+    curve = ((0.5, 1.0), (3.0e9, 3.1e9))
+    assert c.lock_vctrl(curve, 3.2e9) is None
+    assert c.lock_vctrl(curve, 3.05e9) == pytest.approx(0.75)
+
+
+def test_falling_curve_fails():
+    with pytest.raises(ValueError):
+        c.check_curve((0.5, 1.0), (3.1e9, 3.0e9))
+    with pytest.raises(ValueError):
+        c.check_curve((1.0, 0.5), (3.0e9, 3.1e9))
+
+
+# VCTRL step
+
+def step_record(gain, share, tau, at=10e-9, stop=60e-9, change=0.05, startup=0.0):
+    times = np.arange(6e-9, stop, 1 / F)
+    vt = np.arange(0, stop, 5e-12)
+    vctrl = 0.95 + change * (1 - np.exp(-np.clip(vt - at, 0, None) / 1e-9))
+    dv = np.interp(times, vt, vctrl) - 0.95
+    slow = c.lowpass(times, dv, tau) if math.isfinite(tau) else dv
+    decay = startup * np.exp(-times / tau) if math.isfinite(tau) else 0.0
+    frequencies = F + gain * (share * dv + (1 - share) * slow) + decay
+    return times, frequencies, vt, vctrl
+
+
+@pytest.mark.parametrize("gain, share, tau", [(220e6, 0.6, 5e-9), (110e6, 0.8, 10e-9), (440e6, 0.3, 2e-9)])
+def test_step_gain_known(gain, share, tau):
+    found = c.step_gain(*step_record(gain, share, tau), 10e-9)
+    assert found[0] == pytest.approx(gain, rel=0.02)
+    assert found[1] == pytest.approx(share, abs=0.02)
+    assert found[2] == pytest.approx(1 / (2 * math.pi * tau), rel=0.05)
+
+
+def test_step_gain_with_the_start_up_decay():
+    # the start-up's decay through the same time constant, either sign, is not taken for the step's
+    for startup in (5e6, -5e6):
+        found = c.step_gain(*step_record(220e6, 0.8, 15e-9, stop=130e-9, startup=startup), 10e-9)
+        assert found[0] == pytest.approx(220e6, rel=0.02)
+        assert found[1] == pytest.approx(0.8, abs=0.02)
+        assert found[3] == pytest.approx(15e-9, rel=0.05)
+
+
+def test_step_gain_static():
+    gain, share, pole, _ = c.step_gain(*step_record(220e6, 1.0, math.inf), 10e-9)
+    assert gain == pytest.approx(220e6, rel=0.01)
+    assert share == 1.0 and math.isinf(pole)
+
+
+def test_step_gain_wrong_sign_fails():
+    times, frequencies, vt, vctrl = step_record(220e6, 1.0, math.inf)
+    with pytest.raises(ValueError):
+        c.step_gain(times, 2 * F - frequencies, vt, vctrl, 10e-9)
+
+
+def test_step_gain_no_step_fails():
+    times, frequencies, vt, vctrl = step_record(220e6, 1.0, math.inf, change=0.0)
+    with pytest.raises(ValueError):
+        c.step_gain(times, frequencies, vt, vctrl, 10e-9)
+
+
+def test_lowpass_exact_for_a_ramp_and_step():
+    times = np.linspace(0, 50e-9, 2001)
+    values = np.where(times > 1e-9, 1.0, 0.0)
+    out = c.lowpass(times, values, 5e-9)
+    assert out[-1] == pytest.approx(1 - math.exp(-(50e-9 - 1e-9) / 5e-9) * (5e-9 / 25e-12) * (1 - math.exp(-25e-12 / 5e-9)), rel=1e-3)
+
+
+@pytest.mark.parametrize("capacitance", [3.3e-12, 6.6e-12])
+def test_step_capacitance_known(capacitance):
+    t = np.linspace(0, 30e-9, 30001)
+    tau = 1e-9
+    v = 0.95 + 0.05 * np.where(t > 10e-9, 1 - np.exp(-(t - 10e-9) / tau), 0)
+    current = capacitance * np.gradient(v, t) + 1e-6
+    assert c.step_capacitance(t, current, v, 10e-9, 25e-9) == pytest.approx(capacitance, rel=0.01)
+    assert c.step_capacitance(t, -current, v, 10e-9, 25e-9) == pytest.approx(-capacitance, rel=0.01)
+    # a start-up current that dies out before the step does not count
+    startup = current + 2e-6 * np.exp(-t / 1e-9)
+    assert c.step_capacitance(t, startup, v, 10e-9, 25e-9) == pytest.approx(capacitance, rel=0.01)
+    # up to 1 ns after the step, 1 - 1/e of the charge has come
+    early = c.step_capacitance(t, current, v, 10e-9, 25e-9, end=11e-9)
+    assert early == pytest.approx(capacitance * (1 - math.exp(-1)), rel=0.01)
+
+
+def test_chain_delay_known():
+    tank = np.arange(0, 20e-9, 1 / F)
+    stage = tank[::2] + 100e-12
+    output = stage[::16] + 700e-12
+    delays = c.chain_delay(output, [stage, tank])
+    assert np.allclose(delays, 800e-12)
+    with pytest.raises(ValueError):
+        c.chain_delay([0.0], [stage, tank])
+
+
+# pump and PFD
+
+def pump_record(up, down, leak, offsets, period=10e-9, pulse=200e-12):
+    t = np.arange(0, (len(offsets) + 1) * period, 2e-12)
+    current = np.full_like(t, leak)
+    edges = period * (0.5 + np.arange(len(offsets)))
+    for edge, offset in zip(edges, offsets):
+        first, second = min(edge, edge + offset), max(edge, edge + offset)
+        on_up = (t >= edge) & (t < second + pulse)
+        on_down = (t >= edge + offset) & (t < second + pulse)
+        current = current + up * on_up - down * on_down
+    return t, current, edges
+
+
+@pytest.mark.parametrize("up, down", [(130e-6, 120e-6), (120e-6, 130e-6), (65e-6, 130e-6)])
+def test_pump_currents_known(up, down):
+    offsets = [0, 0, 1e-9, 0, -1e-9, 0, 1e-9, 0, -1e-9, 0]
+    t, current, edges = pump_record(up, down, 2e-9, offsets)
+    found_up, found_down, q0, leak = c.pump_currents(t, current, edges, offsets, 10e-9)
+    assert found_up == pytest.approx(up, rel=1e-3)
+    assert found_down == pytest.approx(down, rel=1e-3)
+    assert leak == pytest.approx(2e-9, rel=1e-3)
+    assert q0 == pytest.approx((up - down) * 200e-12 + 2e-9 * 10e-9, rel=1e-3)
+
+
+def test_pump_currents_swapped_sign_fails():
+    offsets = [0, 0, 1e-9, 0, -1e-9, 0]
+    t, current, edges = pump_record(130e-6, 130e-6, 0.0, offsets)
+    with pytest.raises(ValueError):
+        c.pump_currents(t, -current, edges, offsets, 10e-9)
+    with pytest.raises(ValueError):
+        c.pump_currents(t, current, edges[:-1], offsets, 10e-9)
+
+
+def test_overlaps_known():
+    t = np.arange(0, 25e-9, 1e-12)
+    up = np.where((t % 10e-9 >= 5e-9) & (t % 10e-9 < 5.3e-9), 1.8, 0.0)
+    down = np.where((t % 10e-9 >= 5.1e-9) & (t % 10e-9 < 5.3e-9), 1.8, 0.0)
+    found = c.overlaps(t, up, down, 0.9, [5e-9, 15e-9], 10e-9)
+    assert np.allclose(found, 200e-12, atol=3e-12)
+
+
+# filter, monitor, HOLD
+
+@pytest.mark.parametrize("r, c1, c2", [(10e3, 100e-12, 1e-12), (20e3, 50e-12, 2e-12)])
+def test_filter_values_known(r, c1, c2):
+    frequencies = np.array(c.FILTER_FREQUENCIES_HZ)
+    s = 2j * math.pi * frequencies
+    admittance = s * c2 + s * c1 / (1 + s * r * c1)
+    found = c.filter_values(frequencies, admittance)
+    assert found == pytest.approx((r, c1, c2), rel=1e-3)
+
+
+def test_filter_values_garbled_fails():
+    frequencies = np.array(c.FILTER_FREQUENCIES_HZ)
+    with pytest.raises(ValueError):
+        c.filter_values(frequencies, np.full(len(frequencies), 1e-3 + 0j))
+    with pytest.raises(ValueError):
+        c.filter_values(frequencies[:2], np.array([1j, 2j]))
+
+
+def monitor_record(low=0.5, high=1.35, width=0.015):
+    t = np.linspace(0, 20e-6, 20001)
+    vin = np.where(t < 10e-6, 0.3 + 1.3 * t / 10e-6, 1.6 - 1.3 * (t - 10e-6) / 10e-6)
+    rising = t < 10e-6
+    vlo = np.where(rising, vin < low + width / 2, vin < low - width / 2) * 1.8
+    vhi = np.where(rising, vin > high + width / 2, vin > high - width / 2) * 1.8
+    return t, vin, vlo, vhi
+
+
+def test_monitor_window_known():
+    low, high, hysteresis = c.monitor_window(*monitor_record(), 0.9)
+    assert low == pytest.approx(0.5, abs=1e-3)
+    assert high == pytest.approx(1.35, abs=1e-3)
+    assert hysteresis == pytest.approx(0.015, abs=1e-3)
+
+
+def test_monitor_window_without_hysteresis_fails():
+    t, vin, vlo, vhi = monitor_record(width=-0.01)
+    with pytest.raises(ValueError):
+        c.monitor_window(t, vin, vlo, vhi, 0.9)
+    with pytest.raises(ValueError):
+        c.monitor_window(t, vin, np.zeros_like(vlo), vhi, 0.9)
+
+
+@pytest.mark.parametrize("tau", [60e-9, 400e-9])
+def test_settling_time_constant_known(tau):
+    t = np.linspace(0, 3e-6, 3001)
+    v = 0.95 - 0.3 * np.exp(-t / tau)
+    assert c.settling_time_constant(t, v, 0.95) == pytest.approx(tau, rel=0.01)
+    assert c.settling_time_constant(t, 1.9 - v, 0.95) == pytest.approx(tau, rel=0.01)
+
+
+def test_settling_time_constant_unsettled_fails():
+    t = np.linspace(0, 3e-6, 3001)
+    with pytest.raises(ValueError):
+        c.settling_time_constant(t, 0.95 - 0.3 * np.exp(-t / 10e-6), 0.95)
+
+
+# noise
+
+def test_parse_noise_density():
+    assert c.parse_noise_density("onoise_spectrum = 2.500000e-23\n") == pytest.approx(2.5e-23)
+    with pytest.raises(ValueError):
+        c.parse_noise_density("nothing here")
+    with pytest.raises(ValueError):
+        c.parse_noise_density("onoise_spectrum = 1e-23\nonoise_spectrum = 2e-23\n")
+    with pytest.raises(ValueError):
+        c.parse_noise_density("onoise_spectrum = -1e-23\n")
+
+
+def test_edge_jitter_and_floor_known():
+    # 1e-16 V^2/Hz over pi/2 x 0.35 / 35 ps = 15.7 GHz: 1.253 mV rms over 36 V/ns = 34.8 fs
+    jitter = c.edge_jitter(1e-16, 36e9, 35e-12)
+    assert jitter == pytest.approx(math.sqrt(1e-16 * math.pi / 2 * 1e10) / 36e9, rel=1e-9)
+    assert c.edge_jitter(4e-16, 36e9, 35e-12) == pytest.approx(2 * jitter)
+    assert c.edge_jitter(1e-16, 72e9, 35e-12) == pytest.approx(jitter / 2)
+    # 100 fs at 100 MHz: (2 pi 1e8 1e-13)^2 / 1e8 = 3.948e-9 / 1e8, -164.04 dBc/Hz
+    assert c.floor_dbc(100e-15, 100e6) == pytest.approx(-164.04, abs=0.01)
+    assert c.floor_dbc(200e-15, 100e6) == pytest.approx(c.floor_dbc(100e-15, 100e6) + 6.02, abs=0.01)
+    with pytest.raises(ValueError):
+        c.edge_jitter(0.0, 36e9, 35e-12)
+
+
+def test_edge_slope_and_transition_known():
+    t = np.arange(0, 4e-9, 1e-13)
+    ramp = np.clip((t - 0.5e-9) / 100e-12, 0, 1) * 1.8
+    assert c.edge_slope(t, ramp, 0.9, "rise") == pytest.approx(18e9, rel=1e-3)
+    assert c.transition_time(t, ramp, 0.0, 1.8, "rise") == pytest.approx(80e-12, rel=1e-3)
+    with pytest.raises(ValueError):
+        c.transition_time(t, ramp, 0.0, 1.8, "fall")
+
+
+# corner, netlist, runs
+
+def test_corner_missing_setting_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        c.Corner({"SIGNOFF_CORNER": "tt"})
+    environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27", "SIGNOFF_FREF_MHZ": "x",
+                   "SIGNOFF_HEADER": str(tmp_path / "h"), "SIGNOFF_NETLIST": str(tmp_path / "n"),
+                   "SIGNOFF_DIR": str(tmp_path)}
+    with pytest.raises(RuntimeError):
+        c.Corner(environment)
+
+
+def corner_in(tmp_path, text):
+    (tmp_path / "h").write_text("* header\n")
+    (tmp_path / "n").write_text(text)
+    return c.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+                     "SIGNOFF_FREF_MHZ": "102", "SIGNOFF_HEADER": str(tmp_path / "h"),
+                     "SIGNOFF_NETLIST": str(tmp_path / "n"), "SIGNOFF_DIR": str(tmp_path / "run")})
+
+
+def test_corner_and_instance_by_port_name(tmp_path):
+    corner = corner_in(tmp_path, ".subckt rq_lpf VCTRL VC1 VSS\nR1 VCTRL VC1 10k\n.ends\n")
+    assert corner.target == pytest.approx(32 * 102e6)
+    netlist = c.Netlist(corner)
+    line = netlist.instance("XLPF", "rq_lpf", {"VSS": "0", "VC1": "N1", "VCTRL": "A"})
+    assert line == "XLPF A N1 0 rq_lpf"
+    with pytest.raises(RuntimeError):
+        netlist.instance("XLPF", "rq_lpf", {"VSS": "0", "VCTRL": "A"})
+    with pytest.raises(RuntimeError):
+        netlist.instance("XCP", "rq_cp", {})
+
+
+def test_printed():
+    assert c.printed("vmid = 9.504200e-01\n", "vmid") == pytest.approx(0.95042)
+    with pytest.raises(RuntimeError):
+        c.printed("vmid is missing\n", "vmid")
+
+
+def test_runner_fails_on_a_broken_deck(tmp_path):
+    runner = c.Runner(tmp_path)
+    assert "set num_threads=1" in (tmp_path / ".spiceinit").read_text()
+    with pytest.raises(RuntimeError):
+        runner.run("broken", "broken deck\nR1 a 0 nosuchmodel_xyz\n.control\nop\n.endc\n.end\n")
+
+
+def test_noise_deck_senses_without_noise_of_its_own(tmp_path):
+    # 1 Ohm's 4kT/R is 1.7e-20 A^2/Hz, far above a pump's noise: every sense resistor is noiseless
+    text = ".subckt rq_bias VDD VSS EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT\n.ends\n" \
+           ".subckt rq_cp VDD VSS UP UPB DN DNB OUT VC1 NB_CP VMID HOLD EN TRIM0 TRIM1\n.ends\n" \
+           ".subckt rq_lpf VCTRL VC1 VSS\n.ends\n"
+    corner = corner_in(tmp_path, text + "".join(f".subckt {cell} A\n.ends\n" for cell in c.PUMP_CELLS
+                                                + ("sky130_fd_sc_hd__dfrtp_1",)))
+    deck = c.noise_deck(c.Netlist(corner), corner, 0.9)
+    resistors = [line for line in deck.splitlines() if line.split() and line.split()[0] in ("RSENSE", "RIN")]
+    assert len(resistors) == 2
+    assert all(line.endswith("noisy=0") for line in resistors)
+
+
+def test_read_quiet_garbled_or_missing_fails(tmp_path):
+    corner = corner_in(tmp_path, "* no cells\n")
+    folder = corner.folder
+    (folder / "filter_ac.txt").write_text("1e3 1e-9\n1e4 2e-9\n")
+    with pytest.raises((RuntimeError, ValueError)):
+        c.read_quiet(folder, "vmid = 0.95\n", corner)
+    (folder / "filter_ac.txt").unlink()
+    with pytest.raises((OSError, ValueError)):
+        c.read_quiet(folder, "vmid = 0.95\n", corner)
+    with pytest.raises(RuntimeError):
+        c.read_quiet(folder, "no operating point\n", corner)
+
+
+def test_read_bands_missing_run_fails(tmp_path):
+    with pytest.raises(ValueError):
+        c.read_bands(tmp_path, {0: [0, 2, 4]})
