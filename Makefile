@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/rhizo_quad.toml
 STAND_INS := rq_bias,rq_coil,rq_qvco,rq_buf,rq_div2,rq_divdummy,rq_div16,rq_pfd,rq_cp,rq_lpf,rq_vmon
 
-.PHONY: check deps test signoff pending lock behavioural bench logic
+.PHONY: check deps test signoff pending lock behavioural bench logic crossings
 
 check: deps test signoff
 
@@ -41,3 +41,14 @@ bench:
 # the logic's cases against the model, and its reset test
 logic:
 	$(PYTHON) benches/logic.py --folder build/logic/bench
+
+# the block benches at the corner crossings, by hand and never in CI
+CROSSINGS := crossings/rhizo_quad_crossings.toml
+CROSSING_CORNERS := ss_cold,ff_hot_low,ss_low_rc,ff_high_rc
+crossings:
+	@status=0; \
+	signoff sim $(CROSSINGS) qvco_tune pfd pump div vmon --corner $(CROSSING_CORNERS) \
+		--samples 0 -j 1 --out build/crossings/blocks || status=$$?; \
+	signoff sim $(CROSSINGS) qvco_quad --corner $(CROSSING_CORNERS) \
+		--samples 2 -j 1 --out build/crossings/quad || status=$$?; \
+	exit $$status

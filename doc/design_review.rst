@@ -31,30 +31,30 @@ it. "Built" says whether that test or run exists in this repository and runs in 
      - Varactors MIM-coupled, gate bias from an nfet_01v8 replica (VB_VAR), two or three slices
        about 0.3 V apart.
      - qvco_tune prints f(VMID) in each band and Kvco along the window; model bandwidth
-     - tune: yes; model: no
+     - yes
    * - R3
      - Recomputed as a third-order loop with the PFD's half-period delay, the planned values
        peak 2.1 to 2.2 dB at ff.
      - high
      - Icp 70 uA, R 20 kOhm, C1 50 pF, C2 1 pF plus the measured VCTRL capacitance.
      - model bw_mhz and peaking_db at ss and ff; a model test at both Kvco ends
-     - no (model not built)
+     - yes
    * - R4
      - The loop deck's start differs from the model's: the oscillator grows from rest, the
        dividers start anywhere and the pump runs before the first divided edge.
      - high
-     - The loop bench presets band, VCTRL, the tanks (I at its peak, Q's coil current) and every
-       node from the operating point, aligns the reference to the divider's edges from a
-       pre-run, settles 0.3 us, then delays the reference by 0.5 ns and runs 1.0 us more.
+     - The settling run presets band and VCTRL, starts the divided clock 0.2 ns late, settles
+       one R C1, delays the reference by 0.5 ns and runs four R C1 more; the model runs from the
+       settling run's measured pre-step phase and frequency offset.
      - loop wander_ps; the phase-error extraction test with a known offset and frequency error;
        agree_pct once the model exists
-     - loop and test: yes; agree_pct: no
+     - yes
    * - R5
      - Lock judged on per-window counts reads a loop railed 0.2 to 0.5 % off as locked.
      - high
      - Lock from D, the divided count minus the reference count since TRACK, never cleared.
      - logic bench cases beyond reach and a 1 ms locked case
-     - no (logic not built)
+     - yes
    * - R6
      - With CS across the sources, tank loss and the MIM corner set phi; a fixed CS gives two
        modes cold or too little start-up gain hot.
@@ -62,7 +62,7 @@ it. "Built" says whether that test or run exists in this repository and runs in 
      - Part of CS is an nfet_01v8 MOS capacitor biased from VPTAT; phi, m and start-up time are
        printed at every corner.
      - qvco_quad coupling_margin at ss and ff; qvco_modes
-     - yes (tracking tuned with the corners later)
+     - yes (phi 30 to 40 deg over the three corners)
    * - R7
      - Eight starts set only by tank voltages never start at +-90 degrees, so a core where the
        wrong mode is stable still scores 8 of 8.
@@ -85,7 +85,7 @@ it. "Built" says whether that test or run exists in this repository and runs in 
      - VMID at the window's centre; rq_vmon flags VCTRL outside 0.5 V to VDD - 0.45 V; one band hop
        in TRACK, then cal_fail.
      - model lock_us at ss and ff; logic bench cases between bands and beyond reach
-     - vmon: yes; model and logic: no
+     - yes
    * - R10
      - The overlap moves with the corner, 33 % planned becomes 22 to 24 % at ss.
      - medium
@@ -95,10 +95,8 @@ it. "Built" says whether that test or run exists in this repository and runs in 
    * - R11
      - Model and loop both characterise the blocks; the loop run passes the default 30 minutes.
      - medium
-     - Each characterises only what it needs; the loop deck is cut to 1.3 us and its bench limit
-       is 90 minutes. The loop still takes 45 to 57 CPU minutes a corner, over the 30 minutes
-       past which the specification asks for its two-run form; that form needs the model and is
-       not built yet.
+     - Each characterises only what it needs (the loop skips the noise runs); the loop rows
+       run in the two-run form, with the transistor run's presets beside the settling run.
      - CI run time and the per-run logs
      - yes
    * - R12
@@ -106,7 +104,7 @@ it. "Built" says whether that test or run exists in this repository and runs in 
      - medium
      - cal_fail means the target is out of the oscillator's reach; cases at 80 and 125 MHz.
      - logic failed_cases and cases
-     - no (logic not built)
+     - yes
    * - R13
      - A ripple budget of 10 mV gives -39.8 dBc at 200 MHz/V and 98 MHz.
      - low
@@ -142,7 +140,7 @@ when it was raised. The shortest run that could show each was then made, as the 
        cold-start co-simulation runs from starting phases of both signs with the filter's fast
        VCTRL transient modelled.
      - logic bench; model lock_us from several starting phases
-     - no (logic and model not built)
+     - yes
    * - S2
      - At ss and 1.71 V, calibrated at 125 C with the target 1.9 % above f(VMID), the loop has
        0.2 to 0.5 % of reach left and VHI trips after 14 to 32 C of cooling. Held in mirror
@@ -154,7 +152,7 @@ when it was raised. The shortest run that could show each was then made, as the 
      - VB_VAR gets a temperature slope that cancels the drift, and reach is budgeted to the
        monitor's thresholds at 1.71 V.
      - a model case calibrating at each temperature extreme and holding lock to the other
-     - no (model not built)
+     - model case: yes; VB_VAR slope: no (signoff/pending)
    * - S3
      - The lock-time budget leaves out the lock detector. Four 256-cycle windows add 10.4 us, so
        locked rises near 19.2 us, or 21.9 us after one band correction. Held by arithmetic
@@ -163,4 +161,131 @@ when it was raised. The shortest run that could show each was then made, as the 
      - lock_us ends when locked rises with the phase error settled; the detector uses four
        128-cycle windows; the budget includes it and one band correction.
      - model lock_us, co-simulated with rq_ctrl
-     - no (logic and model not built)
+     - yes
+
+Revision after the first loop
+-----------------------------
+
+The first loop was measured on the schematic at three corners and read at a second design
+review. Each finding below was worked through with the measured figures, and the plan carries
+its fix. A further reading of the revised plan, by a reviewer who had no part in it, added L11
+to L15. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 26 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Built
+   * - L1
+     - The varactor channels put 3.26 pF on VCTRL beside C2. With 20 kOhm, 50 pF and 77 uA the
+       third pole falls to the crossover, and Kvco 331 MHz/V gives 3.3 dB of peaking.
+     - high
+     - R 10 kOhm, C1 100 pF, C2 1 pF, Icp 130 uA at the default pump code; Rref made of the
+       filter's resistor units.
+     - model peaking_db and bw_mhz at every corner; the model's test at both Kvco ends
+     - yes
+   * - L2
+     - Bandwidth follows Kvco at the lock point, which ran 156 to 331 MHz/V along the window.
+     - high
+     - Flatter Kvco over VMID +-0.3 V: three AC-coupled slices (two biased 0.13 VB_VAR apart, one
+       of low-threshold devices).
+     - model bw_mhz at the lock point (row) and at VMID +-0.3 V (printed); qvco_tune's Kvco
+     - partly: Kvco at lock is 206 to 247 MHz/V in the model bench, but
+       154 to 262 along the lock band at tt (signoff/pending: kvco_window)
+   * - L3
+     - HOLD tied VCTRL to VMID through 20 kOhm and VMID's 4.7 kOhm: after 0.2 us VCTRL was still
+       150 mV low and the search could pick the wrong band.
+     - medium
+     - A VMID follower in rq_cp precharges both filter nodes while HOLD is high; rq_ctrl holds
+       64 reference cycles before the search.
+     - model hold_tau_ns (measured on transistors) and lock_us with the RTL
+     - yes
+   * - L4
+     - An off bank switch saw about 2.4 V gate to drain, past the 1.95 V to which the kit states
+       its 1.8 V models.
+     - high
+     - Off switches biased at half the supply, core gate bias 0.90 VDD, fewer tail units on B2.
+     - device_stress (qvco_tune stress_v)
+     - yes
+   * - L5
+     - The varactor bias resistors (about 40 kOhm) were the largest phase-noise source.
+     - medium
+     - 9.6 kOhm bias resistors with 0.42 pF coupling capacitors.
+     - qvco_pn by source; model jitter_ps by source
+     - yes
+   * - L6
+     - The loop rows measured a settling tail, not lock, and each corner took about 60 CPU minutes.
+     - high
+     - Two-run form at every corner: the settling run on a fitted phase integrator and ten
+       reference cycles on transistors started in lock; the whole transistor loop is `make lock`.
+     - lock_typical, lock_corners, lock_frequency, lock_count, lock_sign, model_agreement
+     - yes
+   * - L7
+     - VB_VAR cannot reach VMID plus the replica's Vgs at 1.71 V and -40 C.
+     - medium
+     - A replica of lower threshold or less body effect, or VMID that follows the replica.
+     - crossings (qvco_tune at ss, 1.71 V, -40 C)
+     - no (signoff/pending: review_l7_vb_var)
+   * - L8
+     - rq_vmon's thresholds were fixed fractions of VDD and had no hysteresis.
+     - low
+     - Thresholds at 0.5 V and VDD - 0.45 V at every supply with hysteresis; rq_ctrl counts 64
+       consecutive cycles.
+     - the vmon bench; the logic bench's case with VCTRL held at a threshold
+     - yes
+   * - L9
+     - The spur was read at zero offset and with Kvco taken about VMID.
+     - medium
+     - DIV offset by the net charge's phase before the measured cycles; Kvco at the lock point.
+     - pump spur_dbc
+     - yes
+   * - L10
+     - Bench hygiene: an absolute include path, a private .spiceinit, fixed band codes for f_low
+       and f_high, oscillator benches without the filter's load, no known-answer test of the
+       phase-noise scale.
+     - medium
+     - Kit paths from $PDK_ROOT, signoff's .spiceinit kept, min and max over every band with an
+       order check, rq_lpf on VCTRL, a known-answer test of the phase-noise scale.
+     - the benches' own tests
+     - yes
+   * - L11
+     - A larger bias resistor puts its pole inside the loop, where the loop sees a smaller Kvco,
+       and slows the gates during the band search.
+     - high
+     - Bias resistors of a few kOhm, pole at least ten times the crossover; the model takes Kvco
+       from a VCTRL step as well as the static curve.
+     - model bw_mhz and peaking_db with the step's ratio and pole; qvco_tune's step
+     - yes (slice Q of 50 not met at tt, see signoff/pending)
+   * - L12
+     - correction_sign started 30 ps late reads -1 on a healthy loop at ss once the pump's
+       mismatch passes 9.6 %.
+     - medium
+     - The transistor run starts 100 ps later than the settling run's locked offset.
+     - lock_sign
+     - yes
+   * - L13
+     - The flow timed the logic at 100 MHz while the reference reaches 102 MHz and the
+       out-of-range case runs at 125 MHz.
+     - low
+     - clk_ref and div_clk at 8 ns; only the synchronisers cut.
+     - flow_setup, flow_hold
+     - no (the flow is not built)
+   * - L14
+     - On reference loss only locked was cleared, and the pump drove VCTRL to a rail.
+     - medium
+     - The watchdog turns the pump off with HOLD on, so VCTRL returns to VMID.
+     - the logic bench's reference-loss case
+     - yes
+   * - L15
+     - A third pole four times above the crossover cannot be had with 10 kOhm and the measured
+       VCTRL load.
+     - low
+     - Phase margin of 50 degrees or more and peaking of 1.5 dB or less at every corner at the
+       default pump code.
+     - model phase_margin_deg and peaking_db
+     - yes

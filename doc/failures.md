@@ -147,3 +147,102 @@ Each entry is a failure met while designing, with its symptom, cause and fix.
   the ff set point read +0.10 % and the refined one -0.24 %. Cause: a secant through the set
   point and an earlier point 27 mV away took a slope of 57 MHz/V from frequencies that differ by
   little more than their own measurement noise.
+
+## Oscillator over the corners
+
+- **Off bank switches past 1.95 V.** Symptom: qvco_tune's stress_v read 2.16 V gate to source on
+  an off bank switch at tt (band 000, 0.5 V). Cause: an off switch's terminals were biased at VDD
+  through BN, so they rode VDD plus most of the tank swing against a gate at 0 V. Fix: the bias
+  resistors go to BM, which two small nfets hold at VHALF (0.5 VDD) when off and at VSS when on.
+- **Core drain to source 2.18 V at ff, band 111.** Cause: 0.78 VDD on the core gates left the
+  sources low, and 120 tail units swung the tanks 1.06 V a side when cold. Fix: gate bias
+  0.90 VDD and 30 units on B2 instead of 40 (1.87 V).
+- **The step fit read the control node's own settling.** Symptom: a 206 MHz pole and an immediate
+  share of 0.2 at tt. Cause: the fit began while VCTRL still settled through the bench's source,
+  and the step sat in the oscillator's start drift. Fix: the step at 16 ns, with the cycle-mean
+  VCTRL as the fit's input.
+- **The slices' bias nodes took the step's charge.** Symptom: at ff a share of 0.78, a 16 MHz pole
+  and 1.2 pF on VCTRL. Cause: VB_VAR had 2 pF and VBV2 3.2 pF. Fix: 20 pF of MIM on each and a
+  lower-resistance VBV2 ladder.
+- **A saved v(vdd) put every tuning run in band 000.** Cause: the saved node vector shadowed the
+  deck's supply parameter in `let`. Fix: the bench's supply net is VSUP.
+- **The model bench's step fit at ff reads a slow part that is not there** (not fixed). Symptom:
+  static gain 436 MHz/V with a share of 0.49 and a 9.3 MHz pole at band 5, against 202 MHz/V from
+  the tuning curve. Cause: the fit of the start-up's own slow decay is confounded with the step's
+  slow part when the time constants are alike. Two 50 ns runs at 1.06 and 1.12 V gave 195 to
+  204 MHz/V from 6 to 50 ns, so the curve's slope stands and the rows use it.
+
+## Pump, filter and monitor
+
+- **HOLD left a slow tail.** Symptom: the C1 node still 7.5 mV low 0.4 us after HOLD. Cause: the
+  follower's feedback was taken at its output, so the switch's Ron C1 of about 0.1 us sat outside
+  the loop. Fix: sense VC1 directly; low-threshold switches.
+- **HOLD offset of -5 to -6 mV.** Cause: l = 0.5 mirrors with unequal drain voltages. Fix: l = 1
+  mirrors (-2.4 to -2.9 mV).
+- **Monitor thresholds at 0.22 V instead of 0.5 V.** Cause: the kit's pnp applies `mult` to its
+  mismatch only, so the 8x device was 1x. Fix: eight separate pnp instances.
+- **The monitor's start-up fought its core.** Cause: the sense device was as weak as the pull-up.
+  Fix: a sense device four times wider.
+- **VHI tripped 19 to 32 mV early at ss and ff.** Cause: a one-stage comparator whose balance point
+  sat far from the output gate's threshold. Fix: a second stage that copies the load diode.
+- **Monitor thresholds drifted +24 mV with temperature** (up to +100 mV at 125 C and 1.89 V).
+  Cause: amplifier offset drift, and a pair that went into triode as its gate rose with VDD. Fix:
+  a two-stage amplifier with low-threshold nfets and a 60 nA tip current. Weaker current sources
+  (w = 2, l = 2) brought back false operating points and were dropped.
+- **Runt pulses on VLO.** Cause: the threshold selector's gate charge kicked the threshold, and
+  the bench had no capacitance on the monitor's input. Fix: 0.1 pF on each threshold and the
+  loop's capacitance on the bench input.
+- **The monitor drew 72 uA with EN low.** Cause: the pair conducted backwards from PG. Fix: an EN
+  switch in the mirror (82 pA).
+- **DC sweeps of the monitor showed no hysteresis and chattered.** Cause: a DC sweep jumps between
+  the hysteresis loop's branches. Fix: slow transient ramps both ways (benches/vmon.sp); a 20 ns
+  step left a flag mid-rail for 1 us, so the ramps run at a 2 ns step.
+- **Pump leakage read from a transient did not converge** (6.8 to 11.4 nA on halving the step).
+  Fix: leakage from an operating point with both switches off.
+
+## Loop model and its bench
+
+- **Model bandwidth 7.0 MHz instead of 1.47.** Cause: an extra 2 pi in the forward gain (the PFD's
+  gain is Icp / 2 pi). Fix: the gain corrected; a test against the review's recomputed figures.
+- **Kvco of 124 to 340 MHz/V from curves whose slopes span 156 to 331.** Cause: three-point end
+  slopes in the cubic extrapolated the curvature. Fix: the end segments' secants.
+- **Pump noise of 1.7e-20 A^2/Hz and 2.66 ps of jitter at tt.** Cause: the 1 Ohm sense resistors'
+  own thermal noise was counted. Fix: `noisy=0` on them (5.7e-22 A^2/Hz, 0.53 ps).
+- **VCTRL capacitance grew with the run's length** (3.6 to 8.4 pF). Cause: the standing current was
+  taken before the step, while the oscillator's start-up current still flowed. Fix: from the
+  settled tail.
+- **A step share above 1** (1.10 to 1.14). Cause: the start-up's slow decay through the varactor
+  bias went on after the step. Fix: that decay fitted with the same time constant (0.80 to 0.83).
+- **The HOLD run showed VCTRL flat.** Cause: the oscillator-load MIM was sized from a value in the
+  wrong unit. Fix: its side from the area in um^2.
+- **Tuning runs took 60 s each.** Cause: rq_div16 in every run. Fix: the whole divider chain only
+  in the step run; tuning runs load the divider with the TSPC chain's first input.
+- **An ss pump run was voided.** Cause: a recovered "gmin stepping failed" was read as fatal. Fix:
+  only a failure of source stepping counts.
+
+## Settling run
+
+- **The divided edge moved 10 to 25 ps with the time step.** Cause: ngspice's step control (trtol
+  7) sampled the phase integrator's sharp edge coarsely. Fix: `trtol=1` in the settling deck; runs
+  at 200 to 500 ps maximum step then agree within 0.9 ps.
+- **VCTRL fell 150 mV at the start.** Cause: the operating point left the PFD's down flip-flop set,
+  because the divided clock started high. Fix: both clocks start low, with the first edges at 4 ns.
+- **Ten cycles at ss gave correction_sign -1** (not fixed). Symptom: every cycle's net charge was
+  negative, while the divided clock ran about 1500 ppm fast. Cause, not confirmed: the preset left
+  the ss tank near 0.15 V a side, where the frequency still moves with the amplitude, and the
+  start left a down-current glitch of about 220 fC. A second VCTRL preset did not change it.
+
+## Logic
+
+- **The reference domain missed 8 ns by 15 ns** in a pre-flow check (yosys and OpenSTA at
+  ss_100C_1v60). Cause: a 10-bit Gray decode, subtractions and comparisons in one cycle. Fix: a
+  4-bit Gray count with a registered decode; the window error and the drift accumulate a cycle at
+  a time (5.3 ns).
+- **The slip case saw no lol.** Cause: the bench's 3 ns clock pulse swallowed the second of two
+  slipped edges 2.5 ns apart. Fix: 1 ns pulses.
+- **A register write was lost.** Cause: `wr` fell at the same instant as the clock edge that
+  should have taken it. Fix: `wr` held for two steps.
+- **X outputs with reset held.** Cause: `rst_n` started at 0, so no falling edge fired the
+  asynchronous reset. Fix: `rst_n` starts unknown, then goes low.
+- **Each case cost about 5 s before it started.** Cause: importing scipy inside the simulator's
+  Python. Fix: every case in one simulator run.
