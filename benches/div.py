@@ -60,30 +60,6 @@ def passing_band(results, centre=CENTRE_HZ):
     return frequencies[low], frequencies[high]
 
 
-def chain_delay(output_edges, chain):
-    """Delay of each output edge from the input edge that caused it.
-
-    chain lists the edge times of each stage from the output's driver back to the input, each
-    stage's edge being caused by the latest edge of the next list at or before it. An output edge
-    whose cause falls before the record starts is left out.
-    """
-    delays = []
-    for edge in np.asarray(output_edges, dtype=float):
-        time = edge
-        for parent in chain:
-            parent = np.asarray(parent, dtype=float)
-            index = np.searchsorted(parent, time, side="right") - 1
-            if index < 0:
-                time = None
-                break
-            time = parent[index]
-        if time is not None:
-            delays.append(edge - time)
-    if not delays:
-        raise ValueError("no output edge could be traced back to an input edge")
-    return np.array(delays)
-
-
 def load_ff(t, v, i, frequency, start):
     """Capacitance in fF that draws current i at node voltage v, at frequency."""
     admittance = phasor(t, i, frequency, start) / phasor(t, v, frequency, start)
@@ -133,7 +109,7 @@ def analyse(path, vdd):
         waveform.crossings(t, data["qp_div"][1] - data["qn_div"][1], 0.0, "fall"),
         waveform.crossings(t, difference, 0.0, "fall"),
     ]
-    result["delay_ps"] = float(np.mean(chain_delay(output, chain))) * 1e12
+    result["delay_ps"] = float(np.mean(waveform.chain_delay(output, chain))) * 1e12
 
     # average supply currents over whole output periods
     inside = (t >= window[0]) & (t <= window[1])

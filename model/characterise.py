@@ -370,27 +370,6 @@ def step_capacitance(t, current, voltage, at, settled, end=None):
     return float(charge / change)
 
 
-def chain_delay(output_edges, chain):
-    """Delay of each output edge from the input edge that caused it: chain lists the edge
-    times of each stage from the output's driver back to the input, each edge caused by the
-    latest edge of the next list at or before it."""
-    delays = []
-    for edge in np.asarray(output_edges, dtype=float):
-        time = edge
-        for parent in chain:
-            parent = np.asarray(parent, dtype=float)
-            index = np.searchsorted(parent, time, side="right") - 1
-            if index < 0:
-                time = None
-                break
-            time = parent[index]
-        if time is not None:
-            delays.append(edge - time)
-    if not delays:
-        raise ValueError("no output edge could be traced back to the tank")
-    return np.array(delays)
-
-
 def integrate(t, y, start, stop):
     """Integral of y over [start, stop], trapezoidal on the simulator's own points."""
     t = np.asarray(t, dtype=float)
@@ -933,7 +912,7 @@ def read_step(folder, corner, chain=True):
              waveform.crossings(t, waves["xd2.qp"][1] - waves["xd2.qn"][1], 0.0, "fall"),
              waveform.crossings(t, waves["ip"][1] - waves["in"][1], 0.0, "fall")]
     output = waveform.crossings(*waves["divck"], level, "rise")
-    delays = chain_delay(output[output >= DIVIDER_SETTLE_S], chain)
+    delays = waveform.chain_delay(output[output >= DIVIDER_SETTLE_S], chain)
     return dict(result, div_delay=float(np.mean(delays)), div_edges=len(delays))
 
 

@@ -186,10 +186,10 @@ def test_chain_delay_known():
     tank = np.arange(0, 20e-9, 1 / F)
     stage = tank[::2] + 100e-12
     output = stage[::16] + 700e-12
-    delays = c.chain_delay(output, [stage, tank])
+    delays = c.waveform.chain_delay(output, [stage, tank])
     assert np.allclose(delays, 800e-12)
     with pytest.raises(ValueError):
-        c.chain_delay([0.0], [stage, tank])
+        c.waveform.chain_delay([0.0], [stage, tank])
 
 
 # pump and PFD

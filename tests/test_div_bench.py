@@ -158,7 +158,7 @@ def test_band_centre_fails():
 def test_chain_delay_known_answer():
     outputs = np.array([10.0, 20.0])
     chain = [np.array([8.0, 9.0, 19.0, 19.5]), np.array([8.5, 18.2, 19.2])]
-    assert div.chain_delay(outputs, chain) == pytest.approx([1.5, 0.8])
+    assert div.waveform.chain_delay(outputs, chain) == pytest.approx([1.5, 0.8])
 
 
 def test_chain_delay_with_rising_input_is_off_by_half_a_period(tmp_path):
@@ -174,15 +174,15 @@ def test_chain_delay_with_rising_input_is_off_by_half_a_period(tmp_path):
         div.waveform.crossings(*data["div2"], VDD / 2, "rise"),
         div.waveform.crossings(t, data["qp_div"][1] - data["qn_div"][1], 0.0, "fall"),
     ]
-    falling = div.chain_delay(output, chain + [div.waveform.crossings(t, difference, 0.0, "fall")])
-    rising = div.chain_delay(output, chain + [div.waveform.crossings(t, difference, 0.0, "rise")])
+    falling = div.waveform.chain_delay(output, chain + [div.waveform.crossings(t, difference, 0.0, "fall")])
+    rising = div.waveform.chain_delay(output, chain + [div.waveform.crossings(t, difference, 0.0, "rise")])
     assert np.mean(falling) * 1e12 == pytest.approx(expected_delay(), abs=2)
     assert np.mean(rising[-3:] - falling[-3:]) * 1e12 == pytest.approx(0.5e12 / 3.2e9, abs=2)
 
 
 def test_chain_delay_without_cause_fails():
     with pytest.raises(ValueError):
-        div.chain_delay([1.0], [np.array([2.0])])
+        div.waveform.chain_delay([1.0], [np.array([2.0])])
 
 
 def test_load_known_answer():

@@ -137,3 +137,27 @@ def phasor(t, v, frequency, start):
     grid = start + np.arange(count) / (64 * frequency)
     samples = np.interp(grid, t, v)
     return 2.0 / count * np.sum(samples * np.exp(-2j * math.pi * frequency * grid))
+
+
+def chain_delay(output_edges, chain):
+    """Delay of each output edge from the input edge that caused it.
+
+    chain lists the edge times of each stage from the output's driver back to the input, each
+    stage's edge being caused by the latest edge of the next list at or before it. An output edge
+    whose cause falls before the record starts is left out.
+    """
+    delays = []
+    for edge in np.asarray(output_edges, dtype=float):
+        time = edge
+        for parent in chain:
+            parent = np.asarray(parent, dtype=float)
+            index = np.searchsorted(parent, time, side="right") - 1
+            if index < 0:
+                time = None
+                break
+            time = parent[index]
+        if time is not None:
+            delays.append(edge - time)
+    if not delays:
+        raise ValueError("no output edge could be traced back to an input edge")
+    return np.array(delays)

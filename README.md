@@ -2,120 +2,188 @@
 
 Rhizo-Quad is a 3.2 GHz quadrature clock PLL for SKY130 at 1.8 V +-5 % and -40 to 125 C. It
 gives four phases, 90 degrees apart, as the sampling clock of a four-way time-interleaved ADC.
-The oscillator is a capacitive-coupled quadrature LC VCO (two cross-coupled NMOS cores whose gates
-take the own core's and the other core's swing through MIM capacitors). The reference is 98 to
+The oscillator is a capacitive-coupled quadrature LC VCO: two cross-coupled NMOS cores whose gates
+take the own core's and the other core's swing through MIM capacitors. The reference is 98 to
 102 MHz with a fixed divide by 32, so the output covers 3.136 to 3.264 GHz. Every analog block is
-a hand-written SPICE subcircuit on the kit's devices, simulated in ngspice.
+a hand-written SPICE subcircuit on the kit's devices, simulated in ngspice; the controller
+rq_ctrl is SystemVerilog, and the loop model is Python.
 
 ```
  REF -->[refbuf]--> PFD --UP/DN--> CP --icp--> LPF --VCTRL--> QVCO: core I <-CQC-> core Q --> IP/IN, QP/QN
-                     ^                           |               bank B[2:0], varactors      |
-                     |                         [vmon]--> VLO, VHI                            |
+                     ^              | HOLD: VMID  | VC1      |     bank B[2:0], 3 varactor slices  |
+                     |              | follower    |       [vmon]--> VLO, VHI                       |
  DIVCK <--[TSPC /16]<-- 1.6 GHz <--[CML /2]<--C-- IP/IN          [dummy /2 input]<--C-- QP/QN
                                                    IP/IN, QP/QN --C-->[buf] x4 --> CK0 CK90 CK180 CK270 (20 fF each)
+ rq_ctrl (reference domain): sequencer, band search, lock and loss-of-lock detection, registers
+         --> BIASEN, EN, B[2:0], HOLD, CPEN, TRIM[1:0]; <-- DIVCK, VLO, VHI
  rq_bias: beta multiplier --> tail, CML, pump and varactor biases, VMID, VPTAT
 ```
 
 --C-- is a MIM coupling capacitor with its gate bias through res_high_po, because the tanks sit
-at VDD.
+at VDD. The filter is R 10 kOhm in series with C1 100 pF, with C2 1 pF across; the pump gives
+130 uA at its default code, with Icp R set by VDD alone because its reference resistor is made of
+the filter resistor's units.
 
 ## Results
 
-Every figure comes from ngspice on the schematic (the cells' SPICE with junction areas and
-estimated wire loads), in a whole run of `signoff run signoff/rhizo_quad.toml` (see CPU time
-below for which run made which rows). Rows with samples give the worst of eight fixed-seed
-mismatch samples. Nothing is extracted yet, and the model rows wait for the model.
+Figures from one whole run of `.ci/run` on a clean clone of this revision (`signoff run
+signoff/rhizo_quad.toml`, 8 cores), except where the last column names another run.
 
-| Row | Limit | tt | ss | ff | Bench |
+| Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| tune_low: lowest band at the window's bottom | <= 3.136 GHz | 2.766 | 2.618 | 2.911 | qvco_tune |
-| tune_high: highest band at the window's top | >= 3.264 GHz | 3.597 | 3.420 | 3.771 | qvco_tune |
-| band_overlap | >= 25 % | 51.4 | 44.2 | 48.6 | qvco_tune |
-| quad_error, tank phases | <= 2.0 deg | 0.49 | 0.38 | 0.47 | qvco_quad |
-| coupling_margin, sin 2phi - m | >= 0 | 0.272 | 0.295 | 0.153 | qvco_quad |
-| i_leads_q, of eight starts | 8 | 8 | 8 | 8 | qvco_modes |
-| ref_spur | <= -40 dBc | -73.0 | -71.3 | -73.3 | pump |
-| pfd_dead_zone | <= 5 ps | 0 | 0 | 0 | pfd |
-| div_top (the sweep's top) | >= 4.0 GHz | 5.2 | 5.2 | 5.2 | div |
-| div_bottom (the sweep's bottom) | <= 2.6 GHz | 2.0 | 2.0 | 2.0 | div |
-| lock_typical: wander of the divided edge, last 20 cycles | <= 20 ps | 6.7 | | | loop |
-| lock_corners: the same at every corner | <= 20 ps | 6.7 | 15.0 | 25.2 | loop |
-| lock_frequency | <= 100 ppm | 67 | 124 | 234 | loop |
-| power, locked loop with the four 20 fF loads | <= 36 mW | 26.6 | (18.4) | (32.9) | loop |
-| jitter, bandwidth, peaking, lock_time, model_agreement | | not built | | | model, loop |
-| logic and flow rows | | not built | | | logic, flow |
-| pn_stretch (stretch), estimate from .noise and impulse sensitivity | <= -115 dBc/Hz | -115.1 | | | qvco_pn |
-| out_quad_stretch (stretch), CMOS outputs | <= 2.0 deg | 7.8 | 11.3 | 6.7 | qvco_quad |
+| tune_low: lowest band at the window's bottom | <= 3.136 GHz | 2.777 | 2.630 | 2.921 | schematic, qvco_tune |
+| tune_high: highest band at the window's top | >= 3.264 GHz | 3.558 | 3.378 | 3.738 | schematic, qvco_tune |
+| band_overlap | >= 25 % | 41.4 | 29.9 | 42.6 | schematic, qvco_tune |
+| device_stress, any 1.8 V device in the running QVCO | <= 1.95 V | 1.827 | 1.725 | 1.915 | schematic, qvco_tune |
+| quad_error, tank phases, worst of 8 samples | <= 2.0 deg | 0.435 | 0.280 | 0.621 | schematic, qvco_quad |
+| coupling_margin, sin 2phi - m, worst of 8 | >= 0 | 0.284 | 0.304 | 0.195 | schematic, qvco_quad |
+| i_leads_q, of eight starts, every sample | 8 | 8 | 8 | 8 | schematic, qvco_modes |
+| ref_spur | <= -40 dBc | -83.9 | -79.6 | -82.5 | schematic, pump |
+| pfd_dead_zone | <= 5 ps | 0 | 0 | 0 | schematic, pfd |
+| div_top (the sweep's top) | >= 4.0 GHz | 5.2 | 5.2 | 5.2 | schematic, div |
+| div_bottom (the sweep's bottom) | <= 2.6 GHz | 2.0 | 2.0 | 2.0 | schematic, div |
+| jitter, 10 kHz to 50 MHz, estimate | <= 1.5 ps | 0.542 | 0.784 | 0.441 | model, model |
+| bandwidth at the lock point | 1.5 to 3.0 MHz | 2.449 | 2.717 | 2.134 | model, model |
+| peaking | <= 2.0 dB | 0.848 | 0.872 | 1.203 | model, model |
+| lock_time, cold start with rq_ctrl's RTL | <= 20 us | 14.66 | 14.26 | 14.88 | model and RTL, model |
+| lock_typical and lock_corners: wander, last 20 cycles | <= 20 ps | 0.009 | 0.877 | 0.654 | settling run, loop |
+| lock_frequency | <= 100 ppm | 0.057 | 2.17 | 4.39 | settling run, loop |
+| lock_count, ten cycles from lock | 0 | 0 | 0 | 0 | transistor run, loop |
+| lock_sign, started 100 ps late | +1 | +1 | +1 | +1 | transistor run, loop |
+| model_agreement, reference phase step | <= 20 % | 9.38 | 9.05 | 5.03 | model against settling run, loop |
+| power, locked, four 20 fF loads | <= 36 mW | 25.2 | (18.6) | (31.6) | transistor run, loop |
+| logic_bench, failed cases | 0 | 0 | | | model and RTL, logic |
+| logic_cases | >= 7 | 20 | | | model and RTL, logic |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | Icarus, logic |
+| flow rows | | not built | | | flow |
+| jitter_stretch (stretch) | <= 1.1 ps | 0.542 | 0.784 | 0.441 | model, model |
+| pn_stretch (stretch), estimate | <= -115 dBc/Hz | -119.1 | | | schematic, qvco_pn |
+| out_quad_stretch (stretch), CMOS outputs, worst of 8 | <= 2.0 deg | 5.28 | 9.28 | 3.85 | schematic, qvco_quad |
 
-Design figures printed beside the rows (same run): Kvco along the control window 156 to 331 MHz/V
-at tt (133 to 340 at ss, 137 to 308 at ff), VCTRL capacitance 3.26 pF at tt, phi 35.2 to 35.5 deg
-at tt (38.1 to 38.8 at ss, 27.8 to 30.6 at ff), peak drain voltage 1.85 V at tt and 2.07 V at ff,
-PFD reset pulse 224 ps at tt (313 at ss, 166 at ff), Icp 77 uA near lock at tt, divider delay
-822 ps at tt, QVCO 8.2 mA and 1.2 mA a buffer at tt. The phase-noise figure is an estimate from
-.noise at the cycle's bias points and the impulse sensitivity from charge kicks, because ngspice
-has no periodic noise analysis and its devices are silent in transient; by source it gives
-varactor bias -116.2, tail -123.0, core -129.1 and coil -132.7 dBc/Hz at 1 MHz.
+Both planted faults of this revision's blocks are caught in the same run: the pump's reference
+resistor drawn at the previous filter's length fails bandwidth, and the band search's inverted
+comparison fails the logic bench; the TSPC fault still fails div_top.
 
-## Status
+Sources. "Schematic" is ngspice on the cells' SPICE with junction areas and estimated wire loads.
+"Model" is the edge-by-edge loop model (model/) with its parameters measured by the model bench
+at the same corner. "Settling run" is the loop with the oscillator and dividers replaced by one
+phase integrator fitted at that corner and every other block on transistors; "transistor run" is
+ten reference cycles of the whole loop on transistors, started in lock. Jitter and phase noise are
+estimates from .noise and the impulse sensitivity, because ngspice has no periodic noise analysis
+and its devices are silent in transient. Rows with samples give the worst of eight fixed-seed
+mismatch samples. Nothing is extracted yet.
 
-The whole loop runs on transistors. Every analog block is a first cut, simulated as a schematic
-with junction areas and estimated wire loads; nothing is drawn yet. The logic (rq_ctrl), the loop
-model, the layout of the QVCO core, the logic's flow and three of the four planted faults are not
-built, so their rows stand in `signoff/pending` with their reasons, together with every other
-figure that is not met yet. `doc/design_review.rst` keeps the review's findings and what covers
-each, and `doc/failures.md` the design failures met so far.
+Design figures printed beside the rows (same run). Lock points: band 2 at 0.882 V at tt, band 0
+at 0.914 V at ss, band 5 at 1.092 V at ff. Kvco at the lock point 250, 300 and 202 MHz/V from the
+tuning curves (206, 247 and 99 MHz/V as the immediate gain of a VCTRL step, which the model uses
+with the varactor bias pole at 48, 23 and 9 MHz); along the window of bands 3 and 4 it runs 76 to
+254 MHz/V at tt. VCTRL load 3.24, 3.14 and 2.78 pF. Icp up and down 127 and 133 uA at tt (100 and
+106 at ss, 158 and 163 at ff) with 10 to 22 nA of leakage; PFD reset pulse 244, 341 and 171 ps;
+divider delay 821, 1156 and 626 ps. Phase margin 59.9, 55.5 and 60.5 deg. The jitter estimate
+at tt is led by the pump (0.50 ps), then the filter's R (0.16 ps), the reference (0.09 ps) and
+the QVCO's tail (0.07 ps). QVCO phase noise at 1 MHz by source at the tt lock point: tail -121.6,
+varactor bias -123.0, core -125.6 and coil -131.4 dBc/Hz (model bench; qvco_pn gives -119.1 in
+all at band 011).
 
-The transistor loop takes 45 to 64 CPU minutes a corner (preset runs included), more than the
-30 minutes past which the specification asks for its two-run form. That form needs the
-behavioural oscillator and dividers fitted to their benches, which come with the model.
-
-## CPU time
-
-CPU seconds of one ngspice thread at tt, from `signoff sim signoff/rhizo_quad.toml BENCH
---corner tt` runs made while designing (the machine was shared, so they are rounded):
-
-| Bench | CPU at tt | Runs in a sign-off |
-|---|---|---|
-| qvco_tune | 180 s | 3 corners |
-| qvco_quad | 40 s a sample | 3 corners x 8 samples |
-| qvco_modes | 120 to 140 s a sample | 3 corners x 8 samples |
-| qvco_pn | 210 s | tt |
-| pump | 115 s | 3 corners |
-| pfd | 60 s | 3 corners |
-| div | 90 s | 3 corners, and 3 more under the planted fault |
-| loop | 3,500 to 3,800 s, of which the preset runs take 500 to 900 s | 3 corners |
-| pytest | 210 s, most of it the reversed-coupling known-answer run | once |
-
-The last whole `.ci/run` made here, on 8 cores and with the loop started from the operating point
-(the start since replaced, see doc/failures.md), took 3.5 minutes of pytest, 72 minutes for the
-rows and 1.7 minutes for the fault; the three loop runs set that time. This is over the 30
-minutes that CI aims at. Every other row's figure in the table above comes from that run, and the
-loop rows from `signoff sim signoff/rhizo_quad.toml loop --corner tt,ss,ff` on this revision.
+The settling run is the loop with the oscillator and both dividers as one phase integrator fitted
+at the corner (the lock band's curve, the VCTRL step's share and pole, the VCTRL load and the
+divider delay), started 0.2 ns late, stepped 0.5 ns one R C1 later and run four R C1 past the
+step. Halving its largest time step (500 to 250 ps) at tt moved wander_ps from 0.013 to 0.011 ps
+and freq_err_ppm from 0.062 to 0.010 ppm (runs made while designing on the same cells at that
+time), so both figures are settled far inside their limits. The transistor run starts from the
+operating point with the tanks and dividers preset and the divided clock 100 ps later than the
+settling run's locked offset, and runs ten reference cycles.
 
 ## Using it
 
 | Command | What it does |
 |---|---|
 | `make check` | the test command: installs the Python packages, runs pytest, runs `signoff run signoff/rhizo_quad.toml` and prints `signoff/pending` |
-| `make lock` | the closed loop on transistors at typical; prints its figures and writes doc/plots/lock_tt.png |
+| `make lock` | the whole closed loop on transistors at typical, about an hour of one core; prints its figures and writes doc/plots/lock_tt.png |
 | `make bench BENCH=qvco_tune CORNER=ss` | one bench at one corner, for design work |
-| `make behavioural` | the same loop with every cell replaced by its behavioural stand-in |
+| `make logic` | rq_ctrl's cocotb cases against the model, and its Icarus reset test |
+| `make crossings` | the block benches at the four corner crossings (doc/crossings.md), outside CI |
+| `make behavioural` | the whole loop with every cell replaced by its behavioural stand-in |
 | `make test` | pytest alone |
 
-The project needs these tools on PATH: `signoff` (the sign-off command), ngspice 45, `patch`, and
-Python 3.11 with numpy, scipy, matplotlib and pytest (installed by `make deps`). The kit is
-SKY130A under `$PDK_ROOT`. `.ci/run` installs what is missing and calls `make check`.
+The project needs these tools on PATH: `signoff` (the sign-off command), ngspice 45, Icarus
+Verilog 13 (`iverilog`), `patch`, and Python 3.11 with numpy, scipy, matplotlib, pytest and
+cocotb 2 (installed by `make deps`). The kit is SKY130A under `$PDK_ROOT`. `.ci/run` installs
+what is missing and calls `make check`.
 
 `signoff` is the project's sign-off. Its last line is its verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its
 reason, and `SIGNOFF FAIL` fails CI.
+
+## Controller
+
+rq_ctrl runs in the reference domain. After reset it enables the bias for 104 reference cycles,
+starts the oscillator with HOLD on and the pump off for 64 cycles while the VMID follower
+precharges both filter nodes, then searches the band: a binary search over 64-cycle windows,
+then the two boundary bands over 256-cycle windows, counting the divided clock against the
+reference. In TRACK the pump runs and HOLD is off. Lock is judged on D, the divided count minus
+the reference count since TRACK: locked rises when D stays within +-1 for four 128-cycle windows
+with VLO and VHI low. VLO or VHI counts only after 64 consecutive cycles; in TRACK it moves the
+band one step toward the window's centre, once, and a second trip gives cal_fail. A watchdog in
+the divided-clock domain turns the pump off with HOLD on when the reference stops.
+
+| Address | Register | Bits (reset value) |
+|---|---|---|
+| 0 | ctrl | [0] enable (1), [1] auto_relock (1), [2] band override (0), [5:3] band value (4), [7:6] cp_trim (01) |
+| 1 | status, read only | [0] locked, [1] cal_fail, [2] lol, [5:3] band, [7:6] 0 |
+| 2 | last D | D modulo 256, two's complement, at the end of each clean lock window |
+
+cal_fail means that the target is outside the oscillator's reach (87 to 111 MHz of reference
+at typical, from qvco_tune's range); lol and cal_fail hold until enable is cleared or reset.
+
+## Status
+
+The whole loop runs on transistors, and every row of the specification that this revision
+builds is met at tt, ss and ff on the schematic or the model. Nothing is drawn yet: the QVCO's
+layout and its extraction, the logic's OpenROAD flow and the layout fault are not built, so
+their rows stand in `signoff/pending`. So do the plan's targets that are not met yet: Kvco at the
+lock point is flatter than before but not within 167 to 295 MHz/V at every corner and lock point
+(it falls to 70 to 85 MHz/V in the window's lowest quarter), each varactor slice's Q is about 20 at tt,
+VB_VAR has no temperature slope and cannot reach its target at 1.71 V, each buffer takes
+1.2 mA and the monitor 42 uA. `doc/design_review.rst` keeps every review finding and what covers
+it, `doc/failures.md` the design failures met, and `doc/crossings.md` the block benches at the
+corner crossings (slow and cold, fast and hot at 1.71 V, passives against transistors), where no
+row of the specification was missed.
+
+`make lock`, the whole loop on transistors at typical, has not been run to its end on this
+revision; its last figures (6.7 ps of wander, 67 ppm, 26.6 mW) come from the first loop's cells,
+before the pump, filter and oscillator were revised.
+
+## CPU time
+
+CPU seconds of the ngspice runs of one bench at one corner, from the logs of the run above (the
+machine ran eight jobs at once):
+
+| Bench | CPU at tt | Runs in a sign-off |
+|---|---|---|
+| qvco_tune | 380 s | 3 corners |
+| qvco_quad | 70 s a sample | 3 corners x 8 samples |
+| qvco_modes | 205 to 210 s a sample | 3 corners x 8 samples |
+| qvco_pn | 313 s | tt |
+| pump | 384 s (257 ss, 499 ff) | 3 corners |
+| pfd, div | under 400 s each | 3 corners, div 3 more under its fault |
+| model | 700 s (685 ss, 865 ff), and about 80 s of co-simulation | 3 corners, and 3 more under the pump fault |
+| loop | 1269 s (1393 ss, 1348 ff), with the presets beside the settling run | 3 corners |
+| logic | 80 s | once, and once more under its fault |
+
+The whole run took 4.9 minutes of pytest, 41.5 minutes for the rows and 25.8 minutes for the
+three faults, 72 minutes in all, over the 30 minutes that CI aims at; the pump fault repeats the model bench at every corner. The loop bench is the longest single run, 22 minutes from
+start to end; the specification's rows are queued in their order, so the loop starts last.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one cell a file (rq_bias, rq_coil, rq_qvco, rq_buf, rq_div2, rq_divdummy, rq_div16, rq_pfd, rq_cp, rq_lpf, rq_vmon) and the top netlist rq_pll |
-| benches/ | ngspice decks and their Python scripts; benches/measure holds the measurement code; benches/behavioural the loop's stand-ins |
-| signoff/ | the configuration, the locked limits (a copy, never edited) and the pending list |
-| tests/ | pytest; tests/faults holds deliberate test bugs as patches |
-| doc/ | design review, design failures, plots |
+| rtl/ | rq_ctrl |
+| model/ | the loop model (params, loop, noise, edges), the model bench's measurements (characterise), the two loop runs (settling) and the co-simulation with rq_ctrl (cosim) |
+| benches/ | ngspice decks and their scripts; benches/measure holds the measurement code; benches/behavioural the phase integrator and the stand-ins; pll.py serves the model and loop benches, lock.py is `make lock` |
+| signoff/ | the configuration, the locked limits (copies, never edited) and the pending list |
+| crossings/ | the configuration of the corner crossings, outside CI |
+| tests/ | pytest; tests/logic the cocotb bench; tests/faults deliberate test bugs as patches; tests/cases inputs the project wrote |
+| doc/ | design review, design failures, crossings, plots |

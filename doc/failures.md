@@ -227,10 +227,14 @@ Each entry is a failure met while designing, with its symptom, cause and fix.
   at 200 to 500 ps maximum step then agree within 0.9 ps.
 - **VCTRL fell 150 mV at the start.** Cause: the operating point left the PFD's down flip-flop set,
   because the divided clock started high. Fix: both clocks start low, with the first edges at 4 ns.
-- **Ten cycles at ss gave correction_sign -1** (not fixed). Symptom: every cycle's net charge was
-  negative, while the divided clock ran about 1500 ppm fast. Cause, not confirmed: the preset left
-  the ss tank near 0.15 V a side, where the frequency still moves with the amplitude, and the
-  start left a down-current glitch of about 220 fC. A second VCTRL preset did not change it.
+- **Ten cycles at ss gave correction_sign -1.** Symptom: every cycle's net charge was negative,
+  while the divided clock ran about 1500 ppm fast. Cause: the preset VCTRL came from the model
+  bench's 10 ns tuning runs, and at ss the oscillator in band 0 (0.15 V a side) runs 3500 ppm
+  faster in the 40 ns pre-run than those runs read. Fix: when the pre-run misses the target by
+  more than 300 ppm, VCTRL moves by the curve's slope and the pre-run is repeated (+242 ppm at
+  ss in the whole run), and the sign is +1 at every corner. Still open: at ss the per-cycle fit
+  of charge against phase error puts zero net charge at 252 ps, against the settling run's
+  locked offset of 27 ps.
 
 ## Logic
 
