@@ -26,8 +26,9 @@ the filter resistor's units.
 
 ## Results
 
-Figures from one whole run of `.ci/run` on a clean clone of this revision (`signoff run
-signoff/rhizo_quad.toml`, 8 cores), except where the last column names another run.
+Figures from a whole run of `.ci/run` (`signoff run signoff/rhizo_quad.toml`, 8 cores) on a clean
+clone of the revision before the last changes to the pending list and the documents; a second
+whole run on this revision's circuits and benches printed the same loop figures.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
