@@ -6,7 +6,19 @@ STAND_INS := rq_bias,rq_coil,rq_qvco,rq_buf,rq_div2,rq_divdummy,rq_div16,rq_pfd,
 
 .PHONY: check deps test signoff pending lock behavioural bench logic crossings
 
-check: deps test signoff
+# pytest runs beside the sign-off, on one core while the benches queue for the others; its
+# log prints when both are done, and either failing fails the check
+check: deps
+	@mkdir -p build
+	@rm -f build/pytest.status; \
+	( $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1; echo $$? > build/pytest.status ) & \
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	wait; \
+	echo "--- pytest"; cat build/pytest.log; \
+	tests=$$(cat build/pytest.status 2>/dev/null || echo missing); \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	if [ "$$tests" != 0 ]; then echo "check: pytest exit $$tests"; exit 1; fi; \
+	exit $$status
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt

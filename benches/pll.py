@@ -18,7 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from model import characterise, loop, noise  # noqa: E402
+from model import characterise, cosim, loop, noise  # noqa: E402
 from model.params import Params  # noqa: E402
 
 GENERATOR = "benches/pll.py {mode} (model/characterise.py), schematic at corner {corner}"
@@ -84,14 +84,7 @@ def print_measured(params, figures):
 
 
 def lock_time(params, folder):
-    """lock_us from the logic's co-simulation, or None while it is not built."""
-    try:
-        from model import cosim
-    except ModuleNotFoundError as error:
-        if error.name != "model.cosim":
-            raise
-        say("lock_us is not printed: model/cosim.py (the logic's co-simulation) is not built yet")
-        return None
+    """lock_us from the logic's co-simulation with the model."""
     return cosim.cold_start_lock_us(params, str(folder))
 
 
@@ -137,9 +130,7 @@ def model_mode(folder):
         print(f"pn_{name}_dbc = {value:.2f}")
 
     # cold start with the logic
-    lock_us = lock_time(params, folder)
-    if lock_us is not None:
-        print(f"lock_us = {lock_us:.3f}")
+    print(f"lock_us = {lock_time(params, folder):.3f}")
     return 0
 
 

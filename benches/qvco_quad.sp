@@ -62,9 +62,10 @@ CW2 VCTRL 0 40f
 + v(xvco.gqp) v(xvco.gqn) v(xvco.sip) v(xvco.sin) v(xvco.sqp) v(xvco.sqn)
 
 .control
-* 20 ns at 200 steps a cycle of 3.5 GHz, kept from 12 ns
+* 20 ns at 100 steps a cycle of 3.5 GHz, kept from 12 ns; 200 steps a cycle read the same
+* quad_err_deg, coupling_margin and phi to the printed digit at tt, ss and ff (one sample each)
 echo "qvco_quad: band 011 at the window centre"
-tran 1.43p 20n 12n 1.43p
+tran 2.86p 20n 12n 2.86p
 wrdata quad v(ip) v(in) v(qp) v(qn) v(ck0) v(ck90) v(ck180) v(ck270) v(xvco.gip) v(xvco.gin)
 + v(xvco.gqp) v(xvco.gqn) v(xvco.sip) v(xvco.sin) v(xvco.sqp) v(xvco.sqn)
 meas tran iq avg i(vq) from=16n to=20n

@@ -12,6 +12,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -155,11 +157,13 @@ def kit_cell_text(library, cell):
 
 
 class Runner:
-    """ngspice in batch mode, one thread, in the run folder; counts its CPU seconds."""
+    """ngspice in batch mode, one thread a run, in the run folder; counts each run's CPU seconds,
+    so that runs may go side by side from several threads."""
 
     def __init__(self, folder):
         self.folder = Path(folder)
         self.cpu = 0.0
+        self.lock = threading.Lock()
         init = self.folder / ".spiceinit"
         present = init.read_text() if init.is_file() else ""
         missing = [line for line in SPICE_INIT if line.split("=")[0] not in present]
@@ -172,17 +176,22 @@ class Runner:
     def run(self, name, deck):
         path = self.folder / f"{name}.sp"
         log_path = self.folder / f"{name}.log"
+        out_path = self.folder / f"{name}.out"
         path.write_text(deck)
-        before = os.times()
-        done = subprocess.run(["ngspice", "-b", "-o", log_path.name, path.name], cwd=self.folder,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
-        after = os.times()
-        seconds = after.children_user + after.children_system - before.children_user - before.children_system
-        self.cpu += seconds
+        with open(out_path, "w") as out:
+            process = subprocess.Popen(["ngspice", "-b", "-o", log_path.name, path.name], cwd=self.folder,
+                                       stdin=subprocess.DEVNULL, stdout=out, stderr=subprocess.STDOUT)
+            # wait4 gives this child's own CPU, which os.times() mixes across threads
+            _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        seconds = usage.ru_utime + usage.ru_stime
+        with self.lock:
+            self.cpu += seconds
         log = log_path.read_text() if log_path.is_file() else ""
-        if done.returncode != 0 or FAILURE.search(log + done.stdout + done.stderr):
-            tail = "\n".join((log + done.stderr).splitlines()[-12:])
-            raise RuntimeError(f"ngspice failed on {name} (exit {done.returncode}); see {log_path}\n{tail}")
+        output = out_path.read_text()
+        if process.returncode != 0 or FAILURE.search(log + output):
+            tail = "\n".join((log + output).splitlines()[-12:])
+            raise RuntimeError(f"ngspice failed on {name} (exit {process.returncode}); see {log_path}\n{tail}")
         say(f"{name}: {seconds:.0f} s of ngspice CPU")
         return log
 
@@ -297,11 +306,12 @@ def lowpass(times, values, tau):
     return out
 
 
-def step_fit(times, frequencies, change, tau):
-    """Least-squares f = f0 + d exp(-t / tau) + g_fast dV + g_slow lowpass(dV) for one tau:
-    the coefficients and the residual's sum of squares (Hz^2)."""
-    drift = np.exp(-(times - times[0]) / tau)
-    columns = np.column_stack([np.ones(len(times)), drift, change, lowpass(times, change, tau)])
+def step_fit(times, frequencies, change, tau, drift=True):
+    """Least-squares f = f0 + d exp(-t / tau) + g_fast dV + g_slow lowpass(dV) for one tau, or
+    without the d term for a record that holds no start-up: the coefficients (d 0 then) and the
+    residual's sum of squares (Hz^2)."""
+    decay = np.exp(-(times - times[0]) / tau) if drift else np.zeros(len(times))
+    columns = np.column_stack([np.ones(len(times)), decay, change, lowpass(times, change, tau)])
     scale = np.max(np.abs(columns), axis=0)
     scale[scale == 0] = 1.0
     solution, *_ = np.linalg.lstsq(columns / scale, frequencies - np.mean(frequencies), rcond=None)
@@ -311,11 +321,12 @@ def step_fit(times, frequencies, change, tau):
     return solution, float(np.sum(residual**2))
 
 
-def step_gain(times, frequencies, vctrl_times, vctrl, at):
+def step_gain(times, frequencies, vctrl_times, vctrl, at, drift=True):
     """Static gain (Hz/V), immediate share of it, and the varactor bias pole (Hz) from a VCTRL
     step at `at`: the frequency follows Ks (a dV + (1 - a) lowpass(dV)) with dV the control
-    voltage's change, on top of the start-up's own decay through the same time constant. The
-    pole is inf and the share 1 when the slow part is under STATIC_SHARE of the gain."""
+    voltage's change, on top of the start-up's own decay through the same time constant, or
+    (drift False) with no start-up, as in the difference of a stepped run and its unstepped
+    twin. The pole is inf and the share 1 when the slow part is under STATIC_SHARE of the gain."""
     times = np.asarray(times, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
     before = times < at
@@ -332,13 +343,13 @@ def step_gain(times, frequencies, vctrl_times, vctrl, at):
     # time constant by a scan and a bounded refinement, the rest linear
     span = times[-1] - times[0]
     grid = np.geomspace(0.2e-9, 3 * span, 60)
-    costs = [step_fit(times, frequencies, change, tau)[1] for tau in grid]
+    costs = [step_fit(times, frequencies, change, tau, drift)[1] for tau in grid]
     best = int(np.argmin(costs))
     low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
-    found = optimize.minimize_scalar(lambda x: step_fit(times, frequencies, change, math.exp(x))[1],
+    found = optimize.minimize_scalar(lambda x: step_fit(times, frequencies, change, math.exp(x), drift)[1],
                                      bounds=(math.log(low), math.log(high)), method="bounded")
     tau = math.exp(found.x)
-    (_, _, fast, slow), _ = step_fit(times, frequencies, change, tau)
+    (_, _, fast, slow), _ = step_fit(times, frequencies, change, tau, drift)
     gain = fast + slow
     if not gain > 0:
         raise ValueError(f"the oscillator's gain {gain / 1e6:.1f} MHz/V is not positive")
@@ -658,14 +669,14 @@ def window_points(corner, vmid, count):
     return [low, 0.5 * (low + vmid), vmid, 0.5 * (vmid + high), high]
 
 
-def tune_deck(netlist, corner, vmid, indices=(0, 2, 4)):
-    """Every band at the given points of the five over the control window (by default its ends
-    and VMID), runs tune_CODE_INDEX; the lock band gets the others in the check deck."""
+def tune_deck(netlist, corner, vmid, indices=(0, 2, 4), codes=BANDS):
+    """The bands of codes at the given points of the five over the control window (by default its
+    ends and VMID), runs tune_CODE_INDEX; the lock band gets the others in the check deck."""
     points = [window_points(corner, vmid, 5)[index] for index in indices]
     step = time_step(corner)
     lines = ["model bench: tuning curves", netlist.preamble(OSCILLATOR_CELLS), oscillator_text(netlist, corner),
              f"VCTL CTL 0 {vmid:.4f}", start_text(corner), ".control", "set wr_singlescale", "option klu"]
-    for code in BANDS:
+    for code in codes:
         for bit in range(3):
             lines.append(f"alter vb{bit} dc = {corner.vdd if (code >> bit) & 1 else 0:g}")
         for index, point in zip(indices, points):
@@ -702,17 +713,21 @@ def check_deck(netlist, corner, band, vctrl, extra, halving=True):
     return "\n".join(lines) + "\n"
 
 
-def step_deck(netlist, corner, band, vctrl, after, chain=True):
+def step_deck(netlist, corner, band, vctrl, after, chain=True, stepped=True):
     """A 50 mV step on VCTRL at STEP_AT_S with `after` seconds after it: the gain's immediate and
-    slow parts, the VCTRL capacitance, and with chain the divider's delay."""
+    slow parts, the VCTRL capacitance, and with chain the divider's delay. Unstepped, the same
+    run with VCTRL held, whose start-up the stepped run's figures are taken against; its
+    record is step_reference."""
     step = time_step(corner)
     names = STEP_PROBES if chain else STEP_PROBES[:4]
     probes = " ".join("i(vmc)" if name == "imc" else f"v({name})" for name in names)
     lines = [f"model bench: VCTRL step in band {band}", netlist.preamble(OSCILLATOR_CELLS),
              oscillator_text(netlist, corner, band, ammeter=True, chain=chain),
-             f"VCTL CTL 0 pulse({vctrl:.5f} {vctrl + STEP_V:.5f} {STEP_AT_S:.4e} 100p 100p 1 2)",
+             f"VCTL CTL 0 pulse({vctrl:.5f} {vctrl + STEP_V:.5f} {STEP_AT_S:.4e} 100p 100p 1 2)" if stepped
+             else f"VCTL CTL 0 {vctrl:.5f}",
              start_text(corner), ".control", "set wr_singlescale", "option klu",
-             f"tran {step:.4e} {STEP_AT_S + after:.4e} 0 {step:.4e}", f"wrdata step {probes}", ".endc", ".end"]
+             f"tran {step:.4e} {STEP_AT_S + after:.4e} 0 {step:.4e}",
+             f"wrdata {'step' if stepped else 'step_reference'} {probes}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -889,12 +904,23 @@ def point_frequency(folder, name, start=CHECK_STOP_S - CHECK_READ_S, stop=CHECK_
 
 
 def read_step(folder, corner, chain=True):
-    """Gain, share, pole, VCTRL capacitance and (with chain) divider delay from the step run."""
-    waves = waveform.read_wrdata(str(folder / "step"), STEP_PROBES if chain else STEP_PROBES[:4])
-    t = waves["ip"][0]
+    """Gain, share, pole, VCTRL capacitance and (with chain) divider delay from the step run. The
+    frequency is taken against the unstepped twin run, so that the oscillator's start-up, which
+    still moves it for a hundred nanoseconds, drops out; the capacitance comes from the stepped
+    run alone, since the two runs' tank ripples on VCTRL drift apart in phase and their
+    difference carries more charge than the step."""
+    probes = STEP_PROBES if chain else STEP_PROBES[:4]
+    waves = waveform.read_wrdata(str(folder / "step"), probes)
+    twin = waveform.read_wrdata(str(folder / "step_reference"), probes)
+    t, twin_t = waves["ip"][0], twin["ip"][0]
+    if not (abs(t[-1] - twin_t[-1]) < 1e-12 and abs(t[0] - twin_t[0]) < 1e-12):
+        raise ValueError(f"the step run spans {t[0]:g} to {t[-1]:g} s, its twin {twin_t[0]:g} to {twin_t[-1]:g} s")
     times, frequencies = cycle_frequencies(t, waves["ip"][1] - waves["in"][1])
+    twin_times, twin_frequencies = cycle_frequencies(twin_t, twin["ip"][1] - twin["in"][1])
+    change = frequencies - np.interp(times, twin_times, twin_frequencies)
+    vctrl = waves["vctrl"][1] - np.interp(t, twin_t, twin["vctrl"][1])
     keep = times >= TUNE_SETTLE_S
-    gain, share, pole, tau = step_gain(times[keep], frequencies[keep], t, waves["vctrl"][1], STEP_AT_S)
+    gain, share, pole, tau = step_gain(times[keep], change[keep], t, vctrl, STEP_AT_S, drift=False)
     settled = t[-1] - 0.2 * (t[-1] - STEP_AT_S)
     capacitance = step_capacitance(t, waves["imc"][1], waves["vctrl"][1], STEP_AT_S, settled)
     immediate = step_capacitance(t, waves["imc"][1], waves["vctrl"][1], STEP_AT_S, settled, STEP_AT_S + 3e-9)
@@ -977,6 +1003,41 @@ def oscillator_noise(netlist, corner, runner, band, vctrl, gain):
     return sources, frequency
 
 
+def step_and_pump(netlist, corner, runner, band, vctrl, vmid):
+    """The VCTRL step at the lock point (longer, without the chain, until the varactor pole's tail
+    lies inside it), then the pump and HOLD runs, which load VCTRL with the capacitance it gave."""
+    after = STEP_AFTER_S
+    folder = corner.folder
+
+    def twins(after, chain):
+        """The stepped run and its unstepped twin, side by side."""
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = [pool.submit(runner.run, name, step_deck(netlist, corner, band, vctrl, after, chain, stepped))
+                    for name, stepped in (("step", True), ("step_reference", False))]
+            for job in jobs:
+                job.result()
+
+    twins(after, True)
+    step = read_step(folder, corner)
+    while math.isfinite(step["pole"]) and step["tau"] > after / POLE_RUN_SHARE:
+        if after >= STEP_LONGEST_S:
+            raise RuntimeError(f"the varactor pole's time constant {step['tau'] * 1e9:.0f} ns needs a step run "
+                               f"longer than {STEP_LONGEST_S * 1e9:.0f} ns")
+        after = min(STEP_LONGEST_S, 2 * POLE_RUN_SHARE * step["tau"])
+        say(f"time constant {step['tau'] * 1e9:.1f} ns: the step run again with {after * 1e9:.0f} ns after the step")
+        twins(after, False)
+        step = dict(read_step(folder, corner, chain=False), div_delay=step["div_delay"], div_edges=step["div_edges"])
+
+    # pump, PFD and HOLD side by side
+    deck, refs, offsets = pump_deck(netlist, corner, vctrl, step["cvctrl"])
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pump_job = pool.submit(runner.run, "pump", deck)
+        hold_job = pool.submit(runner.run, "hold", hold_deck(netlist, corner, vmid, step["cvctrl"]))
+        pump_job.result()
+        hold_job.result()
+    return step, read_pump(folder, corner, refs, offsets), read_hold(folder, vmid), after
+
+
 def measure(mode, corner=None):
     """The loop's figures at the corner, as Params' fields and the runs' own figures. The model
     takes every band at three points and the lock band at five; the loop takes the band the
@@ -996,11 +1057,15 @@ def measure(mode, corner=None):
         f"monitor window {window_low:.4f} to {window_high:.4f} V, hysteresis {hysteresis * 1e3:.1f} mV")
 
     # tuning curves: three points a band and the lock band two more, or (for the loop) VMID alone
-    # and the lock band's five
+    # and the lock band's five; the bands in two runs side by side
     every = mode == "model"
     tried = (0, 2, 4) if every else (2,)
-    deck, _ = tune_deck(netlist, corner, vmid, tried)
-    runner.run("tune", deck)
+    halves = (tuple(BANDS)[:len(BANDS) // 2], tuple(BANDS)[len(BANDS) // 2:])
+    with ThreadPoolExecutor(max_workers=len(halves)) as pool:
+        runs = [pool.submit(runner.run, f"tune_part{part}", tune_deck(netlist, corner, vmid, tried, codes)[0])
+                for part, codes in enumerate(halves, 1)]
+        for run in runs:
+            run.result()
     indices = {code: list(tried) for code in BANDS}
     if every:
         bands, drift = read_bands(folder, indices)
@@ -1024,20 +1089,18 @@ def measure(mode, corner=None):
     say(f"lock point: band {band} at {vctrl:.4f} V; the tuning runs settled to {drift * 1e6:.0f} ppm "
         f"between the halves of their reading windows")
 
-    # VCTRL step at the lock point, with the divider chain
-    after = STEP_AFTER_S
-    runner.run("step", step_deck(netlist, corner, band, vctrl, after))
-    step = read_step(folder, corner)
-
-    # a longer step run without the chain until the pole's tail lies inside it
-    while math.isfinite(step["pole"]) and step["tau"] > after / POLE_RUN_SHARE:
-        if after >= STEP_LONGEST_S:
-            raise RuntimeError(f"the varactor pole's time constant {step['tau'] * 1e9:.0f} ns needs a step run "
-                               f"longer than {STEP_LONGEST_S * 1e9:.0f} ns")
-        after = min(STEP_LONGEST_S, 2 * POLE_RUN_SHARE * step["tau"])
-        say(f"time constant {step['tau'] * 1e9:.1f} ns: the step run again with {after * 1e9:.0f} ns after the step")
-        runner.run("step", step_deck(netlist, corner, band, vctrl, after, chain=False))
-        step = dict(read_step(folder, corner, chain=False), div_delay=step["div_delay"], div_edges=step["div_edges"])
+    # the step and then the pump on one side; for the model, the noise runs beside them, since
+    # they need the step's gain only at their end
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        step_job = pool.submit(step_and_pump, netlist, corner, runner, band, vctrl, vmid)
+        if every:
+            edge_job = pool.submit(runner.run, "edge_noise", noise_deck(netlist, corner, vctrl))
+            oscillator_job = pool.submit(oscillator_noise, netlist, corner, runner, band, vctrl,
+                                         lambda: step_job.result()[0]["gain"])
+        step, pump, hold_tau, after = step_job.result()
+        if every:
+            edge_log = edge_job.result()
+            qvco, frequency = oscillator_job.result()
     full, hot = (point_frequency(folder, name) for name in ("point_full", "point_hot"))
     freq_tc = (hot / full - 1) / TEMPERATURE_STEP_K
     say(f"at the lock point {full / 1e9:.5f} GHz, 10 K hotter {hot / 1e9:.5f} GHz")
@@ -1048,13 +1111,6 @@ def measure(mode, corner=None):
         f"pole {step['pole'] / 1e6:.2f} MHz; VCTRL load {step['cvctrl'] * 1e12:.3f} pF "
         f"({step['cvctrl_immediate'] * 1e12:.3f} pF 3 ns after the step); divider delay "
         f"{step['div_delay'] * 1e12:.0f} ps over {step['div_edges']} edges")
-
-    # pump, PFD and HOLD
-    deck, refs, offsets = pump_deck(netlist, corner, vctrl, step["cvctrl"])
-    runner.run("pump", deck)
-    pump = read_pump(folder, corner, refs, offsets)
-    runner.run("hold", hold_deck(netlist, corner, vmid, step["cvctrl"]))
-    hold_tau = read_hold(folder, vmid)
     say(f"pump up {pump['icp_up'] * 1e6:.2f} uA, down {pump['icp_down'] * 1e6:.2f} uA, leakage "
         f"{pump['leak'] * 1e9:+.2f} nA, reset pulse {pump['reset_pulse'] * 1e12:.0f} ps, HOLD time constant "
         f"{hold_tau * 1e9:.0f} ns")
@@ -1062,8 +1118,7 @@ def measure(mode, corner=None):
     # noise, for the model only: the loop's agreement run needs none
     sources = {}
     if every:
-        log = runner.run("edge_noise", noise_deck(netlist, corner, vctrl))
-        pump_density, gates = read_noise(log)
+        pump_density, gates = read_noise(edge_log)
         jitters = {gate: edge_jitter(gates[gate], pump["slopes"][gate], pump["rises"][gate]) for gate in gates}
         buffer_jitter = math.sqrt(sum(value ** 2 for value in jitters.values()))
         buffer_dbc = floor_dbc(buffer_jitter, corner.fref)
@@ -1076,7 +1131,6 @@ def measure(mode, corner=None):
         say(f"pump noise {pump_density:.3e} A^2/Hz with both currents on; edge jitter {jitters['g1'] * 1e15:.1f} fs "
             f"(inv_2) and {jitters['g2'] * 1e15:.1f} fs (inv_4): buffer floor {buffer_dbc:.1f} dBc/Hz, PFD "
             f"floor {divider_pfd_dbc:.1f} dBc/Hz")
-        qvco, frequency = oscillator_noise(netlist, corner, runner, band, vctrl, step["gain"])
         sources.update(qvco)
         sources.update({"pump_a2_hz": pump_density, "divider_pfd_dbc": divider_pfd_dbc,
                         "reference": {"crystal": [[float(k), v] for k, v in REFERENCE_DBC.items()],

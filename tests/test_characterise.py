@@ -141,6 +141,61 @@ def test_step_gain_with_the_start_up_decay():
         assert found[3] == pytest.approx(15e-9, rel=0.05)
 
 
+@pytest.mark.parametrize("gain, share, tau", [(200e6, 0.5, 7e-9), (110e6, 0.8, 3e-9)])
+def test_step_gain_without_drift_known(gain, share, tau):
+    found = c.step_gain(*step_record(gain, share, tau), 10e-9, drift=False)
+    assert found[0] == pytest.approx(gain, rel=0.02)
+    assert found[1] == pytest.approx(share, abs=0.02)
+    assert found[3] == pytest.approx(tau, rel=0.05)
+
+
+def twin_records(folder, gain=200e6, share=0.5, tau=7e-9, capacitance=2.5e-12, stop=60e-9, at=10e-9,
+                 twin_stop=None):
+    """The stepped run and its unstepped twin, as ngspice writes them with wr_singlescale: a
+    start-up that falls, then rises over 100 ns (two time constants, unlike the step's) moves both
+    frequencies alike; VCTRL's own start-up is over before the step."""
+    records = {}
+    for name, stepped, end in (("step", True, stop), ("step_reference", False, twin_stop or stop)):
+        t = np.arange(0, end, 2e-12)
+        startup_f = 6e6 * np.exp(-t / 3e-9) - 4e6 * np.exp(-t / 60e-9)
+        startup_v = 0.95 - 0.008 * np.exp(-t / 1e-9)
+        dv = 0.05 * np.where(t > at, 1 - np.exp(-np.clip(t - at, 0, None) / 1e-9), 0.0) if stepped else 0 * t
+        slow = c.lowpass(t, dv, tau)
+        frequency = F + startup_f + gain * (share * dv + (1 - share) * slow)
+        phase = 2 * math.pi * np.concatenate(([0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(t))))
+        vctrl = startup_v + dv
+        current = capacitance * np.gradient(vctrl, t) + 1e-6
+        rows = np.column_stack([t, 1.8 + 0.5 * np.sin(phase), 1.8 - 0.5 * np.sin(phase), vctrl, current])
+        np.savetxt(folder / name, rows)
+        records[name] = rows
+    return records
+
+
+@pytest.mark.parametrize("gain, share", [(200e6, 0.5), (300e6, 0.8)])
+def test_read_step_takes_the_twin_off(tmp_path, gain, share):
+    records = twin_records(tmp_path, gain=gain, share=share)
+    found = c.read_step(tmp_path, None, chain=False)
+    assert found["gain"] == pytest.approx(gain, rel=0.03)
+    assert found["share"] == pytest.approx(share, abs=0.05)
+    assert found["cvctrl"] == pytest.approx(2.5e-12, rel=0.03)
+
+    # the stepped record alone, with the start-up fitted as one decay, reads the gain 5 % off or more
+    t, tank_p, tank_n, vctrl = (records["step"][:, k] for k in range(4))
+    times, frequencies = c.cycle_frequencies(t, tank_p - tank_n)
+    keep = times >= c.TUNE_SETTLE_S
+    alone = c.step_gain(times[keep], frequencies[keep], t, vctrl, 10e-9)
+    assert abs(alone[0] / gain - 1) > 0.05
+
+
+def test_read_step_missing_or_unequal_twin_fails(tmp_path):
+    twin_records(tmp_path, twin_stop=50e-9)
+    with pytest.raises(ValueError):
+        c.read_step(tmp_path, None, chain=False)
+    (tmp_path / "step_reference").unlink()
+    with pytest.raises(ValueError):
+        c.read_step(tmp_path, None, chain=False)
+
+
 def test_step_gain_static():
     gain, share, pole, _ = c.step_gain(*step_record(220e6, 1.0, math.inf), 10e-9)
     assert gain == pytest.approx(220e6, rel=0.01)

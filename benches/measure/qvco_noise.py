@@ -602,8 +602,9 @@ def varactor_fm(roles, noisy, densities, feeds, gain, offsets):
 
 def estimate(oscillator, netlist, gain=None):
     """Phase noise by source group over LOW_FREQUENCIES_HZ, the ISF of each port, the offsets
-    and the running frequency. gain is the tuning gain in Hz/V for the varactor gates' own noise;
-    None measures it with a second short run."""
+    and the running frequency. gain is the tuning gain in Hz/V for the varactor gates' own noise,
+    or a function that gives it once the noise runs are done; None measures it with a second
+    short run."""
     say = oscillator.say
     library = subcircuits(netlist)
     if "rq_qvco" not in library:
@@ -639,6 +640,8 @@ def estimate(oscillator, netlist, gain=None):
     # tuning gain for the varactor gates' own noise
     if gain is None:
         gain = tuning_gain(oscillator, base)
+    elif callable(gain):
+        gain = gain()
 
     # device noise and admittance at the snapshots
     coil_dc = float(np.mean(table["ip"]))

@@ -99,7 +99,7 @@ settling run's locked offset, and runs ten reference cycles.
 
 | Command | What it does |
 |---|---|
-| `make check` | the test command: installs the Python packages, runs pytest, runs `signoff run signoff/rhizo_quad.toml` and prints `signoff/pending` |
+| `make check` | the test command: installs the Python packages, runs pytest beside `signoff run signoff/rhizo_quad.toml` (pytest's log prints when both end; either failing fails the check) and prints `signoff/pending` |
 | `make lock` | the whole closed loop on transistors at typical, about an hour of one core; prints its figures and writes doc/plots/lock_tt.png |
 | `make bench BENCH=qvco_tune CORNER=ss` | one bench at one corner, for design work |
 | `make logic` | rq_ctrl's cocotb cases against the model, and its Icarus reset test |

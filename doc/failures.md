@@ -200,6 +200,27 @@ Each entry is a failure met while designing, with its symptom, cause and fix.
 - **Pump leakage read from a transient did not converge** (6.8 to 11.4 nA on halving the step).
   Fix: leakage from an operating point with both switches off.
 
+- **The monitor's flags stayed low for 3.2 to 5.5 us after EN.** Cause: the start-up pulled PG
+  down while the amplifier's output was held at zero, so the reference collapsed whenever the pull
+  let go and then climbed on a small imbalance into 4 pF. Fix: the start-up pushes the amplifier's
+  output with 1.5 bias units until NG carries about a sixth of the reference.
+- **The monitor drew 46 uA at tt and 56 uA at ff** (start-up bench). Cause: a 4.5 uA self-bias
+  feeding six branches, a separate nmos bias branch and a 1.4 uA start-up pull-up. Fix: a 2.2 uA
+  self-bias, the high comparator's tail copied from NG, and a longer pull-up (26 to 37 uA).
+- **Halving the amplifier's tail moved the thresholds 6 to 10 mV.** Cause: unequal drain voltages
+  in the mirror raised its offset from 1.3 to 2.5 mV. Fix: the mirror and the second stage at
+  equal current density (offset within 1.1 mV) and both ladders trimmed by about 1 %.
+- **Hysteresis on the model bench's ramp rose to 31 mV at ss.** Cause: long loads on the weaker
+  tails left a slow first-stage node. Fix: loads of l=0.5 (25.6 mV).
+- **The monitor's reference overshot 57 % at start and took 2 to 3 us to settle.** Cause: 4 pF of
+  compensation and a narrow input pair. Fix: a w=16 pair and 0.7 pF (0.5 pF overshot 17 % on a
+  20 nA step).
+- **VLO asserted 25 mV low at ff, 125 C and 1.71 V.** Cause: the amplifier's output sat near the
+  input pair's sources when VBE is low, an 8 mV offset. Fix: the current-density match above
+  (0.509 V at that crossing).
+- **A 5 ns runt on VHI's release at ff** on the first monitor; its cause was not established, and
+  it does not appear with the revised comparators.
+
 ## Loop model and its bench
 
 - **Model bandwidth 7.0 MHz instead of 1.47.** Cause: an extra 2 pi in the forward gain (the PFD's
@@ -213,6 +234,13 @@ Each entry is a failure met while designing, with its symptom, cause and fix.
   settled tail.
 - **A step share above 1** (1.10 to 1.14). Cause: the start-up's slow decay through the varactor
   bias went on after the step. Fix: that decay fitted with the same time constant (0.80 to 0.83).
+- **The step fit read 436 MHz/V at ff** (share 0.49, pole 9.3 MHz) where the tuning curve and two
+  50 ns runs at fixed VCTRL gave 200. Cause: at ff the start-up moves the frequency down, then up
+  again over 100 ns, which one decay through the step's time constant cannot follow. Fix: the
+  step's frequency is taken against an unstepped twin run from the same start (200 MHz/V on the
+  whole run's 139 ns ff step record and its twin). Its VCTRL current is not: the two runs' tank
+  ripples drift apart in phase, and the difference read 2.4 to 3.4 pF as the window moved, so
+  the capacitance stays with the stepped run's settled tail (2.78 and 2.90 pF for 139 and 60 ns).
 - **The HOLD run showed VCTRL flat.** Cause: the oscillator-load MIM was sized from a value in the
   wrong unit. Fix: its side from the area in um^2.
 - **Tuning runs took 60 s each.** Cause: rq_div16 in every run. Fix: the whole divider chain only
