@@ -463,3 +463,162 @@ def test_monitor_script_fails_on_a_missing_record(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError):
         vmon.main()
+
+
+# monitor start and supply
+
+US = 1e-6
+
+
+def flag_with_hysteresis(ramp, asserted, released, rising_asserts, state):
+    """A flag that follows a ramp with known assert and release levels from a given state."""
+    flag = np.zeros_like(ramp)
+    for k, v in enumerate(ramp):
+        if rising_asserts:
+            state = v >= asserted if not state else v > released
+        else:
+            state = v <= asserted if not state else v < released
+        flag[k] = 1.8 if state else 0.0
+    return flag
+
+
+def monitor_record(path, valid, supply, vdd=1.8):
+    """A record laid out as the vmon deck writes it: EN at 0.5 us, four control nodes held
+    below, above and inside the window until 6.5 us, then ramps of 10 mV/us on the first two.
+    valid gives, for the monitors below and above, when their flag rises after EN and, for the
+    two inside, when a false flag ends; the flags trip at 0.500/0.515 V and vdd - 0.45/0.468 V;
+    supply gives the first two monitors' settled currents."""
+    t = np.linspace(0, 25 * US, 25001)
+    enable, lead = 0.5 * US, 6.5 * US
+
+    def ramp(start, turn, stop, first, second):
+        up = np.clip((t - lead) / first, 0, 1)
+        down = np.clip((t - lead - first) / second, 0, 1)
+        return start + (turn - start) * up + (stop - turn) * down
+
+    en = np.where(t >= enable, vdd, 0.0)
+    low = ramp(0.485, 0.56, 0.45, 7.5 * US, 11 * US)
+    high = ramp(vdd - 0.44, vdd - 0.505, vdd - 0.395, 6.5 * US, 11 * US)
+    vlo = flag_with_hysteresis(low, 0.500, 0.515, rising_asserts=False, state=True)
+    vhi = flag_with_hysteresis(high, vdd - 0.45, vdd - 0.468, rising_asserts=True, state=True)
+    vlo[t < enable + valid[0]] = 0.0
+    vhi[t < enable + valid[1]] = 0.0
+    # a short false VHI on the low monitor at EN, as a kick would make
+    vhi_low = np.where((t > enable) & (t < enable + 0.1 * US), vdd, 0.0)
+    vlo_high = np.zeros_like(t)
+    # inside: a false VLO near the low edge and a false VHI near the high edge
+    vlo_inner_low = np.where((t > enable) & (t < enable + valid[2]), vdd, 0.0)
+    vhi_inner_high = np.where((t > enable) & (t < enable + valid[3]), vdd, 0.0)
+    quiet = np.zeros_like(t)
+    # supply: leakage, a start-up surge, then the settled current
+    surge = (t > enable) & (t < enable + 0.3 * US)
+    current_low = np.where(t < enable, 80e-12, np.where(surge, 100e-6, supply[0]))
+    current_high = np.where(t < enable, 80e-12, np.where(surge, 100e-6, supply[1]))
+    columns = [t, en, low, vlo, vhi_low, high, vhi, vlo_high, current_low, current_high,
+               vlo_inner_low, quiet, quiet, vhi_inner_high]
+    np.savetxt(path, np.column_stack(columns), fmt="%.10e")
+
+
+def test_monitor_enable_time_reads_the_one_rise():
+    t = np.linspace(0, 2 * US, 2001)
+    en = np.where(t >= 0.5 * US, 1.8, 0.0)
+    assert vmon.enable_time(t, en, 0.9) == pytest.approx(0.5 * US, abs=1e-9)
+
+
+@pytest.mark.parametrize("en", [np.zeros(2001), np.where((np.linspace(0, 2, 2001) % 1) > 0.5, 1.8, 0.0)])
+def test_monitor_enable_time_refuses_no_rise_or_two(en):
+    t = np.linspace(0, 2 * US, 2001)
+    with pytest.raises(ValueError):
+        vmon.enable_time(t, en, 0.9)
+
+
+def test_monitor_ramp_start_and_a_node_that_never_moves():
+    t = np.linspace(0, 10 * US, 10001)
+    ramp = 0.45 + 0.01 * np.clip(t - 6.5 * US, 0, None) / US
+    assert vmon.ramp_start(t, ramp) == pytest.approx(7.0 * US, abs=2e-9)
+    with pytest.raises(ValueError):
+        vmon.ramp_start(t, np.full_like(t, 0.45))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_monitor_valid_time_takes_the_later_flag_in_either_order(order):
+    t = np.linspace(0, 5 * US, 5001)
+    rises = np.where(t > 1.3 * US, 1.8, 0.0)
+    glitch = np.where((t > 0.6 * US) & (t < 0.8 * US), 1.8, 0.0)
+    flags = [(rises, True), (glitch, False)][::order]
+    assert vmon.valid_time(t, flags, 0.9, 0.5 * US, 4 * US) == pytest.approx(0.8 * US, abs=2e-9)
+    late = np.where((t > 0.6 * US) & (t < 2.0 * US), 1.8, 0.0)
+    flags = [(rises, True), (late, False)][::order]
+    assert vmon.valid_time(t, flags, 0.9, 0.5 * US, 4 * US) == pytest.approx(1.5 * US, abs=2e-9)
+
+
+def test_monitor_valid_time_of_flags_right_from_the_start_is_zero():
+    t = np.linspace(0, 5 * US, 5001)
+    assert vmon.valid_time(t, [(np.full_like(t, 1.8), True), (np.zeros_like(t), False)], 0.9,
+                           0.5 * US, 4 * US) == 0.0
+
+
+def test_monitor_valid_time_refuses_a_wrong_flag_and_swapped_expectations():
+    t = np.linspace(0, 5 * US, 5001)
+    rises = np.where(t > 1.3 * US, 1.8, 0.0)
+    with pytest.raises(ValueError):
+        vmon.valid_time(t, [(np.zeros_like(t), True)], 0.9, 0.5 * US, 4 * US)
+    with pytest.raises(ValueError):
+        vmon.valid_time(t, [(rises, False)], 0.9, 0.5 * US, 4 * US)
+    with pytest.raises(ValueError):
+        vmon.valid_time(t, [(rises, True)], 0.9, 0.5 * US, 6 * US)
+
+
+def test_monitor_settled_mean_reads_a_known_current():
+    t = np.linspace(0, 5 * US, 5001)
+    current = np.where(t < 1 * US, 100e-6, 30e-6)
+    assert vmon.settled_mean(t, current, 3 * US, 4 * US) == pytest.approx(30e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("current", [lambda t: 30e-6 + 2e-6 * t / US, lambda t: -30e-6 + 0 * t])
+def test_monitor_settled_mean_refuses_a_drift_or_a_swapped_sign(current):
+    t = np.linspace(0, 5 * US, 5001)
+    with pytest.raises(ValueError):
+        vmon.settled_mean(t, current(t), 3 * US, 4 * US)
+
+
+@pytest.mark.parametrize("valid, supply", [((0.8, 0.6, 0.9, 0.3), (31e-6, 29e-6)),
+                                           ((0.6, 0.8, 0.3, 0.9), (29e-6, 31e-6))])
+def test_monitor_script_reads_start_supply_and_trips(tmp_path, monkeypatch, capsys, valid, supply):
+    monitor_record(tmp_path / "vmon_wave.txt", [value * US for value in valid], supply)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert vmon.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    figures = {name: float(value) for name, value in printed.items()}
+    for name, value in zip(["low", "high", "inner_low", "inner_high"], valid):
+        assert figures[f"valid_{name}_us"] == pytest.approx(value, abs=0.002)
+    assert figures["valid_us"] == pytest.approx(0.9, abs=0.002)
+    assert figures["supply_low_ua"] == pytest.approx(supply[0] * 1e6, abs=0.01)
+    assert figures["supply_high_ua"] == pytest.approx(supply[1] * 1e6, abs=0.01)
+    assert figures["supply_ua"] == pytest.approx(31.0, abs=0.01)
+    assert figures["supply_off_na"] == pytest.approx(0.08, abs=0.001)
+    assert figures["vlo_assert_v"] == pytest.approx(0.500, abs=2e-4)
+    assert figures["vlo_release_v"] == pytest.approx(0.515, abs=2e-4)
+    assert figures["vhi_assert_v"] == pytest.approx(1.350, abs=2e-4)
+    assert figures["vhi_release_v"] == pytest.approx(1.332, abs=2e-4)
+    assert figures["vhi_hysteresis_mv"] == pytest.approx(18.0, abs=0.3)
+
+
+@pytest.mark.parametrize("valid", [(0.8, 9.0, 0.3, 0.3), (0.8, 0.6, 0.3, 9.0)])
+def test_monitor_script_fails_when_a_flag_never_comes_right(tmp_path, monkeypatch, valid):
+    monitor_record(tmp_path / "vmon_wave.txt", [value * US for value in valid], (31e-6, 29e-6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        vmon.main()
+
+
+def test_monitor_script_fails_on_a_garbled_record(tmp_path, monkeypatch):
+    path = tmp_path / "vmon_wave.txt"
+    monitor_record(path, [0.8 * US, 0.6 * US, 0.3 * US, 0.3 * US], (31e-6, 29e-6))
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        vmon.main()

@@ -76,7 +76,8 @@ on their own.
 | div_top (GHz, the sweep's top) | >= 4.0 | 5.2 | 5.2 | 5.2 | 5.2 |
 | div_bottom (GHz, the sweep's bottom) | <= 2.6 | 2.0 | 2.0 | 2.0 | 2.0 |
 
-Design figures from the same runs:
+Design figures from the same runs; the revised monitor's rows come from its vmon bench rerun at
+the four crossings on the revised cell (schematic), after the rest of this table was made:
 
 | Figure | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|
@@ -89,8 +90,12 @@ Design figures from the same runs:
 | PFD reset pulse (ps) | 309 | 198 | 313 | 166 |
 | QVCO current in band 011, two samples (mA) | 5.0, 6.1 | 11.0, 12.2 | 11.8, 13.0 | 5.1, 6.1 |
 | divider delay (ps) | 1120 | 761 | 1119 | 652 |
-| VLO assert and release (V) | 0.498, 0.515 | 0.475, 0.490 | 0.495, 0.511 | 0.503, 0.519 |
-| VHI assert and release (V) | 1.265, 1.247 | 1.282, 1.267 | 1.266, 1.251 | 1.433, 1.415 |
+| VLO assert and release (V), first monitor | 0.498, 0.515 | 0.475, 0.490 | 0.495, 0.511 | 0.503, 0.519 |
+| VHI assert and release (V), first monitor | 1.265, 1.247 | 1.282, 1.267 | 1.266, 1.251 | 1.433, 1.415 |
+| VLO assert and release (V), revised monitor | 0.498, 0.515 | 0.509, 0.526 | 0.509, 0.525 | 0.500, 0.516 |
+| VHI assert and release (V), revised monitor | 1.262, 1.247 | 1.252, 1.237 | 1.254, 1.239 | 1.433, 1.418 |
+| monitor's flags right after EN (us), revised | 0.53 | 0.29 | 0.32 | 0.38 |
+| monitor's current (uA), revised | 25.1 | 34.7 | 34.2 | 28.7 |
 
 ## Failures and findings
 
