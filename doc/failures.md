@@ -37,6 +37,21 @@ Each entry is a failure met while designing, with its symptom, cause and fix.
   kicked VB_VAR up to 2.4 V. Cause: VMID plus an nfet_01v8 threshold with body effect is 1.76 V,
   40 mV below VDD, so the output PMOS ran in triode and the compensation failed. Fix: a one-stage
   amplifier whose mirror drives VB_VAR; the replica's source stays within 15 mV of VMID.
+- **The replica's source sat 18 to 20 mV below VMID even at tt and ff.** Cause: with VB_VAR 40 to
+  90 mV below VDD the one-stage amplifier's output PMOS ran in triode at a gain near 1. Fix: a
+  gain stage driving a PMOS output whose gate swings near VSS; VB_VAR reaches within 6 mV of VDD.
+- **The one-stage amplifier could not carry a temperature slope.** Cause: its offset moved
+  +0.45 mV/K with headroom and cancelled the target's slope. Fix: the two-stage amplifier.
+- **An n-diffusion target divider moved the pivot 20 mV at ss and gave false operating points.**
+  Cause: its width follows the transistor corner, and its diodes. Fix: res_generic_po over
+  res_xhigh_po.
+- **Operating points with VB_VAR at 2.7 to 2.9 V or -1 V** at some temperatures. Cause: the kit's
+  res_xhigh_po voltage term turns negative far outside its range, which gives Newton a false
+  solution that the new amplifier reached. Fix: a .nodeset in rq_bias; 70 operating points (tt,
+  ss, ff at 1.71, 1.8 and 1.89 V, -40 to 135 C) then found the real one.
+- **The first two-stage VB_VAR carried 87 nV/rtHz at 1 MHz.** Cause: split tails, NG's flicker
+  reaching VB_VAR through the replica's sink, and the loop peaking at 2 to 3 MHz. Fix: one tail, a
+  degenerated and filtered sink, a wider pair and a 20 kOhm zero (30 nV/rtHz at tt, benches/bias.sp).
 - **Pump cascode biases.** Symptom: VBPC at 0.05 V, VBNC at 1.18 V, up current -6 % at the top
   of the range. Cause: bias diodes sized without the PMOS's ~1 V threshold and body effect. Fix:
   resized diodes, cascode bodies tied to their sources, wider 5 uA units.
