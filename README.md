@@ -151,9 +151,14 @@ it, `doc/failures.md` the design failures met, and `doc/crossings.md` the block 
 corner crossings (slow and cold, fast and hot at 1.71 V, passives against transistors), where no
 row of the specification was missed.
 
-`make lock`, the whole loop on transistors at typical, has not been run to its end on this
-revision; its last figures (6.7 ps of wander, 67 ppm, 26.6 mW) come from the first loop's cells,
-before the pump, filter and oscillator were revised.
+`make lock`, the whole loop on transistors at typical, ran to its end on the cells of the
+revision before the window monitor's and VB_VAR's (the revised pump, filter and oscillator):
+band 2 preset at 0.882 V from its own pre-runs (282 MHz/V), the reference 0.5 ns late from 0.3 us,
+and 1 us after that step. Over its last 20 cycles it gave 7.76 ps of wander, 74 ppm of frequency
+error and 25.1 mW (5636 s of ngspice CPU); doc/plots/lock_tt.png is its phase error and VCTRL. The
+run ends one R C1 after the step with the phase error still settling (142 ps before the step,
+falling toward about 50 ps at the end), so its wander is not the settled figure that the settling
+run gives. The model's agreement with it is not computed yet.
 
 ## CPU time
 
