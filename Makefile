@@ -35,9 +35,11 @@ signoff:
 pending:
 	@cat signoff/pending
 
-# the whole closed loop on transistors at typical, and its plot
+# the whole closed loop on transistors at typical, the model from its start (parameters from the
+# model bench at typical), and its plot
 lock:
-	$(PYTHON) benches/lock.py --folder build/lock
+	signoff sim $(CONFIG) model --corner tt -j 1 --out build/lock_model
+	$(PYTHON) benches/lock.py --folder build/lock --model build/lock_model/spec/model/tt/params_tt.json
 	$(PYTHON) benches/plot_lock.py build/lock/lock.dat doc/plots/lock_tt.png
 
 # the same loop with every cell as behaviour, outside sign-off

@@ -13,9 +13,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from cells import KIT, kit_cells_for, subcircuits  # noqa: E402
 from measure import waveform  # noqa: E402
-from measure.lock import lock_figures, phase_error_track  # noqa: E402
+from measure.lock import lock_figures, phase_error_track, track_agreement  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import edges  # noqa: E402
+from model.params import Params  # noqa: E402
 KIT_MODELS = KIT / "libs.tech" / "combined" / "sky130.lib.spice"
 CELLS = ["rq_bias", "rq_coil", "rq_qvco", "rq_buf", "rq_div2", "rq_divdummy", "rq_div16",
          "rq_pfd", "rq_cp", "rq_lpf", "rq_vmon"]
@@ -297,11 +300,73 @@ def figures(corner, folder):
     return result, power, before, data["vctrl"][1][-1]
 
 
+def start_frequency(folder, band):
+    """The oscillator's frequency in the last pre-run of the band, where the main run starts."""
+    for tag in (f"band{band}_refine", f"band{band}_set"):
+        path = folder / f"pre_{tag}.dat"
+        if path.is_file():
+            data = waveform.read_wrdata(path, ["ip", "in", "divck", "ref", "refi"])
+            t = data["ip"][0]
+            keep = t >= PRE_SKIP
+            return waveform.frequency(t[keep], data["ip"][1][keep] - data["in"][1][keep], 0.0)
+    raise SystemExit(f"lock: no pre-run of band {band} in {folder}")
+
+
+def model_agreement(corner, folder, band, params_path):
+    """The model against the main run, cycle by cycle, with the same reference step: started
+    from the run's start (band, the last pre-run's frequency, the first phase error), and
+    started one cycle before the step from the run's phase error and its frequency over the
+    four cycles before. Returns the first's largest difference before the step (s) and both
+    largest differences after it (% of the step)."""
+    params = Params.from_json(params_path)
+    data = waveform.read_wrdata(folder / "lock.dat", ["ref", "refi", "divck", "vctrl", "supply"])
+    t = data["refi"][0]
+    ref_edges = waveform.crossings(t, data["refi"][1], corner.vdd / 2, "rise")
+    div_edges = waveform.crossings(t, data["divck"][1], corner.vdd / 2, "rise")
+    times, errors = phase_error_track(ref_edges, div_edges)
+    before = int(np.count_nonzero(times < SETTLE))
+    if before < 5:
+        raise SystemExit(f"lock: {before} cycles before the step, need 5")
+    after = len(times) - before + 2
+
+    # from the run's start
+    start = {"band": band, "phase_error": float(errors[0]),
+             "freq_offset": start_frequency(folder, band) - corner.target}
+    _, model = edges.phase_step_response(params, step=STEP, cycles=after, start=start, before=before)
+    before_s, after_pct = track_agreement(model, errors, before, STEP)
+
+    # from the run's state one cycle before the step
+    slope = (errors[before - 1] - errors[before - 5]) / (times[before - 1] - times[before - 5])
+    state = {"band": band, "phase_error": float(errors[before - 1]),
+             "freq_offset": corner.target / (1 + slope) - corner.target}
+    _, model = edges.phase_step_response(params, step=STEP, cycles=after, start=state, before=1)
+    _, state_pct = track_agreement(model, errors[before - 1:], 1, STEP)
+    return before_s, after_pct, state_pct
+
+
+def print_agreement(figures):
+    before_s, after_pct, state_pct = figures
+    print(f"model_before_step_ps = {before_s * 1e12:.2f}")
+    print(f"model_after_step_pct = {after_pct:.2f}")
+    print(f"model_from_step_state_pct = {state_pct:.2f}")
+    print("lock: the model_ figures are the loop model against this run, cycle by cycle, from the run's "
+          "start and from its state one cycle before the step", flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser(description="closed loop on transistors at one corner")
     parser.add_argument("--stand-in", default="", help="comma-separated cells run as behaviour")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/lock"))
+    parser.add_argument("--model", help="the loop model's parameters (JSON) to run from the same start")
+    parser.add_argument("--band", type=int, help="with --model: the band of a run already made, which is read, not run")
     arguments = parser.parse_args()
+    if arguments.band is not None:
+        if not arguments.model:
+            raise SystemExit("lock: --band reads a run already made and needs --model")
+        corner = Corner()
+        folder = Path(arguments.folder).resolve()
+        print_agreement(model_agreement(corner, folder, arguments.band, arguments.model))
+        return
     stand_ins = {c for c in arguments.stand_in.split(",") if c}
     unknown = stand_ins - set(CELLS)
     if unknown:
@@ -325,6 +390,8 @@ def main():
     print(f"freq_err_ppm = {result['freq_err_ppm']:.3f}")
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"lock: ngspice CPU {cpu:.0f} s", flush=True)
+    if arguments.model:
+        print_agreement(model_agreement(corner, folder, band, arguments.model))
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from measure import lock
+from measure.lock import track_agreement
 
 TREF = 10e-9
 
@@ -99,3 +100,31 @@ def test_figures_bad_input():
         lock.lock_figures(ref, broken)
     with pytest.raises(ValueError):
         lock.phase_error_track(ref, ref, ratio=0)
+
+
+def test_track_agreement_known():
+    run = np.array([10.0, 12.0, -480.0, -300.0, -100.0, 0.0]) * 1e-12
+    model = run + np.array([1.0, -3.0, 50.0, -20.0, 5.0, 0.0]) * 1e-12
+    before_s, after_pct = track_agreement(model, run, 2, 0.5e-9)
+    assert before_s == pytest.approx(3e-12)
+    assert after_pct == pytest.approx(10.0)
+    # the same differences with the tracks swapped, and the largest on the other side of the step
+    assert track_agreement(run, model, 2, -0.5e-9) == pytest.approx((3e-12, 10.0))
+    before_s, after_pct = track_agreement(run + np.array([0, 40, 0, 0, 0, 0]) * 1e-12, run, 2, 0.5e-9)
+    assert before_s == pytest.approx(40e-12) and after_pct == 0.0
+
+
+def test_track_agreement_uses_the_shared_cycles_only():
+    run = np.zeros(6)
+    model = np.concatenate([np.zeros(6), [1e-9]])
+    assert track_agreement(model, run, 2, 0.5e-9) == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("before, step, bad", [(0, 0.5e-9, False), (5, 0.5e-9, False), (2, 0.0, False), (2, 0.5e-9, True)])
+def test_track_agreement_garbled_fails(before, step, bad):
+    run = np.zeros(6)
+    model = np.zeros(6)
+    if bad:
+        model[3] = np.nan
+    with pytest.raises(ValueError):
+        track_agreement(model, run, before, step)

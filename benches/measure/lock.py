@@ -62,3 +62,20 @@ def lock_figures(ref_edges, div_edges, last=20, ratio=1):
     div_span = ref_span + errors[-1] - errors[0]
     freq_err = abs(ref_span / div_span - 1)
     return {"wander_ps": wander * 1e12, "freq_err_ppm": freq_err * 1e6, "offset_ps": offset * 1e12}
+
+
+def track_agreement(model_errors, run_errors, before, step):
+    """Two phase-error tracks from the same start, cycle by cycle, the reference stepped by
+    `step` seconds at cycle `before`: the largest difference before the step (s) and after it
+    (as a share of the step, %), over the cycles both tracks hold."""
+    model_errors = np.asarray(model_errors, dtype=float)
+    run_errors = np.asarray(run_errors, dtype=float)
+    count = min(len(model_errors), len(run_errors))
+    if not 0 < before < count - 2:
+        raise ValueError(f"step at cycle {before} of {count} shared cycles")
+    if not step:
+        raise ValueError("no reference step")
+    if not np.all(np.isfinite(model_errors[:count])) or not np.all(np.isfinite(run_errors[:count])):
+        raise ValueError("non-finite phase error")
+    difference = np.abs(model_errors[:count] - run_errors[:count])
+    return float(np.max(difference[:before])), 100 * float(np.max(difference[before:])) / abs(step)

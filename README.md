@@ -100,7 +100,7 @@ settling run's locked offset, and runs ten reference cycles.
 | Command | What it does |
 |---|---|
 | `make check` | the test command: installs the Python packages, runs pytest beside `signoff run signoff/rhizo_quad.toml` (pytest's log prints when both end; either failing fails the check) and prints `signoff/pending` |
-| `make lock` | the whole closed loop on transistors at typical, about an hour of one core; prints its figures and writes doc/plots/lock_tt.png |
+| `make lock` | the model bench at typical, then the whole closed loop on transistors at typical (about an hour and a half of one core), the model run from the same start against it, and doc/plots/lock_tt.png |
 | `make bench BENCH=qvco_tune CORNER=ss` | one bench at one corner, for design work |
 | `make logic` | rq_ctrl's cocotb cases against the model, and its Icarus reset test |
 | `make crossings` | the block benches at the four corner crossings (doc/crossings.md), outside CI |
@@ -158,7 +158,13 @@ and 1 us after that step. Over its last 20 cycles it gave 7.76 ps of wander, 74 
 error and 25.1 mW (5636 s of ngspice CPU); doc/plots/lock_tt.png is its phase error and VCTRL. The
 run ends one R C1 after the step with the phase error still settling (142 ps before the step,
 falling toward about 50 ps at the end), so its wander is not the settled figure that the settling
-run gives. The model's agreement with it is not computed yet.
+run gives. The loop model, with its parameters from the model bench at tt on the same oscillator,
+pump and bias cells (`benches/lock.py --band 2 --model ...` on that run), started from the run's
+start, is 162 ps away before the step, since the run's first cycles carry a start-up transient
+that the model has not, and up to 20.0 % of the step after it; started from the run's state one
+cycle before the step, it is up to 22.1 % of the step away. The transistor loop comes back faster
+(-109 ps twelve cycles after the step, against -171 ps in the model) and ends at a larger offset
+(+54 ps against +15 ps).
 
 ## CPU time
 
