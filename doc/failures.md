@@ -51,8 +51,8 @@ Each entry is a failure met while designing, with its symptom, cause and fix.
   ss, ff at 1.71, 1.8 and 1.89 V, -40 to 135 C) then found the real one, and qvco_tune, qvco_quad,
   qvco_modes, pump and qvco_pn passed at one corner each. In the whole sign-off the model bench's
   tuning runs at ff still landed on it (VB_VAR 2.99 V, VBV2 -506 V: band 4 tuned 3 MHz over the
-  window) and the loop bench could not lock; signoff's netlist had moved the .nodeset out of the
-  subcircuit. Fix: rq_bias back to its one-stage amplifier until the ladder's resistors change.
+  window) with the .nodeset in place, and the loop bench could not lock. Fix: rq_bias back to its
+  one-stage amplifier until the ladder's resistors change.
 - **The first two-stage VB_VAR carried 87 nV/rtHz at 1 MHz.** Cause: split tails, NG's flicker
   reaching VB_VAR through the replica's sink, and the loop peaking at 2 to 3 MHz. Fix: one tail, a
   degenerated and filtered sink, a wider pair and a 20 kOhm zero (30 nV/rtHz at tt, benches/bias.sp).
