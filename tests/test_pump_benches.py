@@ -424,15 +424,7 @@ def triangle(low, high, flag_at, rising_asserts):
     t = np.linspace(0, 22e-6, 22001)
     ramp = np.where(t < 11e-6, low + (high - low) * t / 11e-6, high - (high - low) * (t - 11e-6) / 11e-6)
     asserted, released = flag_at
-    flag = np.zeros_like(t)
-    state = False
-    for k, v in enumerate(ramp):
-        if rising_asserts:
-            state = v >= asserted if not state else v > released
-        else:
-            state = v <= asserted if not state else v < released
-        flag[k] = 1.8 if state else 0.0
-    return t, ramp, flag
+    return t, ramp, flag_with_hysteresis(ramp, asserted, released, rising_asserts, False)
 
 
 def test_monitor_trips_of_vlo_and_vhi():

@@ -27,8 +27,8 @@ the filter resistor's units.
 ## Results
 
 Figures from a whole run of `.ci/run` (`signoff run signoff/rhizo_quad.toml`, 8 cores) on a clean
-clone of the revision before the last changes to the pending list and the documents; a second
-whole run on this revision's circuits and benches printed the same loop figures.
+clone of this revision's circuits and benches, before the last changes to the pending list and the
+documents.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -36,30 +36,30 @@ whole run on this revision's circuits and benches printed the same loop figures.
 | tune_high: highest band at the window's top | >= 3.264 GHz | 3.558 | 3.378 | 3.738 | schematic, qvco_tune |
 | band_overlap | >= 25 % | 41.4 | 29.9 | 42.6 | schematic, qvco_tune |
 | device_stress, any 1.8 V device in the running QVCO | <= 1.95 V | 1.827 | 1.725 | 1.915 | schematic, qvco_tune |
-| quad_error, tank phases, worst of 8 samples | <= 2.0 deg | 0.435 | 0.280 | 0.621 | schematic, qvco_quad |
+| quad_error, tank phases, worst of 8 samples | <= 2.0 deg | 0.435 | 0.280 | 0.620 | schematic, qvco_quad |
 | coupling_margin, sin 2phi - m, worst of 8 | >= 0 | 0.284 | 0.304 | 0.195 | schematic, qvco_quad |
 | i_leads_q, of eight starts, every sample | 8 | 8 | 8 | 8 | schematic, qvco_modes |
 | ref_spur | <= -40 dBc | -83.9 | -79.6 | -82.5 | schematic, pump |
 | pfd_dead_zone | <= 5 ps | 0 | 0 | 0 | schematic, pfd |
 | div_top (the sweep's top) | >= 4.0 GHz | 5.2 | 5.2 | 5.2 | schematic, div |
 | div_bottom (the sweep's bottom) | <= 2.6 GHz | 2.0 | 2.0 | 2.0 | schematic, div |
-| jitter, 10 kHz to 50 MHz, estimate | <= 1.5 ps | 0.542 | 0.784 | 0.441 | model, model |
-| bandwidth at the lock point | 1.5 to 3.0 MHz | 2.449 | 2.717 | 2.134 | model, model |
-| peaking | <= 2.0 dB | 0.848 | 0.872 | 1.203 | model, model |
-| lock_time, cold start with rq_ctrl's RTL | <= 20 us | 14.66 | 14.26 | 14.88 | model and RTL, model |
-| lock_typical and lock_corners: wander, last 20 cycles | <= 20 ps | 0.009 | 0.877 | 0.654 | settling run, loop |
-| lock_frequency | <= 100 ppm | 0.057 | 2.17 | 4.39 | settling run, loop |
+| jitter, 10 kHz to 50 MHz, estimate | <= 1.5 ps | 0.540 | 0.780 | 0.423 | model, model |
+| bandwidth at the lock point | 1.5 to 3.0 MHz | 2.465 | 2.716 | 2.057 | model, model |
+| peaking | <= 2.0 dB | 0.858 | 0.869 | 1.153 | model, model |
+| lock_time, cold start with rq_ctrl's RTL | <= 20 us | 14.66 | 14.26 | 14.87 | model and RTL, model |
+| lock_typical and lock_corners: wander, last 20 cycles | <= 20 ps | 0.008 | 1.44 | 0.624 | settling run, loop |
+| lock_frequency | <= 100 ppm | 0.064 | 13.2 | 3.97 | settling run, loop |
 | lock_count, ten cycles from lock | 0 | 0 | 0 | 0 | transistor run, loop |
 | lock_sign, started 100 ps late | +1 | +1 | +1 | +1 | transistor run, loop |
-| model_agreement, reference phase step | <= 20 % | 9.38 | 9.05 | 5.03 | model against settling run, loop |
+| model_agreement, reference phase step | <= 20 % | 9.47 | 13.44 | 5.01 | model against settling run, loop |
 | power, locked, four 20 fF loads | <= 36 mW | 25.2 | (18.6) | (31.6) | transistor run, loop |
 | logic_bench, failed cases | 0 | 0 | | | model and RTL, logic |
 | logic_cases | >= 7 | 20 | | | model and RTL, logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | Icarus, logic |
 | flow rows | | not built | | | flow |
-| jitter_stretch (stretch) | <= 1.1 ps | 0.542 | 0.784 | 0.441 | model, model |
+| jitter_stretch (stretch) | <= 1.1 ps | 0.540 | 0.780 | 0.423 | model, model |
 | pn_stretch (stretch), estimate | <= -115 dBc/Hz | -119.1 | | | schematic, qvco_pn |
-| out_quad_stretch (stretch), CMOS outputs, worst of 8 | <= 2.0 deg | 5.28 | 9.28 | 3.85 | schematic, qvco_quad |
+| out_quad_stretch (stretch), CMOS outputs, worst of 8 | <= 2.0 deg | 5.28 | 9.29 | 3.85 | schematic, qvco_quad |
 
 Both planted faults of this revision's blocks are caught in the same run: the pump's reference
 resistor drawn at the previous filter's length fails bandwidth, and the band search's inverted
@@ -76,15 +76,17 @@ mismatch samples. Nothing is extracted yet.
 
 Design figures printed beside the rows (same run). Lock points: band 2 at 0.882 V at tt, band 0
 at 0.914 V at ss, band 5 at 1.092 V at ff. Kvco at the lock point 250, 300 and 202 MHz/V from the
-tuning curves (206, 247 and 99 MHz/V as the immediate gain of a VCTRL step, which the model uses
-with the varactor bias pole at 48, 23 and 9 MHz); along the window of bands 3 and 4 it runs 76 to
-254 MHz/V at tt. VCTRL load 3.24, 3.14 and 2.78 pF. Icp up and down 127 and 133 uA at tt (100 and
-106 at ss, 158 and 163 at ff) with 10 to 22 nA of leakage; PFD reset pulse 244, 341 and 171 ps;
-divider delay 821, 1156 and 626 ps. Phase margin 59.9, 55.5 and 60.5 deg. The jitter estimate
-at tt is led by the pump (0.50 ps), then the filter's R (0.16 ps), the reference (0.09 ps) and
-the QVCO's tail (0.07 ps). QVCO phase noise at 1 MHz by source at the tt lock point: tail -121.6,
-varactor bias -123.0, core -125.6 and coil -131.4 dBc/Hz (model bench; qvco_pn gives -119.1 in
-all at band 011).
+tuning curves; a VCTRL step, taken against an unstepped twin run from the same start, gives a
+static gain of 244, 321 and 219 MHz/V and an immediate share of 0.75, 0.83 and 0.55, with the
+varactor bias pole at 27, 23 and 26 MHz; the model uses the immediate gain, 188, 249 and
+110 MHz/V. VCTRL load 3.24, 3.14 and 2.90 pF. Icp up and down 127 and 133 uA at tt (100 and 106
+at ss, 159 and 163 at ff) with 11 to 22 nA of leakage; PFD reset pulse 238, 338 and 172 ps;
+divider delay 821, 1156 and 626 ps. Phase margin 59.4, 55.5 and 62.8 deg. The jitter estimate
+at tt is led by the pump (0.49 ps), then the filter's R (0.16 ps), the reference (0.09 ps) and
+the QVCO's tail (0.07 ps); it leaves out VB_VAR's own noise (signoff/pending). QVCO phase noise at
+1 MHz by source at the tt lock point: tail -121.6, varactor bias -122.4, core -125.6 and coil
+-131.4 dBc/Hz (model bench; qvco_pn gives -119.1 in all at band 011). At the lock points the
+oscillator falls 62, 76 and 25 ppm/K (model bench, 10 K hotter).
 
 The settling run is the loop with the oscillator and both dividers as one phase integrator fitted
 at the corner (the lock band's curve, the VCTRL step's share and pole, the VCTRL load and the
@@ -144,9 +146,10 @@ builds is met at tt, ss and ff on the schematic or the model. Nothing is drawn y
 layout and its extraction, the logic's OpenROAD flow and the layout fault are not built, so
 their rows stand in `signoff/pending`. So do the plan's targets that are not met yet: Kvco at the
 lock point is flatter than before but not within 167 to 295 MHz/V at every corner and lock point
-(it falls to 70 to 85 MHz/V in the window's lowest quarter), each varactor slice's Q is about 20 at tt,
-VB_VAR has no temperature slope and cannot reach its target at 1.71 V, each buffer takes
-1.2 mA and the monitor 42 uA. `doc/design_review.rst` keeps every review finding and what covers
+(it falls to 60 to 80 MHz/V in the window's lowest quarter), each varactor slice's Q is about 20 at tt,
+VB_VAR has no temperature slope and cannot reach its target at 1.71 V (a two-stage VB_VAR
+amplifier with a sloped target was built and withdrawn, doc/failures.md), the jitter estimate
+leaves out VB_VAR's own noise, and each buffer takes 1.2 mA. `doc/design_review.rst` keeps every review finding and what covers
 it, `doc/failures.md` the design failures met, and `doc/crossings.md` the block benches at the
 corner crossings (slow and cold, fast and hot at 1.71 V, passives against transistors), where no
 row of the specification was missed.
@@ -169,23 +172,26 @@ cycle before the step, it is up to 22.1 % of the step away. The transistor loop 
 ## CPU time
 
 CPU seconds of the ngspice runs of one bench at one corner, from the logs of the run above (the
-machine ran eight jobs at once):
+machine ran eight jobs at once, more where a bench runs its own in parallel):
 
 | Bench | CPU at tt | Runs in a sign-off |
 |---|---|---|
-| qvco_tune | 380 s | 3 corners |
-| qvco_quad | 70 s a sample | 3 corners x 8 samples |
-| qvco_modes | 205 to 210 s a sample | 3 corners x 8 samples |
-| qvco_pn | 313 s | tt |
-| pump | 384 s (257 ss, 499 ff) | 3 corners |
-| pfd, div | under 400 s each | 3 corners, div 3 more under its fault |
-| model | 700 s (685 ss, 865 ff), and about 80 s of co-simulation | 3 corners, and 3 more under the pump fault |
-| loop | 1269 s (1393 ss, 1348 ff), with the presets beside the settling run | 3 corners |
-| logic | 80 s | once, and once more under its fault |
+| qvco_tune | about 380 s (previous run) | 3 corners |
+| qvco_quad | 43 to 50 s a sample (32 to 46 at ss and ff) | 3 corners x 8 samples |
+| qvco_modes | 155 to 180 s a sample (157 to 205 at ss and ff) | 3 corners x 8 samples |
+| qvco_pn | 307 s | tt |
+| pump | 403 s | 3 corners |
+| pfd, div | under 400 s each (previous run) | 3 corners, div 3 more under its fault |
+| model | 792 s (776 ss, 868 ff) in up to four runs side by side, and about 80 s of co-simulation | 3 corners, and 3 more under the pump fault |
+| loop | 1537 s (1649 ss, 1490 ff): 436 s of measurements, then the settling run beside the presets and the transistor run | 3 corners |
+| logic | 80 s (previous run) | once, and once more under its fault |
 
-The whole run took 4.9 minutes of pytest, 41.5 minutes for the rows and 25.8 minutes for the
-three faults, 72 minutes in all, over the 30 minutes that CI aims at; the pump fault repeats the model bench at every corner. The loop bench is the longest single run, 22 minutes from
-start to end; the specification's rows are queued in their order, so the loop starts last.
+The whole run took 54 minutes: 42.1 minutes for the rows, with pytest's 5.8 minutes beside them,
+and 11.7 minutes for the three faults. That is over the 45 minutes asked and the 30 that CI
+aims at. The rows queue in the specification's order, so the loop bench starts 18 minutes in; it
+is the longest single run, about 24 minutes at ss. The run before this revision took 72 minutes;
+the model bench's runs side by side, coarser steps in qvco_modes and qvco_quad (halving them
+moved nothing that a row reads) and pytest beside the sign-off made the difference.
 
 ## Repository
 
