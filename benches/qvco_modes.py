@@ -27,7 +27,8 @@ KICK_S = 50e-12
 PULSE_S = 5e-12
 STOP_S = 25e-9
 WINDOW_S = 3e-9
-# 31 steps a cycle: 6 ps read the same final lag to 0.01 deg and start-up to 0.3 ns (tt, ss)
+# 31 steps a cycle: 6 ps read the same final lag to 0.01 deg and start-up to 0.3 ns (one start
+# at tt and one at ss, hand runs, schematic)
 STEP_S = 10e-12
 FIRST_STEP_S = 1e-13
 TOLERANCE_DEG = 10.0

@@ -62,7 +62,7 @@ CW2 VCTRL 0 40f
 + v(xvco.gqp) v(xvco.gqn) v(xvco.sip) v(xvco.sin) v(xvco.sqp) v(xvco.sqn)
 
 .control
-* 20 ns at 100 steps a cycle of 3.5 GHz, kept from 12 ns; 200 steps a cycle read the same
+* 20 ns at 100 steps a cycle of 3.5 GHz, kept from 12 ns; 200 steps a cycle read the same (schematic)
 * quad_err_deg, coupling_margin and phi to the printed digit at tt, ss and ff (one sample each)
 echo "qvco_quad: band 011 at the window centre"
 tran 2.86p 20n 12n 2.86p

@@ -27,7 +27,7 @@ the filter resistor's units.
 ## Results
 
 Figures from a whole run of `.ci/run` (`signoff run signoff/rhizo_quad.toml`, 8 cores) on a clean
-clone of this revision's circuits and benches, before the last changes to the pending list and the
+clone of b17d139, this revision's circuits and benches, before the last changes to the pending list and the
 documents.
 
 | Row | Limit | tt | ss | ff | Source, bench |
@@ -93,7 +93,7 @@ at the corner (the lock band's curve, the VCTRL step's share and pole, the VCTRL
 divider delay), started 0.2 ns late, stepped 0.5 ns one R C1 later and run four R C1 past the
 step. Halving its largest time step (500 to 250 ps) at tt moved wander_ps from 0.013 to 0.011 ps
 and freq_err_ppm from 0.062 to 0.010 ppm (runs made while designing on the same cells at that
-time), so both figures are settled far inside their limits. The transistor run starts from the
+time; not repeated since the twin-run step changed the integrator's share and pole), so both figures were then settled far inside their limits. The transistor run starts from the
 operating point with the tanks and dividers preset and the divided clock 100 ps later than the
 settling run's locked offset, and runs ten reference cycles.
 
@@ -146,7 +146,7 @@ builds is met at tt, ss and ff on the schematic or the model. Nothing is drawn y
 layout and its extraction, the logic's OpenROAD flow and the layout fault are not built, so
 their rows stand in `signoff/pending`. So do the plan's targets that are not met yet: Kvco at the
 lock point is flatter than before but not within 167 to 295 MHz/V at every corner and lock point
-(it falls to 60 to 80 MHz/V in the window's lowest quarter), each varactor slice's Q is about 20 at tt,
+(44 to 80 MHz/V at VMID - 0.3 V, model bench), each varactor slice's Q is about 20 at tt,
 VB_VAR has no temperature slope and cannot reach its target at 1.71 V (a two-stage VB_VAR
 amplifier with a sloped target was built and withdrawn, doc/failures.md), the jitter estimate
 leaves out VB_VAR's own noise, and each buffer takes 1.2 mA. `doc/design_review.rst` keeps every review finding and what covers
@@ -155,7 +155,7 @@ corner crossings (slow and cold, fast and hot at 1.71 V, passives against transi
 row of the specification was missed.
 
 `make lock`, the whole loop on transistors at typical, ran to its end on the cells of the
-revision before the window monitor's and VB_VAR's (the revised pump, filter and oscillator):
+revision e1c3f95, which differ from this revision's only in rq_vmon:
 band 2 preset at 0.882 V from its own pre-runs (282 MHz/V), the reference 0.5 ns late from 0.3 us,
 and 1 us after that step. Over its last 20 cycles it gave 7.76 ps of wander, 74 ppm of frequency
 error and 25.1 mW (5636 s of ngspice CPU); doc/plots/lock_tt.png is its phase error and VCTRL. The

@@ -37,6 +37,10 @@ Each entry is a failure met while designing, with its symptom, cause and fix.
   kicked VB_VAR up to 2.4 V. Cause: VMID plus an nfet_01v8 threshold with body effect is 1.76 V,
   40 mV below VDD, so the output PMOS ran in triode and the compensation failed. Fix: a one-stage
   amplifier whose mirror drives VB_VAR; the replica's source stays within 15 mV of VMID.
+The next five came with a two-stage VB_VAR amplifier for the temperature slope (S2), which was
+withdrawn after the last of them; rq_bias keeps its one-stage amplifier, so their fixes are not
+in this revision.
+
 - **The replica's source sat 18 to 20 mV below VMID even at tt and ff.** Cause: with VB_VAR 40 to
   90 mV below VDD the one-stage amplifier's output PMOS ran in triode at a gain near 1. Fix: a
   gain stage driving a PMOS output whose gate swings near VSS; VB_VAR reaches within 6 mV of VDD.
