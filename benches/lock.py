@@ -197,33 +197,52 @@ def initial_conditions(op, corner, vctrl, amplitude):
 
 
 def pre_run(corner, body, band, vctrl, folder, tag):
-    """Pump off, tanks and VCTRL preset: frequency, amplitude and divider phase."""
+    """Pump off, tanks and VCTRL preset: frequency, amplitude, divider phase and the VCTRL that
+    the reading window saw. The tanks' start moves the varactor channels' charge onto VCTRL, so
+    the window reads about 15 mV above the preset at tt, falling back over some 150 ns (a rerun
+    of a pre-run deck for 0.6 us with VCTRL saved, schematic); the frequency belongs to the read
+    VCTRL, not to the preset."""
     op = operating_point(corner, body, band, 0, folder)
     ic_lines, coil_current = initial_conditions(op, corner, vctrl, TANK_AMPLITUDE)
     step = corner.tvco / STEPS_PER_CYCLE
     reference = reference_source(corner, corner.tref / 4, PRE_RUN)
-    analysis = (f"save v(xpll.ip) v(xpll.in) v(divck) v(ref) v(xpll.refi)\n"
+    vectors = "v(xpll.ip) v(xpll.in) v(divck) v(ref) v(xpll.refi) v(xpll.vctrl)"
+    analysis = (f"save {vectors}\n"
                 f"tran {step:.4e} {PRE_RUN:.4e} 0 {step:.4e} uic\n"
-                f"wrdata pre_{tag}.dat v(xpll.ip) v(xpll.in) v(divck) v(ref) v(xpll.refi)")
+                f"wrdata pre_{tag}.dat {vectors}")
     seconds = run(deck(corner, body, band, 0, reference, analysis, ic_lines, coil_current),
                   f"pre_{tag}", folder)
-    data = waveform.read_wrdata(folder / f"pre_{tag}.dat", ["ip", "in", "divck", "ref", "refi"])
+    data = waveform.read_wrdata(folder / f"pre_{tag}.dat", ["ip", "in", "divck", "ref", "refi", "vctrl"])
     t = data["ip"][0]
     tank = data["ip"][1] - data["in"][1]
     keep = t >= PRE_SKIP
     frequency = waveform.frequency(t[keep], tank[keep], 0.0)
+    read = float(np.mean(data["vctrl"][1][keep]))
     amplitude = 0.25 * (tank[keep].max() - tank[keep].min())
     div_edges = waveform.crossings(t, data["divck"][1], corner.vdd / 2, "rise")
     ref_edges = waveform.crossings(t, data["ref"][1], corner.vdd / 2, "rise")
     refi_edges = waveform.crossings(t, data["refi"][1], corner.vdd / 2, "rise")
     buffer_delay = float(np.median(waveform.edge_offsets(ref_edges, refi_edges)))
-    print(f"lock: pre-run {tag}: band {band}, VCTRL {vctrl:.4f} V, f {frequency / 1e9:.5f} GHz,"
-          f" tank {amplitude:.3f} V a side, {seconds:.0f} s", flush=True)
-    return frequency, amplitude, div_edges[div_edges >= PRE_SKIP], buffer_delay, seconds
+    print(f"lock: pre-run {tag}: band {band}, VCTRL preset {vctrl:.4f} V, read {read:.4f} V, "
+          f"f {frequency / 1e9:.5f} GHz, tank {amplitude:.3f} V a side, {seconds:.0f} s", flush=True)
+    return frequency, amplitude, div_edges[div_edges >= PRE_SKIP], buffer_delay, seconds, read
+
+
+def preset_for(points, target, low, high):
+    """The VCTRL at which the line through the two points nearest the target in frequency gives
+    the target, held in [low, high]; points are (VCTRL read, frequency) pairs."""
+    if len(points) < 2:
+        raise ValueError("a preset needs two pre-runs")
+    (v0, f0), (v1, f1) = sorted(points, key=lambda point: abs(point[1] - target))[:2]
+    if v1 == v0 or (f1 - f0) / (v1 - v0) <= 0:
+        raise ValueError(f"pre-runs at {v0:.4f} and {v1:.4f} V give no positive gain")
+    slope = (f1 - f0) / (v1 - v0)
+    return min(max(v0 + (target - f0) / slope, low), high), slope
 
 
 def tune(corner, body, folder):
-    """Pick the band and VCTRL that put the oscillator on 32 fref."""
+    """Pick the band and the VCTRL preset that put the oscillator on 32 fref, from the
+    frequencies against the VCTRL that each pre-run's window read."""
     vmid = operating_point(corner, body, 3, 0, folder)["xpll.vmid"]
     low, high = WINDOW_LOW, corner.vdd - WINDOW_HEADROOM
     band, cpu, tried = 3, 0.0, {}
@@ -238,30 +257,32 @@ def tune(corner, body, folder):
         band += move
     upper = pre_run(corner, body, band, vmid + 0.1, folder, f"band{band}_up")
     cpu += upper[4]
-    kvco = (upper[0] - tried[band][0]) / 0.1
-    if kvco <= 0:
-        raise SystemExit(f"lock: oscillator gain {kvco / 1e6:.1f} MHz/V is not positive")
-    points = [(vmid, tried[band][0]), (vmid + 0.1, upper[0])]
-    vctrl = min(max(vmid + (corner.target - tried[band][0]) / kvco, low), high)
+    points = [(tried[band][5], tried[band][0]), (upper[5], upper[0])]
+    try:
+        vctrl, kvco = preset_for(points, corner.target, low, high)
+    except ValueError as error:
+        raise SystemExit(f"lock: {error}") from None
     final = pre_run(corner, body, band, vctrl, folder, f"band{band}_set")
     cpu += final[4]
+    points.append((final[5], final[0]))
 
-    # refine once by the secant through the nearest earlier point
-    if abs(final[0] / corner.target - 1) > SET_TOLERANCE:
-        (v0, f0), = sorted(points, key=lambda p: abs(p[1] - corner.target))[:1]
-        if final[0] != f0:
-            slope = (final[0] - f0) / (vctrl - v0)
-            if slope > 0:
-                vctrl = min(max(vctrl + (corner.target - final[0]) / slope, low), high)
-                final = pre_run(corner, body, band, vctrl, folder, f"band{band}_refine")
-                cpu += final[4]
+    # refine once on the line through the set point and its nearest neighbour, if the set
+    # point's line puts the target further from the preset than the tolerance
+    try:
+        refined, slope = preset_for(points, corner.target, low, high)
+    except ValueError as error:
+        raise SystemExit(f"lock: {error}") from None
+    if abs(refined - vctrl) * slope > SET_TOLERANCE * corner.target:
+        vctrl = refined
+        final = pre_run(corner, body, band, vctrl, folder, f"band{band}_refine")
+        cpu += final[4]
     print(f"lock: band {band}, Kvco {kvco / 1e6:.1f} MHz/V, VCTRL preset {vctrl:.4f} V", flush=True)
     return band, vctrl, kvco, final, cpu
 
 
 def main_run(corner, body, band, vctrl, final, folder):
     op = operating_point(corner, body, band, 1, folder)
-    _, amplitude, div_edges, buffer_delay, _ = final
+    _, amplitude, div_edges, buffer_delay, _, _ = final
     if len(div_edges) < 2:
         raise SystemExit("lock: the divider gave fewer than two edges in the pre-run")
     ic_lines, coil_current = initial_conditions(op, corner, vctrl, amplitude)
@@ -305,7 +326,7 @@ def start_frequency(folder, band):
     for tag in (f"band{band}_refine", f"band{band}_set"):
         path = folder / f"pre_{tag}.dat"
         if path.is_file():
-            data = waveform.read_wrdata(path, ["ip", "in", "divck", "ref", "refi"])
+            data = waveform.read_wrdata(path, ["ip", "in", "divck", "ref", "refi", "vctrl"])
             t = data["ip"][0]
             keep = t >= PRE_SKIP
             return waveform.frequency(t[keep], data["ip"][1][keep] - data["in"][1][keep], 0.0)
@@ -359,6 +380,7 @@ def main():
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/lock"))
     parser.add_argument("--model", help="the loop model's parameters (JSON) to run from the same start")
     parser.add_argument("--band", type=int, help="with --model: the band of a run already made, which is read, not run")
+    parser.add_argument("--presets", action="store_true", help="the pre-runs and the preset alone, no main run")
     arguments = parser.parse_args()
     if arguments.band is not None:
         if not arguments.model:
@@ -378,6 +400,9 @@ def main():
           f" {corner.fref / 1e6:g} MHz, behaviour for {sorted(stand_ins) or 'no cell'}", flush=True)
     body = netlist(corner, stand_ins)
     band, vctrl, kvco, final, cpu = tune(corner, body, folder)
+    if arguments.presets:
+        print(f"lock: presets alone, ngspice CPU {cpu:.0f} s", flush=True)
+        return
     cpu += main_run(corner, body, band, vctrl, final, folder)
     result, power, before, vctrl_end = figures(corner, folder)
     print(f"band = {band}")

@@ -109,15 +109,17 @@ def test_longest_high_run_counts_consecutive_samples():
         acquire.longest_high_run(t, level, np.array([150e-9]), 0.9)
 
 
-def fake_oscillator(monkeypatch, centre, step, gain, bend=0.0):
-    """Stand-in pre-runs: f = centre (1 - step (band - 3)) + gain (v - vmid) + bend (v - vmid)^2."""
+def fake_oscillator(monkeypatch, centre, step, gain, bend=0.0, shift=0.0):
+    """Stand-in pre-runs whose window reads VCTRL shift above the preset v:
+    f = centre (1 - step (band - 3)) + gain (r - vmid) + bend (r - vmid)^2 with r = v + shift."""
     calls = []
 
     def pre_run(corner, body, band, vctrl, folder, tag):
-        offset = vctrl - 0.95
+        read = vctrl + shift
+        offset = read - 0.95
         calls.append((band, vctrl))
         frequency = centre * (1 - step * (band - 3)) + gain * offset + bend * offset**2
-        return frequency, 0.5, np.array([1e-8, 2e-8]), 50e-12, 1.0
+        return frequency, 0.5, np.array([1e-8, 2e-8]), 50e-12, 1.0, read
 
     monkeypatch.setattr(lock, "pre_run", pre_run)
     monkeypatch.setattr(lock, "operating_point", lambda *args: {"xpll.vmid": 0.95})
@@ -149,6 +151,16 @@ def test_tune_refines_a_bent_curve(corner, monkeypatch):
     assert band == 3
     assert len(calls) == 4
     assert abs(final[0] / 3.2e9 - 1) < 300e-6
+
+
+def test_tune_presets_on_the_read_vctrl(corner, monkeypatch):
+    print("checking a preset when the window reads 15 mV above it")
+    fake_oscillator(monkeypatch, 3.2e9 * 0.985, 0.03, 250e6, shift=0.015)
+    band, vctrl, kvco, _, _ = lock.tune(corner, "", None)
+    assert band == 3
+    assert kvco == pytest.approx(250e6, rel=1e-6)
+    # the oscillator settles near its preset, where the read curve must give the target
+    assert 3.2e9 * 0.985 + 250e6 * (vctrl - 0.95) == pytest.approx(3.2e9, rel=1e-6)
 
 
 def test_tune_rejects_a_falling_gain(corner, monkeypatch):

@@ -10,6 +10,15 @@ Each entry is a failure met while designing, with its symptom, cause and fix.
   from 0 V to the high level through the first half period and gave the PFD an extra edge.
   Fix: the first edge is the earliest one at least two edge times after t = 0, and the source
   starts low (tests/test_loop_bench.py covers it).
+- **make lock started about 1100 ppm slow.** Symptom: the whole transistor loop at tt pulled
+  VCTRL from its 0.8823 V preset to 0.8975 V before the reference step, with 142 ps of phase
+  error there, and after the step it stayed 20 % of the step away from the loop model. Cause:
+  each 40 ns pre-run floats VCTRL on the filter, and the tanks' start moves the varactor
+  channels' charge onto it: a rerun of the last pre-run's deck for 0.6 us with VCTRL saved read
+  0.8974 V over the 15 to 40 ns window, relaxing to 0.8836 V by 200 ns (10 ps steps, schematic),
+  so each pre-run's frequency belonged to a VCTRL 15 mV above the one it was filed under. Fix:
+  the pre-runs save VCTRL and the preset is taken on the VCTRL that each window read
+  (benches/lock.py, tests/test_lock_presets.py). Not yet rerun as a whole.
 
 ## Divider
 
