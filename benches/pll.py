@@ -3,7 +3,8 @@
 # One script for two command benches. `model` measures the blocks at the corner
 # (model/characterise.py), writes the loop's parameters, runs the model and prints its
 # figures; `loop` measures what the settling run's fit needs, runs the two-run form
-# (model/settling.py) and compares the model with the settling run.
+# (model/settling.py) and compares the model with the settling run. By hand and never in CI,
+# `loop --halved PARAMS_JSON` runs the settling run at its largest time step and at half of it.
 
 import argparse
 import shutil
@@ -26,6 +27,8 @@ SWING_V = 0.3
 AGREE_STEP_S = 0.5e-9
 BEFORE_CYCLES = 20
 MODEL_BEFORE_CYCLES = 50
+NOISE_OFFSET_HZ = 1e6
+HALVED_FIGURES = ("wander_ps", "freq_err_ppm", "locked_offset_ps")
 
 
 def say(text):
@@ -83,6 +86,18 @@ def print_measured(params, figures):
     print(f"halved_step_ppm = {figures['halved_step_ppm']:.1f}")
 
 
+def print_vb_var(params, figures):
+    """rq_bias's noise on VB_VAR and the slices' gates at 1 MHz, and the phase noise it gives."""
+    print(f"vb_var_node_nv = {figures['vb_var_node_nv']:.2f}")
+    print(f"vb_var_gate_nv = {figures['vb_var_gate_nv']:.2f}")
+    print(f"vb_var_flicker_share = {figures['vb_var_flicker_share']:.3f}")
+    print(f"vb_var_gain_mhz_v = {figures['vb_var_gain'] / 1e6:.2f}")
+    print(f"pn_vb_var_dbc = {10 * math.log10(float(noise.vb_var_free(params, [NOISE_OFFSET_HZ])[0])):.2f}")
+    say("vb_var_*_nv: rq_bias's devices alone, nV/rtHz at 1 MHz on VB_VAR and on the slices' mean gate "
+        "(.noise at the lock point's bias, oscillator at rest); vb_var_gain_mhz_v: from the mean gate against VCTRL "
+        "to frequency, twin runs with VB_VAR loaded; pn_vb_var_dbc: free-running, an estimate")
+
+
 def lock_time(params, folder):
     """lock_us from the logic's co-simulation with the model."""
     return cosim.cold_start_lock_us(params, str(folder))
@@ -128,6 +143,7 @@ def model_mode(folder):
     print_measured(params, figures)
     for name, value in params.oscillator_sources.items():
         print(f"pn_{name}_dbc = {value:.2f}")
+    print_vb_var(params, figures)
 
     # cold start with the logic
     print(f"lock_us = {lock_time(params, folder):.3f}")
@@ -172,7 +188,10 @@ def loop_mode(folder):
     presets = Path(folder) / "transistor"
     presets.mkdir(exist_ok=True)
     shutil.copy(Path(folder) / ".spiceinit", presets / ".spiceinit")
-    with futures.ThreadPoolExecutor(max_workers=2) as pool:
+    # The presets run in a process of their own: threads share one count of child CPU, and the
+    # settling run's CPU figure took in the presets' ngspice runs that ended during it.
+    sys.stdout.flush()
+    with futures.ProcessPoolExecutor(max_workers=1) as pool:
         preset_job = pool.submit(settling.transistor_preset, corner.name, band, vctrl, str(presets), params)
         settled = settling.settling_run(corner.name, params, str(folder))
         preset = preset_job.result()
@@ -199,13 +218,73 @@ def loop_mode(folder):
     return 0
 
 
+def halving_change(normal, halved):
+    """The settling figures at the normal largest time step and at half of it, and the change."""
+    for name, run in (("normal", normal), ("halved", halved)):
+        missing = [key for key in HALVED_FIGURES + ("max_step_s", "cpu_s") if key not in run]
+        if missing:
+            raise ValueError(f"{name} run: no {', '.join(missing)}")
+        for key in HALVED_FIGURES + ("max_step_s", "cpu_s"):
+            if not (isinstance(run[key], (int, float)) and math.isfinite(run[key])):
+                raise ValueError(f"{name} run: {key} is {run[key]!r}")
+    if not math.isclose(halved["max_step_s"], normal["max_step_s"] / 2, rel_tol=1e-9):
+        raise ValueError(f"largest time steps {normal['max_step_s'] * 1e12:g} and {halved['max_step_s'] * 1e12:g} ps:"
+                         f" the second is not half the first")
+    figures = {}
+    for key in HALVED_FIGURES:
+        figures[f"{key}_normal"] = normal[key]
+        figures[f"{key}_halved"] = halved[key]
+        figures[f"{key}_change"] = halved[key] - normal[key]
+    figures["cpu_s_normal"] = normal["cpu_s"]
+    figures["cpu_s_halved"] = halved["cpu_s"]
+    return figures
+
+
+def halved_mode(folder, params_path):
+    """The settling run at its normal largest time step and at half of it, side by side, from one
+    parameters file: a convergence check run by hand, never by CI."""
+    from model import settling
+    params = Params.from_json(params_path)
+    corner = characterise.Corner()
+    if params.corner != corner.name:
+        raise ValueError(f"{params_path} was fitted at {params.corner}, the environment is set for {corner.name}")
+    say(f"settling run from {params_path} at time steps <= {settling.MAX_STEP * 1e12:g} and"
+        f" {settling.MAX_STEP / 2 * 1e12:g} ps, side by side")
+
+    # each run in a process of its own, which counts its own ngspice CPU
+    steps = {"normal": settling.MAX_STEP, "halved": settling.MAX_STEP / 2}
+    sys.stdout.flush()
+    with futures.ProcessPoolExecutor(max_workers=len(steps)) as pool:
+        jobs = {name: pool.submit(settling.settling_run, corner.name, params, str(Path(folder) / name), step,
+                                  f"settling, {name} step") for name, step in steps.items()}
+        results = {name: job.result() for name, job in jobs.items()}
+
+    # figures and their change
+    figures = halving_change(results["normal"], results["halved"])
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    say(f"every figure: {settling.SETTLING}, at corner {corner.name}; _normal at"
+        f" {steps['normal'] * 1e12:g} ps, _halved at {steps['halved'] * 1e12:g} ps, _change halved minus normal")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description="the loop model's and the loop's benches")
     parser.add_argument("mode", choices=("model", "loop"))
+    parser.add_argument("--halved", metavar="PARAMS_JSON",
+                        help="loop only, by hand: the settling run at the normal and at half the largest"
+                             " time step from this parameters file, instead of the bench")
     arguments = parser.parse_args()
+    if arguments.halved and arguments.mode != "loop":
+        parser.error("--halved belongs to the loop mode")
     corner = characterise.Corner()
     say(f"{arguments.mode} at corner {corner.name}, run folder {corner.folder}")
-    status = model_mode(corner.folder) if arguments.mode == "model" else loop_mode(corner.folder)
+    if arguments.halved:
+        status = halved_mode(corner.folder, arguments.halved)
+    elif arguments.mode == "model":
+        status = model_mode(corner.folder)
+    else:
+        status = loop_mode(corner.folder)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     say(f"CPU of child processes {usage.ru_utime + usage.ru_stime:.0f} s")
     return status

@@ -33,6 +33,7 @@ STEPS_PER_CYCLE = 50
 TOP_SHARE = 1.15
 TUNE_STOP_S = 10e-9
 TUNE_SETTLE_S = 6e-9
+TUNE_BANDS_A_RUN = 2
 CHECK_STOP_S = 6e-9
 CHECK_READ_S = 3e-9
 START_CAPACITANCE_F = 2.5e-12
@@ -55,6 +56,15 @@ HOLD_START_V = 0.3
 HOLD_STOP_S = 3e-6
 HOLD_LEVELS = (0.5, 0.05)
 NOISE_OFFSET_HZ = 1e6
+
+# rq_bias's noise on VB_VAR, four points a decade over the model's offsets and past them
+VB_VAR_NOISE_SPAN_HZ = (1e4, 1e8)
+VB_VAR_NOISE_POINTS = 4
+BIAS_INSTANCE = "xbias"
+VARACTOR_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+VB_VAR_LOAD_A = 10e-6
+VB_VAR_SHIFT_V = 5e-3
+NOISE_SUM_TOLERANCE = 0.01
 
 # monitor ramp and filter
 RAMP_S = 10e-6
@@ -158,12 +168,13 @@ def kit_cell_text(library, cell):
 
 class Runner:
     """ngspice in batch mode, one thread a run, in the run folder; counts each run's CPU seconds,
-    so that runs may go side by side from several threads."""
+    so that runs may go side by side from several threads, at most `limit` at once."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, limit=4):
         self.folder = Path(folder)
         self.cpu = 0.0
         self.lock = threading.Lock()
+        self.slots = threading.BoundedSemaphore(limit)
         init = self.folder / ".spiceinit"
         present = init.read_text() if init.is_file() else ""
         missing = [line for line in SPICE_INIT if line.split("=")[0] not in present]
@@ -178,7 +189,7 @@ class Runner:
         log_path = self.folder / f"{name}.log"
         out_path = self.folder / f"{name}.out"
         path.write_text(deck)
-        with open(out_path, "w") as out:
+        with self.slots, open(out_path, "w") as out:
             process = subprocess.Popen(["ngspice", "-b", "-o", log_path.name, path.name], cwd=self.folder,
                                        stdin=subprocess.DEVNULL, stdout=out, stderr=subprocess.STDOUT)
             # wait4 gives this child's own CPU, which os.times() mixes across threads
@@ -506,6 +517,74 @@ def parse_noise_density(log, name="onoise_spectrum"):
     return value
 
 
+def read_noise_table(path):
+    """{vector name: values} of a .noise run's densities that wrdata wrote with their names, the
+    frequency first."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"{path} is missing")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) < 3:
+        raise ValueError(f"{path}: fewer than two frequencies")
+    names = rows[0]
+    if names[0] != "frequency" or any(len(row) != len(names) for row in rows[1:]):
+        raise ValueError(f"{path}: not a table of densities by frequency")
+    try:
+        values = np.array(rows[1:], dtype=float)
+    except ValueError:
+        raise ValueError(f"{path}: a density is not a number") from None
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: a density is not finite")
+    return {name: values[:, index] for index, name in enumerate(names)}
+
+
+def instance_noise(columns, instance=BIAS_INSTANCE):
+    """Frequencies, and the output noise density (V^2/Hz) of the whole run, of one instance's
+    devices and of their flicker parts. An element's total is a name that is no other name with a
+    suffix (.id, .1overf, _thermal and so on), and the totals must add up to the whole."""
+    if "frequency" not in columns or "onoise_spectrum" not in columns:
+        raise ValueError("the noise table has no frequency or onoise_spectrum")
+    frequency, whole = columns["frequency"], columns["onoise_spectrum"]
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0 or np.any(whole <= 0):
+        raise ValueError("the noise table's frequencies do not rise or its output noise is not positive")
+    names = {name for name in columns if name.startswith("onoise") and name != "onoise_spectrum"}
+    parts = {name for name in names if name.rsplit(".", 1)[0] in names or name.rsplit("_", 1)[0] in names}
+    totals = names - parts
+    if not totals:
+        raise ValueError("the noise table holds no device's noise")
+    summed = sum(columns[name] for name in totals)
+    if np.any(np.abs(summed - whole) > NOISE_SUM_TOLERANCE * whole):
+        raise ValueError("the devices' noise does not add up to the output's")
+    marker = f".{instance}."
+    own = [name for name in totals if marker in name]
+    if not own:
+        raise ValueError(f"no device of {instance} in the noise table")
+    flicker = [name for name in parts if marker in name and name.endswith(("_1overf", ".1overf"))]
+    own_density = sum(columns[name] for name in own)
+    flicker_density = sum((columns[name] for name in flicker), np.zeros(len(frequency)))
+    return frequency, whole, own_density, flicker_density
+
+
+def gate_gain(reference, loaded, gates, settle=TUNE_SETTLE_S, stop=TUNE_STOP_S):
+    """Gain (Hz/V) from the slices' mean gate voltage, against their channels on VCTRL, to the
+    oscillator's frequency, from twin runs {net: (t, v)} that differ only in VB_VAR's load: the
+    change of frequency over the change of that mean, each over the same settled window, and the
+    mean's change (V)."""
+    frequencies, levels = [], []
+    for waves in (reference, loaded):
+        missing = [net for net in ["ip", "in", "vctrl"] + list(gates) if net not in waves]
+        if missing or not gates:
+            raise ValueError(f"the gain's runs lack {', '.join(missing) or 'gates'}")
+        t = waves["ip"][0]
+        frequencies.append(settled_frequency(t, waves["ip"][1] - waves["in"][1], settle, stop)[0])
+        inside = (t >= settle) & (t <= stop)
+        levels.append(np.mean([np.mean(waves[gate][1][inside] - waves["vctrl"][1][inside]) for gate in gates]))
+    shift = levels[1] - levels[0]
+    if abs(shift) < VB_VAR_SHIFT_V:
+        raise ValueError(f"the load moved the gates by {shift * 1e3:.2f} mV only")
+    return float((frequencies[1] - frequencies[0]) / shift), float(shift)
+
+
 def edge_jitter(input_density, slew, rise_time):
     """rms timing jitter (s) that a stage adds to an edge: its input-referred white noise
     (V^2/Hz) over its own noise bandwidth (a single pole of the stage's 10-90 % rise time),
@@ -690,10 +769,10 @@ def tune_deck(netlist, corner, vmid, indices=(0, 2, 4), codes=BANDS):
 STEP_PROBES = ["ip", "in", "vctrl", "imc", "div2", "divck", "xd2.qp", "xd2.qn", "xd16.c2", "xd16.c3", "xd16.c4"]
 
 
-def check_deck(netlist, corner, band, vctrl, extra, halving=True):
-    """The lock band at the extra (index, vctrl) window points; at the lock point a run at 50
-    steps a cycle, one at 100 (convergence) and one 10 K hotter (freq_tc), each CHECK_STOP_S long
-    and read over its last CHECK_READ_S."""
+def check_deck(netlist, corner, band, vctrl, extra, halving=True, points=True):
+    """The lock band at the extra (index, vctrl) window points; with points, at the lock point a
+    run at 50 steps a cycle, one at 100 (convergence) and one 10 K hotter (freq_tc), each
+    CHECK_STOP_S long and read over its last CHECK_READ_S."""
     step = time_step(corner)
     lines = [f"model bench: lock band {band} and lock point checks", netlist.preamble(OSCILLATOR_CELLS),
              oscillator_text(netlist, corner, band), f"VCTL CTL 0 {vctrl:.5f}", start_text(corner),
@@ -701,6 +780,8 @@ def check_deck(netlist, corner, band, vctrl, extra, halving=True):
     for index, point in extra:
         lines += [f"alter vctl dc = {point:.5f}", f"tran {step:.4e} {TUNE_STOP_S:.4e} 0 {step:.4e}",
                   f"wrdata tune_{band}_{index} v(ip) v(in) v(vctrl)", "destroy all"]
+    if not points:
+        return "\n".join(lines + [".endc", ".end"]) + "\n"
     lines += [f"alter vctl dc = {vctrl:.5f}",
               f"tran {step:.4e} {CHECK_STOP_S:.4e} 0 {step:.4e}", "wrdata point_full v(ip) v(in) v(vctrl)",
               "destroy all"]
@@ -865,6 +946,46 @@ def noise_deck(netlist, corner, vctrl):
     return "\n".join(lines) + "\n"
 
 
+def vb_var_noise_deck(netlist, corner, band, vctrl, gates):
+    """rq_bias's noise on VB_VAR and on the mean of the varactor slices' gates (those on VBV2
+    through rq_qvco's ladder), every block as in the oscillator runs and biased at the lock point,
+    the oscillator not started: the gates' resistors and capacitors set the path at these offsets."""
+    low, high = VB_VAR_NOISE_SPAN_HZ
+    sweep = f"VCTL dec {VB_VAR_NOISE_POINTS} {low:g} {high:g} 1"
+    lines = [f"model bench: rq_bias noise on VB_VAR in band {band}", netlist.preamble(OSCILLATOR_CELLS),
+             oscillator_text(netlist, corner, band), f"VCTL CTL 0 dc {vctrl:.5f} ac 1",
+             "* mean of the slices' gates, sensed without noise or load"]
+    previous = "0"
+    for number, gate in enumerate(gates, 1):
+        node = "GATES" if number == len(gates) else f"GATESUM{number}"
+        lines.append(f"EGATE{number} {node} {previous} {gate} 0 {1 / len(gates):.8g}")
+        previous = node
+    lines += [".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames", "option klu=0", "op",
+              "let node_dc = v(vb_var)", "echo \"vb_var_dc = $&node_dc\""]
+    for number, gate in enumerate(gates, 1):
+        lines += [f"let gate_dc = v({gate})", f"echo \"gate_dc_{number} = $&gate_dc\""]
+    lines += ["destroy all",
+              f"noise v(VB_VAR) {sweep}", "setplot noise1", "wrdata vb_var_noise_node.txt all", "destroy all",
+              f"noise v(GATES) {sweep}", "setplot noise1", "wrdata vb_var_noise_gates.txt all",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def vb_var_gain_deck(netlist, corner, band, vctrl, gates, loaded):
+    """The oscillator at the lock point from its start, as in the tuning runs, with VB_VAR_LOAD_A
+    drawn from VB_VAR or not: the twin runs of the gates' gain, records vb_var_gain and
+    vb_var_gain_reference."""
+    step = time_step(corner)
+    name = "vb_var_gain" if loaded else "vb_var_gain_reference"
+    probes = " ".join(f"v({net})" for net in ["ip", "in", "vctrl", "vb_var"] + list(gates))
+    lines = [f"model bench: VB_VAR's gain in band {band}", netlist.preamble(OSCILLATOR_CELLS),
+             oscillator_text(netlist, corner, band), f"VCTL CTL 0 {vctrl:.5f}", start_text(corner),
+             f"IVB VB_VAR VSS DC {VB_VAR_LOAD_A if loaded else 0.0:g}",
+             ".control", "set wr_singlescale", "option klu",
+             f"tran {step:.4e} {TUNE_STOP_S:.4e} 0 {step:.4e}", f"wrdata {name} {probes}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 # ---- runs and their figures
 
 def read_quiet(folder, log, corner):
@@ -988,6 +1109,53 @@ def read_noise(log):
     return pump, gates
 
 
+def varactor_gates(netlist):
+    """The varactor slices' gates as the oscillator runs name them (rq_qvco as XVCO): every kit
+    transistor with drain and source on VCTRL, of any threshold."""
+    if "rq_qvco" not in netlist.ports:
+        raise RuntimeError("rq_qvco is not in the netlist")
+    library = qvco_noise.subcircuits(netlist.text)
+    ports = [port.lower() for port in netlist.ports["rq_qvco"]]
+    devices = qvco_noise.flatten(library, "rq_qvco", ports, "xvco")
+    gates = sorted({nets[1] for _, model, nets, _ in devices
+                    if model.startswith(VARACTOR_MODELS) and nets[0] == nets[2] == "vctrl"})
+    if not gates:
+        raise RuntimeError("rq_qvco has no varactor gate")
+    return gates
+
+
+def vb_var_noise(netlist, corner, runner, band, vctrl):
+    """rq_bias's noise density (V^2/Hz) on VB_VAR and on the slices' mean gate, and its flicker
+    share there, at the offsets of one .noise run; and the gain from that mean gate to frequency,
+    from twin runs with VB_VAR loaded and not."""
+    gates = varactor_gates(netlist)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        twins = [pool.submit(runner.run, f"vb_var_gain{'' if loaded else '_reference'}",
+                             vb_var_gain_deck(netlist, corner, band, vctrl, gates, loaded)) for loaded in (True, False)]
+        log = runner.run("vb_var_noise", vb_var_noise_deck(netlist, corner, band, vctrl, gates))
+        for twin in twins:
+            twin.result()
+    probes = ["ip", "in", "vctrl", "vb_var"] + gates
+    loaded, reference = (waveform.read_wrdata(str(corner.folder / name), probes)
+                         for name in ("vb_var_gain", "vb_var_gain_reference"))
+    gain, shift = gate_gain(reference, loaded, gates)
+    inside = reference["vb_var"][0] >= TUNE_SETTLE_S
+    node_shift = float(np.mean(loaded["vb_var"][1][inside]) - np.mean(reference["vb_var"][1][inside]))
+
+    # the xhigh_po ladder has a false operating point far outside the rails
+    levels = [printed(log, "vb_var_dc")] + [printed(log, f"gate_dc_{n}") for n in range(1, len(gates) + 1)]
+    if not all(0 < level <= corner.vdd + 0.1 for level in levels):
+        raise RuntimeError(f"VB_VAR and the slices' gates at {min(levels):.3f} to {max(levels):.3f} V: "
+                           f"not the real operating point")
+
+    offsets, _, node, _ = instance_noise(read_noise_table(corner.folder / "vb_var_noise_node.txt"))
+    gate_offsets, whole, gate, flicker = instance_noise(read_noise_table(corner.folder / "vb_var_noise_gates.txt"))
+    if len(offsets) != len(gate_offsets) or np.any(np.abs(offsets / gate_offsets - 1) > 1e-6):
+        raise RuntimeError("the two noise runs' frequencies differ")
+    return {"offsets": offsets, "node": node, "gates": gate, "flicker": flicker / gate, "whole": whole,
+            "count": len(gates), "gain": gain, "shift": shift, "node_shift": node_shift}
+
+
 def oscillator_noise(netlist, corner, runner, band, vctrl, gain):
     """The QVCO's phase noise by source at 1 MHz, from the impulse sensitivity and .noise."""
     text = oscillator_text(netlist, corner, band) + f"VCTL CTL 0 {vctrl:.5f}\n"
@@ -1057,13 +1225,13 @@ def measure(mode, corner=None):
         f"monitor window {window_low:.4f} to {window_high:.4f} V, hysteresis {hysteresis * 1e3:.1f} mV")
 
     # tuning curves: three points a band and the lock band two more, or (for the loop) VMID alone
-    # and the lock band's five; the bands in two runs side by side
+    # and the lock band's five; the bands in four runs side by side
     every = mode == "model"
     tried = (0, 2, 4) if every else (2,)
-    halves = (tuple(BANDS)[:len(BANDS) // 2], tuple(BANDS)[len(BANDS) // 2:])
-    with ThreadPoolExecutor(max_workers=len(halves)) as pool:
+    parts = [tuple(BANDS)[start:start + TUNE_BANDS_A_RUN] for start in range(0, len(BANDS), TUNE_BANDS_A_RUN)]
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
         runs = [pool.submit(runner.run, f"tune_part{part}", tune_deck(netlist, corner, vmid, tried, codes)[0])
-                for part, codes in enumerate(halves, 1)]
+                for part, codes in enumerate(parts, 1)]
         for run in runs:
             run.result()
     indices = {code: list(tried) for code in BANDS}
@@ -1077,7 +1245,11 @@ def measure(mode, corner=None):
     say(f"lock point from {len(tried)} point(s) a band: band {band} at {vctrl:.4f} V")
     five = window_points(corner, vmid, 5)
     extra = [(index, five[index]) for index in range(5) if index not in tried]
-    runner.run("checks", check_deck(netlist, corner, band, vctrl, extra, halving=every))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(runner.run, "checks", check_deck(netlist, corner, band, vctrl, extra, points=False)),
+                pool.submit(runner.run, "points", check_deck(netlist, corner, band, vctrl, [], halving=every))]
+        for run in runs:
+            run.result()
     indices[band] = [0, 1, 2, 3, 4]
     if not every:
         indices = {band: indices[band]}
@@ -1089,6 +1261,10 @@ def measure(mode, corner=None):
     say(f"lock point: band {band} at {vctrl:.4f} V; the tuning runs settled to {drift * 1e6:.0f} ppm "
         f"between the halves of their reading windows")
 
+    def bias_noise_after_step():
+        step_job.result()
+        return vb_var_noise(netlist, corner, runner, band, vctrl)
+
     # the step and then the pump on one side; for the model, the noise runs beside them, since
     # they need the step's gain only at their end
     with ThreadPoolExecutor(max_workers=4) as pool:
@@ -1097,10 +1273,13 @@ def measure(mode, corner=None):
             edge_job = pool.submit(runner.run, "edge_noise", noise_deck(netlist, corner, vctrl))
             oscillator_job = pool.submit(oscillator_noise, netlist, corner, runner, band, vctrl,
                                          lambda: step_job.result()[0]["gain"])
+            # rq_bias's runs wait for the step and pump runs, so that they take no core from the free run
+            vb_var_job = pool.submit(bias_noise_after_step)
         step, pump, hold_tau, after = step_job.result()
         if every:
             edge_log = edge_job.result()
             qvco, frequency = oscillator_job.result()
+            bias = vb_var_job.result()
     full, hot = (point_frequency(folder, name) for name in ("point_full", "point_hot"))
     freq_tc = (hot / full - 1) / TEMPERATURE_STEP_K
     say(f"at the lock point {full / 1e9:.5f} GHz, 10 K hotter {hot / 1e9:.5f} GHz")
@@ -1132,6 +1311,22 @@ def measure(mode, corner=None):
             f"(inv_2) and {jitters['g2'] * 1e15:.1f} fs (inv_4): buffer floor {buffer_dbc:.1f} dBc/Hz, PFD "
             f"floor {divider_pfd_dbc:.1f} dBc/Hz")
         sources.update(qvco)
+
+        # rq_bias's noise on the slices' mean gate, through the gain that a load on VB_VAR measured
+        at = int(np.argmin(np.abs(bias["offsets"] - NOISE_OFFSET_HZ)))
+        figures.update({"vb_var_node_nv": math.sqrt(bias["node"][at]) * 1e9,
+                        "vb_var_gate_nv": math.sqrt(bias["gates"][at]) * 1e9,
+                        "vb_var_flicker_share": float(bias["flicker"][at]), "vb_var_gain": bias["gain"]})
+        say(f"rq_bias's noise at {bias['offsets'][at] / 1e6:g} MHz: {figures['vb_var_node_nv']:.2f} nV/rtHz on "
+            f"VB_VAR, {figures['vb_var_gate_nv']:.2f} nV/rtHz on the mean of {bias['count']} slice gates, "
+            f"{100 * figures['vb_var_flicker_share']:.0f} % of it flicker; rq_bias gives "
+            f"{100 * bias['gates'][at] / bias['whole'][at]:.0f} % of all the noise there")
+        say(f"{VB_VAR_LOAD_A * 1e6:g} uA from VB_VAR moved it {bias['node_shift'] * 1e3:+.1f} mV and the mean gate "
+            f"against VCTRL {bias['shift'] * 1e3:+.1f} mV: {bias['gain'] / 1e6:+.1f} MHz/V from the mean gate, "
+            f"against {-step['gain'] / 1e6:+.1f} MHz/V if the step's gain were shared equally by every gate")
+        sources["vb_var"] = {"offsets_hz": [float(value) for value in bias["offsets"]],
+                             "density_v2_hz": [float(value) for value in bias["gates"]],
+                             "gain_hz_v": bias["gain"]}
         sources.update({"pump_a2_hz": pump_density, "divider_pfd_dbc": divider_pfd_dbc,
                         "reference": {"crystal": [[float(k), v] for k, v in REFERENCE_DBC.items()],
                                       "buffer_dbc": buffer_dbc}})

@@ -29,6 +29,32 @@ def oscillator_source(params, kvco, f, name):
     return free * np.abs(loop.error_transfer(params, kvco, f)) ** 2
 
 
+def vb_var_density(params, f):
+    """rq_bias's noise density on the gates (V^2/Hz), log-log between the measured offsets and
+    along the end segments' slopes outside them (the model bench measures past the jitter band)."""
+    entry = params.noise["vb_var"]
+    f = np.asarray(f, dtype=float)
+    if np.any(f <= 0):
+        raise ValueError("vb_var: offsets must be positive")
+    x, y = np.log(entry["offsets_hz"]), np.log(entry["density_v2_hz"])
+    z = np.log(f)
+    inside = np.interp(z, x, y)
+    low = y[0] + (z - x[0]) * (y[1] - y[0]) / (x[1] - x[0])
+    high = y[-1] + (z - x[-1]) * (y[-1] - y[-2]) / (x[-1] - x[-2])
+    return np.exp(np.where(z < x[0], low, np.where(z > x[-1], high, inside)))
+
+
+def vb_var_free(params, f):
+    """rq_bias's noise on the varactor gates as free-running phase noise: K^2 S_v(f) / (2 f^2)."""
+    f = np.asarray(f, dtype=float)
+    return params.noise["vb_var"]["gain_hz_v"] ** 2 * vb_var_density(params, f) / (2 * f ** 2)
+
+
+def vb_var_source(params, kvco, f):
+    """rq_bias's noise on the varactor gates, high-passed by the loop like the QVCO's own."""
+    return vb_var_free(params, f) * np.abs(loop.error_transfer(params, kvco, f)) ** 2
+
+
 def pump_source(params, kvco, f):
     """Pump current noise, weighted by the reset pulse's share of each period, through Z(s)."""
     duty = params.reset_pulse * params.fref
@@ -69,6 +95,7 @@ def divider_pfd_source(params, kvco, f):
 def output_phase_noise(params, kvco, f):
     """Source -> single-sideband phase noise at the output (1/Hz) at offsets f."""
     sources = {f"qvco_{name}": oscillator_source(params, kvco, f, name) for name in params.oscillator_sources}
+    sources["vb_var"] = vb_var_source(params, kvco, f)
     sources["pump"] = pump_source(params, kvco, f)
     sources["filter_r"] = filter_source(params, kvco, f)
     sources["reference"] = reference_source(params, kvco, f)

@@ -5,8 +5,9 @@ import json
 import math
 import numbers
 
-# noise keys that are not the oscillator's own sources
-LOOP_NOISE_KEYS = ("pump_a2_hz", "divider_pfd_dbc", "reference")
+# noise keys that are not the oscillator's own sources at 1 MHz
+LOOP_NOISE_KEYS = ("pump_a2_hz", "divider_pfd_dbc", "reference", "vb_var")
+VB_VAR_KEYS = {"offsets_hz", "density_v2_hz", "gain_hz_v"}
 
 # pump trim codes (TRIM1 TRIM0) as a share of the default code's current
 TRIM_SCALE = {0: 0.8, 1: 1.0, 2: 1.2, 3: 1.4}
@@ -62,12 +63,35 @@ def _reference(value):
     return {"crystal": tuple(crystal), "buffer_dbc": _number(f"{name}.buffer_dbc", value["buffer_dbc"], high=0.0)}
 
 
+def _vb_var(value):
+    """rq_bias's noise on the varactor gates: its density (V^2/Hz) at rising offsets (Hz) and the
+    gain from the gates' mean voltage to the oscillator's frequency (Hz/V)."""
+    name = "noise.vb_var"
+    if not isinstance(value, dict) or set(value) != VB_VAR_KEYS:
+        raise ValueError(f"{name}: needs exactly {', '.join(sorted(VB_VAR_KEYS))}")
+    offsets, density = value["offsets_hz"], value["density_v2_hz"]
+    if not isinstance(offsets, (list, tuple)) or not isinstance(density, (list, tuple)):
+        raise ValueError(f"{name}: offsets and density are not lists")
+    if len(offsets) != len(density) or len(offsets) < 2:
+        raise ValueError(f"{name}: {len(offsets)} offsets and {len(density)} densities, need two or more of each")
+    offsets = tuple(_number(f"{name}.offsets_hz", f, low=0.0, low_open=True) for f in offsets)
+    density = tuple(_number(f"{name}.density_v2_hz", d, low=0.0, low_open=True, high=1e-6) for d in density)
+    if any(b <= a for a, b in zip(offsets, offsets[1:])):
+        raise ValueError(f"{name}.offsets_hz: offsets do not rise")
+    gain = _number(f"{name}.gain_hz_v", value["gain_hz_v"], low=-1e11, high=1e11)
+    if gain == 0:
+        raise ValueError(f"{name}.gain_hz_v: zero gain")
+    return {"offsets_hz": offsets, "density_v2_hz": density, "gain_hz_v": gain}
+
+
 @dataclasses.dataclass(frozen=True)
 class Params:
     """The loop's measured parameters at one corner, SI units.
 
     pump_a2_hz is the pump's output current noise density while both currents flow; the
-    model weights it by the share of each reference period that the reset pulse takes.
+    model weights it by the share of each reference period that the reset pulse takes. vb_var is
+    rq_bias's noise on the mean of the varactor slices' gates, with the gain from that voltage to
+    frequency.
     Tuning curves are at the oscillator, at temperature temp.
     """
 
@@ -169,6 +193,7 @@ class Params:
             "pump_a2_hz": _number("noise.pump_a2_hz", self.noise["pump_a2_hz"], low=0.0, high=1e-15),
             "divider_pfd_dbc": _number("noise.divider_pfd_dbc", self.noise["divider_pfd_dbc"], high=0.0),
             "reference": _reference(self.noise["reference"]),
+            "vb_var": _vb_var(self.noise["vb_var"]),
         }
         oscillator = [key for key in self.noise if key not in LOOP_NOISE_KEYS]
         if not oscillator:
@@ -238,6 +263,8 @@ class Params:
             reference = self.noise["reference"]
             data["noise"]["reference"] = {"crystal": [list(p) for p in reference["crystal"]],
                                           "buffer_dbc": reference["buffer_dbc"]}
+            data["noise"]["vb_var"] = {key: list(value) if isinstance(value, tuple) else value
+                                       for key, value in self.noise["vb_var"].items()}
         if math.isinf(self.varactor_pole):
             data["varactor_pole"] = "inf"
         return data

@@ -38,8 +38,8 @@ SETTLING = "settling run (behavioural oscillator and dividers, PFD, pump, filter
 TRANSISTOR = "transistor run (every block on transistors, buffers and 20 fF loads, ten cycles from lock)"
 
 
-def progress(text):
-    print(f"settling: {text}", flush=True)
+def progress(text, label="settling"):
+    print(f"{label}: {text}", flush=True)
 
 
 def field(fit, name):
@@ -249,8 +249,13 @@ def settling_deck(corner, body, top, tuning, parameters, reference, ic, end, max
     return "\n".join(lines)
 
 
-def settling_run(corner, fit, folder, max_step=MAX_STEP):
-    """Settling run: the loop on its fitted phase integrator, through a 0.5 ns reference step."""
+def settling_run(corner, fit, folder, max_step=MAX_STEP, label="settling"):
+    """Settling run: the loop on its fitted phase integrator, through a 0.5 ns reference step.
+    label starts its progress lines, so that two runs side by side can be told apart."""
+
+    def say(text):
+        progress(text, label)
+
     corner = corner_of(corner)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -260,7 +265,7 @@ def settling_run(corner, fit, folder, max_step=MAX_STEP):
         raise ValueError(f"fit made at {fref / 1e6:g} MHz, corner runs {corner.fref / 1e6:g} MHz")
     target = ratio * fref
     tref = 1 / fref
-    progress(f"corner {corner.name}, target {target / 1e9:.4f} GHz")
+    say(f"corner {corner.name}, target {target / 1e9:.4f} GHz")
 
     # filter and preset
     body = whole_loop.netlist(corner, set())
@@ -268,7 +273,7 @@ def settling_run(corner, fit, folder, max_step=MAX_STEP):
     rc1 = values["r"] * values["c1"]
     band, vctrl = lock_point(fit)
     volts, frequency = curve(fit, band)
-    progress(f"preset band {band}, VCTRL {vctrl:.4f} V, Kvco {slope(fit, band, vctrl) / 1e6:.1f} MHz/V")
+    say(f"preset band {band}, VCTRL {vctrl:.4f} V, Kvco {slope(fit, band, vctrl) / 1e6:.1f} MHz/V")
 
     # timing
     first = FIRST_EDGE
@@ -291,7 +296,7 @@ def settling_run(corner, fit, folder, max_step=MAX_STEP):
     vectors = ["v(xpll.refi)", "v(divck)", f"v({vctrl_node})"]
     text = settling_deck(corner, body, top, zip(volts, frequency),
                          parameters, reference, ic, end, max_step, vectors)
-    progress(f"running {end * 1e6:.2f} us, step at {step_at * 1e6:.3f} us, time step <= {max_step * 1e12:g} ps")
+    say(f"running {end * 1e6:.2f} us, step at {step_at * 1e6:.3f} us, time step <= {max_step * 1e12:g} ps")
     seconds = whole_loop.run(text, "settle", folder)
     result = settling_figures(folder / "settle.dat", corner.vdd, step_at, tref, (volts[0], volts[-1]))
     drift = result["pre_step_drift_ppm"] * 1e-6
@@ -301,8 +306,8 @@ def settling_run(corner, fit, folder, max_step=MAX_STEP):
                    "end_s": end, "max_step_s": max_step, "cpu_s": seconds, "run": SETTLING})
     np.savetxt(folder / "track.dat", np.column_stack([result["times"], result["errors"]]),
                header="reference edge (s), divided minus reference edge (s)")
-    progress(f"wander {result['wander_ps']:.3f} ps, frequency error {result['freq_err_ppm']:.3f} ppm,"
-             f" locked offset {result['locked_offset_ps']:.2f} ps, {seconds:.0f} s CPU")
+    say(f"wander {result['wander_ps']:.3f} ps, frequency error {result['freq_err_ppm']:.3f} ppm,"
+        f" locked offset {result['locked_offset_ps']:.2f} ps, {seconds:.0f} s CPU")
     return result
 
 

@@ -454,3 +454,48 @@ def test_read_quiet_garbled_or_missing_fails(tmp_path):
 def test_read_bands_missing_run_fails(tmp_path):
     with pytest.raises(ValueError):
         c.read_bands(tmp_path, {0: [0, 2, 4]})
+
+
+def oscillator_corner(tmp_path):
+    """A corner whose netlist holds empty cells with the oscillator runs' ports."""
+    text = "".join(f".subckt {cell} {' '.join(ports)}\n.ends\n" for cell, ports in (
+        ("rq_bias", "VDD VSS EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT".split()),
+        ("rq_lpf", ["VCTRL", "VC1", "VSS"]),
+        ("rq_qvco", "VDD VSS IP IN QP QN VCTRL B0 B1 B2 EN NB_TAIL VB_VAR VPTAT".split()),
+        ("rq_buf", "VDD VSS INP INN OUT VB_BUF NB_CML".split()),
+        ("rq_div2", "VDD VSS INP INN OUT VB_DIV NB_CML".split()),
+        ("rq_divdummy", "VDD VSS INP INN VB_DIV NB_CML".split()),
+        ("rq_coil", ["A", "B", "CT"]),
+        ("sky130_fd_sc_hd__inv_1", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]),
+        ("sky130_fd_sc_hd__dfrtp_1", ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"])))
+    return corner_in(tmp_path, text)
+
+
+def test_check_deck_split_keeps_every_run(tmp_path):
+    print("the lock band's extra points in one deck, the lock point's three checks in the other")
+    corner = oscillator_corner(tmp_path)
+    netlist = c.Netlist(corner)
+    extra = [(1, 0.72), (3, 1.15)]
+    whole = c.check_deck(netlist, corner, 2, 0.84, extra)
+    first = c.check_deck(netlist, corner, 2, 0.84, extra, points=False)
+    second = c.check_deck(netlist, corner, 2, 0.84, [])
+
+    def records(deck):
+        return [line.split()[1] for line in deck.splitlines() if line.startswith("wrdata")]
+
+    assert records(first) == ["tune_2_1", "tune_2_3"]
+    assert records(second) == ["point_full", "point_half", "point_hot"]
+    assert records(whole) == records(first) + records(second)
+    assert "temp" not in first and "alter vctl dc = 0.84000" in second
+    assert records(c.check_deck(netlist, corner, 2, 0.84, [], halving=False)) == ["point_full", "point_hot"]
+
+
+def test_tune_decks_cover_every_band_once(tmp_path):
+    corner = oscillator_corner(tmp_path)
+    netlist = c.Netlist(corner)
+    parts = [tuple(c.BANDS)[start:start + c.TUNE_BANDS_A_RUN] for start in range(0, len(c.BANDS), c.TUNE_BANDS_A_RUN)]
+    names = []
+    for codes in parts:
+        deck, _ = c.tune_deck(netlist, corner, 0.95, (0, 2, 4), codes)
+        names += [line.split()[1] for line in deck.splitlines() if line.startswith("wrdata")]
+    assert sorted(names) == sorted(f"tune_{code}_{index}" for code in c.BANDS for index in (0, 2, 4))

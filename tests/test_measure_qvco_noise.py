@@ -93,3 +93,14 @@ def test_start_kicks(frequency):
         node = minus if name[3] == "P" else plus
         assert node == name[2:4] + "_r"
     assert times["ISQP_r"] - times["ISIP_r"] == pytest.approx(0.25 / frequency)
+
+
+def test_roles_count_every_varactor_gate_whatever_its_threshold():
+    # the core's four transistors, a standard and a low-threshold slice on VCTRL
+    devices = [(f"xvco.xm{tank}", "sky130_fd_pr__nfet_01v8", [tank, f"g{tank}", "tail", "vss"], "w=10 l=0.15")
+               for tank in ("ip", "in", "qp", "qn")]
+    devices += [("xvco.xv1", "sky130_fd_pr__nfet_01v8", ["vctrl", "vip1", "vctrl", "vss"], "w=5 l=0.5"),
+                ("xvco.xv3", "sky130_fd_pr__nfet_01v8_lvt", ["vctrl", "vip3", "vctrl", "vss"], "w=5 l=0.5")]
+    roles = qvco_noise.Roles(devices)
+    assert roles.varactor_gates == {"vip1", "vip3"}
+    assert roles.gate["ip"] == "gip" and roles.source["qn"] == "tail"

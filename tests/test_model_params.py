@@ -44,7 +44,11 @@ def test_provisional_set_reads(data):
     - pump noise 5e-23 A^2/Hz while both currents flow: 4kT gm of the two conducting output
       devices with gm from 130 uA at 0.2 V of overdrive, an estimate; the divider and PFD floor
       -150 dBc/Hz at the reference and the reference buffer's floor -160 dBc/Hz, estimates; the
-      crystal as the architecture states it (Loop, jitter budget).
+      crystal as the architecture states it (Loop, jitter budget);
+    - rq_bias's noise on the varactor gates 36 nV/rtHz at 1 MHz, the hand deck's figure on VB_VAR at
+      tt (rq_bias varactor bias against temperature, schematic), taken as flicker (falling 10 dB a
+      decade) over 10 kHz to 100 MHz, with 185 MHz/V from the gates' voltage to frequency, a hand
+      estimate; the sign is that of a gate against its channel on VCTRL.
     """
     print("reading the provisional parameters")
     params = Params.from_json(CASE)
@@ -131,7 +135,7 @@ def test_band_code_out_of_range_fails(data):
 
 def test_noise_keys_checked(data):
     print("checking the noise entries")
-    for key in ("pump_a2_hz", "divider_pfd_dbc", "reference"):
+    for key in ("pump_a2_hz", "divider_pfd_dbc", "reference", "vb_var"):
         broken = copy.deepcopy(data)
         del broken["noise"][key]
         with pytest.raises(ValueError, match=key):

@@ -11,6 +11,7 @@
 
 import math
 import re
+from concurrent import futures
 
 import numpy as np
 
@@ -41,7 +42,7 @@ GROUPS = ("tail", "core", "coil", "varactor", "other")
 # nets that are AC ground for the tank: supplies, biases, codes and the control voltage
 QUIET = {"vdd", "vss", "0", "nb_tail", "vb_var", "vptat", "vctrl", "b0", "b1", "b2", "en"}
 TANK_OFFSETS = {"ip": 0.0, "qp": -math.pi / 2, "in": -math.pi, "qn": math.pi / 2}
-KIT_FETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+KIT_FETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8_lvt")
 KIT_RESISTOR = "sky130_fd_pr__res_high_po"
 KIT_MIM = "sky130_fd_pr__cap_mim_m3_1"
 MIM_F_PER_UM2 = 2e-15
@@ -630,9 +631,17 @@ def estimate(oscillator, netlist, gain=None):
     qmax = capacitance * amplitude
     say(f"running at {frequency / 1e9:.4f} GHz, {amplitude:.3f} V a tank node, qmax {qmax * 1e12:.3f} pC")
 
-    # impulse sensitivity
+    # impulse sensitivity, and beside it the device noise and admittance at the snapshots, which
+    # need only the free run
+    coil_dc = float(np.mean(table["ip"]))
+    coupled = [number for number, device in enumerate(noisy) if device[1] in KIT_FETS
+               and any(roles.coupling(net) > 0 for net in Roles.noise_port(device)[1])]
+    deck = noise_deck(oscillator.preamble, noisy, table, coil_dc, frequency, coupled)
     schedule = kick_schedule(edges)
-    waves = kick_run(oscillator, roles, schedule, stop)
+    with futures.ThreadPoolExecutor(max_workers=1) as pool:
+        noise_job = pool.submit(oscillator.run, oscillator.folder, "noise", deck)
+        waves = kick_run(oscillator, roles, schedule, stop)
+        log = noise_job.result()
     isf = isf_from_run(waves, schedule, qmax)
     for port in PORTS:
         say(f"ISF at the {port} node: rms {isf[port][2]:.3f}, mean {isf[port][3]:+.3f}")
@@ -642,13 +651,6 @@ def estimate(oscillator, netlist, gain=None):
         gain = tuning_gain(oscillator, base)
     elif callable(gain):
         gain = gain()
-
-    # device noise and admittance at the snapshots
-    coil_dc = float(np.mean(table["ip"]))
-    coupled = [number for number, device in enumerate(noisy) if device[1] in KIT_FETS
-               and any(roles.coupling(net) > 0 for net in Roles.noise_port(device)[1])]
-    deck = noise_deck(oscillator.preamble, noisy, table, coil_dc, frequency, coupled)
-    log = oscillator.run(oscillator.folder, "noise", deck)
     densities = parse_noise(log, len(noisy))
     admittances = parse_admittance(log)
     if len(admittances) != len(coupled) * SNAPSHOTS:
