@@ -152,7 +152,8 @@ when it was raised. The shortest run that could show each was then made, as the 
      - VB_VAR gets a temperature slope that cancels the drift, and reach is budgeted to the
        monitor's thresholds at 1.71 V.
      - a model case calibrating at each temperature extreme and holding lock to the other
-     - model case: yes; VB_VAR slope: no, tried and withdrawn (signoff/pending: review_s2_drift)
+     - model case: yes; VB_VAR slope: built in rq_bias (-18, -18 and +21 ppm/K left at tt, ss and ff,
+       hand oscillator deck), the rest in signoff/pending: review_s2_drift
    * - S3
      - The lock-time budget leaves out the lock detector. Four 256-cycle windows add 10.4 us, so
        locked rises near 19.2 us, or 21.9 us after one band correction. Held by arithmetic
@@ -230,8 +231,8 @@ to L15. No requirement was eased.
      - medium
      - A replica of lower threshold or less body effect, or VMID that follows the replica.
      - crossings (qvco_tune at ss, 1.71 V, -40 C); benches/bias.sp by hand
-     - no: a two-stage amplifier took the replica's source from 64 to 51 mV below VMID there and
-       was withdrawn (signoff/pending: review_l7_vb_var)
+     - partly: a two-stage amplifier takes VB_VAR within 6 mV of VDD, and the replica's source
+       sits 51 mV below VMID there instead of 64 (signoff/pending: review_l7_vb_var)
    * - L8
      - rq_vmon's thresholds were fixed fractions of VDD and had no hysteresis.
      - low

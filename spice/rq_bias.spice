@@ -3,15 +3,21 @@
 * NB_TAIL NB_CML NB_CP  gate of a diode nfet_01v8 w=4 l=0.5 at 25 uA (tt, 27 C), constant gm;
 *                       a block takes N x 25 uA with N x (w=4 l=0.5) nfet_01v8, source at VSS
 * VMID    0.528 VDD from res_high_po (0.95 V at 1.8 V), Thevenin 4.7 kOhm
-* VB_VAR  VMID + Vgs of an nfet_01v8 w=32 l=0.5 at 25 uA with its bulk at VSS (near its
-*         threshold, body effect included): 1.76 V at tt 1.8 V 27 C; the replica's source
-*         stays within 15 mV of VMID over the corners; a gate bias to feed through resistors,
-*         its own drive is weak: a 10 uA load pulls it 30 mV low
+* VB_VAR  TARGET + Vgs of an nfet_01v8 w=32 l=0.5 at 25 uA with its bulk at VSS, the replica of
+*         a varactor slice at its C-V centre. TARGET is VMID at 27 C and falls 0.41 mV/K, so
+*         the slices' centres fall with heat and cancel most of the oscillator's fall: at the
+*         lock point, 10 K hotter, -24 ppm/K at tt (model bench, was -62); at fixed VCTRL
+*         -18, -18 and +21 ppm/K at tt, ss and ff (hand oscillator deck, was -60, -70 and -14).
+*         The replica's source stays within 3 mV of TARGET wherever VB_VAR fits below VDD. At
+*         1.71 V below about 60 C it would need more than VDD: VB_VAR stops 6 to 9 mV below VDD
+*         and the source sits 51 mV below VMID at -40 C (was 64). Settles within 0.9 to 1.4 us
+*         of EN (was 2.7 us at tt); 30 nV/rtHz at 1 MHz at tt (was 36). Figures from
+*         benches/bias.sp at 27 C unless stated, schematic.
 * VB_BUF VB_DIV  0.556 VDD from res_high_po (1.0 V at 1.8 V), Thevenin 17.8 kOhm
 * VPTAT   25 uA into 24 kOhm res_high_po: 0.61 V at tt 27 C, 0.75 V at the ss corner (125 C),
 *         0.52 V at the ff corner (-40 C), Thevenin 24 kOhm
-* EN low: every current off, every output near VSS. Supply current 0.35 mA at tt (0.32 ss,
-* 0.39 ff); settles within 0.3 us of a supply or EN step.
+* EN low: every current off, every output near VSS. Supply current 0.38 mA at tt 27 C, 0.34
+* to 0.43 mA over the corners from -40 to 125 C (benches/bias.sp, schematic).
 
 .subckt rq_bias VDD VSS EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT
 
@@ -70,22 +76,44 @@ XRDT DH VB_DIV VSS sky130_fd_pr__res_high_po w=1 l=95.8
 XRDB VB_DIV VSS VSS sky130_fd_pr__res_high_po w=1 l=121.9
 XCD VB_DIV VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* varactor replica: source forced to VMID
-* VB_VAR sits within 0.1 V of VDD, above any current source's reach, so an amplifier drives it
-* through a pmos that may run in triode.
+* varactor replica
 XMR VDD VB_VAR RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRS RS NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 25 uA, degenerated and fed from a filtered gate: NG's flicker through this current was
+* the largest part of VB_VAR's noise before
+XMRS RS QUIET DEGEN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRSD DEGEN VSS VSS sky130_fd_pr__res_high_po w=1 l=14
+* 0.2 MOhm into 1.8 pF: 0.36 us
+XRF NG QUIET VSS sky130_fd_pr__res_xhigh_po w=1 l=100
+XCF QUIET VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* error amplifier, RS against VMID, output VB_VAR
-* VB_VAR sits 20 to 60 mV below VDD, above any current source's reach. The mirror's output
-* side runs in triode there, so it is twice as wide as the diode side to keep RS within 15 mV of VMID.
-XMAT TA NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA1 VB_VAR RS TA VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA2 D2 VMID TA VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA3 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMA4 VB_VAR D2 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 mult=2 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* dominant pole
+* replica target: the poly rises 1.0e-3/K and the xhigh_po stays flat (kit models), so the
+* ratio 0.53 falls 0.41 mV/K at TARGET; 20 uA, Thevenin 24 kOhm
+XRTT DH TARGET sky130_fd_pr__res_generic_po w=2 l=1810
+XRTB TARGET VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=24
+XCTT TARGET VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* error amplifier, first stage: RS against TARGET
+* VB_VAR sits 6 to 180 mV below VDD, where any output device runs near or in triode; this
+* stage's gain keeps RS on TARGET there.
+XMAT TAIL NG VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 ad=0.93 as=0.93 pd=7.18 ps=7.18
+* 32 um a side: at 8 um its flicker and thermal noise led VB_VAR's
+XMA1 MIRROR RS TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 mult=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA2 STAGE TARGET TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 mult=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA3 MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA4 STAGE MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* output stage: its gate swings to near VSS, so VB_VAR reaches within 6 mV of VDD (ss, 1.71 V)
+XMO VB_VAR STAGE VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 mult=2 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 15 uA beside the ladder's 5 uA sets the output stage's gm
+XMOS VB_VAR QUIET VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.70 as=0.70 pd=5.38 ps=5.38
+* Miller 3.2 pF with 20 kOhm: without the resistor VB_VAR's noise peaked at 2 to 3 MHz
+* (hand noise deck, tt, schematic)
+XCMI STAGE ZERO sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XRZ ZERO VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=60
+* with rq_qvco's 20 pF
 XCV VB_VAR VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* output stage off with EN low
+XMOO STAGE EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output clamps when off
 XMOV VB_VAR ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -110,6 +138,15 @@ CW13 VB_BUF VSS 20f
 CW14 VB_DIV VSS 20f
 CW15 VB_VAR VSS 15f
 CW16 RS VSS 3f
-CW17 TA VSS 2f
-CW18 D2 VSS 2f
+CW17 TAIL VSS 3f
+CW18 MIRROR VSS 3f
+CW19 STAGE VSS 5f
+CW20 TARGET VSS 8f
+CW21 QUIET VSS 3f
+CW22 DEGEN VSS 3f
+CW23 ZERO VSS 2f
+* operating point starts with VB_VAR near VDD: the xhigh_po ladder on VB_VAR in rq_qvco has a
+* false solution with its tap hundreds of volts below VSS, which a plain op reached with this
+* amplifier at some temperatures (benches/bias.sp and a full oscillator deck, schematic)
+.nodeset v(VB_VAR)=1.7 v(RS)=0.9 v(STAGE)=0.7
 .ends rq_bias

@@ -82,9 +82,11 @@ XCPT VPT2 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * N Cv / (Cbias + N (Cc + Cv)) for N gates on it. 20 pF on each holds that share to about 8 %
 * on VB_VAR (qvco_tune's 49 mV step, schematic: 2.7 mV at tt, 2.2 at ss, 3.7 at ff); the
 * 0.35 MOhm ladder settles VBV2 with 0.8 us (40 kOhm Thevenin into 20 pF) and loads VB_VAR by
-* 5 uA.
-XRVT VB_VAR VBV2 VSS sky130_fd_pr__res_xhigh_po w=1 l=21.5
-XRVB VBV2 VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=144
+* 5 uA. res_high_po rather than xhigh_po: the latter's voltage term gives the ladder a false
+* operating point with VBV2 hundreds of volts below VSS, which rq_bias's two-stage VB_VAR
+* amplifier reached at ff; 134 and 900 squares keep the resistances and the 0.87 ratio.
+XRVT VB_VAR VBV2 VSS sky130_fd_pr__res_high_po w=1 l=134
+XRVB VBV2 VSS VSS sky130_fd_pr__res_high_po w=1 l=900
 XCVB VBV2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=4 m=4
 XCVA VB_VAR VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=4 m=4
 
