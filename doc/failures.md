@@ -55,6 +55,10 @@ Each entry is a failure met while designing, with its symptom, cause and fix.
   deck, rerun by hand with the ladder in res_high_po (l=134 and 900 for 21.5 and 144 squares of
   xhigh_po), found the real operating point (VB_VAR 1.866 V, VBV2 1.62 V), and band 4 tuned 3.135
   to 3.283 GHz. Fix: the ladder in rq_qvco in res_high_po, with the two-stage amplifier back.
+  Still open: in that whole sign-off (every row met on the rows that gave values; the model bench
+  read -28, -22 and +10 ppm/K at tt, ss and ff) qvco_modes at ff sample 5 stopped on "singular
+  matrix: check node xbias.quiet" at its operating point; QUIET is the sink's gate behind 0.2 MOhm
+  of xhigh_po.
 - **The first two-stage VB_VAR carried 87 nV/rtHz at 1 MHz.** Cause: split tails, NG's flicker
   reaching VB_VAR through the replica's sink, and the loop peaking at 2 to 3 MHz. Fix: one tail, a
   degenerated and filtered sink, a wider pair and a 20 kOhm zero (30 nV/rtHz at tt, benches/bias.sp).
