@@ -2,8 +2,9 @@ rq_bias varactor bias against temperature
 * Run by hand from a run folder whose .spiceinit holds set num_threads=1, set ng_nomodcheck
 * and set ngbehavior=hsa: ngspice -b PROJECT/benches/bias.sp. Other corners: change the
 * section on the .lib line (ss, ff) and vdd (1.71, 1.89). Prints, at each temperature, the
-* replica's source, VMID, their difference, VB_VAR and the supply current; then at 27 C the
-* noise on VB_VAR and the time from EN to the replica's source within 3 mV of its end.
+* replica's source, its target, VMID, the source's distance from VMID, VB_VAR and the supply
+* current; then at 27 C the noise on VB_VAR and the time from EN to the replica's source within
+* 3 mV of its end.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/rq_bias.spice
 .param vdd=1.8
@@ -16,8 +17,8 @@ XREN ENS EN 0 sky130_fd_pr__res_high_po w=1 l=4
 XBIAS VDD 0 EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT rq_bias
 
 * VB_VAR's load in rq_qvco: the 0.87 ladder, both 20 pF MIMs, eight slice gates through 9.6 kOhm
-XRVT VB_VAR VBV2 0 sky130_fd_pr__res_xhigh_po w=1 l=21.5
-XRVB VBV2 0 0 sky130_fd_pr__res_xhigh_po w=1 l=144
+XRVT VB_VAR VBV2 0 sky130_fd_pr__res_high_po w=1 l=134
+XRVB VBV2 0 0 sky130_fd_pr__res_high_po w=1 l=900
 XCVB VBV2 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=4 m=4
 XCVA VB_VAR 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=4 m=4
 XRG1 VB_VAR G1 0 sky130_fd_pr__res_high_po w=1 l=29.5
@@ -41,10 +42,6 @@ XCG8 G8 0 sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 CW1 VMID 0 30f
 CW2 VB_VAR 0 20f
 
-* The xhigh_po ladder's model has a second, false operating point with VBV2 hundreds of volts
-* below VSS; a plain op lands on it at some temperatures, so the op starts from VB_VAR near VDD.
-.nodeset v(vb_var)={vdd-0.05} v(vbv2)={0.87*(vdd-0.05)}
-
 .control
 echo "bias: operating point at each temperature"
 * one operating point a temperature
@@ -54,7 +51,7 @@ foreach temperature -40 -10 27 60 95 125
   let source_mv = 1000 * (v(xbias.rs) - v(vmid))
   let supply_ua = -1e6 * i(vdd)
   echo "bias: $temperature C"
-  print v(xbias.rs) v(vmid) source_mv v(vb_var) supply_ua
+  print v(xbias.rs) v(xbias.target) v(vmid) source_mv v(vb_var) supply_ua
   destroy all
 end
 echo "bias: noise on VB_VAR at 27 C"

@@ -82,8 +82,9 @@ XMR VDD VB_VAR RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=8 m=8 ad=1.16 as=1.
 * the largest part of VB_VAR's noise before
 XMRS RS QUIET DEGEN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRSD DEGEN VSS VSS sky130_fd_pr__res_high_po w=1 l=14
-* 0.2 MOhm into 1.8 pF: 0.36 us
-XRF NG QUIET VSS sky130_fd_pr__res_xhigh_po w=1 l=100
+* 0.21 MOhm into 1.8 pF: 0.38 us. res_high_po, because QUIET has only gates beside it and
+* xhigh_po's voltage term left it singular in gmin stepping (qvco_modes at ff, schematic)
+XRF NG QUIET VSS sky130_fd_pr__res_high_po w=1 l=650
 XCF QUIET VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * replica target: the poly rises 1.0e-3/K and the xhigh_po stays flat (kit models), so the
@@ -145,8 +146,9 @@ CW20 TARGET VSS 8f
 CW21 QUIET VSS 3f
 CW22 DEGEN VSS 3f
 CW23 ZERO VSS 2f
-* operating point starts with VB_VAR near VDD: the xhigh_po ladder on VB_VAR in rq_qvco has a
-* false solution with its tap hundreds of volts below VSS, which a plain op reached with this
-* amplifier at some temperatures (benches/bias.sp and a full oscillator deck, schematic)
+* operating point starts with VB_VAR near VDD, a guard: with an xhigh_po ladder on VB_VAR a plain
+* op found a false solution, its tap hundreds of volts below VSS (full oscillator deck at ff,
+* schematic). With rq_qvco's res_high_po ladder, benches/bias.sp finds the real point without
+* this line at tt, ss and ff, 1.71 to 1.89 V, -40 to 125 C.
 .nodeset v(VB_VAR)=1.7 v(RS)=0.9 v(STAGE)=0.7
 .ends rq_bias

@@ -303,3 +303,34 @@ Each entry is a failure met while designing, with its symptom, cause and fix.
   asynchronous reset. Fix: `rst_n` starts unknown, then goes low.
 - **Each case cost about 5 s before it started.** Cause: importing scipy inside the simulator's
   Python. Fix: every case in one simulator run.
+
+## Varactor bias in the whole sign-off
+
+- **qvco_modes at ff, sample 5, stopped on "singular matrix: check node xbias.quiet"** in its
+  operating point's dynamic gmin stepping (true gmin stepping then converged, and the bench voids
+  such a run). Cause: QUIET, the gate of the replica's sink, has nothing but gates beside its
+  0.2 MOhm of res_xhigh_po, whose voltage term takes the resistance to zero near 580 V across 100
+  squares; an iterate far off can leave the node without a usable conductance (inferred from the
+  model and from the fix, not traced iterate by iterate). Fix: XRF in res_high_po
+  (w=1 l=650, 0.21 MOhm, 0.38 us with its 1.8 pF). That sample's operating point then converged
+  with no warning; over 144 operating points of the mode bench's deck (tt, ss, ff, eight mismatch
+  seeds, -40, 27 and 125 C, 1.71 and 1.89 V) the singular matrix came once with xhigh_po and never
+  with res_high_po. One of those 144 (tt, seed 3, -40 C, 1.71 V) still logs "Dynamic gmin
+  stepping failed" with no singular matrix; it goes when either of rq_qvco's xhigh_po ladders
+  (VHALF, VPT2) is made linear in a copy. qvco_modes at tt, ss and ff: 8 of 8 starts in all 8
+  samples, no warning. qvco_tune at tt, ss and ff printed the same 30 figures each as before, and
+  qvco_pn at tt the same -118.01 dBc/Hz. qvco_quad's worst is now 0.556 deg (ff sample 6, was
+  0.782), because every mismatch draw after XRF in the netlist moved with its model. VB_VAR's
+  noise at 1 MHz 30.1 nV/rtHz at tt (29.8 before), settling 1.0 us (benches/bias.sp, schematic).
+- **The loop bench's ff transistor operating point logs "Dynamic gmin stepping failed"** (not
+  fixed; true gmin stepping converges, and main's runs show it too). Cause: in that operating
+  point the pump is off and HOLD low, so VCTRL rests on leakage alone (32 mV). A copy of the deck
+  with VCTRL tied to 1 V through 100 kOhm stepped through cleanly; the new XRF did not change it.
+- **VB_VAR short of its reach at ss, 1.71 V, -40 C** (not fixed). Symptom: the replica's source
+  51 mV below VMID (70 mV below its sloped target), VB_VAR 6 mV below VDD. Cause: VMID plus the
+  replica's Vgs with body effect lies above VDD there, and nothing in rq_bias takes VB_VAR above
+  VDD. Tried (benches/bias.sp, schematic): 1. the output PMOS twice as wide: 48.6 mV; 2. the
+  output PMOS at l=0.15: 47.6 mV; 3. the replica's bulk on its source: 20.7 mV above VMID, but
+  VB_VAR falls 171 mV at tt 27 C, so it no longer matches slices whose bulk is at VSS. None is
+  kept. What remains is outside rq_bias: the slices and the replica together in an isolated
+  p-well with the bulk on the channel, or VMID that follows the replica.
