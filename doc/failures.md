@@ -64,10 +64,14 @@ in this revision.
   ss, ff at 1.71, 1.8 and 1.89 V, -40 to 135 C) then found the real one, and qvco_tune, qvco_quad,
   qvco_modes, pump and qvco_pn passed at one corner each. In the whole sign-off the model bench's
   tuning runs at ff still landed on it (VB_VAR 2.99 V, VBV2 -506 V: band 4 tuned 3 MHz over the
-  window) with the .nodeset in place, and the loop bench could not lock. Fix: rq_bias back to its
-  one-stage amplifier until the ladder's resistors change. That failing ff tuning deck, rerun by
-  hand with the ladder in res_high_po (l=134 and 900 for 21.5 and 144 squares of xhigh_po), found
-  the real operating point (VB_VAR 1.866 V, VBV2 1.62 V), and band 4 tuned 3.135 to 3.283 GHz.
+  window) with the .nodeset in place, and the loop bench could not lock. That failing ff tuning
+  deck, rerun by hand with the ladder in res_high_po (l=134 and 900 for 21.5 and 144 squares of
+  xhigh_po), found the real operating point (VB_VAR 1.866 V, VBV2 1.62 V), and band 4 tuned 3.135
+  to 3.283 GHz. Fix: the ladder in rq_qvco in res_high_po, with the two-stage amplifier back.
+  In that whole sign-off (every row met on the rows that gave values; the model bench read -28,
+  -22 and +10 ppm/K at tt, ss and ff) qvco_modes at ff sample 5 then stopped on "singular
+  matrix: check node xbias.quiet" at its operating point; QUIET is the sink's gate behind 0.2 MOhm
+  of xhigh_po (mended: see Varactor bias in the whole sign-off).
 - **The first two-stage VB_VAR carried 87 nV/rtHz at 1 MHz.** Cause: split tails, NG's flicker
   reaching VB_VAR through the replica's sink, and the loop peaking at 2 to 3 MHz. Fix: one tail, a
   degenerated and filtered sink, a wider pair and a 20 kOhm zero (30 nV/rtHz at tt, benches/bias.sp).
@@ -281,6 +285,14 @@ in this revision.
   in the step run; tuning runs load the divider with the TSPC chain's first input.
 - **An ss pump run was voided.** Cause: a recovered "gmin stepping failed" was read as fatal. Fix:
   only a failure of source stepping counts.
+- **The VB_VAR .noise run aborted** ("Too many iterations without convergence"). Cause: the
+  noise analysis's input source had no AC value. Fix: `VCTL ... dc V ac 1`.
+- **The varactor gates were undercounted**: the first gate list of the VB_VAR noise held 8 of
+  the 12 gates. Cause: the QVCO noise code knew only nfet_01v8 and pfet_01v8, so the
+  low-threshold slices were missed; the QVCO's own varactor-bias term shared the gain over 8
+  gates and left out those slices' resistors (about 1.75 dB pessimistic at tt, a hand rerun of
+  the noise deck). Fix: nfet_01v8_lvt counts as a kit transistor, and the VB_VAR gate list takes
+  every transistor with drain and source on VCTRL (tests/test_measure_qvco_noise.py).
 
 ## Settling run
 
@@ -297,6 +309,10 @@ in this revision.
   ss in the whole run), and the sign is +1 at every corner. Still open: at ss the per-cycle fit
   of charge against phase error puts zero net charge at 252 ps, against the settling run's
   locked offset of 27 ps.
+- **The settling run's CPU counted another run's.** Symptom: at tt the settling run reported
+  751 s of CPU but took 8.6 minutes of wall time as one single-thread ngspice. Cause: the
+  transistor run's presets ran beside it in a thread, and the process's child CPU counts both.
+  Fix: the presets run in a process of their own (the settling run at tt now reads 369 s).
 
 ## Logic
 
@@ -312,3 +328,34 @@ in this revision.
   asynchronous reset. Fix: `rst_n` starts unknown, then goes low.
 - **Each case cost about 5 s before it started.** Cause: importing scipy inside the simulator's
   Python. Fix: every case in one simulator run.
+
+## Varactor bias in the whole sign-off
+
+- **qvco_modes at ff, sample 5, stopped on "singular matrix: check node xbias.quiet"** in its
+  operating point's dynamic gmin stepping (true gmin stepping then converged, and the bench voids
+  such a run). Cause: QUIET, the gate of the replica's sink, has nothing but gates beside its
+  0.2 MOhm of res_xhigh_po, whose voltage term takes the resistance to zero near 580 V across 100
+  squares; an iterate far off can leave the node without a usable conductance (inferred from the
+  model and from the fix, not traced iterate by iterate). Fix: XRF in res_high_po
+  (w=1 l=650, 0.21 MOhm, 0.38 us with its 1.8 pF). That sample's operating point then converged
+  with no warning; over 144 operating points of the mode bench's deck (tt, ss, ff, eight mismatch
+  seeds, -40, 27 and 125 C, 1.71 and 1.89 V) the singular matrix came once with xhigh_po and never
+  with res_high_po. One of those 144 (tt, seed 3, -40 C, 1.71 V) still logs "Dynamic gmin
+  stepping failed" with no singular matrix; it goes when either of rq_qvco's xhigh_po ladders
+  (VHALF, VPT2) is made linear in a copy. qvco_modes at tt, ss and ff: 8 of 8 starts in all 8
+  samples, no warning. qvco_tune at tt, ss and ff printed the same 30 figures each as before, and
+  qvco_pn at tt the same -118.01 dBc/Hz. qvco_quad's worst is now 0.556 deg (ff sample 6, was
+  0.782), because every mismatch draw after XRF in the netlist moved with its model. VB_VAR's
+  noise at 1 MHz 30.1 nV/rtHz at tt (29.8 before), settling 1.0 us (benches/bias.sp, schematic).
+- **The loop bench's ff transistor operating point logs "Dynamic gmin stepping failed"** (not
+  fixed; true gmin stepping converges, and main's runs show it too). Cause: in that operating
+  point the pump is off and HOLD low, so VCTRL rests on leakage alone (32 mV). A copy of the deck
+  with VCTRL tied to 1 V through 100 kOhm stepped through cleanly; the new XRF did not change it.
+- **VB_VAR short of its reach at ss, 1.71 V, -40 C** (not fixed). Symptom: the replica's source
+  51 mV below VMID (70 mV below its sloped target), VB_VAR 6 mV below VDD. Cause: VMID plus the
+  replica's Vgs with body effect lies above VDD there, and nothing in rq_bias takes VB_VAR above
+  VDD. Tried (benches/bias.sp, schematic): 1. the output PMOS twice as wide: 48.6 mV; 2. the
+  output PMOS at l=0.15: 47.6 mV; 3. the replica's bulk on its source: 20.7 mV above VMID, but
+  VB_VAR falls 171 mV at tt 27 C, so it no longer matches slices whose bulk is at VSS. None is
+  kept. What remains is outside rq_bias: the slices and the replica together in an isolated
+  p-well with the bulk on the channel, or VMID that follows the replica.
