@@ -10,6 +10,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import characterise as c  # noqa: E402
+from empty_cells import FLIP_FLOP, OSCILLATOR_CELLS, empty_cells  # noqa: E402
 
 F = 3.2e9
 
@@ -458,17 +459,7 @@ def test_read_bands_missing_run_fails(tmp_path):
 
 def oscillator_corner(tmp_path):
     """A corner whose netlist holds empty cells with the oscillator runs' ports."""
-    text = "".join(f".subckt {cell} {' '.join(ports)}\n.ends\n" for cell, ports in (
-        ("rq_bias", "VDD VSS EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT".split()),
-        ("rq_lpf", ["VCTRL", "VC1", "VSS"]),
-        ("rq_qvco", "VDD VSS IP IN QP QN VCTRL B0 B1 B2 EN NB_TAIL VB_VAR VPTAT".split()),
-        ("rq_buf", "VDD VSS INP INN OUT VB_BUF NB_CML".split()),
-        ("rq_div2", "VDD VSS INP INN OUT VB_DIV NB_CML".split()),
-        ("rq_divdummy", "VDD VSS INP INN VB_DIV NB_CML".split()),
-        ("rq_coil", ["A", "B", "CT"]),
-        ("sky130_fd_sc_hd__inv_1", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]),
-        ("sky130_fd_sc_hd__dfrtp_1", ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"])))
-    return corner_in(tmp_path, text)
+    return corner_in(tmp_path, empty_cells(OSCILLATOR_CELLS + (FLIP_FLOP,)))
 
 
 def test_check_deck_split_keeps_every_run(tmp_path):

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 from model import characterise as c  # noqa: E402
 from model import noise  # noqa: E402
 from model.params import Params  # noqa: E402
+from empty_cells import empty_cells  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "model_params_tt.json"
 OFFSETS = [1e4, 1e5, 1e6, 1e7, 1e8]
@@ -216,15 +217,7 @@ def test_missing_or_garbled_table_fails(tmp_path):
 
 def test_deck_senses_the_mean_gate(tmp_path):
     print("every gate weighted 1/N into one sensed node, rq_bias's noise on both outputs")
-    text = "".join(f".subckt {cell} {' '.join(ports)}\n.ends\n" for cell, ports in (
-        ("rq_bias", "VDD VSS EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT".split()),
-        ("rq_lpf", ["VCTRL", "VC1", "VSS"]),
-        ("rq_qvco", "VDD VSS IP IN QP QN VCTRL B0 B1 B2 EN NB_TAIL VB_VAR VPTAT".split()),
-        ("rq_buf", "VDD VSS INP INN OUT VB_BUF NB_CML".split()),
-        ("rq_div2", "VDD VSS INP INN OUT VB_DIV NB_CML".split()),
-        ("rq_divdummy", "VDD VSS INP INN VB_DIV NB_CML".split()),
-        ("rq_coil", ["A", "B", "CT"]),
-        ("sky130_fd_sc_hd__inv_1", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"])))
+    text = empty_cells()
     (tmp_path / "h").write_text("* header\n")
     (tmp_path / "n").write_text(text)
     corner = c.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
