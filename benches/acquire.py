@@ -51,7 +51,7 @@ def main():
 
     # start with the reference late
     op = lock.operating_point(corner, body, band, 1, folder)
-    _, amplitude, div_edges, buffer_delay, _ = final
+    _, amplitude, div_edges, buffer_delay, _, _ = final
     ic_lines, coil_current = lock.initial_conditions(op, corner, vctrl, amplitude)
     end = arguments.stop_us * 1e-6
     first = div_edges[0] - buffer_delay + arguments.early_ns * 1e-9

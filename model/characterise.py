@@ -64,6 +64,13 @@ BIAS_INSTANCE = "xbias"
 VARACTOR_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 VB_VAR_LOAD_A = 10e-6
 VB_VAR_SHIFT_V = 5e-3
+# a stiff VB_VAR driver moves less than VB_VAR_SHIFT_V under the first load, and its output
+# stage runs out near VDD: the loaded run is repeated, the load found by halving its log range,
+# until the mean gate moves VB_VAR_SHIFT_V to VB_VAR_SHIFT_MOST_V, within VB_VAR_LOAD_TRIES runs
+VB_VAR_SHIFT_WANTED_V = 20e-3
+VB_VAR_SHIFT_MOST_V = 40e-3
+VB_VAR_LOAD_MOST_A = 2e-3
+VB_VAR_LOAD_TRIES = 6
 NOISE_SUM_TOLERANCE = 0.01
 
 # monitor ramp and filter
@@ -565,6 +572,39 @@ def instance_noise(columns, instance=BIAS_INSTANCE):
     return frequency, whole, own_density, flicker_density
 
 
+def next_load(tried, low=VB_VAR_SHIFT_V, high=VB_VAR_SHIFT_MOST_V, wanted=VB_VAR_SHIFT_WANTED_V,
+              most=VB_VAR_LOAD_MOST_A):
+    """The next load (A) to try from {load: mean gate shift (V)}: scaled toward wanted while every
+    shift is below low, else the geometric mean of the largest load below low and the smallest
+    above high; None once a shift lies in [low, high]."""
+    if not tried or any(not (load > 0 and math.isfinite(shift)) for load, shift in tried.items()):
+        raise ValueError(f"no load to go on from: {tried}")
+    if any(low <= abs(shift) <= high for shift in tried.values()):
+        return None
+    below = [load for load, shift in tried.items() if abs(shift) < low]
+    above = [load for load, shift in tried.items() if abs(shift) > high]
+    if not above:
+        load = max(below)
+        if load >= most or tried[load] == 0:
+            raise ValueError(f"{load * 1e6:g} uA moved the gates by {tried[load] * 1e3:.3g} mV: no load to scale")
+        return min(load * wanted / abs(tried[load]), most)
+    if not below:
+        return min(above) * low / high
+    return math.sqrt(max(below) * min(above))
+
+
+def gate_level(waves, gates, settle=TUNE_SETTLE_S, stop=TUNE_STOP_S):
+    """The slices' mean gate voltage against VCTRL over the run's settled window."""
+    missing = [net for net in ["ip", "in", "vctrl"] + list(gates) if net not in waves]
+    if missing or not gates:
+        raise ValueError(f"the gain's runs lack {', '.join(missing) or 'gates'}")
+    t = waves["ip"][0]
+    inside = (t >= settle) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"the gain's run holds no settled window from {settle * 1e9:g} ns")
+    return float(np.mean([np.mean(waves[gate][1][inside] - waves["vctrl"][1][inside]) for gate in gates]))
+
+
 def gate_gain(reference, loaded, gates, settle=TUNE_SETTLE_S, stop=TUNE_STOP_S):
     """Gain (Hz/V) from the slices' mean gate voltage, against their channels on VCTRL, to the
     oscillator's frequency, from twin runs {net: (t, v)} that differ only in VB_VAR's load: the
@@ -572,13 +612,9 @@ def gate_gain(reference, loaded, gates, settle=TUNE_SETTLE_S, stop=TUNE_STOP_S):
     mean's change (V)."""
     frequencies, levels = [], []
     for waves in (reference, loaded):
-        missing = [net for net in ["ip", "in", "vctrl"] + list(gates) if net not in waves]
-        if missing or not gates:
-            raise ValueError(f"the gain's runs lack {', '.join(missing) or 'gates'}")
+        levels.append(gate_level(waves, gates, settle, stop))
         t = waves["ip"][0]
         frequencies.append(settled_frequency(t, waves["ip"][1] - waves["in"][1], settle, stop)[0])
-        inside = (t >= settle) & (t <= stop)
-        levels.append(np.mean([np.mean(waves[gate][1][inside] - waves["vctrl"][1][inside]) for gate in gates]))
     shift = levels[1] - levels[0]
     if abs(shift) < VB_VAR_SHIFT_V:
         raise ValueError(f"the load moved the gates by {shift * 1e3:.2f} mV only")
@@ -971,16 +1007,16 @@ def vb_var_noise_deck(netlist, corner, band, vctrl, gates):
     return "\n".join(lines) + "\n"
 
 
-def vb_var_gain_deck(netlist, corner, band, vctrl, gates, loaded):
-    """The oscillator at the lock point from its start, as in the tuning runs, with VB_VAR_LOAD_A
-    drawn from VB_VAR or not: the twin runs of the gates' gain, records vb_var_gain and
+def vb_var_gain_deck(netlist, corner, band, vctrl, gates, load):
+    """The oscillator at the lock point from its start, as in the tuning runs, with load (A) drawn
+    from VB_VAR or none: the twin runs of the gates' gain, records vb_var_gain and
     vb_var_gain_reference."""
     step = time_step(corner)
-    name = "vb_var_gain" if loaded else "vb_var_gain_reference"
+    name = "vb_var_gain" if load else "vb_var_gain_reference"
     probes = " ".join(f"v({net})" for net in ["ip", "in", "vctrl", "vb_var"] + list(gates))
     lines = [f"model bench: VB_VAR's gain in band {band}", netlist.preamble(OSCILLATOR_CELLS),
              oscillator_text(netlist, corner, band), f"VCTL CTL 0 {vctrl:.5f}", start_text(corner),
-             f"IVB VB_VAR VSS DC {VB_VAR_LOAD_A if loaded else 0.0:g}",
+             f"IVB VB_VAR VSS DC {load:g}",
              ".control", "set wr_singlescale", "option klu",
              f"tran {step:.4e} {TUNE_STOP_S:.4e} 0 {step:.4e}", f"wrdata {name} {probes}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -1129,18 +1165,33 @@ def vb_var_noise(netlist, corner, runner, band, vctrl):
     share there, at the offsets of one .noise run; and the gain from that mean gate to frequency,
     from twin runs with VB_VAR loaded and not."""
     gates = varactor_gates(netlist)
+    load = VB_VAR_LOAD_A
     with ThreadPoolExecutor(max_workers=2) as pool:
-        twins = [pool.submit(runner.run, f"vb_var_gain{'' if loaded else '_reference'}",
-                             vb_var_gain_deck(netlist, corner, band, vctrl, gates, loaded)) for loaded in (True, False)]
+        twins = [pool.submit(runner.run, f"vb_var_gain{'' if current else '_reference'}",
+                             vb_var_gain_deck(netlist, corner, band, vctrl, gates, current)) for current in (load, 0.0)]
         log = runner.run("vb_var_noise", vb_var_noise_deck(netlist, corner, band, vctrl, gates))
         for twin in twins:
             twin.result()
     probes = ["ip", "in", "vctrl", "vb_var"] + gates
     loaded, reference = (waveform.read_wrdata(str(corner.folder / name), probes)
                          for name in ("vb_var_gain", "vb_var_gain_reference"))
+    # a stiff driver: the loaded run again until the gates move a few tens of mV
+    level = gate_level(reference, gates)
+    tried = {load: gate_level(loaded, gates) - level}
+    while (following := next_load(tried)) is not None:
+        if len(tried) >= VB_VAR_LOAD_TRIES:
+            raise RuntimeError(f"no load of {len(tried)} tried moved the gates {VB_VAR_SHIFT_V * 1e3:g} to "
+                               f"{VB_VAR_SHIFT_MOST_V * 1e3:g} mV: " + ", ".join(
+                                   f"{value * 1e6:.0f} uA {shift * 1e3:+.1f} mV" for value, shift in tried.items()))
+        say(f"{load * 1e6:.0f} uA moved the gates {tried[load] * 1e3:+.2f} mV: the loaded run again with "
+            f"{following * 1e6:.0f} uA")
+        load = following
+        runner.run("vb_var_gain", vb_var_gain_deck(netlist, corner, band, vctrl, gates, load))
+        loaded = waveform.read_wrdata(str(corner.folder / "vb_var_gain"), probes)
+        tried[load] = gate_level(loaded, gates) - level
     gain, shift = gate_gain(reference, loaded, gates)
-    inside = reference["vb_var"][0] >= TUNE_SETTLE_S
-    node_shift = float(np.mean(loaded["vb_var"][1][inside]) - np.mean(reference["vb_var"][1][inside]))
+    settled = [float(np.mean(v[t >= TUNE_SETTLE_S])) for t, v in (loaded["vb_var"], reference["vb_var"])]
+    node_shift = settled[0] - settled[1]
 
     # the xhigh_po ladder has a false operating point far outside the rails
     levels = [printed(log, "vb_var_dc")] + [printed(log, f"gate_dc_{n}") for n in range(1, len(gates) + 1)]
@@ -1153,7 +1204,7 @@ def vb_var_noise(netlist, corner, runner, band, vctrl):
     if len(offsets) != len(gate_offsets) or np.any(np.abs(offsets / gate_offsets - 1) > 1e-6):
         raise RuntimeError("the two noise runs' frequencies differ")
     return {"offsets": offsets, "node": node, "gates": gate, "flicker": flicker / gate, "whole": whole,
-            "count": len(gates), "gain": gain, "shift": shift, "node_shift": node_shift}
+            "count": len(gates), "gain": gain, "shift": shift, "node_shift": node_shift, "load": load}
 
 
 def oscillator_noise(netlist, corner, runner, band, vctrl, gain):
@@ -1321,7 +1372,7 @@ def measure(mode, corner=None):
             f"VB_VAR, {figures['vb_var_gate_nv']:.2f} nV/rtHz on the mean of {bias['count']} slice gates, "
             f"{100 * figures['vb_var_flicker_share']:.0f} % of it flicker; rq_bias gives "
             f"{100 * bias['gates'][at] / bias['whole'][at]:.0f} % of all the noise there")
-        say(f"{VB_VAR_LOAD_A * 1e6:g} uA from VB_VAR moved it {bias['node_shift'] * 1e3:+.1f} mV and the mean gate "
+        say(f"{bias['load'] * 1e6:.0f} uA from VB_VAR moved it {bias['node_shift'] * 1e3:+.1f} mV and the mean gate "
             f"against VCTRL {bias['shift'] * 1e3:+.1f} mV: {bias['gain'] / 1e6:+.1f} MHz/V from the mean gate, "
             f"against {-step['gain'] / 1e6:+.1f} MHz/V if the step's gain were shared equally by every gate")
         sources["vb_var"] = {"offsets_hz": [float(value) for value in bias["offsets"]],

@@ -394,7 +394,7 @@ def transistor_preset(corner, band, vctrl, folder, fit=None):
     cnode = values["c2"] + (float(field(fit, "cvctrl")) if fit is not None else 0.0)
 
     # frequency and divider phase with the pump off
-    frequency, amplitude, div_edges, buffer_delay, cpu = whole_loop.pre_run(
+    frequency, amplitude, div_edges, buffer_delay, cpu, _ = whole_loop.pre_run(
         corner, body, band, vctrl, folder, f"band{band}_preset")
     if fit is not None:
         kvco = slope(fit, band, vctrl)
@@ -408,7 +408,7 @@ def transistor_preset(corner, band, vctrl, folder, fit=None):
     if abs(frequency / corner.target - 1) > PRESET_TOLERANCE and kvco != 0:
         vctrl += (corner.target - frequency) / kvco
         progress(f"preset {(frequency / corner.target - 1) * 1e6:+.0f} ppm off, VCTRL moved to {vctrl:.4f} V")
-        frequency, amplitude, div_edges, buffer_delay, seconds = whole_loop.pre_run(
+        frequency, amplitude, div_edges, buffer_delay, seconds, _ = whole_loop.pre_run(
             corner, body, band, vctrl, folder, f"band{band}_refine")
         cpu += seconds
     if len(div_edges) < 2:

@@ -287,3 +287,43 @@ def test_every_slice_gate_found_in_rq_qvco(tmp_path):
     (tmp_path / "n").write_text(".subckt rq_lpf VCTRL VC1 VSS\n.ends\n")
     with pytest.raises(RuntimeError, match="rq_qvco"):
         c.varactor_gates(c.Netlist(corner))
+
+
+# a stiff VB_VAR driver
+
+def test_next_load_scales_up_while_every_shift_is_small():
+    print("0.5 mV from 10 uA asks for 400 uA to move 20 mV; a shift of either sign")
+    assert c.next_load({10e-6: -0.5e-3}) == pytest.approx(400e-6)
+    assert c.next_load({10e-6: 0.5e-3}) == pytest.approx(400e-6)
+    assert c.next_load({10e-6: 1e-3}) == pytest.approx(200e-6)
+    assert c.next_load({10e-6: 0.01e-3}) == pytest.approx(2e-3)
+
+
+def test_next_load_halves_the_log_range_between_too_little_and_too_much():
+    # 10 uA moved 0.5 mV, 390 uA moved 116 mV: try their geometric mean, in either order
+    for tried in ({10e-6: -0.5e-3, 390e-6: -116e-3}, {390e-6: -116e-3, 10e-6: -0.5e-3}):
+        assert c.next_load(tried) == pytest.approx(math.sqrt(10e-6 * 390e-6))
+    # the nearest loads on each side bound the range
+    assert c.next_load({10e-6: 0.5e-3, 40e-6: 2e-3, 160e-6: 60e-3, 390e-6: 116e-3}) == pytest.approx(80e-6)
+
+
+def test_next_load_scales_down_from_too_much():
+    assert c.next_load({100e-6: 80e-3}) == pytest.approx(100e-6 * 5e-3 / 40e-3)
+
+
+def test_next_load_stops_once_a_shift_is_in_the_window():
+    assert c.next_load({10e-6: 35e-3}) is None
+    assert c.next_load({10e-6: 0.5e-3, 62e-6: -12e-3}) is None
+
+
+def test_next_load_refuses_what_cannot_scale():
+    for tried in ({10e-6: 0.0}, {2e-3: 0.1e-3}, {0.0: 1e-3}, {10e-6: float("nan")}, {}):
+        with pytest.raises(ValueError):
+            c.next_load(tried)
+
+
+def test_gate_level_uses_each_run_on_its_own_time_points():
+    # twins on different time grids: each mean is taken over its own settled window
+    first, second = twin(3.2e9, 1.74, step=2e-12), twin(3.2e9, 1.72, step=3e-12)
+    gates = ("xvco.va", "xvco.vb")
+    assert c.gate_level(second, gates) - c.gate_level(first, gates) == pytest.approx(-0.02, abs=1e-9)

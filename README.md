@@ -91,11 +91,23 @@ oscillator falls 62, 76 and 25 ppm/K (model bench, 10 K hotter).
 The settling run is the loop with the oscillator and both dividers as one phase integrator fitted
 at the corner (the lock band's curve, the VCTRL step's share and pole, the VCTRL load and the
 divider delay), started 0.2 ns late, stepped 0.5 ns one R C1 later and run four R C1 past the
-step. Halving its largest time step (500 to 250 ps) at tt moved wander_ps from 0.013 to 0.011 ps
-and freq_err_ppm from 0.062 to 0.010 ppm (runs made while designing on the same cells at that
-time; not repeated since the twin-run step changed the integrator's share and pole), so both figures were then settled far inside their limits. The transistor run starts from the
-operating point with the tanks and dividers preset and the divided clock 100 ps later than the
-settling run's locked offset, and runs ten reference cycles.
+step. Halving its largest time step from 500 to 250 ps (`python3 benches/pll.py loop --halved
+PARAMS`, with the parameters of a loop bench run at the same corner on the cells of b17d139,
+whose oscillator, pump and filter cells are this revision's apart from rq_bias; schematic):
+
+| Corner | wander_ps, 500 / 250 ps | freq_err_ppm, 500 / 250 ps | locked offset, ps | CPU, s |
+|---|---|---|---|---|
+| tt | 0.0082 / 0.0064 | 0.064 / 0.024 | 14.000 / 13.998 | 415 / 454 |
+| ss | 1.44 / 0.90 | 13.2 / 5.3 | 26.8 / 26.4 | 724 / 786 |
+| ff | 0.624 / 0.621 | 3.97 / 4.56 | 11.8 / 11.0 | 263 / 288 |
+
+At tt both figures moved by about a ten-thousandth of their limits, so they are settled there.
+At ss the loop wanders irregularly over its last microsecond at both steps (rms 1.75 and 1.84 ps,
+peak to peak 5.8 and 5.9 ps), and the last 20 cycles catch a different stretch of it: the size of
+the wander is settled, the single 20-cycle figure is not, and both stay far inside 20 ps and
+100 ppm. The transistor run starts from the operating point with the tanks and dividers preset
+and the divided clock 100 ps later than the locked offset that the settling run reads over its
+last 20 cycles, and runs ten reference cycles.
 
 ## Using it
 
@@ -154,20 +166,21 @@ it, `doc/failures.md` the design failures met, and `doc/crossings.md` the block 
 corner crossings (slow and cold, fast and hot at 1.71 V, passives against transistors), where no
 row of the specification was missed.
 
-`make lock`, the whole loop on transistors at typical, ran to its end on the cells of the
-revision e1c3f95, which differ from this revision's only in rq_vmon:
-band 2 preset at 0.882 V from its own pre-runs (282 MHz/V), the reference 0.5 ns late from 0.3 us,
-and 1 us after that step. Over its last 20 cycles it gave 7.76 ps of wander, 74 ppm of frequency
-error and 25.1 mW (5636 s of ngspice CPU); doc/plots/lock_tt.png is its phase error and VCTRL. The
-run ends one R C1 after the step with the phase error still settling (142 ps before the step,
-falling toward about 50 ps at the end), so its wander is not the settled figure that the settling
-run gives. The loop model, with its parameters from the model bench at tt on the same oscillator,
-pump and bias cells (`benches/lock.py --band 2 --model ...` on that run), started from the run's
-start, is 162 ps away before the step, since the run's first cycles carry a start-up transient
-that the model has not, and up to 20.0 % of the step after it; started from the run's state one
-cycle before the step, it is up to 22.1 % of the step away. The transistor loop comes back faster
-(-109 ps twelve cycles after the step, against -171 ps in the model) and ends at a larger offset
-(+54 ps against +15 ps).
+`make lock`, the whole loop on transistors at typical, ran to its end on the cells of 4b48f9e,
+whose rq_bias has the one-stage VB_VAR amplifier of the revision before this one (the other cells
+are this revision's): band 2 preset at 0.895 V on the VCTRL that its pre-runs' windows read
+(286 MHz/V), the reference 0.5 ns late from 0.3 us, and 1 us after that step. Over its last 20
+cycles it gave 3.94 ps of wander, 38.5 ppm of frequency error and 25.1 mW (4128 s of ngspice
+CPU); doc/plots/lock_tt.png is its phase error and VCTRL. VCTRL ended at 0.897 V, 2.5 mV from the
+preset; the run before, preset on the VCTRL each pre-run started from, ended 15 mV from it with
+7.76 ps and 74 ppm (doc/failures.md, Loop bench). The run ends one R C1 after the step with the
+phase error still falling (+26 ps at the end), so its wander is not the settled figure that the
+settling run gives. The loop model, with its parameters from the model bench at tt on the same
+cells (`benches/lock.py --band 2 --model ...` on that run), is up to 14.7 % of the step away after
+the step when started from the run's start, and up to 19.3 % when started from the run's state one
+cycle before the step. Before the step it is up to 255 ps away: in the run's first 40 ns the tanks'
+start kicks VCTRL about 40 mV up, which the model has not, and the run has not recovered from it
+by the step (-32 ps there).
 
 ## CPU time
 

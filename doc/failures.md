@@ -18,7 +18,14 @@ Each entry is a failure met while designing, with its symptom, cause and fix.
   0.8974 V over the 15 to 40 ns window, relaxing to 0.8836 V by 200 ns (10 ps steps, schematic),
   so each pre-run's frequency belonged to a VCTRL 15 mV above the one it was filed under. Fix:
   the pre-runs save VCTRL and the preset is taken on the VCTRL that each window read
-  (benches/lock.py, tests/test_lock_presets.py). Not yet rerun as a whole.
+  (benches/lock.py, tests/test_lock_presets.py). Rerun as a whole at tt (cells of 4b48f9e):
+  VCTRL ended 2.5 mV from the 0.8949 V preset, 3.94 ps of wander and 38.5 ppm, and the model
+  from the run's start is up to 14.7 % of the step away after it.
+- **The loop bench stopped at every corner after the pre-run change** ("too many values to
+  unpack") in a whole sign-off. Cause: the settling run's transistor presets and
+  benches/acquire.py call make lock's pre-run, which now also returns the VCTRL its window read;
+  the change was tested against make lock's own callers only. Fix: both unpack it (and keep
+  their presets as before).
 
 ## Divider
 
