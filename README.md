@@ -27,39 +27,39 @@ the filter resistor's units.
 ## Results
 
 Figures from a whole run of `.ci/run` (`signoff run signoff/rhizo_quad.toml`, 8 cores) on a clean
-clone of b17d139, this revision's circuits and benches, before the last changes to the pending list and the
-documents.
+clone of 3663ce5, this revision's circuits, benches and model; the commits after it change only
+documents, the pending list and tests.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| tune_low: lowest band at the window's bottom | <= 3.136 GHz | 2.777 | 2.630 | 2.921 | schematic, qvco_tune |
-| tune_high: highest band at the window's top | >= 3.264 GHz | 3.558 | 3.378 | 3.738 | schematic, qvco_tune |
-| band_overlap | >= 25 % | 41.4 | 29.9 | 42.6 | schematic, qvco_tune |
-| device_stress, any 1.8 V device in the running QVCO | <= 1.95 V | 1.827 | 1.725 | 1.915 | schematic, qvco_tune |
-| quad_error, tank phases, worst of 8 samples | <= 2.0 deg | 0.435 | 0.280 | 0.620 | schematic, qvco_quad |
-| coupling_margin, sin 2phi - m, worst of 8 | >= 0 | 0.284 | 0.304 | 0.195 | schematic, qvco_quad |
+| tune_low: lowest band at the window's bottom | <= 3.136 GHz | 2.777 | 2.631 | 2.921 | schematic, qvco_tune |
+| tune_high: highest band at the window's top | >= 3.264 GHz | 3.553 | 3.383 | 3.729 | schematic, qvco_tune |
+| band_overlap | >= 25 % | 40.4 | 31.2 | 40.8 | schematic, qvco_tune |
+| device_stress, any 1.8 V device in the running QVCO | <= 1.95 V | 1.827 | 1.725 | 1.916 | schematic, qvco_tune |
+| quad_error, tank phases, worst of 8 samples | <= 2.0 deg | 0.349 | 0.210 | 0.556 | schematic, qvco_quad |
+| coupling_margin, sin 2phi - m, worst of 8 | >= 0 | 0.286 | 0.304 | 0.197 | schematic, qvco_quad |
 | i_leads_q, of eight starts, every sample | 8 | 8 | 8 | 8 | schematic, qvco_modes |
-| ref_spur | <= -40 dBc | -83.9 | -79.6 | -82.5 | schematic, pump |
+| ref_spur | <= -40 dBc | -83.0 | -79.4 | -84.0 | schematic, pump |
 | pfd_dead_zone | <= 5 ps | 0 | 0 | 0 | schematic, pfd |
 | div_top (the sweep's top) | >= 4.0 GHz | 5.2 | 5.2 | 5.2 | schematic, div |
 | div_bottom (the sweep's bottom) | <= 2.6 GHz | 2.0 | 2.0 | 2.0 | schematic, div |
-| jitter, 10 kHz to 50 MHz, estimate | <= 1.5 ps | 0.540 | 0.780 | 0.423 | model, model |
-| bandwidth at the lock point | 1.5 to 3.0 MHz | 2.465 | 2.716 | 2.057 | model, model |
-| peaking | <= 2.0 dB | 0.858 | 0.869 | 1.153 | model, model |
-| lock_time, cold start with rq_ctrl's RTL | <= 20 us | 14.66 | 14.26 | 14.87 | model and RTL, model |
-| lock_typical and lock_corners: wander, last 20 cycles | <= 20 ps | 0.008 | 1.44 | 0.624 | settling run, loop |
-| lock_frequency | <= 100 ppm | 0.064 | 13.2 | 3.97 | settling run, loop |
+| jitter, 10 kHz to 50 MHz, estimate | <= 1.5 ps | 0.591 | 0.872 | 0.470 | model, model |
+| bandwidth at the lock point | 1.5 to 3.0 MHz | 2.393 | 2.700 | 2.057 | model, model |
+| peaking | <= 2.0 dB | 0.863 | 0.870 | 1.135 | model, model |
+| lock_time, cold start with rq_ctrl's RTL | <= 20 us | 14.50 | 14.04 | 14.82 | model and RTL, model |
+| lock_typical and lock_corners: wander, last 20 cycles | <= 20 ps | 0.02 | 0.927 | 0.713 | settling run, loop |
+| lock_frequency | <= 100 ppm | 0.151 | 2.36 | 4.32 | settling run, loop |
 | lock_count, ten cycles from lock | 0 | 0 | 0 | 0 | transistor run, loop |
 | lock_sign, started 100 ps late | +1 | +1 | +1 | +1 | transistor run, loop |
-| model_agreement, reference phase step | <= 20 % | 9.47 | 13.44 | 5.01 | model against settling run, loop |
-| power, locked, four 20 fF loads | <= 36 mW | 25.2 | (18.6) | (31.6) | transistor run, loop |
+| model_agreement, reference phase step | <= 20 % | 12.80 | 13.43 | 5.11 | model against settling run, loop |
+| power, locked, four 20 fF loads | <= 36 mW | 25.3 | (18.6) | (31.7) | transistor run, loop |
 | logic_bench, failed cases | 0 | 0 | | | model and RTL, logic |
 | logic_cases | >= 7 | 20 | | | model and RTL, logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | Icarus, logic |
 | flow rows | | not built | | | flow |
-| jitter_stretch (stretch) | <= 1.1 ps | 0.540 | 0.780 | 0.423 | model, model |
-| pn_stretch (stretch), estimate | <= -115 dBc/Hz | -119.1 | | | schematic, qvco_pn |
-| out_quad_stretch (stretch), CMOS outputs, worst of 8 | <= 2.0 deg | 5.28 | 9.29 | 3.85 | schematic, qvco_quad |
+| jitter_stretch (stretch) | <= 1.1 ps | 0.591 | 0.872 | 0.470 | model, model |
+| pn_stretch (stretch), estimate | <= -115 dBc/Hz | -119.0 | | | schematic, qvco_pn |
+| out_quad_stretch (stretch), CMOS outputs, worst of 8 | <= 2.0 deg | 5.60 | 7.71 | 5.51 | schematic, qvco_quad |
 
 Both planted faults of this revision's blocks are caught in the same run: the pump's reference
 resistor drawn at the previous filter's length fails bandwidth, and the band search's inverted
@@ -74,19 +74,24 @@ estimates from .noise and the impulse sensitivity, because ngspice has no period
 and its devices are silent in transient. Rows with samples give the worst of eight fixed-seed
 mismatch samples. Nothing is extracted yet.
 
-Design figures printed beside the rows (same run). Lock points: band 2 at 0.882 V at tt, band 0
-at 0.914 V at ss, band 5 at 1.092 V at ff. Kvco at the lock point 250, 300 and 202 MHz/V from the
+Design figures printed beside the rows (same run). Lock points: band 2 at 0.900 V at tt, band 0
+at 0.890 V at ss, band 5 at 1.126 V at ff. Kvco at the lock point 243, 297 and 203 MHz/V from the
 tuning curves; a VCTRL step, taken against an unstepped twin run from the same start, gives a
-static gain of 244, 321 and 219 MHz/V and an immediate share of 0.75, 0.83 and 0.55, with the
-varactor bias pole at 27, 23 and 26 MHz; the model uses the immediate gain, 188, 249 and
-110 MHz/V. VCTRL load 3.24, 3.14 and 2.90 pF. Icp up and down 127 and 133 uA at tt (100 and 106
-at ss, 159 and 163 at ff) with 11 to 22 nA of leakage; PFD reset pulse 238, 338 and 172 ps;
-divider delay 821, 1156 and 626 ps. Phase margin 59.4, 55.5 and 62.8 deg. The jitter estimate
-at tt is led by the pump (0.49 ps), then the filter's R (0.16 ps), the reference (0.09 ps) and
-the QVCO's tail (0.07 ps); it leaves out VB_VAR's own noise (signoff/pending). QVCO phase noise at
-1 MHz by source at the tt lock point: tail -121.6, varactor bias -122.4, core -125.6 and coil
--131.4 dBc/Hz (model bench; qvco_pn gives -119.1 in all at band 011). At the lock points the
-oscillator falls 62, 76 and 25 ppm/K (model bench, 10 K hotter).
+static gain of 247, 324 and 222 MHz/V and an immediate share of 0.75, 0.83 and 0.55, with the
+varactor bias pole at 24, 20 and 25 MHz; the model uses the immediate gain, 182, 246 and
+112 MHz/V. VCTRL load 3.16, 3.15 and 2.70 pF. Icp up and down 127 and 133 uA at tt (100 and 106
+at ss, 158 and 162 at ff) with 12 to 27 nA of leakage; PFD reset pulse 239, 337 and 173 ps;
+divider delay 821, 1156 and 626 ps. Phase margin 60.1, 55.5 and 63.4 deg. The jitter estimate at
+tt is led by the pump (0.49 ps), then VB_VAR's noise from rq_bias (0.26 ps), the filter's R
+(0.16 ps), the reference (0.09 ps) and the QVCO's tail (0.07 ps); at ff VB_VAR's is 0.20 ps
+against the pump's 0.38. That term is rq_bias's own noise at the slices' mean gate from .noise at
+the lock point's bias (20.5, 27.3 and 17.3 nV/rtHz at 1 MHz, 38, 29 and 48 % of it flicker),
+through the gain from that mean gate to frequency, -207, -270 and -170 MHz/V, measured by twin
+runs with VB_VAR loaded until its gates move 5 to 40 mV. Free-running at 1 MHz it is -110.5,
+-105.7 and -113.6 dBc/Hz. QVCO phase noise at 1 MHz by source at the tt lock point: tail -121.6,
+varactor bias -123.2, core -125.5 and coil -131.4 dBc/Hz (model bench; qvco_pn gives -119.0 in
+all at band 011). At the lock points, 10 K hotter, the oscillator moves -28.5, -21.8 and
++9.9 ppm/K (model bench) with VB_VAR's sloped target, against -62, -76 and -25 before it.
 
 The settling run is the loop with the oscillator and both dividers as one phase integrator fitted
 at the corner (the lock band's curve, the VCTRL step's share and pole, the VCTRL load and the
@@ -159,12 +164,11 @@ layout and its extraction, the logic's OpenROAD flow and the layout fault are no
 their rows stand in `signoff/pending`. So do the plan's targets that are not met yet: Kvco at the
 lock point is flatter than before but not within 167 to 295 MHz/V at every corner and lock point
 (44 to 80 MHz/V at VMID - 0.3 V, model bench), each varactor slice's Q is about 20 at tt,
-VB_VAR has no temperature slope and cannot reach its target at 1.71 V (a two-stage VB_VAR
-amplifier with a sloped target was built and withdrawn, doc/failures.md), the jitter estimate
-leaves out VB_VAR's own noise, and each buffer takes 1.2 mA. `doc/design_review.rst` keeps every review finding and what covers
-it, `doc/failures.md` the design failures met, and `doc/crossings.md` the block benches at the
+VB_VAR stops 51 mV short of its target at 1.71 V and -40 C (four attempts, doc/failures.md),
+rq_bias draws up to 0.426 mA at 125 C against its 0.4 mA budget, and each buffer takes 1.2 mA.
+`doc/design_review.rst` keeps every review finding and what covers it, `doc/failures.md` the design failures met, and `doc/crossings.md` the block benches at the
 corner crossings (slow and cold, fast and hot at 1.71 V, passives against transistors), where no
-row of the specification was missed.
+row of the specification was missed on the cells before this revision's rq_bias (not rerun since).
 
 `make lock`, the whole loop on transistors at typical, ran to its end on the cells of 4b48f9e,
 whose rq_bias has the one-stage VB_VAR amplifier of the revision before this one (the other cells
@@ -189,22 +193,27 @@ machine ran eight jobs at once, more where a bench runs its own in parallel):
 
 | Bench | CPU at tt | Runs in a sign-off |
 |---|---|---|
-| qvco_tune | about 380 s (previous run) | 3 corners |
-| qvco_quad | 43 to 50 s a sample (32 to 46 at ss and ff) | 3 corners x 8 samples |
-| qvco_modes | 155 to 180 s a sample (157 to 205 at ss and ff) | 3 corners x 8 samples |
-| qvco_pn | 307 s | tt |
-| pump | 403 s | 3 corners |
-| pfd, div | under 400 s each (previous run) | 3 corners, div 3 more under its fault |
-| model | 792 s (776 ss, 868 ff) in up to four runs side by side, and about 80 s of co-simulation | 3 corners, and 3 more under the pump fault |
-| loop | 1537 s (1649 ss, 1490 ff): 436 s of measurements, then the settling run beside the presets and the transistor run | 3 corners |
-| logic | 80 s (previous run) | once, and once more under its fault |
+| qvco_tune | about 380 s (an earlier run; the deck prints no CPU) | 3 corners |
+| qvco_quad | 43 to 50 s a sample (32 to 46 at ss and ff; an earlier run) | 3 corners x 8 samples |
+| qvco_modes | 152 to 220 s a sample over the three corners | 3 corners x 8 samples |
+| qvco_pn | 368 s | tt |
+| pump | 467 s (348 ss, 622 ff) | 3 corners |
+| pfd, div | under 400 s each (an earlier run) | 3 corners, div 3 more under its fault |
+| model | 1171 s (1142 ss, 1223 ff) in up to four runs side by side, VB_VAR's noise and gain runs and the co-simulation included | 3 corners, and 3 more under the pump fault |
+| loop | 1826 s (2068 ss, 1892 ff): 560 s or so of measurements, then the settling run beside the transistor run's presets, then the transistor run | 3 corners |
+| logic | 74 s | once, and once more under its fault |
 
-The whole run took 54 minutes: 42.1 minutes for the rows, with pytest's 5.8 minutes beside them,
-and 11.7 minutes for the three faults. That is over the 45 minutes asked and the 30 that CI
-aims at. The rows queue in the specification's order, so the loop bench starts 18 minutes in; it
-is the longest single run, about 24 minutes at ss. The run before this revision took 72 minutes;
-the model bench's runs side by side, coarser steps in qvco_modes and qvco_quad (halving them
-moved nothing that a row reads) and pytest beside the sign-off made the difference.
+The whole run took 61 minutes: 52.6 minutes for the rows, with pytest's 7.9 minutes beside them,
+and 8.1 minutes for the three faults (11.7 before the model bench's shorter path). For its first
+12 minutes the machine also ran a model bench and a loop bench at tt outside CI (up to seven more
+ngspice), so the rows' time reads high; the run before, with nothing beside it, took 54 minutes
+(42.1 for the rows). Either is over the 45 minutes asked and the 30 that CI aims at. The rows queue
+in the specification's order, so the loop bench starts 20 to 23 minutes in, and it is the longest
+single run: 29 to 31 minutes here (24.4 at ss in the run before), over the 25 minutes asked, since
+its measurements run while the model, pump and other loop corners fill the machine. The run before
+this revision's took 72 minutes; the model bench's runs side by side, coarser steps in qvco_modes
+and qvco_quad (halving them moved nothing that a row reads), pytest beside the sign-off and the
+model bench's shorter path made the difference.
 
 ## Repository
 

@@ -46,7 +46,11 @@ loads), from `signoff sim` on the working tree of 20 and 21 December 2026 before
 committed (HEAD 4f03f87 with uncommitted changes to the pump, filter, monitor and top netlist). The
 circuits were still being revised while these ran, so each run gives its start time (UTC). Each
 figure is one run at the bench's own time step. None was repeated with half the step, so the
-convergence is that of the same benches at the specification's corners.
+convergence is that of the same benches at the specification's corners. rq_bias has changed since
+(the two-stage VB_VAR amplifier with its sloped target, and rq_qvco's VB_VAR ladder in
+res_high_po); the crossings were not rerun on it. Its operating point alone was run by hand
+(benches/bias.sp) at tt, ss and ff, 1.71 and 1.89 V, -40 to 125 C, with the real point found at
+every one; at ss, 1.71 V and -40 C the replica's source sits 51 mV below VMID.
 
 | Run | Start (UTC) | Benches |
 |---|---|---|
