@@ -1193,7 +1193,7 @@ def vb_var_noise(netlist, corner, runner, band, vctrl):
     settled = [float(np.mean(v[t >= TUNE_SETTLE_S])) for t, v in (loaded["vb_var"], reference["vb_var"])]
     node_shift = settled[0] - settled[1]
 
-    # the xhigh_po ladder has a false operating point far outside the rails
+    # a false operating point far outside the rails, as the earlier xhigh_po ladder on VB_VAR had
     levels = [printed(log, "vb_var_dc")] + [printed(log, f"gate_dc_{n}") for n in range(1, len(gates) + 1)]
     if not all(0 < level <= corner.vdd + 0.1 for level in levels):
         raise RuntimeError(f"VB_VAR and the slices' gates at {min(levels):.3f} to {max(levels):.3f} V: "
