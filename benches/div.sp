@@ -10,6 +10,9 @@ Rhizo-Quad divider bench
 .param amp = 0.7
 .csparam amp = {amp}
 .option method=trap
+* KLU in place of Sparse: the same solution in less CPU (qvco_quad printed the same figures to seven
+* digits in 58 % of the time, hand runs at tt, schematic)
+.option klu
 
 * supplies, one a block
 VBIAS VDDB 0 {vdd}

@@ -115,7 +115,8 @@ def deck(corner, body, band, cpen, reference, analysis, ic_lines=(), coil_curren
     lines.append(f"VREF SREF 0 PWL({reference})")
     lines.append("RREF SREF REF 50")
     lines.extend(ic_lines)
-    lines.extend([".control", "set wr_vecnames", "set wr_singlescale", analysis, ".endc", ".end"])
+    # KLU in place of Sparse: the same solution in less CPU
+    lines.extend([".control", "set wr_vecnames", "set wr_singlescale", "option klu", analysis, ".endc", ".end"])
     return "\n".join(lines) + "\n"
 
 

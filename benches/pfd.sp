@@ -90,6 +90,9 @@ XCV VCTRL 0 sky130_fd_pr__cap_mim_m3_1 w=40.3 l=40.3
 * A charge of 0.13 fC per 1 ps step must stand out of the integration error, hence the tight
 * relative tolerance.
 .options reltol=1e-5
+* KLU in place of Sparse: the same solution in less CPU (qvco_quad printed the same figures to seven
+* digits in 58 % of the time, hand runs at tt, schematic)
+.option klu
 
 .control
 tran 1p 300n 0 50p

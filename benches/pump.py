@@ -114,6 +114,7 @@ def tuning_deck(corner, band, centre=None):
         "XRC CTLS VCTRL 0 sky130_fd_pr__res_high_po w=2 l=1.5",
         ".control",
         "set num_threads=1",
+        "option klu",
         "op",
         "let vmid = v(vmid)",
         "set vmid = $&vmid",
@@ -174,6 +175,7 @@ def ripple_deck(corner, band, vctrl, offsets, name):
         f".ic v(VCTRL)={vctrl:.4f} v(VC1)={vctrl:.4f}",
         ".control",
         "set num_threads=1",
+        "option klu",
         f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
         f"wrdata {name} i(vprobe) i(vprobe1) v(vctrl) v(refs)",
         ".endc",
@@ -199,6 +201,7 @@ def hold_deck(corner, start):
         f".ic v(VCTRL)={start:g} v(VC1)={start:g}",
         ".control",
         "set num_threads=1",
+        "option klu",
         f"tran {step:.4e} {HOLD_DELAY_S + HOLD_RUN_S:.4e}",
         "wrdata hold v(hs) v(vctrl) v(vc1) v(vmid)",
         ".endc",
@@ -227,7 +230,8 @@ def leak_deck(corner, vctrl):
 
 
 def run(folder, name, text):
-    """One ngspice run (each deck sets one thread itself); its CPU seconds."""
+    """One ngspice run (each deck sets one thread itself, and its transient decks KLU in place of
+    Sparse: the same solution in less CPU); its CPU seconds."""
     path = folder / f"{name}.sp"
     path.write_text(text)
     print(f"pump: running {name}", flush=True)

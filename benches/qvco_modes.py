@@ -177,7 +177,7 @@ def start_sources(theta_deg, suffix=""):
 
 def start_deck(preamble, theta_deg, data_path):
     return (f"qvco start\n{preamble}{bench_text()}\n* start\n{start_sources(theta_deg)}"
-            ".control\nset num_threads=1\nset wr_singlescale\n"
+            ".control\nset num_threads=1\nset wr_singlescale\noption klu\n"
             f"tran {FIRST_STEP_S:g} {STOP_S:g} 0 {STEP_S:g}\n"
             f"wrdata {data_path} v(ip) v(in) v(qp) v(qn)\n.endc\n.end\n")
 

@@ -55,6 +55,9 @@ XSH3 VHI3 0 0 VDD VDD SH3 sky130_fd_sc_hd__inv_1
 XSL4 VLO4 0 0 VDD VDD SL4 sky130_fd_sc_hd__inv_1
 XSH4 VHI4 0 0 VDD VDD SH4 sky130_fd_sc_hd__inv_1
 
+* KLU in place of Sparse: the same solution in less CPU
+.option klu
+
 .control
 tran 1n 25u 0 2n
 let supply_low = -i(vddl)

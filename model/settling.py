@@ -229,6 +229,8 @@ def settling_deck(corner, body, top, tuning, parameters, reference, ic, end, max
              "* Trap's default truncation tolerance (trtol 7) samples the integrator's edges coarsely",
              "* and moves the divided clock by 10 to 25 ps with the time step; trtol 1 holds it to 1 ps.",
              ".options trtol=1",
+             "* KLU in place of Sparse: the same solution in less CPU",
+             ".options klu",
              f"VDD VDD 0 {corner.vdd:g}", "* controls through 1 kOhm"]
     for port in ports:
         name = port.upper()

@@ -2,12 +2,14 @@
 *
 * NB_TAIL NB_CML NB_CP  gate of a diode nfet_01v8 w=4 l=0.5 at 25 uA (tt, 27 C), constant gm;
 *                       a block takes N x 25 uA with N x (w=4 l=0.5) nfet_01v8, source at VSS
-* VMID    0.528 VDD from res_high_po (0.95 V at 1.8 V), Thevenin 4.7 kOhm
+* VMID    0.528 VDD from res_high_po (0.95 V at 1.8 V), Thevenin about 9.4 kOhm; it drives gates
+*         alone (the pump's HOLD follower), so it needs no stiffer source
 * VB_VAR  TARGET + Vgs of an nfet_01v8 w=32 l=0.5 at 25 uA with its bulk at VSS, the replica of
-*         a varactor slice at its C-V centre. TARGET is VMID at 27 C and falls 0.41 mV/K, so
-*         the slices' centres fall with heat and cancel most of the oscillator's fall: at the
-*         lock point, 10 K hotter, -24 ppm/K at tt (model bench, was -62); at fixed VCTRL
-*         -18, -18 and +21 ppm/K at tt, ss and ff (hand oscillator deck, was -60, -70 and -14).
+*         a varactor slice at its C-V centre. TARGET is VMID at 27 C (2 mV above it at tt) and
+*         falls 0.41 mV/K, so the slices' centres fall with heat and cancel most of the
+*         oscillator's fall: at the lock point, 10 K hotter, -24 ppm/K at tt (model bench, was
+*         -62); at fixed VCTRL -18, -18 and +21 ppm/K at tt, ss and ff (hand oscillator deck, was
+*         -60, -70 and -14).
 *         The replica's source stays within 3 mV of TARGET wherever VB_VAR fits below VDD. At
 *         1.71 V below about 60 C it would need more than VDD: VB_VAR stops 6 to 9 mV below VDD
 *         and the source sits 51 mV below VMID at -40 C (was 64). Settles within 0.9 to 1.4 us
@@ -16,8 +18,8 @@
 * VB_BUF VB_DIV  0.556 VDD from res_high_po (1.0 V at 1.8 V), Thevenin 17.8 kOhm
 * VPTAT   25 uA into 24 kOhm res_high_po: 0.61 V at tt 27 C, 0.75 V at the ss corner (125 C),
 *         0.52 V at the ff corner (-40 C), Thevenin 24 kOhm
-* EN low: every current off, every output near VSS. Supply current 0.38 mA at tt 27 C, 0.34
-* to 0.43 mA over the corners from -40 to 125 C (benches/bias.sp, schematic).
+* EN low: every current off, every output near VSS. Supply current 0.337 mA at tt 27 C, 0.288
+* to 0.388 mA over tt, ss and ff, 1.71 to 1.89 V and -40 to 125 C (benches/bias.sp, schematic).
 
 .subckt rq_bias VDD VSS EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT
 
@@ -63,9 +65,10 @@ XRV VPTAT VSS VSS sky130_fd_pr__res_high_po w=1 l=72.7
 * divider header
 XMH DH ENB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 mult=2 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* window centre
-XRMT DH VMID VSS sky130_fd_pr__res_high_po w=1 l=26.13
-XRMB VMID VSS VSS sky130_fd_pr__res_high_po w=1 l=29.8
+* window centre: half the current of 26.13 and 29.8 (46 uA less at tt), which put rq_bias over
+* its 0.4 mA when hot; 59.1 rather than twice 29.8 keeps VMID within 1 mV of where it was (0.949 V)
+XRMT DH VMID VSS sky130_fd_pr__res_high_po w=1 l=52.26
+XRMB VMID VSS VSS sky130_fd_pr__res_high_po w=1 l=59.1
 XCM VMID VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * ac-coupled pair gate biases

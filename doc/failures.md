@@ -366,3 +366,25 @@ in this revision.
   VB_VAR falls 171 mV at tt 27 C, so it no longer matches slices whose bulk is at VSS. None is
   kept. What remains is outside rq_bias: the slices and the replica together in an isolated
   p-well with the bulk on the channel, or VMID that follows the replica.
+
+## Supply current and CI time
+
+- **rq_bias over its 0.4 mA budget when hot.** Symptom: 0.421 mA at tt and 0.426 at ff, 125 C
+  (1.8 V); 0.43 to 0.44 at 1.89 V (benches/bias.sp, schematic). Cause: the VB_VAR amplifier's
+  second stage and the sloped target took 35 uA more, on top of VMID's ladder, which alone took
+  about 95 uA at a 4.7 kOhm Thevenin that nothing needs, since VMID drives only the HOLD
+  follower's gates. Fix: VMID's ladder at twice the length (XRMT l=52.26, XRMB l=59.1 rather than
+  59.6, so that the header's smaller drop leaves VMID within 1 mV of its old 0.949 V at tt). Now
+  0.288 to 0.388 mA over tt, ss and ff, 1.71 to 1.89 V, -40 to 125 C; 0.337 at tt 27 C; settling
+  0.91 to 1.46 us as before; TARGET 2 mV above VMID at tt (was 0.3 below); the replica's source at
+  ss, 1.71 V, -40 C 51.2 mV below VMID (51.3 before). At tt, with KLU as below, tune_low
+  2.7767 GHz, tune_high 3.5525, overlap 40.3 %, stress 1.827 V, spur -83.3 dBc (2.777, 3.553,
+  40.4, 1.827 and -83.0 in the whole sign-off before; signoff sim, schematic).
+- **CI over its 45 minutes** (54 and 61 minutes, the loop bench 24 to 31 minutes). Cause: every
+  transient deck but the model bench's solved its matrix with Sparse, ngspice's default. Fix: KLU
+  in every transient deck (`option klu`), never in .noise, which KLU breaks. On the same decks:
+  qvco_quad's deck printed the same figures to seven digits in 21 s against 36; the transistor
+  run's first 30 ns gave the same divided edges to 0.1 fs in 113 s against 147; the settling run's
+  first 1.2 us in 160 s against 202, with the same track to within 1 ps except single cycles that
+  moved 8 to 31 ps in either run, since its edges are events whose timing follows the time step
+  (hand runs at tt, schematic). qvco_modes took 93 s a sample at tt against 152 to 220.
