@@ -1,25 +1,4 @@
 * rq_bias bias generator
-*
-* NB_TAIL NB_CML NB_CP  gate of a diode nfet_01v8 w=4 l=0.5 at 25 uA (tt, 27 C), constant gm;
-*                       a block takes N x 25 uA with N x (w=4 l=0.5) nfet_01v8, source at VSS
-* VMID    0.528 VDD from res_high_po (0.95 V at 1.8 V), Thevenin about 9.4 kOhm; it drives gates
-*         alone (the pump's HOLD follower), so it needs no stiffer source
-* VB_VAR  TARGET + Vgs of an nfet_01v8 w=32 l=0.5 at 25 uA with its bulk at VSS, the replica of
-*         a varactor slice at its C-V centre. TARGET is VMID at 27 C (2 mV above it at tt) and
-*         falls 0.41 mV/K, so the slices' centres fall with heat and cancel most of the
-*         oscillator's fall: at the lock point, 10 K hotter, -24 ppm/K at tt (model bench, was
-*         -62); at fixed VCTRL -18, -18 and +21 ppm/K at tt, ss and ff (hand oscillator deck, was
-*         -60, -70 and -14).
-*         The replica's source stays within 3 mV of TARGET wherever VB_VAR fits below VDD. At
-*         1.71 V below about 60 C it would need more than VDD: VB_VAR stops 6 to 9 mV below VDD
-*         and the source sits 51 mV below VMID at -40 C (was 64). Settles within 0.9 to 1.4 us
-*         of EN (was 2.7 us at tt); 30 nV/rtHz at 1 MHz at tt (was 36). Figures from
-*         benches/bias.sp at 27 C unless stated, schematic.
-* VB_BUF VB_DIV  0.556 VDD from res_high_po (1.0 V at 1.8 V), Thevenin 17.8 kOhm
-* VPTAT   25 uA into 24 kOhm res_high_po: 0.61 V at tt 27 C, 0.75 V at the ss corner (125 C),
-*         0.52 V at the ff corner (-40 C), Thevenin 24 kOhm
-* EN low: every current off, every output near VSS. Supply current 0.337 mA at tt 27 C, 0.288
-* to 0.388 mA over tt, ss and ff, 1.71 to 1.89 V and -40 to 125 C (benches/bias.sp, schematic).
 
 .subckt rq_bias VDD VSS EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT
 
@@ -79,7 +58,12 @@ XRDT DH VB_DIV VSS sky130_fd_pr__res_high_po w=1 l=95.8
 XRDB VB_DIV VSS VSS sky130_fd_pr__res_high_po w=1 l=121.9
 XCD VB_DIV VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* varactor replica
+* varactor replica: VB_VAR is TARGET plus the Vgs of this nfet_01v8 w=32 l=0.5 at 25 uA with
+* its bulk at VSS, a varactor slice at its C-V centre. The source stays within 3 mV of TARGET
+* wherever VB_VAR fits below VDD; at 1.71 V below about 60 C it would need more than VDD, so
+* VB_VAR stops 6 to 9 mV below VDD and the source sits 51 mV below VMID at -40 C (was 64).
+* Settles within 0.9 to 1.5 us of EN (was 2.7 us at tt); 30 nV/rtHz at 1 MHz at tt (was 36).
+* Figures from benches/bias.sp, schematic.
 XMR VDD VB_VAR RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 25 uA, degenerated and fed from a filtered gate: NG's flicker through this current was
 * the largest part of VB_VAR's noise before
@@ -92,6 +76,10 @@ XCF QUIET VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * replica target: the poly rises 1.0e-3/K and the xhigh_po stays flat (kit models), so the
 * ratio 0.53 falls 0.41 mV/K at TARGET; 20 uA, Thevenin 24 kOhm
+* TARGET is VMID at 27 C (2 mV above it at tt), so the slices' centres fall with heat and
+* cancel most of the oscillator's fall: at the lock point, 10 K hotter, -24 ppm/K at tt (model
+* bench, was -62); at fixed VCTRL -18, -18 and +21 ppm/K at tt, ss and ff (hand oscillator
+* deck, was -60, -70 and -14)
 XRTT DH TARGET sky130_fd_pr__res_generic_po w=2 l=1810
 XRTB TARGET VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=24
 XCTT TARGET VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50

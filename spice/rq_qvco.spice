@@ -1,5 +1,7 @@
 * rq_qvco capacitive-coupled quadrature VCO
 
+.subckt rq_qvco VDD VSS IP IN QP QN VCTRL B0 B1 B2 EN NB_TAIL VB_VAR VPTAT
+
 * Capacitance per tank node, highest band (B = 000), VCTRL = VDD - 0.45 V, tt, hand estimates
 * (qvco_tune's f_high_ghz is the measure of their sum):
 *   core devices and coupling capacitors   0.50 pF
@@ -14,8 +16,6 @@
 * terminals sit at VHALF, the core gates at 0.9 VDD, the lowest band's tail at 110 units.
 * The coils are outside: X IP IN VDD rq_coil and X QP QN VDD rq_coil.
 * A kit device repeated with m= also carries mult=, which its mismatch is scaled by.
-
-.subckt rq_qvco VDD VSS IP IN QP QN VCTRL B0 B1 B2 EN NB_TAIL VB_VAR VPTAT
 
 * enable inverter
 XENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
