@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/rhizo_quad.toml
 STAND_INS := rq_bias,rq_coil,rq_qvco,rq_buf,rq_div2,rq_divdummy,rq_div16,rq_pfd,rq_cp,rq_lpf,rq_vmon
 
-.PHONY: check deps test signoff pending lock behavioural bench logic crossings
+.PHONY: check deps test signoff pending lock behavioural bench logic crossings layout
 
 # pytest runs beside the sign-off, on one core while the benches queue for the others; its
 # log prints when both are done, and either failing fails the check
@@ -66,3 +66,11 @@ crossings:
 	signoff sim $(CROSSINGS) qvco_quad --corner $(CROSSING_CORNERS) \
 		--samples 2 -j 1 --out build/crossings/quad || status=$$?; \
 	exit $$status
+
+# rq_qvco's layout from the kit's device generators, in batch Magic: build/layout/rq_qvco.mag
+# and .gds (the folder is cleared first, as generated cells are named by a hash)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/make_layout.tcl

@@ -1,0 +1,566 @@
+# rq_qvco: the capacitive-coupled quadrature VCO core, drawn from the kit's device generators.
+# Run by `make layout` in batch Magic; writes build/layout/rq_qvco.mag and rq_qvco.gds.
+#
+# Floorplan, bottom to top: pFET logic, nFET logic, bias and bank resistors, tails, core row
+# (cross-coupled pairs, MOS source capacitors, varactors, bank switches), then four MIM rows.
+# Every row is mirrored about x = 0: the I core on the left, the Q core its mirror image on the
+# right, so IP/QP and IN/QN see the same wiring. Within a core the P and N halves are mirrored
+# about the core's own centre, with the bank switches between them.
+# Wiring convention: device terminals are strapped on metal2 inside each device, rise on metal3
+# to a metal4 track in the channel above their row, and tracks of one net in different channels
+# join through one vertical metal5 trunk. Each row sits on a metal1 ring rail (VSS under nFETs,
+# resistors; VDD under pFETs) that ties every device's own guard ring.
+
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out
+cd $out
+drc off
+snap internal
+set TOP rq_qvco
+
+# ---------------------------------------------------------------- small helpers
+proc g {v} { return [expr {round($v * 200.0)}] }          ;# um to Magic internal units (5 nm)
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
+    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
+    box values [g $x1] [g $y1] [g $x2] [g $y2]
+    paint $layer
+}
+proc sq {layer x y hw {hh {}}} {
+    if {$hh eq {}} { set hh $hw }
+    set x [expr {round($x * 200) / 200.0}]; set y [expr {round($y * 200) / 200.0}]
+    rect $layer [expr {$x-$hw}] [expr {$y-$hh}] [expr {$x+$hw}] [expr {$y+$hh}]
+}
+# via stack centred on (x, y) from one metal to another; pads meet each layer's enclosure and
+# minimum area
+set ORDER {li m1 m2 m3 m4 m5}
+proc stack {x y from to} {
+    global ORDER
+    set i [lsearch $ORDER $from]; set j [lsearch $ORDER $to]
+    for {set k $i} {$k < $j} {incr k} {
+        switch [lindex $ORDER $k] {
+            li { sq li $x $y 0.165; sq mcon $x $y 0.085; sq m1 $x $y 0.145 0.175 }
+            m1 { sq m1 $x $y 0.185 0.215; sq via1 $x $y 0.13; sq m2 $x $y 0.2 }
+            m2 { sq m2 $x $y 0.2; sq via2 $x $y 0.14; sq m3 $x $y 0.25 }
+            m3 { sq m3 $x $y 0.25; sq via3 $x $y 0.16; sq m4 $x $y 0.25 }
+            m4 { sq m4 $x $y 0.8; sq via4 $x $y 0.59; sq m5 $x $y 0.8 }
+        }
+    }
+}
+proc parse_mag {file} {
+    set f [open $file]; set layer ""; set d [dict create]
+    while {[gets $f line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c e]} {
+            dict lappend d $layer [list [expr {$a/200.0}] [expr {$b/200.0}] [expr {$c/200.0}] [expr {$e/200.0}]]
+        }
+    }
+    close $f
+    return $d
+}
+proc bbox_of {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r a b c e
+        set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b)}]
+        set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$e)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+# one kit device cell per distinct parameter set, generated once and read back for its geometry
+array set CELLS {}
+proc kitcell {gen args} {
+    global CELLS TOP
+    set key "$gen $args"
+    if {![info exists CELLS($key)]} {
+        set c [magic::gencell_makecell sky130::$gen {*}$args]
+        load $c
+        save $c
+        load $TOP
+        set CELLS($key) [list $c [parse_mag $c.mag]]
+    }
+    return $CELLS($key)
+}
+proc place {c x y} {
+    box values 0 0 0 0
+    getcell $c child 0 0 parent [g $x] [g $y]
+}
+
+# ---------------------------------------------------------------- connection book-keeping
+# DROPS(row) holds {net x y layer width}: a metal3 riser from (x, y) to the net's track above
+array set DROPS {}
+array set ROWTOP {}
+array set ROWX {}
+set WIDE {IP 1.5 IN 1.5 QP 1.5 QN 1.5 VSS 0.8 VDD 0.8 SIP 0.8 SIN 0.8 SQP 0.8 SQN 0.8}
+proc dw {net} { global WIDE; if {[dict exists $WIDE $net]} { return [dict get $WIDE $net] }; return 0.4 }
+proc drop {row net x y layer} {
+    global DROPS
+    set x [expr {round($x * 200) / 200.0}]; set y [expr {round($y * 200) / 200.0}]
+    lappend DROPS($row) [list $net $x $y $layer [dw $net]]
+}
+proc rowspan {row x1 x2 ytop} {
+    global ROWTOP ROWX
+    if {![info exists ROWTOP($row)] || $ytop > $ROWTOP($row)} { set ROWTOP($row) $ytop }
+    if {![info exists ROWX($row)]} { set ROWX($row) [list $x1 $x2]; return }
+    lassign $ROWX($row) a b
+    set ROWX($row) [list [expr {min($a,$x1)}] [expr {max($b,$x2)}]]
+}
+
+# ---------------------------------------------------------------- MOS device with its straps
+# xc: centre of the guard ring; yb: bottom of the guard ring (the row's rail line)
+# Sources and drains: a via1 on every finger's stripe, strapped by one metal2 bar each (drains
+# above, sources below); gates: metal1 bars over the poly contacts, joined outside the ring.
+# ndrop: risers per bar, spread along it so the current of wide devices leaves on several.
+proc mos {row name model w l nf xc yb D G S {ndrop 1}} {
+    set lvt [expr {[string match *lvt* $model] ? 1 : 0}]
+    lassign [kitcell $model w $w l $l nf $nf botc 0 viagb 100] c geo
+    set li [bbox_of [dict get $geo locali]]
+    lassign $li rl rb rr rt
+    set ox [expr {$xc - ($rl + $rr) / 2.0}]
+    set oy [expr {$yb - $rb}]
+    place $c $ox $oy
+    set ringL [expr {$rl + $ox}]; set ringR [expr {$rr + $ox}]; set ringT [expr {$rt + $oy}]
+    # classify the contacts the generator drew
+    set vy0 1e9
+    foreach r [dict get $geo viali] { set vy0 [expr {min($vy0, [lindex $r 1])}] }
+    set stripes {}; set gtop {}; set gbot {}; set gall {}
+    foreach r [dict get $geo viali] {
+        lassign $r a b cc e
+        if {abs($b - $vy0) < 1e-6} continue
+        if {($e - $b) > 0.3 && ($cc - $a) < 0.25} { lappend stripes [list [expr {($a+$cc)/2.0+$ox}] [expr {$b+$oy}] [expr {$e+$oy}]] ; continue }
+        lappend gall [list [expr {$a+$ox}] [expr {$b+$oy}] [expr {$cc+$ox}] [expr {$e+$oy}]]
+    }
+    set stripes [lsort -real -index 0 $stripes]
+    lassign [lindex $stripes 0] - sa sb
+    set ym [expr {($sa + $sb) / 2.0}]
+    foreach r $gall { if {[lindex $r 1] > $ym} { lappend gtop $r } else { lappend gbot $r } }
+    set gx [expr {$ringL - 0.6}]
+    # gate bars and the strap outside the ring
+    lassign [bbox_of $gtop] a b cc e
+    rect m1 [expr {$gx - 0.15}] [expr {$b - 0.03}] [expr {$cc + 0.06}] [expr {$e + 0.03}]
+    set gy [expr {$e + 0.6}]
+    set ylow [expr {$b - 0.03}]
+    if {[llength $gbot]} {
+        lassign [bbox_of $gbot] a b cc e
+        rect m1 [expr {$gx - 0.15}] [expr {$b - 0.03}] [expr {$cc + 0.06}] [expr {$e + 0.03}]
+        set ylow [expr {$b - 0.03}]
+    }
+    rect m1 [expr {$gx - 0.15}] $ylow [expr {$gx + 0.15}] $gy
+    stack $gx $gy m1 m2
+    drop $row $G $gx $gy m2
+    if {$nf == 1} {
+        # one finger: source led out to the left, drain to the right, on metal2
+        lassign [lindex $stripes 0] x0; lassign [lindex $stripes 1] x1
+        set sx [expr {$ringL - 1.8}]; set dx [expr {$ringR + 0.6}]
+        rect m1 [expr {$x0 + 0.115 - 0.37}] [expr {$ym - 0.215}] [expr {$x0 + 0.115}] [expr {$ym + 0.215}]
+        rect via1 [expr {$x0 + 0.115 - 0.315}] [expr {$ym - 0.13}] [expr {$x0 + 0.115 - 0.055}] [expr {$ym + 0.13}]
+        rect m2 $sx [expr {$ym - 0.215}] [expr {$x0 + 0.115}] [expr {$ym + 0.215}]
+        rect m1 [expr {$x1 - 0.115}] [expr {$ym - 0.215}] [expr {$x1 - 0.115 + 0.37}] [expr {$ym + 0.215}]
+        rect via1 [expr {$x1 - 0.115 + 0.055}] [expr {$ym - 0.13}] [expr {$x1 - 0.115 + 0.315}] [expr {$ym + 0.13}]
+        rect m2 [expr {$x1 - 0.115}] [expr {$ym - 0.215}] $dx [expr {$ym + 0.215}]
+        stack $sx $ym m2 m2; drop $row $S $sx $ym m2
+        stack $dx $ym m2 m2; drop $row $D $dx $ym m2
+    } else {
+        set h [expr {$sb - $sa}]
+        set hb [expr {min(0.5, $h * 0.25 - 0.1)}]
+        set ys [expr {$sa + $h * 0.25}]; set yd [expr {$sa + $h * 0.75}]
+        set i 0
+        foreach s $stripes {
+            lassign $s x
+            set yy [expr {$i % 2 ? $yd : $ys}]
+            rect m1 [expr {$x - 0.185}] [expr {$yy - $hb}] [expr {$x + 0.185}] [expr {$yy + $hb}]
+            rect via1 [expr {$x - 0.13}] [expr {$yy - $hb + 0.085}] [expr {$x + 0.13}] [expr {$yy + $hb - 0.085}]
+            incr i
+        }
+        set xa [expr {[lindex $stripes 0 0] - 0.185}]; set xz [expr {[lindex $stripes end 0] + 0.185}]
+        rect m2 $xa [expr {$ys - $hb}] $xz [expr {$ys + $hb}]
+        rect m2 $xa [expr {$yd - $hb}] $xz [expr {$yd + $hb}]
+        set len [expr {$xz - $xa}]
+        for {set k 0} {$k < $ndrop} {incr k} {
+            set xdd [expr {$xa + $len * ($k + 0.25) / $ndrop}]
+            set xss [expr {$xa + $len * ($k + 0.75) / $ndrop}]
+            stack $xdd $yd m2 m2; drop $row $D $xdd $yd m2
+            stack $xss $ys m2 m2; drop $row $S $xss $ys m2
+        }
+    }
+    rowspan $row [expr {$ringL - 2.4}] [expr {$ringR + 1.2}] [expr {$gy + 0.6}]
+    return [list $ringL $ringR]
+}
+
+# ---------------------------------------------------------------- MIM capacitor
+# top plate (first terminal) leaves on a metal4 stub and a metal3 riser; the bottom plate's
+# metal3 rises directly at its contact edge
+proc mim {row name w l xc yb top bot} {
+    lassign [kitcell sky130_fd_pr__cap_mim_m3_1 w $w l $l] c geo
+    lassign [bbox_of [dict get $geo metal3]] a b cc e
+    set ox [expr {$xc - ($a + $cc) / 2.0}]
+    set oy [expr {$yb - $b}]
+    place $c $ox $oy
+    set m3t [expr {$e + $oy}]
+    lassign [bbox_of [dict get $geo mimcapcontact]] ta tb tc te
+    set tx [expr {($ta + $tc) / 2.0 + $ox}]
+    lassign [bbox_of [dict get $geo via3]] va vb vc ve
+    set bx [expr {($va + $vc) / 2.0 + $ox}]
+    set wt [dw $top]
+    rect m4 [expr {$tx - $wt/2 - 0.1}] [expr {$te + $oy - 0.5}] [expr {$tx + $wt/2 + 0.1}] [expr {$m3t + 1.95}]
+    # the riser keeps 1.34 um from the capacitor's edge (capm.11)
+    stack $tx [expr {$m3t + 1.7}] m3 m4
+    drop $row $top $tx [expr {$m3t + 1.7}] m3
+    # bottom plate: up from the kit's via3 strip on a metal4 stub to its own riser
+    set wb [dw $bot]
+    rect m4 [expr {$bx - $wb/2 - 0.1}] [expr {$ve + $oy - 0.5}] [expr {$bx + $wb/2 + 0.1}] [expr {$m3t + 1.95}]
+    stack $bx [expr {$m3t + 1.7}] m3 m4
+    drop $row $bot $bx [expr {$m3t + 1.7}] m3
+    rowspan $row [expr {$a + $ox - 1.0}] [expr {$cc + $ox + 1.0}] [expr {$m3t + 2.3}]
+    return [list [expr {$a + $ox}] [expr {$cc + $ox}]]
+}
+
+# ---------------------------------------------------------------- poly resistor (snake)
+proc res {row name model w l nx xc yb A B} {
+    lassign [kitcell $model w $w l [expr {$l / $nx}] nx $nx snake 1 guard 1 viagb 100] c geo
+    lassign [bbox_of [dict get $geo locali]] rl rb rr rt
+    set ox [expr {$xc - ($rl + $rr) / 2.0}]
+    set oy [expr {$yb - $rb}]
+    place $c $ox $oy
+    set ends [lsort -real -index 0 [dict get $geo xpolycontact]]
+    foreach e $ends net [list $A $B] {
+        lassign $e a b cc d
+        set x [expr {($a + $cc) / 2.0 + $ox}]
+        set y [expr {($b + $d) / 2.0 + $oy}]
+        stack $x $y li m2
+        drop $row $net $x $y m2
+    }
+    rowspan $row [expr {$rl + $ox - 1.0}] [expr {$rr + $ox + 1.0}] [expr {$rt + $oy + 0.6}]
+    return [list [expr {$rl + $ox}] [expr {$rr + $ox}]]
+}
+
+# ---------------------------------------------------------------- rows, channels, trunks
+proc core_w {spec} {
+    set kind [lindex $spec 0]
+    switch $kind {
+        mos { lassign $spec - - model w l nf
+              lassign [kitcell $model w $w l $l nf $nf botc 0 viagb 100] c geo
+              set key locali }
+        mim { lassign $spec - - w l
+              lassign [kitcell sky130_fd_pr__cap_mim_m3_1 w $w l $l] c geo
+              set key metal3 }
+        res { lassign $spec - - model w l nx
+              lassign [kitcell $model w $w l [expr {$l / $nx}] nx $nx snake 1 guard 1 viagb 100] c geo
+              set key locali }
+    }
+    lassign [bbox_of [dict get $geo $key]] a b cc e
+    return [expr {$cc - $a}]
+}
+proc put {row spec xc yb} {
+    set kind [lindex $spec 0]
+    switch $kind {
+        mos { lassign $spec - name model w l nf D G S nd
+              if {$nd eq {}} { set nd 1 }
+              mos $row $name $model $w $l $nf $xc $yb $D $G $S $nd }
+        mim { lassign $spec - name w l t b; mim $row $name $w $l $xc $yb $t $b }
+        res { lassign $spec - name model w l nx a b; res $row $name $model $w $l $nx $xc $yb $a $b }
+    }
+}
+# a row of mirrored pairs, placed from the centre outwards: pairs {specLeft specRight} ...;
+# an optional centre list goes first, symmetric about x = 0
+set MARGIN 2.4
+proc mirrored_row {row yb centre pairs {sp 1.0}} {
+    global MARGIN
+    set d 0.0
+    if {[llength $centre]} {
+        set tot 0.0
+        foreach s $centre { set tot [expr {$tot + [core_w $s] + 2*$MARGIN + $sp}] }
+        set x [expr {-$tot / 2.0}]
+        foreach s $centre {
+            set wd [core_w $s]
+            put $row $s [expr {$x + $MARGIN + $wd / 2.0}] $yb
+            set x [expr {$x + $wd + 2*$MARGIN + $sp}]
+        }
+        set d [expr {$tot / 2.0}]
+    }
+    foreach p $pairs {
+        lassign $p sl sr
+        set wd [core_w $sl]
+        set xc [expr {$d + $MARGIN + $wd / 2.0}]
+        if {$sl ne "-"} { put $row $sl [expr {-$xc}] $yb }
+        if {$sr ne "-"} { put $row $sr $xc $yb }
+        set d [expr {$d + $wd + 2*$MARGIN + $sp}]
+    }
+}
+# rail under a row: metal1 over every guard ring's bottom bar, tied to its net at both ends
+proc rail {row yb net} {
+    global ROWX
+    lassign $ROWX($row) x1 x2
+    set x1 [expr {$x1 - 1.5}]; set x2 [expr {$x2 + 1.5}]
+    rect m1 $x1 [expr {$yb - 1.2}] $x2 [expr {$yb + 0.1}]
+    foreach x [list [expr {$x1 + 0.5}] [expr {$x2 - 0.5}]] {
+        stack $x [expr {$yb - 0.6}] m1 m2
+        drop $row $net $x [expr {$yb - 0.6}] m2
+    }
+    set ROWX($row) [list $x1 $x2]
+}
+# the channel above a row: one metal4 track per net, in the order the nets first appear;
+# risers land on their track with via3; returns the channel's top
+array set TRACK {}
+proc tw {net} { return [expr {max(0.6, 2.0 * [dw $net])}] }
+proc channel {row} {
+    global DROPS ROWTOP TRACK
+    set y [expr {$ROWTOP($row) + 1.5}]
+    set nets {}
+    foreach d $DROPS($row) { set n [lindex $d 0]; if {[lsearch $nets $n] < 0} { lappend nets $n } }
+    foreach n $nets {
+        set t [tw $n]
+        set TRACK($row,$n) [list [expr {round(($y + $t / 2.0) * 100) / 100.0}] $t {}]
+        set y [expr {$y + $t + 1.6}]
+    }
+    foreach d $DROPS($row) {
+        lassign $d n x y0 layer wd
+        lassign $TRACK($row,$n) yt t xs
+        rect m3 [expr {$x - $wd / 2.0}] $y0 [expr {$x + $wd / 2.0}] $yt
+        set hx [expr {max(0.16, $wd / 2.0 - 0.1)}]; set hy [expr {max(0.16, $t / 2.0 - 0.1)}]
+        rect m3 [expr {$x - $hx - 0.09}] [expr {$yt - $hy - 0.09}] [expr {$x + $hx + 0.09}] [expr {$yt + $hy + 0.09}]
+        rect via3 [expr {$x - $hx}] [expr {$yt - $hy}] [expr {$x + $hx}] [expr {$yt + $hy}]
+        rect m4 [expr {$x - $hx - 0.1}] [expr {$yt - $t / 2.0}] [expr {$x + $hx + 0.1}] [expr {$yt + $t / 2.0}]
+        lappend xs [expr {$x - $hx - 0.1}] [expr {$x + $hx + 0.1}]
+        set TRACK($row,$n) [list $yt $t $xs]
+    }
+    puts "CHANNEL $row rows [format %.1f $::ROWTOP($row)] top [format %.1f $y] x $::ROWX($row) nets [llength $nets]"
+    return [expr {$y + 1.0}]
+}
+# trunks: a net on tracks in two or more channels gets one metal5 trunk near the mean of its
+# risers; trunks keep 2 um apart where their spans overlap
+proc trunks {} {
+    global TRACK
+    set nets {}
+    foreach k [array names TRACK] { lassign [split $k ,] r n; dict lappend nets $n $r }
+    set placed {}
+    foreach n [lsort [dict keys $nets]] {
+        set rows [dict get $nets $n]
+        set xs {}; set ys {}
+        foreach r $rows { lassign $TRACK($r,$n) yt t xx; lappend ys $yt; set xs [concat $xs $xx] }
+        set xt [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        if {[llength $rows] < 2} {
+            foreach r $rows { lassign $TRACK($r,$n) yt t xx
+                rect m4 [tcl::mathfunc::min {*}$xx] [expr {$yt - $t/2.0}] [tcl::mathfunc::max {*}$xx] [expr {$yt + $t/2.0}] }
+            continue
+        }
+        set wt [expr {max(1.6, 2.0 * [dw $n])}]
+        set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
+        # keep clear of earlier trunks
+        for {set k 0} {$k < 400} {incr k} {
+            set cand [expr {$xt + (($k % 2) ? 1 : -1) * (($k + 1) / 2) * 0.5}]
+            set ok 1
+            foreach p $placed {
+                lassign $p px pw py1 py2
+                if {$y1 > $py2 + 3 || $y2 < $py1 - 3} continue
+                if {abs($cand - $px) < ($pw + $wt) / 2.0 + 2.0} { set ok 0; break }
+            }
+            if {$ok} break
+        }
+        set xt [expr {round($cand * 100) / 100.0}]
+        lappend placed [list $xt $wt $y1 $y2]
+        puts "TRUNK $n $xt $wt $y1 $y2 rows $rows"
+        rect m5 [expr {$xt - $wt/2.0}] [expr {$y1 - 0.8}] [expr {$xt + $wt/2.0}] [expr {$y2 + 0.8}]
+        foreach r $rows {
+            lassign $TRACK($r,$n) yt t xx
+            lappend xx [expr {$xt - 0.8}] [expr {$xt + 0.8}]
+            rect m4 [tcl::mathfunc::min {*}$xx] [expr {$yt - $t/2.0}] [tcl::mathfunc::max {*}$xx] [expr {$yt + $t/2.0}]
+            sq m4 $xt $yt 0.8; sq via4 $xt $yt 0.59; sq m5 $xt $yt [expr {max(0.8, $wt/2.0)}] 0.8
+        }
+        set ::TRUNK($n) [list $xt $y1 $y2]
+    }
+}
+
+# ================================================================ the cell
+load $TOP
+set N sky130_fd_pr__nfet_01v8
+set NL sky130_fd_pr__nfet_01v8_lvt
+set P sky130_fd_pr__pfet_01v8
+set HR sky130_fd_pr__res_high_po_0p35
+set XR sky130_fd_pr__res_xhigh_po_0p35
+if {![info exists STAGE]} { set STAGE 9 }
+set y 0.0
+
+# ---- row 1: pFET logic on a VDD rail (enable inverter, tail gate switch, bank drivers);
+# bits 0 and 2 mirrored, bit 1 and the enable path on the axis
+mirrored_row plog $y [list \
+    [list mos XDP1 $P 4 0.15 1 BD1 BN1 VDD] [list mos XENP $P 1 0.15 1 ENB EN VDD] \
+    [list mos XTGP $P 2 0.15 1 NB_TAIL ENB NTG] [list mos XBP1 $P 1 0.15 1 BN1 B1 VDD]] \
+  [list [list [list mos XBP0 $P 1 0.15 1 BN0 B0 VDD] [list mos XBP2 $P 1 0.15 1 BN2 B2 VDD]] \
+        [list [list mos XDP0 $P 4 0.15 1 BD0 BN0 VDD] [list mos XDP2 $P 4 0.15 1 BD2 BN2 VDD]]]
+rail plog $y VDD
+set y [channel plog]
+
+# ---- row 2: nFET logic on a VSS rail
+set y [expr {$y + 1.5}]
+mirrored_row nlog $y [list \
+    [list mos XBN1 $N 0.5 0.15 1 BN1 B1 VSS] [list mos XDN1 $N 2 0.15 1 BD1 BN1 VSS] \
+    [list mos XGP1 $N 1 0.15 1 NTG BD1 NTG1] [list mos XTGN $N 2 0.15 1 NB_TAIL EN NTG] \
+    [list mos XENN $N 0.5 0.15 1 ENB EN VSS] [list mos XTGD $N 1 0.15 1 NTG ENB VSS] \
+    [list mos XGD1 $N 1 0.15 1 NTG1 BN1 VSS] [list mos XHM1 $N 1 0.15 1 VHALF BN1 BM1] \
+    [list mos XLM1 $N 1 0.15 1 BM1 BD1 VSS]] \
+  [list [list [list mos XBN0 $N 0.5 0.15 1 BN0 B0 VSS] [list mos XBN2 $N 0.5 0.15 1 BN2 B2 VSS]] \
+        [list [list mos XDN0 $N 2 0.15 1 BD0 BN0 VSS] [list mos XDN2 $N 2 0.15 1 BD2 BN2 VSS]] \
+        [list [list mos XGP0 $N 1 0.15 1 NTG BD0 NTG0] [list mos XGP2 $N 1 0.15 1 NTG BD2 NTG2]] \
+        [list [list mos XGD0 $N 1 0.15 1 NTG0 BN0 VSS] [list mos XGD2 $N 1 0.15 1 NTG2 BN2 VSS]] \
+        [list [list mos XHM0 $N 1 0.15 1 VHALF BN0 BM0] [list mos XHM2 $N 1 0.15 1 VHALF BN2 BM2]] \
+        [list [list mos XLM0 $N 1 0.15 1 BM0 BD0 VSS] [list mos XLM2 $N 1 0.15 1 BM2 BD2 VSS]]]
+rail nlog $y VSS
+set y [channel nlog]
+
+# ---- row 3: bias ladders on the axis, each core's gate, source-capacitor, bank and varactor
+# bias resistors mirrored I to Q; all res_high_po / res_xhigh_po at w = 1 um, snaked to one
+# row height
+if {$STAGE >= 3} {
+set y [expr {$y + 1.5}]
+proc rpair {name l nx a b} {
+    # I core on the left, its Q twin mirrored on the right
+    set q [string map {I Q} $name]
+    set qa [string map {IP QP IN QN I Q} $a]; set qb [string map {IP QP IN QN I Q} $b]
+    return [list [list res X$name $::HR 1 $l $nx $a $b] [list res X$q $::HR 1 $l $nx $qa $qb]]
+}
+mirrored_row res $y [list \
+    [list res XRVB $HR 1 900 24 VBV2 VSS] [list res XRVT $HR 1 134 4 VB_VAR VBV2] \
+    [list res XRGT $HR 1 23 2 VDD VGB] [list res XRGB $HR 1 210 6 VGB VSS] \
+    [list res XRHT $XR 1 150 4 VDD VHALF] [list res XRHB $XR 1 150 4 VHALF VSS] \
+    [list res XRPT $XR 1 160 4 VPTAT VPT2] [list res XRPB $XR 1 540 14 VPT2 VSS]] \
+  [list [rpair RGIN 60 2 GIN VGB] [rpair RMIN 120 4 MIN VPT2] \
+        [rpair RVIN1 29.5 2 VIN1 VB_VAR] [rpair RVIN2 29.5 2 VIN2 VBV2] [rpair RVIN3 29.5 2 VIN3 VB_VAR] \
+        [rpair KAI0 150 4 KAI0 BM0] [rpair KBI0 150 4 KBI0 BM0] \
+        [rpair KAI1 150 4 KAI1 BM1] [rpair KBI1 150 4 KBI1 BM1] \
+        [rpair KAI2 150 4 KAI2 BM2] [rpair KBI2 150 4 KBI2 BM2] \
+        [rpair RAI0 150 4 BAI0 BM0] [rpair RBI0 150 4 BBI0 BM0] \
+        [rpair RAI1 150 4 BAI1 BM1] [rpair RBI1 150 4 BBI1 BM1] \
+        [rpair RAI2 150 4 BAI2 BM2] [rpair RBI2 150 4 BBI2 BM2] \
+        [rpair RGIP 60 2 GIP VGB] [rpair RMIP 120 4 MIP VPT2] \
+        [rpair RVIP1 29.5 2 VIP1 VB_VAR] [rpair RVIP2 29.5 2 VIP2 VBV2] [rpair RVIP3 29.5 2 VIP3 VB_VAR]]
+rail res $y VSS
+set y [channel res]
+}
+
+# ---- row 4: tails. Per core the P and N tails mirror about the core's centre, the fixed 50
+# units nearest it and the band segments outward, so both sides of a core share gradients
+# alike; 4 um / 0.5 um fingers, one metal2 bar per terminal with a riser every ~8 fingers.
+proc tpair {side k nf} {
+    set q [string map {I Q} $side]
+    set sn S[string range $side 0 0][string range $side 1 1]
+    set g [expr {$k eq "" ? "NTG" : "NTG$k"}]
+    set si [string map {T S} $side]; set sq [string map {T S} $q]
+    return [list [list mos X$side$k $::N 4 0.5 $nf $si $g VSS [expr {max(1, $nf / 8)}]] \
+                 [list mos X$q$k $::N 4 0.5 $nf $sq $g VSS [expr {max(1, $nf / 8)}]]]
+}
+if {$STAGE >= 4} {
+set y [expr {$y + 1.5}]
+mirrored_row tail $y {} [list [tpair TIN 2 30] [tpair TIN 1 20] [tpair TIN 0 10] [tpair TIN "" 50] \
+                              [tpair TIP "" 50] [tpair TIP 0 10] [tpair TIP 1 20] [tpair TIP 2 30]]
+rail tail $y VSS
+set y [channel tail]
+}
+
+# ---- row 5: the cross-coupled devices (24 x 5 um / 0.15 um, drains leave on three wide
+# risers each for the tank current), MOS source capacitors, varactor slices; the bank
+# switches of each core between its P and N halves, so both switch terminals see equal wires
+proc cpair {kind name args} {
+    set q [string map {IP QP IN QN I Q} $name]
+    set qa {}
+    foreach a $args { lappend qa [string map {IP QP IN QN I Q} $a] }
+    return [list [list $kind X$name {*}$args] [list $kind X$q {*}$qa]]
+}
+if {$STAGE >= 5} {
+set y [expr {$y + 1.5}]
+mirrored_row core $y {} [list \
+    [cpair mos VIN3 $NL 5 0.5 14 VCTRL VIN3 VCTRL 2] [cpair mos VIN2 $N 5 0.5 14 VCTRL VIN2 VCTRL 2] \
+    [cpair mos VIN1 $N 5 0.5 14 VCTRL VIN1 VCTRL 2] [cpair mos MCIN $N 10 1 10 VSS MIN VSS 2] \
+    [cpair mos MIN $N 5 0.15 24 IN GIN SIN 3] \
+    [cpair mos KSI0 $N 4 0.15 4 KAI0 BD0 KBI0] [cpair mos KSI1 $N 4 0.15 8 KAI1 BD1 KBI1] \
+    [cpair mos KSI2 $N 4 0.15 16 KAI2 BD2 KBI2 2] [cpair mos SI0 $N 4.3 0.15 17 BAI0 BD0 BBI0 2] \
+    [cpair mos SI1 $N 4.3 0.15 34 BAI1 BD1 BBI1 4] [cpair mos SI2 $N 4.3 0.15 68 BAI2 BD2 BBI2 8] \
+    [cpair mos MIP $N 5 0.15 24 IP GIP SIP 3] [cpair mos MCIP $N 10 1 10 VSS MIP VSS 2] \
+    [cpair mos VIP1 $N 5 0.5 14 VCTRL VIP1 VCTRL 2] [cpair mos VIP2 $N 5 0.5 14 VCTRL VIP2 VCTRL 2] \
+    [cpair mos VIP3 $NL 5 0.5 14 VCTRL VIP3 VCTRL 2]]
+rail core $y VSS
+set y [channel core]
+}
+
+# ---- row 6: MIM. The coupling capacitors on the axis, crossed: each P/N pair sits mirror
+# image about x = 0 and the I and Q pairs interleave, so all eight share one centroid. Then the
+# source and fixed tank capacitors, mirrored about each core's centre.
+if {$STAGE >= 6} {
+set y [expr {$y + 1.5}]
+mirrored_row mim1 $y {} [list \
+    [list [list mim XCCQP 15.8 15.8 QN GQP] [list mim XCCQN 15.8 15.8 QP GQN]] \
+    [list [list mim XCQQP 12.25 12.25 IP GQP] [list mim XCQQN 12.25 12.25 IN GQN]] \
+    [list [list mim XCCIP 15.8 15.8 IN GIP] [list mim XCCIN 15.8 15.8 IP GIN]] \
+    [list [list mim XCQIP 12.25 12.25 QN GIP] [list mim XCQIN 12.25 12.25 QP GIN]] \
+    [cpair mim FIN 18.7 18.7 IN VSS] [cpair mim CMIN 38 38 SIN MIN] \
+    [cpair mim CMIP 38 38 SIP MIP] [cpair mim FIP 18.7 18.7 IP VSS]]
+set y [channel mim1]
+}
+
+# ---- row 7: coarse bank units (9.4 um squares, one per unit of m) and varactor coupling
+# capacitors, mirrored about each core's centre
+if {$STAGE >= 7} {
+set y [expr {$y + 1.5}]
+set l7 {}
+foreach {n t b} {CVIN3 IN VIN3 CVIN2 IN VIN2 CVIN1 IN VIN1} { lappend l7 [cpair mim $n 14.5 14.5 $t $b] }
+foreach {n t b} {BIN2d IN BBI2 BIN2c IN BBI2 BIN2b IN BBI2 BIN2a IN BBI2 BIN1b IN BBI1 BIN1a IN BBI1 BIN0 IN BBI0 \
+                 BIP0 IP BAI0 BIP1a IP BAI1 BIP1b IP BAI1 BIP2a IP BAI2 BIP2b IP BAI2 BIP2c IP BAI2 BIP2d IP BAI2} {
+    lappend l7 [cpair mim $n 9.4 9.4 $t $b]
+}
+foreach {n t b} {CVIP1 IP VIP1 CVIP2 IP VIP2 CVIP3 IP VIP3} { lappend l7 [cpair mim $n 14.5 14.5 $t $b] }
+mirrored_row mim2 $y {} $l7
+set y [channel mim2]
+}
+
+# ---- row 8: source-capacitor bank units (8.5 um squares) per core; gate, mid-rail and PTAT
+# bias filter capacitors on the axis
+if {$STAGE >= 8} {
+set y [expr {$y + 1.5}]
+set l8 {}
+foreach {n t b} {KIN2d SIN KBI2 KIN2c SIN KBI2 KIN2b SIN KBI2 KIN2a SIN KBI2 KIN1b SIN KBI1 KIN1a SIN KBI1 KIN0 SIN KBI0 \
+                 KIP0 SIP KAI0 KIP1a SIP KAI1 KIP1b SIP KAI1 KIP2a SIP KAI2 KIP2b SIP KAI2 KIP2c SIP KAI2 KIP2d SIP KAI2} {
+    lappend l8 [cpair mim $n 8.5 8.5 $t $b]
+}
+mirrored_row mim3 $y [list [list mim XCHB 20 20 VHALF VSS] [list mim XCGB 20 20 VGB VSS] [list mim XCPT 20 20 VPT2 VSS]] $l8
+set y [channel mim3]
+}
+
+# ---- row 9: the VB_VAR and VBV2 reservoirs, 4 x 50 um squares each, ABBA about the axis
+if {$STAGE >= 9} {
+set y [expr {$y + 1.5}]
+mirrored_row mim4 $y {} [list \
+    [list [list mim XCVBa 50 50 VBV2 VSS] [list mim XCVBb 50 50 VBV2 VSS]] \
+    [list [list mim XCVAa 50 50 VB_VAR VSS] [list mim XCVAb 50 50 VB_VAR VSS]] \
+    [list [list mim XCVAc 50 50 VB_VAR VSS] [list mim XCVAd 50 50 VB_VAR VSS]] \
+    [list [list mim XCVBc 50 50 VBV2 VSS] [list mim XCVBd 50 50 VBV2 VSS]]]
+set y [channel mim4]
+}
+
+# ---- finish: trunks, ports, output
+proc finish {} {
+    global TOP TRACK TRUNK
+    trunks
+    set ports {VDD VSS IP IN QP QN VCTRL B0 B1 B2 EN NB_TAIL VB_VAR VPTAT}
+    set i 1
+    foreach n $ports {
+        if {[info exists TRUNK($n)]} {
+            lassign $TRUNK($n) xt y1 y2
+            box values [g [expr {$xt - 0.5}]] [g [expr {$y2 - 0.5}]] [g [expr {$xt + 0.5}]] [g [expr {$y2 + 0.5}]]
+            label $n c m5
+        } else {
+            set k [lindex [array names TRACK *,$n] 0]
+            if {$k eq ""} { puts "PORT $n has no wire yet"; incr i; continue }
+            lassign $TRACK($k) yt t xs
+            set x [tcl::mathfunc::min {*}$xs]
+            box values [g $x] [g [expr {$yt - 0.25}]] [g [expr {$x + 0.5}]] [g [expr {$yt + 0.25}]]
+            label $n c m4
+        }
+        port make $i
+        incr i
+    }
+    select top cell
+    puts "CELL BBOX [box values]"
+    save $TOP
+    writeall force
+    gds write $TOP
+}
