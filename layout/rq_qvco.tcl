@@ -216,8 +216,14 @@ proc mim {row name w l xc yb top bot} {
 }
 
 # ---------------------------------------------------------------- poly resistor (snake)
+# Magic extracts a snake short of nx segments by 0.52 um a segment plus 3.64 um (high_po) or
+# less 1.72 um (xhigh_po): the segment length below gives back the schematic's length
+proc rseg {model l nx} {
+    set a [expr {[string match *xhigh* $model] ? -1.72 : 3.64}]
+    return [expr {round(($l + $a + 0.52 * $nx) / double($nx) * 200) / 200.0}]
+}
 proc res {row name model w l nx xc yb A B} {
-    lassign [kitcell $model w $w l [expr {$l / $nx}] nx $nx snake 1 guard 1 viagb 100] c geo
+    lassign [kitcell $model w $w l [rseg $model $l $nx] nx $nx snake 1 guard 1 viagb 100] c geo
     lassign [bbox_of [dict get $geo locali]] rl rb rr rt
     set ox [expr {$xc - ($rl + $rr) / 2.0}]
     set oy [expr {$yb - $rb}]
@@ -245,7 +251,7 @@ proc core_w {spec} {
               lassign [kitcell sky130_fd_pr__cap_mim_m3_1 w $w l $l] c geo
               set key metal3 }
         res { lassign $spec - - model w l nx
-              lassign [kitcell $model w $w l [expr {$l / $nx}] nx $nx snake 1 guard 1 viagb 100] c geo
+              lassign [kitcell $model w $w l [rseg $model $l $nx] nx $nx snake 1 guard 1 viagb 100] c geo
               set key locali }
     }
     lassign [bbox_of [dict get $geo $key]] a b cc e
@@ -316,6 +322,7 @@ proc channel {row} {
     foreach d $DROPS($row) {
         lassign $d n x y0 layer wd
         lassign $TRACK($row,$n) yt t xs
+        stack $x $y0 $layer m3
         rect m3 [expr {$x - $wd / 2.0}] $y0 [expr {$x + $wd / 2.0}] $yt
         set hx [expr {max(0.16, $wd / 2.0 - 0.1)}]; set hy [expr {max(0.16, $t / 2.0 - 0.1)}]
         rect m3 [expr {$x - $hx - 0.09}] [expr {$yt - $hy - 0.09}] [expr {$x + $hx + 0.09}] [expr {$yt + $hy + 0.09}]
