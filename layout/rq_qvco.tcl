@@ -267,30 +267,37 @@ proc put {row spec xc yb} {
         res { lassign $spec - name model w l nx a b; res $row $name $model $w $l $nx $xc $yb $a $b }
     }
 }
+# clearance beside a device for its own wiring: a single finger's source and drain leads, a
+# multi-finger gate strap outside the ring, nothing beside a resistor or a capacitor
+proc margin {spec} {
+    switch [lindex $spec 0] {
+        mos { return [expr {[lindex $spec 5] == 1 ? 2.4 : 1.2}] }
+        default { return 0.6 }
+    }
+}
 # a row of mirrored pairs, placed from the centre outwards: pairs {specLeft specRight} ...;
-# an optional centre list goes first, symmetric about x = 0
-set MARGIN 2.4
+# an optional centre list goes first, symmetric about x = 0. Devices are not flipped: the Q
+# twin has the I device's orientation, so both see the same implant and etch direction.
 proc mirrored_row {row yb centre pairs {sp 1.0}} {
-    global MARGIN
     set d 0.0
     if {[llength $centre]} {
         set tot 0.0
-        foreach s $centre { set tot [expr {$tot + [core_w $s] + 2*$MARGIN + $sp}] }
+        foreach s $centre { set tot [expr {$tot + [core_w $s] + 2*[margin $s] + $sp}] }
         set x [expr {-$tot / 2.0}]
         foreach s $centre {
-            set wd [core_w $s]
-            put $row $s [expr {$x + $MARGIN + $wd / 2.0}] $yb
-            set x [expr {$x + $wd + 2*$MARGIN + $sp}]
+            set wd [core_w $s]; set m [margin $s]
+            put $row $s [expr {$x + $m + $wd / 2.0}] $yb
+            set x [expr {$x + $wd + 2*$m + $sp}]
         }
         set d [expr {$tot / 2.0}]
     }
     foreach p $pairs {
         lassign $p sl sr
-        set wd [core_w $sl]
-        set xc [expr {$d + $MARGIN + $wd / 2.0}]
-        if {$sl ne "-"} { put $row $sl [expr {-$xc}] $yb }
-        if {$sr ne "-"} { put $row $sr $xc $yb }
-        set d [expr {$d + $wd + 2*$MARGIN + $sp}]
+        set wd [core_w $sl]; set m [margin $sl]
+        set xc [expr {$d + $m + $wd / 2.0}]
+        put $row $sl [expr {-$xc}] $yb
+        put $row $sr $xc $yb
+        set d [expr {$d + $wd + 2*$m + $sp}]
     }
 }
 # rail under a row: metal1 over every guard ring's bottom bar, tied to its net at both ends
@@ -305,18 +312,63 @@ proc rail {row yb net} {
     }
     set ROWX($row) [list $x1 $x2]
 }
-# the channel above a row: one metal4 track per net, in the order the nets first appear;
-# risers land on their track with via3; returns the channel's top
+# the channel above a row: one metal4 track per net, risers landing on it with via3. A net and
+# its mirror twin (IP and QP, GIN and GQN, ...) are taken together so that they sit on the same
+# track height, sharing one track where their spans part; nets whose spans (risers and trunk)
+# keep 3.6 um apart share a track.
 array set TRACK {}
+set ROWS {}
 proc tw {net} { return [expr {max(0.6, 2.0 * [dw $net])}] }
+proc twin {net} {
+    set m [string map {IP QP IN QN QP IP QN IN I Q Q I} $net]
+    if {$m eq "NB_TAQL"} { return $net }
+    return $m
+}
 proc channel {row} {
-    global DROPS ROWTOP TRACK
-    set y [expr {$ROWTOP($row) + 1.5}]
+    global DROPS ROWTOP TRACK TRUNKX ROWS
+    lappend ROWS $row
     set nets {}
-    foreach d $DROPS($row) { set n [lindex $d 0]; if {[lsearch $nets $n] < 0} { lappend nets $n } }
+    foreach d $DROPS($row) {
+        set n [lindex $d 0]
+        if {[lsearch $nets $n] >= 0} continue
+        lappend nets $n
+        foreach d2 $DROPS($row) { if {[lindex $d2 0] eq [twin $n] && [lsearch $nets [twin $n]] < 0} { lappend nets [twin $n]; break } }
+    }
+    # spans
     foreach n $nets {
-        set t [tw $n]
-        set TRACK($row,$n) [list [expr {round(($y + $t / 2.0) * 100) / 100.0}] $t {}]
+        set lo 1e9; set hi -1e9
+        foreach d $DROPS($row) {
+            lassign $d nn x y0 layer wd
+            if {$nn ne $n} continue
+            set lo [expr {min($lo, $x - $wd / 2.0 - 0.1)}]; set hi [expr {max($hi, $x + $wd / 2.0 + 0.1)}]
+        }
+        if {[info exists TRUNKX($n)]} {
+            set xt [lindex $TRUNKX($n) 0]
+            set lo [expr {min($lo, $xt - 0.8)}]; set hi [expr {max($hi, $xt + 0.8)}]
+        }
+        set SPAN($n) [list $lo $hi]
+    }
+    # slots, bottom up
+    set slots {}
+    foreach n $nets {
+        lassign $SPAN($n) lo hi
+        set k 0; set found -1
+        foreach sl $slots {
+            set ok 1
+            foreach o [lindex $sl 1] { lassign $SPAN($o) a b; if {!($hi + 3.6 < $a || $lo - 3.6 > $b)} { set ok 0; break } }
+            if {$ok} { set found $k; break }
+            incr k
+        }
+        if {$found < 0} { lappend slots [list [tw $n] [list $n]] } else {
+            lassign [lindex $slots $found] t members
+            lset slots $found [list [expr {max($t, [tw $n])}] [concat $members [list $n]]]
+        }
+    }
+    set y [expr {$ROWTOP($row) + 1.5}]
+    foreach sl $slots {
+        lassign $sl t members
+        set yc [expr {round(($y + $t / 2.0) * 100) / 100.0}]
+        foreach n $members { set TRACK($row,$n) [list $yc [tw $n] {}] }
         set y [expr {$y + $t + 1.6}]
     }
     foreach d $DROPS($row) {
@@ -331,221 +383,266 @@ proc channel {row} {
         lappend xs [expr {$x - $hx - 0.1}] [expr {$x + $hx + 0.1}]
         set TRACK($row,$n) [list $yt $t $xs]
     }
-    puts "CHANNEL $row rows [format %.1f $::ROWTOP($row)] top [format %.1f $y] x $::ROWX($row) nets [llength $nets]"
+    puts "CHANNEL $row rows [format %.1f $ROWTOP($row)] top [format %.1f $y] nets [llength $nets] tracks [llength $slots]"
     return [expr {$y + 1.0}]
 }
-# trunks: a net on tracks in two or more channels gets one metal5 trunk near the mean of its
-# risers; trunks keep 2 um apart where their spans overlap
-proc trunks {} {
-    global TRACK
-    set nets {}
-    foreach k [array names TRACK] { lassign [split $k ,] r n; dict lappend nets $n $r }
-    set placed {}
-    foreach n [lsort [dict keys $nets]] {
-        set rows [dict get $nets $n]
-        set xs {}; set ys {}
-        foreach r $rows { lassign $TRACK($r,$n) yt t xx; lappend ys $yt; set xs [concat $xs $xx] }
-        set xt [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
-        if {[llength $rows] < 2} {
-            foreach r $rows { lassign $TRACK($r,$n) yt t xx
-                rect m4 [tcl::mathfunc::min {*}$xx] [expr {$yt - $t/2.0}] [tcl::mathfunc::max {*}$xx] [expr {$yt + $t/2.0}] }
-            continue
+# trunk plan, from a first drawing: a net with risers in two or more rows gets one metal5 trunk
+# near the middle of its risers; a net and its twin get mirror-image trunks; trunks keep 2 um
+# apart where their rows overlap. Tank nets first, so theirs are the shortest.
+proc plan_trunks {} {
+    global DROPS ROWS TRUNKX
+    array unset TRUNKX
+    set info [dict create]
+    set ri 0
+    foreach r $ROWS {
+        foreach d $DROPS($r) {
+            lassign $d n x
+            if {![dict exists $info $n]} { dict set info $n [list $ri $ri $x $x] }
+            lassign [dict get $info $n] a b lo hi
+            dict set info $n [list [expr {min($a,$ri)}] [expr {max($b,$ri)}] [expr {min($lo,$x)}] [expr {max($hi,$x)}]]
         }
+        incr ri
+    }
+    set first {IP IN SIP SIN GIP GIN MIP MIN VSS VDD}
+    set order $first
+    foreach n [lsort [dict keys $info]] { if {[lsearch $order $n] < 0 && [lsearch $order [twin $n]] < 0} { lappend order $n } }
+    set placed {}
+    foreach n $order {
+        if {![dict exists $info $n]} continue
+        lassign [dict get $info $n] a b lo hi
+        if {$a == $b} continue
+        set m [twin $n]
+        set pair [expr {$m ne $n && [dict exists $info $m]}]
         set wt [expr {max(1.6, 2.0 * [dw $n])}]
-        set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
-        # keep clear of earlier trunks
-        for {set k 0} {$k < 400} {incr k} {
-            set cand [expr {$xt + (($k % 2) ? 1 : -1) * (($k + 1) / 2) * 0.5}]
+        set x0 [expr {($lo + $hi) / 2.0}]
+        for {set k 0} {$k < 2000} {incr k} {
+            set cand [expr {round(($x0 + (($k % 2) ? 1 : -1) * (($k + 1) / 2) * 0.5) * 100) / 100.0}]
+            set tries [list [list $cand $a $b]]
+            if {$pair} {
+                lassign [dict get $info $m] ma mb
+                lappend tries [list [expr {-$cand}] $ma $mb]
+                if {abs(2 * $cand) < $wt + 2.0} continue
+            }
             set ok 1
-            foreach p $placed {
-                lassign $p px pw py1 py2
-                if {$y1 > $py2 + 3 || $y2 < $py1 - 3} continue
-                if {abs($cand - $px) < ($pw + $wt) / 2.0 + 2.0} { set ok 0; break }
+            foreach t $tries {
+                lassign $t tx ta tb
+                foreach p $placed {
+                    lassign $p px pw pa pb
+                    if {$tb < $pa || $ta > $pb} continue
+                    if {abs($tx - $px) < ($pw + $wt) / 2.0 + 2.0} { set ok 0; break }
+                }
+                if {!$ok} break
             }
             if {$ok} break
         }
-        set xt [expr {round($cand * 100) / 100.0}]
-        lappend placed [list $xt $wt $y1 $y2]
-        puts "TRUNK $n $xt $wt $y1 $y2 rows $rows"
-        rect m5 [expr {$xt - $wt/2.0}] [expr {$y1 - 0.8}] [expr {$xt + $wt/2.0}] [expr {$y2 + 0.8}]
+        set TRUNKX($n) [list $cand $wt]
+        lappend placed [list $cand $wt $a $b]
+        if {$pair} {
+            lassign [dict get $info $m] ma mb
+            set TRUNKX($m) [list [expr {-$cand}] $wt]
+            lappend placed [list [expr {-$cand}] $wt $ma $mb]
+        }
+    }
+}
+# paint trunks and the tracks' metal4 from end to end
+proc trunks {} {
+    global TRACK TRUNKX
+    set nets {}
+    foreach k [array names TRACK] { lassign [split $k ,] r n; dict lappend nets $n $r }
+    foreach n [lsort [dict keys $nets]] {
+        set rows [dict get $nets $n]
+        set ys {}
         foreach r $rows {
             lassign $TRACK($r,$n) yt t xx
-            lappend xx [expr {$xt - 0.8}] [expr {$xt + 0.8}]
+            if {[info exists TRUNKX($n)] && [llength $rows] > 1} {
+                lassign $TRUNKX($n) xt
+                lappend xx [expr {$xt - 0.8}] [expr {$xt + 0.8}]
+                sq m4 $xt $yt 0.8; sq via4 $xt $yt 0.59; sq m5 $xt $yt [expr {max(0.8, [lindex $TRUNKX($n) 1] / 2.0)}] 0.8
+            }
             rect m4 [tcl::mathfunc::min {*}$xx] [expr {$yt - $t/2.0}] [tcl::mathfunc::max {*}$xx] [expr {$yt + $t/2.0}]
-            sq m4 $xt $yt 0.8; sq via4 $xt $yt 0.59; sq m5 $xt $yt [expr {max(0.8, $wt/2.0)}] 0.8
+            lappend ys $yt
         }
-        set ::TRUNK($n) [list $xt $y1 $y2]
+        if {[llength $rows] > 1} {
+            lassign $TRUNKX($n) xt wt
+            set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
+            rect m5 [expr {$xt - $wt/2.0}] [expr {$y1 - 0.8}] [expr {$xt + $wt/2.0}] [expr {$y2 + 0.8}]
+            set ::TRUNK($n) [list $xt $y1 $y2]
+        }
     }
 }
 
 # ================================================================ the cell
-load $TOP
 set N sky130_fd_pr__nfet_01v8
 set NL sky130_fd_pr__nfet_01v8_lvt
 set P sky130_fd_pr__pfet_01v8
 set HR sky130_fd_pr__res_high_po_0p35
 set XR sky130_fd_pr__res_xhigh_po_0p35
-if {![info exists STAGE]} { set STAGE 9 }
-set y 0.0
-
-# ---- row 1: pFET logic on a VDD rail (enable inverter, tail gate switch, bank drivers);
-# bits 0 and 2 mirrored, bit 1 and the enable path on the axis
-mirrored_row plog $y [list \
-    [list mos XDP1 $P 4 0.15 1 BD1 BN1 VDD] [list mos XENP $P 1 0.15 1 ENB EN VDD] \
-    [list mos XTGP $P 2 0.15 1 NB_TAIL ENB NTG] [list mos XBP1 $P 1 0.15 1 BN1 B1 VDD]] \
-  [list [list [list mos XBP0 $P 1 0.15 1 BN0 B0 VDD] [list mos XBP2 $P 1 0.15 1 BN2 B2 VDD]] \
-        [list [list mos XDP0 $P 4 0.15 1 BD0 BN0 VDD] [list mos XDP2 $P 4 0.15 1 BD2 BN2 VDD]]]
-rail plog $y VDD
-set y [channel plog]
-
-# ---- row 2: nFET logic on a VSS rail
-set y [expr {$y + 1.5}]
-mirrored_row nlog $y [list \
-    [list mos XBN1 $N 0.5 0.15 1 BN1 B1 VSS] [list mos XDN1 $N 2 0.15 1 BD1 BN1 VSS] \
-    [list mos XGP1 $N 1 0.15 1 NTG BD1 NTG1] [list mos XTGN $N 2 0.15 1 NB_TAIL EN NTG] \
-    [list mos XENN $N 0.5 0.15 1 ENB EN VSS] [list mos XTGD $N 1 0.15 1 NTG ENB VSS] \
-    [list mos XGD1 $N 1 0.15 1 NTG1 BN1 VSS] [list mos XHM1 $N 1 0.15 1 VHALF BN1 BM1] \
-    [list mos XLM1 $N 1 0.15 1 BM1 BD1 VSS]] \
-  [list [list [list mos XBN0 $N 0.5 0.15 1 BN0 B0 VSS] [list mos XBN2 $N 0.5 0.15 1 BN2 B2 VSS]] \
-        [list [list mos XDN0 $N 2 0.15 1 BD0 BN0 VSS] [list mos XDN2 $N 2 0.15 1 BD2 BN2 VSS]] \
-        [list [list mos XGP0 $N 1 0.15 1 NTG BD0 NTG0] [list mos XGP2 $N 1 0.15 1 NTG BD2 NTG2]] \
-        [list [list mos XGD0 $N 1 0.15 1 NTG0 BN0 VSS] [list mos XGD2 $N 1 0.15 1 NTG2 BN2 VSS]] \
-        [list [list mos XHM0 $N 1 0.15 1 VHALF BN0 BM0] [list mos XHM2 $N 1 0.15 1 VHALF BN2 BM2]] \
-        [list [list mos XLM0 $N 1 0.15 1 BM0 BD0 VSS] [list mos XLM2 $N 1 0.15 1 BM2 BD2 VSS]]]
-rail nlog $y VSS
-set y [channel nlog]
-
-# ---- row 3: bias ladders on the axis, each core's gate, source-capacitor, bank and varactor
-# bias resistors mirrored I to Q; all res_high_po / res_xhigh_po at w = 1 um, snaked to one
-# row height
-if {$STAGE >= 3} {
-set y [expr {$y + 1.5}]
 proc rpair {name l nx a b} {
     # I core on the left, its Q twin mirrored on the right
     set q [string map {I Q} $name]
     set qa [string map {IP QP IN QN I Q} $a]; set qb [string map {IP QP IN QN I Q} $b]
     return [list [list res X$name $::HR 1 $l $nx $a $b] [list res X$q $::HR 1 $l $nx $qa $qb]]
 }
-mirrored_row res $y [list \
-    [list res XRVB $HR 1 900 24 VBV2 VSS] [list res XRVT $HR 1 134 4 VB_VAR VBV2] \
-    [list res XRGT $HR 1 23 2 VDD VGB] [list res XRGB $HR 1 210 6 VGB VSS] \
-    [list res XRHT $XR 1 150 4 VDD VHALF] [list res XRHB $XR 1 150 4 VHALF VSS] \
-    [list res XRPT $XR 1 160 4 VPTAT VPT2] [list res XRPB $XR 1 540 14 VPT2 VSS]] \
-  [list [rpair RGIN 60 2 GIN VGB] [rpair RMIN 120 4 MIN VPT2] \
-        [rpair RVIN1 29.5 2 VIN1 VB_VAR] [rpair RVIN2 29.5 2 VIN2 VBV2] [rpair RVIN3 29.5 2 VIN3 VB_VAR] \
-        [rpair KAI0 150 4 KAI0 BM0] [rpair KBI0 150 4 KBI0 BM0] \
-        [rpair KAI1 150 4 KAI1 BM1] [rpair KBI1 150 4 KBI1 BM1] \
-        [rpair KAI2 150 4 KAI2 BM2] [rpair KBI2 150 4 KBI2 BM2] \
-        [rpair RAI0 150 4 BAI0 BM0] [rpair RBI0 150 4 BBI0 BM0] \
-        [rpair RAI1 150 4 BAI1 BM1] [rpair RBI1 150 4 BBI1 BM1] \
-        [rpair RAI2 150 4 BAI2 BM2] [rpair RBI2 150 4 BBI2 BM2] \
-        [rpair RGIP 60 2 GIP VGB] [rpair RMIP 120 4 MIP VPT2] \
-        [rpair RVIP1 29.5 2 VIP1 VB_VAR] [rpair RVIP2 29.5 2 VIP2 VBV2] [rpair RVIP3 29.5 2 VIP3 VB_VAR]]
-rail res $y VSS
-set y [channel res]
-}
 
-# ---- row 4: tails. Per core the P and N tails mirror about the core's centre, the fixed 50
-# units nearest it and the band segments outward, so both sides of a core share gradients
-# alike; 4 um / 0.5 um fingers, one metal2 bar per terminal with a riser every ~8 fingers.
 proc tpair {side k nf} {
     set q [string map {I Q} $side]
-    set sn S[string range $side 0 0][string range $side 1 1]
     set g [expr {$k eq "" ? "NTG" : "NTG$k"}]
     set si [string map {T S} $side]; set sq [string map {T S} $q]
     return [list [list mos X$side$k $::N 4 0.5 $nf $si $g VSS [expr {max(1, $nf / 8)}]] \
                  [list mos X$q$k $::N 4 0.5 $nf $sq $g VSS [expr {max(1, $nf / 8)}]]]
 }
-if {$STAGE >= 4} {
-set y [expr {$y + 1.5}]
-mirrored_row tail $y {} [list [tpair TIN 2 30] [tpair TIN 1 20] [tpair TIN 0 10] [tpair TIN "" 50] \
-                              [tpair TIP "" 50] [tpair TIP 0 10] [tpair TIP 1 20] [tpair TIP 2 30]]
-rail tail $y VSS
-set y [channel tail]
-}
 
-# ---- row 5: the cross-coupled devices (24 x 5 um / 0.15 um, drains leave on three wide
-# risers each for the tank current), MOS source capacitors, varactor slices; the bank
-# switches of each core between its P and N halves, so both switch terminals see equal wires
 proc cpair {kind name args} {
     set q [string map {IP QP IN QN I Q} $name]
     set qa {}
     foreach a $args { lappend qa [string map {IP QP IN QN I Q} $a] }
     return [list [list $kind X$name {*}$args] [list $kind X$q {*}$qa]]
 }
-if {$STAGE >= 5} {
-set y [expr {$y + 1.5}]
-mirrored_row core $y {} [list \
-    [cpair mos VIN3 $NL 5 0.5 14 VCTRL VIN3 VCTRL 2] [cpair mos VIN2 $N 5 0.5 14 VCTRL VIN2 VCTRL 2] \
-    [cpair mos VIN1 $N 5 0.5 14 VCTRL VIN1 VCTRL 2] [cpair mos MCIN $N 10 1 10 VSS MIN VSS 2] \
-    [cpair mos MIN $N 5 0.15 24 IN GIN SIN 3] \
-    [cpair mos KSI0 $N 4 0.15 4 KAI0 BD0 KBI0] [cpair mos KSI1 $N 4 0.15 8 KAI1 BD1 KBI1] \
-    [cpair mos KSI2 $N 4 0.15 16 KAI2 BD2 KBI2 2] [cpair mos SI0 $N 4.3 0.15 17 BAI0 BD0 BBI0 2] \
-    [cpair mos SI1 $N 4.3 0.15 34 BAI1 BD1 BBI1 4] [cpair mos SI2 $N 4.3 0.15 68 BAI2 BD2 BBI2 8] \
-    [cpair mos MIP $N 5 0.15 24 IP GIP SIP 3] [cpair mos MCIP $N 10 1 10 VSS MIP VSS 2] \
-    [cpair mos VIP1 $N 5 0.5 14 VCTRL VIP1 VCTRL 2] [cpair mos VIP2 $N 5 0.5 14 VCTRL VIP2 VCTRL 2] \
-    [cpair mos VIP3 $NL 5 0.5 14 VCTRL VIP3 VCTRL 2]]
-rail core $y VSS
-set y [channel core]
+
+# every row in turn, bottom to top; each row's channel sits above it
+proc draw_rows {} {
+    global N NL P HR XR
+    set y 0.0
+
+    # ---- row 1: pFET logic on a VDD rail (enable inverter, tail gate switch, bank drivers);
+    # bits 0 and 2 mirrored, bit 1 and the enable path on the axis
+    mirrored_row plog $y [list \
+        [list mos XDP1 $P 4 0.15 1 BD1 BN1 VDD] [list mos XENP $P 1 0.15 1 ENB EN VDD] \
+        [list mos XTGP $P 2 0.15 1 NB_TAIL ENB NTG] [list mos XBP1 $P 1 0.15 1 BN1 B1 VDD]] \
+      [list [list [list mos XBP0 $P 1 0.15 1 BN0 B0 VDD] [list mos XBP2 $P 1 0.15 1 BN2 B2 VDD]] \
+            [list [list mos XDP0 $P 4 0.15 1 BD0 BN0 VDD] [list mos XDP2 $P 4 0.15 1 BD2 BN2 VDD]]]
+    rail plog $y VDD
+    set y [channel plog]
+
+    # ---- row 2: nFET logic on a VSS rail
+    set y [expr {$y + 1.5}]
+    mirrored_row nlog $y [list \
+        [list mos XBN1 $N 0.5 0.15 1 BN1 B1 VSS] [list mos XDN1 $N 2 0.15 1 BD1 BN1 VSS] \
+        [list mos XGP1 $N 1 0.15 1 NTG BD1 NTG1] [list mos XTGN $N 2 0.15 1 NB_TAIL EN NTG] \
+        [list mos XENN $N 0.5 0.15 1 ENB EN VSS] [list mos XTGD $N 1 0.15 1 NTG ENB VSS] \
+        [list mos XGD1 $N 1 0.15 1 NTG1 BN1 VSS] [list mos XHM1 $N 1 0.15 1 VHALF BN1 BM1] \
+        [list mos XLM1 $N 1 0.15 1 BM1 BD1 VSS]] \
+      [list [list [list mos XBN0 $N 0.5 0.15 1 BN0 B0 VSS] [list mos XBN2 $N 0.5 0.15 1 BN2 B2 VSS]] \
+            [list [list mos XDN0 $N 2 0.15 1 BD0 BN0 VSS] [list mos XDN2 $N 2 0.15 1 BD2 BN2 VSS]] \
+            [list [list mos XGP0 $N 1 0.15 1 NTG BD0 NTG0] [list mos XGP2 $N 1 0.15 1 NTG BD2 NTG2]] \
+            [list [list mos XGD0 $N 1 0.15 1 NTG0 BN0 VSS] [list mos XGD2 $N 1 0.15 1 NTG2 BN2 VSS]] \
+            [list [list mos XHM0 $N 1 0.15 1 VHALF BN0 BM0] [list mos XHM2 $N 1 0.15 1 VHALF BN2 BM2]] \
+            [list [list mos XLM0 $N 1 0.15 1 BM0 BD0 VSS] [list mos XLM2 $N 1 0.15 1 BM2 BD2 VSS]]]
+    rail nlog $y VSS
+    set y [channel nlog]
+
+    # ---- row 3: bias ladders on the axis, each core's gate, source-capacitor, bank and varactor
+    # bias resistors mirrored I to Q; all res_high_po / res_xhigh_po at w = 1 um, snaked to one
+    # row height
+    set y [expr {$y + 1.5}]
+    mirrored_row res $y [list \
+        [list res XRVB $HR 1 900 24 VBV2 VSS] [list res XRVT $HR 1 134 4 VB_VAR VBV2] \
+        [list res XRGT $HR 1 23 2 VDD VGB] [list res XRGB $HR 1 210 6 VGB VSS] \
+        [list res XRHT $XR 1 150 4 VDD VHALF] [list res XRHB $XR 1 150 4 VHALF VSS] \
+        [list res XRPT $XR 1 160 4 VPTAT VPT2] [list res XRPB $XR 1 540 14 VPT2 VSS]] \
+      [list [rpair RGIN 60 2 GIN VGB] [rpair RMIN 120 4 MIN VPT2] \
+            [rpair RVIN1 29.5 2 VIN1 VB_VAR] [rpair RVIN2 29.5 2 VIN2 VBV2] [rpair RVIN3 29.5 2 VIN3 VB_VAR] \
+            [rpair KAI0 150 4 KAI0 BM0] [rpair KBI0 150 4 KBI0 BM0] \
+            [rpair KAI1 150 4 KAI1 BM1] [rpair KBI1 150 4 KBI1 BM1] \
+            [rpair KAI2 150 4 KAI2 BM2] [rpair KBI2 150 4 KBI2 BM2] \
+            [rpair RAI0 150 4 BAI0 BM0] [rpair RBI0 150 4 BBI0 BM0] \
+            [rpair RAI1 150 4 BAI1 BM1] [rpair RBI1 150 4 BBI1 BM1] \
+            [rpair RAI2 150 4 BAI2 BM2] [rpair RBI2 150 4 BBI2 BM2] \
+            [rpair RGIP 60 2 GIP VGB] [rpair RMIP 120 4 MIP VPT2] \
+            [rpair RVIP1 29.5 2 VIP1 VB_VAR] [rpair RVIP2 29.5 2 VIP2 VBV2] [rpair RVIP3 29.5 2 VIP3 VB_VAR]]
+    rail res $y VSS
+    set y [channel res]
+
+    # ---- row 4: tails. Per core the P and N tails mirror about the core's centre, the fixed 50
+    # units nearest it and the band segments outward, so both sides of a core share gradients
+    # alike; 4 um / 0.5 um fingers, one metal2 bar per terminal with a riser every ~8 fingers.
+    set y [expr {$y + 1.5}]
+    mirrored_row tail $y {} [list [tpair TIN 2 30] [tpair TIN 1 20] [tpair TIN 0 10] [tpair TIN "" 50] \
+                                  [tpair TIP "" 50] [tpair TIP 0 10] [tpair TIP 1 20] [tpair TIP 2 30]]
+    rail tail $y VSS
+    set y [channel tail]
+
+    # ---- row 5: the cross-coupled devices (24 x 5 um / 0.15 um, drains leave on three wide
+    # risers each for the tank current), MOS source capacitors, varactor slices; the bank
+    # switches of each core between its P and N halves, so both switch terminals see equal wires
+    set y [expr {$y + 1.5}]
+    mirrored_row core $y {} [list \
+        [cpair mos VIN3 $NL 5 0.5 14 VCTRL VIN3 VCTRL 2] [cpair mos VIN2 $N 5 0.5 14 VCTRL VIN2 VCTRL 2] \
+        [cpair mos VIN1 $N 5 0.5 14 VCTRL VIN1 VCTRL 2] [cpair mos MCIN $N 10 1 10 VSS MIN VSS 2] \
+        [cpair mos MIN $N 5 0.15 24 IN GIN SIN 3] \
+        [cpair mos KSI0 $N 4 0.15 4 KAI0 BD0 KBI0] [cpair mos KSI1 $N 4 0.15 8 KAI1 BD1 KBI1] \
+        [cpair mos KSI2 $N 4 0.15 16 KAI2 BD2 KBI2 2] [cpair mos SI0 $N 4.3 0.15 17 BAI0 BD0 BBI0 2] \
+        [cpair mos SI1 $N 4.3 0.15 34 BAI1 BD1 BBI1 4] [cpair mos SI2 $N 4.3 0.15 68 BAI2 BD2 BBI2 8] \
+        [cpair mos MIP $N 5 0.15 24 IP GIP SIP 3] [cpair mos MCIP $N 10 1 10 VSS MIP VSS 2] \
+        [cpair mos VIP1 $N 5 0.5 14 VCTRL VIP1 VCTRL 2] [cpair mos VIP2 $N 5 0.5 14 VCTRL VIP2 VCTRL 2] \
+        [cpair mos VIP3 $NL 5 0.5 14 VCTRL VIP3 VCTRL 2]]
+    rail core $y VSS
+    set y [channel core]
+
+    # ---- row 6: MIM. The coupling capacitors on the axis, crossed: each P/N pair sits mirror
+    # image about x = 0 and the I and Q pairs interleave, so all eight share one centroid. Then the
+    # source and fixed tank capacitors, mirrored about each core's centre.
+    set y [expr {$y + 1.5}]
+    mirrored_row mim1 $y {} [list \
+        [list [list mim XCCQP 15.8 15.8 QN GQP] [list mim XCCQN 15.8 15.8 QP GQN]] \
+        [list [list mim XCQQP 12.25 12.25 IP GQP] [list mim XCQQN 12.25 12.25 IN GQN]] \
+        [list [list mim XCCIP 15.8 15.8 IN GIP] [list mim XCCIN 15.8 15.8 IP GIN]] \
+        [list [list mim XCQIP 12.25 12.25 QN GIP] [list mim XCQIN 12.25 12.25 QP GIN]] \
+        [cpair mim FIN 18.7 18.7 IN VSS] [cpair mim CMIN 38 38 SIN MIN] \
+        [cpair mim CMIP 38 38 SIP MIP] [cpair mim FIP 18.7 18.7 IP VSS]]
+    set y [channel mim1]
+
+    # ---- row 7: coarse bank units (9.4 um squares, one per unit of m) and varactor coupling
+    # capacitors, mirrored about each core's centre
+    set y [expr {$y + 1.5}]
+    set l7 {}
+    foreach {n t b} {CVIN3 IN VIN3 CVIN2 IN VIN2 CVIN1 IN VIN1} { lappend l7 [cpair mim $n 14.5 14.5 $t $b] }
+    foreach {n t b} {BIN2d IN BBI2 BIN2c IN BBI2 BIN2b IN BBI2 BIN2a IN BBI2 BIN1b IN BBI1 BIN1a IN BBI1 BIN0 IN BBI0 \
+                     BIP0 IP BAI0 BIP1a IP BAI1 BIP1b IP BAI1 BIP2a IP BAI2 BIP2b IP BAI2 BIP2c IP BAI2 BIP2d IP BAI2} {
+        lappend l7 [cpair mim $n 9.4 9.4 $t $b]
+    }
+    foreach {n t b} {CVIP1 IP VIP1 CVIP2 IP VIP2 CVIP3 IP VIP3} { lappend l7 [cpair mim $n 14.5 14.5 $t $b] }
+    mirrored_row mim2 $y {} $l7
+    set y [channel mim2]
+
+    # ---- row 8: source-capacitor bank units (8.5 um squares) per core; gate, mid-rail and PTAT
+    # bias filter capacitors on the axis
+    set y [expr {$y + 1.5}]
+    set l8 {}
+    foreach {n t b} {KIN2d SIN KBI2 KIN2c SIN KBI2 KIN2b SIN KBI2 KIN2a SIN KBI2 KIN1b SIN KBI1 KIN1a SIN KBI1 KIN0 SIN KBI0 \
+                     KIP0 SIP KAI0 KIP1a SIP KAI1 KIP1b SIP KAI1 KIP2a SIP KAI2 KIP2b SIP KAI2 KIP2c SIP KAI2 KIP2d SIP KAI2} {
+        lappend l8 [cpair mim $n 8.5 8.5 $t $b]
+    }
+    mirrored_row mim3 $y [list [list mim XCHB 20 20 VHALF VSS] [list mim XCGB 20 20 VGB VSS] [list mim XCPT 20 20 VPT2 VSS]] $l8
+    set y [channel mim3]
+
+    # ---- row 9: the VB_VAR and VBV2 reservoirs, 4 x 50 um squares each, ABBA about the axis
+    set y [expr {$y + 1.5}]
+    mirrored_row mim4 $y {} [list \
+        [list [list mim XCVBa 50 50 VBV2 VSS] [list mim XCVBb 50 50 VBV2 VSS]] \
+        [list [list mim XCVAa 50 50 VB_VAR VSS] [list mim XCVAb 50 50 VB_VAR VSS]] \
+        [list [list mim XCVAc 50 50 VB_VAR VSS] [list mim XCVAd 50 50 VB_VAR VSS]] \
+        [list [list mim XCVBc 50 50 VBV2 VSS] [list mim XCVBd 50 50 VBV2 VSS]]]
+    set y [channel mim4]
 }
 
-# ---- row 6: MIM. The coupling capacitors on the axis, crossed: each P/N pair sits mirror
-# image about x = 0 and the I and Q pairs interleave, so all eight share one centroid. Then the
-# source and fixed tank capacitors, mirrored about each core's centre.
-if {$STAGE >= 6} {
-set y [expr {$y + 1.5}]
-mirrored_row mim1 $y {} [list \
-    [list [list mim XCCQP 15.8 15.8 QN GQP] [list mim XCCQN 15.8 15.8 QP GQN]] \
-    [list [list mim XCQQP 12.25 12.25 IP GQP] [list mim XCQQN 12.25 12.25 IN GQN]] \
-    [list [list mim XCCIP 15.8 15.8 IN GIP] [list mim XCCIN 15.8 15.8 IP GIN]] \
-    [list [list mim XCQIP 12.25 12.25 QN GIP] [list mim XCQIN 12.25 12.25 QP GIN]] \
-    [cpair mim FIN 18.7 18.7 IN VSS] [cpair mim CMIN 38 38 SIN MIN] \
-    [cpair mim CMIP 38 38 SIP MIP] [cpair mim FIP 18.7 18.7 IP VSS]]
-set y [channel mim1]
+# ---- finish: a first drawing fixes every riser's x and so each trunk's; the cell is then
+# drawn again with the channels packed around those trunks, and gets its ports
+proc reset {} {
+    foreach a {DROPS ROWTOP ROWX TRACK TRUNK} { global $a; array unset $a }
+    global ROWS; set ROWS {}
 }
-
-# ---- row 7: coarse bank units (9.4 um squares, one per unit of m) and varactor coupling
-# capacitors, mirrored about each core's centre
-if {$STAGE >= 7} {
-set y [expr {$y + 1.5}]
-set l7 {}
-foreach {n t b} {CVIN3 IN VIN3 CVIN2 IN VIN2 CVIN1 IN VIN1} { lappend l7 [cpair mim $n 14.5 14.5 $t $b] }
-foreach {n t b} {BIN2d IN BBI2 BIN2c IN BBI2 BIN2b IN BBI2 BIN2a IN BBI2 BIN1b IN BBI1 BIN1a IN BBI1 BIN0 IN BBI0 \
-                 BIP0 IP BAI0 BIP1a IP BAI1 BIP1b IP BAI1 BIP2a IP BAI2 BIP2b IP BAI2 BIP2c IP BAI2 BIP2d IP BAI2} {
-    lappend l7 [cpair mim $n 9.4 9.4 $t $b]
-}
-foreach {n t b} {CVIP1 IP VIP1 CVIP2 IP VIP2 CVIP3 IP VIP3} { lappend l7 [cpair mim $n 14.5 14.5 $t $b] }
-mirrored_row mim2 $y {} $l7
-set y [channel mim2]
-}
-
-# ---- row 8: source-capacitor bank units (8.5 um squares) per core; gate, mid-rail and PTAT
-# bias filter capacitors on the axis
-if {$STAGE >= 8} {
-set y [expr {$y + 1.5}]
-set l8 {}
-foreach {n t b} {KIN2d SIN KBI2 KIN2c SIN KBI2 KIN2b SIN KBI2 KIN2a SIN KBI2 KIN1b SIN KBI1 KIN1a SIN KBI1 KIN0 SIN KBI0 \
-                 KIP0 SIP KAI0 KIP1a SIP KAI1 KIP1b SIP KAI1 KIP2a SIP KAI2 KIP2b SIP KAI2 KIP2c SIP KAI2 KIP2d SIP KAI2} {
-    lappend l8 [cpair mim $n 8.5 8.5 $t $b]
-}
-mirrored_row mim3 $y [list [list mim XCHB 20 20 VHALF VSS] [list mim XCGB 20 20 VGB VSS] [list mim XCPT 20 20 VPT2 VSS]] $l8
-set y [channel mim3]
-}
-
-# ---- row 9: the VB_VAR and VBV2 reservoirs, 4 x 50 um squares each, ABBA about the axis
-if {$STAGE >= 9} {
-set y [expr {$y + 1.5}]
-mirrored_row mim4 $y {} [list \
-    [list [list mim XCVBa 50 50 VBV2 VSS] [list mim XCVBb 50 50 VBV2 VSS]] \
-    [list [list mim XCVAa 50 50 VB_VAR VSS] [list mim XCVAb 50 50 VB_VAR VSS]] \
-    [list [list mim XCVAc 50 50 VB_VAR VSS] [list mim XCVAd 50 50 VB_VAR VSS]] \
-    [list [list mim XCVBc 50 50 VBV2 VSS] [list mim XCVBd 50 50 VBV2 VSS]]]
-set y [channel mim4]
-}
-
-# ---- finish: trunks, ports, output
 proc finish {} {
-    global TOP TRACK TRUNK
+    global TOP TRACK TRUNK TRUNKX
+    set TOP rq_qvco_plan
+    load $TOP
+    draw_rows
+    plan_trunks
+    reset
+    set TOP rq_qvco
+    load $TOP
+    cellname delete rq_qvco_plan
+    draw_rows
     trunks
     set ports {VDD VSS IP IN QP QN VCTRL B0 B1 B2 EN NB_TAIL VB_VAR VPTAT}
     set i 1
