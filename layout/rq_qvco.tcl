@@ -306,6 +306,7 @@ proc rail {row yb net} {
     lassign $ROWX($row) x1 x2
     set x1 [expr {$x1 - 1.5}]; set x2 [expr {$x2 + 1.5}]
     rect m1 $x1 [expr {$yb - 1.2}] $x2 [expr {$yb + 0.1}]
+    set ::RAILNET($row) $net; set ::RAILY($row) $yb
     foreach x [list [expr {$x1 + 0.5}] [expr {$x2 - 0.5}]] {
         stack $x [expr {$yb - 0.6}] m1 m2
         drop $row $net $x [expr {$yb - 0.6}] m2
@@ -348,20 +349,44 @@ proc channel {row} {
         }
         set SPAN($n) [list $lo $hi]
     }
-    # slots, bottom up
+    # slots, bottom up; a net and its twin go into one slot together, or into the same pair of
+    # neighbouring slots when their spans meet
     set slots {}
+    set done {}
     foreach n $nets {
-        lassign $SPAN($n) lo hi
-        set k 0; set found -1
-        foreach sl $slots {
-            set ok 1
-            foreach o [lindex $sl 1] { lassign $SPAN($o) a b; if {!($hi + 3.6 < $a || $lo - 3.6 > $b)} { set ok 0; break } }
-            if {$ok} { set found $k; break }
-            incr k
+        if {[lsearch $done $n] >= 0} continue
+        set m [twin $n]
+        set group [list $n]
+        if {$m ne $n && [lsearch $nets $m] >= 0} { lappend group $m }
+        lappend done {*}$group
+        set apart 1
+        if {[llength $group] == 2} {
+            lassign $SPAN($n) lo hi; lassign $SPAN($m) a b
+            if {!($hi + 3.6 < $a || $lo - 3.6 > $b)} { set apart 0 }
         }
-        if {$found < 0} { lappend slots [list [tw $n] [list $n]] } else {
-            lassign [lindex $slots $found] t members
-            lset slots $found [list [expr {max($t, [tw $n])}] [concat $members [list $n]]]
+        if {$apart} { set need [list $group] } else { set need [list [list $n] [list $m]] }
+        for {set k 0} {1} {incr k} {
+            set ok 1
+            for {set j 0} {$j < [llength $need]} {incr j} {
+                if {$k + $j >= [llength $slots]} continue
+                foreach x [lindex $need $j] {
+                    lassign $SPAN($x) lo hi
+                    foreach o [lindex $slots [expr {$k + $j}] 1] {
+                        lassign $SPAN($o) a b
+                        if {!($hi + 3.6 < $a || $lo - 3.6 > $b)} { set ok 0 }
+                    }
+                }
+            }
+            if {$ok} break
+        }
+        for {set j 0} {$j < [llength $need]} {incr j} {
+            set kk [expr {$k + $j}]
+            set t 0.0
+            foreach x [lindex $need $j] { set t [expr {max($t, [tw $x])}] }
+            if {$kk >= [llength $slots]} { lappend slots [list $t [lindex $need $j]] } else {
+                lassign [lindex $slots $kk] t0 members
+                lset slots $kk [list [expr {max($t, $t0)}] [concat $members [lindex $need $j]]]
+            }
         }
     }
     set y [expr {$ROWTOP($row) + 1.5}]
@@ -628,8 +653,46 @@ proc draw_rows {} {
 
 # ---- finish: a first drawing fixes every riser's x and so each trunk's; the cell is then
 # drawn again with the channels packed around those trunks, and gets its ports
+# the outer substrate ring: p+ tap, li and metal1 with a contact row all round, 4 um outside
+# everything, so substrate current injected by the switching tails and the tank swing returns
+# to VSS before it reaches neighbouring blocks; every VSS rail runs into it
+proc ring_side {x1 y1 x2 y2} {
+    rect psubdiff $x1 $y1 $x2 $y2
+    set h [expr {($x2 - $x1) > ($y2 - $y1)}]
+    set cx [expr {($x1 + $x2) / 2.0}]; set cy [expr {($y1 + $y2) / 2.0}]
+    if {$h} {
+        rect psubdiffcont [expr {$x1 + 0.3}] [expr {$cy - 0.085}] [expr {$x2 - 0.3}] [expr {$cy + 0.085}]
+        rect li $x1 [expr {$cy - 0.25}] $x2 [expr {$cy + 0.25}]
+        rect mcon [expr {$x1 + 0.3}] [expr {$cy - 0.085}] [expr {$x2 - 0.3}] [expr {$cy + 0.085}]
+        rect m1 $x1 [expr {$cy - 0.4}] $x2 [expr {$cy + 0.4}]
+    } else {
+        rect psubdiffcont [expr {$cx - 0.085}] [expr {$y1 + 0.3}] [expr {$cx + 0.085}] [expr {$y2 - 0.3}]
+        rect li [expr {$cx - 0.25}] $y1 [expr {$cx + 0.25}] $y2
+        rect mcon [expr {$cx - 0.085}] [expr {$y1 + 0.3}] [expr {$cx + 0.085}] [expr {$y2 - 0.3}]
+        rect m1 [expr {$cx - 0.4}] $y1 [expr {$cx + 0.4}] $y2
+    }
+}
+proc outer_ring {} {
+    global ROWX RAILNET RAILY
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    set x1 [expr {round($x1 / 2.0 - 400) / 100.0}]; set y1 [expr {round($y1 / 2.0 - 400) / 100.0}]
+    set x2 [expr {round($x2 / 2.0 + 400) / 100.0}]; set y2 [expr {round($y2 / 2.0 + 400) / 100.0}]
+    set t 0.8
+    ring_side $x1 $y1 $x2 [expr {$y1 + $t}]
+    ring_side $x1 [expr {$y2 - $t}] $x2 $y2
+    ring_side $x1 $y1 [expr {$x1 + $t}] $y2
+    ring_side [expr {$x2 - $t}] $y1 $x2 $y2
+    foreach row [array names RAILNET] {
+        if {$RAILNET($row) ne "VSS"} continue
+        lassign $ROWX($row) a b
+        set yb $RAILY($row)
+        rect m1 [expr {$x1 + 0.4}] [expr {$yb - 1.2}] $a [expr {$yb - 0.2}]
+        rect m1 $b [expr {$yb - 1.2}] [expr {$x2 - 0.4}] [expr {$yb - 0.2}]
+    }
+}
 proc reset {} {
-    foreach a {DROPS ROWTOP ROWX TRACK TRUNK} { global $a; array unset $a }
+    foreach a {DROPS ROWTOP ROWX TRACK TRUNK RAILNET RAILY} { global $a; array unset $a }
     global ROWS; set ROWS {}
 }
 proc finish {} {
@@ -644,6 +707,7 @@ proc finish {} {
     cellname delete rq_qvco_plan
     draw_rows
     trunks
+    outer_ring
     set ports {VDD VSS IP IN QP QN VCTRL B0 B1 B2 EN NB_TAIL VB_VAR VPTAT}
     set i 1
     foreach n $ports {
