@@ -91,12 +91,20 @@ proc place {c x y} {
 array set DROPS {}
 array set ROWTOP {}
 array set ROWX {}
+# Widths. Each tank node carries its coil current to the capacitors hung on it: w C V, about
+# 2 pi 3.2 GHz x 1.9 pF x 0.9 V = 34 mA peak, 24 mA rms, at the port. Its trunk is 8 um of
+# metal5 and its tracks 6 um of metal4 (3 to 4 mA/um at the port, less where the current has
+# split), its capacitor risers 3 um of metal3, and each core drain leaves on three 1.5 um risers.
+# Tails and supplies carry at most 1.4 mA a side: 0.8 um risers.
 set WIDE {IP 1.5 IN 1.5 QP 1.5 QN 1.5 VSS 0.8 VDD 0.8 SIP 0.8 SIN 0.8 SQP 0.8 SQN 0.8}
+set TANK {IP IN QP QN}
+proc tank {net} { return [expr {[lsearch $::TANK $net] >= 0}] }
 proc dw {net} { global WIDE; if {[dict exists $WIDE $net]} { return [dict get $WIDE $net] }; return 0.4 }
-proc drop {row net x y layer} {
+proc drop {row net x y layer {w {}}} {
     global DROPS
+    if {$w eq {}} { set w [dw $net] }
     set x [expr {round($x * 200) / 200.0}]; set y [expr {round($y * 200) / 200.0}]
-    lappend DROPS($row) [list $net $x $y $layer [dw $net]]
+    lappend DROPS($row) [list $net $x $y $layer $w]
 }
 proc rowspan {row x1 x2 ytop} {
     global ROWTOP ROWX
@@ -201,11 +209,11 @@ proc mim {row name w l xc yb top bot} {
     set tx [expr {($ta + $tc) / 2.0 + $ox}]
     lassign [bbox_of [dict get $geo via3]] va vb vc ve
     set bx [expr {($va + $vc) / 2.0 + $ox}]
-    set wt [dw $top]
+    set wt [expr {[tank $top] ? 3.0 : [dw $top]}]
     rect m4 [expr {$tx - $wt/2 - 0.1}] [expr {$te + $oy - 0.5}] [expr {$tx + $wt/2 + 0.1}] [expr {$m3t + 1.95}]
     # the riser keeps 1.34 um from the capacitor's edge (capm.11)
     stack $tx [expr {$m3t + 1.7}] m3 m4
-    drop $row $top $tx [expr {$m3t + 1.7}] m3
+    drop $row $top $tx [expr {$m3t + 1.7}] m3 $wt
     # bottom plate: up from the kit's via3 strip on a metal4 stub to its own riser
     set wb [dw $bot]
     rect m4 [expr {$bx - $wb/2 - 0.1}] [expr {$ve + $oy - 0.5}] [expr {$bx + $wb/2 + 0.1}] [expr {$m3t + 1.95}]
@@ -319,7 +327,8 @@ proc rail {row yb net} {
 # keep 3.6 um apart share a track.
 array set TRACK {}
 set ROWS {}
-proc tw {net} { return [expr {max(0.6, 2.0 * [dw $net])}] }
+proc tw {net} { return [expr {[tank $net] ? 6.0 : max(0.6, 2.0 * [dw $net])}] }
+proc trw {net} { return [expr {[tank $net] ? 8.0 : max(1.6, 2.0 * [dw $net])}] }
 proc twin {net} {
     set m [string map {IP QP IN QN QP IP QN IN I Q Q I} $net]
     if {$m eq "NB_TAQL"} { return $net }
@@ -438,7 +447,7 @@ proc plan_trunks {} {
         if {$a == $b} continue
         set m [twin $n]
         set pair [expr {$m ne $n && [dict exists $info $m]}]
-        set wt [expr {max(1.6, 2.0 * [dw $n])}]
+        set wt [trw $n]
         set x0 [expr {($lo + $hi) / 2.0}]
         for {set k 0} {$k < 2000} {incr k} {
             set cand [expr {round(($x0 + (($k % 2) ? 1 : -1) * (($k + 1) / 2) * 0.5) * 100) / 100.0}]
@@ -482,7 +491,9 @@ proc trunks {} {
             if {[info exists TRUNKX($n)] && [llength $rows] > 1} {
                 lassign $TRUNKX($n) xt
                 lappend xx [expr {$xt - 0.8}] [expr {$xt + 0.8}]
-                sq m4 $xt $yt 0.8; sq via4 $xt $yt 0.59; sq m5 $xt $yt [expr {max(0.8, [lindex $TRUNKX($n) 1] / 2.0)}] 0.8
+                set hw [expr {max(0.8, [lindex $TRUNKX($n) 1] / 2.0)}]; set hh [expr {max(0.8, $t / 2.0)}]
+                sq m4 $xt $yt $hw $hh; sq m5 $xt $yt $hw $hh
+                sq via4 $xt $yt [expr {max(0.59, $hw - 0.2)}] [expr {max(0.59, $hh - 0.2)}]
             }
             rect m4 [tcl::mathfunc::min {*}$xx] [expr {$yt - $t/2.0}] [tcl::mathfunc::max {*}$xx] [expr {$yt + $t/2.0}]
             lappend ys $yt
