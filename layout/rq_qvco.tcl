@@ -98,6 +98,7 @@ array set ROWX {}
 # Tails and supplies carry at most 1.4 mA a side: 0.8 um risers.
 set WIDE {IP 1.5 IN 1.5 QP 1.5 QN 1.5 VSS 0.8 VDD 0.8 SIP 0.8 SIN 0.8 SQP 0.8 SQN 0.8}
 set TANK {IP IN QP QN}
+set PORTS {VDD VSS IP IN QP QN VCTRL B0 B1 B2 EN NB_TAIL VB_VAR VPTAT}
 proc tank {net} { return [expr {[lsearch $::TANK $net] >= 0}] }
 proc dw {net} { global WIDE; if {[dict exists $WIDE $net]} { return [dict get $WIDE $net] }; return 0.4 }
 proc drop {row net x y layer {w {}}} {
@@ -495,7 +496,13 @@ proc trunks {} {
                 sq m4 $xt $yt $hw $hh; sq m5 $xt $yt $hw $hh
                 sq via4 $xt $yt [expr {max(0.59, $hw - 0.2)}] [expr {max(0.59, $hh - 0.2)}]
             }
-            rect m4 [tcl::mathfunc::min {*}$xx] [expr {$yt - $t/2.0}] [tcl::mathfunc::max {*}$xx] [expr {$yt + $t/2.0}]
+            set xl [tcl::mathfunc::min {*}$xx]
+            rect m4 $xl [expr {$yt - $t/2.0}] [tcl::mathfunc::max {*}$xx] [expr {$yt + $t/2.0}]
+            # internal nets are named on their tracks too; ports get theirs in finish
+            if {[lsearch $::PORTS $n] < 0} {
+                box values [g $xl] [g [expr {$yt - 0.25}]] [g [expr {$xl + 0.5}]] [g [expr {$yt + 0.25}]]
+                label $n c m4
+            }
             lappend ys $yt
         }
         if {[llength $rows] > 1} {
@@ -615,17 +622,21 @@ proc draw_rows {} {
     rail core $y VSS
     set y [channel core]
 
-    # ---- row 6: MIM. The coupling capacitors on the axis, crossed: each P/N pair sits mirror
-    # image about x = 0 and the I and Q pairs interleave, so all eight share one centroid. Then the
-    # source and fixed tank capacitors, mirrored about each core's centre.
+    # ---- row 6: MIM. The coupling capacitors on the axis, crossed in a common centroid. Each
+    # core holds the four whose top plate is its own tank (I: IN, IN, IP, IP from the axis), so a
+    # tank node never crosses the axis, and only the gate nets do; they sit CC CQ CQ CC, so each
+    # P/N pair shares the core's centroid, and the Q core's four are their mirror image (its
+    # quadrature pair with P and N exchanged, as the coupling's sign is), so all eight share
+    # x = 0. Then each core's fixed tank capacitors beside its centre and the source capacitors
+    # outside them, mirrored about the core's centre, so IP and IN reach theirs alike.
     set y [expr {$y + 1.5}]
     mirrored_row mim1 $y {} [list \
-        [list [list mim XCCQP 15.8 15.8 QN GQP] [list mim XCCQN 15.8 15.8 QP GQN]] \
-        [list [list mim XCQQP 12.25 12.25 IP GQP] [list mim XCQQN 12.25 12.25 IN GQN]] \
-        [list [list mim XCCIP 15.8 15.8 IN GIP] [list mim XCCIN 15.8 15.8 IP GIN]] \
-        [list [list mim XCQIP 12.25 12.25 QN GIP] [list mim XCQIN 12.25 12.25 QP GIN]] \
-        [cpair mim FIN 18.7 18.7 IN VSS] [cpair mim CMIN 38 38 SIN MIN] \
-        [cpair mim CMIP 38 38 SIP MIP] [cpair mim FIP 18.7 18.7 IP VSS]]
+        [list [list mim XCCIP 15.8 15.8 IN GIP] [list mim XCCQP 15.8 15.8 QN GQP]] \
+        [list [list mim XCQQN 12.25 12.25 IN GQN] [list mim XCQIP 12.25 12.25 QN GIP]] \
+        [list [list mim XCQQP 12.25 12.25 IP GQP] [list mim XCQIN 12.25 12.25 QP GIN]] \
+        [list [list mim XCCIN 15.8 15.8 IP GIN] [list mim XCCQN 15.8 15.8 QP GQN]] \
+        [cpair mim CMIN 38 38 SIN MIN] [cpair mim FIN 18.7 18.7 IN VSS] \
+        [cpair mim FIP 18.7 18.7 IP VSS] [cpair mim CMIP 38 38 SIP MIP]]
     set y [channel mim1]
 
     # ---- row 7: coarse bank units (9.4 um squares, one per unit of m) and varactor coupling
@@ -719,9 +730,8 @@ proc finish {} {
     draw_rows
     trunks
     outer_ring
-    set ports {VDD VSS IP IN QP QN VCTRL B0 B1 B2 EN NB_TAIL VB_VAR VPTAT}
     set i 1
-    foreach n $ports {
+    foreach n $::PORTS {
         if {[info exists TRUNK($n)]} {
             lassign $TRUNK($n) xt y1 y2
             box values [g [expr {$xt - 0.5}]] [g [expr {$y2 - 0.5}]] [g [expr {$xt + 0.5}]] [g [expr {$y2 + 0.5}]]
