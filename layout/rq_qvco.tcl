@@ -675,24 +675,35 @@ proc draw_rows {} {
 
 # ---- finish: a first drawing fixes every riser's x and so each trunk's; the cell is then
 # drawn again with the channels packed around those trunks, and gets its ports
-# the outer substrate ring: p+ tap, li and metal1 with a contact row all round, 4 um outside
-# everything, so substrate current injected by the switching tails and the tank swing returns
-# to VSS before it reaches neighbouring blocks; every VSS rail runs into it
-proc ring_side {x1 y1 x2 y2} {
-    rect psubdiff $x1 $y1 $x2 $y2
+# the outer rings, as for any oscillator beside other blocks: a p+ substrate ring on VSS 4 um
+# outside everything, so substrate current injected by the switching tails and the tank swing
+# returns to VSS before it spreads (every VSS rail runs into it), and outside that an n-well
+# ring on VDD that collects what the p+ ring lets through, fed from the pFET row's VDD rail
+proc ring_side {x1 y1 x2 y2 diff cont {well {}}} {
+    if {$well ne {}} {
+        rect $well [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+    }
+    rect $diff $x1 $y1 $x2 $y2
     set h [expr {($x2 - $x1) > ($y2 - $y1)}]
     set cx [expr {($x1 + $x2) / 2.0}]; set cy [expr {($y1 + $y2) / 2.0}]
     if {$h} {
-        rect psubdiffcont [expr {$x1 + 0.3}] [expr {$cy - 0.085}] [expr {$x2 - 0.3}] [expr {$cy + 0.085}]
+        rect $cont [expr {$x1 + 0.3}] [expr {$cy - 0.085}] [expr {$x2 - 0.3}] [expr {$cy + 0.085}]
         rect li $x1 [expr {$cy - 0.25}] $x2 [expr {$cy + 0.25}]
         rect mcon [expr {$x1 + 0.3}] [expr {$cy - 0.085}] [expr {$x2 - 0.3}] [expr {$cy + 0.085}]
         rect m1 $x1 [expr {$cy - 0.4}] $x2 [expr {$cy + 0.4}]
     } else {
-        rect psubdiffcont [expr {$cx - 0.085}] [expr {$y1 + 0.3}] [expr {$cx + 0.085}] [expr {$y2 - 0.3}]
+        rect $cont [expr {$cx - 0.085}] [expr {$y1 + 0.3}] [expr {$cx + 0.085}] [expr {$y2 - 0.3}]
         rect li [expr {$cx - 0.25}] $y1 [expr {$cx + 0.25}] $y2
         rect mcon [expr {$cx - 0.085}] [expr {$y1 + 0.3}] [expr {$cx + 0.085}] [expr {$y2 - 0.3}]
         rect m1 [expr {$cx - 0.4}] $y1 [expr {$cx + 0.4}] $y2
     }
+}
+proc ring {x1 y1 x2 y2 diff cont {well {}}} {
+    set t 0.8
+    ring_side $x1 $y1 $x2 [expr {$y1 + $t}] $diff $cont $well
+    ring_side $x1 [expr {$y2 - $t}] $x2 $y2 $diff $cont $well
+    ring_side $x1 $y1 [expr {$x1 + $t}] $y2 $diff $cont $well
+    ring_side [expr {$x2 - $t}] $y1 $x2 $y2 $diff $cont $well
 }
 proc outer_ring {} {
     global ROWX RAILNET RAILY
@@ -700,17 +711,22 @@ proc outer_ring {} {
     lassign [box values] x1 y1 x2 y2
     set x1 [expr {round($x1 / 2.0 - 400) / 100.0}]; set y1 [expr {round($y1 / 2.0 - 400) / 100.0}]
     set x2 [expr {round($x2 / 2.0 + 400) / 100.0}]; set y2 [expr {round($y2 / 2.0 + 400) / 100.0}]
-    set t 0.8
-    ring_side $x1 $y1 $x2 [expr {$y1 + $t}]
-    ring_side $x1 [expr {$y2 - $t}] $x2 $y2
-    ring_side $x1 $y1 [expr {$x1 + $t}] $y2
-    ring_side [expr {$x2 - $t}] $y1 $x2 $y2
+    ring $x1 $y1 $x2 $y2 psubdiff psubdiffcont
+    set n1 [expr {$x1 - 3.0}]; set m1 [expr {$y1 - 3.0}]; set n2 [expr {$x2 + 3.0}]; set m2 [expr {$y2 + 3.0}]
+    ring $n1 $m1 $n2 $m2 nsubdiff nsubdiffcont nwell
     foreach row [array names RAILNET] {
-        if {$RAILNET($row) ne "VSS"} continue
         lassign $ROWX($row) a b
         set yb $RAILY($row)
-        rect m1 [expr {$x1 + 0.4}] [expr {$yb - 1.2}] $a [expr {$yb - 0.2}]
-        rect m1 $b [expr {$yb - 1.2}] [expr {$x2 - 0.4}] [expr {$yb - 0.2}]
+        if {$RAILNET($row) eq "VSS"} {
+            rect m1 [expr {$x1 + 0.4}] [expr {$yb - 1.2}] $a [expr {$yb - 0.2}]
+            rect m1 $b [expr {$yb - 1.2}] [expr {$x2 - 0.4}] [expr {$yb - 0.2}]
+        } else {
+            # VDD crosses the p+ ring on metal2 and lands on the n-well ring
+            rect m2 [expr {$n1 + 0.2}] [expr {$yb - 0.8}] [expr {$a + 0.5}] [expr {$yb - 0.4}]
+            rect m2 [expr {$b - 0.5}] [expr {$yb - 0.8}] [expr {$n2 - 0.2}] [expr {$yb - 0.4}]
+            stack [expr {$n1 + 0.4}] [expr {$yb - 0.6}] m1 m2
+            stack [expr {$n2 - 0.4}] [expr {$yb - 0.6}] m1 m2
+        }
     }
 }
 proc reset {} {

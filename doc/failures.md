@@ -366,3 +366,31 @@ in this revision.
   VB_VAR falls 171 mV at tt 27 C, so it no longer matches slices whose bulk is at VSS. None is
   kept. What remains is outside rq_bias: the slices and the replica together in an isolated
   p-well with the bulk on the channel, or VMID that follows the replica.
+
+## Layout of rq_qvco
+
+- **Magic DRC reported device overlaps that the script never drew.** Symptom: a rerun of the
+  layout script over an earlier build gave 2299 errors (poly and diffusion spacing, layers that
+  may not overlap between subcells) where the first run had none. Cause: the kit's generators
+  name each device cell by a hash, and Magic read stale cells of the same names from
+  build/layout that held other devices. Fix: make layout clears build/layout first.
+- **196 nets against the schematic's 80.** Symptom: the first LVS found every transistor terminal
+  and resistor end on a net of its own. Cause: the risers to the channel tracks started on
+  metal3 but nothing joined them to the metal2 straps below: the via stack from a strap's layer
+  to metal3 was left out. Fix: every riser starts with its own stack from the strap's layer.
+- **Snaked poly resistors extracted short.** Symptom: res_high_po of 150 um (4 segments)
+  extracted at 114 to 142 um, and 900 um (24 segments) at 872 um. Causes: Tcl's integer
+  division cut 150 / 4 to 37; and Magic takes 0.52 um per segment and 3.64 um more (high_po),
+  or 1.72 um less (xhigh_po), off the drawn length. Fix: the segment length is
+  (l + a + 0.52 nx) / nx in floating point (layout/rq_qvco.tcl, rseg); lengths now extract
+  within 0.4 %.
+- **The kit's guard-ring procedure filled the whole oscillator with p-well.** Symptom: LU.3 and
+  overlap errors at the pFETs once an outer ring was drawn with sky130::guard_ring. Cause: the
+  procedure paints its substrate type over the enclosed area. Fix: the outer ring is drawn
+  directly (tap, li and metal1 with contact rows).
+- **Tank nodes loaded unevenly between the cores.** Symptom: the first extraction gave IP
+  115 fF and QP 101 fF to VSS, IN 80 fF and QN 83 fF. Cause: the coupling capacitors were
+  ordered by pair, so each tank node's track crossed the axis to a capacitor in the other core
+  and the I and Q tracks could not share a height. Fix: each core holds the four coupling
+  capacitors whose top plate is its own tank; IP 79.3 fF and QP 78.6 fF, IN 65.2 fF and QN
+  64.8 fF (Magic, c only).
