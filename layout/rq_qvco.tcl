@@ -81,9 +81,10 @@ proc kitcell {gen args} {
     }
     return $CELLS($key)
 }
-proc place {c x y} {
+proc place {c x y name} {
     box values 0 0 0 0
     getcell $c child 0 0 parent [g $x] [g $y]
+    identify $name   ;# the schematic's instance name
 }
 
 # ---------------------------------------------------------------- connection book-keeping
@@ -121,14 +122,13 @@ proc rowspan {row x1 x2 ytop} {
 # above, sources below); gates: metal1 bars over the poly contacts, joined outside the ring.
 # ndrop: risers per bar, spread along it so the current of wide devices leaves on several.
 proc mos {row name model w l nf xc yb D G S {ndrop 1}} {
-    set lvt [expr {[string match *lvt* $model] ? 1 : 0}]
     lassign [kitcell $model w $w l $l nf $nf botc 0 viagb 100] c geo
     set li [bbox_of [dict get $geo locali]]
     lassign $li rl rb rr rt
     set ox [expr {$xc - ($rl + $rr) / 2.0}]
     set oy [expr {$yb - $rb}]
-    place $c $ox $oy
-    set ringL [expr {$rl + $ox}]; set ringR [expr {$rr + $ox}]; set ringT [expr {$rt + $oy}]
+    place $c $ox $oy $name
+    set ringL [expr {$rl + $ox}]; set ringR [expr {$rr + $ox}]
     # classify the contacts the generator drew
     set vy0 1e9
     foreach r [dict get $geo viali] { set vy0 [expr {min($vy0, [lindex $r 1])}] }
@@ -167,8 +167,8 @@ proc mos {row name model w l nf xc yb D G S {ndrop 1}} {
         rect m1 [expr {$x1 - 0.115}] [expr {$ym - 0.215}] [expr {$x1 - 0.115 + 0.37}] [expr {$ym + 0.215}]
         rect via1 [expr {$x1 - 0.115 + 0.055}] [expr {$ym - 0.13}] [expr {$x1 - 0.115 + 0.315}] [expr {$ym + 0.13}]
         rect m2 [expr {$x1 - 0.115}] [expr {$ym - 0.215}] $dx [expr {$ym + 0.215}]
-        stack $sx $ym m2 m2; drop $row $S $sx $ym m2
-        stack $dx $ym m2 m2; drop $row $D $dx $ym m2
+        drop $row $S $sx $ym m2
+        drop $row $D $dx $ym m2
     } else {
         set h [expr {$sb - $sa}]
         set hb [expr {min(0.5, $h * 0.25 - 0.1)}]
@@ -188,8 +188,8 @@ proc mos {row name model w l nf xc yb D G S {ndrop 1}} {
         for {set k 0} {$k < $ndrop} {incr k} {
             set xdd [expr {$xa + $len * ($k + 0.25) / $ndrop}]
             set xss [expr {$xa + $len * ($k + 0.75) / $ndrop}]
-            stack $xdd $yd m2 m2; drop $row $D $xdd $yd m2
-            stack $xss $ys m2 m2; drop $row $S $xss $ys m2
+            drop $row $D $xdd $yd m2
+            drop $row $S $xss $ys m2
         }
     }
     rowspan $row [expr {$ringL - 2.4}] [expr {$ringR + 1.2}] [expr {$gy + 0.6}]
@@ -197,14 +197,15 @@ proc mos {row name model w l nf xc yb D G S {ndrop 1}} {
 }
 
 # ---------------------------------------------------------------- MIM capacitor
-# top plate (first terminal) leaves on a metal4 stub and a metal3 riser; the bottom plate's
-# metal3 rises directly at its contact edge
+# both plates leave upwards on metal4 stubs (the top plate, the schematic's first terminal,
+# from its middle; the bottom plate from the kit's via3 strip) to metal3 risers that start
+# clear of the capacitor
 proc mim {row name w l xc yb top bot} {
     lassign [kitcell sky130_fd_pr__cap_mim_m3_1 w $w l $l] c geo
     lassign [bbox_of [dict get $geo metal3]] a b cc e
     set ox [expr {$xc - ($a + $cc) / 2.0}]
     set oy [expr {$yb - $b}]
-    place $c $ox $oy
+    place $c $ox $oy $name
     set m3t [expr {$e + $oy}]
     lassign [bbox_of [dict get $geo mimcapcontact]] ta tb tc te
     set tx [expr {($ta + $tc) / 2.0 + $ox}]
@@ -236,7 +237,7 @@ proc res {row name model w l nx xc yb A B} {
     lassign [bbox_of [dict get $geo locali]] rl rb rr rt
     set ox [expr {$xc - ($rl + $rr) / 2.0}]
     set oy [expr {$yb - $rb}]
-    place $c $ox $oy
+    place $c $ox $oy $name
     set ends [lsort -real -index 0 [dict get $geo xpolycontact]]
     foreach e $ends net [list $A $B] {
         lassign $e a b cc d
