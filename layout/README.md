@@ -1,0 +1,59 @@
+# rq_qvco layout
+
+`make layout` runs `layout/rq_qvco.tcl` in batch Magic (sky130A) and writes
+`build/layout/rq_qvco.mag`, `rq_qvco.gds`, the kit's generated device cells beside them, and
+`build/layout/rq_qvco_nowires.spice`: `spice/rq_qvco.spice` without its ideal wire loads
+(`CWn`), which the layout is matched against. `signoff run signoff/rq_qvco.toml --only drc,lvs`
+judges it; `layout/plot_layout.py` draws `doc/plots/rq_qvco_layout.png`.
+
+## What is drawn
+
+All 186 devices of `.subckt rq_qvco`, each from the kit's generator (`sky130::*` through
+`magic::gencell_makecell`), with its own guard ring; the coils (`rq_coil`) stay outside, and
+IP, IN, QP, QN are ports. A device with `m` > 1 is drawn as fingers (MOS) or as `m` equal
+capacitor units named `a`, `b`, ... Every port of the subcircuit is a labelled port on metal4
+or metal5 in the top cell, in the subcircuit's order.
+
+Rows, bottom to top: pFET logic (VDD rail), nFET logic, bias and bank resistors, tails, core
+row (cross-coupled pairs, MOS source capacitors, varactor slices, bank switches), then four MIM
+rows: coupling, fixed tank and source capacitors; bank units and varactor coupling capacitors;
+source-capacitor bank units with the bias filter capacitors; the VB_VAR and VBV2 reservoirs.
+
+- Symmetry: every row is mirrored about x = 0, the I core left and the Q core right; within a
+  core the P and N halves mirror about the core's centre. Devices are placed, not flipped, so
+  twins share one orientation.
+- Coupling capacitors: on the axis, CC CQ CQ CC per core from the axis outward; each core holds
+  the four whose top plate is its own tank, so no tank node crosses the axis; the Q core's
+  four are the mirror image (its quadrature pair with P and N exchanged, as the coupling's sign
+  is), so all eight share the centroid x = 0.
+- Tails: per core the 50-unit fixed tails nearest the core's centre, band segments outward, P
+  and N mirrored. Banks: every P unit has its N twin mirrored about the core's centre; the
+  switches sit between the halves.
+- Wiring: terminals are strapped on metal2 inside each device and rise on metal3 to metal4
+  tracks in the channel above their row; one metal5 trunk joins a net's tracks. A net and its
+  I/Q twin share a track height and have mirror-image trunks. Tank nodes: 8 um metal5 trunks,
+  6 um metal4 tracks, 3 um risers from the tank capacitors and three 1.5 um risers per core
+  drain (about 24 mA rms at the port).
+- Substrate: each device's own ring ties on a metal1 rail under its row; a p+ ring on VSS
+  surrounds the cell, and an n-well ring on VDD surrounds that.
+
+## Results (commit of this file)
+
+| check | result |
+|---|---|
+| Magic DRC, `drc(full)` | 0 errors |
+| signoff drc (KLayout deck and Magic) | pass |
+| Magic `extract all`, `ext2spice lvs`, netgen with sky130A_setup.tcl | circuits match uniquely, 186 devices, 80 nets, 14 ports |
+| size | 611.6 x 460.0 um (281,354 um2) |
+
+Tank nodes from Magic's extraction (c only, no resistance), to VSS: IP 78.0 fF, QP 76.9 fF,
+IN 64.6 fF, QN 63.8 fF; IP to IN 9.6 fF, QP to QN 9.5 fF. Each tank node also couples about
+60 to 73 fF to its core's source node and 25 to 55 fF to each bank and varactor node.
+
+## Not yet done
+
+- drawn_tune_high (the extracted core alone at f_high) needs the bench qvco_alone, which is not
+  written; signoff/rq_qvco.toml names no bench.
+- The tank wiring to VSS (64 to 78 fF) is above the schematic's 50 fF estimate (CW1 to CW4),
+  and P and N differ by 14 fF.
+- Antenna and density rules are not run.
