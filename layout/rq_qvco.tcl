@@ -5,7 +5,8 @@
 # (cross-coupled pairs, MOS source capacitors, varactors, bank switches), then four MIM rows.
 # Every row is mirrored about x = 0: the I core on the left, the Q core its mirror image on the
 # right, so IP/QP and IN/QN see the same wiring. Within a core the P and N halves are mirrored
-# about the core's own centre, with the bank switches between them.
+# about the core's own centre (x = -XC for I, +XC for Q, the same in every row), with the bank
+# switches across it. A mirrored twin is drawn mirrored, cell and wiring alike.
 # Wiring convention: device terminals are strapped on metal2 inside each device, rise on metal3
 # to a metal4 track in the channel above their row, and tracks of one net in different channels
 # join through one vertical metal5 trunk. Each row sits on a metal1 ring rail (VSS under nFETs,
@@ -81,10 +82,27 @@ proc kitcell {gen args} {
     }
     return $CELLS($key)
 }
-proc place {c x y name} {
+# fl = 1 places the cell mirrored left to right about its own origin (x' = x - x_cell)
+proc place {c x y name {fl 0}} {
     box values 0 0 0 0
     getcell $c child 0 0 parent [g $x] [g $y]
     identify $name   ;# the schematic's instance name
+    if {$fl} {
+        select cell $name
+        lassign [box values] a b cc e
+        sideways
+        set s [expr {$a + $cc - 2 * [g $x]}]
+        if {$s != 0} { move w [expr {$s / 200.0}]um }
+    }
+}
+proc mirror_geo {geo} {
+    set out [dict create]
+    dict for {k rects} $geo {
+        set m {}
+        foreach r $rects { lassign $r a b c e; lappend m [list [expr {-$c}] $b [expr {-$a}] $e] }
+        dict set out $k $m
+    }
+    return $out
 }
 
 # ---------------------------------------------------------------- connection book-keeping
@@ -121,13 +139,15 @@ proc rowspan {row x1 x2 ytop} {
 # Sources and drains: a via1 on every finger's stripe, strapped by one metal2 bar each (drains
 # above, sources below); gates: metal1 bars over the poly contacts, joined outside the ring.
 # ndrop: risers per bar, spread along it so the current of wide devices leaves on several.
-proc mos {row name model w l nf xc yb D G S {ndrop 1}} {
+proc mos {row name model w l nf xc yb D G S {ndrop 1} {fl 0}} {
     lassign [kitcell $model w $w l $l nf $nf botc 0 viagb 100] c geo
+    if {$fl} { set geo [mirror_geo $geo] }
+    set sg [expr {$fl ? -1 : 1}]
     set li [bbox_of [dict get $geo locali]]
     lassign $li rl rb rr rt
     set ox [expr {$xc - ($rl + $rr) / 2.0}]
     set oy [expr {$yb - $rb}]
-    place $c $ox $oy $name
+    place $c $ox $oy $name $fl
     set ringL [expr {$rl + $ox}]; set ringR [expr {$rr + $ox}]
     # classify the contacts the generator drew
     set vy0 1e9
@@ -140,33 +160,35 @@ proc mos {row name model w l nf xc yb D G S {ndrop 1}} {
         lappend gall [list [expr {$a+$ox}] [expr {$b+$oy}] [expr {$cc+$ox}] [expr {$e+$oy}]]
     }
     set stripes [lsort -real -index 0 $stripes]
+    if {$fl} { set stripes [lreverse $stripes] }   ;# a mirrored device's source is on its right
     lassign [lindex $stripes 0] - sa sb
     set ym [expr {($sa + $sb) / 2.0}]
     foreach r $gall { if {[lindex $r 1] > $ym} { lappend gtop $r } else { lappend gbot $r } }
-    set gx [expr {$ringL - 0.6}]
+    set gx [expr {$fl ? $ringR + 0.6 : $ringL - 0.6}]
     # gate bars and the strap outside the ring
     lassign [bbox_of $gtop] a b cc e
-    rect m1 [expr {$gx - 0.15}] [expr {$b - 0.03}] [expr {$cc + 0.06}] [expr {$e + 0.03}]
+    rect m1 [expr {min($gx - 0.15, $a - 0.06)}] [expr {$b - 0.03}] [expr {max($gx + 0.15, $cc + 0.06)}] [expr {$e + 0.03}]
     set gy [expr {$e + 0.6}]
     set ylow [expr {$b - 0.03}]
     if {[llength $gbot]} {
         lassign [bbox_of $gbot] a b cc e
-        rect m1 [expr {$gx - 0.15}] [expr {$b - 0.03}] [expr {$cc + 0.06}] [expr {$e + 0.03}]
+        rect m1 [expr {min($gx - 0.15, $a - 0.06)}] [expr {$b - 0.03}] [expr {max($gx + 0.15, $cc + 0.06)}] [expr {$e + 0.03}]
         set ylow [expr {$b - 0.03}]
     }
     rect m1 [expr {$gx - 0.15}] $ylow [expr {$gx + 0.15}] $gy
     stack $gx $gy m1 m2
     drop $row $G $gx $gy m2
     if {$nf == 1} {
-        # one finger: source led out to the left, drain to the right, on metal2
+        # one finger: source led out on the gate's side, drain on the other, on metal2
         lassign [lindex $stripes 0] x0; lassign [lindex $stripes 1] x1
-        set sx [expr {$ringL - 1.8}]; set dx [expr {$ringR + 0.6}]
-        rect m1 [expr {$x0 + 0.115 - 0.37}] [expr {$ym - 0.215}] [expr {$x0 + 0.115}] [expr {$ym + 0.215}]
-        rect via1 [expr {$x0 + 0.115 - 0.315}] [expr {$ym - 0.13}] [expr {$x0 + 0.115 - 0.055}] [expr {$ym + 0.13}]
-        rect m2 $sx [expr {$ym - 0.215}] [expr {$x0 + 0.115}] [expr {$ym + 0.215}]
-        rect m1 [expr {$x1 - 0.115}] [expr {$ym - 0.215}] [expr {$x1 - 0.115 + 0.37}] [expr {$ym + 0.215}]
-        rect via1 [expr {$x1 - 0.115 + 0.055}] [expr {$ym - 0.13}] [expr {$x1 - 0.115 + 0.315}] [expr {$ym + 0.13}]
-        rect m2 [expr {$x1 - 0.115}] [expr {$ym - 0.215}] $dx [expr {$ym + 0.215}]
+        set sx [expr {$fl ? $ringR + 1.8 : $ringL - 1.8}]; set dx [expr {$fl ? $ringL - 0.6 : $ringR + 0.6}]
+        set e0 [expr {$x0 + $sg * 0.115}]; set e1 [expr {$x1 - $sg * 0.115}]
+        rect m1 [expr {$e0 - $sg * 0.37}] [expr {$ym - 0.215}] $e0 [expr {$ym + 0.215}]
+        rect via1 [expr {$e0 - $sg * 0.315}] [expr {$ym - 0.13}] [expr {$e0 - $sg * 0.055}] [expr {$ym + 0.13}]
+        rect m2 $sx [expr {$ym - 0.215}] $e0 [expr {$ym + 0.215}]
+        rect m1 $e1 [expr {$ym - 0.215}] [expr {$e1 + $sg * 0.37}] [expr {$ym + 0.215}]
+        rect via1 [expr {$e1 + $sg * 0.055}] [expr {$ym - 0.13}] [expr {$e1 + $sg * 0.315}] [expr {$ym + 0.13}]
+        rect m2 $e1 [expr {$ym - 0.215}] $dx [expr {$ym + 0.215}]
         drop $row $S $sx $ym m2
         drop $row $D $dx $ym m2
     } else {
@@ -181,18 +203,20 @@ proc mos {row name model w l nf xc yb D G S {ndrop 1}} {
             rect via1 [expr {$x - 0.13}] [expr {$yy - $hb + 0.085}] [expr {$x + 0.13}] [expr {$yy + $hb - 0.085}]
             incr i
         }
-        set xa [expr {[lindex $stripes 0 0] - 0.185}]; set xz [expr {[lindex $stripes end 0] + 0.185}]
+        set xa [expr {min([lindex $stripes 0 0], [lindex $stripes end 0]) - 0.185}]
+        set xz [expr {max([lindex $stripes 0 0], [lindex $stripes end 0]) + 0.185}]
         rect m2 $xa [expr {$ys - $hb}] $xz [expr {$ys + $hb}]
         rect m2 $xa [expr {$yd - $hb}] $xz [expr {$yd + $hb}]
         set len [expr {$xz - $xa}]
         for {set k 0} {$k < $ndrop} {incr k} {
-            set xdd [expr {$xa + $len * ($k + 0.25) / $ndrop}]
-            set xss [expr {$xa + $len * ($k + 0.75) / $ndrop}]
+            set x0 [expr {$fl ? $xz : $xa}]
+            set xdd [expr {$x0 + $sg * $len * ($k + 0.25) / $ndrop}]
+            set xss [expr {$x0 + $sg * $len * ($k + 0.75) / $ndrop}]
             drop $row $D $xdd $yd m2
             drop $row $S $xss $ys m2
         }
     }
-    rowspan $row [expr {$ringL - 2.4}] [expr {$ringR + 1.2}] [expr {$gy + 0.6}]
+    rowspan $row [expr {$ringL - ($fl ? 1.2 : 2.4)}] [expr {$ringR + ($fl ? 2.4 : 1.2)}] [expr {$gy + 0.6}]
     return [list $ringL $ringR]
 }
 
@@ -200,12 +224,13 @@ proc mos {row name model w l nf xc yb D G S {ndrop 1}} {
 # both plates leave upwards on metal4 stubs (the top plate, the schematic's first terminal,
 # from its middle; the bottom plate from the kit's via3 strip) to metal3 risers that start
 # clear of the capacitor
-proc mim {row name w l xc yb top bot} {
+proc mim {row name w l xc yb top bot {fl 0}} {
     lassign [kitcell sky130_fd_pr__cap_mim_m3_1 w $w l $l] c geo
+    if {$fl} { set geo [mirror_geo $geo] }
     lassign [bbox_of [dict get $geo metal3]] a b cc e
     set ox [expr {$xc - ($a + $cc) / 2.0}]
     set oy [expr {$yb - $b}]
-    place $c $ox $oy $name
+    place $c $ox $oy $name $fl
     set m3t [expr {$e + $oy}]
     lassign [bbox_of [dict get $geo mimcapcontact]] ta tb tc te
     set tx [expr {($ta + $tc) / 2.0 + $ox}]
@@ -232,13 +257,15 @@ proc rseg {model l nx} {
     set a [expr {[string match *xhigh* $model] ? -1.72 : 3.64}]
     return [expr {round(($l + $a + 0.52 * $nx) / double($nx) * 200) / 200.0}]
 }
-proc res {row name model w l nx xc yb A B} {
+proc res {row name model w l nx xc yb A B {fl 0}} {
     lassign [kitcell $model w $w l [rseg $model $l $nx] nx $nx snake 1 guard 1 viagb 100] c geo
+    if {$fl} { set geo [mirror_geo $geo] }
     lassign [bbox_of [dict get $geo locali]] rl rb rr rt
     set ox [expr {$xc - ($rl + $rr) / 2.0}]
     set oy [expr {$yb - $rb}]
-    place $c $ox $oy $name
+    place $c $ox $oy $name $fl
     set ends [lsort -real -index 0 [dict get $geo xpolycontact]]
+    if {$fl} { set ends [lreverse $ends] }
     foreach e $ends net [list $A $B] {
         lassign $e a b cc d
         set x [expr {($a + $cc) / 2.0 + $ox}]
@@ -267,14 +294,14 @@ proc core_w {spec} {
     lassign [bbox_of [dict get $geo $key]] a b cc e
     return [expr {$cc - $a}]
 }
-proc put {row spec xc yb} {
+proc put {row spec xc yb {fl 0}} {
     set kind [lindex $spec 0]
     switch $kind {
         mos { lassign $spec - name model w l nf D G S nd
               if {$nd eq {}} { set nd 1 }
-              mos $row $name $model $w $l $nf $xc $yb $D $G $S $nd }
-        mim { lassign $spec - name w l t b; mim $row $name $w $l $xc $yb $t $b }
-        res { lassign $spec - name model w l nx a b; res $row $name $model $w $l $nx $xc $yb $a $b }
+              mos $row $name $model $w $l $nf $xc $yb $D $G $S $nd $fl }
+        mim { lassign $spec - name w l t b; mim $row $name $w $l $xc $yb $t $b $fl }
+        res { lassign $spec - name model w l nx a b; res $row $name $model $w $l $nx $xc $yb $a $b $fl }
     }
 }
 # clearance beside a device for its own wiring: a single finger's source and drain leads, a
@@ -286,8 +313,8 @@ proc margin {spec} {
     }
 }
 # a row of mirrored pairs, placed from the centre outwards: pairs {specLeft specRight} ...;
-# an optional centre list goes first, symmetric about x = 0. Devices are not flipped: the Q
-# twin has the I device's orientation, so both see the same implant and etch direction.
+# an optional centre list goes first, symmetric about x = 0. The right-hand twin is drawn
+# mirrored (cell, straps and risers), so its wiring is the mirror image of the left one's.
 proc mirrored_row {row yb centre pairs {sp 1.0}} {
     set d 0.0
     if {[llength $centre]} {
@@ -306,7 +333,7 @@ proc mirrored_row {row yb centre pairs {sp 1.0}} {
         set wd [core_w $sl]; set m [margin $sl]
         set xc [expr {$d + $m + $wd / 2.0}]
         put $row $sl [expr {-$xc}] $yb
-        put $row $sr $xc $yb
+        put $row $sr $xc $yb 1
         set d [expr {$d + $wd + 2*$m + $sp}]
     }
 }
@@ -521,26 +548,47 @@ set NL sky130_fd_pr__nfet_01v8_lvt
 set P sky130_fd_pr__pfet_01v8
 set HR sky130_fd_pr__res_high_po_0p35
 set XR sky130_fd_pr__res_xhigh_po_0p35
-proc rpair {name l nx a b} {
-    # I core on the left, its Q twin mirrored on the right
-    set q [string map {I Q} $name]
-    set qa [string map {IP QP IN QN I Q} $a]; set qb [string map {IP QP IN QN I Q} $b]
-    return [list [list res X$name $::HR 1 $l $nx $a $b] [list res X$q $::HR 1 $l $nx $qa $qb]]
+# spec builders: a resistor at w = 1 um, a MOS device, a square MIM capacitor
+proc R {name l nx a b} { return [list res X$name $::HR 1 $l $nx $a $b] }
+proc M {name model w l nf D G S {nd 1}} { return [list mos X$name $model $w $l $nf $D $G $S $nd] }
+proc C {name w t b} { return [list mim X$name $w $w $t $b] }
+# the Q core's twin of an I core device: names and nets from I to Q
+proc qtwin {spec} { return [string map {IP QP IN QN I Q} $spec] }
+# a row of the two cores, each mirrored about its own centre, -XC for I and +XC for Q. coreC:
+# I devices laid out across the core's centre (their Q twins mirrored); pairs, from the centre
+# outward: {P N}, P outward (away from x = 0) and N inward. IP and QN are drawn as generated,
+# IN and QP mirrored.
+proc core_need {coreC pairs} {
+    set d 0.0
+    foreach s $coreC { set d [expr {$d + [core_w $s] + 2*[margin $s] + 1.0}] }
+    set d [expr {$d / 2.0}]
+    foreach p $pairs { set s [lindex $p 0]; set d [expr {$d + [core_w $s] + 2*[margin $s] + 1.0}] }
+    return $d
 }
-
-proc tpair {side k nf} {
-    set q [string map {I Q} $side]
-    set g [expr {$k eq "" ? "NTG" : "NTG$k"}]
-    set si [string map {T S} $side]; set sq [string map {T S} $q]
-    return [list [list mos X$side$k $::N 4 0.5 $nf $si $g VSS [expr {max(1, $nf / 8)}]] \
-                 [list mos X$q$k $::N 4 0.5 $nf $sq $g VSS [expr {max(1, $nf / 8)}]]]
-}
-
-proc cpair {kind name args} {
-    set q [string map {IP QP IN QN I Q} $name]
-    set qa {}
-    foreach a $args { lappend qa [string map {IP QP IN QN I Q} $a] }
-    return [list [list $kind X$name {*}$args] [list $kind X$q {*}$qa]]
+proc core_row {row yb coreC pairs} {
+    global XC
+    set tot 0.0
+    foreach s $coreC { set tot [expr {$tot + [core_w $s] + 2*[margin $s] + 1.0}] }
+    set x [expr {-$tot / 2.0}]
+    foreach s $coreC {
+        set wd [core_w $s]; set m [margin $s]
+        set u [expr {$x + $m + $wd / 2.0}]
+        put $row $s [expr {-$XC + $u}] $yb
+        put $row [qtwin $s] [expr {$XC - $u}] $yb 1
+        set x [expr {$x + $wd + 2*$m + 1.0}]
+    }
+    set d [expr {$tot / 2.0}]
+    foreach p $pairs {
+        if {[llength $p] == 2} { lassign $p sp sn; set sqp [qtwin $sp]; set sqn [qtwin $sn] } \
+        else { lassign $p sp sn sqp sqn }
+        set wd [core_w $sp]; set m [margin $sp]
+        set u [expr {$d + $m + $wd / 2.0}]
+        put $row $sp [expr {-$XC - $u}] $yb
+        put $row $sn [expr {-$XC + $u}] $yb 1
+        put $row $sqp [expr {$XC + $u}] $yb 1
+        put $row $sqn [expr {$XC - $u}] $yb
+        set d [expr {$d + $wd + 2*$m + 1.0}]
+    }
 }
 
 # every row in turn, bottom to top; each row's channel sits above it
@@ -575,93 +623,112 @@ proc draw_rows {} {
     rail nlog $y VSS
     set y [channel nlog]
 
-    # ---- row 3: bias ladders on the axis, each core's gate, source-capacitor, bank and varactor
-    # bias resistors mirrored I to Q; all res_high_po / res_xhigh_po at w = 1 um, snaked to one
-    # row height
+    # the two cores' rows: each core mirrored about its own centre at -XC (I) and +XC (Q), so
+    # that in every row a P device and its N twin sit at equal distances from one core axis and
+    # their wires to it run alike; XC clears the shared devices on the axis
+    set res_c [list [R RVB 900 24 VBV2 VSS] [R RVT 134 4 VB_VAR VBV2] [R RGT 23 2 VDD VGB] \
+        [R RGB 210 6 VGB VSS] [list res XRHT $XR 1 150 4 VDD VHALF] [list res XRHB $XR 1 150 4 VHALF VSS] \
+        [list res XRPT $XR 1 160 4 VPTAT VPT2] [list res XRPB $XR 1 540 14 VPT2 VSS]]
+    set res_p [list [list [R RGIP 60 2 GIP VGB] [R RGIN 60 2 GIN VGB]] \
+        [list [R RMIP 120 4 MIP VPT2] [R RMIN 120 4 MIN VPT2]]]
+    foreach k {1 2 3} {
+        set b [expr {$k == 2 ? "VBV2" : "VB_VAR"}]
+        lappend res_p [list [R RVIP$k 29.5 2 VIP$k $b] [R RVIN$k 29.5 2 VIN$k $b]]
+    }
+    foreach k {0 1 2} { lappend res_p [list [R KAI$k 150 4 KAI$k BM$k] [R KBI$k 150 4 KBI$k BM$k]] }
+    foreach k {0 1 2} { lappend res_p [list [R RAI$k 150 4 BAI$k BM$k] [R RBI$k 150 4 BBI$k BM$k]] }
+    set tail_p {}
+    foreach {k nf} {"" 50 0 10 1 20 2 30} {
+        set g [expr {$k eq "" ? "NTG" : "NTG$k"}]
+        set nd [expr {max(1, $nf / 8)}]
+        lappend tail_p [list [M TIP$k $N 4 0.5 $nf SIP $g VSS $nd] [M TIN$k $N 4 0.5 $nf SIN $g VSS $nd]]
+    }
+    set core_c [list [M KSI2 $N 4 0.15 16 KAI2 BD2 KBI2 2] [M SI0 $N 4.3 0.15 17 BAI0 BD0 BBI0 2] \
+        [M SI2 $N 4.3 0.15 68 BAI2 BD2 BBI2 8] [M SI1 $N 4.3 0.15 34 BAI1 BD1 BBI1 4] \
+        [M KSI1 $N 4 0.15 8 KAI1 BD1 KBI1] [M KSI0 $N 4 0.15 4 KAI0 BD0 KBI0]]
+    set core_p [list [list [M MIP $N 5 0.15 24 IP GIP SIP 3] [M MIN $N 5 0.15 24 IN GIN SIN 3]] \
+        [list [M MCIP $N 10 1 10 VSS MIP VSS 2] [M MCIN $N 10 1 10 VSS MIN VSS 2]]]
+    foreach k {1 2 3} {
+        set mod [expr {$k == 3 ? $NL : $N}]
+        lappend core_p [list [M VIP$k $mod 5 0.5 14 VCTRL VIP$k VCTRL 2] [M VIN$k $mod 5 0.5 14 VCTRL VIN$k VCTRL 2]]
+    }
+    # coupling capacitors: all eight on the axis, crossed in a common centroid. From the axis
+    # outward on the I side: CCIP, CQQN (IN on top), CQQP, CCIN (IP on top), so each P/N pair
+    # shares one centroid and no tank crosses the axis, only gate nets do; the Q side is the
+    # mirror image with the Q tanks on top (its quadrature pair with P and N exchanged, as the
+    # coupling's sign is), so all eight share the centroid x = 0.
+    set mim1_c [list \
+        [list [C CCIP 15.8 IN GIP] [C CCQP 15.8 QN GQP]] [list [C CQQN 12.25 IN GQN] [C CQIP 12.25 QN GIP]] \
+        [list [C CQQP 12.25 IP GQP] [C CQIN 12.25 QP GIN]] [list [C CCIN 15.8 IP GIN] [C CCQN 15.8 QP GQN]]]
+    set mim1_p [list [list [C FIP 18.7 IP VSS] [C FIN 18.7 IN VSS]] [list [C CMIP 38 SIP MIP] [C CMIN 38 SIN MIN]]]
+    # bank units, one 9.4 um square per unit of m, then the varactor coupling capacitors
+    set mim2_p {}
+    foreach u {0 1a 1b 2a 2b 2c 2d} {
+        set k [string index $u 0]
+        lappend mim2_p [list [C BIP$u 9.4 IP BAI$k] [C BIN$u 9.4 IN BBI$k]]
+    }
+    foreach k {1 2 3} { lappend mim2_p [list [C CVIP$k 14.5 IP VIP$k] [C CVIN$k 14.5 IN VIN$k]] }
+    # source-capacitor bank units, 8.5 um squares
+    set mim3_p {}
+    foreach u {0 1a 1b 2a 2b 2c 2d} {
+        set k [string index $u 0]
+        lappend mim3_p [list [C KIP$u 8.5 SIP KAI$k] [C KIN$u 8.5 SIN KBI$k]]
+    }
+    set mim3_c [list [C CHB 20 VHALF VSS] [C CGB 20 VGB VSS] [C CPT 20 VPT2 VSS]]
+    global XC
+    set XC 0.0
+    foreach {c cc p} [list $res_c {} $res_p {} {} $tail_p {} $core_c $core_p $mim1_c {} $mim1_p {} {} $mim2_p $mim3_c {} $mim3_p] {
+        set wc 0.0
+        foreach sp $c {
+            if {[llength [lindex $sp 0]] > 1} { set sp [lindex $sp 0]; set k 4.0 } else { set k 2.0 }
+            set wc [expr {$wc + $k * ([core_w $sp] / 2.0 + [margin $sp] + 0.5)}]
+        }
+        set XC [expr {max($XC, $wc / 2.0 + [core_need $cc $p] + 2.0)}]
+    }
+    set XC [expr {round($XC * 10) / 10.0}]
+
+    # ---- row 3: the bias ladders on the axis; each core's gate, source-capacitor, varactor and
+    # bank bias resistors, P and N twins about the core's centre; res_high_po and res_xhigh_po
+    # at w = 1 um, snaked to one row height
     set y [expr {$y + 1.5}]
-    mirrored_row res $y [list \
-        [list res XRVB $HR 1 900 24 VBV2 VSS] [list res XRVT $HR 1 134 4 VB_VAR VBV2] \
-        [list res XRGT $HR 1 23 2 VDD VGB] [list res XRGB $HR 1 210 6 VGB VSS] \
-        [list res XRHT $XR 1 150 4 VDD VHALF] [list res XRHB $XR 1 150 4 VHALF VSS] \
-        [list res XRPT $XR 1 160 4 VPTAT VPT2] [list res XRPB $XR 1 540 14 VPT2 VSS]] \
-      [list [rpair RGIN 60 2 GIN VGB] [rpair RMIN 120 4 MIN VPT2] \
-            [rpair RVIN1 29.5 2 VIN1 VB_VAR] [rpair RVIN2 29.5 2 VIN2 VBV2] [rpair RVIN3 29.5 2 VIN3 VB_VAR] \
-            [rpair KAI0 150 4 KAI0 BM0] [rpair KBI0 150 4 KBI0 BM0] \
-            [rpair KAI1 150 4 KAI1 BM1] [rpair KBI1 150 4 KBI1 BM1] \
-            [rpair KAI2 150 4 KAI2 BM2] [rpair KBI2 150 4 KBI2 BM2] \
-            [rpair RAI0 150 4 BAI0 BM0] [rpair RBI0 150 4 BBI0 BM0] \
-            [rpair RAI1 150 4 BAI1 BM1] [rpair RBI1 150 4 BBI1 BM1] \
-            [rpair RAI2 150 4 BAI2 BM2] [rpair RBI2 150 4 BBI2 BM2] \
-            [rpair RGIP 60 2 GIP VGB] [rpair RMIP 120 4 MIP VPT2] \
-            [rpair RVIP1 29.5 2 VIP1 VB_VAR] [rpair RVIP2 29.5 2 VIP2 VBV2] [rpair RVIP3 29.5 2 VIP3 VB_VAR]]
+    mirrored_row res $y $res_c {}
+    core_row res $y {} $res_p
     rail res $y VSS
     set y [channel res]
 
-    # ---- row 4: tails. Per core the P and N tails mirror about the core's centre, the fixed 50
-    # units nearest it and the band segments outward, so both sides of a core share gradients
-    # alike; 4 um / 0.5 um fingers, one metal2 bar per terminal with a riser every ~8 fingers.
+    # ---- row 4: tails, the fixed 50 units nearest the core's centre and the band segments
+    # outward, so both sides of a core share gradients alike; 4 um / 0.5 um fingers, a riser
+    # every ~8 fingers
     set y [expr {$y + 1.5}]
-    mirrored_row tail $y {} [list [tpair TIN 2 30] [tpair TIN 1 20] [tpair TIN 0 10] [tpair TIN "" 50] \
-                                  [tpair TIP "" 50] [tpair TIP 0 10] [tpair TIP 1 20] [tpair TIP 2 30]]
+    core_row tail $y {} $tail_p
     rail tail $y VSS
     set y [channel tail]
 
-    # ---- row 5: the cross-coupled devices (24 x 5 um / 0.15 um, drains leave on three wide
-    # risers each for the tank current), MOS source capacitors, varactor slices; the bank
-    # switches of each core between its P and N halves, so both switch terminals see equal wires
+    # ---- row 5: the bank switches across each core's centre, so both switch terminals see
+    # equal wires; then the cross-coupled devices (24 x 5 um / 0.15 um, drains on three 1.5 um
+    # risers for the tank current), MOS source capacitors and varactor slices
     set y [expr {$y + 1.5}]
-    mirrored_row core $y {} [list \
-        [cpair mos VIN3 $NL 5 0.5 14 VCTRL VIN3 VCTRL 2] [cpair mos VIN2 $N 5 0.5 14 VCTRL VIN2 VCTRL 2] \
-        [cpair mos VIN1 $N 5 0.5 14 VCTRL VIN1 VCTRL 2] [cpair mos MCIN $N 10 1 10 VSS MIN VSS 2] \
-        [cpair mos MIN $N 5 0.15 24 IN GIN SIN 3] \
-        [cpair mos KSI0 $N 4 0.15 4 KAI0 BD0 KBI0] [cpair mos KSI1 $N 4 0.15 8 KAI1 BD1 KBI1] \
-        [cpair mos KSI2 $N 4 0.15 16 KAI2 BD2 KBI2 2] [cpair mos SI0 $N 4.3 0.15 17 BAI0 BD0 BBI0 2] \
-        [cpair mos SI1 $N 4.3 0.15 34 BAI1 BD1 BBI1 4] [cpair mos SI2 $N 4.3 0.15 68 BAI2 BD2 BBI2 8] \
-        [cpair mos MIP $N 5 0.15 24 IP GIP SIP 3] [cpair mos MCIP $N 10 1 10 VSS MIP VSS 2] \
-        [cpair mos VIP1 $N 5 0.5 14 VCTRL VIP1 VCTRL 2] [cpair mos VIP2 $N 5 0.5 14 VCTRL VIP2 VCTRL 2] \
-        [cpair mos VIP3 $NL 5 0.5 14 VCTRL VIP3 VCTRL 2]]
+    core_row core $y $core_c $core_p
     rail core $y VSS
     set y [channel core]
 
-    # ---- row 6: MIM. The coupling capacitors on the axis, crossed in a common centroid. Each
-    # core holds the four whose top plate is its own tank (I: IN, IN, IP, IP from the axis), so a
-    # tank node never crosses the axis, and only the gate nets do; they sit CC CQ CQ CC, so each
-    # P/N pair shares the core's centroid, and the Q core's four are their mirror image (its
-    # quadrature pair with P and N exchanged, as the coupling's sign is), so all eight share
-    # x = 0. Then each core's fixed tank capacitors beside its centre and the source capacitors
-    # outside them, mirrored about the core's centre, so IP and IN reach theirs alike.
+    # ---- row 6: coupling capacitors on the axis; in each core the fixed tank capacitors
+    # beside the core's centre and the source capacitors outside them
     set y [expr {$y + 1.5}]
-    mirrored_row mim1 $y {} [list \
-        [list [list mim XCCIP 15.8 15.8 IN GIP] [list mim XCCQP 15.8 15.8 QN GQP]] \
-        [list [list mim XCQQN 12.25 12.25 IN GQN] [list mim XCQIP 12.25 12.25 QN GIP]] \
-        [list [list mim XCQQP 12.25 12.25 IP GQP] [list mim XCQIN 12.25 12.25 QP GIN]] \
-        [list [list mim XCCIN 15.8 15.8 IP GIN] [list mim XCCQN 15.8 15.8 QP GQN]] \
-        [cpair mim CMIN 38 38 SIN MIN] [cpair mim FIN 18.7 18.7 IN VSS] \
-        [cpair mim FIP 18.7 18.7 IP VSS] [cpair mim CMIP 38 38 SIP MIP]]
+    mirrored_row mim1 $y {} $mim1_c
+    core_row mim1 $y {} $mim1_p
     set y [channel mim1]
 
-    # ---- row 7: coarse bank units (9.4 um squares, one per unit of m) and varactor coupling
-    # capacitors, mirrored about each core's centre
+    # ---- row 7: coarse bank units and varactor coupling capacitors
     set y [expr {$y + 1.5}]
-    set l7 {}
-    foreach {n t b} {CVIN3 IN VIN3 CVIN2 IN VIN2 CVIN1 IN VIN1} { lappend l7 [cpair mim $n 14.5 14.5 $t $b] }
-    foreach {n t b} {BIN2d IN BBI2 BIN2c IN BBI2 BIN2b IN BBI2 BIN2a IN BBI2 BIN1b IN BBI1 BIN1a IN BBI1 BIN0 IN BBI0 \
-                     BIP0 IP BAI0 BIP1a IP BAI1 BIP1b IP BAI1 BIP2a IP BAI2 BIP2b IP BAI2 BIP2c IP BAI2 BIP2d IP BAI2} {
-        lappend l7 [cpair mim $n 9.4 9.4 $t $b]
-    }
-    foreach {n t b} {CVIP1 IP VIP1 CVIP2 IP VIP2 CVIP3 IP VIP3} { lappend l7 [cpair mim $n 14.5 14.5 $t $b] }
-    mirrored_row mim2 $y {} $l7
+    core_row mim2 $y {} $mim2_p
     set y [channel mim2]
 
-    # ---- row 8: source-capacitor bank units (8.5 um squares) per core; gate, mid-rail and PTAT
-    # bias filter capacitors on the axis
+    # ---- row 8: the gate, mid-rail and PTAT filter capacitors on the axis; source-capacitor
+    # bank units in each core
     set y [expr {$y + 1.5}]
-    set l8 {}
-    foreach {n t b} {KIN2d SIN KBI2 KIN2c SIN KBI2 KIN2b SIN KBI2 KIN2a SIN KBI2 KIN1b SIN KBI1 KIN1a SIN KBI1 KIN0 SIN KBI0 \
-                     KIP0 SIP KAI0 KIP1a SIP KAI1 KIP1b SIP KAI1 KIP2a SIP KAI2 KIP2b SIP KAI2 KIP2c SIP KAI2 KIP2d SIP KAI2} {
-        lappend l8 [cpair mim $n 8.5 8.5 $t $b]
-    }
-    mirrored_row mim3 $y [list [list mim XCHB 20 20 VHALF VSS] [list mim XCGB 20 20 VGB VSS] [list mim XCPT 20 20 VPT2 VSS]] $l8
+    mirrored_row mim3 $y $mim3_c {}
+    core_row mim3 $y {} $mim3_p
     set y [channel mim3]
 
     # ---- row 9: the VB_VAR and VBV2 reservoirs, 4 x 50 um squares each, ABBA about the axis
@@ -674,8 +741,6 @@ proc draw_rows {} {
     set y [channel mim4]
 }
 
-# ---- finish: a first drawing fixes every riser's x and so each trunk's; the cell is then
-# drawn again with the channels packed around those trunks, and gets its ports
 # the outer rings, as for any oscillator beside other blocks: a p+ substrate ring on VSS 4 um
 # outside everything, so substrate current injected by the switching tails and the tank swing
 # returns to VSS before it spreads (every VSS rail runs into it), and outside that an n-well
@@ -730,6 +795,8 @@ proc outer_ring {} {
         }
     }
 }
+# ---- finish: a first drawing fixes every riser's x and so each trunk's; the cell is then
+# drawn again with the channels packed around those trunks, and gets its ports
 proc reset {} {
     foreach a {DROPS ROWTOP ROWX TRACK TRUNK RAILNET RAILY} { global $a; array unset $a }
     global ROWS; set ROWS {}
