@@ -598,28 +598,29 @@ proc draw_rows {} {
 
     # ---- row 1: pFET logic on a VDD rail (enable inverter, tail gate switch, bank drivers);
     # bits 0 and 2 mirrored, bit 1 and the enable path on the axis
-    mirrored_row plog $y [list \
-        [list mos XDP1 $P 4 0.15 1 BD1 BN1 VDD] [list mos XENP $P 1 0.15 1 ENB EN VDD] \
-        [list mos XTGP $P 2 0.15 1 NB_TAIL ENB NTG] [list mos XBP1 $P 1 0.15 1 BN1 B1 VDD]] \
-      [list [list [list mos XBP0 $P 1 0.15 1 BN0 B0 VDD] [list mos XBP2 $P 1 0.15 1 BN2 B2 VDD]] \
-            [list [list mos XDP0 $P 4 0.15 1 BD0 BN0 VDD] [list mos XDP2 $P 4 0.15 1 BD2 BN2 VDD]]]
+    mirrored_row plog $y [list [M DP1 $P 4 0.15 1 BD1 BN1 VDD] [M ENP $P 1 0.15 1 ENB EN VDD] \
+            [M TGP $P 2 0.15 1 NB_TAIL ENB NTG] [M BP1 $P 1 0.15 1 BN1 B1 VDD]] \
+        [list [list [M BP0 $P 1 0.15 1 BN0 B0 VDD] [M BP2 $P 1 0.15 1 BN2 B2 VDD]] \
+              [list [M DP0 $P 4 0.15 1 BD0 BN0 VDD] [M DP2 $P 4 0.15 1 BD2 BN2 VDD]]]
     rail plog $y VDD
     set y [channel plog]
 
-    # ---- row 2: nFET logic on a VSS rail
+    # ---- row 2: nFET logic on a VSS rail, laid out the same way
     set y [expr {$y + 1.5}]
-    mirrored_row nlog $y [list \
-        [list mos XBN1 $N 0.5 0.15 1 BN1 B1 VSS] [list mos XDN1 $N 2 0.15 1 BD1 BN1 VSS] \
-        [list mos XGP1 $N 1 0.15 1 NTG BD1 NTG1] [list mos XTGN $N 2 0.15 1 NB_TAIL EN NTG] \
-        [list mos XENN $N 0.5 0.15 1 ENB EN VSS] [list mos XTGD $N 1 0.15 1 NTG ENB VSS] \
-        [list mos XGD1 $N 1 0.15 1 NTG1 BN1 VSS] [list mos XHM1 $N 1 0.15 1 VHALF BN1 BM1] \
-        [list mos XLM1 $N 1 0.15 1 BM1 BD1 VSS]] \
-      [list [list [list mos XBN0 $N 0.5 0.15 1 BN0 B0 VSS] [list mos XBN2 $N 0.5 0.15 1 BN2 B2 VSS]] \
-            [list [list mos XDN0 $N 2 0.15 1 BD0 BN0 VSS] [list mos XDN2 $N 2 0.15 1 BD2 BN2 VSS]] \
-            [list [list mos XGP0 $N 1 0.15 1 NTG BD0 NTG0] [list mos XGP2 $N 1 0.15 1 NTG BD2 NTG2]] \
-            [list [list mos XGD0 $N 1 0.15 1 NTG0 BN0 VSS] [list mos XGD2 $N 1 0.15 1 NTG2 BN2 VSS]] \
-            [list [list mos XHM0 $N 1 0.15 1 VHALF BN0 BM0] [list mos XHM2 $N 1 0.15 1 VHALF BN2 BM2]] \
-            [list [list mos XLM0 $N 1 0.15 1 BM0 BD0 VSS] [list mos XLM2 $N 1 0.15 1 BM2 BD2 VSS]]]
+    set nl_c [list [M BN1 $N 0.5 0.15 1 BN1 B1 VSS] [M DN1 $N 2 0.15 1 BD1 BN1 VSS] \
+        [M GP1 $N 1 0.15 1 NTG BD1 NTG1] [M TGN $N 2 0.15 1 NB_TAIL EN NTG] [M ENN $N 0.5 0.15 1 ENB EN VSS] \
+        [M TGD $N 1 0.15 1 NTG ENB VSS] [M GD1 $N 1 0.15 1 NTG1 BN1 VSS] [M HM1 $N 1 0.15 1 VHALF BN1 BM1] \
+        [M LM1 $N 1 0.15 1 BM1 BD1 VSS]]
+    set nl_p {}
+    foreach {nm w d g s} {BN 0.5 BN% B% VSS DN 2 BD% BN% VSS GP 1 NTG BD% NTG% GD 1 NTG% BN% VSS \
+                          HM 1 VHALF BN% BM% LM 1 BM% BD% VSS} {
+        set pr {}
+        foreach k {0 2} {
+            lappend pr [M $nm$k $N $w 0.15 1 [string map "% $k" $d] [string map "% $k" $g] [string map "% $k" $s]]
+        }
+        lappend nl_p $pr
+    }
+    mirrored_row nlog $y $nl_c $nl_p
     rail nlog $y VSS
     set y [channel nlog]
 
