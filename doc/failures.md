@@ -392,5 +392,6 @@ in this revision.
   115 fF and QP 101 fF to VSS, IN 80 fF and QN 83 fF. Cause: the coupling capacitors were
   ordered by pair, so each tank node's track crossed the axis to a capacitor in the other core
   and the I and Q tracks could not share a height. Fix: each core holds the four coupling
-  capacitors whose top plate is its own tank; IP 79.3 fF and QP 78.6 fF, IN 65.2 fF and QN
-  64.8 fF (Magic, c only).
+  capacitors whose top plate is its own tank (IP 79.3 fF and QP 78.6 fF, IN 65.2 fF and QN
+  64.8 fF, Magic, c only); then each core was mirrored about one centre in every row and every
+  mirrored twin drawn mirrored: IP 80.4, QP 80.1, IN 75.0, QN 76.5 fF.

@@ -20,15 +20,18 @@ rows: coupling, fixed tank and source capacitors; bank units and varactor coupli
 source-capacitor bank units with the bias filter capacitors; the VB_VAR and VBV2 reservoirs.
 
 - Symmetry: every row is mirrored about x = 0, the I core left and the Q core right; within a
-  core the P and N halves mirror about the core's centre. Devices are placed, not flipped, so
-  twins share one orientation.
-- Coupling capacitors: on the axis, CC CQ CQ CC per core from the axis outward; each core holds
-  the four whose top plate is its own tank, so no tank node crosses the axis; the Q core's
-  four are the mirror image (its quadrature pair with P and N exchanged, as the coupling's sign
-  is), so all eight share the centroid x = 0.
+  core the P and N halves mirror about the core's centre, which is the same x in every row.
+  A mirrored twin (IN, QP, the Q core's switches and the right-hand twin in the shared rows)
+  is drawn mirrored: its kit cell flipped, its straps, gate strap and risers the mirror image
+  of its twin's.
+- Coupling capacitors: all eight on the axis, crossed in a common centroid. From the axis
+  outward on the I side CCIP, CQQN (IN on top), CQQP, CCIN (IP on top), so each P/N pair
+  shares one centroid and no tank node crosses the axis (only gate nets do); the Q side is the
+  mirror image with the Q tanks on top (its quadrature pair with P and N exchanged, as the
+  coupling's sign is), so all eight share the centroid x = 0.
 - Tails: per core the 50-unit fixed tails nearest the core's centre, band segments outward, P
   and N mirrored. Banks: every P unit has its N twin mirrored about the core's centre; the
-  switches sit between the halves.
+  switches sit across the centre, between the halves.
 - Wiring: terminals are strapped on metal2 inside each device and rise on metal3 to metal4
   tracks in the channel above their row; one metal5 trunk joins a net's tracks. A net and its
   I/Q twin share a track height and have mirror-image trunks. Tank nodes: 8 um metal5 trunks,
@@ -44,16 +47,18 @@ source-capacitor bank units with the bias filter capacitors; the VB_VAR and VBV2
 | Magic DRC, `drc(full)` | 0 errors |
 | signoff drc (KLayout deck and Magic) | pass |
 | Magic `extract all`, `ext2spice lvs`, netgen with sky130A_setup.tcl | circuits match uniquely, 186 devices, 80 nets, 14 ports |
-| size | 611.6 x 460.0 um (281,354 um2) |
+| size | 615.6 x 479.6 um (295,240 um2) |
 
-Tank nodes from Magic's extraction (c only, no resistance), to VSS: IP 78.0 fF, QP 76.9 fF,
-IN 64.6 fF, QN 63.8 fF; IP to IN 9.6 fF, QP to QN 9.5 fF. Each tank node also couples about
-60 to 73 fF to its core's source node and 25 to 55 fF to each bank and varactor node.
+Tank and gate nodes from Magic's extraction (c only, no resistance), to VSS: IP 80.4 fF,
+QP 80.1 fF, IN 75.0 fF, QN 76.5 fF; GIP 42.2 fF, GQP 42.7 fF, GIN 37.7 fF, GQN 32.9 fF; IP to IN
+9.5 fF, QP to QN 9.5 fF. Each tank node also couples 33 to 39 fF to its core's source node and
+about 25 to 50 fF to each bank and varactor node. The gate nets differ between the cores by up
+to 4.8 fF because the quadrature coupling's sign keeps their wiring from being a mirror image.
 
 ## Not yet done
 
 - drawn_tune_high (the extracted core alone at f_high) needs the bench qvco_alone, which is not
   written; signoff/rq_qvco.toml names no bench.
-- The tank wiring to VSS (64 to 78 fF) is above the schematic's 50 fF estimate (CW1 to CW4),
-  and P and N differ by 14 fF.
+- The tank wiring to VSS (75 to 80 fF) is above the schematic's 50 fF estimate (CW1 to CW4),
+  and P and N differ by up to 5.4 fF.
 - Antenna and density rules are not run.
