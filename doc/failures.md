@@ -395,3 +395,8 @@ in this revision.
   capacitors whose top plate is its own tank (IP 79.3 fF and QP 78.6 fF, IN 65.2 fF and QN
   64.8 fF, Magic, c only); then each core was mirrored about one centre in every row and every
   mirrored twin drawn mirrored: IP 80.4, QP 80.1, IN 75.0, QN 76.5 fF.
+- **No resistor in the extracted netlist.** Symptom: a hand LVS found 133 devices against 186
+  and every res_high_po and res_xhigh_po missing, though the same layout matched before.
+  Cause: the session had switched to `drc style drc(full)` before `extract all`; Magic then
+  writes the snaked resistors' cells with their nodes but no device. Fix: extract first (or in
+  a session of its own), then check DRC in full rules (layout/README.md).

@@ -4,7 +4,19 @@
 `build/layout/rq_qvco.mag`, `rq_qvco.gds`, the kit's generated device cells beside them, and
 `build/layout/rq_qvco_nowires.spice`: `spice/rq_qvco.spice` without its ideal wire loads
 (`CWn`), which the layout is matched against. `signoff run signoff/rq_qvco.toml --only drc,lvs`
-judges it; `layout/plot_layout.py` draws `doc/plots/rq_qvco_layout.png`.
+judges it; `layout/plot_layout.py` draws `doc/plots/rq_qvco_layout.png`. By hand, from the
+project's root after `make layout`:
+
+    # in magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+    cd build/layout; load rq_qvco; select top cell
+    extract all; ext2spice lvs; ext2spice -o rq_qvco.ext.spice
+    drc style drc(full); drc check; drc catchup; drc list count total
+    # then, in build/layout
+    netgen -batch lvs "rq_qvco.ext.spice rq_qvco" "rq_qvco_nowires.spice rq_qvco" \
+        $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl rq_qvco.lvs.out
+
+Extract before switching the DRC style: after `drc style drc(full)` in the same session Magic
+extracts the snaked poly resistors without their device, and netgen finds no resistor.
 
 ## What is drawn
 
@@ -52,7 +64,8 @@ source-capacitor bank units with the bias filter capacitors; the VB_VAR and VBV2
 Tank and gate nodes from Magic's extraction (c only, no resistance), to VSS: IP 80.4 fF,
 QP 80.1 fF, IN 75.0 fF, QN 76.5 fF; GIP 42.2 fF, GQP 42.7 fF, GIN 37.7 fF, GQN 32.9 fF; IP to IN
 9.5 fF, QP to QN 9.5 fF. Each tank node also couples 33 to 39 fF to its core's source node and
-about 25 to 50 fF to each bank and varactor node. The gate nets differ between the cores by up
+about 25 to 50 fF to each bank and varactor node; of the latter, 8.4 fF per 9.4 um bank unit
+is what Magic extracts between the two plates of the kit's capacitor cell alone. The gate nets differ between the cores by up
 to 4.8 fF because the quadrature coupling's sign keeps their wiring from being a mirror image.
 
 ## Not yet done
