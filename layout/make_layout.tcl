@@ -1,4 +1,5 @@
-# Batch entry for `make layout`: draw rq_qvco, then report Magic's DRC count in full rules.
+# Batch entry for `make layout`: draw rq_qvco, then count Magic's DRC errors in full rules; any
+# error fails the make.
 source layout/rq_qvco.tcl
 finish
 drc on
@@ -6,5 +7,7 @@ drc style drc(full)
 select top cell
 drc check
 drc catchup
-puts "rq_qvco: Magic DRC errors (full rules): [drc list count total]"
+set n [drc list count total]
+puts "rq_qvco: Magic DRC errors (full rules): $n"
+if {$n != 0} { exit 1 }
 quit -noprompt
