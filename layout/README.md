@@ -60,6 +60,7 @@ source-capacitor bank units with the bias filter capacitors; the VB_VAR and VBV2
 | signoff drc (KLayout deck and Magic) | pass |
 | Magic `extract all`, `ext2spice lvs`, netgen with sky130A_setup.tcl | circuits match uniquely, 186 devices, 80 nets, 14 ports |
 | size | 615.6 x 479.6 um (295,240 um2) |
+| signoff faults: qvco_missing_contact (XCCIP's top-plate via3 left out) | DRC-clean, LVS fails: caught |
 
 Tank and gate nodes from Magic's extraction (c only, no resistance), to VSS: IP 80.4 fF,
 QP 80.1 fF, IN 75.0 fF, QN 76.5 fF; GIP 42.2 fF, GQP 42.7 fF, GIN 37.7 fF, GQN 32.9 fF; IP to IN
