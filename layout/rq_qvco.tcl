@@ -833,7 +833,8 @@ proc finish {} {
         incr i
     }
     select top cell
-    puts "CELL BBOX [box values]"
+    lassign [box values] x1 y1 x2 y2
+    puts [format "rq_qvco: %.2f x %.2f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
     save $TOP
     writeall force
     gds write $TOP
