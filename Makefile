@@ -68,11 +68,9 @@ crossings:
 	exit $$status
 
 # rq_qvco's layout from the kit's device generators, in batch Magic: build/layout/rq_qvco.mag
-# and .gds (the folder is cleared first, as generated cells are named by a hash); and the
-# schematic without its ideal wire loads (CWn), which the layout's LVS is matched against
+# and .gds (the folder is cleared first, as generated cells are named by a hash)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/make_layout.tcl
-	grep -v '^CW[0-9]* ' spice/rq_qvco.spice > build/layout/rq_qvco_nowires.spice

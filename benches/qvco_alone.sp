@@ -1,0 +1,79 @@
+Rhizo-Quad QVCO core alone: the highest frequency of its highest band
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/rq_bias.spice
+.include ../spice/rq_coil.spice
+.include ../spice/rq_qvco.spice
+.include ../spice/rq_buf.spice
+.include ../spice/rq_div2.spice
+.include ../spice/rq_divdummy.spice
+
+* The drawn core (its extraction once it has a layout) with its coils as pi models outside it,
+* biased by rq_bias, and as its load the inputs of the four buffers and of the divider and its
+* dummy. Band 000 with VCTRL at the top of the pump's window (VDD - 0.45 V): the row
+* drawn_tune_high. The buffers drive their 20 fF sampler inputs and the divider the first TSPC
+* gate, so each input sees the swing and the Miller load that it sees in the loop.
+
+.csparam vdd = {vdd}
+.option method=trap
+* KLU in place of Sparse: the same solution in less CPU
+.option klu
+
+* supply
+VSUP VSUP 0 {vdd}
+
+* enable high and band code 000 through 1.3 kOhm of kit resistor, as from the logic
+VEN ENS 0 {vdd}
+XREN ENS EN 0 sky130_fd_pr__res_high_po w=1 l=3
+XRB0 0 B0 0 sky130_fd_pr__res_high_po w=1 l=3
+XRB1 0 B1 0 sky130_fd_pr__res_high_po w=1 l=3
+XRB2 0 B2 0 sky130_fd_pr__res_high_po w=1 l=3
+
+* control voltage at the window's top through 0.1 kOhm of kit resistor, with the pump's 40 fF of
+* wiring; the loop filter's capacitors hold it in the loop, a stiff source does here
+VCTL CTLS 0 {vdd - 0.45}
+XRC CTLS VCTRL 0 sky130_fd_pr__res_high_po w=5 l=1.5
+CW2 VCTRL 0 40f
+
+* bias
+XBIAS VSUP 0 EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT rq_bias
+
+* the core and its coils
+XVCO VSUP 0 IP IN QP QN VCTRL B0 B1 B2 EN NB_TAIL VB_VAR VPTAT rq_qvco
+XLI IP IN VSUP rq_coil
+XLQ QP QN VSUP rq_coil
+
+* its load: four buffers into 20 fF, the divider on I and its dummy on Q
+XB0 VSUP 0 IP IN CK0 VB_BUF NB_CML rq_buf
+XB180 VSUP 0 IN IP CK180 VB_BUF NB_CML rq_buf
+XB90 VSUP 0 QP QN CK90 VB_BUF NB_CML rq_buf
+XB270 VSUP 0 QN QP CK270 VB_BUF NB_CML rq_buf
+XC0 CK0 0 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+XC90 CK90 0 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+XC180 CK180 0 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+XC270 CK270 0 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+XD2 VSUP 0 IP IN DIV2 VB_DIV NB_CML rq_div2
+XDD VSUP 0 QP QN VB_DIV NB_CML rq_divdummy
+XL16 DIV2 0 0 VSUP VSUP DIVL sky130_fd_sc_hd__inv_1
+CW1 DIV2 0 10f
+
+* start both tanks with a coil current, so the run skips the growth from rest
+.ic v(IP)={vdd+0.05} v(IN)={vdd-0.05} v(QP)={vdd+0.05} v(QN)={vdd-0.05}
+
+.control
+* 12 ns at 50 steps of a 3.9 GHz cycle; the frequency from the I tank's rising zero crossings
+* over the last 4 ns or so, once the start has settled (qvco_tune reads its runs after 6 ns)
+let step = 1 / (50 * 3.9e9)
+set tstep = $&step
+tran $tstep 12n 0 $tstep
+let tank_i = v(ip) - v(in)
+let tank_q = v(qp) - v(qn)
+meas tran first when tank_i=0 rise=1 from=8n
+meas tran last when tank_i=0 rise=11 from=8n
+let f_high_ghz = 10 / (last - first) / 1e9
+meas tran q_first when tank_q=0 rise=1 from=8n
+meas tran q_last when tank_q=0 rise=11 from=8n
+let f_q_ghz = 10 / (q_last - q_first) / 1e9
+meas tran swing_i pp tank_i from=8n to=12n
+print f_high_ghz f_q_ghz swing_i
+.endc
+.end
