@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/rhizo_quad.toml
 STAND_INS := rq_bias,rq_coil,rq_qvco,rq_buf,rq_div2,rq_divdummy,rq_div16,rq_pfd,rq_cp,rq_lpf,rq_vmon
 
-.PHONY: check deps test signoff pending lock behavioural bench logic crossings
+.PHONY: check deps test signoff pending lock behavioural bench logic flow crossings
 
 # pytest runs beside the sign-off, on one core while the benches queue for the others; its
 # log prints when both are done, and either failing fails the check
@@ -55,6 +55,10 @@ bench:
 # the logic's cases against the model, and its reset test
 logic:
 	$(PYTHON) benches/logic.py --folder build/logic/bench
+
+# the logic through OpenROAD from a clean build/flow on two cores, and its routed figures
+flow:
+	$(PYTHON) benches/flow.py
 
 # the block benches at the corner crossings, by hand and never in CI
 CROSSINGS := crossings/rhizo_quad_crossings.toml
