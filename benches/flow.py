@@ -1,7 +1,7 @@
 # Flow bench: rq_ctrl through OpenROAD-flow-scripts for sky130hd (flow/run.sh), from a clean
 # build/flow, then the routed design's worst slack over the slow and fast corners and the router's
-# violations, each read from the flow's own reports and logs. The installed flow's LVS target
-# fails, so this bench judges no LVS; the layout is compared with Magic and Netgen.
+# violations, each read from the flow's own reports and logs. The installed flow's lvs target
+# fails, so this bench runs no LVS: that is for Magic and Netgen.
 
 import argparse
 import re

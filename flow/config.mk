@@ -38,4 +38,5 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
 export TNS_END_PERCENT = 100
 
-# The installed flow's LVS target fails; the layout is compared with Magic and Netgen instead.
+# The installed flow's lvs target fails: flow/run.sh stops at the final report and runs no LVS,
+# which is for Magic and Netgen.

@@ -122,6 +122,7 @@ last 20 cycles, and runs ten reference cycles.
 | `make lock` | the model bench at typical, then the whole closed loop on transistors at typical (about an hour and a half of one core), the model run from the same start against it, and doc/plots/lock_tt.png |
 | `make bench BENCH=qvco_tune CORNER=ss` | one bench at one corner, for design work |
 | `make logic` | rq_ctrl's cocotb cases against the model, and its Icarus reset test |
+| `make flow` | rq_ctrl through OpenROAD-flow-scripts for sky130hd from a clean build/flow on two cores (about five minutes), and its routed slack at the slow and fast corners and the router's violations; `python3 benches/flow.py --read` reads a finished run again. The installed flow's `make lvs` fails, so the flow stops at its final report and runs no LVS (that is for Magic and Netgen) |
 | `make crossings` | the block benches at the four corner crossings (doc/crossings.md), outside CI |
 | `make behavioural` | the whole loop with every cell replaced by its behavioural stand-in |
 | `make test` | pytest alone |
@@ -221,6 +222,7 @@ model bench's shorter path made the difference.
 |---|---|
 | spice/ | one cell a file (rq_bias, rq_coil, rq_qvco, rq_buf, rq_div2, rq_divdummy, rq_div16, rq_pfd, rq_cp, rq_lpf, rq_vmon) and the top netlist rq_pll |
 | rtl/ | rq_ctrl |
+| flow/ | rq_ctrl's OpenROAD flow: run.sh, config.mk, constraint.sdc and the flow's two hooks (after the clock tree, and the slack at each corner) |
 | model/ | the loop model (params, loop, noise, edges), the model bench's measurements (characterise), the two loop runs (settling) and the co-simulation with rq_ctrl (cosim) |
 | benches/ | ngspice decks and their scripts; benches/measure holds the measurement code; benches/behavioural the phase integrator and the stand-ins; pll.py serves the model and loop benches, lock.py is `make lock` |
 | signoff/ | the configuration, the locked limits (copies, never edited) and the pending list |
