@@ -6,17 +6,23 @@ STAND_INS := rq_bias,rq_coil,rq_qvco,rq_buf,rq_div2,rq_divdummy,rq_div16,rq_pfd,
 
 .PHONY: check deps test signoff pending lock behavioural bench logic flow crossings layout
 
-# pytest runs beside the sign-off, on one core while the benches queue for the others; its
-# log prints when both are done, and either failing fails the check
-check: deps
+# The drawn core's sign-off (DRC, LVS, extraction, its row and its layout fault) and pytest run
+# beside the loop's sign-off, which needs the layout too; their logs print when all three are
+# done, and any of them failing fails the check
+DRAWN := signoff/rq_qvco.toml
+check: deps layout
 	@mkdir -p build
-	@rm -f build/pytest.status; \
+	@rm -f build/pytest.status build/drawn.status; \
 	( $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1; echo $$? > build/pytest.status ) & \
+	( signoff run $(DRAWN) > build/drawn.log 2>&1; echo $$? > build/drawn.status ) & \
 	status=0; signoff run $(CONFIG) || status=$$?; \
 	wait; \
+	echo "--- signoff run $(DRAWN)"; cat build/drawn.log; \
 	echo "--- pytest"; cat build/pytest.log; \
+	drawn=$$(cat build/drawn.status 2>/dev/null || echo missing); \
 	tests=$$(cat build/pytest.status 2>/dev/null || echo missing); \
 	echo "--- signoff/pending"; cat signoff/pending; \
+	if [ "$$drawn" != 0 ]; then echo "check: signoff run $(DRAWN) exit $$drawn"; exit 1; fi; \
 	if [ "$$tests" != 0 ]; then echo "check: pytest exit $$tests"; exit 1; fi; \
 	exit $$status
 
@@ -27,9 +33,10 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # every check at every corner; only SIGNOFF PASS is signed off
-signoff:
+signoff: layout
 	@mkdir -p build
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; signoff run $(DRAWN) || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 pending:
@@ -72,9 +79,11 @@ crossings:
 	exit $$status
 
 # rq_qvco's layout from the kit's device generators, in batch Magic: build/layout/rq_qvco.mag
-# and .gds (the folder is cleared first, as generated cells are named by a hash)
+# and .gds (the folder is cleared first, as generated cells are named by a hash); and the
+# schematic without its estimated wire loads (CWn), which the drawn core is judged against
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/make_layout.tcl
+	grep -v '^CW[0-9]* ' spice/rq_qvco.spice > build/layout/rq_qvco_nowires.spice

@@ -7,9 +7,9 @@ Rhizo-Quad QVCO core alone: the highest frequency of its highest band
 .include ../spice/rq_div2.spice
 .include ../spice/rq_divdummy.spice
 
-* The drawn core (its extraction once it has a layout) with its coils as pi models outside it,
-* biased by rq_bias, and as its load the inputs of the four buffers and of the divider and its
-* dummy. Band 000 with VCTRL at the top of the pump's window (VDD - 0.45 V): the row
+* The drawn core (its extraction, the one cell that signoff/rq_qvco.toml supplies) with its
+* coils as pi models outside it, biased by rq_bias, and as its load the inputs of the four
+* buffers and of the divider and its dummy; the deck includes those cells' schematics itself. Band 000 with VCTRL at the top of the pump's window (VDD - 0.45 V): the row
 * drawn_tune_high. The buffers drive their 20 fF sampler inputs and the divider the first TSPC
 * gate, so each input sees the swing and the Miller load that it sees in the loop.
 

@@ -286,6 +286,85 @@ XCVQN3 QN VQN3 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 XVQN3 VCTRL VQN3 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 mult=14 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRVQN3 VQN3 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=29.5
 
-* wiring: none estimated here, since the layout's extraction (layout/rq_qvco.tcl) gives it;
-* the tank nodes' wiring to VSS extracts at 75 to 80 fF (Magic, capacitance only)
+* wire load estimates, which the loop's rows simulate; the drawn core (layout/rq_qvco.tcl) has
+* far more: its extraction puts 440 to 465 fF of parasitic capacitance on each tank node, 118 fF
+* of it to VSS (Magic, capacitance only), and runs 10.8 % slower (qvco_alone at tt)
+CW1 IP VSS 50f
+CW2 IN VSS 50f
+CW3 QP VSS 50f
+CW4 QN VSS 50f
+CW5 GIP VSS 8f
+CW6 SIP VSS 10f
+CW7 MIP VSS 4f
+CW8 BAI0 VSS 3f
+CW9 KAI0 VSS 2f
+CW10 BAI1 VSS 3f
+CW11 KAI1 VSS 2f
+CW12 BAI2 VSS 3f
+CW13 KAI2 VSS 2f
+CW14 VIP1 VSS 3f
+CW15 VIP2 VSS 3f
+CW16 GIN VSS 8f
+CW17 SIN VSS 10f
+CW18 MIN VSS 4f
+CW19 BBI0 VSS 3f
+CW20 KBI0 VSS 2f
+CW21 BBI1 VSS 3f
+CW22 KBI1 VSS 2f
+CW23 BBI2 VSS 3f
+CW24 KBI2 VSS 2f
+CW25 VIN1 VSS 3f
+CW26 VIN2 VSS 3f
+CW27 GQP VSS 8f
+CW28 SQP VSS 10f
+CW29 MQP VSS 4f
+CW30 BAQ0 VSS 3f
+CW31 KAQ0 VSS 2f
+CW32 BAQ1 VSS 3f
+CW33 KAQ1 VSS 2f
+CW34 BAQ2 VSS 3f
+CW35 KAQ2 VSS 2f
+CW36 VQP1 VSS 3f
+CW37 VQP2 VSS 3f
+CW38 GQN VSS 8f
+CW39 SQN VSS 10f
+CW40 MQN VSS 4f
+CW41 BBQ0 VSS 3f
+CW42 KBQ0 VSS 2f
+CW43 BBQ1 VSS 3f
+CW44 KBQ1 VSS 2f
+CW45 BBQ2 VSS 3f
+CW46 KBQ2 VSS 2f
+CW47 VQN1 VSS 3f
+CW48 VQN2 VSS 3f
+CW49 ENB VSS 2f
+CW50 NTG VSS 20f
+CW51 VGB VSS 10f
+CW52 VBV2 VSS 10f
+CW53 VCTRL VSS 20f
+CW54 VPTAT VSS 10f
+CW55 VPT2 VSS 10f
+CW56 NB_TAIL VSS 5f
+CW57 VB_VAR VSS 10f
+CW58 EN VSS 2f
+CW59 NTG0 VSS 8f
+CW60 BN0 VSS 10f
+CW61 BD0 VSS 15f
+CW62 B0 VSS 3f
+CW63 NTG1 VSS 8f
+CW64 BN1 VSS 10f
+CW65 BD1 VSS 15f
+CW66 B1 VSS 3f
+CW67 NTG2 VSS 8f
+CW68 BN2 VSS 10f
+CW69 BD2 VSS 15f
+CW70 B2 VSS 3f
+CW71 VHALF VSS 10f
+CW75 VIP3 VSS 3f
+CW76 VIN3 VSS 3f
+CW77 VQP3 VSS 3f
+CW78 VQN3 VSS 3f
+CW72 BM0 VSS 10f
+CW73 BM1 VSS 10f
+CW74 BM2 VSS 10f
 .ends rq_qvco
