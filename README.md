@@ -72,7 +72,8 @@ phase integrator fitted at that corner and every other block on transistors; "tr
 ten reference cycles of the whole loop on transistors, started in lock. Jitter and phase noise are
 estimates from .noise and the impulse sensitivity, because ngspice has no periodic noise analysis
 and its devices are silent in transient. Rows with samples give the worst of eight fixed-seed
-mismatch samples. Nothing is extracted yet.
+mismatch samples. The loop's rows do not simulate the drawn core's extraction yet; only
+drawn_tune_high, in signoff/rq_qvco.toml, does.
 
 Design figures printed beside the rows (same run). Lock points: band 2 at 0.900 V at tt, band 0
 at 0.890 V at ss, band 5 at 1.126 V at ff. Kvco at the lock point 243, 297 and 203 MHz/V from the
@@ -118,19 +119,22 @@ last 20 cycles, and runs ten reference cycles.
 
 | Command | What it does |
 |---|---|
-| `make check` | the test command: installs the Python packages, runs pytest beside `signoff run signoff/rhizo_quad.toml` (pytest's log prints when both end; either failing fails the check) and prints `signoff/pending` |
+| `make check` | the test command: installs the Python packages, draws the QVCO core, runs pytest and `signoff run signoff/rq_qvco.toml` beside `signoff run signoff/rhizo_quad.toml` (their logs print when all end; any failing fails the check) and prints `signoff/pending` |
 | `make lock` | the model bench at typical, then the whole closed loop on transistors at typical (about an hour and a half of one core), the model run from the same start against it, and doc/plots/lock_tt.png |
 | `make bench BENCH=qvco_tune CORNER=ss` | one bench at one corner, for design work |
 | `make logic` | rq_ctrl's cocotb cases against the model, and its Icarus reset test |
+| `make layout` | rq_qvco drawn from the kit's device generators in batch Magic (layout/rq_qvco.tcl), with Magic's DRC count in full rules, into build/layout (the GDS that signoff/rq_qvco.toml judges); `make check` runs it first |
 | `make flow` | rq_ctrl through OpenROAD-flow-scripts for sky130hd from a clean build/flow on two cores (about five minutes), and its routed slack at the slow and fast corners and the router's violations; `python3 benches/flow.py --read` reads a finished run again. The installed flow's `make lvs` fails, so the flow stops at its final report and runs no LVS (that is for Magic and Netgen) |
 | `make crossings` | the block benches at the four corner crossings (doc/crossings.md), outside CI |
 | `make behavioural` | the whole loop with every cell replaced by its behavioural stand-in |
 | `make test` | pytest alone |
 
 The project needs these tools on PATH: `signoff` (the sign-off command), ngspice 45, Icarus
-Verilog 13 (`iverilog`), `patch`, and Python 3.11 with numpy, scipy, matplotlib, pytest and
-cocotb 2 (installed by `make deps`). The kit is SKY130A under `$PDK_ROOT`. `.ci/run` installs
-what is missing and calls `make check`.
+Verilog 13 (`iverilog`), `patch`, Magic, Netgen and KLayout (the drawn core), OpenROAD and Yosys
+with OpenROAD-flow-scripts under `$FLOW_HOME` (the logic's flow), and Python 3.11 with numpy,
+scipy, matplotlib, pytest and cocotb 2 (installed by `make deps`). The kit is SKY130A under
+`$PDK_ROOT`. `.ci/run` installs make, patch and Icarus where they are missing, stops if another
+of these tools is, and calls `make check`.
 
 `signoff` is the project's sign-off. Its last line is its verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its
@@ -159,17 +163,24 @@ at typical, from qvco_tune's range); lol and cal_fail hold until enable is clear
 
 ## Status
 
-The whole loop runs on transistors, and every row of the specification that this revision
-builds is met at tt, ss and ff on the schematic or the model. Nothing is drawn yet: the QVCO's
-layout and its extraction, the logic's OpenROAD flow and the layout fault are not built, so
-their rows stand in `signoff/pending`. So do the plan's targets that are not met yet: Kvco at the
-lock point is flatter than before but not within 167 to 295 MHz/V at every corner and lock point
-(44 to 80 MHz/V at VMID - 0.3 V, model bench), each varactor slice's Q is about 20 at tt,
-VB_VAR stops 51 mV short of its target at 1.71 V and -40 C (four attempts, doc/failures.md),
-rq_bias draws up to 0.426 mA at 125 C against its 0.4 mA budget, and each buffer takes 1.2 mA.
-`doc/design_review.rst` keeps every review finding and what covers it, `doc/failures.md` the design failures met, and `doc/crossings.md` the block benches at the
-corner crossings (slow and cold, fast and hot at 1.71 V, passives against transistors), where no
-row of the specification was missed on the cells before this revision's rq_bias (not rerun since).
+The whole loop runs on transistors, and every row of signoff/rhizo_quad.toml is met at tt, ss
+and ff on the schematic or the model, the logic's routed timing included. The QVCO core is drawn
+(layout/rq_qvco.tcl, `make layout`) and signoff/rq_qvco.toml judges it alone: zero DRC errors in
+Magic's full rules and the kit's KLayout deck, an LVS match, its capacitance extraction, and its
+layout fault caught by LVS. Its extraction runs 10.8 % slower than the schematic, so
+drawn_tune_high (3.264 GHz on the core alone) is missed at tt and ss (3.1675 and 3.0386 GHz,
+qvco_alone on the extraction), and the loop's rows still simulate the schematic with its
+estimated wire loads, which are far below what the extraction found (doc/failures.md, Layout of
+rq_qvco). Both stand in `signoff/pending`, and so do the plan's targets that are not met yet: Kvco
+at the lock point is flatter than before but not within 167 to 295 MHz/V at every corner and lock
+point (44 to 80 MHz/V at VMID - 0.3 V, model bench), each varactor slice's Q is about 20 at tt,
+VB_VAR stops 51 mV short of its target at 1.71 V and -40 C (four attempts, doc/failures.md), and
+each buffer takes 1.14 to 1.23 mA at tt against its 1.2 mA. rq_bias now draws at most 0.388 mA
+(0.4 mA budget). `doc/datasheet.md` gives the ports, registers, operating range and figures;
+`doc/design_review.rst` keeps every review finding and what covers it, `doc/failures.md` the
+design failures met, and `doc/crossings.md` the block benches at the corner crossings (slow and
+cold, fast and hot at 1.71 V, passives against transistors), where no row of the specification
+was missed on the cells before this revision's rq_bias and KLU (not rerun since).
 
 `make lock`, the whole loop on transistors at typical, ran to its end on the cells of 4b48f9e,
 whose rq_bias has the one-stage VB_VAR amplifier of the revision before this one (the other cells
@@ -222,6 +233,7 @@ model bench's shorter path made the difference.
 |---|---|
 | spice/ | one cell a file (rq_bias, rq_coil, rq_qvco, rq_buf, rq_div2, rq_divdummy, rq_div16, rq_pfd, rq_cp, rq_lpf, rq_vmon) and the top netlist rq_pll |
 | rtl/ | rq_ctrl |
+| layout/ | rq_qvco's Magic Tcl layout script, its batch wrapper and its plot (doc/plots/rq_qvco_layout.png); layout/README.md says what is drawn |
 | flow/ | rq_ctrl's OpenROAD flow: run.sh, config.mk, constraint.sdc and the flow's two hooks (after the clock tree, and the slack at each corner) |
 | model/ | the loop model (params, loop, noise, edges), the model bench's measurements (characterise), the two loop runs (settling) and the co-simulation with rq_ctrl (cosim) |
 | benches/ | ngspice decks and their scripts; benches/measure holds the measurement code; benches/behavioural the phase integrator and the stand-ins; pll.py serves the model and loop benches, lock.py is `make lock` |

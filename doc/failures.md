@@ -422,3 +422,16 @@ in this revision.
   Cause: the session had switched to `drc style drc(full)` before `extract all`; Magic then
   writes the snaked resistors' cells with their nodes but no device. Fix: extract first (or in
   a session of its own), then check DRC in full rules (layout/README.md).
+- **The extracted core runs 10.8 % slow** (not fixed). Symptom: qvco_alone on the extraction
+  gives 3.1675, 3.0386 and 3.3017 GHz at tt, ss and ff against 3.5526, 3.3823 and 3.7294 on the
+  schematic, so drawn_tune_high (3.264 GHz) is missed at tt and ss. Cause: each tank node carries
+  440 to 465 fF of parasitic capacitance in the extraction (118 fF to VSS; 36 to 47 fF to each
+  of the coarse bank's bottom plates, 33 fF to its source capacitor's, 23 to 30 fF to each
+  varactor gate, 29 fF to the opposite gate, 15 fF to its quadrature gate; Magic, capacitance
+  only), where the schematic estimates 50 fF: the 600 um wide floorplan's tank trunks and tracks,
+  and wiring beside each MIM's plates (inferred from the nets that the parasitics join, not
+  traced shape by shape). Magic also extracts each finger of a multi-finger
+  device as a device of its own (1214 against 186), and qvco_tune on the extraction took about
+  90 s a tuning run at tt against 12 s, which would put CI far over its time. The loop's rows stay
+  on the schematic until the tank is re-centred (the fixed tank capacitor is 0.70 pF a node), the
+  schematic's wire-load estimates follow the extraction, and the fingers are merged.
