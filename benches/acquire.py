@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import lock  # noqa: E402
-from measure import waveform  # noqa: E402
+from measure import loopdeck, waveform  # noqa: E402
+from measure.corner import Corner  # noqa: E402
 
 
 def longest_high_run(t, level, edges, threshold):
@@ -36,31 +36,31 @@ def main():
     arguments = parser.parse_args()
     folder = Path(arguments.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    corner = lock.Corner()
+    corner = Corner()
     print(f"acquire: corner {corner.name}, divided clock {arguments.early_ns:g} ns early", flush=True)
 
     # tune, or take the search's band with VCTRL left at VMID by HOLD
-    body = lock.netlist(corner, set())
+    body = loopdeck.netlist(corner, set())
     if arguments.band is None:
-        band, vctrl, kvco, final, _ = lock.tune(corner, body, folder)
+        band, vctrl, kvco, final, _ = loopdeck.tune(corner, body, folder)
     else:
         band = arguments.band
-        vctrl = lock.operating_point(corner, body, band, 0, folder)["xpll.vmid"]
-        final = lock.pre_run(corner, body, band, vctrl, folder, f"band{band}_vmid")
+        vctrl = loopdeck.operating_point(corner, body, band, 0, folder)["xpll.vmid"]
+        final = loopdeck.pre_run(corner, body, band, vctrl, folder, f"band{band}_vmid")
         print(f"acquire: band {band} at VMID runs {final[0] / corner.target - 1:+.2%} from 32 fref")
 
     # start with the reference late
-    op = lock.operating_point(corner, body, band, 1, folder)
+    op = loopdeck.operating_point(corner, body, band, 1, folder)
     _, amplitude, div_edges, buffer_delay, _, _ = final
-    ic_lines, coil_current = lock.initial_conditions(op, corner, vctrl, amplitude)
+    ic_lines, coil_current = loopdeck.initial_conditions(op, corner, vctrl, amplitude)
     end = arguments.stop_us * 1e-6
     first = div_edges[0] - buffer_delay + arguments.early_ns * 1e-9
-    reference = lock.reference_source(corner, first, end)
-    step = corner.tvco / lock.STEPS_PER_CYCLE
+    reference = loopdeck.reference_source(corner, first, end)
+    step = corner.tvco / loopdeck.STEPS_PER_CYCLE
     vectors = "v(xpll.refi) v(divck) v(xpll.vctrl) v(vlo) v(vhi)"
     analysis = (f"save {vectors}\ntran {step:.4e} {end:.4e} 0 {step:.4e} uic\n"
                 f"wrdata acquire.dat {vectors}")
-    lock.run(lock.deck(corner, body, band, 1, reference, analysis, ic_lines, coil_current),
+    loopdeck.run(loopdeck.deck(corner, body, band, 1, reference, analysis, ic_lines, coil_current),
              "acquire", folder)
 
     # read the monitor as the reference domain samples it

@@ -19,6 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+from measure.corner import Corner  # noqa: E402
 from model import characterise, cosim, loop, noise  # noqa: E402
 from model.params import Params  # noqa: E402
 
@@ -181,7 +182,7 @@ def loop_mode(folder):
     from model import edges, settling
     fields, figures = characterise.measure("loop")
     params = parameters(fields, "loop", folder)
-    corner = characterise.Corner()
+    corner = Corner(signoff=True)
 
     # settling run, and beside it the transistor run's presets, which need no settling figure
     band, vctrl = loop.lock_point(params)
@@ -245,7 +246,7 @@ def halved_mode(folder, params_path):
     parameters file: a convergence check run by hand, never by CI."""
     from model import settling
     params = Params.from_json(params_path)
-    corner = characterise.Corner()
+    corner = Corner(signoff=True)
     if params.corner != corner.name:
         raise ValueError(f"{params_path} was fitted at {params.corner}, the environment is set for {corner.name}")
     say(f"settling run from {params_path} at time steps <= {settling.MAX_STEP * 1e12:g} and"
@@ -277,7 +278,7 @@ def main():
     arguments = parser.parse_args()
     if arguments.halved and arguments.mode != "loop":
         parser.error("--halved belongs to the loop mode")
-    corner = characterise.Corner()
+    corner = Corner(signoff=True)
     say(f"{arguments.mode} at corner {corner.name}, run folder {corner.folder}")
     if arguments.halved:
         status = halved_mode(corner.folder, arguments.halved)

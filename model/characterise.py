@@ -22,11 +22,9 @@ from scipy import optimize
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from measure import qvco_noise, waveform  # noqa: E402
+from measure.corner import Corner  # noqa: E402
 
-RATIO = 32
 BANDS = range(8)
-WINDOW_LOW_V = 0.5
-WINDOW_HEADROOM_V = 0.45
 
 # oscillator runs
 STEPS_PER_CYCLE = 50
@@ -94,33 +92,6 @@ def say(text):
 
 
 # ---- corner and netlist
-
-class Corner:
-    """The corner that signoff sets in the environment."""
-
-    def __init__(self, environment=None):
-        environment = os.environ if environment is None else environment
-        try:
-            self.name = environment["SIGNOFF_CORNER"]
-            self.vdd = float(environment["SIGNOFF_VDD"])
-            self.temp = float(environment["SIGNOFF_TEMP"])
-            self.fref = float(environment["SIGNOFF_FREF_MHZ"]) * 1e6
-            self.header = Path(environment["SIGNOFF_HEADER"])
-            self.netlist = Path(environment["SIGNOFF_NETLIST"])
-            self.folder = Path(environment["SIGNOFF_DIR"])
-        except KeyError as error:
-            raise RuntimeError(f"{error.args[0]} is not set; run through signoff") from None
-        except ValueError as error:
-            raise RuntimeError(f"a corner setting is not a number: {error}") from None
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise RuntimeError(f"{path} is missing")
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.ratio = RATIO
-        self.target = RATIO * self.fref
-        self.tref = 1 / self.fref
-        self.window = (WINDOW_LOW_V, self.vdd - WINDOW_HEADROOM_V)
-
 
 def subcircuit_ports(text):
     """{name in lower case: [ports in upper case]} of every .subckt in a netlist text."""
@@ -1261,7 +1232,7 @@ def measure(mode, corner=None):
     """The loop's figures at the corner, as Params' fields and the runs' own figures. The model
     takes every band at three points and the lock band at five; the loop takes the band the
     search picks at five, and no halved-step check."""
-    corner = corner or Corner()
+    corner = corner or Corner(signoff=True)
     netlist = Netlist(corner)
     runner = Runner(corner.folder)
     folder = corner.folder

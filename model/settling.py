@@ -9,9 +9,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-import lock as whole_loop  # noqa: E402
 from cells import subcircuits  # noqa: E402
-from measure import waveform  # noqa: E402
+from measure import loopdeck, waveform  # noqa: E402
+from measure.corner import Corner  # noqa: E402
 from measure.lock import lock_figures, phase_error_track  # noqa: E402
 from model.loop import lock_point  # noqa: E402
 
@@ -54,7 +54,7 @@ def corner_of(corner):
     """The corner's supply, temperature and reference, from signoff's environment for a name."""
     if not isinstance(corner, str):
         return corner
-    found = whole_loop.Corner()
+    found = Corner()
     if found.name != corner:
         raise ValueError(f"corner {corner} asked for, but the environment is set for {found.name}")
     return found
@@ -118,7 +118,7 @@ def filter_fit(frequency, impedance):
 
 
 def logical(text):
-    return whole_loop.logical_lines(text)
+    return loopdeck.logical_lines(text)
 
 
 def subcircuit_ports(text, name):
@@ -139,7 +139,7 @@ def cells_text():
 
 def filter_nodes(top, cells):
     """VCTRL and the C1 node of the filter inside rq_pll, as xpll.NET names."""
-    nodes = whole_loop.filter_nodes(top)
+    nodes = loopdeck.filter_nodes(top)
     ports = subcircuit_ports(cells, "rq_lpf")
     inside = set()
     for line in logical(subcircuits(cells)["rq_lpf"])[1:-1]:
@@ -171,7 +171,7 @@ def filter_values(corner, body, folder):
         "IAC 0 VCTRL DC 0 AC 1",
         "RDC VCTRL 0 1e13",
         ".control", "set wr_vecnames", "set wr_singlescale", analysis, ".endc", ".end", ""])
-    whole_loop.run(text, "filter", folder)
+    loopdeck.run(text, "filter", folder)
     data = waveform.read_wrdata(folder / "filter.dat", ["zr", "zi"])
     frequency = data["zr"][0]
     values = filter_fit(frequency, data["zr"][1] + 1j * data["zi"][1])
@@ -270,7 +270,7 @@ def settling_run(corner, fit, folder, max_step=MAX_STEP, label="settling"):
     say(f"corner {corner.name}, target {target / 1e9:.4f} GHz")
 
     # filter and preset
-    body = whole_loop.netlist(corner, set())
+    body = loopdeck.netlist(corner, set())
     values = filter_values(corner, body, folder)
     rc1 = values["r"] * values["c1"]
     band, vctrl = lock_point(fit)
@@ -281,7 +281,7 @@ def settling_run(corner, fit, folder, max_step=MAX_STEP, label="settling"):
     first = FIRST_EDGE
     step_at = first + round(BEFORE_STEP * rc1 / tref) * tref - tref / 2
     end = step_at + AFTER_STEP * rc1 + 2 * tref
-    reference = whole_loop.reference_source(corner, first, end, step_at, STEP, EDGE)
+    reference = loopdeck.reference_source(corner, first, end, step_at, STEP, EDGE)
 
     # phase integrator from the fit
     pole = float(field(fit, "varactor_pole"))
@@ -299,7 +299,7 @@ def settling_run(corner, fit, folder, max_step=MAX_STEP, label="settling"):
     text = settling_deck(corner, body, top, zip(volts, frequency),
                          parameters, reference, ic, end, max_step, vectors)
     say(f"running {end * 1e6:.2f} us, step at {step_at * 1e6:.3f} us, time step <= {max_step * 1e12:g} ps")
-    seconds = whole_loop.run(text, "settle", folder)
+    seconds = loopdeck.run(text, "settle", folder)
     result = settling_figures(folder / "settle.dat", corner.vdd, step_at, tref, (volts[0], volts[-1]))
     drift = result["pre_step_drift_ppm"] * 1e-6
     result["start"] = {"band": band, "phase_error": result["pre_step_mean_s"], "freq_offset": -drift * target}
@@ -389,19 +389,19 @@ def transistor_preset(corner, band, vctrl, folder, fit=None):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     progress(f"transistor presets at {corner.name}: band {band}, VCTRL {vctrl:.4f} V")
-    body = whole_loop.netlist(corner, set())
+    body = loopdeck.netlist(corner, set())
     top = TOP.read_text()
     vctrl_node, c1_node = filter_nodes(top, cells_text())
     values = filter_values(corner, body, folder)
     cnode = values["c2"] + (float(field(fit, "cvctrl")) if fit is not None else 0.0)
 
     # frequency and divider phase with the pump off
-    frequency, amplitude, div_edges, buffer_delay, cpu, _ = whole_loop.pre_run(
+    frequency, amplitude, div_edges, buffer_delay, cpu, _ = loopdeck.pre_run(
         corner, body, band, vctrl, folder, f"band{band}_preset")
     if fit is not None:
         kvco = slope(fit, band, vctrl)
     else:
-        upper = whole_loop.pre_run(corner, body, band, vctrl + GAIN_STEP, folder, f"band{band}_gain")
+        upper = loopdeck.pre_run(corner, body, band, vctrl + GAIN_STEP, folder, f"band{band}_gain")
         kvco = (upper[0] - frequency) / GAIN_STEP
         cpu += upper[4]
 
@@ -410,13 +410,13 @@ def transistor_preset(corner, band, vctrl, folder, fit=None):
     if abs(frequency / corner.target - 1) > PRESET_TOLERANCE and kvco != 0:
         vctrl += (corner.target - frequency) / kvco
         progress(f"preset {(frequency / corner.target - 1) * 1e6:+.0f} ppm off, VCTRL moved to {vctrl:.4f} V")
-        frequency, amplitude, div_edges, buffer_delay, seconds, _ = whole_loop.pre_run(
+        frequency, amplitude, div_edges, buffer_delay, seconds, _ = loopdeck.pre_run(
             corner, body, band, vctrl, folder, f"band{band}_refine")
         cpu += seconds
     if len(div_edges) < 2:
         raise RuntimeError("the divider gave fewer than two edges in the pre-run")
     preset_ppm = (frequency / corner.target - 1) * 1e6
-    op = whole_loop.operating_point(corner, body, band, 1, folder)
+    op = loopdeck.operating_point(corner, body, band, 1, folder)
     return {"corner": corner, "folder": folder, "body": body, "top": top, "nodes": (vctrl_node, c1_node),
             "values": values, "cnode": cnode, "frequency": frequency, "amplitude": amplitude,
             "div_edges": div_edges, "buffer_delay": buffer_delay, "kvco": kvco, "vctrl": vctrl,
@@ -436,22 +436,22 @@ def transistor_run(corner, band, vctrl, locked_offset, folder, fit=None, preset=
              f" divided clock {(locked_offset + LATE) * 1e12:.1f} ps after the reference")
 
     # ten cycles from lock
-    ic_lines, coil_current = whole_loop.initial_conditions(op, corner, vctrl, amplitude)
+    ic_lines, coil_current = loopdeck.initial_conditions(op, corner, vctrl, amplitude)
     first = div_edges[0] - buffer_delay - (locked_offset + LATE)
     start = first % corner.tref
     if start < 2 * EDGE:
         start += corner.tref
     counted = start + math.ceil((LEAD - start) / corner.tref) * corner.tref
     end = counted + CYCLES * corner.tref + BEFORE_EDGE
-    reference = whole_loop.reference_source(corner, first, end + corner.tref, None, 0.0, EDGE)
+    reference = loopdeck.reference_source(corner, first, end + corner.tref, None, 0.0, EDGE)
     vectors = ["v(xpll.refi)", "v(divck)", f"v({vctrl_node})", f"v({c1_node})", "i(vdd)"]
     saved = " ".join(vectors)
-    step = corner.tvco / whole_loop.STEPS_PER_CYCLE
+    step = corner.tvco / loopdeck.STEPS_PER_CYCLE
     analysis = (f"save {saved}\ntran {step:.4e} {end:.4e} 0 {step:.4e} uic\n"
                 f"wrdata ten.dat {saved}")
-    deck = whole_loop.deck(corner, body, band, 1, reference, analysis, ic_lines, coil_current)
+    deck = loopdeck.deck(corner, body, band, 1, reference, analysis, ic_lines, coil_current)
     progress(f"running {end * 1e9:.1f} ns on transistors")
-    cpu += whole_loop.run(deck, "ten", folder)
+    cpu += loopdeck.run(deck, "ten", folder)
 
     # figures
     data = waveform.read_wrdata(folder / "ten.dat", ["refi", "divck", "vctrl", "vc1", "supply"])
@@ -475,7 +475,7 @@ def transistor_run(corner, band, vctrl, locked_offset, folder, fit=None, preset=
         gain, zero = static_offset(cycle_errors, cycle_charges)
     except ValueError:
         gain, zero = math.nan, math.nan
-    power = whole_loop.mean_power(t, data["supply"][1], corner.vdd, ref_edges[index])
+    power = loopdeck.mean_power(t, data["supply"][1], corner.vdd, ref_edges[index])
     times, track = phase_error_track(ref_edges, div_edges)
     result = {"count_err": errors, "correction_sign": sign, "charge_c": charge, "kvco_hz_v": kvco,
               "power_mw": power * 1e3, "preset_freq_ppm": preset_ppm,

@@ -10,6 +10,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import characterise as c  # noqa: E402
+from measure.corner import Corner  # noqa: E402
 from empty_cells import FLIP_FLOP, OSCILLATOR_CELLS, empty_cells  # noqa: E402
 
 F = 3.2e9
@@ -385,20 +386,20 @@ def test_edge_slope_and_transition_known():
 
 def test_corner_missing_setting_fails(tmp_path):
     with pytest.raises(RuntimeError):
-        c.Corner({"SIGNOFF_CORNER": "tt"})
+        Corner({"SIGNOFF_CORNER": "tt"}, signoff=True)
     environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27", "SIGNOFF_FREF_MHZ": "x",
                    "SIGNOFF_HEADER": str(tmp_path / "h"), "SIGNOFF_NETLIST": str(tmp_path / "n"),
                    "SIGNOFF_DIR": str(tmp_path)}
     with pytest.raises(RuntimeError):
-        c.Corner(environment)
+        Corner(environment, signoff=True)
 
 
 def corner_in(tmp_path, text):
     (tmp_path / "h").write_text("* header\n")
     (tmp_path / "n").write_text(text)
-    return c.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
-                     "SIGNOFF_FREF_MHZ": "102", "SIGNOFF_HEADER": str(tmp_path / "h"),
-                     "SIGNOFF_NETLIST": str(tmp_path / "n"), "SIGNOFF_DIR": str(tmp_path / "run")})
+    return Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+                   "SIGNOFF_FREF_MHZ": "102", "SIGNOFF_HEADER": str(tmp_path / "h"),
+                   "SIGNOFF_NETLIST": str(tmp_path / "n"), "SIGNOFF_DIR": str(tmp_path / "run")}, signoff=True)
 
 
 def test_corner_and_instance_by_port_name(tmp_path):

@@ -5,7 +5,8 @@ import math
 import numpy as np
 import pytest
 
-import lock
+from measure import loopdeck
+from measure.corner import Corner
 
 
 def rising_mid_points(pwl):
@@ -22,12 +23,12 @@ def rising_mid_points(pwl):
 def corner(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_FREF_MHZ", "100")
-    return lock.Corner()
+    return Corner()
 
 
 def test_reference_edges_follow_the_first_edge(corner):
     print("checking reference edge times")
-    edges = rising_mid_points(lock.reference_source(corner, 33.3e-9, 200e-9))
+    edges = rising_mid_points(loopdeck.reference_source(corner, 33.3e-9, 200e-9))
     expected = 3.3e-9 + 10e-9 * np.arange(len(edges)) + 25e-12
     assert len(edges) == 20
     assert np.allclose(edges, expected, atol=1e-15)
@@ -35,8 +36,8 @@ def test_reference_edges_follow_the_first_edge(corner):
 
 def test_reference_step_is_a_delay(corner):
     print("checking the reference step's sign")
-    plain = rising_mid_points(lock.reference_source(corner, 3.3e-9, 200e-9))
-    stepped = rising_mid_points(lock.reference_source(corner, 3.3e-9, 200e-9, 100e-9, 0.5e-9))
+    plain = rising_mid_points(loopdeck.reference_source(corner, 3.3e-9, 200e-9))
+    stepped = rising_mid_points(loopdeck.reference_source(corner, 3.3e-9, 200e-9, 100e-9, 0.5e-9))
     late = plain >= 100e-9
     assert np.allclose(stepped[~late], plain[~late], atol=1e-15)
     assert np.allclose(stepped[late] - plain[late], 0.5e-9, atol=1e-15)
@@ -44,16 +45,16 @@ def test_reference_step_is_a_delay(corner):
 
 def test_reference_never_starts_high(corner):
     print("checking the reference's first level")
-    values = [float(x) for x in lock.reference_source(corner, 0.01e-9, 50e-9).split()]
+    values = [float(x) for x in loopdeck.reference_source(corner, 0.01e-9, 50e-9).split()]
     assert values[:2] == [0.0, 0.0]
-    assert rising_mid_points(lock.reference_source(corner, 0.01e-9, 50e-9))[0] > 10e-9
+    assert rising_mid_points(loopdeck.reference_source(corner, 0.01e-9, 50e-9))[0] > 10e-9
 
 
 def test_q_coil_current_lags_i(corner):
     print("checking the preset coil current")
     op = {"xpll.ip": 1.8, "xpll.in": 1.8, "xpll.qp": 1.8, "xpll.qn": 1.8, "xpll.vctrl": 0.9,
           "xpll.xlpf.nz": 0.9, "xpll.vmid": 0.95}
-    lines, current = lock.initial_conditions(op, corner, 0.7, 0.5)
+    lines, current = loopdeck.initial_conditions(op, corner, 0.7, 0.5)
     expected = -2 * 0.5 / (2 * math.pi * 3.2e9 * 2e-9)
     assert current == pytest.approx(expected, rel=1e-9)
     assert ".ic v(xpll.ip)=2.3" in lines
@@ -66,14 +67,14 @@ def test_mean_power_known_answer():
     print("checking the power average")
     t = np.linspace(0, 100e-9, 1001)
     current = np.where(t < 50e-9, -1e-3, -10e-3)
-    assert lock.mean_power(t, current, 1.8, 50e-9) == pytest.approx(18e-3, rel=1e-3)
-    assert lock.mean_power(t, current, 1.8, 0.0) == pytest.approx(9.9e-3, rel=2e-2)
+    assert loopdeck.mean_power(t, current, 1.8, 50e-9) == pytest.approx(18e-3, rel=1e-3)
+    assert loopdeck.mean_power(t, current, 1.8, 0.0) == pytest.approx(9.9e-3, rel=2e-2)
 
 
 def test_mean_power_needs_samples():
     print("checking an empty power window")
     with pytest.raises(ValueError):
-        lock.mean_power(np.array([0.0, 1e-9]), np.array([-1e-3, -1e-3]), 1.8, 2e-9)
+        loopdeck.mean_power(np.array([0.0, 1e-9]), np.array([-1e-3, -1e-3]), 1.8, 2e-9)
 
 
 def test_subcircuits_and_missing_kit_cell():
@@ -121,15 +122,15 @@ def fake_oscillator(monkeypatch, centre, step, gain, bend=0.0, shift=0.0):
         frequency = centre * (1 - step * (band - 3)) + gain * offset + bend * offset**2
         return frequency, 0.5, np.array([1e-8, 2e-8]), 50e-12, 1.0, read
 
-    monkeypatch.setattr(lock, "pre_run", pre_run)
-    monkeypatch.setattr(lock, "operating_point", lambda *args: {"xpll.vmid": 0.95})
+    monkeypatch.setattr(loopdeck, "pre_run", pre_run)
+    monkeypatch.setattr(loopdeck, "operating_point", lambda *args: {"xpll.vmid": 0.95})
     return calls
 
 
 def test_tune_moves_band_toward_the_target(corner, monkeypatch):
     print("checking the band choice for a high oscillator")
     calls = fake_oscillator(monkeypatch, 3.2e9 * 1.061, 0.03, 250e6)
-    band, vctrl, kvco, final, _ = lock.tune(corner, "", None)
+    band, vctrl, kvco, final, _ = loopdeck.tune(corner, "", None)
     assert band == 5
     assert kvco == pytest.approx(250e6, rel=1e-6)
     assert final[0] == pytest.approx(3.2e9, rel=1e-6)
@@ -139,7 +140,7 @@ def test_tune_moves_band_toward_the_target(corner, monkeypatch):
 def test_tune_moves_band_up_for_a_low_oscillator(corner, monkeypatch):
     print("checking the band choice for a low oscillator")
     fake_oscillator(monkeypatch, 3.2e9 * 0.94, 0.03, 250e6)
-    band, vctrl, _, final, _ = lock.tune(corner, "", None)
+    band, vctrl, _, final, _ = loopdeck.tune(corner, "", None)
     assert band == 1
     assert 0.5 <= vctrl <= 1.35
 
@@ -147,7 +148,7 @@ def test_tune_moves_band_up_for_a_low_oscillator(corner, monkeypatch):
 def test_tune_refines_a_bent_curve(corner, monkeypatch):
     print("checking the refinement of a bent curve")
     calls = fake_oscillator(monkeypatch, 3.2e9 * 0.985, 0.03, 250e6, bend=-150e6)
-    band, vctrl, _, final, _ = lock.tune(corner, "", None)
+    band, vctrl, _, final, _ = loopdeck.tune(corner, "", None)
     assert band == 3
     assert len(calls) == 4
     assert abs(final[0] / 3.2e9 - 1) < 300e-6
@@ -156,7 +157,7 @@ def test_tune_refines_a_bent_curve(corner, monkeypatch):
 def test_tune_presets_on_the_read_vctrl(corner, monkeypatch):
     print("checking a preset when the window reads 15 mV above it")
     fake_oscillator(monkeypatch, 3.2e9 * 0.985, 0.03, 250e6, shift=0.015)
-    band, vctrl, kvco, _, _ = lock.tune(corner, "", None)
+    band, vctrl, kvco, _, _ = loopdeck.tune(corner, "", None)
     assert band == 3
     assert kvco == pytest.approx(250e6, rel=1e-6)
     # the oscillator settles near its preset, where the read curve must give the target
@@ -167,7 +168,7 @@ def test_tune_rejects_a_falling_gain(corner, monkeypatch):
     print("checking a falling tuning curve")
     fake_oscillator(monkeypatch, 3.2e9, 0.03, -250e6)
     with pytest.raises(SystemExit):
-        lock.tune(corner, "", None)
+        loopdeck.tune(corner, "", None)
 
 
 def test_plot_reads_a_settling_track(tmp_path):

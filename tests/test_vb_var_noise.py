@@ -13,6 +13,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import characterise as c  # noqa: E402
+from measure.corner import Corner  # noqa: E402
 from model import noise  # noqa: E402
 from model.params import Params  # noqa: E402
 from empty_cells import empty_cells  # noqa: E402
@@ -220,9 +221,9 @@ def test_deck_senses_the_mean_gate(tmp_path):
     text = empty_cells()
     (tmp_path / "h").write_text("* header\n")
     (tmp_path / "n").write_text(text)
-    corner = c.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
-                       "SIGNOFF_FREF_MHZ": "100", "SIGNOFF_HEADER": str(tmp_path / "h"),
-                       "SIGNOFF_NETLIST": str(tmp_path / "n"), "SIGNOFF_DIR": str(tmp_path / "run")})
+    corner = Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+                     "SIGNOFF_FREF_MHZ": "100", "SIGNOFF_HEADER": str(tmp_path / "h"),
+                     "SIGNOFF_NETLIST": str(tmp_path / "n"), "SIGNOFF_DIR": str(tmp_path / "run")}, signoff=True)
     gates = ["xvco.va", "xvco.vb", "xvco.vc"]
     deck = c.vb_var_noise_deck(c.Netlist(corner), corner, 2, 0.88, gates)
     sums = [line.split() for line in deck.splitlines() if line.startswith("EGATE")]
@@ -278,9 +279,9 @@ def test_every_slice_gate_found_in_rq_qvco(tmp_path):
     print("rq_qvco's twelve slice gates, the low-threshold slices' among them")
     (tmp_path / "h").write_text("* header\n")
     (tmp_path / "n").write_text((ROOT / "spice" / "rq_qvco.spice").read_text())
-    corner = c.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
-                       "SIGNOFF_FREF_MHZ": "100", "SIGNOFF_HEADER": str(tmp_path / "h"),
-                       "SIGNOFF_NETLIST": str(tmp_path / "n"), "SIGNOFF_DIR": str(tmp_path / "run")})
+    corner = Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+                     "SIGNOFF_FREF_MHZ": "100", "SIGNOFF_HEADER": str(tmp_path / "h"),
+                     "SIGNOFF_NETLIST": str(tmp_path / "n"), "SIGNOFF_DIR": str(tmp_path / "run")}, signoff=True)
     gates = c.varactor_gates(c.Netlist(corner))
     assert len(gates) == 12
     assert {"xvco.vip3", "xvco.vqn3", "xvco.vip2", "xvco.vin1"} <= set(gates)
