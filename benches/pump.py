@@ -10,14 +10,14 @@ from pathlib import Path
 import numpy as np
 
 import measure
-import pfd
 from cells import KIT, kit_cells_for
+from measure.charge import cycle_charges
+from measure.corner import Corner
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_MODELS = KIT / "libs.tech" / "combined" / "sky130.lib.spice"
 CELLS = ["rq_bias", "rq_coil", "rq_qvco", "rq_buf", "rq_div2", "rq_divdummy", "rq_pfd", "rq_cp",
          "rq_lpf"]
-RATIO = 32
 PROBE_BAND = 3
 BAND_STEP = 0.03
 STEP_V = 0.05
@@ -29,26 +29,10 @@ SETTLE_CYCLES = 4
 MEASURE_CYCLES = 3
 OFFSET_S = 300e-12
 EDGE_S = 80e-12
-WINDOW_LOW = 0.5
-WINDOW_HEADROOM = 0.45
 HOLD_DELAY_S = 50e-9
 HOLD_RUN_S = 500e-9
 HOLD_BAND_V = 10e-3
 PROBES = ["iprobe", "iprobe1", "vctrl", "refs"]
-
-
-class Corner:
-    def __init__(self):
-        try:
-            self.name = os.environ.get("SIGNOFF_CORNER", "tt")
-            self.process = os.environ.get("SIGNOFF_PROCESS", "tt")
-            self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-            self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
-            self.fref = float(os.environ.get("SIGNOFF_FREF_MHZ", "100")) * 1e6
-        except ValueError as error:
-            raise SystemExit(f"pump: a corner setting is not a number: {error}")
-        self.target = RATIO * self.fref
-        self.tref = 1.0 / self.fref
 
 
 def netlist(corner):
@@ -353,7 +337,10 @@ def settling_time(t, v, reference, start, band=HOLD_BAND_V):
 
 
 def main():
-    corner = Corner()
+    try:
+        corner = Corner()
+    except RuntimeError as error:
+        raise SystemExit(f"pump: {error}")
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/pump")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     print(f"pump: corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, "
@@ -377,7 +364,7 @@ def main():
     vmid, frequencies = tried[band]
 
     # gain at the lock point: VMID's pair, or a pair about the lock point when it lies further
-    low, high = WINDOW_LOW, corner.vdd - WINDOW_HEADROOM
+    low, high = corner.window
     centre_v = vmid
     kvco = gain(frequencies, (vmid - STEP_V, vmid + STEP_V))
     if not kvco > 0:
@@ -403,7 +390,7 @@ def main():
     cpu += seconds
     waves = measure.waveform.read_wrdata(folder / "charge", PROBES)
     edges = reference_edges(waves, corner, len(offsets))
-    charges = pfd.cycle_charges(*pump_current(waves), edges)
+    charges = cycle_charges(*pump_current(waves), edges)
     q0, up, down = offset_currents(charges[SETTLE_CYCLES:aligned], charges[-5:-1], OFFSET_S)
     delay = locked_offset(q0, up, down)
     print(f"pump: {q0 * 1e15:.3f} fC a cycle at zero offset; DIV {delay * 1e12:+.2f} ps cancels it",
@@ -418,7 +405,7 @@ def main():
     start = edges[SETTLE_CYCLES] - corner.tref / 2
     stop = start + MEASURE_CYCLES * corner.tref
     ripple = ripple_amplitude(*waves["vctrl"], corner.fref, start, stop)
-    residual = pfd.cycle_charges(*pump_current(waves), edges)[SETTLE_CYCLES:aligned]
+    residual = cycle_charges(*pump_current(waves), edges)[SETTLE_CYCLES:aligned]
 
     # leakage with both switches off, from the operating point
     text, seconds = run(folder, "leak", leak_deck(corner, vlock))

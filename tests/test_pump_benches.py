@@ -9,6 +9,7 @@ import pytest
 import pfd
 import pump
 import vmon
+from measure import charge
 
 PS = 1e-12
 UA = 1e-6
@@ -31,14 +32,14 @@ def test_nearest_offsets_needs_edges():
 def test_integrate_counts_a_rectangle():
     t = np.linspace(0, 10e-9, 1001)
     i = np.where((t > 2e-9) & (t < 4e-9), 70 * UA, 0.0)
-    assert pfd.integrate(t, i, 0.0, 10e-9) == pytest.approx(140e-15, rel=0.01)
-    assert pfd.integrate(t, i, 3e-9, 10e-9) == pytest.approx(70e-15, rel=0.02)
+    assert charge.integrate(t, i, 0.0, 10e-9) == pytest.approx(140e-15, rel=0.01)
+    assert charge.integrate(t, i, 3e-9, 10e-9) == pytest.approx(70e-15, rel=0.02)
 
 
 def test_integrate_refuses_a_window_outside_the_record():
     t = np.linspace(0, 10e-9, 11)
     with pytest.raises(ValueError):
-        pfd.integrate(t, np.zeros_like(t), -1e-9, 5e-9)
+        charge.integrate(t, np.zeros_like(t), -1e-9, 5e-9)
 
 
 def pulse_train(charges, width=200 * PS):
@@ -54,13 +55,13 @@ def pulse_train(charges, width=200 * PS):
 
 def test_cycle_charges_finds_each_pulse():
     t, i, edges = pulse_train([5e-15, -3e-15, 20e-15])
-    charges = pfd.cycle_charges(t, i, edges)
+    charges = charge.cycle_charges(t, i, edges)
     assert np.allclose(charges, [5e-15, -3e-15, 20e-15], rtol=0.02)
 
 
 def test_cycle_charges_needs_three_edges():
     with pytest.raises(ValueError):
-        pfd.cycle_charges([0, 1e-9, 2e-9], [0, 0, 0], [1e-9])
+        charge.cycle_charges([0, 1e-9, 2e-9], [0, 0, 0], [1e-9])
 
 
 # pump response and dead zone
