@@ -4,7 +4,8 @@
 # noise here is an estimate from simulated parts: the impulse sensitivity function (ISF) of the
 # running oscillator from small charge kicks, and the noise of every device of rq_qvco and of the
 # coils from .noise at 16 bias points of the cycle (measure.qvco_noise holds the method). The
-# bench is the mode bench's: band 3, VCTRL held at VMID, every next stage as load.
+# bench is the mode bench's (measure.qvco_bench): band 3, VCTRL held at VMID, every next stage
+# as load.
 
 import argparse
 import csv
@@ -12,7 +13,7 @@ import math
 import resource
 import sys
 
-import qvco_modes as modes
+from measure import qvco_bench
 from measure.qvco_noise import (  # noqa: F401  (the names the bench's tests read)
     CHARGE_C, GROUPS, KICK_SPACING_S, KICK_START_S, KICKS_PER_PORT, LOW_FREQUENCIES_HZ,
     OFFSET_HZ, PORTS, PULSE_S, SNAPSHOTS, Oscillator, Roles, coupling_factor, device_weights,
@@ -68,10 +69,11 @@ def main():
         plot(*arguments.plot)
         return
 
-    folder, preamble, vdd, netlist = modes.setting("qvco_pn")
+    folder, preamble, vdd, netlist = qvco_bench.setting("qvco_pn")
     say(f"run folder {folder}, vdd {vdd} V; an estimate, ngspice has no periodic noise analysis")
-    oscillator = Oscillator(folder, preamble, modes.bench_text(), lambda suffix: modes.start_sources(90, suffix),
-                            modes.run_ngspice, modes.FIRST_STEP_S, say)
+    oscillator = Oscillator(folder, preamble, qvco_bench.bench_text(),
+                            lambda suffix: qvco_bench.start_sources(90, suffix),
+                            qvco_bench.run_ngspice, qvco_bench.FIRST_STEP_S, say)
     phase_noise, isf, offsets, frequency = estimate(oscillator, netlist)
 
     # figures at 1 MHz

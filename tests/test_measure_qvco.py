@@ -7,6 +7,7 @@ import pytest
 
 import qvco_modes as modes
 import qvco_pn as pn
+from measure import qvco_bench
 
 F = 3.15e9
 QMAX = 1.5e-12
@@ -55,8 +56,8 @@ def pulse(sources, name):
 
 @pytest.mark.parametrize("theta, delay, sign", [(0, 0.0, 1), (90, 0.25, 1), (135, 0.375, 1), (270, 0.25, -1)])
 def test_start_sources(theta, delay, sign):
-    sources = modes.start_sources(theta)
-    period = 1 / modes.F_NOMINAL_HZ
+    sources = qvco_bench.start_sources(theta)
+    period = 1 / qvco_bench.F_NOMINAL_HZ
     (source_i, node_i), time_i, peak_i = pulse(sources, "IKIP")
     (source_q, node_q), time_q, peak_q = pulse(sources, "IKQP")
     assert (source_i, node_i) == ("0", "IP")
@@ -65,10 +66,10 @@ def test_start_sources(theta, delay, sign):
     assert peak_q == pytest.approx(sign * peak_i)
     # 0.15 V a node on the tank capacitance that resonates 1 nH at 3.2 GHz
     capacitance = 1 / ((2 * math.pi * 3.2e9) ** 2 * 1e-9)
-    assert peak_i * modes.PULSE_S == pytest.approx(0.15 * capacitance)
+    assert peak_i * qvco_bench.PULSE_S == pytest.approx(0.15 * capacitance)
     (source_n, node_n), _, _ = pulse(sources, "IKIN")
     assert (source_n, node_n) == ("IN", "0")
-    copied = modes.start_sources(theta, "_r")
+    copied = qvco_bench.start_sources(theta, "_r")
     assert "IKQN_r QN_r 0 " in copied
 
 
