@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-import qvco_tune
+from measure import tuning
 
 RUNS = "build/signoff/rhizo_quad.sim.qvco_tune/spec/qvco_tune/tt"
 
@@ -20,11 +20,11 @@ def read_bands(folder):
     """{code: [(vctrl, frequency), ...]} from the tuning runs in folder."""
     bands = {}
     for path in sorted(glob.glob(os.path.join(folder, "tune_*"))):
-        code, _ = qvco_tune.parse_name(path)
-        data = qvco_tune.read_named(path)
+        code, _ = tuning.parse_name(path)
+        data = tuning.read_named(path)
         t = data["time"]
-        frequency = qvco_tune.run_frequency(t, data["ip"] - data["in"])
-        vctrl = float(np.mean(data["vctrl"][t >= qvco_tune.SETTLE_S]))
+        frequency = tuning.run_frequency(t, data["ip"] - data["in"])
+        vctrl = float(np.mean(data["vctrl"][t >= tuning.SETTLE_S]))
         bands.setdefault(code, []).append((vctrl, frequency))
     if sorted(bands) != list(range(8)):
         raise ValueError(f"{folder}: bands {sorted(bands)} found, need 0 to 7")
@@ -47,7 +47,7 @@ def main():
         vctrl, frequency = zip(*sorted(points))
         line, = axes.plot(vctrl, np.array(frequency) / 1e9, marker="o", markersize=3, label=f"B = {code:03b}")
         middles = [(a + b) / 2 for a, b in zip(vctrl[:-1], vctrl[1:])]
-        gains.plot(middles, np.array(qvco_tune.slopes(points)) / 1e6, marker="o", markersize=3, color=line.get_color())
+        gains.plot(middles, np.array(tuning.slopes(points)) / 1e6, marker="o", markersize=3, color=line.get_color())
     axes.axhspan(3.136, 3.264, color="0.85", zorder=0, label="lock range")
     axes.set_xlabel("VCTRL (V)")
     axes.set_ylabel("frequency (GHz)")

@@ -11,14 +11,13 @@ import numpy as np
 
 import cells
 from measure import waveform
+from measure.tuning import SETTLE_S, parse_name, read_named, run_frequency, slopes
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 QVCO_NETLIST = ROOT / "spice" / "rq_qvco.spice"
 RATIO = 32
-SETTLE_S = 6e-9
 STEP_AT_S = 16e-9
 AVERAGE_S = 2e-9
-NAME = re.compile(r"^tune_([01]{3})_([1-5])$")
 
 # the deck's instance of the oscillator: its ports and the nets they meet
 INSTANCE = "xvco"
@@ -29,21 +28,6 @@ DECK_NETS = {
 }
 LOW_VOLTAGE = re.compile(r"^sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$")
 PASSIVE = re.compile(r"^sky130_fd_pr__(cap_mim|res_)")
-
-
-def parse_name(path):
-    """Band code (0 to 7, B2 B1 B0) and window point (1 to 5) from tune_<B2B1B0>_<point>."""
-    match = NAME.match(os.path.basename(path))
-    if not match:
-        raise ValueError(f"{path}: not a tuning run's name")
-    return int(match.group(1), 2), int(match.group(2))
-
-
-def run_frequency(t, difference, settle=SETTLE_S):
-    """Frequency in Hz of the tank's differential voltage over the whole periods after settle."""
-    if t[-1] < settle + 2e-9:
-        raise ValueError(f"the run ends at {t[-1]:g} s, before a reading window after {settle:g} s")
-    return waveform.frequency(t, difference, 0.0, settle)
 
 
 def band_limits(points):
@@ -87,17 +71,6 @@ def overlaps_pct(limits):
         if not narrower > 0:
             raise ValueError(f"band {upper} or {lower} does not tune")
         result[(upper, lower)] = 100.0 * (lower_high - upper_low) / narrower
-    return result
-
-
-def slopes(points):
-    """Gain in Hz/V between neighbouring (vctrl, frequency) points, in order of vctrl."""
-    points = sorted(points)
-    result = []
-    for (v0, f0), (v1, f1) in zip(points[:-1], points[1:]):
-        if not v1 - v0 > 1e-3:
-            raise ValueError(f"control points {v0:g} V and {v1:g} V are not apart")
-        result.append((f1 - f0) / (v1 - v0))
     return result
 
 
@@ -231,48 +204,6 @@ def vector_name(net, ports=DECK_NETS, instance=INSTANCE):
     """The saved vector of one of the cell's nets in the deck: a port's outer net or instance.net."""
     outer = {port.lower(): deck for port, deck in ports.items()}
     return outer.get(net, f"{instance}.{net}")
-
-
-def vector_key(name):
-    """One spelling of a vector's name: v(x) and x alike, i(v1) and v1#branch alike."""
-    name = name.lower()
-    match = re.match(r"^v\((.+)\)$", name)
-    if match:
-        return match.group(1)
-    match = re.match(r"^(.+)#branch$", name)
-    if match:
-        return f"i({match.group(1)})"
-    return name
-
-
-def read_named(path):
-    """Read a wrdata file written with wr_vecnames into {name: values}, with 'time' as a name.
-
-    Both layouts are read: one shared time column, or a time column before each vector.
-    """
-    if not os.path.isfile(path):
-        raise ValueError(f"{path}: no such file")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise ValueError(f"{path}: not rows of numbers ({error})") from None
-    if not header or header[0] != "time":
-        raise ValueError(f"{path}: no header of vector names")
-    if data.shape[0] < 3 or data.shape[1] != len(header):
-        raise ValueError(f"{path}: {data.shape[1]} columns under {len(header)} names, or too few rows")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: non-finite values")
-    result = {"time": data[:, 0]}
-    for index, name in enumerate(header[1:], start=1):
-        name = vector_key(name)
-        if name == "time":
-            if not np.allclose(data[:, index], data[:, 0], rtol=0, atol=1e-18):
-                raise ValueError(f"{path}: the time columns differ")
-            continue
-        result[name] = data[:, index]
-    return result
 
 
 def device_stress(devices, vectors, keep):

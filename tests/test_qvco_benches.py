@@ -7,6 +7,7 @@ import pytest
 
 import qvco_quad
 import qvco_tune
+from measure import tuning
 
 F0 = 3.2e9
 
@@ -24,25 +25,25 @@ def grid(stop=12e-9, steps_per_cycle=200, frequency=F0):
 
 def test_run_names_give_band_and_point():
     print("checking tuning run names")
-    assert qvco_tune.parse_name("/x/tune_011_3") == (3, 3)
-    assert qvco_tune.parse_name("tune_110_5") == (6, 5)
+    assert tuning.parse_name("/x/tune_011_3") == (3, 3)
+    assert tuning.parse_name("tune_110_5") == (6, 5)
     for name in ("tune_011_6", "tune_11_3", "tune_011_0", "step_011", "tune_012_1"):
         with pytest.raises(ValueError):
-            qvco_tune.parse_name(name)
+            tuning.parse_name(name)
 
 
 def test_run_frequency_reads_the_tone():
     print("checking the frequency of a run")
     t = grid(10e-9, 50)
-    assert qvco_tune.run_frequency(t, tone(t)) == pytest.approx(F0, rel=1e-4)
-    assert qvco_tune.run_frequency(t, tone(t, F0 / 2)) == pytest.approx(F0 / 2, rel=1e-4)
+    assert tuning.run_frequency(t, tone(t)) == pytest.approx(F0, rel=1e-4)
+    assert tuning.run_frequency(t, tone(t, F0 / 2)) == pytest.approx(F0 / 2, rel=1e-4)
 
 
 def test_run_frequency_refuses_a_short_run():
     print("checking that a run stopped early fails")
     t = grid(7e-9, 50)
     with pytest.raises(ValueError):
-        qvco_tune.run_frequency(t, tone(t))
+        tuning.run_frequency(t, tone(t))
 
 
 def test_overlap_is_a_share_of_the_narrower_band():
@@ -102,14 +103,14 @@ def test_range_refuses_bands_out_of_order():
 def test_slopes_follow_the_control_voltage():
     print("checking Kvco between points")
     points = [(0.95, 3.20e9), (0.5, 3.10e9), (1.35, 3.26e9)]
-    gains = qvco_tune.slopes(points)
+    gains = tuning.slopes(points)
     assert gains[0] == pytest.approx(0.10e9 / 0.45)
     assert gains[1] == pytest.approx(0.06e9 / 0.40)
 
     # a falling curve gives a negative gain
-    assert qvco_tune.slopes([(0.5, 3.2e9), (1.0, 3.1e9)])[0] == pytest.approx(-0.2e9)
+    assert tuning.slopes([(0.5, 3.2e9), (1.0, 3.1e9)])[0] == pytest.approx(-0.2e9)
     with pytest.raises(ValueError):
-        qvco_tune.slopes([(0.95, 3.2e9), (0.95, 3.3e9)])
+        tuning.slopes([(0.95, 3.2e9), (0.95, 3.3e9)])
 
 
 def test_step_capacitance_of_a_known_rc():
@@ -338,7 +339,7 @@ def test_deck_saves_every_terminal_of_the_cell():
     saved = set()
     for line in qvco_tune.logical_lines(deck):
         if line.lower().startswith(".save"):
-            saved |= {qvco_tune.vector_key(name) for name in line.split()[1:]}
+            saved |= {tuning.vector_key(name) for name in line.split()[1:]}
     needed = set()
     for _, drain, gate, source, _ in qvco_tune.mos_devices(qvco_tune.QVCO_NETLIST.read_text()):
         needed |= {qvco_tune.vector_name(net) for net in (drain, gate, source)}
@@ -349,11 +350,11 @@ def test_read_named_both_layouts(tmp_path):
     print("checking the named wrdata reader")
     single = tmp_path / "single"
     single.write_text(" time v(ip) v(xvco.gip) i(vprobe)\n0 1 2 3\n1 4 5 6\n2 7 8 9\n")
-    data = qvco_tune.read_named(single)
+    data = tuning.read_named(single)
     assert list(data["xvco.gip"]) == [2, 5, 8] and list(data["i(vprobe)"]) == [3, 6, 9]
     paired = tmp_path / "paired"
     paired.write_text("time ip time vprobe#branch\n0 1 0 3\n1 4 1 6\n2 7 2 9\n")
-    data = qvco_tune.read_named(paired)
+    data = tuning.read_named(paired)
     assert list(data["ip"]) == [1, 4, 7] and list(data["i(vprobe)"]) == [3, 6, 9]
 
 
@@ -364,9 +365,9 @@ def test_read_named_refuses_garbled_files(tmp_path):
                  "time ip\n0 1\n"):
         path.write_text(text)
         with pytest.raises(ValueError):
-            qvco_tune.read_named(path)
+            tuning.read_named(path)
     with pytest.raises(ValueError):
-        qvco_tune.read_named(tmp_path / "absent")
+        tuning.read_named(tmp_path / "absent")
 
 
 # control step
