@@ -382,12 +382,27 @@ in this revision.
   40.4, 1.827 and -83.0 in the whole sign-off before; signoff sim, schematic).
 - **CI over its 45 minutes** (54 and 61 minutes, the loop bench 24 to 31 minutes). Cause: every
   transient deck but the model bench's solved its matrix with Sparse, ngspice's default. Fix: KLU
-  in every transient deck (`option klu`), never in .noise, which KLU breaks. On the same decks:
+  in every transient deck (`option klu`) but the closed loop's (below), never in .noise, which KLU
+  breaks. On the same decks:
   qvco_quad's deck printed the same figures to seven digits in 21 s against 36; the transistor
   run's first 30 ns gave the same divided edges to 0.1 fs in 113 s against 147; the settling run's
   first 1.2 us in 160 s against 202, with the same track to within 1 ps except single cycles that
   moved 8 to 31 ps in either run, since its edges are events whose timing follows the time step
-  (hand runs at tt, schematic). qvco_modes took 93 s a sample at tt against 152 to 220.
+  (hand runs at tt, schematic). qvco_modes took 93 s a sample at tt against 152 to 220 (that
+  figure from a loaded sign-off). The whole of CI then took 37.8 minutes on a clean clone of
+  44cc176, the loop bench 19.5 to 20.4 minutes a corner.
+- **lock_sign -1 at ss once the closed loop ran on KLU** (fixed by going back to Sparse there).
+  Symptom: that same run gave correction_sign -1 at ss (net charge -147 fC over the ten cycles,
+  the divided clock 170 ps late at the start and 120 ps early at the end), +1 at tt and ff.
+  Cause: at ss the tanks run at 0.15 V a side and their start moves VCTRL by some 40 mV over the
+  first 40 ns; the ten cycles see that transient, and its outcome follows the solver's round-off:
+  from the same start (that run's fit and locked offset) the pre-runs read 3.26539 GHz with KLU
+  and 3.26614 with Sparse, and the transistor run's net charge was -147 and +20 fC. Tried first:
+  the refine pre-run started from the tanks' own amplitude (0.15 V rather than 0.5 V a side),
+  which read VCTRL only 1.4 mV differently and left the sign at -1; not kept. Fix: Sparse in the
+  closed-loop deck (pre-runs, transistor run, make lock); +1 at ss again, with +20 fC against
+  the -147 that KLU gave, a thin margin that the ten-cycle window's start transient sets (a hand
+  run of the transistor part at ss on that run's fit, schematic).
 
 ## Layout of rq_qvco
 
