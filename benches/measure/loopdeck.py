@@ -94,9 +94,9 @@ def deck(corner, body, band, cpen, reference, analysis, ic_lines=(), coil_curren
     lines.append(f"VREF SREF 0 PWL({reference})")
     lines.append("RREF SREF REF 50")
     lines.extend(ic_lines)
-    # Sparse, ngspice's default, and not KLU as elsewhere: at ss the transistor run's net charge was
-    # +20 fC with Sparse and -147 fC with KLU from the same start (its pre-runs 230 ppm apart),
-    # so the low-amplitude tanks' start there follows the solver's round-off (loop bench at ss)
+    # Sparse, ngspice's default, and not KLU as elsewhere: the transistor run's net charge was
+    # +21.9 and +25.1 fC at ss and ff with Sparse, -147 and +187 fC with KLU (+249 at tt with
+    # either), so the tanks' start there follows the solver's round-off (loop bench, schematic)
     lines.extend([".control", "set wr_vecnames", "set wr_singlescale", analysis, ".endc", ".end"])
     return "\n".join(lines) + "\n"
 

@@ -26,44 +26,56 @@ the filter resistor's units.
 
 ## Results
 
-Figures from a whole run of `.ci/run` (`signoff run signoff/rhizo_quad.toml`, 8 cores) on a clean
-clone of 3663ce5, this revision's circuits, benches and model; the commits after it change only
-documents, the pending list and tests.
+Figures from a whole run of `.ci/run` (`make check`: `signoff run signoff/rhizo_quad.toml` and
+`signoff run signoff/rq_qvco.toml`, 8 cores) on a clean clone of 042f89f, this revision's circuits,
+benches, model, logic and layout; the commits after it change only documents, the pending list and
+one comment in benches/measure/loopdeck.py.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| tune_low: lowest band at the window's bottom | <= 3.136 GHz | 2.777 | 2.631 | 2.921 | schematic, qvco_tune |
+| tune_low: lowest band at the window's bottom | <= 3.136 GHz | 2.777 | 2.630 | 2.920 | schematic, qvco_tune |
 | tune_high: highest band at the window's top | >= 3.264 GHz | 3.553 | 3.383 | 3.729 | schematic, qvco_tune |
-| band_overlap | >= 25 % | 40.4 | 31.2 | 40.8 | schematic, qvco_tune |
+| band_overlap | >= 25 % | 40.3 | 31.1 | 40.7 | schematic, qvco_tune |
 | device_stress, any 1.8 V device in the running QVCO | <= 1.95 V | 1.827 | 1.725 | 1.916 | schematic, qvco_tune |
-| quad_error, tank phases, worst of 8 samples | <= 2.0 deg | 0.349 | 0.210 | 0.556 | schematic, qvco_quad |
+| quad_error, tank phases, worst of 8 samples | <= 2.0 deg | 0.350 | 0.210 | 0.557 | schematic, qvco_quad |
 | coupling_margin, sin 2phi - m, worst of 8 | >= 0 | 0.286 | 0.304 | 0.197 | schematic, qvco_quad |
 | i_leads_q, of eight starts, every sample | 8 | 8 | 8 | 8 | schematic, qvco_modes |
-| ref_spur | <= -40 dBc | -83.0 | -79.4 | -84.0 | schematic, pump |
+| ref_spur | <= -40 dBc | -83.3 | -79.4 | -88.5 | schematic, pump |
 | pfd_dead_zone | <= 5 ps | 0 | 0 | 0 | schematic, pfd |
 | div_top (the sweep's top) | >= 4.0 GHz | 5.2 | 5.2 | 5.2 | schematic, div |
 | div_bottom (the sweep's bottom) | <= 2.6 GHz | 2.0 | 2.0 | 2.0 | schematic, div |
-| jitter, 10 kHz to 50 MHz, estimate | <= 1.5 ps | 0.591 | 0.872 | 0.470 | model, model |
-| bandwidth at the lock point | 1.5 to 3.0 MHz | 2.393 | 2.700 | 2.057 | model, model |
-| peaking | <= 2.0 dB | 0.863 | 0.870 | 1.135 | model, model |
-| lock_time, cold start with rq_ctrl's RTL | <= 20 us | 14.50 | 14.04 | 14.82 | model and RTL, model |
-| lock_typical and lock_corners: wander, last 20 cycles | <= 20 ps | 0.02 | 0.927 | 0.713 | settling run, loop |
-| lock_frequency | <= 100 ppm | 0.151 | 2.36 | 4.32 | settling run, loop |
+| jitter, 10 kHz to 50 MHz, estimate | <= 1.5 ps | 0.586 | 0.871 | 0.467 | model, model |
+| bandwidth at the lock point | 1.5 to 3.0 MHz | 2.385 | 2.687 | 2.054 | model, model |
+| peaking | <= 2.0 dB | 0.863 | 0.860 | 1.136 | model, model |
+| lock_time, cold start with rq_ctrl's RTL | <= 20 us | 14.32 | 14.22 | 14.86 | model and RTL, model |
+| lock_typical and lock_corners: wander, last 20 cycles | <= 20 ps | 0.0097 | 0.679 | 0.723 | settling run, loop |
+| lock_frequency | <= 100 ppm | 0.072 | 3.51 | 4.03 | settling run, loop |
 | lock_count, ten cycles from lock | 0 | 0 | 0 | 0 | transistor run, loop |
 | lock_sign, started 100 ps late | +1 | +1 | +1 | +1 | transistor run, loop |
-| model_agreement, reference phase step | <= 20 % | 12.80 | 13.43 | 5.11 | model against settling run, loop |
-| power, locked, four 20 fF loads | <= 36 mW | 25.3 | (18.6) | (31.7) | transistor run, loop |
+| model_agreement, reference phase step | <= 20 % | 10.95 | 13.88 | 5.03 | model against settling run, loop |
+| power, locked, four 20 fF loads | <= 36 mW | 25.17 | (18.78) | (31.57) | transistor run, loop |
 | logic_bench, failed cases | 0 | 0 | | | model and RTL, logic |
 | logic_cases | >= 7 | 20 | | | model and RTL, logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | Icarus, logic |
-| flow rows | | not built | | | flow |
-| jitter_stretch (stretch) | <= 1.1 ps | 0.591 | 0.872 | 0.470 | model, model |
-| pn_stretch (stretch), estimate | <= -115 dBc/Hz | -119.0 | | | schematic, qvco_pn |
-| out_quad_stretch (stretch), CMOS outputs, worst of 8 | <= 2.0 deg | 5.60 | 7.71 | 5.51 | schematic, qvco_quad |
+| flow_setup, worst of slow and fast, 5 % derate | >= 0 ns | 1.388 | | | routed logic, flow |
+| flow_hold, worst of slow and fast, 5 % derate | >= 0 ns | 0.092 | | | routed logic, flow |
+| flow_violations, router DRC | 0 | 0 | | | routed logic, flow |
+| drawn_tune_high, the core alone (signoff/rq_qvco.toml) | >= 3.264 GHz | 3.168 | 3.039 | 3.302 | extraction, qvco_alone (missed at tt and ss; pending) |
+| jitter_stretch (stretch) | <= 1.1 ps | 0.586 | 0.871 | 0.467 | model, model |
+| pn_stretch (stretch), estimate | <= -115 dBc/Hz | -118.95 | | | schematic, qvco_pn |
+| out_quad_stretch (stretch), CMOS outputs, worst of 8 | <= 2.0 deg | 5.59 | 7.61 | 5.51 | schematic, qvco_quad |
 
-Both planted faults of this revision's blocks are caught in the same run: the pump's reference
-resistor drawn at the previous filter's length fails bandwidth, and the band search's inverted
-comparison fails the logic bench; the TSPC fault still fails div_top.
+All four planted faults are caught in the same run: the pump's reference resistor drawn at the
+previous filter's length fails bandwidth, the band search's inverted comparison fails the logic
+bench, the TSPC stage fed from the wrong node fails div_top, and the coupling capacitor's missing
+contact fails the drawn core's LVS. The drawn core passes Magic's DRC in full rules and the kit's
+KLayout deck, LVS and capacitance extraction (295,240 um2).
+
+The flow: rq_ctrl through OpenROAD-flow-scripts for sky130hd, 1,080 logic cells (161 registers),
+a 148.7 um square die at 48 % use; setup slack 1.388 ns at the slow corner (ss, 100 C, 1.60 V)
+and 2.967 at the fast (ff, -40 C, 1.95 V), hold slack 0.245 and 0.092 ns, both with the 5 %
+derate; no router violations left (347 after the first pass). The flow runs no LVS, since the
+installed flow's lvs target fails.
 
 Sources. "Schematic" is ngspice on the cells' SPICE with junction areas and estimated wire loads.
 "Model" is the edge-by-edge loop model (model/) with its parameters measured by the model bench
@@ -75,31 +87,32 @@ and its devices are silent in transient. Rows with samples give the worst of eig
 mismatch samples. The loop's rows do not simulate the drawn core's extraction yet; only
 drawn_tune_high, in signoff/rq_qvco.toml, does.
 
-Design figures printed beside the rows (same run). Lock points: band 2 at 0.900 V at tt, band 0
-at 0.890 V at ss, band 5 at 1.126 V at ff. Kvco at the lock point 243, 297 and 203 MHz/V from the
+Design figures printed beside the rows (same run). Lock points: band 2 at 0.902 V at tt, band 0
+at 0.892 V at ss, band 5 at 1.127 V at ff. Kvco at the lock point 242, 295 and 203 MHz/V from the
 tuning curves; a VCTRL step, taken against an unstepped twin run from the same start, gives a
 static gain of 247, 324 and 222 MHz/V and an immediate share of 0.75, 0.83 and 0.55, with the
-varactor bias pole at 24, 20 and 25 MHz; the model uses the immediate gain, 182, 246 and
-112 MHz/V. VCTRL load 3.16, 3.15 and 2.70 pF. Icp up and down 127 and 133 uA at tt (100 and 106
-at ss, 158 and 162 at ff) with 12 to 27 nA of leakage; PFD reset pulse 239, 337 and 173 ps;
-divider delay 821, 1156 and 626 ps. Phase margin 60.1, 55.5 and 63.4 deg. The jitter estimate at
-tt is led by the pump (0.49 ps), then VB_VAR's noise from rq_bias (0.26 ps), the filter's R
-(0.16 ps), the reference (0.09 ps) and the QVCO's tail (0.07 ps); at ff VB_VAR's is 0.20 ps
+varactor bias pole at 24, 20 and 25 MHz; the model uses the immediate gain, 181, 245 and
+112 MHz/V. VCTRL load 3.15, 3.14 and 2.69 pF. Icp up and down 127 and 133 uA at tt (100 and 106
+at ss, 159 and 161 at ff) with 10 to 24 nA of leakage; PFD reset pulse 237, 337 and 173 ps;
+divider delay 821, 1155 and 626 ps. Phase margin 60.1, 55.7 and 63.4 deg. The jitter estimate at
+tt is led by the pump (0.48 ps), then VB_VAR's noise from rq_bias (0.25 ps), the filter's R
+(0.16 ps), the reference (0.09 ps) and the QVCO's tail (0.07 ps); at ff VB_VAR's is 0.19 ps
 against the pump's 0.38. That term is rq_bias's own noise at the slices' mean gate from .noise at
-the lock point's bias (20.5, 27.3 and 17.3 nV/rtHz at 1 MHz, 38, 29 and 48 % of it flicker),
-through the gain from that mean gate to frequency, -207, -270 and -170 MHz/V, measured by twin
-runs with VB_VAR loaded until its gates move 5 to 40 mV. Free-running at 1 MHz it is -110.5,
--105.7 and -113.6 dBc/Hz. QVCO phase noise at 1 MHz by source at the tt lock point: tail -121.6,
-varactor bias -123.2, core -125.5 and coil -131.4 dBc/Hz (model bench; qvco_pn gives -119.0 in
-all at band 011). At the lock points, 10 K hotter, the oscillator moves -28.5, -21.8 and
-+9.9 ppm/K (model bench) with VB_VAR's sloped target, against -62, -76 and -25 before it.
+the lock point's bias (20.0, 27.2 and 16.4 nV/rtHz at 1 MHz, 38, 29 and 48 % of it flicker),
+through the gain from that mean gate to frequency, -206, -270 and -170 MHz/V, measured by twin
+runs with VB_VAR loaded until its gates move 5 to 40 mV. Free-running at 1 MHz it is -110.7,
+-105.7 and -114.1 dBc/Hz. QVCO phase noise at 1 MHz by source at the tt lock point: tail -121.6,
+varactor bias -123.2, core -125.5 and coil -131.4 dBc/Hz (model bench; qvco_pn gives -118.95 in
+all at band 011). At the lock points, 10 K hotter, the oscillator moves -29.6, -21.9 and
++9.3 ppm/K (model bench) with VB_VAR's sloped target, against -62, -76 and -25 before it.
 
 The settling run is the loop with the oscillator and both dividers as one phase integrator fitted
 at the corner (the lock band's curve, the VCTRL step's share and pole, the VCTRL load and the
 divider delay), started 0.2 ns late, stepped 0.5 ns one R C1 later and run four R C1 past the
 step. Halving its largest time step from 500 to 250 ps (`python3 benches/pll.py loop --halved
 PARAMS`, with the parameters of a loop bench run at the same corner on the cells of b17d139,
-whose oscillator, pump and filter cells are this revision's apart from rq_bias; schematic):
+whose oscillator, pump and filter cells are this revision's apart from rq_bias, and with Sparse
+where the settling run now uses KLU, so these runs are not this revision's; schematic):
 
 | Corner | wander_ps, 500 / 250 ps | freq_err_ppm, 500 / 250 ps | locked offset, ps | CPU, s |
 |---|---|---|---|---|
@@ -164,7 +177,11 @@ at typical, from qvco_tune's range); lol and cal_fail hold until enable is clear
 ## Status
 
 The whole loop runs on transistors, and every row of signoff/rhizo_quad.toml is met at tt, ss
-and ff on the schematic or the model, the logic's routed timing included. The QVCO core is drawn
+and ff on the schematic or the model, the logic's routed timing included. One of them holds by a
+thin margin: lock_sign rests on a net charge of +21.9 and +25.1 fC at ss and ff over the ten
+cycles (+248.8 at tt), which KLU's round-off in place of Sparse's turned into -147 and +187 fC,
+since the tanks' start at those corners moves VCTRL by tens of mV inside the ten cycles
+(doc/failures.md, Supply current and CI time). The QVCO core is drawn
 (layout/rq_qvco.tcl, `make layout`) and signoff/rq_qvco.toml judges it alone: zero DRC errors in
 Magic's full rules and the kit's KLayout deck, an LVS match, its capacitance extraction, and its
 layout fault caught by LVS. Its extraction runs 10.8 % slower than the schematic, so
@@ -203,29 +220,28 @@ by the step (-32 ps there).
 CPU seconds of the ngspice runs of one bench at one corner, from the logs of the run above (the
 machine ran eight jobs at once, more where a bench runs its own in parallel):
 
-| Bench | CPU at tt | Runs in a sign-off |
+| Bench | CPU | Runs in a sign-off |
 |---|---|---|
-| qvco_tune | about 380 s (an earlier run; the deck prints no CPU) | 3 corners |
-| qvco_quad | 43 to 50 s a sample (32 to 46 at ss and ff; an earlier run) | 3 corners x 8 samples |
-| qvco_modes | 152 to 220 s a sample over the three corners | 3 corners x 8 samples |
-| qvco_pn | 368 s | tt |
-| pump | 467 s (348 ss, 622 ff) | 3 corners |
-| pfd, div | under 400 s each (an earlier run) | 3 corners, div 3 more under its fault |
-| model | 1171 s (1142 ss, 1223 ff) in up to four runs side by side, VB_VAR's noise and gain runs and the co-simulation included | 3 corners, and 3 more under the pump fault |
-| loop | 1826 s (2068 ss, 1892 ff): 560 s or so of measurements, then the settling run beside the transistor run's presets, then the transistor run | 3 corners |
-| logic | 74 s | once, and once more under its fault |
+| qvco_tune | 322 s at tt (303 ss, 302 ff) | 3 corners |
+| qvco_quad | 20 to 59 s a sample over the three corners | 3 corners x 8 samples |
+| qvco_modes | 77 to 96 s a sample over the three corners | 3 corners x 8 samples |
+| qvco_pn | 274 s | tt |
+| pump | 297 s at tt (181 ss, 382 ff) | 3 corners |
+| pfd, div | under 130 s each | 3 corners, div 3 more under its fault |
+| model | 952 s at tt (932 ss, 960 ff) in up to four runs side by side, VB_VAR's noise and gain runs and the co-simulation included | 3 corners, and 3 more under the pump fault |
+| loop | 1207 s at tt (1350 ss, 1254 ff): the measurements, then the settling run beside the transistor run's presets, then the transistor run | 3 corners |
+| logic | 62 s | once, and once more under its fault |
+| flow | 366 s (OpenROAD and Yosys, two cores, 320 s of wall time) | once |
+| rq_qvco's DRC, LVS, extraction and qvco_alone | 91, 33 and 30 s of checks, qvco_alone at three corners, its fault's LVS | beside the loop's sign-off |
 
-The whole run took 61 minutes: 52.6 minutes for the rows, with pytest's 7.9 minutes beside them,
-and 8.1 minutes for the three faults (11.7 before the model bench's shorter path). For its first
-12 minutes the machine also ran a model bench and a loop bench at tt outside CI (up to seven more
-ngspice), so the rows' time reads high; the run before, with nothing beside it, took 54 minutes
-(42.1 for the rows). Either is over the 45 minutes asked and the 30 that CI aims at. The rows queue
-in the specification's order, so the loop bench starts 20 to 23 minutes in, and it is the longest
-single run: 29 to 31 minutes here (24.4 at ss in the run before), over the 25 minutes asked, since
-its measurements run while the model, pump and other loop corners fill the machine. The run before
-this revision's took 72 minutes; the model bench's runs side by side, coarser steps in qvco_modes
-and qvco_quad (halving them moved nothing that a row reads), pytest beside the sign-off and the
-model bench's shorter path made the difference.
+The whole run took 38.3 minutes: 31.5 minutes for the loop's rows, with pytest's 5.1 minutes and
+the drawn core's 6 minutes beside them, and 6.6 minutes for the three faults. The longest single
+run is the loop bench, 18.3 to 20.6 minutes a corner; the rows queue in the specification's
+order, so it starts about 13 minutes in. The run before this revision's took 61 minutes (54 with
+nothing beside it): KLU in every transient deck but the closed loop's (qvco_modes from 152 to 220
+s a sample to 77 to 96 s, the settling run from about 500 to 380 s at tt) made most of the
+difference, while the flow and the drawn core's checks came in. That is within the 45 minutes
+asked and over the 30 minutes that CI aims at.
 
 ## Repository
 

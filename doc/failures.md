@@ -401,8 +401,11 @@ in this revision.
   the refine pre-run started from the tanks' own amplitude (0.15 V rather than 0.5 V a side),
   which read VCTRL only 1.4 mV differently and left the sign at -1; not kept. Fix: Sparse in the
   closed-loop deck (pre-runs, transistor run, make lock); +1 at ss again, with +20 fC against
-  the -147 that KLU gave, a thin margin that the ten-cycle window's start transient sets (a hand
-  run of the transistor part at ss on that run's fit, schematic).
+  the -147 that KLU gave (a hand run of the transistor part at ss on that run's fit, schematic).
+  The whole run after it gave +248.8, +21.9 and +25.1 fC at tt, ss and ff, against +248.9, -147
+  and +186.7 with KLU: at tt the solver moves nothing, at ss and ff (tanks at 0.15 and 0.84 V a
+  side, started at 0.5) the start transient inside the ten cycles sets a thin margin (not fixed;
+  a start past the tanks' settling is what the next revision of the bench needs).
 
 ## Layout of rq_qvco
 

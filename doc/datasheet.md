@@ -1,0 +1,148 @@
+# Rhizo-Quad datasheet
+
+Rhizo-Quad is a 3.2 GHz integer-N charge-pump PLL for SKY130 whose oscillator is a
+capacitive-coupled quadrature LC VCO. It gives four CMOS phases, 0, 90, 180 and 270 deg, each into
+a 20 fF sampler input of a four-way time-interleaved ADC. The analog blocks are hand-written SPICE
+on the kit's devices; the controller rq_ctrl is SystemVerilog in the reference domain.
+
+Every figure below names its source: **schematic** (ngspice on the cells' SPICE with junction
+areas and estimated wire loads), **model** (the edge-by-edge loop model with parameters measured
+on the schematic at the same corner), **settling run** or **transistor run** (the loop bench's two
+runs, see the README), or **extraction** (the drawn QVCO core's capacitance extraction, which only
+drawn_tune_high simulates so far). Random jitter and
+phase noise are estimates from .noise and the impulse sensitivity, since ngspice has no periodic
+noise analysis and its devices are silent in transient.
+
+## Operating range
+
+| Quantity | Range |
+|---|---|
+| Supply VDD | 1.71 to 1.89 V (1.8 V +-5 %) |
+| Junction temperature | -40 to 125 C |
+| Reference | 98 to 102 MHz, CMOS levels, into two kit inverters (REF) |
+| Division | 32, fixed |
+| Output | 3.136 to 3.264 GHz, four phases, each into 20 fF |
+| Oscillator reach, all eight bands | 2.78 to 3.55 GHz at tt, 2.63 to 3.38 at ss (1.71 V, 125 C), 2.92 to 3.73 at ff (1.89 V, -40 C); schematic, qvco_tune |
+| Corners signed off | tt (1.8 V, 27 C, 100 MHz), ss (1.71 V, 125 C, high R and C, 102 MHz), ff (1.89 V, -40 C, low R and C, 98 MHz) |
+
+## Ports of rq_pll (spice/rq_pll.spice)
+
+| Port | Direction | What |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V and ground |
+| REF | in | reference clock |
+| CK0, CK90, CK180, CK270 | out | the four phases, CMOS, each for a 20 fF load |
+| DIVCK | out | the divided clock (output / 32), CMOS, for rq_ctrl's div_clk |
+| VLO, VHI | out | VCTRL below 0.5 V or above VDD - 0.45 V, 10 to 20 mV of hysteresis; for rq_ctrl's vlo and vhi |
+| B0, B1, B2 | in | band code; 000 is the highest band |
+| EN | in | oscillator, buffers and dividers on |
+| BIASEN | in | bias generator on; every current off when low |
+| CPEN | in | charge pump on |
+| HOLD | in | pump off and both filter nodes precharged to VMID from a follower |
+| TRIM0, TRIM1 | in | pump current code (01 by default) |
+
+Each digital input is driven from rq_ctrl's sky130_fd_sc_hd outputs.
+
+## Ports of rq_ctrl (rtl/rq_ctrl.sv)
+
+| Port | Direction | What |
+|---|---|---|
+| clk_ref | in | the reference clock (the logic's clock) |
+| rst_n | in | asynchronous reset, released through a two-flop synchroniser in each domain |
+| div_clk | in | DIVCK |
+| vlo, vhi | in | the window monitor's outputs |
+| addr[3:0], wdata[7:0], wr | in | register writes, in the reference domain |
+| rdata[7:0] | out | register read, combinational from addr |
+| bias_en, vco_en, band[2:0], hold, cp_en, cp_trim[1:0] | out | to BIASEN, EN, B2..B0, HOLD, CPEN, TRIM1..TRIM0 |
+| locked, cal_fail, lol | out | status |
+
+## Registers
+
+| Address | Register | Bits (reset value) |
+|---|---|---|
+| 0 | ctrl | [0] enable (1), [1] auto_relock (1), [2] band override (0), [5:3] band value (4), [7:6] cp_trim (01) |
+| 1 | status, read only | [0] locked, [1] cal_fail, [2] lol, [5:3] band, [7:6] 0 |
+| 2 | last D | D modulo 256, two's complement, at the end of each clean lock window |
+
+Sequence after reset: bias on for 104 reference cycles; oscillator on with HOLD on and the pump
+off for 64 cycles; band search (binary over 64-cycle windows, then the two boundary bands over
+256-cycle windows); TRACK with the pump on. locked rises when D, the divided count minus the
+reference count since TRACK, stays within +-1 for four 128-cycle windows with VLO and VHI low.
+VLO or VHI counts after 64 consecutive cycles: one band step toward the window's centre, then
+cal_fail. A watchdog in the divided-clock domain turns the pump off with HOLD on when the
+reference stops.
+
+## Bias generator outputs (rq_bias)
+
+| Output | What |
+|---|---|
+| NB_TAIL, NB_CML, NB_CP | gate of a diode nfet_01v8 w=4 l=0.5 at 25 uA (tt, 27 C), constant gm; a block takes N x 25 uA with N such devices, source at VSS |
+| VMID | 0.528 VDD from a res_high_po ladder (0.949 V at 1.8 V), Thevenin about 9.4 kOhm; drives gates only |
+| VB_VAR | TARGET plus the Vgs of an nfet_01v8 replica (w=32 l=0.5 at 25 uA, bulk at VSS) of a varactor slice at its C-V centre; TARGET is VMID at 27 C and falls 0.41 mV/K. At 1.71 V below about 60 C VB_VAR stops 6 to 9 mV below VDD and the replica's source sits 51 mV below VMID at -40 C |
+| VB_BUF, VB_DIV | 0.556 VDD (1.0 V at 1.8 V), Thevenin 17.8 kOhm, gate bias of the AC-coupled input pairs |
+| VPTAT | 25 uA into 24 kOhm: 0.61 V at tt 27 C, 0.75 V at ss 125 C, 0.52 V at ff -40 C |
+
+Supply current 0.337 mA at tt 27 C, 0.288 to 0.388 mA over tt, ss and ff, 1.71 to 1.89 V, -40 to
+125 C; the replica's source settles within 0.9 to 1.5 us of BIASEN (benches/bias.sp, schematic).
+
+## Supply current by block (schematic, tt unless stated)
+
+| Block | Current | Run |
+|---|---|---|
+| rq_qvco | 7.45 and 8.59 mA (mismatch samples 1 and 2) | qvco_quad, tt |
+| rq_buf, each | 1.14 and 1.23 mA at tt, 1.01 and 1.08 at ss, 1.18 and 1.28 at ff (samples 1 and 2) | qvco_quad |
+| rq_div2 / dummy / rq_div16 | 0.75 / 0.43 / 0.09 mA | div, tt |
+| rq_vmon | 31 uA | vmon, tt |
+| rq_bias | 0.337 mA | benches/bias.sp, tt |
+| whole loop, locked, four 20 fF loads | 25.2 mW | loop bench's transistor run, tt |
+
+## Figures at three corners
+
+From the whole run of `.ci/run` on a clean clone of 042f89f (`signoff run` of
+signoff/rhizo_quad.toml and signoff/rq_qvco.toml, 8 cores). Rows with samples give the worst of eight
+fixed-seed mismatch samples; power at ss and ff is printed beside its row, which holds at tt.
+
+| Row | Limit | tt | ss | ff | Source, bench |
+|---|---|---|---|---|---|
+| tune_low: lowest band at the window's bottom | <= 3.136 GHz | 2.777 | 2.630 | 2.920 | schematic, qvco_tune |
+| tune_high: highest band at the window's top | >= 3.264 GHz | 3.553 | 3.383 | 3.729 | schematic, qvco_tune |
+| band_overlap | >= 25 % | 40.3 | 31.1 | 40.7 | schematic, qvco_tune |
+| device_stress, any 1.8 V device in the running QVCO | <= 1.95 V | 1.827 | 1.725 | 1.916 | schematic, qvco_tune |
+| quad_error, tank phases, worst of 8 samples | <= 2.0 deg | 0.350 | 0.210 | 0.557 | schematic, qvco_quad |
+| coupling_margin, sin 2phi - m, worst of 8 | >= 0 | 0.286 | 0.304 | 0.197 | schematic, qvco_quad |
+| i_leads_q, of eight starts, every sample | 8 | 8 | 8 | 8 | schematic, qvco_modes |
+| ref_spur | <= -40 dBc | -83.3 | -79.4 | -88.5 | schematic, pump |
+| pfd_dead_zone | <= 5 ps | 0 | 0 | 0 | schematic, pfd |
+| div_top (the sweep's top) | >= 4.0 GHz | 5.2 | 5.2 | 5.2 | schematic, div |
+| div_bottom (the sweep's bottom) | <= 2.6 GHz | 2.0 | 2.0 | 2.0 | schematic, div |
+| jitter, 10 kHz to 50 MHz, estimate | <= 1.5 ps | 0.586 | 0.871 | 0.467 | model, model |
+| bandwidth at the lock point | 1.5 to 3.0 MHz | 2.385 | 2.687 | 2.054 | model, model |
+| peaking | <= 2.0 dB | 0.863 | 0.860 | 1.136 | model, model |
+| lock_time, cold start with rq_ctrl's RTL | <= 20 us | 14.32 | 14.22 | 14.86 | model and RTL, model |
+| lock_typical and lock_corners: wander, last 20 cycles | <= 20 ps | 0.0097 | 0.679 | 0.723 | settling run, loop |
+| lock_frequency | <= 100 ppm | 0.072 | 3.51 | 4.03 | settling run, loop |
+| lock_count, ten cycles from lock | 0 | 0 | 0 | 0 | transistor run, loop |
+| lock_sign, started 100 ps late | +1 | +1 | +1 | +1 | transistor run, loop |
+| model_agreement, reference phase step | <= 20 % | 10.95 | 13.88 | 5.03 | model against settling run, loop |
+| power, locked, four 20 fF loads | <= 36 mW | 25.17 | (18.78) | (31.57) | transistor run, loop |
+| logic_bench, failed cases | 0 | 0 | | | model and RTL, logic |
+| logic_cases | >= 7 | 20 | | | model and RTL, logic |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | Icarus, logic |
+| flow_setup, worst of slow and fast, 5 % derate | >= 0 ns | 1.388 | | | routed logic, flow |
+| flow_hold, worst of slow and fast, 5 % derate | >= 0 ns | 0.092 | | | routed logic, flow |
+| flow_violations, router DRC | 0 | 0 | | | routed logic, flow |
+| drawn_tune_high, the core alone (signoff/rq_qvco.toml) | >= 3.264 GHz | 3.168 | 3.039 | 3.302 | extraction, qvco_alone (missed at tt and ss; pending) |
+| jitter_stretch (stretch) | <= 1.1 ps | 0.586 | 0.871 | 0.467 | model, model |
+| pn_stretch (stretch), estimate | <= -115 dBc/Hz | -118.95 | | | schematic, qvco_pn |
+| out_quad_stretch (stretch), CMOS outputs, worst of 8 | <= 2.0 deg | 5.59 | 7.61 | 5.51 | schematic, qvco_quad |
+
+## Not yet measured or not yet met
+
+- The loop's rows simulate the schematic, not the drawn core's extraction: the extraction runs
+  10.8 % slower (qvco_alone), so drawn_tune_high is missed at tt and ss, and the schematic's
+  estimated wire loads are far below the extraction's (signoff/pending: layout_rq_qvco,
+  rq_qvco:spec:drawn_tune_high).
+- Kvco flatness over the window, each varactor slice's Q, VB_VAR's reach at 1.71 V and -40 C, and
+  the buffers' 1.2 mA budget (signoff/pending, with their attempts).
+- lock_sign holds at ss and ff by +21.9 and +25.1 fC of net charge, a margin that the solver's
+  round-off can turn (README, Status).
