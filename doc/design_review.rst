@@ -281,7 +281,7 @@ to L15. No requirement was eased.
      - low
      - clk_ref and div_clk at 8 ns; only the synchronisers cut.
      - flow_setup, flow_hold
-     - no (the flow is not built)
+     - yes (flow/constraint.sdc; 1.388 and 0.092 ns)
    * - L14
      - On reference loss only locked was cleared, and the pump drove VCTRL to a rail.
      - medium

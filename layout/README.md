@@ -71,8 +71,12 @@ to 4.8 fF because the quadrature coupling's sign keeps their wiring from being a
 
 ## Not yet done
 
-- drawn_tune_high (the extracted core alone at f_high) needs the bench qvco_alone, which is not
-  written; signoff/rq_qvco.toml names no bench.
-- The tank wiring to VSS (75 to 80 fF) is above the schematic's 50 fF estimate (CW1 to CW4),
-  and P and N differ by up to 5.4 fF.
+- drawn_tune_high (benches/qvco_alone.sp, the extracted core alone at the top of its highest
+  band) is missed at tt and ss: 3.1675 and 3.0386 GHz against 3.264 (3.3017 at ff). Each tank
+  node carries 440 to 465 fF of parasitic capacitance in all, far above the schematic's 50 fF
+  estimate (CW1 to CW4), and P and N differ by up to 5.4 fF to VSS (doc/failures.md, Layout of
+  rq_qvco).
+- Magic extracts each finger of a multi-finger device as a device of its own (1214 against 186),
+  which makes a simulation of the extraction about seven times slower; the loop's rows do not
+  simulate it yet.
 - Antenna and density rules are not run.
