@@ -274,7 +274,7 @@ to L15. No requirement was eased.
      - medium
      - The transistor run starts 100 ps later than the settling run's locked offset.
      - lock_sign
-     - yes
+     - yes, by a thin margin at ss and ff (+21.9 and +25.1 fC of net charge; README, Status)
    * - L13
      - The flow timed the logic at 100 MHz while the reference reaches 102 MHz and the
        out-of-range case runs at 125 MHz.
