@@ -110,17 +110,19 @@ The settling run is the loop with the oscillator and both dividers as one phase 
 at the corner (the lock band's curve, the VCTRL step's share and pole, the VCTRL load and the
 divider delay), started 0.2 ns late, stepped 0.5 ns one R C1 later and run four R C1 past the
 step. Halving its largest time step from 500 to 250 ps (`python3 benches/pll.py loop --halved
-PARAMS`, with the parameters of a loop bench run at the same corner on the cells of b17d139,
-whose oscillator, pump and filter cells are this revision's apart from rq_bias, and with Sparse
-where the settling run now uses KLU, so these runs are not this revision's; schematic):
+PARAMS`, schematic): at tt with the parameters of the loop bench in the run of 042f89f, this
+revision's; at ss and ff with those of a loop bench on the cells of b17d139, whose oscillator,
+pump and filter cells are this revision's apart from rq_bias, and with Sparse where the settling
+run now uses KLU, so those two rows are not this revision's:
 
 | Corner | wander_ps, 500 / 250 ps | freq_err_ppm, 500 / 250 ps | locked offset, ps | CPU, s |
 |---|---|---|---|---|
-| tt | 0.0082 / 0.0064 | 0.064 / 0.024 | 14.000 / 13.998 | 415 / 454 |
+| tt | 0.0097 / 0.0181 | 0.072 / 0.041 | 14.039 / 14.032 | 292 / 323 |
 | ss | 1.44 / 0.90 | 13.2 / 5.3 | 26.8 / 26.4 | 724 / 786 |
 | ff | 0.624 / 0.621 | 3.97 / 4.56 | 11.8 / 11.0 | 263 / 288 |
 
-At tt both figures moved by about a ten-thousandth of their limits, so they are settled there.
+At tt both figures moved by less than a thousandth of their limits (0.008 ps and 0.03 ppm), so
+they are settled there.
 At ss the loop wanders irregularly over its last microsecond at both steps (rms 1.75 and 1.84 ps,
 peak to peak 5.8 and 5.9 ps), and the last 20 cycles catch a different stretch of it: the size of
 the wander is settled, the single 20-cycle figure is not, and both stay far inside 20 ps and
