@@ -78,5 +78,9 @@ to 4.8 fF because the quadrature coupling's sign keeps their wiring from being a
   rq_qvco).
 - Magic extracts each finger of a multi-finger device as a device of its own (1214 against 186),
   which makes a simulation of the extraction about seven times slower; the loop's rows do not
-  simulate it yet.
+  simulate it yet. A hand trial, not in the project: the extracted netlist of the run of 042f89f
+  with the transistors that share nets and size merged into one device with m (1067 into 109;
+  fingers with source and drain swapped were left apart) ran qvco_alone's deck at tt in 8 s
+  against 53 s, at 3.1681 against 3.1675 GHz. signoff's `extracted` key takes such a netlist if
+  it matches the schematic and keeps at least half of Magic's capacitance.
 - Antenna and density rules are not run.
