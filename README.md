@@ -192,9 +192,9 @@ qvco_alone on the extraction), and the loop's rows still simulate the schematic 
 estimated wire loads, which are far below what the extraction found (doc/failures.md, Layout of
 rq_qvco). Both stand in `signoff/pending`, and so do the plan's targets that are not met yet: Kvco
 at the lock point is flatter than before but not within 167 to 295 MHz/V at every corner and lock
-point (44 to 80 MHz/V at VMID - 0.3 V, model bench), each varactor slice's Q is about 20 at tt,
+point (37 to 79 MHz/V at VMID - 0.3 V, model bench), each varactor slice's Q is about 20 at tt,
 VB_VAR stops 51 mV short of its target at 1.71 V and -40 C (four attempts, doc/failures.md), and
-each buffer takes 1.14 to 1.23 mA at tt against its 1.2 mA. rq_bias now draws at most 0.388 mA
+each buffer takes 1.14 to 1.23 mA at tt over eight samples against its 1.2 mA. rq_bias now draws at most 0.388 mA
 (0.4 mA budget). `doc/datasheet.md` gives the ports, registers, operating range and figures;
 `doc/design_review.rst` keeps every review finding and what covers it, `doc/failures.md` the
 design failures met, and `doc/crossings.md` the block benches at the corner crossings (slow and

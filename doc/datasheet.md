@@ -22,7 +22,7 @@ noise analysis and its devices are silent in transient.
 | Reference | 98 to 102 MHz, CMOS levels, into two kit inverters (REF) |
 | Division | 32, fixed |
 | Output | 3.136 to 3.264 GHz, four phases, each into 20 fF |
-| Oscillator reach, all eight bands | 2.78 to 3.55 GHz at tt, 2.63 to 3.38 at ss (1.71 V, 125 C), 2.92 to 3.73 at ff (1.89 V, -40 C); schematic, qvco_tune |
+| Oscillator reach, all eight bands | 2.78 to 3.55 GHz at tt, 2.63 to 3.38 at ss (1.71 V, 125 C), 2.92 to 3.73 at ff (1.89 V, -40 C); schematic, qvco_tune in the whole run of 042f89f |
 | Corners signed off | tt (1.8 V, 27 C, 100 MHz), ss (1.71 V, 125 C, high R and C, 102 MHz), ff (1.89 V, -40 C, low R and C, 98 MHz) |
 
 ## Ports of rq_pll (spice/rq_pll.spice)
@@ -89,12 +89,12 @@ Supply current 0.337 mA at tt 27 C, 0.288 to 0.388 mA over tt, ss and ff, 1.71 t
 
 | Block | Current | Run |
 |---|---|---|
-| rq_qvco | 7.45 and 8.59 mA (mismatch samples 1 and 2) | qvco_quad, tt |
-| rq_buf, each | 1.14 and 1.23 mA at tt, 1.01 and 1.08 at ss, 1.18 and 1.28 at ff (samples 1 and 2) | qvco_quad |
-| rq_div2 / dummy / rq_div16 | 0.75 / 0.43 / 0.09 mA | div, tt |
-| rq_vmon | 31 uA | vmon, tt |
-| rq_bias | 0.337 mA | benches/bias.sp, tt |
-| whole loop, locked, four 20 fF loads | 25.2 mW | loop bench's transistor run, tt |
+| rq_qvco | 7.45 to 8.67 mA over eight mismatch samples | qvco_quad in the whole run of 042f89f |
+| rq_buf, each | 1.14 to 1.23 mA at tt, 1.01 to 1.08 at ss, 1.18 to 1.28 at ff, over eight samples | qvco_quad in the whole run of 042f89f |
+| rq_div2 / dummy / rq_div16 | 0.75 / 0.43 / 0.09 mA | div in the whole run of 042f89f |
+| rq_vmon | 31 uA | vmon (`make bench BENCH=vmon`) on the cells of e3373a6, the same rq_vmon |
+| rq_bias | 0.337 mA | benches/bias.sp by hand on this revision's rq_bias |
+| whole loop, locked, four 20 fF loads | 25.17 mW (18.78 at ss, 31.57 at ff) | the loop bench's transistor run in the whole run of 042f89f |
 
 ## Figures at three corners
 
