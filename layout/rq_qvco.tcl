@@ -267,9 +267,13 @@ proc ax {net} { dict get $::AXL $net }
 proc lc {net} { dict get $::LC $net }
 # a metal2 strap from local (x, y) to the axis line of net n (as: the axis frame's sign here)
 proc toax {n as x y} { set xa [expr {$as * [ax $n]}]; W m2 0.3 $x $y $xa $y; V $xa $y m2 m3 }
-# tank buses (metal4, the full width of the cell) and their VSS shields, y from the cores' top
-set BUS {IP -89 IN -94 QP -99 QN -104}
-set SHIELD {-86.5 -91.5 -96.5 -101.5 -106.5}
+# tank buses (metal4, 1.6 um for the coupling capacitors' share of the tank current) across
+# every tap, 1.45 um from their VSS shields; y from the cores' top
+set BUS {IP -88.85 IN -93.95 QP -99.05 QN -104.15}
+set SHIELD {-86.3 -91.4 -96.5 -101.6 -106.7}
+set BW 0.8
+# fixed tank capacitor, um square (spice/rq_qvco.spice)
+set FW 18.7
 # bank rows (row 1): unit j's centre, and the gaps between the switches for the bias straps
 proc yb {j} { expr {-6.9 - 11.8 * $j} }
 proc gap {j} { expr {[yb $j] - 5.9} }
@@ -309,7 +313,7 @@ proc half {c p as} {
         toax BM$k $as {*}$e1
         W m2 0.3 {*}$e2 [lindex $e2 0] $yt $bc $yt
     }
-    set f [mim XF$cp 18.7 35.78 -2.0]
+    set f [mim XF$cp $::FW [expr {25.5 + ($::FW + 1.86) / 2.0}] -2.0]
     topc $f 30.5
     set yf [lindex [dict get $f top] 1]
     bot [dict get $f bc] $yf
@@ -497,13 +501,10 @@ proc cores {} {
         frame $ox 0.0 [expr {-$s}]; axis $c
     }
     frame 0.0 0.0 1
-    set xw [expr {$::AX + [lc VSS] + 0.5}]
-    foreach {n y} $::BUS { rect m4 [expr {-$xw}] [expr {$y - 1.0}] $xw [expr {$y + 1.0}] }
+    foreach {n y} $::BUS { rect m4 -106.5 [expr {$y - $::BW}] 106.5 [expr {$y + $::BW}] }
     foreach y $::SHIELD {
-        rect m4 [expr {-$xw}] [expr {$y - 0.5}] $xw [expr {$y + 0.5}]
-        foreach xx [list [expr {-$::AX - [lc VSS]}] [expr {-$::AX + [lc VSS]}] [expr {$::AX - [lc VSS]}] [expr {$::AX + [lc VSS]}]] {
-            stack $xx $y m3 m4
-        }
+        rect m4 -107.5 [expr {$y - 0.3}] 107.5 [expr {$y + 0.3}]
+        foreach xx [list [expr {-$::AX + [lc VSS]}] [expr {$::AX - [lc VSS]}]] { stack $xx $y m3 m4 }
     }
 }
 
