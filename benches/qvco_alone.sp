@@ -1,4 +1,4 @@
-Rhizo-Quad QVCO core alone: the highest frequency of its highest band
+Rhizo-Quad QVCO core alone: its highest band's frequency, swing and quadrature
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/rq_bias.spice
 .include ../spice/rq_coil.spice
@@ -56,24 +56,16 @@ XDD VSUP 0 QP QN VB_DIV NB_CML rq_divdummy
 XL16 DIV2 0 0 VSUP VSUP DIVL sky130_fd_sc_hd__inv_1
 CW1 DIV2 0 10f
 
-* start both tanks with a coil current, so the run skips the growth from rest
+* start both tanks off balance, so the run skips the growth from rest
 .ic v(IP)={vdd+0.05} v(IN)={vdd-0.05} v(QP)={vdd+0.05} v(QN)={vdd-0.05}
 
 .control
-* 12 ns at 50 steps of a 3.9 GHz cycle; the frequency from the I tank's rising zero crossings
-* over the last 4 ns or so, once the start has settled (qvco_tune reads its runs after 6 ns)
-let step = 1 / (50 * 3.9e9)
+* 30 ns at 100 steps of a 3.9 GHz cycle, kept from 20 ns; the script reads the last 4 ns, so a
+* core whose swing decays after its start shows it, and the tanks' phases have settled
+let step = 1 / (100 * 3.9e9)
 set tstep = $&step
-tran $tstep 12n 0 $tstep
-let tank_i = v(ip) - v(in)
-let tank_q = v(qp) - v(qn)
-meas tran first when tank_i=0 rise=1 from=8n
-meas tran last when tank_i=0 rise=11 from=8n
-let f_high_ghz = 10 / (last - first) / 1e9
-meas tran q_first when tank_q=0 rise=1 from=8n
-meas tran q_last when tank_q=0 rise=11 from=8n
-let f_q_ghz = 10 / (q_last - q_first) / 1e9
-meas tran swing_i pp tank_i from=8n to=12n
-print f_high_ghz f_q_ghz swing_i
+tran $tstep 30n 20n $tstep
+wrdata alone v(ip) v(in) v(qp) v(qn)
+rusage time
 .endc
 .end

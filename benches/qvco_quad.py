@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from measure import waveform
+from measure.tank import quadrature_error, spacings
 from measure.waveform import phasor
 
 START_S = 16e-9
@@ -14,20 +15,6 @@ NAMES = [
     "ip", "in", "qp", "qn", "ck0", "ck90", "ck180", "ck270",
     "gip", "gin", "gqp", "gqn", "sip", "sin", "sqp", "sqn",
 ]
-
-
-def spacings(first, second, third, fourth, t, level, start):
-    """Delays, in degrees, from each signal's rising edge to the next's, the fourth to the first."""
-    ring = [first, second, third, fourth, first]
-    return [waveform.lag_deg(t, a, b, level, start) for a, b in zip(ring[:-1], ring[1:])]
-
-
-def quadrature_error(values):
-    """Largest |spacing - 90| of four phase spacings in degrees."""
-    values = np.asarray(values, dtype=float)
-    if values.shape != (4,) or not np.all(np.isfinite(values)):
-        raise ValueError(f"need four finite spacings, not {values}")
-    return float(np.max(np.abs(values - 90.0)))
 
 
 def coupling(gate, cross, quad, source):

@@ -11,6 +11,7 @@ import numpy as np
 
 import cells
 from measure import waveform
+from measure.tank import half_swing
 from measure.tuning import SETTLE_S, parse_name, read_named, run_frequency, slopes
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -228,6 +229,20 @@ def device_stress(devices, vectors, keep):
     return sorted(result, reverse=True)
 
 
+def single_ended_swing(vectors, start):
+    """Smallest half peak-to-peak swing of the tank nodes ip and in after start."""
+    t = vectors["time"]
+    return min(half_swing(t, vectors[name], start, float(t[-1])) for name in ("ip", "in"))
+
+
+def weakest(swings):
+    """The smallest swing of {(band, vctrl): swing}, with its band and control voltage."""
+    if not swings:
+        raise ValueError("no swing was read")
+    key = min(swings, key=swings.get)
+    return swings[key], key
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -242,6 +257,7 @@ def main():
     # read every run
     bands = {}
     stress = {}
+    swings = {}
     paths = sorted(glob.glob(os.path.join(folder, "tune_*")))
     for path in paths:
         code, point = parse_name(path)
@@ -260,6 +276,7 @@ def main():
                 stress[(device, pair)] = (volts, code, vctrl)
         volts, device, pair = worst[0]
         swing = 0.5 * float(np.ptp((vectors["ip"] - vectors["in"])[keep]))
+        swings[(code, vctrl)] = single_ended_swing(vectors, SETTLE_S)
         print(f"qvco_tune: band {code:03b} at {vctrl:.3f} V runs at {frequency / 1e9:.4f} GHz, "
               f"{swing:.3f} V differential peak, largest {pair} {volts:.3f} V on {device}")
     if sorted(bands) != list(range(8)):
@@ -279,6 +296,11 @@ def main():
     print(f"overlap_pct = {min(overlaps.values()):.1f}")
     for (upper, lower), overlap in overlaps.items():
         print(f"qvco_tune: bands {upper:03b} and {lower:03b} overlap by {overlap:.1f} %")
+
+    # the weakest single-ended tank swing
+    swing, (code, vctrl) = weakest(swings)
+    print(f"qvco_tune: weakest tank swing in band {code:03b} at {vctrl:.3f} V")
+    print(f"swing_min_v = {swing:.3f}")
 
     # device stress: the worst device of each kind (the name less its side and bit)
     ranked = sorted(((volts, device, pair, code, vctrl) for (device, pair), (volts, code, vctrl) in stress.items()),

@@ -296,3 +296,193 @@ to L15. No requirement was eased.
        default pump code.
      - model phase_margin_deg and peaking_db
      - yes
+
+Review of every corner and the first drawn core
+-----------------------------------------------
+
+Four reviewers read the built design (cells, benches, model, logic and layout) and ran cases of
+their own: the model swept over the whole reference range with each corner's measured
+parameters, rq_ctrl in Icarus against the model, the drawn core's extraction with parts of its
+parasitics removed, and the buffers and varactors alone on the kit's mismatch. A fifth reviewer
+then read only the specification, the limits and the revised plan and added T16 to T20. The
+limits gained the rows named under "Covered by". "Built" says whether that row's bench or test
+exists and runs in CI today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 26 26 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Built
+   * - T1
+     - Swept over 98 to 102 MHz, the bandwidth falls to 0.90 MHz at ff near 98.5 MHz (band 4 locks
+       0.25 V below VMID, where Kvco is 50 MHz/V), and with the band that rq_ctrl picks to
+       1.31 MHz at tt and ff at 102 MHz. The slices' large-signal C-V centres sit at about
+       VMID - 0.1, + 0.1 and + 0.28 V.
+     - high
+     - Four equal slices on one ladder, centred on the running tank at about VMID - 0.3, - 0.1,
+       + 0.1 and + 0.3 V; the model bench sweeps the reference with the band rq_ctrl picks.
+     - bandwidth_span_low, bandwidth_span_high, peaking_span
+     - no
+   * - T2
+     - The watchdog reads the parity of a reference toggle once a divided cycle. With the edges
+       aligned within 1 ps for 200 us, ref_lost rose 61 times and locked fell 3 times.
+     - high
+     - A Gray count of reference edges into the divided-clock domain, with a one-period
+       datapath-only delay in place of the false path.
+     - logic bench, aligned edges for 200 us
+     - no
+   * - T3
+     - Lock is declared on an open loop. With the pump dead, ss at 102 MHz runs 0.086 % off and
+       locked rises at 14.04 us, since the drift count is cleared on every violation. A dead
+       divider reports cal_fail.
+     - high
+     - D since TRACK never cleared, with a phase-window bit from the PFD, and a status bit of its
+       own for a divided clock that never arrives.
+     - logic bench, dead pump and dead divider
+     - no
+   * - T4
+     - model_agreement compares the model with the settling run, whose oscillator and dividers
+       are the model's own fitted curves. The model with its pump current scaled by 0.7 still
+       scores 17.7 % at ff.
+     - high
+     - Twin transistor runs from one preset, on time and 100 ps late, side by side for at least
+       30 reference cycles; the model runs the same step from the same preset.
+     - model_agreement (reworded)
+     - no; passes in its earlier form
+   * - T5
+     - lock_sign reads the tanks' start. Its +248.8 fC at tt exceeds the 127 fC that ten full
+       corrections can give, and KLU in place of Sparse moves ss to -147 fC.
+     - high
+     - The twin runs of T4, with the pump's output current integrated, late run less on-time run,
+       over the first ten cycles.
+     - lock_sign (reworded), lock_correction
+     - no; lock_sign passes in its earlier form
+   * - T6
+     - The logic bench runs on a typed-in parameter file marked provisional (varactor pole 3 MHz
+       against 24 measured, HOLD 60 ns against 15.5), so at 102 MHz it picks another band.
+     - medium
+     - Parameters written by a model bench run, committed with their generator and the run
+       named, at 98, 100 and 102 MHz.
+     - logic_bench
+     - no
+   * - T7
+     - The extracted core stops oscillating at ss (0.317 to 0.059 V pp between 5 and 28 ns) and
+       runs 10.8 % slow at tt. Bank plates, varactor gates, sources and core gates carry 74 to
+       300 fF each against 2 to 10 fF estimated, because each RF node's bias resistor and
+       capacitors sit rows apart.
+     - high
+     - Floorplan by RF path, each tank half one column with its bias resistors beside its RF
+       nodes; qvco_alone runs at least 30 ns and reads the late swing.
+     - drawn_swing, drawn_tune_high
+     - bench yes (qvco_alone, 30 ns); the new drawing no
+   * - T8
+     - The layout script holds a channel router, row packers and a strap generator, which cause
+       T7 and T9.
+     - high
+     - One tank-half column drawn with explicit coordinates and placed four times mirrored;
+       bias straps drawn by hand.
+     - layout/rq_qvco.tcl
+     - no
+   * - T9
+     - The drawn core is 0.81 deg out of quadrature with nominal devices (schematic 0.115).
+       Unpaired bias trunks cross the tank tracks on one side (QP 6.5 fF to VHALF, IP none), and
+       N nodes are 20 to 25 fF heavier than P. About 0.15 deg per fF of I/Q imbalance.
+     - medium
+     - Unpaired nets twinned or shielded away from the tank wiring, equal P and N spans, I/Q
+       difference under 2 fF a tank node.
+     - drawn_quad
+     - bench yes (qvco_alone); the new drawing no
+   * - T10
+     - The outputs' quadrature error, 5.5 to 7.6 deg worst of 8, is rq_buf's. Its PMOS mirror
+       gives 83 % of 1.63 ps sigma per buffer, and the decision sits on a single-ended
+       high-impedance node.
+     - high
+     - Resistor-loaded CML stages, then complementary inverter chains with weak cross-coupling;
+       aim at 1 ps 3 sigma before trim.
+     - out_quad_stretch at the corner's lock band
+     - no
+   * - T11
+     - The tank amplitude is not held. It is 0.15 V a side at ss in its lock band, 0.58 at tt and
+       0.84 at ff, so the buffers and the divider starve at ss and device_stress has 34 mV left
+       at ff.
+     - high
+     - Amplitude held at every band and corner (see T18).
+     - tank_swing, device_stress
+     - tank_swing's figure yes (qvco_tune's swing_min_v); the amplitude code no
+   * - T12
+     - NB_TAIL reaches 80 tail units a side unfiltered, 1.51 nA/rtHz a side at 1 MHz against
+       0.152 from the tails, and the phase-noise estimate treats NB_TAIL and VPTAT as quiet.
+     - medium
+     - An RC filter of about 0.2 MOhm and 10 pF with a start-up bypass; longer tail units;
+       NB_TAIL and VPTAT through measured pushing gains.
+     - jitter (reworded), pn_stretch
+     - no
+   * - T13
+     - The jitter estimate leaves out the dividers, the PFD's flip-flops, the buffers and the
+       bias nodes, and extends the QVCO's 1 MHz figure as 1/f^2.
+     - medium
+     - Every source over 10 kHz to 100 MHz, the edge jitter of each divider stage and buffer, at
+       the CMOS outputs, with kicks at 200 steps a cycle.
+     - jitter (reworded)
+     - no; passes in its earlier form
+   * - T14
+     - qvco_quad reads at 16 to 20 ns, before the buffers' coupling nodes settle at ss, and
+       reads band 011 only.
+     - medium
+     - Read after those nodes settle, in band 011 and in the corner's lock band.
+     - quad_error, out_quad_stretch
+     - no
+   * - T15
+     - rq_buf has no enable. With the QVCO off, each buffer draws 0.76 mA and its output level is
+       undefined under mismatch.
+     - medium
+     - An enable that turns the buffer off and holds its output low.
+     - a buffer bench case with the QVCO off
+     - no
+   * - T16
+     - Keeping the band whose f(VMID) lies below the target drives lock points up to VHI, 0.17 V
+       past the top slice at ff, where Kvco falls to about 65 to 95 MHz/V.
+     - high
+     - Keep the nearer f(VMID) with four symmetric slices; bank step at most about 3 % at every
+       corner; the overlap measured again.
+     - bandwidth_span_low, bandwidth_span_high, peaking_span, lock_time
+     - no
+   * - T17
+     - "No net change of D" has no room for the +-1 of the Gray crossing, so the model never
+       locked in 20 us; a level PHOK sampled on clk_ref misses reference-leading errors.
+     - high
+     - D within +-1, sampled on clk_ref's falling edge, with PHOK latched once a cycle; lol when
+       D moves by 2 or PHOK fails in two windows running.
+     - logic bench, a case whose offset drifts through zero
+     - no
+   * - T18
+     - A continuous amplitude loop behind the tail filter settles in 5 to 15 us, past the
+       sequence and every bench, and a start value large enough for ss takes ff past
+       device_stress.
+     - high
+     - A 4-bit tail-unit code set by rq_ctrl's binary search on a clocked comparator (rq_amp),
+       frozen in TRACK; benches preset the code.
+     - tank_swing, device_stress, lock_time
+     - no
+   * - T19
+     - device_stress is read inside the window only, but the pump parks VCTRL near a rail in
+       cal_fail, on reference loss and with a dead divider, where the varactor's gate to channel
+       reaches about 2.1 V at ff.
+     - medium
+     - Every state that does not track turns the pump off with HOLD on; qvco_tune prints the
+       stress with VCTRL at the pump's rails.
+     - device_stress, logic bench
+     - no
+   * - T20
+     - The twin runs as one deck take 23.5 to 31.5 minutes, past the 25-minute cap, and a
+       divider or tank preset spoils the difference.
+     - medium
+     - Two concurrent processes; the 100 ps made by advancing the reference source; the preset
+       frequency error under 0.1 %.
+     - CI time, lock_sign, lock_correction, model_agreement
+     - no

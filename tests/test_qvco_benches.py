@@ -419,3 +419,22 @@ def test_step_response_refuses_a_record_without_a_step():
     short = t < qvco_tune.STEP_AT_S + 2e-9
     with pytest.raises(ValueError):
         qvco_tune.step_response(t[short], wave[short], voltage[short])
+
+
+# tank swing
+
+
+def test_single_ended_swing_is_the_weaker_node():
+    print("checking the single-ended swing of a tank with unequal sides")
+    t = grid(stop=10e-9)
+    for ip_amp, in_amp in ((0.5, 0.4), (0.4, 0.5)):
+        vectors = {"time": t, "ip": tone(t, amplitude=ip_amp, offset=1.8), "in": tone(t, amplitude=in_amp, offset=1.8, degrees=180.0)}
+        assert qvco_tune.single_ended_swing(vectors, 6e-9) == pytest.approx(0.4, rel=1e-3)
+
+
+def test_weakest_swing_in_either_order():
+    print("checking the weakest band's swing")
+    assert qvco_tune.weakest({(0, 0.5): 0.6, (7, 1.3): 0.2}) == (0.2, (7, 1.3))
+    assert qvco_tune.weakest({(7, 1.3): 0.2, (0, 0.5): 0.6}) == (0.2, (7, 1.3))
+    with pytest.raises(ValueError):
+        qvco_tune.weakest({})
