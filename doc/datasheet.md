@@ -5,13 +5,14 @@ capacitive-coupled quadrature LC VCO. It gives four CMOS phases, 0, 90, 180 and 
 a 20 fF sampler input of a four-way time-interleaved ADC. The analog blocks are hand-written SPICE
 on the kit's devices; the controller rq_ctrl is SystemVerilog in the reference domain.
 
-Every figure below names its source: **schematic** (ngspice on the cells' SPICE with junction
-areas and estimated wire loads), **model** (the edge-by-edge loop model with parameters measured
-on the schematic at the same corner), **settling run** or **transistor run** (the loop bench's two
-runs, see the README), or **extraction** (the drawn QVCO core's capacitance extraction, which only
-drawn_tune_high simulates so far). Random jitter and
-phase noise are estimates from .noise and the impulse sensitivity, since ngspice has no periodic
-noise analysis and its devices are silent in transient.
+Every figure below names its source and the run that made it. The source is **schematic**
+(ngspice on the cells' SPICE with junction areas and estimated wire loads), **model** (the
+edge-by-edge loop model with parameters measured on the schematic at the same corner),
+**settling run** or **transistor run** (the loop bench's two runs, described in the [design
+notes](design-notes.md)), or **extraction** (the drawn QVCO core's capacitance extraction, which
+only drawn_tune_high simulates so far). Random jitter and phase noise are estimates from .noise
+and the impulse sensitivity, since ngspice has no periodic noise analysis and its devices are
+silent in transient.
 
 ## Operating range
 
@@ -33,7 +34,7 @@ noise analysis and its devices are silent in transient.
 | REF | in | reference clock |
 | CK0, CK90, CK180, CK270 | out | the four phases, CMOS, each for a 20 fF load |
 | DIVCK | out | the divided clock (output / 32), CMOS, for rq_ctrl's div_clk |
-| VLO, VHI | out | VCTRL below 0.5 V or above VDD - 0.45 V, 10 to 20 mV of hysteresis; for rq_ctrl's vlo and vhi |
+| VLO, VHI | out | VCTRL below 0.5 V or above VDD - 0.45 V, with 14.8 to 16.5 mV of hysteresis (schematic, vmon bench at tt, ss and ff on this revision's rq_vmon), for rq_ctrl's vlo and vhi |
 | B0, B1, B2 | in | band code; 000 is the highest band |
 | EN | in | oscillator, buffers and dividers on |
 | BIASEN | in | bias generator on; every current off when low |
@@ -82,67 +83,82 @@ reference stops.
 | VB_BUF, VB_DIV | 0.556 VDD (1.0 V at 1.8 V), Thevenin 17.8 kOhm, gate bias of the AC-coupled input pairs |
 | VPTAT | 25 uA into 24 kOhm: 0.61 V at tt 27 C, 0.75 V at ss 125 C, 0.52 V at ff -40 C |
 
-Supply current 0.337 mA at tt 27 C, 0.288 to 0.388 mA over tt, ss and ff, 1.71 to 1.89 V, -40 to
-125 C; the replica's source settles within 0.9 to 1.5 us of BIASEN (benches/bias.sp, schematic).
+The figures in this table are schematic, from hand runs of benches/bias.sp at tt and 27 C unless
+stated. Supply current is 0.337 mA at tt 27 C and 0.288 to 0.388 mA over tt, ss and ff, 1.71 to
+1.89 V and -40 to 125 C. The replica's source settles within 0.9 to 1.5 us of BIASEN (both from
+benches/bias.sp by hand on this revision's rq_bias, schematic).
 
-## Supply current by block (schematic, tt unless stated)
+## Supply current by block (tt unless stated)
 
-| Block | Current | Run |
+| Block | Current | Source and run |
 |---|---|---|
-| rq_qvco | 7.45 to 8.67 mA over eight mismatch samples | qvco_quad in the whole run of 042f89f |
-| rq_buf, each | 1.14 to 1.23 mA at tt, 1.01 to 1.08 at ss, 1.18 to 1.28 at ff, over eight samples | qvco_quad in the whole run of 042f89f |
-| rq_div2 / dummy / rq_div16 | 0.75 / 0.43 / 0.09 mA | div in the whole run of 042f89f |
-| rq_vmon | 31 uA | vmon (`make bench BENCH=vmon`) on the cells of e3373a6, the same rq_vmon |
-| rq_bias | 0.337 mA | benches/bias.sp by hand on this revision's rq_bias |
-| whole loop, locked, four 20 fF loads | 25.17 mW (18.78 at ss, 31.57 at ff) | the loop bench's transistor run in the whole run of 042f89f |
+| rq_qvco | 7.45 to 8.67 mA over eight mismatch samples | schematic, qvco_quad in the whole run of 042f89f |
+| rq_buf, each | 1.14 to 1.23 mA at tt, 1.01 to 1.08 at ss, 1.18 to 1.28 at ff, over eight samples | schematic, qvco_quad in the whole run of 042f89f |
+| rq_div2 / dummy / rq_div16 | 0.75 / 0.43 / 0.09 mA | schematic, div in the whole run of 042f89f |
+| rq_vmon | 31 uA | schematic, vmon (`make bench BENCH=vmon`) on the cells of e3373a6, the same rq_vmon |
+| rq_bias | 0.337 mA | schematic, benches/bias.sp by hand on this revision's rq_bias |
+| whole loop, locked, four 20 fF loads | 25.17 mW (18.78 at ss, 31.57 at ff) | transistor run of the loop bench in the whole run of 042f89f |
 
 ## Figures at three corners
 
 From the whole run of `.ci/run` on a clean clone of 042f89f (`signoff run` of
-signoff/rhizo_quad.toml and signoff/rq_qvco.toml, 8 cores). Rows with samples give the worst of eight
-fixed-seed mismatch samples; power at ss and ff is printed beside its row, which holds at tt.
+signoff/rhizo_quad.toml and signoff/rq_qvco.toml, 8 cores). Rows with samples give the worst of
+eight fixed-seed mismatch samples. Power is held at tt, and its figures at ss and ff are printed
+in parentheses. A row marked "earlier form" was judged in that run under its former definition,
+which the locked limits have since reworded. A row marked "pending" is not yet built, so no run
+has made its figure.
 
-| Row | Limit | tt | ss | ff | Source, bench |
-|---|---|---|---|---|---|
-| tune_low: lowest band at the window's bottom | <= 3.136 GHz | 2.777 | 2.630 | 2.920 | schematic, qvco_tune |
-| tune_high: highest band at the window's top | >= 3.264 GHz | 3.553 | 3.383 | 3.729 | schematic, qvco_tune |
-| band_overlap | >= 25 % | 40.3 | 31.1 | 40.7 | schematic, qvco_tune |
-| device_stress, any 1.8 V device in the running QVCO | <= 1.95 V | 1.827 | 1.725 | 1.916 | schematic, qvco_tune |
-| quad_error, tank phases, worst of 8 samples | <= 2.0 deg | 0.350 | 0.210 | 0.557 | schematic, qvco_quad |
-| coupling_margin, sin 2phi - m, worst of 8 | >= 0 | 0.286 | 0.304 | 0.197 | schematic, qvco_quad |
-| i_leads_q, of eight starts, every sample | 8 | 8 | 8 | 8 | schematic, qvco_modes |
-| ref_spur | <= -40 dBc | -83.3 | -79.4 | -88.5 | schematic, pump |
-| pfd_dead_zone | <= 5 ps | 0 | 0 | 0 | schematic, pfd |
-| div_top (the sweep's top) | >= 4.0 GHz | 5.2 | 5.2 | 5.2 | schematic, div |
-| div_bottom (the sweep's bottom) | <= 2.6 GHz | 2.0 | 2.0 | 2.0 | schematic, div |
-| jitter, 10 kHz to 50 MHz, estimate | <= 1.5 ps | 0.586 | 0.871 | 0.467 | model, model |
-| bandwidth at the lock point | 1.5 to 3.0 MHz | 2.385 | 2.687 | 2.054 | model, model |
-| peaking | <= 2.0 dB | 0.863 | 0.860 | 1.136 | model, model |
-| lock_time, cold start with rq_ctrl's RTL | <= 20 us | 14.32 | 14.22 | 14.86 | model and RTL, model |
-| lock_typical and lock_corners: wander, last 20 cycles | <= 20 ps | 0.0097 | 0.679 | 0.723 | settling run, loop |
-| lock_frequency | <= 100 ppm | 0.072 | 3.51 | 4.03 | settling run, loop |
-| lock_count, ten cycles from lock | 0 | 0 | 0 | 0 | transistor run, loop |
-| lock_sign, started 100 ps late | +1 | +1 | +1 | +1 | transistor run, loop |
-| model_agreement, reference phase step | <= 20 % | 10.95 | 13.88 | 5.03 | model against settling run, loop |
-| power, locked, four 20 fF loads | <= 36 mW | 25.17 | (18.78) | (31.57) | transistor run, loop |
-| logic_bench, failed cases | 0 | 0 | | | model and RTL, logic |
-| logic_cases | >= 7 | 20 | | | model and RTL, logic |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | Icarus, logic |
-| flow_setup, worst of slow and fast, 5 % derate | >= 0 ns | 1.388 | | | routed logic, flow |
-| flow_hold, worst of slow and fast, 5 % derate | >= 0 ns | 0.092 | | | routed logic, flow |
-| flow_violations, router DRC | 0 | 0 | | | routed logic, flow |
-| drawn_tune_high, the core alone (signoff/rq_qvco.toml) | >= 3.264 GHz | 3.168 | 3.039 | 3.302 | extraction, qvco_alone (missed at tt and ss; pending) |
-| jitter_stretch (stretch) | <= 1.1 ps | 0.586 | 0.871 | 0.467 | model, model |
-| pn_stretch (stretch), estimate | <= -115 dBc/Hz | -118.95 | | | schematic, qvco_pn |
-| out_quad_stretch (stretch), CMOS outputs, worst of 8 | <= 2.0 deg | 5.59 | 7.61 | 5.51 | schematic, qvco_quad |
+| Row | Limit | tt | ss | ff | Source | Bench |
+|---|---|---|---|---|---|---|
+| tune_low, lowest band at the window's bottom | <= 3.136 GHz | 2.777 | 2.630 | 2.920 | schematic | qvco_tune |
+| tune_high, highest band at the window's top | >= 3.264 GHz | 3.553 | 3.383 | 3.729 | schematic | qvco_tune |
+| band_overlap | >= 25 % | 40.3 | 31.1 | 40.7 | schematic | qvco_tune |
+| device_stress, any 1.8 V device in the running QVCO | <= 1.95 V | 1.827 | 1.725 | 1.916 | schematic | qvco_tune |
+| tank_swing, smallest single-ended amplitude | >= 0.35 V | pending | pending | pending | schematic | qvco_tune |
+| quad_error, tank phases | <= 2.0 deg | 0.350 | 0.210 | 0.557 | schematic | qvco_quad |
+| coupling_margin, sin 2phi - m | >= 0 | 0.286 | 0.304 | 0.197 | schematic | qvco_quad |
+| i_leads_q, of eight starts | 8 | 8 | 8 | 8 | schematic | qvco_modes |
+| ref_spur | <= -40 dBc | -83.3 | -79.4 | -88.5 | schematic | pump |
+| pfd_dead_zone | <= 5 ps | 0 | 0 | 0 | schematic | pfd |
+| div_top, the sweep's top | >= 4.0 GHz | 5.2 | 5.2 | 5.2 | schematic | div |
+| div_bottom, the sweep's bottom | <= 2.6 GHz | 2.0 | 2.0 | 2.0 | schematic | div |
+| jitter, 10 kHz to 50 MHz, estimate (earlier form) | <= 1.5 ps | 0.586 | 0.871 | 0.467 | model | model |
+| bandwidth at the lock point | 1.5 to 3.0 MHz | 2.385 | 2.687 | 2.054 | model | model |
+| peaking | <= 2.0 dB | 0.863 | 0.860 | 1.136 | model | model |
+| bandwidth_span_low, 98 to 102 MHz | >= 1.5 MHz | pending | pending | pending | model | model |
+| bandwidth_span_high, 98 to 102 MHz | <= 3.0 MHz | pending | pending | pending | model | model |
+| peaking_span, 98 to 102 MHz | <= 2.0 dB | pending | pending | pending | model | model |
+| lock_time, cold start with rq_ctrl's RTL | <= 20 us | 14.32 | 14.22 | 14.86 | model and RTL | model |
+| lock_typical, wander over the last 20 cycles | <= 20 ps | 0.0097 | | | settling run | loop |
+| lock_corners, the same at every corner | <= 20 ps | 0.0097 | 0.679 | 0.723 | settling run | loop |
+| lock_frequency | <= 100 ppm | 0.072 | 3.51 | 4.03 | settling run | loop |
+| lock_count, ten cycles from lock (earlier form) | 0 edges | 0 | 0 | 0 | transistor run | loop |
+| lock_sign, started 100 ps late (earlier form) | +1 | +1 | +1 | +1 | transistor run | loop |
+| model_agreement, reference phase step (earlier form) | <= 20 % | 10.95 | 13.88 | 5.03 | model against settling run | loop |
+| lock_correction, share of 10 Icp x 100 ps | 0.4 to 1.1 | pending | pending | pending | transistor runs | loop |
+| power, locked, four 20 fF loads | <= 36 mW | 25.17 | (18.78) | (31.57) | transistor run | loop |
+| logic_bench, failed cases | 0 | 0 | | | RTL against the model | logic |
+| logic_cases | >= 7 | 20 | | | RTL against the model | logic |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | RTL in Icarus | logic |
+| flow_setup, worst of slow and fast, 5 % derate | >= 0 ns | 1.388 | | | routed logic | flow |
+| flow_hold, worst of slow and fast, 5 % derate | >= 0 ns | 0.092 | | | routed logic | flow |
+| flow_violations, router DRC | 0 | 0 | | | routed logic | flow |
+| drawn_tune_high, the core alone | >= 3.264 GHz | 3.168 | 3.039 | 3.302 | extraction | qvco_alone |
+| drawn_swing, the core alone | >= 0.35 V | pending | pending | pending | extraction | qvco_alone |
+| drawn_quad, the core alone, nominal devices | <= 0.5 deg | pending | pending | pending | extraction | qvco_alone |
+| jitter_stretch (stretch, earlier form) | <= 1.1 ps | 0.586 | 0.871 | 0.467 | model | model |
+| pn_stretch (stretch), 1 MHz offset, estimate | <= -115 dBc/Hz | -118.95 | | | schematic | qvco_pn |
+| out_quad_stretch (stretch), CMOS outputs | <= 2.0 deg | 5.59 | 7.61 | 5.51 | schematic | qvco_quad |
 
-## Not yet measured or not yet met
+## Not yet built, measured or met
 
-- The loop's rows simulate the schematic, not the drawn core's extraction: the extraction runs
-  10.8 % slower (qvco_alone), so drawn_tune_high is missed at tt and ss, and the schematic's
-  estimated wire loads are far below the extraction's (signoff/pending: layout_rq_qvco,
-  rq_qvco:spec:drawn_tune_high).
-- Kvco flatness over the window, each varactor slice's Q, VB_VAR's reach at 1.71 V and -40 C, and
-  the buffers' 1.2 mA budget (signoff/pending, with their attempts).
-- lock_sign holds at ss and ff by +21.9 and +25.1 fC of net charge, a margin that the solver's
-  round-off can turn (README, Status).
+| Item | What stands |
+|---|---|
+| tank_swing, bandwidth_span_low, bandwidth_span_high, peaking_span, lock_correction | New rows, not yet built, which stand in signoff/pending. |
+| drawn_swing, drawn_quad | New rows of the core alone, not yet built, which stand in signoff/pending. |
+| jitter and jitter_stretch | Passed in the earlier form, whose estimate leaves out the dividers, the PFD's flip-flops, the output buffers and the bias nodes other than VB_VAR, until the full noise budget lands. |
+| lock_count and lock_sign | Passed in the earlier form, from ten cycles of one transistor run started 100 ps late rather than the twin runs, until the twin runs land. |
+| model_agreement | Passed in the earlier form, the model against the settling run rather than the twin transistor runs, until the twin runs land. |
+| The loop's rows on the drawn core | The extraction runs 10.8 % slower than the schematic (qvco_alone), so drawn_tune_high is missed at tt and ss, and the schematic's estimated wire loads are far below the extraction's. Both stand in signoff/pending. |
+| Kvco over the window, each varactor slice's Q, VB_VAR's reach at 1.71 V and -40 C, the buffers' 1.2 mA | Short of their targets. Each stands in signoff/pending with its attempts, and the [design notes](design-notes.md) give the figures under Open items. |
+| lock_sign at ss and ff | Holds by +21.9 and +25.1 fC of net charge (transistor run), a margin that the solver's round-off can turn ([design notes](design-notes.md), Margin of lock_sign). |
