@@ -155,7 +155,7 @@ when it was raised. The shortest run that could show each was then made, as the 
      - model case: yes (logic bench); VB_VAR slope: built in rq_bias, its target falling 0.41 mV/K
        from 27 C. At the lock points, 10 K hotter, the oscillator moves -18, -18 and +21 ppm/K at
        tt, ss and ff with VCTRL held (hand oscillator deck, schematic) and the model bench reads
-       its freq_tc at every corner in the whole sign-off (README); before the slope it was -60,
+       its freq_tc at every corner in the whole sign-off (Rhizo-Quad design notes, Design figures at the lock point); before the slope it was -60,
        -70 and -14. One slope from rq_bias cannot match the corners' -0.99, -0.91 and -0.27 mV/K,
        so ff is over-corrected
    * - S3
@@ -274,7 +274,7 @@ to L15. No requirement was eased.
      - medium
      - The transistor run starts 100 ps later than the settling run's locked offset.
      - lock_sign
-     - yes, by a thin margin at ss and ff (+21.9 and +25.1 fC of net charge; README, Status)
+     - yes, by a thin margin at ss and ff (+21.9 and +25.1 fC of net charge; Rhizo-Quad design notes, Margin of lock_sign)
    * - L13
      - The flow timed the logic at 100 MHz while the reference reaches 102 MHz and the
        out-of-range case runs at 125 MHz.
