@@ -117,6 +117,8 @@ def main():
     parser.add_argument("--model", help="the loop model's parameters (JSON) to run from the same start")
     parser.add_argument("--band", type=int, help="with --model: the band of a run already made, which is read, not run")
     parser.add_argument("--presets", action="store_true", help="the pre-runs and the preset alone, no main run")
+    parser.add_argument("--drawn", action="append", default=[], metavar="CELL=NETLIST",
+                        help="run a cell from its extracted netlist in place of its schematic")
     arguments = parser.parse_args()
     if arguments.band is not None:
         if not arguments.model:
@@ -134,7 +136,10 @@ def main():
     corner = Corner()
     print(f"lock: corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, fref"
           f" {corner.fref / 1e6:g} MHz, behaviour for {sorted(stand_ins) or 'no cell'}", flush=True)
-    body = netlist(corner, stand_ins)
+    drawn = dict(item.split("=", 1) for item in arguments.drawn)
+    for cell, path in drawn.items():
+        print(f"lock: {cell} from {path}", flush=True)
+    body = netlist(corner, stand_ins, drawn)
     band, vctrl, kvco, final, cpu = tune(corner, body, folder)
     if arguments.presets:
         print(f"lock: presets alone, ngspice CPU {cpu:.0f} s", flush=True)

@@ -28,12 +28,21 @@ COIL_HENRY = 2e-9
 SET_TOLERANCE = 300e-6
 
 
-def netlist(corner, stand_ins):
-    """Models, cells and the top netlist, from signoff or for a hand run."""
+def netlist(corner, stand_ins, drawn=None):
+    """Models, cells and the top netlist, from signoff or for a hand run.
+
+    drawn maps a cell to a netlist file that replaces its schematic in a hand run, such as the
+    drawn core's merged extraction.
+    """
     header = os.environ.get("SIGNOFF_HEADER")
     cells_file = os.environ.get("SIGNOFF_NETLIST")
     top = (ROOT / "spice" / "rq_pll.spice").read_text()
-    if header and cells_file and not stand_ins:
+    drawn = drawn or {}
+    if set(drawn) & set(stand_ins):
+        raise ValueError(f"a cell cannot be both drawn and a stand-in: {sorted(set(drawn) & set(stand_ins))}")
+    if set(drawn) - set(CELLS):
+        raise ValueError(f"no such cell {sorted(set(drawn) - set(CELLS))}")
+    if header and cells_file and not stand_ins and not drawn:
         cells = Path(cells_file).read_text()
         lines = [f".include {header}", f".include {cells_file}"]
         return "\n".join(lines + [kit_cells_for(cells + "\n" + top), top])
@@ -44,6 +53,11 @@ def netlist(corner, stand_ins):
     for cell in CELLS:
         if cell in stand_ins:
             texts.append(behaviour[cell])
+        elif cell in drawn:
+            text = Path(drawn[cell]).read_text()
+            if f".subckt {cell} " not in text.lower():
+                raise ValueError(f"{drawn[cell]} holds no subcircuit {cell}")
+            texts.append(text)
         else:
             texts.append((ROOT / "spice" / f"{cell}.spice").read_text())
     cells = "\n".join(texts)
