@@ -79,11 +79,21 @@ crossings:
 	exit $$status
 
 # rq_qvco's layout from the kit's device generators, in batch Magic: build/layout/rq_qvco.mag
-# and .gds (the folder is cleared first, as generated cells are named by a hash); and the
-# schematic without its estimated wire loads (CWn), which the drawn core is judged against
+# and .gds (the folder is cleared first, as generated cells are named by a hash), Magic's log in
+# build/layout/magic.log with only its rq_qvco: lines shown; the schematic without its estimated
+# wire loads (CWn), which the drawn core is judged against; Magic's extraction through signoff,
+# its fingers merged into the netlist that signoff/rq_qvco.toml's `extracted` names, and the RF
+# nets' capacitance. A DRC error, a failed extraction or a failed merge fails the make.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
-	rm -rf build/layout
+	rm -rf build/layout build/extracted/rq_qvco.spice
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/make_layout.tcl
+	@status=0; \
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/make_layout.tcl > build/layout/magic.log 2>&1 \
+		|| status=$$?; \
+	grep '^rq_qvco:' build/layout/magic.log; \
+	if [ $$status != 0 ]; then echo "layout: magic exit $$status (build/layout/magic.log)"; exit 1; fi
 	grep -v '^CW[0-9]* ' spice/rq_qvco.spice > build/layout/rq_qvco_nowires.spice
+	signoff extract $(DRAWN) rq_qvco
+	$(PYTHON) layout/merge_fingers.py build/extracted/rq_qvco.spice build/layout/rq_qvco_merged.spice
+	$(PYTHON) layout/parasitics.py build/extracted/rq_qvco.spice build/layout/rq_qvco_merged.spice

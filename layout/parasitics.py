@@ -1,0 +1,89 @@
+"""Extracted capacitance of rq_qvco's RF nets, and its device counts before and after merging."""
+import sys
+
+from merge_fingers import NetlistError, parse_value
+
+# each row: a node of core I's P half, its Q twin, its N twin, and the N twin's Q twin
+ROWS = ([("IP", "QP", "IN", "QN"), ("GIP", "GQP", "GIN", "GQN"), ("SIP", "SQP", "SIN", "SQN"),
+         ("MIP", "MQP", "MIN", "MQN")]
+        + [(f"BAI{k}", f"BAQ{k}", f"BBI{k}", f"BBQ{k}") for k in range(3)]
+        + [(f"KAI{k}", f"KAQ{k}", f"KBI{k}", f"KBQ{k}") for k in range(3)]
+        + [(f"VIP{k}", f"VQP{k}", f"VIN{k}", f"VQN{k}") for k in range(1, 4)])
+
+
+def net_caps(path):
+    """Total capacitance in F of every net that a C line touches, by upper-case name."""
+    try:
+        text = open(path).read()
+    except OSError as err:
+        raise NetlistError(f"cannot read {path}: {err.strerror}") from None
+    caps = {}
+    spelled = {}
+    for lineno, line in enumerate(text.splitlines(), 1):
+        tokens = line.split()
+        if not tokens or not tokens[0].lower().startswith("c"):
+            continue
+        if len(tokens) != 4:
+            raise NetlistError(f"line {lineno}: cannot parse: {line.rstrip()!r}")
+        try:
+            value = parse_value(tokens[3])
+        except ValueError:
+            raise NetlistError(f"line {lineno}: bad capacitance: {line.rstrip()!r}") from None
+        for net in set(tokens[1:3]):
+            # internal nets are lower case in the extraction, ports upper case
+            key = net.upper()
+            if spelled.setdefault(key, net) != net:
+                raise NetlistError(f"nets {spelled[key]!r} and {net!r} differ only in case")
+            caps[key] = caps.get(key, 0.0) + value
+    return caps
+
+
+def count_devices(path):
+    try:
+        text = open(path).read()
+    except OSError as err:
+        raise NetlistError(f"cannot read {path}: {err.strerror}") from None
+    return sum(1 for line in text.splitlines() if line.split()[:1] and line.split()[0][0] in "Xx")
+
+
+def table(caps):
+    """Rows of (node, I, Q, Q - I, N twin, I, Q, Q - I, N - P in I, N - P in Q), in fF."""
+    rows = []
+    for names in ROWS:
+        missing = [n for n in names if n not in caps]
+        if missing:
+            raise NetlistError(f"no capacitance on {', '.join(missing)}")
+        ip, qp, in_, qn = (caps[n] * 1e15 for n in names)
+        rows.append((names[0], ip, qp, qp - ip, names[2], in_, qn, qn - in_, in_ - ip, qn - qp))
+    return rows
+
+
+def report(extracted, merged):
+    caps = net_caps(extracted)
+    lines = ["rq_qvco: extracted capacitance of each RF net to all nets, fF "
+             "(Q is core Q's twin, N the other half's)",
+             f"rq_qvco: {'node':<5} {'I':>7} {'Q':>7} {'Q-I':>6}   {'node':<5} {'I':>7} {'Q':>7} "
+             f"{'Q-I':>6}   {'N-P I':>6} {'N-P Q':>6}"]
+    for p, ip, qp, dp, n, in_, qn, dn, pn_i, pn_q in table(caps):
+        lines.append(f"rq_qvco: {p:<5} {ip:7.1f} {qp:7.1f} {dp:+6.1f}   {n:<5} {in_:7.1f} {qn:7.1f} "
+                     f"{dn:+6.1f}   {pn_i:+6.1f} {pn_q:+6.1f}")
+    lines.append(f"rq_qvco: devices: {count_devices(merged)} merged, "
+                 f"{count_devices(extracted)} as Magic extracts them")
+    return lines
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: parasitics.py EXTRACTED.spice MERGED.spice", file=sys.stderr)
+        return 2
+    try:
+        lines = report(argv[1], argv[2])
+    except NetlistError as err:
+        print(f"parasitics: {err}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
