@@ -81,9 +81,10 @@ crossings:
 # rq_qvco's layout from the kit's device generators, in batch Magic: build/layout/rq_qvco.mag
 # and .gds (the folder is cleared first, as generated cells are named by a hash), Magic's log in
 # build/layout/magic.log with only its rq_qvco: lines shown; the schematic without its estimated
-# wire loads (CWn), which the drawn core is judged against; Magic's extraction through signoff,
-# its fingers merged into the netlist that signoff/rq_qvco.toml's `extracted` names, and the RF
-# nets' capacitance. A DRC error, a failed extraction or a failed merge fails the make.
+# wire loads (CWn), which the drawn core is judged against; Magic's extraction through signoff
+# (build/extracted/rq_qvco.spice); its fingers merged into build/layout/rq_qvco_merged.spice,
+# which signoff/rq_qvco.toml's `extracted` names; and the RF nets' capacitance. A DRC error, a
+# failed extraction or a failed merge fails the make.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	rm -rf build/layout build/extracted/rq_qvco.spice
@@ -94,6 +95,9 @@ layout:
 	grep '^rq_qvco:' build/layout/magic.log; \
 	if [ $$status != 0 ]; then echo "layout: magic exit $$status (build/layout/magic.log)"; exit 1; fi
 	grep -v '^CW[0-9]* ' spice/rq_qvco.spice > build/layout/rq_qvco_nowires.spice
-	signoff extract $(DRAWN) rq_qvco
+	@# Magic's own extraction: through a copy of the configuration without its extracted key,
+	@# with which signoff would hand back the merged netlist, or fail while that is not yet made
+	grep -v '^extracted = ' $(DRAWN) > build/layout/rq_qvco_magic.toml
+	signoff extract build/layout/rq_qvco_magic.toml rq_qvco
 	$(PYTHON) layout/merge_fingers.py build/extracted/rq_qvco.spice build/layout/rq_qvco_merged.spice
 	$(PYTHON) layout/parasitics.py build/extracted/rq_qvco.spice build/layout/rq_qvco_merged.spice
