@@ -84,3 +84,59 @@ to 4.8 fF because the quadrature coupling's sign keeps their wiring from being a
   against 53 s, at 3.1681 against 3.1675 GHz. signoff's `extracted` key takes such a netlist if
   it matches the schematic and keeps at least half of Magic's capacitance.
 - Antenna and density rules are not run.
+
+## Merged extraction
+
+`make layout` ends with the extraction. `signoff extract` writes Magic's flat netlist,
+`build/extracted/rq_qvco.spice`, through a copy of `signoff/rq_qvco.toml` without its `extracted`
+key (with the key, signoff hands back the merged netlist, or fails while it is not yet made).
+`layout/merge_fingers.py` writes `build/layout/rq_qvco_merged.spice`, which `extracted` names, and
+`layout/parasitics.py` prints the total extracted capacitance of each tank node and internal RF
+net of both cores, with the Q-I and N-P differences, and the device counts. A Magic DRC error, a
+failed extraction or a failed merge fails the make.
+
+MOS fingers with the same model, w, l, gate, bulk and pair {drain, source} become one device with
+`mult=N m=N`. A group keeps the orientation that most of its fingers have (on a tie, the drain is
+the net whose name sorts first); a finger drawn the other way round has its ad/as and pd/ps
+exchanged first. MIM units of one size with the same top and bottom nets merge the same way.
+Resistors and every C line are copied as they are; a line the script cannot read fails it.
+
+The kit's MOS devices take ad, as, pd and ps per finger, and ngspice multiplies the device by m,
+so the merged device carries each sum divided by N. Drain capacitance of an off nfet_01v8,
+w = 5 um, l = 0.5 um, drain at 0.9 V, AC at 1 MHz, tt (a hand ngspice run, not kept):
+
+| ad (um2) | pd (um) | m | mult | C (fF) |
+|---|---|---|---|---|
+| 0 | 0 | 1 | 1 | 1.93 |
+| 0 | 0 | 2 | 1 | 3.86 |
+| 10 | 0 | 1 | 1 | 11.40 |
+| 10 | 0 | 2 | 1 | 22.80 |
+| 10 | 0 | 1 | 2 | 11.40 |
+| 0 | 2.5 | 1 | 1 | 1.93 |
+| 0 | 15 | 1 | 1 | 2.30 |
+| 0 | 30 | 1 | 1 | 2.85 |
+
+The model counts a junction's perimeter less w and never below zero, so the sums hold exactly
+except where Magic gives a finger that shares its diffusion a perimeter under w: on this drawing
+one varactor slice's group (vin1, on VCTRL) loses 65 of 1,899 um of source sidewall, about 2.4 fF
+at 0.9 V, and one MOS source capacitor's group (mqn) 90 um on a junction from VSS to VSS.
+
+Extraction at commit be03f2a; `signoff sim signoff/rq_qvco.toml qvco_alone --corner tt`, and the
+same run with the `extracted` key taken out of a copy of the configuration. CPU time is ngspice's
+alone, one thread, re-run on signoff's `run.sp` in its folder.
+
+| | Magic's extraction | merged |
+|---|---|---|
+| devices (MOS, MIM, resistors) | 1214 (1067, 95, 52) | 186 (77, 57, 52), as the schematic |
+| capacitors | 1372, 10,981 fF | the same lines |
+| qvco_alone f_high_ghz, tt | 3.167515 | 3.167518 |
+| qvco_alone f_q_ghz, tt | 3.166727 | 3.166728 |
+| ngspice CPU time | 49.2 s | 7.7 s |
+
+`signoff run signoff/rq_qvco.toml -j 2` on the merged netlist: lock, DRC, LVS (186 devices and 14
+ports match) and pex (10,981 fF) pass; drawn_tune_high gives 3.1675, 3.0386 and 3.3017 GHz at
+tt, ss and ff, as the unmerged extraction did. The fault qvco_missing_contact is not caught:
+its build, `make layout`, now stops at the extraction, which refuses the mismatch, and signoff
+counts a failed build as no catch. Given as `command = "make layout"` with
+`says = "the layout does not match the schematic"` in place of `build` and `fails`, it was caught
+(a copy of the configuration, `--only faults`).
