@@ -212,5 +212,6 @@ def main(argv):
         out.write("\n".join(lines) + "\n")
     return 0
 
+
 if __name__ == "__main__":
     sys.exit(main(sys.argv))
