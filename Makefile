@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/rhizo_quad.toml
 STAND_INS := rq_bias,rq_coil,rq_qvco,rq_buf,rq_div2,rq_divdummy,rq_div16,rq_pfd,rq_cp,rq_lpf,rq_vmon
 
-.PHONY: check deps test signoff pending lock behavioural bench logic flow crossings layout
+.PHONY: check deps test signoff pending lock behavioural bench logic flow crossings drawing layout
 
 # The drawn core's sign-off (DRC, LVS, extraction, its row and its layout fault) and pytest run
 # beside the loop's sign-off, which needs the layout too; their logs print when all three are
@@ -29,7 +29,7 @@ check: deps layout
 deps:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 
-test:
+test: layout
 	$(PYTHON) -m pytest -q tests
 
 # every check at every corner; only SIGNOFF PASS is signed off
@@ -78,16 +78,14 @@ crossings:
 		--samples 2 -j 1 --out build/crossings/quad || status=$$?; \
 	exit $$status
 
-# rq_qvco's layout from the kit's device generators, in batch Magic: build/layout/rq_qvco.mag
+# rq_qvco's drawing from the kit's device generators, in batch Magic: build/layout/rq_qvco.mag
 # and .gds (the folder is cleared first, as generated cells are named by a hash), Magic's log in
-# build/layout/magic.log with only its rq_qvco: lines shown; the schematic without its estimated
-# wire loads (CWn), which the drawn core is judged against; Magic's extraction through signoff
-# (build/extracted/rq_qvco.spice); its fingers merged into build/layout/rq_qvco_merged.spice,
-# which signoff/rq_qvco.toml's `extracted` names; and the RF nets' capacitance. A DRC error, a
-# failed extraction or a failed merge fails the make.
+# build/layout/magic.log with only its rq_qvco: lines shown, and the schematic without its
+# estimated wire loads (CWn), which the drawn core is judged against. A DRC error fails it. The
+# layout fault's build remakes this alone, since its extraction cannot match the schematic.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout:
-	rm -rf build/layout build/extracted/rq_qvco.spice
+drawing:
+	rm -rf build/layout
 	mkdir -p build/layout
 	@status=0; \
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/make_layout.tcl > build/layout/magic.log 2>&1 \
@@ -95,9 +93,16 @@ layout:
 	grep '^rq_qvco:' build/layout/magic.log; \
 	if [ $$status != 0 ]; then echo "layout: magic exit $$status (build/layout/magic.log)"; exit 1; fi
 	grep -v '^CW[0-9]* ' spice/rq_qvco.spice > build/layout/rq_qvco_nowires.spice
-	@# Magic's own extraction: through a copy of the configuration without its extracted key,
-	@# with which signoff would hand back the merged netlist, or fail while that is not yet made
+
+# the drawing, then Magic's extraction through signoff (build/extracted/rq_qvco.spice), its
+# fingers merged into build/extracted/rq_qvco_merged.spice, which the configurations' `extracted`
+# names, and the RF nets' capacitance. signoff hands back the merged netlist for a configuration
+# with `extracted` set, so Magic's own comes through a copy of the configuration without it. A
+# failed extraction or merge fails the make.
+layout: drawing
+	rm -f build/extracted/rq_qvco.spice build/extracted/rq_qvco_merged.spice
 	grep -v '^extracted = ' $(DRAWN) > build/layout/rq_qvco_magic.toml
 	signoff extract build/layout/rq_qvco_magic.toml rq_qvco
-	$(PYTHON) layout/merge_fingers.py build/extracted/rq_qvco.spice build/layout/rq_qvco_merged.spice
-	$(PYTHON) layout/parasitics.py build/extracted/rq_qvco.spice build/layout/rq_qvco_merged.spice
+	$(PYTHON) layout/merge_fingers.py build/extracted/rq_qvco.spice build/extracted/rq_qvco_merged.spice \
+		build/layout/rq_qvco_nowires.spice
+	$(PYTHON) layout/parasitics.py build/extracted/rq_qvco.spice build/extracted/rq_qvco_merged.spice

@@ -120,9 +120,41 @@ def mos_key(dev):
     return (dev["model"], dev["w"], dev["l"], g, b, frozenset((d, s)))
 
 
-def orientation(fingers):
-    """(drain, source) of a group: the way most of its fingers are drawn; on a tie, the drain is
-    the net whose name sorts first."""
+def schematic_orientations(path):
+    """{(model, w, l, gate, {drain, source}): (drain, source)} of the schematic's MOS devices, nets in
+    upper case, so that a merged device keeps the schematic's drain and source."""
+    try:
+        text = open(path).read()
+    except OSError as err:
+        raise NetlistError(f"cannot read {path}: {err.strerror}") from None
+    found = {}
+    for lineno, line in enumerate(text.splitlines(), 1):
+        tokens = line.split()
+        if not tokens or not tokens[0].lower().startswith("x"):
+            continue
+        words = [t for t in tokens if "=" not in t]
+        if len(words) != 6 or not is_mos(words[5]):
+            continue
+        _, _, _, params = split_instance(line, lineno)
+        if "w" not in params or "l" not in params:
+            raise NetlistError(f"{path}:{lineno}: a MOS device without w and l: {line.rstrip()!r}")
+        d, g, s = (net.upper() for net in words[1:4])
+        key = (words[5], params["w"], params["l"], g, frozenset((d, s)))
+        if found.setdefault(key, (d, s)) != (d, s):
+            raise NetlistError(f"{path}:{lineno}: devices on the same nets drawn both ways round: {line.rstrip()!r}")
+    return found
+
+
+def orientation(fingers, schematic=None):
+    """(drain, source) of a group: the schematic's where it has the device, else the way most of
+    its fingers are drawn; on a tie, the drain is the net whose name sorts first."""
+    d, g, s, _ = fingers[0]["nets"]
+    if schematic is not None:
+        upper = {net.upper(): net for net in (d, s)}
+        first = fingers[0]
+        found = schematic.get((first["model"], first["w"], first["l"], g.upper(), frozenset(upper)))
+        if found is not None:
+            return upper[found[0]], upper[found[1]]
     counts = {}
     for f in fingers:
         d, _, s, _ = f["nets"]
@@ -130,7 +162,7 @@ def orientation(fingers):
     return max(counts, key=lambda ds: (counts[ds], ds[1] > ds[0]))
 
 
-def merge_mos(fingers):
+def merge_mos(fingers, schematic=None):
     """One device for same-net, same-size fingers.
 
     The kit's MOS subcircuits take ad, as, pd and ps per finger, and ngspice multiplies the
@@ -142,7 +174,7 @@ def merge_mos(fingers):
     at w=5) and no less than zero (pd=2.5 added nothing), so the merged perimeter equals the sum
     of its fingers' exactly when none of them is below w; fingers that share their diffusion with
     a neighbour and get pd or ps of 0 from Magic are the exception (the MOS capacitors)."""
-    drain, source = orientation(fingers)
+    drain, source = orientation(fingers, schematic)
     n = len(fingers)
     total = dict(ad=0.0, pd=0.0, **{"as": 0.0}, ps=0.0)
     for f in fingers:
@@ -175,7 +207,7 @@ def merge_mim(units):
     return " ".join(parts)
 
 
-def merge(items):
+def merge(items, schematic=None):
     """Lines of the merged netlist: each group where its first finger stood, the rest as read."""
     groups = {}
     for kind, _, dev in items:
@@ -192,20 +224,21 @@ def merge(items):
                else ("mim", dev["model"], dev["w"], dev["l"], *dev["nets"]))
         group = groups[key]
         if group[0] is dev:
-            out.append(merge_mos(group) if kind == "mos" else merge_mim(group))
+            out.append(merge_mos(group, schematic) if kind == "mos" else merge_mim(group))
     return out
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: merge_fingers.py EXTRACTED.spice MERGED.spice", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: merge_fingers.py EXTRACTED.spice MERGED.spice [SCHEMATIC.spice]", file=sys.stderr)
         return 2
     try:
         items = read(argv[1])
+        schematic = schematic_orientations(argv[3]) if len(argv) == 4 else None
     except NetlistError as err:
         print(f"merge_fingers: {err}", file=sys.stderr)
         return 1
-    lines = merge(items)
+    lines = merge(items, schematic)
     # say where the devices came from, under Magic's own title
     lines.insert(1, "* same-net, same-size fingers merged into devices with m by layout/merge_fingers.py")
     with open(argv[2], "w") as out:

@@ -13,8 +13,9 @@ import merge_fingers as mf  # noqa: E402
 import parasitics as pa  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "merge_fingers.spice"
+CASE_SCHEMATIC = ROOT / "tests" / "cases" / "merge_fingers_schematic.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "rq_qvco.spice"
-MERGED = ROOT / "build" / "layout" / "rq_qvco_merged.spice"
+MERGED = ROOT / "build" / "extracted" / "rq_qvco_merged.spice"
 SCHEMATIC = ROOT / "build" / "layout" / "rq_qvco_nowires.spice"
 
 
@@ -93,6 +94,31 @@ def test_tie_takes_the_drain_that_sorts_first():
     assert mf.orientation([a, b]) == ("a", "b")
     assert mf.orientation([b, a]) == ("a", "b")
     assert mf.orientation([a, a, b]) == ("b", "a")
+
+
+def test_schematic_sets_drain_and_source(tmp_path):
+    print("checking that a merged device keeps the schematic's drain and source")
+    out = tmp_path / "merged.spice"
+    assert mf.main(["merge_fingers.py", str(CASE), str(out), str(CASE_SCHEMATIC)]) == 0
+    devs = devices(out)
+    nets, _, p = devs["X0"]
+    # the schematic drains XM1 on S, so X0 and X2 (drawn A to s) are the swapped ones
+    assert nets == ["s", "G", "A", "VSS"] and p["m"] == 3
+    assert p["ad"] * 3 == pytest.approx(1 + 2 + 1)
+    assert p["pd"] * 3 == pytest.approx(6 + 10 + 6)
+    assert p["as"] * 3 == pytest.approx(0.5 + 0.25 + 0.5)
+    assert p["ps"] * 3 == pytest.approx(3 + 2.5 + 3)
+    # XM2 drains on A, as X3 is drawn
+    assert devs["X3"][0] == ["A", "G", "s", "VSS"]
+
+
+def test_schematic_drawn_both_ways_fails(tmp_path, capsys):
+    print("checking that a schematic with one device pair drawn both ways round fails")
+    bad = tmp_path / "schematic.spice"
+    bad.write_text(".subckt pair A G S\nXM1 S G A VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15\n"
+                   "XM2 A G S VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15\n.ends\n")
+    assert mf.main(["merge_fingers.py", str(CASE), str(tmp_path / "o"), str(bad)]) == 1
+    assert mf.main(["merge_fingers.py", str(CASE), str(tmp_path / "o"), str(tmp_path / "none")]) == 1
 
 
 @pytest.mark.parametrize("bad", [
@@ -180,6 +206,19 @@ def test_real_merge_gives_the_schematics_device_count():
     schematic = [l for l in SCHEMATIC.read_text().splitlines() if l.startswith("X")]
     assert len(fingers) > 2 * len(merged)
     assert len(merged) == len(schematic)
+
+
+def test_real_merge_keeps_the_schematics_orientation():
+    print("checking that core devices drain on the tanks and tails on the sources")
+    _, merged = real_build()
+    for nets, model, _ in merged.values():
+        if not mf.is_mos(model):
+            continue
+        d, g, s, b = (net.upper() for net in nets)
+        if g in ("GIP", "GIN", "GQP", "GQN"):
+            assert d in ("IP", "IN", "QP", "QN") and s.startswith("S"), nets
+        if g.startswith("NTG"):
+            assert s == "VSS" and d in ("SIP", "SIN", "SQP", "SQN"), nets
 
 
 def test_summary_sums_every_line_touching_a_net():

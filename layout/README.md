@@ -90,7 +90,7 @@ to 4.8 fF because the quadrature coupling's sign keeps their wiring from being a
 `make layout` ends with the extraction. `signoff extract` writes Magic's flat netlist,
 `build/extracted/rq_qvco.spice`, through a copy of `signoff/rq_qvco.toml` without its `extracted`
 key (with the key, signoff hands back the merged netlist, or fails while it is not yet made).
-`layout/merge_fingers.py` writes `build/layout/rq_qvco_merged.spice`, which `extracted` names, and
+`layout/merge_fingers.py` writes `build/extracted/rq_qvco_merged.spice`, which `extracted` names, and
 `layout/parasitics.py` prints the total extracted capacitance of each tank node and internal RF
 net of both cores, with the Q-I and N-P differences, and the device counts. A Magic DRC error, a
 failed extraction or a failed merge fails the make.
