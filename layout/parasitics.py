@@ -72,9 +72,50 @@ def report(extracted, merged):
     return lines
 
 
+def schematic_nets(path):
+    """Nets of the schematic's subcircuit in the order they first appear, ports first, upper case."""
+    try:
+        text = open(path).read()
+    except OSError as err:
+        raise NetlistError(f"cannot read {path}: {err.strerror}") from None
+    nets = []
+    for line in text.splitlines():
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*") or tokens[0].lower() == ".ends":
+            continue
+        if tokens[0].lower() == ".subckt":
+            words = tokens[2:]
+        elif tokens[0][0] in "Xx":
+            words = [t for t in tokens[1:] if "=" not in t][:-1]
+        else:
+            continue
+        nets += [w.upper() for w in words if w.upper() not in nets]
+    return nets
+
+
+def wire_loads(caps, nets, skip=("VDD", "VSS")):
+    """CW lines to VSS, one for each net of the schematic, at its total extracted capacitance in
+    fF, rounded to 0.1 fF; a net with none extracted fails."""
+    lines = []
+    for number, net in enumerate((n for n in nets if n not in skip), start=1):
+        if net not in caps:
+            raise NetlistError(f"no capacitance extracted on {net}")
+        lines.append(f"CW{number} {net} VSS {caps[net] * 1e15:.1f}f")
+    return lines
+
+
 def main(argv):
+    if len(argv) == 4 and argv[1] == "--wire-loads":
+        try:
+            lines = wire_loads(net_caps(argv[2]), schematic_nets(argv[3]))
+        except NetlistError as err:
+            print(f"parasitics: {err}", file=sys.stderr)
+            return 1
+        print("\n".join(lines))
+        return 0
     if len(argv) != 3:
-        print("usage: parasitics.py EXTRACTED.spice MERGED.spice", file=sys.stderr)
+        print("usage: parasitics.py EXTRACTED.spice MERGED.spice, or --wire-loads EXTRACTED.spice SCHEMATIC.spice",
+              file=sys.stderr)
         return 2
     try:
         lines = report(argv[1], argv[2])

@@ -273,3 +273,17 @@ def test_summary_fails_on_garbled_or_missing_files(tmp_path, capsys):
     assert "Cw0 ip VSS" in capsys.readouterr().err
     assert pa.main(["parasitics.py", str(tmp_path / "none"), str(CASE)]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+def test_wire_loads_from_known_capacitances(tmp_path):
+    print("checking the wire loads written from an extraction")
+    caps = {"A": 2.25e-15 + 1.5e-15, "B": 1.5e-15 + 3.5e-15, "S": 0.4e-15}
+    nets = pa.schematic_nets(CASE_SCHEMATIC)
+    assert nets == ["VDD", "VSS", "A", "B", "G", "S"]
+    caps["G"] = 1e-15
+    assert pa.wire_loads(caps, nets) == ["CW1 A VSS 3.8f", "CW2 B VSS 5.0f", "CW3 G VSS 1.0f", "CW4 S VSS 0.4f"]
+    del caps["G"]
+    with pytest.raises(pa.NetlistError):
+        pa.wire_loads(caps, nets)
+    with pytest.raises(pa.NetlistError):
+        pa.schematic_nets(tmp_path / "none.spice")
