@@ -273,7 +273,7 @@ set BUS {IP -88.85 IN -93.95 QP -99.05 QN -104.15}
 set SHIELD {-86.3 -91.4 -96.5 -101.6 -106.7}
 set BW 0.8
 # fixed tank capacitor, um square (spice/rq_qvco.spice)
-set FW 18.7
+set FW 16.85
 # bank rows (row 1): unit j's centre, and the gaps between the switches for the bias straps
 proc yb {j} { expr {-6.9 - 11.8 * $j} }
 proc gap {j} { expr {[yb $j] - 5.9} }

@@ -139,9 +139,10 @@ XKSI2 KAI2 BD2 KBI2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=16 m=16 ad=1.16 
 XKAI2 KAI2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 XKBI2 KBI2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 
-* fixed tank capacitor
-XFIP IP VSS sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
-XFIN IN VSS sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
+* fixed tank capacitor, 0.57 pF: 16.85 um rather than 18.7 um squares, so that the drawn core's
+* extraction reaches 3.33 GHz at ss in its highest band (qvco_alone on the extraction)
+XFIP IP VSS sky130_fd_pr__cap_mim_m3_1 w=16.85 l=16.85
+XFIN IN VSS sky130_fd_pr__cap_mim_m3_1 w=16.85 l=16.85
 
 * coarse bank: 0.18 pF steps, switch 73 um per step for Q 60
 XBIP0 IP BAI0 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
@@ -237,9 +238,10 @@ XKSQ2 KAQ2 BD2 KBQ2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=16 m=16 ad=1.16 
 XKAQ2 KAQ2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 XKBQ2 KBQ2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 
-* fixed tank capacitor
-XFQP QP VSS sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
-XFQN QN VSS sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
+* fixed tank capacitor, 0.57 pF: 16.85 um rather than 18.7 um squares, so that the drawn core's
+* extraction reaches 3.33 GHz at ss in its highest band (qvco_alone on the extraction)
+XFQP QP VSS sky130_fd_pr__cap_mim_m3_1 w=16.85 l=16.85
+XFQN QN VSS sky130_fd_pr__cap_mim_m3_1 w=16.85 l=16.85
 
 * coarse bank: 0.18 pF steps, switch 73 um per step for Q 60
 XBQP0 QP BAQ0 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
