@@ -98,6 +98,8 @@ proc place {c x y name fl} {
     box values 0 0 0 0
     getcell $c child 0 0 parent [g $x] [g $y]
     identify $name
+    regexp {__([a-z]+)} $c -> kind
+    incr ::PLACED($kind)
     if {$fl} {
         select cell $name
         lassign [box values] a b cc e
@@ -688,9 +690,6 @@ proc finish {} {
         port make $i
         incr i
     }
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    puts [format "rq_qvco: %.2f x %.2f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
     save $::TOP
     writeall force
     gds write $::TOP
