@@ -453,3 +453,42 @@ in this revision.
   90 s a tuning run at tt against 12 s, which would put CI far over its time. The loop's rows stay
   on the schematic until the tank is re-centred (the fixed tank capacitor is 0.70 pF a node), the
   schematic's wire-load estimates follow the extraction, and the fingers are merged.
+- **The redrawn core's nets all one.** Symptom: the first LVS of the drawing by RF path found
+  IP and IN, QP and QN shorted, and every core device's drain, gate and source on one net.
+  Cause: the kit's generator alternates a multi-finger device's gate contacts above and below
+  its fingers even with `botc 0`, and one metal1 gate bar drawn over the bounding box of all of
+  them covered the source and drain stripes. Fix: one gate bar above and one below, joined by
+  the strap outside the ring (layout/rq_qvco.tcl, mos).
+- **Tracks shorted by the reservoirs' vias, with DRC clean.** Symptom: LVS found VCTRL shorted to
+  VB_VAR and B2 to VPTAT, while Magic's DRC reported nothing. Cause: a via4's metal4 pad (1.6 um)
+  on a 0.5 um track at 1 um pitch covers the tracks beside it, and the merged metal is one legal
+  shape. Fix: tracks that a via4 lands on keep 2 um from their neighbours.
+- **No via4 on a MIM's top plate.** Symptom: DRC "can't overlap those layers" on every top-plate
+  contact. Cause: a via4 may not sit over the capacitor's own contact (mimcc), which fills the
+  plate. Fix: the via4 sits just above the plate's top edge, with metal4 reaching into the plate.
+- **A tail's gate on its neighbour's drain.** Symptom: LVS matched the tails' gates to SIP.
+  Cause: the right-hand tail of a row sat 1.5 um lower, so its gate strap to the axis ran along
+  the left-hand tail's drain bar with 0.01 um to spare, which Magic merged into one shape. Fix:
+  the right-hand tails sit 1.5 um higher, so their straps pass above the left-hand tails.
+- **Bias straps that stopped at their lines.** Symptom: the bank and source-bank resistors' bias
+  ends and the tails' gates each on a net of their own. Cause: the metal2 straps reached the
+  metal3 lines on the axis without a via2. Fix: one procedure (toax) draws the strap and its via.
+  Then BM1 came out shorted to KAI2: KA1's bias strap crossed KA2's plate strap on metal2; it now
+  drops below KA2's ends first.
+- **Snaked resistors 0.5 to 1.6 % long.** Symptom: signoff's LVS (sizes within 1 %) refused
+  XRGIP at 60.695 um and XRVIP1 at 29.97 um against 60 and 29.5. Cause: a segment length that
+  is an odd number of 5 nm extracts up to 0.47 um long in all (11.125 um segments gave 60.695 um,
+  11.13 um gave 60.02). Fix: rseg rounds each segment to 10 nm; every resistor then extracts
+  within 0.1 %.
+- **The redrawn core still slow at ss.** Symptom: with the fixed tank capacitors at 18.7 um the
+  drawing by RF path reached 3.2175 GHz at ss (qvco_alone, 12 ns, extraction) against 3.264,
+  though each tank node fell from 440 to 465 fF of extracted capacitance to 301 fF. Cause: most
+  of what remains is the capacitors' own capm coupling (kept as extracted), the switches' and
+  tails' stripes and the bottom plates to the substrate, which any drawing of these cells has.
+  Fix: narrower tank buses spaced further from their shields (286 fF a node) and the fixed
+  capacitors at 16.85 um, 0.57 pF a node, in the drawing and the schematic: 3.3326 GHz at ss.
+- **drawn_swing missed at ss** (not fixed). Symptom: the redrawn core ends its 30 ns run with
+  0.1983 V single-ended at ss against 0.35 V, steady (it no longer dies as the first drawing's
+  did). Cause: the schematic itself gives 0.2945 V there, since the tails follow the band and not
+  the tank's loss (tank_swing); the extraction's parasitics take a third off. Fix: waits for the
+  amplitude code A[3:0].

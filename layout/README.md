@@ -1,142 +1,119 @@
 # rq_qvco layout
 
-`make layout` runs `layout/rq_qvco.tcl` in batch Magic (sky130A) and writes
-`build/layout/rq_qvco.mag`, `rq_qvco.gds`, the kit's generated device cells beside them, and
-`build/layout/rq_qvco_nowires.spice`: `spice/rq_qvco.spice` without its ideal wire loads
-(`CWn`), which the layout is matched against. `signoff run signoff/rq_qvco.toml --only drc,lvs`
-judges it; `layout/plot_layout.py` draws `doc/plots/rq_qvco_layout.png`. By hand, from the
-project's root after `make layout`:
+`make drawing` runs `layout/make_layout.tcl` (which sources `layout/rq_qvco.tcl`) in batch Magic
+(sky130A) and writes `build/layout/rq_qvco.mag`, `rq_qvco.gds`, the kit's generated device cells
+beside them, and `build/layout/rq_qvco_nowires.spice`: `spice/rq_qvco.spice` without its
+estimated wire loads (`CWn`), which the layout is matched against. It prints the cell's size, the
+kit cells placed and Magic's DRC count in full rules on lines starting `rq_qvco:`; Magic's other
+output goes to `build/layout/magic.log`, and any DRC error fails the make. `make layout` then
+extracts the cell and merges its fingers (below). `signoff run signoff/rq_qvco.toml` judges it;
+`layout/plot_layout.py build/layout/rq_qvco.gds doc/plots/rq_qvco_layout.png` draws the plot.
 
-    # in magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-    cd build/layout; load rq_qvco; select top cell
-    extract all; ext2spice lvs; ext2spice -o rq_qvco.ext.spice
-    drc style drc(full); drc check; drc catchup; drc list count total
-    # then, in build/layout
-    netgen -batch lvs "rq_qvco.ext.spice rq_qvco" "rq_qvco_nowires.spice rq_qvco" \
-        $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl rq_qvco.lvs.out
-
-Extract before switching the DRC style: after `drc style drc(full)` in the same session Magic
+Extract before switching Magic's DRC style: after `drc style drc(full)` in the same session Magic
 extracts the snaked poly resistors without their device, and netgen finds no resistor.
 
 ## What is drawn
 
 All 186 devices of `.subckt rq_qvco`, each from the kit's generator (`sky130::*` through
-`magic::gencell_makecell`), with its own guard ring; the coils (`rq_coil`) stay outside, and
-IP, IN, QP, QN are ports. A device with `m` > 1 is drawn as fingers (MOS) or as `m` equal
-capacitor units named `a`, `b`, ... Every port of the subcircuit is a labelled port on metal4
-or metal5 in the top cell, in the subcircuit's order.
+`magic::gencell_makecell`) with its own guard ring, placed at explicit coordinates; a device with
+`m` > 1 is drawn as fingers or as `m` equal capacitor units. The coils (`rq_coil`) stay outside.
 
-Rows, bottom to top: pFET logic (VDD rail), nFET logic, bias and bank resistors, tails, core
-row (cross-coupled pairs, MOS source capacitors, varactor slices, bank switches), then four MIM
-rows: coupling, fixed tank and source capacitors; bank units and varactor coupling capacitors;
-source-capacitor bank units with the bias filter capacitors; the VB_VAR and VBV2 reservoirs.
-
-- Symmetry: every row is mirrored about x = 0, the I core left and the Q core right; within a
-  core the P and N halves mirror about the core's centre, which is the same x in every row.
-  A mirrored twin (IN, QP, the Q core's switches and the right-hand twin in the shared rows)
-  is drawn mirrored: its kit cell flipped, its straps, gate strap and risers the mirror image
-  of its twin's.
-- Coupling capacitors: all eight on the axis, crossed in a common centroid. From the axis
-  outward on the I side CCIP, CQQN (IN on top), CQQP, CCIN (IP on top), so each P/N pair
-  shares one centroid and no tank node crosses the axis (only gate nets do); the Q side is the
-  mirror image with the Q tanks on top (its quadrature pair with P and N exchanged, as the
-  coupling's sign is), so all eight share the centroid x = 0.
-- Tails: per core the 50-unit fixed tails nearest the core's centre, band segments outward, P
-  and N mirrored. Banks: every P unit has its N twin mirrored about the core's centre; the
-  switches sit across the centre, between the halves.
-- Wiring: terminals are strapped on metal2 inside each device and rise on metal3 to metal4
-  tracks in the channel above their row; one metal5 trunk joins a net's tracks. A net and its
-  I/Q twin share a track height and have mirror-image trunks. Tank nodes: 8 um metal5 trunks,
-  6 um metal4 tracks, 3 um risers from the tank capacitors and three 1.5 um risers per core
-  drain (about 24 mA rms at the port).
-- Substrate: each device's own ring ties on a metal1 rail under its row; a p+ ring on VSS
-  surrounds the cell, and an n-well ring on VDD surrounds that.
-
-## Results (commit of this file)
-
-| check | result |
-|---|---|
-| Magic DRC, `drc(full)` | 0 errors |
-| signoff drc (KLayout deck and Magic) | pass |
-| Magic `extract all`, `ext2spice lvs`, netgen with sky130A_setup.tcl | circuits match uniquely, 186 devices, 80 nets, 14 ports |
-| size | 615.6 x 479.6 um (295,240 um2) |
-| signoff faults: qvco_missing_contact (XCCIP's top-plate via3 left out) | DRC-clean, LVS fails: caught |
-
-Tank and gate nodes from Magic's extraction (c only, no resistance), to VSS: IP 80.4 fF,
-QP 80.1 fF, IN 75.0 fF, QN 76.5 fF; GIP 42.2 fF, GQP 42.7 fF, GIN 37.7 fF, GQN 32.9 fF; IP to IN
-9.5 fF, QP to QN 9.5 fF. Each tank node also couples 33 to 39 fF to its core's source node and
-about 25 to 50 fF to each bank and varactor node; of the latter, 8.4 fF per 9.4 um bank unit
-is what Magic extracts between the two plates of the kit's capacitor cell alone. The gate nets differ between the cores by up
-to 4.8 fF because the quadrature coupling's sign keeps their wiring from being a mirror image.
-
-## Not yet done
-
-- drawn_tune_high (benches/qvco_alone.sp, the extracted core alone at the top of its highest
-  band) is missed at tt and ss: 3.1675 and 3.0386 GHz against 3.264 (3.3017 at ff). Each tank
-  node carries 440 to 465 fF of parasitic capacitance in all, far above the schematic's 50 fF
-  estimate (CW1 to CW4), and P and N differ by up to 5.4 fF to VSS (doc/failures.md, Layout of
-  rq_qvco).
-- Magic extracts each finger of a multi-finger device as a device of its own (1214 against 186),
-  which makes a simulation of the extraction about seven times slower; the loop's rows do not
-  simulate it yet. A hand trial, not in the project: the extracted netlist of the run of 042f89f
-  with the transistors that share nets and size merged into one device with m (1067 into 109;
-  fingers with source and drain swapped were left apart) ran qvco_alone's deck at tt in 8 s
-  against 53 s, at 3.1681 against 3.1675 GHz. signoff's `extracted` key takes such a netlist if
-  it matches the schematic and keeps at least half of Magic's capacitance.
-- Antenna and density rules are not run.
+- Floorplan by RF path. Each tank half is one column, drawn by one procedure (`half`) in a frame
+  whose x runs away from its core's axis, and placed four times mirrored: IP and IN about core
+  I's axis, QP and QN about core Q's, the Q core the mirror image of the I core about x = 0.
+  From the top edge down: bank units (with their resistors under them) beside the axis, the fixed
+  capacitor and the three varactor coupling capacitors over their varactors and resistors
+  outside them; the tank buses; the cross and quadrature coupling capacitors beside the core
+  device, whose gate resistor sits under them; the source capacitor over its MOS part and its
+  resistor; the source-bank units over their resistors; the tails.
+- Shared switches on each core's axis: the bank switches (one 17-finger cell beside each bank
+  unit) and the source-bank switches, their drains on the P units and sources on the N units
+  through equal metal3 straps.
+- Bias resistors at their RF nodes: RAIk under its bank units, RVIPk beside its varactor's gate,
+  RGIP under the coupling capacitors at the gate, RMIP under the source capacitor at its
+  contact, KAIk under its source-bank units. Only quiet bias nets travel: the switch gates, bank
+  biases and tail gates on metal3 lines on each core's axis; VCTRL, VB_VAR, VBV2, VGB, VPT2 and a
+  VSS shield on metal3 lines at each column's outer edge. Every line has its mirror twin in the
+  other core, so I and Q see the same bias wiring; the lines end on metal4 tracks under the cores.
+- Tank wiring. Each tank node leaves its port at the top edge on a 3 um metal5 spine over its own
+  column's capacitors down to its core device's drain (24 mA rms at the port). The four couplings
+  into other columns run on four metal4 buses of 1.6 um (their share of the current is the
+  coupling capacitors'), each across the same span, between VSS shields 1.45 um away; every tap
+  onto a bus and every spine crosses the whole bus channel, so each tank node sees the same
+  length, the same neighbours and the same crossings.
+- Bias logic, ladders and reservoirs under the cores: one row of single-finger devices whose
+  pins rise on metal3 to the tracks, the four ladders under the VB_VAR and VBV2 reservoirs, and
+  the gate, mid-rail and PTAT filter capacitors below them.
+- Substrate: a p+ ring on VSS 4 um outside everything and an n-well ring on VDD outside it.
+  Every port is labelled on metal in the subcircuit's order: IP, IN, QP, QN on metal5 at the top
+  edge, the others on their metal4 tracks at the cell's left edge (VSS at the right).
 
 ## Merged extraction
 
-`make layout` ends with the extraction. `signoff extract` writes Magic's flat netlist,
+`make layout` ends with the extraction: `signoff extract` writes Magic's flat netlist,
 `build/extracted/rq_qvco.spice`, through a copy of `signoff/rq_qvco.toml` without its `extracted`
-key (with the key, signoff hands back the merged netlist, or fails while it is not yet made).
-`layout/merge_fingers.py` writes `build/extracted/rq_qvco_merged.spice`, which `extracted` names, and
-`layout/parasitics.py` prints the total extracted capacitance of each tank node and internal RF
-net of both cores, with the Q-I and N-P differences, and the device counts. A Magic DRC error, a
-failed extraction or a failed merge fails the make.
+key; `layout/merge_fingers.py` writes `build/extracted/rq_qvco_merged.spice`, which `extracted`
+names (MOS fingers with the same model, w, l, gate, bulk and {drain, source} become one device
+with `mult=N m=N`, ad/as/pd/ps summed; MIM units likewise; resistors and every C line copied);
+`layout/parasitics.py` prints the capacitance table below and the device counts (186 merged,
+1214 as Magic extracts them).
 
-MOS fingers with the same model, w, l, gate, bulk and pair {drain, source} become one device with
-`mult=N m=N`. A group keeps the orientation that most of its fingers have (on a tie, the drain is
-the net whose name sorts first); a finger drawn the other way round has its ad/as and pd/ps
-exchanged first. MIM units of one size with the same top and bottom nets merge the same way.
-Resistors and every C line are copied as they are; a line the script cannot read fails it.
+Magic counts metal4-to-metal3 capacitance straight through each MIM's capm (84 aF/um2, about
+4.7 % of each MIM), which the kit's MIM model already holds. It is kept as extracted: most of
+each tank node's coupling to its bank plates, varactor gates and coupling gates below is this.
 
-The kit's MOS devices take ad, as, pd and ps per finger, and ngspice multiplies the device by m,
-so the merged device carries each sum divided by N. Drain capacitance of an off nfet_01v8,
-w = 5 um, l = 0.5 um, drain at 0.9 V, AC at 1 MHz, tt (a hand ngspice run, not kept):
+## Results (commit 645e9f3)
 
-| ad (um2) | pd (um) | m | mult | C (fF) |
-|---|---|---|---|---|
-| 0 | 0 | 1 | 1 | 1.93 |
-| 0 | 0 | 2 | 1 | 3.86 |
-| 10 | 0 | 1 | 1 | 11.40 |
-| 10 | 0 | 2 | 1 | 22.80 |
-| 10 | 0 | 1 | 2 | 11.40 |
-| 0 | 2.5 | 1 | 1 | 1.93 |
-| 0 | 15 | 1 | 1 | 2.30 |
-| 0 | 30 | 1 | 1 | 2.85 |
+| check (`signoff run signoff/rq_qvco.toml -j 2`) | result |
+|---|---|
+| Magic DRC, `drc(full)` (`make drawing`) | 0 errors |
+| signoff drc (KLayout deck and Magic) | pass |
+| signoff lvs (186 devices, 80 nets, 14 ports) | pass |
+| signoff pex | pass |
+| fault qvco_missing_contact (XCCIP's top-plate via4 left out) | DRC-clean, LVS fails: caught |
+| size | 260.8 x 433.4 um (113,031 um2, against 295,240 for the first drawing) |
 
-The model counts a junction's perimeter less w and never below zero, so the sums hold exactly
-except where Magic gives a finger that shares its diffusion a perimeter under w: on this drawing
-one varactor slice's group (vin1, on VCTRL) loses 65 of 1,899 um of source sidewall, about 2.4 fF
-at 0.9 V, and one MOS source capacitor's group (mqn) 90 um on a junction from VSS to VSS.
+Extracted capacitance of each net to all others (`make layout`, Magic, capacitance only), fF:
 
-Extraction at commit be03f2a; `signoff sim signoff/rq_qvco.toml qvco_alone --corner tt`, and the
-same run with the `extracted` key taken out of a copy of the configuration. CPU time is ngspice's
-alone, one thread, re-run on signoff's `run.sp` in its folder.
+| node | I | Q | Q - I | node | I | Q | Q - I | N - P, I | N - P, Q |
+|---|---|---|---|---|---|---|---|---|---|
+| IP | 280.6 | 280.3 | -0.3 | IN | 280.3 | 280.4 | +0.2 | -0.3 | +0.2 |
+| GIP | 67.3 | 67.3 | 0.0 | GIN | 67.4 | 67.4 | 0.0 | +0.1 | +0.1 |
+| SIP | 318.6 | 318.6 | 0.0 | SIN | 318.6 | 318.6 | 0.0 | 0.0 | 0.0 |
+| MIP | 188.4 | 188.4 | 0.0 | MIN | 188.5 | 188.5 | 0.0 | +0.2 | +0.2 |
+| BAI0 / 1 / 2 | 32.8 / 62.2 / 120.7 | the same | 0.0 | BBI0 / 1 / 2 | the same | the same | 0.0 | 0.0 | 0.0 |
+| KAI0 / 1 / 2 | 16.9 / 33.7 / 59.5 | the same | 0.0 | KBI0 / 1 / 2 | 17.5 / 34.4 / 60.3 | the same | 0.0 | +0.6 to +0.9 | +0.6 to +0.9 |
+| VIP1 / 2 / 3 | 41.6 / 41.8 / 41.8 | the same | 0.0 | VIN1 / 2 / 3 | the same | the same | 0.0 | 0.0 | 0.0 |
 
-| | Magic's extraction | merged |
-|---|---|---|
-| devices (MOS, MIM, resistors) | 1214 (1067, 95, 52) | 186 (77, 57, 52), as the schematic |
-| capacitors | 1372, 10,981 fF | the same lines |
-| qvco_alone f_high_ghz, tt | 3.167515 | 3.167518 |
-| qvco_alone f_q_ghz, tt | 3.166727 | 3.166728 |
-| ngspice CPU time | 49.2 s | 7.7 s |
+What these totals hold (core I's P half, its largest partners, same run): IP: VSS 79.9 (about a
+third of it the fixed capacitor through its capm), BAI2 35.2, GIN 22.9, SIP 22.0 (the core device's
+own drain and source stripes), each varactor gate 19.8, GQP 14.1, IN, QP and QN 3.6 to 3.7 each.
+BAI2: BBI2 55.2 (the switch cells' interleaved source and drain stripes), IP 35.2, VSS 18.5, BD2
+8.5. GIP: IN 22.9 and QN 14.1 (capm), VSS 17.0 (the plates' metal3), SIP 5.4 and IP 4.9 (the
+core device). SIP: MIP 126.2 (capm), VSS 85.9 (the tails' stripes). VIP1: IP 19.8, VSS 10.6,
+VCTRL 10.1 (the varactor's stripes). The wiring between the devices adds a few fF to each.
 
-`signoff run signoff/rq_qvco.toml -j 2` on the merged netlist: lock, DRC, LVS (186 devices and 14
-ports match) and pex (10,981 fF) pass; drawn_tune_high gives 3.1675, 3.0386 and 3.3017 GHz at
-tt, ss and ff, as the unmerged extraction did. The fault qvco_missing_contact is not caught:
-its build, `make layout`, now stops at the extraction, which refuses the mismatch, and signoff
-counts a failed build as no catch. Given as `command = "make layout"` with
-`says = "the layout does not match the schematic"` in place of `build` and `fails`, it was caught
-(a copy of the configuration, `--only faults`).
+qvco_alone (30 ns from its preset, figures over the last 4 ns, merged extraction;
+`signoff run signoff/rq_qvco.toml -j 2`), and the same bench on the schematic without wire loads
+(`signoff sim signoff/rq_qvco.toml qvco_alone --corner tt,ss,ff --schematic`), both with the
+fixed tank capacitors at 16.85 um:
+
+| corner | f_high_ghz, extraction | schematic | swing_end_v, extraction | schematic | quad_err_deg, extraction | schematic |
+|---|---|---|---|---|---|---|
+| tt | 3.4777 | 3.7387 | 0.4355 | 0.5202 | 0.031 | 0.012 |
+| ss | 3.3326 | 3.5545 | 0.1983 | 0.2945 | 0.014 | 0.011 |
+| ff | 3.6283 | 3.9269 | 0.6396 | 0.7283 | 0.028 | 0.011 |
+
+The fixed tank capacitors were 18.7 um squares (0.70 pF a node); with them the redrawn core
+reached 3.2175 GHz at ss (12 ns bench, before the buses were narrowed), under drawn_tune_high's
+3.264. At 16.85 um (0.57 pF) it reaches 3.3326 GHz at ss, the largest square found that keeps
+3.33 GHz (16.9 um gave 3.3298).
+
+## Not yet done
+
+- drawn_swing is missed at ss: 0.1983 V against 0.35 V. The core keeps oscillating (its swing
+  changes by under 0.001 V over the last 10 ns), but its schematic gives only 0.2945 V there:
+  the tails follow the band, not the tank's loss, which the amplitude code A[3:0] is to fix.
+- The script is 700 lines: beside the tank columns it draws the bias logic, the ladders and the
+  reservoirs by hand, which the first drawing's router placed.
+- Antenna and density rules are not run.
