@@ -1,41 +1,32 @@
 # rq_qvco: the capacitive-coupled quadrature VCO core, drawn along its RF paths
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-file mkdir $out
-cd $out
-drc off
-snap internal
-set TOP rq_qvco
-load $TOP
+file mkdir $out; cd $out
+drc off; snap internal
+set TOP rq_qvco; load $TOP
 
-# ---------------------------------------------------------------- geometry helpers (um)
+# ---- geometry, in um; a drawing frame whose local x runs away from a core's axis (S = -1
+# mirrors it) and whose local y runs from the cores' top edge
 proc g {v} { return [expr {round($v * 200.0)}] }
 proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box values [g $x1] [g $y1] [g $x2] [g $y2]
-    paint $layer
+    lassign [lsort -real [list $x1 $x2]] x1 x2; lassign [lsort -real [list $y1 $y2]] y1 y2
+    box values [g $x1] [g $y1] [g $x2] [g $y2]; paint $layer
 }
 proc sq {layer x y hw {hh {}}} {
     if {$hh eq {}} { set hh $hw }
     rect $layer [expr {$x-$hw}] [expr {$y-$hh}] [expr {$x+$hw}] [expr {$y+$hh}]
 }
-# via stack centred on (x, y), pads meeting each layer's enclosure and area
-set ORDER {li m1 m2 m3 m4 m5}
+# via stack centred on (x, y) between two layers, pads meeting each layer's enclosure and area
+set VIAS {li {li 0.165 0.165 mcon 0.085 0.085 m1 0.145 0.175} m1 {m1 0.185 0.215 via1 0.13 0.13 m2 0.2 0.2}
+          m2 {m2 0.2 0.2 via2 0.14 0.14 m3 0.25 0.25} m3 {m3 0.25 0.25 via3 0.16 0.16 m4 0.25 0.25}
+          m4 {m4 0.8 0.8 via4 0.59 0.59 m5 0.8 0.8}}
 proc stack {x y from to} {
-    set i [lsearch $::ORDER $from]; set j [lsearch $::ORDER $to]
     set x [expr {round($x * 200) / 200.0}]; set y [expr {round($y * 200) / 200.0}]
-    for {set k $i} {$k < $j} {incr k} {
-        switch [lindex $::ORDER $k] {
-            li { sq li $x $y 0.165; sq mcon $x $y 0.085; sq m1 $x $y 0.145 0.175 }
-            m1 { sq m1 $x $y 0.185 0.215; sq via1 $x $y 0.13; sq m2 $x $y 0.2 }
-            m2 { sq m2 $x $y 0.2; sq via2 $x $y 0.14; sq m3 $x $y 0.25 }
-            m3 { sq m3 $x $y 0.25; sq via3 $x $y 0.16; sq m4 $x $y 0.25 }
-            m4 { sq m4 $x $y 0.8; sq via4 $x $y 0.59; sq m5 $x $y 0.8 }
-        }
+    set ls {li m1 m2 m3 m4 m5}
+    foreach l [lrange $ls [lsearch $ls $from] [expr {[lsearch $ls $to] - 1}]] {
+        foreach {layer hw hh} [dict get $::VIAS $l] { sq $layer $x $y $hw $hh }
     }
 }
-# drawing frame: local x runs away from a core's axis (S = -1 mirrors it), local y from the top
 set OX 0.0; set OY 0.0; set S 1
 proc frame {ox oy s} { set ::OX $ox; set ::OY $oy; set ::S $s }
 proc X {x} { expr {$::OX + $::S * $x} }
@@ -47,34 +38,23 @@ proc V {x y from to} { stack [X $x] [Y $y] $from $to }
 proc W {layer w args} {
     set h [expr {$w / 2.0}]
     foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
-        if {$x2 eq {}} break
         R $layer [expr {min($x1,$x2) - $h}] [expr {min($y1,$y2) - $h}] [expr {max($x1,$x2) + $h}] [expr {max($y1,$y2) + $h}]
     }
 }
 
-# ---------------------------------------------------------------- kit cells
+# ---- kit cells: one cell per parameter set, generated once and read back for its geometry
 proc parse_mag {file} {
     set f [open $file]; set layer ""; set d [dict create]
     while {[gets $f line] >= 0} {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c e]} {
-            dict lappend d $layer [list [expr {$a/200.0}] [expr {$b/200.0}] [expr {$c/200.0}] [expr {$e/200.0}]]
-        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c e]} { dict lappend d $layer [lmap v [list $a $b $c $e] {expr {$v / 200.0}}] }
     }
-    close $f
-    return $d
+    close $f; return $d
 }
 proc bbox_of {rects} {
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-    foreach r $rects {
-        lassign $r a b c e
-        set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b)}]
-        set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$e)}]
-    }
-    return [list $x1 $y1 $x2 $y2]
+    foreach i {0 1 2 3} { set v$i [lmap r $rects {lindex $r $i}] }
+    list [tcl::mathfunc::min {*}$v0] [tcl::mathfunc::min {*}$v1] [tcl::mathfunc::max {*}$v2] [tcl::mathfunc::max {*}$v3]
 }
-# one kit device cell per parameter set, generated once and read back for its geometry
-array set CELLS {}
 proc kitcell {gen args} {
     set key "$gen $args"
     if {![info exists ::CELLS($key)]} {
@@ -84,59 +64,43 @@ proc kitcell {gen args} {
     }
     return $::CELLS($key)
 }
-proc mirror_geo {geo} {
-    set out [dict create]
-    dict for {k rects} $geo {
-        set m {}
-        foreach r $rects { lassign $r a b c e; lappend m [list [expr {-$c}] $b [expr {-$a}] $e] }
-        dict set out $k $m
-    }
-    return $out
-}
-# place cell c with its origin at global (x, y); fl mirrors it left to right about its origin
-proc place {c x y name fl} {
-    box values 0 0 0 0
-    getcell $c child 0 0 parent [g $x] [g $y]
-    identify $name
-    regexp {__([a-z]+)} $c -> kind
-    incr ::PLACED($kind)
-    if {$fl} {
-        select cell $name
-        lassign [box values] a b cc e
-        sideways
-        set s [expr {$a + $cc - 2 * [g $x]}]
-        if {$s != 0} { move w [expr {$s / 200.0}]um }
-    }
-}
-# a cell's geometry and placement for a local centre (x, y); lf mirrors it in the frame
+# place a kit cell's geometry (mirrored in the frame if lf) centred on local (x, y) by its key
+# layer's box; returns the geometry as placed and the cell's origin
 proc put {c geo name x y lf key} {
     set fl [expr {($::S < 0) ^ $lf}]
-    if {$fl} { set geo [mirror_geo $geo] }
+    if {$fl} { set geo [dict map {k rects} $geo {lmap r $rects {lassign $r a b cc e; list [expr {-$cc}] $b [expr {-$a}] $e}}] }
     lassign [bbox_of [dict get $geo $key]] a b cc e
-    set ox [expr {[X $x] - ($a + $cc) / 2.0}]
-    set oy [expr {[Y $y] - ($b + $e) / 2.0}]
-    place $c $ox $oy $name $fl
+    set ox [expr {[X $x] - ($a + $cc) / 2.0}]; set oy [expr {[Y $y] - ($b + $e) / 2.0}]
+    box values 0 0 0 0
+    getcell $c child 0 0 parent [g $ox] [g $oy]
+    identify $name
+    regexp {__([a-z]+)} $c -> kind; incr ::PLACED($kind)
+    if {$fl} {
+        # mirror about the cell's own origin
+        select cell $name; lassign [box values] a b cc e; sideways
+        set s [expr {$a + $cc - 2 * [g $ox]}]
+        if {$s != 0} { move w [expr {$s / 200.0}]um }
+    }
     return [list $geo $ox $oy $fl]
 }
+# a box of the placed geometry in local coordinates
 proc lbox {r ox oy} {
-    lassign $r a b c e
-    set p [lx [expr {$a + $ox}]]; set q [lx [expr {$c + $ox}]]
-    return [list [expr {min($p,$q)}] [expr {$b + $oy - $::OY}] [expr {max($p,$q)}] [expr {$e + $oy - $::OY}]]
+    lassign $r a b c e; set p [lx [expr {$a + $ox}]]; set q [lx [expr {$c + $ox}]]
+    list [expr {min($p,$q)}] [expr {$b + $oy - $::OY}] [expr {max($p,$q)}] [expr {$e + $oy - $::OY}]
 }
 
-# ---------------------------------------------------------------- MOS device with its straps
-# Centred at local (x, y). Gates: metal1 bars over the poly contacts, joined by a strap on the
-# device's local left and raised to metal2 above it (pin G). Several fingers: a via1 on every
-# stripe, sources strapped by a metal2 bar across the lower quarter, drains the upper (pins S, D:
-# x1 x2 y). One finger: source led out left of the gate strap, drain right, on metal2 (x y).
-# tie: the source bar (and with 2 the drain bar) joined to the ring's metal1 bottom bar.
+# ---- MOS device with its straps, centred at local (x, y). Gates: metal1 bars over the poly
+# contacts (the generator alternates them above and below the fingers, whatever botc says),
+# joined by a strap on the device's local left and raised to metal2 above it (pin G). Several
+# fingers: a via1 on every stripe, sources strapped by a metal2 bar across the lower quarter,
+# drains the upper (pins S, D: x1 x2 y); tie joins the source bar (2: both bars) to the ring's
+# bottom bar. One finger: source led out left of the gate strap, drain right (pins: x y).
 proc mos {name model w l nf x y {lf 0} {tie 0}} {
     lassign [kitcell $model w $w l $l nf $nf botc 0 viagb 100] c geo
     lassign [put $c $geo $name $x $y $lf locali] geo ox oy fl
     lassign [bbox_of [dict get $geo locali]] rl rb rr rt
     set rl [expr {$rl + $ox}]; set rr [expr {$rr + $ox}]; set rb [expr {$rb + $oy}]; set rt [expr {$rt + $oy}]
-    set vy0 1e9
-    foreach r [dict get $geo viali] { set vy0 [expr {min($vy0, [lindex $r 1])}] }
+    set vy0 [tcl::mathfunc::min {*}[lmap r [dict get $geo viali] {lindex $r 1}]]
     set stripes {}; set gates {}
     foreach r [dict get $geo viali] {
         lassign $r a b cc e
@@ -147,13 +111,9 @@ proc mos {name model w l nf x y {lf 0} {tie 0}} {
     set stripes [lsort -real -index 0 $stripes]
     if {$fl} { set stripes [lreverse $stripes] }
     lassign [lindex $stripes 0] - sa sb
-    set gx [expr {$fl ? $rr + 0.6 : $rl - 0.6}]
-    # the generator alternates gate contacts above and below the fingers: one bar each
-    set ym [expr {($sa + $sb) / 2.0}]
-    set ylow 1e9
+    set gx [expr {$fl ? $rr + 0.6 : $rl - 0.6}]; set ym [expr {($sa + $sb) / 2.0}]; set ylow 1e9
     foreach side {1 -1} {
-        set gs {}
-        foreach r $gates { if {([lindex $r 1] - $ym) * $side > 0} { lappend gs $r } }
+        set gs {}; foreach r $gates { if {([lindex $r 1] - $ym) * $side > 0} { lappend gs $r } }
         if {![llength $gs]} continue
         lassign [bbox_of $gs] a b cc e
         rect m1 [expr {min($gx - 0.15, $a - 0.06)}] [expr {$b - 0.03}] [expr {max($gx + 0.15, $cc + 0.06)}] [expr {$e + 0.03}]
@@ -167,59 +127,47 @@ proc mos {name model w l nf x y {lf 0} {tie 0}} {
     if {$nf == 1} {
         lassign [lindex $stripes 0] x0; lassign [lindex $stripes 1] x1
         set sx [expr {$gx - $sg * 1.2}]; set dx [expr {$fl ? $rl - 0.6 : $rr + 0.6}]
-        set e0 [expr {$x0 + $sg * 0.115}]; set e1 [expr {$x1 - $sg * 0.115}]
-        rect m1 [expr {$e0 - $sg * 0.37}] [expr {$ym - 0.215}] $e0 [expr {$ym + 0.215}]
-        rect via1 [expr {$e0 - $sg * 0.315}] [expr {$ym - 0.13}] [expr {$e0 - $sg * 0.055}] [expr {$ym + 0.13}]
-        rect m2 [expr {$sx - $sg * 0.2}] [expr {$ym - 0.2}] $e0 [expr {$ym + 0.2}]
-        rect m1 $e1 [expr {$ym - 0.215}] [expr {$e1 + $sg * 0.37}] [expr {$ym + 0.215}]
-        rect via1 [expr {$e1 + $sg * 0.055}] [expr {$ym - 0.13}] [expr {$e1 + $sg * 0.315}] [expr {$ym + 0.13}]
-        rect m2 $e1 [expr {$ym - 0.2}] [expr {$dx + $sg * 0.2}] [expr {$ym + 0.2}]
-        dict set pins S [list [lx $sx] [expr {$ym - $::OY}]]
-        dict set pins D [list [lx $dx] [expr {$ym - $::OY}]]
-        return $pins
+        foreach e [list [expr {$x0 + $sg * 0.115}] [expr {$x1 - $sg * 0.115}]] d [list [expr {-$sg}] $sg] end [list $sx $dx] {
+            rect m1 $e [expr {$ym - 0.215}] [expr {$e + $d * 0.37}] [expr {$ym + 0.215}]
+            rect via1 [expr {$e + $d * 0.055}] [expr {$ym - 0.13}] [expr {$e + $d * 0.315}] [expr {$ym + 0.13}]
+            rect m2 $e [expr {$ym - 0.2}] [expr {$end + $d * 0.2}] [expr {$ym + 0.2}]
+        }
+        return [dict merge $pins [dict create S [list [lx $sx] [expr {$ym - $::OY}]] D [list [lx $dx] [expr {$ym - $::OY}]]]]
     }
-    set h [expr {$sb - $sa}]
-    set hb [expr {min(0.5, $h * 0.25 - 0.1)}]
+    set h [expr {$sb - $sa}]; set hb [expr {min(0.5, $h * 0.25 - 0.1)}]
     set ys [expr {$sa + $h * 0.25}]; set yd [expr {$sa + $h * 0.75}]
     set i 0
     foreach s $stripes {
-        lassign $s xs
-        set yy [expr {$i % 2 ? $yd : $ys}]
+        set xs [lindex $s 0]; set yy [expr {$i % 2 ? $yd : $ys}]
         rect m1 [expr {$xs - 0.185}] [expr {$yy - $hb}] [expr {$xs + 0.185}] [expr {$yy + $hb}]
         rect via1 [expr {$xs - 0.13}] [expr {$yy - $hb + 0.085}] [expr {$xs + 0.13}] [expr {$yy + $hb - 0.085}]
-        # tie: a metal2 leg from the bar down to the ring's bottom bar, every other stripe
-        if {($i % 2 == 0 && $tie) || ($i % 2 && $tie == 2)} {
-            if {$i % 4 < 2} {
-                rect m2 [expr {$xs - 0.15}] [expr {$rb + 0.17}] [expr {$xs + 0.15}] $yy
-                stack $xs [expr {$rb + 0.17}] m1 m2
-            }
+        # tie: a metal2 leg from the bar down to the ring's bottom bar, on every other stripe
+        if {(($i % 2 == 0 && $tie) || ($i % 2 && $tie == 2)) && $i % 4 < 2} {
+            rect m2 [expr {$xs - 0.15}] [expr {$rb + 0.17}] [expr {$xs + 0.15}] $yy
+            stack $xs [expr {$rb + 0.17}] m1 m2
         }
         incr i
     }
     set xa [expr {min([lindex $stripes 0 0], [lindex $stripes end 0]) - 0.185}]
     set xz [expr {max([lindex $stripes 0 0], [lindex $stripes end 0]) + 0.185}]
-    rect m2 $xa [expr {$ys - $hb}] $xz [expr {$ys + $hb}]
-    rect m2 $xa [expr {$yd - $hb}] $xz [expr {$yd + $hb}]
     set p [lx $xa]; set q [lx $xz]
-    dict set pins S [list [expr {min($p,$q)}] [expr {max($p,$q)}] [expr {$ys - $::OY}]]
-    dict set pins D [list [expr {min($p,$q)}] [expr {max($p,$q)}] [expr {$yd - $::OY}]]
+    foreach pin {S D} yy [list $ys $yd] {
+        rect m2 $xa [expr {$yy - $hb}] $xz [expr {$yy + $hb}]
+        dict set pins $pin [list [expr {min($p,$q)}] [expr {max($p,$q)}] [expr {$yy - $::OY}]]
+    }
     return $pins
 }
 
-# ---------------------------------------------------------------- MIM capacitor
-# Centred at local x with its metal3 top edge at local yt; the bottom plate's contact strip on
-# the local right (lf mirrors it). Pins: top (the top plate's centre), bc (x of a via2 row on the
-# bottom plate beside its capm), capm and m3 boxes.
+# ---- MIM capacitor, w square, centred at local x with its metal3 top edge at local yt; the
+# bottom plate's contact strip on the local right (lf mirrors it). Pins: top (the plate's
+# centre), bc (x of a via2 row on the bottom plate beside its capm), the capm box.
 proc mim {name w x yt {lf 0}} {
     lassign [kitcell sky130_fd_pr__cap_mim_m3_1 w $w l $w] c geo
-    set h [expr {[lindex [bbox_of [dict get $geo metal3]] 3] - [lindex [bbox_of [dict get $geo metal3]] 1]}]
-    lassign [put $c $geo $name $x [expr {$yt - $h / 2.0}] $lf metal3] geo ox oy fl
+    lassign [bbox_of [dict get $geo metal3]] - b - e
+    lassign [put $c $geo $name $x [expr {$yt - ($e - $b) / 2.0}] $lf metal3] geo ox oy
     lassign [lbox [bbox_of [dict get $geo mimcap]] $ox $oy] a b cc e
-    set strip [expr {$lf ? $a - 0.35 : $cc + 0.35}]
-    return [dict create top [list [expr {($a + $cc) / 2.0}] [expr {($b + $e) / 2.0}]] bc $strip \
-        capm [list $a $b $cc $e] m3 [lbox [bbox_of [dict get $geo metal3]] $ox $oy]]
+    dict create top [list [expr {($a + $cc) / 2.0}] [expr {($b + $e) / 2.0}]] bc [expr {$lf ? $a - 0.35 : $cc + 0.35}] capm [list $a $b $cc $e]
 }
-# bottom-plate contact: via2 on the plate at (x, y) with its metal2 pad
 proc bot {x y} { V $x $y m2 m3 }
 proc topv {x y} { V $x $y m4 m5 }
 # top-plate contact: a via4 just above the plate's top edge (none may sit over the plate's own
@@ -227,40 +175,30 @@ proc topv {x y} { V $x $y m4 m5 }
 proc topc {m x} {
     set y [expr {[lindex [dict get $m capm] 3] + 0.75}]
     R m4 [expr {$x - 0.8}] [expr {$y - 1.35}] [expr {$x + 0.8}] $y
-    topv $x $y
-    return $y
+    topv $x $y; return $y
 }
 
-# ---------------------------------------------------------------- poly resistor (snake)
-# Magic extracts a snake short of nx segments by 0.52 um a segment plus 3.64 um (high_po) or
-# less 1.72 um (xhigh_po), if each segment is a whole number of 10 nm (a 5 nm remainder adds up
-# to 0.47 um): the segment length below gives back the schematic's length
-proc rseg {model l nx} {
-    set a [expr {[string match *xhigh* $model] ? -1.72 : 3.64}]
-    return [expr {round(($l + $a + 0.52 * $nx) / double($nx) * 100) / 100.0}]
-}
+# ---- poly resistor, w = 1 um, snaked in nx segments (even: both ends at the bottom, raised to
+# metal2), centred at local x with its bottom at local yb; returns the ends {x y}, left first.
+# Magic extracts a snake short of 0.52 um a segment plus 3.64 um (high_po) or less 1.72 um
+# (xhigh_po) if each segment is a whole number of 10 nm (a 5 nm remainder adds up to 0.47 um)
 set HR sky130_fd_pr__res_high_po_0p35
 set XR sky130_fd_pr__res_xhigh_po_0p35
-# centred at local x, bottom at local yb; even nx puts both ends at the bottom, raised to
-# metal2; returns the ends {x y} left to right in the frame
 proc res {name model l nx x yb} {
-    lassign [kitcell $model w 1 l [rseg $model $l $nx] nx $nx snake 1 guard 1 viagb 100] c geo
-    lassign [bbox_of [dict get $geo locali]] a b cc e
-    lassign [put $c $geo $name $x [expr {$yb + ($e - $b) / 2.0}] 0 locali] geo ox oy fl
-    set ends {}
-    foreach r [dict get $geo xpolycontact] {
-        lassign [lbox $r $ox $oy] a b cc e
-        set p [list [expr {($a + $cc) / 2.0}] [expr {($b + $e) / 2.0}]]
-        V {*}$p li m2
-        lappend ends $p
-    }
-    return [lsort -real -index 0 $ends]
+    set a [expr {[string match *xhigh* $model] ? -1.72 : 3.64}]
+    set seg [expr {round(($l + $a + 0.52 * $nx) / double($nx) * 100) / 100.0}]
+    lassign [kitcell $model w 1 l $seg nx $nx snake 1 guard 1 viagb 100] c geo
+    lassign [bbox_of [dict get $geo locali]] - b - e
+    lassign [put $c $geo $name $x [expr {$yb + ($e - $b) / 2.0}] 0 locali] geo ox oy
+    set ends [lmap r [dict get $geo xpolycontact] {
+        lassign [lbox $r $ox $oy] a b cc e; list [expr {($a + $cc) / 2.0}] [expr {($b + $e) / 2.0}]
+    }]
+    foreach p $ends { V {*}$p li m2 }
+    lsort -real -index 0 $ends
 }
 
 # ================================================================ the cores
-set N sky130_fd_pr__nfet_01v8
-set NL sky130_fd_pr__nfet_01v8_lvt
-set P sky130_fd_pr__pfet_01v8
+set N sky130_fd_pr__nfet_01v8; set NL sky130_fd_pr__nfet_01v8_lvt; set P sky130_fd_pr__pfet_01v8
 # metal3 lines on a core's axis (axis-frame x): switch gates, bank biases, tail gates
 set AXL {BD0 -3.6 BD1 -2.8 BD2 -2.0 BM0 -1.2 BM1 -0.4 BM2 0.4 NTG 1.2 NTG0 2.0 NTG1 2.8 NTG2 3.6}
 # metal3 lines at a column's outer edge (column-frame x); VSS also shields the column
@@ -269,6 +207,8 @@ proc ax {net} { dict get $::AXL $net }
 proc lc {net} { dict get $::LC $net }
 # a metal2 strap from local (x, y) to the axis line of net n (as: the axis frame's sign here)
 proc toax {n as x y} { set xa [expr {$as * [ax $n]}]; W m2 0.3 $x $y $xa $y; V $xa $y m2 m3 }
+# a metal2 strap from local (x, y) to the column line of net n, at that y
+proc tolc {n x y {w 0.3}} { W m2 $w $x $y [lc $n] $y; V [lc $n] $y m2 m3 }
 # tank buses (metal4, 1.6 um for the coupling capacitors' share of the tank current) across
 # every tap, 1.45 um from their VSS shields; y from the cores' top
 set BUS {IP -88.85 IN -93.95 QP -99.05 QN -104.15}
@@ -276,40 +216,27 @@ set SHIELD {-86.3 -91.4 -96.5 -101.6 -106.7}
 set BW 0.8
 # fixed tank capacitor, um square (spice/rq_qvco.spice)
 set FW 16.85
-# bank rows (row 1): unit j's centre, and the gaps between the switches for the bias straps
+# bank rows (row 1): unit j's centre, and the gaps between the switches for the bias straps;
+# source-bank rows (row 3)
 proc yb {j} { expr {-6.9 - 11.8 * $j} }
 proc gap {j} { expr {[yb $j] - 5.9} }
-# source-bank rows (row 3)
 proc yk {j} { expr {-172.55 - 10.9 * $j} }
-set YTRK -245.0
 
-# one tank half-column: x from the core's axis outward, tank node cp (IP, IN, QP, QN); as is
-# the frame's side of the axis seen from the axis frame (-1 for the P half)
+# one tank half-column, x from the core's axis outward, for tank node cp (IP, IN, QP, QN); as is
+# the sign of this frame's x in the axis frame (-1 for the P half)
 proc half {c p as} {
-    set cp $c$p
-    set ab [expr {$p eq "P" ? "A" : "B"}]
-    set other [expr {$p eq "P" ? "N" : "P"}]
-    set partner $c$other
-    set cross [expr {$c eq "I" ? "Q$other" : "I$p"}]
-    # ---- row 1: bank units beside the axis, fixed and varactor capacitors outside them, the
-    # spine between; bank resistors under the units, varactors and their resistors under theirs
-    set units {2a 2b 2c 2d 1a 1b 0}
-    set j 0
-    foreach u $units {
-        set k [string index $u 0]
-        set nm XB$cp$k[expr {$k == 0 ? "" : [string index $u 1]}]
-        set m [mim $nm 9.4 15.63 [expr {[yb $j] + 4.9}] 1]
-        set bc [dict get $m bc]
-        bot $bc [yb $j]
-        set yv [topc $m 16.4]
-        W m5 1.6 16.4 $yv 30.5 $yv
-        incr j
+    set cp $c$p; set ab [expr {$p eq "P" ? "A" : "B"}]; set other [expr {$p eq "P" ? "N" : "P"}]
+    set partner $c$other; set cross [expr {$c eq "I" ? "Q$other" : "I$p"}]
+    # ---- row 1: bank units beside the axis with their resistors under them; the fixed and
+    # varactor capacitors outside, over the varactors and their resistors; the spine between
+    foreach u {2a 2b 2c 2d 1a 1b 0} j {0 1 2 3 4 5 6} {
+        set m [mim XB$cp$u 9.4 15.63 [expr {[yb $j] + 4.9}] 1]
+        set bc [dict get $m bc]; bot $bc [yb $j]
+        set yv [topc $m 16.4]; W m5 1.6 16.4 $yv 30.5 $yv
     }
-    # one group's plates joined on metal2 along their contacts
-    W m2 0.3 $bc [yb 0] $bc [yb 3]
-    W m2 0.3 $bc [yb 4] $bc [yb 5]
-    # bank resistors: bias end to the axis line through a gap between switches, plate end to
-    # its group's contact row
+    # each group's plates joined on metal2 along their contacts; its resistor's bias end to the
+    # axis line through a gap between the switches, its plate end to the contact row
+    W m2 0.3 $bc [yb 0] $bc [yb 3]; W m2 0.3 $bc [yb 4] $bc [yb 5]
     foreach k {2 1 0} gj {1 3 5} yt [list -22.0 [yb 4] [yb 6]] {
         lassign [res XR$ab$c$k $::HR 150 8 15.7 [expr {[gap $gj] - 1.9}]] e1 e2
         toax BM$k $as {*}$e1
@@ -317,39 +244,28 @@ proc half {c p as} {
     }
     set f [mim XF$cp $::FW [expr {25.5 + ($::FW + 1.86) / 2.0}] -2.0]
     topc $f 30.5
-    set yf [lindex [dict get $f top] 1]
-    bot [dict get $f bc] $yf
-    W m2 0.4 [dict get $f bc] $yf [lc VSS] $yf
-    V [lc VSS] $yf m2 m3
+    set yf [lindex [dict get $f top] 1]; bot [dict get $f bc] $yf; tolc VSS [dict get $f bc] $yf 0.4
     foreach k {1 2 3} {
         set cv [mim XCV$cp$k 14.5 33.68 [expr {-23.1 - 16.9 * ($k - 1)}]]
-        lassign [dict get $cv top] - yc
-        topc $cv 30.5
+        set yc [lindex [dict get $cv top] 1]; topc $cv 30.5
         set v [mos XV$cp$k [expr {$k == 3 ? $::NL : $::N}] 5 0.5 14 40.37 $yc]
         lassign [dict get $v G] gx gy
-        W m2 0.3 $gx $gy [dict get $cv bc] $gy
-        bot [dict get $cv bc] $gy
-        foreach t {D S} {
-            lassign [dict get $v $t] x1 x2 yy
-            W m2 0.4 $x2 $yy [lc VCTRL] $yy
-            V [lc VCTRL] $yy m2 m3
-        }
-        set bias [expr {$k == 2 ? "VBV2" : "VB_VAR"}]
+        W m2 0.3 $gx $gy [dict get $cv bc] $gy; bot [dict get $cv bc] $gy
+        foreach t {D S} { lassign [dict get $v $t] x1 x2 yy; tolc VCTRL $x2 $yy 0.4 }
+        # its resistor: plate end up to the gate's strap, bias end on metal1 to lane B
         lassign [res XRV$cp$k $::HR 29.5 4 29.55 [expr {$yc - 6.23}]] e1 e2
         W m2 0.3 {*}$e2 32.6 [lindex $e2 1] 32.6 $gy $gx $gy
-        set xl [expr {$bias eq "VB_VAR" ? 23.8 : 23.0}]
-        W m1 0.3 {*}$e1 $xl [lindex $e1 1]
-        V $xl [lindex $e1 1] m1 m2
+        set xl [expr {$k == 2 ? 23.0 : 23.8}]
+        W m1 0.3 {*}$e1 $xl [lindex $e1 1]; V $xl [lindex $e1 1] m1 m2
     }
-    # lane B: the varactor biases on metal2, down to a jog onto their outer lines
-    W m2 0.3 23.8 -34.0 23.8 -84.0 [lc VB_VAR] -84.0
-    V [lc VB_VAR] -84.0 m2 m3
-    W m2 0.3 23.0 -51.0 23.0 -84.8 [lc VBV2] -84.8
-    V [lc VBV2] -84.8 m2 m3
+    # lane B: the varactor biases on metal2, down to a jog onto their column lines
+    W m2 0.3 23.8 -34.0 23.8 -84.0 [lc VB_VAR] -84.0; V [lc VB_VAR] -84.0 m2 m3
+    W m2 0.3 23.0 -51.0 23.0 -84.8 [lc VBV2] -84.8; V [lc VBV2] -84.8 m2 m3
     # spine: the tank node from the port at the top edge down to the core device's drain
     R m5 29.0 0.0 32.0 -114.0
     topv 30.5 [dict get $::BUS $cp]
-    # ---- row 2: cross and quadrature coupling capacitors beside the core device's gate
+    # ---- row 2: cross and quadrature coupling capacitors beside the core device's gate, their
+    # taps crossing the whole bus channel
     set cc [mim XCC$cp 15.8 18.83 -109.5]
     set cq [mim XCQ$cp 12.25 42.055 -109.5 1]
     foreach m [list $cc $cq] bus [list $partner $cross] {
@@ -360,147 +276,105 @@ proc half {c p as} {
     }
     set mm [mos XM$cp $::N 5 0.15 24 31.2 -116.0]
     lassign [dict get $mm G] gx gy
-    W m2 0.3 19.7 $gy [dict get $cq bc] $gy
-    bot [dict get $cc bc] $gy
-    bot [dict get $cq bc] $gy
+    W m2 0.3 19.7 $gy [dict get $cq bc] $gy; bot [dict get $cc bc] $gy; bot [dict get $cq bc] $gy
     lassign [dict get $mm D] x1 x2 yd
     foreach xx {29.5 30.5 31.5} { V $xx $yd m2 m4 }
-    R m4 29.25 [expr {$yd - 0.25}] 31.75 [expr {$yd + 0.25}]
-    topv 30.5 $yd
+    R m4 29.25 [expr {$yd - 0.25}] 31.75 [expr {$yd + 0.25}]; topv 30.5 $yd
+    # source: a metal4 strap down over the source capacitor and bank to the tails
     lassign [dict get $mm S] x1 x2 ys
-    V 33.9 $ys m2 m4
-    R m4 33.2 $ys 34.6 -240.0
+    V 33.9 $ys m2 m4; R m4 33.2 $ys 34.6 -240.0
     lassign [res XRG$cp $::HR 60 6 16.0 -123.8] e1 e2
     W m2 0.3 {*}$e2 19.7 $gy
-    W m2 0.3 {*}$e1 [lindex $e1 0] -125.5 [lc VGB] -125.5
-    V [lc VGB] -125.5 m2 m3
+    W m2 0.3 {*}$e1 [lindex $e1 0] -125.5; tolc VGB [lindex $e1 0] -125.5
     # ---- row 3: source capacitor over its MOS part and bias resistor, the source bank below
-    set cm [mim XCM$cp 38 29.93 -127.7 1]
-    set bcm [dict get $cm bc]
+    set cm [mim XCM$cp 38 29.93 -127.7 1]; set bcm [dict get $cm bc]
     set mc [mos XMC$cp $::N 10 1 10 35.3 -137.0 0 2]
     lassign [dict get $mc G] gx gy
-    W m2 0.3 $gx $gy $bcm $gy
-    bot $bcm $gy
-    lassign [dict get $mc ring] rx1 ry1 rx2 ry2
-    W m1 0.4 $rx1 [expr {$ry1 + 0.17}] [lc VSS] [expr {$ry1 + 0.17}]
-    V [lc VSS] [expr {$ry1 + 0.17}] m1 m3
+    W m2 0.3 $gx $gy $bcm $gy; bot $bcm $gy
+    lassign [dict get $mc ring] rx1 ry1
+    W m1 0.4 $rx1 [expr {$ry1 + 0.17}] [lc VSS] [expr {$ry1 + 0.17}]; V [lc VSS] [expr {$ry1 + 0.17}] m1 m3
     lassign [res XRM$cp $::HR 120 6 18.0 -161.0] e1 e2
-    W m2 0.3 {*}$e1 $bcm [lindex $e1 1]
-    bot $bcm [lindex $e1 1]
-    W m2 0.3 {*}$e2 [lc VPT2] [lindex $e2 1]
-    V [lc VPT2] [lindex $e2 1] m2 m3
-    # source-bank units: inner column 2a 2c 1a 0, outer column 2b 2d 1b
-    foreach u {2a 2c 1a 0} j {0 1 2 3} {
-        set k [string index $u 0]
-        set m [mim XK$cp$k[string range $u 1 end] 8.5 15.18 [expr {[yk $j] + 4.45}] 1]
-        set bk [dict get $m bc]
-        bot $bk [expr {[yk $j] - 2.0}]
-        set kv($j) [topc $m 15.9]
+    W m2 0.3 {*}$e1 $bcm [lindex $e1 1]; bot $bcm [lindex $e1 1]
+    tolc VPT2 {*}$e2
+    # source-bank units, inner column 2a 2c 1a 0 and outer 2b 2d 1b, plates joined on metal2,
+    # top plates on metal5 to the source strap
+    foreach u {2a 2c 1a 0 2b 2d 1b} j {0 1 2 3 0 1 2} xm {15.18 15.18 15.18 15.18 27.54 27.54 27.54} {
+        set m [mim XK$cp$u 8.5 $xm [expr {[yk $j] + 4.45}] 1]
+        set yj [expr {[yk $j] - 2.0}]
+        bot [dict get $m bc] $yj
+        if {$xm < 20} { set bk [dict get $m bc]; set kv($j) [topc $m 15.9] } else {
+            set bk2 [dict get $m bc]; W m2 0.3 $bk $yj $bk2 $yj; topc $m 28.3
+        }
     }
-    foreach u {2b 2d 1b} j {0 1 2} {
-        set k [string index $u 0]
-        set m [mim XK$cp$k[string range $u 1 end] 8.5 27.54 [expr {[yk $j] + 4.45}] 1]
-        set bk2 [dict get $m bc]
-        bot $bk2 [expr {[yk $j] - 2.0}]
-        W m2 0.3 $bk [expr {[yk $j] - 2.0}] $bk2 [expr {[yk $j] - 2.0}]
-        topc $m 28.3
-    }
-    foreach j {0 1 2 3} {
-        W m5 1.6 15.9 $kv($j) 33.9 $kv($j)
-        topv 33.9 $kv($j)
-    }
+    foreach j {0 1 2 3} { W m5 1.6 15.9 $kv($j) 33.9 $kv($j); topv 33.9 $kv($j) }
     W m2 0.3 $bk [expr {[yk 0] - 2.0}] $bk [expr {[yk 1] - 2.0}]
     # source-bank resistors under the units
-    lassign [res XK$ab${c}2 $::HR 150 8 16.1 [expr {-188.0 - 1.9}]] e1 e2
-    toax BM2 $as {*}$e1
-    W m2 0.3 {*}$e2 [lindex $e2 0] [expr {[yk 1] - 2.0}]
-    lassign [res XK$ab${c}1 $::HR 150 8 31.1 [expr {-186.5 - 1.9}]] e1 e2
-    W m2 0.3 {*}$e1 [lindex $e1 0] -189.0
-    toax BM1 $as [lindex $e1 0] -189.0
-    W m2 0.3 {*}$e2 [lindex $e2 0] -192.0 $bk2 -192.0
-    bot $bk2 -192.0
-    lassign [res XK$ab${c}0 $::HR 150 8 16.1 [expr {-211.0 - 1.9}]] e1 e2
-    toax BM0 $as {*}$e1
-    W m2 0.3 {*}$e2 [lindex $e2 0] -207.0 $bk -207.0
-    bot $bk -207.0
-    # ---- row 4: tails, fixed units (two halves of 25) and the band segments; gates to the axis
-    foreach {nm nf x y tg} [list XT${cp}a 25 20.71 -219.0 NTG XT${cp}1 20 44.73 -217.5 NTG1 \
-                               XT${cp}b 25 20.71 -228.5 NTG XT${cp}0 10 40.79 -227.0 NTG0 \
-                               XT${cp}2 30 22.69 -238.0 NTG2] {
-        set t [mos $nm $::N 4 0.5 $nf $x $y 0 1]
-        lassign [dict get $t G] gx gy
-        toax $tg $as $gx $gy
+    lassign [res XK$ab${c}2 $::HR 150 8 16.1 -189.9] e1 e2
+    toax BM2 $as {*}$e1; W m2 0.3 {*}$e2 [lindex $e2 0] [expr {[yk 1] - 2.0}]
+    lassign [res XK$ab${c}1 $::HR 150 8 31.1 -188.4] e1 e2
+    W m2 0.3 {*}$e1 [lindex $e1 0] -189.0; toax BM1 $as [lindex $e1 0] -189.0
+    W m2 0.3 {*}$e2 [lindex $e2 0] -192.0 $bk2 -192.0; bot $bk2 -192.0
+    lassign [res XK$ab${c}0 $::HR 150 8 16.1 -212.9] e1 e2
+    toax BM0 $as {*}$e1; W m2 0.3 {*}$e2 [lindex $e2 0] -207.0 $bk -207.0; bot $bk -207.0
+    # ---- row 4: tails, the fixed units (two halves of 25) and the band segments; gates to the
+    # axis, drains to the source strap on metal4, rings to the column's VSS line underneath
+    foreach {nm nf x y tg} [list a 25 20.71 -219.0 NTG 1 20 44.73 -217.5 NTG1 b 25 20.71 -228.5 NTG \
+                                0 10 40.79 -227.0 NTG0 2 30 22.69 -238.0 NTG2] {
+        set t [mos XT$cp$nm $::N 4 0.5 $nf $x $y 0 1]
+        toax $tg $as {*}[dict get $t G]
         lassign [dict get $t D] x1 x2 yd
         for {set xx [expr {$x1 + 1.0}]} {$xx < $x2 - 0.5} {set xx [expr {$xx + 4.0}]} { V $xx $yd m2 m4 }
         R m4 [expr {min($x1 + 0.75, 33.2)}] [expr {$yd - 0.25}] [expr {max($x2 - 0.5, 34.6)}] [expr {$yd + 0.25}]
-        # VSS: each ring's bottom bar out to the column's VSS line, under the device beside it
-        lassign [dict get $t ring] rx1 ry1 rx2 ry2
-        set yr [expr {$ry1 + 0.17}]
-        W m1 0.4 $rx1 $yr [lc VSS] $yr
-        V [lc VSS] $yr m1 m3
+        lassign [dict get $t ring] rx1 ry1
+        set yr [expr {$ry1 + 0.17}]; W m1 0.4 $rx1 $yr [lc VSS] $yr; V [lc VSS] $yr m1 m3
     }
     # ---- column lines down to their tracks
     foreach n {VCTRL VB_VAR VBV2 VGB VPT2} top {-29.0 -84.0 -84.8 -125.5 -159.0} {
-        R m3 [expr {[lc $n] - 0.15}] $top [expr {[lc $n] + 0.15}] [expr {[trk $n] + 0.25}]
-        tk $n [lc $n]
+        R m3 [expr {[lc $n] - 0.15}] $top [expr {[lc $n] + 0.15}] [expr {[trk $n] + 0.25}]; tk $n [lc $n]
     }
-    tk VSS [lc VSS]
-    R m3 [expr {[lc VSS] - 0.5}] -1.0 [expr {[lc VSS] + 0.5}] [expr {[trk VSS] - 0.5}]
+    tk VSS [lc VSS]; R m3 [expr {[lc VSS] - 0.5}] -1.0 [expr {[lc VSS] + 0.5}] [expr {[trk VSS] - 0.5}]
 }
 
-# the switches on a core's axis (frame x from the axis, P side at negative x), their plate
-# straps on metal3, gate straps to the axis lines, and the axis lines
+# the switches on a core's axis (frame x from the axis, P side at negative x): drain bars to
+# the P plates and source bars to the N plates on equal metal3 straps, gates to the axis lines
 proc axis {c} {
-    foreach j {0 1 2 3 4 5 6} nm {2a 2b 2c 2d 1a 1b 0} {
-        set k [string index $nm 0]
-        set t [mos XS$c$k[string range $nm 1 end] $::N 4.3 0.15 17 0 [yb $j]]
-        sw $t BD$k
-    }
-    foreach j {0 2 3} k {2 1 0} nf {16 8 4} {
-        set t [mos XKS$c$k $::N 4 0.15 $nf 0 [yk $j]]
-        sw $t BD$k
+    foreach j {0 1 2 3 4 5 6 0 2 3} nm {SI2a SI2b SI2c SI2d SI1a SI1b SI0 KSI2 KSI1 KSI0} nf {17 17 17 17 17 17 17 16 8 4} {
+        set k [string index $nm end-[expr {$nf == 17 && $nm ne "SI0"}]]
+        set nm [string map [list I $c] $nm]
+        set t [mos X$nm $::N [expr {$nf == 17 ? 4.3 : 4}] 0.15 $nf 0 [expr {[string match K* $nm] ? [yk $j] : [yb $j]}]]
+        foreach pin {D S} s {-1 1} {
+            lassign [dict get $t $pin] x1 x2 yy
+            W m2 0.6 [expr {$s * 4.6}] $yy [expr {$s < 0 ? $x2 : $x1}] $yy
+            V [expr {$s * 4.4}] $yy m2 m3; W m3 0.5 [expr {$s * 4.4}] $yy [expr {$s * 10.3}] $yy
+        }
+        toax BD$k 1 {*}[dict get $t G]
     }
     foreach {n top} {BD0 -3.0 BD1 -3.0 BD2 -3.0 BM0 -71.0 BM1 -48.0 BM2 -24.0 NTG -215.0 NTG0 -223.0 NTG1 -214.0 NTG2 -234.0} {
-        R m3 [expr {[ax $n] - 0.15}] $top [expr {[ax $n] + 0.15}] [expr {[trk $n] + 0.25}]
-        tk $n [ax $n]
+        R m3 [expr {[ax $n] - 0.15}] $top [expr {[ax $n] + 0.15}] [expr {[trk $n] + 0.25}]; tk $n [ax $n]
     }
 }
-proc sw {t bd} {
-    lassign [dict get $t D] x1 x2 yd
-    W m2 0.6 -4.6 $yd $x2 $yd
-    V -4.4 $yd m2 m3
-    W m3 0.5 -4.4 $yd -10.3 $yd
-    lassign [dict get $t S] x1 x2 ys
-    W m2 0.6 $x1 $ys 4.6 $ys
-    V 4.4 $ys m2 m3
-    W m3 0.5 4.4 $ys 10.3 $ys
-    lassign [dict get $t G] gx gy
-    W m2 0.3 $gx $gy [ax $bd] $gy
-    V [ax $bd] $gy m2 m3
-}
 
-# tracks under the cores, one metal4 line a net, top down
+# tracks under the cores, one metal4 line a net, top down; a track that a reservoir reaches with
+# a via4 keeps 2 um from its neighbours
 set TRACKS {VCTRL VB_VAR VBV2 VGB VPT2 NTG NTG0 NTG1 NTG2 BD0 BD1 BD2 BM0 BM1 BM2 BN0 BN1 BN2 EN ENB NB_TAIL B0 B1 B2 VHALF VPTAT VDD VSS}
-# tracks that a reservoir reaches with a via4 keep 2 um from their neighbours
-set y $YTRK; set prev {}
+set y -245.0; set prev {}
 foreach n $TRACKS {
-    if {$prev ne {}} { set y [expr {$y - (($n in {VB_VAR VBV2 VGB VPT2 VHALF} || $prev in {VB_VAR VBV2 VGB VPT2 VHALF}) ? 2.0 : 1.0)}] }
+    set wide {VB_VAR VBV2 VGB VPT2 VHALF}
+    if {$prev ne {}} { set y [expr {$y - (($n in $wide || $prev in $wide) ? 2.0 : 1.0)}] }
     set TY($n) $y; set prev $n
 }
 proc trk {n} { return $::TY($n) }
-# a via onto net n's track at local x; the track is drawn later across all its vias
+# a via onto net n's track at local x (the track is drawn later across all its vias); a riser
+# from a metal2 pin at local (x, y) up to it
 proc tk {n x} { V $x [trk $n] m3 m4; lappend ::TX($n) [X $x] }
-# a riser from a metal2 pin at local (x, y) up to net n's track
 proc rise {n x y} { V $x $y m2 m3; R m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [trk $n]; tk $n $x }
 
 set AX 62.0
 proc cores {} {
     foreach c {I Q} s {-1 1} {
-        set ox [expr {$s * $::AX}]
         # the P half outward (away from x = 0), the N half inward
-        frame $ox 0.0 $s; half $c P -1
-        frame $ox 0.0 [expr {-$s}]; half $c N 1
-        frame $ox 0.0 [expr {-$s}]; axis $c
+        frame [expr {$s * $::AX}] 0.0 $s; half $c P -1
+        frame [expr {$s * $::AX}] 0.0 [expr {-$s}]; half $c N 1; axis $c
     }
     frame 0.0 0.0 1
     foreach {n y} $::BUS { rect m4 -106.5 [expr {$y - $::BW}] 106.5 [expr {$y + $::BW}] }
@@ -513,7 +387,6 @@ proc cores {} {
 # ================================================================ bias logic, ladders, reservoirs
 # one row of single-finger devices under the tracks, every pin raised on metal3 to its net's
 # track; x avoids the lines that come down from the cores to higher tracks
-set YL -285.0
 set LOGIC {
     XBP0 P 1 -109.5 BN0 B0 VDD   XDP0 P 4 -102.9 BD0 BN0 VDD  XBN0 N 0.5 -96.3 BN0 B0 VSS
     XDN0 N 2 -90.7 BD0 BN0 VSS   XGP0 N 1 -85.1 NTG BD0 NTG0  XGD0 N 1 -79.5 NTG0 BN0 VSS
@@ -529,168 +402,110 @@ set LOGIC {
 proc logic {} {
     frame 0.0 0.0 1
     foreach {nm t w x d gn sn} $::LOGIC {
-        set m [expr {$t eq "P" ? $::P : $::N}]
-        set pins [mos $nm $m $w 0.15 1 $x $::YL]
+        set pins [mos $nm [expr {$t eq "P" ? $::P : $::N}] $w 0.15 1 $x -285.0]
         foreach pin {D G S} n [list $d $gn $sn] { rise $n {*}[dict get $pins $pin] }
-        if {$t eq "P"} {
-            # the pFET's n-well ring to VDD: from its bottom bar to a riser of its own
-            lassign [dict get $pins ring] rx1 ry1 rx2 ry2
-            set yr [expr {$ry1 + 0.17}]
-            if {$sn eq "VDD"} {
-                lassign [dict get $pins S] sx sy
-                W m1 0.3 $sx $yr [expr {$rx1 + 0.3}] $yr
-                V $sx $yr m1 m2
-                W m2 0.4 $sx $yr $sx $sy
-            } else {
-                W m1 0.3 [expr {$rx2 - 0.3}] $yr [expr {$rx2 + 1.6}] $yr
-                V [expr {$rx2 + 1.6}] $yr m1 m2
-                rise VDD [expr {$rx2 + 1.6}] $yr
-            }
+        if {$t ne "P"} continue
+        # the pFET's n-well ring to VDD: from its bottom bar to its source, or a riser of its own
+        lassign [dict get $pins ring] rx1 ry1 rx2; set yr [expr {$ry1 + 0.17}]
+        if {$sn eq "VDD"} {
+            lassign [dict get $pins S] sx sy
+            W m1 0.3 $sx $yr [expr {$rx1 + 0.3}] $yr; V $sx $yr m1 m2; W m2 0.4 $sx $yr $sx $sy
+        } else {
+            W m1 0.3 [expr {$rx2 - 0.3}] $yr [expr {$rx2 + 1.6}] $yr; V [expr {$rx2 + 1.6}] $yr m1 m2
+            rise VDD [expr {$rx2 + 1.6}] $yr
         }
     }
 }
-# the four bias ladders: top resistor centred on its gap in the logic row, leads on metal2 up
-# past the reservoirs to risers in the gap; the other resistor beside it, its far end to VSS
-set YR -366.0
+# a bias ladder: its top resistor centred on gap gx in the logic row, the other beside it (off);
+# both leads on metal2 up past the reservoirs to risers in the gap, the far end to VSS
 proc ladder {gx top bot topnet mid lt nt lb nb model2 off} {
-    set side [expr {$off > 0 ? 1 : -1}]
-    set et [res X$top [expr {$top in {RHT RPT} ? $::XR : $::HR}] $lt $nt $gx $::YR]
-    set xb [expr {$gx + $off}]
-    set eb [res X$bot $model2 $lb $nb $xb $::YR]
+    set side [expr {$off > 0 ? 1 : -1}]; set yr -366.0
+    set et [res X$top [expr {$top in {RHT RPT} ? $::XR : $::HR}] $lt $nt $gx $yr]
+    set eb [res X$bot $model2 $lb $nb [expr {$gx + $off}] $yr]
     if {$side > 0} { lassign $et et1 et2; lassign $eb eb1 eb2 } else { lassign $et et2 et1; lassign $eb eb2 eb1 }
-    # et1: the top net, et2: the middle node, joined to eb1; eb2 to VSS
-    set ye [lindex $et1 1]
     W m2 0.3 {*}$et2 {*}$eb1
-    foreach e [list $et1 $et2] n [list $topnet $mid] dx [list [expr {-0.5 * $side}] [expr {0.5 * $side}]] {
-        set xl [expr {$gx + $dx}]
-        W m2 0.3 [lindex $e 0] [expr {$ye + 1.0 + ($n eq $mid)}] $xl [expr {$ye + 1.0 + ($n eq $mid)}] $xl -290.0
-        W m2 0.3 {*}$e [lindex $e 0] [expr {$ye + 1.0 + ($n eq $mid)}]
+    foreach e [list $et1 $et2] n [list $topnet $mid] dy {1.0 2.0} {
+        set xl [expr {$gx + ($n eq $mid ? 0.5 : -0.5) * $side}]; set yj [expr {[lindex $e 1] + $dy}]
+        W m2 0.3 {*}$e [lindex $e 0] $yj $xl $yj $xl -290.0
         rise $n $xl -290.0
     }
-    W m1 0.3 {*}$eb2 [lindex $eb2 0] [expr {$::YR + 0.17}]
+    W m1 0.3 {*}$eb2 [lindex $eb2 0] [expr {$yr + 0.17}]
 }
-proc ladders {} {
+# the reservoirs over the ladders, VBV2 outside and VB_VAR inside in two rows, and the gate,
+# mid-rail and PTAT filter capacitors below: top plates rise on metal5 to their tracks, bottom
+# plates (VSS) are bridged on metal3 and tied to the outer ring
+proc reservoirs {} {
+    foreach row {0 1} yt {-293.0 -345.4} {
+        foreach x {-80.79 -26.93 26.93 80.79} n {VBV2 VB_VAR VB_VAR VBV2} u {0 0 1 1} {
+            set m [mim [expr {$n eq "VBV2" ? "XCVB" : "XCVA"}][string index abcd [expr {2 * $row + $u}]] 50 $x $yt [expr {$x < 0}]]
+            set xv [expr {[lindex [dict get $m top] 0] + ($row ? 6.0 : -6.0)}]
+            R m5 [expr {$xv - 0.8}] [topc $m $xv] [expr {$xv + 0.8}] [trk $n]; topv $xv [trk $n]; lappend ::TX($n) $xv
+        }
+        foreach x {-53.86 0.0 53.86} { R m3 [expr {$x - 1.2}] [expr {$yt - 10.0}] [expr {$x + 1.2}] [expr {$yt - 12.0}] }
+    }
+    foreach x {-50.0 0.0 50.0} n {VGB VHALF VPT2} nm {XCGB XCHB XCPT} {
+        set m [mim $nm 20 $x -397.8 [expr {$x < 0}]]
+        set tx [lindex [dict get $m top] 0]
+        R m5 [expr {$tx - 0.8}] [topc $m $tx] [expr {$tx + 0.8}] [trk $n]; topv $tx [trk $n]; lappend ::TX($n) $tx
+        set xb [expr {$x < 0 ? $x - 10.2 : $x + 10.2}]; R m3 [expr {$xb - 0.7}] -395.0 [expr {$xb + 0.7}] -398.5
+    }
+    foreach s {-1 1} {
+        R m3 [expr {$s * 106.72}] -336.0 [expr {$s * 104.72}] -356.0; R m3 [expr {$s * 106.72}] -354.0 [expr {$s * 126.4}] -356.0
+    }
+}
+set PORTS {VDD VSS IP IN QP QN VCTRL B0 B1 B2 EN NB_TAIL VB_VAR VPTAT}
+
+# the outer rings: a p+ ring on VSS 4 um outside everything and an n-well ring on VDD outside it,
+# as for any oscillator beside other blocks; a side is tap, li and metal1 over a contact row
+proc ring {x1 y1 x2 y2 diff cont {well {}}} {
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.8}] $x1 [expr {$y2 - 0.8}] $x2 $y2 $x1 $y1 [expr {$x1 + 0.8}] $y2 [expr {$x2 - 0.8}] $y1 $x2 $y2] {
+        if {$well ne {}} { rect $well [expr {$a - 0.6}] [expr {$b - 0.6}] [expr {$c + 0.6}] [expr {$d + 0.6}] }
+        rect $diff $a $b $c $d
+        set h [expr {($c - $a) > ($d - $b)}]; set m [expr {$h ? ($b + $d) / 2.0 : ($a + $c) / 2.0}]
+        foreach {layer hw e} [list $cont 0.085 0.3 li 0.25 0 mcon 0.085 0.3 m1 0.4 0] {
+            if {$h} { rect $layer [expr {$a + $e}] [expr {$m - $hw}] [expr {$c - $e}] [expr {$m + $hw}] } \
+            else { rect $layer [expr {$m - $hw}] [expr {$b + $e}] [expr {$m + $hw}] [expr {$d - $e}] }
+        }
+    }
+}
+proc finish {} {
+    cores; logic
     frame 0.0 0.0 1
     ladder -74.5 RGT RGB VDD VGB 23 2 210 4 $::HR 12.0
     ladder -16.8 RHT RHB VDD VHALF 150 4 150 4 $::XR 12.0
     ladder 53.5 RPT RPB VPTAT VPT2 160 4 540 8 $::XR 12.5
     ladder 109.0 RVT RVB VB_VAR VBV2 134 4 900 14 $::HR -16.5
-    # VSS along the resistors' rings
-    R m1 -126.0 [expr {$::YR}] 126.0 [expr {$::YR + 0.34}]
-}
-# reservoirs over the ladders: VBV2 outside, VB_VAR inside, in two rows; the gate, mid-rail and
-# PTAT filter capacitors below. Top plates rise on metal5 to their tracks; bottom plates (VSS)
-# bridged on metal3 and tied to the outer ring.
-proc reservoirs {} {
-    frame 0.0 0.0 1
-    set xs {-80.79 -26.93 26.93 80.79}
-    foreach row {0 1} yt {-293.0 -345.4} {
-        foreach x $xs n {VBV2 VB_VAR VB_VAR VBV2} u [list [expr {2*$row}] [expr {2*$row}] [expr {2*$row+1}] [expr {2*$row+1}]] {
-            set nm [expr {$n eq "VBV2" ? "XCVB" : "XCVA"}][string index abcd $u]
-            set m [mim $nm 50 $x $yt [expr {$x < 0}]]
-            lassign [dict get $m top] tx
-            set xv [expr {$tx + ($row ? 6.0 : -6.0)}]
-            set yv [topc $m $xv]
-            R m5 [expr {$xv - 0.8}] $yv [expr {$xv + 0.8}] [trk $n]
-            topv $xv [trk $n]; lappend ::TX($n) $xv
-        }
-        foreach x {-53.86 0.0 53.86} { R m3 [expr {$x - 1.2}] [expr {$yt - 10.0}] [expr {$x + 1.2}] [expr {$yt - 12.0}] }
-    }
-    R m3 -106.72 -336.0 -104.72 -356.0
-    R m3 104.72 -336.0 106.72 -356.0
-    foreach x {-50.0 0.0 50.0} n {VGB VHALF VPT2} nm {XCGB XCHB XCPT} {
-        set m [mim $nm 20 $x -397.8 [expr {$x < 0}]]
-        lassign [dict get $m top] tx
-        set yv [topc $m $tx]
-        R m5 [expr {$tx - 0.8}] $yv [expr {$tx + 0.8}] [trk $n]
-        topv $tx [trk $n]; lappend ::TX($n) $tx
-        set xb [expr {$x < 0 ? $x - 10.2 : $x + 10.2}]
-        R m3 [expr {$xb - 0.7}] -395.0 [expr {$xb + 0.7}] -398.5
-    }
-    # down to the outer ring
-    R m3 -106.72 -354.0 -126.4 -356.0
-    R m3 106.72 -354.0 126.4 -356.0
-}
-# the tracks, each across its vias; ports among them run out to the cell's left edge
-proc tracks {} {
+    R m1 -126.0 -366.0 126.0 -365.66
+    reservoirs
+    # the tracks across their vias; ports among them run out to the cell's left edge
     foreach n $::TRACKS {
-        if {![info exists ::TX($n)]} { puts "rq_qvco: track $n has no via"; continue }
         set x1 [tcl::mathfunc::min {*}$::TX($n)]; set x2 [tcl::mathfunc::max {*}$::TX($n)]
         if {$n in $::PORTS} { set x1 -126.0 }
         if {$n eq "VDD"} { set x2 129.0; set x1 -129.0 }
         if {$n eq "VSS"} { set x2 126.0 }
         rect m4 [expr {$x1 - 0.25}] [expr {[trk $n] - 0.25}] [expr {$x2 + 0.25}] [expr {[trk $n] + 0.25}]
     }
-}
-set PORTS {VDD VSS IP IN QP QN VCTRL B0 B1 B2 EN NB_TAIL VB_VAR VPTAT}
-
-# the outer rings: a p+ ring on VSS 4 um outside everything and an n-well ring on VDD outside
-# it, as for any oscillator beside other blocks
-proc ring_side {x1 y1 x2 y2 diff cont {well {}}} {
-    if {$well ne {}} { rect $well [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}] }
-    rect $diff $x1 $y1 $x2 $y2
-    set cx [expr {($x1 + $x2) / 2.0}]; set cy [expr {($y1 + $y2) / 2.0}]
-    if {($x2 - $x1) > ($y2 - $y1)} {
-        rect $cont [expr {$x1 + 0.3}] [expr {$cy - 0.085}] [expr {$x2 - 0.3}] [expr {$cy + 0.085}]
-        rect li $x1 [expr {$cy - 0.25}] $x2 [expr {$cy + 0.25}]
-        rect mcon [expr {$x1 + 0.3}] [expr {$cy - 0.085}] [expr {$x2 - 0.3}] [expr {$cy + 0.085}]
-        rect m1 $x1 [expr {$cy - 0.4}] $x2 [expr {$cy + 0.4}]
-    } else {
-        rect $cont [expr {$cx - 0.085}] [expr {$y1 + 0.3}] [expr {$cx + 0.085}] [expr {$y2 - 0.3}]
-        rect li [expr {$cx - 0.25}] $y1 [expr {$cx + 0.25}] $y2
-        rect mcon [expr {$cx - 0.085}] [expr {$y1 + 0.3}] [expr {$cx + 0.085}] [expr {$y2 - 0.3}]
-        rect m1 [expr {$cx - 0.4}] $y1 [expr {$cx + 0.4}] $y2
-    }
-}
-proc ring {x1 y1 x2 y2 diff cont {well {}}} {
-    ring_side $x1 $y1 $x2 [expr {$y1 + 0.8}] $diff $cont $well
-    ring_side $x1 [expr {$y2 - 0.8}] $x2 $y2 $diff $cont $well
-    ring_side $x1 $y1 [expr {$x1 + 0.8}] $y2 $diff $cont $well
-    ring_side [expr {$x2 - 0.8}] $y1 $x2 $y2 $diff $cont $well
-}
-proc rings {} {
-    set x 126.8; set yt 4.0; set ybot -422.0
-    ring [expr {-$x}] $ybot $x $yt psubdiff psubdiffcont
-    ring [expr {-$x - 3.0}] [expr {$ybot - 3.0}] [expr {$x + 3.0}] [expr {$yt + 3.0}] nsubdiff nsubdiffcont nwell
+    ring -126.8 -422.0 126.8 4.0 psubdiff psubdiffcont
+    ring -129.8 -425.0 129.8 7.0 nsubdiff nsubdiffcont nwell
     # VSS: the column lines and the resistors' rail to the p+ ring; VDD track to the n-well ring
     foreach xx [list [expr {-$::AX - [lc VSS]}] [expr {-$::AX + [lc VSS]}] [expr {$::AX - [lc VSS]}] [expr {$::AX + [lc VSS]}]] {
-        rect m3 [expr {$xx - 0.5}] -1.0 [expr {$xx + 0.5}] [expr {$yt - 0.4}]
-        stack $xx [expr {$yt - 0.4}] m1 m3
+        rect m3 [expr {$xx - 0.5}] -1.0 [expr {$xx + 0.5}] 3.6; stack $xx 3.6 m1 m3
     }
     foreach s {-1 1} {
-        stack [expr {$s * 126.4}] -355.0 m1 m3
-        stack [expr {$s * 126.4}] [trk VSS] m1 m4
-        stack [expr {$s * 129.4}] [trk VDD] m1 m4
+        stack [expr {$s * 126.4}] -355.0 m1 m3; stack [expr {$s * 126.4}] [trk VSS] m1 m4; stack [expr {$s * 129.4}] [trk VDD] m1 m4
     }
-}
-proc finish {} {
-    cores
-    logic
-    ladders
-    reservoirs
-    tracks
-    rings
-    # the tank ports: each spine up over the rings to the top edge
-    set i 1
-    foreach n $::PORTS {
-        frame 0.0 0.0 1
+    # the ports, in the subcircuit's order: each tank spine up over the rings to the top edge
+    foreach n $::PORTS i [lsearch -all $::PORTS *] {
         if {$n in {IP IN QP QN}} {
-            set c [string index $n 0]; set p [string index $n 1]
-            set s [expr {($c eq "I" ? -1 : 1) * ($p eq "P" ? 1 : -1)}]
-            frame [expr {($c eq "I" ? -1 : 1) * $::AX}] 0.0 $s
+            set sc [expr {[string index $n 0] eq "I" ? -1 : 1}]
+            frame [expr {$sc * $::AX}] 0.0 [expr {$sc * ([string index $n 1] eq "P" ? 1 : -1)}]
             R m5 29.0 0.0 32.0 7.8
-            box values [g [X 29.0]] [g 6.8] [g [X 32.0]] [g 7.8]
-            label $n c m5
+            box values [g [X 29.0]] [g 6.8] [g [X 32.0]] [g 7.8]; label $n c m5
         } else {
-            set y [trk $n]
-            if {$n eq "VDD"} { set x -128.5 } elseif {$n eq "VSS"} { set x 125.0 } else { set x -125.5 }
-            box values [g [expr {$x - 0.25}]] [g [expr {$y - 0.25}]] [g [expr {$x + 0.25}]] [g [expr {$y + 0.25}]]
-            label $n c m4
+            set x [expr {$n eq "VDD" ? -128.5 : ($n eq "VSS" ? 125.0 : -125.5)}]; set y [trk $n]
+            box values [g [expr {$x - 0.25}]] [g [expr {$y - 0.25}]] [g [expr {$x + 0.25}]] [g [expr {$y + 0.25}]]; label $n c m4
         }
-        port make $i
-        incr i
+        port make [expr {$i + 1}]
     }
-    save $::TOP
-    writeall force
-    gds write $::TOP
+    save $::TOP; writeall force; gds write $::TOP
 }
