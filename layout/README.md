@@ -7,7 +7,8 @@ estimated wire loads (`CWn`), which the layout is matched against. It prints the
 kit cells placed and Magic's DRC count in full rules on lines starting `rq_qvco:`; Magic's other
 output goes to `build/layout/magic.log`, and any DRC error fails the make. `make layout` then
 extracts the cell and merges its fingers (below). `signoff run signoff/rq_qvco.toml` judges it;
-`layout/plot_layout.py build/layout/rq_qvco.gds doc/plots/rq_qvco_layout.png` draws the plot.
+`layout/plot_layout.py build/layout/rq_qvco.gds doc/plots/rq_qvco_layout.png` draws the plot
+(committed from the drawing below).
 
 Extract before switching Magic's DRC style: after `drc style drc(full)` in the same session Magic
 extracts the snaked poly resistors without their device, and netgen finds no resistor.
@@ -62,7 +63,7 @@ Magic counts metal4-to-metal3 capacitance straight through each MIM's capm (84 a
 4.7 % of each MIM), which the kit's MIM model already holds. It is kept as extracted: most of
 each tank node's coupling to its bank plates, varactor gates and coupling gates below is this.
 
-## Results (commit 645e9f3)
+## Results (commit 32d44e5; the drawing is unchanged since df88423)
 
 | check (`signoff run signoff/rq_qvco.toml -j 2`) | result |
 |---|---|
@@ -114,6 +115,6 @@ reached 3.2175 GHz at ss (12 ns bench, before the buses were narrowed), under dr
 - drawn_swing is missed at ss: 0.1983 V against 0.35 V. The core keeps oscillating (its swing
   changes by under 0.001 V over the last 10 ns), but its schematic gives only 0.2945 V there:
   the tails follow the band, not the tank's loss, which the amplitude code A[3:0] is to fix.
-- The script is 700 lines: beside the tank columns it draws the bias logic, the ladders and the
-  reservoirs by hand, which the first drawing's router placed.
+- The script is 511 lines, not about 400: beside the tank columns it draws the bias logic, the
+  ladders and the reservoirs at explicit coordinates, which the first drawing's router placed.
 - Antenna and density rules are not run.
