@@ -42,11 +42,13 @@ signoff: layout
 pending:
 	@cat signoff/pending
 
-# the whole closed loop on transistors at typical, the model from its start (parameters from the
-# model bench at typical), and its plot
-lock:
+# the whole closed loop on transistors at typical with the drawn core's merged extraction, the
+# model from its start (parameters from the model bench at typical, on the same extraction), and
+# its plot
+lock: layout
 	signoff sim $(CONFIG) model --corner tt -j 1 --out build/lock_model
-	$(PYTHON) benches/lock.py --folder build/lock --model build/lock_model/spec/model/tt/params_tt.json
+	$(PYTHON) benches/lock.py --folder build/lock --drawn rq_qvco=build/extracted/rq_qvco_merged.spice \
+		--model build/lock_model/spec/model/tt/params_tt.json
 	$(PYTHON) benches/plot_lock.py build/lock/lock.dat doc/plots/lock_tt.png
 
 # the same loop with every cell as behaviour, outside sign-off
