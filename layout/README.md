@@ -115,6 +115,23 @@ reached 3.2175 GHz at ss (12 ns bench, before the buses were narrowed), under dr
 - drawn_swing is missed at ss: 0.1983 V against 0.35 V. The core keeps oscillating (its swing
   changes by under 0.001 V over the last 10 ns), but its schematic gives only 0.2945 V there:
   the tails follow the band, not the tank's loss, which the amplitude code A[3:0] is to fix.
+  What the extraction takes off, from hand runs of qvco_alone at ss on copies of the merged
+  netlist with one group of nets' C lines removed (`extracted` pointed at each copy; not kept):
+
+  | C lines removed | f_high_ghz | swing_end_v |
+  |---|---|---|
+  | none | 3.3326 | 0.1983 |
+  | tank nodes | 3.4499 | 0.2504 |
+  | bank plates BAI/BBI | 3.4425 | 0.2490 |
+  | core gates | 3.3587 | 0.2295 |
+  | varactor gates | 3.3642 | 0.2133 |
+  | sources | 3.3622 | 0.1855 |
+  | source-bank plates | 3.3389 | 0.1925 |
+  | MOS capacitor gates | 3.3374 | 0.1947 |
+
+  The bank plates cost as much as the tank nodes: their capacitance is the switch cells' own
+  interleaved stripes, the units' capm and their bottom plates over the substrate, none of which
+  a shorter wire removes.
 - The script is 511 lines, not about 400: beside the tank columns it draws the bias logic, the
   ladders and the reservoirs at explicit coordinates, which the first drawing's router placed.
 - Antenna and density rules are not run.
