@@ -466,8 +466,8 @@ in this revision.
 - **No via4 on a MIM's top plate.** Symptom: DRC "can't overlap those layers" on every top-plate
   contact. Cause: a via4 may not sit over the capacitor's own contact (mimcc), which fills the
   plate. Fix: the via4 sits just above the plate's top edge, with metal4 reaching into the plate.
-- **A tail's gate on its neighbour's drain.** Symptom: LVS matched the tails' gates to SIP.
-  Cause: the right-hand tail of a row sat 1.5 um lower, so its gate strap to the axis ran along
+- **A tail's gate on its neighbour's drain.** Symptom: a hand LVS (Magic and netgen) found the
+  band tails' gates XTIP1 and XTIP0 on the nets of the fixed tails' drains. Cause: the right-hand tail of a row sat 1.5 um lower, so its gate strap to the axis ran along
   the left-hand tail's drain bar with 0.01 um to spare, which Magic merged into one shape. Fix:
   the right-hand tails sit 1.5 um higher, so their straps pass above the left-hand tails.
 - **Bias straps that stopped at their lines.** Symptom: the bank and source-bank resistors' bias
