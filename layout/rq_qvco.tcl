@@ -215,7 +215,7 @@ set BUS {IP -88.85 IN -93.95 QP -99.05 QN -104.15}
 set SHIELD {-86.3 -91.4 -96.5 -101.6 -106.7}
 set BW 0.8
 # fixed tank capacitor, um square (spice/rq_qvco.spice)
-set FW 16.85
+set FW 15.1
 # bank rows (row 1): unit j's centre, and the gaps between the switches for the bias straps;
 # source-bank rows (row 3)
 proc yb {j} { expr {-6.9 - 11.8 * $j} }

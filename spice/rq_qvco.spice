@@ -2,16 +2,20 @@
 
 .subckt rq_qvco VDD VSS IP IN QP QN VCTRL B0 B1 B2 EN NB_TAIL VB_VAR VPTAT
 
-* Capacitance per tank node, highest band (B = 000), VCTRL = VDD - 0.45 V, tt, hand estimates
-* (qvco_tune's f_high_ghz is the measure of their sum):
-*   core devices and coupling capacitors   0.50 pF
-*   coupled loads (two buffers, divider)   0.10 pF
-*   varactor minimum, three slices         0.22 pF
-*   bank off-state                         0.25 pF
-*   coil                                   0.05 pF
-*   wiring                                 0.05 pF
-*   fixed tank capacitor                   0.72 pF
-*   total                                  1.89 pF  (limit 2.18 pF)
+* Capacitance per tank node, highest band (B = 000), VCTRL = VDD - 0.45 V, tt (qvco_tune's
+* f_high_ghz is the measure of their sum):
+*   core devices and coupling capacitors   0.50 pF  hand estimate
+*   coupled loads (two buffers, divider)   0.10 pF  hand estimate
+*   varactor minimum, three slices         0.22 pF  hand estimate
+*   bank off-state                         0.25 pF  hand estimate
+*   coil                                   0.05 pF  hand estimate
+*   wiring                                 0.28 pF  drawn core's extraction (CW1 to CW4)
+*   fixed tank capacitor                   0.46 pF
+*   total                                  1.86 pF  (limit 2.18 pF)
+* The wire loads CW1 to CW78 are each net's total capacitance in the drawn core's extraction
+* (Magic, capacitance only, every C line on the net), written by
+* `python3 layout/parasitics.py --wire-loads build/extracted/rq_qvco.spice build/layout/rq_qvco_nowires.spice`
+* after `make layout`; the extraction replaces them wherever signoff simulates the drawn core.
 * Device voltages: every 1.8 V device stays within 1.95 V (row device_stress): off switches'
 * terminals sit at VHALF, the core gates at 0.9 VDD, the lowest band's tail at 110 units.
 * The coils are outside: X IP IN VDD rq_coil and X QP QN VDD rq_coil.
@@ -139,10 +143,11 @@ XKSI2 KAI2 BD2 KBI2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=16 m=16 ad=1.16 
 XKAI2 KAI2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 XKBI2 KBI2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 
-* fixed tank capacitor, 0.57 pF: 16.85 um rather than 18.7 um squares, so that the drawn core's
-* extraction reaches 3.33 GHz at ss in its highest band (qvco_alone on the extraction)
-XFIP IP VSS sky130_fd_pr__cap_mim_m3_1 w=16.85 l=16.85
-XFIN IN VSS sky130_fd_pr__cap_mim_m3_1 w=16.85 l=16.85
+* fixed tank capacitor, 0.46 pF: 15.1 um squares, which put the drawn core's bands where the
+* schematic with its first wire estimates had them (qvco_tune on the extraction: 2.79 to 3.55 GHz
+* at tt, 2.65 to 3.41 at ss, 2.92 to 3.69 at ff); 18.7 um reached 3.22 GHz at ss, under tune_high
+XFIP IP VSS sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
+XFIN IN VSS sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
 
 * coarse bank: 0.18 pF steps, switch 73 um per step for Q 60
 XBIP0 IP BAI0 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
@@ -238,10 +243,11 @@ XKSQ2 KAQ2 BD2 KBQ2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=16 m=16 ad=1.16 
 XKAQ2 KAQ2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 XKBQ2 KBQ2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 
-* fixed tank capacitor, 0.57 pF: 16.85 um rather than 18.7 um squares, so that the drawn core's
-* extraction reaches 3.33 GHz at ss in its highest band (qvco_alone on the extraction)
-XFQP QP VSS sky130_fd_pr__cap_mim_m3_1 w=16.85 l=16.85
-XFQN QN VSS sky130_fd_pr__cap_mim_m3_1 w=16.85 l=16.85
+* fixed tank capacitor, 0.46 pF: 15.1 um squares, which put the drawn core's bands where the
+* schematic with its first wire estimates had them (qvco_tune on the extraction: 2.79 to 3.55 GHz
+* at tt, 2.65 to 3.41 at ss, 2.92 to 3.69 at ff); 18.7 um reached 3.22 GHz at ss, under tune_high
+XFQP QP VSS sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
+XFQN QN VSS sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
 
 * coarse bank: 0.18 pF steps, switch 73 um per step for Q 60
 XBQP0 QP BAQ0 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
@@ -288,85 +294,83 @@ XCVQN3 QN VQN3 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 XVQN3 VCTRL VQN3 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 mult=14 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRVQN3 VQN3 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=29.5
 
-* wire load estimates, which the loop's rows simulate; the drawn core (layout/rq_qvco.tcl) has
-* far more: its extraction puts 440 to 465 fF of parasitic capacitance on each tank node, 118 fF
-* of it to VSS (Magic, capacitance only), and runs 10.8 % slower (qvco_alone at tt)
-CW1 IP VSS 50f
-CW2 IN VSS 50f
-CW3 QP VSS 50f
-CW4 QN VSS 50f
-CW5 GIP VSS 8f
-CW6 SIP VSS 10f
-CW7 MIP VSS 4f
-CW8 BAI0 VSS 3f
-CW9 KAI0 VSS 2f
-CW10 BAI1 VSS 3f
-CW11 KAI1 VSS 2f
-CW12 BAI2 VSS 3f
-CW13 KAI2 VSS 2f
-CW14 VIP1 VSS 3f
-CW15 VIP2 VSS 3f
-CW16 GIN VSS 8f
-CW17 SIN VSS 10f
-CW18 MIN VSS 4f
-CW19 BBI0 VSS 3f
-CW20 KBI0 VSS 2f
-CW21 BBI1 VSS 3f
-CW22 KBI1 VSS 2f
-CW23 BBI2 VSS 3f
-CW24 KBI2 VSS 2f
-CW25 VIN1 VSS 3f
-CW26 VIN2 VSS 3f
-CW27 GQP VSS 8f
-CW28 SQP VSS 10f
-CW29 MQP VSS 4f
-CW30 BAQ0 VSS 3f
-CW31 KAQ0 VSS 2f
-CW32 BAQ1 VSS 3f
-CW33 KAQ1 VSS 2f
-CW34 BAQ2 VSS 3f
-CW35 KAQ2 VSS 2f
-CW36 VQP1 VSS 3f
-CW37 VQP2 VSS 3f
-CW38 GQN VSS 8f
-CW39 SQN VSS 10f
-CW40 MQN VSS 4f
-CW41 BBQ0 VSS 3f
-CW42 KBQ0 VSS 2f
-CW43 BBQ1 VSS 3f
-CW44 KBQ1 VSS 2f
-CW45 BBQ2 VSS 3f
-CW46 KBQ2 VSS 2f
-CW47 VQN1 VSS 3f
-CW48 VQN2 VSS 3f
-CW49 ENB VSS 2f
-CW50 NTG VSS 20f
-CW51 VGB VSS 10f
-CW52 VBV2 VSS 10f
-CW53 VCTRL VSS 20f
-CW54 VPTAT VSS 10f
-CW55 VPT2 VSS 10f
-CW56 NB_TAIL VSS 5f
-CW57 VB_VAR VSS 10f
-CW58 EN VSS 2f
-CW59 NTG0 VSS 8f
-CW60 BN0 VSS 10f
-CW61 BD0 VSS 15f
-CW62 B0 VSS 3f
-CW63 NTG1 VSS 8f
-CW64 BN1 VSS 10f
-CW65 BD1 VSS 15f
-CW66 B1 VSS 3f
-CW67 NTG2 VSS 8f
-CW68 BN2 VSS 10f
-CW69 BD2 VSS 15f
-CW70 B2 VSS 3f
-CW71 VHALF VSS 10f
-CW75 VIP3 VSS 3f
-CW76 VIN3 VSS 3f
-CW77 VQP3 VSS 3f
-CW78 VQN3 VSS 3f
-CW72 BM0 VSS 10f
-CW73 BM1 VSS 10f
-CW74 BM2 VSS 10f
+* wire loads from the drawn core's extraction (see the top of this cell)
+CW1 IP VSS 275.8f
+CW2 IN VSS 275.5f
+CW3 QP VSS 275.5f
+CW4 QN VSS 275.6f
+CW5 VCTRL VSS 288.7f
+CW6 B0 VSS 10.3f
+CW7 B1 VSS 28.9f
+CW8 B2 VSS 35.4f
+CW9 EN VSS 21.2f
+CW10 NB_TAIL VSS 21.3f
+CW11 VB_VAR VSS 1181.0f
+CW12 VPTAT VSS 46.6f
+CW13 ENB VSS 15.2f
+CW14 NTG VSS 205.2f
+CW15 BD0 VSS 145.7f
+CW16 NTG0 VSS 89.0f
+CW17 BN0 VSS 20.6f
+CW18 BD1 VSS 184.2f
+CW19 NTG1 VSS 111.7f
+CW20 BN1 VSS 21.1f
+CW21 BD2 VSS 221.4f
+CW22 NTG2 VSS 123.8f
+CW23 BN2 VSS 19.7f
+CW24 VGB VSS 237.1f
+CW25 VHALF VSS 111.0f
+CW26 BM0 VSS 120.6f
+CW27 BM1 VSS 138.9f
+CW28 BM2 VSS 121.0f
+CW29 VPT2 VSS 198.1f
+CW30 VBV2 VSS 1093.9f
+CW31 GIP VSS 67.3f
+CW32 SIP VSS 318.6f
+CW33 GIN VSS 67.4f
+CW34 SIN VSS 318.6f
+CW35 MIP VSS 188.4f
+CW36 MIN VSS 188.5f
+CW37 KAI0 VSS 16.9f
+CW38 KBI0 VSS 17.5f
+CW39 KAI1 VSS 33.7f
+CW40 KBI1 VSS 34.4f
+CW41 KAI2 VSS 59.5f
+CW42 KBI2 VSS 60.3f
+CW43 BAI0 VSS 32.8f
+CW44 BBI0 VSS 32.8f
+CW45 BAI1 VSS 62.2f
+CW46 BBI1 VSS 62.2f
+CW47 BAI2 VSS 120.8f
+CW48 BBI2 VSS 120.7f
+CW49 VIP1 VSS 41.6f
+CW50 VIP2 VSS 41.8f
+CW51 VIP3 VSS 41.8f
+CW52 VIN1 VSS 41.6f
+CW53 VIN2 VSS 41.8f
+CW54 VIN3 VSS 41.8f
+CW55 GQP VSS 67.3f
+CW56 SQP VSS 318.6f
+CW57 GQN VSS 67.4f
+CW58 SQN VSS 318.6f
+CW59 MQP VSS 188.4f
+CW60 MQN VSS 188.5f
+CW61 KAQ0 VSS 16.8f
+CW62 KBQ0 VSS 17.5f
+CW63 KAQ1 VSS 33.7f
+CW64 KBQ1 VSS 34.4f
+CW65 KAQ2 VSS 59.5f
+CW66 KBQ2 VSS 60.3f
+CW67 BAQ0 VSS 32.8f
+CW68 BBQ0 VSS 32.8f
+CW69 BAQ1 VSS 62.2f
+CW70 BBQ1 VSS 62.2f
+CW71 BAQ2 VSS 120.8f
+CW72 BBQ2 VSS 120.7f
+CW73 VQP1 VSS 41.6f
+CW74 VQP2 VSS 41.8f
+CW75 VQP3 VSS 41.8f
+CW76 VQN1 VSS 41.6f
+CW77 VQN2 VSS 41.8f
+CW78 VQN3 VSS 41.8f
 .ends rq_qvco
