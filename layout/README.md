@@ -63,7 +63,7 @@ Magic counts metal4-to-metal3 capacitance straight through each MIM's capm (84 a
 4.7 % of each MIM), which the kit's MIM model already holds. It is kept as extracted: most of
 each tank node's coupling to its bank plates, varactor gates and coupling gates below is this.
 
-## Results (commit 32d44e5; the drawing is unchanged since df88423)
+## Results (commit 1d72fb6)
 
 | check (`signoff run signoff/rq_qvco.toml -j 2`) | result |
 |---|---|
@@ -78,16 +78,16 @@ Extracted capacitance of each net to all others (`make layout`, Magic, capacitan
 
 | node | I | Q | Q - I | node | I | Q | Q - I | N - P, I | N - P, Q |
 |---|---|---|---|---|---|---|---|---|---|
-| IP | 280.6 | 280.3 | -0.3 | IN | 280.3 | 280.4 | +0.2 | -0.3 | +0.2 |
+| IP | 275.8 | 275.5 | -0.3 | IN | 275.5 | 275.6 | +0.2 | -0.3 | +0.2 |
 | GIP | 67.3 | 67.3 | 0.0 | GIN | 67.4 | 67.4 | 0.0 | +0.1 | +0.1 |
 | SIP | 318.6 | 318.6 | 0.0 | SIN | 318.6 | 318.6 | 0.0 | 0.0 | 0.0 |
 | MIP | 188.4 | 188.4 | 0.0 | MIN | 188.5 | 188.5 | 0.0 | +0.2 | +0.2 |
-| BAI0 / 1 / 2 | 32.8 / 62.2 / 120.7 | the same | 0.0 | BBI0 / 1 / 2 | the same | the same | 0.0 | 0.0 | 0.0 |
+| BAI0 / 1 / 2 | 32.8 / 62.2 / 120.8 | the same | 0.0 | BBI0 / 1 / 2 | the same | the same | 0.0 | 0.0 | 0.0 |
 | KAI0 / 1 / 2 | 16.9 / 33.7 / 59.5 | the same | 0.0 | KBI0 / 1 / 2 | 17.5 / 34.4 / 60.3 | the same | 0.0 | +0.6 to +0.9 | +0.6 to +0.9 |
 | VIP1 / 2 / 3 | 41.6 / 41.8 / 41.8 | the same | 0.0 | VIN1 / 2 / 3 | the same | the same | 0.0 | 0.0 | 0.0 |
 
-What these totals hold (core I's P half, its largest partners, same run): IP: VSS 79.9 (about a
-third of it the fixed capacitor through its capm), BAI2 35.2, GIN 22.9, SIP 22.0 (the core device's
+What these totals hold (core I's P half, its largest partners, on the drawing of 32d44e5 with the
+16.85 um fixed capacitor): IP: VSS 79.9 (about a third of it the fixed capacitor through its capm), BAI2 35.2, GIN 22.9, SIP 22.0 (the core device's
 own drain and source stripes), each varactor gate 19.8, GQP 14.1, IN, QP and QN 3.6 to 3.7 each.
 BAI2: BBI2 55.2 (the switch cells' interleaved source and drain stripes), IP 35.2, VSS 18.5, BD2
 8.5. GIP: IN 22.9 and QN 14.1 (capm), VSS 17.0 (the plates' metal3), SIP 5.4 and IP 4.9 (the
@@ -95,28 +95,32 @@ core device). SIP: MIP 126.2 (capm), VSS 85.9 (the tails' stripes). VIP1: IP 19.
 VCTRL 10.1 (the varactor's stripes). The wiring between the devices adds a few fF to each.
 
 qvco_alone (30 ns from its preset, figures over the last 4 ns, merged extraction;
-`signoff run signoff/rq_qvco.toml -j 2`), and the same bench on the schematic without wire loads
-(`signoff sim signoff/rq_qvco.toml qvco_alone --corner tt,ss,ff --schematic`), both with the
-fixed tank capacitors at 16.85 um:
+`signoff run signoff/rq_qvco.toml -j 3` on 1d72fb6). Halving its time step at ss (200 steps of a
+3.9 GHz cycle, a hand run of the same deck) moved the figures to 3.4305 GHz, 0.2449 V and 0.017 deg.
 
-| corner | f_high_ghz, extraction | schematic | swing_end_v, extraction | schematic | quad_err_deg, extraction | schematic |
-|---|---|---|---|---|---|---|
-| tt | 3.4777 | 3.7387 | 0.4355 | 0.5202 | 0.031 | 0.012 |
-| ss | 3.3326 | 3.5545 | 0.1983 | 0.2945 | 0.014 | 0.011 |
-| ff | 3.6283 | 3.9269 | 0.6396 | 0.7283 | 0.028 | 0.011 |
+| corner | f_high_ghz | swing_end_v | quad_err_deg |
+|---|---|---|---|
+| tt | 3.5769 | 0.4668 | 0.034 |
+| ss | 3.4292 | 0.2443 | 0.018 |
+| ff | 3.7270 | 0.6706 | 0.033 |
 
 The fixed tank capacitors were 18.7 um squares (0.70 pF a node); with them the redrawn core
-reached 3.2175 GHz at ss (12 ns bench, before the buses were narrowed), under drawn_tune_high's
-3.264. At 16.85 um (0.57 pF) it reaches 3.3326 GHz at ss, the largest square found that keeps
-3.33 GHz (16.9 um gave 3.3298).
+reached 3.2175 GHz at ss, under drawn_tune_high's 3.264. At 16.85 um (0.57 pF) it reached
+3.3326 GHz at ss, and qvco_tune on the extraction still found each corner's target near the top
+of its bands. At 15.1 um (0.46 pF) the bands on the extraction sit where the schematic with its
+first wire estimates had them: qvco_tune gives 2.803 to 3.574 GHz at tt, 2.663 to 3.427 at ss and
+2.936 to 3.719 at ff (signoff sim on 1d72fb6), against 2.777 to 3.553, 2.630 to 3.383 and 2.920
+to 3.729 before.
 
 ## Not yet done
 
-- drawn_swing is missed at ss: 0.1983 V against 0.35 V. The core keeps oscillating (its swing
-  changes by under 0.001 V over the last 10 ns), but its schematic gives only 0.2945 V there:
-  the tails follow the band, not the tank's loss, which the amplitude code A[3:0] is to fix.
+- drawn_swing is missed at ss: 0.2443 V against 0.35 V. The core keeps oscillating (its swing
+  changes by under 0.001 V over the last 10 ns), but its schematic without wire loads gave only
+  0.2945 V there with the 16.85 um capacitor: the tails follow the band, not the tank's loss,
+  which the amplitude code A[3:0] is to fix.
   What the extraction takes off, from hand runs of qvco_alone at ss on copies of the merged
-  netlist with one group of nets' C lines removed (`extracted` pointed at each copy; not kept):
+  netlist with one group of nets' C lines removed (`extracted` pointed at each copy; not kept;
+  the drawing of 32d44e5 with the 16.85 um capacitor):
 
   | C lines removed | f_high_ghz | swing_end_v |
   |---|---|---|
