@@ -487,8 +487,17 @@ in this revision.
   tails' stripes and the bottom plates to the substrate, which any drawing of these cells has.
   Fix: narrower tank buses spaced further from their shields (286 fF a node) and the fixed
   capacitors at 16.85 um, 0.57 pF a node, in the drawing and the schematic: 3.3326 GHz at ss.
+- **Bands left high on the extraction.** Symptom: with the fixed capacitors at 16.85 um every
+  corner's target lay near the top of its bands on the extraction (at ss the band 000 centre
+  was 3.119 GHz against 3.264, so the loop locked high in the window) though drawn_tune_high
+  was met. Cause: 16.85 um only restored the top band's edge at ss; the schematic had put the
+  targets near VMID with 50 fF of estimated wiring a tank node, and the extraction holds 276 fF.
+  Fix: 15.1 um squares (0.46 pF a node), which put the bands within 1 % of where the schematic
+  had them (qvco_tune on the extraction: 2.803 to 3.574, 2.663 to 3.427 and 2.936 to 3.719 GHz at
+  tt, ss and ff), and every wire load of the schematic set from the extraction.
 - **drawn_swing missed at ss** (not fixed). Symptom: the redrawn core ends its 30 ns run with
-  0.1983 V single-ended at ss against 0.35 V, steady (it no longer dies as the first drawing's
-  did). Cause: the schematic itself gives 0.2945 V there, since the tails follow the band and not
-  the tank's loss (tank_swing); the extraction's parasitics take a third off. Fix: waits for the
+  0.2443 V single-ended at ss against 0.35 V (0.1983 V with the 16.85 um capacitor), steady (it
+  no longer dies as the first drawing's did). Cause: the schematic without wire loads gave only
+  0.2945 V there with the 16.85 um capacitor, since the tails follow the band and not the tank's
+  loss (tank_swing); the extraction's parasitics take a further share off. Fix: waits for the
   amplitude code A[3:0].
