@@ -93,21 +93,73 @@ def schematic_nets(path):
     return nets
 
 
-def wire_loads(caps, nets, skip=("VDD", "VSS")):
-    """CW lines to VSS, one for each net of the schematic, at its total extracted capacitance in
-    fF, rounded to 0.1 fF; a net with none extracted fails."""
-    lines = []
-    for number, net in enumerate((n for n in nets if n not in skip), start=1):
-        if net not in caps:
-            raise NetlistError(f"no capacitance extracted on {net}")
-        lines.append(f"CW{number} {net} VSS {caps[net] * 1e15:.1f}f")
-    return lines
+# nets that carry no RF swing: supplies, biases with their decoupling, codes and the control
+# voltage; a coupling to one of them loads the other net as a capacitor to VSS would
+QUIET = {"VDD", "VSS", "VCTRL", "NB_TAIL", "VB_VAR", "VPTAT", "EN", "ENB", "VGB", "VHALF", "VBV2",
+         "VPT2", "NTG", "NTG0", "NTG1", "NTG2", "B0", "B1", "B2", "BN0", "BN1", "BN2", "BD0", "BD1",
+         "BD2", "BM0", "BM1", "BM2"}
+COUPLED_F = 5e-15
+
+
+def pair_caps(path):
+    """Extracted capacitance in F between each pair of nets, by sorted upper-case names."""
+    try:
+        text = open(path).read()
+    except OSError as err:
+        raise NetlistError(f"cannot read {path}: {err.strerror}") from None
+    pairs = {}
+    for lineno, line in enumerate(text.splitlines(), 1):
+        tokens = line.split()
+        if not tokens or not tokens[0].lower().startswith("c"):
+            continue
+        if len(tokens) != 4:
+            raise NetlistError(f"line {lineno}: cannot parse: {line.rstrip()!r}")
+        try:
+            value = parse_value(tokens[3])
+        except ValueError:
+            raise NetlistError(f"line {lineno}: bad capacitance: {line.rstrip()!r}") from None
+        key = tuple(sorted(net.upper() for net in tokens[1:3]))
+        pairs[key] = pairs.get(key, 0.0) + value
+    return pairs
+
+
+def wire_loads(pairs, nets, quiet=QUIET, coupled=COUPLED_F):
+    """{(net, other): F} of the schematic's wire loads: a coupling of at least `coupled` between
+    two RF nets stays between them, and every other coupling loads each of its RF nets, or each
+    of its nets where both are quiet, to VSS (other is VSS). Every net of the schematic but the
+    supplies must have some extracted capacitance."""
+    loads = {}
+    for (a, b), value in pairs.items():
+        if a not in quiet and b not in quiet and value >= coupled:
+            loads[(a, b)] = loads.get((a, b), 0.0) + value
+            continue
+        for net in (a, b):
+            if net in ("VDD", "VSS") or (net in quiet and not (a in quiet and b in quiet)):
+                continue
+            loads[(net, "VSS")] = loads.get((net, "VSS"), 0.0) + value
+    touched = {net for pair in pairs for net in pair}
+    missing = [net for net in nets if net not in ("VDD", "VSS") and net not in touched]
+    if missing:
+        raise NetlistError(f"no capacitance extracted on {', '.join(missing)}")
+    return loads
+
+
+def wire_load_lines(loads, nets):
+    """CW lines in the schematic's net order, to VSS first, in fF rounded to 0.1 fF."""
+    order = {net: index for index, net in enumerate(nets)}
+    for pair in loads:
+        unknown = [net for net in pair if net not in order]
+        if unknown:
+            raise NetlistError(f"{', '.join(unknown)} is not a net of the schematic")
+    keys = sorted(loads, key=lambda pair: (pair[1] != "VSS", order[pair[0]], order[pair[1]]))
+    return [f"CW{number} {a} {b} {loads[(a, b)] * 1e15:.1f}f" for number, (a, b) in enumerate(keys, start=1)]
 
 
 def main(argv):
     if len(argv) == 4 and argv[1] == "--wire-loads":
         try:
-            lines = wire_loads(net_caps(argv[2]), schematic_nets(argv[3]))
+            nets = schematic_nets(argv[3])
+            lines = wire_load_lines(wire_loads(pair_caps(argv[2]), nets), nets)
         except NetlistError as err:
             print(f"parasitics: {err}", file=sys.stderr)
             return 1

@@ -9,13 +9,15 @@
 *   varactor minimum, three slices         0.22 pF  hand estimate
 *   bank off-state                         0.25 pF  hand estimate
 *   coil                                   0.05 pF  hand estimate
-*   wiring                                 0.28 pF  drawn core's extraction (CW1 to CW4)
+*   wiring                                 0.28 pF  drawn core's extraction, to every net
 *   fixed tank capacitor                   0.46 pF
 *   total                                  1.86 pF  (limit 2.18 pF)
-* The wire loads CW1 to CW78 are each net's total capacitance in the drawn core's extraction
-* (Magic, capacitance only, every C line on the net), written by
-* `python3 layout/parasitics.py --wire-loads build/extracted/rq_qvco.spice build/layout/rq_qvco_nowires.spice`
-* after `make layout`; the extraction replaces them wherever signoff simulates the drawn core.
+* The wire loads CW1 to CW144 follow the drawn core's extraction (Magic, capacitance only): a
+* coupling of 5 fF or more between two RF nets stays between them, and every other coupling
+* loads its RF nets to VSS (a bias net's load is its total), so that the schematic predicts the
+* drawing. `python3 layout/parasitics.py --wire-loads build/extracted/rq_qvco.spice
+* build/layout/rq_qvco_nowires.spice` writes them after `make layout`; the extraction replaces
+* them wherever signoff simulates the drawn core.
 * Device voltages: every 1.8 V device stays within 1.95 V (row device_stress): off switches'
 * terminals sit at VHALF, the core gates at 0.9 VDD, the lowest band's tail at 110 units.
 * The coils are outside: X IP IN VDD rq_coil and X QP QN VDD rq_coil.
@@ -295,82 +297,148 @@ XVQN3 VCTRL VQN3 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 mult=14 m=14 ad
 XRVQN3 VQN3 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=29.5
 
 * wire loads from the drawn core's extraction (see the top of this cell)
-CW1 IP VSS 275.8f
-CW2 IN VSS 275.5f
-CW3 QP VSS 275.5f
-CW4 QN VSS 275.6f
-CW5 VCTRL VSS 288.7f
+CW1 IP VSS 95.8f
+CW2 IN VSS 95.5f
+CW3 QP VSS 95.5f
+CW4 QN VSS 95.6f
+CW5 VCTRL VSS 157.1f
 CW6 B0 VSS 10.3f
 CW7 B1 VSS 28.9f
 CW8 B2 VSS 35.4f
 CW9 EN VSS 21.2f
 CW10 NB_TAIL VSS 21.3f
-CW11 VB_VAR VSS 1181.0f
+CW11 VB_VAR VSS 1173.1f
 CW12 VPTAT VSS 46.6f
 CW13 ENB VSS 15.2f
-CW14 NTG VSS 205.2f
-CW15 BD0 VSS 145.7f
-CW16 NTG0 VSS 89.0f
+CW14 NTG VSS 164.3f
+CW15 BD0 VSS 125.2f
+CW16 NTG0 VSS 78.9f
 CW17 BN0 VSS 20.6f
-CW18 BD1 VSS 184.2f
-CW19 NTG1 VSS 111.7f
+CW18 BD1 VSS 159.1f
+CW19 NTG1 VSS 93.2f
 CW20 BN1 VSS 21.1f
-CW21 BD2 VSS 221.4f
-CW22 NTG2 VSS 123.8f
+CW21 BD2 VSS 175.9f
+CW22 NTG2 VSS 99.1f
 CW23 BN2 VSS 19.7f
-CW24 VGB VSS 237.1f
+CW24 VGB VSS 227.8f
 CW25 VHALF VSS 111.0f
-CW26 BM0 VSS 120.6f
-CW27 BM1 VSS 138.9f
-CW28 BM2 VSS 121.0f
-CW29 VPT2 VSS 198.1f
-CW30 VBV2 VSS 1093.9f
-CW31 GIP VSS 67.3f
-CW32 SIP VSS 318.6f
-CW33 GIN VSS 67.4f
-CW34 SIN VSS 318.6f
-CW35 MIP VSS 188.4f
-CW36 MIN VSS 188.5f
-CW37 KAI0 VSS 16.9f
-CW38 KBI0 VSS 17.5f
-CW39 KAI1 VSS 33.7f
-CW40 KBI1 VSS 34.4f
-CW41 KAI2 VSS 59.5f
-CW42 KBI2 VSS 60.3f
-CW43 BAI0 VSS 32.8f
-CW44 BBI0 VSS 32.8f
-CW45 BAI1 VSS 62.2f
-CW46 BBI1 VSS 62.2f
-CW47 BAI2 VSS 120.8f
-CW48 BBI2 VSS 120.7f
-CW49 VIP1 VSS 41.6f
-CW50 VIP2 VSS 41.8f
-CW51 VIP3 VSS 41.8f
-CW52 VIN1 VSS 41.6f
-CW53 VIN2 VSS 41.8f
-CW54 VIN3 VSS 41.8f
-CW55 GQP VSS 67.3f
-CW56 SQP VSS 318.6f
-CW57 GQN VSS 67.4f
-CW58 SQN VSS 318.6f
-CW59 MQP VSS 188.4f
-CW60 MQN VSS 188.5f
-CW61 KAQ0 VSS 16.8f
-CW62 KBQ0 VSS 17.5f
-CW63 KAQ1 VSS 33.7f
-CW64 KBQ1 VSS 34.4f
-CW65 KAQ2 VSS 59.5f
-CW66 KBQ2 VSS 60.3f
-CW67 BAQ0 VSS 32.8f
-CW68 BBQ0 VSS 32.8f
-CW69 BAQ1 VSS 62.2f
-CW70 BBQ1 VSS 62.2f
-CW71 BAQ2 VSS 120.8f
-CW72 BBQ2 VSS 120.7f
-CW73 VQP1 VSS 41.6f
-CW74 VQP2 VSS 41.8f
-CW75 VQP3 VSS 41.8f
-CW76 VQN1 VSS 41.6f
-CW77 VQN2 VSS 41.8f
-CW78 VQN3 VSS 41.8f
+CW26 BM0 VSS 116.1f
+CW27 BM1 VSS 127.4f
+CW28 BM2 VSS 111.5f
+CW29 VPT2 VSS 184.7f
+CW30 VBV2 VSS 1087.8f
+CW31 GIP VSS 24.9f
+CW32 SIP VSS 111.1f
+CW33 GIN VSS 25.0f
+CW34 SIN VSS 111.1f
+CW35 MIP VSS 62.1f
+CW36 MIN VSS 62.3f
+CW37 KAI0 VSS 9.6f
+CW38 KBI0 VSS 10.2f
+CW39 KAI1 VSS 11.8f
+CW40 KBI1 VSS 12.5f
+CW41 KAI2 VSS 16.2f
+CW42 KBI2 VSS 17.0f
+CW43 BAI0 VSS 10.2f
+CW44 BBI0 VSS 10.2f
+CW45 BAI1 VSS 17.0f
+CW46 BBI1 VSS 16.9f
+CW47 BAI2 VSS 30.3f
+CW48 BBI2 VSS 30.2f
+CW49 VIP1 VSS 21.8f
+CW50 VIP2 VSS 22.1f
+CW51 VIP3 VSS 22.0f
+CW52 VIN1 VSS 21.8f
+CW53 VIN2 VSS 22.1f
+CW54 VIN3 VSS 22.0f
+CW55 GQP VSS 24.9f
+CW56 SQP VSS 111.1f
+CW57 GQN VSS 25.0f
+CW58 SQN VSS 111.1f
+CW59 MQP VSS 62.1f
+CW60 MQN VSS 62.3f
+CW61 KAQ0 VSS 9.6f
+CW62 KBQ0 VSS 10.2f
+CW63 KAQ1 VSS 11.8f
+CW64 KBQ1 VSS 12.5f
+CW65 KAQ2 VSS 16.2f
+CW66 KBQ2 VSS 17.0f
+CW67 BAQ0 VSS 10.2f
+CW68 BBQ0 VSS 10.2f
+CW69 BAQ1 VSS 17.0f
+CW70 BBQ1 VSS 16.9f
+CW71 BAQ2 VSS 30.3f
+CW72 BBQ2 VSS 30.2f
+CW73 VQP1 VSS 21.8f
+CW74 VQP2 VSS 22.1f
+CW75 VQP3 VSS 22.0f
+CW76 VQN1 VSS 21.8f
+CW77 VQN2 VSS 22.1f
+CW78 VQN3 VSS 22.0f
+CW79 IP SIP 22.0f
+CW80 IP VIP1 19.8f
+CW81 IP VIP2 19.8f
+CW82 IP VIP3 19.8f
+CW83 IN SIN 22.0f
+CW84 IN VIN1 19.8f
+CW85 IN VIN2 19.8f
+CW86 IN VIN3 19.8f
+CW87 QP SQP 22.0f
+CW88 QP VQP1 19.8f
+CW89 QP VQP2 19.8f
+CW90 QP VQP3 19.8f
+CW91 QN SQN 22.0f
+CW92 QN VQN1 19.8f
+CW93 QN VQN2 19.8f
+CW94 QN VQN3 19.8f
+CW95 GIP IN 22.9f
+CW96 GIP QN 14.1f
+CW97 GIP SIP 5.4f
+CW98 GIN IP 22.9f
+CW99 GIN QP 14.1f
+CW100 GIN SIN 5.4f
+CW101 MIP SIP 126.2f
+CW102 MIN SIN 126.2f
+CW103 KAI0 SIP 7.2f
+CW104 KBI0 SIN 7.2f
+CW105 KAI1 SIP 15.7f
+CW106 KAI1 KBI1 6.2f
+CW107 KBI1 SIN 15.7f
+CW108 KAI2 SIP 31.1f
+CW109 KAI2 KBI2 12.2f
+CW110 KBI2 SIN 31.1f
+CW111 BAI0 IP 8.7f
+CW112 BAI0 BBI0 13.8f
+CW113 BBI0 IN 8.7f
+CW114 BAI1 IP 17.7f
+CW115 BAI1 BBI1 27.6f
+CW116 BBI1 IN 17.7f
+CW117 BAI2 IP 35.2f
+CW118 BAI2 BBI2 55.2f
+CW119 BBI2 IN 35.2f
+CW120 GQP IP 14.1f
+CW121 GQP QN 22.9f
+CW122 GQP SQP 5.4f
+CW123 GQN IN 14.1f
+CW124 GQN QP 22.9f
+CW125 GQN SQN 5.4f
+CW126 MQP SQP 126.2f
+CW127 MQN SQN 126.2f
+CW128 KAQ0 SQP 7.2f
+CW129 KBQ0 SQN 7.2f
+CW130 KAQ1 SQP 15.7f
+CW131 KAQ1 KBQ1 6.2f
+CW132 KBQ1 SQN 15.7f
+CW133 KAQ2 SQP 31.1f
+CW134 KAQ2 KBQ2 12.2f
+CW135 KBQ2 SQN 31.1f
+CW136 BAQ0 QP 8.7f
+CW137 BAQ0 BBQ0 13.8f
+CW138 BBQ0 QN 8.7f
+CW139 BAQ1 QP 17.7f
+CW140 BAQ1 BBQ1 27.6f
+CW141 BBQ1 QN 17.7f
+CW142 BAQ2 QP 35.2f
+CW143 BAQ2 BBQ2 55.2f
+CW144 BBQ2 QN 35.2f
 .ends rq_qvco

@@ -276,14 +276,39 @@ def test_summary_fails_on_garbled_or_missing_files(tmp_path, capsys):
 
 
 def test_wire_loads_from_known_capacitances(tmp_path):
-    print("checking the wire loads written from an extraction")
-    caps = {"A": 2.25e-15 + 1.5e-15, "B": 1.5e-15 + 3.5e-15, "S": 0.4e-15}
+    print("checking the wire loads written from an extraction's couplings")
     nets = pa.schematic_nets(CASE_SCHEMATIC)
     assert nets == ["VDD", "VSS", "A", "B", "G", "S"]
-    caps["G"] = 1e-15
-    assert pa.wire_loads(caps, nets) == ["CW1 A VSS 3.8f", "CW2 B VSS 5.0f", "CW3 G VSS 1.0f", "CW4 S VSS 0.4f"]
-    del caps["G"]
+    pairs = {("A", "B"): 6e-15, ("A", "S"): 1e-15, ("A", "VSS"): 2e-15, ("B", "G"): 3e-15,
+             ("G", "VDD"): 0.5e-15, ("S", "VSS"): 0.4e-15}
+    loads = pa.wire_loads(pairs, nets, quiet={"VDD", "VSS", "G"})
+    # A to B stays a coupling; A to S is under 5 fF and loads both; G is quiet and takes its total
+    assert loads == pytest.approx({("A", "B"): 6e-15, ("A", "VSS"): 3e-15, ("S", "VSS"): 1.4e-15,
+                                   ("B", "VSS"): 3e-15, ("G", "VSS"): 0.5e-15})
+    lines = pa.wire_load_lines(loads, nets)
+    assert lines == ["CW1 A VSS 3.0f", "CW2 B VSS 3.0f", "CW3 G VSS 0.5f", "CW4 S VSS 1.4f", "CW5 A B 6.0f"]
+    # the same couplings read in the other order give the same loads
+    assert pa.wire_loads(dict(reversed(list(pairs.items()))), nets, quiet={"VDD", "VSS", "G"}) == pytest.approx(loads)
+
+
+def test_wire_loads_fail_on_a_net_without_capacitance(tmp_path):
+    print("checking that a net with nothing extracted, an unknown net and a missing file fail")
+    nets = pa.schematic_nets(CASE_SCHEMATIC)
     with pytest.raises(pa.NetlistError):
-        pa.wire_loads(caps, nets)
+        pa.wire_loads({("A", "B"): 6e-15}, nets)
+    with pytest.raises(pa.NetlistError):
+        pa.wire_load_lines({("A", "Z"): 1e-15}, nets)
+    with pytest.raises(pa.NetlistError):
+        pa.pair_caps(tmp_path / "none.spice")
     with pytest.raises(pa.NetlistError):
         pa.schematic_nets(tmp_path / "none.spice")
+
+
+def test_pair_caps_adds_lines_on_one_pair_in_either_order(tmp_path):
+    print("checking that two C lines on one pair add up whichever way round")
+    path = tmp_path / "x.spice"
+    path.write_text(".subckt x A b\nC0 A b 1f\nC1 b A 2e-15\n.ends\n")
+    assert pa.pair_caps(path) == pytest.approx({("A", "B"): 3e-15})
+    path.write_text(".subckt x A b\nC0 A b one\n.ends\n")
+    with pytest.raises(pa.NetlistError):
+        pa.pair_caps(path)

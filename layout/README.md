@@ -104,6 +104,14 @@ qvco_alone (30 ns from its preset, figures over the last 4 ns, merged extraction
 | ss | 3.4292 | 0.2443 | 0.018 |
 | ff | 3.7270 | 0.6706 | 0.033 |
 
+The schematic's wire loads follow this extraction (`layout/parasitics.py --wire-loads`; every
+coupling of 5 fF or more between two RF nets kept between them, every other one to VSS), so the
+schematic predicts the drawing: the same bench on spice/rq_qvco.spice with those loads (a copy of
+the configuration whose schematic is that file, `--schematic`, 1d72fb6's drawing) gives 3.5299,
+3.3744 and 3.6881 GHz and 0.4522, 0.2325 and 0.6559 V at tt, ss and ff, 1.1 to 1.6 % and 3 to
+5 % under the extraction. With each net's whole capacitance to VSS instead it gave 3.2391 GHz at
+ss, 5.5 % under, since a coupling between two moving nets then counts on both.
+
 The fixed tank capacitors were 18.7 um squares (0.70 pF a node); with them the redrawn core
 reached 3.2175 GHz at ss, under drawn_tune_high's 3.264. At 16.85 um (0.57 pF) it reached
 3.3326 GHz at ss, and qvco_tune on the extraction still found each corner's target near the top
