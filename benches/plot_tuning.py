@@ -35,6 +35,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs="?", default=RUNS, help="folder of the qvco_tune runs at tt")
     parser.add_argument("--out", default="doc/plots/tuning_tt.png")
+    parser.add_argument("--source", default="extraction", help="what the runs simulated, for the title")
     arguments = parser.parse_args()
 
     # read the runs
@@ -51,7 +52,7 @@ def main():
     axes.axhspan(3.136, 3.264, color="0.85", zorder=0, label="lock range")
     axes.set_xlabel("VCTRL (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("QVCO tuning, tt, 1.8 V, 27 C (schematic, qvco_tune)", fontsize=8)
+    axes.set_title(f"QVCO tuning, tt, 1.8 V, 27 C ({arguments.source}, qvco_tune)", fontsize=8)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=6, ncol=3, loc="upper left")
     gains.axhspan(167, 295, color="0.85", zorder=0)

@@ -28,70 +28,79 @@ are in the [datasheet](doc/datasheet.md).
 
 ## Results
 
-The figures below come from one whole run of `.ci/run` (`make check`) on a clean clone of
-042f89f, on 8 cores. Each names its source, which is one of the following: **schematic** (ngspice
-on the cells' SPICE with junction areas and estimated wire loads), **model** (the edge-by-edge
-loop model with parameters measured at the same corner), **settling run** and **transistor run**
-(the loop bench's two runs), or **extraction** (the drawn QVCO core). The [design
-notes](doc/design-notes.md) define each source and give the design figures behind the rows.
-Rows with samples give the worst of eight fixed-seed mismatch samples. A row marked "earlier
-form" was judged under its former definition (see Status), and "pending" marks a row whose
-figure is not built yet.
+The figures below come from `signoff sim` of each bench at tt, ss and ff on 1d72fb6, whose
+QVCO core every oscillator and loop row simulates as the extraction of its drawing (model at tt:
+`make lock`'s model bench on the same drawing and cells), `signoff run signoff/rq_qvco.toml` on
+1d72fb6 for the core alone, and the whole run of `.ci/run` on 042f89f for the PFD, divider,
+logic and flow rows, whose cells and logic have not changed since. Each names its source, which
+is one of the following: **extraction** (ngspice with the drawn QVCO core's Magic extraction, its
+fingers merged, and every other cell's schematic), **schematic** (ngspice on the cells' SPICE
+with junction areas and estimated wire loads), **model** (the edge-by-edge loop model with
+parameters measured at the same corner, on the extraction), **settling run** and **transistor
+run** (the loop bench's two runs, on the extraction). The [design notes](doc/design-notes.md)
+define each source and give the design figures behind the rows. Rows with samples give the worst
+of eight fixed-seed mismatch samples. A row marked "earlier form" was judged under its former
+definition (see Status), and "pending" marks a row whose figure is not built yet.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| tune_low, lowest band at the window's bottom | <= 3.136 GHz | 2.777 | 2.630 | 2.920 | schematic | qvco_tune |
-| tune_high, highest band at the window's top | >= 3.264 GHz | 3.553 | 3.383 | 3.729 | schematic | qvco_tune |
-| band_overlap | >= 25 % | 40.3 | 31.1 | 40.7 | schematic | qvco_tune |
-| device_stress, any 1.8 V device in the running QVCO | <= 1.95 V | 1.827 | 1.725 | 1.916 | schematic | qvco_tune |
-| tank_swing, smallest single-ended amplitude | >= 0.35 V | pending | pending | pending | schematic | qvco_tune |
-| quad_error, tank phases | <= 2.0 deg | 0.350 | 0.210 | 0.557 | schematic | qvco_quad |
-| coupling_margin, sin 2phi - m | >= 0 | 0.286 | 0.304 | 0.197 | schematic | qvco_quad |
-| i_leads_q, of eight starts | 8 | 8 | 8 | 8 | schematic | qvco_modes |
-| ref_spur | <= -40 dBc | -83.3 | -79.4 | -88.5 | schematic | pump |
+| tune_low, lowest band at the window's bottom | <= 3.136 GHz | 2.803 | 2.663 | 2.936 | extraction | qvco_tune |
+| tune_high, highest band at the window's top | >= 3.264 GHz | 3.574 | 3.427 | 3.719 | extraction | qvco_tune |
+| band_overlap | >= 25 % | 41.1 | 31.5 | 41.6 | extraction | qvco_tune |
+| device_stress, any 1.8 V device in the running QVCO | <= 1.95 V | 1.830 | 1.727 | 1.919 | extraction | qvco_tune |
+| tank_swing, smallest single-ended amplitude | >= 0.35 V | 0.419 | 0.160 | 0.653 | extraction | qvco_tune |
+| quad_error, tank phases | <= 2.0 deg | 0.443 | 0.314 | 0.553 | extraction | qvco_quad |
+| coupling_margin, sin 2phi - m | >= 0 | 0.218 | 0.264 | 0.060 | extraction | qvco_quad |
+| i_leads_q, of eight starts | 8 | 8 | 8 | 8 | extraction | qvco_modes |
+| ref_spur | <= -40 dBc | -87.4 | -83.2 | -88.0 | extraction | pump |
 | pfd_dead_zone | <= 5 ps | 0 | 0 | 0 | schematic | pfd |
 | div_top, the sweep's top | >= 4.0 GHz | 5.2 | 5.2 | 5.2 | schematic | div |
 | div_bottom, the sweep's bottom | <= 2.6 GHz | 2.0 | 2.0 | 2.0 | schematic | div |
-| jitter, 10 kHz to 50 MHz, estimate (earlier form) | <= 1.5 ps | 0.586 | 0.871 | 0.467 | model | model |
-| bandwidth at the lock point | 1.5 to 3.0 MHz | 2.385 | 2.687 | 2.054 | model | model |
-| peaking | <= 2.0 dB | 0.863 | 0.860 | 1.136 | model | model |
+| jitter, 10 kHz to 50 MHz, estimate (earlier form) | <= 1.5 ps | 0.523 | 0.732 | 0.455 | model | model |
+| bandwidth at the lock point | 1.5 to 3.0 MHz | 1.839 | 1.866 | 1.952 | model | model |
+| peaking | <= 2.0 dB | 1.046 | 0.878 | 1.170 | model | model |
 | bandwidth_span_low, 98 to 102 MHz | >= 1.5 MHz | pending | pending | pending | model | model |
 | bandwidth_span_high, 98 to 102 MHz | <= 3.0 MHz | pending | pending | pending | model | model |
 | peaking_span, 98 to 102 MHz | <= 2.0 dB | pending | pending | pending | model | model |
-| lock_time, cold start with rq_ctrl's RTL | <= 20 us | 14.32 | 14.22 | 14.86 | model and RTL | model |
-| lock_typical, wander over the last 20 cycles | <= 20 ps | 0.0097 | | | settling run | loop |
-| lock_corners, the same at every corner | <= 20 ps | 0.0097 | 0.679 | 0.723 | settling run | loop |
-| lock_frequency | <= 100 ppm | 0.072 | 3.51 | 4.03 | settling run | loop |
+| lock_time, cold start with rq_ctrl's RTL | <= 20 us | 14.32 | 14.29 | 14.87 | model and RTL | model |
+| lock_typical, wander over the last 20 cycles | <= 20 ps | 0.0006 | |  | settling run | loop |
+| lock_corners, the same at every corner | <= 20 ps | 0.0006 | 0.992 | 0.610 | settling run | loop |
+| lock_frequency | <= 100 ppm | 0.0035 | 5.81 | 4.05 | settling run | loop |
 | lock_count, ten cycles from lock (earlier form) | 0 edges | 0 | 0 | 0 | transistor run | loop |
 | lock_sign, started 100 ps late (earlier form) | +1 | +1 | +1 | +1 | transistor run | loop |
-| model_agreement, reference phase step (earlier form) | <= 20 % | 10.95 | 13.88 | 5.03 | model against settling run | loop |
+| model_agreement, reference phase step (earlier form) | <= 20 % | 14.76 | 10.20 | 6.14 | model against settling run | loop |
 | lock_correction, share of 10 Icp x 100 ps | 0.4 to 1.1 | pending | pending | pending | transistor runs | loop |
-| power, locked, four 20 fF loads | <= 36 mW | 25.17 | (18.78) | (31.57) | transistor run | loop |
+| power, locked, four 20 fF loads | <= 36 mW | 25.20 | (18.77) | (31.63) | transistor run | loop |
 | logic_bench, failed cases | 0 | 0 | | | RTL against the model | logic |
 | logic_cases | >= 7 | 20 | | | RTL against the model | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL in Icarus | logic |
 | flow_setup, worst of slow and fast, 5 % derate | >= 0 ns | 1.388 | | | routed logic | flow |
 | flow_hold, worst of slow and fast, 5 % derate | >= 0 ns | 0.092 | | | routed logic | flow |
 | flow_violations, router DRC | 0 | 0 | | | routed logic | flow |
-| drawn_tune_high, the core alone | >= 3.264 GHz | 3.168 | 3.039 | 3.302 | extraction | qvco_alone |
-| drawn_swing, the core alone | >= 0.35 V | pending | pending | pending | extraction | qvco_alone |
-| drawn_quad, the core alone, nominal devices | <= 0.5 deg | pending | pending | pending | extraction | qvco_alone |
-| jitter_stretch (stretch, earlier form) | <= 1.1 ps | 0.586 | 0.871 | 0.467 | model | model |
-| pn_stretch (stretch), 1 MHz offset, estimate | <= -115 dBc/Hz | -118.95 | | | schematic | qvco_pn |
-| out_quad_stretch (stretch), CMOS outputs | <= 2.0 deg | 5.59 | 7.61 | 5.51 | schematic | qvco_quad |
+| drawn_tune_high, the core alone | >= 3.264 GHz | 3.577 | 3.429 | 3.727 | extraction | qvco_alone |
+| drawn_swing, the core alone | >= 0.35 V | 0.467 | 0.244 | 0.671 | extraction | qvco_alone |
+| drawn_quad, the core alone, nominal devices | <= 0.5 deg | 0.034 | 0.018 | 0.033 | extraction | qvco_alone |
+| jitter_stretch (stretch, earlier form) | <= 1.1 ps | 0.523 | 0.732 | 0.455 | model | model |
+| pn_stretch (stretch), 1 MHz offset, estimate | <= -115 dBc/Hz | -119.28 | |  | extraction | qvco_pn |
+| out_quad_stretch (stretch), CMOS outputs | <= 2.0 deg | 5.70 | 7.82 | 5.34 | extraction | qvco_quad |
 
 The three rows of the core alone come from signoff/rq_qvco.toml, and every other row from
 signoff/rhizo_quad.toml. Power is held at tt alone, and its figures at ss and ff are printed in
-parentheses. drawn_tune_high is missed at tt and ss. The stretch rows are printed and gate
-nothing. Jitter and phase noise are estimates from .noise and the impulse sensitivity, because
-ngspice has no periodic noise analysis and its devices are silent in transient.
+parentheses. tank_swing and drawn_swing are missed at ss, where the tails follow the band and not
+the tank's loss, and stand in signoff/pending until the amplitude code lands. The stretch rows
+are printed and gate nothing. Jitter and phase noise are estimates from .noise and the impulse
+sensitivity, because ngspice has no periodic noise analysis and its devices are silent in
+transient.
 
-All four planted faults are caught in the same run. The pump's reference resistor drawn at the
-previous filter's length fails bandwidth, the band search's inverted comparison fails the logic
-bench, the TSPC stage fed from the wrong node fails div_top, and the coupling capacitor's
-missing contact fails the drawn core's LVS. The drawn core (295,240 um2) passes Magic's DRC in
-full rules and the kit's KLayout deck, matches its schematic in LVS, and is extracted for
-capacitance.
+The drawn core (260.8 x 433.4 um) passes Magic's DRC in full rules and the kit's KLayout deck,
+matches its schematic in LVS, and is extracted for capacitance. Each tank half is one column,
+drawn once and placed four times mirrored, with every bias resistor beside the RF node that it
+feeds, so each tank node carries 276 fF of extracted capacitance and I and Q differ by 0.3 fF at
+most ([layout/README.md](layout/README.md)). All four planted faults were caught in the last whole
+run: the pump's reference resistor drawn at the previous filter's length fails bandwidth, the
+band search's inverted comparison fails the logic bench, the TSPC stage fed from the wrong node
+fails div_top, and a coupling capacitor's missing contact fails the drawn core's LVS (caught
+again on this drawing by `signoff run signoff/rq_qvco.toml`).
 
 ## Running it
 
@@ -121,24 +130,29 @@ The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is s
 
 ## Status
 
-The whole loop runs on transistors, and every built row of signoff/rhizo_quad.toml is met at tt,
-ss and ff on the schematic or the model, the logic's routed timing included. The rows jitter,
-lock_count, lock_sign and model_agreement pass in their earlier form, which their reworded
-definitions no longer match, and they count as passed only until the twin runs and the full
-noise budget land. The jitter estimate, which jitter_stretch reads too, leaves out the dividers, the PFD's
-flip-flops, the output buffers and the bias nodes other than VB_VAR. lock_count and lock_sign
-come from ten cycles of one transistor run started 100 ps late, not from the twin runs.
-model_agreement is taken against the settling run, not against the twin transistor runs. The
-new rows (tank_swing, bandwidth_span_low, bandwidth_span_high, peaking_span, lock_correction,
-drawn_swing and drawn_quad) are not built yet and stand in signoff/pending.
+The whole loop runs on transistors, and every row of signoff/rhizo_quad.toml that held it before
+holds it on the drawn core's extraction at tt, ss and ff, the logic's routed timing included.
+The rows jitter, lock_count, lock_sign and model_agreement pass in their earlier form, which
+their reworded definitions no longer match, and they count as passed only until the twin runs
+and the full noise budget land. The jitter estimate, which jitter_stretch reads too, leaves out
+the dividers, the PFD's flip-flops, the output buffers and the bias nodes other than VB_VAR.
+lock_count and lock_sign come from ten cycles of one transistor run started 100 ps late, not from
+the twin runs. model_agreement is taken against the settling run, not against the twin
+transistor runs. The new rows bandwidth_span_low, bandwidth_span_high, peaking_span and
+lock_correction are not built yet, and tank_swing and drawn_swing are built and missed at ss.
+All six stand in signoff/pending.
 
-lock_sign holds at ss and ff by a thin margin (+21.9 and +25.1 fC of net charge, transistor run),
-which the solver's round-off has turned before. The drawn core's extraction runs 10.8 % slower than
-the schematic, so drawn_tune_high is missed at tt and ss, and the loop's rows still simulate the
-schematic. That row and the drawn core's place in the loop stand in signoff/pending, and so do
-Kvco's flatness over the window, each varactor slice's Q, VB_VAR's reach at 1.71 V and -40 C, the
-buffers' current and the CI time. The [design notes](doc/design-notes.md) give the figures of each,
-and [doc/failures.md](doc/failures.md) records the design failures met and the attempts made.
+On the extraction the lock points fall below VMID at tt and ss (0.792 V in band 2 and 0.733 V in
+band 0, model bench), where Kvco falls, so the bandwidth sits at 1.84 to 1.95 MHz, nearer the
+bottom of its window than on the schematic. coupling_margin at ff fell from 0.197 to 0.060 (worst
+of eight samples), because the source nodes' 319 fF of extracted capacitance and the higher band
+frequencies lower the running phi to 24 deg there. `make lock` on the extraction at tt gave
+6.50 ps of wander, 61 ppm and 25.09 mW over its last 20 cycles, with the loop model up to 20.1 %
+of the step away ([design notes](doc/design-notes.md), The whole loop on transistors). Kvco's
+flatness over the window, each varactor slice's Q, VB_VAR's reach at 1.71 V and -40 C, the
+buffers' current and the CI time stand in signoff/pending too. The design notes give the figures
+of each, and [doc/failures.md](doc/failures.md) records the design failures met and the attempts
+made.
 
 ## Repository
 

@@ -92,73 +92,75 @@ benches/bias.sp by hand on this revision's rq_bias, schematic).
 
 | Block | Current | Source and run |
 |---|---|---|
-| rq_qvco | 7.45 to 8.67 mA over eight mismatch samples | schematic, qvco_quad in the whole run of 042f89f |
-| rq_buf, each | 1.14 to 1.23 mA at tt, 1.01 to 1.08 at ss, 1.18 to 1.28 at ff, over eight samples | schematic, qvco_quad in the whole run of 042f89f |
+| rq_qvco | 7.52 to 8.71 mA over eight mismatch samples | extraction, qvco_quad on 1d72fb6 |
+| rq_buf, each | 1.15 to 1.23 mA at tt, 1.03 to 1.09 at ss, 1.18 to 1.28 at ff, over eight samples | schematic, driven by the extracted core, qvco_quad on 1d72fb6 |
 | rq_div2 / dummy / rq_div16 | 0.75 / 0.43 / 0.09 mA | schematic, div in the whole run of 042f89f |
 | rq_vmon | 31 uA | schematic, vmon (`make bench BENCH=vmon`) on the cells of e3373a6, the same rq_vmon |
 | rq_bias | 0.337 mA | schematic, benches/bias.sp by hand on this revision's rq_bias |
-| whole loop, locked, four 20 fF loads | 25.17 mW (18.78 at ss, 31.57 at ff) | transistor run of the loop bench in the whole run of 042f89f |
+| whole loop, locked, four 20 fF loads | 25.20 mW (18.77 at ss, 31.63 at ff) | transistor run of the loop bench on 1d72fb6, extraction |
 
 ## Figures at three corners
 
-From the whole run of `.ci/run` on a clean clone of 042f89f (`signoff run` of
-signoff/rhizo_quad.toml and signoff/rq_qvco.toml, 8 cores). Rows with samples give the worst of
-eight fixed-seed mismatch samples. Power is held at tt, and its figures at ss and ff are printed
-in parentheses. A row marked "earlier form" was judged in that run under its former definition,
-which the locked limits have since reworded. A row marked "pending" is not yet built, so no run
-has made its figure.
+From `signoff sim` of each bench of signoff/rhizo_quad.toml at tt, ss and ff on 1d72fb6, which
+simulates the drawn QVCO core's merged extraction in every oscillator and loop row (the model
+bench at tt from `make lock`'s run on 802d3f9, the same drawing and cells), from
+`signoff run signoff/rq_qvco.toml` on 1d72fb6 for the core alone, and from the whole run of
+`.ci/run` on 042f89f for the PFD, divider, logic and flow rows, whose cells and logic are
+unchanged. Rows with samples give the worst of eight fixed-seed mismatch samples. Power is held
+at tt, and its figures at ss and ff are printed in parentheses. A row marked "earlier form" was
+judged under its former definition, which the locked limits have since reworded. A row marked
+"pending" is not yet built, so no run has made its figure.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| tune_low, lowest band at the window's bottom | <= 3.136 GHz | 2.777 | 2.630 | 2.920 | schematic | qvco_tune |
-| tune_high, highest band at the window's top | >= 3.264 GHz | 3.553 | 3.383 | 3.729 | schematic | qvco_tune |
-| band_overlap | >= 25 % | 40.3 | 31.1 | 40.7 | schematic | qvco_tune |
-| device_stress, any 1.8 V device in the running QVCO | <= 1.95 V | 1.827 | 1.725 | 1.916 | schematic | qvco_tune |
-| tank_swing, smallest single-ended amplitude | >= 0.35 V | pending | pending | pending | schematic | qvco_tune |
-| quad_error, tank phases | <= 2.0 deg | 0.350 | 0.210 | 0.557 | schematic | qvco_quad |
-| coupling_margin, sin 2phi - m | >= 0 | 0.286 | 0.304 | 0.197 | schematic | qvco_quad |
-| i_leads_q, of eight starts | 8 | 8 | 8 | 8 | schematic | qvco_modes |
-| ref_spur | <= -40 dBc | -83.3 | -79.4 | -88.5 | schematic | pump |
+| tune_low, lowest band at the window's bottom | <= 3.136 GHz | 2.803 | 2.663 | 2.936 | extraction | qvco_tune |
+| tune_high, highest band at the window's top | >= 3.264 GHz | 3.574 | 3.427 | 3.719 | extraction | qvco_tune |
+| band_overlap | >= 25 % | 41.1 | 31.5 | 41.6 | extraction | qvco_tune |
+| device_stress, any 1.8 V device in the running QVCO | <= 1.95 V | 1.830 | 1.727 | 1.919 | extraction | qvco_tune |
+| tank_swing, smallest single-ended amplitude | >= 0.35 V | 0.419 | 0.160 | 0.653 | extraction | qvco_tune |
+| quad_error, tank phases | <= 2.0 deg | 0.443 | 0.314 | 0.553 | extraction | qvco_quad |
+| coupling_margin, sin 2phi - m | >= 0 | 0.218 | 0.264 | 0.060 | extraction | qvco_quad |
+| i_leads_q, of eight starts | 8 | 8 | 8 | 8 | extraction | qvco_modes |
+| ref_spur | <= -40 dBc | -87.4 | -83.2 | -88.0 | extraction | pump |
 | pfd_dead_zone | <= 5 ps | 0 | 0 | 0 | schematic | pfd |
 | div_top, the sweep's top | >= 4.0 GHz | 5.2 | 5.2 | 5.2 | schematic | div |
 | div_bottom, the sweep's bottom | <= 2.6 GHz | 2.0 | 2.0 | 2.0 | schematic | div |
-| jitter, 10 kHz to 50 MHz, estimate (earlier form) | <= 1.5 ps | 0.586 | 0.871 | 0.467 | model | model |
-| bandwidth at the lock point | 1.5 to 3.0 MHz | 2.385 | 2.687 | 2.054 | model | model |
-| peaking | <= 2.0 dB | 0.863 | 0.860 | 1.136 | model | model |
+| jitter, 10 kHz to 50 MHz, estimate (earlier form) | <= 1.5 ps | 0.523 | 0.732 | 0.455 | model | model |
+| bandwidth at the lock point | 1.5 to 3.0 MHz | 1.839 | 1.866 | 1.952 | model | model |
+| peaking | <= 2.0 dB | 1.046 | 0.878 | 1.170 | model | model |
 | bandwidth_span_low, 98 to 102 MHz | >= 1.5 MHz | pending | pending | pending | model | model |
 | bandwidth_span_high, 98 to 102 MHz | <= 3.0 MHz | pending | pending | pending | model | model |
 | peaking_span, 98 to 102 MHz | <= 2.0 dB | pending | pending | pending | model | model |
-| lock_time, cold start with rq_ctrl's RTL | <= 20 us | 14.32 | 14.22 | 14.86 | model and RTL | model |
-| lock_typical, wander over the last 20 cycles | <= 20 ps | 0.0097 | | | settling run | loop |
-| lock_corners, the same at every corner | <= 20 ps | 0.0097 | 0.679 | 0.723 | settling run | loop |
-| lock_frequency | <= 100 ppm | 0.072 | 3.51 | 4.03 | settling run | loop |
+| lock_time, cold start with rq_ctrl's RTL | <= 20 us | 14.32 | 14.29 | 14.87 | model and RTL | model |
+| lock_typical, wander over the last 20 cycles | <= 20 ps | 0.0006 | |  | settling run | loop |
+| lock_corners, the same at every corner | <= 20 ps | 0.0006 | 0.992 | 0.610 | settling run | loop |
+| lock_frequency | <= 100 ppm | 0.0035 | 5.81 | 4.05 | settling run | loop |
 | lock_count, ten cycles from lock (earlier form) | 0 edges | 0 | 0 | 0 | transistor run | loop |
 | lock_sign, started 100 ps late (earlier form) | +1 | +1 | +1 | +1 | transistor run | loop |
-| model_agreement, reference phase step (earlier form) | <= 20 % | 10.95 | 13.88 | 5.03 | model against settling run | loop |
+| model_agreement, reference phase step (earlier form) | <= 20 % | 14.76 | 10.20 | 6.14 | model against settling run | loop |
 | lock_correction, share of 10 Icp x 100 ps | 0.4 to 1.1 | pending | pending | pending | transistor runs | loop |
-| power, locked, four 20 fF loads | <= 36 mW | 25.17 | (18.78) | (31.57) | transistor run | loop |
+| power, locked, four 20 fF loads | <= 36 mW | 25.20 | (18.77) | (31.63) | transistor run | loop |
 | logic_bench, failed cases | 0 | 0 | | | RTL against the model | logic |
 | logic_cases | >= 7 | 20 | | | RTL against the model | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL in Icarus | logic |
 | flow_setup, worst of slow and fast, 5 % derate | >= 0 ns | 1.388 | | | routed logic | flow |
 | flow_hold, worst of slow and fast, 5 % derate | >= 0 ns | 0.092 | | | routed logic | flow |
 | flow_violations, router DRC | 0 | 0 | | | routed logic | flow |
-| drawn_tune_high, the core alone | >= 3.264 GHz | 3.168 | 3.039 | 3.302 | extraction | qvco_alone |
-| drawn_swing, the core alone | >= 0.35 V | pending | pending | pending | extraction | qvco_alone |
-| drawn_quad, the core alone, nominal devices | <= 0.5 deg | pending | pending | pending | extraction | qvco_alone |
-| jitter_stretch (stretch, earlier form) | <= 1.1 ps | 0.586 | 0.871 | 0.467 | model | model |
-| pn_stretch (stretch), 1 MHz offset, estimate | <= -115 dBc/Hz | -118.95 | | | schematic | qvco_pn |
-| out_quad_stretch (stretch), CMOS outputs | <= 2.0 deg | 5.59 | 7.61 | 5.51 | schematic | qvco_quad |
+| drawn_tune_high, the core alone | >= 3.264 GHz | 3.577 | 3.429 | 3.727 | extraction | qvco_alone |
+| drawn_swing, the core alone | >= 0.35 V | 0.467 | 0.244 | 0.671 | extraction | qvco_alone |
+| drawn_quad, the core alone, nominal devices | <= 0.5 deg | 0.034 | 0.018 | 0.033 | extraction | qvco_alone |
+| jitter_stretch (stretch, earlier form) | <= 1.1 ps | 0.523 | 0.732 | 0.455 | model | model |
+| pn_stretch (stretch), 1 MHz offset, estimate | <= -115 dBc/Hz | -119.28 | |  | extraction | qvco_pn |
+| out_quad_stretch (stretch), CMOS outputs | <= 2.0 deg | 5.70 | 7.82 | 5.34 | extraction | qvco_quad |
 
 ## Not yet built, measured or met
 
 | Item | What stands |
 |---|---|
-| tank_swing, bandwidth_span_low, bandwidth_span_high, peaking_span, lock_correction | New rows, not yet built, which stand in signoff/pending. |
-| drawn_swing, drawn_quad | New rows of the core alone, not yet built, which stand in signoff/pending. |
+| bandwidth_span_low, bandwidth_span_high, peaking_span, lock_correction | New rows, not yet built, which stand in signoff/pending. |
+| tank_swing and drawn_swing | Built and missed at ss (0.160 and 0.244 V against 0.35 V, extraction), since the tails follow the band and not the tank's loss; they stand in signoff/pending until the amplitude code lands. |
 | jitter and jitter_stretch | Passed in the earlier form, whose estimate leaves out the dividers, the PFD's flip-flops, the output buffers and the bias nodes other than VB_VAR, until the full noise budget lands. |
 | lock_count and lock_sign | Passed in the earlier form, from ten cycles of one transistor run started 100 ps late rather than the twin runs, until the twin runs land. |
 | model_agreement | Passed in the earlier form, the model against the settling run rather than the twin transistor runs, until the twin runs land. |
-| The loop's rows on the drawn core | The extraction runs 10.8 % slower than the schematic (qvco_alone), so drawn_tune_high is missed at tt and ss, and the schematic's estimated wire loads are far below the extraction's. Both stand in signoff/pending. |
 | Kvco over the window, each varactor slice's Q, VB_VAR's reach at 1.71 V and -40 C, the buffers' 1.2 mA | Short of their targets. Each stands in signoff/pending with its attempts, and the [design notes](design-notes.md) give the figures under Open items. |
-| lock_sign at ss and ff | Holds by +21.9 and +25.1 fC of net charge (transistor run), a margin that the solver's round-off can turn ([design notes](design-notes.md), Margin of lock_sign). |
+| lock_sign | Holds by +244.1, +469.1 and +117.6 fC of net charge at tt, ss and ff (transistor run, extraction), which still holds the tanks' start ([design notes](design-notes.md), Margin of lock_sign). |

@@ -2,78 +2,87 @@
 
 ## Sources of the figures
 
-Unless a figure names another run, it comes from one whole run of `.ci/run` (`make check`, which
-runs `signoff run signoff/rhizo_quad.toml` and `signoff run signoff/rq_qvco.toml`) with 8 cores
-on a clean clone of 042f89f, this revision's circuits, benches, model, logic and layout. The commits
-after it change only documents, the pending list, one comment in benches/measure/loopdeck.py and
-the copies of the locked limits. That run did not judge the limits' new rows, and it judged the
-reworded rows (jitter, lock_count, lock_sign and model_agreement) in their earlier form.
+Unless a figure names another run, the oscillator and loop figures come from `signoff sim` of
+each bench of signoff/rhizo_quad.toml at tt, ss and ff on 1d72fb6 (the model bench at tt from
+`make lock`'s run on 802d3f9, whose drawing, cells and benches are 1d72fb6's), and the PFD,
+divider, logic and flow figures from the whole run of `.ci/run` on 042f89f, whose cells and logic
+have not changed since. Those runs did not judge the limits' new rows that are not built, and
+they judged the reworded rows (jitter, lock_count, lock_sign and model_agreement) in their
+earlier form.
 
-"Schematic" is ngspice on the cells' SPICE with junction areas and estimated wire loads.
-"Model" is the edge-by-edge loop model (model/) with its parameters measured by the model bench
-at the same corner. "Settling run" is the loop with the oscillator and dividers replaced by one
-phase integrator fitted at that corner and every other block on transistors. "Transistor run" is
-ten reference cycles of the whole loop on transistors, started in lock. "Extraction" is the drawn
-QVCO core's capacitance extraction. Jitter and phase noise are estimates from .noise and the
-impulse sensitivity, because ngspice has no periodic noise analysis and its devices are silent in
-transient. Rows with samples give the worst of eight fixed-seed mismatch samples. The loop's rows
-do not simulate the drawn core's extraction yet, and only drawn_tune_high, in
-signoff/rq_qvco.toml, does.
+"Extraction" is ngspice with the drawn QVCO core's capacitance extraction (Magic, its fingers
+merged by layout/merge_fingers.py) and every other cell's schematic; every oscillator and loop
+row simulates it. "Schematic" is ngspice on the cells' SPICE with junction areas and estimated
+wire loads; rq_qvco's wire loads follow its extraction. "Model" is the edge-by-edge loop model
+(model/) with its parameters measured by the model bench at the same corner, on the extraction.
+"Settling run" is the loop with the oscillator and dividers replaced by one phase integrator
+fitted at that corner and every other block on transistors. "Transistor run" is ten reference
+cycles of the whole loop on transistors with the extracted core, started in lock. Jitter and
+phase noise are estimates from .noise and the impulse sensitivity, because ngspice has no
+periodic noise analysis and its devices are silent in transient. Rows with samples give the
+worst of eight fixed-seed mismatch samples.
 
 ## Design figures at the lock point
 
-These were printed beside the rows in the same run. The blocks are measured on the schematic at
-each corner, and the phase margin is the model's.
+These were printed beside the rows by the model bench at each corner (extraction), and the phase
+margin is the model's. The loop's filter and pump were kept: with the oscillator gain measured
+on the extraction the bandwidth stays inside 1.5 to 3.0 MHz and the phase margin above 58 deg at
+every corner's lock point.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Lock point | band 2 at 0.902 V | band 0 at 0.892 V | band 5 at 1.127 V | schematic |
-| Kvco at the lock point, from the tuning curves | 242 MHz/V | 295 MHz/V | 203 MHz/V | schematic |
-| Static gain of a VCTRL step, against an unstepped twin run from the same start | 247 MHz/V | 324 MHz/V | 222 MHz/V | schematic |
-| Immediate share of that step | 0.75 | 0.83 | 0.55 | schematic |
-| Varactor bias pole | 24 MHz | 20 MHz | 25 MHz | schematic |
-| Immediate gain, which the model uses | 181 MHz/V | 245 MHz/V | 112 MHz/V | schematic |
-| VCTRL load | 3.15 pF | 3.14 pF | 2.69 pF | schematic |
-| Icp up and down | 127 and 133 uA | 100 and 106 uA | 159 and 161 uA | schematic |
-| PFD reset pulse | 237 ps | 337 ps | 173 ps | schematic |
-| Divider delay | 821 ps | 1155 ps | 626 ps | schematic |
-| Phase margin | 60.1 deg | 55.7 deg | 63.4 deg | model |
+| Lock point | band 2 at 0.792 V | band 0 at 0.733 V | band 5 at 1.069 V | extraction |
+| VMID | 0.949 V | 0.902 V | 0.997 V | schematic |
+| Kvco at the lock point, from the tuning curves | 189 MHz/V | 201 MHz/V | 193 MHz/V | extraction |
+| Static gain of a VCTRL step, against an unstepped twin run from the same start | 176 MHz/V | 204 MHz/V | 212 MHz/V | extraction |
+| Immediate share of that step | 0.74 | 0.75 | 0.57 | extraction |
+| Varactor bias pole | 22.9 MHz | 19.8 MHz | 23.6 MHz | extraction |
+| Immediate gain, which the model uses | 139 MHz/V | 151 MHz/V | 111 MHz/V | extraction |
+| Kvco at VMID - 0.3 V and + 0.3 V | 60 and 176 MHz/V | 74 and 215 MHz/V | 39 and 101 MHz/V | extraction |
+| VCTRL load | 3.89 pF | 4.04 pF | 2.69 pF | extraction |
+| Icp up and down | 126 and 133 uA | 101 and 108 uA | 158 and 163 uA | schematic |
+| PFD reset pulse | 239 ps | 345 ps | 174 ps | schematic |
+| Divider delay | 821 ps | 1154 ps | 626 ps | schematic |
+| Phase margin | 60.7 deg | 58.4 deg | 63.7 deg | model |
 
-The pump's leakage is 10 to 24 nA (schematic).
+The pump's leakage is 16 to 21 nA (schematic). At tt and ss the nearest band's f(VMID) lies
+above the target, so the lock point sits 0.16 to 0.17 V below VMID, where the slices' Kvco falls
+(design review, T1); at ff it sits 0.07 V above.
 
 The jitter estimate (model) at tt is led by the pump, and VB_VAR's noise from rq_bias comes
-second. At ff VB_VAR's term is 0.19 ps against the pump's 0.38 ps.
+second. At ff VB_VAR's term is 0.19 ps against the pump's 0.37 ps.
 
 | Source of jitter at tt | rms jitter, 10 kHz to 50 MHz |
 |---|---|
-| Pump | 0.48 ps |
-| VB_VAR, from rq_bias | 0.25 ps |
-| Filter resistor R | 0.16 ps |
-| Reference | 0.09 ps |
+| Pump | 0.43 ps |
+| VB_VAR, from rq_bias | 0.22 ps |
+| Filter resistor R | 0.14 ps |
+| Reference | 0.08 ps |
 | QVCO tail | 0.07 ps |
 
 VB_VAR's term is rq_bias's own noise at the slices' mean gate, from .noise at the lock point's
 bias, taken to frequency through the gain from that mean gate. That gain was measured by twin
 runs with VB_VAR loaded until its gates move 5 to 40 mV. The figures below are the model
-bench's, on the schematic, and the last row comes from an earlier revision's model bench.
+bench's, on the extraction, and the last row comes from an earlier revision's model bench.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Noise at the slices' mean gate, 1 MHz | 20.0 nV/rtHz | 27.2 nV/rtHz | 16.4 nV/rtHz |
+| Noise at the slices' mean gate, 1 MHz | 20.0 nV/rtHz | 27.4 nV/rtHz | 16.4 nV/rtHz |
 | Flicker share of it | 38 % | 29 % | 48 % |
-| Gain from the mean gate to frequency | -206 MHz/V | -270 MHz/V | -170 MHz/V |
-| Its phase noise free-running at 1 MHz | -110.7 dBc/Hz | -105.7 dBc/Hz | -114.1 dBc/Hz |
-| Drift at the lock point, 10 K hotter, with VB_VAR's sloped target | -29.6 ppm/K | -21.9 ppm/K | +9.3 ppm/K |
+| Gain from the mean gate to frequency | -146 MHz/V | -161 MHz/V | -164 MHz/V |
+| Its phase noise free-running at 1 MHz | -113.7 dBc/Hz | -110.1 dBc/Hz | -114.4 dBc/Hz |
+| Drift at the lock point, 10 K hotter, with VB_VAR's sloped target | -30.1 ppm/K | -9.6 ppm/K | +9.3 ppm/K |
 | The same drift before the sloped target | -62 ppm/K | -76 ppm/K | -25 ppm/K |
 
 The QVCO's phase noise at 1 MHz by source at the tt lock point comes from the model bench
-(schematic). qvco_pn gives -118.95 dBc/Hz in all at band 011 (schematic).
+(extraction). qvco_pn gives -119.28 dBc/Hz in all at band 011 (extraction, -118.95 on the
+schematic before the core was drawn).
 
 | QVCO source | Phase noise at 1 MHz |
 |---|---|
-| Tail | -121.6 dBc/Hz |
-| Varactor bias | -123.2 dBc/Hz |
-| Core | -125.5 dBc/Hz |
+| Tail | -122.6 dBc/Hz |
+| Varactors | -126.1 dBc/Hz |
+| Core | -127.2 dBc/Hz |
 | Coil | -131.4 dBc/Hz |
 
 ## Settling run and transistor run
@@ -106,36 +115,42 @@ is not, and both stay far inside 20 ps and 100 ppm.
 
 ## Margin of lock_sign
 
-lock_sign rests on the pump's net charge over the ten cycles of the transistor run, which was
-+248.8 fC at tt and only +21.9 and +25.1 fC at ss and ff. KLU's round-off in place of Sparse's
-turned the ss and ff figures into -147 and +187 fC, since the tanks' start at those corners moves
-VCTRL by tens of mV inside the ten cycles. The closed-loop deck therefore solves with Sparse
-([design failures](failures.md), Supply current and CI time).
+lock_sign rests on the pump's net charge over the ten cycles of the transistor run. On the
+extraction it is +244.1, +469.1 and +117.6 fC at tt, ss and ff (loop bench on 1d72fb6). On the
+schematic it was +248.8 fC at tt and only +21.9 and +25.1 fC at ss and ff, and KLU's round-off in
+place of Sparse's turned those into -147 and +187 fC, since the tanks' start moves VCTRL by tens
+of mV inside the ten cycles (design review, T5). The closed-loop deck therefore solves with
+Sparse ([design failures](failures.md), Supply current and CI time). The charge still holds the
+tanks' start, so the margin says little about the loop's correction until the twin runs land.
 
 ## The whole loop on transistors
 
-`make lock` runs the whole loop on transistors at typical (transistor run). It last ran to its end
-on the cells of 4b48f9e, whose rq_bias has the one-stage VB_VAR amplifier of the revision before
-this one, while the other cells are this revision's. Band 2 was preset at 0.895 V, the VCTRL that
-its pre-runs' windows read (286 MHz/V), and the reference was stepped 0.5 ns late at 0.3 us and
-run 1 us past the step. doc/plots/lock_tt.png is its phase error and VCTRL. The run before it is
-recorded in the [design failures](failures.md), Loop bench.
+`make lock` runs the whole loop on transistors at typical (transistor run) with the drawn core's
+merged extraction. It last ran to its end on 802d3f9, whose drawing, cells and benches are
+1d72fb6's. Band 2 was preset at 0.8077 V, the VCTRL that its pre-runs' windows read (279 MHz/V
+between them), and the reference was stepped 0.5 ns late at 0.3 us and run 1 us past the step.
+doc/plots/lock_tt.png is its phase error and VCTRL.
 
-| Figure over the last 20 cycles | This run | The run before, preset on the VCTRL each pre-run started from |
+| Figure over the last 20 cycles | On the extraction (802d3f9) | On the schematic (4b48f9e) |
 |---|---|---|
-| Wander | 3.94 ps | 7.76 ps |
-| Frequency error | 38.5 ppm | 74 ppm |
-| VCTRL at the end, from the preset | 2.5 mV (0.897 V) | 15 mV |
-| Power | 25.1 mW | |
-| ngspice CPU | 4128 s | |
+| Wander | 6.50 ps | 3.94 ps |
+| Frequency error | 61.1 ppm | 38.5 ppm |
+| VCTRL at the end, from the preset | 0.1 mV (0.8078 V) | 2.5 mV (0.897 V) |
+| Power | 25.09 mW | 25.1 mW |
+| ngspice CPU | 1330 s | 4128 s |
 
-The run ends one R C1 after the step with the phase error still falling (+26 ps at the end), so its
-wander is not the settled figure that the settling run gives. The loop model, with its parameters
-from the model bench at tt on the same cells (`benches/lock.py --band 2 --model ...` on that run),
-is up to 14.7 % of the step away after the step when started from the run's start, and up to 19.3 %
-when started from the run's state one cycle before the step. Before the step the model is up to 255
-ps away. In the run's first 40 ns the tanks' start kicks VCTRL about 40 mV up, which the model does
-not show, and the run has not recovered from it by the step (-32 ps there).
+The run ends one R C1 after the step with the phase error still falling (+27 ps at the end), so
+its wander is not the settled figure that the settling run gives. The loop model, with its
+parameters from the model bench at tt on the same extraction (make lock's own model bench run),
+is up to 20.1 % of the step away after the step when started from the run's start, and up to
+25.1 % when started from the run's state one cycle before the step (14.7 and 19.3 % on the
+schematic). Before the step it is up to 197 ps away: in the run's first 40 ns the tanks' start
+kicks VCTRL about 40 mV up, which the model does not show, and the run has not recovered from it
+by the step (-157 ps there). The lock point sits 0.16 V below VMID, where the slices' Kvco
+changes fastest (60 MHz/V at VMID - 0.3 V, 189 MHz/V at the lock point from the curves): VCTRL
+swings 0.75 to 0.81 V after the step, the transistors' gain changes along that swing, and the
+model's one immediate gain (139 MHz/V) does not, which is the likeliest cause of the wider
+disagreement. Four slices centred on the running tank (design review, T1) are to flatten it.
 
 ## Controller
 
@@ -173,12 +188,11 @@ These stand in signoff/pending, each with its reason and the attempts made so fa
 
 | Item | Figure | Target | Source |
 |---|---|---|---|
-| drawn_tune_high, the core alone | 3.1675 GHz at tt, 3.0386 GHz at ss | 3.264 GHz | extraction, qvco_alone |
-| The loop's rows on the drawn core | the extraction runs 10.8 % slower than the schematic, and the schematic's estimated wire loads are far below what the extraction found | the extraction in every loop row | extraction, qvco_alone |
-| Kvco at VMID - 0.3 V | 37 to 79 MHz/V over the corners | 167 to 295 MHz/V at every corner and lock point | schematic, model bench |
+| tank_swing and drawn_swing at ss | 0.160 and 0.244 V a side | 0.35 V | extraction, qvco_tune and qvco_alone |
+| Kvco at VMID - 0.3 V | 39 to 74 MHz/V over the corners | 167 to 295 MHz/V at every corner and lock point | extraction, model bench |
 | Each varactor slice's Q | about 20 at tt | 50 | schematic, an earlier VCTRL step fit |
 | VB_VAR at ss, 1.71 V and -40 C | the replica's source 51 mV below VMID (70 mV below its sloped target), after four attempts | the sloped target | schematic, benches/bias.sp |
-| Each buffer's current at tt | 1.14 to 1.23 mA over eight samples | 1.2 mA | schematic, qvco_quad |
+| Each buffer's current at tt | 1.15 to 1.23 mA over eight samples | 1.2 mA | schematic buffers on the extraction, qvco_quad |
 | CI time | 38.3 minutes | 30 minutes | the whole run |
 
 rq_bias now draws at most 0.388 mA against its 0.4 mA budget (schematic, benches/bias.sp). The
