@@ -11,14 +11,15 @@ ROWS = ([("IP", "QP", "IN", "QN"), ("GIP", "GQP", "GIN", "GQN"), ("SIP", "SQP", 
         + [(f"VIP{k}", f"VQP{k}", f"VIN{k}", f"VQN{k}") for k in range(1, 4)])
 
 
-def net_caps(path):
-    """Total capacitance in F of every net that a C line touches, by upper-case name."""
+def c_lines(path):
+    """(net, net, F) of every C line, nets in upper case: internal nets are lower case in the
+    extraction and ports upper case, so two spellings of one name fail."""
     try:
         text = open(path).read()
     except OSError as err:
         raise NetlistError(f"cannot read {path}: {err.strerror}") from None
-    caps = {}
     spelled = {}
+    lines = []
     for lineno, line in enumerate(text.splitlines(), 1):
         tokens = line.split()
         if not tokens or not tokens[0].lower().startswith("c"):
@@ -29,12 +30,19 @@ def net_caps(path):
             value = parse_value(tokens[3])
         except ValueError:
             raise NetlistError(f"line {lineno}: bad capacitance: {line.rstrip()!r}") from None
-        for net in set(tokens[1:3]):
-            # internal nets are lower case in the extraction, ports upper case
-            key = net.upper()
-            if spelled.setdefault(key, net) != net:
-                raise NetlistError(f"nets {spelled[key]!r} and {net!r} differ only in case")
-            caps[key] = caps.get(key, 0.0) + value
+        for net in tokens[1:3]:
+            if spelled.setdefault(net.upper(), net) != net:
+                raise NetlistError(f"nets {spelled[net.upper()]!r} and {net!r} differ only in case")
+        lines.append((tokens[1].upper(), tokens[2].upper(), value))
+    return lines
+
+
+def net_caps(path):
+    """Total capacitance in F of every net that a C line touches, by upper-case name."""
+    caps = {}
+    for a, b, value in c_lines(path):
+        for net in {a, b}:
+            caps[net] = caps.get(net, 0.0) + value
     return caps
 
 
@@ -103,22 +111,9 @@ COUPLED_F = 5e-15
 
 def pair_caps(path):
     """Extracted capacitance in F between each pair of nets, by sorted upper-case names."""
-    try:
-        text = open(path).read()
-    except OSError as err:
-        raise NetlistError(f"cannot read {path}: {err.strerror}") from None
     pairs = {}
-    for lineno, line in enumerate(text.splitlines(), 1):
-        tokens = line.split()
-        if not tokens or not tokens[0].lower().startswith("c"):
-            continue
-        if len(tokens) != 4:
-            raise NetlistError(f"line {lineno}: cannot parse: {line.rstrip()!r}")
-        try:
-            value = parse_value(tokens[3])
-        except ValueError:
-            raise NetlistError(f"line {lineno}: bad capacitance: {line.rstrip()!r}") from None
-        key = tuple(sorted(net.upper() for net in tokens[1:3]))
+    for a, b, value in c_lines(path):
+        key = tuple(sorted((a, b)))
         pairs[key] = pairs.get(key, 0.0) + value
     return pairs
 
