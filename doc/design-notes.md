@@ -95,23 +95,21 @@ preset and the divided clock 100 ps later than the locked offset that the settli
 its last 20 cycles, and runs ten reference cycles.
 
 The settling run was repeated with its largest time step halved from 500 to 250 ps
-(`python3 benches/pll.py loop --halved PARAMS`). At tt it used the parameters of the loop bench
-in the whole run of 042f89f, which are this revision's. At ss and ff it used those of a loop bench
-on the cells of b17d139, whose oscillator, pump and filter cells are this revision's apart from
-rq_bias, and Sparse where the settling run now uses KLU, so those two rows are not this
-revision's. All figures are from the settling run.
+(`python3 benches/pll.py loop --halved PARAMS`, by hand in the loop bench's environment), at each
+corner with the parameters that the loop bench wrote on 1d72fb6 (extraction). All figures are
+from the settling run.
 
 | Corner | wander_ps, 500 / 250 ps | freq_err_ppm, 500 / 250 ps | locked offset, ps | CPU, s |
 |---|---|---|---|---|
-| tt | 0.0097 / 0.0181 | 0.072 / 0.041 | 14.039 / 14.032 | 292 / 323 |
-| ss | 1.44 / 0.90 | 13.2 / 5.3 | 26.8 / 26.4 | 724 / 786 |
-| ff | 0.624 / 0.621 | 3.97 / 4.56 | 11.8 / 11.0 | 263 / 288 |
+| tt | 0.0006 / 0.0007 | 0.0035 / 0.0026 | 13.893 / 13.893 | 179 / 196 |
+| ss | 0.992 / 1.139 | 5.81 / 4.13 | 24.74 / 24.38 | 238 / 256 |
+| ff | 0.610 / 1.351 | 4.05 / 11.07 | 11.65 / 9.19 | 138 / 149 |
 
-At tt both figures moved by less than a thousandth of their limits (0.008 ps and 0.03 ppm), so
-they are settled there. At ss the loop wanders irregularly over its last microsecond at both
-steps (rms 1.75 and 1.84 ps, peak to peak 5.8 and 5.9 ps), and the last 20 cycles catch a
-different stretch of it. The size of the wander is settled there and the single 20-cycle figure
-is not, and both stay far inside 20 ps and 100 ppm.
+At tt both figures moved by less than a thousandth of their limits, so they are settled there.
+At ss and ff the loop wanders irregularly over its last microsecond at both steps, and the last
+20 cycles catch a different stretch of it: the single 20-cycle figure moves by up to 0.74 ps and
+7.0 ppm, under 4 % and 8 % of the limits, while both steps stay far inside 20 ps and 100 ppm. The
+size of the wander is settled there, and the single figure is not.
 
 ## Margin of lock_sign
 
