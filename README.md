@@ -28,12 +28,10 @@ are in the [datasheet](doc/datasheet.md).
 
 ## Results
 
-The figures below come from `signoff sim` of each bench at tt, ss and ff on 1d72fb6, whose
-QVCO core every oscillator and loop row simulates as the extraction of its drawing (model at tt:
-`make lock`'s model bench on the same drawing and cells), `signoff run signoff/rq_qvco.toml` on
-1d72fb6 for the core alone, and the whole run of `.ci/run` on 042f89f for the PFD, divider,
-logic and flow rows, whose cells and logic have not changed since. Each names its source, which
-is one of the following: **extraction** (ngspice with the drawn QVCO core's Magic extraction, its
+The figures below come from one whole run of `.ci/run` (`make check`) on a clean clone of
+472aa4a, on 8 cores, which simulated the drawn QVCO core's extraction in every oscillator and
+loop row; the per-bench runs on 1d72fb6 that the design notes name gave the same figures.
+Each figure names its source, which is one of the following: **extraction** (ngspice with the drawn QVCO core's Magic extraction, its
 fingers merged, and every other cell's schematic), **schematic** (ngspice on the cells' SPICE
 with junction areas and estimated wire loads), **model** (the edge-by-edge loop model with
 parameters measured at the same corner, on the extraction), **settling run** and **transistor
@@ -145,12 +143,14 @@ All six stand in signoff/pending.
 On the extraction the lock points fall below VMID at tt and ss (0.792 V in band 2 and 0.733 V in
 band 0, model bench), where Kvco falls, so the bandwidth sits at 1.84 to 1.95 MHz, nearer the
 bottom of its window than on the schematic. coupling_margin at ff fell from 0.197 to 0.060 (worst
-of eight samples), because the source nodes' 319 fF of extracted capacitance and the higher band
-frequencies lower the running phi to 24 deg there. `make lock` on the extraction at tt gave
+of eight samples), with the running phi at 24 to 27 deg there. The source nodes' 319 fF of
+extracted capacitance and the higher band frequencies raise A = k 2 w CS Rp, which lowers phi; that
+is the likeliest cause, and no run has separated the two. `make lock` on the extraction at tt gave
 6.50 ps of wander, 61 ppm and 25.09 mW over its last 20 cycles, with the loop model up to 20.1 %
 of the step away ([design notes](doc/design-notes.md), The whole loop on transistors). Kvco's
-flatness over the window, each varactor slice's Q, VB_VAR's reach at 1.71 V and -40 C, the
-buffers' current and the CI time stand in signoff/pending too. The design notes give the figures
+flatness over the window, each varactor slice's Q, VB_VAR's reach at 1.71 V and -40 C and the
+buffers' current stand in signoff/pending too. The whole of `.ci/run` took 19.2 minutes on 8
+cores on a clean clone of 472aa4a. The design notes give the figures
 of each, and [doc/failures.md](doc/failures.md) records the design failures met and the attempts
 made.
 

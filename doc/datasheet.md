@@ -101,12 +101,9 @@ benches/bias.sp by hand on this revision's rq_bias, schematic).
 
 ## Figures at three corners
 
-From `signoff sim` of each bench of signoff/rhizo_quad.toml at tt, ss and ff on 1d72fb6, which
-simulates the drawn QVCO core's merged extraction in every oscillator and loop row (the model
-bench at tt from `make lock`'s run on 802d3f9, the same drawing and cells), from
-`signoff run signoff/rq_qvco.toml` on 1d72fb6 for the core alone, and from the whole run of
-`.ci/run` on 042f89f for the PFD, divider, logic and flow rows, whose cells and logic are
-unchanged. Rows with samples give the worst of eight fixed-seed mismatch samples. Power is held
+From the whole run of `.ci/run` on a clean clone of 472aa4a (`signoff run` of
+signoff/rhizo_quad.toml and signoff/rq_qvco.toml, 8 cores), which simulated the drawn QVCO
+core's merged extraction in every oscillator and loop row. Rows with samples give the worst of eight fixed-seed mismatch samples. Power is held
 at tt, and its figures at ss and ff are printed in parentheses. A row marked "earlier form" was
 judged under its former definition, which the locked limits have since reworded. A row marked
 "pending" is not yet built, so no run has made its figure.

@@ -2,13 +2,12 @@
 
 ## Sources of the figures
 
-Unless a figure names another run, the oscillator and loop figures come from `signoff sim` of
-each bench of signoff/rhizo_quad.toml at tt, ss and ff on 1d72fb6 (the model bench at tt from
-`make lock`'s run on 802d3f9, whose drawing, cells and benches are 1d72fb6's), and the PFD,
-divider, logic and flow figures from the whole run of `.ci/run` on 042f89f, whose cells and logic
-have not changed since. Those runs did not judge the limits' new rows that are not built, and
-they judged the reworded rows (jitter, lock_count, lock_sign and model_agreement) in their
-earlier form.
+Unless a figure names another run, it comes from `signoff sim` of each bench of
+signoff/rhizo_quad.toml at tt, ss and ff on 1d72fb6 (the model bench at tt from `make lock`'s run
+on 802d3f9, whose drawing, cells and benches are 1d72fb6's). The whole run of `.ci/run` on a clean
+clone of 472aa4a, whose drawing and benches are 1d72fb6's and whose cells differ only in rq_qvco's
+wire loads, which the extraction replaces, gave the same figure for every row. Those runs did not judge the limits' new rows that are not built, and they judged the
+reworded rows (jitter, lock_count, lock_sign and model_agreement) in their earlier form.
 
 "Extraction" is ngspice with the drawn QVCO core's capacitance extraction (Magic, its fingers
 merged by layout/merge_fingers.py) and every other cell's schematic; every oscillator and loop
@@ -191,7 +190,6 @@ These stand in signoff/pending, each with its reason and the attempts made so fa
 | Each varactor slice's Q | about 20 at tt | 50 | schematic, an earlier VCTRL step fit |
 | VB_VAR at ss, 1.71 V and -40 C | the replica's source 51 mV below VMID (70 mV below its sloped target), after four attempts | the sloped target | schematic, benches/bias.sp |
 | Each buffer's current at tt | 1.15 to 1.23 mA over eight samples | 1.2 mA | schematic buffers on the extraction, qvco_quad |
-| CI time | 38.3 minutes | 30 minutes | the whole run |
 
 rq_bias now draws at most 0.388 mA against its 0.4 mA budget (schematic, benches/bias.sp). The
 [design failures](failures.md) record the drawn core in Layout of rq_qvco and VB_VAR's attempts in
@@ -203,32 +201,33 @@ been rerun since.
 
 ## CPU time
 
-CPU seconds of the ngspice runs of one bench at one corner, from the logs of the whole run (the
-machine ran eight jobs at once, more where a bench runs its own in parallel):
+Wall seconds of one bench at one corner (one sample where a row has samples) in the whole run of
+`.ci/run` on a clean clone of 472aa4a, from its run folders' times, with the machine running
+eight jobs at once and more where a bench runs its own in parallel. Every oscillator and loop
+bench simulates the drawn core's merged extraction.
 
-| Bench | CPU | Runs in a sign-off |
+| Bench | Wall time | Runs in a sign-off |
 |---|---|---|
-| qvco_tune | 322 s at tt (303 ss, 302 ff) | 3 corners |
-| qvco_quad | 20 to 59 s a sample over the three corners | 3 corners x 8 samples |
-| qvco_modes | 77 to 96 s a sample over the three corners | 3 corners x 8 samples |
-| qvco_pn | 274 s | tt |
-| pump | 297 s at tt (181 ss, 382 ff) | 3 corners |
-| pfd, div | under 130 s each | 3 corners, div 3 more under its fault |
-| model | 952 s at tt (932 ss, 960 ff) in up to four runs side by side, VB_VAR's noise and gain runs and the co-simulation included | 3 corners, and 3 more under the pump fault |
-| loop | 1207 s at tt (1350 ss, 1254 ff) for the measurements, the settling run beside the transistor run's presets, and the transistor run | 3 corners |
-| logic | 62 s | once, and once more under its fault |
-| flow | 366 s (OpenROAD and Yosys, two cores, 320 s of wall time) | once |
-| rq_qvco's DRC, LVS, extraction and qvco_alone | 91, 33 and 30 s of checks, qvco_alone at three corners, its fault's LVS | beside the loop's sign-off |
+| qvco_tune | 163 s at tt (165 ss, 179 ff) | 3 corners |
+| qvco_quad | 13 to 40 s a sample over the three corners | 3 corners x 8 samples |
+| qvco_modes | 44 to 59 s a sample over the three corners | 3 corners x 8 samples |
+| qvco_pn | 137 s | tt |
+| pump | 174 s at tt (111 ss, 251 ff) | 3 corners |
+| pfd, div | 20 s and 62 to 70 s | 3 corners, div 3 more under its fault |
+| model | 243 s at each corner, in up to four runs side by side (356 s of ngspice CPU at tt) | 3 corners, and 3 more under the pump fault |
+| loop | 486 s at tt (523 ss, 465 ff) for the measurements, the settling run beside the transistor run's presets, and the transistor run (526, 568 and 528 s of ngspice CPU) | 3 corners |
+| logic | 65 s | once, and once more under its fault |
+| flow | 202 s (OpenROAD and Yosys, two cores) | once |
+| rq_qvco's DRC, LVS, pex, qvco_alone and its fault | 33, 14, 12, 61 and 18 s | beside the loop's sign-off |
 
 ## CI time
 
-The whole run took 38.3 minutes. The loop's rows took 31.5 minutes, with pytest's 5.1 minutes
-and the drawn core's 6 minutes beside them, and the three faults took 6.6 minutes. The longest
-single run is the loop bench, 18.3 to 20.6 minutes a corner. The rows queue in the
-specification's order, so it starts about 13 minutes in.
+The whole run of `.ci/run` on a clean clone of 472aa4a took 19.2 minutes (1151 s) on 8 cores: the
+loop's rows took 15.0 minutes with pytest's 2.4 minutes and the drawn core's sign-off beside
+them, and the three faults 3.9 minutes. The longest single run is the loop bench, 7.8 to 8.7
+minutes a corner. That is within the 30 minutes that CI aims at.
 
-The run before this revision's took 61 minutes (54 with nothing beside it). KLU in every
-transient deck but the closed loop's made most of the difference, taking qvco_modes from 152 to
-220 s a sample to 77 to 96 s and the settling run from about 500 to 380 s at tt, while the flow
-and the drawn core's checks came in. That is within the 45 minutes asked and over the 30 minutes
-that CI aims at.
+The run of 042f89f took 38.3 minutes, with the loop bench at 18.3 to 20.6 minutes a corner on
+the schematic. The loop bench's ngspice CPU at tt fell from 1207 to 526 s between the two runs;
+the extraction has the schematic's 186 devices once its fingers are merged, with 814
+capacitors more, and the cause of the difference was not traced.
