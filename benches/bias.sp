@@ -16,28 +16,31 @@ VEN ENS 0 pulse({vdd} {vdd} 100n 1n 1n 1 2)
 XREN ENS EN 0 sky130_fd_pr__res_high_po w=1 l=4
 XBIAS VDD 0 EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT rq_bias
 
-* VB_VAR's load in rq_qvco: the 0.87 ladder, both 20 pF MIMs, eight slice gates through 9.6 kOhm
-XRVT VB_VAR VBV2 0 sky130_fd_pr__res_high_po w=1 l=134
-XRVB VBV2 0 0 sky130_fd_pr__res_high_po w=1 l=900
-XCVB VBV2 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=4 m=4
+* VB_VAR's load in rq_qvco: the ladder to its 0.75 and 0.66 taps, their 15 pF and VB_VAR's
+* 20 pF of MIM, eight slice gates through 11.7 kOhm
+XRVT VB_VAR VBV2 0 sky130_fd_pr__res_high_po w=1 l=175
+XRVM VBV2 VBV3 0 sky130_fd_pr__res_high_po w=1 l=63
+XRVB VBV3 0 0 sky130_fd_pr__res_high_po w=1 l=462
+XCVB VBV2 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=3 m=3
+XCVC VBV3 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=3 m=3
 XCVA VB_VAR 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=4 m=4
-XRG1 VB_VAR G1 0 sky130_fd_pr__res_high_po w=1 l=29.5
-XRG2 VB_VAR G2 0 sky130_fd_pr__res_high_po w=1 l=29.5
-XRG3 VB_VAR G3 0 sky130_fd_pr__res_high_po w=1 l=29.5
-XRG4 VB_VAR G4 0 sky130_fd_pr__res_high_po w=1 l=29.5
-XRG5 VB_VAR G5 0 sky130_fd_pr__res_high_po w=1 l=29.5
-XRG6 VB_VAR G6 0 sky130_fd_pr__res_high_po w=1 l=29.5
-XRG7 VB_VAR G7 0 sky130_fd_pr__res_high_po w=1 l=29.5
-XRG8 VB_VAR G8 0 sky130_fd_pr__res_high_po w=1 l=29.5
-* each gate's coupling and varactor capacitance, about 0.6 pF
-XCG1 G1 0 sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-XCG2 G2 0 sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-XCG3 G3 0 sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-XCG4 G4 0 sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-XCG5 G5 0 sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-XCG6 G6 0 sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-XCG7 G7 0 sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-XCG8 G8 0 sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+XRG1 VB_VAR G1 0 sky130_fd_pr__res_high_po w=1 l=36
+XRG2 VB_VAR G2 0 sky130_fd_pr__res_high_po w=1 l=36
+XRG3 VB_VAR G3 0 sky130_fd_pr__res_high_po w=1 l=36
+XRG4 VB_VAR G4 0 sky130_fd_pr__res_high_po w=1 l=36
+XRG5 VB_VAR G5 0 sky130_fd_pr__res_high_po w=1 l=36
+XRG6 VB_VAR G6 0 sky130_fd_pr__res_high_po w=1 l=36
+XRG7 VB_VAR G7 0 sky130_fd_pr__res_high_po w=1 l=36
+XRG8 VB_VAR G8 0 sky130_fd_pr__res_high_po w=1 l=36
+* each gate's coupling and varactor capacitance, about 0.45 pF
+XCG1 G1 0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCG2 G2 0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCG3 G3 0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCG4 G4 0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCG5 G5 0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCG6 G6 0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCG7 G7 0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCG8 G8 0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * the pump's VMID follower gate and the top netlist's wires
 CW1 VMID 0 30f
 CW2 VB_VAR 0 20f

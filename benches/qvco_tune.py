@@ -352,7 +352,7 @@ def main():
     # the slices' bias nodes take the gates' charge and return over microseconds
     early = (t >= STEP_AT_S - AVERAGE_S) & (t < STEP_AT_S)
     late = t >= t[-1] - AVERAGE_S
-    for name in ("vb_var", "xvco.vbv2"):
+    for name in ("vb_var", "xvco.vbv2", "xvco.vbv3"):
         if name in vectors:
             moved = np.mean(vectors[name][late]) - np.mean(vectors[name][early])
             print(f"qvco_tune: {name} moved {moved * 1e3:.2f} mV with the step")

@@ -64,7 +64,7 @@ CW2 VCTRL 0 40f
 .ic v(IP)={vdd+0.05} v(IN)={vdd-0.05} v(QP)={vdd+0.05} v(QN)={vdd-0.05}
 
 * every terminal of the oscillator's 1.8 V devices, for their stress
-.save v(vmid) v(vctrl) i(vprobe) v(vb_var) v(xvco.vbv2) v(b0) v(b1) v(b2) v(en) v(in) v(ip) v(nb_tail)
+.save v(vmid) v(vctrl) i(vprobe) v(vb_var) v(xvco.vbv2) v(xvco.vbv3) v(b0) v(b1) v(b2) v(en) v(in) v(ip) v(nb_tail)
 + v(qn) v(qp) v(vctrlv) v(vsup) v(xvco.bai0) v(xvco.bai1) v(xvco.bai2)
 + v(xvco.baq0) v(xvco.baq1) v(xvco.baq2) v(xvco.bbi0) v(xvco.bbi1) v(xvco.bbi2) v(xvco.bbq0)
 + v(xvco.bbq1) v(xvco.bbq2) v(xvco.bd0) v(xvco.bd1) v(xvco.bd2) v(xvco.bm0) v(xvco.bm1)
@@ -143,7 +143,7 @@ let step = 1 / (100 * 3.5e9)
 set tstep = $&step
 echo "qvco_tune: 50 mV step on VCTRL"
 tran $tstep 40n 0 $tstep
-wrdata step_011 v(ip) v(in) v(vctrl) i(vprobe) v(vb_var) v(xvco.vbv2)
+wrdata step_011 v(ip) v(in) v(vctrl) i(vprobe) v(vb_var) v(xvco.vbv2) v(xvco.vbv3)
 rusage time
 .endc
 .end

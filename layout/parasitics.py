@@ -103,7 +103,7 @@ def schematic_nets(path):
 
 # nets that carry no RF swing: supplies, biases with their decoupling, codes and the control
 # voltage; a coupling to one of them loads the other net as a capacitor to VSS would
-QUIET = {"VDD", "VSS", "VCTRL", "NB_TAIL", "VB_VAR", "VPTAT", "EN", "ENB", "VGB", "VHALF", "VBV2",
+QUIET = {"VDD", "VSS", "VCTRL", "NB_TAIL", "VB_VAR", "VPTAT", "EN", "ENB", "VGB", "VHALF", "VBV2", "VBV3",
          "VPT2", "NTG", "NTG0", "NTG1", "NTG2", "B0", "B1", "B2", "BN0", "BN1", "BN2", "BD0", "BD1",
          "BD2", "BM0", "BM1", "BM2"}
 COUPLED_F = 5e-15

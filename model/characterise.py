@@ -955,7 +955,7 @@ def noise_deck(netlist, corner, vctrl):
 
 def vb_var_noise_deck(netlist, corner, band, vctrl, gates):
     """rq_bias's noise on VB_VAR and on the mean of the varactor slices' gates (those on VBV2
-    through rq_qvco's ladder), every block as in the oscillator runs and biased at the lock point,
+    and VBV3 through rq_qvco's ladder), every block as in the oscillator runs and biased at the lock point,
     the oscillator not started: the gates' resistors and capacitors set the path at these offsets."""
     low, high = VB_VAR_NOISE_SPAN_HZ
     sweep = f"VCTL dec {VB_VAR_NOISE_POINTS} {low:g} {high:g} 1"

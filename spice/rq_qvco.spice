@@ -6,13 +6,13 @@
 * f_high_ghz is the measure of their sum):
 *   core devices and coupling capacitors   0.50 pF  hand estimate
 *   coupled loads (two buffers, divider)   0.10 pF  hand estimate
-*   varactor minimum, three slices         0.22 pF  hand estimate
+*   varactor minimum, four slices          0.28 pF  .ac of one slice, 4 x 70 fF
 *   bank off-state                         0.25 pF  hand estimate
 *   coil                                   0.05 pF  hand estimate
 *   wiring                                 0.28 pF  drawn core's extraction, to every net
-*   fixed tank capacitor                   0.46 pF
-*   total                                  1.86 pF  (limit 2.18 pF)
-* The wire loads CW1 to CW144 follow the drawn core's extraction (Magic, capacitance only): a
+*   fixed tank capacitor                   0.38 pF
+*   total                                  1.84 pF  (limit 2.18 pF)
+* The wire loads CW1 to CW153 follow the drawn core's extraction (Magic, capacitance only): a
 * coupling of 5 fF or more between two RF nets stays between them, and every other coupling
 * loads its RF nets to VSS (a bias net's load is its total), so that the schematic predicts the
 * drawing. `python3 layout/parasitics.py --wire-loads build/extracted/rq_qvco.spice
@@ -82,18 +82,20 @@ XLM2 BM2 BD2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XRPT VPTAT VPT2 VSS sky130_fd_pr__res_xhigh_po w=1 l=160
 XRPB VPT2 VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=540
 XCPT VPT2 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* lower varactor slice bias, 0.87 VB_VAR (0.23 V below it)
-* A control step pushes the slices' gates, whose charge lands on VB_VAR and VBV2 and leaves
-* over the bias's own time constant: the loop then sees Kvco cut by the bias node's share,
-* N Cv / (Cbias + N (Cc + Cv)) for N gates on it. 20 pF on each holds that share to about 8 %
-* on VB_VAR (qvco_tune's 49 mV step, schematic: 2.7 mV at tt, 2.2 at ss, 3.7 at ff); the
-* 0.35 MOhm ladder settles VBV2 with 0.8 us (40 kOhm Thevenin into 20 pF) and loads VB_VAR by
-* 5 uA. res_high_po rather than xhigh_po: the latter's voltage term gives the ladder a false
-* operating point with VBV2 hundreds of volts below VSS, which rq_bias's two-stage VB_VAR
-* amplifier reached at ff; 134 and 900 squares keep the resistances and the 0.87 ratio.
-XRVT VB_VAR VBV2 VSS sky130_fd_pr__res_high_po w=1 l=134
-XRVB VBV2 VSS VSS sky130_fd_pr__res_high_po w=1 l=900
-XCVB VBV2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=4 m=4
+* lower varactor slices' bias: taps at 0.75 and 0.66 VB_VAR (0.44 and 0.60 V below it at tt)
+* A control step pushes the slices' gates, whose charge lands on the taps and leaves over the
+* bias's own time constant: the loop then sees Kvco cut by the bias node's share,
+* N Cv / (Cbias + N (Cc + Cv)) for N gates on it, about 3 % with 15 pF and four gates a tap.
+* 700 squares of res_high_po (0.23 MOhm, 7.7 uA from VB_VAR at tt) settle VBV2 with 0.64 us and
+* VBV3 with 0.76 us (43 and 51 kOhm Thevenin into 15 pF), inside the sequence's 1 us of bias.
+* res_high_po rather than xhigh_po: the latter's voltage term gives the ladder a false
+* operating point with a tap hundreds of volts below VSS, which rq_bias's two-stage VB_VAR
+* amplifier reached at ff.
+XRVT VB_VAR VBV2 VSS sky130_fd_pr__res_high_po w=1 l=175
+XRVM VBV2 VBV3 VSS sky130_fd_pr__res_high_po w=1 l=63
+XRVB VBV3 VSS VSS sky130_fd_pr__res_high_po w=1 l=462
+XCVB VBV2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=3 m=3
+XCVC VBV3 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=3 m=3
 XCVA VB_VAR VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=4 m=4
 
 * core I: 120 um, so gm stays above 2 w CS when hot in the lowest band
@@ -145,11 +147,12 @@ XKSI2 KAI2 BD2 KBI2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=16 m=16 ad=1.16 
 XKAI2 KAI2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 XKBI2 KBI2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 
-* fixed tank capacitor, 0.46 pF: 15.1 um squares, which put the drawn core's bands where the
-* schematic with its first wire estimates had them (qvco_tune on the extraction: 2.79 to 3.55 GHz
-* at tt, 2.65 to 3.41 at ss, 2.92 to 3.69 at ff); 18.7 um reached 3.22 GHz at ss, under tune_high
-XFIP IP VSS sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
-XFIN IN VSS sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
+* fixed tank capacitor, 0.38 pF: 13.7 um squares, 84 fF less than with the three slices, whose
+* fourth slice and larger fingers added that much (band 010 fell 1.7 % at VMID, tt, schematic);
+* 15.1 um had put the drawn core's bands where the schematic with its first wire estimates had
+* them, and 18.7 um reached 3.22 GHz at ss, under tune_high
+XFIP IP VSS sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+XFIN IN VSS sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 
 * coarse bank: 0.18 pF steps, switch 73 um per step for Q 60
 XBIP0 IP BAI0 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
@@ -168,33 +171,41 @@ XSI2 BAI2 BD2 BBI2 VSS sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 mult=68 m=68 ad=1.24
 XRAI2 BAI2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 XRBI2 BBI2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 
-* varactors: three slices, AC-coupled, channel on VCTRL; C-V centres near VMID - 0.23 V (VBV2),
-* VMID (VB_VAR) and above VMID (the low-threshold device on VB_VAR), since a gate bias above
-* VB_VAR would pass VDD
-* Cc 0.42 pF against Cv about 0.19 pF at the C-V centre (14 x 5/0.5 um); Rb 9.6 kOhm puts the
-* bias pole 1/(2 pi Rb (Cc + Cv)) above 20 MHz, ten times the loop's crossover (qvco_tune's
-* step, schematic: 34 MHz at tt, 24 at ss, 21 at ff). The slice Q = w Rb Cv (1 + Cv / Cc) is
-* 53 with that Cv, but the running slice's cycle-average Cv, from the step's immediate share
-* Cc / (Cc + Cv) (0.83 at tt, 0.67 at ff), is 0.09 pF at tt and 0.21 pF at ff: Q about 20 at tt
-* and 50 to 60 at ff.
-XCVIP1 IP VIP1 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-XVIP1 VCTRL VIP1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=14 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRVIP1 VIP1 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=29.5
-XCVIP2 IP VIP2 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-XVIP2 VCTRL VIP2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=14 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRVIP2 VIP2 VBV2 VSS sky130_fd_pr__res_high_po w=1 l=29.5
-XCVIP3 IP VIP3 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-XVIP3 VCTRL VIP3 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 mult=14 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRVIP3 VIP3 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=29.5
-XCVIN1 IN VIN1 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-XVIN1 VCTRL VIN1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=14 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRVIN1 VIN1 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=29.5
-XCVIN2 IN VIN2 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-XVIN2 VCTRL VIN2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=14 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRVIN2 VIN2 VBV2 VSS sky130_fd_pr__res_high_po w=1 l=29.5
-XCVIN3 IN VIN3 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-XVIN3 VCTRL VIN3 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 mult=14 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRVIN3 VIN3 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=29.5
+* varactors: four equal slices, AC-coupled, channel on VCTRL, so that Kvco holds over
+* VMID +- 0.3 V, where the band search leaves the lock point. Each slice's large-signal C-V on
+* the running tank (the frequency's slope over VCTRL less that of the same tank with the slice's
+* channel on VDD, band 010 at tt, schematic) peaks at VMID - 0.40 (VBV3), - 0.25 (VBV2),
+* + 0.15 (VB_VAR) and + 0.30 V (the low-threshold device on VB_VAR; a gate bias above VB_VAR
+* would pass VDD). Each curve is skewed, its tail reaching 0.4 V further up than down, so the
+* two lower slices sit further from VMID than the upper two; the sum holds 198 to 232 MHz/V over
+* VMID +- 0.3 V at tt, against 95 to 281 with the three slices before.
+* Cc 0.32 pF and 18 x 5/0.5 um: the branch's capacitance runs 170 to 70 fF; Rb 11.7 kOhm gives
+* each slice a Q of 60 to 70 at the middle of its C-V (.ac at 3.2 GHz, tt) and a bias pole
+* 1/(2 pi Rb (Cc + Cv)) near 26 MHz, fifteen times the loop's highest crossover.
+XCVIP1 IP VIP1 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+XVIP1 VCTRL VIP1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVIP1 VIP1 VBV3 VSS sky130_fd_pr__res_high_po w=1 l=36
+XCVIP2 IP VIP2 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+XVIP2 VCTRL VIP2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVIP2 VIP2 VBV2 VSS sky130_fd_pr__res_high_po w=1 l=36
+XCVIP3 IP VIP3 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+XVIP3 VCTRL VIP3 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVIP3 VIP3 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=36
+XCVIP4 IP VIP4 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+XVIP4 VCTRL VIP4 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVIP4 VIP4 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=36
+XCVIN1 IN VIN1 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+XVIN1 VCTRL VIN1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVIN1 VIN1 VBV3 VSS sky130_fd_pr__res_high_po w=1 l=36
+XCVIN2 IN VIN2 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+XVIN2 VCTRL VIN2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVIN2 VIN2 VBV2 VSS sky130_fd_pr__res_high_po w=1 l=36
+XCVIN3 IN VIN3 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+XVIN3 VCTRL VIN3 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVIN3 VIN3 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=36
+XCVIN4 IN VIN4 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+XVIN4 VCTRL VIN4 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVIN4 VIN4 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=36
 
 * core Q: 120 um, so gm stays above 2 w CS when hot in the lowest band
 XMQP QP GQP SQP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=24 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -245,11 +256,12 @@ XKSQ2 KAQ2 BD2 KBQ2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=16 m=16 ad=1.16 
 XKAQ2 KAQ2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 XKBQ2 KBQ2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 
-* fixed tank capacitor, 0.46 pF: 15.1 um squares, which put the drawn core's bands where the
-* schematic with its first wire estimates had them (qvco_tune on the extraction: 2.79 to 3.55 GHz
-* at tt, 2.65 to 3.41 at ss, 2.92 to 3.69 at ff); 18.7 um reached 3.22 GHz at ss, under tune_high
-XFQP QP VSS sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
-XFQN QN VSS sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
+* fixed tank capacitor, 0.38 pF: 13.7 um squares, 84 fF less than with the three slices, whose
+* fourth slice and larger fingers added that much (band 010 fell 1.7 % at VMID, tt, schematic);
+* 15.1 um had put the drawn core's bands where the schematic with its first wire estimates had
+* them, and 18.7 um reached 3.22 GHz at ss, under tune_high
+XFQP QP VSS sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+XFQN QN VSS sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 
 * coarse bank: 0.18 pF steps, switch 73 um per step for Q 60
 XBQP0 QP BAQ0 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
@@ -268,33 +280,41 @@ XSQ2 BAQ2 BD2 BBQ2 VSS sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 mult=68 m=68 ad=1.24
 XRAQ2 BAQ2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 XRBQ2 BBQ2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 
-* varactors: three slices, AC-coupled, channel on VCTRL; C-V centres near VMID - 0.23 V (VBV2),
-* VMID (VB_VAR) and above VMID (the low-threshold device on VB_VAR), since a gate bias above
-* VB_VAR would pass VDD
-* Cc 0.42 pF against Cv about 0.19 pF at the C-V centre (14 x 5/0.5 um); Rb 9.6 kOhm puts the
-* bias pole 1/(2 pi Rb (Cc + Cv)) above 20 MHz, ten times the loop's crossover (qvco_tune's
-* step, schematic: 34 MHz at tt, 24 at ss, 21 at ff). The slice Q = w Rb Cv (1 + Cv / Cc) is
-* 53 with that Cv, but the running slice's cycle-average Cv, from the step's immediate share
-* Cc / (Cc + Cv) (0.83 at tt, 0.67 at ff), is 0.09 pF at tt and 0.21 pF at ff: Q about 20 at tt
-* and 50 to 60 at ff.
-XCVQP1 QP VQP1 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-XVQP1 VCTRL VQP1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=14 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRVQP1 VQP1 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=29.5
-XCVQP2 QP VQP2 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-XVQP2 VCTRL VQP2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=14 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRVQP2 VQP2 VBV2 VSS sky130_fd_pr__res_high_po w=1 l=29.5
-XCVQP3 QP VQP3 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-XVQP3 VCTRL VQP3 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 mult=14 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRVQP3 VQP3 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=29.5
-XCVQN1 QN VQN1 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-XVQN1 VCTRL VQN1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=14 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRVQN1 VQN1 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=29.5
-XCVQN2 QN VQN2 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-XVQN2 VCTRL VQN2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=14 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRVQN2 VQN2 VBV2 VSS sky130_fd_pr__res_high_po w=1 l=29.5
-XCVQN3 QN VQN3 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-XVQN3 VCTRL VQN3 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 mult=14 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRVQN3 VQN3 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=29.5
+* varactors: four equal slices, AC-coupled, channel on VCTRL, so that Kvco holds over
+* VMID +- 0.3 V, where the band search leaves the lock point. Each slice's large-signal C-V on
+* the running tank (the frequency's slope over VCTRL less that of the same tank with the slice's
+* channel on VDD, band 010 at tt, schematic) peaks at VMID - 0.40 (VBV3), - 0.25 (VBV2),
+* + 0.15 (VB_VAR) and + 0.30 V (the low-threshold device on VB_VAR; a gate bias above VB_VAR
+* would pass VDD). Each curve is skewed, its tail reaching 0.4 V further up than down, so the
+* two lower slices sit further from VMID than the upper two; the sum holds 198 to 232 MHz/V over
+* VMID +- 0.3 V at tt, against 95 to 281 with the three slices before.
+* Cc 0.32 pF and 18 x 5/0.5 um: the branch's capacitance runs 170 to 70 fF; Rb 11.7 kOhm gives
+* each slice a Q of 60 to 70 at the middle of its C-V (.ac at 3.2 GHz, tt) and a bias pole
+* 1/(2 pi Rb (Cc + Cv)) near 26 MHz, fifteen times the loop's highest crossover.
+XCVQP1 QP VQP1 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+XVQP1 VCTRL VQP1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVQP1 VQP1 VBV3 VSS sky130_fd_pr__res_high_po w=1 l=36
+XCVQP2 QP VQP2 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+XVQP2 VCTRL VQP2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVQP2 VQP2 VBV2 VSS sky130_fd_pr__res_high_po w=1 l=36
+XCVQP3 QP VQP3 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+XVQP3 VCTRL VQP3 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVQP3 VQP3 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=36
+XCVQP4 QP VQP4 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+XVQP4 VCTRL VQP4 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVQP4 VQP4 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=36
+XCVQN1 QN VQN1 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+XVQN1 VCTRL VQN1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVQN1 VQN1 VBV3 VSS sky130_fd_pr__res_high_po w=1 l=36
+XCVQN2 QN VQN2 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+XVQN2 VCTRL VQN2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVQN2 VQN2 VBV2 VSS sky130_fd_pr__res_high_po w=1 l=36
+XCVQN3 QN VQN3 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+XVQN3 VCTRL VQN3 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVQN3 VQN3 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=36
+XCVQN4 QN VQN4 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+XVQN4 VCTRL VQN4 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRVQN4 VQN4 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=36
 
 * wire loads from the drawn core's extraction (see the top of this cell)
 CW1 IP VSS 95.8f
@@ -441,4 +461,13 @@ CW141 BBQ1 QN 17.7f
 CW142 BAQ2 QP 35.2f
 CW143 BAQ2 BBQ2 55.2f
 CW144 BBQ2 QN 35.2f
+CW145 VIP4 VSS 21.8f
+CW146 VIN4 VSS 21.8f
+CW147 VQP4 VSS 21.8f
+CW148 VQN4 VSS 21.8f
+CW149 IP VIP4 19.8f
+CW150 IN VIN4 19.8f
+CW151 QP VQP4 19.8f
+CW152 QN VQN4 19.8f
+CW153 VBV3 VSS 1087.8f
 .ends rq_qvco
