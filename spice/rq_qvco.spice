@@ -179,9 +179,11 @@ XRBI2 BBI2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 * would pass VDD). Each curve is skewed, its tail reaching 0.4 V further up than down, so the
 * two lower slices sit further from VMID than the upper two; the sum holds 198 to 232 MHz/V over
 * VMID +- 0.3 V at tt, against 95 to 281 with the three slices before.
-* Cc 0.32 pF and 18 x 5/0.5 um: the branch's capacitance runs 170 to 70 fF; Rb 11.7 kOhm gives
-* each slice a Q of 60 to 70 at the middle of its C-V (.ac at 3.2 GHz, tt) and a bias pole
-* 1/(2 pi Rb (Cc + Cv)) near 26 MHz, fifteen times the loop's highest crossover.
+* Cc 0.32 pF and 18 x 5/0.5 um: the branch's capacitance runs 175 to 70 fF; Rb 11.7 kOhm gives
+* each slice a Q of 72 to 75 at tt, 82 to 84 at ss and 64 to 67 at ff at the middle of its C-V
+* (a slice alone, .ac at 3.2 GHz at its own tap; the middles lie at VMID - 0.36, - 0.22, + 0.16
+* and + 0.31 V at tt), and a bias pole 1/(2 pi Rb (Cc + Cv)) near 29 MHz, against 9.6 kOhm and Q
+* 40 to 46 before; the model bench's VCTRL step reads the pole on the drawn core.
 XCVIP1 IP VIP1 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 XVIP1 VCTRL VIP1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRVIP1 VIP1 VBV3 VSS sky130_fd_pr__res_high_po w=1 l=36
@@ -288,9 +290,11 @@ XRBQ2 BBQ2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 * would pass VDD). Each curve is skewed, its tail reaching 0.4 V further up than down, so the
 * two lower slices sit further from VMID than the upper two; the sum holds 198 to 232 MHz/V over
 * VMID +- 0.3 V at tt, against 95 to 281 with the three slices before.
-* Cc 0.32 pF and 18 x 5/0.5 um: the branch's capacitance runs 170 to 70 fF; Rb 11.7 kOhm gives
-* each slice a Q of 60 to 70 at the middle of its C-V (.ac at 3.2 GHz, tt) and a bias pole
-* 1/(2 pi Rb (Cc + Cv)) near 26 MHz, fifteen times the loop's highest crossover.
+* Cc 0.32 pF and 18 x 5/0.5 um: the branch's capacitance runs 175 to 70 fF; Rb 11.7 kOhm gives
+* each slice a Q of 72 to 75 at tt, 82 to 84 at ss and 64 to 67 at ff at the middle of its C-V
+* (a slice alone, .ac at 3.2 GHz at its own tap; the middles lie at VMID - 0.36, - 0.22, + 0.16
+* and + 0.31 V at tt), and a bias pole 1/(2 pi Rb (Cc + Cv)) near 29 MHz, against 9.6 kOhm and Q
+* 40 to 46 before; the model bench's VCTRL step reads the pole on the drawn core.
 XCVQP1 QP VQP1 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 XVQP1 VCTRL VQP1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRVQP1 VQP1 VBV3 VSS sky130_fd_pr__res_high_po w=1 l=36
