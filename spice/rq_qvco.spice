@@ -177,8 +177,10 @@ XRBI2 BBI2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 * channel on VDD, band 010 at tt, schematic) peaks at VMID - 0.40 (VBV3), - 0.25 (VBV2),
 * + 0.15 (VB_VAR) and + 0.30 V (the low-threshold device on VB_VAR; a gate bias above VB_VAR
 * would pass VDD). Each curve is skewed, its tail reaching 0.4 V further up than down, so the
-* two lower slices sit further from VMID than the upper two; the sum holds 198 to 232 MHz/V over
-* VMID +- 0.3 V at tt, against 95 to 281 with the three slices before.
+* two lower slices sit further from VMID than the upper two; the sum holds 206 to 244 MHz/V over
+* VMID +- 0.3 V at tt (band 010), 240 to 288 at ss (000) and 144 to 194 at ff (101), against 95
+* to 281 at tt with the three slices before. The flat top follows the swing: ff's 0.85 V a side
+* spreads each slice's curve, so Kvco there falls off towards +- 0.3 V.
 * Cc 0.32 pF and 18 x 5/0.5 um: the branch's capacitance runs 175 to 70 fF; Rb 11.7 kOhm gives
 * each slice a Q of 72 to 75 at tt, 82 to 84 at ss and 64 to 67 at ff at the middle of its C-V
 * (a slice alone, .ac at 3.2 GHz at its own tap; the middles lie at VMID - 0.36, - 0.22, + 0.16
@@ -288,8 +290,10 @@ XRBQ2 BBQ2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 * channel on VDD, band 010 at tt, schematic) peaks at VMID - 0.40 (VBV3), - 0.25 (VBV2),
 * + 0.15 (VB_VAR) and + 0.30 V (the low-threshold device on VB_VAR; a gate bias above VB_VAR
 * would pass VDD). Each curve is skewed, its tail reaching 0.4 V further up than down, so the
-* two lower slices sit further from VMID than the upper two; the sum holds 198 to 232 MHz/V over
-* VMID +- 0.3 V at tt, against 95 to 281 with the three slices before.
+* two lower slices sit further from VMID than the upper two; the sum holds 206 to 244 MHz/V over
+* VMID +- 0.3 V at tt (band 010), 240 to 288 at ss (000) and 144 to 194 at ff (101), against 95
+* to 281 at tt with the three slices before. The flat top follows the swing: ff's 0.85 V a side
+* spreads each slice's curve, so Kvco there falls off towards +- 0.3 V.
 * Cc 0.32 pF and 18 x 5/0.5 um: the branch's capacitance runs 175 to 70 fF; Rb 11.7 kOhm gives
 * each slice a Q of 72 to 75 at tt, 82 to 84 at ss and 64 to 67 at ff at the middle of its C-V
 * (a slice alone, .ac at 3.2 GHz at its own tap; the middles lie at VMID - 0.36, - 0.22, + 0.16
