@@ -367,6 +367,27 @@ in this revision.
   kept. What remains is outside rq_bias: the slices and the replica together in an isolated
   p-well with the bulk on the channel, or VMID that follows the replica.
 
+## Varactor slices and Kvco
+
+- **Kvco collapsed below VMID.** Symptom: the tuning slope (band 010 at tt, schematic, 13 points
+  0.075 V apart, 10 ns each) ran 95 MHz/V at VMID - 0.3 V, 281 at VMID + 0.15 and 241 at
+  VMID + 0.3; on the drawn core the model bench read 60, 139 and 176 MHz/V at tt. Cause: the three
+  slices' large-signal C-V centres lay near VMID - 0.1, + 0.1 and + 0.28 V, set from small-signal
+  thresholds. Three arrangements of four equal slices, each run at tt (band 010), ss (000) and ff
+  (101) on the schematic, 25 points 0.05 V apart, the slope over VMID +- 0.3 V:
+  1. taps 0.74, 0.87 and 1.0 VB_VAR and the low-threshold device on VB_VAR, 11 fingers: 174 to
+     284 MHz/V at tt (1.63:1), 198 to 333 at ss, 132 to 205 at ff. Each slice's own curve,
+     measured on the running tank as the slope less that of the same tank with the slice's
+     channel on VDD, peaked at - 0.30, - 0.10, + 0.10 and + 0.30 V but was skewed, its tail 0.4 V
+     longer upwards, so four slices 0.2 V apart piled up at VMID;
+  2. taps 0.66 and 0.75 for the two lower slices (peaks at - 0.40 and - 0.25 V), 13 fingers under
+     0.42 pF, 9.6 kOhm: 216 to 246 at tt, 225 to 285 at ss, 147 to 199 at ff, but each slice's
+     small-signal Q at the middle of its C-V was only 40 to 46 (.ac at 3.2 GHz);
+  3. kept: the same taps, 18 fingers under 0.32 pF, 11.7 kOhm: 206 to 244 at tt, 240 to 288 at
+     ss, 144 to 194 at ff, Q 64 to 84. The fixed tank capacitor fell from 15.1 to 13.7 um for the
+     84 fF that the slices added. ff stays below the plan's 167 MHz/V towards +- 0.3 V: its 0.85 V
+     swing spreads every slice's curve, which the amplitude code is to bring to about 0.5 V.
+
 ## Supply current and CI time
 
 - **rq_bias over its 0.4 mA budget when hot.** Symptom: 0.421 mA at tt and 0.426 at ff, 125 C
