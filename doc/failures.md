@@ -381,7 +381,7 @@ in this revision.
      channel on VDD, peaked at - 0.30, - 0.10, + 0.10 and + 0.30 V but was skewed, its tail 0.4 V
      longer upwards, so four slices 0.2 V apart piled up at VMID;
   2. taps 0.66 and 0.75 for the two lower slices (peaks at - 0.40 and - 0.25 V), 13 fingers under
-     0.42 pF, 9.6 kOhm: 216 to 246 at tt, 225 to 285 at ss, 147 to 199 at ff, but each slice's
+     0.42 pF, 9.6 kOhm: 197 to 246 at tt, 225 to 285 at ss, 147 to 199 at ff, but each slice's
      small-signal Q at the middle of its C-V was only 40 to 46 (.ac at 3.2 GHz);
   3. kept: the same taps, 18 fingers under 0.32 pF, 11.7 kOhm: 206 to 244 at tt, 240 to 288 at
      ss, 144 to 194 at ff, Q 64 to 84. The fixed tank capacitor fell from 15.1 to 13.7 um for the
