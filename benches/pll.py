@@ -2,16 +2,19 @@
 
 # One script for two command benches. `model` measures the blocks at the corner
 # (model/characterise.py), writes the loop's parameters, runs the model and prints its
-# figures; `loop` measures what the settling run's fit needs, runs the two-run form
-# (model/settling.py) and compares the model with the settling run. By hand and never in CI,
+# figures, with the loop over the reference range at the bands of rq_ctrl's cold starts; `loop`
+# measures what the settling run's fit needs, runs the two-run form (model/settling.py) and
+# compares the model with the settling run. By hand and never in CI,
 # `loop --halved PARAMS_JSON` runs the settling run at its largest time step and at half of it.
 
 import argparse
-import shutil
-from concurrent import futures
+import dataclasses
 import math
 import resource
+import shutil
 import sys
+import time
+from concurrent import futures
 from pathlib import Path
 
 import numpy as np
@@ -20,7 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from measure.corner import Corner  # noqa: E402
-from model import characterise, cosim, loop, noise  # noqa: E402
+from model import characterise, cosim, loop, noise, sweep  # noqa: E402
 from model.params import Params  # noqa: E402
 
 GENERATOR = "benches/pll.py {mode} (model/characterise.py), schematic at corner {corner}"
@@ -30,6 +33,8 @@ BEFORE_CYCLES = 20
 MODEL_BEFORE_CYCLES = 50
 NOISE_OFFSET_HZ = 1e6
 HALVED_FIGURES = ("wander_ps", "freq_err_ppm", "locked_offset_ps")
+# the reference sweep's co-simulations side by side: the model bench's cores
+SWEEP_PROCESSES = 4
 
 
 def say(text):
@@ -104,9 +109,76 @@ def lock_time(params, folder):
     return cosim.cold_start_lock_us(params, str(folder))
 
 
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+class Parts:
+    """Wall minutes and child CPU of each part of a bench, logged as each ends."""
+
+    def __init__(self):
+        self.began = time.monotonic()
+        self.cpu = child_cpu()
+
+    def done(self, name):
+        now, cpu = time.monotonic(), child_cpu()
+        say(f"{name}: {(now - self.began) / 60:.1f} minutes, {cpu - self.cpu:.0f} s CPU of child processes")
+        self.began, self.cpu = now, cpu
+
+
+def reference_sweep(params, folder):
+    """The band that rq_ctrl picks and the VCTRL where the loop locks, from a cold start in
+    co-simulation at each reference of the range, and the loop's figures there."""
+    frefs = sweep.references()
+    runs = [(dataclasses.replace(params, fref=fref), Path(folder) / "sweep" / f"fref_{fref / 1e6:06.2f}")
+            for fref in frefs]
+    say(f"sweep: {len(frefs)} references from {frefs[0] / 1e6:.2f} to {frefs[-1] / 1e6:.2f} MHz, a cold start "
+        f"each in co-simulation, {SWEEP_PROCESSES} side by side, in {Path(folder) / 'sweep'}")
+    sys.stdout.flush()
+    results = cosim.cold_starts(runs, SWEEP_PROCESSES)
+    for fref, result in zip(frefs, results):
+        if isinstance(result, BaseException):
+            say(f"sweep: {fref / 1e6:.2f} MHz failed: {result}")
+    table = sweep.rows(params, frefs, results)
+    walls = [result["wall_s"] for result in results]
+    say(f"sweep: each cold start {min(walls):.1f} to {max(walls):.1f} s of wall time")
+    return table
+
+
+def print_sweep(params, table):
+    """The sweep's extremes as figures, and a line a reference."""
+    worst = sweep.extremes(table)
+    print(f"bw_min_mhz = {worst['bw_min']['bw'] / 1e6:.4f}")
+    print(f"bw_max_mhz = {worst['bw_max']['bw'] / 1e6:.4f}")
+    print(f"peaking_max_db = {worst['peaking_max']['peaking']:.4f}")
+    for name, row in worst.items():
+        print(f"{name}_fref_mhz = {row['fref'] / 1e6:.2f}")
+        print(f"{name}_band = {row['band']}")
+        print(f"{name}_vctrl_v = {row['vctrl']:.4f}")
+    say("bw_min_mhz, bw_max_mhz and peaking_max_db: the loop over the references below, each at the band and the "
+        "VCTRL of its cold start in co-simulation (rq_ctrl's RTL against the model)")
+    for row in table:
+        say(f"sweep {row['fref'] / 1e6:6.2f} MHz: band {row['band']}, VCTRL {row['vctrl']:.4f} V "
+            f"(VMID {row['offset']:+.4f} V), Kvco {row['kvco_static'] / 1e6:.1f} static {row['kvco'] / 1e6:.1f} loop "
+            f"MHz/V, bw {row['bw'] / 1e6:.4f} MHz, peaking {row['peaking']:.4f} dB")
+    differs = 0
+    for row in table:
+        band = sweep.model_band(params, row["fref"])
+        if band != row["band"]:
+            differs += 1
+            picked = "finds it out of reach" if band is None else f"picks band {band}"
+            say(f"sweep {row['fref'] / 1e6:6.2f} MHz: the model's lock point (nearest f(VMID)) {picked}, the "
+                f"co-simulation band {row['band']}")
+    if not differs:
+        say("sweep: the model's lock point (nearest f(VMID)) picks the co-simulation's band at every reference")
+
+
 def model_mode(folder):
+    parts = Parts()
     fields, figures = characterise.measure("model")
     params = parameters(fields, "model", folder)
+    parts.done("blocks measured")
     results, kvco = loop_figures(params)
     if results["lock_band"] != figures["lock_band_search"]:
         say(f"the model's lock point is band {results['lock_band']}, the characterisation's search gave band "
@@ -145,9 +217,15 @@ def model_mode(folder):
     for name, value in params.oscillator_sources.items():
         print(f"pn_{name}_dbc = {value:.2f}")
     print_vb_var(params, figures)
+    parts.done("model at the lock point")
 
     # cold start with the logic
     print(f"lock_us = {lock_time(params, folder):.3f}")
+    parts.done("cold start")
+
+    # the references of the range, each at the band and VCTRL of its own cold start
+    print_sweep(params, reference_sweep(params, folder))
+    parts.done("reference sweep")
     return 0
 
 
@@ -286,8 +364,7 @@ def main():
         status = model_mode(corner.folder)
     else:
         status = loop_mode(corner.folder)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    say(f"CPU of child processes {usage.ru_utime + usage.ru_stime:.0f} s")
+    say(f"CPU of child processes {child_cpu():.0f} s")
     return status
 
 

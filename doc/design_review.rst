@@ -327,7 +327,7 @@ exists and runs in CI today.
      - Four equal slices on one ladder, centred on the running tank at about VMID - 0.3, - 0.1,
        + 0.1 and + 0.3 V; the model bench sweeps the reference with the band rq_ctrl picks.
      - bandwidth_span_low, bandwidth_span_high, peaking_span
-     - no
+     - yes (the sweep; the slices not yet)
    * - T2
      - The watchdog reads the parity of a reference toggle once a divided cycle. With the edges
        aligned within 1 ps for 200 us, ref_lost rose 61 times and locked fell 3 times.
@@ -452,7 +452,7 @@ exists and runs in CI today.
      - Keep the nearer f(VMID) with four symmetric slices; bank step at most about 3 % at every
        corner; the overlap measured again.
      - bandwidth_span_low, bandwidth_span_high, peaking_span, lock_time
-     - no
+     - yes (the sweep; the slices not yet)
    * - T17
      - "No net change of D" has no room for the +-1 of the Gray crossing, so the model never
        locked in 20 us; a level PHOK sampled on clk_ref misses reference-leading errors.

@@ -13,6 +13,7 @@ import re
 import subprocess
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -32,6 +33,9 @@ TOP_SHARE = 1.15
 TUNE_STOP_S = 10e-9
 TUNE_SETTLE_S = 6e-9
 TUNE_BANDS_A_RUN = 2
+# points over the control window, VMID in the middle: every band's for the model, the lock band's for the loop
+MODEL_POINTS = 9
+LOOP_POINTS = 5
 CHECK_STOP_S = 6e-9
 CHECK_READ_S = 3e-9
 START_CAPACITANCE_F = 2.5e-12
@@ -748,17 +752,24 @@ def quiet_deck(netlist, corner):
 
 
 def window_points(corner, vmid, count):
-    """Three points over the control window (its ends and VMID), or five (and half-way)."""
+    """count points over the control window with VMID in the middle: equal steps from the
+    window's low end up to VMID, and as many from VMID to its top (3: the ends and VMID)."""
+    if count < 3 or count % 2 == 0:
+        raise ValueError(f"{count} window points: need an odd count of three or more")
     low, high = corner.window
-    if count == 3:
-        return [low, vmid, high]
-    return [low, 0.5 * (low + vmid), vmid, 0.5 * (vmid + high), high]
+    if not low < vmid < high:
+        raise ValueError(f"VMID {vmid:.4f} V lies outside the window {low:.4f} to {high:.4f} V")
+    half = count // 2
+    below = [low + (vmid - low) * step / half for step in range(half)]
+    above = [vmid + (high - vmid) * step / half for step in range(1, half)]
+    return below + [vmid] + above + [high]
 
 
-def tune_deck(netlist, corner, vmid, indices=(0, 2, 4), codes=BANDS):
-    """The bands of codes at the given points of the five over the control window (by default its
-    ends and VMID), runs tune_CODE_INDEX; the lock band gets the others in the check deck."""
-    points = [window_points(corner, vmid, 5)[index] for index in indices]
+def tune_deck(netlist, corner, vmid, indices=(0, 2, 4), codes=BANDS, count=5):
+    """The bands of codes at the given points of the count over the control window (by default its
+    ends and VMID of five), runs tune_CODE_INDEX; the loop's lock band gets the others in the
+    check deck."""
+    points = [window_points(corner, vmid, count)[index] for index in indices]
     step = time_step(corner)
     lines = ["model bench: tuning curves", netlist.preamble(OSCILLATOR_CELLS), oscillator_text(netlist, corner),
              f"VCTL CTL 0 {vmid:.4f}", start_text(corner), ".control", "set wr_singlescale", "option klu"]
@@ -1230,8 +1241,8 @@ def step_and_pump(netlist, corner, runner, band, vctrl, vmid):
 
 def measure(mode, corner=None):
     """The loop's figures at the corner, as Params' fields and the runs' own figures. The model
-    takes every band at three points and the lock band at five; the loop takes the band the
-    search picks at five, and no halved-step check."""
+    takes every band at nine points; the loop takes every band at VMID and the band the search
+    picks at five, and no halved-step check."""
     corner = corner or Corner(signoff=True)
     netlist = Netlist(corner)
     runner = Runner(corner.folder)
@@ -1246,36 +1257,44 @@ def measure(mode, corner=None):
     say(f"VMID {vmid:.4f} V; filter R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF; "
         f"monitor window {window_low:.4f} to {window_high:.4f} V, hysteresis {hysteresis * 1e3:.1f} mV")
 
-    # tuning curves: three points a band and the lock band two more, or (for the loop) VMID alone
-    # and the lock band's five; the bands in four runs side by side
+    # tuning curves: nine points a band, or (for the loop) VMID alone and the lock band's five; the
+    # bands in four runs side by side
     every = mode == "model"
-    tried = (0, 2, 4) if every else (2,)
+    count = MODEL_POINTS if every else LOOP_POINTS
+    tried = tuple(range(count)) if every else (count // 2,)
     parts = [tuple(BANDS)[start:start + TUNE_BANDS_A_RUN] for start in range(0, len(BANDS), TUNE_BANDS_A_RUN)]
+    began = time.monotonic()
     with ThreadPoolExecutor(max_workers=len(parts)) as pool:
-        runs = [pool.submit(runner.run, f"tune_part{part}", tune_deck(netlist, corner, vmid, tried, codes)[0])
+        runs = [pool.submit(runner.run, f"tune_part{part}", tune_deck(netlist, corner, vmid, tried, codes, count)[0])
                 for part, codes in enumerate(parts, 1)]
         for run in runs:
             run.result()
+    say(f"tuning runs, {len(tried)} point(s) a band in {len(parts)} parts: "
+        f"{(time.monotonic() - began) / 60:.1f} minutes")
     indices = {code: list(tried) for code in BANDS}
     if every:
         bands, drift = read_bands(folder, indices)
         band, vctrl = find_lock(bands, vmid, corner.target)
     else:
-        centres = {code: point_frequency(folder, f"tune_{code}_2", TUNE_SETTLE_S, TUNE_STOP_S) for code in BANDS}
+        centres = {code: point_frequency(folder, f"tune_{code}_{count // 2}", TUNE_SETTLE_S, TUNE_STOP_S)
+                   for code in BANDS}
         band = search_band(centres, corner.target)
         vctrl = vmid
     say(f"lock point from {len(tried)} point(s) a band: band {band} at {vctrl:.4f} V")
-    five = window_points(corner, vmid, 5)
-    extra = [(index, five[index]) for index in range(5) if index not in tried]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(runner.run, "checks", check_deck(netlist, corner, band, vctrl, extra, points=False)),
-                pool.submit(runner.run, "points", check_deck(netlist, corner, band, vctrl, [], halving=every))]
+
+    # the lock point's checks, and beside them the loop's lock band at its other points
+    grid = window_points(corner, vmid, count)
+    extra = [(index, grid[index]) for index in range(count) if index not in tried]
+    decks = [("points", check_deck(netlist, corner, band, vctrl, [], halving=every))]
+    if extra:
+        decks.insert(0, ("checks", check_deck(netlist, corner, band, vctrl, extra, points=False)))
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        runs = [pool.submit(runner.run, name, deck) for name, deck in decks]
         for run in runs:
             run.result()
-    indices[band] = [0, 1, 2, 3, 4]
     if not every:
-        indices = {band: indices[band]}
-    bands, drift = read_bands(folder, indices)
+        indices = {band: list(range(count))}
+        bands, drift = read_bands(folder, indices)
     figures["tune_drift_ppm"] = drift * 1e6
     band, vctrl = find_lock(bands, vmid, corner.target) if every else (band, lock_vctrl(bands[band], corner.target))
     if vctrl is None:

@@ -6,7 +6,9 @@ import math
 import os
 import pathlib
 import sys
+import time
 import xml.etree.ElementTree as ElementTree
+from concurrent import futures
 
 import numpy as np
 
@@ -124,8 +126,31 @@ def run_cases(module, runner, folder, cases=None, environment=None):
     return outcome
 
 
-def cold_start_lock_us(params, folder):
-    """Time from reset release to locked with the phase error settled (us), RTL against the model.
+def read_cold_start(path, params):
+    """Lock time (us), band and settled VCTRL (V) from a cold start's result file.
+
+    Raises RuntimeError on a missing or garbled file, a band the parameters lack, or a lock time
+    or VCTRL that is not a finite number in range (VCTRL within the supply)."""
+    path = pathlib.Path(path)
+    try:
+        result = json.loads(path.read_text())
+        lock_s, band, vctrl = result["lock_s"], result["band"], result["vctrl_v"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise RuntimeError(f"{path}: no lock time, band and VCTRL ({error})") from error
+    for name, value in (("lock time", lock_s), ("VCTRL", vctrl)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise RuntimeError(f"{path}: {name} {value!r}")
+    if not lock_s > 0:
+        raise RuntimeError(f"{path}: lock time {lock_s!r}")
+    if isinstance(band, bool) or not isinstance(band, int) or band not in params.bands:
+        raise RuntimeError(f"{path}: band {band!r} is not one of the parameters' bands")
+    if not 0 <= vctrl <= params.vdd:
+        raise RuntimeError(f"{path}: VCTRL {vctrl!r} V lies outside 0 to {params.vdd:g} V")
+    return {"lock_us": float(lock_s) * 1e6, "band": band, "vctrl": float(vctrl)}
+
+
+def cold_start(params, folder):
+    """Lock time (us), band and settled VCTRL (V) of a cold start, RTL against the model.
 
     Runs rq_ctrl from reset in Icarus under cocotb with the model at params. Raises
     RuntimeError when the case cannot run, does not lock, or ends in cal_fail or lol."""
@@ -140,12 +165,30 @@ def cold_start_lock_us(params, folder):
         environment={"RQ_PARAMS": str(params_file), "RQ_RESULT": str(result_file)},
     )
     if not all(outcome.values()):
-        raise RuntimeError(f"cold start failed at {params.corner}: see {folder / 'cold_start.xml'}")
-    try:
-        result = json.loads(result_file.read_text())
-        lock_s = float(result["lock_s"])
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise RuntimeError(f"{result_file}: no lock time ({error})") from error
-    if not (math.isfinite(lock_s) and lock_s > 0):
-        raise RuntimeError(f"{result_file}: lock time {lock_s!r}")
-    return lock_s * 1e6
+        raise RuntimeError(f"cold start failed at {params.corner}, {params.fref / 1e6:g} MHz: see "
+                           f"{folder / 'cold_start.xml'}")
+    return read_cold_start(result_file, params)
+
+
+def cold_start_lock_us(params, folder):
+    """Time from reset release to locked with the phase error settled (us), RTL against the model."""
+    return cold_start(params, folder)["lock_us"]
+
+
+def _timed_cold_start(params, folder):
+    began = time.monotonic()
+    result = cold_start(params, folder)
+    return dict(result, wall_s=time.monotonic() - began)
+
+
+def cold_starts(runs, processes):
+    """cold_start of each (params, folder) in runs, at most `processes` side by side, each in a
+    process of its own (the simulator's runner changes the process's paths and environment).
+
+    Returns, in the order of runs, each result or the exception that its run raised."""
+    if processes < 1:
+        raise ValueError(f"{processes} processes")
+    with futures.ProcessPoolExecutor(max_workers=processes) as pool:
+        jobs = [pool.submit(_timed_cold_start, params, str(folder)) for params, folder in runs]
+        futures.wait(jobs)
+    return [job.exception() or job.result() for job in jobs]

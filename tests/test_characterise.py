@@ -491,3 +491,37 @@ def test_tune_decks_cover_every_band_once(tmp_path):
         deck, _ = c.tune_deck(netlist, corner, 0.95, (0, 2, 4), codes)
         names += [line.split()[1] for line in deck.splitlines() if line.startswith("wrdata")]
     assert sorted(names) == sorted(f"tune_{code}_{index}" for code in c.BANDS for index in (0, 2, 4))
+
+
+def test_window_points_nine_with_vmid_in_the_middle(tmp_path):
+    corner = corner_in(tmp_path, "* no cells\n")
+    low, high = corner.window
+    points = c.window_points(corner, 0.95, 9)
+    # four equal steps from the window's bottom to VMID and four from VMID to its top
+    assert points == pytest.approx([low + k * (0.95 - low) / 4 for k in range(5)]
+                                   + [0.95 + k * (high - 0.95) / 4 for k in range(1, 5)])
+    assert points[4] == 0.95 and points[0] == low and points[-1] == high
+    assert c.window_points(corner, 0.95, 5) == pytest.approx([low, (low + 0.95) / 2, 0.95, (0.95 + high) / 2, high])
+    assert c.window_points(corner, 0.95, 3) == pytest.approx([low, 0.95, high])
+
+
+@pytest.mark.parametrize("count, vmid", [(8, 0.95), (1, 0.95), (9, 0.3), (9, 1.5)])
+def test_window_points_even_count_or_vmid_outside_fails(tmp_path, count, vmid):
+    corner = corner_in(tmp_path, "* no cells\n")
+    with pytest.raises(ValueError):
+        c.window_points(corner, vmid, count)
+
+
+def test_tune_decks_take_nine_points_a_band(tmp_path):
+    corner = oscillator_corner(tmp_path)
+    netlist = c.Netlist(corner)
+    parts = [tuple(c.BANDS)[start:start + c.TUNE_BANDS_A_RUN] for start in range(0, len(c.BANDS), c.TUNE_BANDS_A_RUN)]
+    assert len(parts) == 4
+    names, levels = [], set()
+    for codes in parts:
+        deck, points = c.tune_deck(netlist, corner, 0.95, range(c.MODEL_POINTS), codes, c.MODEL_POINTS)
+        assert points == pytest.approx(c.window_points(corner, 0.95, 9))
+        names += [line.split()[1] for line in deck.splitlines() if line.startswith("wrdata")]
+        levels |= {line.split()[-1] for line in deck.splitlines() if line.startswith("alter vctl")}
+    assert sorted(names) == sorted(f"tune_{code}_{index}" for code in c.BANDS for index in range(9))
+    assert levels == {f"{v:.5f}" for v in c.window_points(corner, 0.95, 9)}

@@ -112,6 +112,65 @@ async def between_bands_1v71(dut):
     assert cosim.controls.band in pair, f"band {cosim.controls.band}, not one of {pair}"
 
 
+# how far inside a band's reach the edge cases put the target: two counts of the search's
+# 256-cycle window on each band's error, four between the two bands' errors
+EDGE_MARGIN = 2 / 256
+# how far from VMID an edge case may lock
+EDGE_VCTRL_V = 0.3
+
+
+def nearest_band(params, fref):
+    """The band whose f(VMID) lies nearest ratio x fref."""
+    target = params.ratio * fref
+    return min(params.bands, key=lambda code: abs(math.log(band_frequency(params, code, params.vmid) / target)))
+
+
+def reach_edges(params, band):
+    """Lowest and highest target of a band's reach in the search: the geometric midpoints of its
+    f(VMID) and its neighbours' (None past the end of the range)."""
+    centre = band_frequency(params, band, params.vmid)
+    edges = []
+    for neighbour in (band + 1, band - 1):
+        if neighbour in params.bands:
+            edges.append(math.sqrt(centre * band_frequency(params, neighbour, params.vmid)))
+        else:
+            edges.append(None)
+    return tuple(edges)
+
+
+async def reach_edge_case(dut, side):
+    """Cold start with the target just inside one edge of the reach of the band that locks at
+    100 MHz: that band, VCTRL within VMID +- 0.3 V."""
+    params = load_params()
+    band = nearest_band(params, 100e6)
+    low, high = reach_edges(params, band)
+    assert low and high, f"band {band} lies at the end of the range"
+    target = high * (1 - EDGE_MARGIN) if side == "upper" else low * (1 + EDGE_MARGIN)
+    params = at_reference(params, target / params.ratio)
+    dut._log.info("band %d reaches %.4f to %.4f GHz; target %.4f GHz, fref %.4f MHz", band, low / 1e9, high / 1e9,
+                  target / 1e9, params.fref / 1e6)
+    cosim = await lock_case(dut, params, f"band {band}'s {side} edge")
+    vctrl = cosim.loop.vctrl
+    assert cosim.controls.band == band, f"band {cosim.controls.band}, not {band}"
+    assert abs(vctrl - params.vmid) <= EDGE_VCTRL_V, f"VCTRL {vctrl:.3f} V, {vctrl - params.vmid:+.3f} V from VMID"
+
+
+@cocotb.test()
+async def reach_upper_edge(dut):
+    """The target 2/256 below the geometric midpoint of the 100 MHz band's f(VMID) and the next
+    band up's locks in the 100 MHz band. The search keeps the band of the smaller count error
+    over 256 reference cycles; 2/256 inside moves each band's error by two counts, four between
+    the two, where the edges' places in the windows can move the difference by less than two."""
+    await reach_edge_case(dut, "upper")
+
+
+@cocotb.test()
+async def reach_lower_edge(dut):
+    """The target 2/256 above the geometric midpoint of the 100 MHz band's f(VMID) and the next
+    band down's locks in the 100 MHz band, by the same margin of the 256-cycle count."""
+    await reach_edge_case(dut, "lower")
+
+
 async def calibration_fails(dut, fref, end_band):
     """cal_fail within the limit with locked never high, in the band at the end of the range,
     with the pump off, HOLD on and VCTRL back at VMID."""

@@ -4,6 +4,7 @@ import json
 import os
 
 import cocotb
+import numpy as np
 
 from cases import cold_loop
 from harness import Cosim, load_params
@@ -19,12 +20,20 @@ async def cold_start(dut):
     cosim = Cosim(dut, params, cold_loop(params))
     locked, settled = await cosim.cold_start(LIMIT_CYCLES)
     assert not cosim.ever(lambda c: c.cal_fail or c.lol), "cal_fail or lol rose"
+    assert cosim.controls.locked, "locked fell after rising"
     lock = max(locked, settled)
+
+    # VCTRL once a cycle from lock with the phase settled to the run's end
+    held = cosim.vctrl_between(cosim.released_at + lock, cosim.loop.t)
+    assert len(held) >= 2, "no VCTRL samples after lock"
     dut._log.info(
-        "%s: locked %.2f us, settled %.2f us, lock %.2f us, %s",
-        params.corner, locked * 1e6, settled * 1e6, lock * 1e6, cosim.describe(),
+        "%s: locked %.2f us, settled %.2f us, lock %.2f us, VCTRL %.4f V (%.2f mV peak to peak over %d cycles), %s",
+        params.corner, locked * 1e6, settled * 1e6, lock * 1e6, float(np.mean(held)), 1e3 * float(np.ptp(held)),
+        len(held), cosim.describe(),
     )
     result = os.environ.get("RQ_RESULT")
     if result:
         with open(result, "w") as file:
-            json.dump({"locked_s": locked, "settled_s": settled, "lock_s": lock, "band": cosim.controls.band}, file)
+            json.dump({"locked_s": locked, "settled_s": settled, "lock_s": lock, "band": cosim.controls.band,
+                       "vctrl_v": float(np.mean(held)), "vctrl_span_v": float(np.ptp(held)),
+                       "vctrl_cycles": len(held)}, file)

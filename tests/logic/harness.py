@@ -74,6 +74,7 @@ class Cosim:
         self.div_level = 0
         self.inputs = (None, None)
         self.controls = None
+        self.released_at = None
 
     async def start(self):
         """Asserts reset with every input low; model time 0 is the end of this."""
@@ -205,6 +206,7 @@ class Cosim:
         await self.run(4)
         self.release()
         start = self.loop.t
+        self.released_at = start
         done = await self.run(limit_cycles, until=lambda cosim: cosim.controls.locked)
         if not done:
             raise AssertionError(f"not locked within {limit_cycles} reference cycles: {self.describe()}")

@@ -57,9 +57,9 @@ definition (see Status), and "pending" marks a row whose figure is not built yet
 | jitter, 10 kHz to 50 MHz, estimate (earlier form) | <= 1.5 ps | 0.523 | 0.732 | 0.455 | model | model |
 | bandwidth at the lock point | 1.5 to 3.0 MHz | 1.839 | 1.866 | 1.952 | model | model |
 | peaking | <= 2.0 dB | 1.046 | 0.878 | 1.170 | model | model |
-| bandwidth_span_low, 98 to 102 MHz | >= 1.5 MHz | pending | pending | pending | model | model |
-| bandwidth_span_high, 98 to 102 MHz | <= 3.0 MHz | pending | pending | pending | model | model |
-| peaking_span, 98 to 102 MHz | <= 2.0 dB | pending | pending | pending | model | model |
+| bandwidth_span_low, 98 to 102 MHz | >= 1.5 MHz | 1.424 * | 1.259 * | 1.333 * | model | model |
+| bandwidth_span_high, 98 to 102 MHz | <= 3.0 MHz | 2.772 * | 2.833 * | 2.238 * | model | model |
+| peaking_span, 98 to 102 MHz | <= 2.0 dB | 1.200 * | 1.556 * | 1.484 * | model | model |
 | lock_time, cold start with rq_ctrl's RTL | <= 20 us | 14.32 | 14.29 | 14.87 | model and RTL | model |
 | lock_typical, wander over the last 20 cycles | <= 20 ps | 0.0006 | |  | settling run | loop |
 | lock_corners, the same at every corner | <= 20 ps | 0.0006 | 0.992 | 0.610 | settling run | loop |
@@ -81,6 +81,8 @@ definition (see Status), and "pending" marks a row whose figure is not built yet
 | jitter_stretch (stretch, earlier form) | <= 1.1 ps | 0.523 | 0.732 | 0.455 | model | model |
 | pn_stretch (stretch), 1 MHz offset, estimate | <= -115 dBc/Hz | -119.28 | |  | extraction | qvco_pn |
 | out_quad_stretch (stretch), CMOS outputs | <= 2.0 deg | 5.70 | 7.82 | 5.34 | extraction | qvco_quad |
+
+\* From the model bench alone with the reference sweep, on a7c3232 with the sweep (`signoff sim signoff/rhizo_quad.toml model`, once at tt and once at ss and ff, QVCO from the extraction), not from the whole run above. bandwidth_span_low is missed at every corner, each time at a reference where the search has just changed band and the loop locks about 0.19 to 0.23 V below VMID; the [design notes](doc/design-notes.md) (Bandwidth over the reference range) give every reference at tt.
 
 The three rows of the core alone come from signoff/rq_qvco.toml, and every other row from
 signoff/rhizo_quad.toml. Power is held at tt alone, and its figures at ss and ff are printed in
@@ -136,9 +138,13 @@ and the full noise budget land. The jitter estimate, which jitter_stretch reads 
 the dividers, the PFD's flip-flops, the output buffers and the bias nodes other than VB_VAR.
 lock_count and lock_sign come from ten cycles of one transistor run started 100 ps late, not from
 the twin runs. model_agreement is taken against the settling run, not against the twin
-transistor runs. The new rows bandwidth_span_low, bandwidth_span_high, peaking_span and
-lock_correction are not built yet, and tank_swing and drawn_swing are built and missed at ss.
-All six stand in signoff/pending.
+transistor runs. The new row lock_correction is not built yet, and tank_swing and drawn_swing
+are built and missed at ss. The rows bandwidth_span_low, bandwidth_span_high and peaking_span are
+built: the model bench sweeps the reference from 98 to 102 MHz in 0.25 MHz steps, each at the
+band and VCTRL of a cold start of rq_ctrl's RTL against the model. Over the three corners (model
+bench alone, not a whole run) the bandwidth spans 1.259 to 2.833 MHz and the peaking reaches
+1.556 dB, so bandwidth_span_low is missed at every corner, where a band is entered about 0.2 V
+below VMID and Kvco has fallen. All six stand in signoff/pending.
 
 On the extraction the lock points fall below VMID at tt and ss (0.792 V in band 2 and 0.733 V in
 band 0, model bench), where Kvco falls, so the bandwidth sits at 1.84 to 1.95 MHz, nearer the

@@ -125,9 +125,9 @@ judged under its former definition, which the locked limits have since reworded.
 | jitter, 10 kHz to 50 MHz, estimate (earlier form) | <= 1.5 ps | 0.523 | 0.732 | 0.455 | model | model |
 | bandwidth at the lock point | 1.5 to 3.0 MHz | 1.839 | 1.866 | 1.952 | model | model |
 | peaking | <= 2.0 dB | 1.046 | 0.878 | 1.170 | model | model |
-| bandwidth_span_low, 98 to 102 MHz | >= 1.5 MHz | pending | pending | pending | model | model |
-| bandwidth_span_high, 98 to 102 MHz | <= 3.0 MHz | pending | pending | pending | model | model |
-| peaking_span, 98 to 102 MHz | <= 2.0 dB | pending | pending | pending | model | model |
+| bandwidth_span_low, 98 to 102 MHz | >= 1.5 MHz | 1.424 * | 1.259 * | 1.333 * | model | model |
+| bandwidth_span_high, 98 to 102 MHz | <= 3.0 MHz | 2.772 * | 2.833 * | 2.238 * | model | model |
+| peaking_span, 98 to 102 MHz | <= 2.0 dB | 1.200 * | 1.556 * | 1.484 * | model | model |
 | lock_time, cold start with rq_ctrl's RTL | <= 20 us | 14.32 | 14.29 | 14.87 | model and RTL | model |
 | lock_typical, wander over the last 20 cycles | <= 20 ps | 0.0006 | |  | settling run | loop |
 | lock_corners, the same at every corner | <= 20 ps | 0.0006 | 0.992 | 0.610 | settling run | loop |
@@ -150,11 +150,14 @@ judged under its former definition, which the locked limits have since reworded.
 | pn_stretch (stretch), 1 MHz offset, estimate | <= -115 dBc/Hz | -119.28 | |  | extraction | qvco_pn |
 | out_quad_stretch (stretch), CMOS outputs | <= 2.0 deg | 5.70 | 7.82 | 5.34 | extraction | qvco_quad |
 
+\* From the model bench alone with the reference sweep, on a7c3232 with the sweep (`signoff sim signoff/rhizo_quad.toml model`, once at tt and once at ss and ff, QVCO from the extraction), not from the whole run above. bandwidth_span_low is missed at every corner, each time at a reference where the search has just changed band and the loop locks about 0.19 to 0.23 V below VMID; the [design notes](design-notes.md) (Bandwidth over the reference range) give every reference at tt.
+
 ## Not yet built, measured or met
 
 | Item | What stands |
 |---|---|
-| bandwidth_span_low, bandwidth_span_high, peaking_span, lock_correction | New rows, not yet built, which stand in signoff/pending. |
+| bandwidth_span_low, bandwidth_span_high, peaking_span | Built: the model bench sweeps 17 references from 98 to 102 MHz, each at the band and VCTRL of a cold start of rq_ctrl in co-simulation. bandwidth_span_low is missed at every corner (1.259 to 1.424 MHz), the other two are met. |
+| lock_correction | A new row, not yet built, which stands in signoff/pending. |
 | tank_swing and drawn_swing | Built and missed at ss (0.160 and 0.244 V against 0.35 V, extraction), since the tails follow the band and not the tank's loss; they stand in signoff/pending until the amplitude code lands. |
 | jitter and jitter_stretch | Passed in the earlier form, whose estimate leaves out the dividers, the PFD's flip-flops, the output buffers and the bias nodes other than VB_VAR, until the full noise budget lands. |
 | lock_count and lock_sign | Passed in the earlier form, from ten cycles of one transistor run started 100 ps late rather than the twin runs, until the twin runs land. |

@@ -84,6 +84,76 @@ schematic before the core was drawn).
 | Core | -127.2 dBc/Hz |
 | Coil | -131.4 dBc/Hz |
 
+## Bandwidth over the reference range
+
+The model bench sweeps the reference from 98 to 102 MHz in 0.25 MHz steps (benches/pll.py model,
+model/sweep.py). At each reference a cold start of rq_ctrl's RTL against the model, in Icarus
+under cocotb, gives the band that the search picks and VCTRL once the loop is locked and its
+phase settled (the mean of VCTRL once a cycle from then to the run's end); the loop's figures
+come from kvco_at there. The figures below come from two runs of the model bench on a7c3232
+with this sweep, with the drawn core's merged extraction: `signoff sim signoff/rhizo_quad.toml
+model --corner tt`, and the same with `--corner ss,ff`. doc/plots/sweep_tt.png draws tt's from
+that run's folder (`python3 benches/plot_sweep.py build/sweep_tt/spec/model/tt`). At tt:
+
+| Reference | Band | VCTRL | VCTRL - VMID | Kvco, curve / loop | Bandwidth | Peaking | Lock |
+|---|---|---|---|---|---|---|---|
+| 98.00 MHz | 3 | 0.8896 V | -0.0595 V | 219 / 161 MHz/V | 2.147 MHz | 0.974 dB | 14.61 us |
+| 98.25 MHz | 3 | 0.9250 V | -0.0241 V | 231 / 170 MHz/V | 2.257 MHz | 0.959 dB | 14.58 us |
+| 98.50 MHz | 3 | 0.9594 V | +0.0103 V | 237 / 174 MHz/V | 2.317 MHz | 0.953 dB | 14.54 us |
+| 98.75 MHz | 3 | 0.9922 V | +0.0431 V | 250 / 184 MHz/V | 2.442 MHz | 0.950 dB | 14.50 us |
+| 99.00 MHz | 3 | 1.0238 V | +0.0747 V | 254 / 187 MHz/V | 2.479 MHz | 0.951 dB | 14.46 us |
+| 99.25 MHz | 3 | 1.0554 V | +0.1064 V | 252 / 185 MHz/V | 2.454 MHz | 0.949 dB | 14.43 us |
+| 99.50 MHz | 3 | 1.0869 V | +0.1378 V | 256 / 188 MHz/V | 2.491 MHz | 0.952 dB | 14.39 us |
+| 99.75 MHz | 2 | 0.7422 V | -0.2069 V | 149 / 109 MHz/V | 1.424 MHz | 1.200 dB | 14.36 us |
+| 100.00 MHz | 2 | 0.7902 V | -0.1589 V | 183 / 134 MHz/V | 1.775 MHz | 1.063 dB | 14.32 us |
+| 100.25 MHz | 2 | 0.8318 V | -0.1173 V | 200 / 147 MHz/V | 1.955 MHz | 1.012 dB | 14.28 us |
+| 100.50 MHz | 2 | 0.8693 V | -0.0798 V | 229 / 168 MHz/V | 2.238 MHz | 0.959 dB | 14.25 us |
+| 100.75 MHz | 2 | 0.9027 V | -0.0464 V | 248 / 183 MHz/V | 2.423 MHz | 0.947 dB | 14.21 us |
+| 101.00 MHz | 2 | 0.9342 V | -0.0149 V | 258 / 190 MHz/V | 2.508 MHz | 0.952 dB | 14.18 us |
+| 101.25 MHz | 2 | 0.9649 V | +0.0158 V | 269 / 198 MHz/V | 2.609 MHz | 0.967 dB | 14.14 us |
+| 101.50 MHz | 2 | 0.9938 V | +0.0447 V | 283 / 208 MHz/V | 2.733 MHz | 1.004 dB | 14.11 us |
+| 101.75 MHz | 2 | 1.0218 V | +0.0727 V | 287 / 212 MHz/V | 2.772 MHz | 1.020 dB | 14.34 us |
+| 102.00 MHz | 2 | 1.0498 V | +0.1007 V | 283 / 209 MHz/V | 2.736 MHz | 1.005 dB | 14.30 us |
+
+At each corner, with the reference, band and VCTRL (and VCTRL - VMID) of each extreme:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bw_min_mhz (bandwidth_span_low, >= 1.5) | 1.4242 MHz, missed: 99.75 MHz, band 2, 0.7422 V (-0.207) | 1.2592 MHz, missed: 98.50 MHz, band 1, 0.6692 V (-0.233) | 1.3330 MHz, missed: 99.00 MHz, band 4, 0.8075 V (-0.189) |
+| bw_max_mhz (bandwidth_span_high, <= 3.0) | 2.7724 MHz: 101.75 MHz, band 2, 1.0218 V | 2.8334 MHz: 101.25 MHz, band 1, 1.0190 V | 2.2381 MHz: 101.00 MHz, band 4, 1.1473 V |
+| peaking_max_db (peaking_span, <= 2.0) | 1.2003 dB: 99.75 MHz, band 2, 0.7422 V | 1.5561 dB: 101.25 MHz, band 1, 1.0190 V | 1.4840 dB: 99.00 MHz, band 4, 0.8075 V |
+| Bands over the range | 3, 2 | 2, 1, 0 | 5, 4, 3 |
+| Lock time over the range | 14.11 to 14.61 us | 14.28 to 14.93 us | 14.04 to 14.89 us |
+| The model's nearest f(VMID) picks another band | at 99.75 MHz (band 3) | at 101.75 MHz (band 1) | nowhere |
+
+At every corner the least bandwidth comes where the search has just changed band: the new band
+is entered 0.19 to 0.23 V below VMID, while the old one is left 0.14 to 0.19 V above it: each
+curve is flatter below VMID than above, so half a band step takes more VCTRL below VMID than
+above it. At 99.75 MHz at tt (3.192 GHz) band 2's f(VMID) is
+1.37 % above the target and band 3's 1.33 % below; over 256 reference cycles both count errors
+are three to four counts, and a tie keeps the faster band. The model's own lock point (nearest
+f(VMID) on a logarithmic scale) picks band 3 there; everywhere else it agrees with the
+co-simulation. Band 2 then locks 0.207 V below VMID, where the curve's slope has fallen from
+259 MHz/V at VMID to 149. Each band's curve now has nine points over the window, and the knee
+shows in all eight: at tt the curve's slope is 44 to 58 MHz/V at the window's bottom, 72 to
+106 MHz/V at VMID - 0.3 V, 184 to 381 MHz/V at its peak 0.14 V above VMID, and 147 to 281 MHz/V
+at the window's top, from band 7 to band 0 ([plot](plots/sweep_tt.png), model on the
+extraction). The four equal varactor slices centred around VMID (design review, T1 and T16) are
+what would hold the slope over VMID +- 0.3 V; this sweep does not change the oscillator.
+
+With nine points in the lock band instead of five, the bandwidth at tt's own lock point reads
+1.775 MHz (1.841 MHz from the same run's curve with every other point left out, as the bench
+took it before), peaking 1.062 dB and phase margin 61.1 deg; the loop's Kvco at VMID - 0.3 V
+reads 72.7 MHz/V and at VMID + 0.3 V 179.0 MHz/V. lock_us is 14.32 us, as before.
+
+The model bench took 6.1 minutes of wall time at tt with 653 s of CPU in its child processes,
+held to two cores (taskset) beside other work: the blocks' measurements 5.2 minutes (584 s of
+ngspice CPU, of which the four tuning parts at nine points a band took 2.8 minutes and 325 s),
+the cold start at 100 MHz 3 s of CPU and the sweep's 17 cold starts 0.6 minutes and 67 s of
+CPU, four side by side, 2.7 to 10.5 s each. ss and ff, one after the other on the same two
+cores, took 12.1 minutes together (671 and 679 s of child CPU; measurements 5.4 and 5.3 minutes,
+sweep 0.5 minutes each).
+
 ## Settling run and transistor run
 
 The settling run is the loop with the oscillator and both dividers as one phase integrator

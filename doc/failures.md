@@ -301,6 +301,28 @@ in this revision.
   the noise deck). Fix: nfet_01v8_lvt counts as a kit transistor, and the VB_VAR gate list takes
   every transistor with drain and source on VCTRL (tests/test_measure_qvco_noise.py).
 
+## Reference sweep
+
+- **The sweep's cold starts on the typed-in parameter set lost lock at 101.25 MHz** (the sweep's
+  code by hand on tests/cases/model_params_tt.json, before the first model bench run). Symptom:
+  locked at 14.38 us, then lol 1.09 us later with the phase error settled within 1 ps, and a new
+  search; at 100.75 MHz HOLD returned in TRACK at 14.35 us and lock came at 20.11 us. Cause: the
+  watchdog's reference toggle (design review, T2). That set has no leakage and no pump mismatch,
+  so the loop settles with the divided edge within 1 ps of the reference; the edges, rounded to
+  the simulator's picosecond, then swap order from cycle to cycle, two toggles read as none, and
+  six quiet divided cycles raise ref_lost. Fix: not in this change (T2's Gray count of reference
+  edges belongs to the logic); the sweep fails the model bench wherever a cold start does not
+  lock. The measured set at tt (leakage +17 nA, up and down currents 126 and 133 uA) settles
+  several picoseconds off and locked at all 17 references.
+- **bandwidth_span_low missed at every corner**: 1.424 MHz at tt (99.75 MHz), 1.259 at ss
+  (98.50 MHz), 1.333 at ff (99.00 MHz) (model bench with the sweep on a7c3232, extraction).
+  Cause: each lies where the search has just changed band, and the new band locks 0.19 to 0.23 V
+  below VMID, where the curve's slope has fallen (149 MHz/V at tt against 259 at VMID), because
+  each curve is flatter below VMID than above. At tt 99.75 MHz also lies where band 2's and band
+  3's count errors over 256 cycles are equal within a count, and the tie keeps the faster band 2,
+  where the model's own lock point (nearest f(VMID)) picks band 3. Fix: not in this change; the
+  four equal slices around VMID and a bank step of at most about 3 % (design review, T1 and T16).
+
 ## Settling run
 
 - **The divided edge moved 10 to 25 ps with the time step.** Cause: ngspice's step control (trtol
