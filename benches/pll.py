@@ -173,6 +173,22 @@ def print_sweep(params, table):
     if not differs:
         say("sweep: the model's lock point (nearest f(VMID)) picks the co-simulation's band at every reference")
 
+    # Kvco where the sweep locks, over VMID -+ 0.3 V; the slices' pole against the crossover
+    low, high = sweep.kvco_span(params, [row["band"] for row in table], SWING_V)
+    print(f"kvco_span_min_mhz_v = {low[0] / 1e6:.1f}")
+    print(f"kvco_span_max_mhz_v = {high[0] / 1e6:.1f}")
+    say(f"kvco_span_*: the tuning curves' slope over VMID -+ {SWING_V:g} V in the bands the sweep locks in, least "
+        f"in band {low[1]} at {low[2]:.3f} V, greatest in band {high[1]} at {high[2]:.3f} V")
+    crossover = max(loop.crossover_hz(dataclasses.replace(params, fref=row["fref"]), row["kvco"]) for row in table)
+    print(f"crossover_max_mhz = {crossover / 1e6:.4f}")
+    if math.isinf(params.varactor_pole):
+        say("no slow part in the VCTRL step: no varactor pole, so no slice Q estimate from it")
+    else:
+        print(f"pole_over_crossover = {params.varactor_pole / crossover:.2f}")
+        print(f"varactor_q_est = {sweep.slice_q(params.ratio * params.fref, params.varactor_pole, params.kvco_dynamic_ratio):.1f}")
+        say("varactor_q_est: (f / pole) (1 - share) / share from the VCTRL step at the lock point, the slices' "
+            "average over the cycle; an estimate")
+
 
 def model_mode(folder):
     parts = Parts()

@@ -75,6 +75,7 @@ CW2 VCTRL 0 40f
 + v(xvco.ntg2) v(xvco.sin) v(xvco.sip) v(xvco.sqn) v(xvco.sqp) v(xvco.vhalf) v(xvco.vin1)
 + v(xvco.vin2) v(xvco.vin3) v(xvco.vip1) v(xvco.vip2) v(xvco.vip3) v(xvco.vqn1) v(xvco.vqn2)
 + v(xvco.vqn3) v(xvco.vqp1) v(xvco.vqp2) v(xvco.vqp3)
++ v(xvco.vin4) v(xvco.vip4) v(xvco.vqn4) v(xvco.vqp4)
 
 .control
 set wr_singlescale
@@ -89,7 +90,8 @@ set stress = ( v(vctrl) v(b0) v(b1) v(b2) v(en) v(in) v(ip) v(nb_tail)
 + v(xvco.min) v(xvco.mip) v(xvco.mqn) v(xvco.mqp) v(xvco.ntg) v(xvco.ntg0) v(xvco.ntg1)
 + v(xvco.ntg2) v(xvco.sin) v(xvco.sip) v(xvco.sqn) v(xvco.sqp) v(xvco.vhalf) v(xvco.vin1)
 + v(xvco.vin2) v(xvco.vin3) v(xvco.vip1) v(xvco.vip2) v(xvco.vip3) v(xvco.vqn1) v(xvco.vqn2)
-+ v(xvco.vqn3) v(xvco.vqp1) v(xvco.vqp2) v(xvco.vqp3) )
++ v(xvco.vqn3) v(xvco.vqp1) v(xvco.vqp2) v(xvco.vqp3)
++ v(xvco.vin4) v(xvco.vip4) v(xvco.vqn4) v(xvco.vqp4) )
 
 * control window and its centre from the bias
 op

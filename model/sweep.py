@@ -89,3 +89,29 @@ def extremes(table):
     greatest = max(table, key=lambda row: row["bw"])
     peaking = max(table, key=lambda row: row["peaking"])
     return {"bw_min": least, "bw_max": greatest, "peaking_max": peaking}
+
+
+def kvco_span(params, bands, half=0.3, count=61):
+    """Least and greatest static Kvco (the curve's slope, Hz/V) over VMID +- half in the given
+    bands, each as (value, band, vctrl), from count evenly spaced points a band."""
+    bands = sorted(set(bands))
+    if not bands or half <= 0 or count < 2:
+        raise ValueError(f"bands {bands!r}, half-span {half!r} V, {count!r} points")
+    found = []
+    for band in bands:
+        if band not in params.bands:
+            raise ValueError(f"band {band!r}: not in the parameters")
+        curve = loop.TuningCurve(*params.bands[band])
+        for k in range(count):
+            vctrl = params.vmid - half + 2 * half * k / (count - 1)
+            found.append((curve.slope(vctrl), band, vctrl))
+    return min(found), max(found)
+
+
+def slice_q(frequency, pole, share):
+    """A varactor slice's Q from its VCTRL step: Q = w Rb Cv (1 + Cv / Cc) with the bias pole
+    1 / (2 pi Rb (Cc + Cv)) and the immediate share Cc / (Cc + Cv) gives Q = (f / pole) (1 - share)
+    / share, the slices' average over the cycle and over the slices."""
+    if not (frequency > 0 and 0 < share < 1 and pole > 0) or math.isinf(pole):
+        raise ValueError(f"frequency {frequency!r} Hz, pole {pole!r} Hz, immediate share {share!r}")
+    return frequency / pole * (1 - share) / share

@@ -241,3 +241,47 @@ def test_plot_reads_the_run_folder(params, tmp_path):
     (tmp_path / "sweep" / "fref_101.25" / "cold_start.json").unlink()
     with pytest.raises(RuntimeError, match="101.25 MHz"):
         plot_sweep.read_sweep(str(tmp_path))
+
+
+# Kvco over the span and the slices' Q
+
+def test_kvco_span_known_answer(params):
+    simple = straight(params)
+    low, high = sweep.kvco_span(simple, [3, 2])
+    assert low[0] == pytest.approx(100e6) and low[1] == 3
+    assert high[0] == pytest.approx(200e6) and high[1] == 2
+
+
+def test_kvco_span_picks_the_knee_in_either_order(params):
+    # one band steep above VMID, the other steep below
+    v = params.vmid
+    rising = ((v - 0.6, v - 0.3, v, v + 0.3, v + 0.6), (3.00e9, 3.01e9, 3.03e9, 3.12e9, 3.13e9))
+    falling = ((v - 0.6, v - 0.3, v, v + 0.3, v + 0.6), (3.00e9, 3.09e9, 3.11e9, 3.12e9, 3.13e9))
+    for first, second in ((rising, falling), (falling, rising)):
+        moved = dataclasses.replace(params, bands={0: first, 1: second})
+        low, high = sweep.kvco_span(moved, [0, 1])
+        assert high[0] > 250e6 and low[0] < 80e6
+        assert high[1] != low[1]
+
+
+def test_kvco_span_garbled_fails(params):
+    with pytest.raises(ValueError):
+        sweep.kvco_span(params, [])
+    with pytest.raises(ValueError):
+        sweep.kvco_span(params, [9])
+
+
+def test_slice_q_known_answer():
+    # Cc 0.32 pF, Cv 0.15 pF, Rb 11.7 kOhm at 3.2 GHz
+    cc, cv, rb, f = 0.32e-12, 0.15e-12, 11.7e3, 3.2e9
+    q = 2 * math.pi * f * rb * cv * (1 + cv / cc)
+    pole = 1 / (2 * math.pi * rb * (cc + cv))
+    assert sweep.slice_q(f, pole, cc / (cc + cv)) == pytest.approx(q, rel=1e-9)
+    # a share of a half doubles what a share of two thirds gives
+    assert sweep.slice_q(f, 20e6, 0.5) == pytest.approx(2 * sweep.slice_q(f, 20e6, 2 / 3))
+
+
+@pytest.mark.parametrize("pole, share", [(math.inf, 0.7), (20e6, 1.0), (20e6, 0.0), (-1.0, 0.7)])
+def test_slice_q_garbled_fails(pole, share):
+    with pytest.raises(ValueError):
+        sweep.slice_q(3.2e9, pole, share)

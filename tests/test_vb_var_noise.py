@@ -276,15 +276,15 @@ def test_gate_gain_without_a_shift_or_gates_fails():
 
 
 def test_every_slice_gate_found_in_rq_qvco(tmp_path):
-    print("rq_qvco's twelve slice gates, the low-threshold slices' among them")
+    print("rq_qvco's sixteen slice gates, the low-threshold slices' among them")
     (tmp_path / "h").write_text("* header\n")
     (tmp_path / "n").write_text((ROOT / "spice" / "rq_qvco.spice").read_text())
     corner = Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
                      "SIGNOFF_FREF_MHZ": "100", "SIGNOFF_HEADER": str(tmp_path / "h"),
                      "SIGNOFF_NETLIST": str(tmp_path / "n"), "SIGNOFF_DIR": str(tmp_path / "run")}, signoff=True)
     gates = c.varactor_gates(c.Netlist(corner))
-    assert len(gates) == 12
-    assert {"xvco.vip3", "xvco.vqn3", "xvco.vip2", "xvco.vin1"} <= set(gates)
+    assert len(gates) == 16
+    assert {"xvco.vip4", "xvco.vqn4", "xvco.vip3", "xvco.vip2", "xvco.vin1"} <= set(gates)
     (tmp_path / "n").write_text(".subckt rq_lpf VCTRL VC1 VSS\n.ends\n")
     with pytest.raises(RuntimeError, match="rq_qvco"):
         c.varactor_gates(c.Netlist(corner))
