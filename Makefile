@@ -84,7 +84,8 @@ crossings:
 # rq_qvco's drawing from the kit's device generators, in batch Magic: build/layout/rq_qvco.mag
 # and .gds (the folder is cleared first, as generated cells are named by a hash), Magic's log in
 # build/layout/magic.log with only its rq_qvco: lines shown, and the schematic without its
-# estimated wire loads (CWn), which the drawn core is judged against. A DRC error fails it. The
+# estimated wire loads (CWn), which the drawn core is judged against. A DRC error fails it, and so
+# does a script error, after which Magic still exits 0 but prints no DRC count. The
 # layout fault's build remakes this alone, since its extraction cannot match the schematic.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 drawing:
@@ -94,7 +95,9 @@ drawing:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/make_layout.tcl > build/layout/magic.log 2>&1 \
 		|| status=$$?; \
 	grep '^rq_qvco:' build/layout/magic.log; \
-	if [ $$status != 0 ]; then echo "layout: magic exit $$status (build/layout/magic.log)"; exit 1; fi
+	if [ $$status != 0 ]; then echo "layout: magic exit $$status (build/layout/magic.log)"; exit 1; fi; \
+	grep -q '^rq_qvco: Magic DRC errors' build/layout/magic.log || \
+		{ echo "layout: the script stopped before the DRC count (build/layout/magic.log)"; exit 1; }
 	grep -v '^CW[0-9]* ' spice/rq_qvco.spice > build/layout/rq_qvco_nowires.spice
 
 # the drawing, then Magic's extraction through signoff (build/extracted/rq_qvco.spice), its

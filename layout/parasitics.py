@@ -8,7 +8,7 @@ ROWS = ([("IP", "QP", "IN", "QN"), ("GIP", "GQP", "GIN", "GQN"), ("SIP", "SQP", 
          ("MIP", "MQP", "MIN", "MQN")]
         + [(f"BAI{k}", f"BAQ{k}", f"BBI{k}", f"BBQ{k}") for k in range(3)]
         + [(f"KAI{k}", f"KAQ{k}", f"KBI{k}", f"KBQ{k}") for k in range(3)]
-        + [(f"VIP{k}", f"VQP{k}", f"VIN{k}", f"VQN{k}") for k in range(1, 4)])
+        + [(f"VIP{k}", f"VQP{k}", f"VIN{k}", f"VQN{k}") for k in range(1, 5)])
 
 
 def c_lines(path):

@@ -202,7 +202,7 @@ set N sky130_fd_pr__nfet_01v8; set NL sky130_fd_pr__nfet_01v8_lvt; set P sky130_
 # metal3 lines on a core's axis (axis-frame x): switch gates, bank biases, tail gates
 set AXL {BD0 -3.6 BD1 -2.8 BD2 -2.0 BM0 -1.2 BM1 -0.4 BM2 0.4 NTG 1.2 NTG0 2.0 NTG1 2.8 NTG2 3.6}
 # metal3 lines at a column's outer edge (column-frame x); VSS also shields the column
-set LC {VCTRL 52.2 VB_VAR 53.0 VBV2 53.8 VGB 54.6 VPT2 55.4 VSS 59.6}
+set LC {VCTRL 52.2 VB_VAR 53.0 VBV2 53.8 VBV3 54.6 VGB 55.4 VPT2 56.2 VSS 59.6}
 proc ax {net} { dict get $::AXL $net }
 proc lc {net} { dict get $::LC $net }
 # a metal2 strap from local (x, y) to the axis line of net n (as: the axis frame's sign here)
@@ -215,7 +215,7 @@ set BUS {IP -88.85 IN -93.95 QP -99.05 QN -104.15}
 set SHIELD {-86.3 -91.4 -96.5 -101.6 -106.7}
 set BW 0.8
 # fixed tank capacitor, um square (spice/rq_qvco.spice)
-set FW 15.1
+set FW 13.7
 # bank rows (row 1): unit j's centre, and the gaps between the switches for the bias straps;
 # source-bank rows (row 3)
 proc yb {j} { expr {-6.9 - 11.8 * $j} }
@@ -245,22 +245,21 @@ proc half {c p as} {
     set f [mim XF$cp $::FW [expr {25.5 + ($::FW + 1.86) / 2.0}] -2.0]
     topc $f 30.5
     set yf [lindex [dict get $f top] 1]; bot [dict get $f bc] $yf; tolc VSS [dict get $f bc] $yf 0.4
-    foreach k {1 2 3} {
-        set cv [mim XCV$cp$k 14.5 33.68 [expr {-23.1 - 16.9 * ($k - 1)}]]
+    # four varactor slices under it, each resistor's bias end on metal1 to its lane (metal2),
+    # which jogs onto its column line under the slices
+    foreach k {1 2 3 4} n {VBV3 VBV2 VB_VAR VB_VAR} xl {22.2 23.0 23.8 23.8} yj {-85.6 -84.8 -84.0 -84.0} {
+        set cv [mim XCV$cp$k 12.6 32.73 [expr {-19.0 - 15.0 * ($k - 1)}]]
         set yc [lindex [dict get $cv top] 1]; topc $cv 30.5
-        set v [mos XV$cp$k [expr {$k == 3 ? $::NL : $::N}] 5 0.5 14 40.37 $yc]
+        set v [mos XV$cp$k [expr {$k == 4 ? $::NL : $::N}] 5 0.5 18 42.0 $yc]
         lassign [dict get $v G] gx gy
         W m2 0.3 $gx $gy [dict get $cv bc] $gy; bot [dict get $cv bc] $gy
         foreach t {D S} { lassign [dict get $v $t] x1 x2 yy; tolc VCTRL $x2 $yy 0.4 }
-        # its resistor: plate end up to the gate's strap, bias end on metal1 to lane B
-        lassign [res XRV$cp$k $::HR 29.5 4 29.55 [expr {$yc - 6.23}]] e1 e2
+        # its resistor: plate end up to the gate's strap, bias end to the lane
+        lassign [res XRV$cp$k $::HR 36 4 29.55 [expr {$yc - 6.23}]] e1 e2
         W m2 0.3 {*}$e2 32.6 [lindex $e2 1] 32.6 $gy $gx $gy
-        set xl [expr {$k == 2 ? 23.0 : 23.8}]
         W m1 0.3 {*}$e1 $xl [lindex $e1 1]; V $xl [lindex $e1 1] m1 m2
+        W m2 0.3 $xl [lindex $e1 1] $xl $yj [lc $n] $yj; V [lc $n] $yj m2 m3
     }
-    # lane B: the varactor biases on metal2, down to a jog onto their column lines
-    W m2 0.3 23.8 -34.0 23.8 -84.0 [lc VB_VAR] -84.0; V [lc VB_VAR] -84.0 m2 m3
-    W m2 0.3 23.0 -51.0 23.0 -84.8 [lc VBV2] -84.8; V [lc VBV2] -84.8 m2 m3
     # spine: the tank node from the port at the top edge down to the core device's drain
     R m5 29.0 0.0 32.0 -114.0
     topv 30.5 [dict get $::BUS $cp]
@@ -329,7 +328,7 @@ proc half {c p as} {
         set yr [expr {$ry1 + 0.17}]; W m1 0.4 $rx1 $yr [lc VSS] $yr; V [lc VSS] $yr m1 m3
     }
     # ---- column lines down to their tracks
-    foreach n {VCTRL VB_VAR VBV2 VGB VPT2} top {-29.0 -84.0 -84.8 -125.5 -159.0} {
+    foreach n {VCTRL VB_VAR VBV2 VBV3 VGB VPT2} top {-22.0 -84.0 -84.8 -85.6 -125.5 -159.0} {
         R m3 [expr {[lc $n] - 0.15}] $top [expr {[lc $n] + 0.15}] [expr {[trk $n] + 0.25}]; tk $n [lc $n]
     }
     tk VSS [lc VSS]; R m3 [expr {[lc VSS] - 0.5}] -1.0 [expr {[lc VSS] + 0.5}] [expr {[trk VSS] - 0.5}]
@@ -356,10 +355,10 @@ proc axis {c} {
 
 # tracks under the cores, one metal4 line a net, top down; a track that a reservoir reaches with
 # a via4 keeps 2 um from its neighbours
-set TRACKS {VCTRL VB_VAR VBV2 VGB VPT2 NTG NTG0 NTG1 NTG2 BD0 BD1 BD2 BM0 BM1 BM2 BN0 BN1 BN2 EN ENB NB_TAIL B0 B1 B2 VHALF VPTAT VDD VSS}
+set TRACKS {VCTRL VB_VAR VBV2 VBV3 VGB VPT2 NTG NTG0 NTG1 NTG2 BD0 BD1 BD2 BM0 BM1 BM2 BN0 BN1 BN2 EN ENB NB_TAIL B0 B1 B2 VHALF VPTAT VDD VSS}
 set y -245.0; set prev {}
 foreach n $TRACKS {
-    set wide {VB_VAR VBV2 VGB VPT2 VHALF}
+    set wide {VB_VAR VBV2 VBV3 VGB VPT2 VHALF}
     if {$prev ne {}} { set y [expr {$y - (($n in $wide || $prev in $wide) ? 2.0 : 1.0)}] }
     set TY($n) $y; set prev $n
 }
@@ -416,39 +415,43 @@ proc logic {} {
         }
     }
 }
-# a bias ladder: its top resistor centred on gap gx in the logic row, the other beside it (off);
-# both leads on metal2 up past the reservoirs to risers in the gap, the far end to VSS
-proc ladder {gx top bot topnet mid lt nt lb nb model2 off} {
-    set side [expr {$off > 0 ? 1 : -1}]; set yr -366.0
-    set et [res X$top [expr {$top in {RHT RPT} ? $::XR : $::HR}] $lt $nt $gx $yr]
-    set eb [res X$bot $model2 $lb $nb [expr {$gx + $off}] $yr]
-    if {$side > 0} { lassign $et et1 et2; lassign $eb eb1 eb2 } else { lassign $et et2 et1; lassign $eb eb2 eb1 }
-    W m2 0.3 {*}$et2 {*}$eb1
-    foreach e [list $et1 $et2] n [list $topnet $mid] dy {1.0 2.0} {
-        set xl [expr {$gx + ($n eq $mid ? 0.5 : -0.5) * $side}]; set yj [expr {[lindex $e 1] + $dy}]
+# a bias ladder down from its first net: resistors {name model l nx x ...}, the first on gap gx in
+# the logic row, the others beside it on side s, each joined to the next at the bottom; the taps'
+# leads on metal2 up past the reservoirs to risers in the gap, the last end to VSS
+proc ladder {gx s nets rs} {
+    set yr -366.0; set ends {}
+    foreach {nm model l nx x} $rs {
+        set e [res X$nm $model $l $nx $x $yr]; lappend ends [expr {$s > 0 ? $e : [lreverse $e]}]
+    }
+    foreach a [lrange $ends 0 end-1] b [lrange $ends 1 end] { W m2 0.3 {*}[lindex $a 1] {*}[lindex $b 0] }
+    foreach n $nets i [lsearch -all $nets *] {
+        set e [expr {$i ? [lindex $ends $i-1 1] : [lindex $ends 0 0]}]
+        set xl [expr {$gx + ($i - 0.5) * $s}]; set yj [expr {[lindex $e 1] + $i + 1.0}]
         W m2 0.3 {*}$e [lindex $e 0] $yj $xl $yj $xl -290.0
         rise $n $xl -290.0
     }
-    W m1 0.3 {*}$eb2 [lindex $eb2 0] [expr {$yr + 0.17}]
+    set e [lindex $ends end 1]; W m1 0.3 {*}$e [lindex $e 0] [expr {$yr + 0.17}]
 }
-# the reservoirs over the ladders, VBV2 outside and VB_VAR inside in two rows, and the gate,
-# mid-rail and PTAT filter capacitors below: top plates rise on metal5 to their tracks, bottom
+# the reservoirs over the ladders in three rows, the gate, mid-rail and PTAT filter capacitors in
+# the last: top plates rise on metal5 to their tracks (dx beside the plate's centre), bottom
 # plates (VSS) are bridged on metal3 and tied to the outer ring
+set RESV {
+    XCVBa 50 -80.79 -293.0 VBV2 -6   XCVAa 50 -26.93 -293.0 VB_VAR -6  XCVAb 50 26.93 -293.0 VB_VAR -6
+    XCVBb 50 80.79 -293.0 VBV2 -6    XCVCa 50 -80.79 -345.4 VBV3 6     XCVAc 50 -26.93 -345.4 VB_VAR 6
+    XCVAd 50 26.93 -345.4 VB_VAR 6   XCVCb 50 80.79 -345.4 VBV3 6      XCVBc 50 -88.86 -397.8 VBV2 -6
+    XCGB 20 -50.0 -397.8 VGB 0       XCHB 20 0.0 -397.8 VHALF 0        XCPT 20 50.0 -397.8 VPT2 0
+    XCVCc 50 88.86 -397.8 VBV3 6
+}
 proc reservoirs {} {
-    foreach row {0 1} yt {-293.0 -345.4} {
-        foreach x {-80.79 -26.93 26.93 80.79} n {VBV2 VB_VAR VB_VAR VBV2} u {0 0 1 1} {
-            set m [mim [expr {$n eq "VBV2" ? "XCVB" : "XCVA"}][string index abcd [expr {2 * $row + $u}]] 50 $x $yt [expr {$x < 0}]]
-            set xv [expr {[lindex [dict get $m top] 0] + ($row ? 6.0 : -6.0)}]
-            R m5 [expr {$xv - 0.8}] [topc $m $xv] [expr {$xv + 0.8}] [trk $n]; topv $xv [trk $n]; lappend ::TX($n) $xv
-        }
-        foreach x {-53.86 0.0 53.86} { R m3 [expr {$x - 1.2}] [expr {$yt - 10.0}] [expr {$x + 1.2}] [expr {$yt - 12.0}] }
+    foreach {nm w x yt n dx} $::RESV {
+        set m [mim $nm $w $x $yt [expr {$x < 0}]]
+        set xv [expr {[lindex [dict get $m top] 0] + $dx}]
+        R m5 [expr {$xv - 0.8}] [topc $m $xv] [expr {$xv + 0.8}] [trk $n]; topv $xv [trk $n]; lappend ::TX($n) $xv
+        # the last row's bottom plates bridged up to the row above
+        set xb [expr {$x < 0 ? $x - 10.2 : $x + 10.2}]
+        if {$yt < -350} { R m3 [expr {$xb - 0.7}] -395.0 [expr {$xb + 0.7}] -398.5 }
     }
-    foreach x {-50.0 0.0 50.0} n {VGB VHALF VPT2} nm {XCGB XCHB XCPT} {
-        set m [mim $nm 20 $x -397.8 [expr {$x < 0}]]
-        set tx [lindex [dict get $m top] 0]
-        R m5 [expr {$tx - 0.8}] [topc $m $tx] [expr {$tx + 0.8}] [trk $n]; topv $tx [trk $n]; lappend ::TX($n) $tx
-        set xb [expr {$x < 0 ? $x - 10.2 : $x + 10.2}]; R m3 [expr {$xb - 0.7}] -395.0 [expr {$xb + 0.7}] -398.5
-    }
+    foreach yt {-293.0 -345.4} { foreach x {-53.86 0.0 53.86} { R m3 [expr {$x - 1.2}] [expr {$yt - 10.0}] [expr {$x + 1.2}] [expr {$yt - 12.0}] } }
     foreach s {-1 1} {
         R m3 [expr {$s * 106.72}] -336.0 [expr {$s * 104.72}] -356.0; R m3 [expr {$s * 106.72}] -354.0 [expr {$s * 126.4}] -356.0
     }
@@ -471,10 +474,10 @@ proc ring {x1 y1 x2 y2 diff cont {well {}}} {
 proc finish {} {
     cores; logic
     frame 0.0 0.0 1
-    ladder -74.5 RGT RGB VDD VGB 23 2 210 4 $::HR 12.0
-    ladder -16.8 RHT RHB VDD VHALF 150 4 150 4 $::XR 12.0
-    ladder 53.5 RPT RPB VPTAT VPT2 160 4 540 8 $::XR 12.5
-    ladder 109.0 RVT RVB VB_VAR VBV2 134 4 900 14 $::HR -16.5
+    ladder -74.5 1 {VDD VGB} [list RGT $::HR 23 2 -74.5 RGB $::HR 210 4 -62.5]
+    ladder -16.8 1 {VDD VHALF} [list RHT $::XR 150 4 -16.8 RHB $::XR 150 4 -4.8]
+    ladder 53.5 1 {VPTAT VPT2} [list RPT $::XR 160 4 53.5 RPB $::XR 540 8 66.0]
+    ladder 109.0 -1 {VB_VAR VBV2 VBV3} [list RVT $::HR 175 4 109.0 RVM $::HR 63 2 101.0 RVB $::HR 462 8 91.0]
     R m1 -126.0 -366.0 126.0 -365.66
     reservoirs
     # the tracks across their vias; ports among them run out to the cell's left edge
@@ -485,8 +488,8 @@ proc finish {} {
         if {$n eq "VSS"} { set x2 126.0 }
         rect m4 [expr {$x1 - 0.25}] [expr {[trk $n] - 0.25}] [expr {$x2 + 0.25}] [expr {[trk $n] + 0.25}]
     }
-    ring -126.8 -422.0 126.8 4.0 psubdiff psubdiffcont
-    ring -129.8 -425.0 129.8 7.0 nsubdiff nsubdiffcont nwell
+    ring -126.8 -452.0 126.8 4.0 psubdiff psubdiffcont
+    ring -129.8 -455.0 129.8 7.0 nsubdiff nsubdiffcont nwell
     # VSS: the column lines and the resistors' rail to the p+ ring; VDD track to the n-well ring
     foreach xx [list [expr {-$::AX - [lc VSS]}] [expr {-$::AX + [lc VSS]}] [expr {$::AX - [lc VSS]}] [expr {$::AX + [lc VSS]}]] {
         rect m3 [expr {$xx - 0.5}] -1.0 [expr {$xx + 0.5}] 3.6; stack $xx 3.6 m1 m3
