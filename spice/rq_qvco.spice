@@ -317,157 +317,157 @@ XVQN4 VCTRL VQN4 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 mult=18 m=18 ad
 XRVQN4 VQN4 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=36
 
 * wire loads from the drawn core's extraction (see the top of this cell)
-CW1 IP VSS 95.8f
-CW2 IN VSS 95.5f
-CW3 QP VSS 95.5f
-CW4 QN VSS 95.6f
-CW5 VCTRL VSS 157.1f
-CW6 B0 VSS 10.3f
-CW7 B1 VSS 28.9f
-CW8 B2 VSS 35.4f
-CW9 EN VSS 21.2f
-CW10 NB_TAIL VSS 21.3f
-CW11 VB_VAR VSS 1173.1f
-CW12 VPTAT VSS 46.6f
-CW13 ENB VSS 15.2f
-CW14 NTG VSS 164.3f
-CW15 BD0 VSS 125.2f
-CW16 NTG0 VSS 78.9f
-CW17 BN0 VSS 20.6f
+CW1 IP VSS 91.5f
+CW2 IN VSS 91.1f
+CW3 QP VSS 91.1f
+CW4 QN VSS 91.1f
+CW5 VCTRL VSS 169.3f
+CW6 B0 VSS 9.9f
+CW7 B1 VSS 28.7f
+CW8 B2 VSS 35.2f
+CW9 EN VSS 20.7f
+CW10 NB_TAIL VSS 21.1f
+CW11 VB_VAR VSS 1164.5f
+CW12 VPTAT VSS 46.7f
+CW13 ENB VSS 14.4f
+CW14 NTG VSS 163.9f
+CW15 BD0 VSS 125.4f
+CW16 NTG0 VSS 79.3f
+CW17 BN0 VSS 20.0f
 CW18 BD1 VSS 159.1f
-CW19 NTG1 VSS 93.2f
-CW20 BN1 VSS 21.1f
-CW21 BD2 VSS 175.9f
-CW22 NTG2 VSS 99.1f
-CW23 BN2 VSS 19.7f
-CW24 VGB VSS 227.8f
-CW25 VHALF VSS 111.0f
-CW26 BM0 VSS 116.1f
-CW27 BM1 VSS 127.4f
-CW28 BM2 VSS 111.5f
-CW29 VPT2 VSS 184.7f
-CW30 VBV2 VSS 1087.8f
-CW31 GIP VSS 24.9f
-CW32 SIP VSS 111.1f
-CW33 GIN VSS 25.0f
-CW34 SIN VSS 111.1f
-CW35 MIP VSS 62.1f
-CW36 MIN VSS 62.3f
-CW37 KAI0 VSS 9.6f
-CW38 KBI0 VSS 10.2f
-CW39 KAI1 VSS 11.8f
-CW40 KBI1 VSS 12.5f
-CW41 KAI2 VSS 16.2f
-CW42 KBI2 VSS 17.0f
-CW43 BAI0 VSS 10.2f
-CW44 BBI0 VSS 10.2f
-CW45 BAI1 VSS 17.0f
-CW46 BBI1 VSS 16.9f
-CW47 BAI2 VSS 30.3f
-CW48 BBI2 VSS 30.2f
-CW49 VIP1 VSS 21.8f
-CW50 VIP2 VSS 22.1f
-CW51 VIP3 VSS 22.0f
-CW52 VIN1 VSS 21.8f
-CW53 VIN2 VSS 22.1f
-CW54 VIN3 VSS 22.0f
-CW55 GQP VSS 24.9f
-CW56 SQP VSS 111.1f
-CW57 GQN VSS 25.0f
-CW58 SQN VSS 111.1f
-CW59 MQP VSS 62.1f
-CW60 MQN VSS 62.3f
-CW61 KAQ0 VSS 9.6f
-CW62 KBQ0 VSS 10.2f
-CW63 KAQ1 VSS 11.8f
-CW64 KBQ1 VSS 12.5f
-CW65 KAQ2 VSS 16.2f
-CW66 KBQ2 VSS 17.0f
-CW67 BAQ0 VSS 10.2f
-CW68 BBQ0 VSS 10.2f
-CW69 BAQ1 VSS 17.0f
-CW70 BBQ1 VSS 16.9f
-CW71 BAQ2 VSS 30.3f
-CW72 BBQ2 VSS 30.2f
-CW73 VQP1 VSS 21.8f
-CW74 VQP2 VSS 22.1f
-CW75 VQP3 VSS 22.0f
-CW76 VQN1 VSS 21.8f
-CW77 VQN2 VSS 22.1f
-CW78 VQN3 VSS 22.0f
-CW79 IP SIP 22.0f
-CW80 IP VIP1 19.8f
-CW81 IP VIP2 19.8f
-CW82 IP VIP3 19.8f
-CW83 IN SIN 22.0f
-CW84 IN VIN1 19.8f
-CW85 IN VIN2 19.8f
-CW86 IN VIN3 19.8f
-CW87 QP SQP 22.0f
-CW88 QP VQP1 19.8f
-CW89 QP VQP2 19.8f
-CW90 QP VQP3 19.8f
-CW91 QN SQN 22.0f
-CW92 QN VQN1 19.8f
-CW93 QN VQN2 19.8f
-CW94 QN VQN3 19.8f
-CW95 GIP IN 22.9f
-CW96 GIP QN 14.1f
-CW97 GIP SIP 5.4f
-CW98 GIN IP 22.9f
-CW99 GIN QP 14.1f
-CW100 GIN SIN 5.4f
-CW101 MIP SIP 126.2f
-CW102 MIN SIN 126.2f
-CW103 KAI0 SIP 7.2f
-CW104 KBI0 SIN 7.2f
-CW105 KAI1 SIP 15.7f
-CW106 KAI1 KBI1 6.2f
-CW107 KBI1 SIN 15.7f
-CW108 KAI2 SIP 31.1f
-CW109 KAI2 KBI2 12.2f
-CW110 KBI2 SIN 31.1f
-CW111 BAI0 IP 8.7f
-CW112 BAI0 BBI0 13.8f
-CW113 BBI0 IN 8.7f
-CW114 BAI1 IP 17.7f
-CW115 BAI1 BBI1 27.6f
-CW116 BBI1 IN 17.7f
-CW117 BAI2 IP 35.2f
-CW118 BAI2 BBI2 55.2f
-CW119 BBI2 IN 35.2f
-CW120 GQP IP 14.1f
-CW121 GQP QN 22.9f
-CW122 GQP SQP 5.4f
-CW123 GQN IN 14.1f
-CW124 GQN QP 22.9f
-CW125 GQN SQN 5.4f
-CW126 MQP SQP 126.2f
-CW127 MQN SQN 126.2f
-CW128 KAQ0 SQP 7.2f
-CW129 KBQ0 SQN 7.2f
-CW130 KAQ1 SQP 15.7f
-CW131 KAQ1 KBQ1 6.2f
-CW132 KBQ1 SQN 15.7f
-CW133 KAQ2 SQP 31.1f
-CW134 KAQ2 KBQ2 12.2f
-CW135 KBQ2 SQN 31.1f
-CW136 BAQ0 QP 8.7f
-CW137 BAQ0 BBQ0 13.8f
-CW138 BBQ0 QN 8.7f
-CW139 BAQ1 QP 17.7f
-CW140 BAQ1 BBQ1 27.6f
-CW141 BBQ1 QN 17.7f
-CW142 BAQ2 QP 35.2f
-CW143 BAQ2 BBQ2 55.2f
-CW144 BBQ2 QN 35.2f
-CW145 VIP4 VSS 21.8f
-CW146 VIN4 VSS 21.8f
-CW147 VQP4 VSS 21.8f
-CW148 VQN4 VSS 21.8f
-CW149 IP VIP4 19.8f
-CW150 IN VIN4 19.8f
-CW151 QP VQP4 19.8f
-CW152 QN VQN4 19.8f
-CW153 VBV3 VSS 1087.8f
+CW19 NTG1 VSS 93.5f
+CW20 BN1 VSS 19.9f
+CW21 BD2 VSS 176.1f
+CW22 NTG2 VSS 99.9f
+CW23 BN2 VSS 18.9f
+CW24 VGB VSS 230.0f
+CW25 VHALF VSS 110.3f
+CW26 BM0 VSS 116.5f
+CW27 BM1 VSS 127.8f
+CW28 BM2 VSS 112.5f
+CW29 VPT2 VSS 187.2f
+CW30 VBV2 VSS 941.3f
+CW31 VBV3 VSS 937.9f
+CW32 GIP VSS 24.9f
+CW33 SIP VSS 111.0f
+CW34 GIN VSS 25.0f
+CW35 SIN VSS 111.0f
+CW36 MIP VSS 62.1f
+CW37 MIN VSS 62.3f
+CW38 KAI0 VSS 9.6f
+CW39 KBI0 VSS 10.2f
+CW40 KAI1 VSS 11.8f
+CW41 KBI1 VSS 12.5f
+CW42 KAI2 VSS 16.2f
+CW43 KBI2 VSS 17.0f
+CW44 BAI0 VSS 10.4f
+CW45 BBI0 VSS 10.4f
+CW46 BAI1 VSS 17.3f
+CW47 BBI1 VSS 17.2f
+CW48 BAI2 VSS 30.6f
+CW49 BBI2 VSS 30.5f
+CW50 VIP1 VSS 22.3f
+CW51 VIP2 VSS 22.4f
+CW52 VIP3 VSS 22.5f
+CW53 VIP4 VSS 22.4f
+CW54 VIN1 VSS 22.3f
+CW55 VIN2 VSS 22.4f
+CW56 VIN3 VSS 22.5f
+CW57 VIN4 VSS 22.4f
+CW58 GQP VSS 24.9f
+CW59 SQP VSS 111.0f
+CW60 GQN VSS 25.0f
+CW61 SQN VSS 111.0f
+CW62 MQP VSS 62.1f
+CW63 MQN VSS 62.3f
+CW64 KAQ0 VSS 9.6f
+CW65 KBQ0 VSS 10.2f
+CW66 KAQ1 VSS 11.8f
+CW67 KBQ1 VSS 12.5f
+CW68 KAQ2 VSS 16.2f
+CW69 KBQ2 VSS 17.0f
+CW70 BAQ0 VSS 10.4f
+CW71 BBQ0 VSS 10.4f
+CW72 BAQ1 VSS 17.3f
+CW73 BBQ1 VSS 17.2f
+CW74 BAQ2 VSS 30.6f
+CW75 BBQ2 VSS 30.5f
+CW76 VQP1 VSS 22.3f
+CW77 VQP2 VSS 22.4f
+CW78 VQP3 VSS 22.5f
+CW79 VQP4 VSS 22.4f
+CW80 VQN1 VSS 22.3f
+CW81 VQN2 VSS 22.4f
+CW82 VQN3 VSS 22.5f
+CW83 VQN4 VSS 22.4f
+CW84 IP SIP 22.0f
+CW85 IP VIP1 15.2f
+CW86 IP VIP2 15.3f
+CW87 IP VIP3 15.3f
+CW88 IP VIP4 15.2f
+CW89 IN SIN 22.0f
+CW90 IN VIN1 15.2f
+CW91 IN VIN2 15.3f
+CW92 IN VIN3 15.3f
+CW93 IN VIN4 15.2f
+CW94 QP SQP 22.0f
+CW95 QP VQP1 15.2f
+CW96 QP VQP2 15.3f
+CW97 QP VQP3 15.3f
+CW98 QP VQP4 15.2f
+CW99 QN SQN 22.0f
+CW100 QN VQN1 15.2f
+CW101 QN VQN2 15.3f
+CW102 QN VQN3 15.3f
+CW103 QN VQN4 15.2f
+CW104 GIP IN 22.9f
+CW105 GIP QN 14.1f
+CW106 GIP SIP 5.4f
+CW107 GIN IP 22.9f
+CW108 GIN QP 14.1f
+CW109 GIN SIN 5.4f
+CW110 MIP SIP 126.2f
+CW111 MIN SIN 126.2f
+CW112 KAI0 SIP 7.2f
+CW113 KBI0 SIN 7.2f
+CW114 KAI1 SIP 15.7f
+CW115 KAI1 KBI1 6.2f
+CW116 KBI1 SIN 15.7f
+CW117 KAI2 SIP 31.1f
+CW118 KAI2 KBI2 12.2f
+CW119 KBI2 SIN 31.1f
+CW120 BAI0 IP 8.7f
+CW121 BAI0 BBI0 13.8f
+CW122 BBI0 IN 8.7f
+CW123 BAI1 IP 17.7f
+CW124 BAI1 BBI1 27.6f
+CW125 BBI1 IN 17.7f
+CW126 BAI2 IP 35.2f
+CW127 BAI2 BBI2 55.2f
+CW128 BBI2 IN 35.2f
+CW129 GQP IP 14.1f
+CW130 GQP QN 22.9f
+CW131 GQP SQP 5.4f
+CW132 GQN IN 14.1f
+CW133 GQN QP 22.9f
+CW134 GQN SQN 5.4f
+CW135 MQP SQP 126.2f
+CW136 MQN SQN 126.2f
+CW137 KAQ0 SQP 7.2f
+CW138 KBQ0 SQN 7.2f
+CW139 KAQ1 SQP 15.7f
+CW140 KAQ1 KBQ1 6.2f
+CW141 KBQ1 SQN 15.7f
+CW142 KAQ2 SQP 31.1f
+CW143 KAQ2 KBQ2 12.2f
+CW144 KBQ2 SQN 31.1f
+CW145 BAQ0 QP 8.7f
+CW146 BAQ0 BBQ0 13.8f
+CW147 BBQ0 QN 8.7f
+CW148 BAQ1 QP 17.7f
+CW149 BAQ1 BBQ1 27.6f
+CW150 BBQ1 QN 17.7f
+CW151 BAQ2 QP 35.2f
+CW152 BAQ2 BBQ2 55.2f
+CW153 BBQ2 QN 35.2f
 .ends rq_qvco
