@@ -247,7 +247,7 @@ proc half {c p as} {
     set yf [lindex [dict get $f top] 1]; bot [dict get $f bc] $yf; tolc VSS [dict get $f bc] $yf 0.4
     # four varactor slices under it, each resistor's bias end on metal1 to its lane (metal2),
     # which jogs onto its column line under the slices
-    foreach k {1 2 3 4} n {VBV3 VBV2 VB_VAR VB_VAR} xl {22.2 23.0 23.8 23.8} yj {-85.6 -84.8 -84.0 -84.0} {
+    foreach k {1 2 3 4} n {VBV3 VBV2 VB_VAR VB_VAR} xl {22.2 23.0 23.8 23.8} yj {-82.8 -82.0 -81.2 -81.2} {
         set cv [mim XCV$cp$k 12.6 32.73 [expr {-19.0 - 15.0 * ($k - 1)}]]
         set yc [lindex [dict get $cv top] 1]; topc $cv 30.5
         set v [mos XV$cp$k [expr {$k == 4 ? $::NL : $::N}] 5 0.5 18 42.0 $yc]
@@ -328,7 +328,7 @@ proc half {c p as} {
         set yr [expr {$ry1 + 0.17}]; W m1 0.4 $rx1 $yr [lc VSS] $yr; V [lc VSS] $yr m1 m3
     }
     # ---- column lines down to their tracks
-    foreach n {VCTRL VB_VAR VBV2 VBV3 VGB VPT2} top {-22.0 -84.0 -84.8 -85.6 -125.5 -159.0} {
+    foreach n {VCTRL VB_VAR VBV2 VBV3 VGB VPT2} top {-22.0 -81.2 -82.0 -82.8 -125.5 -159.0} {
         R m3 [expr {[lc $n] - 0.15}] $top [expr {[lc $n] + 0.15}] [expr {[trk $n] + 0.25}]; tk $n [lc $n]
     }
     tk VSS [lc VSS]; R m3 [expr {[lc VSS] - 0.5}] -1.0 [expr {[lc VSS] + 0.5}] [expr {[trk VSS] - 0.5}]
