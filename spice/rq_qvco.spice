@@ -317,17 +317,17 @@ XVQN4 VCTRL VQN4 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 mult=18 m=18 ad
 XRVQN4 VQN4 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=36
 
 * wire loads from the drawn core's extraction (see the top of this cell)
-CW1 IP VSS 91.5f
-CW2 IN VSS 91.1f
-CW3 QP VSS 91.1f
+CW1 IP VSS 91.2f
+CW2 IN VSS 91.0f
+CW3 QP VSS 91.0f
 CW4 QN VSS 91.1f
-CW5 VCTRL VSS 169.3f
+CW5 VCTRL VSS 169.8f
 CW6 B0 VSS 9.9f
 CW7 B1 VSS 28.7f
 CW8 B2 VSS 35.2f
 CW9 EN VSS 20.7f
 CW10 NB_TAIL VSS 21.1f
-CW11 VB_VAR VSS 1164.5f
+CW11 VB_VAR VSS 1165.0f
 CW12 VPTAT VSS 46.7f
 CW13 ENB VSS 14.4f
 CW14 NTG VSS 163.9f
@@ -346,8 +346,8 @@ CW26 BM0 VSS 116.5f
 CW27 BM1 VSS 127.8f
 CW28 BM2 VSS 112.5f
 CW29 VPT2 VSS 187.2f
-CW30 VBV2 VSS 941.3f
-CW31 VBV3 VSS 937.9f
+CW30 VBV2 VSS 941.5f
+CW31 VBV3 VSS 937.6f
 CW32 GIP VSS 24.9f
 CW33 SIP VSS 111.0f
 CW34 GIN VSS 25.0f
