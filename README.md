@@ -90,10 +90,10 @@ are printed and gate nothing. Jitter and phase noise are estimates from .noise a
 sensitivity, because ngspice has no periodic noise analysis and its devices are silent in
 transient.
 
-The drawn core (260.8 x 433.4 um) passes Magic's DRC in full rules and the kit's KLayout deck,
+The drawn core (260.8 x 463.4 um) passes Magic's DRC in full rules and the kit's KLayout deck,
 matches its schematic in LVS, and is extracted for capacitance. Each tank half is one column,
 drawn once and placed four times mirrored, with every bias resistor beside the RF node that it
-feeds, so each tank node carries 276 fF of extracted capacitance and I and Q differ by 0.3 fF at
+feeds, so each tank node carries 273 fF of extracted capacitance and I and Q differ by 0.2 fF at
 most ([layout/README.md](layout/README.md)). All four planted faults were caught in the last whole
 run: the pump's reference resistor drawn at the previous filter's length fails bandwidth, the
 band search's inverted comparison fails the logic bench, the TSPC stage fed from the wrong node

@@ -496,8 +496,23 @@ in this revision.
   had them (qvco_tune on the extraction: 2.803 to 3.574, 2.663 to 3.427 and 2.936 to 3.719 GHz at
   tt, ss and ff), and every wire load of the schematic set from the extraction.
 - **drawn_swing missed at ss** (not fixed). Symptom: the redrawn core ends its 30 ns run with
-  0.2443 V single-ended at ss against 0.35 V (0.1983 V with the 16.85 um capacitor), steady (it
+  0.2443 V single-ended at ss against 0.35 V (0.1983 V with the 16.85 um capacitor; 0.2385 V with
+  the four varactor slices and the 13.7 um capacitor), steady (it
   no longer dies as the first drawing's did). Cause: the schematic without wire loads gave only
   0.2945 V there with the 16.85 um capacitor, since the tails follow the band and not the tank's
   loss (tank_swing); the extraction's parasitics take a further share off. Fix: waits for the
   amplitude code A[3:0].
+- **A stopped layout script passed `make drawing`.** Symptom: while the four varactor slices were
+  drawn, `make drawing` printed none of its rq_qvco: lines (size, kit cells, DRC count) and
+  exited 0. Cause: Magic reports a Tcl error in the sourced script to its log and still exits 0,
+  and the make checked only Magic's exit status; the error was a foreach over two lists of
+  different lengths (the reservoirs' bridges), which left an operand empty. Fix: the make fails
+  unless the log holds the DRC count; the bridges loop over the rows and the units in turn.
+- **IP heavier than its twins on the new bias net.** Symptom: the first four-slice extraction gave
+  IP 1.21 fF to VBV3 against 0.81 to 0.85 on IN, QP and QN, and IP 0.4 fF over QP in all;
+  qvco_alone's quadrature error rose to 0.058, 0.029 and 0.072 deg at tt, ss and ff (0.034, 0.018
+  and 0.033 with three slices). Cause, from moving it: the lowest of the lanes' jogs onto their
+  column lines, VBV3's, passed 0.25 um from the VSS shield over IP's bus, the topmost of the four
+  (VBV2's jog there had given IP 0.27 fF extra in the three-slice drawing); 2 um higher IP had
+  0.99 fF to VBV3. Fix: the jogs 2.8 um higher: IP 0.95 fF to VBV3 against 0.80, 0.2 fF over QP in
+  all, and 0.015, 0.009 and 0.004 deg; where the rest of IP's excess comes from was not traced.

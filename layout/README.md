@@ -15,27 +15,29 @@ extracts the snaked poly resistors without their device, and netgen finds no res
 
 ## What is drawn
 
-All 186 devices of `.subckt rq_qvco`, each from the kit's generator (`sky130::*` through
+All 200 devices of `.subckt rq_qvco`, each from the kit's generator (`sky130::*` through
 `magic::gencell_makecell`) with its own guard ring, placed at explicit coordinates; a device with
 `m` > 1 is drawn as fingers or as `m` equal capacitor units. The coils (`rq_coil`) stay outside.
 
 - Floorplan by RF path. Each tank half is one column, drawn by one procedure (`half`) in a frame
-  whose x runs away from its core's axis, and placed four times mirrored: IP and IN about core
-  I's axis, QP and QN about core Q's, the Q core the mirror image of the I core about x = 0.
-  From the top edge down: bank units (with their resistors under them) beside the axis, the fixed
-  capacitor and the three varactor coupling capacitors over their varactors and resistors
-  outside them; the tank buses; the cross and quadrature coupling capacitors beside the core
-  device, whose gate resistor sits under them; the source capacitor over its MOS part and its
-  resistor; the source-bank units over their resistors; the tails.
+  whose x runs away from its core's axis, and placed four times mirrored: IP and IN about core I's
+  axis, QP and QN about core Q's, the Q core the mirror image of the I core about x = 0. From the
+  top edge down: bank units (with their resistors under them) beside the axis, the fixed capacitor
+  and the four varactor coupling capacitors over their varactors and resistors outside them (slice
+  1 biased from VBV3, 2 from VBV2, 3 and the low-threshold 4 from VB_VAR, each resistor's bias end
+  on its net's metal2 lane beside the bank units); the tank buses; the cross and quadrature
+  coupling capacitors beside the core device, whose gate resistor sits under them; the source
+  capacitor over its MOS part and its resistor; the source-bank units over their resistors; the
+  tails.
 - Shared switches on each core's axis: the bank switches (one 17-finger cell beside each bank
   unit) and the source-bank switches, their drains on the P units and sources on the N units
   through equal metal3 straps.
 - Bias resistors at their RF nodes: RAIk under its bank units, RVIPk beside its varactor's gate,
-  RGIP under the coupling capacitors at the gate, RMIP under the source capacitor at its
-  contact, KAIk under its source-bank units. Only quiet bias nets travel: the switch gates, bank
-  biases and tail gates on metal3 lines on each core's axis; VCTRL, VB_VAR, VBV2, VGB, VPT2 and a
-  VSS shield on metal3 lines at each column's outer edge. Every line has its mirror twin in the
-  other core, so I and Q see the same bias wiring; the lines end on metal4 tracks under the cores.
+  RGIP under the coupling capacitors at the gate, RMIP under the source capacitor at its contact,
+  KAIk under its source-bank units. Only quiet bias nets travel: the switch gates, bank biases and
+  tail gates on metal3 lines on each core's axis; VCTRL, VB_VAR, VBV2, VBV3, VGB, VPT2 and a VSS
+  shield on metal3 lines at each column's outer edge. Every line has its mirror twin in the other
+  core, so I and Q see the same bias wiring; the lines end on metal4 tracks under the cores.
 - Tank wiring. Each tank node leaves its port at the top edge on a 3 um metal5 spine over its own
   column's capacitors down to its core device's drain (24 mA rms at the port). The four couplings
   into other columns run on four metal4 buses of 1.6 um (their share of the current is the
@@ -43,8 +45,10 @@ All 186 devices of `.subckt rq_qvco`, each from the kit's generator (`sky130::*`
   onto a bus and every spine crosses the whole bus channel, so each tank node sees the same
   length, the same neighbours and the same crossings.
 - Bias logic, ladders and reservoirs under the cores: one row of single-finger devices whose
-  pins rise on metal3 to the tracks, the four ladders under the VB_VAR and VBV2 reservoirs, and
-  the gate, mid-rail and PTAT filter capacitors below them.
+  pins rise on metal3 to the tracks, and the four ladders (the varactors' of three resistors,
+  VB_VAR to VBV2 to VBV3 to VSS) under the reservoirs of VB_VAR (4 units of 50 um), VBV2 and
+  VBV3 (3 each) in three rows, the last row holding the gate, mid-rail and PTAT filter
+  capacitors between two of them.
 - Substrate: a p+ ring on VSS 4 um outside everything and an n-well ring on VDD outside it.
   Every port is labelled on metal in the subcircuit's order: IP, IN, QP, QN on metal5 at the top
   edge, the others on their metal4 tracks at the cell's left edge (VSS at the right).
@@ -56,61 +60,64 @@ All 186 devices of `.subckt rq_qvco`, each from the kit's generator (`sky130::*`
 key; `layout/merge_fingers.py` writes `build/extracted/rq_qvco_merged.spice`, which `extracted`
 names (MOS fingers with the same model, w, l, gate, bulk and {drain, source} become one device
 with `mult=N m=N`, ad/as/pd/ps summed; MIM units likewise; resistors and every C line copied);
-`layout/parasitics.py` prints the capacitance table below and the device counts (186 merged,
-1214 as Magic extracts them).
+`layout/parasitics.py` prints the capacitance table below and the device counts (200 merged,
+1345 as Magic extracts them).
 
 Magic counts metal4-to-metal3 capacitance straight through each MIM's capm (84 aF/um2, about
 4.7 % of each MIM), which the kit's MIM model already holds. It is kept as extracted: most of
 each tank node's coupling to its bank plates, varactor gates and coupling gates below is this.
 
-## Results (commit 1d72fb6)
+## Results (drawing of commit 9cddc1e)
 
-| check (`signoff run signoff/rq_qvco.toml -j 2`) | result |
+| check | result |
 |---|---|
 | Magic DRC, `drc(full)` (`make drawing`) | 0 errors |
-| signoff drc (KLayout deck and Magic) | pass |
-| signoff lvs (186 devices, 80 nets, 14 ports) | pass |
+| signoff drc (KLayout deck and Magic; `signoff run signoff/rq_qvco.toml --only drc,lvs,pex -j 2`) | pass |
+| signoff lvs (200 devices, 85 nets, 14 ports) | pass |
 | signoff pex | pass |
-| fault qvco_missing_contact (XCCIP's top-plate via4 left out) | DRC-clean, LVS fails: caught |
-| size | 260.8 x 433.4 um (113,031 um2, against 295,240 for the first drawing) |
+| fault qvco_missing_contact (XCCIP's top-plate via4 left out; `--only faults` on bc9d737) | DRC-clean, LVS fails: caught |
+| size | 260.8 x 463.4 um (120,850 um2; 113,031 with three slices, 295,240 for the first drawing) |
 
 Extracted capacitance of each net to all others (`make layout`, Magic, capacitance only), fF:
 
 | node | I | Q | Q - I | node | I | Q | Q - I | N - P, I | N - P, Q |
 |---|---|---|---|---|---|---|---|---|---|
-| IP | 275.8 | 275.5 | -0.3 | IN | 275.5 | 275.6 | +0.2 | -0.3 | +0.2 |
+| IP | 272.9 | 272.7 | -0.2 | IN | 272.7 | 272.8 | +0.2 | -0.2 | +0.2 |
 | GIP | 67.3 | 67.3 | 0.0 | GIN | 67.4 | 67.4 | 0.0 | +0.1 | +0.1 |
 | SIP | 318.6 | 318.6 | 0.0 | SIN | 318.6 | 318.6 | 0.0 | 0.0 | 0.0 |
 | MIP | 188.4 | 188.4 | 0.0 | MIN | 188.5 | 188.5 | 0.0 | +0.2 | +0.2 |
-| BAI0 / 1 / 2 | 32.8 / 62.2 / 120.8 | the same | 0.0 | BBI0 / 1 / 2 | the same | the same | 0.0 | 0.0 | 0.0 |
+| BAI0 / 1 / 2 | 32.9 / 62.5 / 121.0 | the same | 0.0 | BBI0 / 1 / 2 | 32.9 / 62.5 / 120.9 | the same | 0.0 | 0.0 to -0.1 | 0.0 to -0.1 |
 | KAI0 / 1 / 2 | 16.9 / 33.7 / 59.5 | the same | 0.0 | KBI0 / 1 / 2 | 17.5 / 34.4 / 60.3 | the same | 0.0 | +0.6 to +0.9 | +0.6 to +0.9 |
-| VIP1 / 2 / 3 | 41.6 / 41.8 / 41.8 | the same | 0.0 | VIN1 / 2 / 3 | the same | the same | 0.0 | 0.0 | 0.0 |
+| VIP1 / 2 / 3 / 4 | 37.5 / 37.7 / 37.7 / 37.7 | the same | 0.0 | VIN1 / 2 / 3 / 4 | the same | the same | 0.0 | 0.0 | 0.0 |
 
-What these totals hold (core I's P half, its largest partners, on the drawing of 32d44e5 with the
-16.85 um fixed capacitor): IP: VSS 79.9 (about a third of it the fixed capacitor through its capm), BAI2 35.2, GIN 22.9, SIP 22.0 (the core device's
-own drain and source stripes), each varactor gate 19.8, GQP 14.1, IN, QP and QN 3.6 to 3.7 each.
-BAI2: BBI2 55.2 (the switch cells' interleaved source and drain stripes), IP 35.2, VSS 18.5, BD2
-8.5. GIP: IN 22.9 and QN 14.1 (capm), VSS 17.0 (the plates' metal3), SIP 5.4 and IP 4.9 (the
-core device). SIP: MIP 126.2 (capm), VSS 85.9 (the tails' stripes). VIP1: IP 19.8, VSS 10.6,
-VCTRL 10.1 (the varactor's stripes). The wiring between the devices adds a few fF to each.
+What these totals hold (core I's P half, its largest partners): IP: VSS 70.1 (16 of it the fixed
+capacitor through its capm), BAI2 35.2, GIN 22.9, SIP 22.0 (the core device's own drain and source
+stripes), BAI1 17.7, each varactor gate 15.2 to 15.3, GQP 14.1, IN, QP and QN 3.6 to 3.7 each;
+every bias net under 1 (VBV3 0.95 on IP against 0.80 on the other three tank nodes, 1.21 when the
+lanes jogged onto their column lines 2.8 um lower, nearer the topmost bus). BAI2: BBI2 55.2 (the
+switch cells' interleaved source and drain stripes), IP 35.2, VSS 18.4, BD2 8.5. GIP: IN 22.9 and
+QN 14.1 (capm), VSS 17.0 (the plates' metal3), SIP 5.4 and IP 4.9 (the core device). SIP: MIP
+126.2 (capm), VSS 85.9 (the tails' stripes). VIP1: IP 15.2 (13.3 of it the 12.6 um capm), VCTRL
+11.1, VSS 10.2 (the varactor's stripes and ring), the next slice's gate and its bias 0.5 and 0.3:
+the wiring between the devices adds a few fF to each.
 
 qvco_alone (30 ns from its preset, figures over the last 4 ns, merged extraction;
-`signoff run signoff/rq_qvco.toml -j 3` on 1d72fb6). Halving its time step at ss (200 steps of a
-3.9 GHz cycle, a hand run of the same deck) moved the figures to 3.4305 GHz, 0.2449 V and 0.017 deg.
+`signoff sim signoff/rq_qvco.toml qvco_alone --corner tt --out build/l14_tt`, then ss and ff, on
+bc9d737; the three-slice drawing of 1d72fb6 in brackets):
 
 | corner | f_high_ghz | swing_end_v | quad_err_deg |
 |---|---|---|---|
-| tt | 3.5769 | 0.4668 | 0.034 |
-| ss | 3.4292 | 0.2443 | 0.018 |
-| ff | 3.7270 | 0.6706 | 0.033 |
+| tt | 3.5563 (3.5769) | 0.4632 (0.4668) | 0.015 (0.034) |
+| ss | 3.4119 (3.4292) | 0.2385 (0.2443) | 0.009 (0.018) |
+| ff | 3.7042 (3.7270) | 0.6695 (0.6706) | 0.004 (0.033) |
 
 The schematic's wire loads follow this extraction (`layout/parasitics.py --wire-loads`; every
 coupling of 5 fF or more between two RF nets kept between them, every other one to VSS), so the
 schematic predicts the drawing: the same bench on spice/rq_qvco.spice with those loads (a copy of
-the configuration whose schematic is that file, `--schematic`, 1d72fb6's drawing) gives 3.5299,
-3.3744 and 3.6881 GHz and 0.4522, 0.2325 and 0.6559 V at tt, ss and ff, 1.1 to 1.6 % and 3 to
-5 % under the extraction. With each net's whole capacitance to VSS instead it gave 3.2391 GHz at
-ss, 5.5 % under, since a coupling between two moving nets then counts on both.
+the configuration whose schematic is that file, `--schematic`, on bc9d737) gives 3.5096, 3.3575
+and 3.6656 GHz and 0.4486, 0.2270 and 0.6550 V at tt, ss and ff, 1.0 to 1.6 % and 2 to 5 % under
+the extraction. With each net's whole capacitance to VSS instead it gave 3.2391 GHz at ss on the
+three-slice drawing, 5.5 % under, since a coupling between two moving nets then counts on both.
 
 The fixed tank capacitors were 18.7 um squares (0.70 pF a node); with them the redrawn core
 reached 3.2175 GHz at ss, under drawn_tune_high's 3.264. At 16.85 um (0.57 pF) it reached
@@ -118,14 +125,15 @@ reached 3.2175 GHz at ss, under drawn_tune_high's 3.264. At 16.85 um (0.57 pF) i
 of its bands. At 15.1 um (0.46 pF) the bands on the extraction sit where the schematic with its
 first wire estimates had them: qvco_tune gives 2.803 to 3.574 GHz at tt, 2.663 to 3.427 at ss and
 2.936 to 3.719 at ff (signoff sim on 1d72fb6), against 2.777 to 3.553, 2.630 to 3.383 and 2.920
-to 3.729 before.
+to 3.729 before. With the four slices the schematic's fixed capacitor is 13.7 um (0.38 pF), drawn
+as such.
 
 ## Not yet done
 
-- drawn_swing is missed at ss: 0.2443 V against 0.35 V. The core keeps oscillating (its swing
-  changes by under 0.001 V over the last 10 ns), but its schematic without wire loads gave only
-  0.2945 V there with the 16.85 um capacitor: the tails follow the band, not the tank's loss,
-  which the amplitude code A[3:0] is to fix.
+- drawn_swing is missed at ss: 0.2385 V against 0.35 V (0.2443 V with three slices). The core
+  keeps oscillating (its swing changes by under 0.001 V over the last 10 ns), but its schematic
+  without wire loads gave only 0.2945 V there with the 16.85 um capacitor: the tails follow the
+  band, not the tank's loss, which the amplitude code A[3:0] is to fix.
   What the extraction takes off, from hand runs of qvco_alone at ss on copies of the merged
   netlist with one group of nets' C lines removed (`extracted` pointed at each copy; not kept;
   the drawing of 32d44e5 with the 16.85 um capacitor):
@@ -144,6 +152,6 @@ to 3.729 before.
   The bank plates cost as much as the tank nodes: their capacitance is the switch cells' own
   interleaved stripes, the units' capm and their bottom plates over the substrate, none of which
   a shorter wire removes.
-- The script is 511 lines, not about 400: beside the tank columns it draws the bias logic, the
+- The script is 514 lines, not about 400: beside the tank columns it draws the bias logic, the
   ladders and the reservoirs at explicit coordinates, which the first drawing's router placed.
 - Antenna and density rules are not run.
