@@ -78,6 +78,10 @@ each tank node's coupling to its bank plates, varactor gates and coupling gates 
 | fault qvco_missing_contact (XCCIP's top-plate via4 left out; `--only faults` on bc9d737) | DRC-clean, LVS fails: caught |
 | size | 260.8 x 463.4 um (120,850 um2; 113,031 with three slices, 295,240 for the first drawing) |
 
+The whole `signoff run signoff/rq_qvco.toml -j 2` on 7f675ab (1.5 minutes) passed DRC, LVS, pex
+and the fault, and gave the same qvco_alone figures as the hand runs below; its only open row is
+drawn_swing at ss.
+
 Extracted capacitance of each net to all others (`make layout`, Magic, capacitance only), fF:
 
 | node | I | Q | Q - I | node | I | Q | Q - I | N - P, I | N - P, Q |
