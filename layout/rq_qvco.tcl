@@ -215,7 +215,7 @@ set BUS {IP -88.85 IN -93.95 QP -99.05 QN -104.15}
 set SHIELD {-86.3 -91.4 -96.5 -101.6 -106.7}
 set BW 0.8
 # fixed tank capacitor, um square (spice/rq_qvco.spice)
-set FW 13.7
+set FW 13.3
 # bank rows (row 1): unit j's centre, and the gaps between the switches for the bias straps;
 # source-bank rows (row 3)
 proc yb {j} { expr {-6.9 - 11.8 * $j} }
@@ -250,7 +250,7 @@ proc half {c p as} {
     foreach k {1 2 3 4} n {VBV3 VBV2 VB_VAR VB_VAR} xl {22.2 23.0 23.8 23.8} yj {-82.8 -82.0 -81.2 -81.2} {
         set cv [mim XCV$cp$k 12.6 32.73 [expr {-19.0 - 15.0 * ($k - 1)}]]
         set yc [lindex [dict get $cv top] 1]; topc $cv 30.5
-        set v [mos XV$cp$k [expr {$k == 4 ? $::NL : $::N}] 5 0.5 18 42.0 $yc]
+        set v [mos XV$cp$k [expr {$k == 4 ? $::NL : $::N}] 5.5 0.5 18 42.0 $yc]
         lassign [dict get $v G] gx gy
         W m2 0.3 $gx $gy [dict get $cv bc] $gy; bot [dict get $cv bc] $gy
         foreach t {D S} { lassign [dict get $v $t] x1 x2 yy; tolc VCTRL $x2 $yy 0.4 }

@@ -6,12 +6,12 @@
 * f_high_ghz is the measure of their sum):
 *   core devices and coupling capacitors   0.50 pF  hand estimate
 *   coupled loads (two buffers, divider)   0.10 pF  hand estimate
-*   varactor minimum, four slices          0.28 pF  .ac of one slice, 4 x 70 fF
+*   varactor minimum, four slices          0.30 pF  .ac of one slice, 4 x 75 fF
 *   bank off-state                         0.25 pF  hand estimate
 *   coil                                   0.05 pF  hand estimate
 *   wiring                                 0.28 pF  drawn core's extraction, to every net
-*   fixed tank capacitor                   0.38 pF
-*   total                                  1.84 pF  (limit 2.18 pF)
+*   fixed tank capacitor                   0.35 pF
+*   total                                  1.83 pF  (limit 2.18 pF)
 * The wire loads CW1 to CW153 follow the drawn core's extraction (Magic, capacitance only): a
 * coupling of 5 fF or more between two RF nets stays between them, and every other coupling
 * loads its RF nets to VSS (a bias net's load is its total), so that the schematic predicts the
@@ -147,12 +147,12 @@ XKSI2 KAI2 BD2 KBI2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=16 m=16 ad=1.16 
 XKAI2 KAI2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 XKBI2 KBI2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 
-* fixed tank capacitor, 0.38 pF: 13.7 um squares, 84 fF less than with the three slices, whose
-* fourth slice and larger fingers added that much (band 010 fell 1.7 % at VMID, tt, schematic);
-* 15.1 um had put the drawn core's bands where the schematic with its first wire estimates had
-* them, and 18.7 um reached 3.22 GHz at ss, under tune_high
-XFIP IP VSS sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
-XFIN IN VSS sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+* fixed tank capacitor, 0.35 pF: 13.3 um squares, 100 fF less than with the three slices, whose
+* fourth slice and larger fingers added about that much (band 010 fell 1.7 % at VMID with 18 x 5/0.5
+* um slices, tt, schematic); 15.1 um had put the drawn core's bands where the schematic with its
+* first wire estimates had them, and 18.7 um reached 3.22 GHz at ss, under tune_high
+XFIP IP VSS sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
+XFIN IN VSS sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
 
 * coarse bank: 0.18 pF steps, switch 73 um per step for Q 60
 XBIP0 IP BAI0 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
@@ -177,38 +177,40 @@ XRBI2 BBI2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 * channel on VDD, band 010 at tt, schematic) peaks at VMID - 0.40 (VBV3), - 0.25 (VBV2),
 * + 0.15 (VB_VAR) and + 0.30 V (the low-threshold device on VB_VAR; a gate bias above VB_VAR
 * would pass VDD). Each curve is skewed, its tail reaching 0.4 V further up than down, so the
-* two lower slices sit further from VMID than the upper two; the sum holds 206 to 244 MHz/V over
-* VMID +- 0.3 V at tt (band 010), 240 to 288 at ss (000) and 144 to 194 at ff (101), against 95
+* two lower slices sit further from VMID than the upper two; the sum holds 213 to 249 MHz/V over
+* VMID +- 0.3 V at tt (band 010), 250 to 294 at ss (000) and 148 to 196 at ff (101), against 95
 * to 281 at tt with the three slices before. The flat top follows the swing: ff's 0.85 V a side
 * spreads each slice's curve, so Kvco there falls off towards +- 0.3 V.
-* Cc 0.32 pF and 18 x 5/0.5 um: the branch's capacitance runs 175 to 70 fF; Rb 11.7 kOhm gives
-* each slice a Q of 72 to 75 at tt, 82 to 84 at ss and 64 to 67 at ff at the middle of its C-V
-* (a slice alone, .ac at 3.2 GHz at its own tap; the middles lie at VMID - 0.36, - 0.22, + 0.16
-* and + 0.31 V at tt), and a bias pole 1/(2 pi Rb (Cc + Cv)) near 29 MHz, against 9.6 kOhm and Q
-* 40 to 46 before; the model bench's VCTRL step reads the pole on the drawn core.
+* Cc 0.32 pF and 18 x 5.5/0.5 um: the branch's capacitance runs 183 to 75 fF. Rb 12.1 kOhm sets
+* the bias pole 1/(2 pi Rb (Cc + Cv)) at 18.9 MHz at tt and 15.3 at ss (the model bench's VCTRL
+* step, schematic), 13.6 and 10.5 times the reference sweep's highest crossover, and each
+* slice's Q at 53 at tt and 64 at ss from the same step ((f / pole) (1 - share) / share, the
+* average over the cycle); alone, .ac at 3.2 GHz at the middle of its C-V (VMID - 0.35, - 0.22,
+* + 0.16 and + 0.32 V at tt), a slice's Q is 81 to 84 at tt, 92 to 94 at ss and 72 to 75 at ff.
+* Larger fingers (7.5 um) raised the Q but put 6.3 pF on VCTRL and 2.5 dB of peaking at ss.
 XCVIP1 IP VIP1 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
-XVIP1 VCTRL VIP1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XVIP1 VCTRL VIP1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 mult=18 m=18 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XRVIP1 VIP1 VBV3 VSS sky130_fd_pr__res_high_po w=1 l=36
 XCVIP2 IP VIP2 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
-XVIP2 VCTRL VIP2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XVIP2 VCTRL VIP2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 mult=18 m=18 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XRVIP2 VIP2 VBV2 VSS sky130_fd_pr__res_high_po w=1 l=36
 XCVIP3 IP VIP3 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
-XVIP3 VCTRL VIP3 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XVIP3 VCTRL VIP3 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 mult=18 m=18 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XRVIP3 VIP3 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=36
 XCVIP4 IP VIP4 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
-XVIP4 VCTRL VIP4 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XVIP4 VCTRL VIP4 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.5 mult=18 m=18 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XRVIP4 VIP4 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=36
 XCVIN1 IN VIN1 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
-XVIN1 VCTRL VIN1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XVIN1 VCTRL VIN1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 mult=18 m=18 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XRVIN1 VIN1 VBV3 VSS sky130_fd_pr__res_high_po w=1 l=36
 XCVIN2 IN VIN2 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
-XVIN2 VCTRL VIN2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XVIN2 VCTRL VIN2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 mult=18 m=18 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XRVIN2 VIN2 VBV2 VSS sky130_fd_pr__res_high_po w=1 l=36
 XCVIN3 IN VIN3 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
-XVIN3 VCTRL VIN3 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XVIN3 VCTRL VIN3 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 mult=18 m=18 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XRVIN3 VIN3 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=36
 XCVIN4 IN VIN4 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
-XVIN4 VCTRL VIN4 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XVIN4 VCTRL VIN4 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.5 mult=18 m=18 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XRVIN4 VIN4 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=36
 
 * core Q: 120 um, so gm stays above 2 w CS when hot in the lowest band
@@ -260,12 +262,12 @@ XKSQ2 KAQ2 BD2 KBQ2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=16 m=16 ad=1.16 
 XKAQ2 KAQ2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 XKBQ2 KBQ2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 
-* fixed tank capacitor, 0.38 pF: 13.7 um squares, 84 fF less than with the three slices, whose
-* fourth slice and larger fingers added that much (band 010 fell 1.7 % at VMID, tt, schematic);
-* 15.1 um had put the drawn core's bands where the schematic with its first wire estimates had
-* them, and 18.7 um reached 3.22 GHz at ss, under tune_high
-XFQP QP VSS sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
-XFQN QN VSS sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+* fixed tank capacitor, 0.35 pF: 13.3 um squares, 100 fF less than with the three slices, whose
+* fourth slice and larger fingers added about that much (band 010 fell 1.7 % at VMID with 18 x 5/0.5
+* um slices, tt, schematic); 15.1 um had put the drawn core's bands where the schematic with its
+* first wire estimates had them, and 18.7 um reached 3.22 GHz at ss, under tune_high
+XFQP QP VSS sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
+XFQN QN VSS sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
 
 * coarse bank: 0.18 pF steps, switch 73 um per step for Q 60
 XBQP0 QP BAQ0 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
@@ -290,45 +292,47 @@ XRBQ2 BBQ2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 * channel on VDD, band 010 at tt, schematic) peaks at VMID - 0.40 (VBV3), - 0.25 (VBV2),
 * + 0.15 (VB_VAR) and + 0.30 V (the low-threshold device on VB_VAR; a gate bias above VB_VAR
 * would pass VDD). Each curve is skewed, its tail reaching 0.4 V further up than down, so the
-* two lower slices sit further from VMID than the upper two; the sum holds 206 to 244 MHz/V over
-* VMID +- 0.3 V at tt (band 010), 240 to 288 at ss (000) and 144 to 194 at ff (101), against 95
+* two lower slices sit further from VMID than the upper two; the sum holds 213 to 249 MHz/V over
+* VMID +- 0.3 V at tt (band 010), 250 to 294 at ss (000) and 148 to 196 at ff (101), against 95
 * to 281 at tt with the three slices before. The flat top follows the swing: ff's 0.85 V a side
 * spreads each slice's curve, so Kvco there falls off towards +- 0.3 V.
-* Cc 0.32 pF and 18 x 5/0.5 um: the branch's capacitance runs 175 to 70 fF; Rb 11.7 kOhm gives
-* each slice a Q of 72 to 75 at tt, 82 to 84 at ss and 64 to 67 at ff at the middle of its C-V
-* (a slice alone, .ac at 3.2 GHz at its own tap; the middles lie at VMID - 0.36, - 0.22, + 0.16
-* and + 0.31 V at tt), and a bias pole 1/(2 pi Rb (Cc + Cv)) near 29 MHz, against 9.6 kOhm and Q
-* 40 to 46 before; the model bench's VCTRL step reads the pole on the drawn core.
+* Cc 0.32 pF and 18 x 5.5/0.5 um: the branch's capacitance runs 183 to 75 fF. Rb 12.1 kOhm sets
+* the bias pole 1/(2 pi Rb (Cc + Cv)) at 18.9 MHz at tt and 15.3 at ss (the model bench's VCTRL
+* step, schematic), 13.6 and 10.5 times the reference sweep's highest crossover, and each
+* slice's Q at 53 at tt and 64 at ss from the same step ((f / pole) (1 - share) / share, the
+* average over the cycle); alone, .ac at 3.2 GHz at the middle of its C-V (VMID - 0.35, - 0.22,
+* + 0.16 and + 0.32 V at tt), a slice's Q is 81 to 84 at tt, 92 to 94 at ss and 72 to 75 at ff.
+* Larger fingers (7.5 um) raised the Q but put 6.3 pF on VCTRL and 2.5 dB of peaking at ss.
 XCVQP1 QP VQP1 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
-XVQP1 VCTRL VQP1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XVQP1 VCTRL VQP1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 mult=18 m=18 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XRVQP1 VQP1 VBV3 VSS sky130_fd_pr__res_high_po w=1 l=36
 XCVQP2 QP VQP2 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
-XVQP2 VCTRL VQP2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XVQP2 VCTRL VQP2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 mult=18 m=18 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XRVQP2 VQP2 VBV2 VSS sky130_fd_pr__res_high_po w=1 l=36
 XCVQP3 QP VQP3 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
-XVQP3 VCTRL VQP3 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XVQP3 VCTRL VQP3 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 mult=18 m=18 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XRVQP3 VQP3 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=36
 XCVQP4 QP VQP4 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
-XVQP4 VCTRL VQP4 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XVQP4 VCTRL VQP4 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.5 mult=18 m=18 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XRVQP4 VQP4 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=36
 XCVQN1 QN VQN1 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
-XVQN1 VCTRL VQN1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XVQN1 VCTRL VQN1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 mult=18 m=18 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XRVQN1 VQN1 VBV3 VSS sky130_fd_pr__res_high_po w=1 l=36
 XCVQN2 QN VQN2 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
-XVQN2 VCTRL VQN2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XVQN2 VCTRL VQN2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 mult=18 m=18 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XRVQN2 VQN2 VBV2 VSS sky130_fd_pr__res_high_po w=1 l=36
 XCVQN3 QN VQN3 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
-XVQN3 VCTRL VQN3 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XVQN3 VCTRL VQN3 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 mult=18 m=18 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XRVQN3 VQN3 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=36
 XCVQN4 QN VQN4 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
-XVQN4 VCTRL VQN4 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 mult=18 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XVQN4 VCTRL VQN4 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.5 mult=18 m=18 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XRVQN4 VQN4 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=36
 
 * wire loads from the drawn core's extraction (see the top of this cell)
-CW1 IP VSS 91.2f
-CW2 IN VSS 91.0f
-CW3 QP VSS 91.0f
-CW4 QN VSS 91.1f
+CW1 IP VSS 90.3f
+CW2 IN VSS 90.1f
+CW3 QP VSS 90.1f
+CW4 QN VSS 90.2f
 CW5 VCTRL VSS 169.8f
 CW6 B0 VSS 9.9f
 CW7 B1 VSS 28.7f
@@ -354,7 +358,7 @@ CW26 BM0 VSS 116.5f
 CW27 BM1 VSS 127.8f
 CW28 BM2 VSS 112.5f
 CW29 VPT2 VSS 187.2f
-CW30 VBV2 VSS 941.5f
+CW30 VBV2 VSS 941.6f
 CW31 VBV3 VSS 937.6f
 CW32 GIP VSS 24.9f
 CW33 SIP VSS 111.0f
@@ -374,14 +378,14 @@ CW46 BAI1 VSS 17.3f
 CW47 BBI1 VSS 17.2f
 CW48 BAI2 VSS 30.6f
 CW49 BBI2 VSS 30.5f
-CW50 VIP1 VSS 22.3f
-CW51 VIP2 VSS 22.4f
-CW52 VIP3 VSS 22.5f
-CW53 VIP4 VSS 22.4f
-CW54 VIN1 VSS 22.3f
-CW55 VIN2 VSS 22.4f
-CW56 VIN3 VSS 22.5f
-CW57 VIN4 VSS 22.4f
+CW50 VIP1 VSS 23.0f
+CW51 VIP2 VSS 23.2f
+CW52 VIP3 VSS 23.2f
+CW53 VIP4 VSS 23.2f
+CW54 VIN1 VSS 23.0f
+CW55 VIN2 VSS 23.2f
+CW56 VIN3 VSS 23.2f
+CW57 VIN4 VSS 23.2f
 CW58 GQP VSS 24.9f
 CW59 SQP VSS 111.0f
 CW60 GQN VSS 25.0f
@@ -400,14 +404,14 @@ CW72 BAQ1 VSS 17.3f
 CW73 BBQ1 VSS 17.2f
 CW74 BAQ2 VSS 30.6f
 CW75 BBQ2 VSS 30.5f
-CW76 VQP1 VSS 22.3f
-CW77 VQP2 VSS 22.4f
-CW78 VQP3 VSS 22.5f
-CW79 VQP4 VSS 22.4f
-CW80 VQN1 VSS 22.3f
-CW81 VQN2 VSS 22.4f
-CW82 VQN3 VSS 22.5f
-CW83 VQN4 VSS 22.4f
+CW76 VQP1 VSS 23.0f
+CW77 VQP2 VSS 23.2f
+CW78 VQP3 VSS 23.2f
+CW79 VQP4 VSS 23.2f
+CW80 VQN1 VSS 23.0f
+CW81 VQN2 VSS 23.2f
+CW82 VQN3 VSS 23.2f
+CW83 VQN4 VSS 23.2f
 CW84 IP SIP 22.0f
 CW85 IP VIP1 15.2f
 CW86 IP VIP2 15.3f
