@@ -200,8 +200,8 @@ to L15. No requirement was eased.
      - Flatter Kvco over VMID +-0.3 V: three AC-coupled slices (two biased 0.13 VB_VAR apart, one
        of low-threshold devices).
      - model bw_mhz at the lock point (row) and at VMID +-0.3 V (printed); qvco_tune's Kvco
-     - partly: Kvco at lock is 206 to 247 MHz/V in the model bench, but
-       154 to 262 along the lock band at tt (signoff/pending: kvco_window)
+     - yes: four slices replaced the three (T1); over VMID +-0.3 V the slope is 193 to 307
+       MHz/V at tt and ss and 149 to 233 at ff (signoff/pending: kvco_window)
    * - L3
      - HOLD tied VCTRL to VMID through 20 kOhm and VMID's 4.7 kOhm: after 0.2 us VCTRL was still
        150 mV low and the search could pick the wrong band.
@@ -327,7 +327,8 @@ exists and runs in CI today.
      - Four equal slices on one ladder, centred on the running tank at about VMID - 0.3, - 0.1,
        + 0.1 and + 0.3 V; the model bench sweeps the reference with the band rq_ctrl picks.
      - bandwidth_span_low, bandwidth_span_high, peaking_span
-     - yes (the sweep; the slices not yet)
+     - yes; the slices peak at VMID - 0.40, - 0.25, + 0.15 and + 0.30 V, the lower two further
+       out since each curve's tail runs 0.4 V longer upwards
    * - T2
      - The watchdog reads the parity of a reference toggle once a divided cycle. With the edges
        aligned within 1 ps for 200 us, ref_lost rose 61 times and locked fell 3 times.
@@ -452,7 +453,7 @@ exists and runs in CI today.
      - Keep the nearer f(VMID) with four symmetric slices; bank step at most about 3 % at every
        corner; the overlap measured again.
      - bandwidth_span_low, bandwidth_span_high, peaking_span, lock_time
-     - yes (the sweep; the slices not yet)
+     - yes
    * - T17
      - "No net change of D" has no room for the +-1 of the Gray crossing, so the model never
        locked in 20 us; a level PHOK sampled on clk_ref misses reference-leading errors.

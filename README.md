@@ -11,7 +11,7 @@ band search and lock detection for you, and the loop model is Python.
 
 ```
  REF -->[refbuf]--> PFD --UP/DN--> CP --icp--> LPF --VCTRL--> QVCO: core I <-CQC-> core Q --> IP/IN, QP/QN
-                     ^              | HOLD: VMID  | VC1      |     bank B[2:0], 3 varactor slices  |
+                     ^              | HOLD: VMID  | VC1      |     bank B[2:0], 4 varactor slices  |
                      |              | follower    |       [vmon]--> VLO, VHI                       |
  DIVCK <--[TSPC /16]<-- 1.6 GHz <--[CML /2]<--C-- IP/IN          [dummy /2 input]<--C-- QP/QN
                                                    IP/IN, QP/QN --C-->[buf] x4 --> CK0 CK90 CK180 CK270 (20 fF each)
@@ -21,7 +21,8 @@ band search and lock detection for you, and the loop model is Python.
 ```
 
 --C-- is a MIM coupling capacitor with its gate bias through res_high_po, because the tanks sit
-at VDD. The filter is R 10 kOhm in series with C1 100 pF, with C2 1 pF across. The pump gives
+at VDD. The filter is R 10 kOhm in series with C1 100 pF, with C2 0.25 pF across, beside the 3.9 to 5.6 pF
+that the varactor slices put on VCTRL. The pump gives
 130 uA at its default code, and Icp R is set by VDD alone because the pump's reference resistor
 is made of the filter resistor's units. The ports, registers, operating range and block currents
 are in the [datasheet](doc/datasheet.md).
@@ -29,8 +30,9 @@ are in the [datasheet](doc/datasheet.md).
 ## Results
 
 The figures below come from one whole run of `.ci/run` (`make check`) on a clean clone of
-472aa4a, on 8 cores, which simulated the drawn QVCO core's extraction in every oscillator and
-loop row; the per-bench runs on 1d72fb6 that the design notes name gave the same figures.
+deb8cb7, on 8 cores, which simulated the drawn QVCO core's extraction in every oscillator and
+loop row. That run failed only because the three span rows, met there, still stood in the
+pending list; the commits after it change the pending list and the documents alone.
 Each figure names its source, which is one of the following: **extraction** (ngspice with the drawn QVCO core's Magic extraction, its
 fingers merged, and every other cell's schematic), **schematic** (ngspice on the cells' SPICE
 with junction areas and estimated wire loads), **model** (the edge-by-edge loop model with
@@ -42,47 +44,45 @@ definition (see Status), and "pending" marks a row whose figure is not built yet
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| tune_low, lowest band at the window's bottom | <= 3.136 GHz | 2.803 | 2.663 | 2.936 | extraction | qvco_tune |
-| tune_high, highest band at the window's top | >= 3.264 GHz | 3.574 | 3.427 | 3.719 | extraction | qvco_tune |
-| band_overlap | >= 25 % | 41.1 | 31.5 | 41.6 | extraction | qvco_tune |
-| device_stress, any 1.8 V device in the running QVCO | <= 1.95 V | 1.830 | 1.727 | 1.919 | extraction | qvco_tune |
-| tank_swing, smallest single-ended amplitude | >= 0.35 V | 0.419 | 0.160 | 0.653 | extraction | qvco_tune |
-| quad_error, tank phases | <= 2.0 deg | 0.443 | 0.314 | 0.553 | extraction | qvco_quad |
-| coupling_margin, sin 2phi - m | >= 0 | 0.218 | 0.264 | 0.060 | extraction | qvco_quad |
+| tune_low, lowest band at the window's bottom | <= 3.136 GHz | 2.777 | 2.640 | 2.908 | extraction | qvco_tune |
+| tune_high, highest band at the window's top | >= 3.264 GHz | 3.553 | 3.409 | 3.696 | extraction | qvco_tune |
+| band_overlap | >= 25 % | 49.6 | 40.9 | 51.4 | extraction | qvco_tune |
+| device_stress, any 1.8 V device in the running QVCO | <= 1.95 V | 1.830 | 1.727 | 1.917 | extraction | qvco_tune |
+| tank_swing, smallest single-ended amplitude | >= 0.35 V | 0.407 | 0.143 | 0.642 | extraction | qvco_tune |
+| quad_error, tank phases | <= 2.0 deg | 0.450 | 0.276 | 0.884 | extraction | qvco_quad |
+| coupling_margin, sin 2phi - m | >= 0 | 0.220 | 0.265 | 0.074 | extraction | qvco_quad |
 | i_leads_q, of eight starts | 8 | 8 | 8 | 8 | extraction | qvco_modes |
-| ref_spur | <= -40 dBc | -87.4 | -83.2 | -88.0 | extraction | pump |
+| ref_spur | <= -40 dBc | -86.5 | -81.6 | -87.2 | extraction | pump |
 | pfd_dead_zone | <= 5 ps | 0 | 0 | 0 | schematic | pfd |
 | div_top, the sweep's top | >= 4.0 GHz | 5.2 | 5.2 | 5.2 | schematic | div |
 | div_bottom, the sweep's bottom | <= 2.6 GHz | 2.0 | 2.0 | 2.0 | schematic | div |
-| jitter, 10 kHz to 50 MHz, estimate (earlier form) | <= 1.5 ps | 0.523 | 0.732 | 0.455 | model | model |
-| bandwidth at the lock point | 1.5 to 3.0 MHz | 1.839 | 1.866 | 1.952 | model | model |
-| peaking | <= 2.0 dB | 1.046 | 0.878 | 1.170 | model | model |
-| bandwidth_span_low, 98 to 102 MHz | >= 1.5 MHz | 1.424 * | 1.259 * | 1.333 * | model | model |
-| bandwidth_span_high, 98 to 102 MHz | <= 3.0 MHz | 2.772 * | 2.833 * | 2.238 * | model | model |
-| peaking_span, 98 to 102 MHz | <= 2.0 dB | 1.200 * | 1.556 * | 1.484 * | model | model |
-| lock_time, cold start with rq_ctrl's RTL | <= 20 us | 14.32 | 14.29 | 14.87 | model and RTL | model |
-| lock_typical, wander over the last 20 cycles | <= 20 ps | 0.0006 | |  | settling run | loop |
-| lock_corners, the same at every corner | <= 20 ps | 0.0006 | 0.992 | 0.610 | settling run | loop |
-| lock_frequency | <= 100 ppm | 0.0035 | 5.81 | 4.05 | settling run | loop |
+| jitter, 10 kHz to 50 MHz, estimate (earlier form) | <= 1.5 ps | 0.547 | 0.825 | 0.440 | model | model |
+| bandwidth at the lock point | 1.5 to 3.0 MHz | 2.187 | 2.579 | 2.013 | model | model |
+| peaking | <= 2.0 dB | 1.114 | 1.728 | 1.200 | model | model |
+| bandwidth_span_low, 98 to 102 MHz | >= 1.5 MHz | 2.132 | 2.135 | 1.678 | model | model |
+| bandwidth_span_high, 98 to 102 MHz | <= 3.0 MHz | 2.423 | 2.579 | 2.235 | model | model |
+| peaking_span, 98 to 102 MHz | <= 2.0 dB | 1.194 | 1.728 | 1.330 | model | model |
+| lock_time, cold start with rq_ctrl's RTL | <= 20 us | 14.56 | 14.11 | 14.61 | model and RTL | model |
+| lock_typical, wander over the last 20 cycles | <= 20 ps | 0.139 | |  | settling run | loop |
+| lock_corners, the same at every corner | <= 20 ps | 0.139 | 1.197 | 0.665 | settling run | loop |
+| lock_frequency | <= 100 ppm | 0.585 | 3.42 | 3.84 | settling run | loop |
 | lock_count, ten cycles from lock (earlier form) | 0 edges | 0 | 0 | 0 | transistor run | loop |
 | lock_sign, started 100 ps late (earlier form) | +1 | +1 | +1 | +1 | transistor run | loop |
-| model_agreement, reference phase step (earlier form) | <= 20 % | 14.76 | 10.20 | 6.14 | model against settling run | loop |
+| model_agreement, reference phase step (earlier form) | <= 20 % | 4.44 | 4.43 | 2.76 | model against settling run | loop |
 | lock_correction, share of 10 Icp x 100 ps | 0.4 to 1.1 | pending | pending | pending | transistor runs | loop |
-| power, locked, four 20 fF loads | <= 36 mW | 25.20 | (18.77) | (31.63) | transistor run | loop |
+| power, locked, four 20 fF loads | <= 36 mW | 25.23 | (18.79) | (31.65) | transistor run | loop |
 | logic_bench, failed cases | 0 | 0 | | | RTL against the model | logic |
-| logic_cases | >= 7 | 20 | | | RTL against the model | logic |
+| logic_cases | >= 7 | 22 | |  | RTL against the model | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL in Icarus | logic |
 | flow_setup, worst of slow and fast, 5 % derate | >= 0 ns | 1.388 | | | routed logic | flow |
 | flow_hold, worst of slow and fast, 5 % derate | >= 0 ns | 0.092 | | | routed logic | flow |
 | flow_violations, router DRC | 0 | 0 | | | routed logic | flow |
-| drawn_tune_high, the core alone | >= 3.264 GHz | 3.577 | 3.429 | 3.727 | extraction | qvco_alone |
-| drawn_swing, the core alone | >= 0.35 V | 0.467 | 0.244 | 0.671 | extraction | qvco_alone |
-| drawn_quad, the core alone, nominal devices | <= 0.5 deg | 0.034 | 0.018 | 0.033 | extraction | qvco_alone |
-| jitter_stretch (stretch, earlier form) | <= 1.1 ps | 0.523 | 0.732 | 0.455 | model | model |
-| pn_stretch (stretch), 1 MHz offset, estimate | <= -115 dBc/Hz | -119.28 | |  | extraction | qvco_pn |
-| out_quad_stretch (stretch), CMOS outputs | <= 2.0 deg | 5.70 | 7.82 | 5.34 | extraction | qvco_quad |
-
-\* From the model bench alone with the reference sweep, on a7c3232 with the sweep (`signoff sim signoff/rhizo_quad.toml model`, once at tt and once at ss and ff, QVCO from the extraction), not from the whole run above. bandwidth_span_low is missed at every corner, each time at a reference where the search has just changed band and the loop locks about 0.19 to 0.23 V below VMID; the [design notes](doc/design-notes.md) (Bandwidth over the reference range) give every reference at tt.
+| drawn_tune_high, the core alone | >= 3.264 GHz | 3.555 | 3.411 | 3.703 | extraction | qvco_alone |
+| drawn_swing, the core alone | >= 0.35 V | 0.464 | 0.239 | 0.671 | extraction | qvco_alone |
+| drawn_quad, the core alone, nominal devices | <= 0.5 deg | 0.011 | 0.007 | 0.005 | extraction | qvco_alone |
+| jitter_stretch (stretch, earlier form) | <= 1.1 ps | 0.547 | 0.825 | 0.440 | model | model |
+| pn_stretch (stretch), 1 MHz offset, estimate | <= -115 dBc/Hz | -119.59 | |  | extraction | qvco_pn |
+| out_quad_stretch (stretch), CMOS outputs | <= 2.0 deg | 6.45 | 10.23 | 6.02 | extraction | qvco_quad |
 
 The three rows of the core alone come from signoff/rq_qvco.toml, and every other row from
 signoff/rhizo_quad.toml. Power is held at tt alone, and its figures at ss and ff are printed in
@@ -138,27 +138,38 @@ and the full noise budget land. The jitter estimate, which jitter_stretch reads 
 the dividers, the PFD's flip-flops, the output buffers and the bias nodes other than VB_VAR.
 lock_count and lock_sign come from ten cycles of one transistor run started 100 ps late, not from
 the twin runs. model_agreement is taken against the settling run, not against the twin
-transistor runs. The new row lock_correction is not built yet, and tank_swing and drawn_swing
-are built and missed at ss. The rows bandwidth_span_low, bandwidth_span_high and peaking_span are
-built: the model bench sweeps the reference from 98 to 102 MHz in 0.25 MHz steps, each at the
-band and VCTRL of a cold start of rq_ctrl's RTL against the model. Over the three corners (model
-bench alone, not a whole run) the bandwidth spans 1.259 to 2.833 MHz and the peaking reaches
-1.556 dB, so bandwidth_span_low is missed at every corner, where a band is entered about 0.2 V
-below VMID and Kvco has fallen. All six stand in signoff/pending.
+transistor runs. The row lock_correction is not built yet, and tank_swing and drawn_swing are
+built and missed at ss. All three stand in signoff/pending.
 
-On the extraction the lock points fall below VMID at tt and ss (0.792 V in band 2 and 0.733 V in
-band 0, model bench), where Kvco falls, so the bandwidth sits at 1.84 to 1.95 MHz, nearer the
-bottom of its window than on the schematic. coupling_margin at ff fell from 0.197 to 0.060 (worst
-of eight samples), with the running phi at 24 to 27 deg there. The source nodes' 319 fF of
-extracted capacitance and the higher band frequencies raise A = k 2 w CS Rp, which lowers phi; that
-is the likeliest cause, and no run has separated the two. `make lock` on the extraction at tt gave
-6.50 ps of wander, 61 ppm and 25.09 mW over its last 20 cycles, with the loop model up to 20.1 %
-of the step away ([design notes](doc/design-notes.md), The whole loop on transistors). Kvco's
-flatness over the window, each varactor slice's Q, VB_VAR's reach at 1.71 V and -40 C and the
-buffers' current stand in signoff/pending too. The whole of `.ci/run` took 19.2 minutes on 8
-cores on a clean clone of 472aa4a. The design notes give the figures
-of each, and [doc/failures.md](doc/failures.md) records the design failures met and the attempts
-made.
+The loop's bandwidth holds its window over the whole reference range. The model bench sweeps
+the reference from 98 to 102 MHz in 0.25 MHz steps, each at the band and VCTRL of a cold start of
+rq_ctrl's RTL against the model, and over the three corners the bandwidth spans 1.678 to
+2.579 MHz with at most 1.728 dB of peaking. Four equal varactor slices on one ladder hold Kvco
+over VMID +- 0.3 V, and the band search leaves every lock point within 0.23 V of VMID:
+
+| Over VMID +- 0.3 V, bands the sweep locks in | tt | ss | ff |
+|---|---|---|---|
+| Bands | 2, 3 | 0, 1, 2 | 3, 4, 5 |
+| Kvco, the tuning curves' slope | 193 to 255 MHz/V | 201 to 307 MHz/V | 149 to 233 MHz/V |
+| Lock points, VCTRL - VMID | -0.176 to +0.165 V | -0.188 to +0.190 V | -0.229 to +0.178 V |
+| Bandwidth | 2.132 to 2.423 MHz | 2.135 to 2.579 MHz | 1.678 to 2.235 MHz |
+
+These come from the model bench on the extraction in the whole run named above. The plan's
+167 to 295 MHz/V is missed at ff's low end and ss's high end, where the tank swings 0.85 and
+0.15 V a side and spreads or sharpens every slice's curve, and the Q that the VCTRL step gives
+each slice reads 49.0 at ss against 50: both stand in signoff/pending until the amplitude code
+lands. The [design notes](doc/design-notes.md) (Bandwidth over the reference range) give every
+reference at tt.
+
+`make lock` (the whole loop on transistors at tt) last ran on the core with three varactor
+slices (802d3f9): 6.50 ps of wander, 61 ppm and 25.09 mW over its last 20 cycles, with the loop
+model up to 20.1 % of the step away ([design notes](doc/design-notes.md), The whole loop on
+transistors); it has not been run on the four slices. coupling_margin at ff is 0.074 (worst of
+eight samples), with the running phi at 24.5 to 27.0 deg there. VB_VAR's reach at 1.71 V and -40 C
+and the buffers' current stand in signoff/pending too. The whole of `.ci/run` took 26.4 minutes
+on 8 cores on a clean clone of deb8cb7, of which the model bench took 7.4 to 7.7 minutes a
+corner. The design notes give the figures of each, and [doc/failures.md](doc/failures.md)
+records the design failures met and the attempts made.
 
 ## Repository
 

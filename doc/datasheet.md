@@ -7,10 +7,10 @@ on the kit's devices; the controller rq_ctrl is SystemVerilog in the reference d
 
 Every figure below names its source and the run that made it. The source is **schematic**
 (ngspice on the cells' SPICE with junction areas and estimated wire loads), **model** (the
-edge-by-edge loop model with parameters measured on the schematic at the same corner),
+edge-by-edge loop model with parameters measured at the same corner on the extraction),
 **settling run** or **transistor run** (the loop bench's two runs, described in the [design
-notes](design-notes.md)), or **extraction** (the drawn QVCO core's capacitance extraction, which
-only drawn_tune_high simulates so far). Random jitter and phase noise are estimates from .noise
+notes](design-notes.md)), or **extraction** (the drawn QVCO core's capacitance extraction with
+every other cell's schematic, which every oscillator and loop row simulates). Random jitter and phase noise are estimates from .noise
 and the impulse sensitivity, since ngspice has no periodic noise analysis and its devices are
 silent in transient.
 
@@ -23,7 +23,7 @@ silent in transient.
 | Reference | 98 to 102 MHz, CMOS levels, into two kit inverters (REF) |
 | Division | 32, fixed |
 | Output | 3.136 to 3.264 GHz, four phases, each into 20 fF |
-| Oscillator reach, all eight bands | 2.78 to 3.55 GHz at tt, 2.63 to 3.38 at ss (1.71 V, 125 C), 2.92 to 3.73 at ff (1.89 V, -40 C); schematic, qvco_tune in the whole run of 042f89f |
+| Oscillator reach, all eight bands | 2.78 to 3.55 GHz at tt, 2.64 to 3.41 at ss (1.71 V, 125 C), 2.91 to 3.70 at ff (1.89 V, -40 C); extraction, qvco_tune in the whole run of deb8cb7 |
 | Corners signed off | tt (1.8 V, 27 C, 100 MHz), ss (1.71 V, 125 C, high R and C, 102 MHz), ff (1.89 V, -40 C, low R and C, 98 MHz) |
 
 ## Ports of rq_pll (spice/rq_pll.spice)
@@ -92,75 +92,82 @@ benches/bias.sp by hand on this revision's rq_bias, schematic).
 
 | Block | Current | Source and run |
 |---|---|---|
-| rq_qvco | 7.52 to 8.71 mA over eight mismatch samples | extraction, qvco_quad on 1d72fb6 |
-| rq_buf, each | 1.15 to 1.23 mA at tt, 1.03 to 1.09 at ss, 1.18 to 1.28 at ff, over eight samples | schematic, driven by the extracted core, qvco_quad on 1d72fb6 |
+| rq_qvco | 7.52 to 8.75 mA over eight mismatch samples | extraction, qvco_quad in the whole run of deb8cb7 |
+| rq_buf, each | 1.14 to 1.23 mA at tt, 1.02 to 1.09 at ss, 1.17 to 1.28 at ff, over eight samples | schematic, driven by the extracted core, qvco_quad in the whole run of deb8cb7 |
 | rq_div2 / dummy / rq_div16 | 0.75 / 0.43 / 0.09 mA | schematic, div in the whole run of 042f89f |
 | rq_vmon | 31 uA | schematic, vmon (`make bench BENCH=vmon`) on the cells of e3373a6, the same rq_vmon |
 | rq_bias | 0.337 mA | schematic, benches/bias.sp by hand on this revision's rq_bias |
-| whole loop, locked, four 20 fF loads | 25.20 mW (18.77 at ss, 31.63 at ff) | transistor run of the loop bench on 1d72fb6, extraction |
+| whole loop, locked, four 20 fF loads | 25.23 mW (18.79 at ss, 31.65 at ff) | transistor run of the loop bench in the whole run of deb8cb7, extraction |
 
 ## Figures at three corners
 
-From the whole run of `.ci/run` on a clean clone of 472aa4a (`signoff run` of
+From the whole run of `.ci/run` on a clean clone of deb8cb7 (`signoff run` of
 signoff/rhizo_quad.toml and signoff/rq_qvco.toml, 8 cores), which simulated the drawn QVCO
-core's merged extraction in every oscillator and loop row. Rows with samples give the worst of eight fixed-seed mismatch samples. Power is held
+core's merged extraction in every oscillator and loop row. That run failed only because the
+three span rows, met there, still stood in the pending list. Rows with samples give the worst of eight fixed-seed mismatch samples. Power is held
 at tt, and its figures at ss and ff are printed in parentheses. A row marked "earlier form" was
 judged under its former definition, which the locked limits have since reworded. A row marked
 "pending" is not yet built, so no run has made its figure.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| tune_low, lowest band at the window's bottom | <= 3.136 GHz | 2.803 | 2.663 | 2.936 | extraction | qvco_tune |
-| tune_high, highest band at the window's top | >= 3.264 GHz | 3.574 | 3.427 | 3.719 | extraction | qvco_tune |
-| band_overlap | >= 25 % | 41.1 | 31.5 | 41.6 | extraction | qvco_tune |
-| device_stress, any 1.8 V device in the running QVCO | <= 1.95 V | 1.830 | 1.727 | 1.919 | extraction | qvco_tune |
-| tank_swing, smallest single-ended amplitude | >= 0.35 V | 0.419 | 0.160 | 0.653 | extraction | qvco_tune |
-| quad_error, tank phases | <= 2.0 deg | 0.443 | 0.314 | 0.553 | extraction | qvco_quad |
-| coupling_margin, sin 2phi - m | >= 0 | 0.218 | 0.264 | 0.060 | extraction | qvco_quad |
+| tune_low, lowest band at the window's bottom | <= 3.136 GHz | 2.777 | 2.640 | 2.908 | extraction | qvco_tune |
+| tune_high, highest band at the window's top | >= 3.264 GHz | 3.553 | 3.409 | 3.696 | extraction | qvco_tune |
+| band_overlap | >= 25 % | 49.6 | 40.9 | 51.4 | extraction | qvco_tune |
+| device_stress, any 1.8 V device in the running QVCO | <= 1.95 V | 1.830 | 1.727 | 1.917 | extraction | qvco_tune |
+| tank_swing, smallest single-ended amplitude | >= 0.35 V | 0.407 | 0.143 | 0.642 | extraction | qvco_tune |
+| quad_error, tank phases | <= 2.0 deg | 0.450 | 0.276 | 0.884 | extraction | qvco_quad |
+| coupling_margin, sin 2phi - m | >= 0 | 0.220 | 0.265 | 0.074 | extraction | qvco_quad |
 | i_leads_q, of eight starts | 8 | 8 | 8 | 8 | extraction | qvco_modes |
-| ref_spur | <= -40 dBc | -87.4 | -83.2 | -88.0 | extraction | pump |
+| ref_spur | <= -40 dBc | -86.5 | -81.6 | -87.2 | extraction | pump |
 | pfd_dead_zone | <= 5 ps | 0 | 0 | 0 | schematic | pfd |
 | div_top, the sweep's top | >= 4.0 GHz | 5.2 | 5.2 | 5.2 | schematic | div |
 | div_bottom, the sweep's bottom | <= 2.6 GHz | 2.0 | 2.0 | 2.0 | schematic | div |
-| jitter, 10 kHz to 50 MHz, estimate (earlier form) | <= 1.5 ps | 0.523 | 0.732 | 0.455 | model | model |
-| bandwidth at the lock point | 1.5 to 3.0 MHz | 1.839 | 1.866 | 1.952 | model | model |
-| peaking | <= 2.0 dB | 1.046 | 0.878 | 1.170 | model | model |
-| bandwidth_span_low, 98 to 102 MHz | >= 1.5 MHz | 1.424 * | 1.259 * | 1.333 * | model | model |
-| bandwidth_span_high, 98 to 102 MHz | <= 3.0 MHz | 2.772 * | 2.833 * | 2.238 * | model | model |
-| peaking_span, 98 to 102 MHz | <= 2.0 dB | 1.200 * | 1.556 * | 1.484 * | model | model |
-| lock_time, cold start with rq_ctrl's RTL | <= 20 us | 14.32 | 14.29 | 14.87 | model and RTL | model |
-| lock_typical, wander over the last 20 cycles | <= 20 ps | 0.0006 | |  | settling run | loop |
-| lock_corners, the same at every corner | <= 20 ps | 0.0006 | 0.992 | 0.610 | settling run | loop |
-| lock_frequency | <= 100 ppm | 0.0035 | 5.81 | 4.05 | settling run | loop |
+| jitter, 10 kHz to 50 MHz, estimate (earlier form) | <= 1.5 ps | 0.547 | 0.825 | 0.440 | model | model |
+| bandwidth at the lock point | 1.5 to 3.0 MHz | 2.187 | 2.579 | 2.013 | model | model |
+| peaking | <= 2.0 dB | 1.114 | 1.728 | 1.200 | model | model |
+| bandwidth_span_low, 98 to 102 MHz | >= 1.5 MHz | 2.132 | 2.135 | 1.678 | model | model |
+| bandwidth_span_high, 98 to 102 MHz | <= 3.0 MHz | 2.423 | 2.579 | 2.235 | model | model |
+| peaking_span, 98 to 102 MHz | <= 2.0 dB | 1.194 | 1.728 | 1.330 | model | model |
+| lock_time, cold start with rq_ctrl's RTL | <= 20 us | 14.56 | 14.11 | 14.61 | model and RTL | model |
+| lock_typical, wander over the last 20 cycles | <= 20 ps | 0.139 | |  | settling run | loop |
+| lock_corners, the same at every corner | <= 20 ps | 0.139 | 1.197 | 0.665 | settling run | loop |
+| lock_frequency | <= 100 ppm | 0.585 | 3.42 | 3.84 | settling run | loop |
 | lock_count, ten cycles from lock (earlier form) | 0 edges | 0 | 0 | 0 | transistor run | loop |
 | lock_sign, started 100 ps late (earlier form) | +1 | +1 | +1 | +1 | transistor run | loop |
-| model_agreement, reference phase step (earlier form) | <= 20 % | 14.76 | 10.20 | 6.14 | model against settling run | loop |
+| model_agreement, reference phase step (earlier form) | <= 20 % | 4.44 | 4.43 | 2.76 | model against settling run | loop |
 | lock_correction, share of 10 Icp x 100 ps | 0.4 to 1.1 | pending | pending | pending | transistor runs | loop |
-| power, locked, four 20 fF loads | <= 36 mW | 25.20 | (18.77) | (31.63) | transistor run | loop |
+| power, locked, four 20 fF loads | <= 36 mW | 25.23 | (18.79) | (31.65) | transistor run | loop |
 | logic_bench, failed cases | 0 | 0 | | | RTL against the model | logic |
-| logic_cases | >= 7 | 20 | | | RTL against the model | logic |
+| logic_cases | >= 7 | 22 | |  | RTL against the model | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL in Icarus | logic |
 | flow_setup, worst of slow and fast, 5 % derate | >= 0 ns | 1.388 | | | routed logic | flow |
 | flow_hold, worst of slow and fast, 5 % derate | >= 0 ns | 0.092 | | | routed logic | flow |
 | flow_violations, router DRC | 0 | 0 | | | routed logic | flow |
-| drawn_tune_high, the core alone | >= 3.264 GHz | 3.577 | 3.429 | 3.727 | extraction | qvco_alone |
-| drawn_swing, the core alone | >= 0.35 V | 0.467 | 0.244 | 0.671 | extraction | qvco_alone |
-| drawn_quad, the core alone, nominal devices | <= 0.5 deg | 0.034 | 0.018 | 0.033 | extraction | qvco_alone |
-| jitter_stretch (stretch, earlier form) | <= 1.1 ps | 0.523 | 0.732 | 0.455 | model | model |
-| pn_stretch (stretch), 1 MHz offset, estimate | <= -115 dBc/Hz | -119.28 | |  | extraction | qvco_pn |
-| out_quad_stretch (stretch), CMOS outputs | <= 2.0 deg | 5.70 | 7.82 | 5.34 | extraction | qvco_quad |
+| drawn_tune_high, the core alone | >= 3.264 GHz | 3.555 | 3.411 | 3.703 | extraction | qvco_alone |
+| drawn_swing, the core alone | >= 0.35 V | 0.464 | 0.239 | 0.671 | extraction | qvco_alone |
+| drawn_quad, the core alone, nominal devices | <= 0.5 deg | 0.011 | 0.007 | 0.005 | extraction | qvco_alone |
+| jitter_stretch (stretch, earlier form) | <= 1.1 ps | 0.547 | 0.825 | 0.440 | model | model |
+| pn_stretch (stretch), 1 MHz offset, estimate | <= -115 dBc/Hz | -119.59 | |  | extraction | qvco_pn |
+| out_quad_stretch (stretch), CMOS outputs | <= 2.0 deg | 6.45 | 10.23 | 6.02 | extraction | qvco_quad |
 
-\* From the model bench alone with the reference sweep, on a7c3232 with the sweep (`signoff sim signoff/rhizo_quad.toml model`, once at tt and once at ss and ff, QVCO from the extraction), not from the whole run above. bandwidth_span_low is missed at every corner, each time at a reference where the search has just changed band and the loop locks about 0.19 to 0.23 V below VMID; the [design notes](design-notes.md) (Bandwidth over the reference range) give every reference at tt.
+The loop's Kvco, the tuning curves' slope over VMID +- 0.3 V in the bands that the reference
+sweep locks in (model bench on the extraction, same run):
+
+| Corner | Bands | Kvco over VMID +- 0.3 V | Lock points, VCTRL - VMID | Bandwidth over 98 to 102 MHz |
+|---|---|---|---|---|
+| tt | 2, 3 | 193 to 255 MHz/V | -0.176 to +0.165 V | 2.132 to 2.423 MHz |
+| ss | 0, 1, 2 | 201 to 307 MHz/V | -0.188 to +0.190 V | 2.135 to 2.579 MHz |
+| ff | 3, 4, 5 | 149 to 233 MHz/V | -0.229 to +0.178 V | 1.678 to 2.235 MHz |
 
 ## Not yet built, measured or met
 
 | Item | What stands |
 |---|---|
-| bandwidth_span_low, bandwidth_span_high, peaking_span | Built: the model bench sweeps 17 references from 98 to 102 MHz, each at the band and VCTRL of a cold start of rq_ctrl in co-simulation. bandwidth_span_low is missed at every corner (1.259 to 1.424 MHz), the other two are met. |
-| lock_correction | A new row, not yet built, which stands in signoff/pending. |
-| tank_swing and drawn_swing | Built and missed at ss (0.160 and 0.244 V against 0.35 V, extraction), since the tails follow the band and not the tank's loss; they stand in signoff/pending until the amplitude code lands. |
+| lock_correction | A row not yet built, which stands in signoff/pending. |
+| tank_swing and drawn_swing | Built and missed at ss (0.143 and 0.239 V against 0.35 V, extraction), since the tails follow the band and not the tank's loss; they stand in signoff/pending until the amplitude code lands. |
 | jitter and jitter_stretch | Passed in the earlier form, whose estimate leaves out the dividers, the PFD's flip-flops, the output buffers and the bias nodes other than VB_VAR, until the full noise budget lands. |
 | lock_count and lock_sign | Passed in the earlier form, from ten cycles of one transistor run started 100 ps late rather than the twin runs, until the twin runs land. |
 | model_agreement | Passed in the earlier form, the model against the settling run rather than the twin transistor runs, until the twin runs land. |
-| Kvco over the window, each varactor slice's Q, VB_VAR's reach at 1.71 V and -40 C, the buffers' 1.2 mA | Short of their targets. Each stands in signoff/pending with its attempts, and the [design notes](design-notes.md) give the figures under Open items. |
-| lock_sign | Holds by +244.1, +469.1 and +117.6 fC of net charge at tt, ss and ff (transistor run, extraction), which still holds the tanks' start ([design notes](design-notes.md), Margin of lock_sign). |
+| Kvco over VMID +- 0.3 V at ff and ss, each varactor slice's Q at ss, VB_VAR's reach at 1.71 V and -40 C, the buffers' 1.2 mA | Short of their targets. Each stands in signoff/pending with its attempts, and the [design notes](design-notes.md) give the figures under Open items. |
+| lock_sign | Holds by +54.9, +451.9 and +236.3 fC of net charge at tt, ss and ff (transistor run, extraction), which still holds the tanks' start ([design notes](design-notes.md), Margin of lock_sign). |

@@ -392,23 +392,38 @@ in this revision.
 ## Varactor slices and Kvco
 
 - **Kvco collapsed below VMID.** Symptom: the tuning slope (band 010 at tt, schematic, 13 points
-  0.075 V apart, 10 ns each) ran 95 MHz/V at VMID - 0.3 V, 281 at VMID + 0.15 and 241 at
-  VMID + 0.3; on the drawn core the model bench read 60, 139 and 176 MHz/V at tt. Cause: the three
-  slices' large-signal C-V centres lay near VMID - 0.1, + 0.1 and + 0.28 V, set from small-signal
-  thresholds. Three arrangements of four equal slices, each run at tt (band 010), ss (000) and ff
-  (101) on the schematic, 25 points 0.05 V apart, the slope over VMID +- 0.3 V:
-  1. taps 0.74, 0.87 and 1.0 VB_VAR and the low-threshold device on VB_VAR, 11 fingers: 174 to
-     284 MHz/V at tt (1.63:1), 198 to 333 at ss, 132 to 205 at ff. Each slice's own curve,
-     measured on the running tank as the slope less that of the same tank with the slice's
-     channel on VDD, peaked at - 0.30, - 0.10, + 0.10 and + 0.30 V but was skewed, its tail 0.4 V
-     longer upwards, so four slices 0.2 V apart piled up at VMID;
+  0.075 V apart, 10 ns each, hand runs of the model bench's oscillator deck) ran 95 MHz/V at
+  VMID - 0.3 V, 281 at VMID + 0.15 and 241 at VMID + 0.3; on the drawn core the model bench read
+  60, 139 and 176 MHz/V at tt, and its reference sweep found 1.26 to 1.42 MHz of bandwidth where a
+  band is entered 0.2 V below VMID. Cause: the three slices' large-signal C-V centres lay near
+  VMID - 0.1, + 0.1 and + 0.28 V, set from small-signal thresholds. Four arrangements of four
+  equal slices, each run by hand at tt (band 010), ss (000) and ff (101) on the schematic, 25
+  points 0.05 V apart, the slope over VMID +- 0.3 V:
+  1. taps 0.74, 0.87 and 1.0 VB_VAR and the low-threshold device on VB_VAR, 11 fingers of 5 um
+     under 0.42 pF: 174 to 284 MHz/V at tt (1.63:1), 198 to 333 at ss, 132 to 205 at ff. Each
+     slice's own curve, measured on the running tank as the slope less that of the same tank with
+     the slice's channel on VDD, peaked at - 0.30, - 0.10, + 0.10 and + 0.30 V but was skewed, its
+     tail 0.4 V longer upwards, so four slices 0.2 V apart piled up at VMID;
   2. taps 0.66 and 0.75 for the two lower slices (peaks at - 0.40 and - 0.25 V), 13 fingers under
      0.42 pF, 9.6 kOhm: 197 to 246 at tt, 225 to 285 at ss, 147 to 199 at ff, but each slice's
      small-signal Q at the middle of its C-V was only 40 to 46 (.ac at 3.2 GHz);
-  3. kept: the same taps, 18 fingers under 0.32 pF, 11.7 kOhm: 206 to 244 at tt, 240 to 288 at
-     ss, 144 to 194 at ff, Q 64 to 84. The fixed tank capacitor fell from 15.1 to 13.7 um for the
-     84 fF that the slices added. ff stays below the plan's 167 MHz/V towards +- 0.3 V: its 0.85 V
-     swing spreads every slice's curve, which the amplitude code is to bring to about 0.5 V.
+  3. the same taps, 18 fingers under 0.32 pF, 12.1 kOhm: 206 to 244 at tt, 240 to 288 at ss, 144
+     to 194 at ff, .ac Q 64 to 84, but the Q from the model bench's VCTRL step only 48.5 at tt;
+     then 7.5 um fingers: Q 66 at tt and 78 at ss from the step, but VCTRL carried 6.3 pF and the
+     reference sweep's peaking reached 2.54 dB at ss (model bench on the schematic);
+  4. kept: 18 fingers of 5.5 um: 213 to 249 at tt, 250 to 294 at ss, 148 to 196 at ff on the
+     schematic; on the drawn core 193 to 255, 201 to 307 and 149 to 233 over the bands the sweep
+     locks in (whole CI run of deb8cb7), the bandwidth 1.68 to 2.58 MHz over the whole reference
+     range. The fixed tank capacitor fell from 15.1 to 13.3 um for the slices' added 100 fF. ff
+     stays below the plan's 167 MHz/V towards +- 0.3 V and ss above its 295: ff's 0.85 V swing
+     spreads every slice's curve and ss's 0.15 V sharpens it, which the amplitude code is to bring
+     to about 0.5 V. The Q from the step reads 49.0 at ss, 2 % short of 50; a larger bias resistor
+     would take the pole under ten times the crossover there.
+- **Peaking past 2 dB at ss with the four slices.** Symptom: 2.12 dB at 102 MHz in band 0 at
+  0.748 V (model bench on the drawn core), phase margin 46 deg. Cause: the slices' channels put
+  5.6 pF on VCTRL beside the filter's 1 pF C2, 6.8 pF in all, whose pole with R came near the
+  crossover. Fix: C2 0.25 pF (the model at that lock point: 1.70 dB); the whole run then read
+  1.73 dB.
 
 ## Supply current and CI time
 

@@ -67,7 +67,7 @@ Magic counts metal4-to-metal3 capacitance straight through each MIM's capm (84 a
 4.7 % of each MIM), which the kit's MIM model already holds. It is kept as extracted: most of
 each tank node's coupling to its bank plates, varactor gates and coupling gates below is this.
 
-## Results (drawing of commit 9cddc1e)
+## Results (drawing of commit fa9e49e)
 
 | check | result |
 |---|---|
@@ -75,26 +75,26 @@ each tank node's coupling to its bank plates, varactor gates and coupling gates 
 | signoff drc (KLayout deck and Magic; `signoff run signoff/rq_qvco.toml --only drc,lvs,pex -j 2`) | pass |
 | signoff lvs (200 devices, 85 nets, 14 ports) | pass |
 | signoff pex | pass |
-| fault qvco_missing_contact (XCCIP's top-plate via4 left out; `--only faults` on bc9d737) | DRC-clean, LVS fails: caught |
+| fault qvco_missing_contact (XCCIP's top-plate via4 left out; whole run of deb8cb7) | DRC-clean, LVS fails: caught |
 | size | 260.8 x 463.4 um (120,850 um2; 113,031 with three slices, 295,240 for the first drawing) |
 
-The whole `signoff run signoff/rq_qvco.toml -j 2` on 7f675ab (1.5 minutes) passed DRC, LVS, pex
-and the fault, and gave the same qvco_alone figures as the hand runs below; its only open row is
-drawn_swing at ss.
+`signoff run signoff/rq_qvco.toml` in the whole run of `.ci/run` on deb8cb7 passed DRC, LVS, pex
+and the fault; its only open row is drawn_swing at ss.
 
 Extracted capacitance of each net to all others (`make layout`, Magic, capacitance only), fF:
 
 | node | I | Q | Q - I | node | I | Q | Q - I | N - P, I | N - P, Q |
 |---|---|---|---|---|---|---|---|---|---|
-| IP | 272.9 | 272.7 | -0.2 | IN | 272.7 | 272.8 | +0.2 | -0.2 | +0.2 |
+| IP | 272.0 | 271.8 | -0.2 | IN | 271.8 | 271.9 | +0.2 | -0.2 | +0.2 |
 | GIP | 67.3 | 67.3 | 0.0 | GIN | 67.4 | 67.4 | 0.0 | +0.1 | +0.1 |
 | SIP | 318.6 | 318.6 | 0.0 | SIN | 318.6 | 318.6 | 0.0 | 0.0 | 0.0 |
 | MIP | 188.4 | 188.4 | 0.0 | MIN | 188.5 | 188.5 | 0.0 | +0.2 | +0.2 |
 | BAI0 / 1 / 2 | 32.9 / 62.5 / 121.0 | the same | 0.0 | BBI0 / 1 / 2 | 32.9 / 62.5 / 120.9 | the same | 0.0 | 0.0 to -0.1 | 0.0 to -0.1 |
 | KAI0 / 1 / 2 | 16.9 / 33.7 / 59.5 | the same | 0.0 | KBI0 / 1 / 2 | 17.5 / 34.4 / 60.3 | the same | 0.0 | +0.6 to +0.9 | +0.6 to +0.9 |
-| VIP1 / 2 / 3 / 4 | 37.5 / 37.7 / 37.7 / 37.7 | the same | 0.0 | VIN1 / 2 / 3 / 4 | the same | the same | 0.0 | 0.0 | 0.0 |
+| VIP1 / 2 / 3 / 4 | 38.3 / 38.5 / 38.5 / 38.4 | the same | 0.0 | VIN1 / 2 / 3 / 4 | the same | the same | 0.0 | 0.0 | 0.0 |
 
-What these totals hold (core I's P half, its largest partners): IP: VSS 70.1 (16 of it the fixed
+What these totals hold (core I's P half, its largest partners, on the drawing of 9cddc1e with
+5 um varactor fingers and a 13.7 um fixed capacitor, within 1 fF of these): IP: VSS 70.1 (16 of it the fixed
 capacitor through its capm), BAI2 35.2, GIN 22.9, SIP 22.0 (the core device's own drain and source
 stripes), BAI1 17.7, each varactor gate 15.2 to 15.3, GQP 14.1, IN, QP and QN 3.6 to 3.7 each;
 every bias net under 1 (VBV3 0.95 on IP against 0.80 on the other three tank nodes, 1.21 when the
@@ -105,20 +105,20 @@ QN 14.1 (capm), VSS 17.0 (the plates' metal3), SIP 5.4 and IP 4.9 (the core devi
 11.1, VSS 10.2 (the varactor's stripes and ring), the next slice's gate and its bias 0.5 and 0.3:
 the wiring between the devices adds a few fF to each.
 
-qvco_alone (30 ns from its preset, figures over the last 4 ns, merged extraction;
-`signoff sim signoff/rq_qvco.toml qvco_alone --corner tt --out build/l14_tt`, then ss and ff, on
-bc9d737; the three-slice drawing of 1d72fb6 in brackets):
+qvco_alone (30 ns from its preset, figures over the last 4 ns, merged extraction; the whole run
+of deb8cb7; the three-slice drawing of 1d72fb6 in brackets):
 
 | corner | f_high_ghz | swing_end_v | quad_err_deg |
 |---|---|---|---|
-| tt | 3.5563 (3.5769) | 0.4632 (0.4668) | 0.015 (0.034) |
-| ss | 3.4119 (3.4292) | 0.2385 (0.2443) | 0.009 (0.018) |
-| ff | 3.7042 (3.7270) | 0.6695 (0.6706) | 0.004 (0.033) |
+| tt | 3.5554 (3.5769) | 0.4641 (0.4668) | 0.011 (0.034) |
+| ss | 3.4112 (3.4292) | 0.2390 (0.2443) | 0.007 (0.018) |
+| ff | 3.7030 (3.7270) | 0.6711 (0.6706) | 0.005 (0.033) |
 
 The schematic's wire loads follow this extraction (`layout/parasitics.py --wire-loads`; every
 coupling of 5 fF or more between two RF nets kept between them, every other one to VSS), so the
 schematic predicts the drawing: the same bench on spice/rq_qvco.spice with those loads (a copy of
-the configuration whose schematic is that file, `--schematic`, on bc9d737) gives 3.5096, 3.3575
+the configuration whose schematic is that file, `--schematic`, on bc9d737, with 5 um varactor
+fingers and a 13.7 um fixed capacitor) gives 3.5096, 3.3575
 and 3.6656 GHz and 0.4486, 0.2270 and 0.6550 V at tt, ss and ff, 1.0 to 1.6 % and 2 to 5 % under
 the extraction. With each net's whole capacitance to VSS instead it gave 3.2391 GHz at ss on the
 three-slice drawing, 5.5 % under, since a coupling between two moving nets then counts on both.
@@ -129,12 +129,11 @@ reached 3.2175 GHz at ss, under drawn_tune_high's 3.264. At 16.85 um (0.57 pF) i
 of its bands. At 15.1 um (0.46 pF) the bands on the extraction sit where the schematic with its
 first wire estimates had them: qvco_tune gives 2.803 to 3.574 GHz at tt, 2.663 to 3.427 at ss and
 2.936 to 3.719 at ff (signoff sim on 1d72fb6), against 2.777 to 3.553, 2.630 to 3.383 and 2.920
-to 3.729 before. With the four slices the schematic's fixed capacitor is 13.7 um (0.38 pF), drawn
-as such.
+to 3.729 before. With the four slices the fixed capacitor is 13.3 um (0.35 pF).
 
 ## Not yet done
 
-- drawn_swing is missed at ss: 0.2385 V against 0.35 V (0.2443 V with three slices). The core
+- drawn_swing is missed at ss: 0.239 V against 0.35 V (0.2443 V with three slices). The core
   keeps oscillating (its swing changes by under 0.001 V over the last 10 ns), but its schematic
   without wire loads gave only 0.2945 V there with the 16.85 um capacitor: the tails follow the
   band, not the tank's loss, which the amplitude code A[3:0] is to fix.
