@@ -85,9 +85,11 @@ XCPT VPT2 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * lower varactor slices' bias: taps at 0.75 and 0.66 VB_VAR (0.44 and 0.60 V below it at tt)
 * A control step pushes the slices' gates, whose charge lands on the taps and leaves over the
 * bias's own time constant: the loop then sees Kvco cut by the bias node's share,
-* N Cv / (Cbias + N (Cc + Cv)) for N gates on it, about 3 % with 15 pF and four gates a tap.
+* N Cv / (Cbias + N (Cc + Cv)) for N gates on it, about 3 % with 15 pF and four gates a tap
+* (hand estimate).
 * 700 squares of res_high_po (0.23 MOhm, 7.7 uA from VB_VAR at tt) settle VBV2 with 0.64 us and
-* VBV3 with 0.76 us (43 and 51 kOhm Thevenin into 15 pF), inside the sequence's 1 us of bias.
+* VBV3 with 0.76 us (43 and 51 kOhm Thevenin into 15 pF, hand estimates, not simulated), inside
+* the sequence's 1 us of bias.
 * res_high_po rather than xhigh_po: the latter's voltage term gives the ladder a false
 * operating point with a tap hundreds of volts below VSS, which rq_bias's two-stage VB_VAR
 * amplifier reached at ff.
@@ -181,13 +183,15 @@ XRBI2 BBI2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 * VMID +- 0.3 V at tt (band 010), 250 to 294 at ss (000) and 148 to 196 at ff (101), against 95
 * to 281 at tt with the three slices before. The flat top follows the swing: ff's 0.85 V a side
 * spreads each slice's curve, so Kvco there falls off towards +- 0.3 V.
-* Cc 0.32 pF and 18 x 5.5/0.5 um: the branch's capacitance runs 183 to 75 fF. Rb 12.1 kOhm sets
-* the bias pole 1/(2 pi Rb (Cc + Cv)) at 18.9 MHz at tt and 15.3 at ss (the model bench's VCTRL
-* step, schematic), 13.6 and 10.5 times the reference sweep's highest crossover, and each
-* slice's Q at 53 at tt and 64 at ss from the same step ((f / pole) (1 - share) / share, the
-* average over the cycle); alone, .ac at 3.2 GHz at the middle of its C-V (VMID - 0.35, - 0.22,
-* + 0.16 and + 0.32 V at tt), a slice's Q is 81 to 84 at tt, 92 to 94 at ss and 72 to 75 at ff.
-* Larger fingers (7.5 um) raised the Q but put 6.3 pF on VCTRL and 2.5 dB of peaking at ss.
+* Cc 0.32 pF and 18 x 5.5/0.5 um: the branch's capacitance runs 183 to 75 fF (.ac, hand run).
+* Rb 12.1 kOhm sets the bias pole 1/(2 pi Rb (Cc + Cv)) at 23.1, 16.3 and 17.9 MHz at tt, ss and
+* ff, 16.4, 10.8 and 13.3 times the reference sweep's highest crossover, and each slice's Q from
+* the same step ((f / pole) (1 - share) / share, the average over the cycle) at 53.9, 49.0 and
+* 78.2, against the plan's 50 (model bench on the drawn core, whole CI run of deb8cb7; ss stands
+* in signoff/pending). Alone, .ac at 3.2 GHz at the middle of its C-V (VMID - 0.35, - 0.22,
+* + 0.16 and + 0.32 V at tt), a slice's Q is 81 to 84 at tt, 92 to 94 at ss and 72 to 75 at ff
+* (hand runs). Larger fingers (7.5 um) raised the Q but put 6.3 pF on VCTRL and 2.5 dB of peaking
+* at ss (model bench on the schematic, by hand).
 XCVIP1 IP VIP1 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 XVIP1 VCTRL VIP1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 mult=18 m=18 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XRVIP1 VIP1 VBV3 VSS sky130_fd_pr__res_high_po w=1 l=36
@@ -296,13 +300,15 @@ XRBQ2 BBQ2 BM2 VSS sky130_fd_pr__res_high_po w=1 l=150
 * VMID +- 0.3 V at tt (band 010), 250 to 294 at ss (000) and 148 to 196 at ff (101), against 95
 * to 281 at tt with the three slices before. The flat top follows the swing: ff's 0.85 V a side
 * spreads each slice's curve, so Kvco there falls off towards +- 0.3 V.
-* Cc 0.32 pF and 18 x 5.5/0.5 um: the branch's capacitance runs 183 to 75 fF. Rb 12.1 kOhm sets
-* the bias pole 1/(2 pi Rb (Cc + Cv)) at 18.9 MHz at tt and 15.3 at ss (the model bench's VCTRL
-* step, schematic), 13.6 and 10.5 times the reference sweep's highest crossover, and each
-* slice's Q at 53 at tt and 64 at ss from the same step ((f / pole) (1 - share) / share, the
-* average over the cycle); alone, .ac at 3.2 GHz at the middle of its C-V (VMID - 0.35, - 0.22,
-* + 0.16 and + 0.32 V at tt), a slice's Q is 81 to 84 at tt, 92 to 94 at ss and 72 to 75 at ff.
-* Larger fingers (7.5 um) raised the Q but put 6.3 pF on VCTRL and 2.5 dB of peaking at ss.
+* Cc 0.32 pF and 18 x 5.5/0.5 um: the branch's capacitance runs 183 to 75 fF (.ac, hand run).
+* Rb 12.1 kOhm sets the bias pole 1/(2 pi Rb (Cc + Cv)) at 23.1, 16.3 and 17.9 MHz at tt, ss and
+* ff, 16.4, 10.8 and 13.3 times the reference sweep's highest crossover, and each slice's Q from
+* the same step ((f / pole) (1 - share) / share, the average over the cycle) at 53.9, 49.0 and
+* 78.2, against the plan's 50 (model bench on the drawn core, whole CI run of deb8cb7; ss stands
+* in signoff/pending). Alone, .ac at 3.2 GHz at the middle of its C-V (VMID - 0.35, - 0.22,
+* + 0.16 and + 0.32 V at tt), a slice's Q is 81 to 84 at tt, 92 to 94 at ss and 72 to 75 at ff
+* (hand runs). Larger fingers (7.5 um) raised the Q but put 6.3 pF on VCTRL and 2.5 dB of peaking
+* at ss (model bench on the schematic, by hand).
 XCVQP1 QP VQP1 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 XVQP1 VCTRL VQP1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 mult=18 m=18 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XRVQP1 VQP1 VBV3 VSS sky130_fd_pr__res_high_po w=1 l=36

@@ -22,7 +22,7 @@ band search and lock detection for you, and the loop model is Python.
 
 --C-- is a MIM coupling capacitor with its gate bias through res_high_po, because the tanks sit
 at VDD. The filter is R 10 kOhm in series with C1 100 pF, with C2 0.25 pF across, beside the 3.9 to 5.6 pF
-that the varactor slices put on VCTRL. The pump gives
+that the varactor slices put on VCTRL (model bench on the extraction, whole run of deb8cb7). The pump gives
 130 uA at its default code, and Icp R is set by VDD alone because the pump's reference resistor
 is made of the filter resistor's units. The ports, registers, operating range and block currents
 are in the [datasheet](doc/datasheet.md).

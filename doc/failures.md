@@ -420,7 +420,7 @@ in this revision.
      to about 0.5 V. The Q from the step reads 49.0 at ss, 2 % short of 50; a larger bias resistor
      would take the pole under ten times the crossover there.
 - **Peaking past 2 dB at ss with the four slices.** Symptom: 2.12 dB at 102 MHz in band 0 at
-  0.748 V (model bench on the drawn core), phase margin 46 deg. Cause: the slices' channels put
+  0.748 V (model bench on the drawn core, signoff sim on fa9e49e), phase margin 46 deg. Cause: the slices' channels put
   5.6 pF on VCTRL beside the filter's 1 pF C2, 6.8 pF in all, whose pole with R came near the
   crossover. Fix: C2 0.25 pF (the model at that lock point: 1.70 dB); the whole run then read
   1.73 dB.
