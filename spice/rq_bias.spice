@@ -1,6 +1,6 @@
 * rq_bias bias generator
 
-.subckt rq_bias VDD VSS EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT
+.subckt rq_bias VDD VSS EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT VAMP
 
 * enable inverter
 XIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -25,9 +25,11 @@ XMDP PG EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XMDN NG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDS SU ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* 25 uA gate references
-XPT NB_TAIL PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNT NB_TAIL NB_TAIL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gate references, 25 uA a unit
+* The tail reference is two units of rq_qvco's 4/1 tail unit at 50 uA: half the impedance for its
+* filter's bypass to settle a code step's charge in.
+XPT NB_TAIL PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 mult=2 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNT NB_TAIL NB_TAIL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPC NB_CML PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNC NB_CML NB_CML VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPP NB_CP PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -57,6 +59,11 @@ XCB VB_BUF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRDT DH VB_DIV VSS sky130_fd_pr__res_high_po w=1 l=95.8
 XRDB VB_DIV VSS VSS sky130_fd_pr__res_high_po w=1 l=121.9
 XCD VB_DIV VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* amplitude detector's reference
+XRAT DH VAMP VSS sky130_fd_pr__res_high_po w=1 l=70
+XRAB VAMP VSS VSS sky130_fd_pr__res_high_po w=1 l=160
+XCA VAMP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * varactor replica: VB_VAR is TARGET plus the Vgs of this nfet_01v8 w=32 l=0.5 at 25 uA with
 * its bulk at VSS, a varactor slice at its C-V centre. The source stays within 3 mV of TARGET
@@ -137,6 +144,7 @@ CW20 TARGET VSS 8f
 CW21 QUIET VSS 3f
 CW22 DEGEN VSS 3f
 CW23 ZERO VSS 2f
+CW24 VAMP VSS 10f
 * operating point starts with VB_VAR near VDD, a guard: with an xhigh_po ladder on VB_VAR a plain
 * op found a false solution, its tap hundreds of volts below VSS (full oscillator deck at ff,
 * schematic). With rq_qvco's res_high_po ladder, benches/bias.sp finds the real point without

@@ -1,6 +1,6 @@
 * rq_qvco capacitive-coupled quadrature VCO
 
-.subckt rq_qvco VDD VSS IP IN QP QN VCTRL B0 B1 B2 EN NB_TAIL VB_VAR VPTAT
+.subckt rq_qvco VDD VSS IP IN QP QN VCTRL B0 B1 B2 A0 A1 A2 A3 EN HOLD NB_TAIL VB_VAR VPTAT
 
 * Capacitance per tank node, highest band (B = 000), VCTRL = VDD - 0.45 V, tt (qvco_tune's
 * f_high_ghz is the measure of their sum):
@@ -19,7 +19,7 @@
 * build/layout/rq_qvco_nowires.spice` writes them after `make layout`; the extraction replaces
 * them wherever signoff simulates the drawn core.
 * Device voltages: every 1.8 V device stays within 1.95 V (row device_stress): off switches'
-* terminals sit at VHALF, the core gates at 0.9 VDD, the lowest band's tail at 110 units.
+* terminals sit at VHALF, the core gates at 0.9 VDD, the tails at most 146 units a side.
 * The coils are outside: X IP IN VDD rq_coil and X QP QN VDD rq_coil.
 * A kit device repeated with m= also carries mult=, which its mismatch is scaled by.
 
@@ -27,25 +27,44 @@
 XENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* tail gate switch, pulled to VSS when EN is low
-XTGN NB_TAIL EN NTG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTGP NB_TAIL ENB NTG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTGD NTG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail reference filter: 0.2 MOhm into 10 pF and the tails' gates (2 to 5 us), so that NB_TAIL's
+* noise, 80 tail units a side, stays out of the tanks in lock; bypassed while HOLD is high, so that
+* the bias settles within its 1 us and the charge of a band or code step is gone within a reference
+* cycle while the sequence searches
+XRTF1 NB_TAIL NTF1 VSS sky130_fd_pr__res_high_po w=1 l=205
+XRTF2 NTF1 NTF2 VSS sky130_fd_pr__res_high_po w=1 l=205
+XRTF3 NTF2 NTF VSS sky130_fd_pr__res_high_po w=1 l=205
+XCTF NTF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=2 m=2
+XTBY NB_TAIL HOLD NTF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* band-switched tail segments
-XGP0 NTG BD0 NTG0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGD0 NTG0 BN0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGP1 NTG BD1 NTG1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGD1 NTG1 BN1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGP2 NTG BD2 NTG2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGD2 NTG2 BN2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* amplitude code drivers
+XAP0 AN0 A0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XAN0 AN0 A0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XAQ0 AD0 AN0 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XAR0 AD0 AN0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAP1 AN1 A1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XAN1 AN1 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XAQ1 AD1 AN1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XAR1 AD1 AN1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAP2 AN2 A2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XAN2 AN2 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XAQ2 AD2 AN2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XAR2 AD2 AN2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAP3 AN3 A3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XAN3 AN3 A3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XAQ3 AD3 AN3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XAR3 AD3 AN3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * core gate bias: 0.90 VDD lifts the sources so that a core device's drain-source voltage at
 * the top of the swing stays inside 1.95 V (0.78 VDD gave 2.18 V in band 111, qvco_tune at ff,
 * schematic); the gate
 * then pulls the device into triode at the bottom of the swing, which limits the amplitude
-XRGT VDD VGB VSS sky130_fd_pr__res_high_po w=1 l=23
+* EN switches the core gate bias, not the tails, so that the tails' gates stay on the filtered
+* reference while the oscillator is off; 22 squares with the switch's 0.3 kOhm keep 0.90 VDD
+XGBP VGT ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRGT VGT VGB VSS sky130_fd_pr__res_high_po w=1 l=22
 XRGB VGB VSS VSS sky130_fd_pr__res_high_po w=1 l=210
+XGBN VGB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCGB VGB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * bank drivers
@@ -104,17 +123,42 @@ XCVA VB_VAR VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=4 m=4
 XMIP IP GIP SIP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=24 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMIN IN GIN SIN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=24 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* tails: 50 x 25 uA fixed, 10, 20 and 30 x 25 uA with B0..B2 (1.25 mA at B = 000, 2.75 mA at 111);
-* 40 units on B2 swung the lowest band 1.06 V a side and its drains 2.18 V above the sources
-* (qvco_tune at ff, schematic)
-XTIP SIP NTG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=50 m=50 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTIP0 SIP NTG0 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTIP1 SIP NTG1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=20 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTIP2 SIP NTG2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=30 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTIN SIN NTG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=50 m=50 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTIN0 SIN NTG0 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTIN1 SIN NTG1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=20 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTIN2 SIN NTG2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=30 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tails: 25 uA units, 28 fixed, 4, 8 and 16 with B0..B2 and 6, 12, 24 and 48 with A0..A3 (0.70 to
+* 3.65 mA a side), each group switched in its drain, so that a step moves no charge off the filtered
+* gates but the units' own 1/3 of channel charge. The swing needed for 0.5 V a side at VMID runs
+* from 39 units (ff, band 000) to 156 (ss, band 111), and the code's start value 1000 in band 000
+* gives 76 units, which keep ff's drains 1.86 V from their sources (hand runs, schematic). l = 1
+* for the units' flicker, with 0.6 V of headroom above their 0.25 V overdrive.
+XTIP SIP NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=24 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTIPB0 TIPB0 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWIPB0 SIP BD0 TIPB0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTIPB1 TIPB1 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWIPB1 SIP BD1 TIPB1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTIPB2 TIPB2 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWIPB2 SIP BD2 TIPB2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=3 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTIPA0 TIPA0 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=6 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWIPA0 SIP AD0 TIPA0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTIPA1 TIPA1 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=12 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWIPA1 SIP AD1 TIPA1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTIPA2 TIPA2 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=24 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWIPA2 SIP AD2 TIPA2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTIPA3 TIPA3 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=48 m=48 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWIPA3 SIP AD3 TIPA3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=8 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTIN SIN NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=24 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTINB0 TINB0 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWINB0 SIN BD0 TINB0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTINB1 TINB1 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWINB1 SIN BD1 TINB1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTINB2 TINB2 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWINB2 SIN BD2 TINB2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=3 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTINA0 TINA0 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=6 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWINA0 SIN AD0 TINA0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTINA1 TINA1 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=12 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWINA1 SIN AD1 TINA1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTINA2 TINA2 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=24 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWINA2 SIN AD2 TINA2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTINA3 TINA3 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=48 m=48 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWINA3 SIN AD3 TINA3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=8 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross coupling 0.52 pF and quadrature coupling 0.31 pF: m = 0.6
 XCCIP IN GIP sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
@@ -221,17 +265,42 @@ XRVIN4 VIN4 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=36
 XMQP QP GQP SQP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=24 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMQN QN GQN SQN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=24 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* tails: 50 x 25 uA fixed, 10, 20 and 30 x 25 uA with B0..B2 (1.25 mA at B = 000, 2.75 mA at 111);
-* 40 units on B2 swung the lowest band 1.06 V a side and its drains 2.18 V above the sources
-* (qvco_tune at ff, schematic)
-XTQP SQP NTG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=50 m=50 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTQP0 SQP NTG0 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTQP1 SQP NTG1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=20 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTQP2 SQP NTG2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=30 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTQN SQN NTG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=50 m=50 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTQN0 SQN NTG0 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTQN1 SQN NTG1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=20 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTQN2 SQN NTG2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=30 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tails: 25 uA units, 28 fixed, 4, 8 and 16 with B0..B2 and 6, 12, 24 and 48 with A0..A3 (0.70 to
+* 3.65 mA a side), each group switched in its drain, so that a step moves no charge off the filtered
+* gates but the units' own 1/3 of channel charge. The swing needed for 0.5 V a side at VMID runs
+* from 39 units (ff, band 000) to 156 (ss, band 111), and the code's start value 1000 in band 000
+* gives 76 units, which keep ff's drains 1.86 V from their sources (hand runs, schematic). l = 1
+* for the units' flicker, with 0.6 V of headroom above their 0.25 V overdrive.
+XTQP SQP NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=24 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTQPB0 TQPB0 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWQPB0 SQP BD0 TQPB0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTQPB1 TQPB1 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWQPB1 SQP BD1 TQPB1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTQPB2 TQPB2 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWQPB2 SQP BD2 TQPB2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=3 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTQPA0 TQPA0 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=6 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWQPA0 SQP AD0 TQPA0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTQPA1 TQPA1 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=12 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWQPA1 SQP AD1 TQPA1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTQPA2 TQPA2 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=24 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWQPA2 SQP AD2 TQPA2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTQPA3 TQPA3 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=48 m=48 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWQPA3 SQP AD3 TQPA3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=8 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTQN SQN NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=24 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTQNB0 TQNB0 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWQNB0 SQN BD0 TQNB0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTQNB1 TQNB1 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWQNB1 SQN BD1 TQNB1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTQNB2 TQNB2 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWQNB2 SQN BD2 TQNB2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=3 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTQNA0 TQNA0 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=6 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWQNA0 SQN AD0 TQNA0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTQNA1 TQNA1 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=12 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWQNA1 SQN AD1 TQNA1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTQNA2 TQNA2 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=24 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWQNA2 SQN AD2 TQNA2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTQNA3 TQNA3 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=48 m=48 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWQNA3 SQN AD3 TQNA3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=8 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross coupling 0.52 pF and quadrature coupling 0.31 pF: m = 0.6
 XCCQP QN GQP sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
@@ -348,15 +417,12 @@ CW10 NB_TAIL VSS 21.1f
 CW11 VB_VAR VSS 1165.0f
 CW12 VPTAT VSS 46.7f
 CW13 ENB VSS 14.4f
-CW14 NTG VSS 163.9f
+CW14 NTF VSS 163.9f
 CW15 BD0 VSS 125.4f
-CW16 NTG0 VSS 79.3f
 CW17 BN0 VSS 20.0f
 CW18 BD1 VSS 159.1f
-CW19 NTG1 VSS 93.5f
 CW20 BN1 VSS 19.9f
 CW21 BD2 VSS 176.1f
-CW22 NTG2 VSS 99.9f
 CW23 BN2 VSS 18.9f
 CW24 VGB VSS 230.0f
 CW25 VHALF VSS 110.3f
