@@ -54,7 +54,7 @@ lock: layout
 
 # the same loop with every cell as behaviour, outside sign-off
 behavioural:
-	$(PYTHON) benches/lock.py --stand-in $(STAND_INS) --folder build/behavioural
+	$(PYTHON) benches/lock.py --stand-in $(STAND_INS) --folder build/behavioural --model tests/cases/model_params_tt.json
 
 # one bench at one corner: make bench BENCH=qvco_tune CORNER=tt
 BENCH ?= qvco_tune

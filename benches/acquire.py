@@ -11,6 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import loopdeck, waveform  # noqa: E402
 from measure.corner import Corner  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.params import Params  # noqa: E402
+
 
 def longest_high_run(t, level, edges, threshold):
     """Most consecutive edges at which a signal sampled high, as a synchroniser sees it."""
@@ -33,6 +36,7 @@ def main():
     parser.add_argument("--stop-us", type=float, default=0.4)
     parser.add_argument("--band", type=int, help="band code held from the search (default: tuned)")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/acquire"))
+    parser.add_argument("--model", required=True, help="the model bench's parameters (JSON), for the amplitude codes")
     arguments = parser.parse_args()
     folder = Path(arguments.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -41,16 +45,17 @@ def main():
 
     # tune, or take the search's band with VCTRL left at VMID by HOLD
     body = loopdeck.netlist(corner, set())
+    codes = list(Params.from_json(arguments.model).amp_codes)
     if arguments.band is None:
-        band, vctrl, kvco, final, _ = loopdeck.tune(corner, body, folder)
+        band, vctrl, kvco, final, _ = loopdeck.tune(corner, body, folder, codes=codes)
     else:
         band = arguments.band
-        vctrl = loopdeck.operating_point(corner, body, band, 0, folder)["xpll.vmid"]
-        final = loopdeck.pre_run(corner, body, band, vctrl, folder, f"band{band}_vmid")
+        vctrl = loopdeck.operating_point(corner, body, band, 0, folder, codes=codes)["xpll.vmid"]
+        final = loopdeck.pre_run(corner, body, band, vctrl, folder, f"band{band}_vmid", codes=codes)
         print(f"acquire: band {band} at VMID runs {final[0] / corner.target - 1:+.2%} from 32 fref")
 
     # start with the reference late
-    op = loopdeck.operating_point(corner, body, band, 1, folder)
+    op = loopdeck.operating_point(corner, body, band, 1, folder, codes=codes)
     _, amplitude, div_edges, buffer_delay, _, _ = final
     ic_lines, coil_current = loopdeck.initial_conditions(op, corner, vctrl, amplitude)
     end = arguments.stop_us * 1e-6
@@ -60,7 +65,7 @@ def main():
     vectors = "v(xpll.refi) v(divck) v(xpll.vctrl) v(vlo) v(vhi)"
     analysis = (f"save {vectors}\ntran {step:.4e} {end:.4e} 0 {step:.4e} uic\n"
                 f"wrdata acquire.dat {vectors}")
-    loopdeck.run(loopdeck.deck(corner, body, band, 1, reference, analysis, ic_lines, coil_current),
+    loopdeck.run(loopdeck.deck(corner, body, band, 1, reference, analysis, ic_lines, coil_current, codes=codes),
              "acquire", folder)
 
     # read the monitor as the reference domain samples it

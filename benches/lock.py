@@ -26,8 +26,8 @@ AFTER = 1.0e-6
 LAST_CYCLES = 20
 
 
-def main_run(corner, body, band, vctrl, final, folder):
-    op = operating_point(corner, body, band, 1, folder)
+def main_run(corner, body, band, vctrl, final, folder, codes):
+    op = operating_point(corner, body, band, 1, folder, codes=codes)
     _, amplitude, div_edges, buffer_delay, _, _ = final
     if len(div_edges) < 2:
         raise SystemExit("lock: the divider gave fewer than two edges in the pre-run")
@@ -40,7 +40,7 @@ def main_run(corner, body, band, vctrl, final, folder):
     analysis = (f"save {vectors}\n"
                 f"tran {step:.4e} {end:.4e} 0 {step:.4e} uic\n"
                 f"wrdata lock.dat {vectors}")
-    seconds = run(deck(corner, body, band, 1, reference, analysis, ic_lines, coil_current),
+    seconds = run(deck(corner, body, band, 1, reference, analysis, ic_lines, coil_current, codes=codes),
                   "lock", folder)
     return seconds
 
@@ -114,7 +114,9 @@ def main():
     parser = argparse.ArgumentParser(description="closed loop on transistors at one corner")
     parser.add_argument("--stand-in", default="", help="comma-separated cells run as behaviour")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/lock"))
-    parser.add_argument("--model", help="the loop model's parameters (JSON) to run from the same start")
+    parser.add_argument("--model", required=True,
+                        help="the loop model's parameters (JSON): the amplitude code of each band, and the "
+                             "model to run from the same start")
     parser.add_argument("--band", type=int, help="with --model: the band of a run already made, which is read, not run")
     parser.add_argument("--presets", action="store_true", help="the pre-runs and the preset alone, no main run")
     parser.add_argument("--drawn", action="append", default=[], metavar="CELL=NETLIST",
@@ -140,11 +142,13 @@ def main():
     for cell, path in drawn.items():
         print(f"lock: {cell} from {path}", flush=True)
     body = netlist(corner, stand_ins, drawn)
-    band, vctrl, kvco, final, cpu = tune(corner, body, folder)
+    codes = list(Params.from_json(arguments.model).amp_codes)
+    print(f"lock: amplitude codes {codes} from {arguments.model}", flush=True)
+    band, vctrl, kvco, final, cpu = tune(corner, body, folder, codes=codes)
     if arguments.presets:
         print(f"lock: presets alone, ngspice CPU {cpu:.0f} s", flush=True)
         return
-    cpu += main_run(corner, body, band, vctrl, final, folder)
+    cpu += main_run(corner, body, band, vctrl, final, folder, codes)
     result, power, before, vctrl_end = figures(corner, folder)
     print(f"band = {band}")
     print(f"vctrl_preset_v = {vctrl:.4f}")
@@ -156,8 +160,7 @@ def main():
     print(f"freq_err_ppm = {result['freq_err_ppm']:.3f}")
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"lock: ngspice CPU {cpu:.0f} s", flush=True)
-    if arguments.model:
-        print_agreement(model_agreement(corner, folder, band, arguments.model))
+    print_agreement(model_agreement(corner, folder, band, arguments.model))
 
 
 if __name__ == "__main__":

@@ -24,7 +24,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from measure.corner import Corner  # noqa: E402
 from model import characterise, cosim, loop, noise, sweep  # noqa: E402
-from model.params import Params  # noqa: E402
+from model.params import BIAS_NOISE_KEYS, Params  # noqa: E402
 
 GENERATOR = "benches/pll.py {mode} (model/characterise.py), schematic at corner {corner}"
 SWING_V = 0.3
@@ -92,16 +92,31 @@ def print_measured(params, figures):
     print(f"halved_step_ppm = {figures['halved_step_ppm']:.1f}")
 
 
-def print_vb_var(params, figures):
-    """rq_bias's noise on VB_VAR and the slices' gates at 1 MHz, and the phase noise it gives."""
+def print_bias_noise(params, figures):
+    """rq_bias's noise on VB_VAR and the slices' gates, on the tail reference's filtered node and on
+    the PTAT tap at 1 MHz, their pushing gains, and the phase noise each gives."""
     print(f"vb_var_node_nv = {figures['vb_var_node_nv']:.2f}")
     print(f"vb_var_gate_nv = {figures['vb_var_gate_nv']:.2f}")
     print(f"vb_var_flicker_share = {figures['vb_var_flicker_share']:.3f}")
     print(f"vb_var_gain_mhz_v = {figures['vb_var_gain'] / 1e6:.2f}")
-    print(f"pn_vb_var_dbc = {10 * math.log10(float(noise.vb_var_free(params, [NOISE_OFFSET_HZ])[0])):.2f}")
+    for name in ("nb_tail", "vptat"):
+        print(f"{name}_node_nv = {figures[f'{name}_node_nv']:.3f}")
+        print(f"{name}_flicker_share = {figures[f'{name}_flicker_share']:.3f}")
+        print(f"{name}_gain_mhz_v = {figures[f'{name}_gain'] / 1e6:.3f}")
+    for name in BIAS_NOISE_KEYS:
+        print(f"pn_{name}_dbc = {10 * math.log10(float(noise.bias_free(params, name, [NOISE_OFFSET_HZ])[0])):.2f}")
     say("vb_var_*_nv: rq_bias's devices alone, nV/rtHz at 1 MHz on VB_VAR and on the slices' mean gate "
         "(.noise at the lock point's bias, oscillator at rest); vb_var_gain_mhz_v: from the mean gate against VCTRL "
-        "to frequency, twin runs with VB_VAR loaded; pn_vb_var_dbc: free-running, an estimate")
+        "to frequency, twin runs with VB_VAR loaded; nb_tail and vptat likewise on the tail filter's node NTF "
+        "and the PTAT tap VPT2 inside rq_qvco, twin runs with NB_TAIL and VPTAT loaded; pn_*_dbc: "
+        "free-running, an estimate")
+
+
+def print_amplitude(figures):
+    """rq_amp's threshold and the code that the search reaches in every band."""
+    print(f"amp_threshold_v = {figures['amp_threshold_v']:.4f}")
+    for code in range(8):
+        print(f"amp_code_b{code} = {figures[f'amp_code_b{code}']}")
 
 
 def lock_time(params, folder):
@@ -230,9 +245,10 @@ def model_mode(folder):
     say("bw_step_static_mhz and peaking_step_static_db: the lock point's Kvco scaled to the step's static gain, "
         "a cross-check of the tuning curve's slope")
     print_measured(params, figures)
+    print_amplitude(figures)
     for name, value in params.oscillator_sources.items():
         print(f"pn_{name}_dbc = {value:.2f}")
-    print_vb_var(params, figures)
+    print_bias_noise(params, figures)
     parts.done("model at the lock point")
 
     # cold start with the logic
@@ -276,6 +292,7 @@ def loop_mode(folder):
     from model import edges, settling
     fields, figures = characterise.measure("loop")
     params = parameters(fields, "loop", folder)
+    print_amplitude(figures)
     corner = Corner(signoff=True)
 
     # settling run, and beside it the transistor run's presets, which need no settling figure

@@ -10,13 +10,18 @@ import sys
 import numpy as np
 
 import cells
-from measure import waveform
+from measure import amplitude, detector, waveform
+from measure.qvco_bench import run_ngspice, setting
 from measure.tank import half_swing
 from measure.tuning import SETTLE_S, parse_name, read_named, run_frequency, slopes
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-QVCO_NETLIST = ROOT / "spice" / "rq_qvco.spice"
+DECK = ROOT / "benches" / "qvco_tune.sp"
 RATIO = 32
+# A trial of the amplitude search: 12 ns at the window's centre with HOLD high, as in the search,
+# its swing read over the last 2 ns.
+TRIAL_STOP_S = 12e-9
+TRIAL_READ_S = 2e-9
 STEP_AT_S = 16e-9
 AVERAGE_S = 2e-9
 
@@ -24,8 +29,8 @@ AVERAGE_S = 2e-9
 INSTANCE = "xvco"
 DECK_NETS = {
     "VDD": "vsup", "VSS": "0", "IP": "ip", "IN": "in", "QP": "qp", "QN": "qn", "VCTRL": "vctrlv",
-    "B0": "b0", "B1": "b1", "B2": "b2", "EN": "en", "NB_TAIL": "nb_tail", "VB_VAR": "vb_var",
-    "VPTAT": "vptat",
+    "B0": "b0", "B1": "b1", "B2": "b2", "A0": "a0", "A1": "a1", "A2": "a2", "A3": "a3", "EN": "en",
+    "HOLD": "hold", "NB_TAIL": "nb_tail", "VB_VAR": "vb_var", "VPTAT": "vptat",
 }
 LOW_VOLTAGE = re.compile(r"^sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$")
 PASSIVE = re.compile(r"^sky130_fd_pr__(cap_mim|res_)")
@@ -243,17 +248,89 @@ def weakest(swings):
     return swings[key], key
 
 
+def circuit(deck_text):
+    """The deck's circuit, its title and its own model and cell lines dropped, before .control."""
+    lines = deck_text.split(".control", 1)[0].splitlines()[1:]
+    return "\n".join(line for line in lines if not re.match(r"^\s*\.(lib|include)\b", line, re.IGNORECASE))
+
+
+def terminal_vectors(devices):
+    """The saved vectors of every terminal of the oscillator's 1.8 V devices, each once."""
+    names = []
+    for _, *nets in devices:
+        for net in nets:
+            name = vector_name(net)
+            if name != "0" and f"v({name})" not in names:
+                names.append(f"v({name})")
+    return names
+
+
+def trial_control(codes, vdd):
+    """A .control block that runs each band at its trial code at the window's centre."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "op", "let vcentre = v(vmid)",
+             "set centre = $&vcentre", "alter @vctl[pulse] = [ $centre $centre 8n 100p 100p 1 2 ]",
+             f"alter vhold dc = {vdd}"]
+    for band, code in sorted(codes.items()):
+        levels = [vdd * (band >> bit & 1) for bit in range(3)]
+        step = 1 / (50 * (3.9e9 - 0.12e9 * band))
+        lines += [f"alter vb{bit} dc = {level}" for bit, level in enumerate(levels)]
+        lines += [f"alter va{bit} dc = {level}" for bit, level in enumerate(amplitude.code_levels(code, vdd))]
+        lines += [f"tran {step:.4g} {TRIAL_STOP_S:.4g} 0 {step:.4g}",
+                  f"wrdata trial_{band:03b} v(ip) v(in) v(qp) v(qn)"]
+    return "\n".join(lines + ["rusage time", ".endc", ".end", ""])
+
+
+def trial_swing(path):
+    """Mean single-ended swing of the four tank nodes over a trial's last TRIAL_READ_S."""
+    vectors = read_named(path)
+    for name in ("ip", "in", "qp", "qn"):
+        if name not in vectors:
+            raise ValueError(f"{path}: no vector {name}")
+    t = vectors["time"]
+    return amplitude.mean_swing(t, [vectors[name] for name in ("ip", "in", "qp", "qn")], t[-1] - TRIAL_READ_S)
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         fref = float(os.environ["SIGNOFF_FREF_MHZ"]) * 1e6
     except (KeyError, ValueError):
         print("qvco_tune: SIGNOFF_FREF_MHZ is not set to a number", file=sys.stderr)
         return 1
-    # the cells as simulated, where signoff left them, else the schematic
-    simulated = pathlib.Path(folder) / "cells.spice"
-    devices = mos_devices((simulated if simulated.is_file() else QVCO_NETLIST).read_text())
+    folder, preamble, vdd, netlist = setting("qvco_tune")
+    devices = mos_devices(netlist)
+    template = DECK.read_text()
+    body = circuit(template)
 
+    # the code that the calibration reaches in each band, against rq_amp's threshold
+    threshold = detector.threshold_v(folder, preamble, vdd, fref)
+    print(f"qvco_tune: rq_amp's threshold {threshold:.4f} V a side")
+    steps = []
+
+    def trial_all(codes):
+        name = f"trial_{len(steps)}"
+        steps.append(name)
+        text = body.replace("@TERMINALS@", "v(ip) v(in) v(qp) v(qn)")
+        run_ngspice(folder, name, f"Rhizo-Quad QVCO amplitude trial\n{preamble}{text}\n{trial_control(codes, vdd)}")
+        return {band: trial_swing(folder / f"trial_{band:03b}") for band in codes}
+
+    codes, trials = amplitude.search_all(trial_all, range(8), threshold)
+    for band in range(8):
+        tried = ", ".join(f"{code}: {swing:.3f} V" for code, swing in trials[band])
+        print(f"qvco_tune: band {band:03b} code {codes[band]:04b} ({tried})")
+        print(f"amp_code_b{band} = {codes[band]}")
+
+    # the tuning runs at those codes
+    deck = template.split("\n", 1)[1]
+    deck = "\n".join(line for line in deck.splitlines() if not re.match(r"^\s*\.(lib|include)\b", line, re.IGNORECASE))
+    deck = deck.replace("@CODES@", " ".join(str(codes[band]) for band in range(8)))
+    deck = deck.replace("@TERMINALS@", " ".join(terminal_vectors(devices)))
+    run_ngspice(folder, "tune", f"Rhizo-Quad QVCO tuning bench\n{preamble}{deck}")
+    return figures(folder, devices, fref)
+
+
+def figures(folder, devices, fref):
+    """The tuning figures from the runs in folder."""
+    folder = str(folder)
     # read every run
     bands = {}
     stress = {}

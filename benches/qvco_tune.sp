@@ -7,6 +7,7 @@ Rhizo-Quad QVCO tuning bench
 .include ../spice/rq_div2.spice
 .include ../spice/rq_divdummy.spice
 .include ../spice/rq_lpf.spice
+.include ../spice/rq_amp.spice
 
 .csparam vdd = {vdd}
 .option method=trap
@@ -27,6 +28,18 @@ XRB0 B0S B0 0 sky130_fd_pr__res_high_po w=1 l=3
 XRB1 B1S B1 0 sky130_fd_pr__res_high_po w=1 l=3
 XRB2 B2S B2 0 sky130_fd_pr__res_high_po w=1 l=3
 
+* amplitude code and HOLD, likewise; HOLD low, as in lock, so the tail filter is in
+VA0 A0S 0 0
+VA1 A1S 0 0
+VA2 A2S 0 0
+VA3 A3S 0 0
+XRA0 A0S A0 0 sky130_fd_pr__res_high_po w=1 l=3
+XRA1 A1S A1 0 sky130_fd_pr__res_high_po w=1 l=3
+XRA2 A2S A2 0 sky130_fd_pr__res_high_po w=1 l=3
+XRA3 A3S A3 0 sky130_fd_pr__res_high_po w=1 l=3
+VHOLD HOLDS 0 0
+XRHO HOLDS HOLD 0 sky130_fd_pr__res_high_po w=1 l=3
+
 * control voltage through 0.1 kOhm of kit resistor into the loop filter
 VCTL CTLS 0 pulse(0.95 0.95 8n 100p 100p 1 2)
 XRC CTLS VCTRL 0 sky130_fd_pr__res_high_po w=5 l=1.5
@@ -35,10 +48,10 @@ XLPF VCTRL VC1 0 rq_lpf
 VPROBE VCTRL VCTRLV 0
 
 * bias
-XBIAS VSUP 0 EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT rq_bias
+XBIAS VSUP 0 EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT VAMP rq_bias
 
 * oscillator and its coils
-XVCO VSUP 0 IP IN QP QN VCTRLV B0 B1 B2 EN NB_TAIL VB_VAR VPTAT rq_qvco
+XVCO VSUP 0 IP IN QP QN VCTRLV B0 B1 B2 A0 A1 A2 A3 EN HOLD NB_TAIL VB_VAR VPTAT rq_qvco
 XLI IP IN VSUP rq_coil
 XLQ QP QN VSUP rq_coil
 
@@ -55,6 +68,9 @@ XD2 VSUP 0 IP IN DIV2 VB_DIV NB_CML rq_div2
 XDD VSUP 0 QP QN VB_DIV NB_CML rq_divdummy
 * the TSPC chain's first clock input
 XL16 DIV2 0 0 VSUP VSUP DIVL sky130_fd_sc_hd__inv_1
+* the amplitude detector, its clock held low: a load on the tanks as in the loop
+XRCK 0 CKA 0 sky130_fd_pr__res_high_po w=1 l=3
+XAMP VSUP 0 IP IN QP QN CKA EN AMPHI VB_BUF VAMP NB_CML rq_amp
 
 * top-level wire loads
 CW1 DIV2 0 10f
@@ -63,35 +79,17 @@ CW2 VCTRL 0 40f
 * start both tanks with a coil current, so the run skips the growth from rest
 .ic v(IP)={vdd+0.05} v(IN)={vdd-0.05} v(QP)={vdd+0.05} v(QN)={vdd-0.05}
 
-* every terminal of the oscillator's 1.8 V devices, for their stress
-.save v(vmid) v(vctrl) i(vprobe) v(vb_var) v(xvco.vbv2) v(xvco.vbv3) v(b0) v(b1) v(b2) v(en) v(in) v(ip) v(nb_tail)
-+ v(qn) v(qp) v(vctrlv) v(vsup) v(xvco.bai0) v(xvco.bai1) v(xvco.bai2)
-+ v(xvco.baq0) v(xvco.baq1) v(xvco.baq2) v(xvco.bbi0) v(xvco.bbi1) v(xvco.bbi2) v(xvco.bbq0)
-+ v(xvco.bbq1) v(xvco.bbq2) v(xvco.bd0) v(xvco.bd1) v(xvco.bd2) v(xvco.bm0) v(xvco.bm1)
-+ v(xvco.bm2) v(xvco.bn0) v(xvco.bn1) v(xvco.bn2) v(xvco.enb) v(xvco.gin) v(xvco.gip)
-+ v(xvco.gqn) v(xvco.gqp) v(xvco.kai0) v(xvco.kai1) v(xvco.kai2) v(xvco.kaq0) v(xvco.kaq1)
-+ v(xvco.kaq2) v(xvco.kbi0) v(xvco.kbi1) v(xvco.kbi2) v(xvco.kbq0) v(xvco.kbq1) v(xvco.kbq2)
-+ v(xvco.min) v(xvco.mip) v(xvco.mqn) v(xvco.mqp) v(xvco.ntg) v(xvco.ntg0) v(xvco.ntg1)
-+ v(xvco.ntg2) v(xvco.sin) v(xvco.sip) v(xvco.sqn) v(xvco.sqp) v(xvco.vhalf) v(xvco.vin1)
-+ v(xvco.vin2) v(xvco.vin3) v(xvco.vip1) v(xvco.vip2) v(xvco.vip3) v(xvco.vqn1) v(xvco.vqn2)
-+ v(xvco.vqn3) v(xvco.vqp1) v(xvco.vqp2) v(xvco.vqp3)
-+ v(xvco.vin4) v(xvco.vip4) v(xvco.vqn4) v(xvco.vqp4)
+* every terminal of the oscillator's 1.8 V devices, for their stress, which benches/qvco_tune.py
+* lists from the netlist in place of @TERMINALS@, with the step's vectors
+.save v(vmid) i(vprobe) v(vb_var) v(xvco.vbv2) v(xvco.vbv3) @TERMINALS@
 
 .control
 set wr_singlescale
 set wr_vecnames
-set stress = ( v(vctrl) v(b0) v(b1) v(b2) v(en) v(in) v(ip) v(nb_tail)
-+ v(qn) v(qp) v(vctrlv) v(vsup) v(xvco.bai0) v(xvco.bai1) v(xvco.bai2)
-+ v(xvco.baq0) v(xvco.baq1) v(xvco.baq2) v(xvco.bbi0) v(xvco.bbi1) v(xvco.bbi2) v(xvco.bbq0)
-+ v(xvco.bbq1) v(xvco.bbq2) v(xvco.bd0) v(xvco.bd1) v(xvco.bd2) v(xvco.bm0) v(xvco.bm1)
-+ v(xvco.bm2) v(xvco.bn0) v(xvco.bn1) v(xvco.bn2) v(xvco.enb) v(xvco.gin) v(xvco.gip)
-+ v(xvco.gqn) v(xvco.gqp) v(xvco.kai0) v(xvco.kai1) v(xvco.kai2) v(xvco.kaq0) v(xvco.kaq1)
-+ v(xvco.kaq2) v(xvco.kbi0) v(xvco.kbi1) v(xvco.kbi2) v(xvco.kbq0) v(xvco.kbq1) v(xvco.kbq2)
-+ v(xvco.min) v(xvco.mip) v(xvco.mqn) v(xvco.mqp) v(xvco.ntg) v(xvco.ntg0) v(xvco.ntg1)
-+ v(xvco.ntg2) v(xvco.sin) v(xvco.sip) v(xvco.sqn) v(xvco.sqp) v(xvco.vhalf) v(xvco.vin1)
-+ v(xvco.vin2) v(xvco.vin3) v(xvco.vip1) v(xvco.vip2) v(xvco.vip3) v(xvco.vqn1) v(xvco.vqn2)
-+ v(xvco.vqn3) v(xvco.vqp1) v(xvco.vqp2) v(xvco.vqp3)
-+ v(xvco.vin4) v(xvco.vip4) v(xvco.vqn4) v(xvco.vqp4) )
+set stress = ( @TERMINALS@ )
+* the amplitude code of each band, 000 first, as rq_ctrl's search reaches it against rq_amp's
+* threshold (benches/qvco_tune.py finds them and writes them in place of @CODES@)
+set codes = ( @CODES@ )
 
 * control window and its centre from the bias
 op
@@ -117,6 +115,22 @@ foreach b2 0 1
       alter vb1 dc = $&level1
       alter vb2 dc = $&level2
       let code = 4 * $b2 + 2 * $b1 + $b0
+      let index = code + 1
+      set entry = $&index
+      set amplitude = $codes[$entry]
+      let a = $amplitude
+      let a3 = floor(a / 8)
+      let a2 = floor((a - 8 * a3) / 4)
+      let a1 = floor((a - 8 * a3 - 4 * a2) / 2)
+      let a0 = a - 8 * a3 - 4 * a2 - 2 * a1
+      let level0 = a0 * vdd
+      let level1 = a1 * vdd
+      let level2 = a2 * vdd
+      let level3 = a3 * vdd
+      alter va0 dc = $&level0
+      alter va1 dc = $&level1
+      alter va2 dc = $&level2
+      alter va3 dc = $&level3
       let step = 1 / (50 * (3.9e9 - 0.12e9 * code))
       set tstep = $&step
       set indices = ( 1 3 5 )
@@ -126,7 +140,7 @@ foreach b2 0 1
       foreach k $indices
         set vc = $points[$k]
         alter @vctl[pulse] = [ $vc $vc 8n 100p 100p 1 2 ]
-        echo "qvco_tune: band $b2$b1$b0 at $vc V"
+        echo "qvco_tune: band $b2$b1$b0 at $vc V, amplitude code $amplitude"
         tran $tstep 10n 0 $tstep
         wrdata tune_{$b2}{$b1}{$b0}_{$k} $stress
       end
@@ -139,6 +153,20 @@ end
 alter vb0 dc = $&vdd
 alter vb1 dc = $&vdd
 alter vb2 dc = 0
+set amplitude = $codes[4]
+let a = $amplitude
+let a3 = floor(a / 8)
+let a2 = floor((a - 8 * a3) / 4)
+let a1 = floor((a - 8 * a3 - 4 * a2) / 2)
+let a0 = a - 8 * a3 - 4 * a2 - 2 * a1
+let level0 = a0 * vdd
+let level1 = a1 * vdd
+let level2 = a2 * vdd
+let level3 = a3 * vdd
+alter va0 dc = $&level0
+alter va1 dc = $&level1
+alter va2 dc = $&level2
+alter va3 dc = $&level3
 let vstep = $centre + 0.05
 alter @vctl[pulse] = [ $centre $&vstep 16n 100p 100p 1 2 ]
 let step = 1 / (100 * 3.5e9)

@@ -22,7 +22,7 @@ from scipy import optimize
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from measure import qvco_noise, waveform  # noqa: E402
+from measure import amplitude, detector, qvco_noise, waveform  # noqa: E402
 from measure.corner import Corner  # noqa: E402
 
 BANDS = range(8)
@@ -33,6 +33,9 @@ TOP_SHARE = 1.15
 TUNE_STOP_S = 10e-9
 TUNE_SETTLE_S = 6e-9
 TUNE_BANDS_A_RUN = 2
+# the amplitude search's trials: 12 ns at VMID with HOLD high, the swing read over the last 2 ns
+AMPLITUDE_STOP_S = 12e-9
+AMPLITUDE_READ_S = 2e-9
 # points over the control window, VMID in the middle: every band's for the model, the lock band's for the loop
 MODEL_POINTS = 9
 LOOP_POINTS = 5
@@ -74,6 +77,12 @@ VB_VAR_SHIFT_MOST_V = 40e-3
 VB_VAR_LOAD_MOST_A = 2e-3
 VB_VAR_LOAD_TRIES = 6
 NOISE_SUM_TOLERANCE = 0.01
+# bias nodes that push the oscillator, besides VB_VAR: the net a twin run loads, the node inside
+# rq_qvco that the oscillator sees, the wanted shift's range and the first load
+PUSHED = {
+    "nb_tail": {"net": "NB_TAIL", "node": "xvco.ntf", "shifts": (2e-3, 8e-3, 4e-3), "load": 2e-6},
+    "vptat": {"net": "VPTAT", "node": "xvco.vpt2", "shifts": (5e-3, 40e-3, 20e-3), "load": 0.5e-6},
+}
 
 # monitor ramp and filter
 RAMP_S = 10e-6
@@ -114,6 +123,14 @@ class Netlist:
         self.corner = corner
         self.text = corner.netlist.read_text()
         self.ports = subcircuit_ports(self.text)
+        # {band: amplitude code}, once the search has found them
+        self.amplitude_codes = None
+
+    def amplitude_code(self, band):
+        """The amplitude code that the calibration reaches in band."""
+        if self.amplitude_codes is None or band not in self.amplitude_codes:
+            raise RuntimeError(f"no amplitude code for band {band}: the search has not run")
+        return self.amplitude_codes[band]
 
     def instance(self, name, cell, nets, parameters=""):
         """An X line for a cell, each port on the net that nets names for it (default: the port's
@@ -656,20 +673,24 @@ def wires(nets):
 
 
 def bias_lines(netlist):
-    names = ["VDD", "VSS", "EN", "NB_TAIL", "NB_CML", "NB_CP", "VMID", "VB_VAR", "VB_BUF", "VB_DIV", "VPTAT"]
+    names = ["VDD", "VSS", "EN", "NB_TAIL", "NB_CML", "NB_CP", "VMID", "VB_VAR", "VB_BUF", "VB_DIV", "VPTAT",
+             "VAMP"]
     nets = {name: name for name in names}
     return netlist.instance("XBIAS", "rq_bias", nets)
 
 
-def oscillator_text(netlist, corner, band=None, ammeter=False, chain=False):
+def oscillator_text(netlist, corner, band=None, ammeter=False, chain=False, hold=False):
     """Bias, QVCO, coils and every next stage: four buffers into 20 fF, rq_div2 and its load, the
-    dummy on Q, and rq_lpf on VCTRL, driven from CTL through 0.24 kOhm of kit resistor. rq_div2's
-    load is rq_div16 into a PFD flip-flop's clock with chain, else the TSPC chain's first clock
-    input as a kit inverter's input (rq_div16 costs CPU that only the divider's delay needs). band
-    None leaves the code on sources VB0..VB2 for alter. With the ammeter, VMC carries the current
-    of VCTRL's load alone (the QVCO, the wire and the monitor, which is there only then)."""
+    dummy on Q, rq_amp with its clock held low, and rq_lpf on VCTRL, driven from CTL through
+    0.24 kOhm of kit resistor. rq_div2's load is rq_div16 into a PFD flip-flop's clock with chain,
+    else the TSPC chain's first clock input as a kit inverter's input (rq_div16 costs CPU that only
+    the divider's delay needs). band None leaves the band and amplitude codes on sources VB0..VB2
+    and VA0..VA3 for alter; a band runs at the amplitude code the search found for it. HOLD is low,
+    as in lock, unless hold. With the ammeter, VMC carries the current of VCTRL's load alone (the
+    QVCO, the wire and the monitor, which is there only then)."""
     lines = ["* supply", f"VDD VDD 0 {corner.vdd:g}", "VSS VSS 0 0", "VHIGH HIGH 0 {:g}".format(corner.vdd),
-             "* enable and band code through 1.3 kOhm of kit resistor", f"XREN HIGH EN VSS {CONTROL_RESISTOR}"]
+             "* enable, HOLD, band and amplitude codes through 1.3 kOhm of kit resistor",
+             f"XREN HIGH EN VSS {CONTROL_RESISTOR}", f"XRHO {'HIGH' if hold else 'VSS'} HOLD VSS {CONTROL_RESISTOR}"]
     for bit in range(3):
         if band is None:
             lines.append(f"VB{bit} B{bit}S 0 0")
@@ -677,6 +698,14 @@ def oscillator_text(netlist, corner, band=None, ammeter=False, chain=False):
         else:
             level = "HIGH" if (band >> bit) & 1 else "VSS"
             lines.append(f"XRB{bit} {level} B{bit} VSS {CONTROL_RESISTOR}")
+    code = None if band is None else netlist.amplitude_code(band)
+    for bit in range(amplitude.BITS):
+        if code is None:
+            lines.append(f"VA{bit} A{bit}S 0 0")
+            lines.append(f"XRA{bit} A{bit}S A{bit} VSS {CONTROL_RESISTOR}")
+        else:
+            level = "HIGH" if (code >> bit) & 1 else "VSS"
+            lines.append(f"XRA{bit} {level} A{bit} VSS {CONTROL_RESISTOR}")
     drive = "VDRV" if ammeter else "VCTRL"
     lines += ["* bias", bias_lines(netlist),
               "* control voltage through 0.24 kOhm, the loop filter on it",
@@ -684,10 +713,14 @@ def oscillator_text(netlist, corner, band=None, ammeter=False, chain=False):
               netlist.instance("XLPF", "rq_lpf", {"VCTRL": drive, "VC1": "VC1", "VSS": "VSS"})]
     if ammeter:
         lines.append("VMC VDRV VCTRL 0")
-    ports = {name: name for name in ["VDD", "VSS", "IP", "IN", "QP", "QN", "VCTRL", "B0", "B1", "B2", "EN",
-                                     "NB_TAIL", "VB_VAR", "VPTAT"]}
+    ports = {name: name for name in ["VDD", "VSS", "IP", "IN", "QP", "QN", "VCTRL", "B0", "B1", "B2", "A0", "A1",
+                                     "A2", "A3", "EN", "HOLD", "NB_TAIL", "VB_VAR", "VPTAT"]}
+    detector = {name: name for name in ["VDD", "VSS", "IP", "IN", "QP", "QN", "EN", "AMPHI", "VB_BUF", "VAMP",
+                                        "NB_CML"]}
     lines += ["* oscillator and its coils", netlist.instance("XVCO", "rq_qvco", ports),
               "XLI IP IN VDD rq_coil", "XLQ QP QN VDD rq_coil",
+              "* the amplitude detector, its clock held low", f"XRCK VSS CKA VSS {CONTROL_RESISTOR}",
+              netlist.instance("XAMP", "rq_amp", dict(detector, CK="CKA")),
               "* four buffers into 20 fF sampler inputs"]
     for name, plus, minus, out in (("XB0", "IP", "IN", "CK0"), ("XB180", "IN", "IP", "CK180"),
                                    ("XB90", "QP", "QN", "CK90"), ("XB270", "QN", "QP", "CK270")):
@@ -776,12 +809,60 @@ def tune_deck(netlist, corner, vmid, indices=(0, 2, 4), codes=BANDS, count=5):
     for code in codes:
         for bit in range(3):
             lines.append(f"alter vb{bit} dc = {corner.vdd if (code >> bit) & 1 else 0:g}")
+        for bit, level in enumerate(amplitude.code_levels(netlist.amplitude_code(code), corner.vdd)):
+            lines.append(f"alter va{bit} dc = {level:g}")
         for index, point in zip(indices, points):
             lines += [f"alter vctl dc = {point:.5f}", f"echo \"characterise: band {code} at {point:.3f} V\"",
                       f"tran {step:.4e} {TUNE_STOP_S:.4e} 0 {step:.4e}",
                       f"wrdata tune_{code}_{index} v(ip) v(in) v(vctrl)", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", points
+
+
+def amplitude_deck(netlist, corner, vmid, trials):
+    """One step of the amplitude search: each band of {band: trial code} at VMID with HOLD high, as
+    rq_ctrl searches, AMPLITUDE_STOP_S a run, records amplitude_BAND."""
+    step = time_step(corner)
+    lines = ["model bench: amplitude search", netlist.preamble(OSCILLATOR_CELLS),
+             oscillator_text(netlist, corner, hold=True), f"VCTL CTL 0 {vmid:.4f}", start_text(corner),
+             ".control", "set wr_singlescale", "option klu"]
+    for band, code in sorted(trials.items()):
+        lines += [f"alter vb{bit} dc = {corner.vdd if (band >> bit) & 1 else 0:g}" for bit in range(3)]
+        lines += [f"alter va{bit} dc = {level:g}" for bit, level in enumerate(amplitude.code_levels(code, corner.vdd))]
+        lines += [f"echo \"characterise: band {band} at amplitude code {code}\"",
+                  f"tran {step:.4e} {AMPLITUDE_STOP_S:.4e} 0 {step:.4e}",
+                  f"wrdata amplitude_{band} v(ip) v(in) v(qp) v(qn)", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_amplitude(folder, band):
+    """The mean single-ended swing of the four tank nodes over a trial's last AMPLITUDE_READ_S."""
+    waves = waveform.read_wrdata(str(Path(folder) / f"amplitude_{band}"), ["ip", "in", "qp", "qn"])
+    t = waves["ip"][0]
+    return amplitude.mean_swing(t, [waves[name][1] for name in ("ip", "in", "qp", "qn")], t[-1] - AMPLITUDE_READ_S)
+
+
+def amplitude_codes(netlist, corner, runner, vmid):
+    """The code that rq_ctrl's search reaches in every band against rq_amp's threshold, which
+    rq_amp alone gives at the corner; each step's trials run in parts side by side. Returns
+    (codes, threshold, trials)."""
+    threshold = detector.threshold_v(corner.folder, netlist.preamble(), corner.vdd, corner.fref)
+    parts = [tuple(BANDS)[start:start + TUNE_BANDS_A_RUN] for start in range(0, len(BANDS), TUNE_BANDS_A_RUN)]
+    steps = []
+
+    def trial_all(candidates):
+        steps.append(len(steps) + 1)
+        with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+            jobs = [pool.submit(runner.run, f"amplitude{steps[-1]}_part{number}",
+                                amplitude_deck(netlist, corner, vmid, {band: candidates[band] for band in part}))
+                    for number, part in enumerate(parts, 1)]
+            for job in jobs:
+                job.result()
+        return {band: read_amplitude(corner.folder, band) for band in candidates}
+
+    codes, trials = amplitude.search_all(trial_all, BANDS, threshold)
+    return codes, threshold, trials
 
 
 STEP_PROBES = ["ip", "in", "vctrl", "imc", "div2", "divck", "xd2.qp", "xd2.qn", "xd16.c2", "xd16.c3", "xd16.c4"]
@@ -1002,6 +1083,108 @@ def vb_var_gain_deck(netlist, corner, band, vctrl, gates, load):
              ".control", "set wr_singlescale", "option klu",
              f"tran {step:.4e} {TUNE_STOP_S:.4e} 0 {step:.4e}", f"wrdata {name} {probes}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def push_gain_deck(netlist, corner, band, vctrl, name, load):
+    """The oscillator at the lock point from its start with load (A) drawn from PUSHED[name]'s
+    net, or none: the twin runs of its pushing gain, records push_NAME and push_NAME_reference."""
+    entry = PUSHED[name]
+    step = time_step(corner)
+    record = f"push_{name}" if load else f"push_{name}_reference"
+    lines = [f"model bench: {entry['net']}'s pushing gain in band {band}", netlist.preamble(OSCILLATOR_CELLS),
+             oscillator_text(netlist, corner, band), f"VCTL CTL 0 {vctrl:.5f}", start_text(corner),
+             f"ILOAD {entry['net']} VSS DC {load:g}",
+             ".control", "set wr_singlescale", "option klu",
+             f"tran {step:.4e} {TUNE_STOP_S:.4e} 0 {step:.4e}",
+             f"wrdata {record} v(ip) v(in) v({entry['node']})", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def push_noise_deck(netlist, corner, band, vctrl):
+    """rq_bias's noise on every PUSHED node, every block as in the oscillator runs and biased at
+    the lock point, the oscillator not started; records push_noise_NAME.txt."""
+    low, high = VB_VAR_NOISE_SPAN_HZ
+    sweep = f"VCTL dec {VB_VAR_NOISE_POINTS} {low:g} {high:g} 1"
+    lines = [f"model bench: rq_bias noise on the tail and PTAT nodes in band {band}",
+             netlist.preamble(OSCILLATOR_CELLS), oscillator_text(netlist, corner, band),
+             f"VCTL CTL 0 dc {vctrl:.5f} ac 1", ".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
+             "option klu=0", "op"]
+    for name, entry in PUSHED.items():
+        lines += [f"let level = v({entry['node']})", f"echo \"{name}_dc = $&level\""]
+    lines.append("destroy all")
+    for name, entry in PUSHED.items():
+        lines += [f"noise v({entry['node']}) {sweep}", "setplot noise1", f"wrdata push_noise_{name}.txt all",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def node_level(waves, node, settle=TUNE_SETTLE_S, stop=TUNE_STOP_S):
+    """A node's mean voltage over the run's settled window."""
+    if node not in waves or "ip" not in waves or "in" not in waves:
+        raise ValueError(f"the pushing gain's runs lack {node}, ip or in")
+    t, v = waves[node]
+    inside = (t >= settle) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"the pushing gain's run holds no settled window from {settle * 1e9:g} ns")
+    return float(np.mean(v[inside]))
+
+
+def node_gain(reference, loaded, node, least, settle=TUNE_SETTLE_S, stop=TUNE_STOP_S):
+    """Pushing gain (Hz/V) of a node from twin runs {net: (t, v)} that differ only in a load on it:
+    the change of frequency over the change of the node's mean, and that change (V)."""
+    frequencies, levels = [], []
+    for waves in (reference, loaded):
+        levels.append(node_level(waves, node, settle, stop))
+        t = waves["ip"][0]
+        frequencies.append(settled_frequency(t, waves["ip"][1] - waves["in"][1], settle, stop)[0])
+    shift = levels[1] - levels[0]
+    if abs(shift) < least:
+        raise ValueError(f"the load moved {node} by {shift * 1e3:.2f} mV only")
+    return float((frequencies[1] - frequencies[0]) / shift), float(shift)
+
+
+def pushed_noise(netlist, corner, runner, band, vctrl):
+    """{name: rq_bias's noise density (V^2/Hz) on each PUSHED node and its flicker share at the
+    offsets of one .noise run, and the node's pushing gain from twin runs with its net loaded and
+    not}."""
+    folder = corner.folder
+    names = list(PUSHED)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {(name, load): pool.submit(runner.run, f"push_{name}{'' if load else '_reference'}",
+                                          push_gain_deck(netlist, corner, band, vctrl, name, load))
+                for name in names for load in (PUSHED[name]["load"], 0.0)}
+        log = runner.run("push_noise", push_noise_deck(netlist, corner, band, vctrl))
+        for job in jobs.values():
+            job.result()
+    result = {}
+    for name in names:
+        entry = PUSHED[name]
+        low, high, wanted = entry["shifts"]
+        probes = ["ip", "in", entry["node"]]
+        reference = waveform.read_wrdata(str(folder / f"push_{name}_reference"), probes)
+        loaded = waveform.read_wrdata(str(folder / f"push_{name}"), probes)
+        level = node_level(reference, entry["node"])
+        load = entry["load"]
+        tried = {load: node_level(loaded, entry["node"]) - level}
+        while (following := next_load(tried, low, high, wanted)) is not None:
+            if len(tried) >= VB_VAR_LOAD_TRIES:
+                raise RuntimeError(f"no load of {len(tried)} tried moved {entry['node']} {low * 1e3:g} to "
+                                   f"{high * 1e3:g} mV")
+            say(f"{load * 1e6:.2f} uA moved {entry['node']} {tried[load] * 1e3:+.2f} mV: the loaded run again "
+                f"with {following * 1e6:.2f} uA")
+            load = following
+            runner.run(f"push_{name}", push_gain_deck(netlist, corner, band, vctrl, name, load))
+            loaded = waveform.read_wrdata(str(folder / f"push_{name}"), probes)
+            tried[load] = node_level(loaded, entry["node"]) - level
+        gain, shift = node_gain(reference, loaded, entry["node"], low)
+        dc = printed(log, f"{name}_dc")
+        if not 0 < dc <= corner.vdd + 0.1:
+            raise RuntimeError(f"{entry['node']} at {dc:.3f} V: not the real operating point")
+        offsets, whole, own, flicker = instance_noise(read_noise_table(folder / f"push_noise_{name}.txt"))
+        result[name] = {"offsets": offsets, "density": own, "flicker": flicker / own, "whole": whole, "gain": gain,
+                        "shift": shift, "load": load, "dc": dc}
+    return result
 
 
 # ---- runs and their figures
@@ -1257,6 +1440,18 @@ def measure(mode, corner=None):
     say(f"VMID {vmid:.4f} V; filter R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF; "
         f"monitor window {window_low:.4f} to {window_high:.4f} V, hysteresis {hysteresis * 1e3:.1f} mV")
 
+    # the amplitude code of every band, as the calibration reaches it
+    began = time.monotonic()
+    codes, threshold, trials = amplitude_codes(netlist, corner, runner, vmid)
+    netlist.amplitude_codes = codes
+    say(f"rq_amp's threshold {threshold:.4f} V a side; amplitude search: "
+        f"{(time.monotonic() - began) / 60:.1f} minutes")
+    for code in BANDS:
+        listed = ", ".join(f"{trial}: {swing:.3f} V" for trial, swing in trials[code])
+        say(f"band {code}: amplitude code {codes[code]} ({listed})")
+        figures[f"amp_code_b{code}"] = codes[code]
+    figures["amp_threshold_v"] = threshold
+
     # tuning curves: nine points a band, or (for the loop) VMID alone and the lock band's five; the
     # bands in four runs side by side
     every = mode == "model"
@@ -1304,7 +1499,7 @@ def measure(mode, corner=None):
 
     def bias_noise_after_step():
         step_job.result()
-        return vb_var_noise(netlist, corner, runner, band, vctrl)
+        return vb_var_noise(netlist, corner, runner, band, vctrl), pushed_noise(netlist, corner, runner, band, vctrl)
 
     # the step and then the pump on one side; for the model, the noise runs beside them, since
     # they need the step's gain only at their end
@@ -1320,7 +1515,7 @@ def measure(mode, corner=None):
         if every:
             edge_log = edge_job.result()
             qvco, frequency = oscillator_job.result()
-            bias = vb_var_job.result()
+            bias, pushed = vb_var_job.result()
     full, hot = (point_frequency(folder, name) for name in ("point_full", "point_hot"))
     freq_tc = (hot / full - 1) / TEMPERATURE_STEP_K
     say(f"at the lock point {full / 1e9:.5f} GHz, 10 K hotter {hot / 1e9:.5f} GHz")
@@ -1368,6 +1563,20 @@ def measure(mode, corner=None):
         sources["vb_var"] = {"offsets_hz": [float(value) for value in bias["offsets"]],
                              "density_v2_hz": [float(value) for value in bias["gates"]],
                              "gain_hz_v": bias["gain"]}
+
+        # rq_bias's noise on the tail reference's filtered node and on the PTAT tap, through their
+        # pushing gains
+        for name, entry in pushed.items():
+            at = int(np.argmin(np.abs(entry["offsets"] - NOISE_OFFSET_HZ)))
+            figures.update({f"{name}_node_nv": math.sqrt(entry["density"][at]) * 1e9,
+                            f"{name}_flicker_share": float(entry["flicker"][at]), f"{name}_gain": entry["gain"]})
+            say(f"{PUSHED[name]['node']} at {entry['dc']:.4f} V: rq_bias's noise there {figures[f'{name}_node_nv']:.3f} "
+                f"nV/rtHz at {entry['offsets'][at] / 1e6:g} MHz ({100 * figures[f'{name}_flicker_share']:.0f} % "
+                f"flicker); {entry['load'] * 1e6:.2f} uA from {PUSHED[name]['net']} moved it "
+                f"{entry['shift'] * 1e3:+.2f} mV: {entry['gain'] / 1e6:+.2f} MHz/V")
+            sources[name] = {"offsets_hz": [float(value) for value in entry["offsets"]],
+                             "density_v2_hz": [float(value) for value in entry["density"]],
+                             "gain_hz_v": entry["gain"]}
         sources.update({"pump_a2_hz": pump_density, "divider_pfd_dbc": divider_pfd_dbc,
                         "reference": {"crystal": [[float(k), v] for k, v in REFERENCE_DBC.items()],
                                       "buffer_dbc": buffer_dbc}})
@@ -1381,7 +1590,7 @@ def measure(mode, corner=None):
         "vmid": vmid, "window_low": window_low, "window_high": window_high, "hysteresis": hysteresis,
         "hold_tau": hold_tau, "bands": {str(code): [list(v), list(f)] for code, (v, f) in bands.items()},
         "kvco_dynamic_ratio": step["share"], "varactor_pole": "inf" if math.isinf(step["pole"]) else step["pole"],
-        "freq_tc": freq_tc, "noise": sources,
+        "freq_tc": freq_tc, "noise": sources, "amp_codes": [codes[code] for code in BANDS],
     }
     figures.update({"lock_band_search": band, "lock_vctrl_search": vctrl, "kvco_static": step["gain"],
                     "cvctrl_immediate": step["cvctrl_immediate"], "leak": pump["leak"], "q0": pump["q0"],

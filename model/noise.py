@@ -7,6 +7,7 @@ import math
 import numpy as np
 
 from model import loop
+from model.params import BIAS_NOISE_KEYS
 
 BOLTZMANN = 1.380649e-23
 JITTER_BAND = (10e3, 50e6)
@@ -29,13 +30,13 @@ def oscillator_source(params, kvco, f, name):
     return free * np.abs(loop.error_transfer(params, kvco, f)) ** 2
 
 
-def vb_var_density(params, f):
-    """rq_bias's noise density on the gates (V^2/Hz), log-log between the measured offsets and
+def bias_density(params, name, f):
+    """rq_bias's noise density on a bias node (V^2/Hz), log-log between the measured offsets and
     along the end segments' slopes outside them (the model bench measures past the jitter band)."""
-    entry = params.noise["vb_var"]
+    entry = params.noise[name]
     f = np.asarray(f, dtype=float)
     if np.any(f <= 0):
-        raise ValueError("vb_var: offsets must be positive")
+        raise ValueError(f"{name}: offsets must be positive")
     x, y = np.log(entry["offsets_hz"]), np.log(entry["density_v2_hz"])
     z = np.log(f)
     inside = np.interp(z, x, y)
@@ -44,15 +45,15 @@ def vb_var_density(params, f):
     return np.exp(np.where(z < x[0], low, np.where(z > x[-1], high, inside)))
 
 
-def vb_var_free(params, f):
-    """rq_bias's noise on the varactor gates as free-running phase noise: K^2 S_v(f) / (2 f^2)."""
+def bias_free(params, name, f):
+    """rq_bias's noise on a bias node as free-running phase noise: K^2 S_v(f) / (2 f^2)."""
     f = np.asarray(f, dtype=float)
-    return params.noise["vb_var"]["gain_hz_v"] ** 2 * vb_var_density(params, f) / (2 * f ** 2)
+    return params.noise[name]["gain_hz_v"] ** 2 * bias_density(params, name, f) / (2 * f ** 2)
 
 
-def vb_var_source(params, kvco, f):
-    """rq_bias's noise on the varactor gates, high-passed by the loop like the QVCO's own."""
-    return vb_var_free(params, f) * np.abs(loop.error_transfer(params, kvco, f)) ** 2
+def bias_source(params, kvco, f, name):
+    """rq_bias's noise on a bias node, high-passed by the loop like the QVCO's own."""
+    return bias_free(params, name, f) * np.abs(loop.error_transfer(params, kvco, f)) ** 2
 
 
 def pump_source(params, kvco, f):
@@ -95,7 +96,8 @@ def divider_pfd_source(params, kvco, f):
 def output_phase_noise(params, kvco, f):
     """Source -> single-sideband phase noise at the output (1/Hz) at offsets f."""
     sources = {f"qvco_{name}": oscillator_source(params, kvco, f, name) for name in params.oscillator_sources}
-    sources["vb_var"] = vb_var_source(params, kvco, f)
+    for name in BIAS_NOISE_KEYS:
+        sources[name] = bias_source(params, kvco, f, name)
     sources["pump"] = pump_source(params, kvco, f)
     sources["filter_r"] = filter_source(params, kvco, f)
     sources["reference"] = reference_source(params, kvco, f)

@@ -5,9 +5,12 @@ import json
 import math
 import numbers
 
+# bias nodes that push the oscillator, each rq_bias's noise on it with its gain to frequency: the
+# varactor slices' mean gate, the tail reference's filtered node and the PTAT tap
+BIAS_NOISE_KEYS = ("vb_var", "nb_tail", "vptat")
 # noise keys that are not the oscillator's own sources at 1 MHz
-LOOP_NOISE_KEYS = ("pump_a2_hz", "divider_pfd_dbc", "reference", "vb_var")
-VB_VAR_KEYS = {"offsets_hz", "density_v2_hz", "gain_hz_v"}
+LOOP_NOISE_KEYS = ("pump_a2_hz", "divider_pfd_dbc", "reference") + BIAS_NOISE_KEYS
+BIAS_NODE_KEYS = {"offsets_hz", "density_v2_hz", "gain_hz_v"}
 
 # pump trim codes (TRIM1 TRIM0) as a share of the default code's current
 TRIM_SCALE = {0: 0.8, 1: 1.0, 2: 1.2, 3: 1.4}
@@ -63,12 +66,12 @@ def _reference(value):
     return {"crystal": tuple(crystal), "buffer_dbc": _number(f"{name}.buffer_dbc", value["buffer_dbc"], high=0.0)}
 
 
-def _vb_var(value):
-    """rq_bias's noise on the varactor gates: its density (V^2/Hz) at rising offsets (Hz) and the
-    gain from the gates' mean voltage to the oscillator's frequency (Hz/V)."""
-    name = "noise.vb_var"
-    if not isinstance(value, dict) or set(value) != VB_VAR_KEYS:
-        raise ValueError(f"{name}: needs exactly {', '.join(sorted(VB_VAR_KEYS))}")
+def _bias_node(key, value):
+    """rq_bias's noise on a bias node: its density (V^2/Hz) at rising offsets (Hz) and the gain
+    from the node's voltage to the oscillator's frequency (Hz/V)."""
+    name = f"noise.{key}"
+    if not isinstance(value, dict) or set(value) != BIAS_NODE_KEYS:
+        raise ValueError(f"{name}: needs exactly {', '.join(sorted(BIAS_NODE_KEYS))}")
     offsets, density = value["offsets_hz"], value["density_v2_hz"]
     if not isinstance(offsets, (list, tuple)) or not isinstance(density, (list, tuple)):
         raise ValueError(f"{name}: offsets and density are not lists")
@@ -89,8 +92,9 @@ class Params:
     """The loop's measured parameters at one corner, SI units.
 
     pump_a2_hz is the pump's output current noise density while both currents flow; the
-    model weights it by the share of each reference period that the reset pulse takes. vb_var is
-    rq_bias's noise on the mean of the varactor slices' gates, with the gain from that voltage to
+    model weights it by the share of each reference period that the reset pulse takes. vb_var,
+    nb_tail and vptat are rq_bias's noise on the mean of the varactor slices' gates, on the tail
+    reference's filtered node and on the PTAT tap, each with the gain from that voltage to
     frequency.
     Tuning curves are at the oscillator, at temperature temp.
     """
@@ -193,8 +197,8 @@ class Params:
             "pump_a2_hz": _number("noise.pump_a2_hz", self.noise["pump_a2_hz"], low=0.0, high=1e-15),
             "divider_pfd_dbc": _number("noise.divider_pfd_dbc", self.noise["divider_pfd_dbc"], high=0.0),
             "reference": _reference(self.noise["reference"]),
-            "vb_var": _vb_var(self.noise["vb_var"]),
         }
+        noise.update({key: _bias_node(key, self.noise[key]) for key in BIAS_NOISE_KEYS})
         oscillator = [key for key in self.noise if key not in LOOP_NOISE_KEYS]
         if not oscillator:
             raise ValueError("noise: no oscillator source (dBc/Hz at 1 MHz) given")
@@ -263,8 +267,9 @@ class Params:
             reference = self.noise["reference"]
             data["noise"]["reference"] = {"crystal": [list(p) for p in reference["crystal"]],
                                           "buffer_dbc": reference["buffer_dbc"]}
-            data["noise"]["vb_var"] = {key: list(value) if isinstance(value, tuple) else value
-                                       for key, value in self.noise["vb_var"].items()}
+            for source in BIAS_NOISE_KEYS:
+                data["noise"][source] = {key: list(value) if isinstance(value, tuple) else value
+                                         for key, value in self.noise[source].items()}
         if math.isinf(self.varactor_pole):
             data["varactor_pole"] = "inf"
         return data

@@ -17,7 +17,7 @@ from model.loop import lock_point  # noqa: E402
 
 INTEGRATOR = ROOT / "benches" / "behavioural" / "phase_integrator.spice"
 TOP = ROOT / "spice" / "rq_pll.spice"
-REPLACED = {"rq_qvco", "rq_coil", "rq_buf", "rq_div2", "rq_divdummy", "rq_div16"}
+REPLACED = {"rq_qvco", "rq_coil", "rq_buf", "rq_div2", "rq_divdummy", "rq_div16", "rq_amp"}
 CONTROLS = {"EN": 1, "BIASEN": 1, "CPEN": 1, "HOLD": 0, "TRIM0": 1, "TRIM1": 0}
 PINS = {"VDD", "VSS", "REF", "DIVCK", "VLO", "VHI"}
 EDGE = 50e-12
@@ -395,13 +395,16 @@ def transistor_preset(corner, band, vctrl, folder, fit=None):
     values = filter_values(corner, body, folder)
     cnode = values["c2"] + (float(field(fit, "cvctrl")) if fit is not None else 0.0)
 
-    # frequency and divider phase with the pump off
+    # frequency and divider phase with the pump off, at the calibration's amplitude code
+    codes = list(field(fit, "amp_codes")) if fit is not None else None
+    if codes is None:
+        raise ValueError("the transistor presets need the fit's amplitude codes")
     frequency, amplitude, div_edges, buffer_delay, cpu, _ = loopdeck.pre_run(
-        corner, body, band, vctrl, folder, f"band{band}_preset")
+        corner, body, band, vctrl, folder, f"band{band}_preset", codes=codes)
     if fit is not None:
         kvco = slope(fit, band, vctrl)
     else:
-        upper = loopdeck.pre_run(corner, body, band, vctrl + GAIN_STEP, folder, f"band{band}_gain")
+        upper = loopdeck.pre_run(corner, body, band, vctrl + GAIN_STEP, folder, f"band{band}_gain", codes=codes)
         kvco = (upper[0] - frequency) / GAIN_STEP
         cpu += upper[4]
 
@@ -411,13 +414,13 @@ def transistor_preset(corner, band, vctrl, folder, fit=None):
         vctrl += (corner.target - frequency) / kvco
         progress(f"preset {(frequency / corner.target - 1) * 1e6:+.0f} ppm off, VCTRL moved to {vctrl:.4f} V")
         frequency, amplitude, div_edges, buffer_delay, seconds, _ = loopdeck.pre_run(
-            corner, body, band, vctrl, folder, f"band{band}_refine")
+            corner, body, band, vctrl, folder, f"band{band}_refine", codes=codes)
         cpu += seconds
     if len(div_edges) < 2:
         raise RuntimeError("the divider gave fewer than two edges in the pre-run")
     preset_ppm = (frequency / corner.target - 1) * 1e6
-    op = loopdeck.operating_point(corner, body, band, 1, folder)
-    return {"corner": corner, "folder": folder, "body": body, "top": top, "nodes": (vctrl_node, c1_node),
+    op = loopdeck.operating_point(corner, body, band, 1, folder, codes=codes)
+    return {"corner": corner, "codes": codes, "folder": folder, "body": body, "top": top, "nodes": (vctrl_node, c1_node),
             "values": values, "cnode": cnode, "frequency": frequency, "amplitude": amplitude,
             "div_edges": div_edges, "buffer_delay": buffer_delay, "kvco": kvco, "vctrl": vctrl,
             "band": band, "preset_ppm": preset_ppm, "op": op, "cpu": cpu}
@@ -449,7 +452,7 @@ def transistor_run(corner, band, vctrl, locked_offset, folder, fit=None, preset=
     step = corner.tvco / loopdeck.STEPS_PER_CYCLE
     analysis = (f"save {saved}\ntran {step:.4e} {end:.4e} 0 {step:.4e} uic\n"
                 f"wrdata ten.dat {saved}")
-    deck = loopdeck.deck(corner, body, band, 1, reference, analysis, ic_lines, coil_current)
+    deck = loopdeck.deck(corner, body, band, 1, reference, analysis, ic_lines, coil_current, codes=preset["codes"])
     progress(f"running {end * 1e9:.1f} ns on transistors")
     cpu += loopdeck.run(deck, "ten", folder)
 

@@ -1,20 +1,23 @@
 * rq_pll top netlist
 
-.subckt rq_pll VDD VSS REF CK0 CK90 CK180 CK270 DIVCK VLO VHI B0 B1 B2 EN BIASEN CPEN HOLD
-+ TRIM0 TRIM1 iq=0
+.subckt rq_pll VDD VSS REF CK0 CK90 CK180 CK270 DIVCK AMPHI VLO VHI B0 B1 B2 A0 A1 A2 A3 EN BIASEN
++ CPEN HOLD TRIM0 TRIM1 iq=0
 
 * reference buffer
 XREF1 REF VSS VSS VDD VDD REFB sky130_fd_sc_hd__inv_2
 XREF2 REFB VSS VSS VDD VDD REFI sky130_fd_sc_hd__inv_4
 
 * bias
-XBIAS VDD VSS BIASEN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT rq_bias
+XBIAS VDD VSS BIASEN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT VAMP rq_bias
 
 * oscillator and its coils
-XVCO VDD VSS IP IN QP QN VCTRL B0 B1 B2 EN NB_TAIL VB_VAR VPTAT rq_qvco
+XVCO VDD VSS IP IN QP QN VCTRL B0 B1 B2 A0 A1 A2 A3 EN HOLD NB_TAIL VB_VAR VPTAT rq_qvco
 XLI IP IN VDD rq_coil
 * iq presets the Q coil's current for a bench's start in quadrature
 XLQ QP QN VDD rq_coil i0={iq}
+
+* amplitude detector, clocked by the buffered reference
+XAMP VDD VSS IP IN QP QN REFI EN AMPHI VB_BUF VAMP NB_CML rq_amp
 
 * output buffers
 XB0 VDD VSS IP IN CK0 VB_BUF NB_CML rq_buf
@@ -49,4 +52,6 @@ CW12 VB_BUF VSS 30f
 CW13 VB_DIV VSS 20f
 CW14 VB_VAR VSS 20f
 CW15 VC1 VSS 20f
+CW16 AMPHI VSS 5f
+CW17 VAMP VSS 10f
 .ends rq_pll

@@ -463,10 +463,63 @@ def oscillator_corner(tmp_path):
     return corner_in(tmp_path, empty_cells(OSCILLATOR_CELLS + (FLIP_FLOP,)))
 
 
+def coded(netlist, codes=(6, 7, 5, 7, 9, 8, 8, 12)):
+    """The netlist with the amplitude search's codes set, band 000 first."""
+    netlist.amplitude_codes = dict(enumerate(codes))
+    return netlist
+
+
+def test_oscillator_text_takes_the_bands_amplitude_code(tmp_path):
+    print("band 010 at its code 0101: A0 and A2 high, A1 and A3 low")
+    corner = oscillator_corner(tmp_path)
+    text = c.oscillator_text(coded(c.Netlist(corner)), corner, 2)
+    lines = text.splitlines()
+    assert f"XRA0 HIGH A0 VSS {c.CONTROL_RESISTOR}" in lines and f"XRA2 HIGH A2 VSS {c.CONTROL_RESISTOR}" in lines
+    assert f"XRA1 VSS A1 VSS {c.CONTROL_RESISTOR}" in lines and f"XRA3 VSS A3 VSS {c.CONTROL_RESISTOR}" in lines
+    assert f"XRHO VSS HOLD VSS {c.CONTROL_RESISTOR}" in lines
+    assert any(line.startswith("XAMP ") and line.endswith(" rq_amp") for line in lines)
+    held = c.oscillator_text(coded(c.Netlist(corner)), corner, hold=True)
+    assert f"XRHO HIGH HOLD VSS {c.CONTROL_RESISTOR}" in held.splitlines() and "VA3 A3S 0 0" in held
+
+
+def test_oscillator_text_refuses_a_band_without_its_code(tmp_path):
+    corner = oscillator_corner(tmp_path)
+    with pytest.raises(RuntimeError):
+        c.oscillator_text(c.Netlist(corner), corner, 2)
+    netlist = c.Netlist(corner)
+    netlist.amplitude_codes = {0: 3}
+    with pytest.raises(RuntimeError):
+        c.oscillator_text(netlist, corner, 2)
+
+
+def test_amplitude_deck_runs_each_band_at_its_trial_code(tmp_path):
+    print("one step of the search: band 1 at 1000 and band 6 at 1100, HOLD high")
+    corner = oscillator_corner(tmp_path)
+    deck = c.amplitude_deck(c.Netlist(corner), corner, 0.95, {1: 8, 6: 12})
+    lines = deck.splitlines()
+    assert [line.split()[1] for line in lines if line.startswith("wrdata")] == ["amplitude_1", "amplitude_6"]
+    first = lines.index("wrdata amplitude_1 v(ip) v(in) v(qp) v(qn)")
+    assert "alter va3 dc = 1.8" in lines[:first] and "alter va2 dc = 0" in lines[:first]
+    assert "alter va2 dc = 1.8" in lines[first:]
+    assert f"XRHO HIGH HOLD VSS {c.CONTROL_RESISTOR}" in lines
+
+
+def test_read_amplitude_known_swing_and_missing_run(tmp_path):
+    print("a trial's mean swing: 0.45 V a side after a larger start")
+    t = np.linspace(0, 12e-9, 6001)
+    envelope = 0.45 * (1 + np.exp(-t / 1e-9))
+    columns = [t] + [1.8 + envelope * np.sin(2 * math.pi * 3.2e9 * t + k * math.pi / 2) for k in range(4)]
+    rows = zip(*columns)
+    (tmp_path / "amplitude_3").write_text("\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+    assert c.read_amplitude(tmp_path, 3) == pytest.approx(0.45, rel=2e-3)
+    with pytest.raises((OSError, ValueError, RuntimeError)):
+        c.read_amplitude(tmp_path, 4)
+
+
 def test_check_deck_split_keeps_every_run(tmp_path):
     print("the lock band's extra points in one deck, the lock point's three checks in the other")
     corner = oscillator_corner(tmp_path)
-    netlist = c.Netlist(corner)
+    netlist = coded(c.Netlist(corner))
     extra = [(1, 0.72), (3, 1.15)]
     whole = c.check_deck(netlist, corner, 2, 0.84, extra)
     first = c.check_deck(netlist, corner, 2, 0.84, extra, points=False)
@@ -484,7 +537,7 @@ def test_check_deck_split_keeps_every_run(tmp_path):
 
 def test_tune_decks_cover_every_band_once(tmp_path):
     corner = oscillator_corner(tmp_path)
-    netlist = c.Netlist(corner)
+    netlist = coded(c.Netlist(corner))
     parts = [tuple(c.BANDS)[start:start + c.TUNE_BANDS_A_RUN] for start in range(0, len(c.BANDS), c.TUNE_BANDS_A_RUN)]
     names = []
     for codes in parts:
@@ -514,7 +567,7 @@ def test_window_points_even_count_or_vmid_outside_fails(tmp_path, count, vmid):
 
 def test_tune_decks_take_nine_points_a_band(tmp_path):
     corner = oscillator_corner(tmp_path)
-    netlist = c.Netlist(corner)
+    netlist = coded(c.Netlist(corner))
     parts = [tuple(c.BANDS)[start:start + c.TUNE_BANDS_A_RUN] for start in range(0, len(c.BANDS), c.TUNE_BANDS_A_RUN)]
     assert len(parts) == 4
     names, levels = [], set()

@@ -9,6 +9,8 @@ import qvco_quad
 import qvco_tune
 from measure import tuning
 
+QVCO = qvco_tune.ROOT / "spice" / "rq_qvco.spice"
+
 F0 = 3.2e9
 
 
@@ -139,20 +141,23 @@ def test_step_capacitance_refuses_a_record_without_the_step():
         qvco_tune.step_capacitance(short, np.zeros_like(short), short)
 
 
-def test_tune_main_fails_on_a_missing_run(tmp_path, monkeypatch):
-    print("checking that the tuning script fails without its runs")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_FREF_MHZ", "100")
-    assert qvco_tune.main() == 1
+def test_tune_figures_fail_on_a_missing_run(tmp_path):
+    print("checking that the tuning figures fail without their runs")
+    devices = qvco_tune.mos_devices(QVCO.read_text())
+    assert qvco_tune.figures(tmp_path, devices, 100e6) == 1
 
 
-def test_tune_main_fails_on_a_garbled_run(tmp_path, monkeypatch):
-    print("checking that the tuning script fails on a garbled run")
+def test_tune_figures_fail_on_a_garbled_run(tmp_path):
+    print("checking that the tuning figures fail on a garbled run")
     (tmp_path / "tune_000_1").write_text("0 1.8 0 1.8\nnot numbers\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_FREF_MHZ", "100")
     with pytest.raises(ValueError):
-        qvco_tune.main()
+        qvco_tune.figures(tmp_path, qvco_tune.mos_devices(QVCO.read_text()), 100e6)
+
+
+def test_tune_main_fails_without_the_reference(monkeypatch):
+    print("checking that the tuning bench fails without its reference frequency")
+    monkeypatch.delenv("SIGNOFF_FREF_MHZ", raising=False)
+    assert qvco_tune.main() == 1
 
 
 # quadrature and coupling
@@ -334,16 +339,49 @@ def test_device_stress_refuses_a_missing_terminal():
 
 
 def test_deck_saves_every_terminal_of_the_cell():
-    print("checking that the tuning deck saves every 1.8 V device's terminals")
+    print("checking that the tuning deck saves and reads every 1.8 V device's terminals")
     deck = (qvco_tune.ROOT / "benches" / "qvco_tune.sp").read_text()
-    saved = set()
-    for line in qvco_tune.logical_lines(deck):
-        if line.lower().startswith(".save"):
-            saved |= {tuning.vector_key(name) for name in line.split()[1:]}
+    saves = [line for line in qvco_tune.logical_lines(deck) if line.lower().startswith(".save")]
+    assert len(saves) == 1 and "@TERMINALS@" in saves[0].split()
+    assert "set stress = ( @TERMINALS@ )" in deck
+    listed = qvco_tune.terminal_vectors(qvco_tune.mos_devices(QVCO.read_text()))
+    saved = {tuning.vector_key(name) for name in listed}
+    assert len(saved) == len(listed)
     needed = set()
-    for _, drain, gate, source, _ in qvco_tune.mos_devices(qvco_tune.QVCO_NETLIST.read_text()):
+    for _, drain, gate, source, _ in qvco_tune.mos_devices(QVCO.read_text()):
         needed |= {qvco_tune.vector_name(net) for net in (drain, gate, source)}
-    assert needed - {"0"} <= saved, sorted(needed - {"0"} - saved)
+    assert needed - {"0"} == saved, sorted((needed - {"0"}) ^ saved)
+    assert {"a0", "a3", "hold", "xvco.ntf", "xvco.tipa3", "xvco.ad3"} <= saved
+
+
+def test_trial_control_sets_band_and_code():
+    print("checking the amplitude trial deck: band 101 at code 0110")
+    text = qvco_tune.trial_control({5: 6}, 1.8)
+    assert "alter vb0 dc = 1.8" in text and "alter vb1 dc = 0.0" in text and "alter vb2 dc = 1.8" in text
+    assert "alter va0 dc = 0.0" in text and "alter va1 dc = 1.8" in text and "alter va2 dc = 1.8" in text
+    assert "alter va3 dc = 0.0" in text and "alter vhold dc = 1.8" in text
+    assert "wrdata trial_101 v(ip) v(in) v(qp) v(qn)" in text
+
+
+def test_trial_swing_reads_the_last_window(tmp_path):
+    print("checking a trial's swing: 0.5 V a side after a start twice as large")
+    t = np.linspace(0, 12e-9, 6001)
+    envelope = 0.5 * (1 + np.exp(-t / 1e-9))
+    columns = [t] + [1.8 + envelope * np.sin(2 * math.pi * F0 * t + k * math.pi / 2) for k in range(4)]
+    lines = ["time v(ip) v(in) v(qp) v(qn)"] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
+    (tmp_path / "trial_011").write_text("\n".join(lines) + "\n")
+    assert qvco_tune.trial_swing(tmp_path / "trial_011") == pytest.approx(0.5, rel=2e-3)
+    (tmp_path / "trial_010").write_text("time v(ip) v(in)\n0 1 1\n1 1 1\n")
+    with pytest.raises(ValueError):
+        qvco_tune.trial_swing(tmp_path / "trial_010")
+    with pytest.raises((ValueError, OSError)):
+        qvco_tune.trial_swing(tmp_path / "trial_000")
+
+
+def test_circuit_drops_the_decks_own_models_and_control():
+    print("checking the deck's circuit as the trials take it")
+    text = qvco_tune.circuit("title\n.lib kit tt\n.include ../spice/a.spice\nV1 a 0 1\n.control\ntran 1n 2n\n.endc\n")
+    assert text.strip() == "V1 a 0 1"
 
 
 def test_read_named_both_layouts(tmp_path):

@@ -40,7 +40,7 @@ def with_vb_var(data, density, gain, offsets=OFFSETS):
 def test_known_density_and_gain_at_1_mhz(data):
     print("1e-15 V^2/Hz through 200 MHz/V at 1 MHz: 4e16 x 1e-15 / 2e12 = 2e-11, -107.0 dBc/Hz")
     params = with_vb_var(data, 1e-15, 200e6)
-    level = float(noise.vb_var_free(params, [1e6])[0])
+    level = float(noise.bias_free(params, "vb_var", [1e6])[0])
     print(f"L(1 MHz) {10 * math.log10(level):.2f} dBc/Hz")
     assert level == pytest.approx(2e-11, rel=0.01)
 
@@ -50,15 +50,15 @@ def test_density_between_points_is_log_log(data):
     params = with_vb_var(data, [1e-13, 1e-14, 1e-15, 1e-16, 1e-17], 200e6)
     f = 10 ** 6.5
     expected = 200e6 ** 2 * 1e-15 / 10 ** 0.5 / (2 * f ** 2)
-    assert float(noise.vb_var_free(params, [f])[0]) == pytest.approx(expected, rel=0.01)
+    assert float(noise.bias_free(params, "vb_var", [f])[0]) == pytest.approx(expected, rel=0.01)
 
 
 @pytest.mark.parametrize("gain", [185e6, -185e6])
 def test_twice_the_gain_is_6_db(data, gain):
     print("doubling the gain raises the phase noise by 6.02 dB, whatever the gain's sign")
-    base = float(noise.vb_var_free(with_vb_var(data, 1e-15, gain), [1e6])[0])
-    double = float(noise.vb_var_free(with_vb_var(data, 1e-15, 2 * gain), [1e6])[0])
-    half = float(noise.vb_var_free(with_vb_var(data, 1e-15, gain / 2), [1e6])[0])
+    base = float(noise.bias_free(with_vb_var(data, 1e-15, gain), "vb_var", [1e6])[0])
+    double = float(noise.bias_free(with_vb_var(data, 1e-15, 2 * gain), "vb_var", [1e6])[0])
+    half = float(noise.bias_free(with_vb_var(data, 1e-15, gain / 2), "vb_var", [1e6])[0])
     assert 10 * math.log10(double / base) == pytest.approx(6.02, abs=0.01)
     assert 10 * math.log10(base / half) == pytest.approx(6.02, abs=0.01)
 
@@ -77,7 +77,7 @@ def test_loop_high_passes_it(data):
     params = with_vb_var(data, 1e-15, 200e6)
     kvco = 220e6 * params.kvco_dynamic_ratio
     f = np.array([1e4, 5e7])
-    free = noise.vb_var_free(params, f)
+    free = noise.bias_free(params, "vb_var", f)
     closed = noise.output_phase_noise(params, kvco, f)["vb_var"]
     assert closed[0] < 0.01 * free[0]
     assert closed[1] == pytest.approx(free[1], rel=0.05)

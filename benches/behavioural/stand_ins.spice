@@ -4,7 +4,7 @@
 * that the loop closes on behaviour first and one cell at a time is swapped for its transistors.
 * They are never part of the product or of a sign-off run.
 
-.subckt rq_bias VDD VSS EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT
+.subckt rq_bias VDD VSS EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT VAMP
 BTAIL NB_TAIL VSS V = 0.62*V(EN)/{vdd}
 BCML NB_CML VSS V = 0.62*V(EN)/{vdd}
 BCP NB_CP VSS V = 0.62*V(EN)/{vdd}
@@ -13,6 +13,7 @@ BVAR VB_VAR VSS V = 1.4*V(EN)/{vdd}
 BBUF VB_BUF VSS V = 1.0*V(EN)/{vdd}
 BDIV VB_DIV VSS V = 1.0*V(EN)/{vdd}
 BPTAT VPTAT VSS V = 0.6*V(EN)/{vdd}
+BAMP VAMP VSS V = 1.2*V(EN)/{vdd}
 .ends rq_bias
 
 .subckt rq_coil A B CT i0=0
@@ -21,7 +22,7 @@ RA A CT 1e9
 RB B CT 1e9
 .ends rq_coil
 
-.subckt rq_qvco VDD VSS IP IN QP QN VCTRL B0 B1 B2 EN NB_TAIL VB_VAR VPTAT
+.subckt rq_qvco VDD VSS IP IN QP QN VCTRL B0 B1 B2 A0 A1 A2 A3 EN HOLD NB_TAIL VB_VAR VPTAT
 + fcentre=3.2e9 kvco=215e6 step=0.03 amplitude=0.6 vmid=0.95 cvar=1p
 * phase in cycles: frequency integrated on 1 F
 BPH VSS PH I = (time > 0)*({fcentre}*(1 + {step}*(3.5 - (V(B0) + 2*V(B1) + 4*V(B2))/{vdd}))
@@ -112,3 +113,8 @@ R1 VCTRL VC1 10k
 C1 VC1 VSS 100p
 C2 VCTRL VSS 1p
 .ends rq_lpf
+
+.subckt rq_amp VDD VSS IP IN QP QN CK EN AMPHI VB_BUF VAMP NB_CML
+* the stand-in oscillator's amplitude is fixed; AMPHI stays low
+BAMPHI AMPHI VSS V = 0
+.ends rq_amp

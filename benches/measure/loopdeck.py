@@ -19,7 +19,7 @@ from . import waveform
 ROOT = Path(__file__).resolve().parents[2]
 KIT_MODELS = KIT / "libs.tech" / "combined" / "sky130.lib.spice"
 CELLS = ["rq_bias", "rq_coil", "rq_qvco", "rq_buf", "rq_div2", "rq_divdummy", "rq_div16",
-         "rq_pfd", "rq_cp", "rq_lpf", "rq_vmon"]
+         "rq_pfd", "rq_cp", "rq_lpf", "rq_vmon", "rq_amp"]
 STEPS_PER_CYCLE = 50
 PRE_RUN = 40e-9
 PRE_SKIP = 15e-9
@@ -85,21 +85,26 @@ def reference_source(corner, first_edge, end, shift_at=None, shift=0.0, edge=50e
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def deck(corner, body, band, cpen, reference, analysis, ic_lines=(), coil_current=0.0):
-    bits = [(band >> k) & 1 for k in range(3)]
+def deck(corner, body, band, cpen, reference, analysis, ic_lines=(), coil_current=0.0, *, codes):
+    """The loop in band at the amplitude code codes[band] (codes: the calibration's code of each band)."""
+    if len(codes) != 8 or not 0 <= codes[band] <= 15:
+        raise ValueError(f"amplitude codes {codes!r}: need 8 codes of 0 to 15")
+    bits = [(band >> k) & 1 for k in range(3)] + [(codes[band] >> k) & 1 for k in range(4)]
     level = lambda on: f"{corner.vdd if on else 0.0:g}"
     lines = [
         "* rhizo-quad closed loop",
         body,
         "* supply and the sampler loads",
         f"VDD VDD 0 {corner.vdd:g}",
-        f"XPLL VDD 0 REF CK0 CK90 CK180 CK270 DIVCK VLO VHI B0 B1 B2 EN BIASEN CPEN HOLD TRIM0 TRIM1"
+        f"XPLL VDD 0 REF CK0 CK90 CK180 CK270 DIVCK AMPHI VLO VHI B0 B1 B2 A0 A1 A2 A3 EN BIASEN CPEN HOLD"
+        f" TRIM0 TRIM1"
         f" rq_pll iq={coil_current:.6e}",
     ]
     for phase in ("CK0", "CK90", "CK180", "CK270"):
         lines.append(f"XS{phase} {phase} 0 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05")
     lines.append("* controls through 1 kOhm")
-    controls = {"B0": bits[0], "B1": bits[1], "B2": bits[2], "EN": 1, "BIASEN": 1, "CPEN": cpen,
+    controls = {"B0": bits[0], "B1": bits[1], "B2": bits[2], "A0": bits[3], "A1": bits[4], "A2": bits[5],
+                "A3": bits[6], "EN": 1, "BIASEN": 1, "CPEN": cpen,
                 "HOLD": 0, "TRIM0": 1, "TRIM1": 0}
     for name, on in controls.items():
         lines.append(f"V{name} S{name} 0 {level(on)}")
@@ -140,11 +145,12 @@ def run(deck_text, name, folder):
             - before.children_user - before.children_system)
 
 
-def operating_point(corner, body, band, cpen, folder):
-    """Every node's voltage at the operating point, for presets under uic."""
+def operating_point(corner, body, band, cpen, folder, *, codes):
+    """Every node's voltage at the operating point, for presets under uic: the tail filter, the
+    codes' lines and the bias with the rest."""
     name = f"op_band{band}_pump{cpen}"
     analysis = f"op\nwrdata {name}.dat all"
-    run(deck(corner, body, band, cpen, "0 0 1 0", analysis), name, folder)
+    run(deck(corner, body, band, cpen, "0 0 1 0", analysis, codes=codes), name, folder)
     rows = (folder / f"{name}.dat").read_text().split("\n")
     names, values = rows[0].split(), [float(v) for v in rows[1].split()]
     if len(names) != len(values):
@@ -192,13 +198,13 @@ def initial_conditions(op, corner, vctrl, amplitude):
     return lines, coil_current
 
 
-def pre_run(corner, body, band, vctrl, folder, tag):
+def pre_run(corner, body, band, vctrl, folder, tag, *, codes):
     """Pump off, tanks and VCTRL preset: frequency, amplitude, divider phase and the VCTRL that
     the reading window saw. The tanks' start moves the varactor channels' charge onto VCTRL, so
     the window reads about 15 mV above the preset at tt, falling back over some 150 ns (a rerun
     of a pre-run deck for 0.6 us with VCTRL saved, schematic); the frequency belongs to the read
     VCTRL, not to the preset."""
-    op = operating_point(corner, body, band, 0, folder)
+    op = operating_point(corner, body, band, 0, folder, codes=codes)
     ic_lines, coil_current = initial_conditions(op, corner, vctrl, TANK_AMPLITUDE)
     step = corner.tvco / STEPS_PER_CYCLE
     reference = reference_source(corner, corner.tref / 4, PRE_RUN)
@@ -206,7 +212,7 @@ def pre_run(corner, body, band, vctrl, folder, tag):
     analysis = (f"save {vectors}\n"
                 f"tran {step:.4e} {PRE_RUN:.4e} 0 {step:.4e} uic\n"
                 f"wrdata pre_{tag}.dat {vectors}")
-    seconds = run(deck(corner, body, band, 0, reference, analysis, ic_lines, coil_current),
+    seconds = run(deck(corner, body, band, 0, reference, analysis, ic_lines, coil_current, codes=codes),
                   f"pre_{tag}", folder)
     data = waveform.read_wrdata(folder / f"pre_{tag}.dat", ["ip", "in", "divck", "ref", "refi", "vctrl"])
     t = data["ip"][0]
@@ -236,29 +242,29 @@ def preset_for(points, target, low, high):
     return min(max(v0 + (target - f0) / slope, low), high), slope
 
 
-def tune(corner, body, folder):
+def tune(corner, body, folder, *, codes):
     """Pick the band and the VCTRL preset that put the oscillator on 32 fref, from the
     frequencies against the VCTRL that each pre-run's window read."""
-    vmid = operating_point(corner, body, 3, 0, folder)["xpll.vmid"]
+    vmid = operating_point(corner, body, 3, 0, folder, codes=codes)["xpll.vmid"]
     low, high = corner.window
     band, cpu, tried = 3, 0.0, {}
     for attempt in range(3):
         if band not in tried:
-            tried[band] = pre_run(corner, body, band, vmid, folder, f"band{band}")
+            tried[band] = pre_run(corner, body, band, vmid, folder, f"band{band}", codes=codes)
             cpu += tried[band][4]
         frequency = tried[band][0]
         move = int(round((frequency - corner.target) / (0.03 * corner.target)))
         if move == 0 or not 0 <= band + move <= 7:
             break
         band += move
-    upper = pre_run(corner, body, band, vmid + 0.1, folder, f"band{band}_up")
+    upper = pre_run(corner, body, band, vmid + 0.1, folder, f"band{band}_up", codes=codes)
     cpu += upper[4]
     points = [(tried[band][5], tried[band][0]), (upper[5], upper[0])]
     try:
         vctrl, kvco = preset_for(points, corner.target, low, high)
     except ValueError as error:
         raise SystemExit(f"lock: {error}") from None
-    final = pre_run(corner, body, band, vctrl, folder, f"band{band}_set")
+    final = pre_run(corner, body, band, vctrl, folder, f"band{band}_set", codes=codes)
     cpu += final[4]
     points.append((final[5], final[0]))
 
@@ -270,7 +276,7 @@ def tune(corner, body, folder):
         raise SystemExit(f"lock: {error}") from None
     if abs(refined - vctrl) * slope > SET_TOLERANCE * corner.target:
         vctrl = refined
-        final = pre_run(corner, body, band, vctrl, folder, f"band{band}_refine")
+        final = pre_run(corner, body, band, vctrl, folder, f"band{band}_refine", codes=codes)
         cpu += final[4]
     print(f"lock: band {band}, Kvco {kvco / 1e6:.1f} MHz/V, VCTRL preset {vctrl:.4f} V", flush=True)
     return band, vctrl, kvco, final, cpu
