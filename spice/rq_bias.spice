@@ -60,9 +60,13 @@ XRDT DH VB_DIV VSS sky130_fd_pr__res_high_po w=1 l=95.8
 XRDB VB_DIV VSS VSS sky130_fd_pr__res_high_po w=1 l=121.9
 XCD VB_DIV VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* amplitude detector's reference
-XRAT DH VAMP VSS sky130_fd_pr__res_high_po w=1 l=70
-XRAB VAMP VSS VSS sky130_fd_pr__res_high_po w=1 l=160
+* amplitude detector's reference: VAMP is 0.758 of DH, 0.21 VDD above VB_BUF, which sets rq_amp's
+* threshold at 0.55 V of swing at tt (benches/measure/detector.py, schematic). Both taps are
+* ratios of one poly, so the resistors' corners and heat cancel; what drifts is VDD (VAMP less
+* VB_BUF scales with it) and the detector's rectification loss, some nVt a follower, which grows
+* with heat: ss and ff land within 6 mV of tt. 230 squares as before: 24 uA at tt.
+XRAT DH VAMP VSS sky130_fd_pr__res_high_po w=1 l=55.6
+XRAB VAMP VSS VSS sky130_fd_pr__res_high_po w=1 l=174.4
 XCA VAMP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * varactor replica: VB_VAR is TARGET plus the Vgs of this nfet_01v8 w=32 l=0.5 at 25 uA with

@@ -1,0 +1,153 @@
+"""rq_amp's threshold in volts of single-ended tank swing"""
+
+import math
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+F_TANK_HZ = 3.2e9
+# the ramp: from well below the threshold to well above it, slow beside the detector
+RAMP_START_V = 0.35
+RAMP_END_V = 0.80
+RAMP_S = 0.45e-6
+# the bias and the held nodes settle, and CK clears the latch's power-up state, before the ramp
+SETTLE_S = 40e-9
+# 12 steps a tank cycle
+STEP_S = 1 / F_TANK_HZ / 12
+EDGE_S = 100e-12
+
+DECK = """\
+* rq_amp threshold: quadrature tank sines with a rising amplitude
+{preamble}
+* supply, enable through 1 kOhm
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+XREN VDD EN VSS sky130_fd_pr__res_high_po w=1 l=3
+
+* bias
+XBIAS VDD VSS EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT VAMP rq_bias
+
+* amplitude: held, then a linear ramp
+VAMPL AMPL 0 PWL(0 {a0} {t0:.6e} {a0} {t1:.6e} {a1})
+* four quadrature tank nodes around VDD, each through 0.2 kOhm of kit resistor
+BIP SIP 0 V = {vdd} + v(AMPL) * sin(2 * pi * {f:.6e} * time)
+BIN SIN 0 V = {vdd} - v(AMPL) * sin(2 * pi * {f:.6e} * time)
+BQP SQP 0 V = {vdd} - v(AMPL) * cos(2 * pi * {f:.6e} * time)
+BQN SQN 0 V = {vdd} + v(AMPL) * cos(2 * pi * {f:.6e} * time)
+XRIP SIP IP VSS sky130_fd_pr__res_high_po w=2 l=1
+XRIN SIN IN VSS sky130_fd_pr__res_high_po w=2 l=1
+XRQP SQP QP VSS sky130_fd_pr__res_high_po w=2 l=1
+XRQN SQN QN VSS sky130_fd_pr__res_high_po w=2 l=1
+
+* reference clock: CMOS edges through 1 kOhm
+VCKS CKS 0 PULSE(0 {vdd} {ck_delay:.6e} {edge:.3e} {edge:.3e} {ck_high:.6e} {ck_period:.6e})
+XRCK CKS CK VSS sky130_fd_pr__res_high_po w=1 l=3
+
+XAMP VDD VSS IP IN QP QN CK EN AMPHI VB_BUF VAMP NB_CML rq_amp
+* rq_ctrl's input and its wire
+CLOAD AMPHI VSS 5f
+
+.options method=trap
+.control
+set num_threads=1
+tran {step:.4e} {stop:.6e} 0 {step:.4e}
+wrdata {name}.txt v(AMPL) v(CK) v(AMPHI)
+.endc
+.end
+"""
+
+FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|singular matrix",
+                     re.IGNORECASE | re.MULTILINE)
+
+
+def deck_text(preamble, vdd, fref_hz, name):
+    """The threshold deck for one corner."""
+    period = 1 / fref_hz
+    stop = SETTLE_S + RAMP_S
+    return DECK.format(preamble=preamble.rstrip("\n"), vdd=f"{vdd:g}", a0=RAMP_START_V,
+                       a1=RAMP_END_V, t0=SETTLE_S, t1=stop, f=F_TANK_HZ, ck_delay=period / 4,
+                       edge=EDGE_S, ck_high=period / 2 - EDGE_S, ck_period=period, step=STEP_S,
+                       stop=stop, name=name)
+
+
+def read_waveform(path):
+    """Columns time, amplitude, CK and AMPHI from ngspice's wrdata file."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"amp: waveform {path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise RuntimeError(f"amp: waveform {path} is garbled: {error}") from None
+    # wrdata writes a time column before each vector
+    if data.shape[0] < 2 or data.shape[1] != 6:
+        raise RuntimeError(f"amp: waveform {path} has {data.shape[1]} columns, not 6")
+    if not np.all(np.isfinite(data)):
+        raise RuntimeError(f"amp: waveform {path} holds values that are not numbers")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise RuntimeError(f"amp: waveform {path}: time does not rise")
+    return time, data[:, 1], data[:, 3], data[:, 5]
+
+
+def crossings(time, values, level):
+    """Times at which values rise through level, linearly interpolated."""
+    above = values >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def threshold_from(time, amplitude, ck, amphi, vdd, start_s):
+    """The amplitude at which AMPHI first rose after start_s, and AMPHI's delay after CK.
+
+    AMPHI must be low at start_s, once CK has cleared the latch's power-up state, and rise once
+    the amplitude passes the threshold; the comparator decides on CK's rising edge, so the
+    threshold is read halfway between the amplitudes at the last two CK rises before AMPHI's.
+    """
+    half = vdd / 2
+    if not time[0] <= start_s < time[-1]:
+        raise RuntimeError(f"amp: start {start_s:g} s lies outside the waveform")
+    if np.interp(start_s, time, amphi) >= half:
+        raise RuntimeError("amp: AMPHI is already high at the start")
+    rises = crossings(time, amphi, half)
+    rises = rises[rises > start_s]
+    if rises.size == 0:
+        raise RuntimeError(f"amp: AMPHI never rose up to an amplitude of {amplitude[-1]:.3f} V")
+    edges = crossings(time, ck, half)
+    edges = edges[edges <= rises[0]]
+    if edges.size < 2:
+        raise RuntimeError("amp: AMPHI rose before two CK edges")
+    # the threshold lies between the last decision below it and the first above it
+    below, above = np.interp(edges[-2:], time, amplitude)
+    return float((below + above) / 2), float(rises[0] - edges[-1])
+
+
+def threshold_v(folder, preamble, vdd, fref_hz, name="amp"):
+    """rq_amp's threshold at the corner, in V of single-ended swing on all four tank nodes."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not (vdd > 0 and fref_hz > 0):
+        raise ValueError(f"amp: supply {vdd!r} or reference {fref_hz!r} is not positive")
+    print(f"amp: threshold deck {folder / name}.sp, ramp {RAMP_START_V} to {RAMP_END_V} V "
+          f"over {RAMP_S * 1e6:g} us, CK {fref_hz / 1e6:g} MHz", flush=True)
+    wave = folder / f"{name}.txt"
+    if wave.exists():
+        wave.unlink()
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text(preamble, vdd, fref_hz, name))
+    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    text = log.read_text() if log.is_file() else ""
+    if result.returncode != 0 or FAILURE.search(text):
+        tail = "\n".join(text.splitlines()[-15:])
+        raise RuntimeError(f"amp: ngspice failed on {name} (exit {result.returncode})\n{tail}")
+    time, amplitude, ck, amphi = read_waveform(wave)
+    threshold, delay = threshold_from(time, amplitude, ck, amphi, vdd, SETTLE_S)
+    if not math.isfinite(threshold):
+        raise RuntimeError(f"amp: threshold {threshold!r} is not a number")
+    print(f"amp: threshold {threshold:.4f} V, AMPHI {delay * 1e9:.2f} ns after CK", flush=True)
+    return threshold
