@@ -1,6 +1,5 @@
 """rq_amp's threshold in volts of single-ended tank swing"""
 
-import math
 import pathlib
 import re
 import subprocess
@@ -18,19 +17,19 @@ SETTLE_S = 40e-9
 STEP_S = 1 / F_TANK_HZ / 12
 EDGE_S = 100e-12
 
-DECK = """\
-* rq_amp threshold: quadrature tank sines with a rising amplitude
+CIRCUIT = """\
 {preamble}
-* supply, enable through 1 kOhm
+* supply, rq_amp's own to read its current; enable through 1 kOhm
 VDD VDD 0 {vdd}
+VDDA VDDA 0 {vdd}
 VSS VSS 0 0
-XREN VDD EN VSS sky130_fd_pr__res_high_po w=1 l=3
+XREN {en} EN VSS sky130_fd_pr__res_high_po w=1 l=3
 
 * bias
 XBIAS VDD VSS EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT VAMP rq_bias
 
-* amplitude: held, then a linear ramp
-VAMPL AMPL 0 PWL(0 {a0} {t0:.6e} {a0} {t1:.6e} {a1})
+* amplitude
+VAMPL AMPL 0 {amplitude}
 * four quadrature tank nodes around VDD, each through 0.2 kOhm of kit resistor
 BIP SIP 0 V = {vdd} + v(AMPL) * sin(2 * pi * {f:.6e} * time)
 BIN SIN 0 V = {vdd} - v(AMPL) * sin(2 * pi * {f:.6e} * time)
@@ -45,14 +44,17 @@ XRQN SQN QN VSS sky130_fd_pr__res_high_po w=2 l=1
 VCKS CKS 0 PULSE(0 {vdd} {ck_delay:.6e} {edge:.3e} {edge:.3e} {ck_high:.6e} {ck_period:.6e})
 XRCK CKS CK VSS sky130_fd_pr__res_high_po w=1 l=3
 
-XAMP VDD VSS IP IN QP QN CK EN AMPHI VB_BUF VAMP NB_CML rq_amp
+XAMP VDDA VSS IP IN QP QN CK EN AMPHI VB_BUF VAMP NB_CML rq_amp
 * rq_ctrl's input and its wire
 CLOAD AMPHI VSS 5f
-
 .options method=trap
+"""
+
+RAMP_CONTROL = """\
 .control
 set num_threads=1
 tran {step:.4e} {stop:.6e} 0 {step:.4e}
+meas tran amp_i avg i(VDDA) from={t0:.6e} to={stop:.6e}
 wrdata {name}.txt v(AMPL) v(CK) v(AMPHI)
 .endc
 .end
@@ -62,14 +64,43 @@ FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) abor
                      re.IGNORECASE | re.MULTILINE)
 
 
-def deck_text(preamble, vdd, fref_hz, name):
-    """The threshold deck for one corner."""
+def circuit_text(preamble, vdd, fref_hz, amplitude, en="VDD"):
+    """Bias, tank sources, CK and rq_amp; amplitude is VAMPL's source text, en EN's driver."""
     period = 1 / fref_hz
+    return CIRCUIT.format(preamble=preamble.rstrip("\n"), vdd=f"{vdd:g}", en=en,
+                          amplitude=amplitude, f=F_TANK_HZ, ck_delay=period / 4, edge=EDGE_S,
+                          ck_high=period / 2 - EDGE_S, ck_period=period)
+
+
+def deck_text(preamble, vdd, fref_hz, name):
+    """The threshold deck for one corner: the amplitude held, then a linear ramp."""
     stop = SETTLE_S + RAMP_S
-    return DECK.format(preamble=preamble.rstrip("\n"), vdd=f"{vdd:g}", a0=RAMP_START_V,
-                       a1=RAMP_END_V, t0=SETTLE_S, t1=stop, f=F_TANK_HZ, ck_delay=period / 4,
-                       edge=EDGE_S, ck_high=period / 2 - EDGE_S, ck_period=period, step=STEP_S,
-                       stop=stop, name=name)
+    ramp = f"PWL(0 {RAMP_START_V} {SETTLE_S:.6e} {RAMP_START_V} {stop:.6e} {RAMP_END_V})"
+    return ("* rq_amp threshold: quadrature tank sines with a rising amplitude\n"
+            + circuit_text(preamble, vdd, fref_hz, ramp)
+            + RAMP_CONTROL.format(step=STEP_S, stop=stop, t0=SETTLE_S, name=name))
+
+
+def run_deck(folder, name, deck):
+    """Run one deck in batch mode and return its log; any ngspice error raises."""
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "-o", str(log_path), str(deck_path)], cwd=folder,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    log = log_path.read_text() if log_path.is_file() else ""
+    if result.returncode != 0 or FAILURE.search(log):
+        tail = "\n".join(log.splitlines()[-15:])
+        raise RuntimeError(f"amp: ngspice failed on {name} (exit {result.returncode})\n{tail}")
+    return log
+
+
+def measured(log, name):
+    """A measure's value from an ngspice log; a missing one raises."""
+    found = re.search(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+    if not found:
+        raise RuntimeError(f"amp: the log holds no {name}")
+    return float(found.group(1))
 
 
 def read_waveform(path):
@@ -125,8 +156,8 @@ def threshold_from(time, amplitude, ck, amphi, vdd, start_s):
     return float((below + above) / 2), float(rises[0] - edges[-1])
 
 
-def threshold_v(folder, preamble, vdd, fref_hz, name="amp"):
-    """rq_amp's threshold at the corner, in V of single-ended swing on all four tank nodes."""
+def measure(folder, preamble, vdd, fref_hz, name="amp"):
+    """Threshold (V of swing), AMPHI's delay after CK (s) and rq_amp's current (A) over the ramp."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not (vdd > 0 and fref_hz > 0):
@@ -136,18 +167,15 @@ def threshold_v(folder, preamble, vdd, fref_hz, name="amp"):
     wave = folder / f"{name}.txt"
     if wave.exists():
         wave.unlink()
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(deck_text(preamble, vdd, fref_hz, name))
-    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    text = log.read_text() if log.is_file() else ""
-    if result.returncode != 0 or FAILURE.search(text):
-        tail = "\n".join(text.splitlines()[-15:])
-        raise RuntimeError(f"amp: ngspice failed on {name} (exit {result.returncode})\n{tail}")
+    log = run_deck(folder, name, deck_text(preamble, vdd, fref_hz, name))
+    current = -measured(log, "amp_i")
     time, amplitude, ck, amphi = read_waveform(wave)
     threshold, delay = threshold_from(time, amplitude, ck, amphi, vdd, SETTLE_S)
-    if not math.isfinite(threshold):
-        raise RuntimeError(f"amp: threshold {threshold!r} is not a number")
-    print(f"amp: threshold {threshold:.4f} V, AMPHI {delay * 1e9:.2f} ns after CK", flush=True)
-    return threshold
+    print(f"amp: threshold {threshold:.4f} V, AMPHI {delay * 1e9:.2f} ns after CK, "
+          f"{current * 1e6:.1f} uA", flush=True)
+    return threshold, delay, current
+
+
+def threshold_v(folder, preamble, vdd, fref_hz, name="amp"):
+    """rq_amp's threshold at the corner, in V of single-ended swing on all four tank nodes."""
+    return measure(folder, preamble, vdd, fref_hz, name)[0]
