@@ -8,7 +8,8 @@ ROWS = ([("IP", "QP", "IN", "QN"), ("GIP", "GQP", "GIN", "GQN"), ("SIP", "SQP", 
          ("MIP", "MQP", "MIN", "MQN")]
         + [(f"BAI{k}", f"BAQ{k}", f"BBI{k}", f"BBQ{k}") for k in range(3)]
         + [(f"KAI{k}", f"KAQ{k}", f"KBI{k}", f"KBQ{k}") for k in range(3)]
-        + [(f"VIP{k}", f"VQP{k}", f"VIN{k}", f"VQN{k}") for k in range(1, 5)])
+        + [(f"VIP{k}", f"VQP{k}", f"VIN{k}", f"VQN{k}") for k in range(1, 5)]
+        + [(f"TIP{g}", f"TQP{g}", f"TIN{g}", f"TQN{g}") for g in ("B0", "B1", "B2", "A0", "A1", "A2", "A3")])
 
 
 def c_lines(path):
@@ -104,8 +105,8 @@ def schematic_nets(path):
 # nets that carry no RF swing: supplies, biases with their decoupling, codes and the control
 # voltage; a coupling to one of them loads the other net as a capacitor to VSS would
 QUIET = {"VDD", "VSS", "VCTRL", "NB_TAIL", "VB_VAR", "VPTAT", "EN", "ENB", "VGB", "VHALF", "VBV2", "VBV3",
-         "VPT2", "NTG", "NTG0", "NTG1", "NTG2", "B0", "B1", "B2", "BN0", "BN1", "BN2", "BD0", "BD1",
-         "BD2", "BM0", "BM1", "BM2"}
+         "VPT2", "NTF", "NTF1", "NTF2", "VGT", "HOLD", "B0", "B1", "B2", "BN0", "BN1", "BN2", "BD0", "BD1",
+         "BD2", "BM0", "BM1", "BM2"} | {f"{n}{k}" for n in ("A", "AN", "AD") for k in range(4)}
 COUPLED_F = 5e-15
 
 

@@ -199,8 +199,8 @@ proc res {name model l nx x yb} {
 
 # ================================================================ the cores
 set N sky130_fd_pr__nfet_01v8; set NL sky130_fd_pr__nfet_01v8_lvt; set P sky130_fd_pr__pfet_01v8
-# metal3 lines on a core's axis (axis-frame x): switch gates, bank biases, tail gates
-set AXL {BD0 -3.6 BD1 -2.8 BD2 -2.0 BM0 -1.2 BM1 -0.4 BM2 0.4 NTG 1.2 NTG0 2.0 NTG1 2.8 NTG2 3.6}
+# metal3 lines on a core's axis (axis-frame x): switch gates, bank biases, tail drain-switch gates
+set AXL {BD0 -3.6 BD1 -2.8 BD2 -2.0 BM0 -1.2 BM1 -0.4 BM2 0.4 AD0 1.2 AD1 2.0 AD2 2.8 AD3 3.6}
 # metal3 lines at a column's outer edge (column-frame x); VSS also shields the column
 set LC {VCTRL 52.2 VB_VAR 53.0 VBV2 53.8 VBV3 54.6 VGB 55.4 VPT2 56.2 VSS 59.6}
 proc ax {net} { dict get $::AXL $net }
@@ -221,6 +221,51 @@ set FW 13.3
 proc yb {j} { expr {-6.9 - 11.8 * $j} }
 proc gap {j} { expr {[yb $j] - 5.9} }
 proc yk {j} { expr {-172.55 - 10.9 * $j} }
+
+# one row of tails centred at local y0, for tank half cp: items {name nf drain-net switch-gate ...}
+# left to right from x = 6; drain net S joins the source strap, any other (T..) reaches it through
+# a drain switch (w=2 l=0.15, nf from the schematic) beside the group, its source bar level with
+# the group's drain bar. The first group's gate goes straight to NTF's line at the row's gate
+# height; every later gate rises to a lane of its own above the row (0.8 um apart, left to right
+# upward), so that no gate strap crosses another. Sources: tied to the rings and joined on metal2
+# to the column's VSS line.
+set SWNF {B0 1 B1 2 B2 3 A0 1 A1 2 A2 4 A3 4}
+proc tailrow {cp as y0 items} {
+    set x 6.0; set lane [expr {$y0 + 4.0}]; set first 1; set sx0 {}
+    foreach {nm nf dn sg} $items {
+        set w [expr {$nf * 1.29 + 1.31}]
+        set t [mos XT$cp$nm $::N 4 1 $nf [expr {$x + $w / 2.0}] $y0 0 1]
+        lassign [dict get $t G] gx gy
+        if {$first} { W m2 0.3 $gx $gy 4.4 $gy; V 4.4 $gy m2 m3; set first 0 } else {
+            W m2 0.3 $gx $gy $gx $lane 4.4 $lane; V 4.4 $lane m2 m3; set lane [expr {$lane + 0.8}]
+        }
+        lassign [dict get $t S] s1 s2 ys; if {$sx0 eq {}} { set sx0 $s1 }
+        lassign [dict get $t D] x1 x2 yd
+        set x [expr {$x + $w + 1.4}]
+        if {$dn eq "S"} {
+            for {set xx [expr {$x1 + 1.0}]} {$xx < $x2 - 0.5} {set xx [expr {$xx + 4.0}]} { V $xx $yd m2 m4 }
+            R m4 [expr {min($x1 + 0.75, 33.2)}] [expr {$yd - 0.25}] [expr {max($x2 - 0.5, 34.6)}] [expr {$yd + 0.25}]
+            continue
+        }
+        # the group's drain switch: its source level with the group's drain bar
+        set k [string range $nm 0 1]; set snf [dict get $::SWNF $k]
+        if {$snf == 1} { set sw 1.75; set yc [expr {$yd + 0.155}] } else {
+            set sw [expr {$snf * 0.48 + 1.31}]; set yc [expr {$yd + 0.47}]
+        }
+        set u [mos XW$cp$nm $::N 2 0.15 $snf [expr {$x + $sw / 2.0}] $yc]
+        set x [expr {$x + $sw + 1.4}]
+        set sp [dict get $u S]; set dp [dict get $u D]
+        if {$snf == 1} { set sxl [lindex $sp 0]; lassign $dp dx dy } else {
+            set sxl [lindex $sp 0]; lassign $dp d1 d2 dy; set dx [expr {($d1 + $d2) / 2.0}]
+        }
+        R m2 [expr {$x2 - 0.2}] [expr {$yd - 0.2}] [expr {$sxl + 0.2}] [expr {$yd + 0.2}]
+        V $dx $dy m2 m4; W m4 0.5 $dx $dy 33.9 $dy
+        lassign [dict get $u G] ux uy; set xa [expr {$as * [ax $sg]}]
+        W m2 0.3 $ux $uy $ux $lane $xa $lane; V $xa $lane m2 m3; set lane [expr {$lane + 0.8}]
+    }
+    # sources to the column's VSS line
+    W m2 0.6 $sx0 [expr {$y0 - 1.125}] [lc VSS] [expr {$y0 - 1.125}]; V [lc VSS] [expr {$y0 - 1.125}] m2 m3
+}
 
 # one tank half-column, x from the core's axis outward, for tank node cp (IP, IN, QP, QN); as is
 # the sign of this frame's x in the axis frame (-1 for the P half)
@@ -281,7 +326,7 @@ proc half {c p as} {
     R m4 29.25 [expr {$yd - 0.25}] 31.75 [expr {$yd + 0.25}]; topv 30.5 $yd
     # source: a metal4 strap down over the source capacitor and bank to the tails
     lassign [dict get $mm S] x1 x2 ys
-    V 33.9 $ys m2 m4; R m4 33.2 $ys 34.6 -240.0
+    V 33.9 $ys m2 m4; R m4 33.2 $ys 34.6 -263.0
     lassign [res XRG$cp $::HR 60 6 16.0 -123.8] e1 e2
     W m2 0.3 {*}$e2 19.7 $gy
     W m2 0.3 {*}$e1 [lindex $e1 0] -125.5; tolc VGB [lindex $e1 0] -125.5
@@ -315,18 +360,21 @@ proc half {c p as} {
     W m2 0.3 {*}$e2 [lindex $e2 0] -192.0 $bk2 -192.0; bot $bk2 -192.0
     lassign [res XK$ab${c}0 $::HR 150 8 16.1 -212.9] e1 e2
     toax BM0 $as {*}$e1; W m2 0.3 {*}$e2 [lindex $e2 0] -207.0 $bk -207.0; bot $bk -207.0
-    # ---- row 4: tails, the fixed units (two halves of 25) and the band segments; gates to the
-    # axis, drains to the source strap on metal4, rings to the column's VSS line underneath
-    foreach {nm nf x y tg} [list a 25 20.71 -219.0 NTG 1 20 44.73 -217.5 NTG1 b 25 20.71 -228.5 NTG \
-                                0 10 40.79 -227.0 NTG0 2 30 22.69 -238.0 NTG2] {
-        set t [mos XT$cp$nm $::N 4 0.5 $nf $x $y 0 1]
-        toax $tg $as {*}[dict get $t G]
-        lassign [dict get $t D] x1 x2 yd
-        for {set xx [expr {$x1 + 1.0}]} {$xx < $x2 - 0.5} {set xx [expr {$xx + 4.0}]} { V $xx $yd m2 m4 }
-        R m4 [expr {min($x1 + 0.75, 33.2)}] [expr {$yd - 0.25}] [expr {max($x2 - 0.5, 34.6)}] [expr {$yd + 0.25}]
-        lassign [dict get $t ring] rx1 ry1
-        set yr [expr {$ry1 + 0.17}]; W m1 0.4 $rx1 $yr [lc VSS] $yr; V [lc VSS] $yr m1 m3
-    }
+    # ---- row 4: tails, six rows of w=4 l=1 units on NTF; each row a group and its drain switch
+    # beside it (the fixed units' drains straight onto the source strap), a second group and switch
+    # after them where they fit. Groups of one net in two rows merge into one device.
+    foreach {y0 items} {
+        -219.0 {F 24 S {} B0 4 TB0 BD0}
+        -228.0 {A3a 24 TA3 AD3}
+        -237.0 {A3b 24 TA3 AD3}
+        -246.0 {A2 24 TA2 AD2}
+        -255.0 {B2 16 TB2 BD2 A0 6 TA0 AD0}
+        -264.0 {A1 12 TA1 AD1 B1 8 TB1 BD1}
+    } { tailrow $cp $as $y0 $items }
+    # the two rows of the code's largest group share one drain node
+    V 20.0 -227.185 m2 m3; V 20.0 -236.185 m2 m3; R m3 19.85 -227.185 20.15 -236.185
+    # NTF: a metal3 line beside the axis lines, from the tails down to its track
+    R m3 4.25 -212.5 4.55 [expr {[trk NTF] + 0.25}]; tk NTF 4.4
     # ---- column lines down to their tracks
     foreach n {VCTRL VB_VAR VBV2 VBV3 VGB VPT2} top {-22.0 -81.2 -82.0 -82.8 -125.5 -159.0} {
         R m3 [expr {[lc $n] - 0.15}] $top [expr {[lc $n] + 0.15}] [expr {[trk $n] + 0.25}]; tk $n [lc $n]
@@ -348,21 +396,25 @@ proc axis {c} {
         }
         toax BD$k 1 {*}[dict get $t G]
     }
-    foreach {n top} {BD0 -3.0 BD1 -3.0 BD2 -3.0 BM0 -71.0 BM1 -48.0 BM2 -24.0 NTG -215.0 NTG0 -223.0 NTG1 -214.0 NTG2 -234.0} {
+    foreach {n top} {BD0 -3.0 BD1 -3.0 BD2 -3.0 BM0 -71.0 BM1 -48.0 BM2 -24.0 AD0 -212.5 AD1 -212.5 AD2 -212.5 AD3 -212.5} {
         R m3 [expr {[ax $n] - 0.15}] $top [expr {[ax $n] + 0.15}] [expr {[trk $n] + 0.25}]; tk $n [ax $n]
     }
 }
 
 # tracks under the cores, one metal4 line a net, top down; a track that a reservoir reaches with
 # a via4 keeps 2 um from its neighbours
-set TRACKS {VCTRL VB_VAR VBV2 VBV3 VGB VPT2 NTG NTG0 NTG1 NTG2 BD0 BD1 BD2 BM0 BM1 BM2 BN0 BN1 BN2 EN ENB NB_TAIL B0 B1 B2 VHALF VPTAT VDD VSS}
-set y -245.0; set prev {}
+# (the code drivers' nets above every net that the logic row below reaches, so that no riser
+# from below meets a line from above)
+set TRACKS {VCTRL VB_VAR VBV2 VBV3 VGB VPT2 AD0 AD1 AD2 AD3 A0 A1 A2 A3 AN0 AN1 AN2 AN3 NTF BD0 BD1 BD2 BM0 BM1 BM2 BN0 BN1 BN2 EN ENB HOLD NB_TAIL VGT B0 B1 B2 VHALF VPTAT VDD VSS}
+set y -279.0; set prev {}
 foreach n $TRACKS {
-    set wide {VB_VAR VBV2 VBV3 VGB VPT2 VHALF}
+    set wide {VB_VAR VBV2 VBV3 VGB VPT2 VHALF NTF}
     if {$prev ne {}} { set y [expr {$y - (($n in $wide || $prev in $wide) ? 2.0 : 1.0)}] }
     set TY($n) $y; set prev $n
 }
 proc trk {n} { return $::TY($n) }
+# everything under the tracks moves down with them (the drawing of fa9e49e had VSS's track at -281)
+set DY [expr {$TY(VSS) + 281.0}]
 # a via onto net n's track at local x (the track is drawn later across all its vias); a riser
 # from a metal2 pin at local (x, y) up to it
 proc tk {n x} { V $x [trk $n] m3 m4; lappend ::TX($n) [X $x] }
@@ -388,21 +440,27 @@ proc cores {} {
 # track; x avoids the lines that come down from the cores to higher tracks
 set LOGIC {
     XBP0 P 1 -109.5 BN0 B0 VDD   XDP0 P 4 -102.9 BD0 BN0 VDD  XBN0 N 0.5 -96.3 BN0 B0 VSS
-    XDN0 N 2 -90.7 BD0 BN0 VSS   XGP0 N 1 -85.1 NTG BD0 NTG0  XGD0 N 1 -79.5 NTG0 BN0 VSS
-    XHM0 N 1 -69.5 VHALF BN0 BM0 XLM0 N 1 -54.0 BM0 BD0 VSS   XENP P 1 -47.4 ENB EN VDD
-    XTGP P 2 -40.2 NB_TAIL ENB NTG XENN N 0.5 -32.2 ENB EN VSS XTGN N 2 -26.6 NB_TAIL EN NTG
-    XTGD N 1 -21.0 NTG ENB VSS   XBP1 P 1 -11.3 BN1 B1 VDD   XDP1 P 4 7.0 BD1 BN1 VDD
-    XBN1 N 0.5 13.6 BN1 B1 VSS   XDN1 N 2 19.2 BD1 BN1 VSS   XGP1 N 1 24.8 NTG BD1 NTG1
-    XGD1 N 1 30.4 NTG1 BN1 VSS   XHM1 N 1 36.0 VHALF BN1 BM1 XLM1 N 1 41.6 BM1 BD1 VSS
+    XDN0 N 2 -90.7 BD0 BN0 VSS   XHM0 N 1 -69.5 VHALF BN0 BM0 XLM0 N 1 -54.0 BM0 BD0 VSS
+    XENP P 1 -47.4 ENB EN VDD    XGBP P 2 -40.2 VGT ENB VDD   XENN N 0.5 -32.2 ENB EN VSS
+    XTBY N 4 -26.6 NTF HOLD NB_TAIL XGBN N 1 -21.0 VGB ENB VSS XBP1 P 1 -11.3 BN1 B1 VDD
+    XDP1 P 4 7.0 BD1 BN1 VDD     XBN1 N 0.5 13.6 BN1 B1 VSS   XDN1 N 2 19.2 BD1 BN1 VSS
+    XHM1 N 1 36.0 VHALF BN1 BM1  XLM1 N 1 41.6 BM1 BD1 VSS
     XBP2 P 1 48.2 BN2 B2 VDD     XDP2 P 4 70.0 BD2 BN2 VDD   XBN2 N 0.5 76.6 BN2 B2 VSS
-    XDN2 N 2 82.2 BD2 BN2 VSS    XGP2 N 1 87.8 NTG BD2 NTG2  XGD2 N 1 93.4 NTG2 BN2 VSS
-    XHM2 N 1 99.0 VHALF BN2 BM2  XLM2 N 1 104.6 BM2 BD2 VSS
+    XDN2 N 2 82.2 BD2 BN2 VSS    XHM2 N 1 99.0 VHALF BN2 BM2  XLM2 N 1 104.6 BM2 BD2 VSS
 }
-proc logic {} {
+# the amplitude code's drivers, one bit under each tank half's tails (between its column lines),
+# their pins dropped on metal3 to the tracks; sources on metal2 rails, VDD's across the cell to the
+# n-well ring over them and VSS's to the half's VSS line under them
+set CODE {0 -99.15 -121.6 1 -42.3 -2.4 2 24.7 2.4 3 81.55 121.6}
+proc logicrow {list y} {
     frame 0.0 0.0 1
-    foreach {nm t w x d gn sn} $::LOGIC {
-        set pins [mos $nm [expr {$t eq "P" ? $::P : $::N}] $w 0.15 1 $x -285.0]
-        foreach pin {D G S} n [list $d $gn $sn] { rise $n {*}[dict get $pins $pin] }
+    foreach {nm t w x d gn sn} $list {
+        set pins [mos $nm [expr {$t eq "P" ? $::P : $::N}] $w 0.15 1 $x $y]
+        foreach pin {D G S} n [list $d $gn $sn] {
+            if {$n in {VDD VSS} && [info exists ::RAIL($n)]} {
+                lassign [dict get $pins $pin] px py; W m2 0.4 $px $py $px $::RAIL($n)
+            } else { rise $n {*}[dict get $pins $pin] }
+        }
         if {$t ne "P"} continue
         # the pFET's n-well ring to VDD: from its bottom bar to its source, or a riser of its own
         lassign [dict get $pins ring] rx1 ry1 rx2; set yr [expr {$ry1 + 0.17}]
@@ -415,11 +473,25 @@ proc logic {} {
         }
     }
 }
+proc logic {} {
+    logicrow $::LOGIC [expr {-285.0 + $::DY}]
+    # the code drivers between the tails and the tracks, on their two rails
+    set ::RAIL(VDD) -267.6; set ::RAIL(VSS) -276.5; set list {}
+    foreach {k x0 xv} $::CODE {
+        lappend list XAP$k P 1 $x0 AN$k A$k VDD XAQ$k P 4 [expr {$x0 + 6.6}] AD$k AN$k VDD \
+                     XAN$k N 0.5 [expr {$x0 + 13.2}] AN$k A$k VSS XAR$k N 2 [expr {$x0 + 18.8}] AD$k AN$k VSS
+        W m2 0.4 [expr {min($x0 - 3.0, $xv)}] -276.5 [expr {max($x0 + 21.0, $xv)}] -276.5; V $xv -276.5 m2 m3
+    }
+    logicrow $list -272.0
+    unset ::RAIL
+    R m2 -129.4 -267.8 129.4 -267.4
+    foreach s {-1 1} { stack [expr {$s * 129.4}] -267.6 m1 m2 }
+}
 # a bias ladder down from its first net: resistors {name model l nx x ...}, the first on gap gx in
 # the logic row, the others beside it on side s, each joined to the next at the bottom; the taps'
 # leads on metal2 up past the reservoirs to risers in the gap, the last end to VSS
 proc ladder {gx s nets rs} {
-    set yr -366.0; set ends {}
+    set yr [expr {-366.0 + $::DY}]; set ends {}
     foreach {nm model l nx x} $rs {
         set e [res X$nm $model $l $nx $x $yr]; lappend ends [expr {$s > 0 ? $e : [lreverse $e]}]
     }
@@ -427,8 +499,9 @@ proc ladder {gx s nets rs} {
     foreach n $nets i [lsearch -all $nets *] {
         set e [expr {$i ? [lindex $ends $i-1 1] : [lindex $ends 0 0]}]
         set xl [expr {$gx + ($i - 0.5) * $s}]; set yj [expr {[lindex $e 1] + $i + 1.0}]
-        W m2 0.3 {*}$e [lindex $e 0] $yj $xl $yj $xl -290.0
-        rise $n $xl -290.0
+        set yg [expr {-290.0 + $::DY}]
+        W m2 0.3 {*}$e [lindex $e 0] $yj $xl $yj $xl $yg
+        rise $n $xl $yg
     }
     set e [lindex $ends end 1]; W m1 0.3 {*}$e [lindex $e 0] [expr {$yr + 0.17}]
 }
@@ -440,23 +513,43 @@ set RESV {
     XCVBb 50 80.79 -293.0 VBV2 -6    XCVCa 50 -80.79 -345.4 VBV3 6     XCVAc 50 -26.93 -345.4 VB_VAR 6
     XCVAd 50 26.93 -345.4 VB_VAR 6   XCVCb 50 80.79 -345.4 VBV3 6      XCVBc 50 -88.86 -397.8 VBV2 -6
     XCGB 20 -50.0 -397.8 VGB 0       XCHB 20 0.0 -397.8 VHALF 0        XCPT 20 50.0 -397.8 VPT2 0
-    XCVCc 50 88.86 -397.8 VBV3 6
+    XCVCc 50 88.86 -397.8 VBV3 6     XCTFa 50 -80.79 -450.2 NTF 12     XCTFb 50 -26.93 -450.2 NTF 12
 }
 proc reservoirs {} {
-    foreach {nm w x yt n dx} $::RESV {
+    foreach {nm w x yt0 n dx} $::RESV {
+        set yt [expr {$yt0 + $::DY}]
         set m [mim $nm $w $x $yt [expr {$x < 0}]]
         set xv [expr {[lindex [dict get $m top] 0] + $dx}]
         R m5 [expr {$xv - 0.8}] [topc $m $xv] [expr {$xv + 0.8}] [trk $n]; topv $xv [trk $n]; lappend ::TX($n) $xv
         # the last row's bottom plates bridged up to the row above
         set xb [expr {$x < 0 ? $x - 10.2 : $x + 10.2}]
-        if {$yt < -350} { R m3 [expr {$xb - 0.7}] -395.0 [expr {$xb + 0.7}] -398.5 }
+        if {$yt0 < -350} { R m3 [expr {$xb - 0.7}] [expr {$yt + 2.8}] [expr {$xb + 0.7}] [expr {$yt - 0.7}] }
     }
-    foreach yt {-293.0 -345.4} { foreach x {-53.86 0.0 53.86} { R m3 [expr {$x - 1.2}] [expr {$yt - 10.0}] [expr {$x + 1.2}] [expr {$yt - 12.0}] } }
+    foreach yt0 {-293.0 -345.4} { set yt [expr {$yt0 + $::DY}]; foreach x {-53.86 0.0 53.86} { R m3 [expr {$x - 1.2}] [expr {$yt - 10.0}] [expr {$x + 1.2}] [expr {$yt - 12.0}] } }
+    # the filter capacitor's two units joined
+    set yt [expr {-450.2 + $::DY}]; R m3 -55.06 [expr {$yt - 10.0}] -52.66 [expr {$yt - 12.0}]
     foreach s {-1 1} {
-        R m3 [expr {$s * 106.72}] -336.0 [expr {$s * 104.72}] -356.0; R m3 [expr {$s * 106.72}] -354.0 [expr {$s * 126.4}] -356.0
+        set a [expr {-336.0 + $::DY}]; set b [expr {-356.0 + $::DY}]; set c [expr {-354.0 + $::DY}]
+        R m3 [expr {$s * 106.72}] $a [expr {$s * 104.72}] $b; R m3 [expr {$s * 106.72}] $c [expr {$s * 126.4}] $b
     }
 }
-set PORTS {VDD VSS IP IN QP QN VCTRL B0 B1 B2 EN NB_TAIL VB_VAR VPTAT}
+# the tail reference filter under its capacitor, at the cell's left edge where NB_TAIL enters:
+# three 205-square resistors in series, NB_TAIL's lead and NTF's up on metal2 to their tracks
+proc tailfilter {} {
+    frame 0.0 0.0 1
+    set yb [expr {-450.2 + $::DY - 48.0}]; set ends {}
+    foreach nm {RTF1 RTF2 RTF3} x {-104.0 -89.0 -74.0} { lappend ends [res X$nm $::HR 205 8 $x $yb] }
+    # the joins labelled with the schematic's names, which a series chain does not give them
+    foreach a [lrange $ends 0 end-1] b [lrange $ends 1 end] n {NTF1 NTF2} {
+        W m2 0.3 {*}[lindex $a 1] {*}[lindex $b 0]
+        lassign [lindex $a 1] x y; box values [g [expr {$x + 0.6}]] [g [expr {$y - 0.1}]] [g [expr {$x + 0.8}]] [g [expr {$y + 0.1}]]
+        label $n c m2
+    }
+    set e [lindex $ends 0 0]; W m2 0.3 {*}$e -120.5 [lindex $e 1] -120.5 [trk NB_TAIL]; V -120.5 [trk NB_TAIL] m2 m4
+    set e [lindex $ends 2 1]; set yl [expr {$yb + 32.0}]
+    W m2 0.3 {*}$e [lindex $e 0] $yl -119.5 $yl -119.5 [trk NTF]; V -119.5 [trk NTF] m2 m4; lappend ::TX(NTF) -119.5
+}
+set PORTS {VDD VSS IP IN QP QN VCTRL B0 B1 B2 A0 A1 A2 A3 EN HOLD NB_TAIL VB_VAR VPTAT}
 
 # the outer rings: a p+ ring on VSS 4 um outside everything and an n-well ring on VDD outside it,
 # as for any oscillator beside other blocks; a side is tap, li and metal1 over a contact row
@@ -474,12 +567,12 @@ proc ring {x1 y1 x2 y2 diff cont {well {}}} {
 proc finish {} {
     cores; logic
     frame 0.0 0.0 1
-    ladder -74.5 1 {VDD VGB} [list RGT $::HR 23 2 -74.5 RGB $::HR 210 4 -62.5]
+    ladder -74.5 1 {VGT VGB} [list RGT $::HR 22 2 -74.5 RGB $::HR 210 4 -62.5]
     ladder -16.8 1 {VDD VHALF} [list RHT $::XR 150 4 -16.8 RHB $::XR 150 4 -4.8]
     ladder 53.5 1 {VPTAT VPT2} [list RPT $::XR 160 4 53.5 RPB $::XR 540 8 66.0]
     ladder 109.0 -1 {VB_VAR VBV2 VBV3} [list RVT $::HR 175 4 109.0 RVM $::HR 63 2 101.0 RVB $::HR 462 8 91.0]
-    R m1 -126.0 -366.0 126.0 -365.66
-    reservoirs
+    R m1 -126.0 [expr {-366.0 + $::DY}] 126.0 [expr {-365.66 + $::DY}]
+    reservoirs; tailfilter
     # the tracks across their vias; ports among them run out to the cell's left edge
     foreach n $::TRACKS {
         set x1 [tcl::mathfunc::min {*}$::TX($n)]; set x2 [tcl::mathfunc::max {*}$::TX($n)]
@@ -488,14 +581,15 @@ proc finish {} {
         if {$n eq "VSS"} { set x2 126.0 }
         rect m4 [expr {$x1 - 0.25}] [expr {[trk $n] - 0.25}] [expr {$x2 + 0.25}] [expr {[trk $n] + 0.25}]
     }
-    ring -126.8 -452.0 126.8 4.0 psubdiff psubdiffcont
-    ring -129.8 -455.0 129.8 7.0 nsubdiff nsubdiffcont nwell
+    set yb [expr {-504.4 + $::DY}]
+    ring -126.8 $yb 126.8 4.0 psubdiff psubdiffcont
+    ring -129.8 [expr {$yb - 3.0}] 129.8 7.0 nsubdiff nsubdiffcont nwell
     # VSS: the column lines and the resistors' rail to the p+ ring; VDD track to the n-well ring
     foreach xx [list [expr {-$::AX - [lc VSS]}] [expr {-$::AX + [lc VSS]}] [expr {$::AX - [lc VSS]}] [expr {$::AX + [lc VSS]}]] {
         rect m3 [expr {$xx - 0.5}] -1.0 [expr {$xx + 0.5}] 3.6; stack $xx 3.6 m1 m3
     }
     foreach s {-1 1} {
-        stack [expr {$s * 126.4}] -355.0 m1 m3; stack [expr {$s * 126.4}] [trk VSS] m1 m4; stack [expr {$s * 129.4}] [trk VDD] m1 m4
+        stack [expr {$s * 126.4}] [expr {-355.0 + $::DY}] m1 m3; stack [expr {$s * 126.4}] [trk VSS] m1 m4; stack [expr {$s * 129.4}] [trk VDD] m1 m4
     }
     # the ports, in the subcircuit's order: each tank spine up over the rings to the top edge
     foreach n $::PORTS i [lsearch -all $::PORTS *] {

@@ -408,150 +408,194 @@ CW1 IP VSS 90.3f
 CW2 IN VSS 90.1f
 CW3 QP VSS 90.1f
 CW4 QN VSS 90.2f
-CW5 VCTRL VSS 169.8f
-CW6 B0 VSS 9.9f
-CW7 B1 VSS 28.7f
-CW8 B2 VSS 35.2f
-CW9 EN VSS 20.7f
-CW10 NB_TAIL VSS 21.1f
-CW11 VB_VAR VSS 1165.0f
-CW12 VPTAT VSS 46.7f
-CW13 ENB VSS 14.4f
-CW14 NTF VSS 163.9f
-CW15 BD0 VSS 125.4f
-CW17 BN0 VSS 20.0f
-CW18 BD1 VSS 159.1f
-CW20 BN1 VSS 19.9f
-CW21 BD2 VSS 176.1f
-CW23 BN2 VSS 18.9f
-CW24 VGB VSS 230.0f
-CW25 VHALF VSS 110.3f
-CW26 BM0 VSS 116.5f
-CW27 BM1 VSS 127.8f
-CW28 BM2 VSS 112.5f
-CW29 VPT2 VSS 187.2f
-CW30 VBV2 VSS 941.6f
-CW31 VBV3 VSS 937.6f
-CW32 GIP VSS 24.9f
-CW33 SIP VSS 111.0f
-CW34 GIN VSS 25.0f
-CW35 SIN VSS 111.0f
-CW36 MIP VSS 62.1f
-CW37 MIN VSS 62.3f
-CW38 KAI0 VSS 9.6f
-CW39 KBI0 VSS 10.2f
-CW40 KAI1 VSS 11.8f
-CW41 KBI1 VSS 12.5f
-CW42 KAI2 VSS 16.2f
-CW43 KBI2 VSS 17.0f
-CW44 BAI0 VSS 10.4f
-CW45 BBI0 VSS 10.4f
-CW46 BAI1 VSS 17.3f
-CW47 BBI1 VSS 17.2f
-CW48 BAI2 VSS 30.6f
-CW49 BBI2 VSS 30.5f
-CW50 VIP1 VSS 23.0f
-CW51 VIP2 VSS 23.2f
-CW52 VIP3 VSS 23.2f
-CW53 VIP4 VSS 23.2f
-CW54 VIN1 VSS 23.0f
-CW55 VIN2 VSS 23.2f
-CW56 VIN3 VSS 23.2f
-CW57 VIN4 VSS 23.2f
-CW58 GQP VSS 24.9f
-CW59 SQP VSS 111.0f
-CW60 GQN VSS 25.0f
-CW61 SQN VSS 111.0f
-CW62 MQP VSS 62.1f
-CW63 MQN VSS 62.3f
-CW64 KAQ0 VSS 9.6f
-CW65 KBQ0 VSS 10.2f
-CW66 KAQ1 VSS 11.8f
-CW67 KBQ1 VSS 12.5f
-CW68 KAQ2 VSS 16.2f
-CW69 KBQ2 VSS 17.0f
-CW70 BAQ0 VSS 10.4f
-CW71 BBQ0 VSS 10.4f
-CW72 BAQ1 VSS 17.3f
-CW73 BBQ1 VSS 17.2f
-CW74 BAQ2 VSS 30.6f
-CW75 BBQ2 VSS 30.5f
-CW76 VQP1 VSS 23.0f
-CW77 VQP2 VSS 23.2f
-CW78 VQP3 VSS 23.2f
-CW79 VQP4 VSS 23.2f
-CW80 VQN1 VSS 23.0f
-CW81 VQN2 VSS 23.2f
-CW82 VQN3 VSS 23.2f
-CW83 VQN4 VSS 23.2f
-CW84 IP SIP 22.0f
-CW85 IP VIP1 15.2f
-CW86 IP VIP2 15.3f
-CW87 IP VIP3 15.3f
-CW88 IP VIP4 15.2f
-CW89 IN SIN 22.0f
-CW90 IN VIN1 15.2f
-CW91 IN VIN2 15.3f
-CW92 IN VIN3 15.3f
-CW93 IN VIN4 15.2f
-CW94 QP SQP 22.0f
-CW95 QP VQP1 15.2f
-CW96 QP VQP2 15.3f
-CW97 QP VQP3 15.3f
-CW98 QP VQP4 15.2f
-CW99 QN SQN 22.0f
-CW100 QN VQN1 15.2f
-CW101 QN VQN2 15.3f
-CW102 QN VQN3 15.3f
-CW103 QN VQN4 15.2f
-CW104 GIP IN 22.9f
-CW105 GIP QN 14.1f
-CW106 GIP SIP 5.4f
-CW107 GIN IP 22.9f
-CW108 GIN QP 14.1f
-CW109 GIN SIN 5.4f
-CW110 MIP SIP 126.2f
-CW111 MIN SIN 126.2f
-CW112 KAI0 SIP 7.2f
-CW113 KBI0 SIN 7.2f
-CW114 KAI1 SIP 15.7f
-CW115 KAI1 KBI1 6.2f
-CW116 KBI1 SIN 15.7f
-CW117 KAI2 SIP 31.1f
-CW118 KAI2 KBI2 12.2f
-CW119 KBI2 SIN 31.1f
-CW120 BAI0 IP 8.7f
-CW121 BAI0 BBI0 13.8f
-CW122 BBI0 IN 8.7f
-CW123 BAI1 IP 17.7f
-CW124 BAI1 BBI1 27.6f
-CW125 BBI1 IN 17.7f
-CW126 BAI2 IP 35.2f
-CW127 BAI2 BBI2 55.2f
-CW128 BBI2 IN 35.2f
-CW129 GQP IP 14.1f
-CW130 GQP QN 22.9f
-CW131 GQP SQP 5.4f
-CW132 GQN IN 14.1f
-CW133 GQN QP 22.9f
-CW134 GQN SQN 5.4f
-CW135 MQP SQP 126.2f
-CW136 MQN SQN 126.2f
-CW137 KAQ0 SQP 7.2f
-CW138 KBQ0 SQN 7.2f
-CW139 KAQ1 SQP 15.7f
-CW140 KAQ1 KBQ1 6.2f
-CW141 KBQ1 SQN 15.7f
-CW142 KAQ2 SQP 31.1f
-CW143 KAQ2 KBQ2 12.2f
-CW144 KBQ2 SQN 31.1f
-CW145 BAQ0 QP 8.7f
-CW146 BAQ0 BBQ0 13.8f
-CW147 BBQ0 QN 8.7f
-CW148 BAQ1 QP 17.7f
-CW149 BAQ1 BBQ1 27.6f
-CW150 BBQ1 QN 17.7f
-CW151 BAQ2 QP 35.2f
-CW152 BAQ2 BBQ2 55.2f
-CW153 BBQ2 QN 35.2f
+CW5 VCTRL VSS 192.9f
+CW6 B0 VSS 8.8f
+CW7 B1 VSS 28.5f
+CW8 B2 VSS 35.0f
+CW9 A0 VSS 12.7f
+CW10 A1 VSS 24.9f
+CW11 A2 VSS 37.8f
+CW12 A3 VSS 39.4f
+CW13 EN VSS 17.4f
+CW14 HOLD VSS 20.1f
+CW15 NB_TAIL VSS 45.5f
+CW16 VB_VAR VSS 1230.1f
+CW17 VPTAT VSS 46.5f
+CW18 ENB VSS 14.3f
+CW19 NTF1 VSS 2.5f
+CW20 NTF2 VSS 2.5f
+CW21 NTF VSS 1102.4f
+CW22 AN0 VSS 16.2f
+CW23 AD0 VSS 84.1f
+CW24 AN1 VSS 15.9f
+CW25 AD1 VSS 76.1f
+CW26 AN2 VSS 15.9f
+CW27 AD2 VSS 79.2f
+CW28 AN3 VSS 15.5f
+CW29 AD3 VSS 95.8f
+CW30 VGT VSS 26.5f
+CW31 VGB VSS 268.9f
+CW32 BN0 VSS 18.2f
+CW33 BD0 VSS 160.8f
+CW34 BN1 VSS 18.0f
+CW35 BD1 VSS 195.0f
+CW36 BN2 VSS 17.1f
+CW37 BD2 VSS 206.0f
+CW38 VHALF VSS 110.5f
+CW39 BM0 VSS 133.8f
+CW40 BM1 VSS 144.3f
+CW41 BM2 VSS 128.1f
+CW42 VPT2 VSS 212.0f
+CW43 VBV2 VSS 1003.3f
+CW44 VBV3 VSS 985.6f
+CW45 GIP VSS 24.9f
+CW46 SIP VSS 59.9f
+CW47 GIN VSS 25.0f
+CW48 SIN VSS 59.9f
+CW49 TIPB0 VSS 4.4f
+CW50 TIPB1 VSS 8.7f
+CW51 TIPB2 VSS 15.2f
+CW52 TIPA0 VSS 6.1f
+CW53 TIPA1 VSS 11.7f
+CW54 TIPA2 VSS 22.4f
+CW55 TIPA3 VSS 46.1f
+CW56 TINB0 VSS 4.4f
+CW57 TINB1 VSS 8.7f
+CW58 TINB2 VSS 15.2f
+CW59 TINA0 VSS 6.1f
+CW60 TINA1 VSS 11.7f
+CW61 TINA2 VSS 22.4f
+CW62 TINA3 VSS 46.1f
+CW63 MIP VSS 62.1f
+CW64 MIN VSS 62.3f
+CW65 KAI0 VSS 9.6f
+CW66 KBI0 VSS 10.2f
+CW67 KAI1 VSS 11.8f
+CW68 KBI1 VSS 12.5f
+CW69 KAI2 VSS 16.2f
+CW70 KBI2 VSS 17.0f
+CW71 BAI0 VSS 10.4f
+CW72 BBI0 VSS 10.4f
+CW73 BAI1 VSS 17.3f
+CW74 BBI1 VSS 17.2f
+CW75 BAI2 VSS 30.6f
+CW76 BBI2 VSS 30.5f
+CW77 VIP1 VSS 23.0f
+CW78 VIP2 VSS 23.2f
+CW79 VIP3 VSS 23.2f
+CW80 VIP4 VSS 23.2f
+CW81 VIN1 VSS 23.0f
+CW82 VIN2 VSS 23.2f
+CW83 VIN3 VSS 23.2f
+CW84 VIN4 VSS 23.2f
+CW85 GQP VSS 24.9f
+CW86 SQP VSS 59.9f
+CW87 GQN VSS 25.0f
+CW88 SQN VSS 59.9f
+CW89 TQPB0 VSS 4.4f
+CW90 TQPB1 VSS 8.7f
+CW91 TQPB2 VSS 15.2f
+CW92 TQPA0 VSS 6.1f
+CW93 TQPA1 VSS 11.7f
+CW94 TQPA2 VSS 22.4f
+CW95 TQPA3 VSS 46.1f
+CW96 TQNB0 VSS 4.4f
+CW97 TQNB1 VSS 8.7f
+CW98 TQNB2 VSS 15.2f
+CW99 TQNA0 VSS 6.1f
+CW100 TQNA1 VSS 11.7f
+CW101 TQNA2 VSS 22.4f
+CW102 TQNA3 VSS 46.1f
+CW103 MQP VSS 62.1f
+CW104 MQN VSS 62.3f
+CW105 KAQ0 VSS 9.6f
+CW106 KBQ0 VSS 10.2f
+CW107 KAQ1 VSS 11.8f
+CW108 KBQ1 VSS 12.5f
+CW109 KAQ2 VSS 16.2f
+CW110 KBQ2 VSS 17.0f
+CW111 BAQ0 VSS 10.4f
+CW112 BBQ0 VSS 10.4f
+CW113 BAQ1 VSS 17.3f
+CW114 BBQ1 VSS 17.2f
+CW115 BAQ2 VSS 30.6f
+CW116 BBQ2 VSS 30.5f
+CW117 VQP1 VSS 23.0f
+CW118 VQP2 VSS 23.2f
+CW119 VQP3 VSS 23.2f
+CW120 VQP4 VSS 23.2f
+CW121 VQN1 VSS 23.0f
+CW122 VQN2 VSS 23.2f
+CW123 VQN3 VSS 23.2f
+CW124 VQN4 VSS 23.2f
+CW125 IP SIP 22.0f
+CW126 IP VIP1 15.2f
+CW127 IP VIP2 15.3f
+CW128 IP VIP3 15.3f
+CW129 IP VIP4 15.2f
+CW130 IN SIN 22.0f
+CW131 IN VIN1 15.2f
+CW132 IN VIN2 15.3f
+CW133 IN VIN3 15.3f
+CW134 IN VIN4 15.2f
+CW135 QP SQP 22.0f
+CW136 QP VQP1 15.2f
+CW137 QP VQP2 15.3f
+CW138 QP VQP3 15.3f
+CW139 QP VQP4 15.2f
+CW140 QN SQN 22.0f
+CW141 QN VQN1 15.2f
+CW142 QN VQN2 15.3f
+CW143 QN VQN3 15.3f
+CW144 QN VQN4 15.2f
+CW145 GIP IN 22.9f
+CW146 GIP QN 14.1f
+CW147 GIP SIP 5.4f
+CW148 GIN IP 22.9f
+CW149 GIN QP 14.1f
+CW150 GIN SIN 5.4f
+CW151 MIP SIP 126.2f
+CW152 MIN SIN 126.2f
+CW153 KAI0 SIP 7.2f
+CW154 KBI0 SIN 7.2f
+CW155 KAI1 SIP 15.7f
+CW156 KAI1 KBI1 6.2f
+CW157 KBI1 SIN 15.7f
+CW158 KAI2 SIP 31.1f
+CW159 KAI2 KBI2 12.2f
+CW160 KBI2 SIN 31.1f
+CW161 BAI0 IP 8.7f
+CW162 BAI0 BBI0 13.8f
+CW163 BBI0 IN 8.7f
+CW164 BAI1 IP 17.7f
+CW165 BAI1 BBI1 27.6f
+CW166 BBI1 IN 17.7f
+CW167 BAI2 IP 35.2f
+CW168 BAI2 BBI2 55.2f
+CW169 BBI2 IN 35.2f
+CW170 GQP IP 14.1f
+CW171 GQP QN 22.9f
+CW172 GQP SQP 5.4f
+CW173 GQN IN 14.1f
+CW174 GQN QP 22.9f
+CW175 GQN SQN 5.4f
+CW176 MQP SQP 126.2f
+CW177 MQN SQN 126.2f
+CW178 KAQ0 SQP 7.2f
+CW179 KBQ0 SQN 7.2f
+CW180 KAQ1 SQP 15.7f
+CW181 KAQ1 KBQ1 6.2f
+CW182 KBQ1 SQN 15.7f
+CW183 KAQ2 SQP 31.1f
+CW184 KAQ2 KBQ2 12.2f
+CW185 KBQ2 SQN 31.1f
+CW186 BAQ0 QP 8.7f
+CW187 BAQ0 BBQ0 13.8f
+CW188 BBQ0 QN 8.7f
+CW189 BAQ1 QP 17.7f
+CW190 BAQ1 BBQ1 27.6f
+CW191 BBQ1 QN 17.7f
+CW192 BAQ2 QP 35.2f
+CW193 BAQ2 BBQ2 55.2f
+CW194 BBQ2 QN 35.2f
 .ends rq_qvco
