@@ -574,3 +574,20 @@ in this revision.
   (VBV2's jog there had given IP 0.27 fF extra in the three-slice drawing); 2 um higher IP had
   0.99 fF to VBV3. Fix: the jogs 2.8 um higher: IP 0.95 fF to VBV3 against 0.80, 0.2 fF over QP in
   all, and 0.015, 0.009 and 0.004 deg; where the rest of IP's excess comes from was not traced.
+- **The code's largest group on two drain nodes.** Symptom: the first extraction of the tail code
+  found 8 more nFETs than the schematic and each source node with 10 devices against 9. Cause: the
+  48-unit group is drawn as two rows of 24, each with half of its drain switch, and nothing joined
+  the two rows' drain bars, so each row was a group of its own. Fix: a metal3 strap joins the
+  two drain bars (layout/rq_qvco.tcl, half).
+- **Four code drivers' sources afloat.** Symptom: LVS found VSS short of 4 nFET sources, each on
+  a net of its own under the tails. Cause: each bit's VSS rail was drawn from the bit's left end
+  towards its half's VSS line, which lies on the other side for bits 0 and 2, so the rail
+  missed their nFETs. Fix: the rail spans the bit and its VSS line, whichever side that is on.
+- **The filter's inner nodes unnamed.** Symptom: `parasitics.py --wire-loads` stopped with "no
+  capacitance extracted on NTF1, NTF2". Cause: LVS reduces the three series resistors to one, so
+  the extraction keeps Magic's generated names for the two joins. Fix: the joins carry the labels
+  NTF1 and NTF2 (layout/rq_qvco.tcl, tailfilter).
+- **Drain switches narrower than drawn.** Symptom: reading the script after a clean DRC, the
+  3- and 4-finger drain switches sat 0.24 and 0.48 um closer to their groups than planned. Cause:
+  the width was taken as 0.24 um a finger, but the kit cell grows by 0.48 um a finger (probed:
+  1.75, 2.27, 2.75 and 3.23 um for 1 to 4 fingers). Fix: 0.48 nf + 1.31 um.

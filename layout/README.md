@@ -15,7 +15,7 @@ extracts the snaked poly resistors without their device, and netgen finds no res
 
 ## What is drawn
 
-All 200 devices of `.subckt rq_qvco`, each from the kit's generator (`sky130::*` through
+All 258 devices of `.subckt rq_qvco`, each from the kit's generator (`sky130::*` through
 `magic::gencell_makecell`) with its own guard ring, placed at explicit coordinates; a device with
 `m` > 1 is drawn as fingers or as `m` equal capacitor units. The coils (`rq_coil`) stay outside.
 
@@ -29,13 +29,23 @@ All 200 devices of `.subckt rq_qvco`, each from the kit's generator (`sky130::*`
   coupling capacitors beside the core device, whose gate resistor sits under them; the source
   capacitor over its MOS part and its resistor; the source-bank units over their resistors; the
   tails.
+- Tails (w=4 l=1 units on NTF), six rows of a half under the source-bank units, 9 um apart; in
+  each row a group with its drain switch (w=2 l=0.15) just right of it, the switch's source bar
+  level with the group's drain bar, and where it fits a second group and switch after them:
+  the 24 fixed units with B0's 4; A3's 48 in two rows of 24 (their drain bars joined on metal3,
+  one node) with half of its 8-finger switch each; A2's 24; B2's 16 with A0's 6; A1's 12 with
+  B1's 8. The fixed units' drains and every switch's drain reach the source strap (metal4, down
+  the column over the tails) on metal4; sources tie to the rings and join the column's VSS line on
+  metal2. The first gate of a row runs straight to NTF's line; each later gate rises to a lane of
+  its own above the row (0.8 um apart, rising left to right), so no gate strap crosses another.
 - Shared switches on each core's axis: the bank switches (one 17-finger cell beside each bank
   unit) and the source-bank switches, their drains on the P units and sources on the N units
   through equal metal3 straps.
 - Bias resistors at their RF nodes: RAIk under its bank units, RVIPk beside its varactor's gate,
   RGIP under the coupling capacitors at the gate, RMIP under the source capacitor at its contact,
   KAIk under its source-bank units. Only quiet bias nets travel: the switch gates, bank biases and
-  tail gates on metal3 lines on each core's axis; VCTRL, VB_VAR, VBV2, VBV3, VGB, VPT2 and a VSS
+  drain switches' gates (BD0..BD2, AD0..AD3) on metal3 lines on each core's axis, NTF on a line of
+  each half beside them from the tails down; VCTRL, VB_VAR, VBV2, VBV3, VGB, VPT2 and a VSS
   shield on metal3 lines at each column's outer edge. Every line has its mirror twin in the other
   core, so I and Q see the same bias wiring; the lines end on metal4 tracks under the cores.
 - Tank wiring. Each tank node leaves its port at the top edge on a 3 um metal5 spine over its own
@@ -44,14 +54,25 @@ All 200 devices of `.subckt rq_qvco`, each from the kit's generator (`sky130::*`
   coupling capacitors'), each across the same span, between VSS shields 1.45 um away; every tap
   onto a bus and every spine crosses the whole bus channel, so each tank node sees the same
   length, the same neighbours and the same crossings.
-- Bias logic, ladders and reservoirs under the cores: one row of single-finger devices whose
-  pins rise on metal3 to the tracks, and the four ladders (the varactors' of three resistors,
+- The amplitude code's drivers (XAP, XAQ, XAN, XAR for each bit) between the tails and the tracks,
+  one bit under each tank half's tails between its column lines, pins dropped on metal3 to tracks
+  above every track that the logic row reaches from below; sources on a VDD rail (metal2, across
+  the cell to the n-well ring) over them and a VSS rail to the half's VSS line under them.
+- Bias logic, ladders and reservoirs under the cores: one row of single-finger devices (bank
+  drivers, EN's inverter, XGBP and XGBN that switch the core gate bias, the filter's bypass XTBY
+  on HOLD) whose pins rise on metal3 to the tracks, and the four ladders (the varactors' of three resistors,
   VB_VAR to VBV2 to VBV3 to VSS) under the reservoirs of VB_VAR (4 units of 50 um), VBV2 and
   VBV3 (3 each) in three rows, the last row holding the gate, mid-rail and PTAT filter
   capacitors between two of them.
+- The tail reference filter where NB_TAIL enters at the cell's left edge: the two 50 um units of
+  XCTF in a fourth row at the bottom left, their top plates rising on metal5 to NTF's track, and
+  the three 205-square resistors XRTF1..3 under them in series; NB_TAIL's and NTF's leads run up
+  the left edge on metal2 to their tracks. The joins carry the labels NTF1 and NTF2 (a series
+  chain keeps no names of its own in the extraction).
 - Substrate: a p+ ring on VSS 4 um outside everything and an n-well ring on VDD outside it.
-  Every port is labelled on metal in the subcircuit's order: IP, IN, QP, QN on metal5 at the top
-  edge, the others on their metal4 tracks at the cell's left edge (VSS at the right).
+  Every port is labelled on metal in the subcircuit's order (19 ports, A0..A3 and HOLD among
+  them): IP, IN, QP, QN on metal5 at the top edge, the others on their metal4 tracks at the
+  cell's left edge (VSS at the right).
 
 ## Merged extraction
 
@@ -60,26 +81,27 @@ All 200 devices of `.subckt rq_qvco`, each from the kit's generator (`sky130::*`
 key; `layout/merge_fingers.py` writes `build/extracted/rq_qvco_merged.spice`, which `extracted`
 names (MOS fingers with the same model, w, l, gate, bulk and {drain, source} become one device
 with `mult=N m=N`, ad/as/pd/ps summed; MIM units likewise; resistors and every C line copied);
-`layout/parasitics.py` prints the capacitance table below and the device counts (200 merged,
-1345 as Magic extracts them).
+`layout/parasitics.py` prints the capacitance table below and the device counts (258 merged,
+1572 as Magic extracts them).
 
 Magic counts metal4-to-metal3 capacitance straight through each MIM's capm (84 aF/um2, about
 4.7 % of each MIM), which the kit's MIM model already holds. It is kept as extracted: most of
 each tank node's coupling to its bank plates, varactor gates and coupling gates below is this.
 
-## Results (drawing of commit fa9e49e)
+## Results (drawing of commit 9eed179: the tail code, tail filter and enable)
 
 | check | result |
 |---|---|
 | Magic DRC, `drc(full)` (`make drawing`) | 0 errors |
 | signoff drc (KLayout deck and Magic; `signoff run signoff/rq_qvco.toml --only drc,lvs,pex -j 2`) | pass |
-| signoff lvs (200 devices, 85 nets, 14 ports) | pass |
+| signoff lvs (258 devices, 124 nets, 19 ports) | pass |
 | signoff pex | pass |
-| fault qvco_missing_contact (XCCIP's top-plate via4 left out; whole run of deb8cb7) | DRC-clean, LVS fails: caught |
-| size | 260.8 x 463.4 um (120,850 um2; 113,031 with three slices, 295,240 for the first drawing) |
+| fault qvco_missing_contact (XCCIP's top-plate via4 left out; `signoff run signoff/rq_qvco.toml --only faults -j 2`) | DRC-clean, LVS fails (port IN lacks 1 top plate): caught |
+| size | 260.8 x 562.8 um (146,780 um2; 120,850 before the tail code and filter, 295,240 for the first drawing) |
 
-`signoff run signoff/rq_qvco.toml` in the whole run of `.ci/run` on deb8cb7 passed DRC, LVS, pex
-and the fault; its only open row is drawn_swing at ss.
+The cell grew 99.4 um in height: 26 um for the six tail rows (three before), 8 um for the code
+drivers' row, 13 um for eleven tracks more (40), 52.4 um for the filter capacitor's row; the right
+110 um of that row is empty.
 
 Extracted capacitance of each net to all others (`make layout`, Magic, capacitance only), fF:
 
@@ -87,11 +109,34 @@ Extracted capacitance of each net to all others (`make layout`, Magic, capacitan
 |---|---|---|---|---|---|---|---|---|---|
 | IP | 272.0 | 271.8 | -0.2 | IN | 271.8 | 271.9 | +0.2 | -0.2 | +0.2 |
 | GIP | 67.3 | 67.3 | 0.0 | GIN | 67.4 | 67.4 | 0.0 | +0.1 | +0.1 |
-| SIP | 318.6 | 318.6 | 0.0 | SIN | 318.6 | 318.6 | 0.0 | 0.0 | 0.0 |
+| SIP | 267.5 | 267.5 | 0.0 | SIN | 267.5 | 267.5 | 0.0 | 0.0 | 0.0 |
 | MIP | 188.4 | 188.4 | 0.0 | MIN | 188.5 | 188.5 | 0.0 | +0.2 | +0.2 |
 | BAI0 / 1 / 2 | 32.9 / 62.5 / 121.0 | the same | 0.0 | BBI0 / 1 / 2 | 32.9 / 62.5 / 120.9 | the same | 0.0 | 0.0 to -0.1 | 0.0 to -0.1 |
-| KAI0 / 1 / 2 | 16.9 / 33.7 / 59.5 | the same | 0.0 | KBI0 / 1 / 2 | 17.5 / 34.4 / 60.3 | the same | 0.0 | +0.6 to +0.9 | +0.6 to +0.9 |
+| KAI0 / 1 / 2 | 16.8 / 33.7 / 59.5 | the same | 0.0 | KBI0 / 1 / 2 | 17.5 / 34.4 / 60.3 | the same | 0.0 | +0.6 to +0.9 | +0.6 to +0.9 |
 | VIP1 / 2 / 3 / 4 | 38.3 / 38.5 / 38.5 / 38.4 | the same | 0.0 | VIN1 / 2 / 3 / 4 | the same | the same | 0.0 | 0.0 | 0.0 |
+| TIPB0 / B1 / B2 | 4.4 / 8.7 / 15.2 | the same | 0.0 | TINB0 / B1 / B2 | the same | the same | 0.0 | 0.0 | 0.0 |
+| TIPA0 / A1 / A2 / A3 | 6.1 / 11.7 / 22.4 / 46.1 | the same | 0.0 | TINA0 / A1 / A2 / A3 | the same | the same | 0.0 | 0.0 | 0.0 |
+
+SIP fell from 318.6 to 267.5 fF: 142 units of l = 1 have fewer stripes on the source node than 110
+of l = 0.5, and the switched groups' drains now sit behind their switches. SIP's partners: MIP
+126.2, VSS 35.6, KAI2 31.1, IP 22.0, KAI1 15.7, NTF 9.8. TIPA3: VSS 24.8, NTF 14.8 (the units'
+gate bars beside their drain stripes), SIP 4.2, AD3 2.2.
+
+The quiet nets of the new parts, whole capacitance and largest partners, fF:
+
+| net | total | largest partners |
+|---|---|---|
+| NTF | 1286.0 | VSS 919.6 (420 of it the filter capacitor's capm, the rest the 568 units' gate wiring and NTF's lines), BD0 32.9, VB_VAR 30.6, VBV2 28.2, AD3 17.2, VBV3 16.7, each TxxA3 14.8, each Sxx 9.8 |
+| NTF1, NTF2 | 2.5 each | VSS 2.4 |
+| AD0 / AD1 / AD2 / AD3 | 85.5 / 79.2 / 85.2 / 108.2 | the next AD line 24.0 (tracks and axis lines side by side), VSS 12.7 to 37.4, NTF 1.8 to 17.2, each T node of its group 1.1 to 2.2 |
+| AN0 .. AN3 | 15.5 to 16.2 | VSS 6.7 to 7.5 |
+| A0 / A1 / A2 / A3 | 12.7 / 24.9 / 37.8 / 39.4 | the next A track up to 14.3, VSS 4.7 to 9.7 |
+| HOLD | 20.1 | NB_TAIL 9.3, EN 3.8 |
+| VGT | 26.5 | VSS 13.2, VGB 5.5 |
+| NB_TAIL | 45.5 | VSS 16.4, NTF 10.8, HOLD 9.3 |
+
+NTF's couplings to the RF nets are the same on all four sides (to 0.01 fF), so they add no I/Q
+difference.
 
 What these totals hold (core I's P half, its largest partners, on the drawing of 9cddc1e with
 5 um varactor fingers and a 13.7 um fixed capacitor, within 1 fF of these): IP: VSS 70.1 (16 of it the fixed
@@ -105,8 +150,9 @@ QN 14.1 (capm), VSS 17.0 (the plates' metal3), SIP 5.4 and IP 4.9 (the core devi
 11.1, VSS 10.2 (the varactor's stripes and ring), the next slice's gate and its bias 0.5 and 0.3:
 the wiring between the devices adds a few fF to each.
 
-qvco_alone (30 ns from its preset, figures over the last 4 ns, merged extraction; the whole run
-of deb8cb7; the three-slice drawing of 1d72fb6 in brackets):
+qvco_alone on the drawing before the tail code (fa9e49e; not run on this drawing, 30 ns from
+its preset, figures over the last 4 ns, merged extraction; the whole run of deb8cb7; the
+three-slice drawing of 1d72fb6 in brackets):
 
 | corner | f_high_ghz | swing_end_v | quad_err_deg |
 |---|---|---|---|
@@ -133,7 +179,13 @@ to 3.729 before. With the four slices the fixed capacitor is 13.3 um (0.35 pF).
 
 ## Not yet done
 
-- drawn_swing is missed at ss: 0.239 V against 0.35 V (0.2443 V with three slices). The core
+- qvco_alone (drawn_tune_high, drawn_swing, drawn_quad) has not been run on this drawing, nor any
+  oscillator bench on its wire loads; the figures above and below are of the drawing before it.
+- tests/test_merge_fingers.py's orientation check still finds the tails by a gate on NTG, so on
+  this drawing it checks no tail; it would need the gate NTF and drains S* or T*.
+- The filter row's right 110 um is empty: the gate, mid-rail and PTAT capacitors could move there
+  and the third reservoir row close up.
+- drawn_swing is missed at ss (drawing before the tail code): 0.239 V against 0.35 V (0.2443 V with three slices). The core
   keeps oscillating (its swing changes by under 0.001 V over the last 10 ns), but its schematic
   without wire loads gave only 0.2945 V there with the 16.85 um capacitor: the tails follow the
   band, not the tank's loss, which the amplitude code A[3:0] is to fix.
@@ -155,6 +207,6 @@ to 3.729 before. With the four slices the fixed capacitor is 13.3 um (0.35 pF).
   The bank plates cost as much as the tank nodes: their capacitance is the switch cells' own
   interleaved stripes, the units' capm and their bottom plates over the substrate, none of which
   a shorter wire removes.
-- The script is 514 lines, not about 400: beside the tank columns it draws the bias logic, the
+- The script is 608 lines, not about 400: beside the tank columns it draws the bias logic, the
   ladders and the reservoirs at explicit coordinates, which the first drawing's router placed.
 - Antenna and density rules are not run.
