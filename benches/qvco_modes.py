@@ -1,13 +1,13 @@
 """QVCO start-up mode bench"""
 
 import math
-import resource
 import sys
 
 import numpy as np
 
 import measure
-from measure.qvco_bench import BAND, FIRST_STEP_S, bench_text, run_ngspice, setting, start_sources
+from measure.qvco_bench import (BAND, FIRST_STEP_S, bench_code, bench_text, child_cpu_s, run_ngspice,
+                                setting, start_sources)
 
 # starts: Q delayed behind I by theta (90 is the wanted mode, 270 the other one)
 THETAS_DEG = list(range(0, 360, 45))
@@ -26,8 +26,11 @@ def say(text):
     print(f"qvco_modes: {text}", flush=True)
 
 
-def start_deck(preamble, theta_deg, data_path):
-    return (f"qvco start\n{preamble}{bench_text()}\n* start\n{start_sources(theta_deg)}"
+def start_deck(preamble, code, theta_deg, data_path):
+    """One start at the found code with HOLD high, the tail filter bypassed as in the VCO state
+    where the oscillator starts. Each run starts from its operating point (no uic), so the tail
+    filter's nodes, the code lines and the bias start at their own levels."""
+    return (f"qvco start\n{preamble}{bench_text(code, True)}\n* start\n{start_sources(theta_deg)}"
             ".control\nset num_threads=1\nset wr_singlescale\noption klu\n"
             f"tran {FIRST_STEP_S:g} {STOP_S:g} 0 {STEP_S:g}\n"
             f"wrdata {data_path} v(ip) v(in) v(qp) v(qn)\n.endc\n.end\n")
@@ -80,13 +83,18 @@ def main():
     folder, preamble, vdd, _ = setting()
     say(f"run folder {folder}, vdd {vdd} V, band {BAND[0] + 2 * BAND[1] + 4 * BAND[2]}")
 
+    # the amplitude code that the calibration reaches in this band
+    began = child_cpu_s()
+    code = bench_code(folder, preamble, vdd, say)
+    say(f"the threshold and the search took {(child_cpu_s() - began) / 60:.2f} CPU minutes")
+
     # eight starts
     count = 0
     lags, startups = [], []
     for theta in THETAS_DEG:
         data_path = folder / f"start_{theta:03d}.txt"
         say(f"start {theta} deg: {STOP_S * 1e9:.0f} ns transient from the operating point")
-        run_ngspice(folder, f"start_{theta:03d}", start_deck(preamble, theta, data_path))
+        run_ngspice(folder, f"start_{theta:03d}", start_deck(preamble, code, theta, data_path))
         lag, amplitude_i, amplitude_q, startup, frequency = analyse(data_path)
         error = (lag - 90.0 + 180.0) % 360.0 - 180.0 if math.isfinite(lag) else math.nan
         good = math.isfinite(error) and abs(error) <= TOLERANCE_DEG
@@ -107,9 +115,8 @@ def main():
             say(f"start {theta} deg: never settles in the wanted mode")
 
     # summary
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    say(f"I leads Q by 90 +- {TOLERANCE_DEG:.0f} deg in {count} of {len(THETAS_DEG)} starts; "
-        f"ngspice CPU {usage.ru_utime + usage.ru_stime:.1f} s")
+    say(f"I leads Q by 90 +- {TOLERANCE_DEG:.0f} deg in {count} of {len(THETAS_DEG)} starts at code {code}; "
+        f"ngspice CPU {child_cpu_s() / 60:.2f} minutes in all")
     print(f"i_leads_q = {count}")
     if lags:
         print(f"lag_mean_deg = {np.mean(lags):.4f}")

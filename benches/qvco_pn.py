@@ -4,13 +4,13 @@
 # noise here is an estimate from simulated parts: the impulse sensitivity function (ISF) of the
 # running oscillator from small charge kicks, and the noise of every device of rq_qvco and of the
 # coils from .noise at 16 bias points of the cycle (measure.qvco_noise holds the method). The
-# bench is the mode bench's (measure.qvco_bench): band 3, VCTRL held at VMID, every next stage
-# as load.
+# bench is the mode bench's (measure.qvco_bench): band 3 at the amplitude code that the
+# calibration reaches there, VCTRL held at VMID, every next stage as load, and HOLD low (the
+# tail filter in) as in the locked loop.
 
 import argparse
 import csv
 import math
-import resource
 import sys
 
 from measure import qvco_bench
@@ -71,7 +71,12 @@ def main():
 
     folder, preamble, vdd, netlist = qvco_bench.setting("qvco_pn")
     say(f"run folder {folder}, vdd {vdd} V; an estimate, ngspice has no periodic noise analysis")
-    oscillator = Oscillator(folder, preamble, qvco_bench.bench_text(),
+
+    # the amplitude code that the calibration reaches in band 3, then the estimate there
+    began = qvco_bench.child_cpu_s()
+    code = qvco_bench.bench_code(folder, preamble, vdd, say)
+    say(f"the threshold and the search took {(qvco_bench.child_cpu_s() - began) / 60:.2f} CPU minutes")
+    oscillator = Oscillator(folder, preamble, qvco_bench.bench_text(code, False),
                             lambda suffix: qvco_bench.start_sources(90, suffix),
                             qvco_bench.run_ngspice, qvco_bench.FIRST_STEP_S, say)
     phase_noise, isf, offsets, frequency = estimate(oscillator, netlist)
@@ -90,8 +95,7 @@ def main():
             say(f"no {group} source found in rq_qvco")
     total = sum(phase_noise[group][at] for group in GROUPS)
     write_table(folder / "pn_sources.csv", offsets, phase_noise)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    say(f"table in {folder / 'pn_sources.csv'}; ngspice CPU {usage.ru_utime + usage.ru_stime:.1f} s")
+    say(f"table in {folder / 'pn_sources.csv'}; ngspice CPU {qvco_bench.child_cpu_s() / 60:.2f} minutes in all")
     print(f"pn_1mhz_dbc = {10 * math.log10(total):.2f}")
 
 

@@ -2,15 +2,23 @@
 
 import math
 import os
+import pathlib
 import sys
 
 import numpy as np
 
-from measure import waveform
+import re
+
+from measure import qvco_bench, waveform
 from measure.tank import quadrature_error, spacings
 from measure.waveform import phasor
 
+DECK = pathlib.Path(__file__).resolve().parent / "qvco_quad.sp"
 START_S = 16e-9
+# the search's trials: the deck's own start (.ic 0.1 V apart) at 31 steps a cycle, read over the
+# last 2 ns of 8 ns
+TRIAL_STOP_S = 8e-9
+TRIAL_STEP_S = 10e-12
 NAMES = [
     "ip", "in", "qp", "qn", "ck0", "ck90", "ck180", "ck270",
     "gip", "gin", "gqp", "gqn", "sip", "sin", "sqp", "sqn",
@@ -57,13 +65,25 @@ def peak_stress(data, start):
     return vds, vgd
 
 
+def say(text):
+    print(f"qvco_quad: {text}", flush=True)
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = qvco_bench.run_folder("qvco_quad")
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        print("qvco_quad: SIGNOFF_VDD is not set to a number", file=sys.stderr)
+        vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    except ValueError:
+        print("qvco_quad: SIGNOFF_VDD is not a number", file=sys.stderr)
         return 1
+
+    # the code that the calibration reaches in band 011, then the deck's measurement there with
+    # HOLD low as in the locked loop
+    preamble = qvco_bench.setting("qvco_quad")[1]
+    code, printed = qvco_bench.deck_session(folder, DECK, preamble, vdd, say, TRIAL_STOP_S, TRIAL_STEP_S)
+    for line in printed.splitlines():
+        if re.match(r"^\s*(qvco_ma|buf_ma)\s*=", line):
+            print(line.strip())
     data = waveform.read_wrdata(os.path.join(folder, "quad"), NAMES)
     t = data["ip"][0]
     if t[-1] < START_S + 3e-9:
@@ -106,12 +126,13 @@ def main():
     vds, vgd = peak_stress(data, START_S)
     print(f"vds_peak_v = {vds:.3f}")
     print(f"vgd_peak_v = {vgd:.3f}")
+    say(f"ngspice CPU {qvco_bench.child_cpu_s() / 60:.2f} minutes in all")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except ValueError as error:
+    except (RuntimeError, ValueError) as error:
         print(f"qvco_quad: {error}", file=sys.stderr)
         sys.exit(1)

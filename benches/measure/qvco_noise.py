@@ -39,8 +39,9 @@ LOW_FREQUENCIES_HZ = (1e4, 1e5, 1e6, 1e7)
 L_HALF_H = 1e-9
 GROUPS = ("tail", "core", "coil", "varactor", "other")
 
-# nets that are AC ground for the tank: supplies, biases, codes and the control voltage
-QUIET = {"vdd", "vss", "0", "nb_tail", "vb_var", "vptat", "vctrl", "b0", "b1", "b2", "en"}
+# nets that are AC ground for the tank: supplies, biases, codes, HOLD and the control voltage
+QUIET = {"vdd", "vss", "0", "nb_tail", "vb_var", "vptat", "vctrl", "b0", "b1", "b2", "en",
+         "a0", "a1", "a2", "a3", "hold"}
 TANK_OFFSETS = {"ip": 0.0, "qp": -math.pi / 2, "in": -math.pi, "qn": math.pi / 2}
 KIT_FETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8_lvt")
 KIT_RESISTOR = "sky130_fd_pr__res_high_po"
