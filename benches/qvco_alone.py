@@ -1,13 +1,21 @@
 """Drawn QVCO core alone: frequency, swing and quadrature at the end of its run"""
 
 import os
+import pathlib
 import sys
 
-from measure import waveform
+from measure import qvco_bench, waveform
 from measure.tank import quadrature_error, smallest_swing, spacings
 
+DECK = pathlib.Path(__file__).resolve().parent / "qvco_alone.sp"
 NAMES = ["ip", "in", "qp", "qn"]
 WINDOW_S = 4e-9
+# the search's trials: the deck's own start at 31 steps a cycle with VCTRL at VMID, read over the
+# last 2 ns of 8 ns
+TRIAL_STOP_S = 8e-9
+TRIAL_STEP_S = 10e-12
+# the measurement's control voltage, the window's top
+HEADROOM_V = 0.45
 
 
 def figures(data):
@@ -35,8 +43,21 @@ def figures(data):
     }
 
 
+def say(text):
+    print(f"qvco_alone: {text}", flush=True)
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = qvco_bench.run_folder("qvco_alone")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+    # the code that the calibration reaches in band 000 with VCTRL at VMID, then the deck's run
+    # there at the window's top with HOLD low
+    preamble = qvco_bench.setting("qvco_alone")[1]
+    at_vmid = ["op", "let vm = v(vmid)", "alter vctl dc = $&vm", "destroy all"]
+    at_top = [f"alter vctl dc = {vdd - HEADROOM_V:g}"]
+    code, _ = qvco_bench.deck_session(folder, DECK, preamble, vdd, say, TRIAL_STOP_S, TRIAL_STEP_S,
+                                      trial_setup=at_vmid, measure_setup=at_top)
     data = waveform.read_wrdata(os.path.join(folder, "alone"), NAMES)
     result = figures(data)
     print("qvco_alone: tank spacings " + " ".join(f"{s:.3f}" for s in result["spacings"]))
@@ -44,12 +65,13 @@ def main():
     print(f"f_high_ghz = {result['f_high_ghz']:.4f}")
     print(f"swing_end_v = {result['swing_end_v']:.4f}")
     print(f"quad_err_deg = {result['quad_err_deg']:.3f}")
+    say(f"ngspice CPU {qvco_bench.child_cpu_s() / 60:.2f} minutes in all")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except ValueError as error:
+    except (RuntimeError, ValueError) as error:
         print(f"qvco_alone: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,6 +6,7 @@ Rhizo-Quad QVCO core alone: its highest band's frequency, swing and quadrature
 .include ../spice/rq_buf.spice
 .include ../spice/rq_div2.spice
 .include ../spice/rq_divdummy.spice
+.include ../spice/rq_amp.spice
 
 * The drawn core (its extraction, the one cell that signoff/rq_qvco.toml supplies) with its
 * coils as pi models outside it, biased by rq_bias, and as its load the inputs of the four
@@ -18,15 +19,31 @@ Rhizo-Quad QVCO core alone: its highest band's frequency, swing and quadrature
 * KLU in place of Sparse: the same solution in less CPU
 .option klu
 
+* amplitude code and HOLD: benches/qvco_alone.py sets them to the code that the calibration
+* reaches in band 000 (its trials with VCTRL at VMID and HOLD high), then measures with HOLD low
+* (the tail filter in) as in the locked loop; a hand run of this deck takes the search's start code
+.param a0=0 a1=0 a2=0 a3=1 hold=0
+
 * supply
 VSUP VSUP 0 {vdd}
 
-* enable high and band code 000 through 1.3 kOhm of kit resistor, as from the logic
+* enable high, band code 000, amplitude code and HOLD through 1.3 kOhm of kit resistor, as from
+* the logic
 VEN ENS 0 {vdd}
 XREN ENS EN 0 sky130_fd_pr__res_high_po w=1 l=3
 XRB0 0 B0 0 sky130_fd_pr__res_high_po w=1 l=3
 XRB1 0 B1 0 sky130_fd_pr__res_high_po w=1 l=3
 XRB2 0 B2 0 sky130_fd_pr__res_high_po w=1 l=3
+VA0 A0S 0 {a0 * vdd}
+VA1 A1S 0 {a1 * vdd}
+VA2 A2S 0 {a2 * vdd}
+VA3 A3S 0 {a3 * vdd}
+VHOLD HOLDS 0 {hold * vdd}
+XRA0 A0S A0 0 sky130_fd_pr__res_high_po w=1 l=3
+XRA1 A1S A1 0 sky130_fd_pr__res_high_po w=1 l=3
+XRA2 A2S A2 0 sky130_fd_pr__res_high_po w=1 l=3
+XRA3 A3S A3 0 sky130_fd_pr__res_high_po w=1 l=3
+XRHOLD HOLDS HOLD 0 sky130_fd_pr__res_high_po w=1 l=3
 
 * control voltage at the window's top through 0.1 kOhm of kit resistor, with the pump's 40 fF of
 * wiring; the loop filter's capacitors hold it in the loop, a stiff source does here
@@ -35,14 +52,20 @@ XRC CTLS VCTRL 0 sky130_fd_pr__res_high_po w=5 l=1.5
 CW2 VCTRL 0 40f
 
 * bias
-XBIAS VSUP 0 EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT rq_bias
+XBIAS VSUP 0 EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT VAMP rq_bias
 
 * the core and its coils
-XVCO VSUP 0 IP IN QP QN VCTRL B0 B1 B2 EN NB_TAIL VB_VAR VPTAT rq_qvco
+XVCO VSUP 0 IP IN QP QN VCTRL B0 B1 B2 A0 A1 A2 A3 EN HOLD NB_TAIL VB_VAR VPTAT rq_qvco
 XLI IP IN VSUP rq_coil
 XLQ QP QN VSUP rq_coil
 
-* its load: four buffers into 20 fF, the divider on I and its dummy on Q
+* the amplitude detector on the four tank nodes as in the loop, its clock held low through a kit
+* resistor
+XAMP VSUP 0 IP IN QP QN CKA EN AMPHI VB_BUF VAMP NB_CML rq_amp
+XRCK CKA 0 0 sky130_fd_pr__res_high_po w=1 l=3
+CW3 VAMP 0 10f
+
+* its other load: four buffers into 20 fF, the divider on I and its dummy on Q
 XB0 VSUP 0 IP IN CK0 VB_BUF NB_CML rq_buf
 XB180 VSUP 0 IN IP CK180 VB_BUF NB_CML rq_buf
 XB90 VSUP 0 QP QN CK90 VB_BUF NB_CML rq_buf

@@ -141,8 +141,16 @@ def setting(bench="qvco_modes"):
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "hand" / bench))
     folder.mkdir(parents=True, exist_ok=True)
     if header and netlist:
-        preamble = f".include {header}\n.include {netlist}\n"
-        return folder, preamble, float(os.environ["SIGNOFF_VDD"]), pathlib.Path(netlist).read_text()
+        # cells that the netlist does not hold (rq_amp until signoff lists it) from spice/
+        text = pathlib.Path(netlist).read_text()
+        held = {name.lower() for name in subcircuits(text)}
+        lines = [f".include {header}", f".include {netlist}"]
+        for cell in CELLS:
+            if cell not in held:
+                path = ROOT / "spice" / f"{cell}.spice"
+                lines.append(f".include {path}")
+                text += "\n" + path.read_text()
+        return folder, "\n".join(lines) + "\n", float(os.environ["SIGNOFF_VDD"]), text
 
     # hand run: nominal models, no mismatch
     lines = [f".lib {KIT_LIBRARY} tt", ".param vdd=1.8", ".temp 27"]
@@ -410,20 +418,22 @@ def deck_control(path):
     return commands
 
 
-def deck_session(folder, deck, preamble, vdd, say, stop, step, measure=True):
+def deck_session(folder, deck, preamble, vdd, say, stop, step, measure=True, trial_setup=(),
+                 measure_setup=()):
     """A plain deck's bench in one session: the threshold, the search's trials with HOLD high
-    (each a transient to stop from the deck's own start), then, with measure, the deck's own
-    control at the found code with HOLD low. Returns the code and what the control printed."""
+    (each a transient to stop from the deck's own start, after the trial_setup commands), then,
+    with measure, the deck's own control at the found code with HOLD low after measure_setup.
+    Returns the code and what the control printed."""
     value = threshold(folder, preamble, vdd, say)
     session = Session(folder, pathlib.Path(deck).stem, command_deck(deck, code_params(0, True), ""))
     try:
-        session.send(["set num_threads=1", "set wr_singlescale"])
+        session.send(["set num_threads=1", "set wr_singlescale", *trial_setup])
         code = session_trials(session, vdd, value, say, stop, step)
         if not measure:
             return code, ""
         before = session.cpu_s()
-        printed = session.send(code_commands(code, vdd) + ["alter vhold dc = 0", "unset wr_singlescale"]
-                               + deck_control(deck))
+        printed = session.send(code_commands(code, vdd) + ["alter vhold dc = 0", "unset wr_singlescale",
+                                                           *measure_setup] + deck_control(deck))
         say(f"the measurement at code {code} took {(session.cpu_s() - before) / 60:.2f} CPU minutes")
         return code, printed
     finally:
