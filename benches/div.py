@@ -3,12 +3,17 @@
 import glob
 import math
 import os
+import pathlib
 import sys
 
 import numpy as np
 
-from measure import waveform
+from measure import qvco_bench, waveform
 from measure.waveform import phasor
+
+DECK = pathlib.Path(__file__).resolve().parent / "div.sp"
+# tank_swing's floor, the least swing a side that the calibration may leave
+FLOOR_V = 0.35
 
 RATIO = 32
 CENTRE_HZ = 3.2e9
@@ -125,29 +130,67 @@ def analyse(path, vdd):
     return result
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        print("div: SIGNOFF_VDD is not set to a number", file=sys.stderr)
-        return 1
+def swing_runs(folder, vdd):
+    """Results at each input frequency of one swing's runs in folder."""
     paths = glob.glob(os.path.join(folder, "div_*"))
     if len(paths) < 3:
-        print(f"div: {len(paths)} runs in {folder}, need 3 or more", file=sys.stderr)
-        return 1
-
-    # judge every frequency
+        raise ValueError(f"{len(paths)} runs in {folder}, need 3 or more")
     results = {}
     for path in sorted(paths, key=nominal_frequency):
         result = analyse(path, vdd)
         results[result["frequency"]] = result
-        ratios = " ".join(f"{ratio:.2f}" for ratio in result["ratios"]) or "none"
-        verdict = "divides by 32" if result["passed"] else "fails"
-        print(f"div: {result['frequency'] / 1e9:.2f} GHz {verdict}, input periods per output period: {ratios}")
+    return results
 
-    # pick the band around the centre
-    band = passing_band({f: r["passed"] for f, r in results.items()})
+
+def worst_band(bands):
+    """The narrowest band of several (low, high) pairs in Hz: the highest low and the lowest high;
+    None when any swing failed at the centre."""
+    if not bands:
+        raise ValueError("no swing was run")
+    if any(band is None for band in bands):
+        return None
+    return max(band[0] for band in bands), min(band[1] for band in bands)
+
+
+def main():
+    folder = qvco_bench.run_folder("div")
+    try:
+        vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    except ValueError:
+        print("div: SIGNOFF_VDD is not a number", file=sys.stderr)
+        return 1
+
+    # the swings the calibration leaves: rq_amp's threshold, the most it keeps, and the floor
+    preamble = qvco_bench.setting("div")[1]
+    threshold = qvco_bench.threshold(folder, preamble, vdd, lambda text: print(f"div: {text}", flush=True))
+    print(f"amp_threshold_v = {threshold:.4f}")
+    swings = {"threshold": threshold, "floor": FLOOR_V}
+
+    # each swing's sweep, in its own folder
+    bands, kept = [], None
+    for label, swing in swings.items():
+        place = folder / label
+        place.mkdir(exist_ok=True)
+        for old in place.glob("div_*"):
+            old.unlink()
+        qvco_bench.run_ngspice(place, "sweep", qvco_bench.command_deck(DECK, {"amp": swing}))
+        results = swing_runs(place, vdd)
+        for result in results.values():
+            ratios = " ".join(f"{ratio:.2f}" for ratio in result["ratios"]) or "none"
+            verdict = "divides by 32" if result["passed"] else "fails"
+            print(f"div: {swing:.3f} V a side, {result['frequency'] / 1e9:.2f} GHz {verdict}, "
+                  f"input periods per output period: {ratios}")
+        band = passing_band({f: r["passed"] for f, r in results.items()})
+        bands.append(band)
+        if band is None:
+            print(f"div: at {swing:.3f} V a side the divider fails at the centre frequency")
+        else:
+            print(f"f_min_{label}_ghz = {band[0] / 1e9:.3f}")
+            print(f"f_max_{label}_ghz = {band[1] / 1e9:.3f}")
+        kept = kept or results
+
+    # the rows take the worst swing
+    band = worst_band(bands)
     if band is None:
         print("div: the divider fails at the centre frequency, so f_min_ghz is not printed")
         print("f_max_ghz = 0")
@@ -155,9 +198,9 @@ def main():
     print(f"f_min_ghz = {band[0] / 1e9:.3f}")
     print(f"f_max_ghz = {band[1] / 1e9:.3f}")
 
-    # report the centre run
-    centre = results[min(results, key=lambda f: abs(f - CENTRE_HZ))]
-    print(f"div: at {centre['frequency'] / 1e9:.2f} GHz")
+    # report the centre run at the threshold's swing
+    centre = kept[min(kept, key=lambda f: abs(f - CENTRE_HZ))]
+    print(f"div: at {centre['frequency'] / 1e9:.2f} GHz and {threshold:.3f} V a side")
     print(f"div_delay_ps = {centre['delay_ps']:.1f}")
     print(f"div2_ma = {centre['i_div2']:.3f}")
     print(f"div16_ma = {centre['i_div16']:.3f}")
@@ -166,12 +209,13 @@ def main():
     print(f"dummy_load_ff = {(centre['load_qp'] + centre['load_qn']) / 2:.2f}")
     difference = max(abs(centre["load_inp"] - centre["load_qp"]), abs(centre["load_inn"] - centre["load_qn"]))
     print(f"load_diff_ff = {difference:.2f}")
+    print(f"div: ngspice CPU {qvco_bench.child_cpu_s() / 60:.2f} minutes in all")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except ValueError as error:
+    except (RuntimeError, ValueError) as error:
         print(f"div: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,8 +6,9 @@ Rhizo-Quad divider bench
 .include ../spice/rq_div16.spice
 
 .csparam vdd = {vdd}
-* tank swing per side, peak
-.param amp = 0.7
+* tank swing per side, peak: benches/div.py sets rq_amp's threshold and 0.35 V, the swings that
+* the calibration leaves
+.param amp = 0.55
 .csparam amp = {amp}
 .option method=trap
 * KLU in place of Sparse: the same solution in less CPU (qvco_quad printed the same figures to seven
@@ -22,10 +23,10 @@ VDIV16 VDD16 0 {vdd}
 VLOAD VDDL 0 {vdd}
 
 * bias
-XBIAS VDDB 0 VDDB NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT rq_bias
+XBIAS VDDB 0 VDDB NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT VAMP rq_bias
 
 * tank stand-in
-* The tank sits at VDD and swings about 0.7 V a side. About 190 Ohm of kit resistor stands in
+* The tank sits at VDD and swings amp a side. About 190 Ohm of kit resistor stands in
 * for the source impedance of a tank half near resonance.
 VTP TP 0 sin({vdd} {amp} 3.2e9 0 0 0)
 VTN TN 0 sin({vdd} {amp} 3.2e9 0 0 180)

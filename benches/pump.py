@@ -10,14 +10,15 @@ from pathlib import Path
 import numpy as np
 
 import measure
-from cells import KIT, kit_cells_for
+from cells import KIT, kit_cells_for, subcircuits
+from measure import amplitude, qvco_bench
 from measure.charge import cycle_charges
 from measure.corner import Corner
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_MODELS = KIT / "libs.tech" / "combined" / "sky130.lib.spice"
 CELLS = ["rq_bias", "rq_coil", "rq_qvco", "rq_buf", "rq_div2", "rq_divdummy", "rq_pfd", "rq_cp",
-         "rq_lpf"]
+         "rq_lpf", "rq_amp"]
 PROBE_BAND = 3
 BAND_STEP = 0.03
 STEP_V = 0.05
@@ -33,6 +34,9 @@ HOLD_DELAY_S = 50e-9
 HOLD_RUN_S = 500e-9
 HOLD_BAND_V = 10e-3
 PROBES = ["iprobe", "iprobe1", "vctrl", "refs"]
+# the amplitude search's trials: 8 ns from the runs' own start at VMID, read over the last 2 ns
+TRIAL_STOP_S = 8e-9
+TRIAL_STEP_S = 10e-12
 
 
 def netlist(corner):
@@ -43,6 +47,12 @@ def netlist(corner):
         lines = [f".include {header}"]
         cells = Path(cells_file).read_text()
         lines.append(f".include {cells_file}")
+        # cells that the netlist does not hold (rq_amp until signoff lists it) from spice/
+        held = {name.lower() for name in subcircuits(cells)}
+        for cell in CELLS:
+            if cell not in held:
+                lines.append(f".include {ROOT / 'spice' / (cell + '.spice')}")
+                cells += (ROOT / "spice" / f"{cell}.spice").read_text()
     else:
         lines = [f".lib {KIT_MODELS} {corner.process}", f".temp {corner.temp:g}"]
         cells = "\n".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in CELLS)
@@ -54,17 +64,29 @@ def netlist(corner):
     return "\n".join(lines)
 
 
-def oscillator(corner, band):
-    """Bias, the QVCO with its coils and every next stage, and its band at CMOS levels."""
+def oscillator(corner, band, code, hold=False):
+    """Bias, the QVCO with its coils, rq_amp and every next stage, its band at CMOS levels, and
+    the amplitude code and HOLD through 1.3 kOhm of kit resistor from sources VA0..VA3 and VHOLD
+    (HOLD low, the tail filter in, as in the locked loop, or high for the search's trials)."""
     bits = ["VDD" if (band >> k) & 1 else "0" for k in range(3)]
+    levels = amplitude.code_levels(code, corner.vdd)
     return "\n".join([
         "* supply and bias",
         f"VDD VDD 0 {corner.vdd:g}",
-        "XBIAS VDD 0 VDD NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT rq_bias",
+        "XBIAS VDD 0 VDD NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT VAMP rq_bias",
+        "* amplitude code and HOLD",
+        *[f"VA{k} A{k}S 0 {level:g}" for k, level in enumerate(levels)],
+        f"VHOLD HOLDS 0 {corner.vdd if hold else 0:g}",
+        *[f"XRA{k} A{k}S A{k} 0 sky130_fd_pr__res_high_po w=1 l=3" for k in range(4)],
+        "XRHOLD HOLDS HOLD 0 sky130_fd_pr__res_high_po w=1 l=3",
         "* oscillator, band tied at CMOS levels",
-        f"XVCO VDD 0 IP IN QP QN VCTRL {bits[0]} {bits[1]} {bits[2]} VDD NB_TAIL VB_VAR VPTAT rq_qvco",
+        f"XVCO VDD 0 IP IN QP QN VCTRL {bits[0]} {bits[1]} {bits[2]} A0 A1 A2 A3 VDD HOLD NB_TAIL VB_VAR VPTAT"
+        " rq_qvco",
         "XLI IP IN VDD rq_coil",
         "XLQ QP QN VDD rq_coil",
+        "* the amplitude detector on the tank nodes, its clock held low through a kit resistor",
+        "XAMP VDD 0 IP IN QP QN CKA VDD AMPHI VB_BUF VAMP NB_CML rq_amp",
+        "XRCK CKA 0 0 sky130_fd_pr__res_high_po w=1 l=3",
         "* next stages: four buffers into 20 fF, the divider and its dummy",
         "XB0 VDD 0 IP IN CK0 VB_BUF NB_CML rq_buf",
         "XB180 VDD 0 IN IP CK180 VB_BUF NB_CML rq_buf",
@@ -86,13 +108,13 @@ def oscillator(corner, band):
     ])
 
 
-def tuning_deck(corner, band, centre=None):
+def tuning_deck(corner, band, code, centre=None):
     """Two short runs with VCTRL held STEP_V either side of centre (VMID when None) through 0.4 kOhm."""
     step = 1.0 / (STEPS_PER_CYCLE * corner.target)
     body = [
         f"pump tuning runs, band {band:03b}",
         netlist(corner),
-        oscillator(corner, band),
+        oscillator(corner, band, code),
         "* control voltage through 0.4 kOhm of kit resistor",
         "VCTL CTLS 0 0.95",
         "XRC CTLS VCTRL 0 sky130_fd_pr__res_high_po w=2 l=1.5",
@@ -129,7 +151,36 @@ def clock_source(corner, name, node, offsets):
     return f"{name} {node} 0 pwl({text})"
 
 
-def ripple_deck(corner, band, vctrl, offsets, name):
+def trial_deck(corner, band):
+    """The tuning runs' bench with HOLD high, for the search's trials in a session."""
+    return "\n".join([
+        f"pump amplitude trials, band {band:03b}",
+        netlist(corner),
+        oscillator(corner, band, 0, hold=True),
+        "* control voltage through 0.4 kOhm of kit resistor, set to VMID by the session",
+        "VCTL CTLS 0 0.95",
+        "XRC CTLS VCTRL 0 sky130_fd_pr__res_high_po w=2 l=1.5",
+        ".options klu",
+        ".end",
+    ]) + "\n"
+
+
+def band_code(corner, folder, band):
+    """The code that the calibration reaches in the band: rq_amp's threshold, then trials at VMID."""
+    def say(text):
+        print(f"pump: {text}", flush=True)
+
+    value = qvco_bench.threshold(folder, netlist(corner), corner.vdd, say)
+    session = qvco_bench.Session(folder, "trials", trial_deck(corner, band))
+    try:
+        session.send(["set num_threads=1", "set wr_singlescale", "op", "let vm = v(vmid)",
+                      "alter vctl dc = $&vm", "destroy all"])
+        return qvco_bench.session_trials(session, corner.vdd, value, say, TRIAL_STOP_S, TRIAL_STEP_S)
+    finally:
+        session.close()
+
+
+def ripple_deck(corner, band, code, vctrl, offsets, name):
     """PFD, pump and filter into the running QVCO, DIV after REF by offsets[k] at cycle k.
 
     The oscillator is only the load here, so it runs at 20 steps a cycle against the tuning
@@ -142,7 +193,7 @@ def ripple_deck(corner, band, vctrl, offsets, name):
     return "\n".join([
         f"pump {name} run, band {band:03b}",
         netlist(corner),
-        oscillator(corner, band),
+        oscillator(corner, band, code),
         "* reference and divided clock, each through two kit inverters",
         ref,
         div,
@@ -174,7 +225,7 @@ def hold_deck(corner, start):
         f"pump hold run from {start:g} V",
         netlist(corner),
         f"VDD VDD 0 {corner.vdd:g}",
-        "XBIAS VDD 0 VDD NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT rq_bias",
+        "XBIAS VDD 0 VDD NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT VAMP rq_bias",
         f"VHS HS 0 pwl(0 0 {HOLD_DELAY_S:.4e} 0 {HOLD_DELAY_S + EDGE_S:.4e} {corner.vdd:g})",
         "XIH1 HS 0 0 VDD VDD HOLDB sky130_fd_sc_hd__inv_1",
         "XIH2 HOLDB 0 0 VDD VDD HOLD sky130_fd_sc_hd__inv_1",
@@ -199,7 +250,7 @@ def leak_deck(corner, vctrl):
         "pump leakage at the lock point",
         netlist(corner),
         f"VDD VDD 0 {corner.vdd:g}",
-        "XBIAS VDD 0 VDD NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT rq_bias",
+        "XBIAS VDD 0 VDD NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT VAMP rq_bias",
         "XCP VDD 0 0 VDD 0 VDD OUT CP1 NB_CP VMID 0 VDD VDD 0 rq_cp",
         f"VOUT OUT 0 {vctrl:.4f}",
         f"VPIN CP1 0 {vctrl:.4f}",
@@ -223,6 +274,9 @@ def run(folder, name, text):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     after = os.times()
+    seconds = (after.children_user + after.children_system - before.children_user
+               - before.children_system)
+    print(f"pump: run {name} took {seconds / 60:.2f} CPU minutes", flush=True)
     if done.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|timestep too small"
                                          r"|source stepping failed",
                                          done.stdout + done.stderr, re.M | re.I):
@@ -347,11 +401,12 @@ def main():
           f"fref {corner.fref / 1e6:g} MHz", flush=True)
     cpu = 0.0
 
-    # tuning around VMID in the probe band, then in the band nearest the target
+    # tuning around VMID in the probe band, then in the band nearest the target, at the search's
+    # start code
     band = PROBE_BAND
     tried = {}
     while band not in tried:
-        text, seconds = run(folder, f"tune_band{band}", tuning_deck(corner, band))
+        text, seconds = run(folder, f"tune_band{band}", tuning_deck(corner, band, amplitude.START_CODE))
         cpu += seconds
         vmid = printed_value(text, "vmid")
         frequencies = [tank_frequency(folder / f"tune_{k}") for k in (0, 1)]
@@ -361,7 +416,15 @@ def main():
         band = nearest_band(band, centre, corner.target)
     band = min(tried, key=lambda code: abs(math.log(math.sqrt(tried[code][1][0] * tried[code][1][1])
                                                     / corner.target)))
-    vmid, frequencies = tried[band]
+
+    # the amplitude code that the calibration reaches in that band, and the tuning there again
+    before = qvco_bench.child_cpu_s()
+    code = band_code(corner, folder, band)
+    cpu += qvco_bench.child_cpu_s() - before
+    text, seconds = run(folder, f"tune_code{code}", tuning_deck(corner, band, code))
+    cpu += seconds
+    vmid = printed_value(text, "vmid")
+    frequencies = [tank_frequency(folder / f"tune_{k}") for k in (0, 1)]
 
     # gain at the lock point: VMID's pair, or a pair about the lock point when it lies further
     low, high = corner.window
@@ -372,7 +435,7 @@ def main():
     vlock = lock_point(vmid, math.sqrt(frequencies[0] * frequencies[1]), kvco, corner.target, low, high)
     if abs(vlock - vmid) > STEP_V:
         centre_v = vlock
-        text, seconds = run(folder, "tune_lock", tuning_deck(corner, band, centre_v))
+        text, seconds = run(folder, "tune_lock", tuning_deck(corner, band, code, centre_v))
         cpu += seconds
         frequencies = [tank_frequency(folder / f"tune_{k}") for k in (0, 1)]
         kvco = gain(frequencies, (centre_v - STEP_V, centre_v + STEP_V))
@@ -386,7 +449,7 @@ def main():
     # net charge at zero offset, and the currents from offset cycles
     aligned = SETTLE_CYCLES + MEASURE_CYCLES
     offsets = [0.0] * aligned + [OFFSET_S, -OFFSET_S] * 2 + [0.0]
-    text, seconds = run(folder, "charge", ripple_deck(corner, band, vlock, offsets, "charge"))
+    text, seconds = run(folder, "charge", ripple_deck(corner, band, code, vlock, offsets, "charge"))
     cpu += seconds
     waves = measure.waveform.read_wrdata(folder / "charge", PROBES)
     edges = reference_edges(waves, corner, len(offsets))
@@ -398,7 +461,7 @@ def main():
 
     # locked state: DIV offset by the net charge's phase, the ripple read there
     offsets = [delay] * (aligned + 1)
-    text, seconds = run(folder, "ripple", ripple_deck(corner, band, vlock, offsets, "ripple"))
+    text, seconds = run(folder, "ripple", ripple_deck(corner, band, code, vlock, offsets, "ripple"))
     cpu += seconds
     waves = measure.waveform.read_wrdata(folder / "ripple", PROBES)
     edges = reference_edges(waves, corner, len(offsets))
@@ -427,7 +490,7 @@ def main():
             error = max(error, abs(record[node][1][-1] - record["vmid"][1][-1]))
 
     spur = measure.spur.fm_spur_dbc(ripple, kvco, corner.fref)
-    print(f"pump: locked at band {band:03b}, ngspice CPU {cpu:.0f} s", flush=True)
+    print(f"pump: locked at band {band:03b}, code {code}, ngspice CPU {cpu / 60:.2f} minutes", flush=True)
     print(f"band_code = {band}")
     print(f"vctrl_lock_v = {vlock:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")

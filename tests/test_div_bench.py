@@ -210,38 +210,35 @@ def test_analyse_divide_by_16_fails(tmp_path):
     assert result["ratios"] == pytest.approx([16] * len(result["ratios"]), abs=0.01)
 
 
-def test_main_prints_band(tmp_path, monkeypatch, capsys):
+def test_swing_runs_read_each_frequency(tmp_path):
     for frequency in (2.6e9, 3.2e9, 4.0e9):
         write(tmp_path, frequency)
     write(tmp_path, 4.6e9, ratio=16)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert div.main() == 0
-    out = capsys.readouterr().out
-    assert "f_min_ghz = 2.600" in out
-    assert "f_max_ghz = 4.000" in out
-    assert figure(out, "load_diff_ff") == pytest.approx(4.0, abs=0.1)
-    assert figure(out, "div_delay_ps") == pytest.approx(expected_delay(), abs=2)
+    results = div.swing_runs(str(tmp_path), VDD)
+    assert sorted(results) == [2.6e9, 3.2e9, 4.0e9, 4.6e9]
+    assert div.passing_band({f: r["passed"] for f, r in results.items()}) == (2.6e9, 4.0e9)
+    assert abs(results[3.2e9]["load_inp"] - results[3.2e9]["load_qp"]) == pytest.approx(4.0, abs=0.1)
 
 
-def test_main_centre_fails(tmp_path, monkeypatch, capsys):
-    for frequency in (2.6e9, 3.2e9, 4.0e9):
-        write(tmp_path, frequency, ratio=16)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert div.main() == 0
-    out = capsys.readouterr().out
-    assert "f_max_ghz = 0" in out
-    assert "f_min_ghz =" not in out
-
-
-def test_missing_runs_fail(tmp_path, monkeypatch):
+def test_swing_runs_refuse_too_few(tmp_path):
     write(tmp_path, 3.2e9)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert div.main() == 1
-    monkeypatch.delenv("SIGNOFF_VDD")
-    assert div.main() == 1
+    with pytest.raises(ValueError):
+        div.swing_runs(str(tmp_path), VDD)
+
+
+def test_worst_band_in_both_orders():
+    # the threshold's band 2.0 to 4.6 GHz, the floor's 2.6 to 4.0: the rows take 2.6 and 4.0
+    wide, narrow = (2.0e9, 4.6e9), (2.6e9, 4.0e9)
+    assert div.worst_band([wide, narrow]) == (2.6e9, 4.0e9)
+    assert div.worst_band([narrow, wide]) == (2.6e9, 4.0e9)
+    # bands shifted against each other: the highest low and the lowest high
+    assert div.worst_band([(2.0e9, 4.0e9), (2.6e9, 4.6e9)]) == (2.6e9, 4.0e9)
+
+
+def test_worst_band_fails_at_a_failed_centre_or_none():
+    assert div.worst_band([(2.0e9, 4.6e9), None]) is None
+    with pytest.raises(ValueError):
+        div.worst_band([])
 
 
 def test_garbled_file_fails(tmp_path):

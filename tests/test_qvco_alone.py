@@ -63,12 +63,14 @@ def test_short_run_fails():
 
 def test_missing_and_garbled_runs_fail(tmp_path, monkeypatch):
     print("checking that a missing or garbled run fails")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    from measure import waveform
     with pytest.raises(ValueError):
-        qvco_alone.main()
+        qvco_alone.figures(waveform.read_wrdata(str(tmp_path / "alone"), qvco_alone.NAMES))
     (tmp_path / "alone").write_text("0 1.8 0 1.8 0 1.8 0 1.8\n1e-12 1.8 x 1.8 1e-12 1.8 1e-12 1.8\n")
     with pytest.raises(ValueError):
-        qvco_alone.main()
+        qvco_alone.figures(waveform.read_wrdata(str(tmp_path / "alone"), qvco_alone.NAMES))
+    with pytest.raises(KeyError):
+        qvco_alone.figures({"ip": ([0.0, 1.0], [1.8, 1.8])})
 
 
 def test_half_swing_window():
@@ -80,3 +82,47 @@ def test_half_swing_window():
         tank.half_swing(t, v, 11e-9, 12e-9)
     with pytest.raises(ValueError):
         tank.smallest_swing({}, [], 0.0, 1.0)
+
+
+def write_tanks(path, swings, stop=8e-9, frequency=3.3e9, decay=1e-9):
+    """Four tank nodes whose swings grow to the given amplitudes from a decaying start."""
+    t = np.arange(0.0, stop, 1.0 / (200 * frequency))
+    envelope = 1 - 0.7 * np.exp(-t / decay)
+    phase = 2 * math.pi * frequency * t
+    columns = [t] + [1.8 + sign * swing * envelope * np.cos(phase - shift)
+                     for swing, sign, shift in zip(swings, (1, -1, 1, -1), (0, 0, math.pi / 2, math.pi / 2))]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_settled_swing_is_the_mean_of_four(tmp_path):
+    from measure import qvco_bench
+    path = tmp_path / "trial.txt"
+    write_tanks(path, (0.50, 0.40, 0.60, 0.30))
+    # the last 2 ns start at 6 ns, six time constants in: 0.45 V within 0.2 %
+    assert qvco_bench.settled_swing(path, 8e-9) == pytest.approx(0.45, rel=3e-3)
+    # a swing that has not settled reads below
+    assert qvco_bench.mean_swing(qvco_bench.waveform.read_wrdata(str(path), qvco_bench.TANKS),
+                                 qvco_bench.TANKS, 0.0, 1e-9) < 0.45
+
+
+def test_settled_swing_refuses_a_short_or_missing_run(tmp_path):
+    from measure import qvco_bench
+    path = tmp_path / "trial.txt"
+    write_tanks(path, (0.5, 0.5, 0.5, 0.5), stop=5e-9)
+    with pytest.raises(ValueError):
+        qvco_bench.settled_swing(path, 8e-9)
+    with pytest.raises(ValueError):
+        qvco_bench.settled_swing(tmp_path / "none.txt", 8e-9)
+    with pytest.raises(ValueError):
+        qvco_bench.mean_swing({"ip": ([0, 1, 2], [0, 1, 0])}, qvco_bench.TANKS, 0, 2)
+
+
+def test_find_code_prints_trials_and_the_code(capsys):
+    from measure import qvco_bench
+    # swing 0.07 V a code step: 0.55 V is crossed between codes 7 (0.49) and 8 (0.56)
+    code = qvco_bench.find_code(lambda c: 0.07 * c, 0.55, print)
+    out = capsys.readouterr().out
+    assert code == 7
+    assert "amp_code = 7" in out and "code  8 swings 0.5600 V, AMPHI high" in out
+    with pytest.raises(ValueError):
+        qvco_bench.find_code(lambda c: float("nan"), 0.55, print)

@@ -574,3 +574,19 @@ in this revision.
   (VBV2's jog there had given IP 0.27 fF extra in the three-slice drawing); 2 um higher IP had
   0.99 fF to VBV3. Fix: the jogs 2.8 um higher: IP 0.95 fF to VBV3 against 0.80, 0.2 fF over QP in
   all, and 0.015, 0.009 and 0.004 deg; where the rest of IP's excess comes from was not traced.
+
+## Benches at the calibrated amplitude code
+
+- **Trials cost more than the measurement.** Symptom: qvco_quad's four search trials took 0.78 CPU
+  minutes against the measurement's 0.37 (hand run at tt, schematic), +210 %. Cause: each trial
+  was its own ngspice run, and loading the models and cells costs about 6 s a run, as much as
+  8 ns of simulation. Fix: one ngspice session in pipe mode for the threshold's bench's trials and the
+  measurement (benches/measure/qvco_bench.py, Session): the code is set by alter, and each trial
+  costs 0.04 CPU minutes.
+- **Measurement probes cut off in the session.** Symptom: qvco_quad's wrdata wrote 20 columns for
+  16 vectors. Cause: the deck's control block was sent to ngspice line by line, and its
+  continuation lines (+ ...) went as commands of their own. Fix: deck_control joins continuation
+  lines before sending.
+- **A run's own deck read as a divider run.** Symptom: div read div_threshold.sp as a frequency
+  point ("no frequency in the file name"). Cause: the sweep's deck carried the div_ prefix that its
+  waveform files carry. Fix: the deck is named sweep.sp.
