@@ -580,7 +580,7 @@ in this revision.
 - **Trials cost more than the measurement.** Symptom: qvco_quad's four search trials took 0.78 CPU
   minutes against the measurement's 0.37 (hand run at tt, schematic), +210 %. Cause: each trial
   was its own ngspice run, and loading the models and cells costs about 6 s a run, as much as
-  8 ns of simulation. Fix: one ngspice session in pipe mode for the threshold's bench's trials and the
+  8 ns of simulation. Fix: one ngspice session in pipe mode for the trials and the
   measurement (benches/measure/qvco_bench.py, Session): the code is set by alter, and each trial
   costs 0.04 CPU minutes.
 - **Measurement probes cut off in the session.** Symptom: qvco_quad's wrdata wrote 20 columns for
