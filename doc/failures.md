@@ -591,3 +591,19 @@ in this revision.
   3- and 4-finger drain switches sat 0.24 and 0.48 um closer to their groups than planned. Cause:
   the width was taken as 0.24 um a finger, but the kit cell grows by 0.48 um a finger (probed:
   1.75, 2.27, 2.75 and 3.23 um for 1 to 4 fingers). Fix: 0.48 nf + 1.31 um.
+
+## Benches at the calibrated amplitude code
+
+- **Trials cost more than the measurement.** Symptom: qvco_quad's four search trials took 0.78 CPU
+  minutes against the measurement's 0.37 (hand run at tt, schematic), +210 %. Cause: each trial
+  was its own ngspice run, and loading the models and cells costs about 6 s a run, as much as
+  8 ns of simulation. Fix: one ngspice session in pipe mode for the trials and the
+  measurement (benches/measure/qvco_bench.py, Session): the code is set by alter, and each trial
+  costs 0.04 CPU minutes.
+- **Measurement probes cut off in the session.** Symptom: qvco_quad's wrdata wrote 20 columns for
+  16 vectors. Cause: the deck's control block was sent to ngspice line by line, and its
+  continuation lines (+ ...) went as commands of their own. Fix: deck_control joins continuation
+  lines before sending.
+- **A run's own deck read as a divider run.** Symptom: div read div_threshold.sp as a frequency
+  point ("no frequency in the file name"). Cause: the sweep's deck carried the div_ prefix that its
+  waveform files carry. Fix: the deck is named sweep.sp.
