@@ -13,6 +13,10 @@ VB_VAR_KEYS = {"offsets_hz", "density_v2_hz", "gain_hz_v"}
 TRIM_SCALE = {0: 0.8, 1: 1.0, 2: 1.2, 3: 1.4}
 DEFAULT_TRIM = 1
 
+# one amplitude code for each band code, 4 bits each
+AMP_BANDS = 8
+AMP_CODE_MAX = 15
+
 
 def _number(name, value, *, low=None, high=None, low_open=False, allow_inf=False):
     """A real number in range, or ValueError naming the field."""
@@ -84,6 +88,17 @@ def _vb_var(value):
     return {"offsets_hz": offsets, "density_v2_hz": density, "gain_hz_v": gain}
 
 
+def _amp_codes(value):
+    """The amplitude code of each band, a tuple of AMP_BANDS integers 0..AMP_CODE_MAX, or ValueError."""
+    name = "amp_codes"
+    if not isinstance(value, (list, tuple)) or len(value) != AMP_BANDS:
+        raise ValueError(f"{name}: {value!r} is not a list of {AMP_BANDS} codes, one for each band")
+    for band, code in enumerate(value):
+        if isinstance(code, bool) or not isinstance(code, numbers.Integral) or not 0 <= code <= AMP_CODE_MAX:
+            raise ValueError(f"{name}[{band}]: {code!r} is not a code 0..{AMP_CODE_MAX}")
+    return tuple(int(code) for code in value)
+
+
 @dataclasses.dataclass(frozen=True)
 class Params:
     """The loop's measured parameters at one corner, SI units.
@@ -92,7 +107,9 @@ class Params:
     model weights it by the share of each reference period that the reset pulse takes. vb_var is
     rq_bias's noise on the mean of the varactor slices' gates, with the gain from that voltage to
     frequency.
-    Tuning curves are at the oscillator, at temperature temp.
+    Tuning curves are at the oscillator, at temperature temp. amp_codes[band] is the amplitude
+    code that the calibration reaches in that band at the corner: the largest code whose swing is
+    at or below the detector's threshold.
     """
 
     corner: str
@@ -119,6 +136,7 @@ class Params:
     varactor_pole: float
     freq_tc: float
     noise: dict
+    amp_codes: tuple
     source: str = ""
 
     def __post_init__(self):
@@ -156,6 +174,7 @@ class Params:
                                           low=0.0, low_open=True, high=1.5))
         put("varactor_pole", _number("varactor_pole", self.varactor_pole, low=0.0, low_open=True, allow_inf=True))
         put("freq_tc", _number("freq_tc", self.freq_tc, low=-0.01, high=0.01))
+        put("amp_codes", _amp_codes(self.amp_codes))
 
         # tuning curves, one per band code
         if not isinstance(self.bands, dict) or not self.bands:
@@ -259,6 +278,7 @@ class Params:
         """A plain dict that from_dict reads back."""
         data = dataclasses.asdict(self)
         data["bands"] = {str(code): [list(v), list(f)] for code, (v, f) in self.bands.items()}
+        data["amp_codes"] = list(self.amp_codes)
         if self.noise:
             reference = self.noise["reference"]
             data["noise"]["reference"] = {"crystal": [list(p) for p in reference["crystal"]],

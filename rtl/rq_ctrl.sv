@@ -11,6 +11,7 @@ module rq_ctrl #(
     input  logic       div_clk,
     input  logic       vlo,
     input  logic       vhi,
+    input  logic       amphi,
     input  logic [3:0] addr,
     input  logic [7:0] wdata,
     input  logic       wr,
@@ -18,6 +19,7 @@ module rq_ctrl #(
     output logic       bias_en,
     output logic       vco_en,
     output logic [2:0] band,
+    output logic [3:0] amp,
     output logic       hold,
     output logic       cp_en,
     output logic [1:0] cp_trim,
@@ -38,6 +40,11 @@ module rq_ctrl #(
     localparam int LOCK_WINDOW_CYCLES = 128;
     localparam int LOCK_WINDOWS = 4;
     localparam int MONITOR_CYCLES = 64;
+    // The amplitude search waits 16 cycles for the oscillator to start, then takes 10 cycles a
+    // bit: the code's tail step, the detector, its comparator on the reference clock and the
+    // synchroniser settle in 4 of them. 16 + 4 x 10 fits inside the precharge's 64.
+    localparam int AMP_START_CYCLES = 16;
+    localparam int AMP_STEP_CYCLES = 10;
 
     // watchdog lengths in divided cycles
     // The watchdog sees the reference's toggle change about once a divided cycle, so six quiet
@@ -51,17 +58,24 @@ module rq_ctrl #(
     // first trial band and the pump's default code
     localparam logic [2:0] START_BAND = 3'd4;
     localparam logic [1:0] DEFAULT_TRIM = 2'b01;
+    // The start-up amplitude search runs in the highest band, which has the least tank loss: the
+    // start code's 72 tail units a side give ss the most start-up margin there while ff's drains
+    // stay inside 1.95 V (hand runs at schematic level).
+    localparam logic [2:0] START_UP_BAND = 3'd0;
+    localparam logic [3:0] START_CODE = 4'b1000;
 
     // register addresses
     localparam logic [3:0] ADDRESS_CTRL = 4'h0;
     localparam logic [3:0] ADDRESS_STATUS = 4'h1;
     localparam logic [3:0] ADDRESS_LAST_D = 4'h2;
+    localparam logic [3:0] ADDRESS_AMP = 4'h3;
 
     typedef enum logic [2:0] {
         IDLE,
         BIAS,
         VCO,
         SEARCH,
+        AMP,
         TRACK,
         LOCKED,
         FAIL
@@ -160,7 +174,7 @@ module rq_ctrl #(
 
     // synchronisers
     logic [3:0] gray_first, gray_sync;
-    logic [1:0] vlo_pipe, vhi_pipe, lost_pipe;
+    logic [1:0] vlo_pipe, vhi_pipe, amphi_pipe, lost_pipe;
 
     always_ff @(posedge clk_ref or negedge ref_rst_n)
         if (!ref_rst_n) begin
@@ -168,12 +182,14 @@ module rq_ctrl #(
             gray_sync <= '0;
             vlo_pipe <= '0;
             vhi_pipe <= '0;
+            amphi_pipe <= '0;
             lost_pipe <= '0;
         end else begin
             gray_first <= div_gray;
             gray_sync <= gray_first;
             vlo_pipe <= {vlo_pipe[0], vlo};
             vhi_pipe <= {vhi_pipe[0], vhi};
+            amphi_pipe <= {amphi_pipe[0], amphi};
             lost_pipe <= {lost_pipe[0], ref_lost};
         end
 
@@ -235,6 +251,10 @@ module rq_ctrl #(
     logic [6:0] window_timer;
     logic [7:0] last_d;
     logic       locked_flag, cal_fail_flag, lol_flag;
+    logic [3:0] amp_code;
+    logic [3:0] amp_trial;
+    logic [3:0] amp_timer;
+    logic       amp_stepping;
 
     wire [8:0] window_length = fine ? 9'(FINE_CYCLES) : 9'(COARSE_CYCLES);
     wire       window_done = !settling && timer == window_length;
@@ -248,12 +268,21 @@ module rq_ctrl #(
     wire [4:0] drift_sum = {drift[3], drift} + {2'b00, div_step} - 5'd1;
     wire [3:0] drift_next = drift_sum[4] == drift_sum[3] ? drift_sum[3:0] : {drift_sum[4], {3{~drift_sum[4]}}};
     wire       drift_small = drift == 4'd0 || drift == 4'd1 || drift == 4'hf;
+    // D within +-1 can still move by 2 once locked, from -1 to +1 or back: a slip of two cycles
+    logic      locked_low, locked_high;
+    wire       moved_by_two = (locked_low || drift == 4'hf) && (locked_high || drift == 4'd1);
     wire       monitor_quiet = !vlo_pipe[1] && !vhi_pipe[1];
     wire       monitor_qualified = vlo_qualified || vhi_qualified;
     // the step toward the window's centre goes to a band of lower frequency
     wire       lower_band = vlo_qualified == KVCO_POSITIVE;
     wire       window_end = window_timer == 7'(LOCK_WINDOW_CYCLES - 1);
     wire [2:0] band_now = band_override ? band_value : search_band;
+    // the oscillator starts in the start-up band when a full band search follows
+    wire       start_up = state == VCO && search_after_precharge && !band_override;
+    wire [2:0] band_drive = start_up ? START_UP_BAND : band_now;
+    wire       amp_step_end = amp_stepping && amp_timer == 4'(AMP_STEP_CYCLES - 1);
+    // the trial bit is kept unless the swing is above the detector's threshold
+    wire [3:0] amp_kept = amphi_pipe[1] ? amp_code & ~amp_trial : amp_code;
 
     always_ff @(posedge clk_ref or negedge ref_rst_n)
         if (!ref_rst_n) begin
@@ -278,6 +307,12 @@ module rq_ctrl #(
             locked_flag <= 1'b0;
             cal_fail_flag <= 1'b0;
             lol_flag <= 1'b0;
+            locked_low <= 1'b0;
+            locked_high <= 1'b0;
+            amp_code <= START_CODE;
+            amp_trial <= START_CODE;
+            amp_timer <= '0;
+            amp_stepping <= 1'b0;
         end else if (!enable) begin
             state <= IDLE;
             locked_flag <= 1'b0;
@@ -290,9 +325,22 @@ module rq_ctrl #(
             drift <= drift_next;
             window_timer <= window_timer + 7'd1;
 
+            // amplitude search: each step's end resolves its bit and sets the next trial bit
+            if (amp_stepping) begin
+                amp_timer <= amp_timer + 4'd1;
+                if (amp_step_end) begin
+                    amp_timer <= '0;
+                    amp_trial <= amp_trial >> 1;
+                    amp_code <= amp_kept | (amp_trial >> 1);
+                    if (amp_trial[0]) amp_stepping <= 1'b0;
+                end
+            end
+
             case (state)
                 IDLE: begin
                     timer <= '0;
+                    amp_code <= START_CODE;
+                    amp_stepping <= 1'b0;
                     band_step_used <= 1'b0;
                     search_after_precharge <= 1'b1;
                     search_band <= START_BAND;
@@ -305,9 +353,14 @@ module rq_ctrl #(
                         state <= VCO;
                     end
 
-                // oscillator on, HOLD precharging both filter nodes
+                // oscillator on, HOLD precharging both filter nodes, amplitude searched
                 VCO:
-                    if (timer == 9'(PRECHARGE_CYCLES - 1)) begin
+                    if (timer == 9'(AMP_START_CYCLES - 1)) begin
+                        amp_code <= START_CODE;
+                        amp_trial <= START_CODE;
+                        amp_timer <= '0;
+                        amp_stepping <= 1'b1;
+                    end else if (timer == 9'(PRECHARGE_CYCLES - 1)) begin
                         timer <= '0;
                         settling <= 1'b1;
                         if (search_after_precharge && !band_override) begin
@@ -332,15 +385,16 @@ module rq_ctrl #(
                     if (gap) begin
                         timer <= '0;
                         search_after_precharge <= 1'b1;
+                        amp_code <= START_CODE;
                         state <= VCO;
                     end else if (deciding) begin
-                        // pick the boundary band nearer the target
+                        // pick the boundary band nearer the target, then search the amplitude there
                         if (lower_error <= upper_error) search_band <= search_band - 3'd1;
-                        phase_count <= '0;
-                        drift <= '0;
-                        clean_windows <= '0;
-                        window_timer <= '0;
-                        state <= TRACK;
+                        amp_code <= START_CODE;
+                        amp_trial <= START_CODE;
+                        amp_timer <= '0;
+                        amp_stepping <= 1'b1;
+                        state <= AMP;
                     end else if (settling) begin
                         window_error <= '0;
                         if (timer == 9'(SETTLE_CYCLES - 1)) begin
@@ -368,10 +422,27 @@ module rq_ctrl #(
                         end
                     end
 
+                // HOLD on and the pump off while the amplitude is searched in the chosen band
+                AMP:
+                    if (gap) begin
+                        timer <= '0;
+                        search_after_precharge <= 1'b1;
+                        amp_code <= START_CODE;
+                        amp_stepping <= 1'b0;
+                        state <= VCO;
+                    end else if (amp_step_end && amp_trial[0]) begin
+                        phase_count <= '0;
+                        drift <= '0;
+                        clean_windows <= '0;
+                        window_timer <= '0;
+                        state <= TRACK;
+                    end
+
                 TRACK:
                     if (gap) begin
                         timer <= '0;
                         search_after_precharge <= 1'b0;
+                        amp_code <= START_CODE;
                         state <= VCO;
                     end else if (monitor_qualified) begin
                         // one band step toward the window's centre, then give up
@@ -385,6 +456,7 @@ module rq_ctrl #(
                         end else begin
                             band_step_used <= 1'b1;
                             search_band <= lower_band ? search_band + 3'd1 : search_band - 3'd1;
+                            amp_code <= START_CODE;
                             state <= VCO;
                         end
                     end else if (!drift_small || !monitor_quiet) begin
@@ -397,13 +469,17 @@ module rq_ctrl #(
                         clean_windows <= clean_windows + 2'd1;
                         if (clean_windows == 2'(LOCK_WINDOWS - 1)) begin
                             locked_flag <= 1'b1;
+                            locked_low <= 1'b0;
+                            locked_high <= 1'b0;
                             state <= LOCKED;
                         end
                     end
 
                 LOCKED: begin
                     if (window_end) last_d <= phase_count;
-                    if (gap || !drift_small || monitor_qualified) begin
+                    if (drift == 4'hf) locked_low <= 1'b1;
+                    if (drift == 4'd1) locked_high <= 1'b1;
+                    if (gap || !drift_small || moved_by_two || monitor_qualified) begin
                         timer <= '0;
                         locked_flag <= 1'b0;
                         lol_flag <= 1'b1;
@@ -411,8 +487,10 @@ module rq_ctrl #(
                         clean_windows <= '0;
                         window_timer <= '0;
                         search_after_precharge <= auto_relock;
-                        if (auto_relock || gap) state <= VCO;
-                        else state <= TRACK;
+                        if (auto_relock || gap) begin
+                            amp_code <= START_CODE;
+                            state <= VCO;
+                        end else state <= TRACK;
                     end
                 end
 
@@ -426,6 +504,7 @@ module rq_ctrl #(
     // Registered, so that no state decoding glitches reach the pump or the bank.
     logic       bias_on, vco_on, hold_on, pump_on;
     logic [2:0] band_out;
+    logic [3:0] amp_out;
 
     always_ff @(posedge clk_ref or negedge ref_rst_n)
         if (!ref_rst_n) begin
@@ -434,18 +513,21 @@ module rq_ctrl #(
             hold_on <= 1'b0;
             pump_on <= 1'b0;
             band_out <= START_BAND;
+            amp_out <= START_CODE;
         end else begin
             bias_on <= state != IDLE;
             vco_on <= state != IDLE && state != BIAS;
-            hold_on <= state == BIAS || state == VCO || state == SEARCH || state == FAIL;
+            hold_on <= state == BIAS || state == VCO || state == SEARCH || state == AMP || state == FAIL;
             pump_on <= state == TRACK || state == LOCKED;
-            band_out <= band_now;
+            band_out <= band_drive;
+            amp_out <= amp_code;
         end
 
     // A lost reference stops the reference domain, so the watchdog gates the outputs it owns.
     assign bias_en = bias_on;
     assign vco_en = vco_on;
     assign band = band_out;
+    assign amp = amp_out;
     assign hold = hold_on || ref_lost;
     assign cp_en = pump_on && !ref_lost;
     assign locked = locked_flag && !ref_lost;
@@ -458,6 +540,7 @@ module rq_ctrl #(
             ADDRESS_CTRL: rdata = {cp_trim, band_value, band_override, auto_relock, enable};
             ADDRESS_STATUS: rdata = {2'b00, band_out, lol, cal_fail, locked};
             ADDRESS_LAST_D: rdata = last_d;
+            ADDRESS_AMP: rdata = {4'b0000, amp_out};
             default: rdata = 8'h00;
         endcase
 

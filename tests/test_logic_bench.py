@@ -93,7 +93,8 @@ def test_cases_hold_the_specification_cases():
                 "out_of_range_125mhz", "reference_loss", "slip_relock", "reset_mid_search",
                 "vctrl_at_threshold", "start_phase_early", "start_phase_late", "temperature_cold_to_hot",
                 "temperature_hot_to_cold", "locked_1ms", "beyond_reach_high", "just_beyond_reach_high",
-                "beyond_reach_low"}
+                "beyond_reach_low", "amp_search_start_up", "amp_search_chosen_band", "amp_frozen_track_locked",
+                "amp_relock", "amp_register", "amphi_stuck_high", "amphi_stuck_low"}
     assert required <= set(names)
 
 
@@ -112,11 +113,12 @@ def test_reset_test_known_answers(tmp_path):
 
 
 def test_cold_start_known_answer(tmp_path):
-    # bias 104, precharge 64, search 3 x 72 + 2 x 264 and four 128-cycle windows: 14.24 us at 100 MHz
+    # bias 104, precharge 64, search 3 x 72 + 2 x 264, the amplitude code's 40 and four 128-cycle
+    # windows: 14.64 us at 100 MHz, under the lock-time budget's 18.2 us
     params = dataclasses.replace(Params.from_json(PARAMS), fref=100e6)
     lock_us = cosim.cold_start_lock_us(params, tmp_path)
     print(f"cold start at typical: {lock_us:.2f} us")
-    assert 14.24 <= lock_us <= 17.0
+    assert 14.64 <= lock_us <= 17.0
 
 
 def test_cold_start_out_of_reach_raises(tmp_path):
@@ -155,6 +157,17 @@ def test_settled_time_unsettled_or_garbled(case):
         times = times[::-1]
     with pytest.raises(ValueError):
         cosim.settled_time(times, errors)
+
+
+def test_controls_unpack_known_answer():
+    sys.path.insert(0, str(ROOT / "tests" / "logic"))
+    from harness import Controls
+
+    # amp 0110, bias on, oscillator off, band 101, HOLD on, pump off, trim 10, lol
+    word = 0b0110_1_0_101_1_0_10_0_0_1
+    assert Controls.unpack(word) == Controls(bias_en=True, vco_en=False, band=5, hold=True, cp_en=False, cp_trim=2,
+                                             locked=False, cal_fail=False, lol=True, amp=6)
+    assert Controls.unpack(0b1001 << 12).amp == 9 and Controls.unpack(0b1001 << 12).band == 0
 
 
 def falling_tuning(tmp_path):

@@ -48,7 +48,10 @@ def test_provisional_set_reads(data):
     - rq_bias's noise on the varactor gates 36 nV/rtHz at 1 MHz, the hand deck's figure on VB_VAR at
       tt (rq_bias varactor bias against temperature, schematic), taken as flicker (falling 10 dB a
       decade) over 10 kHz to 100 MHz, with 185 MHz/V from the gates' voltage to frequency, a hand
-      estimate; the sign is that of a gate against its channel on VCTRL.
+      estimate; the sign is that of a gate against its channel on VCTRL;
+    - amp_codes 6, 7, 7, 7, 7, 8, 8, 8 for bands 000 to 111: the codes that hand searches of the
+      amplitude code reached at tt in bands 000, 010, 011 and 111 (schematic, tail units scaled,
+      detector threshold 0.55 V), the other bands interpolated.
     """
     print("reading the provisional parameters")
     params = Params.from_json(CASE)
@@ -61,6 +64,7 @@ def test_provisional_set_reads(data):
     assert params.bands[7][1][0] == pytest.approx(2.766e9)
     assert sorted(params.oscillator_sources) == ["coil", "core", "tail", "varactor_bias"]
     assert "typed in" in params.source
+    assert params.amp_codes == (6, 7, 7, 7, 7, 8, 8, 8)
 
 
 def test_round_trip(tmp_path):
@@ -113,6 +117,32 @@ def test_garbled_value_fails(data, name, value):
     data[name] = value
     with pytest.raises(ValueError, match=name):
         Params.from_dict(data)
+
+
+@pytest.mark.parametrize("codes", [
+    [6, 7, 7, 7, 7, 8, 8],
+    [6, 7, 7, 7, 7, 8, 8, 8, 8],
+    [6, 7, 7, 7, 7, 8, 8, 16],
+    [-1, 7, 7, 7, 7, 8, 8, 8],
+    [6, 7, 7, 7.0, 7, 8, 8, 8],
+    [6, 7, True, 7, 7, 8, 8, 8],
+    [6, 7, "7", 7, 7, 8, 8, 8],
+    {"0": 6},
+    None,
+])
+def test_amp_codes_garbled_fails(data, codes):
+    print(f"setting amp_codes to {codes!r}")
+    data["amp_codes"] = codes
+    with pytest.raises(ValueError, match="amp_codes"):
+        Params.from_dict(data)
+
+
+def test_amp_codes_index_is_the_band(data, tmp_path):
+    data["amp_codes"] = [0, 1, 2, 3, 12, 13, 14, 15]
+    params = Params.from_dict(data)
+    params.to_json(tmp_path / "codes.json")
+    read = Params.from_json(tmp_path / "codes.json")
+    assert read.amp_codes[0] == 0 and read.amp_codes[4] == 12 and read.amp_codes[7] == 15
 
 
 def test_bands_not_rising_in_vctrl_fail(data):

@@ -8,6 +8,7 @@ import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge, ReadOnly
 
+from benches.measure import amplitude
 from harness import Cosim, band_frequency, load_params
 from model.edges import Loop
 
@@ -21,7 +22,7 @@ LOSS_DIVIDED_EDGES = 16
 LOL_CYCLES = 8
 
 # register map
-CTRL, STATUS, LAST_D = 0, 1, 2
+CTRL, STATUS, LAST_D, AMP = 0, 1, 2, 3
 RESET_CTRL = 0b01_100_0_1_1
 
 
@@ -257,6 +258,7 @@ async def reference_loss(dut):
     relocked = await cosim.run(LOCK_CYCLES + 200, until=lambda c: c.controls.locked)
     assert relocked, f"no lock after the reference came back: {cosim.describe()}"
     assert cosim.ever(lambda c: c.hold, after=back), "no new search"
+    assert cosim.controls.amp == params.amp_codes[cosim.controls.band], "amplitude code not searched again"
     dut._log.info("locked again %.2f us after the reference came back", (cosim.loop.t - back) * 1e6)
 
 
@@ -300,6 +302,7 @@ async def band_correction(dut):
     relocked = await cosim.run(LOCK_CYCLES, until=lambda c: c.controls.locked)
     assert relocked, f"no lock after the band step: {cosim.describe()}"
     assert cosim.controls.band == band - 1, f"band {cosim.controls.band} after the step, not {band - 1}"
+    assert cosim.controls.amp == params.amp_codes[band - 1], f"amplitude code {cosim.controls.amp} after the step"
     assert cosim.controls.lol and not cosim.ever(lambda c: c.cal_fail), "lol low or cal_fail"
     dut._log.info("band %d to %d, locked again %.2f us after the move", band, band - 1, (cosim.loop.t - moved) * 1e6)
 
@@ -322,12 +325,13 @@ async def reset_mid_search(dut):
     await cosim.start()
     cosim.release()
     start = cosim.loop.t
-    searching = await cosim.run(600, until=lambda c: c.controls.band != 4)
+    # the search's second trial band: the start-up band 0 and the first trial band 4 come before it
+    searching = await cosim.run(600, until=lambda c: c.controls.band not in (0, 4))
     assert searching, "the search never changed band"
     cosim.assert_reset()
     await cosim.run(3)
     controls = cosim.controls
-    expected = (False, False, 4, False, False, 1, False, False, False)
+    expected = (False, False, 4, False, False, 1, False, False, False, amplitude.START_CODE)
     assert dataclasses.astuple(controls) == expected, f"outputs in reset {controls}"
     assert await cosim.register(CTRL) == RESET_CTRL, "ctrl not at its reset value"
     dut._log.info("reset %.2f us into the start", (cosim.loop.t - start) * 1e6)
@@ -495,3 +499,198 @@ async def locked_1ms(dut):
     dut._log.info("1 ms locked: last D %d then %d, %s", first, last, cosim.describe())
     assert not cosim.ever(lambda c: not c.locked or c.lol, after=began), "lock lost"
     assert abs(((last - first + 128) % 256) - 128) <= 1, "D moved"
+
+
+# the amplitude calibration's timing, in reference cycles, and the slack a chunked record allows
+AMP_START_CYCLES = 16
+AMP_STEP_CYCLES = 10
+PRECHARGE_CYCLES = 64
+RECORD_CYCLES = 1.5
+
+
+def swing_of(code):
+    """A swing that rises with the code, for the benches' search (V)."""
+    return 0.3 + 0.02 * code
+
+
+def expected_trace(code):
+    """The codes on A[3:0] while the search runs against a detector whose threshold lies between
+    code and code + 1: each trial, then the result, with repeats merged."""
+    found, trials = amplitude.search(swing_of, swing_of(code + 0.5))
+    assert found == code, f"the benches' search reaches {found}, not {code}"
+    return merged([trial for trial, _ in trials] + [found])
+
+
+def merged(values):
+    return [value for k, value in enumerate(values) if k == 0 or value != values[k - 1]]
+
+
+def amp_trace(cosim, start, stop):
+    """The amplitude codes recorded from start (a recorded change) up to stop, with repeats merged."""
+    return merged([c.amp for t, c in cosim.changes if start <= t < stop])
+
+
+def sequence_times(cosim):
+    """Model times of the oscillator's start, the band search's first band and TRACK."""
+    start = cosim.released_at
+    vco = cosim.first_time(lambda c: c.vco_en, after=start)
+    search = cosim.first_time(lambda c: c.band != 0, after=vco)
+    track = cosim.first_time(lambda c: c.cp_en, after=search)
+    assert None not in (vco, search, track), f"oscillator {vco}, search {search}, TRACK {track}"
+    return vco, search, track
+
+
+async def calibrated(dut, amphi_source=None, fref=100e6):
+    """Cold start to lock with the amplitude detector of the model, or amphi_source."""
+    params = at_reference(load_params(), fref)
+    cosim = Cosim(dut, params, cold_loop(params))
+    cosim.amphi_source = amphi_source
+    locked, _ = await cosim.cold_start(LOCK_CYCLES)
+    vco, search, track = sequence_times(cosim)
+    dut._log.info("oscillator on at %.2f us, band search %.2f us, TRACK %.2f us, locked %.2f us, %s",
+                  (vco - cosim.released_at) * 1e6, (search - cosim.released_at) * 1e6,
+                  (track - cosim.released_at) * 1e6, locked * 1e6, cosim.describe())
+    return cosim, (vco, search, track)
+
+
+@cocotb.test()
+async def amp_search_start_up(dut):
+    """In the VCO state the oscillator runs in band 000 and the search, from 1000 after 16 cycles,
+    ten cycles a bit, reaches amp_codes[0] inside the state's 64 cycles."""
+    cosim, (vco, search, _) = await calibrated(dut)
+    period = cosim.period
+    code = cosim.params.amp_codes[0]
+    bands = {c.band for t, c in cosim.changes if vco <= t < search}
+    trace = amp_trace(cosim, vco, search)
+    first_step = cosim.first_time(lambda c: c.amp != amplitude.START_CODE, after=vco)
+    last_step = max(t for t, c in cosim.changes if vco <= t < search)
+    dut._log.info("VCO state: bands %s, codes %s over %.1f cycles, first step at %.1f cycles, last at %.1f",
+                  sorted(bands), trace, (search - vco) / period, (first_step - vco) / period,
+                  (last_step - vco) / period)
+    assert bands == {0}, f"bands {sorted(bands)} in the VCO state, not 000 alone"
+    assert trace == expected_trace(code), f"codes {trace}, not {expected_trace(code)}"
+    assert abs((search - vco) / period - PRECHARGE_CYCLES) <= RECORD_CYCLES, "the VCO state's length moved"
+    assert abs((first_step - vco) / period - (AMP_START_CYCLES + AMP_STEP_CYCLES - 1)) <= RECORD_CYCLES, \
+        "the first step's end is not 16 + 10 cycles into the state"
+    assert (last_step - vco) / period <= AMP_START_CYCLES + 4 * AMP_STEP_CYCLES + RECORD_CYCLES, "search too long"
+
+
+@cocotb.test()
+async def amp_search_chosen_band(dut):
+    """After the band search, HOLD on and the pump off for the four 10-cycle steps from 1000 in the
+    chosen band; TRACK starts at amp_codes[band]; the code stays as the VCO state left it through
+    the band search."""
+    cosim, (vco, search, track) = await calibrated(dut)
+    period = cosim.period
+    band = [c.band for t, c in cosim.changes if t >= track][0]
+    start_up, code = cosim.params.amp_codes[0], cosim.params.amp_codes[band]
+    assert code != start_up, f"band {band} shares its code {code} with band 000: the case cannot tell them apart"
+    amp_start = cosim.first_time(lambda c: c.amp == amplitude.START_CODE, after=search)
+    searching = {c.amp for t, c in cosim.changes if search <= t < amp_start}
+    held = [c for t, c in cosim.changes if amp_start <= t < track]
+    trace = amp_trace(cosim, amp_start, track + period / 2)
+    dut._log.info("band %d: codes %s during the band search, then %s over %.1f cycles to TRACK", band,
+                  sorted(searching), trace, (track - amp_start) / period)
+    assert searching == {start_up}, f"codes {sorted(searching)} during the band search, not {start_up}"
+    assert all(c.band == band and c.hold and not c.cp_en for c in held), "band, HOLD or pump moved in the AMP state"
+    assert trace == expected_trace(code), f"codes {trace}, not {expected_trace(code)}"
+    assert abs((track - amp_start) / period - 4 * AMP_STEP_CYCLES) <= RECORD_CYCLES, "the AMP state is not 40 cycles"
+
+
+@cocotb.test()
+async def amp_frozen_track_locked(dut):
+    """AMPHI toggling at random once TRACK starts moves the code neither in TRACK nor in LOCKED."""
+    noise = random.Random(3)
+    toggles = []
+
+    def toggling(cosim, controls):
+        if not controls.cp_en:
+            return controls.vco_en and controls.amp > cosim.amp_codes[controls.band]
+        toggles.append(noise.random() < 0.5)
+        return toggles[-1]
+
+    cosim, (_, _, track) = await calibrated(dut, toggling)
+    await cosim.run(1000)
+    band = cosim.controls.band
+    codes = {c.amp for t, c in cosim.changes if t >= track}
+    flips = int(np.sum(np.diff(np.asarray(toggles, dtype=int)) != 0))
+    dut._log.info("AMPHI flipped %d times over %d cycles of TRACK and LOCKED; codes %s", flips, len(toggles),
+                  sorted(codes))
+    assert flips >= 100, "AMPHI did not toggle"
+    assert codes == {cosim.params.amp_codes[band]}, f"codes {sorted(codes)} in TRACK and LOCKED"
+    assert not cosim.ever(lambda c: not c.locked, after=cosim.first_time(lambda c: c.locked)), "lock lost"
+
+
+@cocotb.test()
+async def amp_relock(dut):
+    """Codes the tank has drifted from (three lower in every band) stay frozen while locked; a
+    slip's relock searches them again from 1000, in band 000 and in the chosen band."""
+    cosim, _ = await calibrated(dut)
+    band = cosim.controls.band
+    old = cosim.controls.amp
+    cosim.amp_codes = [max(code - 3, 0) for code in cosim.params.amp_codes]
+    await cosim.run(300)
+    assert cosim.controls.amp == old and cosim.controls.locked, "the code moved while locked"
+    slipped = cosim.loop.t
+    cosim.loop.inject_slip(2)
+    lost = await cosim.run(LOL_CYCLES, until=lambda c: c.controls.lol)
+    assert lost, "no lol after the slip"
+    relocked = await cosim.run(LOCK_CYCLES, until=lambda c: c.controls.locked)
+    assert relocked, f"no lock after the slip: {cosim.describe()}"
+    search = cosim.first_time(lambda c: c.band != 0 and c.hold, after=cosim.first_time(lambda c: c.band == 0,
+                                                                                        after=slipped))
+    start_up = [c.amp for t, c in cosim.changes if slipped <= t < search]
+    final = cosim.controls
+    dut._log.info("band %d: code %d frozen while locked; after the slip codes %s in band 000, then band %d at %d, %s",
+                  band, old, merged(start_up), final.band, final.amp, cosim.describe())
+    assert merged(start_up)[-len(expected_trace(cosim.amp_codes[0])):] == expected_trace(cosim.amp_codes[0]), \
+        "the start-up search did not run again from 1000 to the new code"
+    assert final.amp == cosim.amp_codes[final.band] != cosim.params.amp_codes[final.band], "not the new code"
+
+
+@cocotb.test()
+async def amp_register(dut):
+    """Register 3 reads the code on A[3:0]: 1000 from reset, the calibrated code when locked; a write
+    to it changes nothing."""
+    params = load_params()
+    cosim = Cosim(dut, params, cold_loop(params))
+    await cosim.start()
+    await cosim.run(2)
+    in_reset = await cosim.register(AMP)
+    cosim.release()
+    cosim.released_at = cosim.loop.t
+    locked = await cosim.run(LOCK_CYCLES, until=lambda c: c.controls.locked)
+    assert locked, f"no lock: {cosim.describe()}"
+    read = await cosim.register(AMP)
+    await cosim.write(AMP, 0xff)
+    after_write = await cosim.register(AMP)
+    band = cosim.controls.band
+    dut._log.info("register 3 reads %#04x in reset, %#04x locked in band %d, %#04x after a write", in_reset, read,
+                  band, after_write)
+    assert in_reset == amplitude.START_CODE, f"{in_reset:#04x} in reset"
+    assert read == cosim.controls.amp == params.amp_codes[band], f"{read:#04x} against A[3:0] {cosim.controls.amp}"
+    assert after_write == read and cosim.controls.amp == read, "a write moved the code"
+    assert await cosim.register(CTRL) == RESET_CTRL, "the write reached ctrl"
+
+
+async def amphi_stuck(dut, level, code):
+    """AMPHI stuck: every search ends at code, and the sequence still locks."""
+    cosim, (vco, search, track) = await calibrated(dut, lambda cosim, controls: level)
+    start_up = [c.amp for t, c in cosim.changes if t < search][-1]
+    dut._log.info("AMPHI stuck %s: code %d after the VCO state, %d in TRACK and LOCKED", "high" if level else "low",
+                  start_up, cosim.controls.amp)
+    assert start_up == code, f"code {start_up} after the VCO state"
+    assert {c.amp for t, c in cosim.changes if t >= track} == {code}, "code in TRACK and LOCKED"
+    assert cosim.controls.locked and not cosim.ever(lambda c: c.cal_fail or c.lol), "the sequence did not lock"
+
+
+@cocotb.test()
+async def amphi_stuck_high(dut):
+    """AMPHI stuck high: code 0000, and the sequence locks."""
+    await amphi_stuck(dut, True, 0b0000)
+
+
+@cocotb.test()
+async def amphi_stuck_low(dut):
+    """AMPHI stuck low: code 1111, and the sequence locks."""
+    await amphi_stuck(dut, False, 0b1111)

@@ -35,5 +35,5 @@ async def cold_start(dut):
     if result:
         with open(result, "w") as file:
             json.dump({"locked_s": locked, "settled_s": settled, "lock_s": lock, "band": cosim.controls.band,
-                       "vctrl_v": float(np.mean(held)), "vctrl_span_v": float(np.ptp(held)),
+                       "amp": cosim.controls.amp, "vctrl_v": float(np.mean(held)), "vctrl_span_v": float(np.ptp(held)),
                        "vctrl_cycles": len(held)}, file)

@@ -26,10 +26,12 @@ class Controls:
     locked: bool
     cal_fail: bool
     lol: bool
+    amp: int
 
     @classmethod
     def unpack(cls, word):
         return cls(
+            amp=word >> 12 & 15,
             bias_en=bool(word >> 11 & 1),
             vco_en=bool(word >> 10 & 1),
             band=word >> 7 & 7,
@@ -72,15 +74,20 @@ class Cosim:
         self.hooks = []
         self.ref_level = 0
         self.div_level = 0
-        self.inputs = (None, None)
+        self.inputs = (None, None, None)
         self.controls = None
         self.released_at = None
+        # the code at or below the detector's threshold in each band; a case may move them
+        self.amp_codes = list(params.amp_codes)
+        # None for the oscillator's own amplitude, or a function of (cosim, controls) for AMPHI
+        self.amphi_source = None
 
     async def start(self):
         """Asserts reset with every input low; model time 0 is the end of this."""
         self.dut.rst_n.value = 0
         self.dut.vlo.value = 0
         self.dut.vhi.value = 0
+        self.dut.amphi.value = 0
         self.dut.wr.value = 0
         self.dut.addr.value = 0
         self.dut.wdata.value = 0
@@ -139,12 +146,21 @@ class Cosim:
             bias_on=controls.bias_en,
             trim=controls.cp_trim,
         )
-        # The monitor's outputs pass once a chunk: the synchroniser samples them once a cycle too.
-        inputs = (bool(self.loop.vlo), bool(self.loop.vhi))
+        # The monitor's and the detector's outputs pass once a chunk: the synchronisers sample them
+        # once a cycle too, and the swing settles at a new code well within a reference cycle.
+        inputs = (bool(self.loop.vlo), bool(self.loop.vhi), bool(self.amphi(controls)))
         if inputs != self.inputs:
             self.dut.vlo.value = int(inputs[0])
             self.dut.vhi.value = int(inputs[1])
+            self.dut.amphi.value = int(inputs[2])
             self.inputs = inputs
+
+    def amphi(self, controls):
+        """The detector's output: the swing rises with the code, and amp_codes[band] is the largest
+        code at or below the threshold."""
+        if self.amphi_source is not None:
+            return self.amphi_source(self, controls)
+        return controls.vco_en and controls.amp > self.amp_codes[controls.band]
 
     async def _play(self, ref, div):
         edges = sorted([(t, 0) for t in ref] + [(t, 1) for t in div])
@@ -222,6 +238,6 @@ class Cosim:
         c = self.controls
         return (
             f"t {self.loop.t * 1e6:.2f} us, band {c.band}, hold {int(c.hold)}, pump {int(c.cp_en)}, "
-            f"locked {int(c.locked)}, lol {int(c.lol)}, cal_fail {int(c.cal_fail)}, "
+            f"amp {c.amp:04b}, locked {int(c.locked)}, lol {int(c.lol)}, cal_fail {int(c.cal_fail)}, "
             f"vctrl {self.loop.vctrl:.3f} V"
         )

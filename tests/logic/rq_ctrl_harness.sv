@@ -16,6 +16,7 @@ module rq_ctrl_harness #(
     logic       rst_n;
     logic       vlo = 1'b0;
     logic       vhi = 1'b0;
+    logic       amphi = 1'b0;
     logic [3:0] addr = 4'h0;
     logic [7:0] wdata = 8'h00;
     logic       wr = 1'b0;
@@ -23,10 +24,11 @@ module rq_ctrl_harness #(
     wire [7:0]  rdata;
     wire        bias_en, vco_en, hold, cp_en, locked, cal_fail, lol;
     wire [2:0]  band;
+    wire [3:0]  amp;
     wire [1:0]  cp_trim;
 
     // every output the model reads, in one word
-    wire [11:0] controls = {bias_en, vco_en, band, hold, cp_en, cp_trim, locked, cal_fail, lol};
+    wire [15:0] controls = {amp, bias_en, vco_en, band, hold, cp_en, cp_trim, locked, cal_fail, lol};
 
     always @(ref_tick) begin
         clk_ref = 1'b1;
@@ -39,8 +41,8 @@ module rq_ctrl_harness #(
     end
 
     rq_ctrl #(.KVCO_POSITIVE(KVCO_POSITIVE)) dut (
-        .clk_ref, .rst_n, .div_clk, .vlo, .vhi, .addr, .wdata, .wr, .rdata,
-        .bias_en, .vco_en, .band, .hold, .cp_en, .cp_trim, .locked, .cal_fail, .lol
+        .clk_ref, .rst_n, .div_clk, .vlo, .vhi, .amphi, .addr, .wdata, .wr, .rdata,
+        .bias_en, .vco_en, .band, .amp, .hold, .cp_en, .cp_trim, .locked, .cal_fail, .lol
     );
 
 endmodule

@@ -4,13 +4,14 @@
 
 module rq_ctrl_reset_tb;
 
-    localparam int OUTPUT_BITS = 20;
+    localparam int OUTPUT_BITS = 24;
 
     logic       clk_ref = 1'b0;
     logic       div_clk = 1'b0;
     logic       rst_n;
     logic       vlo = 1'b0;
     logic       vhi = 1'b0;
+    logic       amphi = 1'b0;
     logic [3:0] addr = 4'h0;
     logic [7:0] wdata = 8'h00;
     logic       wr = 1'b0;
@@ -18,12 +19,13 @@ module rq_ctrl_reset_tb;
     wire [7:0]  rdata;
     wire        bias_en, vco_en, hold, cp_en, locked, cal_fail, lol;
     wire [2:0]  band;
+    wire [3:0]  amp;
     wire [1:0]  cp_trim;
 
-    wire [OUTPUT_BITS-1:0] outputs = {rdata, bias_en, vco_en, band, hold, cp_en, cp_trim, locked, cal_fail, lol};
+    wire [OUTPUT_BITS-1:0] outputs = {rdata, bias_en, vco_en, band, amp, hold, cp_en, cp_trim, locked, cal_fail, lol};
     string names [OUTPUT_BITS-1:0] = '{
         "rdata[7]", "rdata[6]", "rdata[5]", "rdata[4]", "rdata[3]", "rdata[2]", "rdata[1]", "rdata[0]",
-        "bias_en", "vco_en", "band[2]", "band[1]", "band[0]", "hold", "cp_en", "cp_trim[1]", "cp_trim[0]",
+        "bias_en", "vco_en", "band[2]", "band[1]", "band[0]", "amp[3]", "amp[2]", "amp[1]", "amp[0]", "hold", "cp_en", "cp_trim[1]", "cp_trim[0]",
         "locked", "cal_fail", "lol"
     };
 
@@ -31,13 +33,16 @@ module rq_ctrl_reset_tb;
     logic checking = 1'b0;
 
     rq_ctrl dut (
-        .clk_ref, .rst_n, .div_clk, .vlo, .vhi, .addr, .wdata, .wr, .rdata,
-        .bias_en, .vco_en, .band, .hold, .cp_en, .cp_trim, .locked, .cal_fail, .lol
+        .clk_ref, .rst_n, .div_clk, .vlo, .vhi, .amphi, .addr, .wdata, .wr, .rdata,
+        .bias_en, .vco_en, .band, .amp, .hold, .cp_en, .cp_trim, .locked, .cal_fail, .lol
     );
 
     // 100 MHz reference; the divided clock runs 2 % fast, and only with the oscillator on
     always #5 clk_ref = ~clk_ref;
     always #4.9 div_clk = vco_en === 1'b1 ? ~div_clk : 1'b0;
+
+    // the amplitude detector high above code 0101, asynchronous to the reference
+    always #3.7 amphi = vco_en === 1'b1 && amp > 4'd5;
 
     // note every output bit that is ever unknown while checking
     always @(outputs or checking or clk_ref)
