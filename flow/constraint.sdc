@@ -24,8 +24,8 @@ set_load 0.010 [all_outputs]
 
 # The register bus is in the reference domain, and so are the outputs, which the reference domain
 # owns (the watchdog's flag gates four of them on the way out: that path is timed too). vlo and
-# vhi come from the window comparators and rst_n is released through the reset synchronisers;
-# their first stages are timed like the bus, not cut.
+# vhi come from the window comparators, amphi from rq_amp's comparator, and rst_n is released
+# through the reset synchronisers; their first stages are timed like the bus, not cut.
 set inputs [all_inputs -no_clocks]
 set ref [at_mean_arrival clk_ref]
 set_input_delay {*}$ref -max 2.0 $inputs
