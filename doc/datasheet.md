@@ -52,9 +52,11 @@ Each digital input is driven from rq_ctrl's sky130_fd_sc_hd outputs.
 | rst_n | in | asynchronous reset, released through a two-flop synchroniser in each domain |
 | div_clk | in | DIVCK |
 | vlo, vhi | in | the window monitor's outputs |
+| amphi | in | rq_amp's comparator: high when the tank's single-ended swing is above its threshold; through a two-flop synchroniser |
 | addr[3:0], wdata[7:0], wr | in | register writes, in the reference domain |
 | rdata[7:0] | out | register read, combinational from addr |
 | bias_en, vco_en, band[2:0], hold, cp_en, cp_trim[1:0] | out | to BIASEN, EN, B2..B0, HOLD, CPEN, TRIM1..TRIM0 |
+| amp[3:0] | out | to A3..A0, the amplitude code (1000 from reset) |
 | locked, cal_fail, lol | out | status |
 
 ## Registers
@@ -64,14 +66,28 @@ Each digital input is driven from rq_ctrl's sky130_fd_sc_hd outputs.
 | 0 | ctrl | [0] enable (1), [1] auto_relock (1), [2] band override (0), [5:3] band value (4), [7:6] cp_trim (01) |
 | 1 | status, read only | [0] locked, [1] cal_fail, [2] lol, [5:3] band, [7:6] 0 |
 | 2 | last D | D modulo 256, two's complement, at the end of each clean lock window |
+| 3 | amplitude code, read only | [3:0] the code on amp[3:0] (1000), [7:4] 0 |
 
-Sequence after reset: bias on for 104 reference cycles; oscillator on with HOLD on and the pump
-off for 64 cycles; band search (binary over 64-cycle windows, then the two boundary bands over
-256-cycle windows); TRACK with the pump on. locked rises when D, the divided count minus the
-reference count since TRACK, stays within +-1 for four 128-cycle windows with VLO and VHI low.
-VLO or VHI counts after 64 consecutive cycles: one band step toward the window's centre, then
-cal_fail. A watchdog in the divided-clock domain turns the pump off with HOLD on when the
-reference stops.
+Sequence after reset, in reference cycles:
+
+| State | Cycles | Outputs | What |
+|---|---|---|---|
+| BIAS | 104 | bias on, HOLD on | the bias settles |
+| VCO | 64 | oscillator on, HOLD on, pump off; band 000 when a band search follows, else the kept band | amp = 1000 for 16 cycles, then the amplitude search: 4 steps of 10 cycles |
+| SEARCH | 3 x 72 + 2 x 264 | HOLD on, pump off | band search: binary over 64-cycle windows, then the two boundary bands over 256-cycle windows |
+| AMP | 40 | HOLD on, pump off, the chosen band | the amplitude search again, from 1000 |
+| TRACK | from 512 | pump on, HOLD off | locked after four clean 128-cycle windows |
+| LOCKED | | pump on | amp and band frozen |
+
+The amplitude search sets each bit from the top at the start of its step and keeps it unless
+amphi, through its synchroniser, is high at the step's end. It ends at the largest code whose
+swing is at or below the detector's threshold; amphi stuck high gives 0000 and stuck low 1111, and
+the sequence goes on. It is redone on every return to VCO: a relock, a band step, a reference gap.
+locked rises when D, the divided count minus the reference count since TRACK, stays within +-1 for
+four 128-cycle windows with VLO and VHI low. lol rises when D leaves +-1 or, once locked, moves by 2
+(from -1 to +1 or back). VLO or VHI counts after 64 consecutive cycles: one band step toward the
+window's centre, then cal_fail. A watchdog in the divided-clock domain turns the pump off with
+HOLD on when the reference stops.
 
 ## Bias generator outputs (rq_bias)
 
@@ -107,7 +123,10 @@ core's merged extraction in every oscillator and loop row. That run failed only 
 three span rows, met there, still stood in the pending list. Rows with samples give the worst of eight fixed-seed mismatch samples. Power is held
 at tt, and its figures at ss and ff are printed in parentheses. A row marked "earlier form" was
 judged under its former definition, which the locked limits have since reworded. A row marked
-"pending" is not yet built, so no run has made its figure.
+"pending" is not yet built, so no run has made its figure. The logic and flow rows come instead from `make logic` on
+commit 487a2da and `make flow` on commit f236f36, with the amplitude code in rq_ctrl; the lock_time
+row is that run's model bench, before the amplitude code (the co-simulation with the typed-in set
+now locks in 14.43 to 15.23 us, [design notes](design-notes.md), Controller).
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -139,9 +158,9 @@ judged under its former definition, which the locked limits have since reworded.
 | lock_correction, share of 10 Icp x 100 ps | 0.4 to 1.1 | pending | pending | pending | transistor runs | loop |
 | power, locked, four 20 fF loads | <= 36 mW | 25.23 | (18.79) | (31.65) | transistor run | loop |
 | logic_bench, failed cases | 0 | 0 | | | RTL against the model | logic |
-| logic_cases | >= 7 | 22 | |  | RTL against the model | logic |
+| logic_cases | >= 7 | 29 | |  | RTL against the model | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL in Icarus | logic |
-| flow_setup, worst of slow and fast, 5 % derate | >= 0 ns | 1.388 | | | routed logic | flow |
+| flow_setup, worst of slow and fast, 5 % derate | >= 0 ns | 0.981 | | | routed logic | flow |
 | flow_hold, worst of slow and fast, 5 % derate | >= 0 ns | 0.092 | | | routed logic | flow |
 | flow_violations, router DRC | 0 | 0 | | | routed logic | flow |
 | drawn_tune_high, the core alone | >= 3.264 GHz | 3.555 | 3.411 | 3.703 | extraction | qvco_alone |

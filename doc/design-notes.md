@@ -223,31 +223,77 @@ disagreement. The four slices now hold the slope at 193 to 255 MHz/V over VMID +
 
 rq_ctrl runs in the reference domain. After reset it enables the bias for 104 reference cycles.
 It then starts the oscillator with HOLD on and the pump off for 64 cycles, while the VMID
-follower precharges both filter nodes, and searches the band. The search is binary over
-64-cycle windows, followed by the two boundary bands over 256-cycle windows, and counts the
-divided clock against the reference. In TRACK the pump runs and HOLD is off.
+follower precharges both filter nodes. When a band search follows, the oscillator runs in band 000
+there: the highest band has the least tank loss, so the start code's 72 tail units a side give ss
+the most start-up margin while ff's drains stay inside 1.95 V (hand runs at schematic level). The
+amplitude code starts at 1000; after 16 cycles a binary search takes 10 cycles a bit: each bit is
+set at the start of its step and kept unless amphi, through a two-flop synchroniser, is high at
+its end. The 16 + 4 x 10 cycles fit inside the 64. The band search is binary over 64-cycle
+windows, followed by the two boundary bands over 256-cycle windows, and counts the divided clock
+against the reference. A state AMP then searches the code again from 1000 in the chosen band for
+40 cycles, HOLD on and the pump off. In TRACK the pump runs and HOLD is off. The code is frozen in
+TRACK and LOCKED and searched again on every return to VCO (relock, band step, reference gap).
+
+| Step | Reference cycles | At 100 MHz |
+|---|---|---|
+| BIAS | 104 | 1.04 us |
+| VCO: start, amplitude code | 64 (16 + 4 x 10 used) | 0.64 us |
+| SEARCH | 3 x 72 + 2 x 264 = 744 | 7.44 us |
+| AMP: amplitude code again | 40 | 0.40 us |
+| TRACK to locked | at least 4 x 128 = 512 | 5.12 us |
+| Total to locked | at least 1464 | 14.64 us |
+
+The co-simulation (model/cosim.py's cold_start, rq_ctrl's RTL in Icarus against the loop model)
+with the typed-in set tests/cases/model_params_tt.json locks from reset in 15.23, 14.73 and
+14.43 us at 98, 100 and 102 MHz (band 3, 2 and 2, code 0111), against 18.2 us in the lock-time
+budget (Rhizo-Quad architecture, Lock time) and the 20 us row. The model drives amphi high when
+the oscillator is on and the code is above amp_codes[band], the code at or below the threshold,
+and its swing settles within a reference cycle. The typed-in amp_codes, 6, 7, 7, 7, 7, 8, 8, 8 for
+bands 000 to 111, come from hand searches at tt (schematic, threshold 0.55 V) in bands 000, 010,
+011 and 111, the others interpolated. The model bench's own sets, and so the lock_time row above,
+were not rerun with the amplitude code.
 
 Lock is judged on D, the divided count minus the reference count since TRACK. locked rises when D
-stays within +-1 for four 128-cycle windows with VLO and VHI low. VLO or VHI counts only after 64
-consecutive cycles. In TRACK it moves the band one step toward the window's centre, once, and a
-second trip gives cal_fail. A watchdog in the divided-clock domain turns the pump off with HOLD
-on when the reference stops. The registers are listed in the [datasheet](datasheet.md).
+stays within +-1 for four 128-cycle windows with VLO and VHI low. lol rises when D leaves +-1 or,
+once locked, moves by 2 (from -1 to +1 or back). VLO or VHI counts only after 64 consecutive
+cycles. In TRACK it moves the band one step toward the window's centre, once, and a second trip
+gives cal_fail. A watchdog in the divided-clock domain turns the pump off with HOLD on when the
+reference stops. The registers, among them the amplitude code at address 3, are listed in the
+[datasheet](datasheet.md).
 
 cal_fail means that the target is outside the oscillator's reach, which is 87 to 111 MHz of
 reference at typical (qvco_tune's range at tt divided by 32, schematic). lol and cal_fail hold
 until enable is cleared or reset.
 
+`make logic` runs 29 cases of rq_ctrl against the loop model and the reset test (0 failed, 0
+unknown outputs, 38 s of simulator CPU on commit 487a2da). The amplitude cases:
+
+| Case | What it checks | Result |
+|---|---|---|
+| amp_search_start_up | band 000 through the VCO state; codes 1000, 0100, 0110, 0111, 0110 (amp_codes[0] = 6), the first step's end 25 cycles in, the last by cycle 56 | passed |
+| amp_search_chosen_band | the code held at 0110 through SEARCH; in band 010 codes 1000, 0100, 0110, 0111 over 40 cycles with HOLD on and the pump off; TRACK at 0111 | passed |
+| amp_frozen_track_locked | amphi flipped 907 times over 1768 cycles of TRACK and LOCKED; the code stays 0111, lock held | passed |
+| amp_relock | every band's code three lower while locked: frozen; a two-cycle slip's relock searches from 1000 and reaches the new codes | passed |
+| amp_register | register 3 reads 0x08 in reset and the code on amp[3:0] when locked; a write changes nothing | passed |
+| amphi_stuck_high, amphi_stuck_low | codes 0000 and 1111 in both searches; the sequence locks | passed |
+
+The band step and the reference-loss cases also check the code searched again after their
+return to VCO.
+
 ## Logic flow
 
-`make flow` and the flow bench take rq_ctrl through OpenROAD-flow-scripts for sky130hd. In the
-same run this gave 1,080 logic cells (161 registers) on a 148.7 um square die at 48 % use. Both
-corners below carry the 5 % derate, and no router violations are left (347 after the first
-pass). The flow runs no LVS, since the installed flow's lvs target fails.
+`make flow` (benches/flow.py) takes rq_ctrl through OpenROAD-flow-scripts for sky130hd; on commit
+f236f36 it ran in 197 s wall on two cores.
+Synthesis gave 1,154 cells (182 registers), on a 157.2 um square die at 47 % use after routing.
+Both corners below carry the 5 % derate, and no router violations are left. The worst setup path
+is addr to rdata through the read multiplexer, now one address longer. amphi's first
+synchroniser stage is timed from its input delay like vlo and vhi. The flow runs no LVS, since
+the installed flow's lvs target fails.
 
 | Corner | Setup slack | Hold slack |
 |---|---|---|
-| slow (ss, 100 C, 1.60 V) | 1.388 ns | 0.245 ns |
-| fast (ff, -40 C, 1.95 V) | 2.967 ns | 0.092 ns |
+| slow (ss, 100 C, 1.60 V) | 0.981 ns | 0.246 ns |
+| fast (ff, -40 C, 1.95 V) | 2.933 ns | 0.092 ns |
 
 ## Open items
 

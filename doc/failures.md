@@ -357,6 +357,17 @@ in this revision.
   asynchronous reset. Fix: `rst_n` starts unknown, then goes low.
 - **Each case cost about 5 s before it started.** Cause: importing scipy inside the simulator's
   Python. Fix: every case in one simulator run.
+- **No lol after a two-cycle slip once the AMP state was in.** Symptom: slip_relock saw no lol
+  within 8 cycles (it did 40 cycles later). Cause: the AMP state's 40 cycles moved TRACK's start,
+  the loop locked with D at -1, and the slip took D to +1, still within the +-1 that lol watched.
+  Fix: once locked, lol also rises when D has been at both -1 and +1 (moved by 2).
+- **The chosen band's amplitude trace read one code too many.** Symptom: amp_search_chosen_band
+  read 0110, 1000, 0100, 0110, 0111. Cause: the case's trace helper also took the last code before
+  the AMP state began. Fix: the trace starts at the state's first recorded change.
+- **amp_relock passed without testing the relock's code.** Symptom: the relock locked in band 3,
+  not 2, so the changed code of band 2 was never searched. Cause: bands 2 and 3 lie 1.437 and
+  1.457 % from 3.2 GHz at VMID in the typed-in set, a tie within the 256-cycle count. Fix: every
+  band's code moves, and the case checks the new code of whichever band locks.
 
 ## Varactor bias in the whole sign-off
 
