@@ -124,7 +124,7 @@ three span rows, met there, still stood in the pending list. Rows with samples g
 at tt, and its figures at ss and ff are printed in parentheses. A row marked "earlier form" was
 judged under its former definition, which the locked limits have since reworded. A row marked
 "pending" is not yet built, so no run has made its figure. The logic and flow rows come instead from `make logic` on
-commit 487a2da and `make flow` on commit f236f36, with the amplitude code in rq_ctrl; the lock_time
+commit a718c63 and `make flow` on commit f236f36, with the amplitude code in rq_ctrl; the lock_time
 row is that run's model bench, before the amplitude code (the co-simulation with the typed-in set
 now locks in 14.43 to 15.23 us, [design notes](design-notes.md), Controller).
 

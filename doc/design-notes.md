@@ -266,7 +266,7 @@ reference at typical (qvco_tune's range at tt divided by 32, schematic). lol and
 until enable is cleared or reset.
 
 `make logic` runs 29 cases of rq_ctrl against the loop model and the reset test (0 failed, 0
-unknown outputs, 38 s of simulator CPU on commit 487a2da). The amplitude cases:
+unknown outputs, 36 s of simulator CPU on commit a718c63). The amplitude cases:
 
 | Case | What it checks | Result |
 |---|---|---|
