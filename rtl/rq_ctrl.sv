@@ -41,8 +41,8 @@ module rq_ctrl #(
     localparam int LOCK_WINDOWS = 4;
     localparam int MONITOR_CYCLES = 64;
     // The amplitude search waits 16 cycles for the oscillator to start, then takes 10 cycles a
-    // bit: the code's tail step, the detector, its comparator on the reference clock and the
-    // synchroniser settle in 4 of them. 16 + 4 x 10 fits inside the precharge's 64.
+    // bit: the output register and amphi's synchroniser take 3 of them, leaving 7 for the tail
+    // step, the detector and its comparator on the reference clock. 16 + 4 x 10 fits in the 64.
     localparam int AMP_START_CYCLES = 16;
     localparam int AMP_STEP_CYCLES = 10;
 
