@@ -299,7 +299,8 @@ def main():
     folder, preamble, vdd, netlist = setting("qvco_tune")
     devices = mos_devices(netlist)
     template = DECK.read_text()
-    body = circuit(template)
+    # the kit's standard cells that the deck uses beside the netlist's
+    body = circuit(template) + "\n" + cells.kit_cells_for(circuit(template) + netlist) + "\n"
 
     # the code that the calibration reaches in each band, against rq_amp's threshold
     threshold = detector.threshold_v(folder, preamble, vdd, fref)
@@ -322,6 +323,7 @@ def main():
     # the tuning runs at those codes
     deck = template.split("\n", 1)[1]
     deck = "\n".join(line for line in deck.splitlines() if not re.match(r"^\s*\.(lib|include)\b", line, re.IGNORECASE))
+    deck = cells.kit_cells_for(deck + netlist) + "\n" + deck
     deck = deck.replace("@CODES@", " ".join(str(codes[band]) for band in range(8)))
     deck = deck.replace("@TERMINALS@", " ".join(terminal_vectors(devices)))
     run_ngspice(folder, "tune", f"Rhizo-Quad QVCO tuning bench\n{preamble}{deck}")

@@ -81,12 +81,12 @@ CW2 VCTRL 0 40f
 
 * every terminal of the oscillator's 1.8 V devices, for their stress, which benches/qvco_tune.py
 * lists from the netlist in place of @TERMINALS@, with the step's vectors
-.save v(vmid) i(vprobe) v(vb_var) v(xvco.vbv2) v(xvco.vbv3) @TERMINALS@
+.save v(vmid) v(vctrl) i(vprobe) v(vb_var) v(xvco.vbv2) v(xvco.vbv3) @TERMINALS@
 
 .control
 set wr_singlescale
 set wr_vecnames
-set stress = ( @TERMINALS@ )
+set stress = ( v(vctrl) @TERMINALS@ )
 * the amplitude code of each band, 000 first, as rq_ctrl's search reaches it against rq_amp's
 * threshold (benches/qvco_tune.py finds them and writes them in place of @CODES@)
 set codes = ( @CODES@ )

@@ -343,7 +343,7 @@ def test_deck_saves_every_terminal_of_the_cell():
     deck = (qvco_tune.ROOT / "benches" / "qvco_tune.sp").read_text()
     saves = [line for line in qvco_tune.logical_lines(deck) if line.lower().startswith(".save")]
     assert len(saves) == 1 and "@TERMINALS@" in saves[0].split()
-    assert "set stress = ( @TERMINALS@ )" in deck
+    assert "set stress = ( v(vctrl) @TERMINALS@ )" in deck
     listed = qvco_tune.terminal_vectors(qvco_tune.mos_devices(QVCO.read_text()))
     saved = {tuning.vector_key(name) for name in listed}
     assert len(saved) == len(listed)
