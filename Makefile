@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/rhizo_quad.toml
 STAND_INS := rq_bias,rq_coil,rq_qvco,rq_buf,rq_div2,rq_divdummy,rq_div16,rq_pfd,rq_cp,rq_lpf,rq_vmon
 
-.PHONY: check deps test signoff pending lock behavioural bench logic flow crossings drawing layout
+.PHONY: check deps test signoff pending lock behavioural bench logic flow crossings drawing layout amp
 
 # The drawn core's sign-off (DRC, LVS, extraction, its row and its layout fault) and pytest run
 # beside the loop's sign-off, which needs the layout too; their logs print when all three are
@@ -61,6 +61,10 @@ BENCH ?= qvco_tune
 CORNER ?= tt
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# rq_amp alone at every corner over eight mismatch samples: threshold, delay, current, settling
+amp:
+	signoff sim $(CONFIG) amp --corner tt,ss,ff --samples 8 -j 2 --out build/amp
 
 # the logic's cases against the model, and its reset test
 logic:

@@ -103,8 +103,8 @@ def measured(log, name):
     return float(found.group(1))
 
 
-def read_waveform(path):
-    """Columns time, amplitude, CK and AMPHI from ngspice's wrdata file."""
+def read_waveform(path, vectors=3):
+    """Time and each vector from ngspice's wrdata file (time, amplitude, CK and AMPHI here)."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise RuntimeError(f"amp: waveform {path} is missing")
@@ -113,14 +113,14 @@ def read_waveform(path):
     except ValueError as error:
         raise RuntimeError(f"amp: waveform {path} is garbled: {error}") from None
     # wrdata writes a time column before each vector
-    if data.shape[0] < 2 or data.shape[1] != 6:
-        raise RuntimeError(f"amp: waveform {path} has {data.shape[1]} columns, not 6")
+    if data.shape[0] < 2 or data.shape[1] != 2 * vectors:
+        raise RuntimeError(f"amp: waveform {path} has {data.shape[1]} columns, not {2 * vectors}")
     if not np.all(np.isfinite(data)):
         raise RuntimeError(f"amp: waveform {path} holds values that are not numbers")
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise RuntimeError(f"amp: waveform {path}: time does not rise")
-    return time, data[:, 1], data[:, 3], data[:, 5]
+    return (time, *(data[:, 2 * k + 1] for k in range(vectors)))
 
 
 def crossings(time, values, level):
