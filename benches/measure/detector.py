@@ -11,6 +11,10 @@ F_TANK_HZ = 3.2e9
 RAMP_START_V = 0.35
 RAMP_END_V = 0.80
 RAMP_S = 0.45e-6
+# then a fine ramp around the coarse reading: 2 mV a decision
+FINE_BELOW_V = 0.02
+FINE_ABOVE_V = 0.02
+FINE_RAMP_S = 0.2e-6
 # the bias and the held nodes settle, and CK clears the latch's power-up state, before the ramp
 SETTLE_S = 40e-9
 # 12 steps a tank cycle
@@ -72,10 +76,11 @@ def circuit_text(preamble, vdd, fref_hz, amplitude, en="VDD"):
                           ck_high=period / 2 - EDGE_S, ck_period=period)
 
 
-def deck_text(preamble, vdd, fref_hz, name):
+def deck_text(preamble, vdd, fref_hz, name, start_v=RAMP_START_V, end_v=RAMP_END_V,
+              ramp_s=RAMP_S):
     """The threshold deck for one corner: the amplitude held, then a linear ramp."""
-    stop = SETTLE_S + RAMP_S
-    ramp = f"PWL(0 {RAMP_START_V} {SETTLE_S:.6e} {RAMP_START_V} {stop:.6e} {RAMP_END_V})"
+    stop = SETTLE_S + ramp_s
+    ramp = f"PWL(0 {start_v:.5f} {SETTLE_S:.6e} {start_v:.5f} {stop:.6e} {end_v:.5f})"
     return ("* rq_amp threshold: quadrature tank sines with a rising amplitude\n"
             + circuit_text(preamble, vdd, fref_hz, ramp)
             + RAMP_CONTROL.format(step=STEP_S, stop=stop, t0=SETTLE_S, name=name))
@@ -156,24 +161,34 @@ def threshold_from(time, amplitude, ck, amphi, vdd, start_s):
     return float((below + above) / 2), float(rises[0] - edges[-1])
 
 
-def measure(folder, preamble, vdd, fref_hz, name="amp"):
-    """Threshold (V of swing), AMPHI's delay after CK (s) and rq_amp's current (A) over the ramp."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    if not (vdd > 0 and fref_hz > 0):
-        raise ValueError(f"amp: supply {vdd!r} or reference {fref_hz!r} is not positive")
-    print(f"amp: threshold deck {folder / name}.sp, ramp {RAMP_START_V} to {RAMP_END_V} V "
-          f"over {RAMP_S * 1e6:g} us, CK {fref_hz / 1e6:g} MHz", flush=True)
+def ramp(folder, preamble, vdd, fref_hz, name, start_v, end_v, ramp_s):
+    """One ramp's threshold, AMPHI's delay after CK and rq_amp's current over the ramp."""
+    print(f"amp: deck {folder / name}.sp, ramp {start_v:.4f} to {end_v:.4f} V over "
+          f"{ramp_s * 1e6:g} us, CK {fref_hz / 1e6:g} MHz", flush=True)
     wave = folder / f"{name}.txt"
     if wave.exists():
         wave.unlink()
-    log = run_deck(folder, name, deck_text(preamble, vdd, fref_hz, name))
+    log = run_deck(folder, name, deck_text(preamble, vdd, fref_hz, name, start_v, end_v, ramp_s))
     current = -measured(log, "amp_i")
     time, amplitude, ck, amphi = read_waveform(wave)
     threshold, delay = threshold_from(time, amplitude, ck, amphi, vdd, SETTLE_S)
     print(f"amp: threshold {threshold:.4f} V, AMPHI {delay * 1e9:.2f} ns after CK, "
           f"{current * 1e6:.1f} uA", flush=True)
     return threshold, delay, current
+
+
+def measure(folder, preamble, vdd, fref_hz, name="amp"):
+    """Threshold (V of swing) from a coarse ramp and a fine one around it, AMPHI's delay after
+    CK (s) and rq_amp's current (A) over the coarse ramp."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not (vdd > 0 and fref_hz > 0):
+        raise ValueError(f"amp: supply {vdd!r} or reference {fref_hz!r} is not positive")
+    coarse, delay, current = ramp(folder, preamble, vdd, fref_hz, name, RAMP_START_V,
+                                  RAMP_END_V, RAMP_S)
+    fine, _, _ = ramp(folder, preamble, vdd, fref_hz, f"{name}_fine", coarse - FINE_BELOW_V,
+                      coarse + FINE_ABOVE_V, FINE_RAMP_S)
+    return fine, delay, current
 
 
 def threshold_v(folder, preamble, vdd, fref_hz, name="amp"):
