@@ -60,11 +60,12 @@ XRDT DH VB_DIV VSS sky130_fd_pr__res_high_po w=1 l=95.8
 XRDB VB_DIV VSS VSS sky130_fd_pr__res_high_po w=1 l=121.9
 XCD VB_DIV VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* amplitude detector's reference: VAMP is 0.758 of DH, 0.21 VDD above VB_BUF, which sets rq_amp's
-* threshold at 0.55 V of swing at tt (benches/measure/detector.py, schematic). Both taps are
-* ratios of one poly, so the resistors' corners and heat cancel; what drifts is VDD (VAMP less
-* VB_BUF scales with it) and the detector's rectification loss, some nVt a follower, which grows
-* with heat: ss and ff land within 6 mV of tt. 230 squares as before: 24 uA at tt.
+* amplitude detector's reference: VAMP is 0.758 of DH, 0.2 VDD above VB_BUF, which sets rq_amp's
+* threshold at 0.541 V of swing at tt, 0.526 at ss and 0.561 at ff (amp bench, schematic). Both
+* taps are ratios of one poly, so the resistors' corners and heat cancel. What drifts is VDD,
+* since VAMP less VB_BUF scales with it (about -+23 mV of swing at -+5 %), against the followers'
+* rectification loss, some nVt, which grows with heat (hot ss reads higher, cold ff lower).
+* 230 squares as before: 24 uA at tt.
 XRAT DH VAMP VSS sky130_fd_pr__res_high_po w=1 l=55.6
 XRAB VAMP VSS VSS sky130_fd_pr__res_high_po w=1 l=174.4
 XCA VAMP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20

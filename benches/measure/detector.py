@@ -180,7 +180,8 @@ def ramp(folder, preamble, vdd, fref_hz, name, start_v, end_v, ramp_s):
 def measure(folder, preamble, vdd, fref_hz, name="amp"):
     """Threshold (V of swing) from a coarse ramp and a fine one around it, AMPHI's delay after
     CK (s) and rq_amp's current (A) over the coarse ramp."""
-    folder = pathlib.Path(folder)
+    # resolve it: ngspice runs in the folder, and a relative deck path would not be found there
+    folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if not (vdd > 0 and fref_hz > 0):
         raise ValueError(f"amp: supply {vdd!r} or reference {fref_hz!r} is not positive")

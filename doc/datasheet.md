@@ -82,11 +82,42 @@ reference stops.
 | VB_VAR | TARGET plus the Vgs of an nfet_01v8 replica (w=32 l=0.5 at 25 uA, bulk at VSS) of a varactor slice at its C-V centre; TARGET is VMID at 27 C and falls 0.41 mV/K. At 1.71 V below about 60 C VB_VAR stops 6 to 9 mV below VDD and the replica's source sits 51 mV below VMID at -40 C |
 | VB_BUF, VB_DIV | 0.556 VDD (1.0 V at 1.8 V), Thevenin 17.8 kOhm, gate bias of the AC-coupled input pairs |
 | VPTAT | 25 uA into 24 kOhm: 0.61 V at tt 27 C, 0.75 V at ss 125 C, 0.52 V at ff -40 C |
+| VAMP | 0.758 of the divider header (about 1.35 V at 1.8 V), rq_amp's reference; Thevenin about 13.6 kOhm; drives gates only |
 
 The figures in this table are schematic, from hand runs of benches/bias.sp at tt and 27 C unless
 stated. Supply current is 0.337 mA at tt 27 C and 0.288 to 0.388 mA over tt, ss and ff, 1.71 to
 1.89 V and -40 to 125 C. The replica's source settles within 0.9 to 1.5 us of BIASEN (both from
 benches/bias.sp by hand on this revision's rq_bias, schematic).
+
+## Amplitude detector (rq_amp)
+
+Ports `VDD VSS IP IN QP QN CK EN AMPHI VB_BUF VAMP NB_CML` (spice/rq_amp.spice). Four followers,
+each tank node through 18 fF of MIM, hold the tanks' peak on one node against a replica of the
+same followers at VAMP; a StrongARM comparator with PMOS inputs decides on CK's rising edge and a
+NOR latch holds AMPHI until the next. AMPHI is high when the single-ended swing, equal on all four
+nodes, is above the threshold. With EN low the comparator rests in reset, the bleeds are off and
+AMPHI is low.
+
+Schematic, `make amp` (signoff sim of the amp bench at tt, ss and ff over eight fixed-seed
+mismatch samples, build/amp) and the same bench without mismatch (build/amp_nom), on this
+revision's rq_amp and rq_bias. The threshold is read from a quadrature 3.2 GHz ramp through
+0.2 kOhm, 2 mV of swing a decision.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| threshold, no mismatch | 0.541 V | 0.526 V | 0.561 V |
+| threshold over eight samples | 0.539 to 0.563 V | 0.522 to 0.550 V | 0.559 to 0.583 V |
+| its sigma over eight samples (offset in swing) | 7.8 mV | 8.7 mV | 7.9 mV |
+| AMPHI after CK's rising edge | 1.75 to 1.97 ns | 1.64 to 1.89 ns | 1.76 to 2.01 ns |
+| supply current, CK running | 12.5 to 14.1 uA | 13.0 to 14.3 uA | 12.7 to 14.7 uA |
+| current with EN low | 3 nA | 12 to 16 nA | 2 nA |
+| held node settled (2 mV) after 0.35 to 0.80 V of swing | 22.6 ns | 30.7 ns | 14.0 to 24.2 ns |
+| the same after 0.80 to 0.35 V | 42.6 ns | 47.6 to 57.4 ns | 27.1 to 37.3 ns |
+| CK cycles until AMPHI follows, up / down | 1 / 2 to 3 | 1 to 2 / 2 | 1 / 2 |
+
+Load on each tank node at 3.2 GHz: 3.29 fF in parallel with 87 kOhm, equal on IP and QN, and
+2 aF from one tank node to another through VB_BUF (.ac by hand at tt, schematic). The budget is
+0.1 mA; every held node settles within six reference cycles, inside rq_ctrl's ten a search step.
 
 ## Supply current by block (tt unless stated)
 
@@ -96,6 +127,7 @@ benches/bias.sp by hand on this revision's rq_bias, schematic).
 | rq_buf, each | 1.14 to 1.23 mA at tt, 1.02 to 1.09 at ss, 1.17 to 1.28 at ff, over eight samples | schematic, driven by the extracted core, qvco_quad in the whole run of deb8cb7 |
 | rq_div2 / dummy / rq_div16 | 0.75 / 0.43 / 0.09 mA | schematic, div in the whole run of 042f89f |
 | rq_vmon | 31 uA | schematic, vmon (`make bench BENCH=vmon`) on the cells of e3373a6, the same rq_vmon |
+| rq_amp | 12.5 to 14.1 uA over eight mismatch samples | schematic, amp bench (`make amp`) |
 | rq_bias | 0.337 mA | schematic, benches/bias.sp by hand on this revision's rq_bias |
 | whole loop, locked, four 20 fF loads | 25.23 mW (18.79 at ss, 31.65 at ff) | transistor run of the loop bench in the whole run of deb8cb7, extraction |
 

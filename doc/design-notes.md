@@ -249,6 +249,37 @@ pass). The flow runs no LVS, since the installed flow's lvs target fails.
 | slow (ss, 100 C, 1.60 V) | 1.388 ns | 0.245 ns |
 | fast (ff, -40 C, 1.95 V) | 2.967 ns | 0.092 ns |
 
+## Amplitude detector
+
+rq_amp's figures come from `make amp` (the amp bench at tt, ss and ff over eight fixed-seed
+mismatch samples, build/amp) and the same bench without mismatch (build/amp_nom), schematic, on
+this revision's rq_amp and rq_bias; the [datasheet](datasheet.md) has its table.
+
+| Corner | Threshold, no mismatch | Over eight samples | Sigma (offset in swing) |
+|---|---|---|---|
+| tt | 0.541 V | 0.539 to 0.563 V | 7.8 mV |
+| ss | 0.526 V | 0.522 to 0.550 V | 8.7 mV |
+| ff | 0.561 V | 0.559 to 0.583 V | 7.9 mV |
+
+The followers see about 0.8 of the swing through 18 fF into their gates, so the threshold is
+(VAMP - VB_BUF) / 0.8 plus the rectification loss. VAMP less VB_BUF is 0.2 VDD from one poly
+ladder, so the resistors' corners cancel and VDD's -+5 % moves the threshold about -+23 mV;
+the loss, some nVt a follower, grows with heat and takes back part of it at hot ss.
+
+benches/measure/detector.py's threshold_v runs a coarse ramp (0.35 to 0.80 V over 0.45 us, 10 mV
+a decision) and a fine one (the coarse reading -+20 mV over 0.2 us, 2 mV a decision), each read
+halfway between the last decision below and the first above. That the detector follows: at tt a
+ramp at 1 mV/ns puts the threshold between 0.5426 and 0.5526 V, one at 0.5 mV/ns between 0.5413
+and 0.5463 V, and the fine ramp at 0.2 mV/ns reads 0.5411 V; the lag is under about 2 mV at
+1 mV/ns and so about 0.5 mV on the fine ramp. A call costs 15.1 s of CPU at tt with signoff's
+header (one thread, measured by hand on this revision).
+
+The held node rises with the followers and falls at the bleed's 3.7 uA into 0.29 pF, about
+12 mV/ns: after the bench's 0.45 V swing steps it settles within 2 mV in 14 to 31 ns up and 27 to
+57 ns down over the corners and samples, and AMPHI shows the new level on the first to third CK
+edge. rq_ctrl's ten reference cycles a search step are 98 to 102 ns, so the detector is not what
+limits a step; the tank's own settling after a code change is the oscillator benches'.
+
 ## Open items
 
 These stand in signoff/pending, each with its reason and the attempts made so far.

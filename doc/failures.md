@@ -574,3 +574,33 @@ in this revision.
   (VBV2's jog there had given IP 0.27 fF extra in the three-slice drawing); 2 um higher IP had
   0.99 fF to VBV3. Fix: the jogs 2.8 um higher: IP 0.95 fF to VBV3 against 0.80, 0.2 fF over QP in
   all, and 0.015, 0.009 and 0.004 deg; where the rest of IP's excess comes from was not traced.
+
+## Amplitude detector (rq_amp)
+
+- **Threshold 0.40 V with the provisional reference.** Symptom: the first threshold run at tt
+  read 0.397 V of swing against 0.55 V. Cause: VAMP at 0.696 of DH sat only 0.24 V above the
+  followers' gate bias VB_BUF, and the followers see about 0.8 of the tank's swing through the
+  coupling. Fix: VAMP at 0.758 of DH (XRAT 55.6, XRAB 174.4 squares, 230 as before), 0.541 V at tt.
+- **AMPHI already high at the start of the threshold deck.** Symptom: threshold_v raised on its
+  first run. Cause: EN is high from the operating point, so the NOR latch's state there is either
+  one; on the chip EN low clears it. Fix: the reading starts after the first four CK edges, once the
+  comparator has decided at a swing well below the threshold.
+- **The first threshold run took 72 s of CPU in 39 s.** Cause: a hand deck without
+  `set num_threads=1` ran ngspice on several threads, and a 1.2 us ramp at 16 steps a cycle is
+  61 000 steps. Fix: every deck sets one thread; a 0.45 us coarse ramp at 12 steps a cycle, then a
+  0.2 us fine ramp around its reading.
+- **The threshold moved in 10 mV steps.** Symptom: a 9 mV change of VAMP moved the reading at tt
+  from 0.5626 to 0.5526 V, and the eight samples read on the same 10 mV grid. Cause: the ramp rose
+  10 mV between decisions and the amplitude was read at the deciding edge. Fix: the reading is
+  halfway between the last decision below and the first above, and the fine ramp rises 2 mV a
+  decision.
+- **DET never settled in the step bench.** Symptom: amp.py raised "DET had not settled" 140 ns
+  after the step up. Cause: each CK edge kicks DET by 2.5 to 3.3 mV through the input pair's gate
+  capacitance (REF alike), more than the 2 mV band. Fix: the bench reads DET less REF 0.3 ns before
+  each CK rise, where the comparator reads it.
+- **83 nA with EN low.** Symptom: amp_off_ua read 0.083 uA in the first hand run. Cause: the swing
+  was present from the operating point, and with the bleeds off the followers kept charging the
+  held nodes towards the new peak. Fix: the off-state run holds the tanks still (2.9 nA, leakage).
+- **threshold_v failed on a relative folder.** Symptom: "ngspice failed on amp (exit 1)" from a
+  call with folder build/hand/amp_time. Cause: ngspice runs in the folder and was handed the deck's
+  path relative to the caller's. Fix: the folder is resolved first.
