@@ -84,6 +84,13 @@ def main():
     for line in printed.splitlines():
         if re.match(r"^\s*(qvco_ma|buf_ma)\s*=", line):
             print(line.strip())
+    figures(folder, vdd)
+    say(f"ngspice CPU {qvco_bench.child_cpu_s() / 60:.2f} minutes in all")
+    return 0
+
+
+def figures(folder, vdd):
+    """The quadrature, coupling and stress figures from the run in folder."""
     data = waveform.read_wrdata(os.path.join(folder, "quad"), NAMES)
     t = data["ip"][0]
     if t[-1] < START_S + 3e-9:
@@ -126,8 +133,6 @@ def main():
     vds, vgd = peak_stress(data, START_S)
     print(f"vds_peak_v = {vds:.3f}")
     print(f"vgd_peak_v = {vgd:.3f}")
-    say(f"ngspice CPU {qvco_bench.child_cpu_s() / 60:.2f} minutes in all")
-    return 0
 
 
 if __name__ == "__main__":

@@ -110,12 +110,16 @@ def test_longest_high_run_counts_consecutive_samples():
         acquire.longest_high_run(t, level, np.array([150e-9]), 0.9)
 
 
+CODES = [6, 6, 7, 7, 7, 7, 8, 8]
+
+
 def fake_oscillator(monkeypatch, centre, step, gain, bend=0.0, shift=0.0):
     """Stand-in pre-runs whose window reads VCTRL shift above the preset v:
     f = centre (1 - step (band - 3)) + gain (r - vmid) + bend (r - vmid)^2 with r = v + shift."""
     calls = []
 
-    def pre_run(corner, body, band, vctrl, folder, tag):
+    def pre_run(corner, body, band, vctrl, folder, tag, *, codes):
+        assert len(codes) == 8
         read = vctrl + shift
         offset = read - 0.95
         calls.append((band, vctrl))
@@ -123,14 +127,14 @@ def fake_oscillator(monkeypatch, centre, step, gain, bend=0.0, shift=0.0):
         return frequency, 0.5, np.array([1e-8, 2e-8]), 50e-12, 1.0, read
 
     monkeypatch.setattr(loopdeck, "pre_run", pre_run)
-    monkeypatch.setattr(loopdeck, "operating_point", lambda *args: {"xpll.vmid": 0.95})
+    monkeypatch.setattr(loopdeck, "operating_point", lambda *args, codes: {"xpll.vmid": 0.95})
     return calls
 
 
 def test_tune_moves_band_toward_the_target(corner, monkeypatch):
     print("checking the band choice for a high oscillator")
     calls = fake_oscillator(monkeypatch, 3.2e9 * 1.061, 0.03, 250e6)
-    band, vctrl, kvco, final, _ = loopdeck.tune(corner, "", None)
+    band, vctrl, kvco, final, _ = loopdeck.tune(corner, "", None, codes=CODES)
     assert band == 5
     assert kvco == pytest.approx(250e6, rel=1e-6)
     assert final[0] == pytest.approx(3.2e9, rel=1e-6)
@@ -140,7 +144,7 @@ def test_tune_moves_band_toward_the_target(corner, monkeypatch):
 def test_tune_moves_band_up_for_a_low_oscillator(corner, monkeypatch):
     print("checking the band choice for a low oscillator")
     fake_oscillator(monkeypatch, 3.2e9 * 0.94, 0.03, 250e6)
-    band, vctrl, _, final, _ = loopdeck.tune(corner, "", None)
+    band, vctrl, _, final, _ = loopdeck.tune(corner, "", None, codes=CODES)
     assert band == 1
     assert 0.5 <= vctrl <= 1.35
 
@@ -148,7 +152,7 @@ def test_tune_moves_band_up_for_a_low_oscillator(corner, monkeypatch):
 def test_tune_refines_a_bent_curve(corner, monkeypatch):
     print("checking the refinement of a bent curve")
     calls = fake_oscillator(monkeypatch, 3.2e9 * 0.985, 0.03, 250e6, bend=-150e6)
-    band, vctrl, _, final, _ = loopdeck.tune(corner, "", None)
+    band, vctrl, _, final, _ = loopdeck.tune(corner, "", None, codes=CODES)
     assert band == 3
     assert len(calls) == 4
     assert abs(final[0] / 3.2e9 - 1) < 300e-6
@@ -157,7 +161,7 @@ def test_tune_refines_a_bent_curve(corner, monkeypatch):
 def test_tune_presets_on_the_read_vctrl(corner, monkeypatch):
     print("checking a preset when the window reads 15 mV above it")
     fake_oscillator(monkeypatch, 3.2e9 * 0.985, 0.03, 250e6, shift=0.015)
-    band, vctrl, kvco, _, _ = loopdeck.tune(corner, "", None)
+    band, vctrl, kvco, _, _ = loopdeck.tune(corner, "", None, codes=CODES)
     assert band == 3
     assert kvco == pytest.approx(250e6, rel=1e-6)
     # the oscillator settles near its preset, where the read curve must give the target
@@ -168,7 +172,7 @@ def test_tune_rejects_a_falling_gain(corner, monkeypatch):
     print("checking a falling tuning curve")
     fake_oscillator(monkeypatch, 3.2e9, 0.03, -250e6)
     with pytest.raises(SystemExit):
-        loopdeck.tune(corner, "", None)
+        loopdeck.tune(corner, "", None, codes=CODES)
 
 
 def test_plot_reads_a_settling_track(tmp_path):

@@ -334,7 +334,7 @@ class Corner:
 
 
 def test_ripple_deck_wires_both_filter_nodes_and_their_probes():
-    text = pump.ripple_deck(Corner(), 2, 0.907, [21 * PS] * 8, "ripple")
+    text = pump.ripple_deck(Corner(), 2, 7, 0.907, [21 * PS] * 8, "ripple")
     assert "XCP VDD 0 UP UPB DN DNB OUT CP1 NB_CP VMID 0 VDD VDD 0 rq_cp" in text
     assert "XLPF VCTRL VC1 0 rq_lpf" in text
     assert "VPROBE1 CP1 VC1 0" in text
@@ -350,8 +350,8 @@ def test_hold_deck_starts_both_filter_nodes_away_from_vmid():
 
 
 def test_tuning_deck_centres_on_the_lock_point_when_given():
-    assert "let centre = 0.9070" in pump.tuning_deck(Corner(), 2, 0.907)
-    assert "let centre = v(vmid)" in pump.tuning_deck(Corner(), 2)
+    assert "let centre = 0.9070" in pump.tuning_deck(Corner(), 2, 7, 0.907)
+    assert "let centre = v(vmid)" in pump.tuning_deck(Corner(), 2, 7)
 
 
 def test_run_keeps_the_simulator_setup_of_signoff(tmp_path, monkeypatch):
@@ -398,7 +398,7 @@ def instances(text, cell):
 def test_every_instance_has_the_cells_ports(cell):
     texts = [(ROOT / "benches" / name).read_text() for name in ("pfd.sp", "vmon.sp")]
     texts.append((ROOT / "spice" / "rq_pll.spice").read_text())
-    texts.append(pump.ripple_deck(Corner(), 2, 0.9, [0.0] * 8, "ripple"))
+    texts.append(pump.ripple_deck(Corner(), 2, 7, 0.9, [0.0] * 8, "ripple"))
     texts.append(pump.hold_deck(Corner(), 0.0))
     counts = [count for text in texts for count in instances(text, cell)]
     assert counts and all(count == ports(cell) for count in counts)

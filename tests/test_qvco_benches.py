@@ -244,12 +244,10 @@ def test_peak_stress_is_the_worst_device():
     assert vgd == pytest.approx(1.4, abs=0.01)
 
 
-def test_quad_main_fails_on_a_missing_run(tmp_path, monkeypatch):
-    print("checking that the quadrature script fails without its run")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+def test_quad_figures_fail_on_a_missing_run(tmp_path):
+    print("checking that the quadrature figures fail without their run")
     with pytest.raises(ValueError):
-        qvco_quad.main()
+        qvco_quad.figures(str(tmp_path), 1.8)
 
 
 # device stress
