@@ -12,7 +12,7 @@ import numpy as np
 import cells
 from measure import amplitude, detector, waveform
 from measure.qvco_bench import run_ngspice, setting
-from measure.tank import half_swing
+from measure.tank import envelope_rate, half_swing, startup_gain
 from measure.tuning import SETTLE_S, parse_name, read_named, run_frequency, slopes
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -22,6 +22,13 @@ RATIO = 32
 # its swing read over the last 2 ns.
 TRIAL_STOP_S = 12e-9
 TRIAL_READ_S = 2e-9
+# The start-up gain: band 000 at the start code from a 0.1 mV kick, the envelope's growth over
+# 2 to 50 mV with the cores on, and its decay over 10 uV to 1 mV with EN low (the tank's own loss).
+STARTUP_KICK_V = 1e-4
+STARTUP_ON_S = 16e-9
+STARTUP_OFF_S = 6e-9
+GROWTH_SPAN_V = (2e-3, 50e-3)
+DECAY_SPAN_V = (1e-5, 1e-3)
 STEP_AT_S = 16e-9
 AVERAGE_S = 2e-9
 
@@ -280,6 +287,32 @@ def trial_control(codes, vdd):
     return "\n".join(lines + ["rusage time", ".endc", ".end", ""])
 
 
+def startup_control(vdd, code=amplitude.START_CODE):
+    """A .control block: band 000 at the start code at the window's centre with HOLD high, as the
+    sequence starts the oscillator, then the same with EN low."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "op", "let vcentre = v(vmid)",
+             "set centre = $&vcentre", "alter @vctl[pulse] = [ $centre $centre 8n 100p 100p 1 2 ]",
+             f"alter vhold dc = {vdd}"]
+    lines += [f"alter vb{bit} dc = 0" for bit in range(3)]
+    lines += [f"alter va{bit} dc = {level}" for bit, level in enumerate(amplitude.code_levels(code, vdd))]
+    step = 1 / (100 * 3.9e9)
+    lines += [f"tran {step:.4g} {STARTUP_ON_S:.4g} 0 {step:.4g}", "wrdata startup_on v(ip) v(in)",
+              "alter ven dc = 0", f"tran {step:.4g} {STARTUP_OFF_S:.4g} 0 {step:.4g}", "wrdata startup_off v(ip) v(in)"]
+    return "\n".join(lines + ["rusage time", ".endc", ".end", ""])
+
+
+def startup_rates(folder):
+    """The envelope's growth with the cores on and its decay with them off, 1/s."""
+    rates = []
+    for name, (low, high) in (("startup_on", GROWTH_SPAN_V), ("startup_off", DECAY_SPAN_V)):
+        vectors = read_named(os.path.join(folder, name))
+        for node in ("ip", "in"):
+            if node not in vectors:
+                raise ValueError(f"{name}: no vector {node}")
+        rates.append(envelope_rate(vectors["time"], vectors["ip"] - vectors["in"], low, high, 0.5e-9))
+    return rates
+
+
 def trial_swing(path):
     """Mean single-ended swing of the four tank nodes over a trial's last TRIAL_READ_S."""
     vectors = read_named(path)
@@ -319,6 +352,15 @@ def main():
         tried = ", ".join(f"{code}: {swing:.3f} V" for code, swing in trials[band])
         print(f"qvco_tune: band {band:03b} code {codes[band]:04b} ({tried})")
         print(f"amp_code_b{band} = {codes[band]}")
+
+    # the start-up gain at the start code in the band the sequence starts in
+    kicked = re.sub(r"^\.ic .*$", f".ic v(IP)={{vdd+{STARTUP_KICK_V:g}}} v(IN)={{vdd-{STARTUP_KICK_V:g}}}",
+                    body.replace("@TERMINALS@", "v(ip) v(in)"), flags=re.MULTILINE)
+    run_ngspice(folder, "startup", f"Rhizo-Quad QVCO start-up\n{preamble}{kicked}\n{startup_control(vdd)}")
+    growth, decay = startup_rates(folder)
+    print(f"qvco_tune: band 000 at code {amplitude.START_CODE:04b}: envelope {growth / 1e9:+.3f} /ns with the cores on, "
+          f"{decay / 1e9:+.3f} /ns with EN low")
+    print(f"startup_gain = {startup_gain(growth, decay):.3f}")
 
     # the tuning runs at those codes
     deck = template.split("\n", 1)[1]

@@ -116,3 +116,39 @@ def test_mean_swing_refuses_missing_or_short_waveforms():
     broken[2][-5] = np.nan
     with pytest.raises(ValueError):
         amplitude.mean_swing(t, broken, 10e-9)
+
+
+# the start-up gain from the envelope
+
+from measure.tank import envelope_rate, startup_gain  # noqa: E402
+
+
+def ringing(rate, start=1e-3, stop=16e-9, frequency=3.2e9):
+    t = np.linspace(0, stop, int(stop * frequency * 100))
+    return t, start * np.exp(rate * t) * np.sin(2 * math.pi * frequency * t)
+
+
+@pytest.mark.parametrize("rate", [0.4e9, -1.3e9])
+def test_envelope_rate_of_a_known_exponential(rate):
+    print(f"a sine whose envelope goes as exp({rate / 1e9:+.1f} t/ns)")
+    t, v = ringing(rate)
+    low, high = (2e-3, 50e-3) if rate > 0 else (1e-7, 1e-3)
+    assert envelope_rate(t, v, low, high) == pytest.approx(rate, rel=0.01)
+
+
+def test_envelope_rate_needs_peaks_in_its_span():
+    t, v = ringing(0.4e9)
+    with pytest.raises(ValueError):
+        envelope_rate(t, v, 1.0, 2.0)
+    with pytest.raises(ValueError):
+        envelope_rate(t, v[:-1], 2e-3, 50e-3)
+
+
+def test_startup_gain_known_answer_and_order():
+    print("growth 0.5 /ns against a decay of 1.25 /ns: gain 1.4; the rates swapped are refused")
+    assert startup_gain(0.5e9, -1.25e9) == pytest.approx(1.4)
+    assert startup_gain(-0.25e9, -1.25e9) == pytest.approx(0.8)
+    with pytest.raises(ValueError):
+        startup_gain(-1.25e9, 0.5e9)
+    with pytest.raises(ValueError):
+        startup_gain(float("nan"), -1e9)

@@ -578,3 +578,41 @@ def test_tune_decks_take_nine_points_a_band(tmp_path):
         levels |= {line.split()[-1] for line in deck.splitlines() if line.startswith("alter vctl")}
     assert sorted(names) == sorted(f"tune_{code}_{index}" for code in c.BANDS for index in range(9))
     assert levels == {f"{v:.5f}" for v in c.window_points(corner, 0.95, 9)}
+
+
+# pushing gains of the tail reference and the PTAT tap
+
+def pushed_waves(frequency, level):
+    t = np.linspace(0, c.TUNE_STOP_S, 20001)
+    ip = 1.8 + 0.5 * np.sin(2 * math.pi * frequency * t)
+    return {"ip": (t, ip), "in": (t, 3.6 - ip), "xvco.ntf": (t, np.full_like(t, level))}
+
+
+@pytest.mark.parametrize("shift, df", [(-4e-3, -420e3), (5e-3, 525e3), (-4e-3, 420e3)])
+def test_node_gain_known_answer(shift, df):
+    print(f"{shift * 1e3:+.0f} mV on NTF moving the oscillator {df / 1e3:+.0f} kHz")
+    reference = pushed_waves(3.2e9, 0.80)
+    loaded = pushed_waves(3.2e9 + df, 0.80 + shift)
+    gain, moved = c.node_gain(reference, loaded, "xvco.ntf", 2e-3)
+    assert moved == pytest.approx(shift, rel=1e-9)
+    assert gain == pytest.approx(df / shift, rel=0.02)
+
+
+def test_node_gain_refuses_a_small_shift_or_a_missing_node():
+    reference = pushed_waves(3.2e9, 0.80)
+    with pytest.raises(ValueError):
+        c.node_gain(reference, pushed_waves(3.2e9, 0.801), "xvco.ntf", 2e-3)
+    with pytest.raises(ValueError):
+        c.node_gain(reference, reference, "xvco.vpt2", 2e-3)
+
+
+def test_push_decks_load_the_net_and_sense_the_node(tmp_path):
+    print("NB_TAIL loaded with 2 uA, NTF written; the noise deck senses NTF and VPT2")
+    corner = oscillator_corner(tmp_path)
+    netlist = coded(c.Netlist(corner))
+    deck = c.push_gain_deck(netlist, corner, 2, 0.9, "nb_tail", 2e-6)
+    assert "ILOAD NB_TAIL VSS DC 2e-06" in deck and "wrdata push_nb_tail v(ip) v(in) v(xvco.ntf)" in deck
+    assert "wrdata push_vptat_reference" in c.push_gain_deck(netlist, corner, 2, 0.9, "vptat", 0.0)
+    noise = c.push_noise_deck(netlist, corner, 2, 0.9)
+    assert "noise v(xvco.ntf) VCTL" in noise and "noise v(xvco.vpt2) VCTL" in noise
+    assert "wrdata push_noise_nb_tail.txt all" in noise and "wrdata push_noise_vptat.txt all" in noise

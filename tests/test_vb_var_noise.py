@@ -66,10 +66,10 @@ def test_twice_the_gain_is_6_db(data, gain):
 def test_outside_the_measured_offsets_follows_the_end_slopes(data):
     print("10 dB a decade below the first point, 20 dB above the last")
     params = with_vb_var(data, [1e-13, 1e-14, 1e-15, 1e-16, 1e-18], 200e6)
-    assert float(noise.vb_var_density(params, [1e3])[0]) == pytest.approx(1e-12, rel=1e-6)
-    assert float(noise.vb_var_density(params, [1e9])[0]) == pytest.approx(1e-20, rel=1e-6)
+    assert float(noise.bias_density(params, "vb_var", [1e3])[0]) == pytest.approx(1e-12, rel=1e-6)
+    assert float(noise.bias_density(params, "vb_var", [1e9])[0]) == pytest.approx(1e-20, rel=1e-6)
     with pytest.raises(ValueError, match="vb_var"):
-        noise.vb_var_density(params, [0.0, 1e6])
+        noise.bias_density(params, "vb_var", [0.0, 1e6])
 
 
 def test_loop_high_passes_it(data):
@@ -225,7 +225,9 @@ def test_deck_senses_the_mean_gate(tmp_path):
                      "SIGNOFF_FREF_MHZ": "100", "SIGNOFF_HEADER": str(tmp_path / "h"),
                      "SIGNOFF_NETLIST": str(tmp_path / "n"), "SIGNOFF_DIR": str(tmp_path / "run")}, signoff=True)
     gates = ["xvco.va", "xvco.vb", "xvco.vc"]
-    deck = c.vb_var_noise_deck(c.Netlist(corner), corner, 2, 0.88, gates)
+    netlist = c.Netlist(corner)
+    netlist.amplitude_codes = {2: 7}
+    deck = c.vb_var_noise_deck(netlist, corner, 2, 0.88, gates)
     sums = [line.split() for line in deck.splitlines() if line.startswith("EGATE")]
     assert [words[3] for words in sums] == gates
     assert all(float(words[5]) == pytest.approx(1 / 3) for words in sums)
