@@ -35,7 +35,7 @@ AVERAGE_S = 2e-9
 # the deck's instance of the oscillator: its ports and the nets they meet
 INSTANCE = "xvco"
 DECK_NETS = {
-    "VDD": "vsup", "VSS": "0", "IP": "ip", "IN": "in", "QP": "qp", "QN": "qn", "VCTRL": "vctrlv",
+    "VDD": "vddq", "VSS": "0", "IP": "ip", "IN": "in", "QP": "qp", "QN": "qn", "VCTRL": "vctrlv",
     "B0": "b0", "B1": "b1", "B2": "b2", "A0": "a0", "A1": "a1", "A2": "a2", "A3": "a3", "EN": "en",
     "HOLD": "hold", "NB_TAIL": "nb_tail", "VB_VAR": "vb_var", "VPTAT": "vptat",
 }
@@ -379,6 +379,7 @@ def figures(folder, devices, fref):
     bands = {}
     stress = {}
     swings = {}
+    centre = {}
     paths = sorted(glob.glob(os.path.join(folder, "tune_*")))
     for path in paths:
         code, point = parse_name(path)
@@ -398,6 +399,10 @@ def figures(folder, devices, fref):
         volts, device, pair = worst[0]
         swing = 0.5 * float(np.ptp((vectors["ip"] - vectors["in"])[keep]))
         swings[(code, vctrl)] = single_ended_swing(vectors, SETTLE_S)
+        if point == 3:
+            if "i(vqvco)" not in vectors:
+                raise ValueError(f"{path}: no vector i(vqvco)")
+            centre[code] = (swings[(code, vctrl)], -float(np.mean(vectors["i(vqvco)"][keep])))
         print(f"qvco_tune: band {code:03b} at {vctrl:.3f} V runs at {frequency / 1e9:.4f} GHz, "
               f"{swing:.3f} V differential peak, largest {pair} {volts:.3f} V on {device}")
     if sorted(bands) != list(range(8)):
@@ -417,6 +422,11 @@ def figures(folder, devices, fref):
     print(f"overlap_pct = {min(overlaps.values()):.1f}")
     for (upper, lower), overlap in overlaps.items():
         print(f"qvco_tune: bands {upper:03b} and {lower:03b} overlap by {overlap:.1f} %")
+
+    # each band's swing and the oscillator's current at the window's centre
+    for code, (swing, current) in sorted(centre.items()):
+        print(f"swing_b{code}_v = {swing:.3f}")
+        print(f"qvco_ma_b{code} = {current * 1e3:.3f}")
 
     # the weakest single-ended tank swing
     swing, (code, vctrl) = weakest(swings)

@@ -51,9 +51,11 @@ VPROBE VCTRL VCTRLV 0
 XBIAS VSUP 0 EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT VAMP rq_bias
 
 * oscillator and its coils
-XVCO VSUP 0 IP IN QP QN VCTRLV B0 B1 B2 A0 A1 A2 A3 EN HOLD NB_TAIL VB_VAR VPTAT rq_qvco
-XLI IP IN VSUP rq_coil
-XLQ QP QN VSUP rq_coil
+* the oscillator and its coils on their own ammeter, for the QVCO's current
+VQVCO VSUP VDDQ 0
+XVCO VDDQ 0 IP IN QP QN VCTRLV B0 B1 B2 A0 A1 A2 A3 EN HOLD NB_TAIL VB_VAR VPTAT rq_qvco
+XLI IP IN VDDQ rq_coil
+XLQ QP QN VDDQ rq_coil
 
 * next stages: four buffers into 20 fF, the divider on I and its dummy on Q
 XB0 VSUP 0 IP IN CK0 VB_BUF NB_CML rq_buf
@@ -81,12 +83,12 @@ CW2 VCTRL 0 40f
 
 * every terminal of the oscillator's 1.8 V devices, for their stress, which benches/qvco_tune.py
 * lists from the netlist in place of @TERMINALS@, with the step's vectors
-.save v(vmid) v(vctrl) i(vprobe) v(vb_var) v(xvco.vbv2) v(xvco.vbv3) @TERMINALS@
+.save v(vmid) v(vctrl) i(vprobe) i(vqvco) v(vb_var) v(xvco.vbv2) v(xvco.vbv3) @TERMINALS@
 
 .control
 set wr_singlescale
 set wr_vecnames
-set stress = ( v(vctrl) @TERMINALS@ )
+set stress = ( v(vctrl) i(vqvco) @TERMINALS@ )
 * the amplitude code of each band, 000 first, as rq_ctrl's search reaches it against rq_amp's
 * threshold (benches/qvco_tune.py finds them and writes them in place of @CODES@)
 set codes = ( @CODES@ )

@@ -272,7 +272,7 @@ def test_mos_devices_lists_each_terminal():
     assert devices == [("xmip", "ip", "gip", "sip", "vss"), ("xenp", "enb", "en", "vdd", "vdd")]
     assert qvco_tune.vector_name("gip") == "xvco.gip"
     assert qvco_tune.vector_name("ip") == "ip"
-    assert qvco_tune.vector_name("vdd") == "vsup"
+    assert qvco_tune.vector_name("vdd") == "vddq"
     assert qvco_tune.vector_name("vss") == "0"
     assert qvco_tune.vector_name("vctrl") == "vctrlv"
 
@@ -292,7 +292,7 @@ def stress_vectors(t, drain_peak=0.5, gate_peak=0.3):
     wave = np.sin(2 * math.pi * F0 * t)
     return {
         "ip": 1.8 + drain_peak * wave, "xvco.gip": 1.4 - gate_peak * wave, "xvco.sip": np.full_like(t, 0.5),
-        "xvco.enb": np.full_like(t, 0.0), "en": np.full_like(t, 1.8), "vsup": np.full_like(t, 1.8),
+        "xvco.enb": np.full_like(t, 0.0), "en": np.full_like(t, 1.8), "vddq": np.full_like(t, 1.8),
     }
 
 
@@ -341,7 +341,7 @@ def test_deck_saves_every_terminal_of_the_cell():
     deck = (qvco_tune.ROOT / "benches" / "qvco_tune.sp").read_text()
     saves = [line for line in qvco_tune.logical_lines(deck) if line.lower().startswith(".save")]
     assert len(saves) == 1 and "@TERMINALS@" in saves[0].split()
-    assert "set stress = ( v(vctrl) @TERMINALS@ )" in deck
+    assert "set stress = ( v(vctrl) i(vqvco) @TERMINALS@ )" in deck
     listed = qvco_tune.terminal_vectors(qvco_tune.mos_devices(QVCO.read_text()))
     saved = {tuning.vector_key(name) for name in listed}
     assert len(saved) == len(listed)
