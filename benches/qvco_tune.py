@@ -287,7 +287,7 @@ def trial_control(codes, vdd):
     return "\n".join(lines + ["rusage time", ".endc", ".end", ""])
 
 
-def startup_control(vdd, code=amplitude.START_CODE):
+def startup_control(vdd, terminals, code=amplitude.START_CODE):
     """A .control block: band 000 at the start code at the window's centre with HOLD high, as the
     sequence starts the oscillator, then the same with EN low."""
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "op", "let vcentre = v(vmid)",
@@ -296,7 +296,7 @@ def startup_control(vdd, code=amplitude.START_CODE):
     lines += [f"alter vb{bit} dc = 0" for bit in range(3)]
     lines += [f"alter va{bit} dc = {level}" for bit, level in enumerate(amplitude.code_levels(code, vdd))]
     step = 1 / (100 * 3.9e9)
-    lines += [f"tran {step:.4g} {STARTUP_ON_S:.4g} 0 {step:.4g}", "wrdata startup_on v(ip) v(in)",
+    lines += [f"tran {step:.4g} {STARTUP_ON_S:.4g} 0 {step:.4g}", f"wrdata startup_on {' '.join(terminals)}",
               "alter ven dc = 0", f"tran {step:.4g} {STARTUP_OFF_S:.4g} 0 {step:.4g}", "wrdata startup_off v(ip) v(in)"]
     return "\n".join(lines + ["rusage time", ".endc", ".end", ""])
 
@@ -354,13 +354,21 @@ def main():
         print(f"amp_code_b{band} = {codes[band]}")
 
     # the start-up gain at the start code in the band the sequence starts in
+    terminals = terminal_vectors(devices)
     kicked = re.sub(r"^\.ic .*$", f".ic v(IP)={{vdd+{STARTUP_KICK_V:g}}} v(IN)={{vdd-{STARTUP_KICK_V:g}}}",
-                    body.replace("@TERMINALS@", "v(ip) v(in)"), flags=re.MULTILINE)
-    run_ngspice(folder, "startup", f"Rhizo-Quad QVCO start-up\n{preamble}{kicked}\n{startup_control(vdd)}")
+                    body.replace("@TERMINALS@", " ".join(terminals)), flags=re.MULTILINE)
+    run_ngspice(folder, "startup", f"Rhizo-Quad QVCO start-up\n{preamble}{kicked}\n{startup_control(vdd, terminals)}")
     growth, decay = startup_rates(folder)
     print(f"qvco_tune: band 000 at code {amplitude.START_CODE:04b}: envelope {growth / 1e9:+.3f} /ns with the cores on, "
           f"{decay / 1e9:+.3f} /ns with EN low")
     print(f"startup_gain = {startup_gain(growth, decay):.3f}")
+    # the start code's stress once the swing has grown, where it grows within the run (fast corners)
+    vectors = read_named(os.path.join(folder, "startup_on"))
+    last = vectors["time"] >= STARTUP_ON_S - 4e-9
+    volts, device, pair = device_stress(devices, vectors, last)[0]
+    print(f"qvco_tune: at the start code, {single_ended_swing(vectors, STARTUP_ON_S - 4e-9):.3f} V a side over the "
+          f"run's last 4 ns, largest {pair} {volts:.3f} V on {device}")
+    print(f"startup_stress_v = {volts:.3f}")
 
     # the tuning runs at those codes
     deck = template.split("\n", 1)[1]

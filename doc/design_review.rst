@@ -414,8 +414,8 @@ exists and runs in CI today.
        at ff.
      - high
      - Amplitude held at every band and corner (see T18).
-     - tank_swing, device_stress
-     - tank_swing's figure yes (qvco_tune's swing_min_v); the amplitude code no
+     - tank_swing, device_stress; the div bench at rq_amp's threshold and at 0.35 V a side
+     - yes
    * - T12
      - NB_TAIL reaches 80 tail units a side unfiltered, 1.51 nA/rtHz a side at 1 MHz against
        0.152 from the tails, and the phase-noise estimate treats NB_TAIL and VPTAT as quiet.
@@ -423,7 +423,9 @@ exists and runs in CI today.
      - An RC filter of about 0.2 MOhm and 10 pF with a start-up bypass; longer tail units;
        NB_TAIL and VPTAT through measured pushing gains.
      - jitter (reworded), pn_stretch
-     - no
+     - yes: the filter (bypassed while HOLD is high) and l = 1 tail units; the model bench's
+       twin runs give both pushing gains and its jitter estimate prints both sources. The
+       reworded jitter row's other sources wait for T13
    * - T13
      - The jitter estimate leaves out the dividers, the PFD's flip-flops, the buffers and the
        bias nodes, and extends the QVCO's 1 MHz figure as 1/f^2.
@@ -469,8 +471,9 @@ exists and runs in CI today.
      - high
      - A 4-bit tail-unit code set by rq_ctrl's binary search on a clocked comparator (rq_amp),
        frozen in TRACK; benches preset the code.
-     - tank_swing, device_stress, lock_time
-     - no
+     - tank_swing, device_stress, lock_time; the logic bench's amplitude cases; qvco_tune's
+       startup_gain
+     - yes; the start-up gain at ss stays under 1.45 (signoff/pending, startup_gain)
    * - T19
      - device_stress is read inside the window only, but the pump parks VCTRL near a rail in
        cal_fail, on reference loss and with a dead divider, where the varactor's gate to channel
