@@ -410,7 +410,7 @@ def figures(folder, devices, fref):
         if point == 3:
             if "i(vqvco)" not in vectors:
                 raise ValueError(f"{path}: no vector i(vqvco)")
-            centre[code] = (swings[(code, vctrl)], -float(np.mean(vectors["i(vqvco)"][keep])))
+            centre[code] = (swings[(code, vctrl)], float(np.mean(vectors["i(vqvco)"][keep])))
         print(f"qvco_tune: band {code:03b} at {vctrl:.3f} V runs at {frequency / 1e9:.4f} GHz, "
               f"{swing:.3f} V differential peak, largest {pair} {volts:.3f} V on {device}")
     if sorted(bands) != list(range(8)):

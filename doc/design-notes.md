@@ -219,6 +219,47 @@ swings 0.75 to 0.81 V after the step, the transistors' gain changes along that s
 model's one immediate gain (139 MHz/V) does not, which is the likeliest cause of the wider
 disagreement. The four slices now hold the slope at 193 to 255 MHz/V over VMID +- 0.3 V at tt.
 
+## Amplitude code and tail reference
+
+The tails are 25 uA units of w=4 l=1, 24 fixed, 4, 8 and 16 on the band bits and 6, 12, 24 and 48
+on the amplitude code A[3:0] (0.60 to 3.65 mA a side). Each switched group turns on and off in its
+drain, its gates staying on the filtered reference NTF, so that a step moves only the units' own
+third of channel charge off NTF rather than charging discharged gates from it. The units were
+sized from hand runs of the schematic oscillator with every tail scaled from NB_TAIL (tails at
+l=0.5 then, 20 ns at VMID, the swing read over the last 3 ns). They gave the units a side that
+0.5 V a side needs:
+
+| Band | ff | tt | ss |
+|---|---|---|---|
+| 000 | 39 | 58 | 88 |
+| 011 | 44 | 71 | 116 |
+| 111 | 53 | 89 | 156 |
+
+A linear code spanning ff to ss has its middle, the search's first trial, near 105 units in band
+111, where ff's drains pass 1.95 V (100 units in band 000 at ff reached 2.09 V between drain and
+source, 98 in band 100 1.96 V, in the same hand runs). The band bits therefore add a little (4 a
+band) and the code adds 6 a step, so that code 1000 gives 72 units in band 000, where ff's drains
+stay at 1.91 V, and code 1111 reaches the row's 0.35 V at ss in band 111 (0.419 V at VMID in the
+search of qvco_tune at ss on the extraction). The sequence starts the oscillator in band 000 at code
+1000, the band of least tank loss.
+
+The start-up gain at that start, qvco_tune's startup_gain (1 plus the envelope's growth rate from
+a 0.1 mV kick over its decay rate with EN low), is 1.23 at ss on the extraction, against the
+plan's 1.45. Hand runs at ss put the rate's dependence on the tail current near the square root
+(the growth rate at 56, 88, 98 and 128 units in band 100: -0.08, +0.30, +0.38 and +0.57 per ns,
+against a decay of 1.5 per ns), so 1.45 needs about 1.5 times the start's current, which takes
+ff's start past 1.95 V. The figure stands in signoff/pending.
+
+NB_TAIL reaches the tails' gates through 0.2 MOhm of res_high_po into 10 pF of MIM and the gates
+(NTF), shorted by an nfet while HOLD is high. While the loop is open the bias settles within its
+1 us and a band or code step's charge leaves through NB_TAIL's diode, now two units at 50 uA for
+half the impedance. Once HOLD falls in TRACK, the filter keeps NB_TAIL's noise out of the tanks. EN
+switches the core gates' bias (VGB to VSS when low) rather than the tails, so that the tails' gates
+stay on NTF while the oscillator is off. The model bench's twin runs, with NB_TAIL and VPTAT loaded
+by a small current and not, give their pushing gains at the lock point: +105.8 MHz/V on NTF and
+-45.5 MHz/V on the PTAT tap VPT2, with rq_bias's noise there 2.24 and 13.45 nV/rtHz at 1 MHz
+(model bench at tt on the extraction, a hand run of signoff sim on the revision that added them).
+
 ## Controller
 
 rq_ctrl runs in the reference domain. After reset it enables the bias for 104 reference cycles.

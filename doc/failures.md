@@ -649,3 +649,26 @@ in this revision.
 - **threshold_v failed on a relative folder.** Symptom: "ngspice failed on amp (exit 1)" from a
   call with folder build/hand/amp_time. Cause: ngspice runs in the folder and was handed the deck's
   path relative to the caller's. Fix: the folder is resolved first.
+
+## Amplitude code in the tail
+
+- **Start-up gain short of 1.45 at ss.** Symptom: qvco_tune's startup_gain reads 1.23 at ss in
+  band 000 at the start code 1000 (extraction). Cause: the start code must also keep ff's drains
+  inside 1.95 V, and the growth rate follows about the square root of the tail current. Three
+  start arrangements were tried by hand (schematic): band 100 at 92 units a side (gain about 1.20
+  at ss, ff 1.93 V between drain and source), band 000 at 76 units (1.28, ff 1.95 V), band 000 at
+  72 units (kept; 1.23 on the extraction, ff 1.91 V). Fix: none yet; it stands in signoff/pending.
+- **Tail groups switched in their gates would empty the filter.** Symptom, by hand estimate: the
+  code's 48-unit step a side moves about 0.9 pC onto NTF's 10 pF and gates, 36 mV, recovering over
+  the filter's 5 us. Cause: a gate switched from VSS to NTF takes its whole channel charge from
+  NTF. Fix: each group switched in its drain, its gates always on NTF, and the filter shorted while
+  HOLD is high.
+- **The tuning bench could not know its code.** Symptom: a deck bench's .control cannot ask rq_amp
+  for its threshold, which a run of its own gives. Fix: qvco_tune became a command bench that runs
+  rq_amp's threshold, the search's trials and then its deck with the codes written in.
+- **No vector vctrl.** Symptom: qvco_tune's first run at the codes stopped at its first wrdata.
+  Cause: the terminals listed from the netlist name VCTRL's port by the probe's net, and the deck's
+  own VCTRL was no longer saved. Fix: v(vctrl) is saved and written beside the terminals.
+- **The kit inverter missing in the command bench.** Symptom: "unknown subckt" for the TSPC
+  chain's first inverter. Cause: signoff supplies kit cells to a deck bench only. Fix: the script
+  adds the kit cells that the deck uses.
