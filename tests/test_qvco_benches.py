@@ -468,6 +468,18 @@ def test_single_ended_swing_is_the_weaker_node():
         assert qvco_tune.single_ended_swing(vectors, 6e-9) == pytest.approx(0.4, rel=1e-3)
 
 
+def test_single_ended_swing_after_a_decaying_start():
+    print("a 0.45 V sine after a start three times as large that has died away by 6 ns")
+    t = grid(stop=10e-9)
+    envelope = 0.45 * (1 + 2 * np.exp(-t / 0.5e-9))
+    vectors = {"time": t, "ip": 1.8 + envelope * np.cos(2 * math.pi * F0 * t),
+               "in": 1.8 - envelope * np.cos(2 * math.pi * F0 * t)}
+    assert qvco_tune.single_ended_swing(vectors, 6e-9) == pytest.approx(0.45, rel=2e-3)
+    assert qvco_tune.single_ended_swing(vectors, 0.0) > 1.0
+    with pytest.raises(KeyError):
+        qvco_tune.single_ended_swing({"time": t, "ip": vectors["ip"]}, 6e-9)
+
+
 def test_weakest_swing_in_either_order():
     print("checking the weakest band's swing")
     assert qvco_tune.weakest({(0, 0.5): 0.6, (7, 1.3): 0.2}) == (0.2, (7, 1.3))

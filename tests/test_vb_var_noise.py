@@ -45,6 +45,21 @@ def test_known_density_and_gain_at_1_mhz(data):
     assert level == pytest.approx(2e-11, rel=0.01)
 
 
+@pytest.mark.parametrize("name", ["nb_tail", "vptat"])
+def test_tail_and_ptat_terms_known_answer(data, name):
+    print(f"{name}: 4e-18 V^2/Hz through 100 MHz/V at 1 MHz: 1e16 x 4e-18 / 2e12 = 2e-14, -137.0 dBc/Hz")
+    changed = copy.deepcopy(data)
+    changed["noise"][name] = {"offsets_hz": list(OFFSETS), "density_v2_hz": [4e-18] * len(OFFSETS),
+                              "gain_hz_v": 100e6}
+    params = Params.from_dict(changed)
+    assert float(noise.bias_free(params, name, [1e6])[0]) == pytest.approx(2e-14, rel=0.01)
+    closed = noise.output_phase_noise(params, 200e6, [1e6])
+    assert set(closed) >= {"vb_var", "nb_tail", "vptat"}
+    del changed["noise"][name]
+    with pytest.raises(ValueError):
+        Params.from_dict(changed)
+
+
 def test_density_between_points_is_log_log(data):
     print("a density falling 10 dB a decade, read half a decade between its points")
     params = with_vb_var(data, [1e-13, 1e-14, 1e-15, 1e-16, 1e-17], 200e6)
