@@ -14,7 +14,7 @@ rq_bias varactor bias against temperature
 VDD VDD 0 {vdd} ac 0
 VEN ENS 0 pulse({vdd} {vdd} 100n 1n 1n 1 2)
 XREN ENS EN 0 sky130_fd_pr__res_high_po w=1 l=4
-XBIAS VDD 0 EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT rq_bias
+XBIAS VDD 0 EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT VAMP rq_bias
 
 * VB_VAR's load in rq_qvco: the ladder to its 0.75 and 0.66 taps, their 15 pF and VB_VAR's
 * 20 pF of MIM, eight slice gates through 11.7 kOhm

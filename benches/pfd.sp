@@ -8,7 +8,7 @@ pfd dead zone, reset pulse and pump currents
 
 * supply and bias
 VDD VDD 0 {vdd}
-XBIAS VDD 0 VDD NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT rq_bias
+XBIAS VDD 0 VDD NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT VAMP rq_bias
 
 * reference and divided clock, each through a kit inverter
 * After three settling cycles DIV follows REF by 0, +-1, +-2, +-3, 0, +-4, +-5, +-7, 0, +-10,

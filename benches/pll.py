@@ -113,10 +113,13 @@ def print_bias_noise(params, figures):
 
 
 def print_amplitude(figures):
-    """rq_amp's threshold and the code that the search reaches in every band."""
+    """rq_amp's threshold and the code that the search reaches in every band (the model), or in
+    band 000 and the lock band (the loop)."""
     print(f"amp_threshold_v = {figures['amp_threshold_v']:.4f}")
-    for code in range(8):
-        print(f"amp_code_b{code} = {figures[f'amp_code_b{code}']}")
+    names = [f"amp_code_b{code}" for code in range(8)] if "amp_code_b0" in figures else ["amp_code_start",
+                                                                                          "amp_code_lock"]
+    for name in names:
+        print(f"{name} = {figures[name]}")
 
 
 def lock_time(params, folder):

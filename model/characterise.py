@@ -843,26 +843,32 @@ def read_amplitude(folder, band):
     return amplitude.mean_swing(t, [waves[name][1] for name in ("ip", "in", "qp", "qn")], t[-1] - AMPLITUDE_READ_S)
 
 
-def amplitude_codes(netlist, corner, runner, vmid):
-    """The code that rq_ctrl's search reaches in every band against rq_amp's threshold, which
-    rq_amp alone gives at the corner; each step's trials run in parts side by side. Returns
-    (codes, threshold, trials)."""
-    threshold = detector.threshold_v(corner.folder, netlist.preamble(), corner.vdd, corner.fref)
-    parts = [tuple(BANDS)[start:start + TUNE_BANDS_A_RUN] for start in range(0, len(BANDS), TUNE_BANDS_A_RUN)]
+def amplitude_codes(netlist, corner, runner, vmid, bands, threshold):
+    """The code that rq_ctrl's search reaches in each of bands against threshold (rq_amp's, in V
+    of swing); each step's trials run in parts of TUNE_BANDS_A_RUN bands side by side. Returns
+    (codes, trials)."""
+    bands = tuple(bands)
+    parts = [bands[start:start + TUNE_BANDS_A_RUN] for start in range(0, len(bands), TUNE_BANDS_A_RUN)]
     steps = []
 
     def trial_all(candidates):
         steps.append(len(steps) + 1)
+        tag = "".join(str(band) for band in bands) if len(bands) < len(BANDS) else ""
         with ThreadPoolExecutor(max_workers=len(parts)) as pool:
-            jobs = [pool.submit(runner.run, f"amplitude{steps[-1]}_part{number}",
+            jobs = [pool.submit(runner.run, f"amplitude{tag}{steps[-1]}_part{number}",
                                 amplitude_deck(netlist, corner, vmid, {band: candidates[band] for band in part}))
                     for number, part in enumerate(parts, 1)]
             for job in jobs:
                 job.result()
         return {band: read_amplitude(corner.folder, band) for band in candidates}
 
-    codes, trials = amplitude.search_all(trial_all, BANDS, threshold)
-    return codes, threshold, trials
+    return amplitude.search_all(trial_all, bands, threshold)
+
+
+def report_codes(codes, trials):
+    for band in sorted(codes):
+        listed = ", ".join(f"{trial}: {swing:.3f} V" for trial, swing in trials[band])
+        say(f"band {band}: amplitude code {codes[band]} ({listed})")
 
 
 STEP_PROBES = ["ip", "in", "vctrl", "imc", "div2", "divck", "xd2.qp", "xd2.qn", "xd16.c2", "xd16.c3", "xd16.c4"]
@@ -1440,21 +1446,26 @@ def measure(mode, corner=None):
     say(f"VMID {vmid:.4f} V; filter R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF; "
         f"monitor window {window_low:.4f} to {window_high:.4f} V, hysteresis {hysteresis * 1e3:.1f} mV")
 
-    # the amplitude code of every band, as the calibration reaches it
+    # the amplitude code: for the model, of every band as the calibration reaches it there; for
+    # the loop, as the sequence runs it, in band 000 for the band search and then in the band
+    # that the search picks
+    every = mode == "model"
     began = time.monotonic()
-    codes, threshold, trials = amplitude_codes(netlist, corner, runner, vmid)
+    threshold = detector.threshold_v(corner.folder, netlist.preamble(), corner.vdd, corner.fref)
+    figures["amp_threshold_v"] = threshold
+    codes, trials = amplitude_codes(netlist, corner, runner, vmid, BANDS if every else (0,), threshold)
+    report_codes(codes, trials)
+    if every:
+        figures.update({f"amp_code_b{band}": codes[band] for band in BANDS})
+    else:
+        figures["amp_code_start"] = codes[0]
+        codes = {band: codes[0] for band in BANDS}
     netlist.amplitude_codes = codes
     say(f"rq_amp's threshold {threshold:.4f} V a side; amplitude search: "
         f"{(time.monotonic() - began) / 60:.1f} minutes")
-    for code in BANDS:
-        listed = ", ".join(f"{trial}: {swing:.3f} V" for trial, swing in trials[code])
-        say(f"band {code}: amplitude code {codes[code]} ({listed})")
-        figures[f"amp_code_b{code}"] = codes[code]
-    figures["amp_threshold_v"] = threshold
 
     # tuning curves: nine points a band, or (for the loop) VMID alone and the lock band's five; the
     # bands in four runs side by side
-    every = mode == "model"
     count = MODEL_POINTS if every else LOOP_POINTS
     tried = tuple(range(count)) if every else (count // 2,)
     parts = [tuple(BANDS)[start:start + TUNE_BANDS_A_RUN] for start in range(0, len(BANDS), TUNE_BANDS_A_RUN)]
@@ -1476,10 +1487,17 @@ def measure(mode, corner=None):
         band = search_band(centres, corner.target)
         vctrl = vmid
     say(f"lock point from {len(tried)} point(s) a band: band {band} at {vctrl:.4f} V")
+    if not every:
+        # the code again in the chosen band, as the sequence's AMP state searches it
+        found, trials = amplitude_codes(netlist, corner, runner, vmid, (band,), threshold)
+        report_codes(found, trials)
+        netlist.amplitude_codes[band] = found[band]
+        figures["amp_code_lock"] = found[band]
 
-    # the lock point's checks, and beside them the loop's lock band at its other points
+    # the lock point's checks, and beside them the loop's lock band at its other points (for the
+    # loop all five, VMID again at the lock band's own code)
     grid = window_points(corner, vmid, count)
-    extra = [(index, grid[index]) for index in range(count) if index not in tried]
+    extra = [(index, grid[index]) for index in range(count) if every is False or index not in tried]
     decks = [("points", check_deck(netlist, corner, band, vctrl, [], halving=every))]
     if extra:
         decks.insert(0, ("checks", check_deck(netlist, corner, band, vctrl, extra, points=False)))
@@ -1590,7 +1608,7 @@ def measure(mode, corner=None):
         "vmid": vmid, "window_low": window_low, "window_high": window_high, "hysteresis": hysteresis,
         "hold_tau": hold_tau, "bands": {str(code): [list(v), list(f)] for code, (v, f) in bands.items()},
         "kvco_dynamic_ratio": step["share"], "varactor_pole": "inf" if math.isinf(step["pole"]) else step["pole"],
-        "freq_tc": freq_tc, "noise": sources, "amp_codes": [codes[code] for code in BANDS],
+        "freq_tc": freq_tc, "noise": sources, "amp_codes": [netlist.amplitude_code(code) for code in BANDS],
     }
     figures.update({"lock_band_search": band, "lock_vctrl_search": vctrl, "kvco_static": step["gain"],
                     "cvctrl_immediate": step["cvctrl_immediate"], "leak": pump["leak"], "q0": pump["q0"],

@@ -394,9 +394,10 @@ def instances(text, cell):
     return found
 
 
-@pytest.mark.parametrize("cell", ["rq_cp", "rq_lpf", "rq_vmon"])
+@pytest.mark.parametrize("cell", ["rq_cp", "rq_lpf", "rq_vmon", "rq_bias"])
 def test_every_instance_has_the_cells_ports(cell):
-    texts = [(ROOT / "benches" / name).read_text() for name in ("pfd.sp", "vmon.sp")]
+    texts = [(ROOT / "benches" / name).read_text() for name in ("pfd.sp", "vmon.sp", "bias.sp", "qvco_tune.sp",
+                                                               "qvco_quad.sp", "qvco_alone.sp", "div.sp")]
     texts.append((ROOT / "spice" / "rq_pll.spice").read_text())
     texts.append(pump.ripple_deck(Corner(), 2, 7, 0.9, [0.0] * 8, "ripple"))
     texts.append(pump.hold_deck(Corner(), 0.0))
@@ -406,7 +407,7 @@ def test_every_instance_has_the_cells_ports(cell):
 
 def test_stand_ins_keep_the_cells_ports():
     text = (ROOT / "benches" / "behavioural" / "stand_ins.spice").read_text()
-    for cell in ("rq_cp", "rq_lpf", "rq_vmon"):
+    for cell in ("rq_cp", "rq_lpf", "rq_vmon", "rq_bias", "rq_qvco", "rq_amp"):
         heads = [line for line in text.splitlines() if line.startswith(f".subckt {cell} ")]
         assert len(heads) == 1 and len(heads[0].split()) - 2 == ports(cell)
 

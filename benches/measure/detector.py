@@ -7,10 +7,12 @@ import subprocess
 import numpy as np
 
 F_TANK_HZ = 3.2e9
-# the ramp: from well below the threshold to well above it, slow beside the detector
-RAMP_START_V = 0.35
-RAMP_END_V = 0.80
-RAMP_S = 0.45e-6
+# the ramp: from well below the threshold to well above it, slow beside the detector; the
+# thresholds lie within 0.52 to 0.59 V over the corners and eight samples (`make amp`), so the
+# ramp's ends leave more than ten of the samples' 8 to 9 mV sigma on each side
+RAMP_START_V = 0.42
+RAMP_END_V = 0.70
+RAMP_S = 0.28e-6
 # then a fine ramp around the coarse reading: 2 mV a decision
 FINE_BELOW_V = 0.02
 FINE_ABOVE_V = 0.02

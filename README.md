@@ -12,12 +12,13 @@ band search and lock detection for you, and the loop model is Python.
 ```
  REF -->[refbuf]--> PFD --UP/DN--> CP --icp--> LPF --VCTRL--> QVCO: core I <-CQC-> core Q --> IP/IN, QP/QN
                      ^              | HOLD: VMID  | VC1      |     bank B[2:0], 4 varactor slices  |
-                     |              | follower    |       [vmon]--> VLO, VHI                       |
+                     |              | follower    |       [vmon]--> VLO, VHI   tail code A[3:0]    |
  DIVCK <--[TSPC /16]<-- 1.6 GHz <--[CML /2]<--C-- IP/IN          [dummy /2 input]<--C-- QP/QN
                                                    IP/IN, QP/QN --C-->[buf] x4 --> CK0 CK90 CK180 CK270 (20 fF each)
- rq_ctrl (reference domain): sequencer, band search, lock and loss-of-lock detection, registers
-         --> BIASEN, EN, B[2:0], HOLD, CPEN, TRIM[1:0]; <-- DIVCK, VLO, VHI
- rq_bias: beta multiplier --> tail, CML, pump and varactor biases, VMID, VPTAT
+                                                   IP/IN, QP/QN --C-->[rq_amp: peak detector, comparator on REF] --> AMPHI
+ rq_ctrl (reference domain): sequencer, band search, amplitude code search, lock and loss-of-lock
+         detection, registers --> BIASEN, EN, B[2:0], A[3:0], HOLD, CPEN, TRIM[1:0]; <-- DIVCK, VLO, VHI, AMPHI
+ rq_bias: beta multiplier --> tail (filtered in rq_qvco), CML, pump and varactor biases, VMID, VPTAT, VAMP
 ```
 
 --C-- is a MIM coupling capacitor with its gate bias through res_high_po, because the tanks sit

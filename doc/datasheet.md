@@ -35,11 +35,13 @@ silent in transient.
 | CK0, CK90, CK180, CK270 | out | the four phases, CMOS, each for a 20 fF load |
 | DIVCK | out | the divided clock (output / 32), CMOS, for rq_ctrl's div_clk |
 | VLO, VHI | out | VCTRL below 0.5 V or above VDD - 0.45 V, with 14.8 to 16.5 mV of hysteresis (schematic, vmon bench at tt, ss and ff on this revision's rq_vmon), for rq_ctrl's vlo and vhi |
+| AMPHI | out | rq_amp's comparator, clocked by the buffered reference: high when the tank's single-ended swing is above its threshold, for rq_ctrl's amphi |
 | B0, B1, B2 | in | band code; 000 is the highest band |
+| A0, A1, A2, A3 | in | amplitude code: 6, 12, 24 and 48 tail units of 25 uA a side beside 24 fixed and 4, 8 and 16 with B0..B2 |
 | EN | in | oscillator, buffers and dividers on |
 | BIASEN | in | bias generator on; every current off when low |
 | CPEN | in | charge pump on |
-| HOLD | in | pump off and both filter nodes precharged to VMID from a follower |
+| HOLD | in | pump off and both filter nodes precharged to VMID from a follower; the tail reference's filter in rq_qvco shorted |
 | TRIM0, TRIM1 | in | pump current code (01 by default) |
 
 Each digital input is driven from rq_ctrl's sky130_fd_sc_hd outputs.
