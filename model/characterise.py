@@ -853,9 +853,9 @@ def amplitude_codes(netlist, corner, runner, vmid, bands, threshold):
 
     def trial_all(candidates):
         steps.append(len(steps) + 1)
-        tag = "".join(str(band) for band in bands) if len(bands) < len(BANDS) else ""
+        tag = "_band" + "".join(str(band) for band in bands) if len(bands) < len(BANDS) else ""
         with ThreadPoolExecutor(max_workers=len(parts)) as pool:
-            jobs = [pool.submit(runner.run, f"amplitude{tag}{steps[-1]}_part{number}",
+            jobs = [pool.submit(runner.run, f"amplitude{tag}_step{steps[-1]}_part{number}",
                                 amplitude_deck(netlist, corner, vmid, {band: candidates[band] for band in part}))
                     for number, part in enumerate(parts, 1)]
             for job in jobs:
