@@ -137,6 +137,54 @@ Load on each tank node at 3.2 GHz: 3.29 fF in parallel with 87 kOhm, equal on IP
 2 aF from one tank node to another through VB_BUF (.ac by hand at tt, schematic). The budget is
 0.1 mA; every held node settles within six reference cycles, inside rq_ctrl's ten a search step.
 
+## Amplitude code (rq_qvco, rq_amp, rq_ctrl)
+
+The tail current of each of the four sides is 24 fixed units of 25 uA, 4, 8 and 16 more with
+B0..B2, and 6, 12, 24 and 48 more with A0..A3. rq_ctrl searches A[3:0] from 1000 on AMPHI in band
+000 when the oscillator starts, and again in the band that the search picks; it keeps the largest
+code whose swing is at or below rq_amp's threshold. The tails' reference NB_TAIL reaches their
+gates through 0.2 MOhm and 10 pF, shorted while HOLD is high.
+
+From the whole CI run named under Figures at three corners (extraction; the codes and swings are
+qvco_tune's, the lock band and the noise the model bench's):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| rq_amp's threshold | 0.541 V | 0.526 V | 0.561 V |
+| code found, bands 000 to 111 | 6 6 6 7 7 7 8 8 | 11 12 13 14 15 15 15 15 | 3 3 3 3 3 2 2 2 |
+| lock band of the model's cold start at the corner's reference | 010 | 001 | 101 |
+| code there | 0110 | 1100 | 0010 |
+| single-ended swing there, VCTRL at VMID | 0.490 V | 0.501 V | 0.511 V |
+| QVCO current there, coils included | 6.90 mA | 10.18 mA | 5.86 mA |
+| smallest swing, every band at the window's ends and centre | 0.455 V | 0.375 V | 0.486 V |
+| start-up gain, code 1000 in band 000 | 1.69 | 1.23 | 2.16 |
+| largest device voltage at the start code | 1.80 V | 1.71 V | 1.89 V |
+
+The start-up gain is 1 plus the envelope's growth rate from a 0.1 mV kick over its decay rate with
+EN low; the plan asks 1.45, which ss misses (signoff/pending).
+
+Phase noise at 1 MHz by source, free-running, and the jitter each leaves in the closed loop over
+10 kHz to 50 MHz (model bench; estimates from .noise and the impulse sensitivity):
+
+| Source | tt | ss | ff |
+|---|---|---|---|
+| QVCO core devices | -120.5 dBc/Hz, 0.091 ps | -121.1, 0.080 | -123.7, 0.067 |
+| QVCO tail devices | -126.6, 0.045 | -125.2, 0.050 | -131.0, 0.029 |
+| QVCO varactors | -122.4, 0.073 | -121.6, 0.076 | -125.3, 0.055 |
+| coils | -130.6, 0.029 | -128.7, 0.033 | -133.5, 0.021 |
+| rq_bias on VB_VAR (slices' gates) | -114.7, 0.175 | -109.8, 0.282 | -117.9, 0.148 |
+| rq_bias on NB_TAIL, through the tail filter | -134.5, 0.061 | -137.4, 0.051 | -140.7, 0.031 |
+| rq_bias on VPTAT (the source capacitors' bias) | -126.8, 0.106 | -130.0, 0.073 | -126.6, 0.126 |
+| pump (reset pulse's share) | 0.478 ps | 0.614 | 0.346 |
+| filter resistor | 0.158 ps | 0.210 | 0.110 |
+| reference and its buffer | 0.091 ps | 0.087 | 0.085 |
+| dividers and PFD (floor) | 0.023 ps | 0.024 | 0.021 |
+| sum (row jitter, earlier form) | 0.569 ps | 0.729 | 0.432 |
+
+The pushing gains behind the bias rows come from twin runs at the lock point, one with a small
+current drawn from the node's net: 119.8, 96.7 and 53.0 MHz/V on the tail filter's node NTF and
+-48.0, -34.0 and -44.4 MHz/V on the PTAT tap VPT2 at tt, ss and ff.
+
 ## Supply current by block (tt unless stated)
 
 | Block | Current | Source and run |

@@ -672,3 +672,13 @@ in this revision.
 - **The kit inverter missing in the command bench.** Symptom: "unknown subckt" for the TSPC
   chain's first inverter. Cause: signoff supplies kit cells to a deck bench only. Fix: the script
   adds the kit cells that the deck uses.
+- **The loop bench near 25 minutes.** Symptom: in the whole CI run of edc0035 the loop bench took
+  up to 24.3 minutes a corner and the spec check 42 minutes. Cause: the loop's measurements
+  searched the amplitude code in all eight bands, 5.8 to 6.8 minutes on the loaded machine, though
+  the sequence itself searches band 000 and then the chosen band only. Fix: the loop bench
+  searches as the sequence does (0.9 minutes at ss, hand run), and rq_amp's coarse ramp covers
+  0.42 to 0.70 V instead of 0.35 to 0.80 V.
+- **rq_bias's new port left out of two decks.** Symptom: pfd_dead_zone gave no value in the same
+  run ("too few parameters for subcircuit rq_bias"). Cause: benches/pfd.sp and benches/bias.sp
+  kept the old instance line. Fix: both decks, and a test that every deck's rq_bias, rq_cp,
+  rq_lpf and rq_vmon instance has its cell's port count.
