@@ -31,9 +31,8 @@ are in the [datasheet](doc/datasheet.md).
 ## Results
 
 The figures below come from one whole run of `.ci/run` (`make check`) on a clean clone of
-deb8cb7, on 8 cores, which simulated the drawn QVCO core's extraction in every oscillator and
-loop row. That run failed only because the three span rows, met there, still stood in the
-pending list; the commits after it change the pending list and the documents alone.
+c4de874, on 8 cores, which simulated the drawn QVCO core's extraction in every oscillator and
+loop row; the commits after it change the documents and the pending list alone.
 Each figure names its source, which is one of the following: **extraction** (ngspice with the drawn QVCO core's Magic extraction, its
 fingers merged, and every other cell's schematic), **schematic** (ngspice on the cells' SPICE
 with junction areas and estimated wire loads), **model** (the edge-by-edge loop model with
@@ -136,41 +135,55 @@ holds it on the drawn core's extraction at tt, ss and ff, the logic's routed tim
 The rows jitter, lock_count, lock_sign and model_agreement pass in their earlier form, which
 their reworded definitions no longer match, and they count as passed only until the twin runs
 and the full noise budget land. The jitter estimate, which jitter_stretch reads too, leaves out
-the dividers, the PFD's flip-flops, the output buffers and the bias nodes other than VB_VAR.
-lock_count and lock_sign come from ten cycles of one transistor run started 100 ps late, not from
-the twin runs. model_agreement is taken against the settling run, not against the twin
-transistor runs. The row lock_correction is not built yet, and tank_swing and drawn_swing are
-built and missed at ss. All three stand in signoff/pending.
+the dividers, the PFD's flip-flops and the output buffers; of the bias nodes it holds VB_VAR,
+the tail reference and VPTAT. lock_count and lock_sign come from ten cycles of one transistor
+run started 100 ps late, not from the twin runs. model_agreement is taken against the settling
+run, not against the twin transistor runs. The row lock_correction is not built yet and stands
+in signoff/pending.
+
+The tank's amplitude is calibrated. A 4-bit code A[3:0] switches tail units in the QVCO, and
+rq_ctrl searches it on the comparator rq_amp when the oscillator starts (in band 000) and again
+in the band that the band search picks, so the swing stays near 0.5 V a side at every corner and
+band. A 0.2 MOhm, 10 pF filter between NB_TAIL and the tails' gates keeps the tail reference's
+noise out of the tanks, shorted while HOLD is high so that the bias and each step settle while
+the loop is open. Every oscillator bench finds the code itself, from rq_amp's threshold at its
+corner and sample and the same binary search on short oscillator runs, and measures there.
+
+| At the corner's lock band, VCTRL at VMID | tt | ss | ff |
+|---|---|---|---|
+| Band, code | 010, 0110 | 001, 1100 | 101, 0010 |
+| Single-ended swing | 0.490 V | 0.501 V | 0.511 V |
+| QVCO current, coils included | 6.90 mA | 10.18 mA | 5.86 mA |
+| Smallest swing over every band and the window | 0.455 V | 0.375 V | 0.486 V |
+| Largest device voltage, every band and the window | 1.824 V | 1.740 V | 1.906 V |
+
+These and the phase noise by source (the tail reference and VPTAT among them) are in the
+[datasheet](doc/datasheet.md) under Amplitude code, from the whole run named above. The start-up
+gain at the start code in band 000 is 1.23 at ss against the plan's 1.45: the same start code
+keeps ff's devices 1.89 V apart, and more current at the start would take ff past 1.95 V. It
+stands in signoff/pending.
 
 The loop's bandwidth holds its window over the whole reference range. The model bench sweeps
 the reference from 98 to 102 MHz in 0.25 MHz steps, each at the band and VCTRL of a cold start of
-rq_ctrl's RTL against the model, and over the three corners the bandwidth spans 1.678 to
-2.579 MHz with at most 1.728 dB of peaking. Four equal varactor slices on one ladder hold Kvco
-over VMID +- 0.3 V, and the band search leaves every lock point within 0.23 V of VMID:
+rq_ctrl's RTL against the model, and over the three corners the bandwidth spans 1.782 to
+2.434 MHz with at most 1.343 dB of peaking. Four equal varactor slices on one ladder hold Kvco
+over VMID +- 0.3 V:
 
 | Over VMID +- 0.3 V, bands the sweep locks in | tt | ss | ff |
 |---|---|---|---|
-| Bands | 2, 3 | 0, 1, 2 | 3, 4, 5 |
-| Kvco, the tuning curves' slope | 193 to 255 MHz/V | 201 to 307 MHz/V | 149 to 233 MHz/V |
-| Lock points, VCTRL - VMID | -0.176 to +0.165 V | -0.188 to +0.190 V | -0.229 to +0.178 V |
-| Bandwidth | 2.132 to 2.423 MHz | 2.135 to 2.579 MHz | 1.678 to 2.235 MHz |
+| Kvco, the tuning curves' slope | 201.8 to 258.3 MHz/V | 186.8 to 269.9 MHz/V | 162.6 to 244.7 MHz/V |
+| Bandwidth | 2.059 to 2.384 MHz | 2.026 to 2.434 MHz | 1.782 to 2.340 MHz |
 
 These come from the model bench on the extraction in the whole run named above. The plan's
-167 to 295 MHz/V is missed at ff's low end and ss's high end, where the tank swings 0.85 and
-0.15 V a side and spreads or sharpens every slice's curve, and the Q that the VCTRL step gives
-each slice reads 49.0 at ss against 50: both stand in signoff/pending until the amplitude code
-lands. The [design notes](doc/design-notes.md) (Bandwidth over the reference range) give every
-reference at tt.
+167 to 295 MHz/V is missed at ff's low end, and each slice's Q from the VCTRL step reads 49.3 at
+tt against 50: both stand in signoff/pending, with VB_VAR's reach at 1.71 V and -40 C, the
+buffers' current and the coarse bank's step at ss. The [design notes](doc/design-notes.md)
+(Bandwidth over the reference range, Amplitude code and tail reference) give the figures.
 
 `make lock` (the whole loop on transistors at tt) last ran on the core with three varactor
-slices (802d3f9): 6.50 ps of wander, 61 ppm and 25.09 mW over its last 20 cycles, with the loop
-model up to 20.1 % of the step away ([design notes](doc/design-notes.md), The whole loop on
-transistors); it has not been run on the four slices. coupling_margin at ff is 0.074 (worst of
-eight samples), with the running phi at 24.5 to 27.0 deg there. VB_VAR's reach at 1.71 V and -40 C
-and the buffers' current stand in signoff/pending too. The whole of `.ci/run` took 26.4 minutes
-on 8 cores on a clean clone of deb8cb7, of which the model bench took 7.4 to 7.7 minutes a
-corner. The design notes give the figures of each, and [doc/failures.md](doc/failures.md)
-records the design failures met and the attempts made.
+slices (802d3f9) and has not been run since the four slices and the amplitude code. The design
+notes give the CPU and CI time of each bench, and [doc/failures.md](doc/failures.md) records the
+design failures met and the attempts made.
 
 ## Repository
 
