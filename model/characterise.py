@@ -1440,8 +1440,12 @@ def measure(mode, corner=None):
         f"target {corner.target / 1e9:.4f} GHz, {mode}")
     figures = {}
 
-    # operating point, filter, monitor
-    log = runner.run("quiet", quiet_deck(netlist, corner))
+    # rq_amp's threshold beside the operating point, filter and monitor
+    began = time.monotonic()
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        threshold_job = pool.submit(detector.threshold_v, corner.folder, netlist.preamble(), corner.vdd, corner.fref)
+        log = runner.run("quiet", quiet_deck(netlist, corner))
+        threshold = threshold_job.result()
     vmid, (r, c1, c2), (window_low, window_high, hysteresis) = read_quiet(folder, log, corner)
     say(f"VMID {vmid:.4f} V; filter R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF; "
         f"monitor window {window_low:.4f} to {window_high:.4f} V, hysteresis {hysteresis * 1e3:.1f} mV")
@@ -1450,8 +1454,6 @@ def measure(mode, corner=None):
     # the loop, as the sequence runs it, in band 000 for the band search and then in the band
     # that the search picks
     every = mode == "model"
-    began = time.monotonic()
-    threshold = detector.threshold_v(corner.folder, netlist.preamble(), corner.vdd, corner.fref)
     figures["amp_threshold_v"] = threshold
     codes, trials = amplitude_codes(netlist, corner, runner, vmid, BANDS if every else (0,), threshold)
     report_codes(codes, trials)

@@ -22,8 +22,8 @@ band search and lock detection for you, and the loop model is Python.
 ```
 
 --C-- is a MIM coupling capacitor with its gate bias through res_high_po, because the tanks sit
-at VDD. The filter is R 10 kOhm in series with C1 100 pF, with C2 0.25 pF across, beside the 3.9 to 5.6 pF
-that the varactor slices put on VCTRL (model bench on the extraction, whole run of deb8cb7). The pump gives
+at VDD. The filter is R 10 kOhm in series with C1 100 pF, with C2 0.25 pF across, beside the 3.6 to 5.6 pF
+that the varactor slices put on VCTRL (model bench on the extraction, whole run of c4de874). The pump gives
 130 uA at its default code, and Icp R is set by VDD alone because the pump's reference resistor
 is made of the filter resistor's units. The ports, registers, operating range and block currents
 are in the [datasheet](doc/datasheet.md).
@@ -44,58 +44,57 @@ definition (see Status), and "pending" marks a row whose figure is not built yet
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| tune_low, lowest band at the window's bottom | <= 3.136 GHz | 2.777 | 2.640 | 2.908 | extraction | qvco_tune |
-| tune_high, highest band at the window's top | >= 3.264 GHz | 3.553 | 3.409 | 3.696 | extraction | qvco_tune |
-| band_overlap | >= 25 % | 49.6 | 40.9 | 51.4 | extraction | qvco_tune |
-| device_stress, any 1.8 V device in the running QVCO | <= 1.95 V | 1.830 | 1.727 | 1.917 | extraction | qvco_tune |
-| tank_swing, smallest single-ended amplitude | >= 0.35 V | 0.407 | 0.143 | 0.642 | extraction | qvco_tune |
-| quad_error, tank phases | <= 2.0 deg | 0.450 | 0.276 | 0.884 | extraction | qvco_quad |
-| coupling_margin, sin 2phi - m | >= 0 | 0.220 | 0.265 | 0.074 | extraction | qvco_quad |
+| tune_low, lowest band at the window's bottom | <= 3.136 GHz | 2.775 | 2.639 | 2.919 | extraction | qvco_tune |
+| tune_high, highest band at the window's top | >= 3.264 GHz | 3.564 | 3.424 | 3.717 | extraction | qvco_tune |
+| band_overlap | >= 25 % | 50.4 | 38.9 | 57.4 | extraction | qvco_tune |
+| device_stress, any 1.8 V device in the running QVCO | <= 1.95 V | 1.824 | 1.740 | 1.906 | extraction | qvco_tune |
+| tank_swing, smallest single-ended amplitude | >= 0.35 V | 0.455 | 0.375 | 0.486 | extraction | qvco_tune |
+| quad_error, tank phases | <= 2.0 deg | 0.211 | 0.179 | 0.265 | extraction | qvco_quad |
+| coupling_margin, sin 2phi - m | >= 0 | 0.259 | 0.309 | 0.195 | extraction | qvco_quad |
 | i_leads_q, of eight starts | 8 | 8 | 8 | 8 | extraction | qvco_modes |
-| ref_spur | <= -40 dBc | -86.5 | -81.6 | -87.2 | extraction | pump |
+| ref_spur | <= -40 dBc | -83.9 | -78.1 | -84.0 | extraction | pump |
 | pfd_dead_zone | <= 5 ps | 0 | 0 | 0 | schematic | pfd |
 | div_top, the sweep's top | >= 4.0 GHz | 5.2 | 5.2 | 5.2 | schematic | div |
 | div_bottom, the sweep's bottom | <= 2.6 GHz | 2.0 | 2.0 | 2.0 | schematic | div |
-| jitter, 10 kHz to 50 MHz, estimate (earlier form) | <= 1.5 ps | 0.547 | 0.825 | 0.440 | model | model |
-| bandwidth at the lock point | 1.5 to 3.0 MHz | 2.187 | 2.579 | 2.013 | model | model |
-| peaking | <= 2.0 dB | 1.114 | 1.728 | 1.200 | model | model |
-| bandwidth_span_low, 98 to 102 MHz | >= 1.5 MHz | 2.132 | 2.135 | 1.678 | model | model |
-| bandwidth_span_high, 98 to 102 MHz | <= 3.0 MHz | 2.423 | 2.579 | 2.235 | model | model |
-| peaking_span, 98 to 102 MHz | <= 2.0 dB | 1.194 | 1.728 | 1.330 | model | model |
-| lock_time, cold start with rq_ctrl's RTL | <= 20 us | 14.56 | 14.11 | 14.61 | model and RTL | model |
-| lock_typical, wander over the last 20 cycles | <= 20 ps | 0.139 | |  | settling run | loop |
-| lock_corners, the same at every corner | <= 20 ps | 0.139 | 1.197 | 0.665 | settling run | loop |
-| lock_frequency | <= 100 ppm | 0.585 | 3.42 | 3.84 | settling run | loop |
+| jitter, 10 kHz to 50 MHz, estimate (earlier form) | <= 1.5 ps | 0.569 | 0.729 | 0.432 | model | model |
+| bandwidth at the lock point | 1.5 to 3.0 MHz | 2.221 | 2.235 | 1.782 | model | model |
+| peaking | <= 2.0 dB | 1.128 | 0.710 | 1.343 | model | model |
+| bandwidth_span_low, 98 to 102 MHz | >= 1.5 MHz | 2.059 | 2.026 | 1.782 | model | model |
+| bandwidth_span_high, 98 to 102 MHz | <= 3.0 MHz | 2.384 | 2.434 | 2.340 | model | model |
+| peaking_span, 98 to 102 MHz | <= 2.0 dB | 1.184 | 0.740 | 1.343 | model | model |
+| lock_time, cold start with rq_ctrl's RTL | <= 20 us | 14.72 | 14.68 | 15.25 | model and RTL | model |
+| lock_typical, wander over the last 20 cycles | <= 20 ps | 0.017 |  |  | settling run | loop |
+| lock_corners, the same at every corner | <= 20 ps | 0.017 | 0.669 | 0.662 | settling run | loop |
+| lock_frequency | <= 100 ppm | 0.152 | 2.99 | 4.25 | settling run | loop |
 | lock_count, ten cycles from lock (earlier form) | 0 edges | 0 | 0 | 0 | transistor run | loop |
 | lock_sign, started 100 ps late (earlier form) | +1 | +1 | +1 | +1 | transistor run | loop |
-| model_agreement, reference phase step (earlier form) | <= 20 % | 4.44 | 4.43 | 2.76 | model against settling run | loop |
+| model_agreement, reference phase step (earlier form) | <= 20 % | 4.83 | 10.37 | 4.83 | model against settling run | loop |
 | lock_correction, share of 10 Icp x 100 ps | 0.4 to 1.1 | pending | pending | pending | transistor runs | loop |
-| power, locked, four 20 fF loads | <= 36 mW | 25.23 | (18.79) | (31.65) | transistor run | loop |
+| power, locked, four 20 fF loads | <= 36 mW | 24.71 | (28.75) | (24.47) | transistor run | loop |
 | logic_bench, failed cases | 0 | 0 | | | RTL against the model | logic |
-| logic_cases | >= 7 | 22 | |  | RTL against the model | logic |
+| logic_cases | >= 7 | 29 |  |  | RTL against the model | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL in Icarus | logic |
-| flow_setup, worst of slow and fast, 5 % derate | >= 0 ns | 1.388 | | | routed logic | flow |
+| flow_setup, worst of slow and fast, 5 % derate | >= 0 ns | 0.981 |  |  | routed logic | flow |
 | flow_hold, worst of slow and fast, 5 % derate | >= 0 ns | 0.092 | | | routed logic | flow |
 | flow_violations, router DRC | 0 | 0 | | | routed logic | flow |
-| drawn_tune_high, the core alone | >= 3.264 GHz | 3.555 | 3.411 | 3.703 | extraction | qvco_alone |
-| drawn_swing, the core alone | >= 0.35 V | 0.464 | 0.239 | 0.671 | extraction | qvco_alone |
-| drawn_quad, the core alone, nominal devices | <= 0.5 deg | 0.011 | 0.007 | 0.005 | extraction | qvco_alone |
-| jitter_stretch (stretch, earlier form) | <= 1.1 ps | 0.547 | 0.825 | 0.440 | model | model |
-| pn_stretch (stretch), 1 MHz offset, estimate | <= -115 dBc/Hz | -119.59 | |  | extraction | qvco_pn |
-| out_quad_stretch (stretch), CMOS outputs | <= 2.0 deg | 6.45 | 10.23 | 6.02 | extraction | qvco_quad |
+| drawn_tune_high, the core alone | >= 3.264 GHz | 3.566 | 3.426 | 3.721 | extraction | qvco_alone |
+| drawn_swing, the core alone | >= 0.35 V | 0.552 | 0.548 | 0.549 | extraction | qvco_alone |
+| drawn_quad, the core alone, nominal devices | <= 0.5 deg | 0.020 | 0.030 | 0.029 | extraction | qvco_alone |
+| jitter_stretch (stretch, earlier form) | <= 1.1 ps | 0.569 | 0.729 | 0.432 | model | model |
+| pn_stretch (stretch), 1 MHz offset, estimate | <= -115 dBc/Hz | -119.92 |  |  | extraction | qvco_pn |
+| out_quad_stretch (stretch), CMOS outputs | <= 2.0 deg | 4.72 | 5.53 | 4.52 | extraction | qvco_quad |
 
 The three rows of the core alone come from signoff/rq_qvco.toml, and every other row from
 signoff/rhizo_quad.toml. Power is held at tt alone, and its figures at ss and ff are printed in
-parentheses. tank_swing and drawn_swing are missed at ss, where the tails follow the band and not
-the tank's loss, and stand in signoff/pending until the amplitude code lands. The stretch rows
+parentheses. The stretch rows
 are printed and gate nothing. Jitter and phase noise are estimates from .noise and the impulse
 sensitivity, because ngspice has no periodic noise analysis and its devices are silent in
 transient.
 
-The drawn core (260.8 x 463.4 um) passes Magic's DRC in full rules and the kit's KLayout deck,
+The drawn core (260.8 x 562.8 um) passes Magic's DRC in full rules and the kit's KLayout deck,
 matches its schematic in LVS, and is extracted for capacitance. Each tank half is one column,
 drawn once and placed four times mirrored, with every bias resistor beside the RF node that it
-feeds, so each tank node carries 273 fF of extracted capacitance and I and Q differ by 0.2 fF at
+feeds, so each tank node carries 272 fF of extracted capacitance and I and Q differ by 0.2 fF at
 most ([layout/README.md](layout/README.md)). All four planted faults were caught in the last whole
 run: the pump's reference resistor drawn at the previous filter's length fails bandwidth, the
 band search's inverted comparison fails the logic bench, the TSPC stage fed from the wrong node

@@ -23,7 +23,7 @@ silent in transient.
 | Reference | 98 to 102 MHz, CMOS levels, into two kit inverters (REF) |
 | Division | 32, fixed |
 | Output | 3.136 to 3.264 GHz, four phases, each into 20 fF |
-| Oscillator reach, all eight bands | 2.78 to 3.55 GHz at tt, 2.64 to 3.41 at ss (1.71 V, 125 C), 2.91 to 3.70 at ff (1.89 V, -40 C); extraction, qvco_tune in the whole run of deb8cb7 |
+| Oscillator reach, all eight bands | 2.77 to 3.56 GHz at tt, 2.64 to 3.42 at ss (1.71 V, 125 C), 2.92 to 3.72 at ff (1.89 V, -40 C); extraction, qvco_tune in the whole run of c4de874 |
 | Corners signed off | tt (1.8 V, 27 C, 100 MHz), ss (1.71 V, 125 C, high R and C, 102 MHz), ff (1.89 V, -40 C, low R and C, 98 MHz) |
 
 ## Ports of rq_pll (spice/rq_pll.spice)
@@ -95,7 +95,8 @@ HOLD on when the reference stops.
 
 | Output | What |
 |---|---|
-| NB_TAIL, NB_CML, NB_CP | gate of a diode nfet_01v8 w=4 l=0.5 at 25 uA (tt, 27 C), constant gm; a block takes N x 25 uA with N such devices, source at VSS |
+| NB_CML, NB_CP | gate of a diode nfet_01v8 w=4 l=0.5 at 25 uA (tt, 27 C), constant gm; a block takes N x 25 uA with N such devices, source at VSS |
+| NB_TAIL | gate of two diode nfet_01v8 w=4 l=1 at 50 uA, for rq_qvco's tail units of w=4 l=1 at 25 uA each |
 | VMID | 0.528 VDD from a res_high_po ladder (0.949 V at 1.8 V), Thevenin about 9.4 kOhm; drives gates only |
 | VB_VAR | TARGET plus the Vgs of an nfet_01v8 replica (w=32 l=0.5 at 25 uA, bulk at VSS) of a varactor slice at its C-V centre; TARGET is VMID at 27 C and falls 0.41 mV/K. At 1.71 V below about 60 C VB_VAR stops 6 to 9 mV below VDD and the replica's source sits 51 mV below VMID at -40 C |
 | VB_BUF, VB_DIV | 0.556 VDD (1.0 V at 1.8 V), Thevenin 17.8 kOhm, gate bias of the AC-coupled input pairs |
@@ -189,86 +190,82 @@ current drawn from the node's net: 119.8, 96.7 and 53.0 MHz/V on the tail filter
 
 | Block | Current | Source and run |
 |---|---|---|
-| rq_qvco | 7.52 to 8.75 mA over eight mismatch samples | extraction, qvco_quad in the whole run of deb8cb7 |
-| rq_buf, each | 1.14 to 1.23 mA at tt, 1.02 to 1.09 at ss, 1.17 to 1.28 at ff, over eight samples | schematic, driven by the extracted core, qvco_quad in the whole run of deb8cb7 |
+| rq_qvco, coils included | 7.70 to 7.93 mA in band 011 over eight mismatch samples (11.81 to 12.78 at ss, 5.35 to 5.63 at ff), at the code found in each | extraction, qvco_quad in the whole run of c4de874 |
+| rq_buf, each | 1.14 to 1.30 mA at tt, 1.12 to 1.22 at ss, 1.16 to 1.35 at ff, over eight samples | schematic, driven by the extracted core, qvco_quad in the whole run of c4de874 |
 | rq_div2 / dummy / rq_div16 | 0.75 / 0.43 / 0.09 mA | schematic, div in the whole run of 042f89f |
 | rq_vmon | 31 uA | schematic, vmon (`make bench BENCH=vmon`) on the cells of e3373a6, the same rq_vmon |
 | rq_amp | 12.5 to 14.1 uA over eight mismatch samples | schematic, amp bench (`make amp`) |
-| rq_bias | 0.337 mA | schematic, benches/bias.sp by hand on this revision's rq_bias |
-| whole loop, locked, four 20 fF loads | 25.23 mW (18.79 at ss, 31.65 at ff) | transistor run of the loop bench in the whole run of deb8cb7, extraction |
+| rq_bias | 0.389 mA at 27 C (0.343 to 0.437 over -40 to 125 C and the three corners) | schematic, benches/bias.sp by hand on this revision's rq_bias |
+| whole loop, locked, four 20 fF loads | 24.71 mW (28.75 at ss, 24.47 at ff) | transistor run of the loop bench in the whole run of c4de874, extraction |
 
 ## Figures at three corners
 
-From the whole run of `.ci/run` on a clean clone of deb8cb7 (`signoff run` of
+From the whole run of `.ci/run` on a clean clone of c4de874 (`signoff run` of
 signoff/rhizo_quad.toml and signoff/rq_qvco.toml, 8 cores), which simulated the drawn QVCO
-core's merged extraction in every oscillator and loop row. That run failed only because the
-three span rows, met there, still stood in the pending list. Rows with samples give the worst of eight fixed-seed mismatch samples. Power is held
-at tt, and its figures at ss and ff are printed in parentheses. A row marked "earlier form" was
-judged under its former definition, which the locked limits have since reworded. A row marked
-"pending" is not yet built, so no run has made its figure. The logic and flow rows come instead from `make logic` on
-commit a718c63 and `make flow` on commit f236f36, with the amplitude code in rq_ctrl; the lock_time
-row is that run's model bench, before the amplitude code (the co-simulation with the typed-in set
-now locks in 14.43 to 15.23 us, [design notes](design-notes.md), Controller).
+core's merged extraction in every oscillator and loop row. Rows with samples give the worst of
+eight fixed-seed mismatch samples. Power is held at tt, and its figures at ss and ff are printed
+in parentheses. A row marked "earlier form" was judged under its former definition, which the
+locked limits have since reworded. A row marked "pending" is not yet built, so no run has made its
+figure.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| tune_low, lowest band at the window's bottom | <= 3.136 GHz | 2.777 | 2.640 | 2.908 | extraction | qvco_tune |
-| tune_high, highest band at the window's top | >= 3.264 GHz | 3.553 | 3.409 | 3.696 | extraction | qvco_tune |
-| band_overlap | >= 25 % | 49.6 | 40.9 | 51.4 | extraction | qvco_tune |
-| device_stress, any 1.8 V device in the running QVCO | <= 1.95 V | 1.830 | 1.727 | 1.917 | extraction | qvco_tune |
-| tank_swing, smallest single-ended amplitude | >= 0.35 V | 0.407 | 0.143 | 0.642 | extraction | qvco_tune |
-| quad_error, tank phases | <= 2.0 deg | 0.450 | 0.276 | 0.884 | extraction | qvco_quad |
-| coupling_margin, sin 2phi - m | >= 0 | 0.220 | 0.265 | 0.074 | extraction | qvco_quad |
+| tune_low, lowest band at the window's bottom | <= 3.136 GHz | 2.775 | 2.639 | 2.919 | extraction | qvco_tune |
+| tune_high, highest band at the window's top | >= 3.264 GHz | 3.564 | 3.424 | 3.717 | extraction | qvco_tune |
+| band_overlap | >= 25 % | 50.4 | 38.9 | 57.4 | extraction | qvco_tune |
+| device_stress, any 1.8 V device in the running QVCO | <= 1.95 V | 1.824 | 1.740 | 1.906 | extraction | qvco_tune |
+| tank_swing, smallest single-ended amplitude | >= 0.35 V | 0.455 | 0.375 | 0.486 | extraction | qvco_tune |
+| quad_error, tank phases | <= 2.0 deg | 0.211 | 0.179 | 0.265 | extraction | qvco_quad |
+| coupling_margin, sin 2phi - m | >= 0 | 0.259 | 0.309 | 0.195 | extraction | qvco_quad |
 | i_leads_q, of eight starts | 8 | 8 | 8 | 8 | extraction | qvco_modes |
-| ref_spur | <= -40 dBc | -86.5 | -81.6 | -87.2 | extraction | pump |
+| ref_spur | <= -40 dBc | -83.9 | -78.1 | -84.0 | extraction | pump |
 | pfd_dead_zone | <= 5 ps | 0 | 0 | 0 | schematic | pfd |
 | div_top, the sweep's top | >= 4.0 GHz | 5.2 | 5.2 | 5.2 | schematic | div |
 | div_bottom, the sweep's bottom | <= 2.6 GHz | 2.0 | 2.0 | 2.0 | schematic | div |
-| jitter, 10 kHz to 50 MHz, estimate (earlier form) | <= 1.5 ps | 0.547 | 0.825 | 0.440 | model | model |
-| bandwidth at the lock point | 1.5 to 3.0 MHz | 2.187 | 2.579 | 2.013 | model | model |
-| peaking | <= 2.0 dB | 1.114 | 1.728 | 1.200 | model | model |
-| bandwidth_span_low, 98 to 102 MHz | >= 1.5 MHz | 2.132 | 2.135 | 1.678 | model | model |
-| bandwidth_span_high, 98 to 102 MHz | <= 3.0 MHz | 2.423 | 2.579 | 2.235 | model | model |
-| peaking_span, 98 to 102 MHz | <= 2.0 dB | 1.194 | 1.728 | 1.330 | model | model |
-| lock_time, cold start with rq_ctrl's RTL | <= 20 us | 14.56 | 14.11 | 14.61 | model and RTL | model |
-| lock_typical, wander over the last 20 cycles | <= 20 ps | 0.139 | |  | settling run | loop |
-| lock_corners, the same at every corner | <= 20 ps | 0.139 | 1.197 | 0.665 | settling run | loop |
-| lock_frequency | <= 100 ppm | 0.585 | 3.42 | 3.84 | settling run | loop |
+| jitter, 10 kHz to 50 MHz, estimate (earlier form) | <= 1.5 ps | 0.569 | 0.729 | 0.432 | model | model |
+| bandwidth at the lock point | 1.5 to 3.0 MHz | 2.221 | 2.235 | 1.782 | model | model |
+| peaking | <= 2.0 dB | 1.128 | 0.710 | 1.343 | model | model |
+| bandwidth_span_low, 98 to 102 MHz | >= 1.5 MHz | 2.059 | 2.026 | 1.782 | model | model |
+| bandwidth_span_high, 98 to 102 MHz | <= 3.0 MHz | 2.384 | 2.434 | 2.340 | model | model |
+| peaking_span, 98 to 102 MHz | <= 2.0 dB | 1.184 | 0.740 | 1.343 | model | model |
+| lock_time, cold start with rq_ctrl's RTL | <= 20 us | 14.72 | 14.68 | 15.25 | model and RTL | model |
+| lock_typical, wander over the last 20 cycles | <= 20 ps | 0.017 |  |  | settling run | loop |
+| lock_corners, the same at every corner | <= 20 ps | 0.017 | 0.669 | 0.662 | settling run | loop |
+| lock_frequency | <= 100 ppm | 0.152 | 2.99 | 4.25 | settling run | loop |
 | lock_count, ten cycles from lock (earlier form) | 0 edges | 0 | 0 | 0 | transistor run | loop |
 | lock_sign, started 100 ps late (earlier form) | +1 | +1 | +1 | +1 | transistor run | loop |
-| model_agreement, reference phase step (earlier form) | <= 20 % | 4.44 | 4.43 | 2.76 | model against settling run | loop |
+| model_agreement, reference phase step (earlier form) | <= 20 % | 4.83 | 10.37 | 4.83 | model against settling run | loop |
 | lock_correction, share of 10 Icp x 100 ps | 0.4 to 1.1 | pending | pending | pending | transistor runs | loop |
-| power, locked, four 20 fF loads | <= 36 mW | 25.23 | (18.79) | (31.65) | transistor run | loop |
+| power, locked, four 20 fF loads | <= 36 mW | 24.71 | (28.75) | (24.47) | transistor run | loop |
 | logic_bench, failed cases | 0 | 0 | | | RTL against the model | logic |
-| logic_cases | >= 7 | 29 | |  | RTL against the model | logic |
+| logic_cases | >= 7 | 29 |  |  | RTL against the model | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL in Icarus | logic |
-| flow_setup, worst of slow and fast, 5 % derate | >= 0 ns | 0.981 | | | routed logic | flow |
+| flow_setup, worst of slow and fast, 5 % derate | >= 0 ns | 0.981 |  |  | routed logic | flow |
 | flow_hold, worst of slow and fast, 5 % derate | >= 0 ns | 0.092 | | | routed logic | flow |
 | flow_violations, router DRC | 0 | 0 | | | routed logic | flow |
-| drawn_tune_high, the core alone | >= 3.264 GHz | 3.555 | 3.411 | 3.703 | extraction | qvco_alone |
-| drawn_swing, the core alone | >= 0.35 V | 0.464 | 0.239 | 0.671 | extraction | qvco_alone |
-| drawn_quad, the core alone, nominal devices | <= 0.5 deg | 0.011 | 0.007 | 0.005 | extraction | qvco_alone |
-| jitter_stretch (stretch, earlier form) | <= 1.1 ps | 0.547 | 0.825 | 0.440 | model | model |
-| pn_stretch (stretch), 1 MHz offset, estimate | <= -115 dBc/Hz | -119.59 | |  | extraction | qvco_pn |
-| out_quad_stretch (stretch), CMOS outputs | <= 2.0 deg | 6.45 | 10.23 | 6.02 | extraction | qvco_quad |
+| drawn_tune_high, the core alone | >= 3.264 GHz | 3.566 | 3.426 | 3.721 | extraction | qvco_alone |
+| drawn_swing, the core alone | >= 0.35 V | 0.552 | 0.548 | 0.549 | extraction | qvco_alone |
+| drawn_quad, the core alone, nominal devices | <= 0.5 deg | 0.020 | 0.030 | 0.029 | extraction | qvco_alone |
+| jitter_stretch (stretch, earlier form) | <= 1.1 ps | 0.569 | 0.729 | 0.432 | model | model |
+| pn_stretch (stretch), 1 MHz offset, estimate | <= -115 dBc/Hz | -119.92 |  |  | extraction | qvco_pn |
+| out_quad_stretch (stretch), CMOS outputs | <= 2.0 deg | 4.72 | 5.53 | 4.52 | extraction | qvco_quad |
 
 The loop's Kvco, the tuning curves' slope over VMID +- 0.3 V in the bands that the reference
 sweep locks in (model bench on the extraction, same run):
 
 | Corner | Bands | Kvco over VMID +- 0.3 V | Lock points, VCTRL - VMID | Bandwidth over 98 to 102 MHz |
 |---|---|---|---|---|
-| tt | 2, 3 | 193 to 255 MHz/V | -0.176 to +0.165 V | 2.132 to 2.423 MHz |
-| ss | 0, 1, 2 | 201 to 307 MHz/V | -0.188 to +0.190 V | 2.135 to 2.579 MHz |
-| ff | 3, 4, 5 | 149 to 233 MHz/V | -0.229 to +0.178 V | 1.678 to 2.235 MHz |
+| tt | 2, 3 | 201.8 to 258.3 MHz/V | -0.204 to +0.146 V | 2.059 to 2.384 MHz |
+| ss | 1, 2 | 186.8 to 269.9 MHz/V | -0.213 to +0.188 V | 2.026 to 2.434 MHz |
+| ff | 3, 4, 5 | 162.6 to 244.7 MHz/V | -0.230 to +0.171 V | 1.782 to 2.340 MHz |
 
 ## Not yet built, measured or met
 
 | Item | What stands |
 |---|---|
 | lock_correction | A row not yet built, which stands in signoff/pending. |
-| tank_swing and drawn_swing | Built and missed at ss (0.143 and 0.239 V against 0.35 V, extraction), since the tails follow the band and not the tank's loss; they stand in signoff/pending until the amplitude code lands. |
-| jitter and jitter_stretch | Passed in the earlier form, whose estimate leaves out the dividers, the PFD's flip-flops, the output buffers and the bias nodes other than VB_VAR, until the full noise budget lands. |
+| jitter and jitter_stretch | Passed in the earlier form, whose estimate leaves out the dividers, the PFD's flip-flops and the output buffers (it holds VB_VAR, the tail reference and VPTAT), until the full noise budget lands. |
 | lock_count and lock_sign | Passed in the earlier form, from ten cycles of one transistor run started 100 ps late rather than the twin runs, until the twin runs land. |
 | model_agreement | Passed in the earlier form, the model against the settling run rather than the twin transistor runs, until the twin runs land. |
-| Kvco over VMID +- 0.3 V at ff and ss, each varactor slice's Q at ss, VB_VAR's reach at 1.71 V and -40 C, the buffers' 1.2 mA | Short of their targets. Each stands in signoff/pending with its attempts, and the [design notes](design-notes.md) give the figures under Open items. |
-| lock_sign | Holds by +54.9, +451.9 and +236.3 fC of net charge at tt, ss and ff (transistor run, extraction), which still holds the tanks' start ([design notes](design-notes.md), Margin of lock_sign). |
+| Kvco over VMID +- 0.3 V at ff, each varactor slice's Q at tt, the start-up gain at ss, the coarse bank's step at ss, VB_VAR's reach at 1.71 V and -40 C, the buffers' 1.2 mA | Short of their targets. Each stands in signoff/pending with its attempts, and the [design notes](design-notes.md) give the figures under Open items. |
+| lock_sign | Holds by +118.5, +41.4 and +221.6 fC of net charge at tt, ss and ff (transistor run, extraction, whole run of c4de874), which still holds the tanks' start ([design notes](design-notes.md), Margin of lock_sign). |

@@ -373,13 +373,15 @@ These stand in signoff/pending, each with its reason and the attempts made so fa
 
 | Item | Figure | Target | Source |
 |---|---|---|---|
-| tank_swing and drawn_swing at ss | 0.143 and 0.239 V a side | 0.35 V | extraction, qvco_tune and qvco_alone |
-| Kvco over VMID +- 0.3 V in the bands the sweep locks in | 149 to 233 MHz/V at ff, 201 to 307 at ss | 167 to 295 MHz/V at every corner | extraction, model bench |
-| Each varactor slice's Q from the VCTRL step | 49.0 at ss (53.9 tt, 78.2 ff) | 50 | extraction, model bench |
+| Kvco over VMID +- 0.3 V in the bands the sweep locks in | 162.6 to 244.7 MHz/V at ff (201.8 to 258.3 tt, 186.8 to 269.9 ss) | 167 to 295 MHz/V at every corner | extraction, model bench |
+| Each varactor slice's Q from the VCTRL step | 49.3 at tt (54.9 ss, 67.4 ff) | 50 | extraction, model bench |
+| Start-up gain at the start code in band 000 | 1.23 at ss (1.69 tt, 2.16 ff) | 1.45 | extraction, qvco_tune |
+| Coarse bank's step | 3.53 % at ss (3.23 tt, 2.99 ff) | about 3 % | extraction, qvco_tune |
 | VB_VAR at ss, 1.71 V and -40 C | the replica's source 51 mV below VMID (70 mV below its sloped target), after four attempts | the sloped target | schematic, benches/bias.sp |
-| Each buffer's current at tt | 1.14 to 1.23 mA over eight samples | 1.2 mA | schematic buffers on the extraction, qvco_quad |
+| Each buffer's current | 1.14 to 1.30 mA at tt over eight samples | 1.2 mA | schematic buffers on the extraction, qvco_quad |
 
-rq_bias now draws at most 0.388 mA against its 0.4 mA budget (schematic, benches/bias.sp). The
+The figures on the extraction come from the whole CI run of c4de874.
+rq_bias now draws 0.343 to 0.437 mA over -40 to 125 C at the three corners (0.389 mA at tt and 27 C), over its 0.4 mA budget above about 60 C, since the tail reference runs two units at 50 uA and VAMP's divider takes about 24 uA (schematic, benches/bias.sp by hand on this revision); it stands in signoff/pending. The
 [design failures](failures.md) record the drawn core in Layout of rq_qvco and VB_VAR's attempts in
 Varactor bias in the whole sign-off. The [design review](design_review.rst) keeps every review
 finding and what covers it. [Corner crossings](crossings.md) gives the block benches at the corner
@@ -390,27 +392,35 @@ been rerun since.
 ## CPU time
 
 Wall seconds of one bench at one corner (one sample where a row has samples) in the whole run of
-`.ci/run` on a clean clone of deb8cb7, from its run folders' times, with the machine running
+`.ci/run` on a clean clone of c4de874, from its run folders' times, with the machine running
 eight jobs at once and more where a bench runs its own in parallel. Every oscillator and loop
-bench simulates the drawn core's merged extraction.
+bench simulates the drawn core's merged extraction, and every oscillator bench first measures
+rq_amp's threshold and searches the amplitude code.
 
 | Bench | Wall time | Runs in a sign-off |
 |---|---|---|
-| qvco_tune | 152 s at tt (151 ss, 164 ff) | 3 corners |
-| qvco_quad | 14 to 30 s a sample over the three corners | 3 corners x 8 samples |
-| qvco_modes | 44 to 60 s a sample over the three corners | 3 corners x 8 samples |
-| qvco_pn | 241 s | tt |
-| pump | 196 s at tt (135 ss, 296 ff) | 3 corners |
-| pfd, div | 20 to 22 s and 68 to 79 s | 3 corners, div 3 more under its fault |
-| model | 439 s at tt (437 ss, 435 ff), in up to four runs side by side (668 s of child CPU at tt) | 3 corners, and 3 more under the pump fault |
-| loop | 613 s at tt (638 ss, 578 ff) for the measurements, the settling run beside the transistor run's presets, and the transistor run | 3 corners |
-| logic | 67 s | once, and once more under its fault |
-| flow | 302 s (OpenROAD and Yosys, two cores) | once |
+| qvco_tune | 691 to 724 s | 3 corners |
+| qvco_quad | 60 to 117 s a sample | 3 corners x 8 samples |
+| qvco_modes | 109 to 160 s a sample | 3 corners x 8 samples |
+| qvco_pn | 743 s | tt |
+| pump | 397 to 604 s | 3 corners |
+| pfd, div | 24 to 25 s and 177 to 203 s | 3 corners, div 3 more under its fault |
+| model | 1178 to 1206 s, in up to four runs side by side (1834 s of child CPU at tt) | 3 corners, and 3 more under the pump fault |
+| loop | 1306 to 1435 s: its measurements, the settling run beside the transistor run's presets, and the transistor run | 3 corners |
+| logic | 115 s | once, and once more under its fault |
+| flow | 550 s (OpenROAD and Yosys, two cores) | once |
 
 ## CI time
 
-The whole run of `.ci/run` on a clean clone of deb8cb7 took 26.4 minutes on 8 cores: the
-loop's rows took 17.1 minutes with pytest's 2.4 minutes and the drawn core's sign-off beside
-them, and the three faults 6.2 minutes. The longest single run is the loop bench, 9.6 to 10.6
-minutes a corner. That is within the 30 minutes that CI aims at. The earlier run of 472aa4a took
-19.2 minutes; the model bench's nine-point curves and reference sweep added 3.2 minutes a corner.
+In the whole run of `.ci/run` on a clean clone of c4de874 the spec check took 43.4 minutes on 8
+cores, with pytest (6.2 minutes) and the drawn core's sign-off beside it. signoff dispatches the
+benches in the order of the locked rows, so the loop bench starts after the oscillator benches'
+48 mismatch samples, about 17 minutes in. That run was stopped during its faults, once the logic
+and divider faults had been caught, to run the last commit; the faults' time is that of the run
+named in the README. The longest single run is the loop bench, 21.8 to 23.9 minutes a corner on
+the loaded machine, inside the 25-minute cap but with little room, and the whole run is past the
+30 minutes that CI aims at. The amplitude code added most of it: the search's trials and rq_amp's
+threshold in every oscillator bench and sample, and a heavier oscillator (the tail code's
+devices and rq_amp). The loop bench now searches as the sequence does, in band 000 and the chosen
+band (it searched all eight bands, 5.8 to 6.8 minutes, in the run of edc0035), and measures rq_amp's
+threshold beside its first run.
