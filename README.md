@@ -32,7 +32,8 @@ are in the [datasheet](doc/datasheet.md).
 
 The figures below come from one whole run of `.ci/run` (`make check`) on a clean clone of
 c4de874, on 8 cores, which simulated the drawn QVCO core's extraction in every oscillator and
-loop row; the commits after it change the documents and the pending list alone.
+loop row. The commits after it change the documents and the pending list, and let the model and
+loop benches measure rq_amp's threshold beside their first run rather than after it.
 Each figure names its source, which is one of the following: **extraction** (ngspice with the drawn QVCO core's Magic extraction, its
 fingers merged, and every other cell's schematic), **schematic** (ngspice on the cells' SPICE
 with junction areas and estimated wire loads), **model** (the edge-by-edge loop model with
