@@ -4,6 +4,8 @@ import collections
 import pathlib
 import sys
 
+import re
+
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -211,14 +213,18 @@ def test_real_merge_gives_the_schematics_device_count():
 def test_real_merge_keeps_the_schematics_orientation():
     print("checking that core devices drain on the tanks and tails on the sources")
     _, merged = real_build()
+    tails = 0
     for nets, model, _ in merged.values():
         if not mf.is_mos(model):
             continue
         d, g, s, b = (net.upper() for net in nets)
         if g in ("GIP", "GIN", "GQP", "GQN"):
             assert d in ("IP", "IN", "QP", "QN") and s.startswith("S"), nets
-        if g.startswith("NTG"):
-            assert s == "VSS" and d in ("SIP", "SIN", "SQP", "SQN"), nets
+        if g == "NTF" and s == "VSS":
+            tails += 1
+            assert d in ("SIP", "SIN", "SQP", "SQN") or re.fullmatch(r"T[IQ][PN][AB]\d", d), nets
+    # four sides, each with its fixed group and seven switched ones
+    assert tails == 32
 
 
 def test_summary_sums_every_line_touching_a_net():

@@ -150,15 +150,16 @@ QN 14.1 (capm), VSS 17.0 (the plates' metal3), SIP 5.4 and IP 4.9 (the core devi
 11.1, VSS 10.2 (the varactor's stripes and ring), the next slice's gate and its bias 0.5 and 0.3:
 the wiring between the devices adds a few fF to each.
 
-qvco_alone on the drawing before the tail code (fa9e49e; not run on this drawing, 30 ns from
-its preset, figures over the last 4 ns, merged extraction; the whole run of deb8cb7; the
-three-slice drawing of 1d72fb6 in brackets):
+qvco_alone on this drawing (30 ns from its preset at the amplitude code that the bench's own
+search finds in band 000, figures over the last 4 ns, merged extraction; the whole CI run of
+c4de874), and on the drawing before the tail code in brackets (the whole run of deb8cb7, whose
+tails followed the band):
 
 | corner | f_high_ghz | swing_end_v | quad_err_deg |
 |---|---|---|---|
-| tt | 3.5554 (3.5769) | 0.4641 (0.4668) | 0.011 (0.034) |
-| ss | 3.4112 (3.4292) | 0.2390 (0.2443) | 0.007 (0.018) |
-| ff | 3.7030 (3.7270) | 0.6711 (0.6706) | 0.005 (0.033) |
+| tt | 3.5664 (3.5554) | 0.5523 (0.4641) | 0.020 (0.011) |
+| ss | 3.4261 (3.4112) | 0.5478 (0.2390) | 0.030 (0.007) |
+| ff | 3.7214 (3.7030) | 0.5493 (0.6711) | 0.029 (0.005) |
 
 The schematic's wire loads follow this extraction (`layout/parasitics.py --wire-loads`; every
 coupling of 5 fF or more between two RF nets kept between them, every other one to VSS), so the
@@ -179,17 +180,14 @@ to 3.729 before. With the four slices the fixed capacitor is 13.3 um (0.35 pF).
 
 ## Not yet done
 
-- qvco_alone (drawn_tune_high, drawn_swing, drawn_quad) has not been run on this drawing, nor any
-  oscillator bench on its wire loads; the figures above and below are of the drawing before it.
-- tests/test_merge_fingers.py's orientation check still finds the tails by a gate on NTG, so on
-  this drawing it checks no tail; it would need the gate NTF and drains S* or T*.
 - The filter row's right 110 um is empty: the gate, mid-rail and PTAT capacitors could move there
   and the third reservoir row close up.
-- drawn_swing is missed at ss (drawing before the tail code): 0.239 V against 0.35 V (0.2443 V with three slices). The core
-  keeps oscillating (its swing changes by under 0.001 V over the last 10 ns), but its schematic
-  without wire loads gave only 0.2945 V there with the 16.85 um capacitor: the tails follow the
-  band, not the tank's loss, which the amplitude code A[3:0] is to fix.
-  What the extraction takes off, from hand runs of qvco_alone at ss on copies of the merged
+
+## Swing before the tail code
+
+Before the tail code, drawn_swing was missed at ss: 0.239 V against 0.35 V (0.2443 V with three
+slices), since the tails followed the band and not the tank's loss; the code fixed it (above).
+What the extraction takes off, from hand runs of qvco_alone at ss on copies of the merged
   netlist with one group of nets' C lines removed (`extracted` pointed at each copy; not kept;
   the drawing of 32d44e5 with the 16.85 um capacitor):
 
