@@ -32,7 +32,7 @@ are in the [datasheet](doc/datasheet.md).
 
 The figures below come from one whole run of `.ci/run` (`make check`) on a clean clone of
 c4de874, on 8 cores, which simulated the drawn QVCO core's extraction in every oscillator and
-loop row. The commits after it change the documents and the pending list, and let the model and
+loop row. The commits after it change the documents, the pending list and one layout test, and let the model and
 loop benches measure rq_amp's threshold beside their first run rather than after it.
 Each figure names its source, which is one of the following: **extraction** (ngspice with the drawn QVCO core's Magic extraction, its
 fingers merged, and every other cell's schematic), **schematic** (ngspice on the cells' SPICE
