@@ -416,8 +416,10 @@ In the whole run of `.ci/run` on a clean clone of c4de874 the spec check took 43
 cores, with pytest (6.2 minutes) and the drawn core's sign-off beside it. signoff dispatches the
 benches in the order of the locked rows, so the loop bench starts after the oscillator benches'
 48 mismatch samples, about 17 minutes in. That run was stopped during its faults, once the logic
-and divider faults had been caught, to run the last commit; the faults' time is that of the run
-named in the README. The longest single run is the loop bench, 21.8 to 23.9 minutes a corner on
+and divider faults had been caught, to run the last commit. The whole run of 79f8a1f (the same
+benches, its figures equal to c4de874's) took 57.8 minutes: the spec check 41.6 minutes, the three
+faults 15.7 minutes (the pump's fault reruns the model bench at every corner), the loop bench
+21.1 to 22.8 minutes a corner. The longest single run is the loop bench, 21.8 to 23.9 minutes a corner on
 the loaded machine, inside the 25-minute cap but with little room, and the whole run is past the
 30 minutes that CI aims at. The amplitude code added most of it: the search's trials and rq_amp's
 threshold in every oscillator bench and sample, and a heavier oscillator (the tail code's
