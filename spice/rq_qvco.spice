@@ -35,9 +35,10 @@ XRTF1 NB_TAIL NTF1 VSS sky130_fd_pr__res_high_po w=1 l=205
 XRTF2 NTF1 NTF2 VSS sky130_fd_pr__res_high_po w=1 l=205
 XRTF3 NTF2 NTF VSS sky130_fd_pr__res_high_po w=1 l=205
 XCTF NTF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=2 m=2
+* w = 4: about 0.3 kOhm beside NB_TAIL's 2 kOhm diode (hand estimate)
 XTBY NB_TAIL HOLD NTF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* amplitude code drivers
+* amplitude code drivers, sized as the bank drivers: each second stage drives four drain switches
 XAP0 AN0 A0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XAN0 AN0 A0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XAQ0 AD0 AN0 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -123,12 +124,15 @@ XCVA VB_VAR VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=4 m=4
 XMIP IP GIP SIP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=24 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMIN IN GIN SIN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=24 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* tails: 25 uA units, 28 fixed, 4, 8 and 16 with B0..B2 and 6, 12, 24 and 48 with A0..A3 (0.70 to
-* 3.65 mA a side), each group switched in its drain, so that a step moves no charge off the filtered
-* gates but the units' own 1/3 of channel charge. The swing needed for 0.5 V a side at VMID runs
-* from 39 units (ff, band 000) to 156 (ss, band 111), and the code's start value 1000 in band 000
-* gives 76 units, which keep ff's drains 1.86 V from their sources (hand runs, schematic). l = 1
-* for the units' flicker, with 0.6 V of headroom above their 0.25 V overdrive.
+* tails: 25 uA units, 24 fixed, 4, 8 and 16 with B0..B2 and 6, 12, 24 and 48 with A0..A3 (0.60 to
+* 3.55 mA a side), each group switched in its drain, so that a step moves no charge off the filtered
+* gates but the units' own third of channel charge. The swing needed for 0.5 V a side at VMID runs
+* from 39 units (ff, band 000) to 156 (ss, band 111) (hand runs, schematic), and the code's start
+* value 1000 in band 000 gives 72 units, which keep ff's devices within 1.89 V (qvco_tune's
+* startup_stress_v on the extraction, whole CI run of c4de874). l = 1 for the units' flicker, with
+* about 0.6 V of headroom above their 0.25 V overdrive (hand estimate).
+* Drain switches: w = 2 a finger, about one finger for six units, so that the largest group's 1.2 mA
+* drops about 50 mV across its 16 um (hand estimate).
 XTIP SIP NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=24 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTIPB0 TIPB0 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XWIPB0 SIP BD0 TIPB0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -265,12 +269,15 @@ XRVIN4 VIN4 VB_VAR VSS sky130_fd_pr__res_high_po w=1 l=36
 XMQP QP GQP SQP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=24 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMQN QN GQN SQN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=24 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* tails: 25 uA units, 28 fixed, 4, 8 and 16 with B0..B2 and 6, 12, 24 and 48 with A0..A3 (0.70 to
-* 3.65 mA a side), each group switched in its drain, so that a step moves no charge off the filtered
-* gates but the units' own 1/3 of channel charge. The swing needed for 0.5 V a side at VMID runs
-* from 39 units (ff, band 000) to 156 (ss, band 111), and the code's start value 1000 in band 000
-* gives 76 units, which keep ff's drains 1.86 V from their sources (hand runs, schematic). l = 1
-* for the units' flicker, with 0.6 V of headroom above their 0.25 V overdrive.
+* tails: 25 uA units, 24 fixed, 4, 8 and 16 with B0..B2 and 6, 12, 24 and 48 with A0..A3 (0.60 to
+* 3.55 mA a side), each group switched in its drain, so that a step moves no charge off the filtered
+* gates but the units' own third of channel charge. The swing needed for 0.5 V a side at VMID runs
+* from 39 units (ff, band 000) to 156 (ss, band 111) (hand runs, schematic), and the code's start
+* value 1000 in band 000 gives 72 units, which keep ff's devices within 1.89 V (qvco_tune's
+* startup_stress_v on the extraction, whole CI run of c4de874). l = 1 for the units' flicker, with
+* about 0.6 V of headroom above their 0.25 V overdrive (hand estimate).
+* Drain switches: w = 2 a finger, about one finger for six units, so that the largest group's 1.2 mA
+* drops about 50 mV across its 16 um (hand estimate).
 XTQP SQP NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=24 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTQPB0 TQPB0 NTF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XWQPB0 SQP BD0 TQPB0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

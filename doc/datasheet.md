@@ -159,7 +159,7 @@ qvco_tune's, the lock band and the noise the model bench's):
 | QVCO current there, coils included | 6.90 mA | 10.18 mA | 5.86 mA |
 | smallest swing, every band at the window's ends and centre | 0.455 V | 0.375 V | 0.486 V |
 | start-up gain, code 1000 in band 000 | 1.69 | 1.23 | 2.16 |
-| largest device voltage at the start code | 1.80 V | 1.71 V | 1.89 V |
+| largest device voltage at the start code, over the start-up run's last 4 ns | 1.80 V (0.63 V a side) | not reached: the swing had grown to 0.07 V a side in the 16 ns run | 1.89 V (0.84 V a side) |
 
 The start-up gain is 1 plus the envelope's growth rate from a 0.1 mV kick over its decay rate with
 EN low; the plan asks 1.45, which ss misses (signoff/pending).
