@@ -239,9 +239,14 @@ A linear code spanning ff to ss has its middle, the search's first trial, near 1
 111, where ff's drains pass 1.95 V (100 units in band 000 at ff reached 2.09 V between drain and
 source, 98 in band 100 1.96 V, in the same hand runs). The band bits therefore add a little (4 a
 band) and the code adds 6 a step, so that code 1000 gives 72 units in band 000, where ff's drains
-stay at 1.91 V, and code 1111 reaches the row's 0.35 V at ss in band 111 (0.419 V at VMID in the
-search of qvco_tune at ss on the extraction). The sequence starts the oscillator in band 000 at code
-1000, the band of least tank loss.
+stay at 1.91 V, and code 1111 reaches the row's 0.35 V at ss in band 111 (0.419 V at VMID in qvco_tune's search at ss on the extraction, whole CI run of c4de874). The
+sequence starts the oscillator in band 000 at code 1000, the band of least tank loss. The AMP
+state's first trial, 1000 in the chosen band, gives ff 88 units in band 100 (1.89 V between a core
+drain and source, hand run, schematic), 92 in band 101, ff's highest lock band, and 100 in band
+111; the trial's stress in bands 101 to 111 at ff has not been measured. qvco_tune's
+startup_stress_v is read over the last 4 ns of a 16 ns start from a 0.1 mV kick, so it is the start
+code's settled stress only where the swing has grown by then (0.63 and 0.84 V a side at tt and
+ff); at ss the swing had reached 0.07 V, and that figure is not one.
 
 The start-up gain at that start, qvco_tune's startup_gain (1 plus the envelope's growth rate from
 a 0.1 mV kick over its decay rate with EN low), is 1.23 at ss on the extraction, against the
