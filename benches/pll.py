@@ -1,9 +1,9 @@
 """Loop model and loop benches"""
 
 # One script for two command benches. `model` measures the blocks at the corner
-# (model/characterise.py), writes the loop's parameters, runs the model and prints its
+# (benches/characterise.py), writes the loop's parameters, runs the model and prints its
 # figures, with the loop over the reference range at the bands of rq_ctrl's cold starts; `loop`
-# measures what the settling run's fit needs, runs the two-run form (model/settling.py) and
+# measures what the settling run's fit needs, runs the two-run form (benches/settling.py) and
 # compares the model with the settling run. By hand and never in CI,
 # `loop --halved PARAMS_JSON` runs the settling run at its largest time step and at half of it.
 
@@ -23,10 +23,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from measure.corner import Corner  # noqa: E402
-from model import characterise, cosim, loop, noise, sweep  # noqa: E402
+import characterise  # noqa: E402
+import sweep  # noqa: E402
+from model import cosim, loop, noise  # noqa: E402
 from model.params import BIAS_NOISE_KEYS, Params  # noqa: E402
 
-GENERATOR = "benches/pll.py {mode} (model/characterise.py), schematic at corner {corner}"
+GENERATOR = "benches/pll.py {mode} (benches/characterise.py), schematic at corner {corner}"
 SWING_V = 0.3
 AGREE_STEP_S = 0.5e-9
 BEFORE_CYCLES = 20
@@ -292,7 +294,8 @@ def agreement_pct(model_times, model_errors, run_times, run_errors, step=AGREE_S
 
 
 def loop_mode(folder):
-    from model import edges, settling
+    import settling
+    from model import edges
     fields, figures = characterise.measure("loop")
     params = parameters(fields, "loop", folder)
     print_amplitude(figures)
@@ -358,7 +361,7 @@ def halving_change(normal, halved):
 def halved_mode(folder, params_path):
     """The settling run at its normal largest time step and at half of it, side by side, from one
     parameters file: a convergence check run by hand, never by CI."""
-    from model import settling
+    import settling
     params = Params.from_json(params_path)
     corner = Corner(signoff=True)
     if params.corner != corner.name:

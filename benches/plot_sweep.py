@@ -13,7 +13,8 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from model import cosim, loop, sweep  # noqa: E402
+import sweep  # noqa: E402
+from model import cosim, loop  # noqa: E402
 from model.params import Params  # noqa: E402
 
 RUNS = "build/sweep_tt/spec/model/tt"

@@ -9,7 +9,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import characterise as c  # noqa: E402
+import characterise as c  # noqa: E402
 from measure.corner import Corner  # noqa: E402
 from empty_cells import FLIP_FLOP, OSCILLATOR_CELLS, empty_cells  # noqa: E402
 

@@ -12,7 +12,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import pll  # noqa: E402
-from model import cosim, loop, sweep  # noqa: E402
+import sweep  # noqa: E402
+from model import cosim, loop  # noqa: E402
 from model.params import Params  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "model_params_tt.json"

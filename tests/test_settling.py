@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import settling  # noqa: E402
+import settling  # noqa: E402
 
 RATIO = 32
 FNOM = 3.2e9

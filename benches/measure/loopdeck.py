@@ -1,7 +1,7 @@
 """The closed loop's deck on transistors: netlist, reference, controls, presets and runner"""
 
 # The whole-loop benches share these: the loop on transistors (benches/lock.py), the acquisition
-# from a phase offset (benches/acquire.py) and the loop rows' two-run form (model/settling.py),
+# from a phase offset (benches/acquire.py) and the loop rows' two-run form (benches/settling.py),
 # each on a corner from measure.corner.
 
 import math

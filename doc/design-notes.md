@@ -92,7 +92,7 @@ The QVCO's phase noise at 1 MHz by source at the tt lock point comes from the mo
 ## Bandwidth over the reference range
 
 The model bench sweeps the reference from 98 to 102 MHz in 0.25 MHz steps (benches/pll.py model,
-model/sweep.py). At each reference a cold start of rq_ctrl's RTL against the model, in Icarus
+benches/sweep.py). At each reference a cold start of rq_ctrl's RTL against the model, in Icarus
 under cocotb, gives the band that the search picks and VCTRL once the loop is locked and its
 phase settled (the mean of VCTRL once a cycle from then to the run's end); the loop's figures
 come from kvco_at there, the band's nine-point tuning curve's slope times the VCTRL step's
