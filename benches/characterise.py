@@ -946,7 +946,7 @@ def pump_text(netlist, corner, controls):
               "XDIV1 DIVS VSS VSS VDD VDD DIVB sky130_fd_sc_hd__inv_1",
               "XDIV2 DIVB VSS VSS VDD VDD DIVCK sky130_fd_sc_hd__inv_1",
               netlist.instance("XPFD", "rq_pfd", {"VDD": "VDD", "VSS": "VSS", "REF": "REFI", "DIV": "DIVCK",
-                                                  "UP": "UP", "UPB": "UPB", "DN": "DN", "DNB": "DNB"}),
+                                                  "UP": "UP", "UPB": "UPB", "DN": "DN", "DNB": "DNB", "PHOK": "PHOK"}),
               netlist.instance("XCP", "rq_cp", pump),
               "VPROBE OUT VCTRL 0",
               netlist.instance("XLPF", "rq_lpf", {"VCTRL": "VCTRL", "VC1": "VC1", "VSS": "VSS"}),

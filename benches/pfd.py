@@ -1,4 +1,4 @@
-"""PFD and pump: dead zone, reset pulse, pump currents"""
+"""PFD and pump: dead zone, reset pulse, pump currents, phase window"""
 
 import os
 import sys
@@ -8,11 +8,20 @@ import numpy as np
 import measure
 from measure.charge import cycle_charges
 
-NAMES = ["iprobe", "ref_source", "div_source", "reset_b", "vctrl"]
+NAMES = ["iprobe", "ref_source", "div_source", "reset_b", "vctrl", "up", "down", "phok"]
 WARMUP_CYCLES = 3
 ZERO_PS = 0.5
 SMALL_PS = 200.0
 LARGE_PS = 500.0
+
+# comparisons of the dead zone's pattern, then of each of the phase window's two ramps
+PATTERN_CYCLES = 27
+RAMP_CYCLES = 32
+# PHOK changes within this time after a comparison ends (the flip-flop's clock to Q, with margin)
+LATCH_WINDOW_NS = 1.0
+# a ramp must reach this far below and above the trip
+UNDER = 0.7
+OVER = 1.3
 
 
 def nearest_offsets(ref_edges, sig_edges):
@@ -103,6 +112,81 @@ def low_widths(t, v, level):
     return np.array(widths)
 
 
+def high_pulses(t, v, level):
+    """Start and width of each whole high pulse of v (rising to the next falling crossing)."""
+    rises = measure.waveform.crossings(t, v, level, "rise")
+    falls = measure.waveform.crossings(t, v, level, "fall")
+    starts, widths = [], []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            starts.append(rise)
+            widths.append(later[0] - rise)
+    if not widths:
+        raise ValueError("no high pulse")
+    return np.array(starts), np.array(widths)
+
+
+def levels_after(t, v, level, starts, widths):
+    """v's level (True above level) after each pulse: midway from its end to the next pulse's
+    start, and one LATCH_WINDOW_NS past the end of the last. Raises when a reading lies past the
+    record."""
+    starts = np.asarray(starts, dtype=float)
+    ends = starts + np.asarray(widths, dtype=float)
+    reads = np.append((ends[:-1] + starts[1:]) / 2, ends[-1] + LATCH_WINDOW_NS * 1e-9)
+    if reads[-1] > t[-1]:
+        raise ValueError("the record ends before PHOK's last reading")
+    return np.interp(reads, t, v) > level
+
+
+def phok_trip(widths, levels):
+    """The pulse width at which PHOK falls: midway between the longest pulse that left it high
+    and the shortest that took it low. Raises unless every pulse below the trip left it high and
+    every one above took it low, with at least one of each."""
+    widths = np.asarray(widths, dtype=float)
+    levels = np.asarray(levels, dtype=bool)
+    if widths.shape != levels.shape or widths.ndim != 1:
+        raise ValueError("one PHOK level per pulse width is needed")
+    if not np.any(levels) or np.all(levels):
+        raise ValueError("PHOK stayed at one level over every width")
+    longest_high = widths[levels].max()
+    shortest_low = widths[~levels].min()
+    if shortest_low <= longest_high:
+        raise ValueError(f"PHOK fell at {shortest_low * 1e9:.3f} ns but held at {longest_high * 1e9:.3f} ns")
+    return (longest_high + shortest_low) / 2
+
+
+def ramp_trip(t, pulse, t_phok, phok, level, span):
+    """The trip width from one ramp: the long signal's pulses (UP or DN) that start within span
+    (start, stop) and PHOK after each. Returns (trip, shortest width, longest width); raises when
+    the ramp does not reach UNDER times the trip below and OVER times above."""
+    starts, widths = high_pulses(t, pulse, level)
+    inside = (starts >= span[0]) & (starts < span[1])
+    if np.count_nonzero(inside) < 4:
+        raise ValueError(f"{np.count_nonzero(inside)} pulses in the ramp, too few")
+    levels = levels_after(t_phok, phok, level, starts, widths)[inside]
+    widths = widths[inside]
+    trip = phok_trip(widths, levels)
+    if widths.min() > UNDER * trip or widths.max() < OVER * trip:
+        raise ValueError(f"the ramp's widths {widths.min() * 1e9:.3f} to {widths.max() * 1e9:.3f} ns do not "
+                         f"reach {UNDER:g} and {OVER:g} times the trip")
+    return trip, widths.min(), widths.max()
+
+
+def changes_outside(t, v, level, ends, window=LATCH_WINDOW_NS * 1e-9):
+    """Changes of v that do not follow one of ends within window: a PHOK latched as each comparison
+    ends has none."""
+    ends = np.sort(np.asarray(ends, dtype=float))
+    changes = np.sort(np.concatenate([measure.waveform.crossings(t, v, level, "rise"),
+                                      measure.waveform.crossings(t, v, level, "fall")]))
+    outside = []
+    for change in changes:
+        before = ends[ends <= change]
+        if not len(before) or change - before[-1] > window:
+            outside.append(change)
+    return np.array(outside)
+
+
 def operating_point_failed(log_text):
     """True when ngspice gave up on the operating point and ran on from a guess."""
     return "source stepping failed" in log_text.lower()
@@ -123,7 +207,10 @@ def main():
     # offsets at the sources, whose falling ramps make the detector's rising edges
     t, ref = waves["ref_source"]
     level = (np.max(ref) + np.min(ref)) / 2
-    ref_edges = measure.waveform.crossings(t, ref, level, "fall")
+    all_edges = measure.waveform.crossings(t, ref, level, "fall")
+    if len(all_edges) < PATTERN_CYCLES + 2 * RAMP_CYCLES:
+        raise ValueError(f"{len(all_edges)} reference edges, fewer than the pattern's and the ramps'")
+    ref_edges = all_edges[:PATTERN_CYCLES]
     div_edges = measure.waveform.crossings(*waves["div_source"], level, "fall")
     offsets = nearest_offsets(ref_edges, div_edges)
     print(f"pfd: {len(ref_edges)} comparisons", flush=True)
@@ -135,8 +222,11 @@ def main():
     for offset, gain in small:
         print(f"pfd: offset {offset * 1e12:+7.2f} ps, {100 * gain:6.1f} % of the ideal charge", flush=True)
 
-    # reset pulse
-    widths = low_widths(*waves["reset_b"], level)
+    # reset pulse, over the pattern's comparisons
+    period = np.median(np.diff(all_edges))
+    t_reset, reset_b = waves["reset_b"]
+    pattern = t_reset < ref_edges[-1] + period / 2
+    widths = low_widths(t_reset[pattern], reset_b[pattern], level)
 
     up, down = small_signal_currents(small, i_up, i_down)
     print(f"dead_zone_ps = {dead_zone(small) * 1e12:.2f}")
@@ -148,6 +238,27 @@ def main():
     print(f"long_up_ua = {i_up * 1e6:.2f}")
     print(f"long_down_ua = {i_down * 1e6:.2f}")
     print(f"offset_charge_fc = {q0 * 1e15:.3f}")
+
+    # phase window: UP long on the first ramp, DN long on the second
+    ramps = all_edges[PATTERN_CYCLES:PATTERN_CYCLES + 2 * RAMP_CYCLES]
+    spans = {"UP": (ramps[0] - period / 2, ramps[RAMP_CYCLES - 1] + period / 2),
+             "DN": (ramps[RAMP_CYCLES] - period / 2, ramps[-1] + period / 2)}
+    t_phok, phok = waves["phok"]
+    trips = {}
+    ends = []
+    for name, wave in (("UP", "up"), ("DN", "down")):
+        trips[name], shortest, longest = ramp_trip(*waves[wave], t_phok, phok, level, spans[name])
+        print(f"pfd: {name} from {shortest * 1e9:.3f} to {longest * 1e9:.3f} ns: PHOK high below "
+              f"{trips[name] * 1e9:.3f} ns and low above", flush=True)
+        starts, widths = high_pulses(*waves[wave], level)
+        ends.extend(starts + widths)
+    ramp = t_phok >= spans["UP"][0]
+    outside = changes_outside(t_phok[ramp], phok[ramp], level, ends)
+    print(f"pfd: PHOK changed {len(outside)} times other than as a comparison ended", flush=True)
+    print(f"phok_trip_up_ns = {trips['UP'] * 1e9:.3f}")
+    print(f"phok_trip_down_ns = {trips['DN'] * 1e9:.3f}")
+    print(f"phok_trip_ns = {min(trips.values()) * 1e9:.3f}")
+    print(f"phok_latched = {int(len(outside) == 0)}")
     return 0
 
 

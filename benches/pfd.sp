@@ -1,4 +1,4 @@
-pfd dead zone, reset pulse and pump currents
+pfd dead zone, reset pulse, pump currents and phase window
 * signoff supplies the kit's models and standard cells and the project's cells
 
 * timing: reference period, first edge, source edge
@@ -14,36 +14,14 @@ XBIAS VDD 0 VDD NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT VAMP rq_bia
 * After three settling cycles DIV follows REF by 0, +-1, +-2, +-3, 0, +-4, +-5, +-7, 0, +-10,
 * +-20, +-50, 0 and +-1000 ps. The script reads each offset at the sources, whose ramps are
 * exact, because the two inverters are alike and alike loaded.
-VREFS REFS 0 pwl(
-+ 0 {vdd} {t0+0*tp-te/2} {vdd} {t0+0*tp+te/2} 0 {t0+0*tp+tp/2-te/2} 0
-+ {t0+0*tp+tp/2+te/2} {vdd} {t0+1*tp-te/2} {vdd} {t0+1*tp+te/2} 0 {t0+1*tp+tp/2-te/2} 0
-+ {t0+1*tp+tp/2+te/2} {vdd} {t0+2*tp-te/2} {vdd} {t0+2*tp+te/2} 0 {t0+2*tp+tp/2-te/2} 0
-+ {t0+2*tp+tp/2+te/2} {vdd} {t0+3*tp-te/2} {vdd} {t0+3*tp+te/2} 0 {t0+3*tp+tp/2-te/2} 0
-+ {t0+3*tp+tp/2+te/2} {vdd} {t0+4*tp-te/2} {vdd} {t0+4*tp+te/2} 0 {t0+4*tp+tp/2-te/2} 0
-+ {t0+4*tp+tp/2+te/2} {vdd} {t0+5*tp-te/2} {vdd} {t0+5*tp+te/2} 0 {t0+5*tp+tp/2-te/2} 0
-+ {t0+5*tp+tp/2+te/2} {vdd} {t0+6*tp-te/2} {vdd} {t0+6*tp+te/2} 0 {t0+6*tp+tp/2-te/2} 0
-+ {t0+6*tp+tp/2+te/2} {vdd} {t0+7*tp-te/2} {vdd} {t0+7*tp+te/2} 0 {t0+7*tp+tp/2-te/2} 0
-+ {t0+7*tp+tp/2+te/2} {vdd} {t0+8*tp-te/2} {vdd} {t0+8*tp+te/2} 0 {t0+8*tp+tp/2-te/2} 0
-+ {t0+8*tp+tp/2+te/2} {vdd} {t0+9*tp-te/2} {vdd} {t0+9*tp+te/2} 0 {t0+9*tp+tp/2-te/2} 0
-+ {t0+9*tp+tp/2+te/2} {vdd} {t0+10*tp-te/2} {vdd} {t0+10*tp+te/2} 0 {t0+10*tp+tp/2-te/2} 0
-+ {t0+10*tp+tp/2+te/2} {vdd} {t0+11*tp-te/2} {vdd} {t0+11*tp+te/2} 0 {t0+11*tp+tp/2-te/2} 0
-+ {t0+11*tp+tp/2+te/2} {vdd} {t0+12*tp-te/2} {vdd} {t0+12*tp+te/2} 0 {t0+12*tp+tp/2-te/2} 0
-+ {t0+12*tp+tp/2+te/2} {vdd} {t0+13*tp-te/2} {vdd} {t0+13*tp+te/2} 0 {t0+13*tp+tp/2-te/2} 0
-+ {t0+13*tp+tp/2+te/2} {vdd} {t0+14*tp-te/2} {vdd} {t0+14*tp+te/2} 0 {t0+14*tp+tp/2-te/2} 0
-+ {t0+14*tp+tp/2+te/2} {vdd} {t0+15*tp-te/2} {vdd} {t0+15*tp+te/2} 0 {t0+15*tp+tp/2-te/2} 0
-+ {t0+15*tp+tp/2+te/2} {vdd} {t0+16*tp-te/2} {vdd} {t0+16*tp+te/2} 0 {t0+16*tp+tp/2-te/2} 0
-+ {t0+16*tp+tp/2+te/2} {vdd} {t0+17*tp-te/2} {vdd} {t0+17*tp+te/2} 0 {t0+17*tp+tp/2-te/2} 0
-+ {t0+17*tp+tp/2+te/2} {vdd} {t0+18*tp-te/2} {vdd} {t0+18*tp+te/2} 0 {t0+18*tp+tp/2-te/2} 0
-+ {t0+18*tp+tp/2+te/2} {vdd} {t0+19*tp-te/2} {vdd} {t0+19*tp+te/2} 0 {t0+19*tp+tp/2-te/2} 0
-+ {t0+19*tp+tp/2+te/2} {vdd} {t0+20*tp-te/2} {vdd} {t0+20*tp+te/2} 0 {t0+20*tp+tp/2-te/2} 0
-+ {t0+20*tp+tp/2+te/2} {vdd} {t0+21*tp-te/2} {vdd} {t0+21*tp+te/2} 0 {t0+21*tp+tp/2-te/2} 0
-+ {t0+21*tp+tp/2+te/2} {vdd} {t0+22*tp-te/2} {vdd} {t0+22*tp+te/2} 0 {t0+22*tp+tp/2-te/2} 0
-+ {t0+22*tp+tp/2+te/2} {vdd} {t0+23*tp-te/2} {vdd} {t0+23*tp+te/2} 0 {t0+23*tp+tp/2-te/2} 0
-+ {t0+23*tp+tp/2+te/2} {vdd} {t0+24*tp-te/2} {vdd} {t0+24*tp+te/2} 0 {t0+24*tp+tp/2-te/2} 0
-+ {t0+24*tp+tp/2+te/2} {vdd} {t0+25*tp-te/2} {vdd} {t0+25*tp+te/2} 0 {t0+25*tp+tp/2-te/2} 0
-+ {t0+25*tp+tp/2+te/2} {vdd} {t0+26*tp-te/2} {vdd} {t0+26*tp+te/2} 0 {t0+26*tp+tp/2-te/2} 0
-+ {t0+26*tp+tp/2+te/2} {vdd})
-VDIVS DIVS 0 pwl(
+* From cycle 27 on the phase window's two ramps follow, 32 cycles each: DIV 0.25 ns after REF
+* and 50 ps a cycle later, then 0.25 ns before REF and 50 ps a cycle earlier. Each ramp is a
+* source of its own in series with the pattern's, at 0 V outside its own cycles.
+.param dt = 50p
+.param o0 = 250p
+.param nr = 32
+VREFS REFS 0 pulse({vdd} 0 {t0-te/2} {te} {te} {tp/2-te} {tp})
+VDIVS DIVP 0 pwl(
 + 0 {vdd} {t0+0*tp-te/2} {vdd} {t0+0*tp+te/2} 0 {t0+0*tp+tp/2-te/2} 0
 + {t0+0*tp+tp/2+te/2} {vdd} {t0+1*tp-te/2} {vdd} {t0+1*tp+te/2} 0 {t0+1*tp+tp/2-te/2} 0
 + {t0+1*tp+tp/2+te/2} {vdd} {t0+2*tp-te/2} {vdd} {t0+2*tp+te/2} 0 {t0+2*tp+tp/2-te/2} 0
@@ -72,11 +50,16 @@ VDIVS DIVS 0 pwl(
 + {t0+24*tp+tp/2+te/2} {vdd} {t0+25*tp+1000p-te/2} {vdd} {t0+25*tp+1000p+te/2} 0 {t0+25*tp+tp/2+1000p-te/2} 0
 + {t0+25*tp+tp/2+1000p+te/2} {vdd} {t0+26*tp-1000p-te/2} {vdd} {t0+26*tp-1000p+te/2} 0 {t0+26*tp+tp/2-1000p-te/2} 0
 + {t0+26*tp+tp/2-1000p+te/2} {vdd})
+VDIVL DIVL DIVP pulse(0 {-vdd} {t0+27*tp+o0-te/2} {te} {te} {tp/2-te} {tp+dt} {nr})
+VDIVE DIVS DIVL pulse(0 {-vdd} {t0+(27+nr)*tp-o0-te/2} {te} {te} {tp/2-te} {tp-dt} {nr})
 XINR REFS 0 0 VDD VDD REF sky130_fd_sc_hd__inv_1
 XIND DIVS 0 0 VDD VDD DIV sky130_fd_sc_hd__inv_1
 
 * detector, pump at its default code (130 uA), filter
-XPFD VDD 0 REF DIV UP UPB DN DNB rq_pfd
+XPFD VDD 0 REF DIV UP UPB DN DNB PHOK rq_pfd
+* PHOK into rq_ctrl's synchroniser, and its route
+XPHL PHOK 0 0 VDD VDD PHOKL sky130_fd_sc_hd__buf_1
+CPHW PHOK 0 15f
 XCP VDD 0 UP UPB DN DNB OUT VC1 NB_CP VMID 0 VDD VDD 0 rq_cp
 * current probe of 0 V, a measurement only
 VPROBE OUT VCTRL 0
@@ -95,7 +78,7 @@ XCV VCTRL 0 sky130_fd_pr__cap_mim_m3_1 w=40.3 l=40.3
 .option klu
 
 .control
-tran 1p 300n 0 50p
-wrdata pfd_wave.txt i(vprobe) v(REFS) v(DIVS) v(XPFD.RB) v(VCTRL)
+tran 1p 950n 0 50p
+wrdata pfd_wave.txt i(vprobe) v(REFS) v(DIVS) v(XPFD.RB) v(VCTRL) v(UP) v(DN) v(PHOK)
 .endc
 .end

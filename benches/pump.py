@@ -202,7 +202,7 @@ def ripple_deck(corner, band, code, vctrl, offsets, name):
         "XINR2 REFIN 0 0 VDD VDD REF sky130_fd_sc_hd__inv_1",
         "XIND2 DIVIN 0 0 VDD VDD DIV sky130_fd_sc_hd__inv_1",
         "* detector, pump at its default code (130 uA), filter; the probe is 0 V, a measurement only",
-        "XPFD VDD 0 REF DIV UP UPB DN DNB rq_pfd",
+        "XPFD VDD 0 REF DIV UP UPB DN DNB PHOK rq_pfd",
         "XCP VDD 0 UP UPB DN DNB OUT CP1 NB_CP VMID 0 VDD VDD 0 rq_cp",
         "VPROBE OUT VCTRL 0",
         "VPROBE1 CP1 VC1 0",

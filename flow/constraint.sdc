@@ -24,8 +24,9 @@ set_load 0.010 [all_outputs]
 
 # The register bus is in the reference domain, and so are the outputs, which the reference domain
 # owns (the watchdog's flag gates four of them on the way out: that path is timed too). vlo and
-# vhi come from the window comparators, amphi from rq_amp's comparator, and rst_n is released
-# through the reset synchronisers; their first stages are timed like the bus, not cut.
+# vhi come from the window comparators, amphi from rq_amp's comparator, phok from rq_pfd, and
+# rst_n is released through the reset synchronisers; their first stages are timed like the bus,
+# not cut.
 set inputs [all_inputs -no_clocks]
 set ref [at_mean_arrival clk_ref]
 set_input_delay {*}$ref -max 2.0 $inputs
@@ -35,9 +36,14 @@ set_output_delay {*}$ref -min 0.0 [all_outputs]
 
 # The crossings: into the first stage of each synchroniser between the two clock domains, and
 # nothing else. The names are the registers' leaf pins as synthesis names them.
-# the divided count, in Gray code, into the reference domain (gray_first)
-set_false_path -from [get_clocks div_clk] -to [get_pins {gray_first*/D}]
+# The two Gray counts get one period of data path, clock latency ignored, and no hold check: their
+# bits must arrive within one sample of each other, or a sample could read a code that is neither
+# the old count nor the new one. A false path would bound none of them.
+# the divided count into the reference domain, sampled on clk_ref's falling edge (gray_first)
+set_max_delay -ignore_clock_latency -from [get_clocks div_clk] -to [get_pins {gray_first*/D}] $period
+set_false_path -hold -from [get_clocks div_clk] -to [get_pins {gray_first*/D}]
+# the reference count into the watchdog in the divided domain (ref_first)
+set_max_delay -ignore_clock_latency -from [get_clocks clk_ref] -to [get_pins {ref_first*/D}] $period
+set_false_path -hold -from [get_clocks clk_ref] -to [get_pins {ref_first*/D}]
 # the watchdog's lost-reference flag into the reference domain (lost_pipe[0])
 set_false_path -from [get_clocks div_clk] -to [get_pins {lost_pipe[0]*/D}]
-# the reference's toggle into the watchdog in the divided domain (toggle_pipe[0])
-set_false_path -from [get_clocks clk_ref] -to [get_pins {toggle_pipe[0]*/D}]

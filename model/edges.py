@@ -480,3 +480,67 @@ def phase_step_response(params, step=0.5e-9, cycles=400, start=None, before=50):
     more_ref, more_div = pll.advance(step_time + cycles * period)
     times, errors = pair_edges(references + more_ref, divided + more_div, period)
     return times - step_time, errors
+
+
+# rq_pfd's PHOK trip: the UP width at which PHOK falls, phok_trip_ns of the pfd bench at tt
+# (schematic; DN trips at 1.085 ns)
+PHOK_TRIP = 1.013e-9
+
+
+class PhaseWindow:
+    """rq_pfd's PHOK as the model sees it.
+
+    A tri-state PFD on the edges that Loop.advance returns: UP rises on a reference edge and DN
+    on a divided edge, both fall reset_pulse after the second, and an edge during the reset is
+    lost. At the end of each reset PHOK takes a new level, high when the longer of UP and DN was
+    shorter than trip, and holds it until the next reset ends.
+    """
+
+    def __init__(self, reset_pulse, trip=PHOK_TRIP, level=True):
+        for name, value in (("reset_pulse", reset_pulse), ("trip", trip)):
+            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not 0 < value < math.inf:
+                raise ValueError(f"{name} {value!r} s: not a positive time")
+        self.reset_pulse = float(reset_pulse)
+        self.trip = float(trip)
+        self.level = bool(level)
+        self.t = -math.inf
+        self._up_since = None
+        self._down_since = None
+        self._reset_at = None
+
+    def feed(self, references, divided, t_end):
+        """PHOK's changes of level up to t_end, as [(time, level)], from the reference and divided
+        edges after the last call's t_end and up to this one's."""
+        edges = []
+        for kind, times in ((0, references), (1, divided)):
+            for time in times:
+                if isinstance(time, bool) or not isinstance(time, numbers.Real) or not math.isfinite(time):
+                    raise ValueError(f"edge {time!r}: not a time")
+                if not self.t < time <= t_end:
+                    raise ValueError(f"edge at {time!r} s lies outside ({self.t!r}, {t_end!r}] s")
+                edges.append((float(time), kind))
+        changes = []
+        for time, kind in sorted(edges):
+            self._finish(time, changes)
+            if self._reset_at is not None:
+                continue
+            if kind == 0 and self._up_since is None:
+                self._up_since = time
+            elif kind == 1 and self._down_since is None:
+                self._down_since = time
+            if self._up_since is not None and self._down_since is not None:
+                self._reset_at = time + self.reset_pulse
+        self._finish(t_end, changes)
+        self.t = t_end
+        return changes
+
+    def _finish(self, time, changes):
+        """End a reset that is due by time, and take PHOK's new level."""
+        if self._reset_at is None or self._reset_at > time:
+            return
+        width = self._reset_at - min(self._up_since, self._down_since)
+        level = width < self.trip
+        if level != self.level:
+            changes.append((self._reset_at, level))
+        self.level = level
+        self._up_since = self._down_since = self._reset_at = None

@@ -9,6 +9,7 @@ module rq_ctrl #(
     input  logic       clk_ref,
     input  logic       rst_n,
     input  logic       div_clk,
+    input  logic       phok,
     input  logic       vlo,
     input  logic       vhi,
     input  logic       amphi,
@@ -45,11 +46,15 @@ module rq_ctrl #(
     // step, the detector and its comparator on the reference clock. 16 + 4 x 10 fits in the 64.
     localparam int AMP_START_CYCLES = 16;
     localparam int AMP_STEP_CYCLES = 10;
+    // reference cycles without a divided edge once the oscillator runs
+    localparam int NO_DIVIDED_CYCLES = 16;
 
     // watchdog lengths in divided cycles
-    // The watchdog sees the reference's toggle change about once a divided cycle, so six quiet
-    // cycles mean that the reference has stopped, even with the divided clock 40 % fast.
-    localparam int WATCHDOG_CYCLES = 6;
+    // The reference is lost after 16 divided cycles without a reference edge. The synchroniser
+    // and the comparison take 3 of them, so 13 quiet cycles of the synchronised count are left.
+    localparam int LOSS_CYCLES = 16;
+    localparam int WATCHDOG_LATENCY = 3;
+    localparam int QUIET_CYCLES = LOSS_CYCLES - WATCHDOG_LATENCY;
     localparam int RETURN_EDGES = 8;
 
     // more divided edges than this in one reference cycle means reference edges went missing
@@ -81,6 +86,14 @@ module rq_ctrl #(
         FAIL
     } state_t;
 
+    function automatic [3:0] binary_to_gray(input [3:0] binary);
+        binary_to_gray = binary ^ (binary >> 1);
+    endfunction
+
+    function automatic [3:0] gray_to_binary(input [3:0] gray);
+        gray_to_binary = {gray[3], gray[3] ^ gray[2], gray[3] ^ gray[2] ^ gray[1], ^gray};
+    endfunction
+
     // reset synchronisers, asserted at once and released on the clock
     logic [1:0] ref_reset_pipe;
     logic [1:0] div_reset_pipe;
@@ -110,36 +123,42 @@ module rq_ctrl #(
             div_gray <= '0;
         end else begin
             div_count <= div_count_next;
-            div_gray <= div_count_next ^ (div_count_next >> 1);
+            div_gray <= binary_to_gray(div_count_next);
         end
 
     // reference watchdog
-    // The reference domain toggles ref_toggle on every edge. Its loss is flagged here, because
-    // the reference domain stops with its clock. The flag falls only after RETURN_EDGES
-    // reference edges, so the reference domain sees it after the reference comes back.
-    logic       ref_toggle;
-    logic [2:0] toggle_pipe;
-    logic [2:0] quiet_cycles;
+    // It watches a Gray count of reference edges: a sample taken on a reference edge reads the
+    // count before or after it, never an older one, so edges that land on the divided clock's
+    // cannot read as no edge, as a parity toggle's can. Its loss is flagged here, because the
+    // reference domain stops with its clock. The flag falls only after RETURN_EDGES changes of
+    // the count, so the reference domain sees it after the reference comes back.
+    logic [3:0] ref_gray;
+    logic [3:0] ref_first, ref_sync, ref_last;
+    logic [3:0] quiet_cycles;
     logic [3:0] return_edges;
     logic       ref_lost;
-    wire        toggle_change = toggle_pipe[2] ^ toggle_pipe[1];
+    wire        ref_moved = ref_sync != ref_last;
 
     always_ff @(posedge div_clk or negedge div_rst_n)
         if (!div_rst_n) begin
-            toggle_pipe <= '0;
+            ref_first <= '0;
+            ref_sync <= '0;
+            ref_last <= '0;
             quiet_cycles <= '0;
             return_edges <= '0;
             ref_lost <= 1'b0;
         end else begin
-            toggle_pipe <= {toggle_pipe[1:0], ref_toggle};
+            ref_first <= ref_gray;
+            ref_sync <= ref_first;
+            ref_last <= ref_sync;
 
-            if (toggle_change) quiet_cycles <= '0;
-            else if (quiet_cycles != 3'(WATCHDOG_CYCLES)) quiet_cycles <= quiet_cycles + 3'd1;
+            if (ref_moved) quiet_cycles <= '0;
+            else if (quiet_cycles != 4'(QUIET_CYCLES)) quiet_cycles <= quiet_cycles + 4'd1;
 
             if (!ref_lost) begin
                 return_edges <= '0;
-                if (!toggle_change && quiet_cycles == 3'(WATCHDOG_CYCLES)) ref_lost <= 1'b1;
-            end else if (toggle_change) begin
+                if (!ref_moved && quiet_cycles == 4'(QUIET_CYCLES - 1)) ref_lost <= 1'b1;
+            end else if (ref_moved) begin
                 return_edges <= return_edges + 4'd1;
                 if (return_edges == 4'(RETURN_EDGES - 1)) ref_lost <= 1'b0;
             end
@@ -168,36 +187,49 @@ module rq_ctrl #(
             cp_trim <= wdata[7:6];
         end
 
-    always_ff @(posedge clk_ref or negedge ref_rst_n)
-        if (!ref_rst_n) ref_toggle <= 1'b0;
-        else ref_toggle <= ~ref_toggle;
-
-    // synchronisers
-    logic [3:0] gray_first, gray_sync;
-    logic [1:0] vlo_pipe, vhi_pipe, amphi_pipe, lost_pipe;
+    // reference count, in Gray code for the watchdog
+    logic [3:0] ref_count;
 
     always_ff @(posedge clk_ref or negedge ref_rst_n)
         if (!ref_rst_n) begin
-            gray_first <= '0;
+            ref_count <= '0;
+            ref_gray <= '0;
+        end else begin
+            ref_count <= ref_count + 4'd1;
+            ref_gray <= binary_to_gray(ref_count + 4'd1);
+        end
+
+    // divided count sampled on the falling edge
+    // While PHOK holds, every divided edge lies within about 1 ns of a rising reference edge,
+    // so the falling edge samples the count at least 3.9 ns from any change and D reads exact.
+    logic [3:0] gray_first;
+
+    always_ff @(negedge clk_ref or negedge ref_rst_n)
+        if (!ref_rst_n) gray_first <= '0;
+        else gray_first <= div_gray;
+
+    // synchronisers
+    logic [3:0] gray_sync;
+    logic [1:0] vlo_pipe, vhi_pipe, amphi_pipe, lost_pipe, phok_pipe;
+
+    always_ff @(posedge clk_ref or negedge ref_rst_n)
+        if (!ref_rst_n) begin
             gray_sync <= '0;
             vlo_pipe <= '0;
             vhi_pipe <= '0;
             amphi_pipe <= '0;
             lost_pipe <= '0;
+            phok_pipe <= '0;
         end else begin
-            gray_first <= div_gray;
             gray_sync <= gray_first;
             vlo_pipe <= {vlo_pipe[0], vlo};
             vhi_pipe <= {vhi_pipe[0], vhi};
             amphi_pipe <= {amphi_pipe[0], amphi};
             lost_pipe <= {lost_pipe[0], ref_lost};
+            phok_pipe <= {phok_pipe[0], phok};
         end
 
     // divided edges in each reference cycle
-    function automatic [3:0] gray_to_binary(input [3:0] gray);
-        gray_to_binary = {gray[3], gray[3] ^ gray[2], gray[3] ^ gray[2] ^ gray[1], ^gray};
-    endfunction
-
     logic [3:0] div_seen, div_last;
     logic [2:0] div_step;
     logic       gap;
@@ -246,11 +278,14 @@ module rq_ctrl #(
     logic       search_after_precharge;
     logic       band_step_used;
     logic [7:0] phase_count;
-    logic [3:0] drift;
+    logic [7:0] phase_offset;
+    logic       moved_low, moved_high;
+    logic       phok_failed, phok_failed_before;
     logic [1:0] clean_windows;
     logic [6:0] window_timer;
+    logic [4:0] div_quiet;
     logic [7:0] last_d;
-    logic       locked_flag, cal_fail_flag, lol_flag;
+    logic       locked_flag, cal_fail_flag, lol_flag, no_divided_flag;
     logic [3:0] amp_code;
     logic [3:0] amp_trial;
     logic [3:0] amp_timer;
@@ -265,12 +300,15 @@ module rq_ctrl #(
     // keep the trial bit when the oscillator runs fast
     wire [2:0] coarse_kept = fast ? search_band : search_band & ~trial_bit;
     wire [8:0] error_size = window_error[9] ? 9'(-window_error) : window_error[8:0];
-    wire [4:0] drift_sum = {drift[3], drift} + {2'b00, div_step} - 5'd1;
-    wire [3:0] drift_next = drift_sum[4] == drift_sum[3] ? drift_sum[3:0] : {drift_sum[4], {3{~drift_sum[4]}}};
-    wire       drift_small = drift == 4'd0 || drift == 4'd1 || drift == 4'hf;
-    // D within +-1 can still move by 2 once locked, from -1 to +1 or back: a slip of two cycles
-    logic      locked_low, locked_high;
-    wire       moved_by_two = (locked_low || drift == 4'hf) && (locked_high || drift == 4'd1);
+    // D, phase_count, is the divided count less the reference count since TRACK. phase_offset is
+    // D less its value when the windows began: they hold it within +-1, and a move from -1 to +1
+    // or back counts as 2. Both accumulate a cycle at a time, so no subtraction lies in the path.
+    wire [7:0] phase_step = {5'd0, div_step} - 8'd1;
+    wire       offset_low = phase_offset == 8'hff;
+    wire       offset_high = phase_offset == 8'd1;
+    wire       moved_by_two = !(phase_offset == 8'd0 || offset_low || offset_high)
+                              || ((moved_low || offset_low) && (moved_high || offset_high));
+    wire       phok_held = phok_pipe[1];
     wire       monitor_quiet = !vlo_pipe[1] && !vhi_pipe[1];
     wire       monitor_qualified = vlo_qualified || vhi_qualified;
     // the step toward the window's centre goes to a band of lower frequency
@@ -283,6 +321,9 @@ module rq_ctrl #(
     wire       amp_step_end = amp_stepping && amp_timer == 4'(AMP_STEP_CYCLES - 1);
     // the trial bit is kept unless the swing is above the detector's threshold
     wire [3:0] amp_kept = amphi_pipe[1] ? amp_code & ~amp_trial : amp_code;
+    // the oscillator runs and its divided clock must arrive
+    wire       divided_expected = state == SEARCH || state == AMP || state == TRACK || state == LOCKED;
+    wire       no_divided = div_quiet == 5'(NO_DIVIDED_CYCLES);
 
     always_ff @(posedge clk_ref or negedge ref_rst_n)
         if (!ref_rst_n) begin
@@ -300,15 +341,19 @@ module rq_ctrl #(
             search_after_precharge <= 1'b1;
             band_step_used <= 1'b0;
             phase_count <= '0;
-            drift <= '0;
+            phase_offset <= '0;
+            moved_low <= 1'b0;
+            moved_high <= 1'b0;
+            phok_failed <= 1'b0;
+            phok_failed_before <= 1'b0;
             clean_windows <= '0;
             window_timer <= '0;
+            div_quiet <= '0;
             last_d <= '0;
             locked_flag <= 1'b0;
             cal_fail_flag <= 1'b0;
             lol_flag <= 1'b0;
-            locked_low <= 1'b0;
-            locked_high <= 1'b0;
+            no_divided_flag <= 1'b0;
             amp_code <= START_CODE;
             amp_trial <= START_CODE;
             amp_timer <= '0;
@@ -318,12 +363,17 @@ module rq_ctrl #(
             locked_flag <= 1'b0;
             cal_fail_flag <= 1'b0;
             lol_flag <= 1'b0;
+            no_divided_flag <= 1'b0;
         end else begin
             timer <= timer + 9'd1;
             window_error <= window_error + {7'd0, div_step} - 10'd1;
-            phase_count <= phase_count + {5'd0, div_step} - 8'd1;
-            drift <= drift_next;
+            phase_count <= phase_count + phase_step;
+            phase_offset <= phase_offset + phase_step;
             window_timer <= window_timer + 7'd1;
+
+            // divided clock missing
+            if (!divided_expected || div_step != 3'd0) div_quiet <= '0;
+            else if (!no_divided) div_quiet <= div_quiet + 5'd1;
 
             // amplitude search: each step's end resolves its bit and sets the next trial bit
             if (amp_stepping) begin
@@ -373,7 +423,9 @@ module rq_ctrl #(
                             state <= SEARCH;
                         end else begin
                             phase_count <= '0;
-                            drift <= '0;
+                            phase_offset <= '0;
+                            moved_low <= 1'b0;
+                            moved_high <= 1'b0;
                             clean_windows <= '0;
                             window_timer <= '0;
                             state <= TRACK;
@@ -382,7 +434,10 @@ module rq_ctrl #(
 
                 // binary search, then the two boundary bands
                 SEARCH:
-                    if (gap) begin
+                    if (no_divided) begin
+                        no_divided_flag <= 1'b1;
+                        state <= FAIL;
+                    end else if (gap) begin
                         timer <= '0;
                         search_after_precharge <= 1'b1;
                         amp_code <= START_CODE;
@@ -424,7 +479,11 @@ module rq_ctrl #(
 
                 // HOLD on and the pump off while the amplitude is searched in the chosen band
                 AMP:
-                    if (gap) begin
+                    if (no_divided) begin
+                        no_divided_flag <= 1'b1;
+                        amp_stepping <= 1'b0;
+                        state <= FAIL;
+                    end else if (gap) begin
                         timer <= '0;
                         search_after_precharge <= 1'b1;
                         amp_code <= START_CODE;
@@ -432,16 +491,22 @@ module rq_ctrl #(
                         state <= VCO;
                     end else if (amp_step_end && amp_trial[0]) begin
                         phase_count <= '0;
-                        drift <= '0;
+                        phase_offset <= '0;
+                        moved_low <= 1'b0;
+                        moved_high <= 1'b0;
                         clean_windows <= '0;
                         window_timer <= '0;
                         state <= TRACK;
                     end
 
                 TRACK:
-                    if (gap) begin
+                    if (no_divided) begin
+                        no_divided_flag <= 1'b1;
+                        state <= FAIL;
+                    end else if (gap) begin
+                        // the reference went missing: search again once it is back
                         timer <= '0;
-                        search_after_precharge <= 1'b0;
+                        search_after_precharge <= 1'b1;
                         amp_code <= START_CODE;
                         state <= VCO;
                     end else if (monitor_qualified) begin
@@ -459,34 +524,48 @@ module rq_ctrl #(
                             amp_code <= START_CODE;
                             state <= VCO;
                         end
-                    end else if (!drift_small || !monitor_quiet) begin
+                    end else if (moved_by_two || !phok_held || !monitor_quiet) begin
                         // start the windows again from here
-                        drift <= '0;
+                        phase_offset <= '0;
+                        moved_low <= 1'b0;
+                        moved_high <= 1'b0;
                         clean_windows <= '0;
                         window_timer <= '0;
-                    end else if (window_end) begin
-                        last_d <= phase_count;
-                        clean_windows <= clean_windows + 2'd1;
-                        if (clean_windows == 2'(LOCK_WINDOWS - 1)) begin
-                            locked_flag <= 1'b1;
-                            locked_low <= 1'b0;
-                            locked_high <= 1'b0;
-                            state <= LOCKED;
+                    end else begin
+                        moved_low <= moved_low || offset_low;
+                        moved_high <= moved_high || offset_high;
+                        if (window_end) begin
+                            last_d <= phase_count;
+                            clean_windows <= clean_windows + 2'd1;
+                            if (clean_windows == 2'(LOCK_WINDOWS - 1)) begin
+                                locked_flag <= 1'b1;
+                                phok_failed <= 1'b0;
+                                phok_failed_before <= 1'b0;
+                                state <= LOCKED;
+                            end
                         end
                     end
 
+                // D kept within +-1, and PHOK failing in no two windows running
                 LOCKED: begin
-                    if (window_end) last_d <= phase_count;
-                    if (drift == 4'hf) locked_low <= 1'b1;
-                    if (drift == 4'd1) locked_high <= 1'b1;
-                    if (gap || !drift_small || moved_by_two || monitor_qualified) begin
+                    moved_low <= moved_low || offset_low;
+                    moved_high <= moved_high || offset_high;
+                    if (window_end) begin
+                        last_d <= phase_count;
+                        phok_failed <= 1'b0;
+                        phok_failed_before <= phok_failed || !phok_held;
+                    end else if (!phok_held) phok_failed <= 1'b1;
+                    if (gap || moved_by_two || (!phok_held && phok_failed_before) || monitor_qualified) begin
                         timer <= '0;
                         locked_flag <= 1'b0;
                         lol_flag <= 1'b1;
-                        drift <= '0;
+                        phase_offset <= '0;
+                        moved_low <= 1'b0;
+                        moved_high <= 1'b0;
                         clean_windows <= '0;
                         window_timer <= '0;
-                        search_after_precharge <= auto_relock;
+                        // the reference went missing: search again once it is back
+                        search_after_precharge <= auto_relock || gap;
                         if (auto_relock || gap) begin
                             amp_code <= START_CODE;
                             state <= VCO;
@@ -538,7 +617,7 @@ module rq_ctrl #(
     always_comb
         case (addr)
             ADDRESS_CTRL: rdata = {cp_trim, band_value, band_override, auto_relock, enable};
-            ADDRESS_STATUS: rdata = {2'b00, band_out, lol, cal_fail, locked};
+            ADDRESS_STATUS: rdata = {1'b0, no_divided_flag, band_out, lol, cal_fail, locked};
             ADDRESS_LAST_D: rdata = last_d;
             ADDRESS_AMP: rdata = {4'b0000, amp_out};
             default: rdata = 8'h00;

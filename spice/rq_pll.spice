@@ -1,6 +1,6 @@
 * rq_pll top netlist
 
-.subckt rq_pll VDD VSS REF CK0 CK90 CK180 CK270 DIVCK AMPHI VLO VHI B0 B1 B2 A0 A1 A2 A3 EN BIASEN
+.subckt rq_pll VDD VSS REF CK0 CK90 CK180 CK270 DIVCK PHOK AMPHI VLO VHI B0 B1 B2 A0 A1 A2 A3 EN BIASEN
 + CPEN HOLD TRIM0 TRIM1 iq=0
 
 * reference buffer
@@ -31,7 +31,7 @@ XDD VDD VSS QP QN VB_DIV NB_CML rq_divdummy
 XD16 VDD VSS DIV2 DIVCK rq_div16
 
 * phase detector, pump, filter, monitor
-XPFD VDD VSS REFI DIVCK UP UPB DN DNB rq_pfd
+XPFD VDD VSS REFI DIVCK UP UPB DN DNB PHOK rq_pfd
 XCP VDD VSS UP UPB DN DNB VCTRL VC1 NB_CP VMID HOLD CPEN TRIM0 TRIM1 rq_cp
 XLPF VCTRL VC1 VSS rq_lpf
 XMON VDD VSS VCTRL EN VLO VHI rq_vmon
@@ -54,4 +54,5 @@ CW14 VB_VAR VSS 20f
 CW15 VC1 VSS 20f
 CW16 AMPHI VSS 5f
 CW17 VAMP VSS 10f
+CW18 PHOK VSS 15f
 .ends rq_pll

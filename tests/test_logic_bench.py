@@ -13,7 +13,7 @@ import logic  # noqa: E402
 from model import cosim  # noqa: E402
 from model.params import Params  # noqa: E402
 
-PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
+PARAMS = cosim.PARAMS
 
 RESULTS = """<?xml version='1.0' encoding='utf-8'?>
 <testsuites name="cocotb tests"><testsuite name="cases" tests="4">
@@ -94,8 +94,27 @@ def test_cases_hold_the_specification_cases():
                 "vctrl_at_threshold", "start_phase_early", "start_phase_late", "temperature_cold_to_hot",
                 "temperature_hot_to_cold", "locked_1ms", "beyond_reach_high", "just_beyond_reach_high",
                 "beyond_reach_low", "amp_search_start_up", "amp_search_chosen_band", "amp_frozen_track_locked",
-                "amp_relock", "amp_register", "amphi_stuck_high", "amphi_stuck_low"}
+                "amp_relock", "amp_register", "amphi_stuck_high", "amphi_stuck_low", "aligned_edges_200us",
+                "offset_through_zero", "dead_pump_near_band", "dead_pump_100mhz", "dead_divider",
+                "divider_dies_locked", "reference_loss_without_auto_relock", "phok_fails_once_and_twice",
+                "watchdog_aligned_and_offset", "amp_search_chosen_band_98mhz"}
     assert required <= set(names)
+    assert set(logic.LISTED_MISSES) <= set(names)
+
+
+def test_parameter_file_reads():
+    params = logic.read_params()
+    print(f"the logic bench's parameters: {params.source}")
+    assert params.corner == "tt" and params.source.startswith("benches/pll.py model")
+
+
+@pytest.mark.parametrize("text", [None, "", "{", "[]", '{"corner": "tt"}'])
+def test_parameter_file_missing_or_garbled(tmp_path, text):
+    path = tmp_path / "params_tt.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(RuntimeError, match="params_tt.json"):
+        logic.read_params(path)
 
 
 def test_reset_test_known_answers(tmp_path):

@@ -72,7 +72,7 @@ AOUT [Q4] [OUT] rail_out
 .model rail_out dac_bridge(out_low=0 out_high={vdd} t_rise=30e-12 t_fall=30e-12)
 .ends rq_div16
 
-.subckt rq_pfd VDD VSS REF DIV UP UPB DN DNB
+.subckt rq_pfd VDD VSS REF DIV UP UPB DN DNB PHOK
 AIN [REF DIV] [R D] clock_in
 AONE ONE one
 AUP ONE R NULL CLR QU QUB flop
@@ -80,9 +80,18 @@ ADN ONE D NULL CLR QD QDB flop
 ARST [QU QD] BOTH both
 ADLY BOTH CLR reset_delay
 AOUT [QU QUB QD QDB] [UP UPB DN DNB] rail_out
+* PHOK: UP or DN 1 ns late, sampled as both fall
+AACT [QU QD] ACT either
+ALATE ACT LATE window_delay
+AEND ACT ACTB inverter
+AWIN LATE ACTB NULL NULL LONG PHOKD flop
+APHOK [PHOKD] [PHOK] rail_out
+.model either d_or(rise_delay=30e-12 fall_delay=30e-12)
+.model window_delay d_buffer(rise_delay=1e-9 fall_delay=1e-9)
+.model inverter d_inverter(rise_delay=30e-12 fall_delay=30e-12)
 .model clock_in adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-12 fall_delay=1e-12)
 .model one d_pullup(load=0)
-.model flop d_dff(clk_delay=30e-12 set_delay=30e-12 reset_delay=30e-12 ic=0)
+.model flop d_dff(clk_delay=30e-12 set_delay=30e-12 reset_delay=30e-12 rise_delay=30e-12 fall_delay=30e-12 ic=0)
 .model both d_and(rise_delay=30e-12 fall_delay=30e-12)
 .model reset_delay d_buffer(rise_delay=120e-12 fall_delay=30e-12)
 .model rail_out dac_bridge(out_low=0 out_high={vdd} t_rise=30e-12 t_fall=30e-12)

@@ -96,7 +96,7 @@ def deck(corner, body, band, cpen, reference, analysis, ic_lines=(), coil_curren
         body,
         "* supply and the sampler loads",
         f"VDD VDD 0 {corner.vdd:g}",
-        f"XPLL VDD 0 REF CK0 CK90 CK180 CK270 DIVCK AMPHI VLO VHI B0 B1 B2 A0 A1 A2 A3 EN BIASEN CPEN HOLD"
+        f"XPLL VDD 0 REF CK0 CK90 CK180 CK270 DIVCK PHOK AMPHI VLO VHI B0 B1 B2 A0 A1 A2 A3 EN BIASEN CPEN HOLD"
         f" TRIM0 TRIM1"
         f" rq_pll iq={coil_current:.6e}",
     ]

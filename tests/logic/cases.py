@@ -6,11 +6,12 @@ import random
 
 import cocotb
 import numpy as np
-from cocotb.triggers import FallingEdge, ReadOnly
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from benches.measure import amplitude
 from harness import Cosim, band_frequency, load_params
-from model.edges import Loop
+from model.edges import Loop, pair_edges
 
 # the specification's lock time
 LOCK_TIME_S = 20e-6
@@ -24,6 +25,9 @@ LOL_CYCLES = 8
 # register map
 CTRL, STATUS, LAST_D, AMP = 0, 1, 2, 3
 RESET_CTRL = 0b01_100_0_1_1
+NO_AUTO_RELOCK = RESET_CTRL & ~0b10
+# status: no divided clock
+NO_DIVIDED = 1 << 6
 
 
 def at_reference(params, fref):
@@ -224,12 +228,30 @@ async def beyond_reach_low(dut):
     await calibration_fails(dut, 0.995 * reach(params, 7)[0] / params.ratio, 7)
 
 
-@cocotb.test()
-async def reference_loss(dut):
-    """Reference lost while locked: locked low within 16 divided cycles, pump off, VCTRL to VMID."""
+class Rises:
+    """Counts the rising edges of a signal from now on."""
+
+    def __init__(self, signal):
+        self.count = 0
+        self.signal = signal
+        cocotb.start_soon(self._watch())
+
+    async def _watch(self):
+        while True:
+            await RisingEdge(self.signal)
+            self.count += 1
+
+
+async def lose_reference(dut, auto_relock):
+    """Reference lost while locked: the divided-clock domain clears locked within 16 divided cycles,
+    turns the pump off with HOLD on and VCTRL goes to VMID; once the reference is back, the sequence
+    searches the band again and locks."""
     params = load_params()
     cosim = Cosim(dut, params, cold_loop(params))
     await cosim.cold_start(LOCK_CYCLES)
+    if not auto_relock:
+        await cosim.write(CTRL, NO_AUTO_RELOCK)
+    lost = Rises(dut.dut.ref_lost)
     fell = []
 
     async def watch():
@@ -246,20 +268,34 @@ async def reference_loss(dut):
     edges = sum(1 for t in cosim.div_edges if last_ref < t <= fell_at)
     controls = cosim.controls
     dut._log.info("locked fell %d divided edges after the last reference edge, %s", edges, cosim.describe())
+    assert lost.count == 1, f"the watchdog's flag rose {lost.count} times"
     assert edges <= LOSS_DIVIDED_EDGES, f"locked fell after {edges} divided edges"
     assert hold and not pump, "pump not off with HOLD on when locked fell"
     assert controls.hold and not controls.cp_en, "pump not off with HOLD on"
     assert controls.lol, "lol not raised"
     assert abs(cosim.loop.vctrl - params.vmid) < 0.02, f"VCTRL {cosim.loop.vctrl:.3f} V, not back at VMID"
 
-    # reference back: searches again and locks
+    # reference back: searches again from the start-up band and locks
     cosim.loop.set_reference(present=True)
     back = cosim.loop.t
     relocked = await cosim.run(LOCK_CYCLES + 200, until=lambda c: c.controls.locked)
     assert relocked, f"no lock after the reference came back: {cosim.describe()}"
-    assert cosim.ever(lambda c: c.hold, after=back), "no new search"
+    assert cosim.ever(lambda c: c.hold and c.band == 0, after=back), "no new search"
     assert cosim.controls.amp == params.amp_codes[cosim.controls.band], "amplitude code not searched again"
     dut._log.info("locked again %.2f us after the reference came back", (cosim.loop.t - back) * 1e6)
+
+
+@cocotb.test()
+async def reference_loss(dut):
+    """Reference lost while locked, with auto_relock: locked low within 16 divided cycles, pump off,
+    VCTRL to VMID, a new search once it is back."""
+    await lose_reference(dut, auto_relock=True)
+
+
+@cocotb.test()
+async def reference_loss_without_auto_relock(dut):
+    """The same with auto_relock cleared: the returning reference is searched for all the same."""
+    await lose_reference(dut, auto_relock=False)
 
 
 @cocotb.test()
@@ -575,12 +611,11 @@ async def amp_search_start_up(dut):
     assert (last_step - vco) / period <= AMP_START_CYCLES + 4 * AMP_STEP_CYCLES + RECORD_CYCLES, "search too long"
 
 
-@cocotb.test()
-async def amp_search_chosen_band(dut):
+async def chosen_band_search(dut, fref):
     """After the band search, HOLD on and the pump off for the four 10-cycle steps from 1000 in the
     chosen band; TRACK starts at amp_codes[band]; the code stays as the VCO state left it through
     the band search."""
-    cosim, (vco, search, track) = await calibrated(dut)
+    cosim, (vco, search, track) = await calibrated(dut, fref=fref)
     period = cosim.period
     band = [c.band for t, c in cosim.changes if t >= track][0]
     start_up, code = cosim.params.amp_codes[0], cosim.params.amp_codes[band]
@@ -595,6 +630,18 @@ async def amp_search_chosen_band(dut):
     assert all(c.band == band and c.hold and not c.cp_en for c in held), "band, HOLD or pump moved in the AMP state"
     assert trace == expected_trace(code), f"codes {trace}, not {expected_trace(code)}"
     assert abs((track - amp_start) / period - 4 * AMP_STEP_CYCLES) <= RECORD_CYCLES, "the AMP state is not 40 cycles"
+
+
+@cocotb.test()
+async def amp_search_chosen_band(dut):
+    """The amplitude search in the band chosen at 100 MHz."""
+    await chosen_band_search(dut, 100e6)
+
+
+@cocotb.test()
+async def amp_search_chosen_band_98mhz(dut):
+    """The amplitude search in the band chosen at 98 MHz."""
+    await chosen_band_search(dut, 98e6)
 
 
 @cocotb.test()
@@ -694,3 +741,269 @@ async def amphi_stuck_high(dut):
 async def amphi_stuck_low(dut):
     """AMPHI stuck low: code 1111, and the sequence locks."""
     await amphi_stuck(dut, False, 0b1111)
+
+
+# the review's open loop: the pump dead and the band's f(VMID) 0.086 % from the target (T3)
+DEAD_PUMP_ERROR = 0.00086
+DEAD_PUMP_CYCLES = 3000
+
+
+async def dead_pump(dut, params):
+    """Never locked with the pump's switches dead; no cal_fail and no lol either, since nothing
+    tells an open loop from a slow acquisition but the lock detector."""
+    cosim = Cosim(dut, params, cold_loop(params))
+    cosim.pump_dead = True
+    await cosim.start()
+    cosim.release()
+    tracking = await cosim.run(LOCK_CYCLES, until=lambda c: c.controls.cp_en)
+    assert tracking, f"never reached TRACK: {cosim.describe()}"
+    track = cosim.loop.t
+    await cosim.run(DEAD_PUMP_CYCLES)
+    target = params.ratio * params.fref
+    error = cosim.loop.frequency / target - 1
+    low = sum(1 for t, level in cosim.phok_changes if t >= track and not level)
+    dut._log.info("pump dead: %.4f %% off at the end, PHOK fell %d times over %d cycles of TRACK, %s",
+                  100 * error, low, DEAD_PUMP_CYCLES, cosim.describe())
+    assert not cosim.ever(lambda c: c.locked), "locked rose on an open loop"
+    assert not cosim.ever(lambda c: c.cal_fail or c.lol), "cal_fail or lol rose"
+
+
+@cocotb.test()
+async def dead_pump_near_band(dut):
+    """The pump dead with the target 0.086 % above the 100 MHz band's f(VMID): never locked."""
+    params = load_params()
+    band = nearest_band(params, 100e6)
+    target = band_frequency(params, band, params.vmid) * (1 + DEAD_PUMP_ERROR)
+    dut._log.info("band %d, target %.4f GHz, fref %.4f MHz", band, target / 1e9, target / params.ratio / 1e6)
+    await dead_pump(dut, at_reference(params, target / params.ratio))
+
+
+@cocotb.test()
+async def dead_pump_100mhz(dut):
+    """The pump dead at 100 MHz: never locked."""
+    await dead_pump(dut, at_reference(load_params(), 100e6))
+
+
+async def no_divided_clock(dut, cosim):
+    """The status bit of a divided clock that never arrives, with the pump off, HOLD on, VCTRL at
+    VMID, and neither cal_fail nor locked."""
+    flagged = await cosim.run(FAIL_CYCLES, until=lambda c: not c.controls.cp_en and c.controls.hold
+                              and c.loop.t > c.released_at + c.cycles(200))
+    assert flagged, f"pump still on: {cosim.describe()}"
+    await cosim.run(300)
+    status = await cosim.register(STATUS)
+    controls = cosim.controls
+    dut._log.info("status %#04x, %s", status, cosim.describe())
+    assert status & NO_DIVIDED, "no status bit for the missing divided clock"
+    assert controls.hold and not controls.cp_en, "pump on or HOLD off"
+    assert not controls.cal_fail, "a missing divided clock reported as cal_fail"
+    assert abs(cosim.loop.vctrl - cosim.params.vmid) < 0.02, f"VCTRL {cosim.loop.vctrl:.3f} V, not at VMID"
+    return status
+
+
+@cocotb.test()
+async def dead_divider(dut):
+    """No divided edge from the start: its own status bit, the pump off with HOLD on, never locked."""
+    params = load_params()
+    cosim = Cosim(dut, params, cold_loop(params))
+    cosim.loop.inject_slip(-10 ** 9)
+    await cosim.start()
+    cosim.release()
+    cosim.released_at = cosim.loop.t
+    await no_divided_clock(dut, cosim)
+    assert not cosim.div_edges, "divided edges arrived"
+    assert not cosim.ever(lambda c: c.locked or c.lol), "locked or lol rose"
+
+
+@cocotb.test()
+async def divider_dies_locked(dut):
+    """The divided clock stops while locked: lol, then the status bit, the pump off with HOLD on."""
+    params = load_params()
+    cosim = Cosim(dut, params, cold_loop(params))
+    await cosim.cold_start(LOCK_CYCLES)
+    cosim.loop.inject_slip(-10 ** 9)
+    cosim.released_at = cosim.loop.t
+    await no_divided_clock(dut, cosim)
+    assert cosim.controls.lol and not cosim.controls.locked, "lol low or locked high"
+
+
+# edges aligned within a picosecond (T2): 200 us from the moment the phase has settled under half a
+# picosecond, each divided edge played 1 ps early, on time or 1 ps late at random
+ALIGNED_CYCLES = 20000
+ALIGNED_PS = 0.5e-12
+ALIGN_LIMIT_CYCLES = 20000
+
+
+@cocotb.test()
+async def aligned_edges_200us(dut):
+    """Divided edges within 1 ps of the reference, in either order, for 200 us: the watchdog's flag
+    never rises, locked never falls, lol never rises and D does not move. The pump's two currents
+    are made equal and its leakage nil, so that the loop settles with the edges aligned."""
+    params = dataclasses.replace(load_params(), leak=0.0)
+    params = dataclasses.replace(params, icp_down=params.icp_up)
+    cosim = Cosim(dut, params, cold_loop(params))
+    await cosim.cold_start(LOCK_CYCLES)
+
+    # run until the model's phase error is under half a picosecond
+    def aligned(c):
+        return abs(c.div_edges[-1] - c.ref_edges[-1]) < ALIGNED_PS
+    settled = await cosim.run(ALIGN_LIMIT_CYCLES, until=aligned)
+    assert settled, f"phase error still {(cosim.div_edges[-1] - cosim.ref_edges[-1]) * 1e12:.3f} ps"
+
+    began = cosim.loop.t
+    first_ref, first_div = len(cosim.played_ref_ps), len(cosim.played_div_ps)
+    lost = Rises(dut.dut.ref_lost)
+    last_d = await cosim.register(LAST_D)
+    cosim.div_dither = random.Random(5)
+    await cosim.run(ALIGNED_CYCLES)
+    cosim.div_dither = None
+
+    refs = np.asarray(cosim.played_ref_ps[first_ref:])
+    divs = np.asarray(cosim.played_div_ps[first_div:])
+    after = np.clip(np.searchsorted(refs, divs), 0, len(refs) - 1)
+    before = np.clip(after - 1, 0, len(refs) - 1)
+    offsets = np.where(np.abs(divs - refs[before]) < np.abs(divs - refs[after]), divs - refs[before],
+                       divs - refs[after])
+    early, same, late = int(np.sum(offsets < 0)), int(np.sum(offsets == 0)), int(np.sum(offsets > 0))
+    final_d = await cosim.register(LAST_D)
+    dut._log.info("%d divided edges over 200 us: %d a picosecond early, %d on the reference edge, %d a picosecond "
+                  "late, largest offset %d ps; the watchdog's flag rose %d times; last D %d then %d",
+                  len(divs), early, same, late, int(np.max(np.abs(offsets))), lost.count, last_d, final_d)
+    assert np.max(np.abs(offsets)) <= 1, "an edge more than 1 ps from the reference"
+    assert min(early, late) >= ALIGNED_CYCLES // 10, "the edges did not come in both orders"
+    assert lost.count == 0, f"the watchdog's flag rose {lost.count} times"
+    assert not cosim.ever(lambda c: not c.locked or c.lol, after=began), "locked fell or lol rose"
+    assert final_d == last_d, "D moved"
+
+
+# a leakage ramp that moves the locked offset from one side of the reference edge to the other
+DRIFT_OFFSET_S = 0.5e-9
+DRIFT_STEPS = 100
+DRIFT_STEP_CYCLES = 100
+
+
+@cocotb.test()
+async def offset_through_zero(dut):
+    """Locked, the divided edge drifts from 0.5 ns after the reference edge to 0.5 ns before it,
+    as the pump's leakage ramps over 100 us: locked holds, no lol, D does not move."""
+    params = load_params()
+    cosim = Cosim(dut, params, cold_loop(params))
+    await cosim.cold_start(LOCK_CYCLES)
+    began = cosim.loop.t
+    first = len(cosim.div_edges)
+    last_d = await cosim.register(LAST_D)
+
+    # leakage for an offset: the pump makes up leak x Tref in every cycle
+    full = DRIFT_OFFSET_S * params.icp * params.fref
+    for step in range(DRIFT_STEPS + 1):
+        leak = full * (2 * step / DRIFT_STEPS - 1)
+        cosim.loop.params = dataclasses.replace(params, leak=leak)
+        await cosim.run(DRIFT_STEP_CYCLES)
+    cosim.loop.params = params
+
+    times, errors = pair_edges(cosim.ref_edges, cosim.div_edges[first:], cosim.period)
+    final_d = await cosim.register(LAST_D)
+    phok_low = sum(1 for t, level in cosim.phok_changes if t >= began and not level)
+    dut._log.info("offset from %+.1f to %+.1f ps, PHOK fell %d times, last D %d then %d, %s", errors[:50].mean() * 1e12,
+                  errors[-50:].mean() * 1e12, phok_low, last_d, final_d, cosim.describe())
+    assert errors.max() > 0.3e-9 and errors.min() < -0.3e-9, "the offset did not cross zero by 0.3 ns each way"
+    assert not cosim.ever(lambda c: not c.locked or c.lol, after=began), "locked fell or lol rose"
+    assert final_d == last_d, "D moved"
+
+
+async def reference_kick(cosim, late):
+    """Delay one reference edge by late seconds: UP or DN is long in that cycle alone."""
+    cosim.loop.step_reference_phase(late)
+    await cosim.run(1)
+    cosim.loop.step_reference_phase(-late)
+
+
+KICK_S = 1.5e-9
+
+
+@cocotb.test()
+async def phok_fails_once_and_twice(dut):
+    """Locked, one reference edge 1.5 ns late makes PHOK fail in one cycle: no lol. One such edge in
+    each of two windows running gives lol and a new search."""
+    params = load_params()
+    cosim = Cosim(dut, params, cold_loop(params))
+    await cosim.cold_start(LOCK_CYCLES)
+    window = 128 * cosim.period
+
+    # one failure, then three quiet windows
+    began = cosim.loop.t
+    await reference_kick(cosim, KICK_S)
+    await cosim.run(3 * 128)
+    once = sum(1 for t, level in cosim.phok_changes if t >= began and not level)
+    dut._log.info("one late edge: PHOK fell %d times, %s", once, cosim.describe())
+    assert once == 1, f"PHOK fell {once} times"
+    assert not cosim.ever(lambda c: not c.locked or c.lol, after=began), "a single PHOK failure lost lock"
+
+    # two failures 1.5 windows apart: in two windows running whatever the windows' phase
+    began = cosim.loop.t
+    await reference_kick(cosim, KICK_S)
+    await cosim.run(int(1.5 * 128))
+    await reference_kick(cosim, KICK_S)
+    lost = await cosim.run(8, until=lambda c: c.controls.lol)
+    dut._log.info("two late edges %.2f us apart: lol %d, %s", 1.5 * window * 1e6, int(lost), cosim.describe())
+    assert lost, "no lol after PHOK failed in two windows running"
+    assert not cosim.controls.locked, "locked still high with lol"
+
+
+# the watchdog alone, on clocks played directly: aligned, 1 ps either side at random, offset, and a
+# divided clock 40 % fast
+WATCH_CYCLES = 1000
+WATCH_PERIOD_PS = 10000
+
+
+async def play_clocks(dut, ref_at, div_at):
+    """Tick the clocks at the given times (ps from now, each list rising)."""
+    now = int(get_sim_time("ps"))
+    events = sorted([(now + t, 0) for t in ref_at] + [(now + t, 1) for t in div_at])
+    for at, kind in events:
+        step = at - int(get_sim_time("ps"))
+        if step > 0:
+            await Timer(step, unit="ps")
+        tick = dut.ref_tick if kind == 0 else dut.div_tick
+        tick.value = 1 - int(tick.value)
+
+
+@cocotb.test()
+async def watchdog_aligned_and_offset(dut):
+    """The Gray watchdog on played clocks: no loss flagged with the edges aligned, 1 ps apart in
+    random order, 300 ps either way, half a period apart, or the divided clock 40 % fast; with the
+    reference stopped, the flag rises within 16 divided edges and falls once it is back."""
+    dut.rst_n.value = 0
+    dut.ref_high_ps.value = WATCH_PERIOD_PS // 2
+    for name in ("phok", "vlo", "vhi", "amphi", "wr"):
+        getattr(dut, name).value = 0
+    await Timer(10, unit="ns")
+    dut.rst_n.value = 1
+    lost = Rises(dut.dut.ref_lost)
+    dither = random.Random(9)
+    cases = [("aligned", WATCH_PERIOD_PS, lambda k: 0), ("1 ps either way", WATCH_PERIOD_PS,
+             lambda k: dither.choice((-1, 1))), ("300 ps late", WATCH_PERIOD_PS, lambda k: 300),
+             ("300 ps early", WATCH_PERIOD_PS, lambda k: -300), ("half a period", WATCH_PERIOD_PS, lambda k: 5000),
+             ("40 % fast", int(WATCH_PERIOD_PS / 1.4), lambda k: 0)]
+    for name, div_period, shift in cases:
+        refs = [WATCH_PERIOD_PS * (k + 1) for k in range(WATCH_CYCLES)]
+        divs = [div_period * (k + 1) + shift(k) for k in range(int(WATCH_CYCLES * WATCH_PERIOD_PS / div_period))]
+        await play_clocks(dut, refs, divs)
+        dut._log.info("%s: the watchdog's flag rose %d times over %d reference cycles", name, lost.count, WATCH_CYCLES)
+        assert lost.count == 0, f"{name}: the reference read as lost"
+
+        # reference stopped: count the divided edges after the last reference edge until the flag rises
+        edges = sum(1 for edge in divs if edge > refs[-1])
+        while not int(dut.dut.ref_lost.value):
+            await play_clocks(dut, [], [div_period])
+            await Timer(1, unit="ps")
+            edges += 1
+            assert edges <= 2 * LOSS_DIVIDED_EDGES, f"{name}: no loss flagged"
+        dut._log.info("%s: reference stopped, flagged at divided edge %d", name, edges)
+        assert edges == LOSS_DIVIDED_EDGES, f"{name}: flagged at divided edge {edges}"
+
+        # reference back: the flag falls
+        await play_clocks(dut, [WATCH_PERIOD_PS * (k + 1) for k in range(20)],
+                          [WATCH_PERIOD_PS * (k + 1) + 500 for k in range(20)])
+        assert not int(dut.dut.ref_lost.value), f"{name}: the flag stayed up with the reference back"
+        lost.count = 0

@@ -8,12 +8,9 @@ import numpy as np
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import Timer
 
-from model.cosim import settled_time
-from model.edges import pair_edges
+from model.cosim import PARAMS, settled_time
+from model.edges import PhaseWindow, pair_edges
 from model.params import Params
-
-ROOT = pathlib.Path(__file__).resolve().parents[2]
-DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
 
 @dataclasses.dataclass(frozen=True)
 class Controls:
@@ -45,8 +42,8 @@ class Controls:
 
 
 def load_params():
-    """Parameters named by RQ_PARAMS, or the typical set."""
-    return Params.from_json(os.environ.get("RQ_PARAMS", str(DEFAULT_PARAMS)))
+    """Parameters named by RQ_PARAMS, or the logic bench's set."""
+    return Params.from_json(os.environ.get("RQ_PARAMS", str(PARAMS)))
 
 
 def band_frequency(params, band, vctrl):
@@ -81,10 +78,22 @@ class Cosim:
         self.amp_codes = list(params.amp_codes)
         # None for the oscillator's own amplitude, or a function of (cosim, controls) for AMPHI
         self.amphi_source = None
+        # PHOK from the model's UP and DN, and its changes as (time, level)
+        self.phase_window = PhaseWindow(params.reset_pulse)
+        self.phok_changes = []
+        # faults and stimuli a case may set: the pump's switches dead, and a random shift of each
+        # divided edge as played (a random.Random, whole picoseconds from -1 to +1)
+        self.pump_dead = False
+        self.div_dither = None
+        self.played_ref_ps = []
+        self.played_div_ps = []
+        self.half_period_ps = None
 
     async def start(self):
         """Asserts reset with every input low; model time 0 is the end of this."""
         self.dut.rst_n.value = 0
+        self.dut.phok.value = int(self.phase_window.level)
+        self._clock_shape()
         self.dut.vlo.value = 0
         self.dut.vhi.value = 0
         self.dut.amphi.value = 0
@@ -104,6 +113,13 @@ class Cosim:
 
     def cycles(self, count):
         return count * self.period
+
+    def _clock_shape(self):
+        """clk_ref high for half the reference's period, as from the reference buffer."""
+        half = int(round(0.5e12 / self.loop.fref))
+        if half != self.half_period_ps:
+            self.dut.ref_high_ps.value = half
+            self.half_period_ps = half
 
     def release(self):
         self.dut.rst_n.value = 1
@@ -141,7 +157,7 @@ class Cosim:
         self.loop.set_controls(
             band=controls.band,
             hold=controls.hold,
-            cp_on=controls.cp_en,
+            cp_on=controls.cp_en and not self.pump_dead,
             vco_on=controls.vco_en,
             bias_on=controls.bias_en,
             trim=controls.cp_trim,
@@ -162,20 +178,29 @@ class Cosim:
             return self.amphi_source(self, controls)
         return controls.vco_en and controls.amp > self.amp_codes[controls.band]
 
-    async def _play(self, ref, div):
-        edges = sorted([(t, 0) for t in ref] + [(t, 1) for t in div])
-        for t, kind in edges:
-            step = self.to_ps(t) - int(get_sim_time("ps"))
+    async def _play(self, ref, div, phok):
+        played = [(self.to_ps(t), 0, None) for t in ref]
+        for t in div:
+            shift = self.div_dither.choice((-1, 0, 1)) if self.div_dither is not None else 0
+            played.append((self.to_ps(t) + shift, 1, None))
+        played += [(self.to_ps(t), 2, level) for t, level in phok]
+        for at, kind, level in sorted(played, key=lambda event: event[:2]):
+            step = at - int(get_sim_time("ps"))
             if step > 0:
                 await Timer(step, unit="ps")
             if kind == 0:
                 self.ref_level ^= 1
                 self.dut.ref_tick.value = self.ref_level
-            else:
+                self.played_ref_ps.append(at)
+            elif kind == 1:
                 self.div_level ^= 1
                 self.dut.div_tick.value = self.div_level
+                self.played_div_ps.append(at)
+            else:
+                self.dut.phok.value = int(level)
         self.ref_edges.extend(ref)
         self.div_edges.extend(div)
+        self.phok_changes.extend(phok)
 
     async def run(self, cycles, until=None):
         """Run for a number of nominal reference cycles, or until until(self) is true."""
@@ -185,13 +210,15 @@ class Cosim:
             for hook in self.hooks:
                 hook(self, controls)
             self._apply(controls)
+            self._clock_shape()
             t_next = min(self.loop.t + self.period, t_end)
             ref, div = self.loop.advance(t_next)
+            phok = self.phase_window.feed(ref, div, t_next)
             self.samples_t.append(self.loop.t)
             self.samples_vctrl.append(self.loop.vctrl)
             self.samples_vlo.append(bool(self.loop.vlo))
             self.samples_vhi.append(bool(self.loop.vhi))
-            await self._play(ref, div)
+            await self._play(ref, div, phok)
             if until is not None and until(self):
                 return True
         self.read_controls()

@@ -9,6 +9,7 @@ module rq_ctrl_reset_tb;
     logic       clk_ref = 1'b0;
     logic       div_clk = 1'b0;
     logic       rst_n;
+    logic       phok = 1'b0;
     logic       vlo = 1'b0;
     logic       vhi = 1'b0;
     logic       amphi = 1'b0;
@@ -33,7 +34,7 @@ module rq_ctrl_reset_tb;
     logic checking = 1'b0;
 
     rq_ctrl dut (
-        .clk_ref, .rst_n, .div_clk, .vlo, .vhi, .amphi, .addr, .wdata, .wr, .rdata,
+        .clk_ref, .rst_n, .div_clk, .phok, .vlo, .vhi, .amphi, .addr, .wdata, .wr, .rdata,
         .bias_en, .vco_en, .band, .amp, .hold, .cp_en, .cp_trim, .locked, .cal_fail, .lol
     );
 
@@ -43,6 +44,9 @@ module rq_ctrl_reset_tb;
 
     // the amplitude detector high above code 0101, asynchronous to the reference
     always #3.7 amphi = vco_en === 1'b1 && amp > 4'd5;
+
+    // PHOK high once the divided clock runs, asynchronous to the reference
+    always #6.1 phok = vco_en === 1'b1;
 
     // note every output bit that is ever unknown while checking
     always @(outputs or checking or clk_ref)

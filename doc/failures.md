@@ -682,3 +682,41 @@ in this revision.
   run ("too few parameters for subcircuit rq_bias"). Cause: benches/pfd.sp and benches/bias.sp
   kept the old instance line. Fix: both decks, and a test that every deck's rq_bias, rq_cp,
   rq_lpf and rq_vmon instance has its cell's port count.
+
+## Lock detector, watchdog and phase window
+
+- **The watchdog read aligned edges as a lost reference.** Symptom: with the divided edges within
+  1 ps of the reference for 200 us, ref_lost rose 61 times and locked fell 3 times (design review,
+  T2). Cause: a parity toggle sampled once a divided cycle; on the toggle's transition two toggles
+  can read as none. Fix: a 4-bit Gray count of reference edges, two flip-flops into the
+  divided-clock domain and 16 quiet cycles; aligned_edges_200us and watchdog_aligned_and_offset
+  cover it, and both fail on the parity watchdog (10 false losses in 200 us there).
+- **An open loop was declared locked.** Symptom: with the pump dead, ss at 102 MHz ran 0.086 % off
+  and locked rose at 14.04 us (T3). Cause: the drift count was cleared on every violation, and
+  the Gray crossing's +-1, sampled on the rising edge next to the divided edge, used up the
+  tolerance. Fix: D since TRACK, sampled on clk_ref's falling edge, and PHOK from rq_pfd held over
+  the four windows; dead_pump_near_band runs the same 0.086 % and locked never rises.
+- **The harness gave clk_ref no falling edge to sample on.** Symptom: a falling-edge sample would
+  have come 1 ns after the rising edge, beside the divided edge. Cause: the harness drew every
+  clock as a 1 ns pulse. Fix: clk_ref stays high for half the reference's period, scheduled so that
+  no tick is missed.
+- **The lock detector missed 8 ns by 2.1 ns at the slow corner** (routed, 5 % derate). Cause: D's
+  new value, its difference from the windows' origin and the comparisons fed the origin's
+  register in one cycle. Fix: the offset from the origin accumulates a cycle at a time beside D and
+  is cleared when the windows start again, so the comparisons read a register.
+- **The phase window's first RC tripped at 1.46 ns.** Symptom: pfd bench at tt with 13 um of
+  res_high_po, 98 fF of MIM and a nand2_1 driving them. Cause: about half of the trip is the
+  NAND's output resistance, the inverter after the RC and the flip-flop's setup, not the RC.
+  Fix: nand2_2 and 9.7 um, 1.013 ns at tt; the gates' share spreads the trip to 0.745 ns at ff
+  and 1.417 ns at ss, where a chain of kit delay cells would spread about 2.8 to 1.
+- **Three detectors made the pfd bench eight times slower.** Symptom: 194 s at tt against 25 s.
+  Cause: two more detectors, each with its pump and filter, on their own ramps. Fix: one detector,
+  whose DIV source carries the two ramps as two sources in series after the dead zone's pattern
+  (105 s); the pattern's figures are read over its own 27 comparisons.
+- **The behavioural PFD's reset lasted 1.2 ns.** Symptom: the stand-in's PHOK fell on every
+  comparison. Cause: the XSPICE flip-flops' output delays default to 1 ns. Fix: 30 ps rise and fall
+  delays, as its other gates.
+- **amp_search_chosen_band cannot run on the measured set.** Symptom: it fails on its own check
+  that the chosen band's code differs from the start-up band's. Cause: the model bench at tt gives
+  bands 000 and 010 the same code, 0110, and 100 MHz picks band 010. Fix: none in the logic; it is
+  a listed miss, and amp_search_chosen_band_98mhz makes the same checks in band 011 (code 0111).
