@@ -15,7 +15,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "tests" / "logic"
 # The logic bench's parameters: params_tt.json as the model bench writes it in its run folder
-# (spec/model/tt/) at tt, copied unchanged; its source field names the generator and the run.
+# (spec/model/tt/) at tt, copied unchanged; its source field names the generator, and
+# benches/logic.py names the run.
 PARAMS = ROOT / "tests" / "cases" / "params_tt.json"
 SOURCES = (ROOT / "rtl" / "rq_ctrl.sv", LOGIC / "rq_ctrl_harness.sv")
 TOPLEVEL = "rq_ctrl_harness"
