@@ -286,41 +286,129 @@ TRACK and LOCKED and searched again on every return to VCO (relock, band step, r
 | VCO: start, amplitude code | 64 (16 + 4 x 10 used) | 0.64 us |
 | SEARCH | 3 x 72 + 2 x 264 = 744 | 7.44 us |
 | AMP: amplitude code again | 40 | 0.40 us |
-| TRACK to locked | at least 4 x 128 = 512 | 5.12 us |
-| Total to locked | at least 1464 | 14.64 us |
+| TRACK to locked | at least 4 x 128 = 512 once PHOK holds | 5.12 us and the acquisition |
+| Total to locked | at least 1464 | 14.64 us and the acquisition |
 
-The co-simulation (model/cosim.py's cold_start, rq_ctrl's RTL in Icarus against the loop model)
-with the typed-in set tests/cases/model_params_tt.json locks from reset in 15.23, 14.73 and
-14.43 us at 98, 100 and 102 MHz (band 3, 2 and 2, code 0111), against 18.2 us in the lock-time
-budget (Rhizo-Quad architecture, Lock time) and the 20 us row. The model drives amphi high when
-the oscillator is on and the code is above amp_codes[band], the code at or below the threshold,
-and its swing settles within a reference cycle. The typed-in amp_codes, 6, 7, 7, 7, 7, 8, 8, 8 for
-bands 000 to 111, come from hand searches at tt (schematic, threshold 0.55 V) in bands 000, 010,
-011 and 111, the others interpolated. The model bench's own sets, and so the lock_time row above,
-were not rerun with the amplitude code.
+### Lock detection
 
-Lock is judged on D, the divided count minus the reference count since TRACK. locked rises when D
-stays within +-1 for four 128-cycle windows with VLO and VHI low. lol rises when D leaves +-1 or,
-once locked, moves by 2 (from -1 to +1 or back). VLO or VHI counts only after 64 consecutive
-cycles. In TRACK it moves the band one step toward the window's centre, once, and a second trip
-gives cal_fail. A watchdog in the divided-clock domain turns the pump off with HOLD on when the
-reference stops. The registers, among them the amplitude code at address 3, are listed in the
-[datasheet](datasheet.md).
+Lock is judged on D, the divided count less the reference count since TRACK began, which is never
+cleared. The divided count crosses into the reference domain as a 4-bit Gray code sampled on
+clk_ref's falling edge. While PHOK holds, every divided edge lies within about 1 ns of a rising
+reference edge, so the sample is taken at least 3.9 ns from any change of the count and D reads
+exactly, without the crossing's +-1. locked rises when, for four 128-cycle windows running, D stays
+within +-1 of its value when the windows began without moving from -1 to +1, PHOK holds in every
+cycle, and VLO and VHI stay low. Anything else starts the windows again. Once locked, lol rises
+when D moves by 2 or when PHOK fails in two windows running. A single failure of PHOK does not
+start a new search. VLO or VHI counts only after 64 consecutive cycles. In TRACK it moves the band
+one step toward the window's centre, once, and a second trip gives cal_fail.
+
+PHOK comes from rq_pfd. ACT, high while UP or DN is, drives 9.7 um of res_high_po into 98 fF of
+MIM, and a flip-flop clocked as ACT falls takes the RC's inverted output. PHOK therefore falls for
+the next cycle when UP or DN outlasted the RC, and it is latched once a comparison. The pfd bench
+ramps the offset 50 ps a cycle after its dead-zone pattern, first with REF leading and then DIV
+(schematic, commit 14caa64):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| UP width at which PHOK falls | 1.013 ns | 1.417 ns | 0.745 ns |
+| DN width at which PHOK falls | 1.085 ns | 1.491 ns | 0.769 ns |
+| PHOK changes other than as a comparison ends | 0 | 0 | 0 |
+| Reset pulse, with PHOK / before it | 223.3 / 223.5 ps | 312.5 / 312.7 ps | 165.6 / 165.8 ps |
+| Dead zone | 0 ps | 0 ps | 0 ps |
+
+About half of the trip is the RC, and the rest is the NAND, the inverter after the RC and the
+flip-flop's setup, so the trip follows the gates' corner as well as the resistor's and the
+capacitor's. The longest UP or DN of a locked cycle is the reset pulse and the locked offset, under
+0.35 ns at every corner. ACT taps the output drivers' first stages, so neither the reset path nor
+the pump's switches carry its load, but those stages do: the overlap of UP and DN that the model
+bench reads as the reset pulse fell from 241.5 to 230.8 ps at tt (model bench on af620fc and on
+e43654d), while the reset itself (RB low) moved by 0.2 ps. With PHOK, ref_spur reads -84.8 dBc
+at tt (pump bench, commit 14caa64). The co-simulation gives the RTL a PHOK from the model's own UP
+and DN (model/edges.py, PhaseWindow), which falls when either outlasts 1.013 ns, the trip at tt.
+
+### Watchdog and fault states
+
+The watchdog runs in the divided-clock domain on a 4-bit Gray count of reference edges, sampled
+through two flip-flops. A sample taken on a reference edge reads the count before or after that
+edge, never an older one, so aligned edges cannot read as a stopped reference, as the earlier
+parity toggle could. After 16 divided cycles without a change of the count, the divided-clock
+domain itself clears locked, turns the pump off and sets HOLD, since the reference domain has
+stopped with its clock. Once the reference returns, the flag falls after 8 changes of the count;
+by then the reference domain has seen it, and the sequence searches the band again from band 000,
+whether auto_relock is set or not. Both Gray buses are timed with one period of data path in the
+flow's constraints, not cut.
+
+Every state that does not track turns the pump off with HOLD on, so VCTRL rests at VMID:
+
+| State | Cause | Status | Until |
+|---|---|---|---|
+| cal_fail | the target lies beyond the oscillator's reach, or a second band step is needed | cal_fail (bit 1) | enable cleared or reset |
+| No divided clock | no divided edge for 16 reference cycles once the search has begun | bit 6 | enable cleared or reset |
+| Reference loss | 16 divided cycles without a reference edge | locked low, lol | the reference returns, then a new search |
 
 cal_fail means that the target is outside the oscillator's reach, which is 87 to 111 MHz of
 reference at typical (qvco_tune's range at tt divided by 32, schematic). lol and cal_fail hold
-until enable is cleared or reset.
+until enable is cleared or reset. A loop whose pump is dead never locks, because its frequency
+error carries the phase through PHOK's window, while D may stay within +-1 for longer. At tt the
+window is about -+0.78 ns (the trip less the 0.23 ns reset pulse), so an error of 0.086 % crosses
+it in about 180 cycles, under the 512 that lock needs (an estimate from the error; in
+dead_pump_near_band PHOK fell 3 times in 3000 cycles of TRACK as the leakage moved the error from
+0.086 to 0.059 %). An error under about 0.03 % stays inside the window for four windows, so such
+a loop would read as locked until PHOK failed in two windows running.
 
-`make logic` runs 29 cases of rq_ctrl against the loop model and the reset test (0 failed, 0
-unknown outputs, 36 s of simulator CPU on commit a718c63). The amplitude cases:
+### Logic bench
+
+The logic bench runs its cases on tests/cases/params_tt.json, which the model bench wrote at tt:
+`signoff sim signoff/rhizo_quad.toml model --corner tt --out build/sim_model_tt` on commit e43654d,
+copied from the run folder's spec/model/tt/params_tt.json unchanged. Its source field names the
+generator. Against the typed-in set it replaces, the varactor pole is 22.7 MHz (3 MHz typed) and
+HOLD's time constant 15.9 ns (60 ns typed). The three references lock in bands 3, 2 and 2 at 98,
+100 and 102 MHz.
+
+`make logic` runs 39 cases of rq_ctrl against the loop model and the reset test (0 failed,
+1 listed miss, 0 unknown outputs, 52 s of simulator CPU on commit 14caa64). The cold starts lock
+in 15.28, 15.18 and 14.73 us at 98, 100 and 102 MHz. amp_search_chosen_band is a listed miss: the
+measured set gives bands 000 and 010 the same code, 0110, and 100 MHz picks band 010, so the case
+cannot tell the two searches apart. amp_search_chosen_band_98mhz makes the same checks in band
+011. The cases added for the lock detector, the watchdog and the fault states are listed below.
+
+| Case | What it checks | Result |
+|---|---|---|
+| aligned_edges_200us | pump currents made equal and leakage nil; once the phase is within 0.5 ps, 200 us with each divided edge played 1 ps early, on time or 1 ps late at random: no loss flagged, locked held, D unchanged | passed: 6714, 6638 and 6648 edges early, on time and late |
+| watchdog_aligned_and_offset | clocks played directly, aligned, 1 ps apart in random order, 300 ps either way, half a period apart and 40 % fast, 1000 cycles each: no loss flagged; the reference stopped: flagged at the 16th divided edge | passed: 16 in each |
+| offset_through_zero | locked, the leakage ramped so that the offset runs from +0.44 to -0.48 ns over 100 us: locked held, no lol, D unchanged | passed, PHOK never fell |
+| phok_fails_once_and_twice | one reference edge 1.5 ns late: no lol; two such edges 1.5 windows apart: lol | passed |
+| dead_pump_near_band, dead_pump_100mhz | the pump dead, the target 0.086 % from the band's f(VMID), and 100 MHz: locked never rises over 3000 cycles of TRACK | passed |
+| dead_divider | no divided edge: status bit 6, pump off, HOLD on, VCTRL at VMID, no cal_fail | passed, status 0x60 |
+| divider_dies_locked | the divided clock stops while locked: lol, then status bit 6, pump off and HOLD on | passed, status 0x64 |
+| reference_loss, reference_loss_without_auto_relock | locked falls within 16 divided edges of the last reference edge with the pump off and HOLD on; the returning reference is searched again and locks | passed, at the 16th edge |
+
+Each of these new cases fails against the previous rq_ctrl (commit af620fc, with a phok port added
+and left unused) in a run by hand: the aligned edges flagged 10 losses in 200 us, the dead pump
+locked, the dead divider gave no status bit, the offset through zero moved D, the watchdog on
+played clocks flagged the loss at the 10th edge, and the returning reference was not searched
+again without auto_relock.
+
+The model bench's cold start (model/cosim.py) locks in 15.18 us at tt (model bench at tt on commit
+e43654d, 14.72 us before the change on af620fc), under the 20 us row, and the reference sweep's
+17 cold starts lock in 14.73 to 15.69 us. Holding PHOK over the windows adds the time from TRACK
+until the phase error stays inside PHOK's trip: at 100 MHz TRACK begins 9.62 us after reset and
+locked rises 5.56 us later, 0.44 us more than the four windows.
+
+The model drives amphi high when the oscillator is on and the code is above amp_codes[band], the
+code at or below the threshold, and its swing settles within a reference cycle. The parameter
+file's amp_codes, 6, 6, 6, 7, 7, 7, 8, 8 for bands 000 to 111, are the model bench's own searches
+at tt. The registers, among them the amplitude code at address 3, are listed in the
+[datasheet](datasheet.md). The amplitude cases:
 
 | Case | What it checks | Result |
 |---|---|---|
 | amp_search_start_up | band 000 through the VCO state; codes 1000, 0100, 0110, 0111, 0110 (amp_codes[0] = 6), the first step's end 25 cycles in, the last by cycle 56 | passed |
-| amp_search_chosen_band | the code held at 0110 through SEARCH; in band 010 codes 1000, 0100, 0110, 0111 over 40 cycles with HOLD on and the pump off; TRACK at 0111 | passed |
-| amp_frozen_track_locked | amphi flipped 907 times over 1768 cycles of TRACK and LOCKED; the code stays 0111, lock held | passed |
+| amp_search_chosen_band | at 100 MHz, the chosen band's code apart from band 000's | listed miss: band 010 and band 000 share 0110 |
+| amp_search_chosen_band_98mhz | the code held at 0110 through SEARCH; in band 011 codes 1000, 0100, 0110, 0111 over 40 cycles with HOLD on and the pump off; TRACK at 0111 | passed |
+| amp_frozen_track_locked | amphi flipped 929 times over 1813 cycles of TRACK and LOCKED; the code stays 0110, lock held | passed |
 | amp_relock | every band's code three lower while locked: frozen; a two-cycle slip's relock searches from 1000 and reaches the new codes | passed |
-| amp_register | register 3 reads 0x08 in reset and the code on amp[3:0] when locked; a write changes nothing | passed |
+| amp_register | register 3 reads 0x08 in reset and the code on amp[3:0] when locked (0x06 in band 010); a write changes nothing | passed |
 | amphi_stuck_high, amphi_stuck_low | codes 0000 and 1111 in both searches; the sequence locks | passed |
 
 The band step and the reference-loss cases also check the code searched again after their
@@ -329,17 +417,20 @@ return to VCO.
 ## Logic flow
 
 `make flow` (benches/flow.py) takes rq_ctrl through OpenROAD-flow-scripts for sky130hd; on commit
-f236f36 it ran in 197 s wall on two cores.
-Synthesis gave 1,154 cells (182 registers), on a 157.2 um square die at 47 % use after routing.
-Both corners below carry the 5 % derate, and no router violations are left. The worst setup path
-is addr to rdata through the read multiplexer, now one address longer. amphi's first
-synchroniser stage is timed from its input delay like vlo and vhi. The flow runs no LVS, since
-the installed flow's lvs target fails.
+14caa64 it ran in 250 s wall and 376 s of CPU on two cores. Synthesis gave 1,266 cells (212
+registers), on a 167.8 um square die at 47 % use after routing. Both corners below carry the 5 %
+derate, and no router violations are left. The two Gray buses are timed with a one-period
+maximum delay, clock latency ignored and no hold check (6.74 ns of slack left on the divided count
+into gray_first at the slow corner), and only the watchdog's one-bit flag is cut. The worst setup path runs from div_step through D's
+accumulation into phase_count; in the first try the offset from the windows' origin was
+subtracted in the same cycle and missed 8 ns by 2.1 ns at the slow corner ([design
+failures](failures.md)). phok's first synchroniser stage is timed from its input delay like vlo,
+vhi and amphi. The flow runs no LVS, since the installed flow's lvs target fails.
 
 | Corner | Setup slack | Hold slack |
 |---|---|---|
-| slow (ss, 100 C, 1.60 V) | 0.981 ns | 0.246 ns |
-| fast (ff, -40 C, 1.95 V) | 2.933 ns | 0.092 ns |
+| slow (ss, 100 C, 1.60 V) | 0.560 ns | 0.322 ns |
+| fast (ff, -40 C, 1.95 V) | 2.972 ns | 0.113 ns |
 
 ## Amplitude detector
 

@@ -712,7 +712,7 @@ in this revision.
 - **Three detectors made the pfd bench eight times slower.** Symptom: 194 s at tt against 25 s.
   Cause: two more detectors, each with its pump and filter, on their own ramps. Fix: one detector,
   whose DIV source carries the two ramps as two sources in series after the dead zone's pattern
-  (105 s); the pattern's figures are read over its own 27 comparisons.
+  (about 110 s of CPU a corner); the pattern's figures are read over its own 27 comparisons.
 - **The behavioural PFD's reset lasted 1.2 ns.** Symptom: the stand-in's PHOK fell on every
   comparison. Cause: the XSPICE flip-flops' output delays default to 1 ns. Fix: 30 ps rise and fall
   delays, as its other gates.
