@@ -3,13 +3,16 @@
 # Each block is measured through signoff's header and netlist with its next stage as load:
 # the oscillator with its buffers, divider, dummy and rq_lpf on VCTRL; the PFD driving the pump
 # through rq_pll's reference buffer; rq_div2 and rq_div16 from the running tank. The VCTRL step
-# is fitted with the start-up's own decay, since both relax through the varactor bias. Noise
+# is taken against an unstepped twin run, since both relax through the varactor bias. Noise
 # figures are estimates from .noise and impulse sensitivity, since ngspice has no periodic
-# noise analysis.
+# noise analysis. Full tuning curves and the amplitude search run only in the bands that the
+# band search can pick over the reference range; every other band is measured at the window's
+# ends and VMID at band 000's code, which the search runs at.
 
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -22,7 +25,7 @@ from scipy import optimize
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from measure import amplitude, detector, qvco_noise, waveform  # noqa: E402
+from measure import amplitude, detector, edge_noise, qvco_noise, waveform  # noqa: E402
 from measure.corner import Corner  # noqa: E402
 
 BANDS = range(8)
@@ -30,12 +33,18 @@ BANDS = range(8)
 # oscillator runs
 STEPS_PER_CYCLE = 50
 TOP_SHARE = 1.15
-TUNE_STOP_S = 10e-9
-TUNE_SETTLE_S = 6e-9
-TUNE_BANDS_A_RUN = 2
-# the amplitude search's trials: 12 ns at VMID with HOLD high, the swing read over the last 2 ns
-AMPLITUDE_STOP_S = 12e-9
-AMPLITUDE_READ_S = 2e-9
+# a tuning point reads 5 to 8 ns after its start: its frequency still falls about 1e-4 after that,
+# alike at every point, as the varactor gates settle
+TUNE_STOP_S = 8e-9
+TUNE_SETTLE_S = 5e-9
+# the amplitude search's trials: 9 ns at VMID with HOLD high, the swing read over the last 1.5 ns
+# (within 0.5 mV of a 12 ns trial's at tt on every band)
+AMPLITUDE_STOP_S = 9e-9
+AMPLITUDE_READ_S = 1.5e-9
+# a band gets its full curve when the targets for which its f(VMID) is the nearest, widened by
+# this share each way (the logic's 256-cycle count resolves 0.4 %), meet 32 x the reference range
+PICK_MARGIN = 0.005
+REFERENCE_RANGE_HZ = (98e6, 102e6)
 # points over the control window, VMID in the middle: every band's for the model, the lock band's for the loop
 MODEL_POINTS = 9
 LOOP_POINTS = 5
@@ -54,6 +63,8 @@ DIVIDER_SETTLE_S = 4e-9
 
 # pump runs
 EDGE_S = 50e-12
+PUMP_NOISE_SPAN_HZ = (1e4, 1e8)
+PUMP_NOISE_POINTS = 4
 WARMUP_CYCLES = 3
 PUMP_OFFSET_S = 1e-9
 PUMP_PATTERN = (0, 0, 1, 0, -1, 0, 1, 0, -1, 0, 0)
@@ -67,7 +78,7 @@ VB_VAR_NOISE_SPAN_HZ = (1e4, 1e8)
 VB_VAR_NOISE_POINTS = 4
 BIAS_INSTANCE = "xbias"
 VARACTOR_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
-VB_VAR_LOAD_A = 10e-6
+VB_VAR_LOAD_A = 150e-6
 VB_VAR_SHIFT_V = 5e-3
 # a stiff VB_VAR driver moves less than VB_VAR_SHIFT_V under the first load, and its output
 # stage runs out near VDD: the loaded run is repeated, the load found by halving its log range,
@@ -88,8 +99,20 @@ PUSHED = {
 RAMP_S = 10e-6
 FILTER_FREQUENCIES_HZ = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8)
 
-# reference, as the architecture states it (Loop section, jitter budget)
+# reference crystal, as the architecture states it (Loop section, jitter budget)
 REFERENCE_DBC = {"1e3": -130.0, "1e4": -150.0, "1e8": -155.0}
+
+# edge jitter: each chain's elements, the instances whose noise counts, the nets they drive and
+# the instances that only load them; a net's cause lies at most EDGE_LAG before it
+DIVIDER_CHAIN = {"names": ("XD2", "XD16", "XLOAD", "CWDIV2", "CWDIVCK"), "stages": ("xd2", "xd16"),
+                 "released": ("div2", "divck"), "loads": ("xload",)}
+BUFFER_CHAIN = {"names": ("XB0", "XSCK0"), "stages": ("xb0",), "released": ("ck0",), "loads": ()}
+PFD_CHAIN = {"names": ("XREF1", "XREF2", "XPFD", "XCP", "CWREFI", "CWUP", "CWDN", "CWUPB", "CWDNB"),
+             "stages": ("xref1", "xref2", "xpfd"), "released": ("refb", "refi", "up", "upb", "dn", "dnb"),
+             "loads": ("xcp",)}
+EDGE_LAG_S = 250e-12
+DIVIDER_STAGES = (("xd16.c2", "tspc1"), ("xd16.c3", "tspc2"), ("xd16.c4", "tspc3"), ("divck", "tspc4"))
+PFD_CELLS = ("sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__nand2_2")
 
 # gmin stepping may fail on the way to an operating point that source stepping then finds
 FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|singular matrix"
@@ -169,7 +192,7 @@ class Runner:
     """ngspice in batch mode, one thread a run, in the run folder; counts each run's CPU seconds,
     so that runs may go side by side from several threads, at most `limit` at once."""
 
-    def __init__(self, folder, limit=4):
+    def __init__(self, folder, limit=2):
         self.folder = Path(folder)
         self.cpu = 0.0
         self.lock = threading.Lock()
@@ -505,17 +528,6 @@ def settling_time_constant(t, v, final, levels=HOLD_LEVELS):
     return float(-1 / slope)
 
 
-def parse_noise_density(log, name="onoise_spectrum"):
-    """The output noise density (V^2/Hz) that a one-point .noise printed."""
-    values = re.findall(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
-    if len(values) != 1:
-        raise ValueError(f"{len(values)} values of {name} in the noise log, expected 1")
-    value = float(values[0])
-    if not (math.isfinite(value) and value > 0):
-        raise ValueError(f"noise density {value} is not positive")
-    return value
-
-
 def read_noise_table(path):
     """{vector name: values} of a .noise run's densities that wrdata wrote with their names, the
     frequency first."""
@@ -611,51 +623,6 @@ def gate_gain(reference, loaded, gates, settle=TUNE_SETTLE_S, stop=TUNE_STOP_S):
     if abs(shift) < VB_VAR_SHIFT_V:
         raise ValueError(f"the load moved the gates by {shift * 1e3:.2f} mV only")
     return float((frequencies[1] - frequencies[0]) / shift), float(shift)
-
-
-def edge_jitter(input_density, slew, rise_time):
-    """rms timing jitter (s) that a stage adds to an edge: its input-referred white noise
-    (V^2/Hz) over its own noise bandwidth (a single pole of the stage's 10-90 % rise time),
-    divided by the slope of the edge at its input (V/s)."""
-    if not (input_density > 0 and slew > 0 and rise_time > 0):
-        raise ValueError("noise density, slew and rise time must be positive")
-    bandwidth = math.pi / 2 * 0.35 / rise_time
-    return math.sqrt(input_density * bandwidth) / slew
-
-
-def floor_dbc(jitter, fref):
-    """Single-sideband phase noise floor (dBc/Hz), referred to the reference, of white timing
-    jitter sampled once a reference period: L = (2 pi fref)^2 jitter^2 / fref."""
-    if not (jitter > 0 and fref > 0):
-        raise ValueError("jitter and reference frequency must be positive")
-    return 10 * math.log10((2 * math.pi * fref) ** 2 * jitter ** 2 / fref)
-
-
-def edge_slope(t, v, level, edge="rise"):
-    """Median slope (V/s) of v at its crossings of level."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    times = waveform.crossings(t, v, level, edge)
-    if len(times) < 1:
-        raise ValueError("no edge to take a slope from")
-    slopes = np.abs(np.interp(times, t, np.gradient(v, t)))
-    return float(np.median(slopes))
-
-
-def transition_time(t, v, low, high, edge="rise"):
-    """Median 10-90 % transition time (s) of v's rising or falling edges between low and high."""
-    span = high - low
-    first, last = (0.1, 0.9) if edge == "rise" else (0.9, 0.1)
-    starts = waveform.crossings(t, v, low + first * span, edge)
-    ends = waveform.crossings(t, v, low + last * span, edge)
-    times = []
-    for start in starts:
-        later = ends[ends > start]
-        if len(later):
-            times.append(later[0] - start)
-    if not times:
-        raise ValueError(f"no whole {edge} edge")
-    return float(np.median(times))
 
 
 # ---- decks
@@ -798,25 +765,82 @@ def window_points(corner, vmid, count):
     return below + [vmid] + above + [high]
 
 
-def tune_deck(netlist, corner, vmid, indices=(0, 2, 4), codes=BANDS, count=5):
-    """The bands of codes at the given points of the count over the control window (by default its
-    ends and VMID of five), runs tune_CODE_INDEX; the loop's lock band gets the others in the
-    check deck."""
-    points = [window_points(corner, vmid, count)[index] for index in indices]
+def tune_deck(netlist, corner, vmid, runs, count, name="tuning curves"):
+    """Each (band, index) of runs at that point of the count over the control window, at the
+    band's amplitude code; records tune_BAND_INDEX."""
+    points = window_points(corner, vmid, count)
     step = time_step(corner)
-    lines = ["model bench: tuning curves", netlist.preamble(OSCILLATOR_CELLS), oscillator_text(netlist, corner),
+    lines = [f"model bench: {name}", netlist.preamble(OSCILLATOR_CELLS), oscillator_text(netlist, corner),
              f"VCTL CTL 0 {vmid:.4f}", start_text(corner), ".control", "set wr_singlescale", "option klu"]
-    for code in codes:
+    for band, index in runs:
         for bit in range(3):
-            lines.append(f"alter vb{bit} dc = {corner.vdd if (code >> bit) & 1 else 0:g}")
-        for bit, level in enumerate(amplitude.code_levels(netlist.amplitude_code(code), corner.vdd)):
+            lines.append(f"alter vb{bit} dc = {corner.vdd if (band >> bit) & 1 else 0:g}")
+        for bit, level in enumerate(amplitude.code_levels(netlist.amplitude_code(band), corner.vdd)):
             lines.append(f"alter va{bit} dc = {level:g}")
-        for index, point in zip(indices, points):
-            lines += [f"alter vctl dc = {point:.5f}", f"echo \"characterise: band {code} at {point:.3f} V\"",
-                      f"tran {step:.4e} {TUNE_STOP_S:.4e} 0 {step:.4e}",
-                      f"wrdata tune_{code}_{index} v(ip) v(in) v(vctrl)", "destroy all"]
+        lines += [f"alter vctl dc = {points[index]:.5f}",
+                  f"echo \"characterise: band {band} at {points[index]:.3f} V\"",
+                  f"tran {step:.4e} {TUNE_STOP_S:.4e} 0 {step:.4e}",
+                  f"wrdata tune_{band}_{index} v(ip) v(in) v(vctrl)", "destroy all"]
     lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", points
+    return "\n".join(lines) + "\n"
+
+
+def run_tuning(netlist, corner, runner, vmid, runs, count, name):
+    """runs in two decks side by side."""
+    parts = halves(runs)
+    if not parts:
+        return
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        jobs = [pool.submit(runner.run, f"{name}_part{number}", tune_deck(netlist, corner, vmid, part, count, name))
+                for number, part in enumerate(parts, 1)]
+        for job in jobs:
+            job.result()
+
+
+def nearest_cells(centres):
+    """{band: (lowest, highest) target for which the band's f(VMID) is the nearest}, the bounds
+    at the geometric means of neighbouring bands' f(VMID)."""
+    order = sorted(centres, key=lambda band: centres[band])
+    cells = {}
+    for position, band in enumerate(order):
+        low = math.sqrt(centres[order[position - 1]] * centres[band]) if position else 0.0
+        high = (math.sqrt(centres[order[position + 1]] * centres[band]) if position + 1 < len(order)
+                else math.inf)
+        cells[band] = (low, high)
+    return cells
+
+
+def pick_bands(centres, target_range, margin=PICK_MARGIN):
+    """Bands that the band search can pick for a target in target_range (Hz at the oscillator):
+    those whose nearest-f(VMID) cell, widened by margin each way, meets the range."""
+    low, high = target_range
+    if not 0 < low < high:
+        raise ValueError(f"target range {low:g} to {high:g} Hz")
+    picked = [band for band, (bottom, top) in nearest_cells(centres).items()
+              if bottom * (1 - margin) <= high and top * (1 + margin) >= low]
+    if not picked:
+        raise ValueError("no band's f(VMID) lies near the target range")
+    return sorted(picked)
+
+
+def reach_misses(bands, picked, window, target_range, centres):
+    """Neighbours toward the target of picked bands that cannot reach their own targets within
+    the window, as the logic steps there on VLO or VHI; empty when every picked band reaches."""
+    wanted = set()
+    cells = nearest_cells(centres)
+    for band in picked:
+        bottom, top = cells[band]
+        low, high = max(bottom, target_range[0]), min(top, target_range[1])
+        volts, frequencies = bands[band]
+        for target in (low, high):
+            if not low <= target <= high:
+                continue
+            vctrl = lock_vctrl((volts, frequencies), target) if frequencies[0] <= target <= frequencies[-1] else None
+            if vctrl is None or not window[0] <= vctrl <= window[1]:
+                step = -1 if target > np.interp(window[1], volts, frequencies) else 1
+                if 0 <= band + step <= 7 and band + step not in picked:
+                    wanted.add(band + step)
+    return sorted(wanted)
 
 
 def amplitude_deck(netlist, corner, vmid, trials):
@@ -843,17 +867,23 @@ def read_amplitude(folder, band):
     return amplitude.mean_swing(t, [waves[name][1] for name in ("ip", "in", "qp", "qn")], t[-1] - AMPLITUDE_READ_S)
 
 
+def halves(items):
+    """Items in two parts as equal as can be, for two ngspice processes side by side."""
+    items = list(items)
+    middle = (len(items) + 1) // 2
+    return [part for part in (items[:middle], items[middle:]) if part]
+
+
 def amplitude_codes(netlist, corner, runner, vmid, bands, threshold):
     """The code that rq_ctrl's search reaches in each of bands against threshold (rq_amp's, in V
-    of swing); each step's trials run in parts of TUNE_BANDS_A_RUN bands side by side. Returns
-    (codes, trials)."""
+    of swing); each step's trials run in two parts side by side. Returns (codes, trials)."""
     bands = tuple(bands)
-    parts = [bands[start:start + TUNE_BANDS_A_RUN] for start in range(0, len(bands), TUNE_BANDS_A_RUN)]
+    parts = halves(bands)
     steps = []
 
     def trial_all(candidates):
         steps.append(len(steps) + 1)
-        tag = "_band" + "".join(str(band) for band in bands) if len(bands) < len(BANDS) else ""
+        tag = "_band" + "".join(str(band) for band in bands)
         with ThreadPoolExecutor(max_workers=len(parts)) as pool:
             jobs = [pool.submit(runner.run, f"amplitude{tag}_step{steps[-1]}_part{number}",
                                 amplitude_deck(netlist, corner, vmid, {band: candidates[band] for band in part}))
@@ -899,21 +929,25 @@ def check_deck(netlist, corner, band, vctrl, extra, halving=True, points=True):
     return "\n".join(lines) + "\n"
 
 
-def step_deck(netlist, corner, band, vctrl, after, chain=True, stepped=True):
+def step_deck(netlist, corner, band, vctrl, after, chain=True, stepped=True, nets=()):
     """A 50 mV step on VCTRL at STEP_AT_S with `after` seconds after it: the gain's immediate and
     slow parts, the VCTRL capacitance, and with chain the divider's delay. Unstepped, the same
     run with VCTRL held, whose start-up the stepped run's figures are taken against; its
-    record is step_reference."""
+    record is step_reference, and nets (the divider's and a buffer's, for their edge jitter)
+    go to step_reference_nets."""
     step = time_step(corner)
     names = STEP_PROBES if chain else STEP_PROBES[:4]
     probes = " ".join("i(vmc)" if name == "imc" else f"v({name})" for name in names)
+    record = "step" if stepped else "step_reference"
     lines = [f"model bench: VCTRL step in band {band}", netlist.preamble(OSCILLATOR_CELLS),
              oscillator_text(netlist, corner, band, ammeter=True, chain=chain),
              f"VCTL CTL 0 pulse({vctrl:.5f} {vctrl + STEP_V:.5f} {STEP_AT_S:.4e} 100p 100p 1 2)" if stepped
              else f"VCTL CTL 0 {vctrl:.5f}",
              start_text(corner), ".control", "set wr_singlescale", "option klu",
-             f"tran {step:.4e} {STEP_AT_S + after:.4e} 0 {step:.4e}",
-             f"wrdata {'step' if stepped else 'step_reference'} {probes}", ".endc", ".end"]
+             f"tran {step:.4e} {STEP_AT_S + after:.4e} 0 {step:.4e}", f"wrdata {record} {probes}"]
+    if nets and not stepped:
+        lines.append(f"wrdata step_reference_nets {' '.join(f'v({net})' for net in nets)}")
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -966,15 +1000,17 @@ def oscillator_load(cvctrl):
     return f"* the oscillator's VCTRL load, {cvctrl * 1e12:.3f} pF as measured\nXCV VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}\n"
 
 
-def pump_deck(netlist, corner, vctrl, cvctrl):
+def pump_deck(netlist, corner, vctrl, cvctrl, nets=()):
     """REF and DIV aligned for WARMUP_CYCLES, then the cycles of PUMP_PATTERN: DIV after REF by
-    PUMP_OFFSET_S times the entry. VCTRL and the C1 node start at the lock point's VCTRL."""
+    PUMP_OFFSET_S times the entry. VCTRL and the C1 node start at the lock point's VCTRL. nets
+    (the PFD's and the reference buffer's, for their edge jitter) go to pump_nets."""
     first = 6e-9
     refs = [first + k * corner.tref for k in range(WARMUP_CYCLES + len(PUMP_PATTERN) + 1)]
     pattern = [0] * WARMUP_CYCLES + list(PUMP_PATTERN) + [0]
     divs = [edge + entry * PUMP_OFFSET_S for edge, entry in zip(refs, pattern)]
     stop = refs[-1] + corner.tref
-    lines = ["model bench: PFD and pump", netlist.preamble(PUMP_CELLS), pump_text(netlist, corner, DEFAULT_CONTROLS),
+    lines = ["model bench: PFD and pump", netlist.preamble(PUMP_CELLS + PFD_CELLS),
+             pump_text(netlist, corner, DEFAULT_CONTROLS),
              oscillator_load(cvctrl),
              "* reference and divided clock through 50 Ohm, 50 ps edges",
              f"VREFS REFS 0 pwl({clock_points(corner, refs)})", "RREFS REFS REF 50",
@@ -984,8 +1020,10 @@ def pump_deck(netlist, corner, vctrl, cvctrl):
              ".options reltol=1e-4",
              ".control", "set wr_singlescale",
              f"tran 1p {stop:.6e} 0 50p",
-             "wrdata pump i(vprobe) v(refi) v(divck) v(up) v(dn) v(ref) v(refb) v(vctrl)",
-             ".endc", ".end"]
+             "wrdata pump i(vprobe) v(refi) v(divck) v(up) v(dn) v(ref) v(refb) v(vctrl)"]
+    if nets:
+        lines.append(f"wrdata pump_nets {' '.join(f'v({net})' for net in nets)}")
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", refs, [p * PUMP_OFFSET_S for p in pattern]
 
 
@@ -1001,54 +1039,45 @@ def hold_deck(netlist, corner, vmid, cvctrl):
     return "\n".join(lines) + "\n"
 
 
-def noise_deck(netlist, corner, vctrl):
-    """Pump current noise with UP and DN both on (as in the reset pulse), OUT held at the lock
-    point's VCTRL; and the input-referred noise of each gate that shapes the reference's and the
-    PFD's edges, each held at its switching point by 1 GOhm from output to input."""
-    controls = DEFAULT_CONTROLS
-    lines = ["model bench: pump and edge noise", netlist.preamble(PUMP_CELLS),
+def pump_noise_deck(netlist, corner, vctrl, on):
+    """The pump's output noise current with UP and DN both on (as in the reset pulse) or both
+    off, OUT held at the lock point's VCTRL, over PUMP_NOISE_SPAN_HZ; records
+    pump_noise_on.txt or pump_noise_off.txt with every device's density."""
+    state = "on" if on else "off"
+    lines = [f"model bench: pump noise, both currents {state}", netlist.preamble(PUMP_CELLS),
              "* supply and bias", f"VDD VDD 0 {corner.vdd:g}", "VSS VSS 0 0", "VHIGH HIGH 0 {:g}".format(corner.vdd),
              f"XREN HIGH EN VSS {CONTROL_RESISTOR}", bias_lines(netlist)]
-    for name, on in controls.items():
-        lines.append(f"XR{name} {'HIGH' if on else 'VSS'} {name} VSS {CONTROL_RESISTOR}")
+    for name, level in DEFAULT_CONTROLS.items():
+        lines.append(f"XR{name} {'HIGH' if level else 'VSS'} {name} VSS {CONTROL_RESISTOR}")
     pump = {"VDD": "VDD", "VSS": "VSS", "UP": "UP", "UPB": "UPB", "DN": "DN", "DNB": "DNB", "OUT": "OUT",
             "VC1": "VC1", "NB_CP": "NB_CP", "VMID": "VMID", "HOLD": "HOLD", "EN": "CPEN", "TRIM0": "TRIM0",
             "TRIM1": "TRIM1"}
-    lines += ["* switches driven on by kit inverters",
-              "XDU VSS VSS VSS VDD VDD UP sky130_fd_sc_hd__inv_2", "XDUB HIGH VSS VSS VDD VDD UPB sky130_fd_sc_hd__inv_4",
-              "XDD VSS VSS VSS VDD VDD DN sky130_fd_sc_hd__inv_4", "XDDB HIGH VSS VSS VDD VDD DNB sky130_fd_sc_hd__inv_2",
+    high, low = ("VSS", "HIGH") if on else ("HIGH", "VSS")
+    lines += [f"* switches driven {state} by kit inverters",
+              f"XDU {high} VSS VSS VDD VDD UP sky130_fd_sc_hd__inv_2",
+              f"XDUB {low} VSS VSS VDD VDD UPB sky130_fd_sc_hd__inv_4",
+              f"XDD {high} VSS VSS VDD VDD DN sky130_fd_sc_hd__inv_4",
+              f"XDDB {low} VSS VSS VDD VDD DNB sky130_fd_sc_hd__inv_2",
               netlist.instance("XCP", "rq_cp", pump),
               "* OUT held at the lock point's VCTRL; the held current sensed into 1 Ohm",
               "VSENSE OUT HELD 0", f"VHELD HELD 0 {vctrl:.5f}",
               netlist.instance("XLPF", "rq_lpf", {"VCTRL": "HELD", "VC1": "VC1", "VSS": "VSS"}),
               "* the sense resistor and the input's are noiseless: 1 Ohm's own 4kT/R would read as the pump's",
               "FSENSE 0 NPUMP VSENSE 1", "RSENSE NPUMP 0 1 noisy=0",
-              "* edge gates from sources at their switching points, each loaded by the gate after it;",
-              "* a self-biased copy of each (1 GOhm from output to input) gives the switching point",
-              f"VG1 G1 0 dc {corner.vdd / 2:g} ac 1",
-              "XG1 G1 VSS VSS VDD VDD G1O sky130_fd_sc_hd__inv_2",
-              "XG1L G1O VSS VSS VDD VDD G1L sky130_fd_sc_hd__inv_4",
-              "XT1 T1 VSS VSS VDD VDD T1O sky130_fd_sc_hd__inv_2", "RT1 T1O T1 1G",
-              "XT1L T1O VSS VSS VDD VDD T1L sky130_fd_sc_hd__inv_4",
-              f"VG2 G2 0 dc {corner.vdd / 2:g} ac 1",
-              "XG2 G2 VSS VSS VDD VDD G2O sky130_fd_sc_hd__inv_4",
-              "XG2L G2O HIGH HIGH VSS VSS VDD VDD G2L sky130_fd_sc_hd__dfrtp_1",
-              "XT2 T2 VSS VSS VDD VDD T2O sky130_fd_sc_hd__inv_4", "RT2 T2O T2 1G",
-              "XT2L T2O HIGH HIGH VSS VSS VDD VDD T2L sky130_fd_sc_hd__dfrtp_1",
               "VIN NIN 0 0 ac 1", "RIN NIN 0 1 noisy=0",
-              ".control", "set sqrnoise", "option klu=0",
-              f"noise v(NPUMP) VIN lin 1 {NOISE_OFFSET_HZ:g} {NOISE_OFFSET_HZ:g} 1",
-              "print onoise_spectrum", "destroy all", "op"]
-    for gate, copy in (("g1", "t1"), ("g2", "t2")):
-        lines += [f"let trip_{gate} = v({copy})", f"set trip_{gate} = $&trip_{gate}",
-                  f"echo \"trip_{gate} = $trip_{gate}\""]
-    lines.append("destroy all")
-    for gate in ("g1", "g2"):
-        lines += [f"alter v{gate} dc = $trip_{gate}",
-                  f"echo \"@gate {gate}\"", f"noise v({gate}o) v{gate} lin 1 1e8 1e8 1", "print inoise_spectrum",
-                  "destroy all"]
-    lines += [".endc", ".end"]
+              ".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames", "option klu=0",
+              f"noise v(NPUMP) VIN dec {PUMP_NOISE_POINTS} {PUMP_NOISE_SPAN_HZ[0]:g} {PUMP_NOISE_SPAN_HZ[1]:g} 1",
+              "setplot noise1", f"wrdata pump_noise_{state}.txt all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def pump_noise(folder, state):
+    """Offsets, and the pump's white density (A^2/Hz, the mean over the offsets of every device's
+    noise less its flicker) and flicker density at them, from one .noise run."""
+    frequency, devices = edge_noise.device_noise(edge_noise.read_table(Path(folder) / f"pump_noise_{state}.txt"))
+    white = sum(entry[0] for entry in devices.values())
+    flicker = sum(entry[1] for entry in devices.values())
+    return frequency, float(np.mean(white)), flicker
 
 
 def vb_var_noise_deck(netlist, corner, band, vctrl, gates):
@@ -1078,25 +1107,46 @@ def vb_var_noise_deck(netlist, corner, band, vctrl, gates):
 
 def vb_var_gain_deck(netlist, corner, band, vctrl, gates, load):
     """The oscillator at the lock point from its start, as in the tuning runs, with load (A) drawn
-    from VB_VAR or none: the twin runs of the gates' gain, records vb_var_gain and
-    vb_var_gain_reference."""
+    from VB_VAR: the loaded twin of bias_reference for the gates' gain, records vb_var_gain."""
     step = time_step(corner)
-    name = "vb_var_gain" if load else "vb_var_gain_reference"
     probes = " ".join(f"v({net})" for net in ["ip", "in", "vctrl", "vb_var"] + list(gates))
     lines = [f"model bench: VB_VAR's gain in band {band}", netlist.preamble(OSCILLATOR_CELLS),
              oscillator_text(netlist, corner, band), f"VCTL CTL 0 {vctrl:.5f}", start_text(corner),
              f"IVB VB_VAR VSS DC {load:g}",
              ".control", "set wr_singlescale", "option klu",
-             f"tran {step:.4e} {TUNE_STOP_S:.4e} 0 {step:.4e}", f"wrdata {name} {probes}", ".endc", ".end"]
+             f"tran {step:.4e} {TUNE_STOP_S:.4e} 0 {step:.4e}", f"wrdata vb_var_gain {probes}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def bias_probes(gates):
+    return ["ip", "in", "vctrl", "vb_var"] + list(gates) + [entry["node"] for entry in PUSHED.values()]
+
+
+def bias_reference_deck(netlist, corner, band, vctrl, gates):
+    """The oscillator at the lock point from its start with no bias net loaded: the twin that
+    every pushing gain's loaded run is taken against; records bias_reference."""
+    step = time_step(corner)
+    probes = " ".join(f"v({net})" for net in bias_probes(gates))
+    lines = [f"model bench: the bias nodes unloaded in band {band}", netlist.preamble(OSCILLATOR_CELLS),
+             oscillator_text(netlist, corner, band), f"VCTL CTL 0 {vctrl:.5f}", start_text(corner),
+             ".control", "set wr_singlescale", "option klu",
+             f"tran {step:.4e} {TUNE_STOP_S:.4e} 0 {step:.4e}", f"wrdata bias_reference {probes}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bias_reference(netlist, corner, runner, band, vctrl):
+    """The unloaded twin's waves {net: (t, v)} and the varactor gates."""
+    gates = varactor_gates(netlist)
+    runner.run("bias_reference", bias_reference_deck(netlist, corner, band, vctrl, gates))
+    return waveform.read_wrdata(str(corner.folder / "bias_reference"), bias_probes(gates)), gates
 
 
 def push_gain_deck(netlist, corner, band, vctrl, name, load):
     """The oscillator at the lock point from its start with load (A) drawn from PUSHED[name]'s
-    net, or none: the twin runs of its pushing gain, records push_NAME and push_NAME_reference."""
+    net: the loaded twin of bias_reference for its pushing gain, records push_NAME."""
     entry = PUSHED[name]
     step = time_step(corner)
-    record = f"push_{name}" if load else f"push_{name}_reference"
+    record = f"push_{name}"
     lines = [f"model bench: {entry['net']}'s pushing gain in band {band}", netlist.preamble(OSCILLATOR_CELLS),
              oscillator_text(netlist, corner, band), f"VCTL CTL 0 {vctrl:.5f}", start_text(corner),
              f"ILOAD {entry['net']} VSS DC {load:g}",
@@ -1150,16 +1200,16 @@ def node_gain(reference, loaded, node, least, settle=TUNE_SETTLE_S, stop=TUNE_ST
     return float((frequencies[1] - frequencies[0]) / shift), float(shift)
 
 
-def pushed_noise(netlist, corner, runner, band, vctrl):
+def pushed_noise(netlist, corner, runner, band, vctrl, reference):
     """{name: rq_bias's noise density (V^2/Hz) on each PUSHED node and its flicker share at the
-    offsets of one .noise run, and the node's pushing gain from twin runs with its net loaded and
-    not}."""
+    offsets of one .noise run, and the node's pushing gain from its loaded run against the
+    unloaded twin, reference}."""
     folder = corner.folder
     names = list(PUSHED)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {(name, load): pool.submit(runner.run, f"push_{name}{'' if load else '_reference'}",
-                                          push_gain_deck(netlist, corner, band, vctrl, name, load))
-                for name in names for load in (PUSHED[name]["load"], 0.0)}
+    with ThreadPoolExecutor(max_workers=len(names) + 1) as pool:
+        jobs = {name: pool.submit(runner.run, f"push_{name}",
+                                  push_gain_deck(netlist, corner, band, vctrl, name, PUSHED[name]["load"]))
+                for name in names}
         log = runner.run("push_noise", push_noise_deck(netlist, corner, band, vctrl))
         for job in jobs.values():
             job.result()
@@ -1168,7 +1218,6 @@ def pushed_noise(netlist, corner, runner, band, vctrl):
         entry = PUSHED[name]
         low, high, wanted = entry["shifts"]
         probes = ["ip", "in", entry["node"]]
-        reference = waveform.read_wrdata(str(folder / f"push_{name}_reference"), probes)
         loaded = waveform.read_wrdata(str(folder / f"push_{name}"), probes)
         level = node_level(reference, entry["node"])
         load = entry["load"]
@@ -1287,14 +1336,7 @@ def read_pump(folder, corner, refs, offsets):
     icp_up, icp_down, q0, leak = pump_currents(t, waves["iprobe"][1], ref_edges[keep], nominal[keep], corner.tref)
     aligned = ref_edges[keep][nominal[keep] == 0]
     pulse = float(np.median(overlaps(t, waves["up"][1], waves["dn"][1], level, aligned, corner.tref)))
-
-    # the reference buffer's edges for its noise
-    # (REFI rises on REFB's fall, which follows REF's rise)
-    slopes = {"g1": edge_slope(*waves["ref"], level, "rise"), "g2": edge_slope(*waves["refb"], level, "fall")}
-    rises = {"g1": transition_time(*waves["refb"], 0.0, corner.vdd, "fall"),
-             "g2": transition_time(*waves["refi"], 0.0, corner.vdd, "rise")}
-    return {"icp_up": icp_up, "icp_down": icp_down, "q0": q0, "leak": leak, "reset_pulse": pulse,
-            "slopes": slopes, "rises": rises}
+    return {"icp_up": icp_up, "icp_down": icp_down, "q0": q0, "leak": leak, "reset_pulse": pulse}
 
 
 def read_hold(folder, vmid):
@@ -1303,17 +1345,6 @@ def read_hold(folder, vmid):
     final = float(np.mean(waves["vmid"][1][t >= t[-1] - 0.2e-6]))
     taus = [settling_time_constant(t, waves[node][1], final) for node in ("vctrl", "vc1")]
     return max(taus)
-
-
-def read_noise(log):
-    pump = parse_noise_density(log.split("@gate")[0])
-    gates = {}
-    for block in log.split("@gate ")[1:]:
-        name = block.split()[0]
-        gates[name] = parse_noise_density(block, "inoise_spectrum")
-    if sorted(gates) != ["g1", "g2"]:
-        raise RuntimeError(f"noise of gates {sorted(gates)} read, g1 and g2 expected")
-    return pump, gates
 
 
 def varactor_gates(netlist):
@@ -1331,21 +1362,17 @@ def varactor_gates(netlist):
     return gates
 
 
-def vb_var_noise(netlist, corner, runner, band, vctrl):
+def vb_var_noise(netlist, corner, runner, band, vctrl, reference, gates):
     """rq_bias's noise density (V^2/Hz) on VB_VAR and on the slices' mean gate, and its flicker
     share there, at the offsets of one .noise run; and the gain from that mean gate to frequency,
-    from twin runs with VB_VAR loaded and not."""
-    gates = varactor_gates(netlist)
+    from a run with VB_VAR loaded against the unloaded twin, reference."""
     load = VB_VAR_LOAD_A
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        twins = [pool.submit(runner.run, f"vb_var_gain{'' if current else '_reference'}",
-                             vb_var_gain_deck(netlist, corner, band, vctrl, gates, current)) for current in (load, 0.0)]
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        twin = pool.submit(runner.run, "vb_var_gain", vb_var_gain_deck(netlist, corner, band, vctrl, gates, load))
         log = runner.run("vb_var_noise", vb_var_noise_deck(netlist, corner, band, vctrl, gates))
-        for twin in twins:
-            twin.result()
+        twin.result()
     probes = ["ip", "in", "vctrl", "vb_var"] + gates
-    loaded, reference = (waveform.read_wrdata(str(corner.folder / name), probes)
-                         for name in ("vb_var_gain", "vb_var_gain_reference"))
+    loaded = waveform.read_wrdata(str(corner.folder / "vb_var_gain"), probes)
     # a stiff driver: the loaded run again until the gates move a few tens of mV
     level = gate_level(reference, gates)
     tried = {load: gate_level(loaded, gates) - level}
@@ -1379,30 +1406,150 @@ def vb_var_noise(netlist, corner, runner, band, vctrl):
 
 
 def oscillator_noise(netlist, corner, runner, band, vctrl, gain):
-    """The QVCO's phase noise by source at 1 MHz, from the impulse sensitivity and .noise."""
+    """The QVCO's free-running phase noise by source group (dBc/Hz at the offsets), the offsets
+    and the running frequency, from the impulse sensitivity and .noise; the kicks at the lock
+    point's frequency, the target."""
     text = oscillator_text(netlist, corner, band) + f"VCTL CTL 0 {vctrl:.5f}\n"
     oscillator = qvco_noise.Oscillator(corner.folder, netlist.preamble(OSCILLATOR_CELLS) + ".options klu\n", text,
                                        lambda suffix: start_text(corner, suffix), runner, time_step(corner) / 1000,
                                        say, qvco_noise.SHARED | {"CTL"})
-    phase_noise, isf, offsets, frequency = qvco_noise.estimate(oscillator, corner.netlist.read_text(), gain)
-    at = list(offsets).index(NOISE_OFFSET_HZ)
-    sources = {}
-    for group, values in phase_noise.items():
-        if values[at] > 0:
-            sources[group] = 10 * math.log10(values[at])
-    return sources, frequency
+    phase_noise, isf, offsets, frequency, step = qvco_noise.estimate(oscillator, corner.netlist.read_text(), gain,
+                                                                     corner.target)
+    spectra = {group: [10 * math.log10(value) for value in values]
+               for group, values in phase_noise.items() if np.all(values > 0)}
+    return spectra, [float(value) for value in offsets], frequency, step
 
 
-def step_and_pump(netlist, corner, runner, band, vctrl, vmid):
-    """The VCTRL step at the lock point (longer, without the chain, until the varactor pole's tail
-    lies inside it), then the pump and HOLD runs, which load VCTRL with the capacitance it gave."""
+# ---- edge jitter
+
+def cell_library(netlist, cells):
+    """The netlist's cells and the kit's standard cells that a chain uses."""
+    kit = KIT_CELL_LIBRARY.read_text()
+    return netlist.text + "\n" + "\n".join(kit_cell_text(kit, cell) for cell in cells)
+
+
+def chain_of(text, spec, library):
+    """A chain of a bench's text: its elements by name, as DIVIDER_CHAIN and the like list them."""
+    lines = [line for line in text.splitlines() if line.split() and line.split()[0].upper() in spec["names"]]
+    found = {line.split()[0].upper() for line in lines}
+    missing = [name for name in spec["names"] if name not in found]
+    if missing:
+        raise RuntimeError(f"the bench has no {', '.join(missing)} for the chain")
+    return edge_noise.Chain(lines, library, spec["stages"], spec["released"], spec["loads"])
+
+
+def divider_chains(netlist, corner, band):
+    library = cell_library(netlist, OSCILLATOR_CELLS)
+    text = oscillator_text(netlist, corner, band, ammeter=True, chain=True)
+    return chain_of(text, DIVIDER_CHAIN, library), chain_of(text, BUFFER_CHAIN, library)
+
+
+def pfd_chain(netlist, corner):
+    library = cell_library(netlist, PUMP_CELLS + PFD_CELLS)
+    return chain_of(pump_text(netlist, corner, DEFAULT_CONTROLS), PFD_CHAIN, library)
+
+
+def last_edge(waves, net, edge, level, before):
+    """The last crossing of a net in one direction at or before a time."""
+    times = waveform.crossings(*waves[net], level, edge)
+    times = times[times <= before]
+    if not len(times):
+        raise RuntimeError(f"{net} has no {edge} before {before:g} s")
+    return float(times[-1])
+
+
+def divider_items(waves, chain, corner):
+    """The edges that carry a divided clock's rise late in the twin run, grouped by stage."""
+    end = waves["divck"][0][-1]
+    items = edge_noise.trace(waves, chain, "divck", last_edge(waves, "divck", "rise", corner.vdd / 2, end - 1e-9),
+                             EDGE_LAG_S, 2 * corner.tref)
+    when = {item.nets: item.time for item in items}
+    bounds = []
+    for net, name in DIVIDER_STAGES:
+        if (net,) not in when:
+            raise RuntimeError(f"the divided edge does not pass {net}")
+        bounds.append((when[(net,)], name))
+    for item in items:
+        if item.nets[0].startswith("xd2.") or item.nets[0] == "div2":
+            item.group = "div2"
+        else:
+            item.group = next(name for limit, name in bounds if item.time <= limit + 1e-15)
+    return items
+
+
+def buffer_items(waves, chain, corner):
+    """The edges that carry a buffer's rising output late in the twin run."""
+    end = waves["ck0"][0][-1]
+    items = edge_noise.trace(waves, chain, "ck0", last_edge(waves, "ck0", "rise", corner.vdd / 2, end - 1e-9),
+                             0.45 * corner.tvco, 2e-9)
+    for item in items:
+        item.group = "buffer"
+    return items
+
+
+def pfd_items(waves, chain, corner, refs):
+    """The edges that carry UP's and DN's rise and fall in the last whole aligned cycle; the
+    falls back to the reset alone, which is common to both and drops out of their difference."""
+    edge = refs[-2]
+    found = {}
+    for net, direction, stops in (("up", "rise", ()), ("dn", "rise", ()), ("up", "fall", ("xpfd.rb",)),
+                                  ("dn", "fall", ("xpfd.rb",))):
+        times = waveform.crossings(*waves[net], corner.vdd / 2, direction)
+        times = times[(times > edge) & (times < edge + corner.tref / 2)]
+        if not len(times):
+            raise RuntimeError(f"{net} does not {direction} after the aligned reference edge at {edge:g} s")
+        for item in edge_noise.trace(waves, chain, net, float(times[0]), EDGE_LAG_S, 2 * corner.tref, stops):
+            found[(item.nets, round(item.time * 1e15))] = item
+    items = sorted(found.values(), key=lambda item: item.time)
+    for item in items:
+        item.group = "refbuf" if item.nets[0] in ("refb", "refi") else "pfd"
+    return items
+
+
+def freeze(netlist, corner, runner, chain, waves, items, cells, tag):
+    """Each item's frozen .noise, side by side; fills the items' devices with their own stage's."""
+    preamble = netlist.preamble(cells)
+    decks = [(f"{tag}{number}", edge_noise.frozen_deck(f"model bench: {tag} frozen at {item.label}", preamble, chain,
+                                                      edge_noise.snapshot(waves, chain, item.time), item,
+                                                      f"{tag}{number}.txt"))
+             for number, item in enumerate(items)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for job in [pool.submit(runner.run, name, deck) for name, deck in decks]:
+            job.result()
+    nets = {net for item in items for net in item.nets}
+    frequency = None
+    for number, item in enumerate(items):
+        frequency, devices = edge_noise.device_noise(edge_noise.read_table(corner.folder / f"{tag}{number}.txt"))
+        edge_noise.item_noise(item, frequency, devices, chain.local(item.nets, nets))
+    return frequency
+
+
+def edge_sources(items, chain, frequency, rate, side):
+    """{group: edge jitter entry of Params.noise['edges']} over the offsets the model integrates."""
+    totals = edge_noise.assign(items, lambda name: any(name.startswith(stage + ".") for stage in chain.stages))
+    keep = edge_noise.offsets_of(frequency)
+    return {group: {"side": side, "rate_hz": rate, "white_s2": white, "offsets_hz": [float(f) for f in frequency[keep]],
+                    "flicker_s2_hz": [float(value) for value in slow[keep]]} for group, (white, slow) in totals.items()}
+
+
+def report_items(items):
+    for item in items:
+        own = math.sqrt(sum(value[0] for value in item.devices.values()))
+        say(f"edge {item.group} at {item.label}: {item.time * 1e9:.4f} ns, {item.slope / 1e9:.2f} V/ns, "
+            f"{item.transition * 1e12:.1f} ps from 10 %, tau {item.tau * 1e12:.1f} ps, "
+            f"{math.sqrt(item.white_v2) * 1e3:.2f} mV rms, its own stage {own * 1e15:.1f} fs")
+
+
+def step_twins(netlist, corner, runner, band, vctrl, nets=()):
+    """The VCTRL step at the lock point and its unstepped twin (longer, without the chain, until
+    the varactor pole's tail lies inside it). nets go to the first twin's record."""
     after = STEP_AFTER_S
     folder = corner.folder
 
     def twins(after, chain):
-        """The stepped run and its unstepped twin, side by side."""
         with ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = [pool.submit(runner.run, name, step_deck(netlist, corner, band, vctrl, after, chain, stepped))
+            jobs = [pool.submit(runner.run, name, step_deck(netlist, corner, band, vctrl, after, chain, stepped,
+                                                            nets if chain else ()))
                     for name, stepped in (("step", True), ("step_reference", False))]
             for job in jobs:
                 job.result()
@@ -1417,131 +1564,65 @@ def step_and_pump(netlist, corner, runner, band, vctrl, vmid):
         say(f"time constant {step['tau'] * 1e9:.1f} ns: the step run again with {after * 1e9:.0f} ns after the step")
         twins(after, False)
         step = dict(read_step(folder, corner, chain=False), div_delay=step["div_delay"], div_edges=step["div_edges"])
+    return step, after
 
-    # pump, PFD and HOLD side by side
-    deck, refs, offsets = pump_deck(netlist, corner, vctrl, step["cvctrl"])
+
+def pump_and_hold(netlist, corner, runner, vctrl, vmid, cvctrl, nets=()):
+    """The pump and HOLD runs side by side, loading VCTRL with the capacitance the step gave."""
+    deck, refs, offsets = pump_deck(netlist, corner, vctrl, cvctrl, nets)
     with ThreadPoolExecutor(max_workers=2) as pool:
         pump_job = pool.submit(runner.run, "pump", deck)
-        hold_job = pool.submit(runner.run, "hold", hold_deck(netlist, corner, vmid, step["cvctrl"]))
+        hold_job = pool.submit(runner.run, "hold", hold_deck(netlist, corner, vmid, cvctrl))
         pump_job.result()
         hold_job.result()
-    return step, read_pump(folder, corner, refs, offsets), read_hold(folder, vmid), after
+    return read_pump(corner.folder, corner, refs, offsets), read_hold(corner.folder, vmid), refs
 
 
-def measure(mode, corner=None):
-    """The loop's figures at the corner, as Params' fields and the runs' own figures. The model
-    takes every band at nine points; the loop takes every band at VMID and the band the search
-    picks at five, and no halved-step check."""
-    corner = corner or Corner(signoff=True)
-    netlist = Netlist(corner)
-    runner = Runner(corner.folder)
-    folder = corner.folder
-    say(f"corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, fref {corner.fref / 1e6:g} MHz, "
-        f"target {corner.target / 1e9:.4f} GHz, {mode}")
-    figures = {}
+def step_and_pump(netlist, corner, runner, band, vctrl, vmid):
+    """The VCTRL step at the lock point, then the pump and HOLD runs."""
+    step, after = step_twins(netlist, corner, runner, band, vctrl)
+    pump, hold_tau, _ = pump_and_hold(netlist, corner, runner, vctrl, vmid, step["cvctrl"])
+    return step, pump, hold_tau, after
 
-    # rq_amp's threshold beside the operating point, filter and monitor
-    began = time.monotonic()
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+class Clock:
+    """Wall and CPU minutes of each part of the bench, said as each part ends. The CPU is that of
+    every child process that ended in the part (ngspice, Icarus)."""
+
+    def __init__(self):
+        self.began, self.cpu = time.monotonic(), child_cpu()
+        self.first = self.began, self.cpu
+        self.parts = {}
+
+    def done(self, name):
+        now, cpu = time.monotonic(), child_cpu()
+        self.parts[name] = ((now - self.began) / 60, (cpu - self.cpu) / 60)
+        say(f"part {name}: {self.parts[name][0]:.2f} minutes, {self.parts[name][1]:.2f} CPU minutes")
+        self.began, self.cpu = now, cpu
+
+    def total(self):
+        return (time.monotonic() - self.first[0]) / 60, (child_cpu() - self.first[1]) / 60
+
+
+def quiet_and_threshold(netlist, corner, runner):
+    """rq_amp's threshold beside the operating point, filter and monitor."""
     with ThreadPoolExecutor(max_workers=1) as pool:
         threshold_job = pool.submit(detector.threshold_v, corner.folder, netlist.preamble(), corner.vdd, corner.fref)
         log = runner.run("quiet", quiet_deck(netlist, corner))
         threshold = threshold_job.result()
-    vmid, (r, c1, c2), (window_low, window_high, hysteresis) = read_quiet(folder, log, corner)
+    vmid, (r, c1, c2), (window_low, window_high, hysteresis) = read_quiet(corner.folder, log, corner)
     say(f"VMID {vmid:.4f} V; filter R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF; "
-        f"monitor window {window_low:.4f} to {window_high:.4f} V, hysteresis {hysteresis * 1e3:.1f} mV")
+        f"monitor window {window_low:.4f} to {window_high:.4f} V, hysteresis {hysteresis * 1e3:.1f} mV; "
+        f"rq_amp's threshold {threshold:.4f} V a side")
+    return threshold, vmid, (r, c1, c2), (window_low, window_high, hysteresis)
 
-    # the amplitude code: for the model, of every band as the calibration reaches it there; for
-    # the loop, as the sequence runs it, in band 000 for the band search and then in the band
-    # that the search picks
-    every = mode == "model"
-    figures["amp_threshold_v"] = threshold
-    codes, trials = amplitude_codes(netlist, corner, runner, vmid, BANDS if every else (0,), threshold)
-    report_codes(codes, trials)
-    if every:
-        figures.update({f"amp_code_b{band}": codes[band] for band in BANDS})
-    else:
-        figures["amp_code_start"] = codes[0]
-        codes = {band: codes[0] for band in BANDS}
-    netlist.amplitude_codes = codes
-    say(f"rq_amp's threshold {threshold:.4f} V a side; amplitude search: "
-        f"{(time.monotonic() - began) / 60:.1f} minutes")
 
-    # tuning curves: nine points a band, or (for the loop) VMID alone and the lock band's five; the
-    # bands in four runs side by side
-    count = MODEL_POINTS if every else LOOP_POINTS
-    tried = tuple(range(count)) if every else (count // 2,)
-    parts = [tuple(BANDS)[start:start + TUNE_BANDS_A_RUN] for start in range(0, len(BANDS), TUNE_BANDS_A_RUN)]
-    began = time.monotonic()
-    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
-        runs = [pool.submit(runner.run, f"tune_part{part}", tune_deck(netlist, corner, vmid, tried, codes, count)[0])
-                for part, codes in enumerate(parts, 1)]
-        for run in runs:
-            run.result()
-    say(f"tuning runs, {len(tried)} point(s) a band in {len(parts)} parts: "
-        f"{(time.monotonic() - began) / 60:.1f} minutes")
-    indices = {code: list(tried) for code in BANDS}
-    if every:
-        bands, drift = read_bands(folder, indices)
-        band, vctrl = find_lock(bands, vmid, corner.target)
-    else:
-        centres = {code: point_frequency(folder, f"tune_{code}_{count // 2}", TUNE_SETTLE_S, TUNE_STOP_S)
-                   for code in BANDS}
-        band = search_band(centres, corner.target)
-        vctrl = vmid
-    say(f"lock point from {len(tried)} point(s) a band: band {band} at {vctrl:.4f} V")
-    if not every:
-        # the code again in the chosen band, as the sequence's AMP state searches it
-        found, trials = amplitude_codes(netlist, corner, runner, vmid, (band,), threshold)
-        report_codes(found, trials)
-        netlist.amplitude_codes[band] = found[band]
-        figures["amp_code_lock"] = found[band]
-
-    # the lock point's checks, and beside them the loop's lock band at its other points (for the
-    # loop all five, VMID again at the lock band's own code)
-    grid = window_points(corner, vmid, count)
-    extra = [(index, grid[index]) for index in range(count) if every is False or index not in tried]
-    decks = [("points", check_deck(netlist, corner, band, vctrl, [], halving=every))]
-    if extra:
-        decks.insert(0, ("checks", check_deck(netlist, corner, band, vctrl, extra, points=False)))
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        runs = [pool.submit(runner.run, name, deck) for name, deck in decks]
-        for run in runs:
-            run.result()
-    if not every:
-        indices = {band: list(range(count))}
-        bands, drift = read_bands(folder, indices)
-    figures["tune_drift_ppm"] = drift * 1e6
-    band, vctrl = find_lock(bands, vmid, corner.target) if every else (band, lock_vctrl(bands[band], corner.target))
-    if vctrl is None:
-        raise RuntimeError(f"band {band}, which the search picks, does not reach {corner.target / 1e9:.4f} GHz")
-    say(f"lock point: band {band} at {vctrl:.4f} V; the tuning runs settled to {drift * 1e6:.0f} ppm "
-        f"between the halves of their reading windows")
-
-    def bias_noise_after_step():
-        step_job.result()
-        return vb_var_noise(netlist, corner, runner, band, vctrl), pushed_noise(netlist, corner, runner, band, vctrl)
-
-    # the step and then the pump on one side; for the model, the noise runs beside them, since
-    # they need the step's gain only at their end
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        step_job = pool.submit(step_and_pump, netlist, corner, runner, band, vctrl, vmid)
-        if every:
-            edge_job = pool.submit(runner.run, "edge_noise", noise_deck(netlist, corner, vctrl))
-            oscillator_job = pool.submit(oscillator_noise, netlist, corner, runner, band, vctrl,
-                                         lambda: step_job.result()[0]["gain"])
-            # rq_bias's runs wait for the step and pump runs, so that they take no core from the free run
-            vb_var_job = pool.submit(bias_noise_after_step)
-        step, pump, hold_tau, after = step_job.result()
-        if every:
-            edge_log = edge_job.result()
-            qvco, frequency = oscillator_job.result()
-            bias, pushed = vb_var_job.result()
-    full, hot = (point_frequency(folder, name) for name in ("point_full", "point_hot"))
-    freq_tc = (hot / full - 1) / TEMPERATURE_STEP_K
-    say(f"at the lock point {full / 1e9:.5f} GHz, 10 K hotter {hot / 1e9:.5f} GHz")
-    if every:
-        figures["halved_step_ppm"] = (point_frequency(folder, "point_half") / full - 1) * 1e6
-        say(f"halving the time step moves the lock point's frequency by {figures['halved_step_ppm']:+.0f} ppm")
+def say_step(step, pump, hold_tau):
     say(f"step: static {step['gain'] / 1e6:.1f} MHz/V, immediate share {step['share']:.3f}, "
         f"pole {step['pole'] / 1e6:.2f} MHz; VCTRL load {step['cvctrl'] * 1e12:.3f} pF "
         f"({step['cvctrl_immediate'] * 1e12:.3f} pF 3 ns after the step); divider delay "
@@ -1550,59 +1631,11 @@ def measure(mode, corner=None):
         f"{pump['leak'] * 1e9:+.2f} nA, reset pulse {pump['reset_pulse'] * 1e12:.0f} ps, HOLD time constant "
         f"{hold_tau * 1e9:.0f} ns")
 
-    # noise, for the model only: the loop's agreement run needs none
-    sources = {}
-    if every:
-        pump_density, gates = read_noise(edge_log)
-        jitters = {gate: edge_jitter(gates[gate], pump["slopes"][gate], pump["rises"][gate]) for gate in gates}
-        buffer_jitter = math.sqrt(sum(value ** 2 for value in jitters.values()))
-        buffer_dbc = floor_dbc(buffer_jitter, corner.fref)
-        # the PFD's output chains: four gates to UP, three to DN, each taken as the reference buffer's gate
-        # of its size; the flip-flops and rq_div16's dynamic stages hold no switching point to bias
-        # them at, so they are left out and this floor reads low
-        chain_jitter = math.sqrt(2 * jitters["g1"] ** 2 + jitters["g2"] ** 2 + jitters["g1"] ** 2
-                                 + 2 * jitters["g1"] ** 2 + jitters["g2"] ** 2)
-        divider_pfd_dbc = floor_dbc(chain_jitter, corner.fref)
-        say(f"pump noise {pump_density:.3e} A^2/Hz with both currents on; edge jitter {jitters['g1'] * 1e15:.1f} fs "
-            f"(inv_2) and {jitters['g2'] * 1e15:.1f} fs (inv_4): buffer floor {buffer_dbc:.1f} dBc/Hz, PFD "
-            f"floor {divider_pfd_dbc:.1f} dBc/Hz")
-        sources.update(qvco)
 
-        # rq_bias's noise on the slices' mean gate, through the gain that a load on VB_VAR measured
-        at = int(np.argmin(np.abs(bias["offsets"] - NOISE_OFFSET_HZ)))
-        figures.update({"vb_var_node_nv": math.sqrt(bias["node"][at]) * 1e9,
-                        "vb_var_gate_nv": math.sqrt(bias["gates"][at]) * 1e9,
-                        "vb_var_flicker_share": float(bias["flicker"][at]), "vb_var_gain": bias["gain"]})
-        say(f"rq_bias's noise at {bias['offsets'][at] / 1e6:g} MHz: {figures['vb_var_node_nv']:.2f} nV/rtHz on "
-            f"VB_VAR, {figures['vb_var_gate_nv']:.2f} nV/rtHz on the mean of {bias['count']} slice gates, "
-            f"{100 * figures['vb_var_flicker_share']:.0f} % of it flicker; rq_bias gives "
-            f"{100 * bias['gates'][at] / bias['whole'][at]:.0f} % of all the noise there")
-        say(f"{bias['load'] * 1e6:.0f} uA from VB_VAR moved it {bias['node_shift'] * 1e3:+.1f} mV and the mean gate "
-            f"against VCTRL {bias['shift'] * 1e3:+.1f} mV: {bias['gain'] / 1e6:+.1f} MHz/V from the mean gate, "
-            f"against {-step['gain'] / 1e6:+.1f} MHz/V if the step's gain were shared equally by every gate")
-        sources["vb_var"] = {"offsets_hz": [float(value) for value in bias["offsets"]],
-                             "density_v2_hz": [float(value) for value in bias["gates"]],
-                             "gain_hz_v": bias["gain"]}
-
-        # rq_bias's noise on the tail reference's filtered node and on the PTAT tap, through their
-        # pushing gains
-        for name, entry in pushed.items():
-            at = int(np.argmin(np.abs(entry["offsets"] - NOISE_OFFSET_HZ)))
-            figures.update({f"{name}_node_nv": math.sqrt(entry["density"][at]) * 1e9,
-                            f"{name}_flicker_share": float(entry["flicker"][at]), f"{name}_gain": entry["gain"]})
-            say(f"{PUSHED[name]['node']} at {entry['dc']:.4f} V: rq_bias's noise there {figures[f'{name}_node_nv']:.3f} "
-                f"nV/rtHz at {entry['offsets'][at] / 1e6:g} MHz ({100 * figures[f'{name}_flicker_share']:.0f} % "
-                f"flicker); {entry['load'] * 1e6:.2f} uA from {PUSHED[name]['net']} moved it "
-                f"{entry['shift'] * 1e3:+.2f} mV: {entry['gain'] / 1e6:+.2f} MHz/V")
-            sources[name] = {"offsets_hz": [float(value) for value in entry["offsets"]],
-                             "density_v2_hz": [float(value) for value in entry["density"]],
-                             "gain_hz_v": entry["gain"]}
-        sources.update({"pump_a2_hz": pump_density, "divider_pfd_dbc": divider_pfd_dbc,
-                        "reference": {"crystal": [[float(k), v] for k, v in REFERENCE_DBC.items()],
-                                      "buffer_dbc": buffer_dbc}})
-    figures["cpu_s"] = runner.cpu
-    say(f"ngspice CPU {runner.cpu:.0f} s")
-    fields = {
+def loop_fields(corner, figures, pump, step, filters, vmid, window, hold_tau, bands, freq_tc, sources, codes):
+    r, c1, c2 = filters
+    window_low, window_high, hysteresis = window
+    return {
         "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "fref": corner.fref, "ratio": corner.ratio,
         "icp_up": pump["icp_up"], "icp_down": pump["icp_down"], "leak": pump["leak"],
         "reset_pulse": pump["reset_pulse"], "div_delay": step["div_delay"],
@@ -1610,9 +1643,270 @@ def measure(mode, corner=None):
         "vmid": vmid, "window_low": window_low, "window_high": window_high, "hysteresis": hysteresis,
         "hold_tau": hold_tau, "bands": {str(code): [list(v), list(f)] for code, (v, f) in bands.items()},
         "kvco_dynamic_ratio": step["share"], "varactor_pole": "inf" if math.isinf(step["pole"]) else step["pole"],
-        "freq_tc": freq_tc, "noise": sources, "amp_codes": [netlist.amplitude_code(code) for code in BANDS],
+        "freq_tc": freq_tc, "noise": sources, "amp_codes": codes,
     }
-    figures.update({"lock_band_search": band, "lock_vctrl_search": vctrl, "kvco_static": step["gain"],
+
+
+def measure_loop(corner, netlist, runner):
+    """The loop bench's parameters: every band at VMID at band 000's code, the band the search
+    picks at five points at its own code, the step, pump and HOLD; no noise."""
+    folder = corner.folder
+    figures = {}
+    began = time.monotonic()
+    threshold, vmid, filters, window = quiet_and_threshold(netlist, corner, runner)
+
+    # the amplitude code as the sequence runs it: band 000, then the band that the search picks
+    figures["amp_threshold_v"] = threshold
+    codes, trials = amplitude_codes(netlist, corner, runner, vmid, (0,), threshold)
+    report_codes(codes, trials)
+    figures["amp_code_start"] = codes[0]
+    netlist.amplitude_codes = {band: codes[0] for band in BANDS}
+    say(f"amplitude search: {(time.monotonic() - began) / 60:.1f} minutes")
+    mid = LOOP_POINTS // 2
+    run_tuning(netlist, corner, runner, vmid, [(band, mid) for band in BANDS], LOOP_POINTS, "tuning")
+    centres = {code: point_frequency(folder, f"tune_{code}_{mid}", TUNE_SETTLE_S, TUNE_STOP_S) for code in BANDS}
+    band = search_band(centres, corner.target)
+    say(f"lock band from f(VMID): band {band}")
+    found, trials = amplitude_codes(netlist, corner, runner, vmid, (band,), threshold)
+    report_codes(found, trials)
+    netlist.amplitude_codes[band] = found[band]
+    figures["amp_code_lock"] = found[band]
+
+    # the lock band at its five points (VMID again at its own code) and the lock point's checks
+    grid = window_points(corner, vmid, LOOP_POINTS)
+    extra = list(enumerate(grid))
+    decks = [("checks", check_deck(netlist, corner, band, vmid, extra, points=False)),
+             ("points", check_deck(netlist, corner, band, vmid, [], halving=False))]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for run in [pool.submit(runner.run, name, deck) for name, deck in decks]:
+            run.result()
+    bands, drift = read_bands(folder, {band: list(range(LOOP_POINTS))})
+    figures["tune_drift_ppm"] = drift * 1e6
+    vctrl = lock_vctrl(bands[band], corner.target)
+    if vctrl is None:
+        raise RuntimeError(f"band {band}, which the search picks, does not reach {corner.target / 1e9:.4f} GHz")
+    say(f"lock point: band {band} at {vctrl:.4f} V")
+
+    step, pump, hold_tau, after = step_and_pump(netlist, corner, runner, band, vctrl, vmid)
+    full, hot = (point_frequency(folder, name) for name in ("point_full", "point_hot"))
+    freq_tc = (hot / full - 1) / TEMPERATURE_STEP_K
+    say_step(step, pump, hold_tau)
+    figures["cpu_s"] = runner.cpu
+    say(f"ngspice CPU {runner.cpu:.0f} s")
+    codes = [netlist.amplitude_code(code) for code in BANDS]
+    fields = loop_fields(corner, figures, pump, step, filters, vmid, window, hold_tau, bands, freq_tc, {}, codes)
+    figures.update({"lock_band_search": band, "lock_vctrl_search": vmid, "kvco_static": step["gain"],
                     "cvctrl_immediate": step["cvctrl_immediate"], "leak": pump["leak"], "q0": pump["q0"],
                     "step_after_s": after})
     return fields, figures
+
+
+def tune_bands(netlist, corner, runner, vmid, threshold, clock, figures):
+    """Band 000's code; every band at VMID at it; the bands that the search can pick over the
+    reference range searched and at MODEL_POINTS, with their neighbours where the logic would step
+    into them; every other band at the window's ends. Returns the curves and their drift."""
+    folder = corner.folder
+    codes, trials = amplitude_codes(netlist, corner, runner, vmid, (0,), threshold)
+    report_codes(codes, trials)
+    start = codes[0]
+    netlist.amplitude_codes = {band: start for band in BANDS}
+    clock.done("band 000's amplitude code")
+
+    # every band at VMID at the start code
+    mid = MODEL_POINTS // 2
+    run_tuning(netlist, corner, runner, vmid, [(band, mid) for band in BANDS], MODEL_POINTS, "screening")
+    centres = {band: point_frequency(folder, f"tune_{band}_{mid}", TUNE_SETTLE_S, TUNE_STOP_S) for band in BANDS}
+    targets = tuple(corner.ratio * fref for fref in REFERENCE_RANGE_HZ)
+    picked = pick_bands(centres, targets)
+    say("f(VMID) at code {}: ".format(start) + ", ".join(f"band {band} {centres[band] / 1e9:.4f} GHz" for band in BANDS)
+        + f"; the search can pick bands {picked} for {targets[0] / 1e9:.4f} to {targets[1] / 1e9:.4f} GHz")
+    clock.done("f(VMID) of every band")
+
+    # the picked bands' codes and curves, the others' window ends beside them, and neighbours
+    # where the logic would step into them
+    full, searched = [], []
+    ends_runs = [(band, index) for band in BANDS if band not in picked for index in (0, MODEL_POINTS - 1)]
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        ends = pool.submit(run_tuning, netlist, corner, runner, vmid, ends_runs, MODEL_POINTS, "ends")
+        while True:
+            new = [band for band in picked if band not in full]
+            if not new:
+                break
+            if full:
+                # a band first measured at its ends is measured again in full
+                ends.result()
+            wanted = [band for band in new if band != 0]
+            if wanted:
+                found, trials = amplitude_codes(netlist, corner, runner, vmid, wanted, threshold)
+                report_codes(found, trials)
+                netlist.amplitude_codes.update(found)
+                searched += wanted
+            runs = [(band, index) for band in new for index in range(MODEL_POINTS)
+                    if index != mid or netlist.amplitude_code(band) != start]
+            run_tuning(netlist, corner, runner, vmid, runs, MODEL_POINTS, "curves_" + "".join(map(str, new)))
+            full += new
+            curves, _ = read_bands(folder, {band: list(range(MODEL_POINTS)) for band in full})
+            more = reach_misses(curves, full, corner.window, targets, centres)
+            if more:
+                say(f"bands {full} do not reach their targets inside the window: bands {more} in full as well")
+            picked = sorted(set(picked) | set(more))
+        ends.result()
+    points = {band: list(range(MODEL_POINTS)) if band in full else [0, mid, MODEL_POINTS - 1] for band in BANDS}
+    bands, drift = read_bands(folder, points)
+    figures.update({f"amp_code_b{band}": netlist.amplitude_code(band) for band in BANDS})
+    figures["amp_searched"] = [0] + sorted(searched)
+    figures["full_bands"] = sorted(full)
+    say(f"amplitude code searched in bands {figures['amp_searched']}; band 000's code {start} elsewhere; full curves "
+        f"in bands {sorted(full)}, the others at the window's ends and VMID")
+    clock.done("tuning curves")
+    return bands, drift
+
+
+def measure_model(corner, netlist, runner):
+    """The model's parameters with every jitter source."""
+    folder = corner.folder
+    clock = Clock()
+    figures = {}
+    threshold, vmid, filters, window = quiet_and_threshold(netlist, corner, runner)
+    figures["amp_threshold_v"] = threshold
+    clock.done("threshold, operating point, filter and monitor")
+
+    bands, drift = tune_bands(netlist, corner, runner, vmid, threshold, clock, figures)
+    figures["tune_drift_ppm"] = drift * 1e6
+    band, vctrl = find_lock(bands, vmid, corner.target)
+    say(f"lock point: band {band} at {vctrl:.4f} V; the tuning runs settled to {drift * 1e6:.0f} ppm between the "
+        f"halves of their reading windows")
+
+    # every run at the lock point, two at a time: the checks, the step and its twin, then the pump
+    # and the edges; the QVCO's noise; rq_bias's noise and its pushing gains
+    divider, buffer = divider_chains(netlist, corner, band)
+    pfd = pfd_chain(netlist, corner)
+    chain_nets = sorted(set(divider.nets) | set(buffer.nets))
+    with ThreadPoolExecutor(max_workers=6) as pool:
+        step_job = pool.submit(step_twins, netlist, corner, runner, band, vctrl, chain_nets)
+        qvco_job = pool.submit(oscillator_noise, netlist, corner, runner, band, vctrl,
+                               lambda: step_job.result()[0]["gain"])
+        checks_job = pool.submit(runner.run, "points", check_deck(netlist, corner, band, vctrl, [], halving=True))
+
+        def bias():
+            reference, gates = bias_reference(netlist, corner, runner, band, vctrl)
+            return (vb_var_noise(netlist, corner, runner, band, vctrl, reference, gates),
+                    pushed_noise(netlist, corner, runner, band, vctrl, reference))
+
+        def pump_side():
+            step, after = step_job.result()
+            pump, hold_tau, refs = pump_and_hold(netlist, corner, runner, vctrl, vmid, step["cvctrl"], pfd.nets)
+            with ThreadPoolExecutor(max_workers=2) as inner:
+                states = [inner.submit(runner.run, f"pump_noise_{state}",
+                                       pump_noise_deck(netlist, corner, vctrl, state == "on")) for state in ("on", "off")]
+                for job in states:
+                    job.result()
+            waves = waveform.read_wrdata(str(folder / "pump_nets"), pfd.nets)
+            items = pfd_items(waves, pfd, corner, refs)
+            frequency = freeze(netlist, corner, runner, pfd, waves, items, PUMP_CELLS + PFD_CELLS, "frozen_pfd")
+            return step, after, pump, hold_tau, items, edge_sources(items, pfd, frequency, corner.fref, "reference")
+
+        def divider_side():
+            step_job.result()
+            waves = waveform.read_wrdata(str(folder / "step_reference_nets"), chain_nets)
+            items = divider_items(waves, divider, corner)
+            frequency = freeze(netlist, corner, runner, divider, waves, items, OSCILLATOR_CELLS, "frozen_div")
+            sources = edge_sources(items, divider, frequency, corner.fref, "reference")
+            outputs = buffer_items(waves, buffer, corner)
+            frequency = freeze(netlist, corner, runner, buffer, waves, outputs, OSCILLATOR_CELLS, "frozen_buf")
+            sources.update(edge_sources(outputs, buffer, frequency, corner.target, "output"))
+            return items + outputs, sources
+
+        bias_job = pool.submit(bias)
+        pump_job = pool.submit(pump_side)
+        divider_job = pool.submit(divider_side)
+        checks_job.result()
+        step, after, pump, hold_tau, pfd_list, pfd_sources = pump_job.result()
+        chain_list, chain_sources = divider_job.result()
+        qvco, offsets, frequency, isf_step = qvco_job.result()
+        bias_noise, pushed = bias_job.result()
+    clock.done("lock point: step, pump, edges, QVCO and bias noise")
+
+    full, hot = (point_frequency(folder, name) for name in ("point_full", "point_hot"))
+    freq_tc = (hot / full - 1) / TEMPERATURE_STEP_K
+    say(f"at the lock point {full / 1e9:.5f} GHz, 10 K hotter {hot / 1e9:.5f} GHz")
+    figures["halved_step_ppm"] = (point_frequency(folder, "point_half") / full - 1) * 1e6
+    say(f"halving the time step moves the lock point's frequency by {figures['halved_step_ppm']:+.0f} ppm")
+    say_step(step, pump, hold_tau)
+
+    # noise sources
+    report_items(pfd_list + chain_list)
+    edges = dict(pfd_sources, **chain_sources)
+    for name, entry in sorted(edges.items()):
+        say(f"edge jitter of {name}: {math.sqrt(entry['white_s2']) * 1e15:.1f} fs white an edge at "
+            f"{entry['rate_hz'] / 1e6:g} MHz, flicker {math.sqrt(entry['flicker_s2_hz'][0]) * 1e15:.3f} fs/rtHz at "
+            f"{entry['offsets_hz'][0]:g} Hz, on the {entry['side']} side")
+    pump_offsets, pump_on, flicker_on = pump_noise(folder, "on")
+    _, pump_off, flicker_off = pump_noise(folder, "off")
+    at = int(np.argmin(np.abs(pump_offsets - NOISE_OFFSET_HZ)))
+    say(f"pump noise with both currents on: {pump_on:.3e} A^2/Hz white, flicker {flicker_on[at]:.3e} A^2/Hz at "
+        f"{pump_offsets[at]:g} Hz; both off: {pump_off:.3e} white, {flicker_off[at]:.3e} flicker")
+    figures.update({"pump_on_white": pump_on, "pump_on_flicker_1mhz": float(flicker_on[at]),
+                    "pump_off_white": pump_off, "isf_step_s": isf_step, "qvco_frequency": frequency})
+    sources = {"qvco": {group: {"offsets_hz": offsets, "dbc_hz": values} for group, values in qvco.items()},
+               "pump": {"offsets_hz": [float(f) for f in pump_offsets],
+                        "on": {"white_a2_hz": pump_on, "flicker_a2_hz": [float(v) for v in flicker_on]},
+                        "off": {"white_a2_hz": pump_off, "flicker_a2_hz": [float(v) for v in flicker_off]}},
+               "edges": edges,
+               "reference": {"crystal": [[float(k), v] for k, v in REFERENCE_DBC.items()]}}
+
+    # rq_bias's noise on the slices' mean gate, through the gain that a load on VB_VAR measured
+    at = int(np.argmin(np.abs(bias_noise["offsets"] - NOISE_OFFSET_HZ)))
+    figures.update({"vb_var_node_nv": math.sqrt(bias_noise["node"][at]) * 1e9,
+                    "vb_var_gate_nv": math.sqrt(bias_noise["gates"][at]) * 1e9,
+                    "vb_var_flicker_share": float(bias_noise["flicker"][at]), "vb_var_gain": bias_noise["gain"]})
+    say(f"rq_bias's noise at {bias_noise['offsets'][at] / 1e6:g} MHz: {figures['vb_var_node_nv']:.2f} nV/rtHz on "
+        f"VB_VAR, {figures['vb_var_gate_nv']:.2f} nV/rtHz on the mean of {bias_noise['count']} slice gates, "
+        f"{100 * figures['vb_var_flicker_share']:.0f} % of it flicker; rq_bias gives "
+        f"{100 * bias_noise['gates'][at] / bias_noise['whole'][at]:.0f} % of all the noise there")
+    say(f"{bias_noise['load'] * 1e6:.0f} uA from VB_VAR moved it {bias_noise['node_shift'] * 1e3:+.1f} mV and the mean "
+        f"gate against VCTRL {bias_noise['shift'] * 1e3:+.1f} mV: {bias_noise['gain'] / 1e6:+.1f} MHz/V from the mean "
+        f"gate, against {-step['gain'] / 1e6:+.1f} MHz/V if the step's gain were shared equally by every gate")
+    sources["vb_var"] = {"offsets_hz": [float(value) for value in bias_noise["offsets"]],
+                         "density_v2_hz": [float(value) for value in bias_noise["gates"]],
+                         "gain_hz_v": bias_noise["gain"]}
+
+    # rq_bias's noise on the tail reference's filtered node and on the PTAT tap, through their
+    # pushing gains
+    for name, entry in pushed.items():
+        at = int(np.argmin(np.abs(entry["offsets"] - NOISE_OFFSET_HZ)))
+        figures.update({f"{name}_node_nv": math.sqrt(entry["density"][at]) * 1e9,
+                        f"{name}_flicker_share": float(entry["flicker"][at]), f"{name}_gain": entry["gain"]})
+        say(f"{PUSHED[name]['node']} at {entry['dc']:.4f} V: rq_bias's noise there {figures[f'{name}_node_nv']:.3f} "
+            f"nV/rtHz at {entry['offsets'][at] / 1e6:g} MHz ({100 * figures[f'{name}_flicker_share']:.0f} % "
+            f"flicker); {entry['load'] * 1e6:.2f} uA from {PUSHED[name]['net']} moved it "
+            f"{entry['shift'] * 1e3:+.2f} mV: {entry['gain'] / 1e6:+.2f} MHz/V")
+        sources[name] = {"offsets_hz": [float(value) for value in entry["offsets"]],
+                         "density_v2_hz": [float(value) for value in entry["density"]],
+                         "gain_hz_v": entry["gain"]}
+    figures["qvco_1mhz"] = {group: float(np.interp(math.log(NOISE_OFFSET_HZ), np.log(offsets), values))
+                            for group, values in qvco.items()}
+    figures["cpu_s"] = runner.cpu
+    say(f"ngspice CPU of the bench's own runs {runner.cpu:.0f} s")
+    codes = [netlist.amplitude_code(code) for code in BANDS]
+    fields = loop_fields(corner, figures, pump, step, filters, vmid, window, hold_tau, bands, freq_tc, sources, codes)
+    figures.update({"lock_band_search": band, "lock_vctrl_search": vctrl, "kvco_static": step["gain"],
+                    "cvctrl_immediate": step["cvctrl_immediate"], "leak": pump["leak"], "q0": pump["q0"],
+                    "step_after_s": after, "parts": clock.parts})
+    return fields, figures
+
+
+def measure(mode, corner=None):
+    """The loop's figures at the corner, as Params' fields and the runs' own figures: for the
+    model every jitter source (measure_model), for the loop what its settling run needs
+    (measure_loop)."""
+    corner = corner or Corner(signoff=True)
+    netlist = Netlist(corner)
+    runner = Runner(corner.folder)
+    say(f"corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, fref {corner.fref / 1e6:g} MHz, "
+        f"target {corner.target / 1e9:.4f} GHz, {mode}")
+    if mode == "model":
+        return measure_model(corner, netlist, runner)
+    if mode == "loop":
+        return measure_loop(corner, netlist, runner)
+    raise ValueError(f"mode {mode!r} is neither model nor loop")

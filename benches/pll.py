@@ -115,13 +115,33 @@ def print_bias_noise(params, figures):
 
 
 def print_amplitude(figures):
-    """rq_amp's threshold and the code that the search reaches in every band (the model), or in
-    band 000 and the lock band (the loop)."""
+    """rq_amp's threshold and the code that the search reaches in the bands it runs in, band 000's
+    code elsewhere (the model), or in band 000 and the lock band (the loop)."""
     print(f"amp_threshold_v = {figures['amp_threshold_v']:.4f}")
     names = [f"amp_code_b{code}" for code in range(8)] if "amp_code_b0" in figures else ["amp_code_start",
                                                                                           "amp_code_lock"]
     for name in names:
         print(f"{name} = {figures[name]}")
+    if "amp_searched" in figures:
+        say(f"amp_code_b*: searched in bands {figures['amp_searched']}, band 000's code in the others; full tuning "
+            f"curves in bands {figures['full_bands']}, the others at the window's ends and VMID")
+
+
+def print_noise(params, figures):
+    """The QVCO's phase noise by group at 1 MHz, each stage's edge jitter and the pump's noise."""
+    for group in params.noise["qvco"]:
+        print(f"pn_{group}_dbc = {10 * math.log10(float(noise.oscillator_free(params, [NOISE_OFFSET_HZ], group)[0])):.2f}")
+    print(f"isf_steps_per_cycle = {1 / (figures['qvco_frequency'] * figures['isf_step_s']):.1f}")
+    for name, entry in params.noise["edges"].items():
+        print(f"edge_{name}_fs = {math.sqrt(entry['white_s2']) * 1e15:.2f}")
+    print(f"pump_on_white_a2_hz = {figures['pump_on_white']:.4e}")
+    print(f"pump_on_flicker_1mhz_a2_hz = {figures['pump_on_flicker_1mhz']:.4e}")
+    print(f"pump_off_white_a2_hz = {figures['pump_off_white']:.4e}")
+    print(f"pump_share = {noise.pump_share(params):.5f}")
+    say("pn_*_dbc: the QVCO's groups free-running at 1 MHz, from the ISF (kicks at isf_steps_per_cycle) and the "
+        "devices' .noise; edge_*_fs: each stage's white edge jitter, frozen .noise at each crossing over its slope; "
+        "pump_*: its output noise current with both currents on and both off, .noise at the lock point's VCTRL; "
+        "every one an estimate")
 
 
 def lock_time(params, folder):
@@ -140,6 +160,10 @@ class Parts:
     def __init__(self):
         self.began = time.monotonic()
         self.cpu = child_cpu()
+        self.first = self.began, self.cpu
+
+    def total(self):
+        return (time.monotonic() - self.first[0]) / 60, (child_cpu() - self.first[1]) / 60
 
     def done(self, name):
         now, cpu = time.monotonic(), child_cpu()
@@ -227,7 +251,8 @@ def model_mode(folder):
             print(f"jitter_{name}_ps = {value * 1e12:.4f}")
     print(f"jitter_ps = {budget['total'] * 1e12:.4f}")
     print(f"jitter_linear_ps = {budget['linear_sum'] * 1e12:.4f}")
-    say("jitter is an estimate from .noise and impulse sensitivity, 10 kHz to 50 MHz")
+    say("jitter is an estimate from .noise and impulse sensitivity, 10 kHz to 50 MHz at the CMOS outputs, the root "
+        "sum of squares of the sources above, which are uncorrelated")
 
     # loop at the lock point and at VMID -+ 0.3 V
     print(f"lock_band = {results['lock_band']}")
@@ -251,8 +276,7 @@ def model_mode(folder):
         "a cross-check of the tuning curve's slope")
     print_measured(params, figures)
     print_amplitude(figures)
-    for name, value in params.oscillator_sources.items():
-        print(f"pn_{name}_dbc = {value:.2f}")
+    print_noise(params, figures)
     print_bias_noise(params, figures)
     parts.done("model at the lock point")
 
@@ -263,6 +287,12 @@ def model_mode(folder):
     # the references of the range, each at the band and VCTRL of its own cold start
     print_sweep(params, reference_sweep(params, folder))
     parts.done("reference sweep")
+    for name, (wall, cpu) in figures["parts"].items():
+        say(f"part {name}: {wall:.2f} minutes, {cpu:.2f} CPU minutes")
+    wall, cpu = parts.total()
+    print(f"bench_wall_min = {wall:.2f}")
+    print(f"bench_cpu_min = {cpu:.2f}")
+    say("bench_*_min: this bench's wall minutes and the CPU minutes of its child processes, at this corner")
     return 0
 
 

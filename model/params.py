@@ -8,9 +8,13 @@ import numbers
 # bias nodes that push the oscillator, each rq_bias's noise on it with its gain to frequency: the
 # varactor slices' mean gate, the tail reference's filtered node and the PTAT tap
 BIAS_NOISE_KEYS = ("vb_var", "nb_tail", "vptat")
-# noise keys that are not the oscillator's own sources at 1 MHz
-LOOP_NOISE_KEYS = ("pump_a2_hz", "divider_pfd_dbc", "reference") + BIAS_NOISE_KEYS
 BIAS_NODE_KEYS = {"offsets_hz", "density_v2_hz", "gain_hz_v"}
+# every noise entry of a measured set
+NOISE_KEYS = {"qvco", "pump", "edges", "reference"} | set(BIAS_NOISE_KEYS)
+QVCO_KEYS = {"offsets_hz", "dbc_hz"}
+PUMP_STATE_KEYS = {"white_a2_hz", "flicker_a2_hz"}
+EDGE_KEYS = {"side", "rate_hz", "white_s2", "offsets_hz", "flicker_s2_hz"}
+EDGE_SIDES = ("reference", "output")
 
 # pump trim codes (TRIM1 TRIM0) as a share of the default code's current
 TRIM_SCALE = {0: 0.8, 1: 1.0, 2: 1.2, 3: 1.4}
@@ -19,6 +23,15 @@ DEFAULT_TRIM = 1
 # one amplitude code for each band code, 4 bits each
 AMP_BANDS = 8
 AMP_CODE_MAX = 15
+
+
+def plain(value):
+    """Tuples as lists, all the way down, for JSON."""
+    if isinstance(value, dict):
+        return {key: plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [plain(item) for item in value]
+    return value
 
 
 def _number(name, value, *, low=None, high=None, low_open=False, allow_inf=False):
@@ -51,11 +64,28 @@ def _curve(name, points):
     return vctrl, frequency
 
 
+def _offsets(name, offsets):
+    """Rising positive offsets (Hz), two or more."""
+    if not isinstance(offsets, (list, tuple)) or len(offsets) < 2:
+        raise ValueError(f"{name}: needs two or more offsets")
+    offsets = tuple(_number(name, f, low=0.0, low_open=True) for f in offsets)
+    if any(b <= a for a, b in zip(offsets, offsets[1:])):
+        raise ValueError(f"{name}: offsets do not rise")
+    return offsets
+
+
+def _values(name, values, count, **limits):
+    """count numbers, each in range."""
+    if not isinstance(values, (list, tuple)) or len(values) != count:
+        raise ValueError(f"{name}: needs {count} values, one for each offset")
+    return tuple(_number(name, value, **limits) for value in values)
+
+
 def _reference(value):
-    """The reference's phase noise: crystal points (offset Hz, dBc/Hz) and the buffer's floor."""
+    """The reference crystal's phase noise: points (offset Hz, dBc/Hz)."""
     name = "noise.reference"
-    if not isinstance(value, dict) or set(value) != {"crystal", "buffer_dbc"}:
-        raise ValueError(f"{name}: needs exactly 'crystal' and 'buffer_dbc'")
+    if not isinstance(value, dict) or set(value) != {"crystal"}:
+        raise ValueError(f"{name}: needs exactly 'crystal'")
     points = value["crystal"]
     if not isinstance(points, (list, tuple)) or len(points) < 2:
         raise ValueError(f"{name}.crystal: needs two or more (offset, dBc/Hz) points")
@@ -67,7 +97,69 @@ def _reference(value):
                         _number(f"{name}.crystal level", point[1], high=0.0)))
     if any(b[0] <= a[0] for a, b in zip(crystal, crystal[1:])):
         raise ValueError(f"{name}.crystal: offsets do not rise")
-    return {"crystal": tuple(crystal), "buffer_dbc": _number(f"{name}.buffer_dbc", value["buffer_dbc"], high=0.0)}
+    return {"crystal": tuple(crystal)}
+
+
+def _qvco(value):
+    """The QVCO's free-running phase noise of each source group (dBc/Hz) at rising offsets."""
+    name = "noise.qvco"
+    if not isinstance(value, dict) or not value:
+        raise ValueError(f"{name}: needs a dict of source group -> spectrum")
+    groups = {}
+    for group, entry in value.items():
+        where = f"{name}.{group}"
+        if not isinstance(group, str) or not group:
+            raise ValueError(f"{name}: group name {group!r} is not text")
+        if not isinstance(entry, dict) or set(entry) != QVCO_KEYS:
+            raise ValueError(f"{where}: needs exactly {', '.join(sorted(QVCO_KEYS))}")
+        offsets = _offsets(f"{where}.offsets_hz", entry["offsets_hz"])
+        groups[group] = {"offsets_hz": offsets,
+                         "dbc_hz": _values(f"{where}.dbc_hz", entry["dbc_hz"], len(offsets), high=0.0)}
+    return groups
+
+
+def _pump(value):
+    """The pump's output noise current with both currents on and with both off: white density
+    (A^2/Hz) and the flicker part at rising offsets."""
+    name = "noise.pump"
+    if not isinstance(value, dict) or set(value) != {"offsets_hz", "on", "off"}:
+        raise ValueError(f"{name}: needs exactly offsets_hz, on and off")
+    offsets = _offsets(f"{name}.offsets_hz", value["offsets_hz"])
+    pump = {"offsets_hz": offsets}
+    for state in ("on", "off"):
+        entry = value[state]
+        where = f"{name}.{state}"
+        if not isinstance(entry, dict) or set(entry) != PUMP_STATE_KEYS:
+            raise ValueError(f"{where}: needs exactly {', '.join(sorted(PUMP_STATE_KEYS))}")
+        pump[state] = {"white_a2_hz": _number(f"{where}.white_a2_hz", entry["white_a2_hz"], low=0.0, high=1e-15),
+                       "flicker_a2_hz": _values(f"{where}.flicker_a2_hz", entry["flicker_a2_hz"], len(offsets),
+                                                low=0.0, high=1e-12)}
+    return pump
+
+
+def _edges(value):
+    """Edge jitter of each stage: the side where it acts, the rate of its edges, the white
+    variance of one edge (s^2) and the flicker part as a timing density (s^2/Hz) at offsets."""
+    name = "noise.edges"
+    if not isinstance(value, dict) or not value:
+        raise ValueError(f"{name}: needs a dict of stage -> edge jitter")
+    edges = {}
+    for stage, entry in value.items():
+        where = f"{name}.{stage}"
+        if not isinstance(stage, str) or not stage:
+            raise ValueError(f"{name}: stage name {stage!r} is not text")
+        if not isinstance(entry, dict) or set(entry) != EDGE_KEYS:
+            raise ValueError(f"{where}: needs exactly {', '.join(sorted(EDGE_KEYS))}")
+        if entry["side"] not in EDGE_SIDES:
+            raise ValueError(f"{where}.side: {entry['side']!r} is not one of {', '.join(EDGE_SIDES)}")
+        offsets = _offsets(f"{where}.offsets_hz", entry["offsets_hz"])
+        edges[stage] = {"side": entry["side"],
+                        "rate_hz": _number(f"{where}.rate_hz", entry["rate_hz"], low=0.0, low_open=True),
+                        "white_s2": _number(f"{where}.white_s2", entry["white_s2"], low=0.0, high=1e-20),
+                        "offsets_hz": offsets,
+                        "flicker_s2_hz": _values(f"{where}.flicker_s2_hz", entry["flicker_s2_hz"], len(offsets),
+                                                 low=0.0, high=1e-20)}
+    return edges
 
 
 def _bias_node(key, value):
@@ -76,15 +168,9 @@ def _bias_node(key, value):
     name = f"noise.{key}"
     if not isinstance(value, dict) or set(value) != BIAS_NODE_KEYS:
         raise ValueError(f"{name}: needs exactly {', '.join(sorted(BIAS_NODE_KEYS))}")
-    offsets, density = value["offsets_hz"], value["density_v2_hz"]
-    if not isinstance(offsets, (list, tuple)) or not isinstance(density, (list, tuple)):
-        raise ValueError(f"{name}: offsets and density are not lists")
-    if len(offsets) != len(density) or len(offsets) < 2:
-        raise ValueError(f"{name}: {len(offsets)} offsets and {len(density)} densities, need two or more of each")
-    offsets = tuple(_number(f"{name}.offsets_hz", f, low=0.0, low_open=True) for f in offsets)
-    density = tuple(_number(f"{name}.density_v2_hz", d, low=0.0, low_open=True, high=1e-6) for d in density)
-    if any(b <= a for a, b in zip(offsets, offsets[1:])):
-        raise ValueError(f"{name}.offsets_hz: offsets do not rise")
+    offsets = _offsets(f"{name}.offsets_hz", value["offsets_hz"])
+    density = _values(f"{name}.density_v2_hz", value["density_v2_hz"], len(offsets), low=0.0, low_open=True,
+                      high=1e-6)
     gain = _number(f"{name}.gain_hz_v", value["gain_hz_v"], low=-1e11, high=1e11)
     if gain == 0:
         raise ValueError(f"{name}.gain_hz_v: zero gain")
@@ -106,11 +192,13 @@ def _amp_codes(value):
 class Params:
     """The loop's measured parameters at one corner, SI units.
 
-    pump_a2_hz is the pump's output current noise density while both currents flow; the
-    model weights it by the share of each reference period that the reset pulse takes. vb_var,
-    nb_tail and vptat are rq_bias's noise on the mean of the varactor slices' gates, on the tail
-    reference's filtered node and on the PTAT tap, each with the gain from that voltage to
-    frequency.
+    noise holds every jitter source that the model bench measured, or nothing (the loop bench's
+    set): the QVCO's free-running phase noise by source group; the pump's output noise current
+    with both currents on and with both off, which the model weights by the share of each
+    reference period that the reset pulse takes; the edge jitter of each stage (the reference
+    buffer, the PFD, each divider stage, an output buffer); the reference crystal; and rq_bias's
+    noise on the varactor slices' mean gate, the tail reference's filtered node and the PTAT tap,
+    each with the gain from that voltage to frequency.
     Tuning curves are at the oscillator, at temperature temp. amp_codes[band] is the amplitude
     code that the calibration reaches in that band at the corner: the largest code whose swing is
     at or below the detector's threshold.
@@ -209,22 +297,15 @@ class Params:
         if not self.noise:
             put("noise", {})
             return
-        missing = [key for key in LOOP_NOISE_KEYS if key not in self.noise]
+        missing = sorted(NOISE_KEYS - set(self.noise))
         if missing:
             raise ValueError(f"noise: {', '.join(missing)} missing")
-        noise = {
-            "pump_a2_hz": _number("noise.pump_a2_hz", self.noise["pump_a2_hz"], low=0.0, high=1e-15),
-            "divider_pfd_dbc": _number("noise.divider_pfd_dbc", self.noise["divider_pfd_dbc"], high=0.0),
-            "reference": _reference(self.noise["reference"]),
-        }
+        extra = sorted(map(str, set(self.noise) - NOISE_KEYS))
+        if extra:
+            raise ValueError(f"noise: {', '.join(extra)}: not a noise source")
+        noise = {"qvco": _qvco(self.noise["qvco"]), "pump": _pump(self.noise["pump"]),
+                 "edges": _edges(self.noise["edges"]), "reference": _reference(self.noise["reference"])}
         noise.update({key: _bias_node(key, self.noise[key]) for key in BIAS_NOISE_KEYS})
-        oscillator = [key for key in self.noise if key not in LOOP_NOISE_KEYS]
-        if not oscillator:
-            raise ValueError("noise: no oscillator source (dBc/Hz at 1 MHz) given")
-        for key in oscillator:
-            if not isinstance(key, str) or not key:
-                raise ValueError(f"noise: source name {key!r} is not text")
-            noise[key] = _number(f"noise.{key}", self.noise[key], high=0.0)
         put("noise", noise)
 
     # derived figures
@@ -240,8 +321,8 @@ class Params:
 
     @property
     def oscillator_sources(self):
-        """The QVCO's own noise sources, name -> dBc/Hz at 1 MHz."""
-        return {key: value for key, value in self.noise.items() if key not in LOOP_NOISE_KEYS}
+        """The QVCO's own source groups, name -> free-running spectrum."""
+        return dict(self.noise.get("qvco", {}))
 
     @property
     def rising(self):
@@ -284,12 +365,7 @@ class Params:
         data["bands"] = {str(code): [list(v), list(f)] for code, (v, f) in self.bands.items()}
         data["amp_codes"] = list(self.amp_codes)
         if self.noise:
-            reference = self.noise["reference"]
-            data["noise"]["reference"] = {"crystal": [list(p) for p in reference["crystal"]],
-                                          "buffer_dbc": reference["buffer_dbc"]}
-            for source in BIAS_NOISE_KEYS:
-                data["noise"][source] = {key: list(value) if isinstance(value, tuple) else value
-                                         for key, value in self.noise[source].items()}
+            data["noise"] = plain(self.noise)
         if math.isinf(self.varactor_pole):
             data["varactor_pole"] = "inf"
         return data

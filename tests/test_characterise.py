@@ -348,40 +348,50 @@ def test_settling_time_constant_unsettled_fails():
         c.settling_time_constant(t, 0.95 - 0.3 * np.exp(-t / 10e-6), 0.95)
 
 
-# noise
+# bands that the search can pick
 
-def test_parse_noise_density():
-    assert c.parse_noise_density("onoise_spectrum = 2.500000e-23\n") == pytest.approx(2.5e-23)
+CENTRES = {0: 3.450e9, 1: 3.342e9, 2: 3.239e9, 3: 3.150e9, 4: 3.060e9, 5: 2.984e9, 6: 2.910e9, 7: 2.844e9}
+
+
+def test_nearest_cells_known():
+    cells = c.nearest_cells(CENTRES)
+    assert cells[2] == pytest.approx((math.sqrt(3.150e9 * 3.239e9), math.sqrt(3.239e9 * 3.342e9)))
+    assert cells[7][0] == 0.0 and cells[0][1] == math.inf
+    # the cells tile the axis in f(VMID)'s order, whatever the keys' order
+    shuffled = dict(reversed(list(CENTRES.items())))
+    assert c.nearest_cells(shuffled) == cells
+
+
+@pytest.mark.parametrize("margin, expected", [(0.005, [2, 3]), (0.01, [1, 2, 3]), (0.0, [2, 3])])
+def test_pick_bands_known(margin, expected):
+    print("32 x 98 to 102 MHz against tt's f(VMID): band 1's cell starts 0.8 % above 3.264 GHz")
+    assert c.pick_bands(CENTRES, (32 * 98e6, 32 * 102e6), margin) == expected
+
+
+def test_pick_bands_narrow_range_and_garbled():
+    assert c.pick_bands(CENTRES, (3.22e9, 3.23e9)) == [2]
+    assert c.pick_bands(CENTRES, (3.18e9, 3.19e9)) == [2, 3]
     with pytest.raises(ValueError):
-        c.parse_noise_density("nothing here")
-    with pytest.raises(ValueError):
-        c.parse_noise_density("onoise_spectrum = 1e-23\nonoise_spectrum = 2e-23\n")
-    with pytest.raises(ValueError):
-        c.parse_noise_density("onoise_spectrum = -1e-23\n")
+        c.pick_bands(CENTRES, (3.3e9, 3.2e9))
 
 
-def test_edge_jitter_and_floor_known():
-    # 1e-16 V^2/Hz over pi/2 x 0.35 / 35 ps = 15.7 GHz: 1.253 mV rms over 36 V/ns = 34.8 fs
-    jitter = c.edge_jitter(1e-16, 36e9, 35e-12)
-    assert jitter == pytest.approx(math.sqrt(1e-16 * math.pi / 2 * 1e10) / 36e9, rel=1e-9)
-    assert c.edge_jitter(4e-16, 36e9, 35e-12) == pytest.approx(2 * jitter)
-    assert c.edge_jitter(1e-16, 72e9, 35e-12) == pytest.approx(jitter / 2)
-    # 100 fs at 100 MHz: (2 pi 1e8 1e-13)^2 / 1e8 = 3.948e-9 / 1e8, -164.04 dBc/Hz
-    assert c.floor_dbc(100e-15, 100e6) == pytest.approx(-164.04, abs=0.01)
-    assert c.floor_dbc(200e-15, 100e6) == pytest.approx(c.floor_dbc(100e-15, 100e6) + 6.02, abs=0.01)
-    with pytest.raises(ValueError):
-        c.edge_jitter(0.0, 36e9, 35e-12)
+def test_reach_misses_steps_toward_the_target():
+    print("band 2 tops out at 3.20 GHz inside the window: the logic steps to band 1 for 3.26 GHz")
+    window = (0.5, 1.35)
+    volts = (0.5, 0.95, 1.35)
+    bands = {2: (volts, (3.10e9, 3.15e9, 3.20e9)), 3: (volts, (3.05e9, 3.12e9, 3.18e9))}
+    centres = {**CENTRES, 2: 3.15e9, 3: 3.12e9}
+    assert c.reach_misses(bands, [2, 3], window, (3.13e9, 3.26e9), centres) == [1]
+    reaching = {2: (volts, (3.10e9, 3.20e9, 3.30e9)), 3: (volts, (3.00e9, 3.12e9, 3.18e9))}
+    assert c.reach_misses(reaching, [2, 3], window, (3.13e9, 3.26e9), centres) == []
 
 
-def test_edge_slope_and_transition_known():
-    t = np.arange(0, 4e-9, 1e-13)
-    ramp = np.clip((t - 0.5e-9) / 100e-12, 0, 1) * 1.8
-    assert c.edge_slope(t, ramp, 0.9, "rise") == pytest.approx(18e9, rel=1e-3)
-    assert c.transition_time(t, ramp, 0.0, 1.8, "rise") == pytest.approx(80e-12, rel=1e-3)
-    with pytest.raises(ValueError):
-        c.transition_time(t, ramp, 0.0, 1.8, "fall")
+@pytest.mark.parametrize("items, expected", [([1, 2, 3], [[1, 2], [3]]), ([4], [[4]]), ([], [])])
+def test_halves(items, expected):
+    assert c.halves(items) == expected
 
 
+# corner, netlist, runs
 # corner, netlist, runs
 
 def test_corner_missing_setting_fails(tmp_path):
@@ -427,17 +437,54 @@ def test_runner_fails_on_a_broken_deck(tmp_path):
         runner.run("broken", "broken deck\nR1 a 0 nosuchmodel_xyz\n.control\nop\n.endc\n.end\n")
 
 
-def test_noise_deck_senses_without_noise_of_its_own(tmp_path):
-    # 1 Ohm's 4kT/R is 1.7e-20 A^2/Hz, far above a pump's noise: every sense resistor is noiseless
-    text = ".subckt rq_bias VDD VSS EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT\n.ends\n" \
+def pump_corner(tmp_path):
+    text = ".subckt rq_bias VDD VSS EN NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT VAMP\n.ends\n" \
            ".subckt rq_cp VDD VSS UP UPB DN DNB OUT VC1 NB_CP VMID HOLD EN TRIM0 TRIM1\n.ends\n" \
            ".subckt rq_lpf VCTRL VC1 VSS\n.ends\n"
-    corner = corner_in(tmp_path, text + "".join(f".subckt {cell} A\n.ends\n" for cell in c.PUMP_CELLS
-                                                + ("sky130_fd_sc_hd__dfrtp_1",)))
-    deck = c.noise_deck(c.Netlist(corner), corner, 0.9)
+    return corner_in(tmp_path, text + "".join(f".subckt {cell} A\n.ends\n" for cell in c.PUMP_CELLS + c.PFD_CELLS))
+
+
+@pytest.mark.parametrize("on, up", [(True, "VSS"), (False, "HIGH")])
+def test_pump_noise_deck_senses_without_noise_of_its_own(tmp_path, on, up):
+    # 1 Ohm's 4kT/R is 1.7e-20 A^2/Hz, far above a pump's noise: every sense resistor is noiseless
+    corner = pump_corner(tmp_path)
+    deck = c.pump_noise_deck(c.Netlist(corner), corner, 0.9, on)
     resistors = [line for line in deck.splitlines() if line.split() and line.split()[0] in ("RSENSE", "RIN")]
     assert len(resistors) == 2
     assert all(line.endswith("noisy=0") for line in resistors)
+    # UP's driver's input low turns UP on; off, high
+    assert f"XDU {up} VSS VSS VDD VDD UP sky130_fd_sc_hd__inv_2" in deck
+    assert f"wrdata pump_noise_{'on' if on else 'off'}.txt all" in deck
+    assert "noise v(NPUMP) VIN dec 4 10000 1e+08 1" in deck
+
+
+def write_noise_table(path, frequencies, devices):
+    columns = {"frequency": frequencies, "inoise_spectrum": np.ones(len(frequencies))}
+    whole = np.zeros(len(frequencies))
+    for name, (white, flicker) in devices.items():
+        columns[name] = white + flicker
+        columns[name + ".id"] = white
+        columns[name + ".1overf"] = flicker
+        whole = whole + white + flicker
+    columns["onoise_spectrum"] = whole
+    names = list(columns)
+    rows = [" ".join(names)] + [" ".join(f"{columns[name][k]:.9e}" for name in names) for k in range(len(frequencies))]
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("white, corner_hz", [(4e-24, 1e6), (1e-23, 3e6)])
+def test_pump_noise_known(tmp_path, white, corner_hz):
+    print("a white floor and a 1/f part that meets it at the corner, split apart")
+    frequencies = np.logspace(4, 8, 17)
+    flicker = white * corner_hz / frequencies
+    write_noise_table(tmp_path / "pump_noise_on.txt", frequencies,
+                      {"onoise.m.xcp.xm1.msky130_fd_pr__nfet_01v8": (np.full(17, white / 2), flicker / 2),
+                       "onoise.m.xcp.xm2.msky130_fd_pr__pfet_01v8": (np.full(17, white / 2), flicker / 2)})
+    offsets, floor, slow = c.pump_noise(tmp_path, "on")
+    assert floor == pytest.approx(white, rel=1e-6)
+    assert slow == pytest.approx(flicker, rel=1e-6)
+    with pytest.raises((OSError, ValueError)):
+        c.pump_noise(tmp_path, "off")
 
 
 def test_read_quiet_garbled_or_missing_fails(tmp_path):
@@ -535,15 +582,16 @@ def test_check_deck_split_keeps_every_run(tmp_path):
     assert records(c.check_deck(netlist, corner, 2, 0.84, [], halving=False)) == ["point_full", "point_hot"]
 
 
-def test_tune_decks_cover_every_band_once(tmp_path):
+def test_tune_deck_runs_each_point_at_its_bands_code(tmp_path):
     corner = oscillator_corner(tmp_path)
     netlist = coded(c.Netlist(corner))
-    parts = [tuple(c.BANDS)[start:start + c.TUNE_BANDS_A_RUN] for start in range(0, len(c.BANDS), c.TUNE_BANDS_A_RUN)]
-    names = []
-    for codes in parts:
-        deck, _ = c.tune_deck(netlist, corner, 0.95, (0, 2, 4), codes)
-        names += [line.split()[1] for line in deck.splitlines() if line.startswith("wrdata")]
-    assert sorted(names) == sorted(f"tune_{code}_{index}" for code in c.BANDS for index in (0, 2, 4))
+    runs = [(2, 0), (2, 8), (5, 4)]
+    deck = c.tune_deck(netlist, corner, 0.95, runs, c.MODEL_POINTS)
+    names = [line.split()[1] for line in deck.splitlines() if line.startswith("wrdata")]
+    assert names == ["tune_2_0", "tune_2_8", "tune_5_4"]
+    points = c.window_points(corner, 0.95, 9)
+    levels = [float(line.split()[-1]) for line in deck.splitlines() if line.startswith("alter vctl")]
+    assert levels == pytest.approx([points[0], points[8], points[4]], abs=1e-5)
 
 
 def test_window_points_nine_with_vmid_in_the_middle(tmp_path):
@@ -563,21 +611,6 @@ def test_window_points_even_count_or_vmid_outside_fails(tmp_path, count, vmid):
     corner = corner_in(tmp_path, "* no cells\n")
     with pytest.raises(ValueError):
         c.window_points(corner, vmid, count)
-
-
-def test_tune_decks_take_nine_points_a_band(tmp_path):
-    corner = oscillator_corner(tmp_path)
-    netlist = coded(c.Netlist(corner))
-    parts = [tuple(c.BANDS)[start:start + c.TUNE_BANDS_A_RUN] for start in range(0, len(c.BANDS), c.TUNE_BANDS_A_RUN)]
-    assert len(parts) == 4
-    names, levels = [], set()
-    for codes in parts:
-        deck, points = c.tune_deck(netlist, corner, 0.95, range(c.MODEL_POINTS), codes, c.MODEL_POINTS)
-        assert points == pytest.approx(c.window_points(corner, 0.95, 9))
-        names += [line.split()[1] for line in deck.splitlines() if line.startswith("wrdata")]
-        levels |= {line.split()[-1] for line in deck.splitlines() if line.startswith("alter vctl")}
-    assert sorted(names) == sorted(f"tune_{code}_{index}" for code in c.BANDS for index in range(9))
-    assert levels == {f"{v:.5f}" for v in c.window_points(corner, 0.95, 9)}
 
 
 # pushing gains of the tail reference and the PTAT tap
@@ -612,7 +645,9 @@ def test_push_decks_load_the_net_and_sense_the_node(tmp_path):
     netlist = coded(c.Netlist(corner))
     deck = c.push_gain_deck(netlist, corner, 2, 0.9, "nb_tail", 2e-6)
     assert "ILOAD NB_TAIL VSS DC 2e-06" in deck and "wrdata push_nb_tail v(ip) v(in) v(xvco.ntf)" in deck
-    assert "wrdata push_vptat_reference" in c.push_gain_deck(netlist, corner, 2, 0.9, "vptat", 0.0)
+    reference = c.bias_reference_deck(netlist, corner, 2, 0.9, ["xvco.vg1"])
+    assert "ILOAD" not in reference and "IVB" not in reference
+    assert "wrdata bias_reference v(ip) v(in) v(vctrl) v(vb_var) v(xvco.vg1) v(xvco.ntf) v(xvco.vpt2)" in reference
     noise = c.push_noise_deck(netlist, corner, 2, 0.9)
     assert "noise v(xvco.ntf) VCTL" in noise and "noise v(xvco.vpt2) VCTL" in noise
     assert "wrdata push_noise_nb_tail.txt all" in noise and "wrdata push_noise_vptat.txt all" in noise

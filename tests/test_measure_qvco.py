@@ -7,7 +7,7 @@ import pytest
 
 import qvco_modes as modes
 import qvco_pn as pn
-from measure import qvco_bench
+from measure import qvco_bench, qvco_noise
 
 F = 3.15e9
 QMAX = 1.5e-12
@@ -140,23 +140,49 @@ def test_reference_copy():
     assert copied[2] == "XR_r HIGH EN_r VSS sky130_fd_pr__res_high_po w=1 l=3"
 
 
-def test_parse_noise():
+def noise_blocks(count=1):
     blocks = []
-    for index in range(len(pn.LOW_FREQUENCIES_HZ) + 1):
+    for index in range(len(pn.NOISE_FREQUENCIES_HZ) + 1):
         lines = [f"@frequency {index}"]
-        for phase in range(pn.SNAPSHOTS):
-            total = f"onoise.m.xd0k{phase}.msky130_fd_pr__nfet_01v8"
-            lines += [f"{total} = {1e-22 * (phase + 1):e}", f"{total}.id = 5e-23", f"{total}.1overf = 1e-23"]
+        flicker = [1e-22, 1e-24, 0.0][index]
+        for device in range(count):
+            for phase in range(pn.SNAPSHOTS):
+                total = f"onoise.m.xd{device}k{phase}.msky130_fd_pr__nfet_01v8"
+                lines += [f"{total} = {5e-23 * (phase + 1) + flicker:e}", f"{total}.id = {5e-23 * (phase + 1):e}",
+                          f"{total}.1overf = {flicker:e}"]
         lines += ["onoise_r.xcoil.ra = 8e-23", "onoise_r.xcoil.ra_thermal = 8e-23", "onoise_r.xcoil.rb = 1e-30",
                   "onoise_rout = 1.6e-20"]
         blocks.append("\n".join(lines))
+    return blocks
+
+
+def test_parse_noise():
+    blocks = noise_blocks()
     densities = pn.parse_noise("\n".join(blocks), 1)
-    assert densities[(0, 3)][0] == pytest.approx(4e-22)
-    assert densities["coil"][-1] == pytest.approx(8e-23)
+    total, flicker = densities[(0, 3)]
+    assert total == pytest.approx([2e-22 + 1e-22, 2e-22 + 1e-24, 2e-22])
+    assert flicker == pytest.approx([1e-22, 1e-24, 0.0])
+    assert densities["coil"][0][-1] == pytest.approx(8e-23)
     with pytest.raises(RuntimeError):
         pn.parse_noise("\n".join(blocks), 2)
     with pytest.raises(RuntimeError):
         pn.parse_noise("\n".join(blocks[:-1]), 1)
+
+
+@pytest.mark.parametrize("slope", [1.0, 0.85])
+def test_flicker_carried_along_its_own_slope(slope):
+    print("flicker analysed at 10 kHz and 1 MHz, read at every offset and the carrier")
+    low, high = pn.NOISE_FREQUENCIES_HZ
+    at_low = 1e-22
+    entry = ([3e-23 + at_low, 3e-23 + at_low * (low / high) ** slope, 3e-23],
+             [at_low, at_low * (low / high) ** slope, 0.0])
+    values = pn.at_offsets(entry)
+    for offset, value in zip(pn.LOW_FREQUENCIES_HZ, values):
+        assert value == pytest.approx(3e-23 + at_low * (low / offset) ** slope, rel=1e-9)
+    assert values[-1] == pytest.approx(3e-23)
+    assert len(values) == len(pn.LOW_FREQUENCIES_HZ) + 1
+    # no flicker at either frequency: white alone
+    assert pn.at_offsets(([3e-23] * 3, [0.0] * 3)) == pytest.approx([3e-23] * 10)
 
 
 # phase noise bench: impulse sensitivity from two oppositely kicked copies
@@ -179,9 +205,8 @@ def kicked_waves(schedule, sign, t):
 
 
 def test_isf_from_run():
-    edges = np.arange(3000) / F
-    schedule = pn.kick_schedule(edges)
-    t = np.arange(pn.KICK_START_S - 2e-9, schedule[-1][0] + pn.KICK_SPACING_S, 1e-12)
+    schedule = pn.kick_schedule(1 / F)
+    t = np.arange(pn.KICK_START_S - 2e-9, schedule[-1][0] + pn.KICK_CYCLES / F, 1e-12)
     waves = {}
     for suffix, sign in (("", 1.0), ("_r", -1.0)):
         wave_i, wave_q = kicked_waves(schedule, sign, t)
@@ -246,3 +271,34 @@ def test_varactor_feeds_and_fm():
     expected = 200e6**2 * current * 39000**2 * pole / (2 * 1e6**2)
     assert result[at] == pytest.approx(expected, rel=1e-6)
     assert result[0] > result[-1]
+
+
+@pytest.mark.parametrize("frequency", [3.2e9, 2.8e9])
+def test_kick_schedule_covers_the_cycle(frequency):
+    print("ports in turn, KICK_CYCLES apart; each port's kicks a tenth of a cycle apart")
+    period = 1 / frequency
+    schedule = pn.kick_schedule(period)
+    assert [port for _, port, _ in schedule] == list(pn.PORTS) * pn.KICKS_PER_PORT
+    times = np.array([time for time, _, _ in schedule])
+    assert times[0] == pytest.approx(pn.KICK_START_S - pn.PULSE_S)
+    for port in pn.PORTS:
+        own = np.array([time for time, kicked, _ in schedule if kicked == port])
+        phases = np.sort(np.mod((own - own[0]) / period, 1.0))
+        assert np.diff(np.concatenate([phases, [1.0]])) == pytest.approx(np.full(pn.KICKS_PER_PORT, 0.1))
+    assert np.diff(times) == pytest.approx(np.full(len(times) - 1, pn.KICK_CYCLES * period), abs=0.51 * period)
+    with pytest.raises(ValueError):
+        pn.kick_schedule(0.0)
+
+
+def test_snapshots_read_from_the_log():
+    nets = ["ip", "xvco.sip"]
+    lines = [f"s{number}_{phase} = {0.1 * number + 0.01 * phase:e}" for number in range(2)
+             for phase in range(pn.SNAPSHOTS)]
+    table = qvco_noise.parse_snapshots("\n".join(lines), nets)
+    assert table["xvco.sip"][3] == pytest.approx(0.13)
+    assert len(table["ip"]) == pn.SNAPSHOTS
+    with pytest.raises(RuntimeError):
+        qvco_noise.parse_snapshots("\n".join(lines[:-1]), nets)
+    commands = qvco_noise.snapshot_commands(nets, 1 / 3.2e9)
+    assert "meas tran s1_15 find v(xvco.sip) at=$&snap_15" in commands
+    assert sum(line.startswith("meas tran s") and "find" in line for line in commands) == 2 * pn.SNAPSHOTS

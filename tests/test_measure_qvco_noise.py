@@ -41,23 +41,19 @@ def oscillator(tmp_path, run):
                                  qvco_noise.SHARED | {"CTL"})
 
 
-@pytest.mark.parametrize("frequency", [F, 2 * F])
+@pytest.mark.parametrize("frequency", [F, 0.9 * F])
 def test_free_run_known_frequency(tmp_path, frequency):
-    stop = 20e-9
-    edges, period, amplitude, table, _ = qvco_noise.free_run(oscillator(tmp_path, fake_run(frequency)),
-                                                             ["vctrl"], stop)
-    assert 1 / period == pytest.approx(frequency, rel=1e-4)
-    assert amplitude == pytest.approx(0.5, rel=1e-3)
-    assert table["vctrl"] == pytest.approx(np.full(qvco_noise.SNAPSHOTS, 0.9))
+    found = qvco_noise.free_run(oscillator(tmp_path, fake_run(frequency)), 8e-9)
+    assert found == pytest.approx(frequency, rel=1e-4)
 
 
 def test_free_run_dead_or_missing_fails(tmp_path):
     with pytest.raises((RuntimeError, ValueError)):
-        qvco_noise.free_run(oscillator(tmp_path, fake_run(1e6)), [], 20e-9)
+        qvco_noise.free_run(oscillator(tmp_path, fake_run(1e6)), 8e-9)
     empty = tmp_path / "empty"
     empty.mkdir()
     with pytest.raises(ValueError):
-        qvco_noise.free_run(oscillator(empty, lambda folder, name, deck: ""), [], 20e-9)
+        qvco_noise.free_run(oscillator(empty, lambda folder, name, deck: ""), 8e-9)
 
 
 def test_ports_from_the_bench():

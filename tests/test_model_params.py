@@ -41,14 +41,11 @@ def test_provisional_set_reads(data):
       twice the varactor that the design review of the plan takes as its example (finding L11),
       since no step was measured;
     - freq_tc -9.2e-5 per kelvin: the 0.9 % fall from 27 to 125 C (same, Logic, Drift);
-    - pump noise 5e-23 A^2/Hz while both currents flow: 4kT gm of the two conducting output
-      devices with gm from 130 uA at 0.2 V of overdrive, an estimate; the divider and PFD floor
-      -150 dBc/Hz at the reference and the reference buffer's floor -160 dBc/Hz, estimates; the
-      crystal as the architecture states it (Loop, jitter budget);
-    - rq_bias's noise on the varactor gates 36 nV/rtHz at 1 MHz, the hand deck's figure on VB_VAR at
-      tt (rq_bias varactor bias against temperature, schematic), taken as flicker (falling 10 dB a
-      decade) over 10 kHz to 100 MHz, with 185 MHz/V from the gates' voltage to frequency, a hand
-      estimate; the sign is that of a gate against its channel on VCTRL;
+    - every noise entry from the model bench at tt on the drawn core's extraction: the QVCO's
+      phase noise by group over 10 kHz to 100 MHz, the pump's noise with both currents on and
+      off, each stage's edge jitter, rq_bias's noise on the varactor gates, the tail filter's node
+      and the PTAT tap with their pushing gains, and the crystal as the architecture states it
+      (Loop, jitter budget);
     - amp_codes 6, 7, 7, 7, 7, 8, 8, 8 for bands 000 to 111: the codes that hand searches of the
       amplitude code reached at tt in bands 000, 010, 011 and 111 (schematic, tail units scaled,
       detector threshold 0.55 V), the other bands interpolated.
@@ -62,7 +59,10 @@ def test_provisional_set_reads(data):
     assert sorted(params.bands) == list(range(8))
     assert params.bands[0][1][-1] == pytest.approx(3.597e9)
     assert params.bands[7][1][0] == pytest.approx(2.766e9)
-    assert sorted(params.oscillator_sources) == ["coil", "core", "tail", "varactor_bias"]
+    assert sorted(params.oscillator_sources) == ["coil", "core", "other", "tail", "varactor"]
+    assert sorted(params.noise["edges"]) == ["buffer", "div2", "pfd", "refbuf", "tspc1", "tspc2", "tspc3", "tspc4"]
+    assert params.noise["edges"]["buffer"]["side"] == "output"
+    assert params.noise["edges"]["pfd"]["rate_hz"] == pytest.approx(params.fref)
     assert "typed in" in params.source
     assert params.amp_codes == (6, 7, 7, 7, 7, 8, 8, 8)
 
@@ -165,19 +165,46 @@ def test_band_code_out_of_range_fails(data):
 
 def test_noise_keys_checked(data):
     print("checking the noise entries")
-    for key in ("pump_a2_hz", "divider_pfd_dbc", "reference", "vb_var"):
+    for key in ("qvco", "pump", "edges", "reference", "vb_var", "nb_tail", "vptat"):
         broken = copy.deepcopy(data)
         del broken["noise"][key]
         with pytest.raises(ValueError, match=key):
             Params.from_dict(broken)
     broken = copy.deepcopy(data)
-    broken["noise"]["tail"] = "loud"
+    broken["noise"]["tail"] = -123.0
     with pytest.raises(ValueError, match="tail"):
         Params.from_dict(broken)
     broken = copy.deepcopy(data)
     broken["noise"]["reference"]["crystal"] = [[1e4, -150.0], [1e3, -130.0]]
     with pytest.raises(ValueError, match="reference"):
         Params.from_dict(broken)
+
+
+@pytest.mark.parametrize("where, value", [
+    (("qvco", "core", "dbc_hz"), [-120.0]),
+    (("qvco", "core", "offsets_hz"), "1e6"),
+    (("pump", "on", "white_a2_hz"), -1e-22),
+    (("pump", "off"), {"white_a2_hz": 1e-24}),
+    (("edges", "pfd", "side"), "input"),
+    (("edges", "pfd", "rate_hz"), 0.0),
+    (("edges", "pfd", "white_s2"), float("nan")),
+    (("edges", "buffer", "flicker_s2_hz"), [1e-30]),
+])
+def test_garbled_noise_entries_fail(data, where, value):
+    broken = copy.deepcopy(data)
+    entry = broken["noise"]
+    for key in where[:-1]:
+        entry = entry[key]
+    entry[where[-1]] = value
+    with pytest.raises(ValueError, match=where[0]):
+        Params.from_dict(broken)
+
+
+def test_noise_written_and_read_back(tmp_path):
+    params = Params.from_json(CASE)
+    params.to_json(tmp_path / "again.json")
+    again = Params.from_json(tmp_path / "again.json")
+    assert again.noise == params.noise
 
 
 def test_set_without_noise_reads_but_gives_no_jitter(data, tmp_path):

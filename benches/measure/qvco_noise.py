@@ -8,6 +8,7 @@
 # oscillators". Slow noise on the varactor gates tunes the oscillator as VCTRL does, so it is
 # added through the measured tuning gain. Noise of the biases from rq_bias is not included.
 # The bench around the oscillator (its loads, its control voltage, its start) is the caller's.
+# The kick run takes 200 steps a cycle; its first copy gives the snapshots before its first kick.
 
 import math
 import re
@@ -18,24 +19,31 @@ import numpy as np
 from . import isf as isf_measure
 from . import waveform
 
-# kick run, after the amplitude has settled
-KICK_START_S = 10e-9
-KICK_SPACING_S = 1.6e-9
-LEVEL_S = 0.7e-9
-STEP_S = 4e-12
+# kick run, once the amplitude is within 0.5 % of its final value: kicks KICK_CYCLES apart (the
+# copies' offset settles within two cycles), each port's a tenth of a cycle further on, the
+# phase step read over LEVEL_CYCLES before each kick and before the next
+KICK_START_S = 6e-9
+KICK_CYCLES = 3
+LEVEL_CYCLES = 1.1
+STEPS_PER_CYCLE = 200
 PULSE_S = 5e-12
 PORTS = ("tank", "source")
 KICKS_PER_PORT = 10
 CHARGE_C = {"tank": 40e-15, "source": 15e-15}
 TUNE_CURRENT_A = 2e-6
-TUNE_STOP_S = 15e-9
+TUNE_STOP_S = 12e-9
+TUNE_STEPS_PER_CYCLE = 50
+F_NOMINAL_HZ = 3.2e9
 START_V = 0.3
 START_AT_S = 50e-12
 
-# noise
+# noise: .noise at two low frequencies and the carrier, each device's flicker carried between
+# them and past them along its own slope to the offsets, two a decade over the jitter band and
+# past it (a noise analysis of every snapshot costs about 7 s)
 SNAPSHOTS = 16
 OFFSET_HZ = 1e6
-LOW_FREQUENCIES_HZ = (1e4, 1e5, 1e6, 1e7)
+NOISE_FREQUENCIES_HZ = (1e4, 1e6)
+LOW_FREQUENCIES_HZ = tuple(float(f"{10 ** (4 + half / 2):.6g}") for half in range(9))
 L_HALF_H = 1e-9
 GROUPS = ("tail", "core", "coil", "varactor", "other")
 
@@ -251,12 +259,12 @@ class Oscillator:
         raise RuntimeError("the bench has no XVCO instance")
 
 
-def unkicked(oscillator, probes, stop, name, extra=""):
+def unkicked(oscillator, probes, stop, name, step, extra=""):
     """One copy of the bench started in the wanted mode, its probes written to a file."""
     data_path = oscillator.folder / f"{name}.txt"
     deck = (f"qvco {name} run\n{oscillator.preamble}{oscillator.text}{extra}\n{oscillator.start('')}"
             ".control\nset num_threads=1\nset wr_singlescale\n"
-            f"tran {oscillator.first_step:g} {stop:g} 0 {STEP_S:g}\n"
+            f"tran {oscillator.first_step:g} {stop:g} 0 {step:g}\n"
             f"wrdata {data_path} {' '.join(f'v({net})' for net in probes)}\n.endc\n.end\n")
     oscillator.say(f"{name} run: {stop * 1e9:.0f} ns, one copy of the bench")
     oscillator.run(oscillator.folder, name, deck)
@@ -275,11 +283,18 @@ def window_frequency(waves, start, stop):
     return waveform.frequency(t[inside], (waves["ip"][1] - waves["in"][1])[inside], 0.0)
 
 
-def tuning_gain(oscillator, base):
-    """Gain from VCTRL to frequency, from a second short run with VCTRL raised by a small DC
+def coarse_step():
+    """A time step for runs that read a frequency alone: TUNE_STEPS_PER_CYCLE of the fastest band."""
+    return 1 / (TUNE_STEPS_PER_CYCLE * 1.15 * F_NOMINAL_HZ)
+
+
+def tuning_gain(oscillator):
+    """Gain from VCTRL to frequency, from two short runs, one with VCTRL raised by a small DC
     current: the varactor gates see the same gain with the opposite sign."""
-    extra = f"\n* raise VCTRL\nITUNE 0 VCTRL DC {TUNE_CURRENT_A:g}\n"
-    waves = unkicked(oscillator, list(TANKS) + ["vctrl"], TUNE_STOP_S, "tuning", extra)
+    probes = list(TANKS) + ["vctrl"]
+    base = unkicked(oscillator, probes, TUNE_STOP_S, "tuning_reference", coarse_step())
+    waves = unkicked(oscillator, probes, TUNE_STOP_S, "tuning", coarse_step(),
+                     f"\n* raise VCTRL\nITUNE 0 VCTRL DC {TUNE_CURRENT_A:g}\n")
     window = (TUNE_STOP_S - 5e-9, TUNE_STOP_S)
     shift = window_mean(waves, "vctrl", *window) - window_mean(base, "vctrl", *window)
     gain = (window_frequency(waves, *window) - window_frequency(base, *window)) / shift
@@ -287,25 +302,18 @@ def tuning_gain(oscillator, base):
     return gain
 
 
-def free_run(oscillator, nets, stop):
-    """The unkicked oscillator from the wanted mode over the whole kick run: its edges place
-    the kicks, and every QVCO net over one cycle amid them gives the noise snapshots."""
-    probes = list(TANKS) + [net for net in nets if net not in TANKS]
-    waves = unkicked(oscillator, probes, stop, "free")
+def free_run(oscillator, stop=KICK_START_S):
+    """The running frequency (Hz) from a short unkicked run, read over its last 2 ns."""
+    waves = unkicked(oscillator, list(TANKS), stop, "free", coarse_step())
     t = waves["ip"][0]
+    if t[-1] < 0.999 * stop:
+        raise RuntimeError(f"the free run stops at {t[-1]:.3e} s, before {stop:.3e} s")
     wave_i = waves["ip"][1] - waves["in"][1]
     edges = waveform.crossings(t, wave_i, 0.0, "rise")
-    if len(edges) < 10 or edges[-1] < stop - 1e-9:
+    edges = edges[edges >= stop - 2e-9]
+    if len(edges) < 3:
         raise RuntimeError("the oscillator does not run in the free run")
-
-    # one cycle in the middle of the kicks
-    middle = int(np.searchsorted(edges, 0.5 * (KICK_START_S + stop)))
-    period = edges[middle + 1] - edges[middle]
-    near = (t >= edges[middle - 4]) & (t <= edges[middle + 4])
-    amplitude = 0.25 * (wave_i[near].max() - wave_i[near].min())
-    times = edges[middle] + np.arange(SNAPSHOTS) * period / SNAPSHOTS
-    table = {net: np.interp(times, waves[net][0], waves[net][1]) for net in probes}
-    return edges, period, amplitude, table, waves
+    return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
 def start_kicks(frequency, capacitance, suffix="", amplitude=START_V, at=START_AT_S):
@@ -320,17 +328,45 @@ def start_kicks(frequency, capacitance, suffix="", amplitude=START_V, at=START_A
     return "\n".join(lines) + "\n"
 
 
-def kick_schedule(edges):
-    """Kick times at set phases of the free run's I cycles, ports in turn, each port's
-    phases a tenth of a cycle apart, with the local period of each cycle."""
+def kick_schedule(period, start=KICK_START_S):
+    """Kick times KICK_CYCLES apart, ports in turn, each port's phases a tenth of a cycle apart,
+    as (time, port, period). The phase that each kick lands on is read from the run itself, so
+    the schedule needs only the period."""
+    if not period > 0:
+        raise ValueError(f"period {period!r} is not positive")
     schedule = []
     for index in range(KICKS_PER_PORT * len(PORTS)):
         port = PORTS[index % len(PORTS)]
         phase = ((index // len(PORTS)) + 0.5 * (index % len(PORTS))) / KICKS_PER_PORT
-        cycle = int(np.searchsorted(edges, KICK_START_S + index * KICK_SPACING_S))
-        period = edges[cycle + 1] - edges[cycle]
-        schedule.append((edges[cycle] + phase * period - PULSE_S, port, period))
+        schedule.append((start + (index * KICK_CYCLES + phase) * period - PULSE_S, port, period))
     return schedule
+
+
+def snapshot_commands(nets, period):
+    """meas lines that sample every net at SNAPSHOTS phases of one I cycle before the first kick,
+    the cycle found from the first copy's own crossings."""
+    lines = [f"meas tran snap_first when v(ip)=v(in) rise=1 td={KICK_START_S - 3 * period:.6e}",
+             f"meas tran snap_next when v(ip)=v(in) rise=2 td={KICK_START_S - 3 * period:.6e}",
+             "let snap_period = snap_next - snap_first"]
+    for phase in range(SNAPSHOTS):
+        lines.append(f"let snap_{phase} = snap_first + {phase} * snap_period / {SNAPSHOTS}")
+    for number, net in enumerate(nets):
+        for phase in range(SNAPSHOTS):
+            lines.append(f"meas tran s{number}_{phase} find v({net}) at=$&snap_{phase}")
+    return lines
+
+
+def parse_snapshots(log, nets):
+    """{net: values at the SNAPSHOTS phases} from the kick run's log."""
+    found = {(int(a), int(b)): float(value) for a, b, value in
+             re.findall(r"^\s*s(\d+)_(\d+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
+    table = {}
+    for number, net in enumerate(nets):
+        values = [found.get((number, phase)) for phase in range(SNAPSHOTS)]
+        if any(value is None for value in values):
+            raise RuntimeError(f"the kick run gave no snapshot of {net}")
+        table[net] = np.array(values)
+    return table
 
 
 def pulses(times, charge):
@@ -341,9 +377,11 @@ def pulses(times, charge):
     return "PWL(" + " ".join(points) + ")"
 
 
-def kick_run(oscillator, roles, schedule, stop):
+def kick_run(oscillator, roles, schedule, stop, step, nets):
     """Two copies of the bench in one transient, kicked with opposite charges at the same
-    times: they take the same steps, so the difference holds the kicks alone, twice over."""
+    times: they take the same steps, so the difference holds the kicks alone, twice over. The
+    first copy's nets are sampled before the first kick for the noise snapshots. Returns the
+    tank waves and the snapshots."""
     bench = oscillator.text
     starts = oscillator.start("") + oscillator.start("_r")
 
@@ -366,11 +404,13 @@ def kick_run(oscillator, roles, schedule, stop):
     deck = (f"qvco kicks\n{oscillator.preamble}{bench}\n* copy kicked the other way\n{copy}\n"
             f"* start\n{starts}* kicks\n" + "\n".join(sources) + "\n"
             ".control\nset num_threads=1\nset wr_singlescale\n"
-            f"tran {oscillator.first_step:g} {stop:g} 0 {STEP_S:g}\n"
-            f"wrdata {data_path} {' '.join(f'v({net})' for net in probes)}\n.endc\n.end\n")
-    oscillator.say(f"kick run: {len(schedule)} kicks, {stop * 1e9:.0f} ns, two copies of the bench")
-    oscillator.run(oscillator.folder, "kicks", deck)
-    return waveform.read_wrdata(str(data_path), probes)
+            f"tran {oscillator.first_step:g} {stop:g} 0 {step:g}\n"
+            f"wrdata {data_path} {' '.join(f'v({net})' for net in probes)}\n"
+            + "\n".join(snapshot_commands(nets, schedule[0][2])) + "\n.endc\n.end\n")
+    oscillator.say(f"kick run: {len(schedule)} kicks, {stop * 1e9:.0f} ns at {step * 1e12:.3f} ps steps, "
+                   f"two copies of the bench")
+    log = oscillator.run(oscillator.folder, "kicks", deck)
+    return waveform.read_wrdata(str(data_path), probes), parse_snapshots(log, nets)
 
 
 def isf_from_run(waves, schedule, qmax):
@@ -393,8 +433,8 @@ def isf_from_run(waves, schedule, qmax):
         means = []
         for edges, offset in offsets:
             inside = (edges >= start) & (edges < stop)
-            if np.count_nonzero(inside) < 2:
-                raise RuntimeError(f"too few edges between {start:.3e} and {stop:.3e} s")
+            if np.count_nonzero(inside) < 1:
+                raise RuntimeError(f"no edge between {start:.3e} and {stop:.3e} s")
             means.append(np.mean(offset[inside]))
         return float(np.mean(means))
 
@@ -405,8 +445,8 @@ def isf_from_run(waves, schedule, qmax):
         centre = time + PULSE_S
         last = middle[middle <= centre][-1]
         period = middle[middle > centre][0] - last
-        before = level(time - LEVEL_S, time)
-        after = level(end - LEVEL_S, end)
+        before = level(time - LEVEL_CYCLES * period, time)
+        after = level(end - LEVEL_CYCLES * period, end)
         # the copies moved apart by two kicks, and each kick is a pair of pulses
         shift = -2 * math.pi * (after - before) / period / 4
         results[port][0].append(2 * math.pi * (centre - last) / period)
@@ -467,7 +507,7 @@ def noise_deck(preamble, devices, table, coil_dc, frequency, coupled):
 
     # one analysis per frequency, each leaving one plot of densities
     control = [".control", "set num_threads=1", "set sqrnoise", "option klu=0"]
-    for index, value in enumerate(LOW_FREQUENCIES_HZ + (frequency,)):
+    for index, value in enumerate(NOISE_FREQUENCIES_HZ + (frequency,)):
         control += [f"noise v(OUT) VIN lin 1 {value:.6e} {value:.6e} 1", f"echo @frequency {index}", "print all"]
 
     # small-signal admittance of transistors behind a MIM: gds across a channel, cgg at a gate
@@ -509,9 +549,10 @@ def coupling_factor(roles, device, admittance, omega, resistance):
 
 
 def parse_noise(log, count):
-    """{(device, snapshot) or 'coil': [density at each frequency]} in A^2/Hz."""
+    """{(device, snapshot) or 'coil': ([density at each analysed frequency], [its flicker part])}
+    in A^2/Hz."""
     blocks = log.split("@frequency ")[1:]
-    if len(blocks) != len(LOW_FREQUENCIES_HZ) + 1:
+    if len(blocks) != len(NOISE_FREQUENCIES_HZ) + 1:
         raise RuntimeError(f"{len(blocks)} noise analyses in the log")
     densities = {}
     for index, block in enumerate(blocks):
@@ -524,6 +565,11 @@ def parse_noise(log, count):
         names = set(values)
         parts = {name for name in names
                  if name.rsplit(".", 1)[0] in names or name.rsplit("_", 1)[0] in names}
+        flickers = {}
+        for part in parts:
+            if part.endswith("1overf"):
+                base = part[:-len("1overf") - 1]
+                flickers[base] = flickers.get(base, 0.0) + values[part]
         for name in names - parts:
             match = re.search(r"\.(xd(\d+)k(\d+)|xcoil)\.", name)
             if not match:
@@ -531,12 +577,25 @@ def parse_noise(log, count):
             key = "coil" if match.group(1) == "xcoil" else (int(match.group(2)), int(match.group(3)))
             if key == "coil" and not re.search(r"\.xcoil\.ra$", name):
                 continue
-            densities.setdefault(key, [0.0] * len(blocks))[index] += values[name]
+            flicker = flickers.get(name, 0.0)
+            total, slow = densities.setdefault(key, ([0.0] * len(blocks), [0.0] * len(blocks)))
+            total[index] += values[name]
+            slow[index] += flicker
     expected = count * SNAPSHOTS + 1
     if len(densities) != expected:
         raise RuntimeError(f"noise of {len(densities)} device states read, {expected} expected")
     return densities
 
+
+def at_offsets(entry, offsets=LOW_FREQUENCIES_HZ):
+    """A device state's density at the offsets and the carrier: its white part at the lowest
+    analysed frequency and its flicker along the slope between the two analysed ones (1/f where
+    either is zero), the carrier's as analysed."""
+    total, slow = entry
+    low, high = NOISE_FREQUENCIES_HZ
+    white = max(total[0] - slow[0], 0.0)
+    slope = math.log(slow[0] / slow[1]) / math.log(high / low) if slow[0] > 0 and slow[1] > 0 else 1.0
+    return [white + slow[0] * (low / offset) ** slope for offset in offsets] + [total[-1]]
 
 
 def resistor_ohms(device):
@@ -602,11 +661,12 @@ def varactor_fm(roles, noisy, densities, feeds, gain, offsets):
 
 # ---- main
 
-def estimate(oscillator, netlist, gain=None):
-    """Phase noise by source group over LOW_FREQUENCIES_HZ, the ISF of each port, the offsets
-    and the running frequency. gain is the tuning gain in Hz/V for the varactor gates' own noise,
-    or a function that gives it once the noise runs are done; None measures it with a second
-    short run."""
+def estimate(oscillator, netlist, gain=None, frequency=None, steps=STEPS_PER_CYCLE):
+    """Phase noise by source group over LOW_FREQUENCIES_HZ, the ISF of each port, the offsets,
+    the running frequency and the kick run's time step. gain is the tuning gain in Hz/V for the
+    varactor gates' own noise, or a function that gives it once the noise runs are done; None
+    measures it with two short runs. frequency is where the oscillator runs, which places the
+    kicks and sets the step (steps a cycle); None measures it with a short run."""
     say = oscillator.say
     library = subcircuits(netlist)
     if "rq_qvco" not in library:
@@ -622,37 +682,49 @@ def estimate(oscillator, netlist, gain=None):
     say(f"{len(devices)} kit devices in rq_qvco, {len(noisy)} of them noisy and seen by the tank; "
         f"kicks on the tank and on {roles.source['ip']}")
 
-    # free run and snapshots
-    nets = sorted({net for device in devices for net in device[2]} - {"vss", "0"})
-    stop = KICK_START_S + (KICKS_PER_PORT * len(PORTS) + 1) * KICK_SPACING_S
-    edges, period, amplitude, table, base = free_run(oscillator, nets, stop)
+    # kicks and snapshots in one run at the running frequency
+    if frequency is None:
+        frequency = free_run(oscillator)
+        say(f"the free run runs at {frequency / 1e9:.4f} GHz")
+    period = 1 / frequency
+    step = period / steps
+    nets = sorted({net for device in devices for net in device[2]} - {"vss", "0"} | set(TANKS))
+    schedule = kick_schedule(period)
+    stop = schedule[-1][0] + KICK_CYCLES * period
+    waves, table = kick_run(oscillator, roles, schedule, stop, step, nets)
     table["vss"] = table["0"] = np.zeros(SNAPSHOTS)
-    frequency = 1 / period
+
+    # the running cycle before the first kick: frequency and amplitude
+    t = waves["ip"][0]
+    wave_i = waves["ip"][1] - waves["in"][1]
+    edges = waveform.crossings(t, wave_i, 0.0, "rise")
+    edges = edges[(edges >= KICK_START_S - 2e-9) & (edges < schedule[0][0])]
+    if len(edges) < 3:
+        raise RuntimeError("the oscillator does not run before the first kick")
+    frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+    near = (t >= edges[0]) & (t <= edges[-1])
+    amplitude = 0.25 * (wave_i[near].max() - wave_i[near].min())
     capacitance = 1 / ((2 * math.pi * frequency) ** 2 * L_HALF_H)
     qmax = capacitance * amplitude
-    say(f"running at {frequency / 1e9:.4f} GHz, {amplitude:.3f} V a tank node, qmax {qmax * 1e12:.3f} pC")
-
-    # impulse sensitivity, and beside it the device noise and admittance at the snapshots, which
-    # need only the free run
-    coil_dc = float(np.mean(table["ip"]))
-    coupled = [number for number, device in enumerate(noisy) if device[1] in KIT_FETS
-               and any(roles.coupling(net) > 0 for net in Roles.noise_port(device)[1])]
-    deck = noise_deck(oscillator.preamble, noisy, table, coil_dc, frequency, coupled)
-    schedule = kick_schedule(edges)
-    with futures.ThreadPoolExecutor(max_workers=1) as pool:
-        noise_job = pool.submit(oscillator.run, oscillator.folder, "noise", deck)
-        waves = kick_run(oscillator, roles, schedule, stop)
-        log = noise_job.result()
+    say(f"running at {frequency / 1e9:.4f} GHz ({period / step:.0f} steps a cycle at "
+        f"{step * 1e12:.3f} ps), {amplitude:.3f} V a tank node, qmax {qmax * 1e12:.3f} pC")
     isf = isf_from_run(waves, schedule, qmax)
     for port in PORTS:
         say(f"ISF at the {port} node: rms {isf[port][2]:.3f}, mean {isf[port][3]:+.3f}")
 
+    # device noise and admittance at the snapshots
+    coil_dc = float(np.mean(table["ip"]))
+    coupled = [number for number, device in enumerate(noisy) if device[1] in KIT_FETS
+               and any(roles.coupling(net) > 0 for net in Roles.noise_port(device)[1])]
+    deck = noise_deck(oscillator.preamble, noisy, table, coil_dc, frequency, coupled)
+    log = oscillator.run(oscillator.folder, "noise", deck)
+
     # tuning gain for the varactor gates' own noise
     if gain is None:
-        gain = tuning_gain(oscillator, base)
+        gain = tuning_gain(oscillator)
     elif callable(gain):
         gain = gain()
-    densities = parse_noise(log, len(noisy))
+    densities = {key: at_offsets(entry) for key, entry in parse_noise(log, len(noisy)).items()}
     admittances = parse_admittance(log)
     if len(admittances) != len(coupled) * SNAPSHOTS:
         raise RuntimeError(f"{len(admittances)} admittances read, {len(coupled) * SNAPSHOTS} expected")
@@ -684,6 +756,4 @@ def estimate(oscillator, netlist, gain=None):
     scale = 1 / (2 * qmax**2 * (2 * math.pi * offsets) ** 2)
     phase_noise = {group: power[group] * scale for group in GROUPS}
     phase_noise["varactor"] = phase_noise["varactor"] + varactor_fm(roles, noisy, densities, feeds, gain, offsets)
-    return phase_noise, isf, offsets, frequency
-
-
+    return phase_noise, isf, offsets, frequency, step
