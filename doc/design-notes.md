@@ -50,18 +50,69 @@ range. Alone, at the middle of its C-V, .ac at 3.2 GHz at its own tap gives each
 to 84 at tt, 92 to 94 at ss and 72 to 75 at ff (hand runs, schematic); the step's figure is the
 slices' average over the tank's cycle.
 
-The jitter estimate (model) at tt is led by the pump, and VB_VAR's noise from rq_bias comes
-second.
+The jitter estimate holds every block's noise, each source's phase noise at the CMOS outputs
+integrated from 10 kHz to 50 MHz and the sources added as uncorrelated. It comes from the model
+bench (benches/pll.py model, benches/characterise.py) run by `signoff sim` at each corner on
+commit 2541ecf, on the extraction, and like every random jitter here it is an estimate from
+.noise and the impulse sensitivity. The PFD leads at ss and tt, with the pump beside it.
 
-| Source of jitter at tt | rms jitter, 10 kHz to 50 MHz |
-|---|---|
-| Pump | 0.47 ps |
-| VB_VAR, from rq_bias | 0.18 ps |
-| Filter resistor R | 0.16 ps |
-| Reference | 0.09 ps |
-| QVCO core | 0.08 ps |
-| QVCO varactors | 0.07 ps |
-| QVCO tail | 0.06 ps |
+| Source | tt | ss | ff |
+|---|---|---|---|
+| Reference crystal | 0.090 ps | 0.086 ps | 0.084 ps |
+| Reference buffer | 0.020 ps | 0.032 ps | 0.015 ps |
+| PFD (flip-flops, reset and drivers) | 0.334 ps | 0.587 ps | 0.188 ps |
+| Pump | 0.318 ps | 0.476 ps | 0.200 ps |
+| Filter resistor R | 0.158 ps | 0.210 ps | 0.110 ps |
+| rq_div2 | 0.064 ps | 0.093 ps | 0.041 ps |
+| rq_div16, TSPC stage 1 | 0.077 ps | 0.123 ps | 0.051 ps |
+| rq_div16, TSPC stage 2 | 0.080 ps | 0.131 ps | 0.049 ps |
+| rq_div16, TSPC stage 3 | 0.137 ps | 0.270 ps | 0.072 ps |
+| rq_div16, TSPC stage 4 | 0.173 ps | 0.334 ps | 0.091 ps |
+| QVCO core | 0.080 ps | 0.089 ps | 0.067 ps |
+| QVCO varactors | 0.069 ps | 0.072 ps | 0.054 ps |
+| QVCO tail | 0.045 ps | 0.050 ps | 0.032 ps |
+| QVCO coils | 0.029 ps | 0.034 ps | 0.021 ps |
+| QVCO other devices | 0.007 ps | 0.007 ps | 0.005 ps |
+| VB_VAR, from rq_bias | 0.174 ps | 0.282 ps | 0.154 ps |
+| NB_TAIL, from rq_bias | 0.064 ps | 0.054 ps | 0.034 ps |
+| VPTAT, from rq_bias | 0.107 ps | 0.074 ps | 0.128 ps |
+| Output buffer (rq_buf into 20 fF) | 0.039 ps | 0.063 ps | 0.033 ps |
+| Total (row jitter, at most 1.5 ps) | 0.611 ps | 0.979 ps | 0.407 ps |
+
+Each source is taken as follows.
+
+- The pump's output noise current comes from .noise over 10 kHz to 100 MHz at the lock point's
+  VCTRL, once with both currents on and once with both off. In lock it conducts for the reset
+  pulse's share d of each period (0.024, 0.034 and 0.016), so the model takes d of its white
+  noise and d^2 of its flicker, which is slow beside the reference: the charge that slow noise
+  gives in a period is d times its current over the whole period. The on state's white density
+  is 2.40, 2.52 and 2.46 x 1e-22 A^2/Hz at tt, ss and ff.
+- The reference buffer, the PFD, rq_div2, each TSPC stage of rq_div16 and an output buffer give
+  edge jitter. The bench traces the edge back from the stage's output through every node that
+  crosses while the node it drives is in its transition (of the gates in series on a path, only
+  the one that crossed last), freezes the chain at each such crossing (every net held at its
+  transient value, the chain's own nets through 1 GH so that they stay free at the offsets of
+  .noise), and divides the node's .noise by its slope there. A node counts only its own stage's
+  devices, and it gathers 1 - exp(-2 T / tau) of its stationary white noise over its transition
+  T, tau being C / g read off its spectrum. Each stage's white jitter an edge is given below; its
+  flicker part goes in as a timing density. The reference buffer, PFD and dividers act once a
+  reference period on the reference side, through the jitter transfer; the buffer's edges add
+  at the output, once a cycle, unfiltered. The PFD's rising edges of UP and DN and their falling
+  edges after the reset count, but not the reset itself, which is common to both.
+- The QVCO's spectrum by group comes from the impulse sensitivity (kicks at 200 steps a cycle)
+  and every device's .noise at 16 bias points of the cycle, at 10 kHz and 1 MHz and the carrier,
+  each device's flicker carried along its own slope to the offsets, two a decade from 10 kHz to
+  100 MHz. rq_bias's noise on VB_VAR, NB_TAIL and VPTAT goes through the measured pushing gains.
+- The filter resistor's 4kTR and the reference crystal, as the architecture states it (Loop,
+  jitter budget), are as before.
+
+| White edge jitter an edge | tt | ss | ff |
+|---|---|---|---|
+| Reference buffer | 42 fs | 69 fs | 31 fs |
+| PFD, the four paths together | 498 fs | 933 fs | 288 fs |
+| rq_div2 | 202 fs | 290 fs | 161 fs |
+| TSPC stages 1 to 4 | 143, 142, 202, 216 fs | 210, 217, 362, 378 fs | 157, 144, 159, 186 fs |
+| Output buffer, at 3.2 GHz | 148 fs | 184 fs | 136 fs |
 
 VB_VAR's term is rq_bias's own noise at the slices' mean gate, from .noise at the lock point's
 bias, taken to frequency through the gain from that mean gate. That gain was measured by twin
@@ -79,15 +130,20 @@ bench's, on the extraction.
 
 The mean gate's noise is about half of VB_VAR's, likely because half the gates sit on the ladder's taps,
 whose 15 pF filter VB_VAR's noise at 1 MHz.
-The QVCO's phase noise at 1 MHz by source at the tt lock point comes from the model bench
-(extraction). qvco_pn gives -119.59 dBc/Hz in all at band 011 (extraction).
+The QVCO's phase noise at 1 MHz by source at each corner's lock point, free-running, comes from
+the same model bench runs (extraction).
 
-| QVCO source | Phase noise at 1 MHz |
-|---|---|
-| Core | -121.6 dBc/Hz |
-| Varactors | -122.5 dBc/Hz |
-| Tail | -124.6 dBc/Hz |
-| Coil | -131.5 dBc/Hz |
+| QVCO source, 1 MHz | tt | ss | ff |
+|---|---|---|---|
+| Core | -121.4 dBc/Hz | -120.1 dBc/Hz | -123.8 dBc/Hz |
+| Varactors | -122.4 dBc/Hz | -121.6 dBc/Hz | -125.3 dBc/Hz |
+| Tail | -126.6 dBc/Hz | -125.3 dBc/Hz | -130.3 dBc/Hz |
+| Coil | -130.5 dBc/Hz | -128.6 dBc/Hz | -133.6 dBc/Hz |
+| VB_VAR, from rq_bias | -114.7 dBc/Hz | -109.8 dBc/Hz | -117.6 dBc/Hz |
+
+doc/plots/pn_sources_tt.png draws the phase noise at the outputs by source at tt from that run's
+parameters (`python3 benches/plot_noise.py RUN/spec/model/tt/params_tt.json
+doc/plots/pn_sources_tt.png`).
 
 ## Bandwidth over the reference range
 

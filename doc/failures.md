@@ -682,3 +682,31 @@ in this revision.
   run ("too few parameters for subcircuit rq_bias"). Cause: benches/pfd.sp and benches/bias.sp
   kept the old instance line. Fix: both decks, and a test that every deck's rq_bias, rq_cp,
   rq_lpf and rq_vmon instance has its cell's port count.
+
+## Jitter sources and the model bench's CPU
+
+- **The divider's master latch counted as an edge.** Symptom: the first trace of a divided edge
+  through rq_div2 took MN/MP, which cross half a tank cycle before the slave's QN/QP, and gave
+  them the slave's noise as a stage of their own. Cause: the walk back took any gate along a
+  transistor path from the slave's output, and the path through the track pair's shared source
+  turned back up to the other output. Fix: a path must reach a held net (or be one pass device),
+  and of the gates in series along it only the one that crossed last moves the node, so a latch's
+  data behind its clock drops out (benches/measure/edge_noise.py, tests/test_measure_edge_noise.py).
+- **QU and QD taken as a differential pair.** Symptom: the PFD's rising and falling traces all ran
+  through one "pair" QD-QU with a 20 ns transition. Cause: the NAND of the reset shares a stack
+  node between its two inputs' transistors, which the pair rule read as a shared source. Fix: a
+  pair needs both drains on distinct nets of the chain and the same load on both sides.
+- **A mirror's diode node gave the divider 233 fs.** Symptom: xd2.bn, the converter mirror's
+  input, came out as rq_div2's largest edge with 1.06 mV over 4.6 V/ns, and took the converter's
+  devices from BP. Cause: every gate net that crossed was taken as carrying the edge, and every
+  device's noise at the node was counted there, upstream stages' too. Fix: a diode node only
+  passes the edge on, and each node counts the devices of its own stage (channels on it or on the
+  nets between it and a held net); rq_div2 fell to 199 fs.
+- **The kick run stopped with "too few edges".** Symptom: at 200 steps a cycle the ISF reading
+  failed before the first kick. Cause: the phase step was read over 0.5 ns windows and needed two
+  edges of the copies' offset, which a 3.2 GHz cycle of 0.31 ns does not always give. Fix: each
+  window is 1.1 cycles and one edge suffices.
+- **The first band pick took a band the search never picks.** Symptom: band 1 got its amplitude
+  search and a full curve at tt (model bench by hand, first try of the pick). Cause: the
+  nearest-f(VMID) cells were widened by 1 %, against the 0.4 % that a 256-cycle count resolves;
+  band 1's cell starts 0.8 % above 3.264 GHz. Fix: 0.5 %.
