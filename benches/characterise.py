@@ -1695,7 +1695,7 @@ def measure_loop(corner, netlist, runner):
     say(f"ngspice CPU {runner.cpu:.0f} s")
     codes = [netlist.amplitude_code(code) for code in BANDS]
     fields = loop_fields(corner, figures, pump, step, filters, vmid, window, hold_tau, bands, freq_tc, {}, codes)
-    figures.update({"lock_band_search": band, "lock_vctrl_search": vmid, "kvco_static": step["gain"],
+    figures.update({"lock_band_search": band, "lock_vctrl_search": vctrl, "kvco_static": step["gain"],
                     "cvctrl_immediate": step["cvctrl_immediate"], "leak": pump["leak"], "q0": pump["q0"],
                     "step_after_s": after})
     return fields, figures
@@ -1884,8 +1884,6 @@ def measure_model(corner, netlist, runner):
         sources[name] = {"offsets_hz": [float(value) for value in entry["offsets"]],
                          "density_v2_hz": [float(value) for value in entry["density"]],
                          "gain_hz_v": entry["gain"]}
-    figures["qvco_1mhz"] = {group: float(np.interp(math.log(NOISE_OFFSET_HZ), np.log(offsets), values))
-                            for group, values in qvco.items()}
     figures["cpu_s"] = runner.cpu
     say(f"ngspice CPU of the bench's own runs {runner.cpu:.0f} s")
     codes = [netlist.amplitude_code(code) for code in BANDS]

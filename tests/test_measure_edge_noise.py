@@ -1,6 +1,7 @@
 """Edge jitter of switching stages"""
 
 import math
+import subprocess
 
 import numpy as np
 import pytest
@@ -221,3 +222,20 @@ def test_frozen_deck_holds_every_net(tmp_path):
 def test_chain_refuses_a_net_it_does_not_hold():
     with pytest.raises(ValueError):
         edge_noise.Chain(PAIR, "", ["x"], ["nowhere"])
+
+
+@pytest.mark.parametrize("capacitance", [10e-15, 40e-15])
+def test_frozen_rc_node_gives_kt_over_c(tmp_path, capacitance):
+    print("ngspice: a 10 kOhm resistor on a held net into C, frozen at 0.9 V: kT/C over the slope")
+    chain = edge_noise.Chain(["R1 n vdd 10k", f"C1 n 0 {capacitance:g}"], "", ["x"], ["n"])
+    crossing = edge_noise.Item(("n",), 1e-9, 10e9, 2e-9)
+    deck = edge_noise.frozen_deck("rc frozen", "* no models", chain, {"n": 0.9, "vdd": 1.8}, crossing, "rc.txt")
+    (tmp_path / "rc.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "rc.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0
+    frequency, devices = edge_noise.device_noise(edge_noise.read_table(tmp_path / "rc.txt"))
+    edge_noise.item_noise(crossing, frequency, devices)
+    assert crossing.tau == pytest.approx(10e3 * capacitance, rel=0.03)
+    assert crossing.white_v2 == pytest.approx(KT / capacitance, rel=0.03)
+    jitter = math.sqrt(sum(value[0] for value in crossing.devices.values()))
+    assert jitter == pytest.approx(math.sqrt(KT / capacitance) / 10e9, rel=0.03)

@@ -399,7 +399,8 @@ def device_noise(columns):
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise ValueError("the noise table's frequencies do not rise")
     names = {name for name in columns if name.startswith("onoise") and name != "onoise_spectrum"}
-    parts = {name for name in names if name.rsplit(".", 1)[0] in names or name.rsplit("_", 1)[0] in names}
+    parts = {name for name in names if any(base != name and base in names
+                                           for base in (name.rsplit(".", 1)[0], name.rsplit("_", 1)[0]))}
     totals = names - parts
     if not totals:
         raise ValueError("the noise table holds no device's noise")

@@ -141,6 +141,11 @@ the same model bench runs (extraction).
 | Coil | -130.5 dBc/Hz | -128.6 dBc/Hz | -133.6 dBc/Hz |
 | VB_VAR, from rq_bias | -114.7 dBc/Hz | -109.8 dBc/Hz | -117.6 dBc/Hz |
 
+qvco_pn gives -119.76 dBc/Hz in all at band 011 and VMID (row pn_stretch; signoff sim at tt on
+commit ab0a41d, extraction) with the kicks at 200 steps a cycle. The same bench run by hand with
+`--steps 400` gave -119.75 dBc/Hz, and the tank node's ISF an rms of 0.1753 against 0.1752, so
+halving the kick run's step moves the figure by 0.01 dB.
+
 doc/plots/pn_sources_tt.png draws the phase noise at the outputs by source at tt from that run's
 parameters (`python3 benches/plot_noise.py RUN/spec/model/tt/params_tt.json
 doc/plots/pn_sources_tt.png`).
