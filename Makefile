@@ -6,15 +6,16 @@ STAND_INS := rq_bias,rq_coil,rq_qvco,rq_buf,rq_div2,rq_divdummy,rq_div16,rq_pfd,
 
 .PHONY: check deps test signoff pending lock behavioural bench logic flow crossings drawing layout amp
 
-# The drawn core's sign-off (DRC, LVS, extraction, its row and its layout fault) and pytest run
-# beside the loop's sign-off, which needs the layout too; their logs print when all three are
-# done, and any of them failing fails the check
+# The drawn core's sign-off (DRC, LVS, extraction, its row and its layout fault) on two cores and
+# pytest run beside the loop's sign-off, which needs the layout too; their logs print when all
+# three are done, and any of them failing fails the check
 DRAWN := signoff/rq_qvco.toml
+DRAWN_CORES := 2
 check: deps layout
 	@mkdir -p build
 	@rm -f build/pytest.status build/drawn.status; \
 	( $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1; echo $$? > build/pytest.status ) & \
-	( signoff run $(DRAWN) > build/drawn.log 2>&1; echo $$? > build/drawn.status ) & \
+	( signoff run $(DRAWN) -j $(DRAWN_CORES) > build/drawn.log 2>&1; echo $$? > build/drawn.status ) & \
 	status=0; signoff run $(CONFIG) || status=$$?; \
 	wait; \
 	echo "--- signoff run $(DRAWN)"; cat build/drawn.log; \
@@ -35,7 +36,7 @@ test: layout
 # every check at every corner; only SIGNOFF PASS is signed off
 signoff: layout
 	@mkdir -p build
-	@status=0; signoff run $(DRAWN) || status=$$?; \
+	@status=0; signoff run $(DRAWN) -j $(DRAWN_CORES) || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

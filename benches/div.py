@@ -152,6 +152,14 @@ def worst_band(bands):
     return max(band[0] for band in bands), min(band[1] for band in bands)
 
 
+def sweep_commands(swing):
+    """The deck's sweep as session commands at a swing of its own."""
+    commands = qvco_bench.deck_control(DECK)
+    if not any("$&amp" in command for command in commands):
+        raise ValueError(f"{DECK.name}'s control does not read the swing from amp")
+    return [command.replace("$&amp", f"{swing:g}") for command in commands]
+
+
 def main():
     folder = qvco_bench.run_folder("div")
     try:
@@ -166,15 +174,24 @@ def main():
     print(f"amp_threshold_v = {threshold:.4f}")
     swings = {"threshold": threshold, "floor": FLOOR_V}
 
-    # each swing's sweep, in its own folder
+    # each swing's sweep in its own folder, both in one session
     bands, kept = [], None
+    session = qvco_bench.Session(folder, "sweep", qvco_bench.command_deck(DECK, {"amp": threshold}, ""))
+    try:
+        session.send(["set num_threads=1"])
+        for label, swing in swings.items():
+            place = folder / label
+            place.mkdir(exist_ok=True)
+            for old in place.glob("div_*"):
+                old.unlink()
+            before = session.cpu_s()
+            session.send([f"cd {place}"] + sweep_commands(swing))
+            print(f"div: the sweep at {swing:.3f} V a side took {(session.cpu_s() - before) / 60:.2f} CPU minutes",
+                  flush=True)
+    finally:
+        session.close()
     for label, swing in swings.items():
-        place = folder / label
-        place.mkdir(exist_ok=True)
-        for old in place.glob("div_*"):
-            old.unlink()
-        qvco_bench.run_ngspice(place, "sweep", qvco_bench.command_deck(DECK, {"amp": swing}))
-        results = swing_runs(place, vdd)
+        results = swing_runs(folder / label, vdd)
         for result in results.values():
             ratios = " ".join(f"{ratio:.2f}" for ratio in result["ratios"]) or "none"
             verdict = "divides by 32" if result["passed"] else "fails"

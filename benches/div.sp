@@ -53,13 +53,14 @@ CW1 DIV2 0 10f
 CW2 DIVCK 0 15f
 
 .control
-* sweep the input, 160 cycles at 50 steps a cycle
+* sweep the input, 160 cycles at 40 steps a cycle: 80 steps read the same division at every
+* frequency, the delay within 0.5 ps and the loads within 0.03 fF (tt, hand runs)
 * The figures f_min_ghz and f_max_ghz can reach no further than the ends of this list.
 foreach f 2.0e9 2.6e9 3.2e9 4.0e9 4.6e9 5.2e9
   echo "div: input $f Hz"
   alter @vtp[sin] = [ $&vdd $&amp $f 0 0 0 ]
   alter @vtn[sin] = [ $&vdd $&amp $f 0 0 180 ]
-  let tstep = 1/(50*$f)
+  let tstep = 1/(40*$f)
   let tstop = 160/$f
   tran $&tstep $&tstop 0 $&tstep
   wrdata div_$f v(inp) v(inn) v(xdiv2.qp) v(xdiv2.qn) v(div2) v(xdiv16.c2) v(xdiv16.c3) v(xdiv16.c4) v(divck) i(vdiv2) i(vdiv16) i(vdummy) i(vmip) i(vmin) v(qp) v(qn) i(vmqp) i(vmqn)

@@ -65,10 +65,11 @@ def netlist(corner):
 
 
 def oscillator(corner, band, code, hold=False):
-    """Bias, the QVCO with its coils, rq_amp and every next stage, its band at CMOS levels, and
-    the amplitude code and HOLD through 1.3 kOhm of kit resistor from sources VA0..VA3 and VHOLD
-    (HOLD low, the tail filter in, as in the locked loop, or high for the search's trials)."""
-    bits = ["VDD" if (band >> k) & 1 else "0" for k in range(3)]
+    """Bias, the QVCO with its coils, rq_amp and every next stage, its band at CMOS levels from
+    sources VB0..VB2, and the amplitude code and HOLD through 1.3 kOhm of kit resistor from sources
+    VA0..VA3 and VHOLD (HOLD low, the tail filter in, as in the locked loop, or high for the
+    search's trials)."""
+    bits = band_levels(corner, band)
     levels = amplitude.code_levels(code, corner.vdd)
     return "\n".join([
         "* supply and bias",
@@ -79,9 +80,9 @@ def oscillator(corner, band, code, hold=False):
         f"VHOLD HOLDS 0 {corner.vdd if hold else 0:g}",
         *[f"XRA{k} A{k}S A{k} 0 sky130_fd_pr__res_high_po w=1 l=3" for k in range(4)],
         "XRHOLD HOLDS HOLD 0 sky130_fd_pr__res_high_po w=1 l=3",
-        "* oscillator, band tied at CMOS levels",
-        f"XVCO VDD 0 IP IN QP QN VCTRL {bits[0]} {bits[1]} {bits[2]} A0 A1 A2 A3 VDD HOLD NB_TAIL VB_VAR VPTAT"
-        " rq_qvco",
+        "* oscillator, band at CMOS levels",
+        *[f"VB{k} B{k} 0 {level:g}" for k, level in enumerate(bits)],
+        "XVCO VDD 0 IP IN QP QN VCTRL B0 B1 B2 A0 A1 A2 A3 VDD HOLD NB_TAIL VB_VAR VPTAT rq_qvco",
         "XLI IP IN VDD rq_coil",
         "XLQ QP QN VDD rq_coil",
         "* the amplitude detector on the tank nodes, its clock held low through a kit resistor",
@@ -108,35 +109,44 @@ def oscillator(corner, band, code, hold=False):
     ])
 
 
-def tuning_deck(corner, band, code, centre=None):
-    """Two short runs with VCTRL held STEP_V either side of centre (VMID when None) through 0.4 kOhm."""
-    step = 1.0 / (STEPS_PER_CYCLE * corner.target)
-    body = [
-        f"pump tuning runs, band {band:03b}",
+def band_levels(corner, band):
+    """Levels of B0..B2 for a band code, in V."""
+    if not 0 <= band < 8:
+        raise ValueError(f"band {band} is outside 0..7")
+    return [corner.vdd * (band >> k & 1) for k in range(3)]
+
+
+def session_deck(corner):
+    """The tuning runs' bench for a session that runs them and the search's trials, each band,
+    code, HOLD and VCTRL set by alter."""
+    return "\n".join([
+        "pump tuning runs and amplitude trials",
         netlist(corner),
-        oscillator(corner, band, code),
+        oscillator(corner, PROBE_BAND, amplitude.START_CODE),
         "* control voltage through 0.4 kOhm of kit resistor",
         "VCTL CTLS 0 0.95",
         "XRC CTLS VCTRL 0 sky130_fd_pr__res_high_po w=2 l=1.5",
-        ".control",
-        "set num_threads=1",
-        "option klu",
-        "op",
-        "let vmid = v(vmid)",
-        "set vmid = $&vmid",
-        "echo \"vmid = $vmid\"",
-        "let centre = v(vmid)" if centre is None else f"let centre = {centre:.4f}",
-        "set centre = $&centre",
-    ]
+        ".options klu",
+        ".end",
+    ]) + "\n"
+
+
+def setting_commands(corner, band, code, hold):
+    """alter lines that set the session's band, code and HOLD."""
+    return ([f"alter vb{k} dc = {level:g}" for k, level in enumerate(band_levels(corner, band))]
+            + qvco_bench.code_commands(code, corner.vdd)
+            + [f"alter vhold dc = {corner.vdd if hold else 0:g}"])
+
+
+def tuning_commands(corner, band, code, centre):
+    """Session commands for tuning_deck's two runs, VCTRL held STEP_V either side of centre."""
+    step = 1.0 / (STEPS_PER_CYCLE * corner.target)
+    commands = setting_commands(corner, band, code, False)
     for index, sign in enumerate((-1, 1)):
-        body += [
-            f"let level = $centre + ({sign * STEP_V:g})",
-            "alter vctl dc = $&level",
-            f"tran {step:.4e} {QVCO_RUN_S:.4e} 0 {step:.4e}",
-            f"wrdata tune_{index} v(ip) v(in) v(vctrl)",
-        ]
-    body += [".endc", ".end"]
-    return "\n".join(body) + "\n"
+        commands += [f"alter vctl dc = {centre + sign * STEP_V:.4f}",
+                     f"tran {step:.4e} {QVCO_RUN_S:.4e} 0 {step:.4e}",
+                     f"wrdata tune_{index} v(ip) v(in) v(vctrl)", "destroy all"]
+    return commands
 
 
 def clock_source(corner, name, node, offsets):
@@ -151,33 +161,15 @@ def clock_source(corner, name, node, offsets):
     return f"{name} {node} 0 pwl({text})"
 
 
-def trial_deck(corner, band):
-    """The tuning runs' bench with HOLD high, for the search's trials in a session."""
-    return "\n".join([
-        f"pump amplitude trials, band {band:03b}",
-        netlist(corner),
-        oscillator(corner, band, 0, hold=True),
-        "* control voltage through 0.4 kOhm of kit resistor, set to VMID by the session",
-        "VCTL CTLS 0 0.95",
-        "XRC CTLS VCTRL 0 sky130_fd_pr__res_high_po w=2 l=1.5",
-        ".options klu",
-        ".end",
-    ]) + "\n"
-
-
-def band_code(corner, folder, band):
-    """The code that the calibration reaches in the band: rq_amp's threshold, then trials at VMID."""
+def band_code(corner, folder, band, session, vmid):
+    """The code that the calibration reaches in the band: rq_amp's threshold, then trials with
+    HOLD high and VCTRL at VMID, in a session of session_deck."""
     def say(text):
         print(f"pump: {text}", flush=True)
 
     value = qvco_bench.threshold(folder, netlist(corner), corner.vdd, say)
-    session = qvco_bench.Session(folder, "trials", trial_deck(corner, band))
-    try:
-        session.send(["set num_threads=1", "set wr_singlescale", "op", "let vm = v(vmid)",
-                      "alter vctl dc = $&vm", "destroy all"])
-        return qvco_bench.session_trials(session, corner.vdd, value, say, TRIAL_STOP_S, TRIAL_STEP_S)
-    finally:
-        session.close()
+    session.send(setting_commands(corner, band, 0, True) + [f"alter vctl dc = {vmid:.4f}"])
+    return qvco_bench.session_trials(session, corner.vdd, value, say, TRIAL_STOP_S, TRIAL_STEP_S)
 
 
 def ripple_deck(corner, band, code, vctrl, offsets, name):
@@ -399,50 +391,51 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     print(f"pump: corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, "
           f"fref {corner.fref / 1e6:g} MHz", flush=True)
-    cpu = 0.0
 
     # tuning around VMID in the probe band, then in the band nearest the target, at the search's
-    # start code
-    band = PROBE_BAND
-    tried = {}
-    while band not in tried:
-        text, seconds = run(folder, f"tune_band{band}", tuning_deck(corner, band, amplitude.START_CODE))
-        cpu += seconds
-        vmid = printed_value(text, "vmid")
-        frequencies = [tank_frequency(folder / f"tune_{k}") for k in (0, 1)]
-        tried[band] = (vmid, frequencies)
-        centre = math.sqrt(frequencies[0] * frequencies[1])
-        print(f"pump: band {band:03b} runs at {centre / 1e9:.4f} GHz at VMID {vmid:.3f} V", flush=True)
-        band = nearest_band(band, centre, corner.target)
-    band = min(tried, key=lambda code: abs(math.log(math.sqrt(tried[code][1][0] * tried[code][1][1])
-                                                    / corner.target)))
+    # start code; the amplitude code that the calibration reaches in that band, and the tuning
+    # there again, all in one session
+    began = qvco_bench.child_cpu_s()
+    with qvco_bench.Session(folder, "tuning", session_deck(corner)) as session:
+        session.send(["set num_threads=1", "set wr_singlescale"])
+        vmid = printed_value(session.send(["op", "let vm = v(vmid)", 'echo "vmid = $&vm"', "destroy all"]), "vmid")
 
-    # the amplitude code that the calibration reaches in that band, and the tuning there again
-    before = qvco_bench.child_cpu_s()
-    code = band_code(corner, folder, band)
-    cpu += qvco_bench.child_cpu_s() - before
-    text, seconds = run(folder, f"tune_code{code}", tuning_deck(corner, band, code))
-    cpu += seconds
-    vmid = printed_value(text, "vmid")
-    frequencies = [tank_frequency(folder / f"tune_{k}") for k in (0, 1)]
+        def tuning(name, band, code, centre):
+            before = session.cpu_s()
+            session.send(tuning_commands(corner, band, code, centre))
+            print(f"pump: {name} took {(session.cpu_s() - before) / 60:.2f} CPU minutes", flush=True)
+            return [tank_frequency(folder / f"tune_{k}") for k in (0, 1)]
 
-    # gain at the lock point: VMID's pair, or a pair about the lock point when it lies further
-    low, high = corner.window
-    centre_v = vmid
-    kvco = gain(frequencies, (vmid - STEP_V, vmid + STEP_V))
-    if not kvco > 0:
-        raise SystemExit(f"pump: Kvco of {kvco:g} Hz/V; the oscillator does not tune up")
-    vlock = lock_point(vmid, math.sqrt(frequencies[0] * frequencies[1]), kvco, corner.target, low, high)
-    if abs(vlock - vmid) > STEP_V:
-        centre_v = vlock
-        text, seconds = run(folder, "tune_lock", tuning_deck(corner, band, code, centre_v))
-        cpu += seconds
-        frequencies = [tank_frequency(folder / f"tune_{k}") for k in (0, 1)]
-        kvco = gain(frequencies, (centre_v - STEP_V, centre_v + STEP_V))
+        band = PROBE_BAND
+        tried = {}
+        while band not in tried:
+            frequencies = tuning(f"tune_band{band}", band, amplitude.START_CODE, vmid)
+            tried[band] = (vmid, frequencies)
+            centre = math.sqrt(frequencies[0] * frequencies[1])
+            print(f"pump: band {band:03b} runs at {centre / 1e9:.4f} GHz at VMID {vmid:.3f} V", flush=True)
+            band = nearest_band(band, centre, corner.target)
+        band = min(tried, key=lambda code: abs(math.log(math.sqrt(tried[code][1][0] * tried[code][1][1])
+                                                        / corner.target)))
+
+        code = band_code(corner, folder, band, session, vmid)
+        frequencies = tuning(f"tune_code{code}", band, code, vmid)
+
+        # gain at the lock point: VMID's pair, or a pair about the lock point when it lies further
+        low, high = corner.window
+        centre_v = vmid
+        kvco = gain(frequencies, (vmid - STEP_V, vmid + STEP_V))
         if not kvco > 0:
-            raise SystemExit(f"pump: Kvco of {kvco:g} Hz/V at {centre_v:.3f} V")
-        vlock = lock_point(centre_v, math.sqrt(frequencies[0] * frequencies[1]), kvco,
-                           corner.target, low, high)
+            raise SystemExit(f"pump: Kvco of {kvco:g} Hz/V; the oscillator does not tune up")
+        vlock = lock_point(vmid, math.sqrt(frequencies[0] * frequencies[1]), kvco, corner.target, low, high)
+        if abs(vlock - vmid) > STEP_V:
+            centre_v = vlock
+            frequencies = tuning("tune_lock", band, code, centre_v)
+            kvco = gain(frequencies, (centre_v - STEP_V, centre_v + STEP_V))
+            if not kvco > 0:
+                raise SystemExit(f"pump: Kvco of {kvco:g} Hz/V at {centre_v:.3f} V")
+            vlock = lock_point(centre_v, math.sqrt(frequencies[0] * frequencies[1]), kvco,
+                               corner.target, low, high)
+    cpu = qvco_bench.child_cpu_s() - began
     print(f"pump: band {band:03b} locks at VCTRL {vlock:.3f} V, Kvco {kvco / 1e6:.1f} MHz/V "
           f"from the pair about {centre_v:.3f} V", flush=True)
 

@@ -6,12 +6,13 @@ import sys
 import numpy as np
 
 import measure
-from measure.qvco_bench import (BAND, FIRST_STEP_S, bench_code, bench_text, child_cpu_s, run_ngspice,
-                                setting, start_sources)
+from measure.qvco_bench import AMPLITUDE_V, BAND, FIRST_STEP_S, bench_search, child_cpu_s, kick_commands, setting
 
 # starts: Q delayed behind I by theta (90 is the wanted mode, 270 the other one)
 THETAS_DEG = list(range(0, 360, 45))
-STOP_S = 25e-9
+# The slowest start (270 deg) settles by 7.98 ns at ss; each start's final lag over 13 to 16 ns is
+# within 0.013 deg of the one over 22 to 25 ns (tt and ss, two samples each, on the extraction).
+STOP_S = 16e-9
 WINDOW_S = 3e-9
 # 31 steps a cycle: 6 ps read the same final lag to 0.01 deg and start-up to 0.3 ns (one start
 # at tt and one at ss, hand runs, schematic)
@@ -26,14 +27,14 @@ def say(text):
     print(f"qvco_modes: {text}", flush=True)
 
 
-def start_deck(preamble, code, theta_deg, data_path):
-    """One start at the found code with HOLD high, the tail filter bypassed as in the VCO state
-    where the oscillator starts. Each run starts from its operating point (no uic), so the tail
-    filter's nodes, the code lines and the bias start at their own levels."""
-    return (f"qvco start\n{preamble}{bench_text(code, True)}\n* start\n{start_sources(theta_deg)}"
-            ".control\nset num_threads=1\nset wr_singlescale\noption klu\n"
-            f"tran {FIRST_STEP_S:g} {STOP_S:g} 0 {STEP_S:g}\n"
-            f"wrdata {data_path} v(ip) v(in) v(qp) v(qn)\n.endc\n.end\n")
+def start_commands(theta_deg, data_path):
+    """Session commands for one start: the kicks moved to theta, then a transient from the
+    operating point, so the tail filter's nodes, the code lines and the bias start at their own
+    levels. HOLD stays high and bypasses the tail filter, as in the VCO state where the
+    oscillator starts."""
+    return kick_commands(theta_deg, AMPLITUDE_V) + [
+        f"tran {FIRST_STEP_S:g} {STOP_S:g} 0 {STEP_S:g}",
+        f"wrdata {data_path} v(ip) v(in) v(qp) v(qn)", "destroy all"]
 
 
 def settling_time(t, wave_i, wave_q, amplitude_i, amplitude_q):
@@ -83,18 +84,25 @@ def main():
     folder, preamble, vdd, _ = setting()
     say(f"run folder {folder}, vdd {vdd} V, band {BAND[0] + 2 * BAND[1] + 4 * BAND[2]}")
 
-    # the amplitude code that the calibration reaches in this band
+    # the amplitude code that the calibration reaches in this band, and the eight starts in the
+    # same session at that code
     began = child_cpu_s()
-    code = bench_code(folder, preamble, vdd, say)
-    say(f"the threshold and the search took {(child_cpu_s() - began) / 60:.2f} CPU minutes")
+    session, code = bench_search(folder, preamble, vdd, say)
+    try:
+        for theta in THETAS_DEG:
+            say(f"start {theta} deg: {STOP_S * 1e9:.0f} ns transient from the operating point")
+            before = session.cpu_s()
+            session.send(start_commands(theta, f"start_{theta:03d}.txt"))
+            say(f"start {theta} deg: {(session.cpu_s() - before) / 60:.2f} CPU minutes")
+    finally:
+        session.close()
+    say(f"the threshold, the search and the starts took {(child_cpu_s() - began) / 60:.2f} CPU minutes")
 
     # eight starts
     count = 0
     lags, startups = [], []
     for theta in THETAS_DEG:
         data_path = folder / f"start_{theta:03d}.txt"
-        say(f"start {theta} deg: {STOP_S * 1e9:.0f} ns transient from the operating point")
-        run_ngspice(folder, f"start_{theta:03d}", start_deck(preamble, code, theta, data_path))
         lag, amplitude_i, amplitude_q, startup, frequency = analyse(data_path)
         error = (lag - 90.0 + 180.0) % 360.0 - 180.0 if math.isfinite(lag) else math.nan
         good = math.isfinite(error) and abs(error) <= TOLERANCE_DEG

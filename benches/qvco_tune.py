@@ -6,21 +6,22 @@ import os
 import pathlib
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 import cells
 from measure import amplitude, detector, waveform
-from measure.qvco_bench import run_ngspice, setting
+from measure.qvco_bench import (FIRST_STEP_S, TRIAL_KICK_V, TRIAL_STEP_S, TRIAL_STOP_S, Session, child_cpu_s,
+                                run_ngspice, setting, start_sources)
 from measure.tank import envelope_rate, half_swing, startup_gain
 from measure.tuning import SETTLE_S, parse_name, read_named, run_frequency, slopes
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "qvco_tune.sp"
 RATIO = 32
-# A trial of the amplitude search: 12 ns at the window's centre with HOLD high, as in the search,
-# its swing read over the last 2 ns.
-TRIAL_STOP_S = 12e-9
+# A trial of the amplitude search: the oscillator bench's trial (benches/measure/qvco_bench.py) at
+# the window's centre with HOLD high, as in the search, its swing read over the last 2 ns.
 TRIAL_READ_S = 2e-9
 # The start-up gain: band 000 at the start code from a 0.1 mV kick, the envelope's growth over
 # 2 to 50 mV with the cores on, and its decay over 10 uV to 1 mV with EN low (the tank's own loss).
@@ -31,6 +32,56 @@ GROWTH_SPAN_V = (2e-3, 50e-3)
 DECAY_SPAN_V = (1e-5, 1e-3)
 STEP_AT_S = 16e-9
 AVERAGE_S = 2e-9
+
+# The pump's rails: where its current, held on one way, has fallen to a tenth of its value at
+# VMID. The current stays above half its value to within about 50 mV of each supply (DC sweep of
+# rq_cp at tt, hand run), so VCTRL reaches these within the 64 cycles that rq_vmon's VLO or VHI
+# counts before a band step.
+RAIL_SHARE = 0.1
+RAILS_DECK = """\
+* supply and bias
+VDD VDD 0 {vdd}
+XBIAS VDD 0 VDD NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT VAMP rq_bias
+
+* pumps at the default code, held on one way: UP alone, DN alone
+VHI HI 0 {vdd}
+XUP VDD 0 HI 0 0 HI OUTU OUTU NB_CP VMID 0 VDD VDD 0 rq_cp
+XDN VDD 0 0 HI HI 0 OUTD OUTD NB_CP VMID 0 VDD VDD 0 rq_cp
+VOU OUTU 0 0.9
+VOD OUTD 0 0.9
+* their twins into a share of those currents
+XUPR VDD 0 HI 0 0 HI RU RU NB_CP VMID 0 VDD VDD 0 rq_cp
+XDNR VDD 0 0 HI HI 0 RD RD NB_CP VMID 0 VDD VDD 0 rq_cp
+IRU RU 0 1u
+IRD 0 RD 1u
+
+.control
+set num_threads=1
+op
+let vm = v(vmid)
+set vm = $&vm
+alter vou dc = $vm
+alter vod dc = $vm
+op
+let up = i(vou)
+let down = -i(vod)
+set up = $&up
+set down = $&down
+let sinkup = {share} * up
+let sinkdown = {share} * down
+alter iru dc = $&sinkup
+alter ird dc = $&sinkdown
+op
+let high = v(ru)
+let low = v(rd)
+echo "pump_vmid = $vm"
+echo "pump_up = $up"
+echo "pump_down = $down"
+echo "rail_low = $&low"
+echo "rail_high = $&high"
+.endc
+.end
+"""
 
 # the deck's instance of the oscillator: its ports and the nets they meet
 INSTANCE = "xvco"
@@ -272,19 +323,61 @@ def terminal_vectors(devices):
     return names
 
 
-def trial_control(codes, vdd):
-    """A .control block that runs each band at its trial code at the window's centre."""
-    lines = [".control", "set wr_singlescale", "set wr_vecnames", "op", "let vcentre = v(vmid)",
-             "set centre = $&vcentre", "alter @vctl[pulse] = [ $centre $centre 8n 100p 100p 1 2 ]",
-             f"alter vhold dc = {vdd}"]
+def trial_setup(vdd):
+    """Session commands that hold VCTRL at the window's centre and HOLD high for the trials."""
+    return ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op", "let vcentre = v(vmid)",
+            "set centre = $&vcentre", "alter @vctl[pulse] = [ $centre $centre 8n 100p 100p 1 2 ]",
+            f"alter vhold dc = {vdd}", "destroy all"]
+
+
+def trial_commands(codes, vdd):
+    """Session commands that run each band at its trial code, kicked from the operating point."""
+    commands = []
     for band, code in sorted(codes.items()):
         levels = [vdd * (band >> bit & 1) for bit in range(3)]
-        step = 1 / (50 * (3.9e9 - 0.12e9 * band))
-        lines += [f"alter vb{bit} dc = {level}" for bit, level in enumerate(levels)]
-        lines += [f"alter va{bit} dc = {level}" for bit, level in enumerate(amplitude.code_levels(code, vdd))]
-        lines += [f"tran {step:.4g} {TRIAL_STOP_S:.4g} 0 {step:.4g}",
-                  f"wrdata trial_{band:03b} v(ip) v(in) v(qp) v(qn)"]
-    return "\n".join(lines + ["rusage time", ".endc", ".end", ""])
+        commands += [f"alter vb{bit} dc = {level:g}" for bit, level in enumerate(levels)]
+        commands += [f"alter va{bit} dc = {level:g}" for bit, level in enumerate(amplitude.code_levels(code, vdd))]
+        commands += [f"tran {FIRST_STEP_S:g} {TRIAL_STOP_S:g} 0 {TRIAL_STEP_S:g}",
+                     f"wrdata trial_{band:03b} v(ip) v(in) v(qp) v(qn)", "destroy all"]
+    return commands
+
+
+def trial_body(body):
+    """The bench's circuit for the trials: the tank nodes saved, and the start by the oscillator
+    bench's kicks in place of the coil currents that .ic sets."""
+    if not re.search(r"^\.ic ", body, flags=re.MULTILINE):
+        raise ValueError("the deck has no .ic line to replace")
+    body = re.sub(r"^\.ic .*$", "* start\n" + start_sources(90, amplitude_v=TRIAL_KICK_V).rstrip("\n"),
+                  body.replace("@TERMINALS@", "v(ip) v(in) v(qp) v(qn)"), flags=re.MULTILINE)
+    return body
+
+
+def rails_text(preamble, vdd, netlist):
+    """The pump's rails deck, with rq_cp and the kit cells it uses where the netlist lacks them."""
+    text = RAILS_DECK.format(vdd=f"{vdd:g}", share=f"{RAIL_SHARE:g}")
+    held = {name.lower() for name in cells.subcircuits(netlist)}
+    extra = ""
+    if "rq_cp" not in held:
+        path = ROOT / "spice" / "rq_cp.spice"
+        extra = f".include {path}\n"
+        netlist += "\n" + path.read_text()
+    return (f"Rhizo-Quad pump rails\n{preamble}{extra}{cells.kit_cells_for(netlist + text)}\n{text}")
+
+
+def pump_rails(log, vdd):
+    """The pump's low and high rail from the rails deck's log, each checked against VMID."""
+    values = {}
+    for name in ("pump_vmid", "pump_up", "pump_down", "rail_low", "rail_high"):
+        found = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+        if not found:
+            raise ValueError(f"the rails run printed no {name}")
+        values[name] = float(found.group(1))
+    if not (values["pump_up"] > 0 and values["pump_down"] > 0):
+        raise ValueError(f"pump currents {values['pump_up']:g} and {values['pump_down']:g} A at VMID are not both positive")
+    if not 0 <= values["rail_low"] < values["pump_vmid"] < values["rail_high"] <= vdd + 1e-3:
+        raise ValueError(f"rails {values['rail_low']:g} and {values['rail_high']:g} V do not lie either side of "
+                         f"VMID {values['pump_vmid']:g} V inside the supply")
+    return values
 
 
 def startup_control(vdd, terminals, code=amplitude.START_CODE):
@@ -334,30 +427,71 @@ def main():
     template = DECK.read_text()
     # the kit's standard cells that the deck uses beside the netlist's
     body = circuit(template) + "\n" + cells.kit_cells_for(circuit(template) + netlist) + "\n"
+    terminals = terminal_vectors(devices)
+    began = child_cpu_s()
 
-    # the code that the calibration reaches in each band, against rq_amp's threshold
-    threshold = detector.threshold_v(folder, preamble, vdd, fref)
-    print(f"qvco_tune: rq_amp's threshold {threshold:.4f} V a side")
-    steps = []
+    # Two ngspice processes run side by side from here on: rq_amp's threshold and the pump's rails
+    # beside the start-up runs, then the search's trials, then the tuning runs, each split in two.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        # rq_amp's threshold and the pump's rails, beside the start-up gain at the start code
+        def threshold_and_rails():
+            value = detector.threshold_v(folder, preamble, vdd, fref)
+            log = run_ngspice(folder, "rails", rails_text(preamble, vdd, netlist))
+            return value, pump_rails(log, vdd)
 
-    def trial_all(codes):
-        name = f"trial_{len(steps)}"
-        steps.append(name)
-        text = body.replace("@TERMINALS@", "v(ip) v(in) v(qp) v(qn)")
-        run_ngspice(folder, name, f"Rhizo-Quad QVCO amplitude trial\n{preamble}{text}\n{trial_control(codes, vdd)}")
-        return {band: trial_swing(folder / f"trial_{band:03b}") for band in codes}
+        kicked = re.sub(r"^\.ic .*$", f".ic v(IP)={{vdd+{STARTUP_KICK_V:g}}} v(IN)={{vdd-{STARTUP_KICK_V:g}}}",
+                        body.replace("@TERMINALS@", " ".join(terminals)), flags=re.MULTILINE)
+        first = pool.submit(threshold_and_rails)
+        startup = pool.submit(run_ngspice, folder, "startup",
+                              f"Rhizo-Quad QVCO start-up\n{preamble}{kicked}\n{startup_control(vdd, terminals)}")
+        threshold, rails = first.result()
+        startup.result()
+        print(f"qvco_tune: rq_amp's threshold {threshold:.4f} V a side")
+        print(f"qvco_tune: the pump gives {rails['pump_up'] * 1e6:.1f} uA up and {rails['pump_down'] * 1e6:.1f} uA down "
+              f"at VMID {rails['pump_vmid']:.3f} V, and a tenth of them at {rails['rail_low']:.4f} and "
+              f"{rails['rail_high']:.4f} V")
+        print(f"rail_low_v = {rails['rail_low']:.4f}")
+        print(f"rail_high_v = {rails['rail_high']:.4f}")
 
-    codes, trials = amplitude.search_all(trial_all, range(8), threshold)
-    for band in range(8):
-        tried = ", ".join(f"{code}: {swing:.3f} V" for code, swing in trials[band])
-        print(f"qvco_tune: band {band:03b} code {codes[band]:04b} ({tried})")
-        print(f"amp_code_b{band} = {codes[band]}")
+        # the code that the calibration reaches in each band, the bands in two sessions
+        halves = ({band: "a" for band in range(4)} | {band: "b" for band in range(4, 8)})
+        deck = f"Rhizo-Quad QVCO amplitude trials\n{preamble}{trial_body(body)}\n.end\n"
+        sessions = {half: Session(folder, f"trials_{half}", deck) for half in "ab"}
+        try:
+            list(pool.map(lambda session: session.send(trial_setup(vdd)), sessions.values()))
+
+            def trial_all(codes):
+                def run(half):
+                    mine = {band: code for band, code in codes.items() if halves[band] == half}
+                    sessions[half].send(trial_commands(mine, vdd))
+                list(pool.map(run, "ab"))
+                return {band: trial_swing(folder / f"trial_{band:03b}") for band in codes}
+
+            codes, trials = amplitude.search_all(trial_all, range(8), threshold)
+        finally:
+            for session in sessions.values():
+                session.close()
+        for band in range(8):
+            tried = ", ".join(f"{code}: {swing:.4f} V" for code, swing in trials[band])
+            print(f"qvco_tune: band {band:03b} code {codes[band]:04b} ({tried})")
+            print(f"amp_code_b{band} = {codes[band]}")
+
+        # the tuning runs at those codes: bands 000 to 011 with the VCTRL step, and 100 to 111
+        deck = template.split("\n", 1)[1]
+        deck = "\n".join(line for line in deck.splitlines() if not re.match(r"^\s*\.(lib|include)\b", line, re.IGNORECASE))
+        deck = cells.kit_cells_for(deck + netlist) + "\n" + deck
+        deck = deck.replace("@CODES@", " ".join(str(codes[band]) for band in range(8)))
+        deck = deck.replace("@TERMINALS@", " ".join(terminals))
+        deck = deck.replace("@RAILS@", f"{rails['rail_low']:.4f} {rails['rail_high']:.4f}")
+        runs = [pool.submit(run_ngspice, folder, f"tuning_{half}",
+                            f"Rhizo-Quad QVCO tuning bench\n{preamble}"
+                            + deck.replace("@B2@", str(high)).replace("@STEP@", str(1 - high)))
+                for high, half in enumerate("ab")]
+        for run in runs:
+            run.result()
+    print(f"qvco_tune: ngspice CPU {(child_cpu_s() - began) / 60:.2f} minutes in all")
 
     # the start-up gain at the start code in the band the sequence starts in
-    terminals = terminal_vectors(devices)
-    kicked = re.sub(r"^\.ic .*$", f".ic v(IP)={{vdd+{STARTUP_KICK_V:g}}} v(IN)={{vdd-{STARTUP_KICK_V:g}}}",
-                    body.replace("@TERMINALS@", " ".join(terminals)), flags=re.MULTILINE)
-    run_ngspice(folder, "startup", f"Rhizo-Quad QVCO start-up\n{preamble}{kicked}\n{startup_control(vdd, terminals)}")
     growth, decay = startup_rates(folder)
     print(f"qvco_tune: band 000 at code {amplitude.START_CODE:04b}: envelope {growth / 1e9:+.3f} /ns with the cores on, "
           f"{decay / 1e9:+.3f} /ns with EN low")
@@ -369,15 +503,35 @@ def main():
     print(f"qvco_tune: at the start code, {single_ended_swing(vectors, STARTUP_ON_S - 4e-9):.3f} V a side over the "
           f"run's last 4 ns, largest {pair} {volts:.3f} V on {device}")
     print(f"startup_stress_v = {volts:.3f}")
-
-    # the tuning runs at those codes
-    deck = template.split("\n", 1)[1]
-    deck = "\n".join(line for line in deck.splitlines() if not re.match(r"^\s*\.(lib|include)\b", line, re.IGNORECASE))
-    deck = cells.kit_cells_for(deck + netlist) + "\n" + deck
-    deck = deck.replace("@CODES@", " ".join(str(codes[band]) for band in range(8)))
-    deck = deck.replace("@TERMINALS@", " ".join(terminal_vectors(devices)))
-    run_ngspice(folder, "tune", f"Rhizo-Quad QVCO tuning bench\n{preamble}{deck}")
     return figures(folder, devices, fref)
+
+
+def rails_stress(folder, devices):
+    """The largest device voltage with VCTRL at the pump's rails, every band at both, from the
+    runs rails_<B2B1B0>_<1 low, 2 high> in folder."""
+    worst = {}
+    for code in range(8):
+        for index in (1, 2):
+            path = os.path.join(folder, f"rails_{code:03b}_{index}")
+            vectors = read_named(path)
+            for name in ("ip", "in", "vctrl"):
+                if name not in vectors:
+                    raise ValueError(f"{path}: no vector {name}")
+            t = vectors["time"]
+            if t[-1] < SETTLE_S + 2e-9:
+                raise ValueError(f"{path}: the run ends at {t[-1]:g} s, before its reading window")
+            keep = t >= SETTLE_S
+            volts, device, pair = device_stress(devices, vectors, keep)[0]
+            vctrl = float(np.mean(vectors["vctrl"][keep]))
+            swing = single_ended_swing(vectors, SETTLE_S)
+            print(f"qvco_tune: band {code:03b} at the pump's rail {vctrl:.3f} V: {swing:.3f} V a side, largest {pair} "
+                  f"{volts:.3f} V on {device}")
+            worst[(code, index)] = (volts, vctrl, device, pair)
+    for code in range(8):
+        print(f"stress_rails_b{code}_v = {max(worst[(code, 1)][0], worst[(code, 2)][0]):.3f}")
+    volts, vctrl, device, pair = max(worst.values())
+    print(f"qvco_tune: with VCTRL at the pump's rails, largest {pair} {volts:.3f} V on {device} at {vctrl:.3f} V")
+    return volts
 
 
 def figures(folder, devices, fref):
@@ -451,6 +605,7 @@ def figures(folder, devices, fref):
             kinds.add(kind)
             print(f"qvco_tune: stress {volts:.3f} V {pair} on {device} (band {code:03b}, VCTRL {vctrl:.3f} V)")
     print(f"stress_v = {ranked[0][0]:.3f}")
+    print(f"stress_rails_v = {rails_stress(folder, devices):.3f}")
 
     # centre of each band, step and span at the target
     centres = {code: points[3][1] for code, points in bands.items()}

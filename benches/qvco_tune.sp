@@ -92,6 +92,11 @@ set stress = ( v(vctrl) i(vqvco) @TERMINALS@ )
 * the amplitude code of each band, 000 first, as rq_ctrl's search reaches it against rq_amp's
 * threshold (benches/qvco_tune.py finds them and writes them in place of @CODES@)
 set codes = ( @CODES@ )
+* the pump's rails, which benches/qvco_tune.py measures and writes in place of @RAILS@
+set rails = ( @RAILS@ )
+* benches/qvco_tune.py runs the bands in two processes side by side: bands with B2 = @B2@ here,
+* and the VCTRL step when @STEP@ is 1
+let dostep = @STEP@
 
 * control window and its centre from the bias
 op
@@ -104,10 +109,11 @@ set points = ( $&vlow $&quarter $&vcentre $&threequarter $&vhigh )
 set centre = $&vcentre
 echo "qvco_tune: window $&vlow to $&vhigh V, centre $&vcentre V"
 
-* each band at the window's ends and centre, the middle bands at five points
+* each band at the window's ends and centre, the middle bands at five points, then at the
+* pump's rails
 * A list variable's index counts from 1.
 * A run is 10 ns at 50 steps a cycle; the frequency and stress are read over its last 4 ns.
-foreach b2 0 1
+foreach b2 @B2@
   foreach b1 0 1
     foreach b0 0 1
       let level0 = $b0 * vdd
@@ -146,12 +152,20 @@ foreach b2 0 1
         tran $tstep 10n 0 $tstep
         wrdata tune_{$b2}{$b1}{$b0}_{$k} $stress
       end
+      foreach k 1 2
+        set vc = $rails[$k]
+        alter @vctl[pulse] = [ $vc $vc 8n 100p 100p 1 2 ]
+        echo "qvco_tune: band $b2$b1$b0 at the pump's rail $vc V, amplitude code $amplitude"
+        tran $tstep 10n 0 $tstep
+        wrdata rails_{$b2}{$b1}{$b0}_{$k} $stress
+      end
     end
   end
 end
 
 * VCTRL capacitance and gain: a 50 mV step at 16 ns in band 011 at the centre, once the start
 * has settled, then 24 ns at 100 steps a cycle, so that each cycle's period reads the gain
+if dostep = 1
 alter vb0 dc = $&vdd
 alter vb1 dc = $&vdd
 alter vb2 dc = 0
@@ -176,6 +190,7 @@ set tstep = $&step
 echo "qvco_tune: 50 mV step on VCTRL"
 tran $tstep 40n 0 $tstep
 wrdata step_011 v(ip) v(in) v(vctrl) i(vprobe) v(vb_var) v(xvco.vbv2) v(xvco.vbv3)
+end
 rusage time
 .endc
 .end

@@ -120,3 +120,83 @@ def test_threshold_at_tt_with_the_kit(tmp_path):
 def test_ngspice_error_raises(tmp_path):
     with pytest.raises(RuntimeError, match="ngspice failed"):
         detector.threshold_v(tmp_path, ".include /nonexistent/cells.spice\n", VDD, 100e6)
+
+
+# the session's coarse and fine ramps
+
+class FakeSession:
+    """Answers ramp_commands as an ideal detector would: AMPHI rises at the first CK edge whose
+    amplitude lies above the threshold, lag_s after the amplitude reaches a level (so the
+    reading of a fast ramp is high), 2 ns after that edge."""
+
+    def __init__(self, folder, threshold, lag_s=7e-9, current="-1.3e-05", ramps=None):
+        self.folder = folder
+        self.threshold = threshold
+        self.lag_s = lag_s
+        self.current = current
+        self.ramps = [] if ramps is None else ramps
+
+    def send(self, commands):
+        start, end, delay, ramp = [float(value) for value in commands[0].split("= [")[1].split()[:4]]
+        self.ramps.append((start, end))
+        rate = (end - start) / ramp
+        name = commands[3].split()[1]
+        stop = delay + ramp
+        time = np.arange(0, stop, 0.05e-9)
+        amplitude = np.clip(start + rate * (time - delay), start, end)
+        phase = np.mod(time - FIRST_EDGE, PERIOD)
+        ck = np.where((time >= FIRST_EDGE) & (phase < PERIOD / 2), VDD, 0.0)
+        seen = np.clip(start + rate * (time - delay - self.lag_s), start, end)
+        edges = detector.crossings(time, ck, VDD / 2)
+        above = edges[(np.interp(edges, time, seen) > self.threshold) & (edges > delay)]
+        rise = above[0] + 2e-9 if above.size else 10.0
+        amphi = np.clip((time - rise) / 0.2e-9 + 0.5, 0, 1) * VDD
+        write(self.folder / name, time, amplitude, ck, amphi)
+        return f"amp_i               =  {self.current} from=  4.0e-08 to=  2.0e-07\n"
+
+
+@pytest.mark.parametrize("threshold", [0.5408, 0.5561, 0.5249])
+def test_session_reads_a_known_threshold(tmp_path, threshold):
+    print(f"an ideal detector at {threshold} V, lagging 7 ns: the fine ramp reads it within its "
+          f"2 mV decisions and 1.4 mV of lag")
+    ramps = []
+    found, delay, current = detector.session_measure(FakeSession(tmp_path, threshold, ramps=ramps), VDD,
+                                                     say=lambda text: None)
+    assert ramps[0] == (detector.SESSION_START_V, detector.SESSION_END_V)
+    assert 0 <= found - threshold <= 2.5e-3
+    assert delay == pytest.approx(2e-9, abs=0.05e-9)
+    assert current == pytest.approx(1.3e-5)
+
+
+def test_session_moves_a_fine_ramp_that_misses(tmp_path):
+    print("a coarse reading 40 mV high: the fine ramp starts above the threshold and moves down")
+    ramps = []
+    session = FakeSession(tmp_path, 0.5300, lag_s=27e-9, ramps=ramps)
+    found, _, _ = detector.session_measure(session, VDD, say=lambda text: None)
+    assert len(ramps) >= 3 and ramps[2][0] < ramps[1][0]
+    assert 0 <= found - 0.5300 <= 6e-3
+
+
+def test_session_without_a_rise_fails(tmp_path):
+    print("a threshold above the coarse ramp's end fails")
+    with pytest.raises(RuntimeError, match="never rose"):
+        detector.session_measure(FakeSession(tmp_path, 0.70), VDD, say=lambda text: None)
+
+
+def test_session_without_its_current_fails(tmp_path):
+    print("a session that printed no amp_i fails")
+    with pytest.raises(RuntimeError, match="amp_i"):
+        detector.session_measure(FakeSession(tmp_path, 0.54, current="nan-garbled"), VDD, say=lambda text: None)
+
+
+def test_ramp_commands_hold_then_rise():
+    commands = detector.ramp_commands("amp_fine", 0.52, 0.56, 0.2e6)
+    assert commands[0].startswith("alter @vampl[pulse] = [ 0.52000 0.56000 4.000000e-08 2.000000e-07 ")
+    assert commands[1].startswith(f"tran {detector.STEP_S:.4e} 2.400000e-07")
+    assert commands[3] == "wrdata amp_fine.txt v(AMPL) v(CK) v(AMPHI)"
+
+
+def test_session_deck_starts_with_the_coarse_ramp():
+    text = detector.session_deck(".include header.spice\n", VDD, 100e6)
+    assert "VAMPL AMPL 0 PULSE(0.47 0.65 4.000000e-08 9.000000e-08 1e-9 1 2)" in text
+    assert text.rstrip().endswith(".end")

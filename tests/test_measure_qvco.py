@@ -246,3 +246,32 @@ def test_varactor_feeds_and_fm():
     expected = 200e6**2 * current * 39000**2 * pole / (2 * 1e6**2)
     assert result[at] == pytest.approx(expected, rel=1e-6)
     assert result[0] > result[-1]
+
+
+@pytest.mark.parametrize("theta", [0, 90, 135, 270])
+def test_kick_commands_move_the_kicks_to_each_start(theta):
+    print(f"a session's alter lines for {theta} deg give the PWL points of its own start")
+    sources = qvco_bench.start_sources(theta)
+    commands = qvco_bench.kick_commands(theta)
+    assert len(commands) == 4
+    for command in commands:
+        name = command.split("@")[1].split("[")[0].upper()
+        line = next(line for line in sources.splitlines() if line.startswith(name + " "))
+        assert command.split("= [ ")[1].rstrip(" ]") == line.split("PWL(")[1].rstrip(")")
+
+
+def test_kick_amplitude_scales_the_charge():
+    print("a 1.0 V kick carries 10/3 the charge of the 0.3 V one, at the same times")
+    small = qvco_bench.kick_shapes(90, 0.3)
+    large = qvco_bench.kick_shapes(90, 1.0)
+    for (peak_small, time_small), (peak_large, time_large) in zip(small, large):
+        assert peak_large == pytest.approx(peak_small * 10 / 3)
+        assert time_large == time_small
+
+
+def test_modes_start_commands_kick_then_run():
+    commands = modes.start_commands(225, "start_225.txt")
+    assert commands[:4] == qvco_bench.kick_commands(225, qvco_bench.AMPLITUDE_V)
+    assert commands[4] == f"tran {qvco_bench.FIRST_STEP_S:g} {modes.STOP_S:g} 0 {modes.STEP_S:g}"
+    assert commands[5] == "wrdata start_225.txt v(ip) v(in) v(qp) v(qn)"
+    assert modes.STOP_S >= 16e-9

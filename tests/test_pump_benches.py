@@ -349,9 +349,26 @@ def test_hold_deck_starts_both_filter_nodes_away_from_vmid():
     assert [line for line in text.splitlines() if line.startswith("tran ")] == ["tran 5.0000e-10 5.5000e-07"]
 
 
-def test_tuning_deck_centres_on_the_lock_point_when_given():
-    assert "let centre = 0.9070" in pump.tuning_deck(Corner(), 2, 7, 0.907)
-    assert "let centre = v(vmid)" in pump.tuning_deck(Corner(), 2, 7)
+def test_tuning_runs_centre_on_the_given_control_voltage():
+    commands = pump.tuning_commands(Corner(), 2, 7, 0.907)
+    assert [command for command in commands if command.startswith("alter vctl")] == [
+        "alter vctl dc = 0.8570", "alter vctl dc = 0.9570"]
+    assert commands[:3] == ["alter vb0 dc = 0", "alter vb1 dc = 1.8", "alter vb2 dc = 0"]
+    assert "alter va3 dc = 0" in commands and "alter va0 dc = 1.8" in commands
+    assert "alter vhold dc = 0" in commands
+    assert "wrdata tune_1 v(ip) v(in) v(vctrl)" in commands
+
+
+def test_band_levels_follow_the_code_and_refuse_others():
+    assert pump.band_levels(Corner(), 6) == [0.0, 1.8, 1.8]
+    with pytest.raises(ValueError):
+        pump.band_levels(Corner(), 8)
+
+
+def test_session_deck_sets_band_code_and_hold_by_source():
+    text = pump.session_deck(Corner())
+    assert "XVCO VDD 0 IP IN QP QN VCTRL B0 B1 B2 A0 A1 A2 A3 VDD HOLD NB_TAIL VB_VAR VPTAT rq_qvco" in text
+    assert "VB0 B0 0 1.8" in text and "VB1 B1 0 1.8" in text and "VHOLD HOLDS 0 0" in text
 
 
 def test_run_keeps_the_simulator_setup_of_signoff(tmp_path, monkeypatch):

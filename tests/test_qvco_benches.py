@@ -354,10 +354,10 @@ def test_deck_saves_every_terminal_of_the_cell():
 
 def test_trial_control_sets_band_and_code():
     print("checking the amplitude trial deck: band 101 at code 0110")
-    text = qvco_tune.trial_control({5: 6}, 1.8)
-    assert "alter vb0 dc = 1.8" in text and "alter vb1 dc = 0.0" in text and "alter vb2 dc = 1.8" in text
-    assert "alter va0 dc = 0.0" in text and "alter va1 dc = 1.8" in text and "alter va2 dc = 1.8" in text
-    assert "alter va3 dc = 0.0" in text and "alter vhold dc = 1.8" in text
+    text = qvco_tune.trial_setup(1.8) + qvco_tune.trial_commands({5: 6}, 1.8)
+    assert "alter vb0 dc = 1.8" in text and "alter vb1 dc = 0" in text and "alter vb2 dc = 1.8" in text
+    assert "alter va0 dc = 0" in text and "alter va1 dc = 1.8" in text and "alter va2 dc = 1.8" in text
+    assert "alter va3 dc = 0" in text and "alter vhold dc = 1.8" in text
     assert "wrdata trial_101 v(ip) v(in) v(qp) v(qn)" in text
 
 
@@ -486,3 +486,96 @@ def test_weakest_swing_in_either_order():
     assert qvco_tune.weakest({(7, 1.3): 0.2, (0, 0.5): 0.6}) == (0.2, (7, 1.3))
     with pytest.raises(ValueError):
         qvco_tune.weakest({})
+
+
+# the pump's rails and the stress there
+
+RAILS_LOG = """\
+pump_vmid = 0.9484
+pump_up = 0.00013070
+pump_down = 0.00013160
+rail_low = 0.01230
+rail_high = 1.78770
+"""
+
+
+def test_pump_rails_read_from_the_log():
+    print("checking the rails run's figures")
+    rails = qvco_tune.pump_rails(RAILS_LOG, 1.8)
+    assert rails["rail_low"] == pytest.approx(0.0123)
+    assert rails["rail_high"] == pytest.approx(1.7877)
+    assert rails["pump_up"] == pytest.approx(130.7e-6)
+
+
+@pytest.mark.parametrize("log", [
+    RAILS_LOG.replace("rail_high = 1.78770\n", ""),
+    RAILS_LOG.replace("rail_low = 0.01230", "rail_low = nonsense"),
+    RAILS_LOG.replace("rail_low = 0.01230", "rail_low = 1.78770").replace("rail_high = 1.78770", "rail_high = 0.01230"),
+    RAILS_LOG.replace("rail_high = 1.78770", "rail_high = 0.90000"),
+    RAILS_LOG.replace("pump_up = 0.00013070", "pump_up = -0.00013070"),
+])
+def test_pump_rails_refuse_a_missing_swapped_or_dead_pump(log):
+    print("checking that a missing, garbled or swapped rail fails")
+    with pytest.raises(ValueError):
+        qvco_tune.pump_rails(log, 1.8)
+
+
+def test_rails_deck_holds_each_pump_one_way():
+    text = qvco_tune.RAILS_DECK.format(vdd="1.8", share="0.1")
+    assert "XUP VDD 0 HI 0 0 HI OUTU OUTU NB_CP VMID 0 VDD VDD 0 rq_cp" in text
+    assert "XDN VDD 0 0 HI HI 0 OUTD OUTD NB_CP VMID 0 VDD VDD 0 rq_cp" in text
+    assert "let sinkup = 0.1 * up" in text
+
+
+def write_rails(folder, code, index, drain_peak, vctrl):
+    t = grid(10e-9, 50)
+    vectors = stress_vectors(t, drain_peak=drain_peak)
+    vectors["in"] = 1.8 - drain_peak * np.sin(2 * math.pi * F0 * t)
+    vectors["vctrl"] = np.full_like(t, vctrl)
+    names = list(vectors)
+    header = "time " + " ".join(f"v({name})" for name in names)
+    np.savetxt(folder / f"rails_{code:03b}_{index}", np.column_stack([t] + [vectors[name] for name in names]),
+               header=header, comments="")
+
+
+@pytest.mark.parametrize("worst", [(2, 1), (6, 2)])
+def test_rails_stress_is_the_worst_band_and_rail(tmp_path, worst):
+    print(f"checking the rails' stress picks band {worst[0]:03b} at rail {worst[1]} wherever it lies")
+    for code in range(8):
+        for index, vctrl in ((1, 0.0123), (2, 1.7877)):
+            write_rails(tmp_path, code, index, 0.7 if (code, index) == worst else 0.4, vctrl)
+    volts = qvco_tune.rails_stress(tmp_path, qvco_tune.mos_devices(CELL))
+    # the core's drain reaches 1.8 + 0.7 V against its source at 0.5 V
+    assert volts == pytest.approx(2.0, abs=0.01)
+
+
+def test_rails_stress_fails_on_a_missing_run(tmp_path):
+    print("checking that a missing rails run fails")
+    for code in range(8):
+        write_rails(tmp_path, code, 1, 0.4, 0.0123)
+    with pytest.raises(ValueError):
+        qvco_tune.rails_stress(tmp_path, qvco_tune.mos_devices(CELL))
+
+
+def test_trial_body_kicks_the_tanks_in_place_of_the_coil_currents():
+    body = qvco_tune.circuit(qvco_tune.DECK.read_text())
+    trial = qvco_tune.trial_body(body)
+    assert ".ic " not in trial and "@TERMINALS@" not in trial
+    assert "IKIP 0 IP PWL(" in trial and "IKQN QN 0 PWL(" in trial
+    with pytest.raises(ValueError):
+        qvco_tune.trial_body(trial)
+
+
+def test_trial_commands_set_each_band_and_code():
+    commands = qvco_tune.trial_commands({3: 9, 5: 6}, 1.8)
+    assert commands[:7] == ["alter vb0 dc = 1.8", "alter vb1 dc = 1.8", "alter vb2 dc = 0",
+                            "alter va0 dc = 1.8", "alter va1 dc = 0", "alter va2 dc = 0", "alter va3 dc = 1.8"]
+    assert "wrdata trial_011 v(ip) v(in) v(qp) v(qn)" in commands
+    assert "wrdata trial_101 v(ip) v(in) v(qp) v(qn)" in commands
+
+
+def test_tuning_deck_runs_either_half_and_the_rails():
+    text = qvco_tune.DECK.read_text()
+    for mark in ("@B2@", "@STEP@", "@RAILS@", "@CODES@", "@TERMINALS@"):
+        assert mark in text
+    assert "wrdata rails_{$b2}{$b1}{$b0}_{$k} $stress" in text

@@ -19,9 +19,22 @@ FINE_ABOVE_V = 0.02
 FINE_RAMP_S = 0.2e-6
 # the bias and the held nodes settle, and CK clears the latch's power-up state, before the ramp
 SETTLE_S = 40e-9
-# 12 steps a tank cycle
+# 12 steps a tank cycle: 9 to 50 steps read the same threshold on the fine ramp, 8 and 6 steps
+# read it 2 and 4 mV high (tt, hand runs)
 STEP_S = 1 / F_TANK_HZ / 12
 EDGE_S = 100e-12
+# One session runs a coarse ramp over the thresholds of every corner and sample, then a fine one.
+# The coarse ramp at 2 mV/ns reads 0 to 24 mV above the threshold: its 20 mV decisions and about
+# 7 ns of the held node's lag. The fine ramp starts 33 mV below that reading, where the held node
+# has settled from the operating point by the time the ramp nears the threshold.
+SESSION_START_V = 0.47
+SESSION_END_V = 0.65
+COARSE_RATE_V_S = 2e6
+FINE_RATE_V_S = 0.2e6
+FINE_START_BELOW_V = 0.033
+FINE_SPAN_V = 0.038
+FINE_MARGIN_V = 0.008
+FINE_ATTEMPTS = 4
 
 CIRCUIT = """\
 {preamble}
@@ -194,6 +207,90 @@ def measure(folder, preamble, vdd, fref_hz, name="amp"):
     return fine, delay, current
 
 
+def session_deck(preamble, vdd, fref_hz, en="VDD"):
+    """The threshold deck for a session: the amplitude a PULSE source that each ramp alters."""
+    return ("* rq_amp threshold: quadrature tank sines with a rising amplitude\n"
+            + circuit_text(preamble, vdd, fref_hz, f"PULSE({SESSION_START_V} {SESSION_END_V} {SETTLE_S:.6e} "
+                                                    f"{(SESSION_END_V - SESSION_START_V) / COARSE_RATE_V_S:.6e} 1e-9 1 2)", en)
+            + ".end\n")
+
+
+def ramp_commands(name, start_v, end_v, rate_v_s):
+    """Session commands for one ramp: the amplitude held at start_v while the bias and held
+    nodes settle, then rising at rate_v_s to end_v, with rq_amp's current over the ramp."""
+    ramp_s = (end_v - start_v) / rate_v_s
+    stop = SETTLE_S + ramp_s
+    return [f"alter @vampl[pulse] = [ {start_v:.5f} {end_v:.5f} {SETTLE_S:.6e} {ramp_s:.6e} 1e-9 1 2 ]",
+            f"tran {STEP_S:.4e} {stop:.6e} 0 {STEP_S:.4e}",
+            f"meas tran amp_i avg i(VDDA) from={SETTLE_S:.6e} to={stop:.6e}",
+            f"wrdata {name}.txt v(AMPL) v(CK) v(AMPHI)",
+            "destroy all"]
+
+
+def session_ramp(session, vdd, name, start_v, end_v, rate_v_s):
+    """One ramp in a session: its threshold, AMPHI's delay after CK and rq_amp's current."""
+    wave = session.folder / f"{name}.txt"
+    if wave.exists():
+        wave.unlink()
+    printed = session.send(ramp_commands(name, start_v, end_v, rate_v_s))
+    current = -measured(printed, "amp_i")
+    threshold, delay = threshold_from(*read_waveform(wave), vdd, SETTLE_S)
+    return threshold, delay, current
+
+
+def session_measure(session, vdd, name="amp", start_v=SESSION_START_V, end_v=SESSION_END_V, say=print):
+    """Threshold (V of swing), AMPHI's delay after CK at it (s) and rq_amp's current (A) over
+    the fine ramp, in a session whose deck is session_deck's.
+
+    A coarse ramp at 2 mV/ns finds the threshold to within its 20 mV decisions and its lag; a
+    fine one at 0.2 mV/ns then reads it to 2 mV a decision, as the fine deck of measure() does.
+    The held node is still settling from the operating point at the fine ramp's start, so a
+    reading less than FINE_MARGIN_V above it, a fine ramp that starts above the threshold, or one
+    that ends below it moves the ramp and runs again.
+    """
+    coarse, _, _ = session_ramp(session, vdd, name, start_v, end_v, COARSE_RATE_V_S)
+    say(f"amp: coarse ramp {start_v:.3f} to {end_v:.3f} V at {COARSE_RATE_V_S / 1e6:g} mV/ns reads "
+        f"{coarse:.4f} V")
+    low = coarse - FINE_START_BELOW_V
+    for attempt in range(1, FINE_ATTEMPTS + 1):
+        high = low + FINE_SPAN_V
+        label = f"{name}_fine" if attempt == 1 else f"{name}_fine{attempt}"
+        try:
+            threshold, delay, current = session_ramp(session, vdd, label, low, high, FINE_RATE_V_S)
+        except RuntimeError as error:
+            if "already high" in str(error):
+                low -= FINE_SPAN_V - 2 * FINE_MARGIN_V
+            elif "never rose" in str(error):
+                low += FINE_SPAN_V - 2 * FINE_MARGIN_V
+            else:
+                raise
+            say(f"amp: the fine ramp missed the threshold ({error}); it moves to start at {low:.4f} V")
+            continue
+        if threshold - low < FINE_MARGIN_V:
+            low -= 2 * FINE_MARGIN_V
+            say(f"amp: the fine ramp read {threshold:.4f} V, too near its start; it moves to start at "
+                f"{low:.4f} V")
+            continue
+        say(f"amp: fine ramp {low:.4f} to {high:.4f} V reads {threshold:.4f} V, AMPHI "
+            f"{delay * 1e9:.2f} ns after CK, {current * 1e6:.1f} uA")
+        return threshold, delay, current
+    raise RuntimeError(f"amp: no fine ramp of {FINE_ATTEMPTS} held the threshold near {coarse:.4f} V")
+
+
 def threshold_v(folder, preamble, vdd, fref_hz, name="amp"):
-    """rq_amp's threshold at the corner, in V of single-ended swing on all four tank nodes."""
-    return measure(folder, preamble, vdd, fref_hz, name)[0]
+    """rq_amp's threshold at the corner, in V of single-ended swing on all four tank nodes, from
+    a coarse and a fine ramp in one ngspice session."""
+    from measure.session import Session
+
+    # resolve it: ngspice runs in the folder, and a relative deck path would not be found there
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if not (vdd > 0 and fref_hz > 0):
+        raise ValueError(f"amp: supply {vdd!r} or reference {fref_hz!r} is not positive")
+    print(f"amp: session {folder / name}.sp, CK {fref_hz / 1e6:g} MHz", flush=True)
+    session = Session(folder, name, session_deck(preamble, vdd, fref_hz))
+    try:
+        session.send(["set num_threads=1"])
+        return session_measure(session, vdd, name, say=lambda text: print(text, flush=True))[0]
+    finally:
+        session.close()

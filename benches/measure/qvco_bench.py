@@ -16,6 +16,7 @@ import numpy as np
 
 from cells import KIT, KIT_CELLS, kit_cells_for, subcircuits
 from measure import amplitude, detector, waveform
+from measure.session import FAILURE, Session
 from measure.tank import half_swing
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -34,11 +35,14 @@ FIRST_STEP_S = 1e-13
 # band 3 of 0..7, in the middle of the range
 BAND = (1, 1, 0)
 
-# the amplitude search's trials: a start kicked as the modes' wanted one, its swing read over the
-# last TRIAL_WINDOW_S (see trial_deck for the settling check)
-TRIAL_STOP_S = 10e-9
+# the amplitude search's trials: the wanted start kicked to about the swing that the search aims
+# at, 0.5 V a side, and read over the last TRIAL_WINDOW_S of TRIAL_STOP_S. Against trials of 30 ns,
+# the read swing is within 2.2 mV from 6 ns on at tt and ss (codes near the threshold, hand runs
+# on the extraction); a kick of 0.3 V needed 10 ns for the same.
+TRIAL_STOP_S = 7e-9
 TRIAL_WINDOW_S = 2e-9
 TRIAL_STEP_S = 10e-12
+TRIAL_KICK_V = 1.0
 TANKS = ["ip", "in", "qp", "qn"]
 
 BENCH = """\
@@ -113,9 +117,6 @@ CW18 HOLD VSS 5f
 CW19 VAMP VSS 10f
 """
 
-FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|singular matrix",
-                     re.IGNORECASE | re.MULTILINE)
-
 def bench_text(code, hold, band=BAND, sources=False):
     """The bench's instances with the band bits, the amplitude code and HOLD filled in; with
     sources, the code comes from sources VA0..VA3 that a session's alter lines set."""
@@ -171,14 +172,16 @@ def run_ngspice(folder, name, deck):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
-    before = child_cpu_s()
-    result = subprocess.run(["ngspice", "-b", "-o", str(log_path), str(deck_path)],
-                            cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    # wait4 gives this run's own CPU time, also while another runs beside it
+    process = subprocess.Popen(["ngspice", "-b", "-o", str(log_path), str(deck_path)], cwd=folder,
+                               stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     log = log_path.read_text() if log_path.is_file() else ""
-    if result.returncode != 0 or FAILURE.search(log):
+    if process.returncode != 0 or FAILURE.search(log):
         tail = "\n".join(log.splitlines()[-15:])
-        raise RuntimeError(f"ngspice failed on {name} (exit {result.returncode})\n{tail}")
-    print(f"run {name}: {(child_cpu_s() - before) / 60:.2f} CPU minutes", flush=True)
+        raise RuntimeError(f"ngspice failed on {name} (exit {process.returncode})\n{tail}")
+    print(f"run {name}: {(usage.ru_utime + usage.ru_stime) / 60:.2f} CPU minutes", flush=True)
     return log
 
 
@@ -188,8 +191,9 @@ def child_cpu_s():
     return usage.ru_utime + usage.ru_stime
 
 
-def start_sources(theta_deg, suffix=""):
-    """Charge pulses that start both tanks from rest at 0.3 V differential, Q delayed by theta.
+def start_sources(theta_deg, suffix="", amplitude_v=AMPLITUDE_V):
+    """Charge pulses that start both tanks from rest at amplitude_v differential (0.3 V unless
+    given), Q delayed by theta.
 
     The kit's transistors keep internal body nodes that .ic cannot reach, and uic starts them
     at 0 V: the jolt through the PMOS bodies pushed the bias mirror's gate above VDD and starved
@@ -198,17 +202,38 @@ def start_sources(theta_deg, suffix=""):
     no coil current, the state it passes at its peak. Q is kicked theta later in the cycle, or
     its negative theta - 180 deg later.
     """
-    period = 1 / F_NOMINAL_HZ
-    capacitance = 1 / ((2 * math.pi * F_NOMINAL_HZ) ** 2 * L_HALF_H)
-    peak = AMPLITUDE_V / 2 * capacitance / PULSE_S
-    sign = 1.0 if theta_deg % 360 < 180 else -1.0
-    delay = (theta_deg % 180) / 360 * period
     lines = []
-    for core, time, value in (("I", KICK_S, peak), ("Q", KICK_S + delay, sign * peak)):
-        shape = f"PWL(0 0 {time:.6e} 0 {time + PULSE_S:.6e} {value:.6e} {time + 2 * PULSE_S:.6e} 0)"
+    for core, points in zip("IQ", kick_points(theta_deg, amplitude_v)):
+        shape = f"PWL({points})"
         lines.append(f"IK{core}P{suffix} 0 {core}P{suffix} {shape}")
         lines.append(f"IK{core}N{suffix} {core}N{suffix} 0 {shape}")
     return "\n".join(lines) + "\n"
+
+
+def kick_commands(theta_deg, amplitude_v=AMPLITUDE_V):
+    """alter lines that move start_sources' kicks to another start in a session."""
+    commands = []
+    for core, points in zip("iq", kick_points(theta_deg, amplitude_v)):
+        commands += [f"alter @ik{core}{side}[pwl] = [ {points} ]" for side in "pn"]
+    return commands
+
+
+def kick_points(theta_deg, amplitude_v):
+    """The PWL points of the I and the Q kick."""
+    points = []
+    for value, time in kick_shapes(theta_deg, amplitude_v):
+        points.append(f"0 0 {time:.6e} 0 {time + PULSE_S:.6e} {value:.6e} {time + 2 * PULSE_S:.6e} 0")
+    return points
+
+
+def kick_shapes(theta_deg, amplitude_v):
+    """Peak current and start time of the I and the Q kick, as start_sources shapes them."""
+    period = 1 / F_NOMINAL_HZ
+    capacitance = 1 / ((2 * math.pi * F_NOMINAL_HZ) ** 2 * L_HALF_H)
+    peak = amplitude_v / 2 * capacitance / PULSE_S
+    sign = 1.0 if theta_deg % 360 < 180 else -1.0
+    delay = (theta_deg % 180) / 360 * period
+    return (peak, KICK_S), (sign * peak, KICK_S + delay)
 
 
 # ---- the amplitude code that the calibration reaches
@@ -246,55 +271,6 @@ def find_code(trial, threshold_v, say):
     return code
 
 
-class Session:
-    """One ngspice process in pipe mode that loads a deck once and runs the commands it is sent,
-    so that the search's trials pay for the models and cells once; its mismatch sample, from the
-    header's seed, stays the same from run to run."""
-
-    def __init__(self, folder, name, deck):
-        self.folder = pathlib.Path(folder)
-        self.name = name
-        self.count = 0
-        deck_path = self.folder / f"{name}.sp"
-        deck_path.write_text(deck)
-        self.log = open(self.folder / f"{name}.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", deck_path.name], cwd=self.folder, text=True,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, bufsize=1)
-        self.send([])
-
-    def send(self, commands):
-        """Send commands, wait for ngspice to finish them and return what it printed."""
-        self.count += 1
-        marker = f"@@done {self.count}"
-        self.process.stdin.write("\n".join(list(commands) + [f"echo {marker}"]) + "\n")
-        self.process.stdin.flush()
-        printed = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == marker:
-                break
-            printed.append(line)
-        else:
-            raise RuntimeError(f"ngspice ended in {self.name} (exit {self.process.wait()})")
-        text = "".join(printed)
-        if FAILURE.search(text):
-            raise RuntimeError(f"ngspice failed in {self.name}\n" + "\n".join(printed[-15:]))
-        return text
-
-    def cpu_s(self):
-        """CPU seconds that the process has used so far."""
-        fields = pathlib.Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
-        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
-
-    def close(self):
-        if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.flush()
-            self.process.wait()
-        self.log.close()
-
-
 def code_commands(code, vdd, sources=("va0", "va1", "va2", "va3")):
     """alter lines that set the code's sources to CMOS levels."""
     return [f"alter {source} dc = {level:g}" for source, level in zip(sources, amplitude.code_levels(code, vdd))]
@@ -329,15 +305,26 @@ def threshold(folder, preamble, vdd, say):
 def bench_code(folder, preamble, vdd, say, band=BAND, stop=TRIAL_STOP_S):
     """The code that the calibration reaches in a band of the modes' bench: the threshold, then
     trials with HOLD high and VCTRL at VMID, the wanted start kicked from the operating point."""
+    session, code = bench_search(folder, preamble, vdd, say, band, stop)
+    session.close()
+    return code
+
+
+def bench_search(folder, preamble, vdd, say, band=BAND, stop=TRIAL_STOP_S):
+    """bench_code's threshold and trials, returning the open session at the found code with its
+    code sources set, and the code. The session's kicks are start_sources'; the caller closes it."""
     value = threshold(folder, preamble, vdd, say)
     deck = (f"qvco amplitude trials\n{preamble}{bench_text(0, True, band, sources=True)}\n"
-            f"* start\n{start_sources(90)}.options klu\n.end\n")
+            f"* start\n{start_sources(90, amplitude_v=TRIAL_KICK_V)}.options klu\n.end\n")
     session = Session(folder, "trials", deck)
     try:
         session.send(["set num_threads=1", "set wr_singlescale"])
-        return session_trials(session, vdd, value, say, stop, TRIAL_STEP_S, FIRST_STEP_S)
-    finally:
+        code = session_trials(session, vdd, value, say, stop, TRIAL_STEP_S, FIRST_STEP_S)
+        session.send(code_commands(code, vdd))
+    except BaseException:
         session.close()
+        raise
+    return session, code
 
 
 # ---- a plain deck run by a command bench
