@@ -143,7 +143,7 @@ def tuning_commands(corner, band, code, centre):
     step = 1.0 / (STEPS_PER_CYCLE * corner.target)
     commands = setting_commands(corner, band, code, False)
     for index, sign in enumerate((-1, 1)):
-        commands += [f"alter vctl dc = {centre + sign * STEP_V:.4f}",
+        commands += [f"alter vctl dc = {centre + sign * STEP_V:.6f}",
                      f"tran {step:.4e} {QVCO_RUN_S:.4e} 0 {step:.4e}",
                      f"wrdata tune_{index} v(ip) v(in) v(vctrl)", "destroy all"]
     return commands
@@ -168,7 +168,7 @@ def band_code(corner, folder, band, session, vmid):
         print(f"pump: {text}", flush=True)
 
     value = qvco_bench.threshold(folder, netlist(corner), corner.vdd, say)
-    session.send(setting_commands(corner, band, 0, True) + [f"alter vctl dc = {vmid:.4f}"])
+    session.send(setting_commands(corner, band, 0, True) + [f"alter vctl dc = {vmid:.6f}"])
     return qvco_bench.session_trials(session, corner.vdd, value, say, TRIAL_STOP_S, TRIAL_STEP_S)
 
 

@@ -352,7 +352,7 @@ def test_hold_deck_starts_both_filter_nodes_away_from_vmid():
 def test_tuning_runs_centre_on_the_given_control_voltage():
     commands = pump.tuning_commands(Corner(), 2, 7, 0.907)
     assert [command for command in commands if command.startswith("alter vctl")] == [
-        "alter vctl dc = 0.8570", "alter vctl dc = 0.9570"]
+        "alter vctl dc = 0.857000", "alter vctl dc = 0.957000"]
     assert commands[:3] == ["alter vb0 dc = 0", "alter vb1 dc = 1.8", "alter vb2 dc = 0"]
     assert "alter va3 dc = 0" in commands and "alter va0 dc = 1.8" in commands
     assert "alter vhold dc = 0" in commands
