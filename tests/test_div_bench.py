@@ -266,3 +266,22 @@ def test_wrong_columns_fail(tmp_path):
         div.analyse(os.path.join(tmp_path, "div_4.0e9"), VDD)
     with pytest.raises(ValueError):
         div.nominal_frequency("div_fast")
+
+
+def test_sweep_commands_carry_each_swing():
+    print("the deck's sweep at 0.35 V: both tank sources at that swing, nothing left of amp")
+    commands = div.sweep_commands(0.35)
+    assert commands[0].startswith("foreach f 2.0e9")
+    assert "alter @vtp[sin] = [ $&vdd 0.35 $f 0 0 0 ]" in commands
+    assert "alter @vtn[sin] = [ $&vdd 0.35 $f 0 0 180 ]" in commands
+    assert not any("$&amp" in command for command in commands)
+    assert commands[-1] == "end"
+
+
+def test_sweep_commands_need_the_swing_in_the_deck(monkeypatch, tmp_path):
+    print("a deck whose sweep does not read amp fails")
+    deck = tmp_path / "div.sp"
+    deck.write_text(div.DECK.read_text().replace("$&amp", "0.55"))
+    monkeypatch.setattr(div, "DECK", deck)
+    with pytest.raises(ValueError):
+        div.sweep_commands(0.35)

@@ -358,19 +358,47 @@ The followers see about 0.8 of the swing through 18 fF into their gates, so the 
 ladder, so the resistors' corners cancel and VDD's -+5 % moves the threshold about -+23 mV;
 the loss, some nVt a follower, grows with heat and takes back part of it at hot ss.
 
-benches/measure/detector.py's threshold_v runs a coarse ramp (0.35 to 0.80 V over 0.45 us, 10 mV
-a decision) and a fine one (the coarse reading -+20 mV over 0.2 us, 2 mV a decision), each read
-halfway between the last decision below and the first above. That the detector follows: at tt a
-ramp at 1 mV/ns puts the threshold between 0.5426 and 0.5526 V, one at 0.5 mV/ns between 0.5413
-and 0.5463 V, and the fine ramp at 0.2 mV/ns reads 0.5411 V; the lag is under about 2 mV at
-1 mV/ns and so about 0.5 mV on the fine ramp. A call costs 15.1 s of CPU at tt with signoff's
-header (one thread, measured by hand on this revision).
+benches/measure/detector.py's threshold_v runs two ramps in one ngspice session, so the models
+load once: a coarse one from 0.47 to 0.65 V at 2 mV/ns (20 mV a decision), then a fine one at
+0.2 mV/ns (2 mV a decision) from 33 mV below the coarse reading, each read halfway between the
+last decision below the threshold and the first above. The held node lags the swing by about
+7 ns, so the coarse reading lies 0 to 24 mV above the threshold and the fine one about 1.4 mV
+above it; a fine ramp that misses the threshold, or reads it within 8 mV of its start, where the
+held node is still settling, moves and runs again. Against the earlier two-deck reading (coarse
+0.42 to 0.70 V at 1 mV/ns, fine -+20 mV at 0.2 mV/ns) the session reads within -1.5 to +0.6 mV
+at tt, ss and ff and on two mismatch samples, in 7.2 to 8.4 s of CPU against 11.6 to 16.7 s,
+the two run alternately on the loaded machine (hand runs with signoff's headers, commit 02c1885).
+The step of 12 a tank cycle is converged: 9 to 50 steps read the same threshold on the fine
+ramp, and 8 and 6 steps read it 2 and 4 mV high.
 
 The held node rises with the followers and falls at the bleed's 3.7 uA into 0.29 pF, about
 12 mV/ns: after the bench's 0.45 V swing steps it settles within 2 mV in 14 to 31 ns up and 27 to
 57 ns down over the corners and samples, and AMPHI shows the new level on the first to third CK
 edge. rq_ctrl's ten reference cycles a search step are 98 to 102 ns, so the detector is not what
 limits a step; the tank's own settling after a code change is the oscillator benches'.
+
+The amp bench runs each corner's process and supply at its own temperature and at each end of
+-40 to 125 C that it is not, in one session (`option temp` before each run, the temperature read
+back from ngspice), and prints AMPHI's delay at the first decision of the fine ramp above the
+threshold, within one 2 mV decision of it. Row amp_decision takes the longest. DET's settling
+is the longer of the step up and down, counted in reference cycles against the 7 of rq_ctrl's
+10-cycle search step that remain after its output register and AMPHI's synchroniser.
+
+| Corner | Temperature | Threshold | AMPHI after CK | DET settles |
+|---|---|---|---|---|
+| tt | 27 C | 0.5416 V | 1.935 ns | 3.26 cycles |
+| tt | -40 C | 0.5276 V | 2.723 ns | 3.26 cycles |
+| tt | 125 C | 0.5596 V | 1.390 ns | 3.26 cycles |
+| ss | 125 C | 0.5267 V | 1.881 ns | 3.86 cycles |
+| ss | -40 C | 0.4973 V | 4.352 ns | 4.86 cycles |
+| ff | -40 C | 0.5613 V | 1.897 ns | 2.66 cycles |
+| ff | 125 C | 0.5939 V | 1.172 ns | 2.66 cycles |
+
+These come from `signoff sim signoff/rhizo_quad.toml amp --corner tt,ss,ff` without mismatch on
+the schematic (commit 02c1885's benches). amp_decision is missed at tt (2.723 ns) and ss
+(4.352 ns), both at -40 C, and met at ff (1.897 ns); on the coarse ramp's first decision above
+the threshold, up to 20 mV over it, the same runs read 2.518 and 3.678 ns. At ss and -40 C DET
+settles in 4.86 cycles, so the search step's 7 cycles are less than twice the settling there.
 
 ## Open items
 
@@ -414,6 +442,51 @@ rq_amp's threshold and searches the amplitude code.
 | loop | 1306 to 1435 s: its measurements, the settling run beside the transistor run's presets, and the transistor run | 3 corners |
 | logic | 115 s | once, and once more under its fault |
 | flow | 550 s (OpenROAD and Yosys, two cores) | once |
+
+The oscillator, pump and divider benches now load the models once a session: rq_amp's
+threshold runs its two ramps in one ngspice process, qvco_modes runs the search's trials and its
+eight starts of 16 ns in another, the pump its tuning runs and trials in a third, and the
+divider both swings' sweeps in a fourth. The search's trials kick the tanks to about 0.5 V a side
+and run 7 ns. qvco_tune runs two ngspice processes side by side (the threshold and the pump's
+rails beside the start-up runs, then the trials and the tuning runs each split by band), and now
+also runs every band at the pump's two rails (16 runs of 10 ns). The table gives the CPU minutes
+that each bench prints for its own ngspice runs (for qvco_tune and amp, the CPU of the whole
+`signoff sim` process), one corner and one sample, before (benches of af620fc) and after
+(benches of 8a37e8c), from `signoff sim` runs on this machine while other jobs ran on it. The same measurement run of qvco_quad took 0.31 to 0.47 minutes across these runs, so
+a figure moves by about a quarter with the load, and two processes side by side each run slower.
+
+| Bench | Corner | Before | After | Wall time before and after |
+|---|---|---|---|---|
+| qvco_tune, the whole process | tt | 8.8 | 6.8 | 9.0 and 4.1 minutes |
+| qvco_tune, the whole process | ss | 7.5 | 8.1 | 7.5 and 5.1 minutes |
+| qvco_tune, the whole process | ff | 8.5 | 7.8 | 8.5 and 4.7 minutes |
+| qvco_quad, a sample | tt | 0.77 to 0.87 | 0.73 to 0.88 | |
+| qvco_quad, a sample | ff | 0.88 to 1.05 | 0.69 to 0.86 | |
+| qvco_modes, a sample | tt | 1.98 to 2.09 | 1.12 to 1.24 | |
+| qvco_modes, a sample | ss | 1.86 to 2.04 | 1.09 to 1.13 | |
+| pump | tt | 4.13 | 3.25 | |
+| pump | ss | 4.06 | 2.77 | |
+| div | tt | 2.13 | 1.55 | |
+| div | ss | 1.85 | 1.58 | |
+| amp, every temperature | tt, ss, ff | 1.29 in all (one temperature) | 2.15 in all | |
+| rq_amp's threshold, one call | tt, ss, ff | 11.6 to 16.7 s | 7.2 to 8.4 s | |
+
+Of qvco_tune's minutes after, the 16 runs at the pump's rails take about 1.7 and the tuning
+runs at the window with the VCTRL step about 3.0 at tt; the search's 32 trials fell from 3.9 to
+about 1.3 minutes there. At ss the rails' runs outweigh what the trials save.
+
+Every figure that these benches printed before is printed again equal, apart from rq_amp's
+threshold (within -1.5 to +0.6 mV, the fine ramp's 2 mV decisions) and what follows from it,
+and qvco_modes' final lags, which the 16 ns starts move by at most 0.002 deg. qvco_modes' tt
+sample 1 finds code 0110 in place of 0111, since its trial at 0111 swings 0.5390 V against
+thresholds of 0.5376 V after and 0.5391 V before, and prints lags 0.04 deg lower and a start-up
+of 6.965 ns in place of 6.324 ns. qvco_pn and qvco_alone, which share the threshold and the
+trials, print pn_1mhz_dbc -119.92 dBc/Hz and 3.5664 GHz, 0.5523 V and 0.02 deg at tt as before,
+and the mode bench's known answer (reversed coupling, 0 of 8 starts) still holds. At tt the pump's session puts the lock point 0.1 mV higher
+(0.7820 V), and its charge and ripple runs, whose charges a cycle are differences of about
+30 fC pulses, answer with the zero-offset charge 0.04 fC smaller, the mismatch at -1.11 % in
+place of -1.33 %, and the ripple at 0.0525 mV in place of 0.0556 mV (-84.4 against -83.9 dBc);
+at ss every pump figure is equal.
 
 ## CI time
 

@@ -682,3 +682,51 @@ in this revision.
   run ("too few parameters for subcircuit rq_bias"). Cause: benches/pfd.sp and benches/bias.sp
   kept the old instance line. Fix: both decks, and a test that every deck's rq_bias, rq_cp,
   rq_lpf and rq_vmon instance has its cell's port count.
+
+## Oscillator benches' CPU time, rq_amp's decision and the pump's rails
+
+- **A session's threshold read 4 mV high.** Symptom: rq_amp's threshold from the new session
+  read 0.5446 V at tt against 0.5406 V from a deck of the same ramp. Cause: the session ran at 6
+  steps a tank cycle, which under-resolves the followers' short conduction at each peak; 6 and 12
+  steps had read the same on ramps at 1 mV/ns only because their 10 mV decisions hid the shift.
+  Fix: 12 steps, as before (9 to 50 steps read the same on the fine ramp, 8 and 6 read 2 and
+  4 mV high).
+- **Hand runs read mismatch samples 20 to 36 mV away.** Symptom: the session's threshold on
+  qvco_quad's tt and ff samples differed from the bench's by -20 to +36 mV, though it agreed
+  without mismatch. Cause: the hand runs lacked signoff's .spiceinit (ngbehavior=hsa), which
+  signoff finds through SPICE_USERINIT_DIR; without it the kit's mismatch comes out otherwise.
+  Fix: hand runs set SPICE_USERINIT_DIR to a copy of it; the session then read within 1.5 mV.
+- **The fine ramp missed a threshold next to the coarse reading.** Symptom: at tt sample 3 the
+  coarse ramp read 0.5651 V and the threshold was 0.5646 V, and a fine ramp ending at the coarse
+  reading never saw AMPHI rise. Cause: the coarse reading lies 0 to 24 mV above the threshold,
+  not 4 to 24 mV as the first estimate from the lag alone had it. Fix: the fine ramp ends 5 mV
+  above the coarse reading and moves and runs again when it misses.
+- **Zero-width kicks stayed on.** Symptom: qvco_modes at tt found code 11 instead of 7 and half
+  its starts ended with Q lagging by 117 deg. Cause: the kicks were written as PULSE sources with
+  a pulse width of 0, which ngspice replaces by the run's stop time, so 0.25 A flowed into the
+  tanks for the whole run. Fix: the kicks stay piecewise-linear and a session moves them with
+  alter.
+- **The tuning decks' names met the tuning runs' glob.** Symptom: qvco_tune stopped at its
+  figures with "tune_a.log: not a tuning run's name". Cause: the two halves' decks were named
+  tune_a and tune_b, which tune_* also finds. Fix: tuning_a and tuning_b.
+- **Device stress past 1.95 V with VCTRL at the pump's low rail.** Symptom: qvco_tune's
+  stress_rails_v reads 1.977 V at tt and 2.075 V at ff (1.820 V at ss), each the top varactor
+  slice's gate to channel with VCTRL at the pump's low rail, 11 to 14 mV (every band above
+  1.95 V at ff). Cause: the pump keeps half its current to about 50 mV from either supply, so
+  during the 64 cycles of VLO that rq_ctrl counts before a band step VCTRL falls to the rail, and
+  the slice's gate rides VB_VAR plus the swing (design review, T19). Fix: none here; the figure is
+  printed beside stress_v and gates nothing. Keeping VCTRL above the window's bottom needs the
+  pump to stop short of the rail or the logic to act before VCTRL gets there.
+- **rq_amp decides late at -40 C.** Symptom: the amp bench at both temperature ends reads AMPHI
+  2.723 ns after CK at tt and 4.352 ns at ss, both at -40 C, against amp_decision's 2.5 ns; ff
+  reads 1.897 ns. DET settles in 4.86 reference cycles at ss and -40 C, so the search step's 7
+  cycles are less than twice the settling there. Cause: the PMOS StrongARM regenerates slowly at slow
+  PMOS and cold (design review, V2). Fix: none here; rq_amp's redesign is left open.
+- **Readings taken before they settle.** Symptom: the pump bench's ripple at ss falls from
+  0.170 to 0.102 mV as its 3-cycle window moves from cycle 1 to cycle 4, and the charge a cycle
+  still moves -0.70, -0.50, -0.39, -0.32 fC over the ripple run's cycles 4 to 7; qvco_tune's
+  frequencies over 6 to 9 ns differ from those over 6 to 10 ns by up to 33 ppm (tt), and those
+  over 5 to 8 ns by 87 to 353 ppm, since the varactor gates' bias settles with about 7 ns.
+  Cause: both benches read a fixed window after their start that was not checked for settling.
+  Fix: none yet; spur_dbc (-78.1 dBc at ss) and the tuning rows keep wide margins, and longer
+  runs would undo the CPU cuts above.
