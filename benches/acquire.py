@@ -55,7 +55,7 @@ def main():
         print(f"acquire: band {band} at VMID runs {final[0] / corner.target - 1:+.2%} from 32 fref")
 
     # start with the reference late
-    op = loopdeck.operating_point(corner, body, band, 1, folder, codes=codes)
+    op = loopdeck.operating_point(corner, body, band, 1, folder, codes=codes, vctrl=vctrl)
     _, amplitude, div_edges, buffer_delay, _, _ = final
     ic_lines, coil_current = loopdeck.initial_conditions(op, corner, vctrl, amplitude)
     end = arguments.stop_us * 1e-6

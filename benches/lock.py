@@ -27,7 +27,7 @@ LAST_CYCLES = 20
 
 
 def main_run(corner, body, band, vctrl, final, folder, codes):
-    op = operating_point(corner, body, band, 1, folder, codes=codes)
+    op = operating_point(corner, body, band, 1, folder, codes=codes, vctrl=vctrl)
     _, amplitude, div_edges, buffer_delay, _, _ = final
     if len(div_edges) < 2:
         raise SystemExit("lock: the divider gave fewer than two edges in the pre-run")

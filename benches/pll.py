@@ -1,20 +1,15 @@
-"""Loop model and loop benches"""
+"""Loop model bench"""
 
-# One script for two command benches. `model` measures the blocks at the corner
-# (benches/characterise.py), writes the loop's parameters, runs the model and prints its
-# figures, with the loop over the reference range at the bands of rq_ctrl's cold starts; `loop`
-# measures what the settling run's fit needs, runs the two-run form (benches/settling.py) and
-# compares the model with the settling run. By hand and never in CI,
-# `loop --halved PARAMS_JSON` runs the settling run at its largest time step and at half of it.
+# `model` measures the blocks at the corner (benches/characterise.py), writes the loop's
+# parameters, runs the model and prints its figures, with the loop over the reference range at
+# the bands of rq_ctrl's cold starts. The loop bench is benches/loop.py.
 
 import argparse
 import dataclasses
 import math
 import resource
-import shutil
 import sys
 import time
-from concurrent import futures
 from pathlib import Path
 
 import numpy as np
@@ -30,11 +25,7 @@ from model.params import BIAS_NOISE_KEYS, Params  # noqa: E402
 
 GENERATOR = "benches/pll.py {mode} (benches/characterise.py), schematic at corner {corner}"
 SWING_V = 0.3
-AGREE_STEP_S = 0.5e-9
-BEFORE_CYCLES = 20
-MODEL_BEFORE_CYCLES = 50
 NOISE_OFFSET_HZ = 1e6
-HALVED_FIGURES = ("wander_ps", "freq_err_ppm", "locked_offset_ps")
 # the reference sweep's co-simulations side by side: the model bench's cores
 SWEEP_PROCESSES = 4
 
@@ -266,143 +257,13 @@ def model_mode(folder):
     return 0
 
 
-def relative_to_mean(times, errors, count=BEFORE_CYCLES):
-    """Phase error (s) relative to its mean over the last `count` cycles before the step at
-    time 0."""
-    times = np.asarray(times, dtype=float)
-    errors = np.asarray(errors, dtype=float)
-    before = np.nonzero(times < 0)[0]
-    if len(before) < count:
-        raise ValueError(f"{len(before)} cycles before the step, need {count}")
-    return errors - np.mean(errors[before[-count:]])
-
-
-def agreement_pct(model_times, model_errors, run_times, run_errors, step=AGREE_STEP_S):
-    """Largest difference of two phase-error responses to a reference step at time 0, each
-    relative to its pre-step mean, as a share of the step (%), over the run's cycles after it."""
-    model = relative_to_mean(model_times, model_errors)
-    run = relative_to_mean(run_times, run_errors)
-    run_times = np.asarray(run_times, dtype=float)
-    model_times = np.asarray(model_times, dtype=float)
-    after = run_times >= 0
-    if np.count_nonzero(after) < 3:
-        raise ValueError("fewer than three cycles after the step")
-    if run_times[after][-1] > model_times[-1] + 1e-9 or run_times[after][0] < model_times[0] - 1e-9:
-        raise ValueError("the model's response does not cover the run's cycles")
-    difference = np.interp(run_times[after], model_times, model) - run[after]
-    return 100 * float(np.max(np.abs(difference))) / abs(step)
-
-
-def loop_mode(folder):
-    import settling
-    from model import edges
-    fields, figures = characterise.measure("loop")
-    params = parameters(fields, "loop", folder)
-    print_amplitude(figures)
-    corner = Corner(signoff=True)
-
-    # settling run, and beside it the transistor run's presets, which need no settling figure
-    band, vctrl = loop.lock_point(params)
-    presets = Path(folder) / "transistor"
-    presets.mkdir(exist_ok=True)
-    shutil.copy(Path(folder) / ".spiceinit", presets / ".spiceinit")
-    # The presets run in a process of their own: threads share one count of child CPU, and the
-    # settling run's CPU figure took in the presets' ngspice runs that ended during it.
-    sys.stdout.flush()
-    with futures.ProcessPoolExecutor(max_workers=1) as pool:
-        preset_job = pool.submit(settling.transistor_preset, corner.name, band, vctrl, str(presets), params)
-        settled = settling.settling_run(corner.name, params, str(folder))
-        preset = preset_job.result()
-    run_times = np.asarray(settled["times"]) - settled["step_at"]
-    period = 1 / params.fref
-    cycles = int(math.ceil(run_times[-1] / period)) + 2
-    start = dict(settled["start"])
-    model_times, model_errors = edges.phase_step_response(params, step=AGREE_STEP_S, cycles=cycles, start=start,
-                                                          before=MODEL_BEFORE_CYCLES)
-    agree = agreement_pct(model_times, model_errors, run_times, settled["errors"])
-    print(f"wander_ps = {settled['wander_ps']:.4f}")
-    print(f"freq_err_ppm = {settled['freq_err_ppm']:.4f}")
-    print(f"agree_pct = {agree:.3f}")
-    say(f"wander_ps and freq_err_ppm: {settling.SETTLING}")
-    say("agree_pct: the model from the settling run's start against the settling run")
-
-    # ten cycles on transistors from lock
-    result = settling.transistor_run(corner.name, settled["band"], settled["vctrl"], settled["locked_offset"],
-                                     str(presets), params, preset)
-    print(f"count_err = {result['count_err']:d}")
-    print(f"correction_sign = {result['correction_sign']:d}")
-    print(f"power_mw = {result['power_mw']:.3f}")
-    say(f"count_err, correction_sign and power_mw: {settling.TRANSISTOR}")
-    return 0
-
-
-def halving_change(normal, halved):
-    """The settling figures at the normal largest time step and at half of it, and the change."""
-    for name, run in (("normal", normal), ("halved", halved)):
-        missing = [key for key in HALVED_FIGURES + ("max_step_s", "cpu_s") if key not in run]
-        if missing:
-            raise ValueError(f"{name} run: no {', '.join(missing)}")
-        for key in HALVED_FIGURES + ("max_step_s", "cpu_s"):
-            if not (isinstance(run[key], (int, float)) and math.isfinite(run[key])):
-                raise ValueError(f"{name} run: {key} is {run[key]!r}")
-    if not math.isclose(halved["max_step_s"], normal["max_step_s"] / 2, rel_tol=1e-9):
-        raise ValueError(f"largest time steps {normal['max_step_s'] * 1e12:g} and {halved['max_step_s'] * 1e12:g} ps:"
-                         f" the second is not half the first")
-    figures = {}
-    for key in HALVED_FIGURES:
-        figures[f"{key}_normal"] = normal[key]
-        figures[f"{key}_halved"] = halved[key]
-        figures[f"{key}_change"] = halved[key] - normal[key]
-    figures["cpu_s_normal"] = normal["cpu_s"]
-    figures["cpu_s_halved"] = halved["cpu_s"]
-    return figures
-
-
-def halved_mode(folder, params_path):
-    """The settling run at its normal largest time step and at half of it, side by side, from one
-    parameters file: a convergence check run by hand, never by CI."""
-    import settling
-    params = Params.from_json(params_path)
-    corner = Corner(signoff=True)
-    if params.corner != corner.name:
-        raise ValueError(f"{params_path} was fitted at {params.corner}, the environment is set for {corner.name}")
-    say(f"settling run from {params_path} at time steps <= {settling.MAX_STEP * 1e12:g} and"
-        f" {settling.MAX_STEP / 2 * 1e12:g} ps, side by side")
-
-    # each run in a process of its own, which counts its own ngspice CPU
-    steps = {"normal": settling.MAX_STEP, "halved": settling.MAX_STEP / 2}
-    sys.stdout.flush()
-    with futures.ProcessPoolExecutor(max_workers=len(steps)) as pool:
-        jobs = {name: pool.submit(settling.settling_run, corner.name, params, str(Path(folder) / name), step,
-                                  f"settling, {name} step") for name, step in steps.items()}
-        results = {name: job.result() for name, job in jobs.items()}
-
-    # figures and their change
-    figures = halving_change(results["normal"], results["halved"])
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    say(f"every figure: {settling.SETTLING}, at corner {corner.name}; _normal at"
-        f" {steps['normal'] * 1e12:g} ps, _halved at {steps['halved'] * 1e12:g} ps, _change halved minus normal")
-    return 0
-
-
 def main():
-    parser = argparse.ArgumentParser(description="the loop model's and the loop's benches")
-    parser.add_argument("mode", choices=("model", "loop"))
-    parser.add_argument("--halved", metavar="PARAMS_JSON",
-                        help="loop only, by hand: the settling run at the normal and at half the largest"
-                             " time step from this parameters file, instead of the bench")
+    parser = argparse.ArgumentParser(description="the loop model's bench")
+    parser.add_argument("mode", choices=("model",))
     arguments = parser.parse_args()
-    if arguments.halved and arguments.mode != "loop":
-        parser.error("--halved belongs to the loop mode")
     corner = Corner(signoff=True)
     say(f"{arguments.mode} at corner {corner.name}, run folder {corner.folder}")
-    if arguments.halved:
-        status = halved_mode(corner.folder, arguments.halved)
-    elif arguments.mode == "model":
-        status = model_mode(corner.folder)
-    else:
-        status = loop_mode(corner.folder)
+    status = model_mode(corner.folder)
     say(f"CPU of child processes {child_cpu():.0f} s")
     return status
 

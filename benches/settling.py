@@ -1,8 +1,9 @@
-"""Loop rows in their two-run form"""
+"""Settling run of the loop"""
 
 import math
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -20,7 +21,7 @@ INTEGRATOR = ROOT / "benches" / "behavioural" / "phase_integrator.spice"
 TOP = ROOT / "spice" / "rq_pll.spice"
 REPLACED = {"rq_qvco", "rq_coil", "rq_buf", "rq_div2", "rq_divdummy", "rq_div16", "rq_amp"}
 CONTROLS = {"EN": 1, "BIASEN": 1, "CPEN": 1, "HOLD": 0, "TRIM0": 1, "TRIM1": 0}
-PINS = {"VDD", "VSS", "REF", "DIVCK", "VLO", "VHI"}
+PINS = {"VDD", "VSS", "REF", "DIVCK", "VLO", "VHI", "PHOK"}
 EDGE = 50e-12
 STEP = 0.5e-9
 START_ERROR = 0.2e-9
@@ -29,14 +30,7 @@ BEFORE_STEP = 1.0
 AFTER_STEP = 4.0
 LAST_CYCLES = 20
 MAX_STEP = 500e-12
-LATE = 100e-12
-CYCLES = 10
-LEAD = 15e-9
-BEFORE_EDGE = 1e-9
-GAIN_STEP = 0.05
-PRESET_TOLERANCE = 300e-6
 SETTLING = "settling run (behavioural oscillator and dividers, PFD, pump, filter, bias and monitor on transistors)"
-TRANSISTOR = "transistor run (every block on transistors, buffers and 20 fF loads, ten cycles from lock)"
 
 
 def progress(text, label="settling"):
@@ -122,14 +116,6 @@ def logical(text):
     return loopdeck.logical_lines(text)
 
 
-def subcircuit_ports(text, name):
-    found = subcircuits(text).get(name)
-    if found is None:
-        raise ValueError(f"no subcircuit {name}")
-    head = logical(found)[0].split()
-    return [port for port in head[2:] if "=" not in port]
-
-
 def cells_text():
     """The cells as this run simulates them: signoff's netlist, or the project's own files."""
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -141,7 +127,7 @@ def cells_text():
 def filter_nodes(top, cells):
     """VCTRL and the C1 node of the filter inside rq_pll, as xpll.NET names."""
     nodes = loopdeck.filter_nodes(top)
-    ports = subcircuit_ports(cells, "rq_lpf")
+    ports = loopdeck.subcircuit_ports(cells, "rq_lpf")
     inside = set()
     for line in logical(subcircuits(cells)["rq_lpf"])[1:-1]:
         fields = line.split()
@@ -159,7 +145,7 @@ def filter_nodes(top, cells):
 
 def filter_values(corner, body, folder):
     """R, C1 and C2 of rq_lpf as simulated at the corner, from its impedance."""
-    ports = subcircuit_ports(cells_text(), "rq_lpf")
+    ports = loopdeck.subcircuit_ports(cells_text(), "rq_lpf")
     nets = ["0" if port.upper() == "VSS" else port for port in ports]
     if "VCTRL" not in [port.upper() for port in ports]:
         raise ValueError("rq_lpf has no VCTRL port")
@@ -259,6 +245,7 @@ def settling_run(corner, fit, folder, max_step=MAX_STEP, label="settling"):
     def say(text):
         progress(text, label)
 
+    began = time.monotonic()
     corner = corner_of(corner)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -306,7 +293,8 @@ def settling_run(corner, fit, folder, max_step=MAX_STEP, label="settling"):
     result["start"] = {"band": band, "phase_error": result["pre_step_mean_s"], "freq_offset": -drift * target}
     result.update({"corner": corner.name, "band": band, "vctrl": vctrl, "r_ohm": values["r"],
                    "c1_f": values["c1"], "c2_f": values["c2"], "rc1_s": rc1, "step_s": STEP,
-                   "end_s": end, "max_step_s": max_step, "cpu_s": seconds, "run": SETTLING})
+                   "end_s": end, "max_step_s": max_step, "cpu_s": seconds, "run": SETTLING,
+                   "wall_s": time.monotonic() - began})
     np.savetxt(folder / "track.dat", np.column_stack([result["times"], result["errors"]]),
                header="reference edge (s), divided minus reference edge (s)")
     say(f"wander {result['wander_ps']:.3f} ps, frequency error {result['freq_err_ppm']:.3f} ppm,"
@@ -341,157 +329,3 @@ def settling_figures(path, vdd, step_at, tref, table):
             "pre_step_mean_s": float(np.mean(errors[before])), "pre_step_drift_ppm": float(drift * 1e6),
             "start_error_s": float(errors[0]), "step_at": step_at, "times": times, "errors": errors,
             "vctrl_end": float(vctrl[-1])}
-
-
-def correction_sign(charge, kvco):
-    """+1 when a net pump charge moves VCTRL toward a higher frequency, -1 when away."""
-    if not (math.isfinite(charge) and math.isfinite(kvco)) or charge == 0 or kvco == 0:
-        raise ValueError(f"no sign from charge {charge!r} C and Kvco {kvco!r} Hz/V")
-    return 1 if (charge > 0) == (kvco > 0) else -1
-
-
-def count_error(ref_edges, div_edges, first, cycles=CYCLES):
-    """|divided edges - cycles| over the cycles from reference edge index first, half-period aligned."""
-    ref_edges = np.asarray(ref_edges, dtype=float)
-    div_edges = np.asarray(div_edges, dtype=float)
-    if first < 1 or first + cycles >= len(ref_edges):
-        raise ValueError("the reference edges do not cover the counted cycles")
-    low = ref_edges[first] - 0.5 * (ref_edges[first] - ref_edges[first - 1])
-    high = ref_edges[first + cycles] - 0.5 * (ref_edges[first + cycles] - ref_edges[first + cycles - 1])
-    count = int(np.count_nonzero((div_edges >= low) & (div_edges < high)))
-    return abs(count - cycles)
-
-
-def net_charge(t, vctrl, vc1, start, stop, c1, cnode):
-    """Charge the pump left on the filter between two times: C1 on its node, the rest on VCTRL."""
-    t = np.asarray(t, dtype=float)
-    if not (t[0] <= start < stop <= t[-1]):
-        raise ValueError("charge window outside the waveform")
-    at = lambda v, when: float(np.interp(when, t, v))
-    return c1 * (at(vc1, stop) - at(vc1, start)) + cnode * (at(vctrl, stop) - at(vctrl, start))
-
-
-def static_offset(errors, charges):
-    """Pump gain (A) and the phase error at which a cycle's net charge is zero (s), by a line fit."""
-    errors = np.asarray(errors, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if errors.shape != charges.shape or len(errors) < 3 or np.ptp(errors) <= 0:
-        raise ValueError("need three or more cycles with different phase errors")
-    gain, intercept = np.polyfit(errors, charges, 1)
-    if gain == 0:
-        raise ValueError("the net charge does not follow the phase error")
-    return float(gain), float(-intercept / gain)
-
-
-def transistor_preset(corner, band, vctrl, folder, fit=None):
-    """The transistor run's presets: frequency, amplitude and divider phase with the pump off, and
-    the operating point with it on. They need no settling figure, so they can run beside it."""
-    corner = corner_of(corner)
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    progress(f"transistor presets at {corner.name}: band {band}, VCTRL {vctrl:.4f} V")
-    body = loopdeck.netlist(corner, set())
-    top = TOP.read_text()
-    vctrl_node, c1_node = filter_nodes(top, cells_text())
-    values = filter_values(corner, body, folder)
-    cnode = values["c2"] + (float(field(fit, "cvctrl")) if fit is not None else 0.0)
-
-    # frequency and divider phase with the pump off, at the calibration's amplitude code
-    codes = list(field(fit, "amp_codes")) if fit is not None else None
-    if codes is None:
-        raise ValueError("the transistor presets need the fit's amplitude codes")
-    frequency, amplitude, div_edges, buffer_delay, cpu, _ = loopdeck.pre_run(
-        corner, body, band, vctrl, folder, f"band{band}_preset", codes=codes)
-    if fit is not None:
-        kvco = slope(fit, band, vctrl)
-    else:
-        upper = loopdeck.pre_run(corner, body, band, vctrl + GAIN_STEP, folder, f"band{band}_gain", codes=codes)
-        kvco = (upper[0] - frequency) / GAIN_STEP
-        cpu += upper[4]
-
-    # refine VCTRL once where the fit misses the target
-    # Ten cycles 0.1 % off move the divided clock by 100 ps, as much as the late start itself.
-    if abs(frequency / corner.target - 1) > PRESET_TOLERANCE and kvco != 0:
-        vctrl += (corner.target - frequency) / kvco
-        progress(f"preset {(frequency / corner.target - 1) * 1e6:+.0f} ppm off, VCTRL moved to {vctrl:.4f} V")
-        frequency, amplitude, div_edges, buffer_delay, seconds, _ = loopdeck.pre_run(
-            corner, body, band, vctrl, folder, f"band{band}_refine", codes=codes)
-        cpu += seconds
-    if len(div_edges) < 2:
-        raise RuntimeError("the divider gave fewer than two edges in the pre-run")
-    preset_ppm = (frequency / corner.target - 1) * 1e6
-    op = loopdeck.operating_point(corner, body, band, 1, folder, codes=codes)
-    return {"corner": corner, "codes": codes, "folder": folder, "body": body, "top": top, "nodes": (vctrl_node, c1_node),
-            "values": values, "cnode": cnode, "frequency": frequency, "amplitude": amplitude,
-            "div_edges": div_edges, "buffer_delay": buffer_delay, "kvco": kvco, "vctrl": vctrl,
-            "band": band, "preset_ppm": preset_ppm, "op": op, "cpu": cpu}
-
-
-def transistor_run(corner, band, vctrl, locked_offset, folder, fit=None, preset=None):
-    """Ten reference cycles of the whole loop on transistors, started 100 ps late from lock."""
-    if preset is None:
-        preset = transistor_preset(corner, band, vctrl, folder, fit)
-    corner, folder, body = preset["corner"], preset["folder"], preset["body"]
-    vctrl_node, c1_node = preset["nodes"]
-    values, cnode, kvco, op = preset["values"], preset["cnode"], preset["kvco"], preset["op"]
-    amplitude, div_edges, buffer_delay = preset["amplitude"], preset["div_edges"], preset["buffer_delay"]
-    band, vctrl, preset_ppm, cpu = preset["band"], preset["vctrl"], preset["preset_ppm"], preset["cpu"]
-    progress(f"transistor run at {corner.name}: band {band}, VCTRL {vctrl:.4f} V,"
-             f" divided clock {(locked_offset + LATE) * 1e12:.1f} ps after the reference")
-
-    # ten cycles from lock
-    ic_lines, coil_current = loopdeck.initial_conditions(op, corner, vctrl, amplitude)
-    first = div_edges[0] - buffer_delay - (locked_offset + LATE)
-    start = first % corner.tref
-    if start < 2 * EDGE:
-        start += corner.tref
-    counted = start + math.ceil((LEAD - start) / corner.tref) * corner.tref
-    end = counted + CYCLES * corner.tref + BEFORE_EDGE
-    reference = loopdeck.reference_source(corner, first, end + corner.tref, None, 0.0, EDGE)
-    vectors = ["v(xpll.refi)", "v(divck)", f"v({vctrl_node})", f"v({c1_node})", "i(vdd)"]
-    saved = " ".join(vectors)
-    step = corner.tvco / loopdeck.STEPS_PER_CYCLE
-    analysis = (f"save {saved}\ntran {step:.4e} {end:.4e} 0 {step:.4e} uic\n"
-                f"wrdata ten.dat {saved}")
-    deck = loopdeck.deck(corner, body, band, 1, reference, analysis, ic_lines, coil_current, codes=preset["codes"])
-    progress(f"running {end * 1e9:.1f} ns on transistors")
-    cpu += loopdeck.run(deck, "ten", folder)
-
-    # figures
-    data = waveform.read_wrdata(folder / "ten.dat", ["refi", "divck", "vctrl", "vc1", "supply"])
-    t = data["refi"][0]
-    ref_edges = waveform.crossings(t, data["refi"][1], corner.vdd / 2, "rise")
-    div_edges = waveform.crossings(t, data["divck"][1], corner.vdd / 2, "rise")
-    index = int(np.argmin(np.abs(ref_edges - (counted + buffer_delay))))
-    errors = count_error(ref_edges, div_edges, index)
-    window = (ref_edges[index] - BEFORE_EDGE, ref_edges[index] + CYCLES * corner.tref - BEFORE_EDGE)
-    charge = net_charge(t, data["vctrl"][1], data["vc1"][1], *window, values["c1"], cnode)
-    sign = correction_sign(charge, kvco)
-
-    # charge and phase error cycle by cycle
-    cycle_errors, cycle_charges = [], []
-    for k in range(index, index + CYCLES):
-        nearest = div_edges[np.argmin(np.abs(div_edges - ref_edges[k]))]
-        cycle_errors.append(nearest - ref_edges[k])
-        cycle_charges.append(net_charge(t, data["vctrl"][1], data["vc1"][1], ref_edges[k] - BEFORE_EDGE,
-                                        ref_edges[k + 1] - BEFORE_EDGE, values["c1"], cnode))
-    try:
-        gain, zero = static_offset(cycle_errors, cycle_charges)
-    except ValueError:
-        gain, zero = math.nan, math.nan
-    power = loopdeck.mean_power(t, data["supply"][1], corner.vdd, ref_edges[index])
-    times, track = phase_error_track(ref_edges, div_edges)
-    result = {"count_err": errors, "correction_sign": sign, "charge_c": charge, "kvco_hz_v": kvco,
-              "power_mw": power * 1e3, "preset_freq_ppm": preset_ppm,
-              "start_offset_ps": float(np.interp(ref_edges[index], times, track)) * 1e12,
-              "static_offset_ps": locked_offset * 1e12, "zero_charge_offset_ps": zero * 1e12,
-              "pump_gain_ua": gain * 1e6, "cycle_errors_s": cycle_errors, "cycle_charges_c": cycle_charges,
-              "vctrl_run": vctrl, "cpu_s": cpu, "run": TRANSISTOR}
-    if fit is not None:
-        up, down = float(field(fit, "icp_up")), float(field(fit, "icp_down"))
-        result["pump_mismatch_pct"] = 200 * (up - down) / (up + down)
-    progress(f"pump gain {gain * 1e6:.1f} uA, zero net charge at {zero * 1e12:.1f} ps; the settling run"
-             f" locked at {locked_offset * 1e12:.1f} ps")
-    progress(f"count error {errors}, net charge {charge * 1e15:.1f} fC, correction sign {sign:+d},"
-             f" power {power * 1e3:.2f} mW, {cpu:.0f} s CPU")
-    return result

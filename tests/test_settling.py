@@ -1,4 +1,4 @@
-"""Two-run loop form"""
+"""Settling run"""
 
 import math
 import subprocess
@@ -86,41 +86,6 @@ def test_integrator_edges_follow_a_phase_ramp(tmp_path):
     assert np.ptp(lag) < 1e-12
 
 
-def test_correction_sign_both_ways():
-    print("checking the correction sign on synthetic charge")
-    assert settling.correction_sign(130e-15, 200e6) == 1
-    assert settling.correction_sign(-130e-15, 200e6) == -1
-    assert settling.correction_sign(130e-15, -200e6) == -1
-    assert settling.correction_sign(-130e-15, -200e6) == 1
-    for charge, gain in ((0.0, 200e6), (1e-15, 0.0), (math.nan, 200e6)):
-        with pytest.raises(ValueError):
-            settling.correction_sign(charge, gain)
-
-
-def test_net_charge_counts_both_capacitors():
-    print("checking the pump's net charge from the filter's voltages")
-    t = np.linspace(0, 100e-9, 1001)
-    vc1 = 0.9 + 1e-3 * t / 100e-9
-    vctrl = vc1 + 5e-3 * (t > 50e-9)
-    charge = settling.net_charge(t, vctrl, vc1, 10e-9, 90e-9, 100e-12, 4e-12)
-    assert charge == pytest.approx(100e-12 * 0.8e-3 + 4e-12 * 5.8e-3, rel=1e-6)
-    falling = settling.net_charge(t, vctrl[::-1], vc1[::-1], 10e-9, 90e-9, 100e-12, 4e-12)
-    assert falling == pytest.approx(-charge, rel=1e-6)
-    with pytest.raises(ValueError):
-        settling.net_charge(t, vctrl, vc1, 10e-9, 200e-9, 100e-12, 4e-12)
-
-
-def test_count_error_known_answers():
-    print("checking the divided-edge count over ten cycles")
-    ref = np.arange(20) * 10e-9
-    div = ref + 150e-12
-    assert settling.count_error(ref, div, 3) == 0
-    assert settling.count_error(ref, np.sort(np.append(div, 55e-9)), 3) == 1
-    assert settling.count_error(ref, np.delete(div, 6), 3) == 1
-    with pytest.raises(ValueError):
-        settling.count_error(ref, div, 12)
-
-
 def test_filter_fit_recovers_r_c1_c2():
     print("checking the filter fit on a known impedance")
     frequency = np.logspace(3, 8, 101)
@@ -201,19 +166,3 @@ def test_settling_figures_fail_on_missing_or_garbled_waveform(tmp_path):
     garbled.write_text("time v(xpll.refi) v(divck) v(xpll.vctrl)\n0 0 0 0.9\n1e-9 0 x 0.9\n2e-9 1 1\n")
     with pytest.raises(ValueError):
         settling.settling_figures(garbled, 1.8, 300e-9, 10e-9, (0.5, 1.35))
-
-
-def test_static_offset_known_answer():
-    print("checking the pump's zero-charge offset from cycle charges")
-    errors = np.array([110, 90, 70, 50, 30, 10]) * 1e-12
-    charges = 130e-6 * (errors - 14e-12)
-    gain, zero = settling.static_offset(errors, charges)
-    assert gain == pytest.approx(130e-6, rel=1e-9)
-    assert zero == pytest.approx(14e-12, rel=1e-9)
-    gain, zero = settling.static_offset(errors[::-1], -charges[::-1])
-    assert gain == pytest.approx(-130e-6, rel=1e-9)
-    assert zero == pytest.approx(14e-12, rel=1e-9)
-    with pytest.raises(ValueError):
-        settling.static_offset(errors[:2], charges[:2])
-    with pytest.raises(ValueError):
-        settling.static_offset(np.full(4, 1e-11), np.arange(4) * 1e-15)

@@ -1,8 +1,8 @@
 """The closed loop's deck on transistors: netlist, reference, controls, presets and runner"""
 
 # The whole-loop benches share these: the loop on transistors (benches/lock.py), the acquisition
-# from a phase offset (benches/acquire.py) and the loop rows' two-run form (benches/settling.py),
-# each on a corner from measure.corner.
+# from a phase offset (benches/acquire.py) and the loop bench's settling run and twin runs
+# (benches/settling.py, benches/twins.py), each on a corner from measure.corner.
 
 import math
 import os
@@ -26,17 +26,50 @@ PRE_SKIP = 15e-9
 TANK_AMPLITUDE = 0.5
 COIL_HENRY = 2e-9
 SET_TOLERANCE = 300e-6
+TOP = ROOT / "spice" / "rq_pll.spice"
+# the pump's ammeter: a 0 V source from rq_cp's OUT, on a net of its own, to the net OUT drove
+AMMETER = "VICP"
+PUMP_NET = "CPOUT"
 
 
-def netlist(corner, stand_ins, drawn=None):
+def subcircuit_ports(text, name):
+    """The ports of a subcircuit, parameters left out."""
+    found = subcircuits(text).get(name)
+    if found is None:
+        raise ValueError(f"no subcircuit {name}")
+    head = logical_lines(found)[0].split()
+    return [port for port in head[2:] if "=" not in port]
+
+
+def with_ammeter(top, cells):
+    """rq_pll with the ammeter between rq_cp's OUT and the filter node; the cells are unchanged."""
+    out = [port.upper() for port in subcircuit_ports(cells, "rq_cp")].index("OUT")
+    pll = subcircuits(top).get("rq_pll")
+    if pll is None:
+        raise ValueError("no rq_pll in the top netlist")
+    lines, found = [], []
+    for line in logical_lines(pll):
+        fields = line.split()
+        if fields and fields[0][0] in "xX" and [f for f in fields[1:] if "=" not in f][-1].lower() == "rq_cp":
+            found.append(fields[1 + out])
+            fields[1 + out] = PUMP_NET
+            lines += [" ".join(fields), f"{AMMETER} {PUMP_NET} {found[-1]} 0"]
+        else:
+            lines.append(line)
+    if len(found) != 1:
+        raise ValueError(f"rq_pll holds {len(found)} rq_cp instances, not one")
+    return top.replace(pll, "\n".join(lines)), found[0]
+
+
+def netlist(corner, stand_ins, drawn=None, ammeter=False):
     """Models, cells and the top netlist, from signoff or for a hand run.
 
     drawn maps a cell to a netlist file that replaces its schematic in a hand run, such as the
-    drawn core's merged extraction.
+    drawn core's merged extraction. ammeter puts the pump's ammeter into rq_pll.
     """
     header = os.environ.get("SIGNOFF_HEADER")
     cells_file = os.environ.get("SIGNOFF_NETLIST")
-    top = (ROOT / "spice" / "rq_pll.spice").read_text()
+    top = TOP.read_text()
     drawn = drawn or {}
     if set(drawn) & set(stand_ins):
         raise ValueError(f"a cell cannot be both drawn and a stand-in: {sorted(set(drawn) & set(stand_ins))}")
@@ -44,6 +77,8 @@ def netlist(corner, stand_ins, drawn=None):
         raise ValueError(f"no such cell {sorted(set(drawn) - set(CELLS))}")
     if header and cells_file and not stand_ins and not drawn:
         cells = Path(cells_file).read_text()
+        if ammeter:
+            top = with_ammeter(top, cells)[0]
         lines = [f".include {header}", f".include {cells_file}"]
         return "\n".join(lines + [kit_cells_for(cells + "\n" + top), top])
     lines = [f".lib {KIT_MODELS} {corner.process}", f".temp {corner.temp:g}",
@@ -61,6 +96,8 @@ def netlist(corner, stand_ins, drawn=None):
         else:
             texts.append((ROOT / "spice" / f"{cell}.spice").read_text())
     cells = "\n".join(texts)
+    if ammeter:
+        top = with_ammeter(top, cells)[0]
     return "\n".join(lines + [cells, kit_cells_for(cells + "\n" + top), top])
 
 
@@ -85,20 +122,21 @@ def reference_source(corner, first_edge, end, shift_at=None, shift=0.0, edge=50e
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def deck(corner, body, band, cpen, reference, analysis, ic_lines=(), coil_current=0.0, *, codes):
-    """The loop in band at the amplitude code codes[band] (codes: the calibration's code of each band)."""
+def deck(corner, body, band, cpen, reference, analysis, ic_lines=(), coil_current=0.0, *, codes, klu=False):
+    """The loop in band at the amplitude code codes[band] (codes: the calibration's code of each band),
+    solved by Sparse, or with klu by KLU."""
     if len(codes) != 8 or not 0 <= codes[band] <= 15:
         raise ValueError(f"amplitude codes {codes!r}: need 8 codes of 0 to 15")
     bits = [(band >> k) & 1 for k in range(3)] + [(codes[band] >> k) & 1 for k in range(4)]
     level = lambda on: f"{corner.vdd if on else 0.0:g}"
+    # each of rq_pll's ports on the bench's net of the same name
+    pins = ["0" if port.upper() == "VSS" else port for port in subcircuit_ports(TOP.read_text(), "rq_pll")]
     lines = [
         "* rhizo-quad closed loop",
         body,
         "* supply and the sampler loads",
         f"VDD VDD 0 {corner.vdd:g}",
-        f"XPLL VDD 0 REF CK0 CK90 CK180 CK270 DIVCK AMPHI VLO VHI B0 B1 B2 A0 A1 A2 A3 EN BIASEN CPEN HOLD"
-        f" TRIM0 TRIM1"
-        f" rq_pll iq={coil_current:.6e}",
+        f"XPLL {' '.join(pins)} rq_pll iq={coil_current:.6e}",
     ]
     for phase in ("CK0", "CK90", "CK180", "CK270"):
         lines.append(f"XS{phase} {phase} 0 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05")
@@ -113,9 +151,13 @@ def deck(corner, body, band, cpen, reference, analysis, ic_lines=(), coil_curren
     lines.append(f"VREF SREF 0 PWL({reference})")
     lines.append("RREF SREF REF 50")
     lines.extend(ic_lines)
-    # Sparse, ngspice's default, and not KLU as elsewhere: the transistor run's net charge was
-    # +21.9 and +25.1 fC at ss and ff with Sparse, -147 and +187 fC with KLU (+249 at tt with
-    # either), so the tanks' start there follows the solver's round-off (loop bench, schematic)
+    # Sparse by default: a ten-cycle run from an operating point with the pump's nodes away from
+    # the preset VCTRL read +21.9 and +25.1 fC of net charge on VCTRL and VC1 at ss and ff with
+    # Sparse, -147 and +187 fC with KLU (loop bench, schematic). From the operating point held at
+    # the preset, an 80 ns pre-run at tt gave the same divided edges within 1e-19 s with either,
+    # KLU in 98 s of CPU against 167 s (hand run, extraction).
+    if klu:
+        lines.append(".options klu")
     lines.extend([".control", "set wr_vecnames", "set wr_singlescale", analysis, ".endc", ".end"])
     return "\n".join(lines) + "\n"
 
@@ -145,17 +187,27 @@ def run(deck_text, name, folder):
             - before.children_user - before.children_system)
 
 
-def operating_point(corner, body, band, cpen, folder, *, codes):
+def operating_point(corner, body, band, cpen, folder, *, codes, vctrl=None):
     """Every node's voltage at the operating point, for presets under uic: the tail filter, the
-    codes' lines and the bias with the rest."""
+    codes' lines and the bias with the rest. With vctrl, the filter's nodes are held there, so
+    that the pump's own nodes start where that VCTRL puts them."""
     name = f"op_band{band}_pump{cpen}"
-    analysis = f"op\nwrdata {name}.dat all"
-    run(deck(corner, body, band, cpen, "0 0 1 0", analysis, codes=codes), name, folder)
+    analysis, held = f"op\nwrdata {name}.dat all", []
+    if vctrl is not None:
+        # ngspice holds .ic nodes only while it solves a transient's starting point
+        name += "_held"
+        nodes = filter_nodes(TOP.read_text())
+        if f"\n{AMMETER} {PUMP_NET} " in body:
+            nodes.add(f"xpll.{PUMP_NET.lower()}")
+        nodes = sorted(nodes)
+        held = [".ic " + " ".join(f"v({node})={vctrl:.9g}" for node in nodes)]
+        analysis = f"tran 1e-12 1e-12\nwrdata {name}.dat all"
+    run(deck(corner, body, band, cpen, "0 0 1 0", analysis, held, codes=codes), name, folder)
     rows = (folder / f"{name}.dat").read_text().split("\n")
     names, values = rows[0].split(), [float(v) for v in rows[1].split()]
     if len(names) != len(values):
         raise SystemExit("lock: operating point file garbled")
-    return {n: v for n, v in zip(names, values) if "#" not in n and n != "0"}
+    return {n: v for n, v in zip(names, values) if "#" not in n and n not in ("0", "time")}
 
 
 def logical_lines(text):
@@ -189,7 +241,7 @@ def initial_conditions(op, corner, vctrl, amplitude):
     values = dict(op)
     values["xpll.ip"] = op["xpll.ip"] + amplitude
     values["xpll.in"] = op["xpll.in"] - amplitude
-    held = filter_nodes((ROOT / "spice" / "rq_pll.spice").read_text())
+    held = filter_nodes(TOP.read_text()) | {f"xpll.{PUMP_NET.lower()}"}
     for node in [n for n in values if n in held or n.startswith("xpll.xlpf.")]:
         values[node] = vctrl
     lines = [f".ic v({n})={v:.9g}" for n, v in sorted(values.items())]
@@ -201,10 +253,10 @@ def initial_conditions(op, corner, vctrl, amplitude):
 def pre_run(corner, body, band, vctrl, folder, tag, *, codes):
     """Pump off, tanks and VCTRL preset: frequency, amplitude, divider phase and the VCTRL that
     the reading window saw. The tanks' start moves the varactor channels' charge onto VCTRL, so
-    the window reads about 15 mV above the preset at tt, falling back over some 150 ns (a rerun
-    of a pre-run deck for 0.6 us with VCTRL saved, schematic); the frequency belongs to the read
-    VCTRL, not to the preset."""
-    op = operating_point(corner, body, band, 0, folder, codes=codes)
+    the window reads above the preset (3.6 mV at tt from an operating point held at the preset,
+    13.8 mV from one that is not, 80 ns hand runs on the extraction); the frequency belongs to
+    the read VCTRL, not to the preset."""
+    op = operating_point(corner, body, band, 0, folder, codes=codes, vctrl=vctrl)
     ic_lines, coil_current = initial_conditions(op, corner, vctrl, TANK_AMPLITUDE)
     step = corner.tvco / STEPS_PER_CYCLE
     reference = reference_source(corner, corner.tref / 4, PRE_RUN)
