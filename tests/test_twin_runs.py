@@ -413,3 +413,42 @@ def test_track_round_trip_and_garbled_tracks(tmp_path):
     (tmp_path / "garbled.dat").write_text("0 1 2 3 4\n1 1 x 3 4\n")
     with pytest.raises(ValueError):
         twins.read_track(tmp_path / "garbled.dat")
+
+
+def test_initial_conditions_start_vctrl_below_the_filter(corner):
+    print("checking the preset of VCTRL's own node below the filter")
+    op = {"xpll.ip": 1.8, "xpll.in": 1.8, "xpll.vctrl": 0.04, "xpll.vc1": 0.04, "xpll.cpout": 0.04,
+          "xpll.xlpf.xr1.n1": 0.04, "xpll.vmid": 0.95}
+    lines, coil = loopdeck.initial_conditions(op, corner, 0.80, 0.5, 0.03)
+    values = {line.split()[1][2:-1].split(")")[0]: float(line.split("=")[1]) for line in lines}
+    assert values["xpll.vctrl"] == pytest.approx(0.77) and values["xpll.cpout"] == pytest.approx(0.77)
+    assert values["xpll.vc1"] == pytest.approx(0.80) and values["xpll.xlpf.xr1.n1"] == pytest.approx(0.80)
+    assert values["xpll.ip"] == pytest.approx(2.3) and values["xpll.in"] == pytest.approx(1.3)
+    assert values["xpll.vmid"] == 0.95
+    lines, _ = loopdeck.initial_conditions(op, corner, 0.80, 0.5)
+    assert ".ic v(xpll.vctrl)=0.8" in lines
+
+
+def test_preset_takes_out_the_start_charge_and_the_frequency_error(corner, monkeypatch, tmp_path):
+    print("checking the preset's pre-runs against a known start charge and tuning line")
+    params = Params.from_json(CASE)
+    band, vctrl = bench.loop.lock_point(params)
+    kvco = twins.settling.slope(params, band, vctrl)
+    start_charge, offset = 0.020, 0.004
+    calls = []
+
+    def fake_pre_run(corner, body, band, preset, folder, tag, *, codes, kick=0.0):
+        # the window reads the start charge above the node's start; the frequency follows the
+        # window's VCTRL on a line whose target lies `offset` above the fit's lock point
+        read = preset - kick + start_charge
+        calls.append((preset, kick))
+        return corner.target + kvco * (read - vctrl - offset), 0.5, np.array([21.5e-9]), 0.1e-9, 1.0, read
+
+    monkeypatch.setattr(twins.loopdeck, "netlist", lambda *arguments, **keywords: "* body")
+    monkeypatch.setattr(twins.loopdeck, "pre_run", fake_pre_run)
+    monkeypatch.setattr(twins.loopdeck, "operating_point", lambda *arguments, **keywords: {})
+    state = twins.preset(corner, band, vctrl, tmp_path, params)
+    assert len(calls) == 2
+    assert state["kick"] == pytest.approx(start_charge, abs=1e-9)
+    assert state["vctrl"] == pytest.approx(vctrl + offset, abs=1e-6)
+    assert abs(state["preset_ppm"]) < 1 and abs(state["settle"]) < 1e-6
