@@ -154,8 +154,6 @@ def print_twins(params, state, found):
     print(f"preset_freq_ppm = {state['preset_ppm']:.1f}")
     print(f"preset_window_ppm = {state['window_ppm']:.1f}")
     print(f"preset_runs = {len(state['pre_runs']):d}")
-    print(f"preset_kick_mv = {state['kick'] * 1e3:.2f}")
-    print(f"preset_window_mv = {state['settle'] * 1e3:.2f}")
     model_error = loop.curves(params)[state["band"]](state["vctrl"]) / (params.ratio * params.fref) - 1
     print(f"model_preset_freq_ppm = {model_error * 1e6:.1f}")
     print(f"first_error_on_time_ps = {found['on_errors'][0] * 1e12:.2f}")
@@ -180,9 +178,7 @@ def print_twins(params, state, found):
     print(f"model_kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"model_bw_mhz = {loop.bandwidth_hz(params, kvco) / 1e6:.4f}")
     print(f"model_peaking_db = {loop.peaking_db(params, kvco):.4f}")
-    say("preset_freq_ppm: the last pre-run's frequency taken to the preset along the fit's slope; preset_kick_mv: "
-        "how far below the filter VCTRL's own node starts; preset_window_mv: VCTRL over the last pre-run's window "
-        "less the preset; "
+    say("preset_freq_ppm: the last pre-run's frequency taken to the preset along the fit's slope; "
         "common_excursion_ps: the on-time run's largest distance from the locked offset after its first cycle, "
         "whose divided edge comes early from the tanks' start; *_fit: a second-order "
         "loop with a delay fitted to each late less on-time response; model_bw_mhz: the model's linear loop at the preset")

@@ -17,10 +17,8 @@ LATE = 100e-12
 CYCLES = 30
 CHARGE_CYCLES = 10
 EDGE = 50e-12
-# refine the preset past this frequency error, or past KICK_TOLERANCE of VCTRL over the pre-run's
-# window, at most PRESET_RUNS pre-runs in all
+# refine the preset past this frequency error, at most PRESET_RUNS pre-runs in all
 PRESET_TOLERANCE = 300e-6
-KICK_TOLERANCE = 3e-3
 PRESET_LIMIT = 1e-3
 PRESET_RUNS = 3
 VECTORS = {"refi": "v(xpll.refi)", "divck": "v(divck)", "vctrl": "v(xpll.vctrl)",
@@ -33,10 +31,9 @@ def progress(text, label="twins"):
 
 
 def preset(corner, band, vctrl, folder, fit):
-    """The twins' common start: band, the fit's amplitude code, a VCTRL whose frequency lies
-    within PRESET_TOLERANCE of the target and the start of VCTRL's own node below it, with the
-    tanks' amplitude and the divided clock's phase from a pre-run with the pump off, and the
-    operating point with it on."""
+    """The twins' common start: band, the fit's amplitude code, and a VCTRL whose frequency lies
+    within PRESET_TOLERANCE of the target, with the tanks' amplitude and the divided clock's
+    phase from a pre-run with the pump off, and the operating point with it on."""
     began = time.monotonic()
     corner = settling.corner_of(corner)
     folder = Path(folder).resolve()
@@ -46,31 +43,29 @@ def preset(corner, band, vctrl, folder, fit):
     kvco = settling.slope(fit, band, vctrl)
     progress(f"preset at {corner.name}: band {band}, VCTRL {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V from the fit")
 
-    # pre-runs until VCTRL and the frequency are near the preset and the target
-    # The tanks' start moves the varactor channels' charge onto VCTRL (60 mV at ss), so VCTRL's own
-    # node starts `kick` below the filter, by what the last window read above the preset.
-    cpu, runs, kick = 0.0, [], 0.0
+    # pre-runs until the frequency at the preset is near the target
+    # The tanks' start lifts VCTRL over the pre-run's window, so its frequency is taken back to
+    # the preset along the fit's slope.
+    cpu, runs = 0.0, []
     while True:
         frequency, amplitude, div_edges, buffer_delay, seconds, read = loopdeck.pre_run(
-            corner, body, band, vctrl, folder, f"twins{len(runs)}", codes=codes, kick=kick)
+            corner, body, band, vctrl, folder, f"twins{len(runs)}", codes=codes)
         cpu += seconds
         at_preset = frequency - kvco * (read - vctrl)
         error = at_preset / corner.target - 1
-        runs.append({"vctrl": vctrl, "kick": kick, "read": read, "frequency": frequency, "error": error})
-        progress(f"pre-run {len(runs)}: VCTRL {vctrl:.4f} V, its node {kick * 1e3:.1f} mV below; window"
-                 f" {read:.4f} V, {error * 1e6:+.0f} ppm at the preset ({(frequency / corner.target - 1) * 1e6:+.0f}"
-                 f" ppm over the window)")
-        if (abs(error) <= PRESET_TOLERANCE and abs(read - vctrl) <= KICK_TOLERANCE) or len(runs) == PRESET_RUNS:
+        runs.append({"vctrl": vctrl, "read": read, "frequency": frequency, "error": error})
+        progress(f"pre-run {len(runs)}: VCTRL {vctrl:.4f} V (window {read:.4f} V), {error * 1e6:+.0f} ppm at the"
+                 f" preset ({(frequency / corner.target - 1) * 1e6:+.0f} ppm over the window)")
+        if abs(error) <= PRESET_TOLERANCE or len(runs) == PRESET_RUNS:
             break
-        kick += read - vctrl
         vctrl += (corner.target - at_preset) / kvco
     if abs(error) > PRESET_LIMIT:
         progress(f"the preset stays {error * 1e6:+.0f} ppm off after {len(runs)} pre-runs, past"
                  f" {PRESET_LIMIT * 1e6:.0f} ppm")
     op = loopdeck.operating_point(corner, body, band, 1, folder, codes=codes, vctrl=vctrl)
     return {"corner": corner, "folder": folder, "body": body, "codes": codes, "band": band, "vctrl": vctrl,
-            "kick": kick, "settle": read - vctrl, "kvco": kvco, "amplitude": amplitude, "div_edges": div_edges,
-            "buffer_delay": buffer_delay, "op": op, "preset_ppm": error * 1e6, "window_ppm": (frequency / corner.target - 1) * 1e6,
+            "kvco": kvco, "amplitude": amplitude, "div_edges": div_edges, "buffer_delay": buffer_delay,
+            "op": op, "preset_ppm": error * 1e6, "window_ppm": (frequency / corner.target - 1) * 1e6,
             "pre_runs": runs, "cpu_s": cpu, "wall_s": time.monotonic() - began}
 
 
@@ -96,7 +91,7 @@ def run(start_state, offset, late, name, cycles=CYCLES, steps=loopdeck.STEPS_PER
     end = start + (cycles + 0.5) * corner.tref
     reference = loopdeck.reference_source(corner, start - late, end, None, 0.0, EDGE)
     ic_lines, coil_current = loopdeck.initial_conditions(start_state["op"], corner, start_state["vctrl"],
-                                                         start_state["amplitude"], start_state["kick"])
+                                                         start_state["amplitude"])
     saved = " ".join(VECTORS.values())
     step = corner.tvco / steps
     analysis = f"save {saved}\ntran {step:.4e} {end:.4e} 0 {step:.4e} uic\nwrdata {name}.dat {saved}"

@@ -236,31 +236,28 @@ def filter_nodes(top):
     return nodes
 
 
-def initial_conditions(op, corner, vctrl, amplitude, kick=0.0):
-    """The op with the tanks preset (I at its peak, Q at its zero crossing) and the filter preset
-    at vctrl, VCTRL's own node `kick` below it, so that the charge that the tanks' start moves
-    onto VCTRL takes it to vctrl."""
+def initial_conditions(op, corner, vctrl, amplitude):
+    """The op with the tanks preset (I at its peak, Q at its zero crossing) and VCTRL preset."""
     values = dict(op)
     values["xpll.ip"] = op["xpll.ip"] + amplitude
     values["xpll.in"] = op["xpll.in"] - amplitude
-    own = {"xpll.vctrl", f"xpll.{PUMP_NET.lower()}"}
-    held = filter_nodes(TOP.read_text()) | own
+    held = filter_nodes(TOP.read_text()) | {f"xpll.{PUMP_NET.lower()}"}
     for node in [n for n in values if n in held or n.startswith("xpll.xlpf.")]:
-        values[node] = vctrl - kick if node in own else vctrl
+        values[node] = vctrl
     lines = [f".ic v({n})={v:.9g}" for n, v in sorted(values.items())]
     # Q lags I by 90 deg: its coil carries -2a/(w L) from QP to QN at t = 0
     coil_current = -2 * amplitude / (2 * math.pi * corner.target * COIL_HENRY)
     return lines, coil_current
 
 
-def pre_run(corner, body, band, vctrl, folder, tag, *, codes, kick=0.0):
+def pre_run(corner, body, band, vctrl, folder, tag, *, codes):
     """Pump off, tanks and VCTRL preset: frequency, amplitude, divider phase and the VCTRL that
     the reading window saw. The tanks' start moves the varactor channels' charge onto VCTRL, so
     the window reads above the preset (3.6 mV at tt from an operating point held at the preset,
     13.8 mV from one that is not, 80 ns hand runs on the extraction); the frequency belongs to
     the read VCTRL, not to the preset."""
     op = operating_point(corner, body, band, 0, folder, codes=codes, vctrl=vctrl)
-    ic_lines, coil_current = initial_conditions(op, corner, vctrl, TANK_AMPLITUDE, kick)
+    ic_lines, coil_current = initial_conditions(op, corner, vctrl, TANK_AMPLITUDE)
     step = corner.tvco / STEPS_PER_CYCLE
     reference = reference_source(corner, corner.tref / 4, PRE_RUN)
     vectors = "v(xpll.ip) v(xpll.in) v(divck) v(ref) v(xpll.refi) v(xpll.vctrl)"
