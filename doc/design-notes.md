@@ -15,8 +15,9 @@ row simulates it. "Schematic" is ngspice on the cells' SPICE with junction areas
 wire loads; rq_qvco's wire loads follow its extraction. "Model" is the edge-by-edge loop model
 (model/) with its parameters measured by the model bench at the same corner, on the extraction.
 "Settling run" is the loop with the oscillator and dividers replaced by one phase integrator
-fitted at that corner and every other block on transistors. "Transistor run" is ten reference
-cycles of the whole loop on transistors with the extracted core, started in lock. Jitter and
+fitted at that corner and every other block on transistors. "Twin runs" are two runs of 30
+reference cycles of the whole loop on transistors with the extracted core, from one preset, on
+time and 100 ps late (section Settling run and twin runs). Jitter and
 phase noise are estimates from .noise and the impulse sensitivity, because ngspice has no
 periodic noise analysis and its devices are silent in transient. Rows with samples give the
 worst of eight fixed-seed mismatch samples.
@@ -153,19 +154,111 @@ The model bench took 7.4 to 7.7 minutes a corner in that run: the blocks' measur
 the corner's own reference 0.1 minutes and the sweep's 17 cold starts 0.3 to 0.6 minutes, four
 side by side, 50 to 53 s of CPU.
 
-## Settling run and transistor run
+## Settling run and twin runs
 
 The settling run is the loop with the oscillator and both dividers as one phase integrator
 fitted at the corner (the lock band's curve, the VCTRL step's share and pole, the VCTRL load and
 the divider delay). It is started 0.2 ns late, stepped 0.5 ns one R C1 later, and run four R C1
-past the step. The transistor run starts from the operating point with the tanks and dividers
-preset and the divided clock 100 ps later than the locked offset that the settling run reads over
-its last 20 cycles, and runs ten reference cycles.
+past the step. It gives wander_ps and freq_err_ppm.
 
-The settling run was repeated with its largest time step halved from 500 to 250 ps
-(`python3 benches/pll.py loop --halved PARAMS`, by hand in the loop bench's environment), at each
-corner with the parameters that the loop bench wrote on 1d72fb6 (extraction of the core with
-three varactor slices; not repeated on four). All figures are from the settling run.
+The twin runs (benches/twins.py) put every block on transistors, the buffers with their 20 fF
+loads included, and start both runs from one preset. The band and VCTRL come from the lock point
+of the bench's own fit. A 40 ns pre-run with the pump off checks the frequency, and VCTRL moves
+along the fit's slope until the frequency at the preset lies within 300 ppm of 32 fref, with
+three pre-runs at most. The tanks' start lifts VCTRL over the pre-run's window, so the frequency
+that the window reads is taken back to the preset VCTRL along the same slope. Every closed-loop
+run starts from an operating point solved with the filter's nodes held at the preset, so the
+pump's own nodes start where that VCTRL puts them. The two runs differ only in the reference
+source: the on-time run puts the buffered reference edge the locked offset before the divided
+clock's edge in the pre-run, and the late run's edges all come 100 ps earlier. The locked offset
+is where an aligned cycle's net charge, (Iup - Idn) Treset + Ileak / fref from the blocks'
+measurements, is cancelled, so the twins need nothing from the settling run. The settling run
+and the preset start side by side, the on-time run follows the preset, and the late run follows
+the settling run, so no more than two ngspice runs go at once. The blocks' measurements run two
+at a time as well. Each run lasts 30 reference cycles at 50 steps a VCO cycle, trapezoidal, and
+solves with KLU, which gave the same divided edges as Sparse within 1e-19 s over an 80 ns
+pre-run at tt in 98 s of CPU against 167 s (hand run, extraction).
+
+A 0 V source between rq_cp's OUT and VCTRL, placed in the bench's copy of rq_pll (the cells are
+unchanged), measures the pump's output current. Over the first ten cycles its charge in the late
+run less that in the on-time run gives correction_sign, and as a share of 10 Icp x 100 ps it
+gives correction_share. Icp is the up current from the blocks' measurements, since a late
+divided clock lengthens the UP pulses. The late run's phase error less the on-time run's is the
+transistors' response to a 100 ps step. The loop model runs the same pair from the same band,
+preset VCTRL and first phase errors, and agree_pct is the largest difference of the two responses
+over the 30 cycles, as a share of the step. count_err and power_mw come from the on-time run.
+doc/plots/twins_tt.png draws both runs and both responses at tt (`python3 benches/plot_twins.py
+RUN_FOLDER/twins/track.dat doc/plots/twins_tt.png`).
+
+The figures below come from the loop bench (`signoff sim signoff/rhizo_quad.toml loop`), one
+corner a run, with the drawn core's merged extraction: ss and ff on cde9e01, tt on a692682, whose
+benches are cde9e01's (an earlier tt run on cde9e01's benches gave the same figures).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| count_err over 30 cycles (lock_count) | 0 | 0 | 0 |
+| correction_sign (lock_sign) | +1 | +1 | +1 |
+| correction_share (lock_correction) | 0.931 | 0.871 | 0.938 |
+| agree_pct (model_agreement) | 4.53 % | 11.21 % | 1.75 % |
+| power_mw, on-time run (power) | 24.70 mW | 28.71 mW | 24.48 mW |
+| wander_ps, settling run (lock_typical, lock_corners) | 0.0169 ps | 0.669 ps | 0.662 ps |
+| freq_err_ppm, settling run (lock_frequency) | 0.152 ppm | 2.99 ppm | 4.25 ppm |
+| Pump charge over ten cycles, on time / late | -12.2 / +105.4 fC | +393.3 / +478.3 fC | +2.1 / +151.0 fC |
+| Charge difference, against 10 Icp x 100 ps | +117.6 / 126.4 fC | +85.0 / 97.6 fC | +148.9 / 158.7 fC |
+| Icp up and down; mismatch | 126.4, 133.3 uA; -5.4 % | 97.6, 102.4 uA; -4.8 % | 158.7, 165.6 uA; -4.3 % |
+| Reset pulse; leakage | 237 ps; 14.0 nA | 330 ps; 3.1 nA | 169 ps; 16.8 nA |
+| Locked offset from the pump; the settling run's | 11.9; 13.9 ps | 16.0; 47.1 ps | 6.2; 11.5 ps |
+| Pump gain and zero-charge offset, each cycle's charge against its phase error | 141.9 uA, -0.5 ps | 337 uA, -177 ps | 179.4 uA, +0.3 ps |
+| Preset: band, VCTRL, pre-runs | 2, 0.7855 V, 2 | 1, 1.0972 V, 2 | 5, 0.9889 V, 1 |
+| Preset frequency error at the preset; over the window | +85; +282 ppm | +28; +4149 ppm | -300; -441 ppm |
+| On-time run's second phase error; its largest distance from the locked offset | +15.1; 45.8 ps | +48.0; 313.8 ps | +0.6; 19.2 ps |
+| Step left at cycle 10, transistors / model | 53.6 / 55.4 ps | 47.9 / 55.4 ps | 53.9 / 53.1 ps |
+| Fitted bandwidth, transistors / model | 1.984 / 1.869 MHz | 1.469 / 1.774 MHz | 1.686 / 1.681 MHz |
+| Fitted damping, transistors / model | 0.573 / 0.624 | 0.916 / 0.755 | 0.669 / 0.740 |
+| Model's linear loop at the preset: Kvco, bandwidth, peaking | 168 MHz/V, 2.18 MHz, 1.12 dB | 185 MHz/V, 2.12 MHz, 0.72 dB | 132 MHz/V, 1.92 MHz, 1.29 dB |
+| Wall minutes: blocks, settling run, preset, on-time, late; whole bench | 3.1, 3.2, 2.3, 5.9, 5.7; 12.0 | 3.4, 5.2, 2.8, 6.4, 5.5; 14.1 | 3.6, 2.4, 1.3, 5.8, 5.4; 11.4 |
+
+The fits are a second-order type-II loop with a pure delay, fitted to each response's 31 points,
+so they describe the response's shape over 300 ns rather than the loop's small-signal bandwidth.
+Each run's CPU equals its wall time, since every ngspice run is single-threaded; the blocks'
+measurements took 4.3 to 5.3 CPU-minutes. The machine ran other benches beside these.
+
+correction_share lies above the 0.74 to 0.85 that an edge-level model of the plan gives, because
+the pump delivers more charge per picosecond near lock than the up current measured with 1 ns
+offsets: the line through each cycle's charge against its phase error has a slope of 141.9 uA at
+tt and 179.4 uA at ff, 12 and 13 % above Icp up. The response itself keeps 0.83 of the step on
+average over the first ten cycles at tt, inside that range. The model takes the 1 ns figure, so
+its response is a little slower than the transistors' at tt. At ss the start dominates: the
+tanks' start lifts VCTRL 61 mV over the pre-run's window and the pump's own start delivers
+183 fC in the first cycle, falling to 17 fC by the sixth, so the on-time run strays 314 ps from
+the locked offset and the per-cycle fit there says nothing about the pump. The difference
+cancels that excursion only to first order, and VCTRL runs up to 60 mV above the preset in its
+first 100 ns, where Kvco is higher than at the preset, which the model does not see. This is the
+likeliest cause of ss's larger agree_pct. An attempt to start VCTRL's own node below the filter
+by the start's charge is recorded in the [design failures](failures.md) (Twin runs); it made tt
+miss the row and was reverted.
+
+Halving the twins' largest time step, from 50 to 100 steps a VCO cycle, was checked once at tt
+(`python3 benches/loop.py --halved PARAMS_JSON`, by hand in the loop bench's environment on
+cde9e01, with the parameters that the loop bench wrote at tt; both pairs from one preset).
+
+| Figure | 50 steps | 100 steps | Change |
+|---|---|---|---|
+| correction_share | 0.9305 | 0.9357 | +0.0052 |
+| agree_pct | 4.53 % | 3.09 % | -1.44 points |
+| Fitted bandwidth | 1.984 MHz | 1.940 MHz | -0.045 MHz |
+| Fitted damping | 0.573 | 0.596 | +0.023 |
+| Charge difference | 117.59 fC | 118.24 fC | +0.66 fC |
+| CPU, on-time and late run | 298 and 284 s | 700 and 655 s | |
+
+The pair at 100 steps ran from the preset found at 50 steps. Its oscillator runs about 0.08 %
+faster, since the trapezoidal method slows an LC tank less at the finer step, so its on-time run
+strayed to -144 ps, against -34 ps at 50 steps. The two responses still differ by at most 2 ps
+at any cycle. The share and the fitted bandwidth moved by 0.6 and 2.3 %, and agree_pct by 1.4
+points of the 20 % limit, so the figures at 50 steps hold.
+
+The settling run was checked the same way on 1d72fb6 (extraction of the core with three
+varactor slices; not repeated on four), from 500 to 250 ps of largest time step:
 
 | Corner | wander_ps, 500 / 250 ps | freq_err_ppm, 500 / 250 ps | locked offset, ps | CPU, s |
 |---|---|---|---|---|
@@ -181,14 +274,16 @@ size of the wander is settled there, and the single figure is not.
 
 ## Margin of lock_sign
 
-lock_sign rests on the pump's net charge over the ten cycles of the transistor run. On the
-extraction it is +54.9, +451.9 and +236.3 fC at tt, ss and ff (loop bench, whole run of deb8cb7),
-and it was +244.1, +469.1 and +117.6 fC with three slices (1d72fb6). On the
-schematic it was +248.8 fC at tt and only +21.9 and +25.1 fC at ss and ff, and KLU's round-off in
-place of Sparse's turned those into -147 and +187 fC, since the tanks' start moves VCTRL by tens
-of mV inside the ten cycles (design review, T5). The closed-loop deck therefore solves with
-Sparse ([design failures](failures.md), Supply current and CI time). The charge still holds the
-tanks' start, so the margin says little about the loop's correction until the twin runs land.
+lock_sign rests on the difference of the pump's output charge over the first ten cycles of the
+twin runs, late less on time: +117.6, +85.0 and +148.9 fC at tt, ss and ff (the loop bench runs
+above, extraction), 93, 87 and 94 % of ten full corrections, so the sign would need the whole
+correction to vanish before it turned. The charge is read through the ammeter at the pump's
+output, so VCTRL's swing through C2 and the varactors does not enter it. The tanks' start does
+enter each run's own charge (-12.2 and +105.4 fC at tt, +393.3 and +478.3 fC at ss), and it
+cancels in the difference, since both runs share it. The earlier ten-cycle run read the net
+charge from VCTRL and VC1 and held the tanks' start: +54.9, +451.9 and +236.3 fC on the
+extraction (whole run of deb8cb7), and on the schematic KLU's round-off in place of Sparse's
+turned +21.9 and +25.1 fC at ss and ff into -147 and +187 fC (design review, T5).
 
 ## The whole loop on transistors
 

@@ -682,3 +682,36 @@ in this revision.
   run ("too few parameters for subcircuit rq_bias"). Cause: benches/pfd.sp and benches/bias.sp
   kept the old instance line. Fix: both decks, and a test that every deck's rq_bias, rq_cp,
   rq_lpf and rq_vmon instance has its cell's port count.
+
+## Twin runs
+
+- **The runs' start moved VCTRL by the pump's own nodes.** Symptom: an 80 ns pre-run at tt
+  (pump off, extraction, typed-in amplitude codes, hand run) read VCTRL 13.8 mV above its 0.81 V
+  preset over the 15 to 40 ns window, still rising at 80 ns. Cause: the operating point that
+  presets every closed-loop run was solved with the filter floating, which put VCTRL at 0.04 V,
+  so the pump's nodes (the dump follower among them) started where 0.04 V puts them and settled
+  into OUT once .ic forced VCTRL to the preset. Fix: that operating point is the starting point
+  of a 1 ps transient with the filter's nodes, and the ammeter's, held at the preset by .ic; the
+  same window then read 3.6 mV above the preset, and VCTRL fell below it by 60 ns.
+- **The on-time run started 25 ps early.** Symptom: the first loop bench run at tt read the
+  on-time run's second edge at -9.6 ps against a locked offset of +11.9 ps. Cause: the reference
+  buffer's delay is measured from REF's mid-edge, and the reference source's edge was placed that
+  delay before REFI's, half an edge (25 ps) early. Fix: the source's edge starts half an edge
+  before the measured delay; the next run read +15.1 ps there.
+- **The twins at ss begin 0.41 % fast.** Symptom: at ss the preset is 28 ppm off at its own
+  VCTRL, but the pre-run's window reads VCTRL 61 mV above it (+4149 ppm there), and the on-time
+  run strays up to 314 ps from the locked offset over its 30 cycles (loop bench at ss on cde9e01;
+  46 ps at tt, 19 ps at ff). Cause: the varactor slices' channel charge follows the tanks' swing
+  and their gates' bias, which the operating point holds at rest, so the start moves about 250 fC
+  onto VCTRL's node; at ss the pump's own start adds 183 fC in the first cycle, falling to 17 fC
+  by the sixth, whatever the phase error (60 ns of the on-time deck rerun by hand with VC1 and
+  the ammeter saved). Tried: VCTRL's own node, and the ammeter's, started below the filter by
+  what the last pre-run's window read above the preset, the pre-runs repeated until that read
+  lay within 3 mV (a6a6e37). At ss the window then read 10 mV above after three pre-runs and the
+  excursion fell to 188 ps, but agree_pct rose from 11.2 to 12.9 %; at tt the pre-runs swung
+  from 22.5 mV above to 11.2 mV below, each run's pump charge over ten cycles reached about
+  +470 fC against -12 and +105 fC before, the excursion grew to 283 ps and agree_pct to 20.9 %,
+  past the row. The pump's nodes start where the held operating point puts them, at the filter's
+  voltage, so a node started elsewhere sets off the pump's own start. Fix: reverted; the twins
+  start with VCTRL on the filter, and the excursion stays common to both runs, which cancel it
+  (at tt the halved step's runs strayed 155 ps and their difference moved by at most 2 ps).
