@@ -19,11 +19,11 @@ import characterise  # noqa: E402
 import settling  # noqa: E402
 import twins  # noqa: E402
 from measure import lock  # noqa: E402
-from measure.corner import Corner  # noqa: E402
+from measure.corner import Corner, netlist_source  # noqa: E402
 from model import edges, loop  # noqa: E402
 from model.params import Params  # noqa: E402
 
-GENERATOR = "benches/loop.py (benches/characterise.py), schematic at corner {corner}"
+GENERATOR = "benches/loop.py (benches/characterise.py) at corner {corner}, {cells}"
 # ngspice runs at once inside this bench, its block measurements included
 PROCESSES = 2
 HALVED_FIGURES = ("correction_share", "agree_pct", "bw_fit_mhz", "damping_fit", "charge_difference_fc")
@@ -61,7 +61,8 @@ def log_minutes(name, wall, cpu):
 
 def parameters(fields, folder):
     """Params from the measured fields, written as JSON with the generator named."""
-    params = Params.from_dict(dict(fields, source=GENERATOR.format(corner=fields["corner"])))
+    cells = netlist_source(Corner(signoff=True).netlist.read_text())
+    params = Params.from_dict(dict(fields, source=GENERATOR.format(corner=fields["corner"], cells=cells)))
     path = Path(folder) / f"params_{params.corner}.json"
     params.to_json(path)
     say(f"parameters in {path}")

@@ -17,13 +17,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from measure.corner import Corner  # noqa: E402
+from measure.corner import Corner, netlist_source  # noqa: E402
 import characterise  # noqa: E402
 import sweep  # noqa: E402
 from model import cosim, loop, noise  # noqa: E402
 from model.params import BIAS_NOISE_KEYS, Params  # noqa: E402
 
-GENERATOR = "benches/pll.py {mode} (benches/characterise.py), schematic at corner {corner}"
+GENERATOR = "benches/pll.py {mode} (benches/characterise.py) at corner {corner}, {cells}"
 SWING_V = 0.3
 NOISE_OFFSET_HZ = 1e6
 # the reference sweep's co-simulations side by side: the model bench's cores
@@ -36,7 +36,8 @@ def say(text):
 
 def parameters(fields, mode, folder):
     """Params from the measured fields, written as JSON with the generator named."""
-    fields = dict(fields, source=GENERATOR.format(mode=mode, corner=fields["corner"]))
+    cells = netlist_source(Corner(signoff=True).netlist.read_text())
+    fields = dict(fields, source=GENERATOR.format(mode=mode, corner=fields["corner"], cells=cells))
     params = Params.from_dict(fields)
     path = Path(folder) / f"params_{params.corner}.json"
     params.to_json(path)

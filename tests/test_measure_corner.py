@@ -32,3 +32,14 @@ def test_signoff_needs_every_setting(tmp_path):
     with pytest.raises(RuntimeError):
         Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
                 "SIGNOFF_FREF_MHZ": "100"}, signoff=True)
+
+
+def test_netlist_source_names_the_extracted_cells():
+    print("the cells that signoff's netlist marks as extracted, and none")
+    from measure.corner import netlist_source
+    drawn = ("* The cells of bench model\n* rq_qvco, extracted by the project\n* rq_qvco\n"
+             ".subckt rq_qvco VDD VSS\n.ends\n* rq_amp, extracted by the project\n.subckt rq_amp A\n.ends\n")
+    assert netlist_source(drawn) == "rq_amp, rq_qvco extracted, every other cell schematic"
+    assert netlist_source(".subckt rq_bias VDD VSS\n.ends\n") == "every cell schematic"
+    with pytest.raises(RuntimeError):
+        netlist_source("")

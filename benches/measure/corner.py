@@ -1,6 +1,7 @@
 """The corner that signoff sets in the environment"""
 
 import os
+import re
 from pathlib import Path
 
 RATIO = 32
@@ -49,3 +50,14 @@ class Corner:
         self.tvco = 1 / self.target
         self.tref = 1 / self.fref
         self.window = (WINDOW_LOW_V, self.vdd - WINDOW_HEADROOM_V)
+
+
+def netlist_source(text):
+    """Which cells of signoff's netlist are extractions, from its "* CELL, extracted by the
+    project" lines: "rq_qvco extracted, every other cell schematic", or "every cell schematic"."""
+    if ".subckt" not in text.lower():
+        raise RuntimeError("the netlist holds no subcircuit")
+    drawn = sorted(set(re.findall(r"^\* (\w+), extracted by the project\s*$", text, re.MULTILINE)))
+    if not drawn:
+        return "every cell schematic"
+    return f"{', '.join(drawn)} extracted, every other cell schematic"
