@@ -29,7 +29,7 @@ LISTED_MISSES = {
 
 
 # cosim.PARAMS was written by `signoff sim signoff/rhizo_quad.toml model --corner tt --out
-# build/sim_model_tt` on commit e43654d (the drawn core's merged extraction from `make layout`).
+# build/sim_model_tt` on commit 3be030f (the drawn core's merged extraction from `make layout`).
 def read_params(path=cosim.PARAMS):
     """The cases' parameters; raises RuntimeError naming the file when it is missing or garbled."""
     try:

@@ -515,18 +515,18 @@ a loop would read as locked until PHOK failed in two windows running.
 ### Logic bench
 
 The logic bench runs its cases on tests/cases/params_tt.json, which the model bench wrote at tt:
-`signoff sim signoff/rhizo_quad.toml model --corner tt --out build/sim_model_tt` on commit e43654d,
+`signoff sim signoff/rhizo_quad.toml model --corner tt --out build/sim_model_tt` on commit 3be030f,
 copied from the run folder's spec/model/tt/params_tt.json unchanged. Its source field names the
-generator. Against the typed-in set it replaces, the varactor pole is 22.7 MHz (3 MHz typed) and
-HOLD's time constant 15.9 ns (60 ns typed). The three references lock in bands 3, 2 and 2 at 98,
-100 and 102 MHz.
+generator and that rq_qvco was simulated extracted. Against the typed-in set it replaces, the
+varactor pole is 22.8 MHz (3 MHz typed) and HOLD's time constant 15.9 ns (60 ns typed). The three
+references lock in bands 3, 2 and 2 at 98, 100 and 102 MHz.
 
 `make logic` runs 39 cases of rq_ctrl against the loop model and the reset test (0 failed,
-1 listed miss, 0 unknown outputs, 52 s of simulator CPU on commit 14caa64). The cold starts lock
-in 15.28, 15.18 and 14.73 us at 98, 100 and 102 MHz. amp_search_chosen_band is a listed miss: the
-measured set gives bands 000 and 010 the same code, 0110, and 100 MHz picks band 010, so the case
-cannot tell the two searches apart. amp_search_chosen_band_98mhz makes the same checks in band
-011. The cases added for the lock detector, the watchdog and the fault states are listed below.
+1 listed miss, 0 unknown outputs, 58 s of simulator CPU, on commit 3be030f with that file). The
+cold starts lock in 15.28, 15.13 and 14.73 us at 98, 100 and 102 MHz. amp_search_chosen_band is a
+listed miss: the measured set gives bands 000 and 010 the same code, 0110, and 100 MHz picks band
+010, so the case cannot tell the two searches apart. amp_search_chosen_band_98mhz makes the same
+checks in band 011. The cases added for the lock detector, the watchdog and the fault states are listed below.
 
 | Case | What it checks | Result |
 |---|---|---|
