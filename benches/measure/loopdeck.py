@@ -30,6 +30,10 @@ TOP = ROOT / "spice" / "rq_pll.spice"
 # the pump's ammeter: a 0 V source from rq_cp's OUT, on a net of its own, to the net OUT drove
 AMMETER = "VICP"
 PUMP_NET = "CPOUT"
+# The PFD's flip-flops are bistable at the operating point, and the solver may leave one set
+# (DN on at tt once PHOK joined rq_pfd), which pumps 0.2 to 0.5 pC in the first cycles of a
+# preset run: their reset is held low while the start is solved.
+PFD_RESET = "xpll.xpfd.rb"
 
 
 def subcircuit_ports(text, name):
@@ -200,7 +204,7 @@ def operating_point(corner, body, band, cpen, folder, *, codes, vctrl=None):
         if f"\n{AMMETER} {PUMP_NET} " in body:
             nodes.add(f"xpll.{PUMP_NET.lower()}")
         nodes = sorted(nodes)
-        held = [".ic " + " ".join(f"v({node})={vctrl:.9g}" for node in nodes)]
+        held = [".ic " + " ".join(f"v({node})={vctrl:.9g}" for node in nodes) + f" v({PFD_RESET})=0"]
         analysis = f"tran 1e-12 1e-12\nwrdata {name}.dat all"
     run(deck(corner, body, band, cpen, "0 0 1 0", analysis, held, codes=codes), name, folder)
     rows = (folder / f"{name}.dat").read_text().split("\n")
