@@ -289,15 +289,7 @@ the pump delivers more charge per picosecond near lock than the up current measu
 offsets: the line through each cycle's charge against its phase error has a slope of 141.9 uA at
 tt and 179.4 uA at ff, 12 and 13 % above Icp up. The response itself keeps 0.83 of the step on
 average over the first ten cycles at tt, inside that range. The model takes the 1 ns figure, so
-its response is a little slower than the transistors' at tt. At ss the start dominates: the
-tanks' start lifts VCTRL 61 mV over the pre-run's window and the pump's own start delivers
-183 fC in the first cycle, falling to 17 fC by the sixth, so the on-time run strays 314 ps from
-the locked offset and the per-cycle fit there says nothing about the pump. The difference
-cancels that excursion only to first order, and VCTRL runs up to 60 mV above the preset in its
-first 100 ns, where Kvco is higher than at the preset, which the model does not see. This is the
-likeliest cause of ss's larger agree_pct. An attempt to start VCTRL's own node below the filter
-by the start's charge is recorded in the [design failures](failures.md) (Twin runs); it made tt
-miss the row and was reverted.
+its response is a little slower than the transistors' at tt. The ss figures above came from runs whose operating point left the PFD's DN flip-flop set, so each run began with DN on: the on-time run strayed 314 ps and the per-cycle fit there says nothing about the pump. With the PFD's reset held while the start is solved (7448aa9), the loop bench at ss reads a 40 ps excursion, 351 ppm over the window, correction_share 0.784 and agree_pct 5.7 %, and at tt 0.948 and 6.2 % ([design failures](failures.md), Twin runs); the whole CI run named in the README gives each corner's figures.
 
 Halving the twins' largest time step, from 50 to 100 steps a VCO cycle, was checked once at tt
 (`python3 benches/loop.py --halved PARAMS_JSON`, by hand in the loop bench's environment on

@@ -830,3 +830,14 @@ in this revision.
   voltage, so a node started elsewhere sets off the pump's own start. Fix: reverted; the twins
   start with VCTRL on the filter, and the excursion stays common to both runs, which cancel it
   (at tt the halved step's runs strayed 155 ps and their difference moved by at most 2 ps).
+- **A PFD flip-flop started set.** Symptom: on the merge with PHOK in rq_pfd, the loop bench at
+  tt (3be030f) read the on-time run's pump charge at +478 fC over ten cycles, +192 fC in its
+  second cycle with 14 ps of phase error, VCTRL 50 mV above the preset within 20 ns, a
+  306 ps excursion and agree_pct 23.1 %, past the row. Cause: the held operating point left the
+  PFD's DN flip-flop set (.ic DN = 1.8 V): the flip-flops are bistable there, and PHOK's extra
+  nodes moved the solver to the other state; each run then began with DN on and the pump's
+  nodes far from their tracking state. The 183 fC first cycle at ss above, read as the pump's
+  own start, is likely the same fault. Fix: the PFD's reset RB is held low while the start is
+  solved (benches/measure/loopdeck.py, PFD_RESET); on 7448aa9 the excursion is 40.5 ps at tt
+  and 40.5 ps at ss (314 ps before), the window 206 and 351 ppm, agree_pct 6.2 and 5.7 %,
+  correction_share 0.948 and 0.784.
