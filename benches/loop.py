@@ -59,9 +59,9 @@ def log_minutes(name, wall, cpu):
     say(f"{name}: {wall / 60:.1f} minutes wall, {cpu / 60:.1f} minutes CPU")
 
 
-def parameters(fields, folder):
-    """Params from the measured fields, written as JSON with the generator named."""
-    cells = netlist_source(Corner(signoff=True).netlist.read_text())
+def parameters(fields, folder, cells):
+    """Params from the measured fields, written as JSON with the generator and the cells' views
+    named."""
     params = Params.from_dict(dict(fields, source=GENERATOR.format(corner=fields["corner"], cells=cells)))
     path = Path(folder) / f"params_{params.corner}.json"
     params.to_json(path)
@@ -190,7 +190,7 @@ def loop_mode(folder):
     began, cpu = time.monotonic(), child_cpu()
     characterise.Runner = Runner
     fields, figures = characterise.measure("loop")
-    params = parameters(fields, folder)
+    params = parameters(fields, folder, netlist_source(Corner(signoff=True).netlist.read_text()))
     print(f"amp_threshold_v = {figures['amp_threshold_v']:.4f}")
     print(f"amp_code_start = {figures['amp_code_start']}")
     print(f"amp_code_lock = {figures['amp_code_lock']}")

@@ -34,9 +34,9 @@ def say(text):
     print(f"pll: {text}", flush=True)
 
 
-def parameters(fields, mode, folder):
-    """Params from the measured fields, written as JSON with the generator named."""
-    cells = netlist_source(Corner(signoff=True).netlist.read_text())
+def parameters(fields, mode, folder, cells):
+    """Params from the measured fields, written as JSON with the generator and the cells' views
+    named."""
     fields = dict(fields, source=GENERATOR.format(mode=mode, corner=fields["corner"], cells=cells))
     params = Params.from_dict(fields)
     path = Path(folder) / f"params_{params.corner}.json"
@@ -229,7 +229,7 @@ def print_sweep(params, table):
 def model_mode(folder):
     parts = Parts()
     fields, figures = characterise.measure("model")
-    params = parameters(fields, "model", folder)
+    params = parameters(fields, "model", folder, netlist_source(Corner(signoff=True).netlist.read_text()))
     parts.done("blocks measured")
     results, kvco = loop_figures(params)
     if results["lock_band"] != figures["lock_band_search"]:

@@ -30,8 +30,9 @@ def test_loop_figures_on_the_provisional_set():
 def test_parameters_name_the_generator(tmp_path):
     data = Params.from_json(CASE).to_dict()
     data.pop("source")
-    params = pll.parameters(data, "model", tmp_path)
+    params = pll.parameters(data, "model", tmp_path, "rq_qvco extracted, every other cell schematic")
     assert "benches/pll.py model" in params.source
+    assert params.source.endswith("at corner tt, rq_qvco extracted, every other cell schematic")
     written = Params.from_json(tmp_path / "params_tt.json")
     assert written.source == params.source
 
@@ -41,9 +42,9 @@ def test_parameters_garbled_fails(tmp_path):
     data.pop("source")
     data["cvctrl"] = -1e-12
     with pytest.raises(ValueError):
-        pll.parameters(data, "model", tmp_path)
+        pll.parameters(data, "model", tmp_path, "every cell schematic")
     data = Params.from_json(CASE).to_dict()
     data.pop("source")
     data.pop("icp_up")
     with pytest.raises(ValueError):
-        pll.parameters(data, "model", tmp_path)
+        pll.parameters(data, "model", tmp_path, "every cell schematic")
