@@ -531,22 +531,9 @@ def settling_time_constant(t, v, final, levels=HOLD_LEVELS):
 def read_noise_table(path):
     """{vector name: values} of a .noise run's densities that wrdata wrote with their names, the
     frequency first."""
-    path = Path(path)
-    if not path.is_file():
+    if not Path(path).is_file():
         raise RuntimeError(f"{path} is missing")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(rows) < 3:
-        raise ValueError(f"{path}: fewer than two frequencies")
-    names = rows[0]
-    if names[0] != "frequency" or any(len(row) != len(names) for row in rows[1:]):
-        raise ValueError(f"{path}: not a table of densities by frequency")
-    try:
-        values = np.array(rows[1:], dtype=float)
-    except ValueError:
-        raise ValueError(f"{path}: a density is not a number") from None
-    if not np.all(np.isfinite(values)):
-        raise ValueError(f"{path}: a density is not finite")
-    return {name: values[:, index] for index, name in enumerate(names)}
+    return edge_noise.read_table(path)
 
 
 def instance_noise(columns, instance=BIAS_INSTANCE):
@@ -614,14 +601,21 @@ def gate_gain(reference, loaded, gates, settle=TUNE_SETTLE_S, stop=TUNE_STOP_S):
     oscillator's frequency, from twin runs {net: (t, v)} that differ only in VB_VAR's load: the
     change of frequency over the change of that mean, each over the same settled window, and the
     mean's change (V)."""
+    return twin_gain(reference, loaded, lambda waves: gate_level(waves, gates, settle, stop), "the gates",
+                     VB_VAR_SHIFT_V, settle, stop)
+
+
+def twin_gain(reference, loaded, level, name, least, settle, stop):
+    """Change of the settled frequency over the change of level(waves) between twin runs, and
+    that change (V); raises when the level moved by less than `least`."""
     frequencies, levels = [], []
     for waves in (reference, loaded):
-        levels.append(gate_level(waves, gates, settle, stop))
+        levels.append(level(waves))
         t = waves["ip"][0]
         frequencies.append(settled_frequency(t, waves["ip"][1] - waves["in"][1], settle, stop)[0])
     shift = levels[1] - levels[0]
-    if abs(shift) < VB_VAR_SHIFT_V:
-        raise ValueError(f"the load moved the gates by {shift * 1e3:.2f} mV only")
+    if abs(shift) < least:
+        raise ValueError(f"the load moved {name} by {shift * 1e3:.2f} mV only")
     return float((frequencies[1] - frequencies[0]) / shift), float(shift)
 
 
@@ -1189,15 +1183,8 @@ def node_level(waves, node, settle=TUNE_SETTLE_S, stop=TUNE_STOP_S):
 def node_gain(reference, loaded, node, least, settle=TUNE_SETTLE_S, stop=TUNE_STOP_S):
     """Pushing gain (Hz/V) of a node from twin runs {net: (t, v)} that differ only in a load on it:
     the change of frequency over the change of the node's mean, and that change (V)."""
-    frequencies, levels = [], []
-    for waves in (reference, loaded):
-        levels.append(node_level(waves, node, settle, stop))
-        t = waves["ip"][0]
-        frequencies.append(settled_frequency(t, waves["ip"][1] - waves["in"][1], settle, stop)[0])
-    shift = levels[1] - levels[0]
-    if abs(shift) < least:
-        raise ValueError(f"the load moved {node} by {shift * 1e3:.2f} mV only")
-    return float((frequencies[1] - frequencies[0]) / shift), float(shift)
+    return twin_gain(reference, loaded, lambda waves: node_level(waves, node, settle, stop), node, least, settle,
+                     stop)
 
 
 def pushed_noise(netlist, corner, runner, band, vctrl, reference):

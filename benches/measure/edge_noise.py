@@ -15,10 +15,11 @@
 import math
 import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
-from . import waveform
+from . import qvco_noise, waveform
 
 HOLD_H = 1e9
 SWEEP = (1e4, 1e12, 4)
@@ -56,34 +57,10 @@ class Item:
 
 # ---- netlist
 
-def logical_lines(text):
-    """Lines with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
-
 def subcircuits(text):
-    """{name: (ports, body lines)} of every .subckt in the text, names in lower case."""
-    found, current = {}, None
-    for line in logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            current = (words[1].lower(), [word.lower() for word in words[2:] if "=" not in word], [])
-        elif keyword == ".ends" and current:
-            found[current[0]] = (current[1], current[2])
-            current = None
-        elif current:
-            current[2].append(line)
-    return found
+    """{name: (ports, body lines)} of every .subckt in the text, names and ports in lower case."""
+    return {name: ([port.lower() for port in ports], body)
+            for name, (ports, body) in qvco_noise.subcircuits(text).items()}
 
 
 def kind_of(model):
@@ -373,8 +350,11 @@ def snapshot(waves, chain, time):
 
 
 def read_table(path):
-    """{vector: values} of a .noise run's wrdata table with its names."""
-    rows = [line.split() for line in open(path).read().splitlines() if line.strip()]
+    """{vector: values} of a .noise run's wrdata table with its names, the frequency first."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if len(rows) < 3:
         raise ValueError(f"{path}: fewer than two frequencies")
     names = rows[0]
