@@ -26,6 +26,10 @@ from model.params import Params  # noqa: E402
 GENERATOR = "benches/loop.py (benches/characterise.py) at corner {corner}, {cells}"
 # ngspice runs at once inside this bench, its block measurements included
 PROCESSES = 2
+# Both twins start as soon as the preset is ready, beside the settling run: in the whole CI run
+# of 4ec8cb8 the late run waited 4 minutes for the settling run at ss, and the bench took 26.3
+# minutes, past the 25 that a run may take.
+RUN_PROCESSES = 3
 HALVED_FIGURES = ("correction_share", "agree_pct", "bw_fit_mhz", "damping_fit", "charge_difference_fc")
 
 
@@ -196,7 +200,7 @@ def loop_mode(folder):
     print(f"amp_code_lock = {figures['amp_code_lock']}")
     log_minutes("blocks measured", time.monotonic() - began, child_cpu() - cpu)
 
-    # the settling run beside the twins' preset, then each twin as a process comes free
+    # the settling run beside the twins' preset, then both twins beside the settling run
     began = time.monotonic()
     band, vctrl = loop.lock_point(params)
     q0, offset = aligned_offset(params)
@@ -206,7 +210,7 @@ def loop_mode(folder):
     folder_twins.mkdir(exist_ok=True)
     shutil.copy(folder / ".spiceinit", folder_twins / ".spiceinit")
     sys.stdout.flush()
-    with futures.ProcessPoolExecutor(max_workers=PROCESSES) as pool:
+    with futures.ProcessPoolExecutor(max_workers=RUN_PROCESSES) as pool:
         settle_job = pool.submit(timed, settling.settling_run, Corner().name, params, str(folder))
         state, *preset_time = pool.submit(timed, twins.preset, Corner().name, band, vctrl, str(folder_twins),
                                           params).result()
