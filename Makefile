@@ -4,14 +4,15 @@ PYTHON ?= python3
 CONFIG := signoff/rhizo_quad.toml
 STAND_INS := rq_bias,rq_coil,rq_qvco,rq_buf,rq_div2,rq_divdummy,rq_div16,rq_pfd,rq_cp,rq_lpf,rq_vmon
 
-.PHONY: check deps test signoff pending lock behavioural bench logic flow crossings drawing layout amp
+.PHONY: check deps test signoff pending lock behavioural bench logic flow crossings drawing layout cells amp \
+	reset-minimum
 
 # The drawn core's sign-off (DRC, LVS, extraction, its row and its layout fault) on two cores and
 # pytest run beside the loop's sign-off, which needs the layout too; their logs print when all
 # three are done, and any of them failing fails the check
 DRAWN := signoff/rq_qvco.toml
 DRAWN_CORES := 2
-check: deps layout
+check: deps layout cells
 	@mkdir -p build
 	@rm -f build/pytest.status build/drawn.status; \
 	( $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1; echo $$? > build/pytest.status ) & \
@@ -30,11 +31,11 @@ check: deps layout
 deps:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 
-test: layout
+test: layout cells
 	$(PYTHON) -m pytest -q tests
 
 # every check at every corner; only SIGNOFF PASS is signed off
-signoff: layout
+signoff: layout cells
 	@mkdir -p build
 	@status=0; signoff run $(DRAWN) -j $(DRAWN_CORES) || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
@@ -46,7 +47,7 @@ pending:
 # the whole closed loop on transistors at typical with the drawn core's merged extraction, the
 # model from its start (parameters from the model bench at typical, on the same extraction), and
 # its plot
-lock: layout
+lock: layout cells
 	signoff sim $(CONFIG) model --corner tt -j 1 --out build/lock_model || \
 		echo "lock: the model bench left rows unmet or unmeasured; the loop uses the parameters it wrote"
 	$(PYTHON) benches/lock.py --folder build/lock --drawn rq_qvco=build/extracted/rq_qvco_merged.spice \
@@ -54,17 +55,23 @@ lock: layout
 	$(PYTHON) benches/plot_lock.py build/lock/lock.dat doc/plots/lock_tt.png
 
 # the same loop with every cell as behaviour, outside sign-off
-behavioural:
+behavioural: cells
 	$(PYTHON) benches/lock.py --stand-in $(STAND_INS) --folder build/behavioural --model tests/cases/model_params_tt.json
 
 # one bench at one corner: make bench BENCH=qvco_tune CORNER=tt
 BENCH ?= qvco_tune
 CORNER ?= tt
-bench:
+bench: cells
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# the shortest RESET_B pulse that clears a kit flip-flop as laid out with its clock high, at the
+# points of process, supply and temperature where rq_pfd's margin is read, by hand
+RESET_POINTS := tt:1.8:27 tt:1.71:-40 ss:1.71:-40 ss:1.71:125 ss:1.89:-40 ff:1.89:-40 ff:1.89:125 ff:1.71:125
+reset-minimum: cells
+	$(PYTHON) benches/reset_minimum.py $(RESET_POINTS)
+
 # rq_amp alone at every corner over eight mismatch samples: threshold, delay, current, settling
-amp:
+amp: cells
 	signoff sim $(CONFIG) amp --corner tt,ss,ff --samples 8 -j 2 --out build/amp
 
 # the logic's cases against the model, and its reset test
@@ -78,7 +85,7 @@ flow:
 # the block benches at the corner crossings, by hand and never in CI
 CROSSINGS := crossings/rhizo_quad_crossings.toml
 CROSSING_CORNERS := ss_cold,ff_hot_low,ss_low_rc,ff_high_rc
-crossings:
+crossings: cells
 	@status=0; \
 	signoff sim $(CROSSINGS) qvco_tune pfd pump div vmon --corner $(CROSSING_CORNERS) \
 		--samples 0 -j 1 --out build/crossings/blocks || status=$$?; \
@@ -117,3 +124,9 @@ layout: drawing
 	$(PYTHON) layout/merge_fingers.py build/extracted/rq_qvco.spice build/extracted/rq_qvco_merged.spice \
 		build/layout/rq_qvco_nowires.spice
 	$(PYTHON) layout/parasitics.py build/extracted/rq_qvco.spice build/extracted/rq_qvco_merged.spice
+
+# the kit's standard cells that the design uses, each extracted from its layout for capacitance
+# (junction areas and wiring) into build/extracted/kit_cells.spice, which every simulation includes
+# ahead of the cells so that ngspice keeps these definitions and ignores the kit's plain SPICE
+cells:
+	$(PYTHON) layout/kit_cells.py

@@ -25,6 +25,7 @@ from scipy import optimize
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import cells as kit  # noqa: E402
 from measure import amplitude, detector, edge_noise, qvco_noise, waveform  # noqa: E402
 from measure.corner import Corner  # noqa: E402
 
@@ -117,8 +118,6 @@ PFD_CELLS = ("sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__nand2_2")
 # gmin stepping may fail on the way to an operating point that source stepping then finds
 FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|singular matrix"
                      r"|source stepping failed", re.IGNORECASE | re.MULTILINE)
-KIT_CELL_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / \
-    "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 MIM_F_PER_UM2 = 2e-15
 SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
 
@@ -144,7 +143,8 @@ class Netlist:
 
     def __init__(self, corner):
         self.corner = corner
-        self.text = corner.netlist.read_text()
+        # what ngspice simulates: the kit's standard cells as laid out
+        self.text = kit.laid_out(corner.netlist.read_text())
         self.ports = subcircuit_ports(self.text)
         # {band: amplitude code}, once the search has found them
         self.amplitude_codes = None
@@ -168,24 +168,10 @@ class Netlist:
     def preamble(self, used=()):
         """Header, cells and the kit's standard cells that the deck uses and the cells lack."""
         lines = [f".include {self.corner.header}", f".include {self.corner.netlist}"]
-        missing = sorted(set(used) - set(self.ports))
-        if missing:
-            library = qvco_noise.subcircuits(KIT_CELL_LIBRARY.read_text())
-            texts = []
-            for cell in missing:
-                if cell not in library:
-                    raise RuntimeError(f"kit cell {cell} not found in {KIT_CELL_LIBRARY}")
-                texts.append(kit_cell_text(KIT_CELL_LIBRARY.read_text(), cell))
-            lines += texts
+        standard = kit.kit_cells_for(self.text, used)
+        if standard:
+            lines.append(standard)
         return "\n".join(lines) + "\n"
-
-
-def kit_cell_text(library, cell):
-    """The lines of one standard cell's .subckt in the kit's library."""
-    match = re.search(rf"^\.subckt {cell}\b.*?^\.ends", library, re.M | re.S | re.I)
-    if not match:
-        raise RuntimeError(f"kit cell {cell} not found")
-    return match.group(0)
 
 
 class Runner:
@@ -1400,7 +1386,7 @@ def oscillator_noise(netlist, corner, runner, band, vctrl, gain):
     oscillator = qvco_noise.Oscillator(corner.folder, netlist.preamble(OSCILLATOR_CELLS) + ".options klu\n", text,
                                        lambda suffix: start_text(corner, suffix), runner, time_step(corner) / 1000,
                                        say, qvco_noise.SHARED | {"CTL"})
-    phase_noise, isf, offsets, frequency, step = qvco_noise.estimate(oscillator, corner.netlist.read_text(), gain,
+    phase_noise, isf, offsets, frequency, step = qvco_noise.estimate(oscillator, netlist.text, gain,
                                                                      corner.target)
     spectra = {group: [10 * math.log10(value) for value in values]
                for group, values in phase_noise.items() if np.all(values > 0)}
@@ -1410,9 +1396,8 @@ def oscillator_noise(netlist, corner, runner, band, vctrl, gain):
 # ---- edge jitter
 
 def cell_library(netlist, cells):
-    """The netlist's cells and the kit's standard cells that a chain uses."""
-    kit = KIT_CELL_LIBRARY.read_text()
-    return netlist.text + "\n" + "\n".join(kit_cell_text(kit, cell) for cell in cells)
+    """The netlist's cells and the kit's standard cells, as laid out, that a chain uses."""
+    return netlist.text + "\n" + kit.kit_cells_for(netlist.text, cells)
 
 
 def chain_of(text, spec, library):

@@ -19,7 +19,7 @@ import characterise  # noqa: E402
 import settling  # noqa: E402
 import twins  # noqa: E402
 from measure import lock  # noqa: E402
-from measure.corner import Corner, netlist_source  # noqa: E402
+from measure.corner import Corner, signoff_source  # noqa: E402
 from model import edges, loop  # noqa: E402
 from model.params import Params  # noqa: E402
 
@@ -194,7 +194,7 @@ def loop_mode(folder):
     began, cpu = time.monotonic(), child_cpu()
     characterise.Runner = Runner
     fields, figures = characterise.measure("loop")
-    params = parameters(fields, folder, netlist_source(Corner(signoff=True).netlist.read_text()))
+    params = parameters(fields, folder, signoff_source())
     print(f"amp_threshold_v = {figures['amp_threshold_v']:.4f}")
     print(f"amp_code_start = {figures['amp_code_start']}")
     print(f"amp_code_lock = {figures['amp_code_lock']}")

@@ -228,10 +228,19 @@ def main():
     pattern = t_reset < ref_edges[-1] + period / 2
     widths = low_widths(t_reset[pattern], reset_b[pattern], level)
 
+    # the pump's conduction: UP and DN both high, over the pattern's comparisons
+    t_up, up_wave = waves["up"]
+    t_down, down_wave = waves["down"]
+    if len(t_up) != len(t_down) or np.any(t_up != t_down):
+        raise ValueError("UP and DN are not on one time scale")
+    both = np.minimum(up_wave, down_wave)[t_up < ref_edges[-1] + period / 2]
+    overlap = high_pulses(t_up[t_up < ref_edges[-1] + period / 2], both, level)[1]
+
     up, down = small_signal_currents(small, i_up, i_down)
     print(f"dead_zone_ps = {dead_zone(small) * 1e12:.2f}")
     print(f"least_gain_pct = {100 * min(gain for _, gain in small):.1f}")
     print(f"reset_pulse_ps = {np.median(widths) * 1e12:.1f}")
+    print(f"overlap_ps = {np.median(overlap) * 1e12:.1f}")
     print(f"icp_up_ua = {up * 1e6:.2f}")
     print(f"icp_down_ua = {down * 1e6:.2f}")
     print(f"mismatch_pct = {200 * (up - down) / (up + down):.2f}")

@@ -14,11 +14,12 @@ XBIAS VDD 0 VDD NB_TAIL NB_CML NB_CP VMID VB_VAR VB_BUF VB_DIV VPTAT VAMP rq_bia
 * After three settling cycles DIV follows REF by 0, +-1, +-2, +-3, 0, +-4, +-5, +-7, 0, +-10,
 * +-20, +-50, 0 and +-1000 ps. The script reads each offset at the sources, whose ramps are
 * exact, because the two inverters are alike and alike loaded.
-* From cycle 27 on the phase window's two ramps follow, 32 cycles each: DIV 0.25 ns after REF
-* and 50 ps a cycle later, then 0.25 ns before REF and 50 ps a cycle earlier. Each ramp is a
-* source of its own in series with the pattern's, at 0 V outside its own cycles.
+* From cycle 27 on the phase window's two ramps follow, 32 cycles each: DIV 50 ps after REF
+* and 50 ps a cycle later, then 50 ps before REF and 50 ps a cycle earlier, so that the long
+* signal's pulse starts at the reset pulse plus 50 ps, under 0.7 times the trip. Each ramp is
+* a source of its own in series with the pattern's, at 0 V outside its own cycles.
 .param dt = 50p
-.param o0 = 250p
+.param o0 = 50p
 .param nr = 32
 VREFS REFS 0 pulse({vdd} 0 {t0-te/2} {te} {te} {tp/2-te} {tp})
 VDIVS DIVP 0 pwl(

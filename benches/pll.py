@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from measure.corner import Corner, netlist_source  # noqa: E402
+from measure.corner import Corner, signoff_source  # noqa: E402
 import characterise  # noqa: E402
 import sweep  # noqa: E402
 from model import cosim, loop, noise  # noqa: E402
@@ -229,7 +229,7 @@ def print_sweep(params, table):
 def model_mode(folder):
     parts = Parts()
     fields, figures = characterise.measure("model")
-    params = parameters(fields, "model", folder, netlist_source(Corner(signoff=True).netlist.read_text()))
+    params = parameters(fields, "model", folder, signoff_source())
     parts.done("blocks measured")
     results, kvco = loop_figures(params)
     if results["lock_band"] != figures["lock_band_search"]:

@@ -483,8 +483,8 @@ def phase_step_response(params, step=0.5e-9, cycles=400, start=None, before=50):
 
 
 # rq_pfd's PHOK trip: the UP width at which PHOK falls, phok_trip_ns of the pfd bench at tt
-# (schematic; DN trips at 1.085 ns)
-PHOK_TRIP = 1.013e-9
+# (schematic, the kit's cells as laid out; DN trips at 1.122 ns)
+PHOK_TRIP = 1.052e-9
 
 
 class PhaseWindow:

@@ -7,9 +7,20 @@ XFU REF VDD RB VSS VSS VDD VDD QU sky130_fd_sc_hd__dfrtp_1
 XFD DIV VDD RB VSS VSS VDD VDD QD sky130_fd_sc_hd__dfrtp_1
 
 * reset
-* The flip-flops' own reset-to-Q and the NAND are the reset delay: 166 ps at ff, 224 ps at tt,
-* 313 ps at ss. A further inverter pair would take ss past 350 ps.
-XRN QU QD VSS VSS VDD VDD RB sky130_fd_sc_hd__nand2_2
+* RESET_B must stay low until a flip-flop's master has cleared, or with its clock still high Q
+* rises again and the detector fires over and over. With the cells as laid out that takes 306 ps
+* at tt and 463 ps at ss, 1.71 V and -40 C (benches/reset_minimum.py), longer than the
+* flip-flop's reset-to-Q and one gate. So RESET_B falls one gate after both Q are high, which
+* keeps the overlap of UP and DN, and with it the pump's noise and spur, short, and rises only
+* once a copy of the request delayed by three inverters has gone too. The pulse is 1.76 to 2.1
+* times the minimum over process, supply and temperature (pfd_pulses bench).
+* a21oi_2: NOR of both Q high and the delayed copy, a sharp edge into both RESET_B pins
+XRB QU QD XD VSS VSS VDD VDD RB sky130_fd_sc_hd__a21oi_2
+* the delayed copy
+XRN QU QD VSS VSS VDD VDD RN sky130_fd_sc_hd__nand2_1
+XRD1 RN VSS VSS VDD VDD RD1 sky130_fd_sc_hd__inv_1
+XRD2 RD1 VSS VSS VDD VDD RD2 sky130_fd_sc_hd__inv_1
+XRD3 RD2 VSS VSS VDD VDD XD sky130_fd_sc_hd__inv_1
 
 * output drivers
 * The pump's switches conduct only within 0.3 V of a rail, so every switch gate is driven by an
@@ -42,6 +53,10 @@ XWF ACTB LATEB VSS VSS VDD VDD PHOK sky130_fd_sc_hd__dfxtp_1
 CW1 QU VSS 3f
 CW2 QD VSS 3f
 CW3 RB VSS 4f
+CW18 RN VSS 1f
+CW19 RD1 VSS 1f
+CW20 RD2 VSS 1f
+CW21 XD VSS 2f
 CW4 REF VSS 4f
 CW5 DIV VSS 4f
 CW6 UP VSS 5f

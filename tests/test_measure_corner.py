@@ -39,7 +39,10 @@ def test_netlist_source_names_the_extracted_cells():
     from measure.corner import netlist_source
     drawn = ("* The cells of bench model\n* rq_qvco, extracted by the project\n* rq_qvco\n"
              ".subckt rq_qvco VDD VSS\n.ends\n* rq_amp, extracted by the project\n.subckt rq_amp A\n.ends\n")
-    assert netlist_source(drawn) == "rq_amp, rq_qvco extracted, every other cell schematic"
-    assert netlist_source(".subckt rq_bias VDD VSS\n.ends\n") == "every cell schematic"
+    header = '.temp 27\n.include "/work/build/extracted/kit_cells.spice"\n'
+    assert netlist_source(drawn, header) == ("rq_amp, rq_qvco extracted, every other cell schematic, "
+                                             "the kit's standard cells as laid out")
+    assert netlist_source(".subckt rq_bias VDD VSS\n.ends\n") == ("every cell schematic, "
+                                                                   "the kit's standard cells from its plain SPICE")
     with pytest.raises(RuntimeError):
         netlist_source("")

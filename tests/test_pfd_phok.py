@@ -11,14 +11,14 @@ VDD = 1.8
 EDGE = 10 * PS
 PERIOD = 10 * NS
 FIRST = 6 * NS
-RESET = 0.2 * NS
+RESET = 0.5 * NS
 ICP = 130e-6
 # the deck's dead-zone pattern, DIV after REF
 PATTERN = [offset * PS for offset in (0, 0, 0, 0, 1, -1, 2, -2, 3, -3, 0, 4, -4, 5, -5, 7, -7, 0, 10, -10, 20, -20,
                                       50, -50, 0, 1000, -1000)]
 
 
-def ramp_offsets(cycles=pfd.RAMP_CYCLES, first=250 * PS, step=50 * PS):
+def ramp_offsets(cycles=pfd.RAMP_CYCLES, first=50 * PS, step=50 * PS):
     """The deck's two ramps: DIV later, then earlier, by first plus step a cycle."""
     later = [first + k * step for k in range(cycles)]
     return later + [-offset for offset in later]
@@ -45,7 +45,7 @@ def detector_waves(offsets, up_trip, down_trip, latched=True, glitch=None):
         end = max(ref, div) + RESET
         ups.append((ref, end))
         downs.append((div, end))
-        resets.append((end - RESET / 2, end + RESET / 2))
+        resets.append((end - RESET / 2, end + RESET))
         long = (end - ref) >= up_trip or (end - div) >= down_trip
         if latched:
             if level and long:
@@ -102,7 +102,7 @@ def run_script(tmp_path, monkeypatch, capsys, up_trip, down_trip, glitch=None):
     return figures
 
 
-# widths run 0.45 to 2.0 ns in 50 ps steps: a trip at 1.01 ns reads midway between 1.0 and 1.05,
+# widths run 0.55 to 2.1 ns in 50 ps steps: a trip at 1.01 ns reads midway between 1.0 and 1.05,
 # one at 1.11 ns between 1.1 and 1.15
 TRIPS = {1.01 * NS: 1.025, 1.11 * NS: 1.125}
 
@@ -116,7 +116,8 @@ def test_script_reads_each_trip_and_the_shorter(tmp_path, monkeypatch, capsys, u
     assert figures["phok_trip_ns"] == pytest.approx(1.025, abs=0.002)
     assert figures["phok_latched"] == 1
     assert figures["dead_zone_ps"] == 0
-    assert figures["reset_pulse_ps"] == pytest.approx(RESET / PS, abs=0.5)
+    assert figures["reset_pulse_ps"] == pytest.approx(1.5 * RESET / PS, abs=0.5)
+    assert figures["overlap_ps"] == pytest.approx(RESET / PS, abs=0.5)
 
 
 def test_script_finds_a_change_within_a_cycle(tmp_path, monkeypatch, capsys):

@@ -52,12 +52,20 @@ class Corner:
         self.window = (WINDOW_LOW_V, self.vdd - WINDOW_HEADROOM_V)
 
 
-def netlist_source(text):
+def netlist_source(text, header=""):
     """Which cells of signoff's netlist are extractions, from its "* CELL, extracted by the
-    project" lines: "rq_qvco extracted, every other cell schematic", or "every cell schematic"."""
+    project" lines, and whether signoff's header brings the kit's standard cells as laid out:
+    "rq_qvco extracted, every other cell schematic, the kit's standard cells as laid out", or
+    "every cell schematic, the kit's standard cells from its plain SPICE"."""
     if ".subckt" not in text.lower():
         raise RuntimeError("the netlist holds no subcircuit")
     drawn = sorted(set(re.findall(r"^\* (\w+), extracted by the project\s*$", text, re.MULTILINE)))
-    if not drawn:
-        return "every cell schematic"
-    return f"{', '.join(drawn)} extracted, every other cell schematic"
+    cells = f"{', '.join(drawn)} extracted, every other cell schematic" if drawn else "every cell schematic"
+    laid_out = re.search(r"^\.include\s+\"?\S*/kit_cells\.spice\"?\s*$", header, re.MULTILINE)
+    return f"{cells}, the kit's standard cells {'as laid out' if laid_out else 'from its plain SPICE'}"
+
+
+def signoff_source():
+    """netlist_source of the netlist and header that signoff gives this run."""
+    corner = Corner(signoff=True)
+    return netlist_source(corner.netlist.read_text(), corner.header.read_text())

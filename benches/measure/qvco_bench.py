@@ -14,7 +14,7 @@ import subprocess
 
 import numpy as np
 
-from cells import KIT, KIT_CELLS, kit_cells_for, subcircuits
+from cells import KIT, KIT_CELLS, kit_cells_for, laid_out, subcircuits
 from measure import amplitude, detector, waveform
 from measure.session import FAILURE, Session
 from measure.tank import half_swing
@@ -142,8 +142,9 @@ def setting(bench="qvco_modes"):
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "hand" / bench))
     folder.mkdir(parents=True, exist_ok=True)
     if header and netlist:
-        # cells that the netlist does not hold (rq_amp until signoff lists it) from spice/
-        text = pathlib.Path(netlist).read_text()
+        # cells that the netlist does not hold (rq_amp until signoff lists it) from spice/, and the
+        # kit's cells as ngspice simulates them, laid out
+        text = laid_out(pathlib.Path(netlist).read_text())
         held = {name.lower() for name in subcircuits(text)}
         lines = [f".include {header}", f".include {netlist}"]
         for cell in CELLS:
@@ -336,14 +337,14 @@ def command_deck(path, params=None, control=None):
     .include lines stay (made absolute) only for cells that the netlist does not hold; a hand run
     takes the kit's typical models at 1.8 V and 27 C. params sets values on the deck's .param
     lines, every one of which must be there; control, when given, takes the place of the deck's
-    .control block. Kit standard cells that the deck uses come from the kit.
+    .control block. Kit standard cells that the deck uses come as laid out.
     """
     path = pathlib.Path(path)
     lines = path.read_text().splitlines()
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if header and netlist:
-        cells = pathlib.Path(netlist).read_text()
+        cells = laid_out(pathlib.Path(netlist).read_text())
         preamble = [f".include {header}", f".include {netlist}"]
     else:
         cells = ""
