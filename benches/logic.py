@@ -29,7 +29,8 @@ LISTED_MISSES = {
 
 
 # cosim.PARAMS was written by `signoff sim signoff/rhizo_quad.toml model --corner tt --out
-# build/sim_model_tt` on commit 3be030f (the drawn core's merged extraction from `make layout`).
+# build/sim_model_tt` on commit f7eeeed (the drawn core's merged extraction from `make layout`,
+# the kit's cells as laid out from `make cells`).
 def read_params(path=cosim.PARAMS):
     """The cases' parameters; raises RuntimeError naming the file when it is missing or garbled."""
     try:
