@@ -336,7 +336,8 @@ exists and runs in CI today.
      - A Gray count of reference edges into the divided-clock domain, with a one-period
        datapath-only delay in place of the false path.
      - logic bench, aligned edges for 200 us
-     - no
+     - yes: aligned_edges_200us and watchdog_aligned_and_offset pass (no loss
+       flagged in 200 us of edges within 1 ps)
    * - T3
      - Lock is declared on an open loop. With the pump dead, ss at 102 MHz runs 0.086 % off and
        locked rises at 14.04 us, since the drift count is cleared on every violation. A dead
@@ -345,7 +346,8 @@ exists and runs in CI today.
      - D since TRACK never cleared, with a phase-window bit from the PFD, and a status bit of its
        own for a divided clock that never arrives.
      - logic bench, dead pump and dead divider
-     - no
+     - yes: PHOK in rq_pfd (trips at 1.05, 1.52 and 0.75 ns at tt, ss and ff);
+       dead_pump_near_band, dead_pump_100mhz and dead_divider pass
    * - T4
      - model_agreement compares the model with the settling run, whose oscillator and dividers
        are the model's own fitted curves. The model with its pump current scaled by 0.7 still
@@ -354,7 +356,8 @@ exists and runs in CI today.
      - Twin transistor runs from one preset, on time and 100 ps late, side by side for at least
        30 reference cycles; the model runs the same step from the same preset.
      - model_agreement (reworded)
-     - no; passes in its earlier form
+     - yes: twin runs of 30 cycles in benches/twins.py; agree_pct in the
+       README's whole run
    * - T5
      - lock_sign reads the tanks' start. Its +248.8 fC at tt exceeds the 127 fC that ten full
        corrections can give, and KLU in place of Sparse moves ss to -147 fC.
@@ -362,7 +365,8 @@ exists and runs in CI today.
      - The twin runs of T4, with the pump's output current integrated, late run less on-time run,
        over the first ten cycles.
      - lock_sign (reworded), lock_correction
-     - no; lock_sign passes in its earlier form
+     - yes: the pump's output current through a 0 V source; correction_sign
+       and correction_share in the README's whole run
    * - T6
      - The logic bench runs on a typed-in parameter file marked provisional (varactor pole 3 MHz
        against 24 measured, HOLD 60 ns against 15.5), so at 102 MHz it picks another band.
@@ -370,7 +374,8 @@ exists and runs in CI today.
      - Parameters written by a model bench run, committed with their generator and the run
        named, at 98, 100 and 102 MHz.
      - logic_bench
-     - no
+     - yes: tests/cases/params_tt.json, written by the model bench at tt on
+       f7eeeed; cases at 98, 100 and 102 MHz
    * - T7
      - The extracted core stops oscillating at ss (0.317 to 0.059 V pp between 5 and 28 ns) and
        runs 10.8 % slow at tt. Bank plates, varactor gates, sources and core gates carry 74 to
@@ -433,7 +438,9 @@ exists and runs in CI today.
      - Every source over 10 kHz to 100 MHz, the edge jitter of each divider stage and buffer, at
        the CMOS outputs, with kicks at 200 steps a cycle.
      - jitter (reworded)
-     - no; passes in its earlier form
+     - yes: pump and PFD, reference buffer, rq_div2, each TSPC stage, the
+       QVCO's whole spectrum, the bias nodes and one output buffer; 0.79 ps at
+       tt (model bench in the whole run of .ci/run named in the README)
    * - T14
      - qvco_quad reads at 16 to 20 ns, before the buffers' coupling nodes settle at ss, and
        reads band 011 only.
@@ -463,7 +470,7 @@ exists and runs in CI today.
      - D within +-1, sampled on clk_ref's falling edge, with PHOK latched once a cycle; lol when
        D moves by 2 or PHOK fails in two windows running.
      - logic bench, a case whose offset drifts through zero
-     - no
+     - yes: offset_through_zero and phok_fails_once_and_twice pass
    * - T18
      - A continuous amplitude loop behind the tail filter settles in 5 to 15 us, past the
        sequence and every bench, and a start value large enough for ss takes ff past
@@ -482,7 +489,9 @@ exists and runs in CI today.
      - Every state that does not track turns the pump off with HOLD on; qvco_tune prints the
        stress with VCTRL at the pump's rails.
      - device_stress, logic bench
-     - no
+     - partly: every state that does not track rests VCTRL at VMID (dead
+       divider and reference loss cases); qvco_tune prints stress_rails_v, 2.075 V
+       at ff, over 1.95 V (signoff/pending, review_t19_rails)
    * - T20
      - The twin runs as one deck take 23.5 to 31.5 minutes, past the 25-minute cap, and a
        divider or tank preset spoils the difference.
@@ -490,4 +499,12 @@ exists and runs in CI today.
      - Two concurrent processes; the 100 ps made by advancing the reference source; the preset
        frequency error under 0.1 %.
      - CI time, lock_sign, lock_correction, model_agreement
-     - no
+     - yes: two processes, on time and late, beside the settling run; about 17.5
+       minutes a corner for the whole loop bench on the loaded CI machine
+   * - T21
+     - With the kit's cells as laid out, RESET_B's 0.24 to 0.47 ns misses dfrtp_1's minimum and
+       the PFD refires.
+     - high
+     - RESET_B held until a delayed copy of the request ends; benches use the cells as laid out.
+     - pfd_pulses
+     - yes

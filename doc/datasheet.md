@@ -6,9 +6,10 @@ a 20 fF sampler input of a four-way time-interleaved ADC. The analog blocks are 
 on the kit's devices; the controller rq_ctrl is SystemVerilog in the reference domain.
 
 Every figure below names its source and the run that made it. The source is **schematic**
-(ngspice on the cells' SPICE with junction areas and estimated wire loads), **model** (the
+(ngspice on the cells' SPICE with junction areas and estimated wire loads, and the kit's standard
+cells as laid out, extracted for capacitance), **model** (the
 edge-by-edge loop model with parameters measured at the same corner on the extraction),
-**settling run** or **transistor run** (the loop bench's two runs, described in the [design
+**settling run** or **twin runs** (the loop bench's runs, described in the [design
 notes](design-notes.md)), or **extraction** (the drawn QVCO core's capacitance extraction with
 every other cell's schematic, which every oscillator and loop row simulates). Random jitter and phase noise are estimates from .noise
 and the impulse sensitivity, since ngspice has no periodic noise analysis and its devices are
@@ -23,7 +24,7 @@ silent in transient.
 | Reference | 98 to 102 MHz, CMOS levels, into two kit inverters (REF) |
 | Division | 32, fixed |
 | Output | 3.136 to 3.264 GHz, four phases, each into 20 fF |
-| Oscillator reach, all eight bands | 2.77 to 3.56 GHz at tt, 2.64 to 3.42 at ss (1.71 V, 125 C), 2.92 to 3.72 at ff (1.89 V, -40 C); extraction, qvco_tune in the whole run of c4de874 |
+| Oscillator reach, all eight bands | 2.77 to 3.56 GHz at tt, 2.64 to 3.42 at ss (1.71 V, 125 C), 2.92 to 3.72 at ff (1.89 V, -40 C); extraction, qvco_tune in the whole run of `.ci/run` named in the README |
 | Corners signed off | tt (1.8 V, 27 C, 100 MHz), ss (1.71 V, 125 C, high R and C, 102 MHz), ff (1.89 V, -40 C, low R and C, 98 MHz) |
 
 ## Ports of rq_pll (spice/rq_pll.spice)
@@ -35,6 +36,7 @@ silent in transient.
 | CK0, CK90, CK180, CK270 | out | the four phases, CMOS, each for a 20 fF load |
 | DIVCK | out | the divided clock (output / 32), CMOS, for rq_ctrl's div_clk |
 | VLO, VHI | out | VCTRL below 0.5 V or above VDD - 0.45 V, with 14.8 to 16.5 mV of hysteresis (schematic, vmon bench at tt, ss and ff on this revision's rq_vmon), for rq_ctrl's vlo and vhi |
+| PHOK | out | rq_pfd's phase window: low for a reference cycle when UP or DN lasted longer than about 1 ns in it (1.05, 1.52 and 0.75 ns at tt, ss and ff; schematic, pfd bench in the whole run of `.ci/run` named in the README), latched as each comparison ends, for rq_ctrl's phok |
 | AMPHI | out | rq_amp's comparator, clocked by the buffered reference: high when the tank's single-ended swing is above its threshold, for rq_ctrl's amphi |
 | B0, B1, B2 | in | band code; 000 is the highest band |
 | A0, A1, A2, A3 | in | amplitude code: 6, 12, 24 and 48 tail units of 25 uA a side beside 24 fixed and 4, 8 and 16 with B0..B2 |
@@ -53,6 +55,7 @@ Each digital input is driven from rq_ctrl's sky130_fd_sc_hd outputs.
 | clk_ref | in | the reference clock (the logic's clock) |
 | rst_n | in | asynchronous reset, released through a two-flop synchroniser in each domain |
 | div_clk | in | DIVCK |
+| phok | in | PHOK, through a two-flop synchroniser |
 | vlo, vhi | in | the window monitor's outputs |
 | amphi | in | rq_amp's comparator: high when the tank's single-ended swing is above its threshold; through a two-flop synchroniser |
 | addr[3:0], wdata[7:0], wr | in | register writes, in the reference domain |
@@ -66,7 +69,7 @@ Each digital input is driven from rq_ctrl's sky130_fd_sc_hd outputs.
 | Address | Register | Bits (reset value) |
 |---|---|---|
 | 0 | ctrl | [0] enable (1), [1] auto_relock (1), [2] band override (0), [5:3] band value (4), [7:6] cp_trim (01) |
-| 1 | status, read only | [0] locked, [1] cal_fail, [2] lol, [5:3] band, [7:6] 0 |
+| 1 | status, read only | [0] locked, [1] cal_fail, [2] lol, [5:3] band, [6] no divided clock, [7] 0 |
 | 2 | last D | D modulo 256, two's complement, at the end of each clean lock window |
 | 3 | amplitude code, read only | [3:0] the code on amp[3:0] (1000), [7:4] 0 |
 
@@ -85,11 +88,19 @@ The amplitude search sets each bit from the top at the start of its step and kee
 amphi, through its synchroniser, is high at the step's end. It ends at the largest code whose
 swing is at or below the detector's threshold; amphi stuck high gives 0000 and stuck low 1111, and
 the sequence goes on. It is redone on every return to VCO: a relock, a band step, a reference gap.
-locked rises when D, the divided count minus the reference count since TRACK, stays within +-1 for
-four 128-cycle windows with VLO and VHI low. lol rises when D leaves +-1 or, once locked, moves by 2
-(from -1 to +1 or back). VLO or VHI counts after 64 consecutive cycles: one band step toward the
-window's centre, then cal_fail. A watchdog in the divided-clock domain turns the pump off with
-HOLD on when the reference stops.
+locked rises when D, the divided count minus the reference count since TRACK (never cleared,
+sampled on clk_ref's falling edge), stays within +-1 over four 128-cycle windows, PHOK holds
+through them, and VLO and VHI are low. lol rises when D moves by 2, or PHOK fails in two windows
+running; a single PHOK failure starts no search. VLO or VHI counts after 64 consecutive cycles:
+one band step toward the window's centre, then cal_fail.
+
+Every state that does not track turns the pump off with HOLD on, so that VCTRL rests at VMID:
+
+| State | Cause | Pump, HOLD | Held until |
+|---|---|---|---|
+| cal_fail | the target is out of reach, or a second band step is needed | off, on | enable cleared or reset |
+| no divided clock (status bit 6) | no divided edge for 16 reference cycles once the search has begun | off, on | enable cleared or reset |
+| reference loss | 16 divided cycles without a reference edge, counted in the divided-clock domain from a Gray count of reference edges; that domain clears locked and raises lol itself | off, on | the reference returns; the search then starts again from band 000 |
 
 ## Bias generator outputs (rq_bias)
 
@@ -107,6 +118,34 @@ The figures in this table are schematic, from hand runs of benches/bias.sp at tt
 stated. Supply current is 0.337 mA at tt 27 C and 0.288 to 0.388 mA over tt, ss and ff, 1.71 to
 1.89 V and -40 to 125 C. The replica's source settles within 0.9 to 1.5 us of BIASEN (both from
 benches/bias.sp by hand on this revision's rq_bias, schematic).
+
+## Phase detector (rq_pfd)
+
+Two kit flip-flops (sky130_fd_sc_hd__dfrtp_1) take REF and DIV with D at VDD. Once both Q are
+high, an a21oi_2 pulls RESET_B low one gate later, and it lets RESET_B rise only when a copy of
+that request, delayed by three inverters, has gone too. The reset therefore lasts long enough to
+clear each flip-flop's master while its clock is still high, and UP and DN, which end with Q,
+overlap only for one gate's reset path. UP and DN reach the pump's switches through inv_2 and
+inv_4 stages, and PHOK is described under the ports of rq_pll.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| RESET_B low, inputs aligned | 571 ps | 785 ps | 434 ps |
+| UP and DN overlap, inputs aligned | 278 ps | 416 ps | 190 ps |
+| UP / DN width at which PHOK falls | 1.052 / 1.122 ns | 1.522 / 1.543 ns | 0.746 / 0.766 ns |
+| Dead zone | 0 ps | 0 ps | 0 ps |
+| Icp up / down from 1 ns offsets | 127.6 / 130.4 uA | 100.4 / 105.2 uA | 158.6 / 162.9 uA |
+| Reference spur, locked, with the oscillator's gain | -79.8 dBc | -72.0 dBc | -83.7 dBc |
+
+The figures come from the pfd bench (schematic) and, for the spur, the pump bench (extraction),
+both in the whole run of `.ci/run` named in the README. In the same run the pfd_pulses bench
+read each corner's process at -40, 27 and 125 C and at 1.71 and 1.89 V: RESET_B stays low 437
+to 820 ps, and with the divided clock from about 290 ps early to 210 ps late at the detector's
+inputs and 1 ns each way, every comparison gives exactly one UP and one DN pulse. A dfrtp_1 as
+laid out needs RESET_B low for 306 ps at tt, 1.8 V, 27 C and 463 ps at ss, 1.71 V, -40 C to
+clear with its clock high (`make reset-minimum`, by hand, to 4 ps; halving its time step moved
+the figures by at most 2 ps), and the pulse is 1.76 to 2.1 times that minimum at the eight points
+that bench reads.
 
 ## Amplitude detector (rq_amp)
 
@@ -146,7 +185,7 @@ B0..B2, and 6, 12, 24 and 48 more with A0..A3. rq_ctrl searches A[3:0] from 1000
 code whose swing is at or below rq_amp's threshold. The tails' reference NB_TAIL reaches their
 gates through 0.2 MOhm and 10 pF, shorted while HOLD is high.
 
-From the whole CI run named under Figures at three corners (extraction; the codes and swings are
+From the whole run of `.ci/run` named in the README (extraction; the codes and swings are
 qvco_tune's, the lock band and the noise the model bench's):
 
 | Figure | tt | ss | ff |
@@ -164,108 +203,67 @@ qvco_tune's, the lock band and the noise the model bench's):
 The start-up gain is 1 plus the envelope's growth rate from a 0.1 mV kick over its decay rate with
 EN low; the plan asks 1.45, which ss misses (signoff/pending).
 
-Phase noise at 1 MHz by source, free-running, and the jitter each leaves in the closed loop over
-10 kHz to 50 MHz (model bench; estimates from .noise and the impulse sensitivity):
+Phase noise at 1 MHz by source, free-running, and the jitter each leaves at the CMOS outputs in
+the closed loop over 10 kHz to 50 MHz (model bench on the extraction, in the whole run of
+`.ci/run` named in the README; estimates from .noise and the impulse sensitivity). The QVCO's
+terms hold its whole spectrum, flicker included; the edge terms are each stage's noise over the
+slope at its crossing.
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| QVCO core devices | -120.5 dBc/Hz, 0.091 ps | -121.1, 0.080 | -123.7, 0.067 |
-| QVCO tail devices | -126.6, 0.045 | -125.2, 0.050 | -131.0, 0.029 |
-| QVCO varactors | -122.4, 0.073 | -121.6, 0.076 | -125.3, 0.055 |
-| coils | -130.6, 0.029 | -128.7, 0.033 | -133.5, 0.021 |
-| rq_bias on VB_VAR (slices' gates) | -114.7, 0.175 | -109.8, 0.282 | -117.9, 0.148 |
-| rq_bias on NB_TAIL, through the tail filter | -134.5, 0.061 | -137.4, 0.051 | -140.7, 0.031 |
-| rq_bias on VPTAT (the source capacitors' bias) | -126.8, 0.106 | -130.0, 0.073 | -126.6, 0.126 |
-| pump (reset pulse's share) | 0.478 ps | 0.614 | 0.346 |
+| QVCO core devices | -121.4 dBc/Hz, 0.080 ps | -120.1, 0.089 | -123.8, 0.067 |
+| QVCO tail devices | -126.6, 0.045 | -125.3, 0.050 | -130.3, 0.032 |
+| QVCO varactors | -122.4, 0.069 | -121.6, 0.072 | -125.3, 0.054 |
+| coils | -130.5, 0.029 | -128.6, 0.034 | -133.6, 0.021 |
+| rq_bias on VB_VAR (slices' gates) | -114.7, 0.174 | -109.8, 0.282 | -117.6, 0.154 |
+| rq_bias on NB_TAIL, through the tail filter | -133.9, 0.065 | -136.8, 0.054 | -140.0, 0.034 |
+| rq_bias on VPTAT (the source capacitors' bias) | -126.7, 0.107 | -129.9, 0.074 | -126.5, 0.128 |
+| pump, its output noise over the share of the cycle it conducts (0.038 / 0.055 / 0.027) | 0.408 ps | 0.619 | 0.260 |
+| PFD flip-flops, reset and drivers, 726 / 1252 / 411 fs an edge | 0.542 ps | 0.935 | 0.285 |
 | filter resistor | 0.158 ps | 0.210 | 0.110 |
-| reference and its buffer | 0.091 ps | 0.087 | 0.085 |
-| dividers and PFD (floor) | 0.023 ps | 0.024 | 0.021 |
-| sum (row jitter, earlier form) | 0.569 ps | 0.729 | 0.432 |
+| reference | 0.090 ps | 0.086 | 0.084 |
+| reference buffer, 45 / 77 / 31 fs an edge | 0.023 ps | 0.039 | 0.015 |
+| rq_div2, 202 / 290 / 161 fs an edge | 0.064 ps | 0.093 | 0.041 |
+| rq_div16's four TSPC stages, 142 to 378 fs an edge | 0.077, 0.080, 0.137, 0.173 ps | 0.123, 0.131, 0.270, 0.334 | 0.051, 0.049, 0.072, 0.091 |
+| output buffer into 20 fF, 148 / 184 / 136 fs an edge | 0.039 ps | 0.063 | 0.033 |
+| sum, root sum of squares (row jitter) | 0.788 ps | 1.282 | 0.489 |
 
 The pushing gains behind the bias rows come from twin runs at the lock point, one with a small
-current drawn from the node's net: 119.8, 96.7 and 53.0 MHz/V on the tail filter's node NTF and
--48.0, -34.0 and -44.4 MHz/V on the PTAT tap VPT2 at tt, ss and ff.
+current drawn from the node's net: 127.4, 103.8 and 57.2 MHz/V on the tail filter's node NTF,
+-48.3, -34.4 and -44.7 MHz/V on the PTAT tap VPT2, and -175.3, -227.0 and -154.7 MHz/V from the
+slices' mean gate at tt, ss and ff.
 
 ## Supply current by block (tt unless stated)
 
 | Block | Current | Source and run |
 |---|---|---|
-| rq_qvco, coils included | 7.70 to 7.93 mA in band 011 over eight mismatch samples (11.81 to 12.78 at ss, 5.35 to 5.63 at ff), at the code found in each | extraction, qvco_quad in the whole run of c4de874 |
-| rq_buf, each | 1.14 to 1.30 mA at tt, 1.12 to 1.22 at ss, 1.16 to 1.35 at ff, over eight samples | schematic, driven by the extracted core, qvco_quad in the whole run of c4de874 |
-| rq_div2 / dummy / rq_div16 | 0.75 / 0.43 / 0.09 mA | schematic, div in the whole run of 042f89f |
+| rq_qvco, coils included | 7.70 to 7.93 mA in band 011 over eight mismatch samples (11.81 to 12.78 at ss, 5.35 to 5.63 at ff), at the code found in each | extraction, qvco_quad in the whole run of `.ci/run` named in the README |
+| rq_buf, each | 1.14 to 1.30 mA at tt, 1.12 to 1.22 at ss, 1.16 to 1.35 at ff, over eight samples | schematic, driven by the extracted core, qvco_quad in the same run |
+| rq_div2 / dummy / rq_div16 | 0.74 / 0.42 / 0.09 mA | schematic, div in the same run |
 | rq_vmon | 31 uA | schematic, vmon (`make bench BENCH=vmon`) on the cells of e3373a6, the same rq_vmon |
 | rq_amp | 12.5 to 14.1 uA over eight mismatch samples | schematic, amp bench (`make amp`) |
 | rq_bias | 0.389 mA at 27 C (0.343 to 0.437 over -40 to 125 C and the three corners) | schematic, benches/bias.sp by hand on this revision's rq_bias |
-| whole loop, locked, four 20 fF loads | 24.71 mW (28.75 at ss, 24.47 at ff) | transistor run of the loop bench in the whole run of c4de874, extraction |
+| whole loop, locked, four 20 fF loads | 24.75 mW (28.77 at ss, 24.54 at ff) | the loop bench's on-time twin run in the same run, extraction |
 
 ## Figures at three corners
 
-From the whole run of `.ci/run` on a clean clone of c4de874 (`signoff run` of
-signoff/rhizo_quad.toml and signoff/rq_qvco.toml, 8 cores), which simulated the drawn QVCO
-core's merged extraction in every oscillator and loop row. Rows with samples give the worst of
-eight fixed-seed mismatch samples. Power is held at tt, and its figures at ss and ff are printed
-in parentheses. A row marked "earlier form" was judged under its former definition, which the
-locked limits have since reworded. A row marked "pending" is not yet built, so no run has made its
-figure.
+The README's Results table gives every row of the specification at tt, ss and ff, from one whole
+run of `.ci/run`, with the source and bench of each figure. The loop's Kvco over VMID +- 0.3 V in
+the bands that the reference sweep locks in, from the model bench in the same run:
 
-| Row | Limit | tt | ss | ff | Source | Bench |
-|---|---|---|---|---|---|---|
-| tune_low, lowest band at the window's bottom | <= 3.136 GHz | 2.775 | 2.639 | 2.919 | extraction | qvco_tune |
-| tune_high, highest band at the window's top | >= 3.264 GHz | 3.564 | 3.424 | 3.717 | extraction | qvco_tune |
-| band_overlap | >= 25 % | 50.4 | 38.9 | 57.4 | extraction | qvco_tune |
-| device_stress, any 1.8 V device in the running QVCO | <= 1.95 V | 1.824 | 1.740 | 1.906 | extraction | qvco_tune |
-| tank_swing, smallest single-ended amplitude | >= 0.35 V | 0.455 | 0.375 | 0.486 | extraction | qvco_tune |
-| quad_error, tank phases | <= 2.0 deg | 0.211 | 0.179 | 0.265 | extraction | qvco_quad |
-| coupling_margin, sin 2phi - m | >= 0 | 0.259 | 0.309 | 0.195 | extraction | qvco_quad |
-| i_leads_q, of eight starts | 8 | 8 | 8 | 8 | extraction | qvco_modes |
-| ref_spur | <= -40 dBc | -83.9 | -78.1 | -84.0 | extraction | pump |
-| pfd_dead_zone | <= 5 ps | 0 | 0 | 0 | schematic | pfd |
-| div_top, the sweep's top | >= 4.0 GHz | 5.2 | 5.2 | 5.2 | schematic | div |
-| div_bottom, the sweep's bottom | <= 2.6 GHz | 2.0 | 2.0 | 2.0 | schematic | div |
-| jitter, 10 kHz to 50 MHz, estimate (earlier form) | <= 1.5 ps | 0.569 | 0.729 | 0.432 | model | model |
-| bandwidth at the lock point | 1.5 to 3.0 MHz | 2.221 | 2.235 | 1.782 | model | model |
-| peaking | <= 2.0 dB | 1.128 | 0.710 | 1.343 | model | model |
-| bandwidth_span_low, 98 to 102 MHz | >= 1.5 MHz | 2.059 | 2.026 | 1.782 | model | model |
-| bandwidth_span_high, 98 to 102 MHz | <= 3.0 MHz | 2.384 | 2.434 | 2.340 | model | model |
-| peaking_span, 98 to 102 MHz | <= 2.0 dB | 1.184 | 0.740 | 1.343 | model | model |
-| lock_time, cold start with rq_ctrl's RTL | <= 20 us | 14.72 | 14.68 | 15.25 | model and RTL | model |
-| lock_typical, wander over the last 20 cycles | <= 20 ps | 0.017 |  |  | settling run | loop |
-| lock_corners, the same at every corner | <= 20 ps | 0.017 | 0.669 | 0.662 | settling run | loop |
-| lock_frequency | <= 100 ppm | 0.152 | 2.99 | 4.25 | settling run | loop |
-| lock_count, ten cycles from lock (earlier form) | 0 edges | 0 | 0 | 0 | transistor run | loop |
-| lock_sign, started 100 ps late (earlier form) | +1 | +1 | +1 | +1 | transistor run | loop |
-| model_agreement, reference phase step (earlier form) | <= 20 % | 4.83 | 10.37 | 4.83 | model against settling run | loop |
-| lock_correction, share of 10 Icp x 100 ps | 0.4 to 1.1 | pending | pending | pending | transistor runs | loop |
-| power, locked, four 20 fF loads | <= 36 mW | 24.71 | (28.75) | (24.47) | transistor run | loop |
-| logic_bench, failed cases | 0 | 0 | | | RTL against the model | logic |
-| logic_cases | >= 7 | 29 |  |  | RTL against the model | logic |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | RTL in Icarus | logic |
-| flow_setup, worst of slow and fast, 5 % derate | >= 0 ns | 0.981 |  |  | routed logic | flow |
-| flow_hold, worst of slow and fast, 5 % derate | >= 0 ns | 0.092 | | | routed logic | flow |
-| flow_violations, router DRC | 0 | 0 | | | routed logic | flow |
-| drawn_tune_high, the core alone | >= 3.264 GHz | 3.566 | 3.426 | 3.721 | extraction | qvco_alone |
-| drawn_swing, the core alone | >= 0.35 V | 0.552 | 0.548 | 0.549 | extraction | qvco_alone |
-| drawn_quad, the core alone, nominal devices | <= 0.5 deg | 0.020 | 0.030 | 0.029 | extraction | qvco_alone |
-| jitter_stretch (stretch, earlier form) | <= 1.1 ps | 0.569 | 0.729 | 0.432 | model | model |
-| pn_stretch (stretch), 1 MHz offset, estimate | <= -115 dBc/Hz | -119.92 |  |  | extraction | qvco_pn |
-| out_quad_stretch (stretch), CMOS outputs | <= 2.0 deg | 4.72 | 5.53 | 4.52 | extraction | qvco_quad |
-
-The loop's Kvco, the tuning curves' slope over VMID +- 0.3 V in the bands that the reference
-sweep locks in (model bench on the extraction, same run):
-
-| Corner | Bands | Kvco over VMID +- 0.3 V | Lock points, VCTRL - VMID | Bandwidth over 98 to 102 MHz |
-|---|---|---|---|---|
-| tt | 2, 3 | 201.8 to 258.3 MHz/V | -0.204 to +0.146 V | 2.059 to 2.384 MHz |
-| ss | 1, 2 | 186.8 to 269.9 MHz/V | -0.213 to +0.188 V | 2.026 to 2.434 MHz |
-| ff | 3, 4, 5 | 162.6 to 244.7 MHz/V | -0.230 to +0.171 V | 1.782 to 2.340 MHz |
+| Corner | Bands | Kvco over VMID +- 0.3 V | Bandwidth over 98 to 102 MHz |
+|---|---|---|---|
+| tt | 2, 3 | 201.9 to 259.2 MHz/V | 2.046 to 2.382 MHz |
+| ss | 1, 2 | 185.4 to 268.4 MHz/V | 1.971 to 2.424 MHz |
+| ff | 3, 4, 5 | 161.7 to 246.3 MHz/V | 1.768 to 2.339 MHz |
 
 ## Not yet built, measured or met
 
 | Item | What stands |
 |---|---|
-| lock_correction | A row not yet built, which stands in signoff/pending. |
-| jitter and jitter_stretch | Passed in the earlier form, whose estimate leaves out the dividers, the PFD's flip-flops and the output buffers (it holds VB_VAR, the tail reference and VPTAT), until the full noise budget lands. |
-| lock_count and lock_sign | Passed in the earlier form, from ten cycles of one transistor run started 100 ps late rather than the twin runs, until the twin runs land. |
-| model_agreement | Passed in the earlier form, the model against the settling run rather than the twin transistor runs, until the twin runs land. |
-| Kvco over VMID +- 0.3 V at ff, each varactor slice's Q at tt, the start-up gain at ss, the coarse bank's step at ss, VB_VAR's reach at 1.71 V and -40 C, the buffers' 1.2 mA | Short of their targets. Each stands in signoff/pending with its attempts, and the [design notes](design-notes.md) give the figures under Open items. |
-| lock_sign | Holds by +118.5, +41.4 and +221.6 fC of net charge at tt, ss and ff (transistor run, extraction, whole run of c4de874), which still holds the tanks' start ([design notes](design-notes.md), Margin of lock_sign). |
+| jitter_stretch (stretch) | 1.282 ps at ss against 1.1 ps (model bench, estimate); met at tt and ff. It gates nothing. |
+| amp_decision | rq_amp decides 2.723 ns after CK at tt and -40 C and 4.352 ns at ss and -40 C, against 2.5 ns (amp bench, schematic). It stands in signoff/pending. |
+| swing_drift, stress_drift | Not built: the code found at the other temperature end and the tracking while locked. They stand in signoff/pending. |
+| Stress with VCTRL at the pump's rails | 1.977 V at tt and 2.075 V at ff (qvco_tune's stress_rails_v, extraction), above 1.95 V, in TRACK's 64 cycles before VLO or VHI acts. |
+| Kvco over VMID +- 0.3 V at ff, each varactor slice's Q at tt, the start-up gain at ss, the coarse bank's step at ss, VB_VAR's reach at 1.71 V and -40 C, the buffers' 1.2 mA, rq_bias's 0.4 mA | Short of their targets. Each stands in signoff/pending with its attempts, and the [design notes](design-notes.md) give the figures under Open items. |
+| The buffers' quadrature, enable and reading time; amp_fail; the code's reserve; the count of restarts by gap; the detector's cycles; the crossings | Parts of the plan not built yet, each in signoff/pending. |

@@ -2,17 +2,19 @@
 
 ## Sources of the figures
 
-Unless a figure names another run, it comes from the whole run of `.ci/run` on a clean clone of
-deb8cb7, which simulated every bench of signoff/rhizo_quad.toml and signoff/rq_qvco.toml at tt,
-ss and ff on the drawn core with four varactor slices. That run judged the reworded rows
-(jitter, lock_count, lock_sign and model_agreement) in their earlier form and did not judge
-lock_correction, which is not built. Sections that give figures of the core with three slices
-say so and name their runs.
+Each section names the run behind its figures. Most name the whole run of `.ci/run` on a clean
+clone of eb93c37, the one named in the README, which simulated every bench of
+signoff/rhizo_quad.toml and signoff/rq_qvco.toml at tt, ss and ff on the drawn core, with every
+row in its present form and the kit's standard cells as laid out. Figures from earlier runs took
+the kit's standard cells from the kit's plain SPICE, without junction areas or wiring, and name
+their commits. Sections that give figures of the core with three slices say so and name their
+runs.
 
 "Extraction" is ngspice with the drawn QVCO core's capacitance extraction (Magic, its fingers
 merged by layout/merge_fingers.py) and every other cell's schematic; every oscillator and loop
 row simulates it. "Schematic" is ngspice on the cells' SPICE with junction areas and estimated
-wire loads; rq_qvco's wire loads follow its extraction. "Model" is the edge-by-edge loop model
+wire loads, and the kit's standard cells extracted from their layouts for capacitance (`make
+cells`); rq_qvco's wire loads follow its extraction. "Model" is the edge-by-edge loop model
 (model/) with its parameters measured by the model bench at the same corner, on the extraction.
 "Settling run" is the loop with the oscillator and dividers replaced by one phase integrator
 fitted at that corner and every other block on transistors. "Twin runs" are two runs of 30
@@ -24,28 +26,29 @@ worst of eight fixed-seed mismatch samples.
 
 ## Design figures at the lock point
 
-These were printed beside the rows by the model bench at each corner (extraction), and the phase
-margin is the model's. The loop's pump and its R and C1 were kept; C2 fell from 1 to 0.25 pF,
+These were printed beside the rows by the model bench at each corner (extraction) in the whole
+run of `.ci/run` named in the README, and the phase margin is the model's. The loop's pump and
+its R and C1 were kept; C2 fell from 1 to 0.25 pF,
 since the four slices put 3.9 to 5.6 pF on VCTRL and with 1 pF the peaking at ss reached 2.12 dB.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Lock point | band 2 at 0.809 V | band 0 at 0.748 V | band 5 at 1.094 V | extraction |
-| VMID | 0.949 V | 0.902 V | 0.997 V | schematic |
-| Kvco at the lock point, from the tuning curves | 227 MHz/V | 302 MHz/V | 197 MHz/V | extraction |
-| Static gain of a VCTRL step, against an unstepped twin run from the same start | 226 MHz/V | 287 MHz/V | 191 MHz/V | extraction |
-| Immediate share of that step | 0.72 | 0.80 | 0.69 | extraction |
-| Varactor bias pole | 23.1 MHz | 16.3 MHz | 17.9 MHz | extraction |
-| Each slice's Q from that step, (f / pole) (1 - share) / share | 53.9 | 49.0 | 78.2 | extraction |
-| Immediate gain, which the model uses | 163 MHz/V | 242 MHz/V | 136 MHz/V | extraction |
-| VCTRL load | 5.58 pF | 5.63 pF | 3.92 pF | extraction |
+| Lock point | band 2 at 0.777 V | band 1 at 1.088 V | band 5 at 0.987 V | extraction |
+| VMID | 0.948 V | 0.901 V | 0.995 V | schematic |
+| Kvco at the lock point, from the tuning curves | 232 MHz/V | 248 MHz/V | 173 MHz/V | extraction |
+| Static gain of a VCTRL step, against an unstepped twin run from the same start | 229 MHz/V | 241 MHz/V | 170 MHz/V | extraction |
+| Immediate share of that step | 0.74 | 0.79 | 0.71 | extraction |
+| Varactor bias pole | 22.8 MHz | 16.0 MHz | 19.1 MHz | extraction |
+| Each slice's Q from that step, (f / pole) (1 - share) / share | 49.2 | 55.0 | 67.3 | extraction |
+| Immediate gain, which the model uses | 172 MHz/V | 195 MHz/V | 123 MHz/V | extraction |
+| VCTRL load | 5.63 pF | 3.65 pF | 4.61 pF | extraction |
 | C2, fitted to rq_lpf's admittance | 0.28 pF | 0.31 pF | 0.25 pF | schematic |
-| Icp up and down | 127 and 133 uA | 101 and 108 uA | 159 and 163 uA | schematic |
-| PFD reset pulse | 237 ps | 344 ps | 169 ps | schematic |
-| Divider delay | 821 ps | 1154 ps | 626 ps | schematic |
-| Phase margin | 55.4 deg | 48.7 deg | 61.8 deg | model |
+| Icp up and down | 126 and 133 uA | 98 and 102 uA | 159 and 164 uA | schematic |
+| UP and DN overlap in the bench's aligned cycles | 383 ps | 540 ps | 274 ps | schematic |
+| Divider delay | 824 ps | 1136 ps | 628 ps | schematic |
+| Phase margin | 55.1 deg | 60.1 deg | 60.9 deg | model |
 
-The pump's leakage is 14 to 21 nA (schematic). The model bench's own lock point takes the
+The pump's leakage is 4.5 to 27.7 nA (schematic). The model bench's own lock point takes the
 corner's reference (100, 102 and 98 MHz); the reference sweep above gives the loop over the whole
 range. Alone, at the middle of its C-V, .ac at 3.2 GHz at its own tap gives each slice a Q of 81
 to 84 at tt, 92 to 94 at ss and 72 to 75 at ff (hand runs, schematic); the step's figure is the
@@ -53,16 +56,19 @@ slices' average over the tank's cycle.
 
 The jitter estimate holds every block's noise, each source's phase noise at the CMOS outputs
 integrated from 10 kHz to 50 MHz and the sources added as uncorrelated. It comes from the model
-bench (benches/pll.py model, benches/characterise.py) run by `signoff sim` at each corner on
-commit 2541ecf, on the extraction, and like every random jitter here it is an estimate from
-.noise and the impulse sensitivity. The PFD leads at ss and tt, with the pump beside it.
+bench (benches/pll.py model, benches/characterise.py) at each corner in the whole run of
+`.ci/run` named in the README, on the extraction with the kit's cells as laid out, and like every
+random jitter here it is an estimate from .noise and the impulse sensitivity. The PFD leads at
+every corner, with the pump beside it. With the cells as laid out the PFD's edge jitter at tt
+rose from 498 to 726 fs, most of it in the flip-flops' own internal nodes, and the pump conducts
+for a longer overlap.
 
 | Source | tt | ss | ff |
 |---|---|---|---|
 | Reference crystal | 0.090 ps | 0.086 ps | 0.084 ps |
-| Reference buffer | 0.020 ps | 0.032 ps | 0.015 ps |
-| PFD (flip-flops, reset and drivers) | 0.334 ps | 0.587 ps | 0.188 ps |
-| Pump | 0.318 ps | 0.476 ps | 0.200 ps |
+| Reference buffer | 0.023 ps | 0.039 ps | 0.015 ps |
+| PFD (flip-flops, reset and drivers) | 0.542 ps | 0.935 ps | 0.285 ps |
+| Pump | 0.408 ps | 0.619 ps | 0.260 ps |
 | Filter resistor R | 0.158 ps | 0.210 ps | 0.110 ps |
 | rq_div2 | 0.064 ps | 0.093 ps | 0.041 ps |
 | rq_div16, TSPC stage 1 | 0.077 ps | 0.123 ps | 0.051 ps |
@@ -73,18 +79,18 @@ commit 2541ecf, on the extraction, and like every random jitter here it is an es
 | QVCO varactors | 0.069 ps | 0.072 ps | 0.054 ps |
 | QVCO tail | 0.045 ps | 0.050 ps | 0.032 ps |
 | QVCO coils | 0.029 ps | 0.034 ps | 0.021 ps |
-| QVCO other devices | 0.007 ps | 0.007 ps | 0.005 ps |
+| QVCO other devices | 0.007 ps | 0.008 ps | 0.005 ps |
 | VB_VAR, from rq_bias | 0.174 ps | 0.282 ps | 0.154 ps |
-| NB_TAIL, from rq_bias | 0.064 ps | 0.054 ps | 0.034 ps |
+| NB_TAIL, from rq_bias | 0.065 ps | 0.054 ps | 0.034 ps |
 | VPTAT, from rq_bias | 0.107 ps | 0.074 ps | 0.128 ps |
 | Output buffer (rq_buf into 20 fF) | 0.039 ps | 0.063 ps | 0.033 ps |
-| Total (row jitter, at most 1.5 ps) | 0.611 ps | 0.979 ps | 0.407 ps |
+| Total (row jitter, at most 1.5 ps) | 0.788 ps | 1.282 ps | 0.489 ps |
 
 Each source is taken as follows.
 
 - The pump's output noise current comes from .noise over 10 kHz to 100 MHz at the lock point's
-  VCTRL, once with both currents on and once with both off. In lock it conducts for the reset
-  pulse's share d of each period (0.024, 0.034 and 0.016), so the model takes d of its white
+  VCTRL, once with both currents on and once with both off. In lock it conducts for the overlap's
+  share d of each period (0.038, 0.055 and 0.027), so the model takes d of its white
   noise and d^2 of its flicker, which is slow beside the reference: the charge that slow noise
   gives in a period is d times its current over the whole period. The on state's white density
   is 2.40, 2.52 and 2.46 x 1e-22 A^2/Hz at tt, ss and ff.
@@ -109,8 +115,8 @@ Each source is taken as follows.
 
 | White edge jitter an edge | tt | ss | ff |
 |---|---|---|---|
-| Reference buffer | 42 fs | 69 fs | 31 fs |
-| PFD, the four paths together | 498 fs | 933 fs | 288 fs |
+| Reference buffer | 45 fs | 77 fs | 31 fs |
+| PFD, the four paths together | 726 fs | 1252 fs | 411 fs |
 | rq_div2 | 202 fs | 290 fs | 161 fs |
 | TSPC stages 1 to 4 | 143, 142, 202, 216 fs | 210, 217, 362, 378 fs | 157, 144, 159, 186 fs |
 | Output buffer, at 3.2 GHz | 148 fs | 184 fs | 136 fs |
@@ -118,16 +124,16 @@ Each source is taken as follows.
 VB_VAR's term is rq_bias's own noise at the slices' mean gate, from .noise at the lock point's
 bias, taken to frequency through the gain from that mean gate. That gain was measured by twin
 runs with VB_VAR loaded until its gates move 5 to 40 mV. The figures below are the model
-bench's, on the extraction.
+bench's in the same run, on the extraction.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Noise on VB_VAR, 1 MHz | 28.7 nV/rtHz | 40.2 nV/rtHz | 22.8 nV/rtHz |
-| Noise at the slices' mean gate, 1 MHz | 14.6 nV/rtHz | 20.3 nV/rtHz | 11.7 nV/rtHz |
+| Noise on VB_VAR, 1 MHz | 29.2 nV/rtHz | 40.1 nV/rtHz | 23.6 nV/rtHz |
+| Noise at the slices' mean gate, 1 MHz | 14.8 nV/rtHz | 20.2 nV/rtHz | 12.1 nV/rtHz |
 | Flicker share of it | 38 % | 29 % | 48 % |
-| Gain from the mean gate to frequency | -178 MHz/V | -229 MHz/V | -176 MHz/V |
-| Its phase noise free-running at 1 MHz | -114.7 dBc/Hz | -109.7 dBc/Hz | -116.8 dBc/Hz |
-| Drift at the lock point, 10 K hotter | -35.2 ppm/K | -41.5 ppm/K | +5.2 ppm/K |
+| Gain from the mean gate to frequency | -175 MHz/V | -227 MHz/V | -155 MHz/V |
+| Its phase noise free-running at 1 MHz | -114.7 dBc/Hz | -109.8 dBc/Hz | -117.6 dBc/Hz |
+| Drift at the lock point, 10 K hotter | -34.4 ppm/K | -17.9 ppm/K | -22.5 ppm/K |
 
 The mean gate's noise is about half of VB_VAR's, likely because half the gates sit on the ladder's taps,
 whose 15 pF filter VB_VAR's noise at 1 MHz.
@@ -251,45 +257,47 @@ over the 30 cycles, as a share of the step. count_err and power_mw come from the
 doc/plots/twins_tt.png draws both runs and both responses at tt (`python3 benches/plot_twins.py
 RUN_FOLDER/twins/track.dat doc/plots/twins_tt.png`).
 
-The figures below come from the loop bench (`signoff sim signoff/rhizo_quad.toml loop`), one
-corner a run, with the drawn core's merged extraction: ss and ff on cde9e01, tt on a692682, whose
-benches are cde9e01's (an earlier tt run on cde9e01's benches gave the same figures).
+The figures below come from the loop bench in the whole run of `.ci/run` named in the README,
+with the drawn core's merged extraction. Its minutes are those of the loaded CI machine.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | count_err over 30 cycles (lock_count) | 0 | 0 | 0 |
 | correction_sign (lock_sign) | +1 | +1 | +1 |
-| correction_share (lock_correction) | 0.931 | 0.871 | 0.938 |
-| agree_pct (model_agreement) | 4.53 % | 11.21 % | 1.75 % |
-| power_mw, on-time run (power) | 24.70 mW | 28.71 mW | 24.48 mW |
-| wander_ps, settling run (lock_typical, lock_corners) | 0.0169 ps | 0.669 ps | 0.662 ps |
-| freq_err_ppm, settling run (lock_frequency) | 0.152 ppm | 2.99 ppm | 4.25 ppm |
-| Pump charge over ten cycles, on time / late | -12.2 / +105.4 fC | +393.3 / +478.3 fC | +2.1 / +151.0 fC |
-| Charge difference, against 10 Icp x 100 ps | +117.6 / 126.4 fC | +85.0 / 97.6 fC | +148.9 / 158.7 fC |
-| Icp up and down; mismatch | 126.4, 133.3 uA; -5.4 % | 97.6, 102.4 uA; -4.8 % | 158.7, 165.6 uA; -4.3 % |
-| Reset pulse; leakage | 237 ps; 14.0 nA | 330 ps; 3.1 nA | 169 ps; 16.8 nA |
-| Locked offset from the pump; the settling run's | 11.9; 13.9 ps | 16.0; 47.1 ps | 6.2; 11.5 ps |
-| Pump gain and zero-charge offset, each cycle's charge against its phase error | 141.9 uA, -0.5 ps | 337 uA, -177 ps | 179.4 uA, +0.3 ps |
-| Preset: band, VCTRL, pre-runs | 2, 0.7855 V, 2 | 1, 1.0972 V, 2 | 5, 0.9889 V, 1 |
-| Preset frequency error at the preset; over the window | +85; +282 ppm | +28; +4149 ppm | -300; -441 ppm |
-| On-time run's second phase error; its largest distance from the locked offset | +15.1; 45.8 ps | +48.0; 313.8 ps | +0.6; 19.2 ps |
-| Step left at cycle 10, transistors / model | 53.6 / 55.4 ps | 47.9 / 55.4 ps | 53.9 / 53.1 ps |
-| Fitted bandwidth, transistors / model | 1.984 / 1.869 MHz | 1.469 / 1.774 MHz | 1.686 / 1.681 MHz |
-| Fitted damping, transistors / model | 0.573 / 0.624 | 0.916 / 0.755 | 0.669 / 0.740 |
-| Model's linear loop at the preset: Kvco, bandwidth, peaking | 168 MHz/V, 2.18 MHz, 1.12 dB | 185 MHz/V, 2.12 MHz, 0.72 dB | 132 MHz/V, 1.92 MHz, 1.29 dB |
-| Wall minutes: blocks, settling run, preset, on-time, late; whole bench | 3.1, 3.2, 2.3, 5.9, 5.7; 12.0 | 3.4, 5.2, 2.8, 6.4, 5.5; 14.1 | 3.6, 2.4, 1.3, 5.8, 5.4; 11.4 |
+| correction_share (lock_correction) | 0.902 | 0.738 | 0.918 |
+| agree_pct (model_agreement) | 3.48 % | 9.64 % | 1.95 % |
+| power_mw, on-time run (power) | 24.75 mW | 28.77 mW | 24.54 mW |
+| wander_ps, settling run (lock_typical, lock_corners) | 0.025 ps | 0.965 ps | 0.749 ps |
+| freq_err_ppm, settling run (lock_frequency) | 0.248 ppm | 0.825 ppm | 2.935 ppm |
+| Pump charge over ten cycles, on time / late | +13.4 / +127.1 fC | -30.3 / +42.4 fC | +1.1 / +146.8 fC |
+| Charge difference, against 10 Icp x 100 ps | +113.7 / 126.1 fC | +72.7 / 98.5 fC | +145.7 / 158.8 fC |
+| Icp up and down; mismatch | 126.1, 133.0 uA; -5.3 % | 98.5, 102.0 uA; -3.5 % | 158.8, 164.1 uA; -3.3 % |
+| UP and DN overlap, as the blocks' measurement reads it | 383 ps | 542 ps | 273 ps |
+| Locked offset from the pump; the settling run's | 19.3; 12.1 ps | 19.4; 52.7 ps | 7.5; 6.0 ps |
+| Preset: band, VCTRL | 2, 0.7844 V | 1, 1.0981 V | 5, 0.9941 V |
+| Preset frequency error at the preset; over the window | +9; +201 ppm | +80; +309 ppm | -12; -186 ppm |
+| On-time run's largest distance from the locked offset | 54.7 ps | 38.9 ps | 23.0 ps |
+| Step left at cycle 10, transistors / model | 55.2 / 55.8 ps | 60.5 / 54.5 ps | 54.9 / 53.0 ps |
+| Fitted bandwidth, transistors / model | 1.908 / 1.851 MHz | 1.491 / 1.818 MHz | 1.670 / 1.700 MHz |
+| Fitted damping, transistors / model | 0.562 / 0.621 | 0.672 / 0.770 | 0.657 / 0.734 |
+| Model's linear loop at the preset: Kvco, bandwidth, peaking | 168 MHz/V, 2.17 MHz, 1.12 dB | 185 MHz/V, 2.12 MHz, 0.72 dB | 133 MHz/V, 1.92 MHz, 1.29 dB |
 
 The fits are a second-order type-II loop with a pure delay, fitted to each response's 31 points,
 so they describe the response's shape over 300 ns rather than the loop's small-signal bandwidth.
-Each run's CPU equals its wall time, since every ngspice run is single-threaded; the blocks'
-measurements took 4.3 to 5.3 CPU-minutes. The machine ran other benches beside these.
+Every ngspice run is single-threaded, but on the loaded CI machine a run's wall time exceeds its
+CPU time: the settling run at tt took 7.6 minutes of wall for 4.3 of CPU.
 
-correction_share lies above the 0.74 to 0.85 that an edge-level model of the plan gives, because
-the pump delivers more charge per picosecond near lock than the up current measured with 1 ns
-offsets: the line through each cycle's charge against its phase error has a slope of 141.9 uA at
-tt and 179.4 uA at ff, 12 and 13 % above Icp up. The response itself keeps 0.83 of the step on
-average over the first ten cycles at tt, inside that range. The model takes the 1 ns figure, so
-its response is a little slower than the transistors' at tt. The ss figures above came from runs whose operating point left the PFD's DN flip-flop set, so each run began with DN on: the on-time run strayed 314 ps and the per-cycle fit there says nothing about the pump. With the PFD's reset held while the start is solved (7448aa9), the loop bench at ss reads a 40 ps excursion, 351 ppm over the window, correction_share 0.784 and agree_pct 5.7 %, and at tt 0.948 and 6.2 % ([design failures](failures.md), Twin runs); the whole CI run named in the README gives each corner's figures.
+correction_share lies above the 0.74 to 0.85 that an edge-level model of the plan gives at tt
+and ff (0.902 and 0.918), and at its bottom at ss (0.738). At tt and ff the line through each
+cycle's charge against its phase error has a slope 9 and 10 % above the up current measured
+with 1 ns offsets (137.1 and 174.8 uA, both runs), so the pump delivers more charge per
+picosecond near lock than that Icp. The model takes the 1 ns figure, so its response is a
+little slower than the transistors' at tt. Before
+7448aa9 the operating point could leave the PFD's DN flip-flop set, so that a run began with DN
+on: at ss on cde9e01 the on-time run strayed 314 ps from the locked offset, and on the merge with
+PHOK (3be030f) tt strayed 306 ps and agree_pct read 23.1 %. With the PFD's reset held while the
+start is solved, every corner strays 23 to 55 ps in the run named in the README ([design
+failures](failures.md), Twin runs).
 
 Halving the twins' largest time step, from 50 to 100 steps a VCO cycle, was checked once at tt
 (`python3 benches/loop.py --halved PARAMS_JSON`, by hand in the loop bench's environment on
@@ -453,26 +461,62 @@ one step toward the window's centre, once, and a second trip gives cal_fail.
 PHOK comes from rq_pfd. ACT, high while UP or DN is, drives 9.7 um of res_high_po into 98 fF of
 MIM, and a flip-flop clocked as ACT falls takes the RC's inverted output. PHOK therefore falls for
 the next cycle when UP or DN outlasted the RC, and it is latched once a comparison. The pfd bench
-ramps the offset 50 ps a cycle after its dead-zone pattern, first with REF leading and then DIV
-(schematic, commit 14caa64):
+ramps the offset 50 ps a cycle after its dead-zone pattern, first with REF leading and then DIV,
+from 50 ps off (schematic, the kit's cells as laid out, in the whole run of `.ci/run` named in the
+README):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| UP width at which PHOK falls | 1.013 ns | 1.417 ns | 0.745 ns |
-| DN width at which PHOK falls | 1.085 ns | 1.491 ns | 0.769 ns |
+| UP width at which PHOK falls | 1.052 ns | 1.522 ns | 0.746 ns |
+| DN width at which PHOK falls | 1.122 ns | 1.543 ns | 0.766 ns |
 | PHOK changes other than as a comparison ends | 0 | 0 | 0 |
-| Reset pulse, with PHOK / before it | 223.3 / 223.5 ps | 312.5 / 312.7 ps | 165.6 / 165.8 ps |
+| RESET_B low, inputs aligned | 571 ps | 785 ps | 434 ps |
+| UP and DN overlap, inputs aligned | 278 ps | 416 ps | 190 ps |
+| UP / DN width with the inputs aligned | 388 / 412 ps | 563 / 590 ps | 278 / 303 ps |
+| Phase error at which PHOK falls, REF / DIV leading | 0.66 / 0.71 ns | 0.96 / 0.95 ns | 0.47 / 0.46 ns |
 | Dead zone | 0 ps | 0 ps | 0 ps |
 
 About half of the trip is the RC, and the rest is the NAND, the inverter after the RC and the
 flip-flop's setup, so the trip follows the gates' corner as well as the resistor's and the
-capacitor's. The longest UP or DN of a locked cycle is the reset pulse and the locked offset, under
-0.35 ns at every corner. ACT taps the output drivers' first stages, so neither the reset path nor
-the pump's switches carry its load, but those stages do: the overlap of UP and DN that the model
-bench reads as the reset pulse fell from 241.5 to 230.8 ps at tt (model bench on af620fc and on
-e43654d), while the reset itself (RB low) moved by 0.2 ps. With PHOK, ref_spur reads -84.8 dBc
-at tt (pump bench, commit 14caa64). The co-simulation gives the RTL a PHOK from the model's own UP
-and DN (model/edges.py, PhaseWindow), which falls when either outlasts 1.013 ns, the trip at tt.
+capacitor's. The longest UP or DN of a locked cycle is its width with the inputs aligned and the
+locked offset, under 0.65 ns at every corner. ACT taps the output drivers' first stages, so neither the reset path nor
+the pump's switches carry its load. The co-simulation gives the RTL a PHOK from the model's own
+UP and DN (model/edges.py, PhaseWindow), which falls when either outlasts 1.052 ns, the trip at
+tt, at every corner, so at ff the model's window is wider than the circuit's.
+
+### PFD reset
+
+RESET_B comes from an a21oi_2 of both Q high and a copy of that request delayed by a nand2_1 and
+three inverters. It falls one gate after the later flip-flop's Q rises, as the NAND did before,
+and rises only once the delayed copy has gone, so that the flip-flops stay in reset until each
+master has cleared. A dfrtp_1 as laid out, its clock high and D at VDD, needs RESET_B low for the
+widths below to stay clear once the clock stays high (`make reset-minimum`, benches/reset_minimum.py,
+by hand on f7eeeed's cells: a bisection of the source's pulse width to 4 ps, RESET_B from a kit
+inv_2 into two flip-flops' pins, read at VDD / 2). Halving its time step (1 ps steps, 5 ps at
+most) moved the figures by 2 ps at ss, 1.71 V, -40 C and by none at tt. The pulse is RESET_B's
+shortest low time in the pfd_pulses bench at the same point, and at tt, 1.8 V the pfd bench's,
+both in the run named in the README.
+
+| Process, supply, temperature | Minimum | Pulse | Ratio |
+|---|---|---|---|
+| tt, 1.8 V, 27 C | 306 ps | 571 ps | 1.87 |
+| tt, 1.71 V, -40 C | 359 ps | 648 ps | 1.80 |
+| ss, 1.71 V, -40 C | 463 ps | 817 ps | 1.76 |
+| ss, 1.71 V, 125 C | 426 ps | 788 ps | 1.85 |
+| ss, 1.89 V, -40 C | 353 ps | 641 ps | 1.82 |
+| ff, 1.89 V, -40 C | 230 ps | 437 ps | 1.90 |
+| ff, 1.89 V, 125 C | 217 ps | 456 ps | 2.10 |
+| ff, 1.71 V, 125 C | 253 ps | 520 ps | 2.06 |
+
+The kit's Liberty gives dfrtp_1 a minimum RESET_B pulse of 0.18 ns at tt and 0.42 ns at ss, -40 C
+and 1.60 V for a 10 ps edge; the simulated minimum at tt lies above it, since it is the time the
+master needs with its clock high. The UP and DN overlap is what the pump conducts in lock; it
+depends on which input comes later, since UP's drivers run two stages longer than DN's. The model
+bench reads it in cycles whose divided edge reaches the detector about 120 to 145 ps after the
+reference (383, 540 and 274 ps at tt, ss and ff), longer than with the inputs aligned, so the
+pump's share of the jitter estimate is on the high side. The model takes UP's width as the phase
+error plus that overlap, so its PHOK window at tt is 0.67 ns of phase error, beside the circuit's
+0.66 ns with REF leading and 0.71 ns with DIV leading.
 
 ### Watchdog and fault states
 
@@ -498,24 +542,24 @@ cal_fail means that the target is outside the oscillator's reach, which is 87 to
 reference at typical (qvco_tune's range at tt divided by 32, schematic). lol and cal_fail hold
 until enable is cleared or reset. A loop whose pump is dead never locks, because its frequency
 error carries the phase through PHOK's window, while D may stay within +-1 for longer. At tt the
-window is about -+0.78 ns (the trip less the 0.23 ns reset pulse), so an error of 0.086 % crosses
-it in about 180 cycles, under the 512 that lock needs (an estimate from the error; in
-dead_pump_near_band PHOK fell 3 times in 3000 cycles of TRACK as the leakage moved the error from
-0.086 to 0.059 %). An error under about 0.03 % stays inside the window for four windows, so such
+model's window is about -+0.67 ns (the trip less the 0.38 ns overlap), so an error of 0.086 %
+crosses it in about 160 cycles, under the 512 that lock needs (an estimate from the error; in
+dead_pump_near_band PHOK fell twice in 3000 cycles of TRACK as the leakage moved the error from
+0.086 to 0.045 %, in the logic bench of the run named in the README). An error under about 0.03 % stays inside the window for four windows, so such
 a loop would read as locked until PHOK failed in two windows running.
 
 ### Logic bench
 
 The logic bench runs its cases on tests/cases/params_tt.json, which the model bench wrote at tt:
-`signoff sim signoff/rhizo_quad.toml model --corner tt --out build/sim_model_tt` on commit 3be030f,
+`signoff sim signoff/rhizo_quad.toml model --corner tt --out build/sim_model_tt` on commit f7eeeed,
 copied from the run folder's spec/model/tt/params_tt.json unchanged. Its source field names the
-generator and that rq_qvco was simulated extracted. Against the typed-in set it replaces, the
+generator, that rq_qvco was simulated extracted and that the kit's cells were taken as laid out. Against the typed-in set it replaces, the
 varactor pole is 22.8 MHz (3 MHz typed) and HOLD's time constant 15.9 ns (60 ns typed). The three
 references lock in bands 3, 2 and 2 at 98, 100 and 102 MHz.
 
 `make logic` runs 39 cases of rq_ctrl against the loop model and the reset test (0 failed,
-1 listed miss, 0 unknown outputs, 58 s of simulator CPU, on commit 3be030f with that file). The
-cold starts lock in 15.28, 15.13 and 14.73 us at 98, 100 and 102 MHz. amp_search_chosen_band is a
+1 listed miss, 0 unknown outputs, 49 s of simulator CPU, in the run named in the README). The
+cold starts lock in 15.29, 15.27 and 14.87 us at 98, 100 and 102 MHz. amp_search_chosen_band is a
 listed miss: the measured set gives bands 000 and 010 the same code, 0110, and 100 MHz picks band
 010, so the case cannot tell the two searches apart. amp_search_chosen_band_98mhz makes the same
 checks in band 011. The cases added for the lock detector, the watchdog and the fault states are listed below.
@@ -524,7 +568,7 @@ checks in band 011. The cases added for the lock detector, the watchdog and the 
 |---|---|---|
 | aligned_edges_200us | pump currents made equal and leakage nil; once the phase is within 0.5 ps, 200 us with each divided edge played 1 ps early, on time or 1 ps late at random: no loss flagged, locked held, D unchanged | passed: 6714, 6638 and 6648 edges early, on time and late |
 | watchdog_aligned_and_offset | clocks played directly, aligned, 1 ps apart in random order, 300 ps either way, half a period apart and 40 % fast, 1000 cycles each: no loss flagged; the reference stopped: flagged at the 16th divided edge | passed: 16 in each |
-| offset_through_zero | locked, the leakage ramped so that the offset runs from +0.44 to -0.48 ns over 100 us: locked held, no lol, D unchanged | passed, PHOK never fell |
+| offset_through_zero | locked, the leakage ramped so that the offset runs from +0.45 to -0.47 ns over 100 us: locked held, no lol, D unchanged | passed, PHOK never fell |
 | phok_fails_once_and_twice | one reference edge 1.5 ns late: no lol; two such edges 1.5 windows apart: lol | passed |
 | dead_pump_near_band, dead_pump_100mhz | the pump dead, the target 0.086 % from the band's f(VMID), and 100 MHz: locked never rises over 3000 cycles of TRACK | passed |
 | dead_divider | no divided edge: status bit 6, pump off, HOLD on, VCTRL at VMID, no cal_fail | passed, status 0x60 |
@@ -537,11 +581,11 @@ locked, the dead divider gave no status bit, the offset through zero moved D, th
 played clocks flagged the loss at the 10th edge, and the returning reference was not searched
 again without auto_relock.
 
-The model bench's cold start (model/cosim.py) locks in 15.18 us at tt (model bench at tt on commit
-e43654d, 14.72 us before the change on af620fc), under the 20 us row, and the reference sweep's
-17 cold starts lock in 14.73 to 15.69 us. Holding PHOK over the windows adds the time from TRACK
-until the phase error stays inside PHOK's trip: at 100 MHz TRACK begins 9.62 us after reset and
-locked rises 5.56 us later, 0.44 us more than the four windows.
+The model bench's cold start (model/cosim.py) locks in 15.27, 14.90 and 15.95 us at tt, ss and ff
+in the run named in the README, under the 20 us row. Holding PHOK over the windows adds the time
+from TRACK until the phase error stays inside PHOK's trip: at 100 MHz TRACK began 9.62 us after
+reset and locked rose 5.56 us later, 0.44 us more than the four windows (model bench at tt on
+commit e43654d, with the earlier PFD).
 
 The model drives amphi high when the oscillator is on and the code is above amp_codes[band], the
 code at or below the threshold, and its swing settles within a reference cycle. The parameter
@@ -728,6 +772,14 @@ place of -1.33 %, and the ripple at 0.0525 mV in place of 0.0556 mV (-84.4 again
 at ss every pump figure is equal.
 
 ## CI time
+
+The whole run of `.ci/run` on a clean clone of eb93c37, the one named in the README, took 42.6
+minutes on 8 cores: the spec check 29.9 minutes, the three faults 12.1 minutes after it, and
+pytest (3.4 minutes) and the drawn core's sign-off beside them. Its longest single run was the
+loop bench, about 17.5 minutes a corner from its folder's first file to its last (4.7 to 5.4
+minutes of block measurements, then 12.3 to 12.8 minutes of the settling run, the preset and the
+twin runs), and the 18 runs of pfd_pulses took about 1.6 minutes each. The simulations take the
+kit's cells as laid out from that run on, which adds their wiring capacitance to every bench.
 
 In the whole run of `.ci/run` on a clean clone of c4de874 the spec check took 43.4 minutes on 8
 cores, with pytest (6.2 minutes) and the drawn core's sign-off beside it. signoff dispatches the

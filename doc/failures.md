@@ -841,3 +841,29 @@ in this revision.
   solved (benches/measure/loopdeck.py, PFD_RESET); on 7448aa9 the excursion is 40.5 ps at tt
   and 40.5 ps at ss (314 ps before), the window 206 and 351 ppm, agree_pct 6.2 and 5.7 %,
   correction_share 0.948 and 0.784.
+
+## PFD reset with the kit's cells as laid out
+
+- **The PFD fired again after its own reset.** Symptom: with the kit's standard cells taken from
+  their layouts (junction areas and wiring capacitance, `make cells`), the pfd_pulses bench on
+  the earlier rq_pfd found comparisons without exactly one UP and one DN pulse at 13 of its 18
+  points of process, supply and temperature: all 24 of 24 at tt, 1.71 V, 27 C, with UP and DN
+  pulsing seven times a comparison, and 3 of 24 at 1.89 V; 23 or 24 of 24 at five of ss's six
+  points; 20 and 24 of 24 at ff, -40 C. With the kit's plain SPICE the same bench gave none at
+  tt (each run by hand with `signoff sim`). Cause: RESET_B was low only
+  for the later flip-flop's reset-to-Q and the NAND (352 ps at tt, 1.71 V), while a dfrtp_1 as
+  laid out, its clock high and D at VDD, needs 306 ps at tt and 463 ps at ss, 1.71 V, -40 C to
+  clear its master (benches/reset_minimum.py). The slave cleared, and Q rose again while the
+  clock was high. The entry "Reset pulse too long at ss" above had cut the pulse to 224 ps at tt
+  on the plain cells, for a 350 ps target that no row or plan holds. Tried: four inverters
+  between the NAND and RESET_B, which gave one pulse each at every point (RESET_B low 1.52 to 1.84
+  times the minimum), but UP and DN then overlapped for as long, 522 ps in the model bench at tt
+  on that variant, whose jitter there rose to 0.81 ps with the pump's share at 0.49 ps. Fix: RESET_B from an
+  a21oi_2 that falls one gate after both Q are high and rises only once a copy of the request
+  delayed by three inverters has gone. RESET_B stays low 1.76 to 2.1 times the minimum over the
+  18 points with no pulse error, and UP and DN overlap 278, 416 and 190 ps at tt, ss and ff with
+  the inputs aligned (pfd bench).
+- **PHOK's ramps no longer reached 0.7 times the trip.** Symptom: the pfd bench stopped at tt and
+  ff with the four-inverter reset: the shortest UP of the phase window's ramp read 0.766 ns at
+  tt against 0.7 times the 1.044 ns trip. Cause: the ramps began 250 ps off, on top of a longer
+  reset. Fix: they begin 50 ps off.
