@@ -87,7 +87,7 @@ marks a row whose figure is not built yet.
 | drawn_quad, the core alone, nominal devices | <= 0.5 deg | 0.020 | 0.030 | 0.029 | extraction | qvco_alone |
 | jitter_stretch (stretch) | <= 1.1 ps | 0.788 | 1.282 | 0.489 | model | model |
 | pn_stretch (stretch), 1 MHz offset, estimate | <= -115 dBc/Hz | -119.76 |  |  | extraction | qvco_pn |
-| out_quad_stretch (stretch), CMOS outputs | <= 2.0 deg | 4.72 | 5.53 | 4.52 | extraction | qvco_quad |
+| out_quad_stretch (stretch), CMOS outputs, read in band 011 at 16 to 20 ns, before the buffers' coupling nodes settle, not in the lock band | <= 2.0 deg | 4.72 | 5.53 | 4.52 | extraction | qvco_quad |
 
 The three rows of the core alone come from signoff/rq_qvco.toml, and every other row from
 signoff/rhizo_quad.toml; pfd_pulses is the project's own row, in signoff/benches/pump.toml,
@@ -159,9 +159,11 @@ jitter_stretch's 1.1 ps, with the PFD's flip-flops (0.93 ps) and the pump (0.62 
 The tank's amplitude is calibrated. A 4-bit code A[3:0] switches tail units in the QVCO, and
 rq_ctrl searches it on the comparator rq_amp when the oscillator starts (in band 000) and again
 in the band that the band search picks, so the swing stays near 0.5 V a side at every corner and
-band. A 0.2 MOhm, 10 pF filter between NB_TAIL and the tails' gates keeps the tail reference's
-noise out of the tanks, shorted while HOLD is high so that the bias and each step settle while
-the loop is open. Every oscillator bench finds the code itself, from rq_amp's threshold at its
+band at the temperature at which the search ran. The code is frozen in TRACK and LOCKED and does
+not follow a later change of temperature, so swing_drift is not met (failing) until tracking in
+LOCKED is built. A 0.2 MOhm, 10 pF filter between NB_TAIL and the tails' gates keeps the tail
+reference's noise out of the tanks, shorted while HOLD is high so that the bias and each step
+settle while the loop is open. Every oscillator bench finds the code itself, from rq_amp's threshold at its
 corner and sample and the same binary search on short oscillator runs, and measures there.
 
 | At the corner's lock band, VCTRL at VMID | tt | ss | ff |
