@@ -192,17 +192,25 @@ def operating_point_failed(log_text):
     return "source stepping failed" in log_text.lower()
 
 
-def main():
+def read_run(bench, file_name, names):
+    """The waves that the deck wrote in the run folder, or None when ngspice gave up on the
+    operating point, which is said on stderr."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
     log = os.path.join(folder, "run.log")
     if os.path.isfile(log):
         with open(log) as handle:
             if operating_point_failed(handle.read()):
-                print(f"pfd: the operating point failed; see {log}", file=sys.stderr)
-                return 1
-    path = os.path.join(folder, "pfd_wave.txt")
-    print(f"pfd: reading {path}", flush=True)
-    waves = measure.waveform.read_wrdata(path, NAMES)
+                print(f"{bench}: the operating point failed; see {log}", file=sys.stderr)
+                return None
+    path = os.path.join(folder, file_name)
+    print(f"{bench}: reading {path}", flush=True)
+    return measure.waveform.read_wrdata(path, names)
+
+
+def main():
+    waves = read_run("pfd", "pfd_wave.txt", NAMES)
+    if waves is None:
+        return 1
 
     # offsets at the sources, whose falling ramps make the detector's rising edges
     t, ref = waves["ref_source"]

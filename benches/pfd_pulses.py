@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 import measure
-from pfd import nearest_offsets, operating_point_failed
+from pfd import nearest_offsets, read_run
 
 NAMES = ["refi", "divck", "up", "down", "reset_b", "phok"]
 WARMUP_CYCLES = 3
@@ -69,16 +69,9 @@ def count_errors(up_counts, down_counts):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    log = os.path.join(folder, "run.log")
-    if os.path.isfile(log):
-        with open(log) as handle:
-            if operating_point_failed(handle.read()):
-                print(f"pfd_pulses: the operating point failed; see {log}", file=sys.stderr)
-                return 1
-    path = os.path.join(folder, "pulses_wave.txt")
-    print(f"pfd_pulses: reading {path}", flush=True)
-    waves = measure.waveform.read_wrdata(path, NAMES)
+    waves = read_run("pfd_pulses", "pulses_wave.txt", NAMES)
+    if waves is None:
+        return 1
 
     # comparisons after the warm-up, each offset read at the detector's inputs
     t, refi = waves["refi"]

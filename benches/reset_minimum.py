@@ -6,7 +6,6 @@
 # pulse that clears only the slave lets Q rise again. The width is read at VDD / 2 on RESET_B.
 
 import argparse
-import os
 import re
 import subprocess
 import sys

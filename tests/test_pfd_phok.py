@@ -4,13 +4,8 @@ import numpy as np
 import pytest
 
 import pfd
+from pulses import EDGE, FIRST, NS, PERIOD, PS, VDD, square
 
-PS = 1e-12
-NS = 1e-9
-VDD = 1.8
-EDGE = 10 * PS
-PERIOD = 10 * NS
-FIRST = 6 * NS
 RESET = 0.5 * NS
 ICP = 130e-6
 # the deck's dead-zone pattern, DIV after REF
@@ -22,14 +17,6 @@ def ramp_offsets(cycles=pfd.RAMP_CYCLES, first=50 * PS, step=50 * PS):
     """The deck's two ramps: DIV later, then earlier, by first plus step a cycle."""
     later = [first + k * step for k in range(cycles)]
     return later + [-offset for offset in later]
-
-
-def square(times, pulses, high=VDD):
-    """A wave on times that is high inside each (rise, fall) pulse, with EDGE ramps."""
-    wave = np.zeros_like(times)
-    for rise, fall in pulses:
-        wave = np.maximum(wave, np.clip(np.minimum((times - rise) / EDGE + 0.5, (fall - times) / EDGE + 0.5), 0, 1))
-    return high * wave
 
 
 def detector_waves(offsets, up_trip, down_trip, latched=True, glitch=None):

@@ -5,13 +5,8 @@ import pytest
 
 import pfd_pulses
 import reset_minimum
+from pulses import FIRST, NS, PERIOD, PS, VDD, square
 
-PS = 1e-12
-NS = 1e-9
-VDD = 1.8
-EDGE = 10 * PS
-PERIOD = 10 * NS
-FIRST = 6 * NS
 RESET = 0.5 * NS
 STEP = 5 * PS
 CYCLES = pfd_pulses.WARMUP_CYCLES + pfd_pulses.COMPARISONS
@@ -19,14 +14,6 @@ CYCLES = pfd_pulses.WARMUP_CYCLES + pfd_pulses.COMPARISONS
 # steps, 1 ns each way, and one more aligned, as the deck's chains skew its sources by -40 ps
 OFFSETS = [0.0] * pfd_pulses.WARMUP_CYCLES + [(-290 + 25 * k) * PS for k in range(21)] + [-1040 * PS, 960 * PS,
                                                                                          -40 * PS]
-
-
-def square(times, pulses, high=VDD):
-    """A wave on times that is high inside each (rise, fall) pulse, with EDGE ramps."""
-    wave = np.zeros_like(times)
-    for rise, fall in pulses:
-        wave = np.maximum(wave, np.clip(np.minimum((times - rise) / EDGE + 0.5, (fall - times) / EDGE + 0.5), 0, 1))
-    return high * wave
 
 
 def detector(offsets=OFFSETS, again=(), reset=RESET):
@@ -151,3 +138,11 @@ def test_the_reset_minimum_reads_every_measure():
     assert reset_minimum.measured(log)["rb_rise"] == pytest.approx(2.9e-9)
     with pytest.raises(ValueError):
         reset_minimum.measured(log.replace("q_end = 1e-9\n", ""))
+
+
+def test_a_failed_operating_point_fails(tmp_path, monkeypatch):
+    print("ngspice ran on from a guessed operating point: the bench fails")
+    write(tmp_path, detector())
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pfd_pulses.main() == 1
