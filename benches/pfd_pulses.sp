@@ -62,7 +62,8 @@ XPHL PHOK 0 0 VDD VDD PHOKL sky130_fd_sc_hd__buf_1
 CWPHOK PHOK 0 15f
 XCP VDD 0 UP UPB DN DNB VCTRL VC1 NB_CP VMID 0 VDD VDD 0 rq_cp
 XLPF VCTRL VC1 0 rq_lpf
-* 5.6 pF, the varactor slices' largest load on VCTRL (model bench), as kit MIM
+* 5.6 pF, the varactor slices' largest load on VCTRL (model bench at tt, 5.63 pF, whole CI run
+* of eb93c37, extraction), as kit MIM
 XCV VCTRL 0 sky130_fd_pr__cap_mim_m3_1 w=52.9 l=52.9
 
 * VCTRL near the lock points, 0.528 VDD

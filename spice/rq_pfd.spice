@@ -13,10 +13,11 @@ XFD DIV VDD RB VSS VSS VDD VDD QD sky130_fd_sc_hd__dfrtp_1
 * flip-flop's reset-to-Q and one gate. So RESET_B falls one gate after both Q are high, which
 * keeps the overlap of UP and DN, and with it the pump's noise and spur, short, and rises only
 * once a copy of the request delayed by three inverters has gone too. The pulse is 1.76 to 2.1
-* times the minimum over process, supply and temperature (pfd_pulses bench).
+* times the minimum over process, supply and temperature (pfd_pulses bench, whole CI run of
+* eb93c37, schematic with the kit's cells as laid out).
 * a21oi_2: NOR of both Q high and the delayed copy, a sharp edge into both RESET_B pins
 XRB QU QD XD VSS VSS VDD VDD RB sky130_fd_sc_hd__a21oi_2
-* the delayed copy
+* the delayed copy: a nand2_1 and inv_1s, each driving one gate, since only their delay counts
 XRN QU QD VSS VSS VDD VDD RN sky130_fd_sc_hd__nand2_1
 XRD1 RN VSS VSS VDD VDD RD1 sky130_fd_sc_hd__inv_1
 XRD2 RD1 VSS VSS VDD VDD RD2 sky130_fd_sc_hd__inv_1
